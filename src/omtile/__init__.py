@@ -1,0 +1,1 @@
+"""Omtile: tiled dual-rail SDMLp logic-array macro for IHP SG13G2."""

@@ -1,0 +1,59 @@
+"""Run stamps: every figure names the run that made it (command, UTC date, commit)."""
+from __future__ import annotations
+
+import datetime as _dt
+import json
+import os
+import shlex
+import subprocess
+import sys
+from pathlib import Path
+
+from .spec import ROOT
+
+BUILD = Path(os.environ.get("OMTILE_BUILD", ROOT / "build"))
+
+
+def commit() -> str:
+    try:
+        out = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
+                             capture_output=True, text=True, timeout=30)
+        rev = out.stdout.strip() or "uncommitted"
+        dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, timeout=30).stdout.strip()
+        return rev + ("+changes" if dirty else "")
+    except (OSError, subprocess.SubprocessError):
+        return "unknown"
+
+
+def stamp(command: str | None = None) -> dict:
+    cmd = command or " ".join(shlex.quote(a) for a in ["python", "-m"] + sys.argv)
+    if os.environ.get("CI"):
+        where = "CI (.ci/run)"
+    else:
+        where = "local"
+    return {
+        "command": cmd,
+        "date": _dt.datetime.now(_dt.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+        "commit": commit(),
+        "where": where,
+    }
+
+
+def write_result(step: str, data: dict, build: Path | None = None) -> Path:
+    """build/results/<step>.json, with the run stamp."""
+    b = build or BUILD
+    out = b / "results" / f"{step}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    data = dict(data)
+    data.setdefault("run", stamp())
+    out.write_text(json.dumps(data, indent=2, sort_keys=True) + "\n")
+    return out
+
+
+def read_result(step: str, build: Path | None = None) -> dict:
+    b = build or BUILD
+    p = b / "results" / f"{step}.json"
+    if not p.exists():
+        raise FileNotFoundError(f"no result for step {step}: {p}")
+    return json.loads(p.read_text())
