@@ -27,7 +27,15 @@ def commit() -> str:
 
 
 def stamp(command: str | None = None) -> dict:
-    cmd = command or " ".join(shlex.quote(a) for a in ["python", "-m"] + sys.argv)
+    if command is None:
+        argv = list(sys.argv)
+        mod = Path(argv[0]).resolve() if argv else None
+        src = ROOT / "src"
+        if mod and mod.suffix == ".py" and src in mod.parents:
+            name = ".".join(mod.relative_to(src).with_suffix("").parts)
+            argv = ["python", "-m", name] + argv[1:]
+        command = " ".join(shlex.quote(a) for a in argv)
+    cmd = command
     if os.environ.get("CI"):
         where = "CI (.ci/run)"
     else:

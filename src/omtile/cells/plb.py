@@ -5,8 +5,9 @@ Circuit (hand-written schematic: cells/omtile_plb/omtile_plb.cdl):
   Obar = Sbar ? Abar : Bbar   per data path, SDMLp devices m1..m10 of the document)
 
 Floor plan (um, origin at the tile's lower left; the tile is pitch_x by pitch_y):
-  * two halves, the O half and the Obar half, the second a translated copy of the first,
-    so that O and Obar (and A/Abar, B/Bbar) see the same geometry;
+  * two halves, the O half and the Obar half, the second the mirror image of the first about
+    the tile's vertical centre line, so that O and Obar (and A/Abar, B/Bbar) see mirrored
+    geometry, in a lone tile and between abutted neighbours alike;
   * per half one NMOS strip  [A | Sbar | O | S | B]  and one PMOS strip [B | Sbar | O | S | A]
     on two straight poly gates (Sbar left, S right);
   * A crosses in the channel between the strips, B detours round the PMOS strip, O climbs on
@@ -49,10 +50,9 @@ def geometry() -> dict:
     g["cp"] = cp
     pad_w = cnt + 2 * m1_end                      # contact pad with end-caps left and right
     opad_w = v1 + 2 * v1_end                      # contact + Via1 pad (Via1 end-caps left/right)
-    # x: leftmost column far enough from the edge that the B detour of the second half stays
-    # half an M1 space inside the right edge
+    # x: the B detour of the O half and its mirror image (Bbar) keep M1.b across the centre line
     xd_off = pad_w / 2 + m1s + m1w / 2            # B detour centre from the A/B column
-    c1 = W - (W / 2 + 2 * cp + xd_off + m1w / 2 + m1s / 2)
+    c1 = W / 2 - (2 * cp + xd_off + m1w / 2 + m1s / 2)
     c1 = round(round(c1 / tech.grid()) * tech.grid(), 6)
     g["cols"] = [c1, c1 + cp, c1 + 2 * cp]       # A, O, B columns of the O half (NMOS order)
     g["gates"] = [c1 + cp / 2, c1 + 1.5 * cp]    # Sbar, S
@@ -148,54 +148,66 @@ def build(out: Path | None = None) -> kdb.Layout:
     ncy, pcy = g["ncy"], g["pcy"]
     pw = g["pad_w"]
     for h, (na, nb, no) in enumerate(names):
-        dx = h * g["half"]
-        x1, x2, x3 = c1 + dx, c2 + dx, c3 + dx
-        xsb, xs = gsb + dx, gs + dx
-        xd = g["xd"] + dx
+        # the Obar half is the mirror image of the O half about the tile's vertical centre line
+        X = (lambda x: x) if h == 0 else (lambda x: W - x)
+
+        def bx(layer, x0, y0, x1, y1):
+            d.box(layer, X(x0), y0, X(x1), y1)
+
+        def pn(layer, name, x0, y0, x1, y1):
+            a, b = sorted((X(x0), X(x1)))
+            d.pin(layer, name, a, y0, b, y1)
+
+        def sq(layer, x, y, size):
+            d.square(layer, X(x), y, size)
+
+        x1, x2, x3 = c1, c2, c3
+        xsb, xs = gsb, gs
+        xd = g["xd"]
         ax0, ax1 = x1 - hc - act_enc, x3 + hc + act_enc
-        d.box("Activ", ax0, yn0, ax1, yn1)
-        d.box("Activ", ax0, yp0, ax1, yp1)
+        bx("Activ", ax0, yn0, ax1, yn1)
+        bx("Activ", ax0, yp0, ax1, yp1)
         # gates: Sbar from its strap, S from its (lower) strap, both up past the PMOS strip
-        d.box("GatPoly", xsb - L / 2, g["Sbar_y"][0] + hc - pp / 2, xsb + L / 2, yp1 + ext)
-        d.box("GatPoly", xs - L / 2, g["S_y"][0] + hc - pp / 2, xs + L / 2, yp1 + ext)
+        bx("GatPoly", xsb - L / 2, g["Sbar_y"][0] + hc - pp / 2, xsb + L / 2, yp1 + ext)
+        bx("GatPoly", xs - L / 2, g["S_y"][0] + hc - pp / 2, xs + L / 2, yp1 + ext)
         for x, (ys0, _ys1) in ((xsb, g["Sbar_y"]), (xs, g["S_y"])):
             cy = ys0 + hc
-            d.square("GatPoly", x, cy, pp)
-            d.square("Cont", x, cy, cnt)
+            sq("GatPoly", x, cy, pp)
+            sq("Cont", x, cy, cnt)
         # diffusion contacts
         for x in (x1, x2, x3):
-            d.square("Cont", x, ncy, cnt)
-            d.square("Cont", x, pcy, cnt)
+            sq("Cont", x, ncy, cnt)
+            sq("Cont", x, pcy, cnt)
         # O: contact + Via1 pads on both strips, Metal2 between them (the output pin)
         oh, ow, olo = g["opad_h"], g["opad_w"], g["opad_lo"]
         for cy in (ncy, pcy):
-            d.box("Metal1", x2 - ow / 2, cy - olo, x2 + ow / 2, cy - olo + oh)
-            d.square("Via1", x2, cy, v1)
+            bx("Metal1", x2 - ow / 2, cy - olo, x2 + ow / 2, cy - olo + oh)
+            sq("Via1", x2, cy, v1)
         m2w = R("Mn.a")
         m2y0 = ncy - v1 / 2 - R("Vn.c1")
         m2y1 = pcy + v1 / 2 + R("Vn.c1")
-        d.box("Metal2", x2 - m2w / 2, m2y0, x2 + m2w / 2, m2y1)
-        d.pin("Metal2", no, x2 - m2w / 2, m2y0, x2 + m2w / 2, m2y1)
+        bx("Metal2", x2 - m2w / 2, m2y0, x2 + m2w / 2, m2y1)
+        pn("Metal2", no, x2 - m2w / 2, m2y0, x2 + m2w / 2, m2y1)
         # A: NMOS x1 -> up -> across the channel -> up to PMOS x3
-        d.box("Metal1", x1 - pw / 2, ncy - hc, x1 + pw / 2, ncy + hc)
-        d.box("Metal1", x1 - hw, ncy - hc, x1 + hw, g["A_y"][1])
-        d.box("Metal1", x1 - hw, g["A_y"][0], x3 + hw, g["A_y"][1])
-        d.box("Metal1", x3 - hw, g["A_y"][0], x3 + hw, pcy + hc)
-        d.box("Metal1", x3 - pw / 2, pcy - hc, x3 + pw / 2, pcy + hc)
-        d.pin("Metal1", na, x1 - hw, g["A_y"][0], x3 + hw, g["A_y"][1])
+        bx("Metal1", x1 - pw / 2, ncy - hc, x1 + pw / 2, ncy + hc)
+        bx("Metal1", x1 - hw, ncy - hc, x1 + hw, g["A_y"][1])
+        bx("Metal1", x1 - hw, g["A_y"][0], x3 + hw, g["A_y"][1])
+        bx("Metal1", x3 - hw, g["A_y"][0], x3 + hw, pcy + hc)
+        bx("Metal1", x3 - pw / 2, pcy - hc, x3 + pw / 2, pcy + hc)
+        pn("Metal1", na, x1 - hw, g["A_y"][0], x3 + hw, g["A_y"][1])
         # B: NMOS x3 -> right -> up the detour -> left above the PMOS strip -> down to x1
-        d.box("Metal1", x3 - pw / 2, ncy - hc, xd + hw, ncy + hc)
-        d.box("Metal1", xd - hw, ncy - hc, xd + hw, g["Btop_y"][1])
-        d.box("Metal1", x1 - hw, g["Btop_y"][0], xd + hw, g["Btop_y"][1])
-        d.box("Metal1", x1 - hw, pcy - hc, x1 + hw, g["Btop_y"][1])
-        d.box("Metal1", x1 - pw / 2, pcy - hc, x1 + pw / 2, pcy + hc)
-        d.pin("Metal1", nb, xd - hw, ncy - hc, xd + hw, g["Btop_y"][1])
+        bx("Metal1", x3 - pw / 2, ncy - hc, xd + hw, ncy + hc)
+        bx("Metal1", xd - hw, ncy - hc, xd + hw, g["Btop_y"][1])
+        bx("Metal1", x1 - hw, g["Btop_y"][0], xd + hw, g["Btop_y"][1])
+        bx("Metal1", x1 - hw, pcy - hc, x1 + hw, g["Btop_y"][1])
+        bx("Metal1", x1 - pw / 2, pcy - hc, x1 + pw / 2, pcy + hc)
+        pn("Metal1", nb, xd - hw, ncy - hc, xd + hw, g["Btop_y"][1])
 
-    # --- S and Sbar straps joining the halves (equal length, translated) --------------------
-    half = g["half"]
-    for name, x, (y0, y1) in (("Sbar", gsb, g["Sbar_y"]), ("S", gs, g["S_y"])):
-        d.box("Metal1", x - hc - R("M1.c1"), y0, x + half + hc + R("M1.c1"), y1)
-        d.pin("Metal1", name, x - hc, y0, x + half + hc, y1)
+    # --- S and Sbar straps joining the halves: both span the same x range (equal length) -----
+    s0 = gsb - hc - R("M1.c1")
+    for name, (y0, y1) in (("Sbar", g["Sbar_y"]), ("S", g["S_y"])):
+        d.box("Metal1", s0, y0, W - s0, y1)
+        d.pin("Metal1", name, s0, y0, W - s0, y1)
 
     # --- template dual-rail global pairs (pass-through, not connected to the PLB) ----------
     gw = t["global_width"]

@@ -1,0 +1,1 @@
+"""Sign-off steps for the generated cells."""

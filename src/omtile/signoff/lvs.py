@@ -1,0 +1,105 @@
+"""LVS sign-off: the kit's run_lvs.py (deep mode) against a schematic not derived from layout.
+
+run_lvs.py exits 0 when the netlists do not match, so the verdict is read from its log and
+from the .lvsdb: pass only when the log says the netlists match, the log has no
+"don't match" line, and the .lvsdb is complete (ends its Z( cross-reference section) with no
+M(E ...) error entry. Ports are matched by name by the kit deck, so a port order in the
+.SUBCKT line that differs from the layout is caught by the positional array check
+(check_positional), which instantiates the cell by position in an abutted array.
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import shutil
+import sys
+from pathlib import Path
+
+from .. import runinfo, spec
+from ..arrays import abut
+from .kit import SignoffError, kit_python, lvs_script, run
+
+MATCH = "Congratulations! Netlists match."
+NOMATCH = "Netlists don't match"
+
+
+def read_verdict(run_dir: Path, top: str) -> dict:
+    log = run_dir / f"{top}.log"
+    db = run_dir / f"{top}.lvsdb"
+    if not log.exists():
+        raise SignoffError(f"LVS log missing: {log}")
+    if not db.exists():
+        raise SignoffError(f"LVS database missing: {db}")
+    text = log.read_text(errors="replace")
+    dbt = db.read_text(errors="replace")
+    if not dbt.lstrip().startswith("#%lvsdb-klayout"):
+        raise SignoffError(f"LVS database has no lvsdb header: {db}")
+    # a complete database holds the layout (J), the reference (H) and the cross-reference (Z)
+    for sec in ("J(", "H(", "Z("):
+        if sec not in dbt:
+            raise SignoffError(f"LVS database lacks its {sec} section (truncated?): {db}")
+    if dbt.rstrip()[-1:] != ")" or dbt.count("(") != dbt.count(")"):
+        raise SignoffError(f"LVS database is truncated (unbalanced): {db}")
+    errors = [e.replace("\\'", "'") for e in re.findall(r"M\(E B\('((?:[^'\\]|\\.)*)'\)\)", dbt)]
+    if "M(E" in dbt and not errors:
+        raise SignoffError(f"LVS database holds error entries that could not be parsed: {db}")
+    matched = MATCH in text
+    mismatched = NOMATCH in text
+    if not matched and not mismatched:
+        raise SignoffError(f"LVS log holds no verdict line: {log}")
+    ok = matched and not mismatched and not errors
+    return {"verdict": "pass" if ok else "fail", "log_match": matched, "errors": errors[:20],
+            "n_errors": len(errors)}
+
+
+def check(gds: Path, netlist: Path, run_dir: Path, top: str) -> dict:
+    for f in (gds, netlist):
+        if not f.exists():
+            raise SignoffError(f"LVS input missing: {f}")
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    cmd = [kit_python(), str(lvs_script()), f"--layout={gds}", f"--netlist={netlist}",
+           "--run_mode=deep", f"--run_dir={run_dir}", f"--topcell={top}"]
+    code, secs = run(cmd, log=run_dir / "run_lvs.out")
+    res = read_verdict(run_dir, top)
+    res.update({"gds": str(gds), "netlist": str(netlist), "exit_code": code, "seconds": round(secs, 1)})
+    return res
+
+
+def check_positional(tile_gds: Path, cell_cdl: Path, run_dir: Path, rows: int = 4, cols: int = 4) -> dict:
+    """LVS of an abutted array whose reference instantiates the cell by position (spec port order)."""
+    p = spec.load()["plb"]
+    cell = p["name"]
+    top = f"{cell}_array_{rows}x{cols}"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    gds = abut.build(tile_gds, cell, rows, cols, run_dir / f"{top}.gds", top)
+    ref = abut.reference_netlist(cell_cdl, cell, p["ports"], rows, cols, run_dir / f"{top}.cdl", top)
+    return check(gds, ref, run_dir / "lvs", top)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--gds", type=Path, required=True)
+    ap.add_argument("--cdl", type=Path, required=True)
+    ap.add_argument("--run-dir", type=Path, required=True)
+    ap.add_argument("--top", default=None)
+    ap.add_argument("--positional", action="store_true", help="4x4 abutted array, reference by position")
+    ap.add_argument("--step", default=None)
+    a = ap.parse_args(argv)
+    top = a.top or spec.load()["plb"]["name"]
+    try:
+        res = check_positional(a.gds, a.cdl, a.run_dir) if a.positional else check(a.gds, a.cdl, a.run_dir, top)
+    except SignoffError as ex:
+        print(f"LVS: cannot run: {ex}", file=sys.stderr)
+        return 2
+    if a.step:
+        runinfo.write_result(a.step, res)
+    print(f"LVS {Path(res['gds']).name}: {res['verdict']} ({res['n_errors']} errors, {res['seconds']} s)")
+    for e in res["errors"]:
+        print("  " + e)
+    return 0 if res["verdict"] == "pass" else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

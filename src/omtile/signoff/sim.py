@@ -1,0 +1,427 @@
+"""ngspice benches on extracted netlists (one thread per ngspice run).
+
+* logic: every input combination, pre-discharge then evaluation, at each corner; the sampled
+  rails are digitised against the stated swing and compared with the Verilog model in Icarus;
+* char: the Liberty tables (delay, transition, internal energy), pin capacitance, leakage;
+* resim / crosscheck: separate benches that rebuild figures another way (waveform dump and
+  crossings computed here, AC capacitance) to compare with the Liberty and the reports.
+"""
+from __future__ import annotations
+
+import concurrent.futures as cf
+import math
+import os
+import re
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import spec, tech
+from .kit import SignoffError, need_tool, run
+
+# ---------------------------------------------------------------------------------------------
+# deck plumbing
+
+
+def prepare_dir(run_dir: Path) -> Path:
+    """A run folder with the kit's .spiceinit, set to one ngspice thread."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    src = tech.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    if not src.exists():
+        raise SignoffError(f"kit .spiceinit missing: {src}")
+    text = src.read_text()
+    (run_dir / ".spiceinit").write_text(text.rstrip() + "\nset num_threads=1\n")
+    return run_dir
+
+
+def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    for raw in netlist.read_text(errors="replace").splitlines():
+        t = raw.split()
+        if len(t) >= 2 and t[0].upper() == ".SUBCKT" and t[1] == cell:
+            ports = t[2:]
+            break
+    else:
+        raise SignoffError(f"subcircuit {cell} not found in {netlist}")
+    return ports
+
+
+def instance(name: str, cell: str, ports: list[str], conn: dict[str, str]) -> str:
+    missing = [p for p in ports if p not in conn]
+    if missing:
+        raise SignoffError(f"no connection for ports {missing} of {cell}")
+    return f"X{name} " + " ".join(conn[p] for p in ports) + f" {cell}"
+
+
+def header(corner: dict, includes: list[Path], title: str) -> list[str]:
+    return [f"* {title}", f".lib cornerMOSlv.lib {corner['lib']}",
+            *[f".include {p.resolve()}" for p in includes],
+            f".temp {corner['temp']}", f".options TEMP={corner['temp']} TNOM=27"]
+
+
+def ngspice(deck: list[str], run_dir: Path, name: str, timeout: float = 900) -> str:
+    """Run one deck in batch mode; return its output. Any error line or exit code fails."""
+    need_tool("ngspice")
+    prepare_dir(run_dir)
+    f = run_dir / f"{name}.sp"
+    f.write_text("\n".join(deck + [".end", ""]))
+    log = run_dir / f"{name}.out"
+    code, _ = run(["ngspice", "-b", f.name], cwd=run_dir, log=log, timeout=timeout,
+                  env={"OMP_NUM_THREADS": "1"})
+    text = log.read_text(errors="replace")
+    if code != 0:
+        raise SignoffError(f"ngspice exit {code} on {f}; see {log}")
+    bad = [ln for ln in text.splitlines()
+           if re.search(r"\berror\b", ln, re.I) and "no error" not in ln.lower()]
+    if bad:
+        raise SignoffError(f"ngspice reported errors on {f}: {bad[:3]}")
+    return text
+
+
+_MEAS = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\b", re.I)
+
+
+def parse_meas(text: str, names: list[str]) -> dict[str, float]:
+    """Each requested measurement exactly once, as a number; a failed or missing one raises."""
+    found: dict[str, float] = {}
+    want = {n.lower() for n in names}
+    for ln in text.splitlines():
+        low = ln.lower()
+        for n in want:
+            if re.match(rf"^\s*{n}\s*=\s*failed", low) or re.search(rf"measure\s+{n}\b.*fail", low):
+                raise SignoffError(f"measurement {n} failed")
+        m = _MEAS.match(ln)
+        if m and m.group(1).lower() in want:
+            k = m.group(1).lower()
+            if k in found:
+                raise SignoffError(f"measurement {k} printed twice")
+            found[k] = float(m.group(2))
+    missing = sorted(want - set(found))
+    if missing:
+        raise SignoffError(f"measurements missing from ngspice output: {missing[:5]}")
+    return found
+
+
+def ramp_s(slew_ps: float) -> float:
+    """Full 0-100 % ramp time (s) for a 20-80 % input slew."""
+    b = spec.load()["bench"]
+    return slew_ps * 1e-12 / (b["slew_hi"] - b["slew_lo"])
+
+
+def pwl(levels: list[tuple[float, float]], ramp: float) -> str:
+    """PWL for a signal that takes level v at time t (each change ramps over `ramp`)."""
+    pts = [(0.0, levels[0][1])]
+    cur = levels[0][1]
+    for t, v in levels[1:]:
+        if v == cur:
+            continue
+        pts.append((t, cur))
+        pts.append((t + ramp, v))
+        cur = v
+    return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")"
+
+
+def parallel(jobs: list, fn, workers: int | None = None):
+    """Run fn(job) for each job in worker processes (each ngspice run is one thread)."""
+    n = workers or max(1, min(len(jobs), os.cpu_count() or 1))
+    if n == 1:
+        return [fn(j) for j in jobs]
+    with cf.ProcessPoolExecutor(max_workers=n) as ex:
+        return list(ex.map(fn, jobs))
+
+
+# ---------------------------------------------------------------------------------------------
+# logic and swing
+
+
+@dataclass
+class Digit:
+    high_min: float
+    low_max: float
+
+    def __call__(self, v: float, vdd: float) -> str:
+        if v >= self.high_min * vdd:
+            return "1"
+        if v <= self.low_max * vdd:
+            return "0"
+        return "x"
+
+
+def logic_deck(netlist: Path, cell: str, corner: dict, vectors: list[dict]) -> tuple[list[str], list[str]]:
+    b = spec.load()["bench"]
+    vdd = corner["vdd"]
+    ph = b["phase_ns"] * 1e-9
+    ports = subckt_ports(netlist, cell)
+    deck = header(corner, [netlist], f"logic bench {cell} {corner['lib']}")
+    deck += [f"VDD vdd 0 {vdd}", "VSS vss 0 0"]
+    tr = ramp_s(b["input_slew_ps"])
+    for pin in ("A", "Abar", "B", "Bbar", "S", "Sbar"):
+        lv = [(k * ph, vdd * int(v[pin])) for k, v in enumerate(vectors)]
+        deck.append(f"V{pin} in_{pin} 0 {pwl(lv, tr)}")
+    conn = {p: f"in_{p}" for p in ("A", "Abar", "B", "Bbar", "S", "Sbar")}
+    conn.update({"O": "o", "Obar": "ob", "VDD": "vdd", "VSS": "vss"})
+    deck.append(instance("1", cell, ports, conn))
+    deck += [f"CLO o 0 {b['load_ff']}f", f"CLOB ob 0 {b['load_ff']}f"]
+    deck.append(f".tran {b['step_ps']}p {len(vectors) * ph:.6e} 0 {b['step_ps']}p")
+    names = []
+    for k in range(len(vectors)):
+        t = (k + 1) * ph - 2 * b["step_ps"] * 1e-12
+        deck.append(f".meas tran o_{k} FIND v(o) AT={t:.6e}")
+        deck.append(f".meas tran ob_{k} FIND v(ob) AT={t:.6e}")
+        names += [f"o_{k}", f"ob_{k}"]
+    return deck, names
+
+
+def run_logic(netlist: Path, cell: str, corner_name: str, vectors: list[dict], run_dir: Path) -> list[dict]:
+    """Sampled O/Obar voltages at the end of each step: [{"O": v, "Obar": v}]."""
+    corner = spec.corners()[corner_name]
+    deck, names = logic_deck(netlist, cell, corner, vectors)
+    out = ngspice(deck, run_dir, f"logic_{corner_name}")
+    m = parse_meas(out, names)
+    return [{"O": m[f"o_{k}"], "Obar": m[f"ob_{k}"]} for k in range(len(vectors))]
+
+
+def digitise(samples: list[dict], vdd: float) -> list[dict]:
+    s = spec.load()["swing"]
+    d = Digit(s["high_min"], s["low_max"])
+    return [{k: d(v, vdd) for k, v in smp.items()} for smp in samples]
+
+
+def swing_summary(samples: list[dict], vectors: list[dict], vdd: float) -> dict:
+    """Worst rails, as fractions of VDD: the lowest high rail and the highest low rail at the end
+    of evaluation, and the highest rail at the end of pre-discharge."""
+    hi, lo, pre = [], [], []
+    for smp, vec in zip(samples, vectors, strict=True):
+        if vec["phase"] == "pre":
+            pre += [smp["O"] / vdd, smp["Obar"] / vdd]
+        else:
+            a, b = (smp["O"], smp["Obar"])
+            hi.append(max(a, b) / vdd)
+            lo.append(min(a, b) / vdd)
+    if not hi or not pre:
+        raise SignoffError("swing summary needs evaluation and pre-discharge samples")
+    s = spec.load()["swing"]
+    res = {"eval_high_min": round(min(hi), 4), "eval_low_max": round(max(lo), 4),
+           "pre_max": round(max(pre), 4)}
+    res["ok"] = (res["eval_high_min"] >= s["high_min"] and res["eval_low_max"] <= s["low_max"]
+                 and res["pre_max"] <= s["low_max"])
+    return res
+
+
+# ---------------------------------------------------------------------------------------------
+# characterisation: arcs with the select held so that the arc's input passes to the output
+
+ARCS = [  # related pin, output, select (S, Sbar) that passes it, Liberty when
+    ("A", "O", (0, 1), "!S&Sbar"),
+    ("B", "O", (1, 0), "S&!Sbar"),
+    ("Abar", "Obar", (0, 1), "!S&Sbar"),
+    ("Bbar", "Obar", (1, 0), "S&!Sbar"),
+]
+
+
+def _arc_window() -> tuple[float, float, float]:
+    """(rise start, fall start, stop) in s for a characterisation transient."""
+    ph = spec.load()["bench"]["phase_ns"] * 1e-9
+    return ph * 0.25, ph * 1.25, ph * 2.25
+
+
+def char_deck(netlist: Path, cell: str, corner: dict, arc, points: list[tuple[float, float]]):
+    """One deck, one cell instance per (slew, load) point, each with its own sources."""
+    pin, out, (sv, sbv), _when = arc
+    b = spec.load()["bench"]
+    vdd = corner["vdd"]
+    ports = subckt_ports(netlist, cell)
+    t_r, t_f, t_stop = _arc_window()
+    deck = header(corner, [netlist], f"char {pin}->{out} {corner['lib']}")
+    names = []
+    lo, hi, dth = b["slew_lo"], b["slew_hi"], b["delay_th"]
+    for i, (slew, load) in enumerate(points):
+        tr = ramp_s(slew)
+        deck.append(f"VDD{i} vdd{i} 0 {vdd}")
+        deck.append(f"VSS{i} vss{i} 0 0")
+        conn = {"VDD": f"vdd{i}", "VSS": f"vss{i}", "O": f"o{i}", "Obar": f"ob{i}"}
+        for p in ("A", "Abar", "B", "Bbar", "S", "Sbar"):
+            node = f"{p.lower()}{i}"
+            conn[p] = node
+            if p == pin:
+                src = pwl([(0, 0), (t_r, vdd), (t_f, 0)], tr)
+            elif p == "S":
+                src = f"{vdd * sv}"
+            elif p == "Sbar":
+                src = f"{vdd * sbv}"
+            else:
+                src = "0"
+            deck.append(f"V{p}{i} {node} 0 {src}")
+        deck.append(instance(str(i), cell, ports, conn))
+        o = conn[out]
+        inp = conn[pin]
+        deck.append(f"CL{i} {o} 0 {load}f")
+        deck.append(f"CLX{i} {conn['Obar' if out == 'O' else 'O']} 0 {load}f")
+        half = dth * vdd
+        deck += [
+            f".meas tran dr{i} TRIG v({inp}) VAL={half} RISE=1 TARG v({o}) VAL={half} RISE=1",
+            f".meas tran df{i} TRIG v({inp}) VAL={half} FALL=1 TARG v({o}) VAL={half} FALL=1",
+            f".meas tran tr{i} TRIG v({o}) VAL={lo * vdd} RISE=1 TARG v({o}) VAL={hi * vdd} RISE=1",
+            f".meas tran tf{i} TRIG v({o}) VAL={hi * vdd} FALL=1 TARG v({o}) VAL={lo * vdd} FALL=1",
+            # energy delivered by every source of this instance over each half of the cycle
+            f".meas tran er{i} INTEG par('-({_power_expr(i, pin)})') FROM={t_r * 0.5:.6e} TO={(t_r + t_f) / 2:.6e}",
+            f".meas tran ef{i} INTEG par('-({_power_expr(i, pin)})') FROM={(t_r + t_f) / 2:.6e} TO={t_stop - 1e-12:.6e}",
+        ]
+        names += [f"dr{i}", f"df{i}", f"tr{i}", f"tf{i}", f"er{i}", f"ef{i}"]
+    deck.append(f".tran {b['step_ps']}p {t_stop:.6e} 0 {b['step_ps']}p")
+    return deck, names
+
+
+def _power_expr(i: int, pin: str) -> str:
+    # only the switching source and the supplies carry current worth counting; the static
+    # select and data sources are included too so that nothing is left out
+    terms = [f"v(vdd{i})*i(VDD{i})"]
+    for p in ("A", "Abar", "B", "Bbar", "S", "Sbar"):
+        terms.append(f"v({p.lower()}{i})*i(V{p}{i})")
+    return "+".join(terms)
+
+
+def _char_job(job):
+    netlist, cell, corner_name, arc, points, run_dir = job
+    corner = spec.corners()[corner_name]
+    deck, names = char_deck(Path(netlist), cell, corner, arc, points)
+    out = ngspice(deck, Path(run_dir), f"char_{corner_name}_{arc[0]}_{arc[1]}")
+    return parse_meas(out, names)
+
+
+def characterise(netlist: Path, cell: str, corner_name: str, run_dir: Path, area_um2: float) -> dict:
+    """The Liberty data of one corner, in the views module's JSON format (ps, fF, fJ)."""
+    b = spec.load()["bench"]
+    corner = spec.corners()[corner_name]
+    vdd = corner["vdd"]
+    slews, loads = b["slews_ps"], b["loads_ff"]
+    points = [(s, l) for s in slews for l in loads]
+    jobs = [(str(netlist), cell, corner_name, arc, points, str(run_dir)) for arc in ARCS]
+    results = parallel(jobs, _char_job)
+    arcs = []
+    for arc, m in zip(ARCS, results):
+        tab = {k: [] for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                               "rise_energy_fj", "fall_energy_fj")}
+        for si, _s in enumerate(slews):
+            rows = {k: [] for k in tab}
+            for li, load in enumerate(loads):
+                i = si * len(loads) + li
+                e_load = 0.5 * load * 1e-15 * vdd * vdd
+                rows["cell_rise"].append(round(m[f"dr{i}"] * 1e12, 3))
+                rows["cell_fall"].append(round(m[f"df{i}"] * 1e12, 3))
+                rows["rise_transition"].append(round(m[f"tr{i}"] * 1e12, 3))
+                rows["fall_transition"].append(round(m[f"tf{i}"] * 1e12, 3))
+                # internal energy: the energy from all sources over the half cycle minus the
+                # half C.VDD^2 that a timer books per output transition as switching energy
+                # (only the arc's output switches; the other rail stays at 0)
+                rows["rise_energy_fj"].append(round((m[f"er{i}"] - e_load) * 1e15, 4))
+                rows["fall_energy_fj"].append(round((m[f"ef{i}"] - e_load) * 1e15, 4))
+            for k in tab:
+                tab[k].append(rows[k])
+        arcs.append({"related_pin": arc[0], "pin": arc[1], "timing_sense": "positive_unate",
+                     "when": arc[3], **tab})
+    caps, leak = pin_caps_and_leakage(netlist, cell, corner_name, run_dir)
+    return {"cell": cell, "corner": corner_name, "process": corner["lib"], "vdd": vdd,
+            "temp": corner["temp"], "liberty_name": corner["liberty"], "area_um2": area_um2,
+            "slews_ps": slews, "loads_ff": loads, "pin_cap_ff": caps, "arcs": arcs,
+            "leakage_nw": leak}
+
+
+def pin_caps_and_leakage(netlist: Path, cell: str, corner_name: str, run_dir: Path):
+    """Input capacitance by charge: the charge a pin's source delivers on a full 0->VDD ramp,
+    over VDD. Data pins are measured with their path off (the other input selected); a select
+    pin with the other select held at VDD and the data rails at 0. Leakage: mean total static
+    power over the evaluation states."""
+    corner = spec.corners()[corner_name]
+    b = spec.load()["bench"]
+    vdd = corner["vdd"]
+    ports = subckt_ports(netlist, cell)
+    deck = header(corner, [netlist], f"pin capacitance and leakage {corner['lib']}")
+    names = []
+    t_r, t_f, t_stop = _arc_window()
+    pins = ("A", "Abar", "B", "Bbar", "S", "Sbar")
+    for i, pin in enumerate(pins):
+        sel = {"A": (1, 0), "Abar": (1, 0), "B": (0, 1), "Bbar": (0, 1), "S": (0, 1), "Sbar": (1, 0)}[pin]
+        # (S, Sbar) held levels; the ramped pin's own entry is unused
+        deck.append(f"VDD{i} vdd{i} 0 {vdd}")
+        deck.append(f"VSS{i} vss{i} 0 0")
+        conn = {"VDD": f"vdd{i}", "VSS": f"vss{i}", "O": f"o{i}", "Obar": f"ob{i}"}
+        for p in pins:
+            node = f"{p.lower()}{i}"
+            conn[p] = node
+            if p == pin:
+                src = pwl([(0, 0), (t_r, vdd)], ramp_s(b["input_slew_ps"]))
+            elif p == "S":
+                src = f"{vdd * sel[0]}"
+            elif p == "Sbar":
+                src = f"{vdd * sel[1]}"
+            else:
+                src = "0"
+            deck.append(f"V{p}{i} {node} 0 {src}")
+        deck.append(instance(str(i), cell, ports, conn))
+        deck += [f"CL{i} o{i} 0 {b['load_ff']}f", f"CLX{i} ob{i} 0 {b['load_ff']}f"]
+        deck.append(f".meas tran q{i} INTEG i(V{pin}{i}) FROM={t_r * 0.5:.6e} TO={t_f:.6e}")
+        names.append(f"q{i}")
+    deck.append(f".tran {b['step_ps']}p {t_f:.6e} 0 {b['step_ps']}p")
+    out = ngspice(deck, run_dir, f"pincap_{corner_name}")
+    m = parse_meas(out, names)
+    caps = {pin: round(-m[f"q{i}"] / vdd * 1e15, 4) for i, pin in enumerate(pins)}
+    for pin, c in caps.items():
+        if not c > 0:
+            raise SignoffError(f"non-positive input capacitance {c} fF on {pin}")
+    leak = leakage(netlist, cell, corner_name, run_dir)
+    return caps, leak
+
+
+def leakage(netlist: Path, cell: str, corner_name: str, run_dir: Path) -> float:
+    """Mean static power (nW) over the eight evaluation states (constant sources, sampled
+    after 0.9 ns)."""
+    corner = spec.corners()[corner_name]
+    vdd = corner["vdd"]
+    ports = subckt_ports(netlist, cell)
+    deck = header(corner, [netlist], f"leakage {corner['lib']}")
+    names = []
+    k = 0
+    for s in (0, 1):
+        for a in (0, 1):
+            for bb in (0, 1):
+                lv = {"A": a, "Abar": 1 - a, "B": bb, "Bbar": 1 - bb, "S": s, "Sbar": 1 - s}
+                deck.append(f"VDD{k} vdd{k} 0 {vdd}")
+                deck.append(f"VSS{k} vss{k} 0 0")
+                conn = {"VDD": f"vdd{k}", "VSS": f"vss{k}", "O": f"o{k}", "Obar": f"ob{k}"}
+                for p, v in lv.items():
+                    conn[p] = f"{p.lower()}{k}"
+                    deck.append(f"V{p}{k} {p.lower()}{k} 0 {vdd * v}")
+                deck.append(instance(str(k), cell, ports, conn))
+                terms = [f"v(vdd{k})*i(VDD{k})"] + [f"v({p.lower()}{k})*i(V{p}{k})" for p in lv]
+                deck.append(f".meas tran p{k} FIND par('-({'+'.join(terms)})') AT=0.9n")
+                names.append(f"p{k}")
+                k += 1
+    deck.append(".tran 10p 1n")  # constant sources: the operating point, held for 1 ns
+    out = ngspice(deck, run_dir, f"leak_{corner_name}")
+    m = parse_meas(out, names)
+    vals = [m[n] * 1e9 for n in names]
+    return round(sum(vals) / len(vals), 6)
+
+
+def interp2(xs: list[float], ys: list[float], table: list[list[float]], x: float, y: float) -> float:
+    """Bilinear interpolation (and linear extrapolation) in a [x][y] table."""
+    def seg(v, axis):
+        if len(axis) == 1:
+            return 0, 0, 0.0
+        j = max(0, min(len(axis) - 2, next((k for k in range(len(axis) - 1) if v <= axis[k + 1]), len(axis) - 2)))
+        return j, j + 1, (v - axis[j]) / (axis[j + 1] - axis[j])
+    i0, i1, fx = seg(x, xs)
+    j0, j1, fy = seg(y, ys)
+    a = table[i0][j0] * (1 - fy) + table[i0][j1] * fy
+    b = table[i1][j0] * (1 - fy) + table[i1][j1] * fy
+    return a * (1 - fx) + b * fx
+
+
+def isclose_rel(a: float, b: float, rel: float) -> bool:
+    return math.isclose(a, b, rel_tol=rel, abs_tol=0.0)
+
+
+def copy_netlist(src: Path, dst: Path) -> Path:
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(src, dst)
+    return dst

@@ -1,0 +1,1465 @@
+"""Abstract and timing views of a leaf cell: LEF, Liberty and the Verilog specify block.
+
+LEF      write_lef(gds, cdl, out) / check_lef(committed, gds, cdl)
+         One MACRO (CLASS CORE, SITE omtile_tile) and the SITE itself, pins from the GDS pin
+         shapes (<Metal>.pin carrying a <Metal>.text label), obstructions from the remaining
+         drawn metal, size from prBoundary (must equal the spec template pitch).
+Liberty  write_liberty(char, out) / parse_liberty(path) / check_liberty(committed, regenerated)
+         One corner per file, from the characterisation JSON (ps, fF, fJ) into Liberty units
+         (ns, pF, pJ, nW); thresholds from spec [bench]; tolerances from spec [limits].
+specify  specify_text(lib_typ, lib_slow) / write_specify(model, ...) / check_specify(model, ...)
+         The block between the specify markers of the Verilog model: min:typ:max delays in ps,
+         interpolated bilinearly in the Liberty tables at spec [bench] input_slew_ps, load_ff.
+
+CLI: python -m omtile.signoff.views lef|liberty|specify|check ...   (exit 1: problems found,
+exit 2: a view could not be read or written).
+"""
+from __future__ import annotations
+
+import argparse
+import difflib
+import json
+import math
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+from .. import spec, tech
+
+
+class ViewError(RuntimeError):
+    """A view (or one of its inputs) is missing, empty or cannot be parsed or written."""
+
+
+# ================================================================================== shared
+
+SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
+CDL_DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+# metal layers searched for pin shapes and obstructions, bottom up (kit layer names, which are
+# also the kit tech LEF's routing layer names)
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+SITE_NAME = "omtile_tile"
+
+
+def _read_text(path: Path, what: str) -> str:
+    path = Path(path)
+    if not path.is_file():
+        raise ViewError(f"{what} {path.name}: file not found")
+    text = path.read_text()
+    if not text.strip():
+        raise ViewError(f"{what} {path.name}: file is empty")
+    return text
+
+
+def read_cdl_ports(cdl: Path, cell: str | None = None) -> tuple[str, list[tuple[str, str]]]:
+    """(subckt name, [(port, 'I'|'O'|'B'), ...]) in .SUBCKT order, directions from *.PININFO.
+
+    With cell given, that subcircuit; otherwise the file must hold exactly one.
+    """
+    text = _read_text(cdl, "CDL")
+    # join '+' continuation lines
+    lines: list[str] = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:]
+        else:
+            lines.append(s)
+    subckts: dict[str, tuple[list[str], dict[str, str]]] = {}
+    current = None
+    for s in lines:
+        low = s.lower()
+        if low.startswith(".subckt"):
+            toks = s.split()
+            if len(toks) < 2:
+                raise ViewError(f"CDL {Path(cdl).name}: .SUBCKT without a name")
+            ports = [t for t in toks[2:] if "=" not in t]
+            current = toks[1]
+            subckts[current] = (ports, {})
+        elif low.startswith(".ends"):
+            current = None
+        elif current and low.startswith("*.pininfo"):
+            for tok in s.split()[1:]:
+                if ":" not in tok:
+                    raise ViewError(f"CDL {Path(cdl).name}: bad *.PININFO entry {tok!r}")
+                name, d = tok.rsplit(":", 1)
+                subckts[current][1][name] = d.upper()
+    if cell is None:
+        if len(subckts) != 1:
+            raise ViewError(f"CDL {Path(cdl).name}: expected one .SUBCKT, found {len(subckts)}")
+        cell = next(iter(subckts))
+    if cell not in subckts:
+        raise ViewError(f"CDL {Path(cdl).name}: no .SUBCKT {cell}")
+    ports, info = subckts[cell]
+    if not ports:
+        raise ViewError(f"CDL {Path(cdl).name}: .SUBCKT {cell} has no ports")
+    out = []
+    for p in ports:
+        d = info.get(p)
+        if d not in CDL_DIRECTION:
+            raise ViewError(f"CDL {Path(cdl).name}: port {p} has no I/O/B direction in *.PININFO")
+        out.append((p, d))
+    return cell, out
+
+
+# ================================================================================== LEF
+
+def _kdb():
+    import klayout.db as kdb
+    return kdb
+
+
+def _decimals(dbu: float) -> int:
+    d = round(-math.log10(dbu))
+    if abs(10 ** -d - dbu) > 1e-12:
+        raise ViewError(f"database unit {dbu} is not a power of ten")
+    return max(d, 0)
+
+
+class _Gds:
+    """The facts the LEF is made of, read from the GDS (flattened top cell, dbu integers)."""
+
+    def __init__(self, gds: Path):
+        kdb = _kdb()
+        gds = Path(gds)
+        if not gds.is_file():
+            raise ViewError(f"GDS {gds.name}: file not found")
+        ly = kdb.Layout()
+        try:
+            ly.read(str(gds))
+        except RuntimeError as e:
+            raise ViewError(f"GDS {gds.name}: cannot be read: {e}") from None
+        tops = ly.top_cells()
+        if len(tops) != 1:
+            raise ViewError(f"GDS {gds.name}: expected one top cell, found {len(tops)}")
+        self.ly, self.top = ly, tops[0]
+        self.name = self.top.name
+        self.dbu = ly.dbu
+        self.decimals = _decimals(ly.dbu)
+
+    def region(self, name: str):
+        kdb = _kdb()
+        l, d = tech.layer(name)
+        li = self.ly.find_layer(l, d)
+        if li is None:
+            return kdb.Region()
+        r = kdb.Region(self.top.begin_shapes_rec(li))
+        r.merge()
+        return r
+
+    def texts(self, name: str) -> list[tuple[str, object]]:
+        kdb = _kdb()
+        l, d = tech.layer(name)
+        li = self.ly.find_layer(l, d)
+        if li is None:
+            return []
+        out = []
+        it = self.top.begin_shapes_rec(li)
+        while not it.at_end():
+            sh = it.shape()
+            if sh.is_text():
+                t = sh.text.transformed(it.trans())
+                out.append((t.string, kdb.Point(t.x, t.y)))
+            it.next()
+        return out
+
+    def boundary(self):
+        r = self.region("prBoundary.boundary")
+        polys = list(r.each())
+        if len(polys) != 1 or not polys[0].is_box():
+            raise ViewError(f"GDS {self.name}: prBoundary is not one rectangle ({len(polys)} shapes)")
+        return polys[0].bbox()
+
+    def pins(self) -> dict[str, dict[str, object]]:
+        """{port: {metal: Region of the pin shapes carrying that label}}.
+
+        A pin shape carries a label when the label's point lies inside or on the shape. A pin
+        shape with no label, or with two different labels, is an error.
+        """
+        kdb = _kdb()
+        out: dict[str, dict[str, object]] = {}
+        for m in METALS:
+            shapes = list(self.region(m + ".pin").each())
+            labels = self.texts(m + ".text")
+            for poly in shapes:
+                names = sorted({s for s, p in labels if poly.inside(p)})
+                if not names:
+                    raise ViewError(f"GDS {self.name}: {m}.pin shape at {poly.bbox()} carries no label")
+                if len(names) > 1:
+                    raise ViewError(f"GDS {self.name}: {m}.pin shape at {poly.bbox()} carries labels {names}")
+                out.setdefault(names[0], {}).setdefault(m, kdb.Region()).insert(poly)
+        for layers in out.values():
+            for r in layers.values():
+                r.merge()
+        return out
+
+
+def _rects(region, what: str) -> list[tuple[int, int, int, int]]:
+    """A merged Manhattan region as rectangles: horizontal slabs, then slabs of equal x span
+    stacked on each other joined, sorted."""
+    kdb = _kdb()
+    r = region.dup()
+    r.merge()
+    slabs = []
+    for p in r.decompose_trapezoids_to_region(kdb.Polygon.TD_htrapezoids).each():
+        if not p.is_box():
+            raise ViewError(f"{what}: shape {p} is not Manhattan; LEF RECTs cannot express it")
+        b = p.bbox()
+        slabs.append((b.left, b.bottom, b.right, b.top))
+    # join vertically abutting slabs of the same x span
+    slabs.sort(key=lambda b: (b[0], b[2], b[1]))
+    out: list[list[int]] = []
+    for b in slabs:
+        if out and out[-1][0] == b[0] and out[-1][2] == b[2] and out[-1][3] == b[1]:
+            out[-1][3] = b[3]
+        else:
+            out.append(list(b))
+    return sorted(tuple(b) for b in out)
+
+
+def lef_text(gds: Path, cdl: Path) -> str:
+    """The LEF view of the GDS's top cell, as text (see write_lef)."""
+    kdb = _kdb()
+    g = _Gds(gds)
+    cell, ports = read_cdl_ports(cdl, g.name)
+    t = spec.load()["template"]
+    nd = g.decimals
+
+    def f(v_dbu: int) -> str:
+        s = f"{v_dbu * g.dbu:.{nd}f}"
+        return "0." + "0" * nd if s == "-0." + "0" * nd else s
+
+    def fu(v_um: float) -> str:
+        return f(int(round(v_um / g.dbu)))
+
+    b = g.boundary()
+    if b.left != 0 or b.bottom != 0:
+        raise ViewError(f"{cell}: prBoundary starts at ({f(b.left)}, {f(b.bottom)}), not at the origin")
+    px, py = int(round(t["pitch_x"] / g.dbu)), int(round(t["pitch_y"] / g.dbu))
+    if (b.width(), b.height()) != (px, py):
+        raise ViewError(f"{cell}: prBoundary is {f(b.width())} x {f(b.height())}, "
+                        f"the template pitch is {fu(t['pitch_x'])} x {fu(t['pitch_y'])}")
+    pins = g.pins()
+    names = [p for p, _ in ports]
+    extra = sorted(set(pins) - set(names))
+    if extra:
+        raise ViewError(f"{cell}: pin labels {extra} are not ports of the CDL")
+    missing = [p for p in names if p not in pins]
+    if missing:
+        raise ViewError(f"{cell}: CDL ports {missing} have no pin shape in the GDS")
+
+    L = []
+    L.append(f"# {cell}: LEF view written by omtile.signoff.views from the layout and the schematic")
+    L.append(f"# ({Path(gds).name}, {Path(cdl).name}); pins are the <Metal>.pin shapes carrying the port label,")
+    L.append("# OBS is the remaining drawn metal.")
+    L.append("VERSION 5.8 ;")
+    L.append('BUSBITCHARS "[]" ;')
+    L.append('DIVIDERCHAR "/" ;')
+    L.append("UNITS")
+    L.append(f"  DATABASE MICRONS {int(round(1 / g.dbu))} ;")
+    L.append("END UNITS")
+    L.append("")
+    L.append(f"SITE {SITE_NAME}")
+    L.append("  CLASS CORE ;")
+    L.append("  SYMMETRY Y ;")
+    L.append(f"  SIZE {f(px)} BY {f(py)} ;")
+    L.append(f"END {SITE_NAME}")
+    L.append("")
+    L.append(f"MACRO {cell}")
+    L.append("  CLASS CORE ;")
+    L.append(f"  ORIGIN {f(0)} {f(0)} ;")
+    L.append(f"  FOREIGN {cell} {f(0)} {f(0)} ;")
+    L.append(f"  SIZE {f(b.width())} BY {f(b.height())} ;")
+    L.append("  SYMMETRY X Y ;")
+    L.append(f"  SITE {SITE_NAME} ;")
+    pin_union = {m: kdb.Region() for m in METALS}
+    for name, d in ports:
+        use = SUPPLY_USE.get(name, "SIGNAL")
+        L.append(f"  PIN {name}")
+        L.append(f"    DIRECTION {CDL_DIRECTION[d]} ;")
+        L.append(f"    USE {use} ;")
+        if use != "SIGNAL":
+            L.append("    SHAPE ABUTMENT ;")
+        L.append("    PORT")
+        for m in METALS:
+            r = pins[name].get(m)
+            if r is None or r.is_empty():
+                continue
+            pin_union[m] += r
+            L.append(f"      LAYER {m} ;")
+            for x0, y0, x1, y1 in _rects(r, f"{cell} pin {name} on {m}"):
+                L.append(f"        RECT {f(x0)} {f(y0)} {f(x1)} {f(y1)} ;")
+        L.append("    END")
+        L.append(f"  END {name}")
+    obs = []
+    for m in METALS:
+        r = g.region(m) - pin_union[m]
+        if r.is_empty():
+            continue
+        obs.append(f"    LAYER {m} ;")
+        for x0, y0, x1, y1 in _rects(r, f"{cell} obstruction on {m}"):
+            obs.append(f"      RECT {f(x0)} {f(y0)} {f(x1)} {f(y1)} ;")
+    if obs:
+        L.append("  OBS")
+        L.extend(obs)
+        L.append("  END")
+    L.append(f"END {cell}")
+    L.append("")
+    L.append("END LIBRARY")
+    return "\n".join(L) + "\n"
+
+
+def write_lef(gds: Path, cdl: Path, out: Path) -> Path:
+    """Write the LEF 5.8 view (SITE omtile_tile + MACRO) of the GDS's top cell to out."""
+    text = lef_text(gds, cdl)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+def _lef_tokens(text: str) -> list[tuple[str, int]]:
+    """(token, line number); comments (# to end of line) dropped, ';' its own token."""
+    toks = []
+    for n, line in enumerate(text.splitlines(), 1):
+        i = 0
+        while i < len(line):
+            c = line[i]
+            if c.isspace():
+                i += 1
+            elif c == "#":
+                break
+            elif c == '"':
+                j = line.find('"', i + 1)
+                if j < 0:
+                    raise ViewError(f"LEF line {n}: unterminated string")
+                toks.append((line[i:j + 1], n))
+                i = j + 1
+            elif c == ";":
+                toks.append((";", n))
+                i += 1
+            else:
+                j = i
+                while j < len(line) and not line[j].isspace() and line[j] not in ';#"':
+                    j += 1
+                toks.append((line[i:j], n))
+                i = j
+    return toks
+
+
+def parse_lef(path: Path) -> dict:
+    """Parse the LEF subset write_lef produces.
+
+    Returns {"sites": {name: {"class", "size"}}, "macros": {name: {"class", "origin", "size",
+    "site", "symmetry", "pins": {name: {"direction", "use", "rects": [(layer, x0, y0, x1, y1)]}},
+    "obs": [(layer, x0, y0, x1, y1)]}}}. Raises ViewError on a missing, empty or garbled file.
+    """
+    path = Path(path)
+    text = _read_text(path, "LEF")
+    toks = _lef_tokens(text)
+    pos = 0
+
+    def err(msg: str):
+        line = toks[pos][1] if pos < len(toks) else (toks[-1][1] if toks else 0)
+        raise ViewError(f"LEF {path.name} line {line}: {msg}")
+
+    def statement() -> list[str]:
+        nonlocal pos
+        out = []
+        while pos < len(toks) and toks[pos][0] != ";":
+            out.append(toks[pos][0])
+            pos += 1
+        if pos >= len(toks):
+            err("statement without ';' (truncated file?)")
+        pos += 1
+        return out
+
+    def peek() -> str:
+        if pos >= len(toks):
+            err("unexpected end of file (missing END?)")
+        return toks[pos][0]
+
+    def take() -> str:
+        nonlocal pos
+        t = peek()
+        pos += 1
+        return t
+
+    def num(s: str) -> float:
+        try:
+            v = float(s)
+        except ValueError:
+            err(f"{s!r} is not a number")
+        if not math.isfinite(v):
+            err(f"{s!r} is not a finite number")
+        return v
+
+    def end(name: str | None):
+        take()  # END
+        if name is not None:
+            got = take()
+            if got != name:
+                err(f"END {got} closes {name}")
+
+    def geometry(owner: str) -> list[tuple]:
+        out, layer = [], None
+        while peek() != "END":
+            st = statement()
+            if not st:
+                err(f"empty statement in {owner}")
+            if st[0] == "LAYER" and len(st) == 2:
+                layer = st[1]
+            elif st[0] == "RECT":
+                if layer is None:
+                    err(f"RECT before LAYER in {owner}")
+                if len(st) != 5:
+                    err(f"RECT in {owner} needs four numbers")
+                x0, y0, x1, y1 = (num(v) for v in st[1:])
+                if x1 < x0 or y1 < y0:
+                    err(f"RECT in {owner} has its corners swapped")
+                out.append((layer, x0, y0, x1, y1))
+            else:
+                err(f"{st[0]} not supported in {owner}")
+        end(None)
+        return out
+
+    def pin_block(name: str) -> dict:
+        p = {"direction": None, "use": None, "rects": []}
+        while True:
+            t = peek()
+            if t == "END" and pos + 1 < len(toks) and toks[pos + 1][0] == name:
+                end(name)
+                return p
+            if t == "PORT":
+                take()
+                p["rects"].extend(geometry(f"PIN {name}"))
+                continue
+            st = statement()
+            if st and st[0] == "DIRECTION" and len(st) == 2:
+                p["direction"] = st[1]
+            elif st and st[0] == "USE" and len(st) == 2:
+                p["use"] = st[1]
+            elif st and st[0] in ("SHAPE",):
+                p["shape"] = st[1:]
+            else:
+                err(f"unsupported statement {' '.join(st)!r} in PIN {name}")
+
+    def simple_block(kind: str, name: str) -> dict:
+        d: dict = {}
+        while True:
+            t = peek()
+            if t == "END" and pos + 1 < len(toks) and toks[pos + 1][0] == name:
+                end(name)
+                return d
+            if kind == "MACRO" and t == "PIN":
+                take()
+                pname = take()
+                if pname in d.setdefault("pins", {}):
+                    err(f"PIN {pname} twice")
+                d["pins"][pname] = pin_block(pname)
+                continue
+            if kind == "MACRO" and t == "OBS":
+                take()
+                d.setdefault("obs", []).extend(geometry("OBS"))
+                continue
+            st = statement()
+            if not st:
+                err(f"empty statement in {kind} {name}")
+            key = st[0]
+            if key == "SIZE":
+                if len(st) != 4 or st[2] != "BY":
+                    err(f"SIZE in {kind} {name} is not 'SIZE w BY h'")
+                d["size"] = (num(st[1]), num(st[3]))
+            elif key == "ORIGIN" and len(st) == 3:
+                d["origin"] = (num(st[1]), num(st[2]))
+            elif key == "FOREIGN" and len(st) in (2, 4):
+                d["foreign"] = st[1]
+            elif key == "CLASS" and len(st) >= 2:
+                d["class"] = " ".join(st[1:])
+            elif key == "SYMMETRY":
+                d["symmetry"] = st[1:]
+            elif key == "SITE" and len(st) == 2:
+                d["site"] = st[1]
+            else:
+                err(f"unsupported statement {' '.join(st)!r} in {kind} {name}")
+
+    if not toks:
+        raise ViewError(f"LEF {path.name}: no statements")
+    out = {"sites": {}, "macros": {}, "version": None}
+    ended = False
+    while pos < len(toks):
+        t = peek()
+        if ended:
+            err(f"text after END LIBRARY: {t!r}")
+        if t == "END":
+            take()
+            if take() != "LIBRARY":
+                err("END outside a block")
+            ended = True
+        elif t == "UNITS":
+            take()
+            while peek() != "END":
+                st = statement()
+                if len(st) == 3 and st[0] == "DATABASE" and st[1] == "MICRONS":
+                    out["database_microns"] = num(st[2])
+                else:
+                    err(f"unsupported statement {' '.join(st)!r} in UNITS")
+            end("UNITS")
+        elif t in ("SITE", "MACRO"):
+            take()
+            name = take()
+            if name == ";":
+                err(f"{t} without a name")
+            block = simple_block(t, name)
+            out["sites" if t == "SITE" else "macros"][name] = block
+        else:
+            st = statement()
+            if st and st[0] == "VERSION" and len(st) == 2:
+                out["version"] = st[1]
+            elif st and st[0] in ("BUSBITCHARS", "DIVIDERCHAR") and len(st) == 2:
+                out[st[0].lower()] = st[1]
+            else:
+                err(f"unsupported statement {' '.join(st)!r}")
+    if not ended:
+        raise ViewError(f"LEF {path.name}: no END LIBRARY (truncated file?)")
+    if not out["macros"]:
+        raise ViewError(f"LEF {path.name}: no MACRO")
+    for mname, m in out["macros"].items():
+        if "size" not in m:
+            raise ViewError(f"LEF {path.name}: MACRO {mname} has no SIZE")
+        m.setdefault("pins", {})
+        m.setdefault("obs", [])
+    return out
+
+
+def _normalised_lines(text: str, comment: str | None = "#") -> list[tuple[int, str]]:
+    """(line number, text with the comment dropped and whitespace normalised), blank lines out."""
+    out = []
+    for n, line in enumerate(text.splitlines(), 1):
+        if comment:
+            line = line.split(comment, 1)[0]
+        s = " ".join(line.split())
+        if s:
+            out.append((n, s))
+    return out
+
+
+def _first_differences(committed: str, regenerated: str, what: str, limit: int = 3,
+                       comment: str | None = "#") -> list[str]:
+    a, b = _normalised_lines(committed, comment), _normalised_lines(regenerated, comment)
+    sa, sb = [s for _, s in a], [s for _, s in b]
+    if sa == sb:
+        return []
+    out = []
+    ops = [op for op in difflib.SequenceMatcher(None, sa, sb, autojunk=False).get_opcodes() if op[0] != "equal"]
+    for tag, i0, i1, j0, j1 in ops[:limit]:
+        line = a[i0][0] if i0 < len(a) else (a[-1][0] + 1 if a else 1)
+        old = " | ".join(sa[i0:i1][:2]) or "(nothing)"
+        new = " | ".join(sb[j0:j1][:2]) or "(nothing)"
+        out.append(f"diff: {what} differs from the regenerated one at committed line {line}: "
+                   f"committed {old!r}, regenerated {new!r}")
+    if len(ops) > limit:
+        out.append(f"diff: ... and {len(ops) - limit} more differing blocks")
+    return out
+
+
+def check_lef(committed: Path, gds: Path, cdl: Path) -> list[str]:
+    """Problems of the committed LEF against the GDS and CDL (empty list: none).
+
+    (a) 'diff:' text differs from a freshly regenerated LEF (comments dropped, whitespace
+        normalised); (b) 'pin <P>:' a PIN RECT not inside the GDS pin shapes of that layer carrying
+        the label <P>; (c) 'size:' MACRO or SITE size differs from the template pitch;
+    (d) 'ports:' a CDL port without a PIN, a PIN that is no port, or a wrong DIRECTION/USE.
+    Raises ViewError when the committed LEF is missing, empty or garbled, or the GDS/CDL unusable.
+    """
+    kdb = _kdb()
+    committed = Path(committed)
+    lef = parse_lef(committed)
+    text = committed.read_text()
+    problems: list[str] = []
+    g = _Gds(gds)
+    cell, ports = read_cdl_ports(cdl, g.name)
+    t = spec.load()["template"]
+    dbu = g.dbu
+
+    # (a)
+    problems += _first_differences(text, lef_text(gds, cdl), f"LEF {committed.name}")
+
+    if cell not in lef["macros"]:
+        problems.append(f"ports: LEF has no MACRO {cell} (has {sorted(lef['macros'])})")
+        return problems
+    m = lef["macros"][cell]
+
+    # (b)
+    pins = g.pins()
+
+    def u(v: float) -> int:
+        return int(round(v / dbu))
+
+    for pname, p in m["pins"].items():
+        if not p["rects"]:
+            problems.append(f"pin {pname}: no RECT")
+        for layer, x0, y0, x1, y1 in p["rects"]:
+            shapes = pins.get(pname, {}).get(layer)
+            rect = f"{layer} RECT {x0:g} {y0:g} {x1:g} {y1:g}"
+            if shapes is None or shapes.is_empty():
+                problems.append(f"pin {pname}: {rect}: the GDS has no {layer}.pin shape labelled {pname}")
+                continue
+            outside = kdb.Region(kdb.Box(u(x0), u(y0), u(x1), u(y1))) - shapes
+            if not outside.is_empty():
+                problems.append(f"pin {pname}: {rect} is not inside the {layer}.pin shape(s) labelled "
+                                f"{pname} (outside part {outside.bbox()} dbu)")
+
+    # (c)
+    want = (u(t["pitch_x"]), u(t["pitch_y"]))
+    for kind, name, block in [("MACRO", cell, m)] + [("SITE", SITE_NAME, lef["sites"].get(SITE_NAME))]:
+        if block is None:
+            problems.append(f"size: LEF has no SITE {SITE_NAME}")
+            continue
+        if "size" not in block:
+            problems.append(f"size: {kind} {name} has no SIZE")
+            continue
+        got = (u(block["size"][0]), u(block["size"][1]))
+        if got != want:
+            problems.append(f"size: {kind} {name} SIZE {block['size'][0]:g} BY {block['size'][1]:g} is not the "
+                            f"template pitch {t['pitch_x']:g} BY {t['pitch_y']:g}")
+    if m.get("site") != SITE_NAME:
+        problems.append(f"size: MACRO {cell} is not on SITE {SITE_NAME} (SITE {m.get('site')})")
+
+    # (d)
+    names = [p for p, _ in ports]
+    for pname, d in ports:
+        if pname not in m["pins"]:
+            problems.append(f"ports: CDL port {pname} has no PIN in the LEF")
+            continue
+        p = m["pins"][pname]
+        if p["direction"] != CDL_DIRECTION[d]:
+            problems.append(f"ports: PIN {pname} DIRECTION {p['direction']}, the CDL says {CDL_DIRECTION[d]}")
+        use = SUPPLY_USE.get(pname, "SIGNAL")
+        if p["use"] != use:
+            problems.append(f"ports: PIN {pname} USE {p['use']}, expected {use}")
+    for pname in m["pins"]:
+        if pname not in names:
+            problems.append(f"ports: PIN {pname} is not a port of the CDL")
+    return problems
+
+
+# ================================================================================== Liberty
+
+TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+TABLE_GROUPS = TIME_TABLES + POWER_TABLES
+TEMPLATE_GROUPS = ("lu_table_template", "power_lut_template")
+# attributes whose value must be a number
+NUMERIC_ATTRS = {
+    "area", "cell_leakage_power", "capacitance", "max_capacitance", "min_capacitance",
+    "rise_capacitance", "fall_capacitance", "nom_process", "nom_voltage", "nom_temperature",
+    "process", "voltage", "temperature", "value", "slew_derate_from_library",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+}
+# output functions of the cells this writer knows (Liberty syntax; S and Sbar complementary in
+# evaluation, see cells/omtile_plb/omtile_plb.cdl)
+FUNCTIONS = {
+    "omtile_plb": {"O": "(!S&A)|(S&B)", "Obar": "(!S&Abar)|(S&Bbar)"},
+}
+# Liberty's process scale factor of the nominal process (no process derating)
+NOMINAL_PROCESS_FACTOR = 1
+DELAY_TEMPLATE = "omtile_delay_{n}x{m}"
+POWER_TEMPLATE = "omtile_energy_{n}x{m}"
+
+
+def _g(v: float) -> str:
+    """Liberty number format: 6 significant digits, no '-0'."""
+    s = f"{v:.6g}"
+    return "0" if s in ("-0", "0") else s
+
+
+def _finite(v, what: str) -> float:
+    try:
+        f = float(v)
+    except (TypeError, ValueError):
+        raise ViewError(f"characterisation: {what} = {v!r} is not a number") from None
+    if not math.isfinite(f):
+        raise ViewError(f"characterisation: {what} = {v!r} is not finite")
+    return f
+
+
+def _validate_char(char: dict) -> None:
+    need = ["cell", "corner", "process", "vdd", "temp", "liberty_name", "area_um2", "slews_ps",
+            "loads_ff", "pin_cap_ff", "arcs", "leakage_nw"]
+    missing = [k for k in need if k not in char]
+    if missing:
+        raise ViewError(f"characterisation: keys {missing} missing")
+    s = spec.load()
+    if char["cell"] not in FUNCTIONS:
+        raise ViewError(f"characterisation: no output functions known for cell {char['cell']}")
+    corners = s["corners"]
+    if char["corner"] not in corners:
+        raise ViewError(f"characterisation: corner {char['corner']} is not a spec corner")
+    c = corners[char["corner"]]
+    for key, ck in (("liberty_name", "liberty"), ("process", "lib")):
+        if char[key] != c[ck]:
+            raise ViewError(f"characterisation: {key} {char[key]!r} but spec corner {char['corner']} "
+                            f"has {ck} {c[ck]!r}")
+    for key, ck in (("vdd", "vdd"), ("temp", "temp")):
+        if abs(_finite(char[key], key) - c[ck]) > 1e-9 * max(1.0, abs(c[ck])):
+            raise ViewError(f"characterisation: {key} {char[key]} but spec corner {char['corner']} has {c[ck]}")
+    b = s["bench"]
+    for key in ("slews_ps", "loads_ff"):
+        got = [_finite(v, key) for v in char[key]]
+        if len(got) != len(b[key]) or any(abs(x - y) > 1e-9 * max(1.0, abs(y)) for x, y in zip(got, b[key])):
+            raise ViewError(f"characterisation: {key} {got} but spec bench has {b[key]}")
+        if any(y <= x for x, y in zip(got, got[1:])):
+            raise ViewError(f"characterisation: {key} not increasing")
+    n, m = len(char["slews_ps"]), len(char["loads_ff"])
+    outputs = FUNCTIONS[char["cell"]]
+    inputs = [p for p in s["plb"]["ports"] if p not in outputs and p not in SUPPLY_USE] \
+        if char["cell"] == s["plb"]["name"] else list(char["pin_cap_ff"])
+    if sorted(char["pin_cap_ff"]) != sorted(inputs):
+        raise ViewError(f"characterisation: pin_cap_ff has pins {sorted(char['pin_cap_ff'])}, "
+                        f"expected {sorted(inputs)}")
+    for p, v in char["pin_cap_ff"].items():
+        _finite(v, f"pin_cap_ff[{p}]")
+    _finite(char["area_um2"], "area_um2")
+    _finite(char["leakage_nw"], "leakage_nw")
+    seen = set()
+    for k, a in enumerate(char["arcs"]):
+        for key in ("related_pin", "pin", "timing_sense", "when") + TIME_TABLES + ("rise_energy_fj", "fall_energy_fj"):
+            if key not in a:
+                raise ViewError(f"characterisation: arc {k} has no {key}")
+        if a["pin"] not in outputs:
+            raise ViewError(f"characterisation: arc {k} ends on {a['pin']}, not an output")
+        if a["related_pin"] not in char["pin_cap_ff"]:
+            raise ViewError(f"characterisation: arc {k} starts on {a['related_pin']}, not an input")
+        arc_id = (a["related_pin"], a["pin"], a["when"])
+        if arc_id in seen:
+            raise ViewError(f"characterisation: arc {arc_id} twice")
+        seen.add(arc_id)
+        for key in TIME_TABLES + ("rise_energy_fj", "fall_energy_fj"):
+            tab = a[key]
+            if not isinstance(tab, list) or len(tab) != n or any(not isinstance(r, list) or len(r) != m for r in tab):
+                raise ViewError(f"characterisation: arc {a['related_pin']}->{a['pin']} {key} is not {n} x {m}")
+            for i, r in enumerate(tab):
+                for j, v in enumerate(r):
+                    _finite(v, f"arc {a['related_pin']}->{a['pin']} {key}[{i}][{j}]")
+    for o in outputs:
+        if not any(a["pin"] == o for a in char["arcs"]):
+            raise ViewError(f"characterisation: no arc ends on output {o}")
+
+
+def liberty_text(char: dict) -> str:
+    """The Liberty library of one corner as text (see write_liberty)."""
+    _validate_char(char)
+    s = spec.load()
+    b = s["bench"]
+    cell = char["cell"]
+    name = f"omtile_{char['liberty_name']}"
+    n, m = len(char["slews_ps"]), len(char["loads_ff"])
+    dt, pt = DELAY_TEMPLATE.format(n=n, m=m), POWER_TEMPLATE.format(n=n, m=m)
+    idx1 = ", ".join(_g(v * 1e-3) for v in char["slews_ps"])      # ps -> ns
+    idx2 = ", ".join(_g(v * 1e-3) for v in char["loads_ff"])      # fF -> pF
+    outputs = FUNCTIONS[cell]
+    run = char.get("run", {})
+    L: list[str] = []
+    L.append(f"/* {cell}, corner {char['corner']} ({char['process']}, {_g(char['vdd'])} V, {_g(char['temp'])} C):")
+    L.append("   Liberty view written by omtile.signoff.views from the characterisation results.")
+    stamp = [f"{k} {run[k]}" for k in sorted(run) if str(run[k]).strip()]
+    if stamp:
+        L.append("   characterisation run: " + ", ".join(stamp).replace("*/", "* /"))
+    L.append("   Units: time ns, capacitance pF, internal energy pJ, leakage nW. */")
+    L.append(f"library ({name}) {{")
+    L.append("  delay_model : table_lookup;")
+    L.append('  time_unit : "1ns";')
+    L.append('  voltage_unit : "1V";')
+    L.append('  current_unit : "1mA";')
+    L.append('  leakage_power_unit : "1nW";')
+    L.append('  pulling_resistance_unit : "1kohm";')
+    L.append("  capacitive_load_unit (1,pf);")
+    L.append(f"  nom_process : {_g(NOMINAL_PROCESS_FACTOR)};")
+    L.append(f"  nom_voltage : {_g(char['vdd'])};")
+    L.append(f"  nom_temperature : {_g(char['temp'])};")
+    for edge in ("rise", "fall"):
+        L.append(f"  slew_lower_threshold_pct_{edge} : {_g(100 * b['slew_lo'])};")
+        L.append(f"  slew_upper_threshold_pct_{edge} : {_g(100 * b['slew_hi'])};")
+    for edge in ("rise", "fall"):
+        L.append(f"  input_threshold_pct_{edge} : {_g(100 * b['delay_th'])};")
+        L.append(f"  output_threshold_pct_{edge} : {_g(100 * b['delay_th'])};")
+    L.append("  slew_derate_from_library : 1;")
+    L.append(f"  operating_conditions ({char['liberty_name']}) {{")
+    L.append(f"    process : {_g(NOMINAL_PROCESS_FACTOR)};")
+    L.append(f'    process_label : "{char["process"]}";')
+    L.append(f"    temperature : {_g(char['temp'])};")
+    L.append(f"    voltage : {_g(char['vdd'])};")
+    L.append("  }")
+    L.append(f"  default_operating_conditions : {char['liberty_name']};")
+    L.append(f"  lu_table_template ({dt}) {{")
+    L.append("    variable_1 : input_net_transition;")
+    L.append("    variable_2 : total_output_net_capacitance;")
+    L.append(f'    index_1 ("{idx1}");')
+    L.append(f'    index_2 ("{idx2}");')
+    L.append("  }")
+    L.append(f"  power_lut_template ({pt}) {{")
+    L.append("    variable_1 : input_transition_time;")
+    L.append("    variable_2 : total_output_net_capacitance;")
+    L.append(f'    index_1 ("{idx1}");')
+    L.append(f'    index_2 ("{idx2}");')
+    L.append("  }")
+    L.append(f"  cell ({cell}) {{")
+    L.append(f"    area : {_g(char['area_um2'])};")
+    L.append(f"    cell_leakage_power : {_g(char['leakage_nw'])};")
+
+    def table(kind: str, template: str, values, scale: float, ind: str):
+        L.append(f"{ind}{kind} ({template}) {{")
+        L.append(f'{ind}  index_1 ("{idx1}");')
+        L.append(f'{ind}  index_2 ("{idx2}");')
+        L.append(f"{ind}  values ( \\")
+        rows = ['"' + ", ".join(_g(v * scale) for v in r) + '"' for r in values]
+        for k, r in enumerate(rows):
+            L.append(f"{ind}    {r}{', ' if k < len(rows) - 1 else ' '}\\")
+        L.append(f"{ind}  );")
+        L.append(f"{ind}}}")
+
+    ports = s["plb"]["ports"] if cell == s["plb"]["name"] else list(char["pin_cap_ff"]) + list(outputs)
+    for p in ports:
+        if p in char["pin_cap_ff"]:
+            L.append(f"    pin ({p}) {{")
+            L.append("      direction : input;")
+            L.append(f"      capacitance : {_g(char['pin_cap_ff'][p] * 1e-3)};")   # fF -> pF
+            L.append("    }")
+        elif p in outputs:
+            L.append(f"    pin ({p}) {{")
+            L.append("      direction : output;")
+            L.append(f'      function : "{outputs[p]}";')
+            L.append(f"      max_capacitance : {_g(char['loads_ff'][-1] * 1e-3)};")
+            arcs = [a for a in char["arcs"] if a["pin"] == p]
+            for a in arcs:
+                L.append("      timing () {")
+                L.append(f'        related_pin : "{a["related_pin"]}";')
+                L.append(f"        timing_sense : {a['timing_sense']};")
+                L.append("        timing_type : combinational;")
+                L.append(f'        when : "{a["when"]}";')
+                for kind in TIME_TABLES:
+                    table(kind, dt, a[kind], 1e-3, "        ")                # ps -> ns
+                L.append("      }")
+            for a in arcs:
+                L.append("      internal_power () {")
+                L.append(f'        related_pin : "{a["related_pin"]}";')
+                L.append(f'        when : "{a["when"]}";')
+                table("rise_power", pt, a["rise_energy_fj"], 1e-3, "        ")  # fJ -> pJ
+                table("fall_power", pt, a["fall_energy_fj"], 1e-3, "        ")
+                L.append("      }")
+            L.append("    }")
+    L.append("  }")
+    L.append("}")
+    return "\n".join(L) + "\n"
+
+
+def write_liberty(char: dict, out: Path) -> Path:
+    """Write the Liberty library of one corner from its characterisation dict (JSON format of
+    the characterisation step: ps, fF, fJ, nW) to out."""
+    text = liberty_text(char)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+_LIB_PUNCT = set("{}():;,")
+
+
+def _lib_tokens(text: str, name: str) -> list[tuple[str, int]]:
+    toks = []
+    i, n, line = 0, len(text), 1
+    while i < n:
+        c = text[i]
+        if c == "\n":
+            line += 1
+            i += 1
+        elif c.isspace():
+            i += 1
+        elif c == "\\" and i + 1 < n and text[i + 1] in "\r\n":
+            i += 1                          # line continuation
+        elif text.startswith("/*", i):
+            j = text.find("*/", i + 2)
+            if j < 0:
+                raise ViewError(f"Liberty {name} line {line}: unterminated comment")
+            line += text.count("\n", i, j)
+            i = j + 2
+        elif text.startswith("//", i):
+            j = text.find("\n", i)
+            i = n if j < 0 else j
+        elif c == '"':
+            j = i + 1
+            while j < n and text[j] != '"':
+                j += 1
+            if j >= n:
+                raise ViewError(f"Liberty {name} line {line}: unterminated string")
+            s = text[i + 1:j].replace("\\\n", "").replace("\\\r\n", "")
+            toks.append(('"' + s + '"', line))
+            line += text.count("\n", i, j)
+            i = j + 1
+        elif c in _LIB_PUNCT:
+            toks.append((c, line))
+            i += 1
+        else:
+            j = i
+            while j < n and not text[j].isspace() and text[j] not in _LIB_PUNCT and text[j] != '"':
+                j += 1
+            toks.append((text[i:j], line))
+            i = j
+    return toks
+
+
+def _unq(s: str) -> str:
+    return s[1:-1] if len(s) >= 2 and s[0] == '"' and s[-1] == '"' else s
+
+
+def _numbers(s: str, what: str, err) -> list[float]:
+    out = []
+    for part in _unq(s).split(","):
+        part = part.strip()
+        if not part:
+            err(f"{what}: empty number")
+        try:
+            v = float(part)
+        except ValueError:
+            err(f"{what}: {part!r} is not a number")
+        if not math.isfinite(v):
+            err(f"{what}: {part!r} is not finite")
+        out.append(v)
+    return out
+
+
+def parse_liberty(path: Path) -> dict:
+    """Parse the Liberty subset write_liberty produces into a group tree.
+
+    Group: {"type", "args": [str], "attrs": {name: str | float}, "complex": {name: [[str]]},
+    "groups": [group], "line"}; numeric attributes (NUMERIC_ATTRS) are floats; tables get
+    "index_1", "index_2" (lists of floats, from the table or its template) and "values" (rows of
+    floats). Raises ViewError on a missing, empty or garbled file: unbalanced braces, a table
+    whose rows do not match its indices, a number that does not parse.
+    """
+    path = Path(path)
+    text = _read_text(path, "Liberty")
+    toks = _lib_tokens(text, path.name)
+    pos = 0
+
+    def err(msg: str):
+        line = toks[min(pos, len(toks) - 1)][1] if toks else 0
+        raise ViewError(f"Liberty {path.name} line {line}: {msg}")
+
+    def peek() -> str:
+        if pos >= len(toks):
+            err("unexpected end of file (unbalanced braces?)")
+        return toks[pos][0]
+
+    def take() -> str:
+        nonlocal pos
+        t = peek()
+        pos += 1
+        return t
+
+    def expect(t: str):
+        got = take()
+        if got != t:
+            err(f"expected {t!r}, found {got!r}")
+
+    def body(group: dict):
+        while True:
+            t = peek()
+            if t == "}":
+                take()
+                return
+            statement(group)
+
+    def statement(group: dict):
+        name_line = toks[pos][1] if pos < len(toks) else 0
+        name = take()
+        if name in _LIB_PUNCT or name.startswith('"'):
+            err(f"expected an attribute or group name, found {name!r}")
+        t = take()
+        if t == ":":
+            # a simple attribute: one line, ended by ';'
+            parts = []
+            while peek() not in (";", "}", "{", ":") and toks[pos][1] == name_line:
+                parts.append(take())
+            if peek() != ";":
+                err(f"attribute {name} not ended by ';'")
+            take()
+            if not parts:
+                err(f"attribute {name} has no value")
+            val = " ".join(parts)
+            if name in NUMERIC_ATTRS:
+                v = _numbers(val, name, err)
+                if len(v) != 1:
+                    err(f"attribute {name} is not one number")
+                group["attrs"][name] = v[0]
+            else:
+                group["attrs"][name] = _unq(val)
+        elif t == "(":
+            args: list[str] = []
+            cur: list[str] = []
+            while True:
+                a = take()
+                if a == ")":
+                    break
+                if a == ",":
+                    args.append(" ".join(cur))
+                    cur = []
+                elif a in "{};:(" and len(a) == 1:
+                    err(f"unexpected {a!r} in the arguments of {name}")
+                else:
+                    cur.append(a)
+            if cur or args:
+                args.append(" ".join(cur))
+            nxt = peek()
+            if nxt == "{":
+                take()
+                g = {"type": name, "args": [_unq(a) for a in args], "attrs": {}, "complex": {},
+                     "groups": [], "line": toks[pos - 1][1]}
+                body(g)
+                group["groups"].append(g)
+            elif nxt == ";":
+                take()
+                group["complex"].setdefault(name, []).append(args)
+            else:
+                err(f"{name}(...) followed by {nxt!r}")
+        else:
+            err(f"{name} followed by {t!r}")
+
+    if not toks:
+        raise ViewError(f"Liberty {path.name}: no statements")
+    root = {"type": "", "args": [], "attrs": {}, "complex": {}, "groups": [], "line": 0}
+    while pos < len(toks):
+        if peek() == "}":
+            err("'}' without a group (unbalanced braces)")
+        statement(root)
+    libs = [g for g in root["groups"] if g["type"] == "library"]
+    if len(libs) != 1 or len(root["groups"]) != 1 or root["attrs"] or root["complex"]:
+        raise ViewError(f"Liberty {path.name}: expected exactly one library group at the top")
+    lib = libs[0]
+    if len(lib["args"]) != 1:
+        raise ViewError(f"Liberty {path.name}: library needs one name")
+    _finish_tables(lib, path.name)
+    return lib
+
+
+def _finish_tables(lib: dict, name: str) -> None:
+    """Parse index_1/index_2/values of templates and tables, check table shapes."""
+    def err(g, msg):
+        raise ViewError(f"Liberty {name} line {g['line']}: {msg}")
+
+    def nums(g, key) -> list[list[float]] | None:
+        if key not in g["complex"]:
+            return None
+        entries = g["complex"][key]
+        if len(entries) != 1:
+            err(g, f"{g['type']} has {key} {len(entries)} times")
+        rows = []
+        for a in entries[0]:
+            rows.append(_numbers(a, f"{g['type']} {key}", lambda m: err(g, m)))
+        return rows
+
+    templates = {}
+    for g in lib["groups"]:
+        if g["type"] in TEMPLATE_GROUPS:
+            if len(g["args"]) != 1:
+                err(g, f"{g['type']} needs one name")
+            for k in ("index_1", "index_2"):
+                v = nums(g, k)
+                if v is not None:
+                    if len(v) != 1:
+                        err(g, f"{g['type']} {k} is not one list")
+                    g[k] = v[0]
+            templates[g["args"][0]] = g
+
+    def walk(g):
+        for c in g["groups"]:
+            if c["type"] in TABLE_GROUPS and "values" not in c["complex"]:
+                err(c, f"{c['type']} has no values")
+            if "values" in c["complex"]:
+                tname = c["args"][0] if c["args"] else ""
+                if tname == "scalar":
+                    # Liberty's built-in template: one value, no index
+                    rows = nums(c, "values")
+                    if len(rows) != 1 or len(rows[0]) != 1:
+                        err(c, f"{c['type']} (scalar) needs exactly one value")
+                    c["values"], c["template"] = rows, None
+                    walk(c)
+                    continue
+                tpl = templates.get(tname)
+                if tname and tpl is None:
+                    err(c, f"{c['type']} uses unknown template {tname}")
+                for k in ("index_1", "index_2"):
+                    v = nums(c, k)
+                    if v is not None:
+                        if len(v) != 1:
+                            err(c, f"{c['type']} {k} is not one list")
+                        c[k] = v[0]
+                    elif tpl is not None and k in tpl:
+                        c[k] = tpl[k]
+                rows = nums(c, "values")
+                if "index_1" not in c:
+                    err(c, f"{c['type']} has no index_1")
+                if "index_2" not in c:
+                    # one-dimensional table: one row along index_1
+                    if len(rows) != 1 or len(rows[0]) != len(c["index_1"]):
+                        err(c, f"{c['type']}: one-dimensional table of {sum(map(len, rows))} values in "
+                               f"{len(rows)} rows, index_1 has {len(c['index_1'])} entries")
+                    c["values"] = rows
+                    c["template"] = tpl
+                    walk(c)
+                    continue
+                if len(rows) != len(c["index_1"]):
+                    err(c, f"{c['type']} has {len(rows)} rows, index_1 has {len(c['index_1'])} entries")
+                for r in rows:
+                    if len(r) != len(c["index_2"]):
+                        err(c, f"{c['type']} row of {len(r)} values, index_2 has {len(c['index_2'])} entries")
+                c["values"] = rows
+                c["template"] = tpl
+            walk(c)
+
+    walk(lib)
+
+
+def _group_key(g: dict) -> str:
+    a = g["attrs"]
+    if g["type"] in ("timing", "internal_power", "leakage_power"):
+        return f"{g['type']}(related_pin={a.get('related_pin', '')}, when={a.get('when', '')})"
+    return f"{g['type']}({', '.join(g['args'])})"
+
+
+def _flatten(lib: dict, name: str) -> tuple[dict, set]:
+    """{key path: value}, set of group paths. Values: float or str; table entries one key each."""
+    leaves: dict[str, object] = {}
+    groups: set[str] = set()
+
+    def walk(g, prefix, table_kind):
+        for k, v in g["attrs"].items():
+            leaves[f"{prefix}/{k}"] = v
+        for k, entries in g["complex"].items():
+            if k in ("index_1", "index_2", "values"):
+                continue
+            for n, e in enumerate(entries):
+                leaves[f"{prefix}/{k}#{n}"] = ",".join(x.strip() for x in e)
+        for k in ("index_1", "index_2"):
+            if k in g and isinstance(g[k], list):
+                for i, v in enumerate(g[k]):
+                    leaves[f"{prefix}/{k}[{i}]"] = v
+        if "values" in g and isinstance(g["values"], list):
+            for i, r in enumerate(g["values"]):
+                for j, v in enumerate(r):
+                    leaves[f"{prefix}/values[{i}][{j}]"] = (v, table_kind)
+        seen: dict[str, int] = {}
+        for c in g["groups"]:
+            key = _group_key(c)
+            seen[key] = seen.get(key, 0) + 1
+            if seen[key] > 1:
+                key += f"#{seen[key]}"
+            path = f"{prefix}/{key}"
+            groups.add(path)
+            walk(c, path, c["type"])
+
+    walk(lib, "library", "library")
+    leaves["library/name"] = lib["args"][0]
+    return leaves, groups
+
+
+def _time_unit_ps(lib: dict, name: str) -> float:
+    tu = str(lib["attrs"].get("time_unit", ""))
+    m = re.fullmatch(r"\s*(1|10|100)\s*(ps|ns)\s*", tu)
+    if not m:
+        raise ViewError(f"Liberty {name}: time_unit {tu!r} not understood")
+    return float(m.group(1)) * (1.0 if m.group(2) == "ps" else 1000.0)
+
+
+def _cap_unit_ff(lib: dict, name: str) -> float:
+    cu = lib["complex"].get("capacitive_load_unit")
+    if not cu or len(cu[0]) != 2:
+        raise ViewError(f"Liberty {name}: capacitive_load_unit missing or not (n,unit)")
+    try:
+        n = float(cu[0][0])
+    except ValueError:
+        raise ViewError(f"Liberty {name}: capacitive_load_unit {cu[0]} not understood") from None
+    unit = _unq(cu[0][1]).strip().lower()
+    scale = {"ff": 1.0, "pf": 1000.0}.get(unit)
+    if scale is None:
+        raise ViewError(f"Liberty {name}: capacitive_load_unit {cu[0]} not understood")
+    return n * scale
+
+
+def check_liberty(committed: Path, regenerated: Path, max_problems: int = 40) -> list[str]:
+    """Problems of the committed Liberty against the regenerated one (empty list: none).
+
+    Same groups (cells, pins, arcs, templates, tables) and attributes in both; strings equal;
+    time table entries (cell_rise, cell_fall, rise_transition, fall_transition) within
+    max(liberty_regen_rel * |regenerated|, liberty_regen_abs_ps); every other number within
+    liberty_regen_rel * |regenerated|. Tolerances from spec [limits].
+    """
+    lim = spec.limits()
+    rel, abs_ps = float(lim["liberty_regen_rel"]), float(lim["liberty_regen_abs_ps"])
+    a_lib, b_lib = parse_liberty(committed), parse_liberty(regenerated)
+    an, bn = Path(committed).name, Path(regenerated).name
+    unit_ps = _time_unit_ps(b_lib, bn)
+    abs_tol = abs_ps / unit_ps
+    a, ag = _flatten(a_lib, an)
+    b, bg = _flatten(b_lib, bn)
+    problems: list[str] = []
+    if _time_unit_ps(a_lib, an) != unit_ps:
+        problems.append(f"time_unit differs: committed {a_lib['attrs'].get('time_unit')}, "
+                        f"regenerated {b_lib['attrs'].get('time_unit')}")
+
+    def under_missing(path, missing):
+        return any(path.startswith(m + "/") for m in missing)
+
+    miss_a = sorted(g for g in bg - ag)
+    miss_b = sorted(g for g in ag - bg)
+    top_a = [g for g in miss_a if not under_missing(g, miss_a)]
+    top_b = [g for g in miss_b if not under_missing(g, miss_b)]
+    for g in top_a:
+        problems.append(f"missing in committed: {g}")
+    for g in top_b:
+        problems.append(f"missing in regenerated: {g}")
+    for k in sorted(set(b) - set(a)):
+        if not under_missing(k, top_a):
+            problems.append(f"missing in committed: {k}")
+    for k in sorted(set(a) - set(b)):
+        if not under_missing(k, top_b):
+            problems.append(f"missing in regenerated: {k}")
+    for k in sorted(set(a) & set(b)):
+        va, vb = a[k], b[k]
+        if isinstance(vb, tuple):
+            (va, _), (vb, kind) = va, vb
+            tol = max(rel * abs(vb), abs_tol) if kind in TIME_TABLES else rel * abs(vb)
+        elif isinstance(vb, float):
+            tol = rel * abs(vb)
+        else:
+            if not isinstance(va, str) or va.strip() != vb.strip():
+                problems.append(f"{k}: committed {va!r}, regenerated {vb!r}")
+            continue
+        if not isinstance(va, float):
+            problems.append(f"{k}: committed {va!r} is not a number")
+            continue
+        if abs(va - vb) > tol * (1 + 1e-9) + 1e-15:
+            problems.append(f"{k}: committed {_g(va)}, regenerated {_g(vb)} (|diff| {_g(abs(va - vb))} "
+                            f"> tolerance {_g(tol)})")
+    if len(problems) > max_problems:
+        problems = problems[:max_problems] + [f"... and {len(problems) - max_problems} more"]
+    return problems
+
+
+# ================================================================================== specify
+
+SPECIFY_BEGIN = "// specify: generated from the Liberty, do not edit below"
+SPECIFY_END = "// specify: end"
+
+
+def interpolate(index_1: list[float], index_2: list[float], values: list[list[float]],
+                x1: float, x2: float) -> float:
+    """Bilinear interpolation of values[i][j] (i along index_1, j along index_2) at (x1, x2).
+
+    A point outside the table raises ViewError (no extrapolation).
+    """
+    def seg(idx, x, what):
+        if len(idx) == 1:
+            if abs(x - idx[0]) > 1e-12 * max(1.0, abs(x)):
+                raise ViewError(f"{what} {x:g} is not the table's only index {idx[0]:g}")
+            return 0, 0, 0.0
+        lo, hi = idx[0], idx[-1]
+        eps = 1e-12 * max(abs(lo), abs(hi), 1e-30)
+        if x < lo - eps or x > hi + eps:
+            raise ViewError(f"{what} {x:g} is outside the table ({lo:g} .. {hi:g})")
+        k = 0
+        while k < len(idx) - 2 and x > idx[k + 1]:
+            k += 1
+        t = (x - idx[k]) / (idx[k + 1] - idx[k])
+        return k, k + 1, min(max(t, 0.0), 1.0)
+
+    i0, i1, t = seg(index_1, x1, "index_1 point")
+    j0, j1, u = seg(index_2, x2, "index_2 point")
+    v00, v01 = values[i0][j0], values[i0][j1]
+    v10, v11 = values[i1][j0], values[i1][j1]
+    return (1 - t) * ((1 - u) * v00 + u * v01) + t * ((1 - u) * v10 + u * v11)
+
+
+def _arc_delays_ps(lib: dict, name: str, slew_ps: float, load_ff: float) -> tuple[str, list]:
+    """(library name, [(related_pin, pin, rise_ps, fall_ps)]) at the given slew and load."""
+    cells = [g for g in lib["groups"] if g["type"] == "cell"]
+    if len(cells) != 1:
+        raise ViewError(f"Liberty {name}: expected one cell, found {len(cells)}")
+    unit_ps = _time_unit_ps(lib, name)
+    cap_ff = _cap_unit_ff(lib, name)
+    slew, load = slew_ps / unit_ps, load_ff / cap_ff
+    out = []
+    seen = set()
+    for pin in cells[0]["groups"]:
+        if pin["type"] != "pin":
+            continue
+        for tg in pin["groups"]:
+            if tg["type"] != "timing":
+                continue
+            rp = tg["attrs"].get("related_pin")
+            if not rp:
+                raise ViewError(f"Liberty {name}: timing group of pin {pin['args']} without related_pin")
+            arc = (rp, pin["args"][0])
+            if arc in seen:
+                raise ViewError(f"Liberty {name}: arc {arc[0]} -> {arc[1]} twice (conditional paths "
+                                "are not written into the specify block)")
+            seen.add(arc)
+            d = {}
+            for kind in ("cell_rise", "cell_fall"):
+                tabs = [t for t in tg["groups"] if t["type"] == kind]
+                if len(tabs) != 1:
+                    raise ViewError(f"Liberty {name}: arc {arc[0]} -> {arc[1]} has {len(tabs)} {kind} tables")
+                t = tabs[0]
+                tpl = t.get("template") or {"attrs": {}}
+                v1 = tpl["attrs"].get("variable_1", "input_net_transition")
+                v2 = tpl["attrs"].get("variable_2", "total_output_net_capacitance")
+                if (v1, v2) == ("input_net_transition", "total_output_net_capacitance"):
+                    val = interpolate(t["index_1"], t["index_2"], t["values"], slew, load)
+                elif (v1, v2) == ("total_output_net_capacitance", "input_net_transition"):
+                    val = interpolate(t["index_1"], t["index_2"], t["values"], load, slew)
+                else:
+                    raise ViewError(f"Liberty {name}: {kind} template variables {v1}, {v2} not supported")
+                d[kind] = val * unit_ps
+            out.append((arc[0], arc[1], d["cell_rise"], d["cell_fall"]))
+    if not out:
+        raise ViewError(f"Liberty {name}: no timing arcs")
+    return lib["args"][0], out
+
+
+def specify_text(lib_typ: Path, lib_slow: Path) -> str:
+    """The specify block (the lines between the markers, newline-terminated): for each arc
+    (A => O) = (rise_min:rise_typ:rise_max, fall_min:fall_typ:fall_max); in ps, typ from lib_typ,
+    max from lib_slow, both interpolated at spec bench input_slew_ps and load_ff; min = typ."""
+    b = spec.load()["bench"]
+    slew, load = float(b["input_slew_ps"]), float(b["load_ff"])
+    tn, typ = _arc_delays_ps(parse_liberty(lib_typ), Path(lib_typ).name, slew, load)
+    sn, slow = _arc_delays_ps(parse_liberty(lib_slow), Path(lib_slow).name, slew, load)
+    slow_by_arc = {(r, p): (ri, fa) for r, p, ri, fa in slow}
+    if set(slow_by_arc) != {(r, p) for r, p, _, _ in typ}:
+        raise ViewError(f"Liberty {Path(lib_typ).name} and {Path(lib_slow).name} have different arcs")
+    L = ["  specify",
+         f"    // delays in ps at input slew {_g(slew)} ps and load {_g(load)} fF, bilinear in the",
+         f"    // Liberty cell_rise/cell_fall tables: typ from {tn}, max from {sn};",
+         "    // min = typ (no fast corner yet)."]
+    for r, p, ri, fa in typ:
+        sri, sfa = slow_by_arc[(r, p)]
+        L.append(f"    ({r} => {p}) = ({ri:.3f}:{ri:.3f}:{sri:.3f}, {fa:.3f}:{fa:.3f}:{sfa:.3f});")
+    L.append("  endspecify")
+    return "\n".join(L) + "\n"
+
+
+def _split_model(model: Path) -> tuple[list[str], list[str], list[str]]:
+    """(lines up to and including the begin marker, block lines, end marker line and after)."""
+    text = _read_text(model, "Verilog model")
+    lines = text.splitlines(keepends=True)
+    begins = [i for i, l in enumerate(lines) if l.strip() == SPECIFY_BEGIN]
+    ends = [i for i, l in enumerate(lines) if l.strip() == SPECIFY_END]
+    name = Path(model).name
+    if len(begins) != 1:
+        raise ViewError(f"{name}: {len(begins)} lines {SPECIFY_BEGIN!r}, expected one")
+    if len(ends) != 1:
+        raise ViewError(f"{name}: {len(ends)} lines {SPECIFY_END!r}, expected one")
+    i, j = begins[0], ends[0]
+    if j < i:
+        raise ViewError(f"{name}: specify end marker before the begin marker")
+    return lines[:i + 1], lines[i + 1:j], lines[j:]
+
+
+def write_specify(model: Path, lib_typ: Path, lib_slow: Path) -> Path:
+    """Replace the block between the specify markers of the model with specify_text()."""
+    head, _, tail = _split_model(model)
+    block = specify_text(lib_typ, lib_slow)
+    if head and not head[-1].endswith("\n"):
+        head[-1] += "\n"
+    Path(model).write_text("".join(head) + block + "".join(tail))
+    return Path(model)
+
+
+def check_specify(model: Path, lib_typ: Path, lib_slow: Path) -> list[str]:
+    """Problems: the committed specify block differs from the regenerated one."""
+    _, block, _ = _split_model(model)
+    return _first_differences("".join(block), specify_text(lib_typ, lib_slow),
+                              f"specify block of {Path(model).name}", comment=None)
+
+
+# ================================================================================== CLI
+
+def _report(what: str, problems: list[str]) -> int:
+    if problems:
+        print(f"{what}: {len(problems)} problem(s)")
+        for p in problems:
+            print("  " + p)
+        return 1
+    print(f"{what}: ok")
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m omtile.signoff.views", description=__doc__.split("\n")[0])
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    p = sub.add_parser("lef", help="write the LEF view")
+    p.add_argument("--gds", type=Path, required=True)
+    p.add_argument("--cdl", type=Path, required=True)
+    p.add_argument("--out", type=Path, required=True)
+    p = sub.add_parser("liberty", help="write the Liberty of one corner from its characterisation JSON")
+    p.add_argument("--char", type=Path, required=True)
+    p.add_argument("--out", type=Path, required=True)
+    p = sub.add_parser("specify", help="rewrite the specify block of the Verilog model")
+    p.add_argument("--model", type=Path, required=True)
+    p.add_argument("--typ", type=Path, required=True)
+    p.add_argument("--slow", type=Path, required=True)
+    p = sub.add_parser("check", help="check committed views")
+    csub = p.add_subparsers(dest="what", required=True)
+    c = csub.add_parser("lef")
+    c.add_argument("lef", type=Path)
+    c.add_argument("--gds", type=Path, required=True)
+    c.add_argument("--cdl", type=Path, required=True)
+    c = csub.add_parser("liberty")
+    c.add_argument("committed", type=Path)
+    g = c.add_mutually_exclusive_group(required=True)
+    g.add_argument("--regenerated", type=Path)
+    g.add_argument("--char", type=Path, help="regenerate from this characterisation JSON")
+    c = csub.add_parser("specify")
+    c.add_argument("model", type=Path)
+    c.add_argument("--typ", type=Path, required=True)
+    c.add_argument("--slow", type=Path, required=True)
+    a = ap.parse_args(argv)
+    try:
+        if a.cmd == "lef":
+            print(write_lef(a.gds, a.cdl, a.out))
+        elif a.cmd == "liberty":
+            print(write_liberty(_read_char(a.char), a.out))
+        elif a.cmd == "specify":
+            print(write_specify(a.model, a.typ, a.slow))
+        elif a.what == "lef":
+            return _report(f"LEF {a.lef.name}", check_lef(a.lef, a.gds, a.cdl))
+        elif a.what == "liberty":
+            if a.char:
+                with tempfile.TemporaryDirectory() as d:
+                    regen = write_liberty(_read_char(a.char), Path(d) / "regenerated.lib")
+                    return _report(f"Liberty {a.committed.name}", check_liberty(a.committed, regen))
+            return _report(f"Liberty {a.committed.name}", check_liberty(a.committed, a.regenerated))
+        elif a.what == "specify":
+            return _report(f"specify {a.model.name}", check_specify(a.model, a.typ, a.slow))
+    except ViewError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+def _read_char(path: Path) -> dict:
+    text = _read_text(path, "characterisation JSON")
+    try:
+        return json.loads(text)
+    except json.JSONDecodeError as e:
+        raise ViewError(f"characterisation JSON {Path(path).name}: {e}") from None
+
+
+if __name__ == "__main__":
+    sys.exit(main())
