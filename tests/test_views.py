@@ -124,8 +124,8 @@ def test_lef_content(gds, lef):
 
         def region(rects):
             r = kdb.Region()
-            for _, x0, y0, x1, y1 in rects:
-                if _ == metal:
+            for layer, x0, y0, x1, y1 in rects:
+                if layer == metal:
                     r.insert(kdb.Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)))
             return r
 

@@ -38,10 +38,13 @@ module omtile_plb (A, Abar, B, Bbar, S, Sbar, O, Obar);
 
 // specify: generated from the Liberty, do not edit below
   specify
-    (A => O) = (0, 0);
-    (B => O) = (0, 0);
-    (Abar => Obar) = (0, 0);
-    (Bbar => Obar) = (0, 0);
+    // delays in ps at input slew 50 ps and load 5 fF, bilinear in the
+    // Liberty cell_rise/cell_fall tables: typ from omtile_typ_1p20V_25C, max from omtile_slow_1p08V_125C;
+    // min = typ (no fast corner yet).
+    (A => O) = (50.721:50.721:76.889, 45.284:45.284:65.485);
+    (B => O) = (50.956:50.956:77.238, 45.463:45.463:65.764);
+    (Abar => Obar) = (50.721:50.721:76.889, 45.284:45.284:65.485);
+    (Bbar => Obar) = (50.956:50.956:77.238, 45.463:45.463:65.764);
   endspecify
 // specify: end
 

@@ -608,8 +608,10 @@ def check_lef(committed: Path, gds: Path, cdl: Path) -> list[str]:
                 continue
             outside = kdb.Region(kdb.Box(u(x0), u(y0), u(x1), u(y1))) - shapes
             if not outside.is_empty():
+                ob = outside.bbox()
                 problems.append(f"pin {pname}: {rect} is not inside the {layer}.pin shape(s) labelled "
-                                f"{pname} (outside part {outside.bbox()} dbu)")
+                                f"{pname} (outside part within {ob.left * dbu:g} {ob.bottom * dbu:g} "
+                                f"{ob.right * dbu:g} {ob.top * dbu:g})")
 
     # (c)
     want = (u(t["pitch_x"]), u(t["pitch_y"]))

@@ -1,0 +1,588 @@
+"""Independent benches that rebuild the Liberty entries and reported figures another way.
+
+The characterisation (omtile.signoff.sim) measures with ngspice .meas lines in decks that hold
+one cell instance per table point. The benches here write their own decks, each with ONE
+instance of the cell and its own sources, dump the waveforms with ngspice `wrdata` and compute
+every figure in Python from the dump:
+
+* waveform_bench: 50 % delays, 20-80 % output transitions (linear interpolation between
+  samples), and the energy delivered by all sources of the instance over each half cycle
+  (trapezoid integration of the sum of -v*i), minus 0.5*C_load*VDD^2 as the characterisation
+  books it;
+* pin_cap_bench: the charge a pin's source delivers on a 0->VDD ramp, over VDD, with the pin's
+  path off (data pins: the other input selected; S with Sbar held at VDD and the reverse);
+* leakage_bench: the time-averaged static power of all sources over the eight evaluation
+  states, then the mean over the states.
+
+The select level that passes each data pin and the eight evaluation states are derived here
+from the cell function (O = Sbar.A + S.B, Obar = Sbar.Abar + S.Bbar), not taken from sim's
+arc table. Only sim's deck plumbing (prepare_dir, ngspice, header, instance, subckt_ports,
+pwl, ramp_s, parallel, interp2) is shared.
+
+resim re-simulates the arc named in spec bench.resim and compares both delays with the Liberty
+data interpolated at that point (within limits.resim_rel or limits.resim_abs_ps).
+crosscheck compares, at one table point (slew index 1, load index 1) of every arc, each entry
+type, and every pin capacitance and the leakage, with the independent value within
+limits.crosscheck_rel.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import sys
+import time
+from pathlib import Path
+
+from .. import runinfo, spec
+from . import sim
+from .kit import SignoffError
+
+INPUTS = ("A", "Abar", "B", "Bbar", "S", "Sbar")
+# data pin -> (output it drives, S level, Sbar level that pass it); from the cell function
+PASS = {"A": ("O", 0, 1), "Abar": ("Obar", 0, 1), "B": ("O", 1, 0), "Bbar": ("Obar", 1, 0)}
+# data pin -> (S, Sbar) that turn its path off: the other input of the mux is selected
+PATH_OFF = {"A": (1, 0), "Abar": (1, 0), "B": (0, 1), "Bbar": (0, 1)}
+ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+           "rise_energy_fj", "fall_energy_fj")
+GRID_POINT = (1, 1)  # (slew index, load index) of the crosscheck table point
+WRDATA = "wave.txt"
+
+
+# ---------------------------------------------------------------------------------------------
+# pure helpers
+
+
+def within(sim_v: float, lib_v: float, rel: float, abs_ps: float) -> bool:
+    """|sim - lib| <= max(rel * |lib|, abs_ps): the resim acceptance test."""
+    return abs(sim_v - lib_v) <= max(rel * abs(lib_v), abs_ps)
+
+
+def rel_diff(value: float, ref: float) -> float:
+    """|value - ref| / |ref|; a zero reference gives inf unless the value is zero too."""
+    if ref == 0:
+        return 0.0 if value == 0 else math.inf
+    return abs(value - ref) / abs(ref)
+
+
+def read_wrdata(path: Path, names: list[str]) -> dict[str, list[float]]:
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    The header must be `time` followed by exactly `names` (case-insensitive); every row must
+    hold that many finite numbers; time must increase strictly. Anything else raises."""
+    if not path.exists():
+        raise SignoffError(f"wrdata file missing: {path}")
+    lines = [ln for ln in path.read_text(errors="replace").splitlines() if ln.strip()]
+    if not lines:
+        raise SignoffError(f"wrdata file empty: {path}")
+    head = lines[0].split()
+    want = ["time"] + list(names)
+    if [h.lower() for h in head] != [w.lower() for w in want]:
+        raise SignoffError(f"wrdata header {head} is not {want} in {path}")
+    ncol = len(want)
+    cols: list[list[float]] = [[] for _ in range(ncol)]
+    for no, ln in enumerate(lines[1:], start=2):
+        toks = ln.split()
+        if len(toks) != ncol:
+            raise SignoffError(f"{path}:{no}: {len(toks)} columns, expected {ncol}")
+        for c, tok in enumerate(toks):
+            try:
+                x = float(tok)
+            except ValueError:
+                raise SignoffError(f"{path}:{no}: column {c + 1} is not a number: {tok!r}") from None
+            if not math.isfinite(x):
+                raise SignoffError(f"{path}:{no}: column {c + 1} is not finite: {tok!r}")
+            cols[c].append(x)
+        if len(cols[0]) > 1 and not cols[0][-1] > cols[0][-2]:
+            raise SignoffError(f"{path}:{no}: time does not increase ({cols[0][-2]} then {cols[0][-1]})")
+    if len(cols[0]) < 2:
+        raise SignoffError(f"wrdata file {path} holds fewer than two rows")
+    return {n: col for n, col in zip(want, cols)}
+
+
+def crossings(t: list[float], v: list[float], th: float, rising: bool,
+              t0: float = -math.inf, t1: float = math.inf) -> list[float]:
+    """Times in [t0, t1] at which v crosses th in the given sense (linear interpolation)."""
+    out = []
+    for k in range(len(t) - 1):
+        a, b = v[k], v[k + 1]
+        hit = (a < th <= b) if rising else (a > th >= b)
+        if hit:
+            tc = t[k] + (th - a) * (t[k + 1] - t[k]) / (b - a)
+            if t0 <= tc <= t1:
+                out.append(tc)
+    return out
+
+
+def first_crossing(t, v, th, rising, t0, t1, what: str) -> float:
+    c = crossings(t, v, th, rising, t0, t1)
+    if not c:
+        raise SignoffError(f"{what}: no {'rising' if rising else 'falling'} crossing of "
+                           f"{th:.4g} V between {t0:.4g} s and {t1:.4g} s")
+    return c[0]
+
+
+def _at(t: list[float], y: list[float], x: float) -> float:
+    """y linearly interpolated at x (x inside the sampled range)."""
+    if not t[0] <= x <= t[-1]:
+        raise SignoffError(f"time {x} outside the dump [{t[0]}, {t[-1]}]")
+    lo, hi = 0, len(t) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if t[mid] <= x:
+            lo = mid
+        else:
+            hi = mid
+    if t[hi] == t[lo]:
+        return y[lo]
+    return y[lo] + (y[hi] - y[lo]) * (x - t[lo]) / (t[hi] - t[lo])
+
+
+def integrate(t: list[float], y: list[float], a: float, b: float) -> float:
+    """Trapezoid integral of y over [a, b], with y interpolated at the ends."""
+    if not a < b:
+        raise SignoffError(f"empty integration window [{a}, {b}]")
+    pts = [(a, _at(t, y, a))] + [(tk, yk) for tk, yk in zip(t, y) if a < tk < b] + [(b, _at(t, y, b))]
+    return sum(0.5 * (y0 + y1) * (t1 - t0) for (t0, y0), (t1, y1) in zip(pts, pts[1:]))
+
+
+def source_power(cols: dict[str, list[float]], sources: list[tuple[str, str]]) -> list[float]:
+    """Sum over (voltage column, current column) of -v*i at each sample (W delivered)."""
+    n = len(cols["time"])
+    return [-sum(cols[v][k] * cols[i][k] for v, i in sources) for k in range(n)]
+
+
+# ---------------------------------------------------------------------------------------------
+# decks
+
+
+def _bench():
+    return spec.load()["bench"]
+
+
+def _times() -> tuple[float, float, float]:
+    """(input rise, input fall, stop) in s for the waveform bench: the edges sit half a phase
+    into each phase; the rise half-cycle window is [rise/2, phase], the fall one [phase, stop]."""
+    ph = _bench()["phase_ns"] * 1e-9
+    return 0.5 * ph, 1.5 * ph, 2.5 * ph
+
+
+def _control(step_ps: float, t_stop: float, vecs: list[str]) -> list[str]:
+    return [".control", "set wr_singlescale", "set wr_vecnames",
+            f"tran {step_ps}p {t_stop:.6e} 0 {step_ps}p",
+            f"wrdata {WRDATA} " + " ".join(vecs), ".endc"]
+
+
+def _sources_block(levels: dict[str, str], vdd: float, tag: str = "") -> tuple[list[str], dict, list]:
+    """Supply and input sources of one instance; (deck lines, port connections, [(v, i)])."""
+    lines = [f"VDD{tag} vdd{tag} 0 {vdd}", f"VSS{tag} vss{tag} 0 0"]
+    conn = {"VDD": f"vdd{tag}", "VSS": f"vss{tag}", "O": f"o{tag}", "Obar": f"ob{tag}"}
+    pairs = [(f"v(vdd{tag})", f"i(VDD{tag})"), (f"v(vss{tag})", f"i(VSS{tag})")]
+    for p in INPUTS:
+        node = f"in_{p.lower()}{tag}"
+        conn[p] = node
+        lines.append(f"V{p}{tag} {node} 0 {levels[p]}")
+        pairs.append((f"v({node})", f"i(V{p}{tag})"))
+    return lines, conn, pairs
+
+
+def _check_pin(pin: str) -> tuple[str, int, int]:
+    if pin not in PASS:
+        raise SignoffError(f"no arc from pin {pin!r}; data pins are {sorted(PASS)}")
+    return PASS[pin]
+
+
+def waveform_bench(netlist: Path, cell: str, corner_name: str, arc, slew_ps: float,
+                   load_ff: float, run_dir: Path) -> dict:
+    """One instance; the arc's input rises then falls with the select passing it; every other
+    data rail at 0; load_ff on O and on Obar. `arc` is a data pin name, a (pin, out) pair or a
+    sim.ARCS entry. Times ps, energies fJ."""
+    pin = arc if isinstance(arc, str) else arc[0]
+    out, s_lv, sb_lv = _check_pin(pin)
+    if not isinstance(arc, str) and len(arc) > 1 and arc[1] != out:
+        raise SignoffError(f"arc {pin}->{arc[1]}: {pin} drives {out}")
+    corner = spec.corners()[corner_name]
+    b = _bench()
+    vdd = corner["vdd"]
+    t_r, t_f, t_stop = _times()
+    ph = b["phase_ns"] * 1e-9
+    netlist = Path(netlist)
+    ports = sim.subckt_ports(netlist, cell)
+    levels = {p: "0" for p in INPUTS}
+    levels["S"], levels["Sbar"] = f"{vdd * s_lv}", f"{vdd * sb_lv}"
+    levels[pin] = sim.pwl([(0.0, 0.0), (t_r, vdd), (t_f, 0.0)], sim.ramp_s(slew_ps))
+    deck = sim.header(corner, [netlist], f"xcheck waveform bench {pin}->{out} {corner['lib']}")
+    src, conn, pairs = _sources_block(levels, vdd)
+    deck += src
+    deck.append(sim.instance("1", cell, ports, conn))
+    deck += [f"CLO o 0 {load_ff}f", f"CLOB ob 0 {load_ff}f"]
+    vecs = ["v(o)", "v(ob)"] + [x for pr in pairs for x in pr]
+    deck += _control(b["step_ps"], t_stop, vecs)
+    run_dir = Path(run_dir)
+    dump = run_dir / WRDATA
+    dump.unlink(missing_ok=True)
+    sim.ngspice(deck, run_dir, "wave")
+    cols = read_wrdata(dump, vecs)
+    t = cols["time"]
+    if t[-1] < t_stop * (1 - 1e-9):
+        raise SignoffError(f"{dump}: the dump ends at {t[-1]} s, before {t_stop} s")
+    vin, vout = cols[f"v({conn[pin]})"], cols["v(o)" if out == "O" else "v(ob)"]
+    lo, hi, dth = b["slew_lo"] * vdd, b["slew_hi"] * vdd, b["delay_th"] * vdd
+    win_r, win_f = (0.5 * t_r, ph), (ph, t[-1])
+    what = f"{cell} {corner_name} {pin}->{out} slew {slew_ps} ps load {load_ff} fF"
+
+    def edge(rising: bool, w):
+        tin = first_crossing(t, vin, dth, rising, *w, what + " input")
+        tout = first_crossing(t, vout, dth, rising, *w, what + " output")
+        a, z = (lo, hi) if rising else (hi, lo)
+        t_a = first_crossing(t, vout, a, rising, *w, what + " output")
+        t_z = first_crossing(t, vout, z, rising, t_a, w[1], what + " output")
+        i_a = first_crossing(t, vin, a, rising, *w, what + " input")
+        i_z = first_crossing(t, vin, z, rising, i_a, w[1], what + " input")
+        return (tout - tin) * 1e12, (t_z - t_a) * 1e12, (i_z - i_a) * 1e12
+
+    d_r, tr_r, in_r = edge(True, win_r)
+    d_f, tr_f, in_f = edge(False, win_f)
+    p = source_power(cols, pairs)
+    e_r = integrate(t, p, *win_r) * 1e15
+    e_f = integrate(t, p, *win_f) * 1e15
+    e_load = 0.5 * load_ff * vdd * vdd  # fF * V^2 = fJ
+    return {"cell": cell, "corner": corner_name, "pin": pin, "out": out, "slew_ps": slew_ps,
+            "load_ff": load_ff, "vdd": vdd, "samples": len(t),
+            "input_slew_rise_ps": round(in_r, 4), "input_slew_fall_ps": round(in_f, 4),
+            "cell_rise": round(d_r, 4), "cell_fall": round(d_f, 4),
+            "rise_transition": round(tr_r, 4), "fall_transition": round(tr_f, 4),
+            "rise_total_fj": round(e_r, 5), "fall_total_fj": round(e_f, 5),
+            "rise_energy_fj": round(e_r - e_load, 5), "fall_energy_fj": round(e_f - e_load, 5),
+            "windows_ns": [[round(w[0] * 1e9, 4), round(w[1] * 1e9, 4)] for w in (win_r, win_f)]}
+
+
+def pin_cap_bench(netlist: Path, cell: str, corner_name: str, pin: str, run_dir: Path) -> dict:
+    """Input capacitance (fF) of one pin: -integral of its source current over a 0->VDD ramp
+    (spec bench input_slew_ps) and the following settling, over VDD, with the pin's path off;
+    O and Obar carry the bench load."""
+    if pin not in INPUTS:
+        raise SignoffError(f"{pin!r} is no input of {cell}")
+    corner = spec.corners()[corner_name]
+    b = _bench()
+    vdd = corner["vdd"]
+    ph = b["phase_ns"] * 1e-9
+    t_r, t_end = 0.5 * ph, 1.5 * ph
+    netlist = Path(netlist)
+    ports = sim.subckt_ports(netlist, cell)
+    if pin in PATH_OFF:
+        s_lv, sb_lv = PATH_OFF[pin]
+    else:  # a select pin: the other select held at VDD
+        s_lv, sb_lv = (0, 1) if pin == "S" else (1, 0)
+    levels = {p: "0" for p in INPUTS}
+    levels["S"], levels["Sbar"] = f"{vdd * s_lv}", f"{vdd * sb_lv}"
+    levels[pin] = sim.pwl([(0.0, 0.0), (t_r, vdd)], sim.ramp_s(b["input_slew_ps"]))
+    deck = sim.header(corner, [netlist], f"xcheck pin capacitance {pin} {corner['lib']}")
+    src, conn, pairs = _sources_block(levels, vdd)
+    deck += src
+    deck.append(sim.instance("1", cell, ports, conn))
+    deck += [f"CLO o 0 {b['load_ff']}f", f"CLOB ob 0 {b['load_ff']}f"]
+    vecs = [f"v({conn[pin]})", f"i(V{pin})"]
+    deck += _control(b["step_ps"], t_end, vecs)
+    run_dir = Path(run_dir)
+    dump = run_dir / WRDATA
+    dump.unlink(missing_ok=True)
+    sim.ngspice(deck, run_dir, "pincap")
+    cols = read_wrdata(dump, vecs)
+    t = cols["time"]
+    if t[-1] < t_end * (1 - 1e-9):
+        raise SignoffError(f"{dump}: the dump ends at {t[-1]} s, before {t_end} s")
+    v = cols[vecs[0]]
+    if abs(v[-1] - vdd) > 1e-6 * vdd or abs(_at(t, v, 0.5 * t_r)) > 1e-6 * vdd:
+        raise SignoffError(f"{dump}: pin {pin} does not ramp from 0 to {vdd} V")
+    q = -integrate(t, cols[vecs[1]], 0.5 * t_r, t[-1])
+    c = q / vdd * 1e15
+    if not c > 0:
+        raise SignoffError(f"non-positive input capacitance {c} fF on {pin} ({dump})")
+    return {"cell": cell, "corner": corner_name, "pin": pin, "select": [s_lv, sb_lv],
+            "cap_ff": round(c, 5), "samples": len(t)}
+
+
+def eval_states() -> list[dict[str, int]]:
+    """The eight evaluation states: S/Sbar, A/Abar, B/Bbar each complementary."""
+    out = []
+    for s in (0, 1):
+        for a in (0, 1):
+            for bb in (0, 1):
+                out.append({"A": a, "Abar": 1 - a, "B": bb, "Bbar": 1 - bb, "S": s, "Sbar": 1 - s})
+    return out
+
+
+def leakage_bench(netlist: Path, cell: str, corner_name: str, run_dir: Path) -> dict:
+    """Static power (nW) of each evaluation state, time-averaged over the second half of a
+    1-phase transient with constant sources, and its mean over the states."""
+    corner = spec.corners()[corner_name]
+    b = _bench()
+    vdd = corner["vdd"]
+    ph = b["phase_ns"] * 1e-9
+    netlist = Path(netlist)
+    ports = sim.subckt_ports(netlist, cell)
+    deck = sim.header(corner, [netlist], f"xcheck leakage {corner['lib']}")
+    states = eval_states()
+    all_pairs, vecs = [], []
+    for k, st in enumerate(states):
+        levels = {p: f"{vdd * st[p]}" for p in INPUTS}
+        src, conn, pairs = _sources_block(levels, vdd, tag=f"_{k}")
+        deck += src
+        deck.append(sim.instance(f"L{k}", cell, ports, conn))
+        all_pairs.append(pairs)
+        vecs += [x for pr in pairs for x in pr]
+    deck += _control(10 * b["step_ps"], ph, vecs)
+    run_dir = Path(run_dir)
+    dump = run_dir / WRDATA
+    dump.unlink(missing_ok=True)
+    sim.ngspice(deck, run_dir, "leak")
+    cols = read_wrdata(dump, vecs)
+    t = cols["time"]
+    if t[-1] < ph * (1 - 1e-9):
+        raise SignoffError(f"{dump}: the dump ends at {t[-1]} s, before {ph} s")
+    a, z = 0.5 * ph, t[-1]
+    per = []
+    for pairs in all_pairs:
+        p = source_power(cols, pairs)
+        per.append(integrate(t, p, a, z) / (z - a) * 1e9)
+    return {"cell": cell, "corner": corner_name, "leakage_nw": round(sum(per) / len(per), 7),
+            "states_nw": [round(x, 7) for x in per], "samples": len(t)}
+
+
+# ---------------------------------------------------------------------------------------------
+# jobs (one run folder each, so that parallel ngspice runs never share a folder)
+
+
+def _run_job(job: tuple):
+    kind, args = job[0], job[1:]
+    if kind == "wave":
+        return waveform_bench(*args)
+    if kind == "pincap":
+        return pin_cap_bench(*args)
+    if kind == "leak":
+        return leakage_bench(*args)
+    raise SignoffError(f"unknown bench job {kind}")
+
+
+def _grid_point(char: dict) -> tuple[float, float]:
+    si, li = GRID_POINT
+    return float(char["slews_ps"][si]), float(char["loads_ff"][li])
+
+
+def crosscheck_jobs(char: dict, netlist: Path, run_dir: Path) -> list[tuple]:
+    cell, corner = char["cell"], char["corner"]
+    if corner not in spec.corners():
+        raise SignoffError(f"char corner {corner!r} is not a spec corner")
+    slew, load = _grid_point(char)
+    base = Path(run_dir) / corner
+    jobs = [("wave", str(netlist), cell, corner, pin, slew, load, str(base / f"wave_{pin}"))
+            for pin in PASS]
+    jobs += [("pincap", str(netlist), cell, corner, pin, str(base / f"pincap_{pin}")) for pin in INPUTS]
+    jobs.append(("leak", str(netlist), cell, corner, str(base / "leak")))
+    return jobs
+
+
+def resim_job(char: dict, netlist: Path, run_dir: Path) -> tuple:
+    r = spec.load()["bench"]["resim"]
+    corner = char["corner"]
+    return ("wave", str(netlist), char["cell"], corner, r["pin"], float(r["slew_ps"]),
+            float(r["load_ff"]), str(Path(run_dir) / corner / "resim"))
+
+
+def _index(results: list[dict]) -> dict:
+    ind = {"wave": {}, "pin_cap_ff": {}, "leakage_nw": None, "raw": results}
+    for r in results:
+        if "cap_ff" in r:
+            ind["pin_cap_ff"][r["pin"]] = r["cap_ff"]
+        elif "leakage_nw" in r:
+            ind["leakage_nw"] = r["leakage_nw"]
+        else:
+            ind["wave"][r["pin"]] = r
+    return ind
+
+
+def independent(char: dict, netlist: Path, run_dir: Path) -> dict:
+    """The independent figures for char's cell and corner at its crosscheck table point."""
+    return _index(sim.parallel(crosscheck_jobs(char, netlist, run_dir), _run_job))
+
+
+# ---------------------------------------------------------------------------------------------
+# comparisons
+
+
+def compare(char: dict, ind: dict, rel: float | None = None) -> dict:
+    """Compare char with independent figures (from `independent`). Each item passes iff
+    |lib - indep| <= rel * |indep|; energies are compared as the total source energy of the
+    half cycle (entry + 0.5*C*VDD^2). A missing arc, pin or figure is a failed item."""
+    rel = spec.limits()["crosscheck_rel"] if rel is None else rel
+    corner = spec.corners()[char["corner"]]
+    b = spec.load()["bench"]
+    si, li = GRID_POINT
+    slew, load = _grid_point(char)
+    vdd = float(char["vdd"])
+    items: list[dict] = []
+
+    def item(name, lib, ref, ok=None, note=None):
+        d = rel_diff(lib, ref) if isinstance(lib, (int, float)) and isinstance(ref, (int, float)) else math.inf
+        good = (d <= rel) if ok is None else ok
+        it = {"name": name, "lib": lib, "indep": ref, "rel_diff": round(d, 6) if math.isfinite(d) else None,
+              "ok": bool(good)}
+        if note:
+            it["note"] = note
+        items.append(it)
+
+    # the figures' conditions: supply of the corner and the table axes of the spec
+    item("vdd", vdd, corner["vdd"], ok=math.isclose(vdd, corner["vdd"], rel_tol=1e-9))
+    item("slews_ps", char["slews_ps"], b["slews_ps"], ok=list(char["slews_ps"]) == list(b["slews_ps"]))
+    item("loads_ff", char["loads_ff"], b["loads_ff"], ok=list(char["loads_ff"]) == list(b["loads_ff"]))
+    e_load = 0.5 * load * vdd * vdd
+    arcs = {a.get("related_pin"): a for a in char.get("arcs", [])}
+    for pin, (out, _s, _sb) in PASS.items():
+        w = ind["wave"].get(pin)
+        a = arcs.get(pin)
+        tag = f"{pin}->{out}"
+        if a is None or w is None:
+            item(f"{tag} arc", None, None, ok=False, note="arc missing from the char data or the bench")
+            continue
+        item(f"{tag} output pin", a.get("pin"), out, ok=a.get("pin") == out)
+        # the bench drives the slew that the table index names
+        item(f"{tag} input slew rise", slew, w["input_slew_rise_ps"])
+        item(f"{tag} input slew fall", slew, w["input_slew_fall_ps"])
+        for k in ENTRIES:
+            try:
+                lib = float(a[k][si][li])
+            except (KeyError, IndexError, TypeError, ValueError):
+                item(f"{tag} {k}", None, None, ok=False, note="entry missing")
+                continue
+            if k.endswith("energy_fj"):
+                tot = k.replace("energy", "total")
+                item(f"{tag} {k} (half-cycle total)", round(lib + e_load, 5), w[tot])
+            else:
+                item(f"{tag} {k}", lib, w[k])
+    caps = char.get("pin_cap_ff", {})
+    for pin in INPUTS:
+        if pin not in caps or pin not in ind["pin_cap_ff"]:
+            item(f"pin_cap_ff {pin}", caps.get(pin), ind["pin_cap_ff"].get(pin), ok=False, note="missing")
+        else:
+            item(f"pin_cap_ff {pin}", float(caps[pin]), ind["pin_cap_ff"][pin])
+    if "leakage_nw" not in char or ind.get("leakage_nw") is None:
+        item("leakage_nw", char.get("leakage_nw"), ind.get("leakage_nw"), ok=False, note="missing")
+    else:
+        item("leakage_nw", float(char["leakage_nw"]), ind["leakage_nw"])
+    bad = [it["name"] for it in items if not it["ok"]]
+    return {"cell": char["cell"], "corner": char["corner"], "rel": rel,
+            "point": {"slew_index": si, "load_index": li, "slew_ps": slew, "load_ff": load},
+            "items": items, "failed": bad, "ok": not bad,
+            "max_rel_diff": max((it["rel_diff"] for it in items if it["rel_diff"] is not None), default=None)}
+
+
+def crosscheck(char: dict, netlist: Path, run_dir: Path) -> dict:
+    """Run the independent benches for char's corner and compare (see compare)."""
+    t0 = time.monotonic()
+    ind = independent(char, netlist, run_dir)
+    res = compare(char, ind)
+    res["independent"] = _public(ind)
+    res["seconds"] = round(time.monotonic() - t0, 1)
+    return res
+
+
+def _public(ind: dict) -> dict:
+    return {"wave": ind["wave"], "pin_cap_ff": ind["pin_cap_ff"], "leakage_nw": ind["leakage_nw"]}
+
+
+def resim_compare(char: dict, w: dict) -> dict:
+    """Both delays of the bench result w against the Liberty data of the same arc, interpolated
+    at the bench point with sim.interp2."""
+    lim = spec.limits()
+    rel, abs_ps = lim["resim_rel"], lim["resim_abs_ps"]
+    arc = next((a for a in char.get("arcs", [])
+                if a.get("related_pin") == w["pin"] and a.get("pin") == w["out"]), None)
+    if arc is None:
+        raise SignoffError(f"arc {w['pin']}->{w['out']} missing from the char data ({char['corner']})")
+    res = {"cell": char["cell"], "corner": char["corner"], "pin": w["pin"], "out": w["out"],
+           "slew_ps": w["slew_ps"], "load_ff": w["load_ff"], "rel": rel, "abs_ps": abs_ps}
+    ok = True
+    for k, name in (("cell_rise", "rise"), ("cell_fall", "fall")):
+        lib = sim.interp2(char["slews_ps"], char["loads_ff"], arc[k], w["slew_ps"], w["load_ff"])
+        s = w[k]
+        good = within(s, lib, rel, abs_ps)
+        ok &= good
+        res[name] = {"sim_ps": round(s, 4), "lib_ps": round(lib, 4), "diff_ps": round(s - lib, 4),
+                     "limit_ps": round(max(rel * abs(lib), abs_ps), 4), "ok": good}
+    res["ok"] = bool(ok)
+    return res
+
+
+def resim(char: dict, netlist: Path, run_dir: Path) -> dict:
+    """Re-simulate the spec's bench.resim arc with waveform_bench; compare both delays."""
+    r = spec.load()["bench"]["resim"]
+    out = _check_pin(r["pin"])[0]
+    if r["out"] != out:
+        raise SignoffError(f"spec bench.resim names {r['pin']}->{r['out']}, but {r['pin']} drives {out}")
+    t0 = time.monotonic()
+    w = _run_job(resim_job(char, netlist, run_dir))
+    res = resim_compare(char, w)
+    res["bench"] = w
+    res["seconds"] = round(time.monotonic() - t0, 1)
+    return res
+
+
+def run_all(chars: list[dict], netlist: Path, run_dir: Path) -> dict:
+    """crosscheck and resim for every char dict (one per corner), all benches in one pool."""
+    t0 = time.monotonic()
+    jobs, spans = [], []
+    for ch in chars:
+        cj = crosscheck_jobs(ch, netlist, run_dir)
+        spans.append((len(jobs), len(jobs) + len(cj)))
+        jobs += cj + [resim_job(ch, netlist, run_dir)]
+    results = sim.parallel(jobs, _run_job)
+    out = {"corners": {}, "ok": True}
+    for ch, (a, z) in zip(chars, spans):
+        ind = _index(results[a:z])
+        cx = compare(ch, ind)
+        cx["independent"] = _public(ind)
+        rs = resim_compare(ch, results[z])
+        rs["bench"] = results[z]
+        out["corners"][ch["corner"]] = {"crosscheck": cx, "resim": rs}
+        out["ok"] = out["ok"] and cx["ok"] and rs["ok"]
+    if {c["corner"] for c in chars} != set(spec.corners()):
+        out["ok"] = False
+        out["missing_corners"] = sorted(set(spec.corners()) - {c["corner"] for c in chars})
+    out["seconds"] = round(time.monotonic() - t0, 1)
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--netlist", type=Path, required=True, help="extracted netlist of the cell")
+    ap.add_argument("--char", type=Path, action="append", required=True,
+                    help="characterisation JSON, one per corner (repeat)")
+    ap.add_argument("--run-dir", type=Path, default=runinfo.BUILD / "xcheck")
+    ap.add_argument("--step", default=None, help="write build/results/<step>.json")
+    a = ap.parse_args(argv)
+    try:
+        chars = [json.loads(p.read_text()) for p in a.char]
+        res = run_all(chars, a.netlist, a.run_dir)
+    except (SignoffError, OSError, ValueError, KeyError) as ex:
+        print(f"XCHECK: cannot run: {ex}", file=sys.stderr)
+        return 2
+    if a.step:
+        runinfo.write_result(a.step, res)
+    for corner, r in res["corners"].items():
+        cx, rs = r["crosscheck"], r["resim"]
+        print(f"XCHECK {corner}: crosscheck {'pass' if cx['ok'] else 'FAIL'} "
+              f"({len(cx['items'])} items, max rel diff {cx['max_rel_diff']}, limit {cx['rel']}); "
+              f"resim {rs['pin']}->{rs['out']} rise {rs['rise']['sim_ps']} vs {rs['rise']['lib_ps']} ps, "
+              f"fall {rs['fall']['sim_ps']} vs {rs['fall']['lib_ps']} ps: {'pass' if rs['ok'] else 'FAIL'}")
+        for it in cx["items"]:
+            if not it["ok"]:
+                print(f"  fail: {it['name']}: lib {it['lib']} indep {it['indep']} rel {it['rel_diff']}")
+    if "missing_corners" in res:
+        print(f"XCHECK: no char data for corners {res['missing_corners']}")
+    print(f"XCHECK {'pass' if res['ok'] else 'FAIL'} in {res['seconds']} s")
+    return 0 if res["ok"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
