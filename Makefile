@@ -1,6 +1,7 @@
 # Omtile: `make` rebuilds the PLB and runs its whole sign-off; `make test` runs all tests.
 SHELL := /bin/bash
-PY312 ?= $(shell PYENV_VERSION=3.12.1 pyenv which python3.12 2>/dev/null || command -v python3.12)
+# Python 3.12 is pyenv's 3.12.1 here (a bare python3.12 shim fails without PYENV_VERSION)
+PY312 ?= $(shell PYENV_VERSION=3.12.1 pyenv which python3.12 2>/dev/null)
 VENV  := .venv
 PY    := $(VENV)/bin/python
 B     := build
@@ -8,27 +9,29 @@ export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/src
 CELL  := omtile_plb
 
-.PHONY: all venv gds drc lvs pex sim char views xor balance compare datasheet unmet test clean
+.PHONY: all venv gds drc lvs pex sim char views xcheck xor balance compare datasheet update-views unmet test clean
 
 all: venv
 	$(PY) -m omtile.flow all
 
 venv: $(VENV)/.done
 $(VENV)/.done: Makefile
+	@test -n "$(PY312)" || { echo "Python 3.12 not found (PYENV_VERSION=3.12.1 pyenv which python3.12)"; exit 2; }
 	rm -rf $(VENV)
 	$(PY312) -m venv $(VENV)
 	$(VENV)/bin/pip install -q uv
-	$(VENV)/bin/uv pip install -q --python $(PY) 'klayout-pex==0.6.12' 'networkx>=3.3' 'pytest>=8'
+	$(VENV)/bin/uv pip install -q --python $(PY) 'klayout-pex==0.6.12' 'pytest>=8'
 	touch $@
 
-gds drc lvs pex sim char views xor balance compare datasheet: venv
+gds drc lvs pex sim char views xcheck xor balance compare datasheet update-views: venv
 	$(PY) -m omtile.flow $@
 
 unmet: venv
 	$(PY) -m omtile.unmet
 
 test: venv
-	$(PY) -m pytest -q -p no:cacheprovider tests
+	mkdir -p $(B)
+	$(PY) -m pytest -q -p no:cacheprovider tests 2>&1 | tee $(B)/pytest.out; exit $${PIPESTATUS[0]}
 
 clean:
 	rm -rf $(B)

@@ -41,10 +41,10 @@ module omtile_plb (A, Abar, B, Bbar, S, Sbar, O, Obar);
     // delays in ps at input slew 50 ps and load 5 fF, bilinear in the
     // Liberty cell_rise/cell_fall tables: typ from omtile_typ_1p20V_25C, max from omtile_slow_1p08V_125C;
     // min = typ (no fast corner yet).
-    (A => O) = (50.721:50.721:76.889, 45.284:45.284:65.485);
-    (B => O) = (50.956:50.956:77.238, 45.463:45.463:65.764);
-    (Abar => Obar) = (50.721:50.721:76.889, 45.284:45.284:65.485);
-    (Bbar => Obar) = (50.956:50.956:77.238, 45.463:45.463:65.764);
+    (A => O) = (49.918:49.918:75.461, 45.235:45.235:64.778);
+    (B => O) = (50.143:50.143:75.807, 45.405:45.405:65.056);
+    (Abar => Obar) = (49.918:49.918:75.461, 45.235:45.235:64.778);
+    (Bbar => Obar) = (50.143:50.143:75.807, 45.405:45.405:65.056);
   endspecify
 // specify: end
 

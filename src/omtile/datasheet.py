@@ -66,8 +66,10 @@ def write(build: Path | None = None, out: Path | None = None) -> Path:
           f"| Metal3 global pair | horizontal, y = {t['m3_global_y'][0]} / {t['m3_global_y'][1]} um (true / complement, adjacent, full tile width), {t['global_width']} um wide |",
           ""]
     if geo:
-        L += [f"Derived by the generator (run {_run(g)}): NMOS strip y = {geo.get('nmos_y')}, PMOS strip y = "
-              f"{geo.get('pmos_y')}, columns x = {geo.get('cols')} (O half; the Obar half is its mirror image).", ""]
+        def r3(v):
+            return [round(x, 3) for x in v] if isinstance(v, (list, tuple)) else v
+        L += [f"Derived by the generator (run {_run(g)}): NMOS strip y = {r3(geo.get('nmos_y'))}, PMOS strip y = "
+              f"{r3(geo.get('pmos_y'))}, columns x = {r3(geo.get('cols'))} (O half; the Obar half is its mirror image).", ""]
     L += ["## Sign-off", "", "| step | verdict | wall time | run |", "|---|---|---|---|"]
     for step in ("gds", "drc", "lvs", "pex", "sim", "char", "views", "xcheck", "xor", "balance", "compare"):
         d = _res(b, step)

@@ -192,8 +192,11 @@ class Flow:
 
     def step_compare(self) -> dict:
         from .signoff import compare
-        d = compare.compare(self.b, self.netlist if self.netlist.exists() else None)
-        d.setdefault("verdict", "pass")
+        # both cells extracted here against their schematics; the verdict is the report's
+        # cross-check of its own figures (the figures themselves are not gated)
+        d = compare.compare(self.b)
+        if "verdict" not in d:
+            raise SignoffError("the mux2_1 report returned no cross-check verdict")
         return d
 
 

@@ -219,9 +219,11 @@ ARCS = [  # related pin, output, select (S, Sbar) that passes it, Liberty when
 
 
 def _arc_window() -> tuple[float, float, float]:
-    """(rise start, fall start, stop) in s for a characterisation transient."""
-    ph = spec.load()["bench"]["phase_ns"] * 1e-9
-    return ph * 0.25, ph * 1.25, ph * 2.25
+    """(rise start, fall start, stop) in s for a characterisation transient: the edges sit half a
+    phase into each phase; the rise half-cycle energy window is [rise/2, phase], the fall one
+    [phase, stop] (the same convention as the independent bench in xcheck)."""
+    ph = spec.load()["bench"]["char_phase_ns"] * 1e-9
+    return ph * 0.5, ph * 1.5, ph * 2.5
 
 
 def char_deck(netlist: Path, cell: str, corner: dict, arc, points: list[tuple[float, float]]):
@@ -264,7 +266,7 @@ def char_deck(netlist: Path, cell: str, corner: dict, arc, points: list[tuple[fl
             f".meas tran tf{i} TRIG v({o}) VAL={hi * vdd} FALL=1 TARG v({o}) VAL={lo * vdd} FALL=1",
             # energy delivered by every source of this instance over each half of the cycle
             f".meas tran er{i} INTEG par('-({_power_expr(i, pin)})') FROM={t_r * 0.5:.6e} TO={(t_r + t_f) / 2:.6e}",
-            f".meas tran ef{i} INTEG par('-({_power_expr(i, pin)})') FROM={(t_r + t_f) / 2:.6e} TO={t_stop - 1e-12:.6e}",
+            f".meas tran ef{i} INTEG par('-({_power_expr(i, pin)})') FROM={(t_r + t_f) / 2:.6e} TO={t_stop:.6e}",
         ]
         names += [f"dr{i}", f"df{i}", f"tr{i}", f"tf{i}", f"er{i}", f"ef{i}"]
     deck.append(f".tran {b['step_ps']}p {t_stop:.6e} 0 {b['step_ps']}p")
@@ -313,8 +315,8 @@ def characterise(netlist: Path, cell: str, corner_name: str, run_dir: Path, area
                 # internal energy: the energy from all sources over the half cycle minus the
                 # half C.VDD^2 that a timer books per output transition as switching energy
                 # (only the arc's output switches; the other rail stays at 0)
-                rows["rise_energy_fj"].append(round((m[f"er{i}"] - e_load) * 1e15, 4))
-                rows["fall_energy_fj"].append(round((m[f"ef{i}"] - e_load) * 1e15, 4))
+                rows["rise_energy_fj"].append(round((m[f"er{i}"] - e_load) * 1e15, 6))
+                rows["fall_energy_fj"].append(round((m[f"ef{i}"] - e_load) * 1e15, 6))
             for k in tab:
                 tab[k].append(rows[k])
         arcs.append({"related_pin": arc[0], "pin": arc[1], "timing_sense": "positive_unate",

@@ -17,7 +17,7 @@ every figure in Python from the dump:
 The select level that passes each data pin and the eight evaluation states are derived here
 from the cell function (O = Sbar.A + S.B, Obar = Sbar.Abar + S.Bbar), not taken from sim's
 arc table. Only sim's deck plumbing (prepare_dir, ngspice, header, instance, subckt_ports,
-pwl, ramp_s, parallel, interp2) is shared.
+pwl, ramp_s, interp2) is shared.
 
 resim re-simulates the arc named in spec bench.resim and compares both delays with the Liberty
 data interpolated at that point (within limits.resim_rel or limits.resim_abs_ps).
@@ -28,7 +28,9 @@ limits.crosscheck_rel.
 from __future__ import annotations
 
 import argparse
+import concurrent.futures as cf
 import json
+import os
 import math
 import sys
 import time
@@ -163,7 +165,7 @@ def _bench():
 def _times() -> tuple[float, float, float]:
     """(input rise, input fall, stop) in s for the waveform bench: the edges sit half a phase
     into each phase; the rise half-cycle window is [rise/2, phase], the fall one [phase, stop]."""
-    ph = _bench()["phase_ns"] * 1e-9
+    ph = _bench()["char_phase_ns"] * 1e-9
     return 0.5 * ph, 1.5 * ph, 2.5 * ph
 
 
@@ -205,7 +207,7 @@ def waveform_bench(netlist: Path, cell: str, corner_name: str, arc, slew_ps: flo
     b = _bench()
     vdd = corner["vdd"]
     t_r, t_f, t_stop = _times()
-    ph = b["phase_ns"] * 1e-9
+    ph = b["char_phase_ns"] * 1e-9
     netlist = Path(netlist)
     ports = sim.subckt_ports(netlist, cell)
     levels = {p: "0" for p in INPUTS}
@@ -354,6 +356,14 @@ def leakage_bench(netlist: Path, cell: str, corner_name: str, run_dir: Path) -> 
 # jobs (one run folder each, so that parallel ngspice runs never share a folder)
 
 
+def run_jobs(jobs: list[tuple]) -> list[dict]:
+    """Run the bench jobs in threads, one per core; each job is one single-threaded ngspice
+    process plus a little Python (threads, so no fork of a multi-threaded parent)."""
+    n = max(1, min(len(jobs), os.cpu_count() or 1))
+    with cf.ThreadPoolExecutor(max_workers=n) as ex:
+        return list(ex.map(_run_job, jobs))
+
+
 def _run_job(job: tuple):
     kind, args = job[0], job[1:]
     if kind == "wave":
@@ -367,7 +377,10 @@ def _run_job(job: tuple):
 
 def _grid_point(char: dict) -> tuple[float, float]:
     si, li = GRID_POINT
-    return float(char["slews_ps"][si]), float(char["loads_ff"][li])
+    try:
+        return float(char["slews_ps"][si]), float(char["loads_ff"][li])
+    except (KeyError, IndexError, TypeError, ValueError) as ex:
+        raise SignoffError(f"char data has no table point {GRID_POINT}: {ex!r}") from None
 
 
 def crosscheck_jobs(char: dict, netlist: Path, run_dir: Path) -> list[tuple]:
@@ -397,6 +410,7 @@ def _index(results: list[dict]) -> dict:
             ind["pin_cap_ff"][r["pin"]] = r["cap_ff"]
         elif "leakage_nw" in r:
             ind["leakage_nw"] = r["leakage_nw"]
+            ind["leakage_states_nw"] = r["states_nw"]
         else:
             ind["wave"][r["pin"]] = r
     return ind
@@ -404,7 +418,7 @@ def _index(results: list[dict]) -> dict:
 
 def independent(char: dict, netlist: Path, run_dir: Path) -> dict:
     """The independent figures for char's cell and corner at its crosscheck table point."""
-    return _index(sim.parallel(crosscheck_jobs(char, netlist, run_dir), _run_job))
+    return _index(run_jobs(crosscheck_jobs(char, netlist, run_dir)))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -414,7 +428,10 @@ def independent(char: dict, netlist: Path, run_dir: Path) -> dict:
 def compare(char: dict, ind: dict, rel: float | None = None) -> dict:
     """Compare char with independent figures (from `independent`). Each item passes iff
     |lib - indep| <= rel * |indep|; energies are compared as the total source energy of the
-    half cycle (entry + 0.5*C*VDD^2). A missing arc, pin or figure is a failed item."""
+    half cycle (entry + 0.5*C*VDD^2), relative to the larger of that total and the load's
+    0.5*C*VDD^2: a falling half cycle returns almost all of 0.5*C*VDD^2 to the source, so its
+    total is a near-cancellation whose own size is no scale. A missing arc, pin or figure is a
+    failed item."""
     rel = spec.limits()["crosscheck_rel"] if rel is None else rel
     corner = spec.corners()[char["corner"]]
     b = spec.load()["bench"]
@@ -423,8 +440,10 @@ def compare(char: dict, ind: dict, rel: float | None = None) -> dict:
     vdd = float(char["vdd"])
     items: list[dict] = []
 
-    def item(name, lib, ref, ok=None, note=None):
+    def item(name, lib, ref, ok=None, note=None, scale=0.0):
         d = rel_diff(lib, ref) if isinstance(lib, (int, float)) and isinstance(ref, (int, float)) else math.inf
+        if scale and math.isfinite(d):
+            d = abs(lib - ref) / max(abs(ref), scale)
         good = (d <= rel) if ok is None else ok
         it = {"name": name, "lib": lib, "indep": ref, "rel_diff": round(d, 6) if math.isfinite(d) else None,
               "ok": bool(good)}
@@ -457,7 +476,7 @@ def compare(char: dict, ind: dict, rel: float | None = None) -> dict:
                 continue
             if k.endswith("energy_fj"):
                 tot = k.replace("energy", "total")
-                item(f"{tag} {k} (half-cycle total)", round(lib + e_load, 5), w[tot])
+                item(f"{tag} {k} (half-cycle total)", round(lib + e_load, 6), w[tot], scale=e_load)
             else:
                 item(f"{tag} {k}", lib, w[k])
     caps = char.get("pin_cap_ff", {})
@@ -473,7 +492,7 @@ def compare(char: dict, ind: dict, rel: float | None = None) -> dict:
     bad = [it["name"] for it in items if not it["ok"]]
     return {"cell": char["cell"], "corner": char["corner"], "rel": rel,
             "point": {"slew_index": si, "load_index": li, "slew_ps": slew, "load_ff": load},
-            "items": items, "failed": bad, "ok": not bad,
+            "items": items, "failed": bad, "ok": not bad, "verdict": "fail" if bad else "pass",
             "max_rel_diff": max((it["rel_diff"] for it in items if it["rel_diff"] is not None), default=None)}
 
 
@@ -488,7 +507,8 @@ def crosscheck(char: dict, netlist: Path, run_dir: Path) -> dict:
 
 
 def _public(ind: dict) -> dict:
-    return {"wave": ind["wave"], "pin_cap_ff": ind["pin_cap_ff"], "leakage_nw": ind["leakage_nw"]}
+    return {"wave": ind["wave"], "pin_cap_ff": ind["pin_cap_ff"], "leakage_nw": ind["leakage_nw"],
+            "leakage_states_nw": ind.get("leakage_states_nw")}
 
 
 def resim_compare(char: dict, w: dict) -> dict:
@@ -511,6 +531,7 @@ def resim_compare(char: dict, w: dict) -> dict:
         res[name] = {"sim_ps": round(s, 4), "lib_ps": round(lib, 4), "diff_ps": round(s - lib, 4),
                      "limit_ps": round(max(rel * abs(lib), abs_ps), 4), "ok": good}
     res["ok"] = bool(ok)
+    res["verdict"] = "pass" if ok else "fail"
     return res
 
 
@@ -536,7 +557,7 @@ def run_all(chars: list[dict], netlist: Path, run_dir: Path) -> dict:
         cj = crosscheck_jobs(ch, netlist, run_dir)
         spans.append((len(jobs), len(jobs) + len(cj)))
         jobs += cj + [resim_job(ch, netlist, run_dir)]
-    results = sim.parallel(jobs, _run_job)
+    results = run_jobs(jobs)
     out = {"corners": {}, "ok": True}
     for ch, (a, z) in zip(chars, spans):
         ind = _index(results[a:z])
@@ -549,6 +570,7 @@ def run_all(chars: list[dict], netlist: Path, run_dir: Path) -> dict:
     if {c["corner"] for c in chars} != set(spec.corners()):
         out["ok"] = False
         out["missing_corners"] = sorted(set(spec.corners()) - {c["corner"] for c in chars})
+    out["verdict"] = "pass" if out["ok"] else "fail"
     out["seconds"] = round(time.monotonic() - t0, 1)
     return out
 

@@ -1,0 +1,39 @@
+"""Shared fixtures: one run of the PLB's whole sign-off, rebuilt from source, per test session."""
+from __future__ import annotations
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "src"))
+os.environ["PDK"] = "ihp-sg13g2"
+
+from omtile import flow  # noqa: E402
+
+
+def run_flow(steps: list[str], build: Path, root: Path = ROOT, timeout: float = 1800) -> subprocess.CompletedProcess:
+    env = dict(os.environ, PYTHONPATH=str(root / "src"), PDK="ihp-sg13g2")
+    return subprocess.run([sys.executable, "-m", "omtile.flow", *steps, "--build", str(build)],
+                          cwd=root, env=env, capture_output=True, text=True, timeout=timeout)
+
+
+@pytest.fixture(scope="session")
+def signoff_build() -> Path:
+    """build/test-flow: every step of the flow on the PLB, from its generator."""
+    b = ROOT / "build" / "test-flow"
+    if b.exists():
+        shutil.rmtree(b)
+    p = run_flow(flow.STEPS, b)
+    (b / "flow.out").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    print(p.stdout)
+    return b
+
+
+def result(build: Path, step: str) -> dict:
+    return json.loads((build / "results" / f"{step}.json").read_text())

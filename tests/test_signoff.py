@@ -1,0 +1,60 @@
+"""The remaining steps of the PLB's sign-off, from the session's run of the whole flow."""
+from __future__ import annotations
+
+from conftest import ROOT, result
+from omtile import flow, unmet
+
+
+def test_every_step_ran(signoff_build):
+    out = (signoff_build / "flow.out").read_text()
+    for s in flow.STEPS:
+        assert f"[{s:8s}]" in out, s
+    assert "wall time per step" in out
+
+
+def test_char_views_xcheck_xor_compare_pass(signoff_build):
+    for s in ("char", "views", "xcheck", "xor", "compare"):
+        r = result(signoff_build, s)
+        assert r["verdict"] == "pass", (s, r.get("error") or r.get("problems") or r.get("failed"))
+
+
+def test_resim_within_its_limit(signoff_build):
+    r = result(signoff_build, "xcheck")["resim"]
+    assert r["verdict"] == "pass"
+    assert r["pin"] == "A" and r["out"] == "O"
+
+
+def test_plb_equals_no_kit_cell(signoff_build):
+    r = result(signoff_build, "xor")
+    assert r["equal_to"] == [] and r["kit_cells_compared"] > 50
+
+
+def test_unmet_list_parses_and_names_the_open_rows():
+    ids = {r["id"] for r in unmet.rows()}
+    for must in ("R2-driver", "R2-dff", "R2-switch", "R2-edge", "R2-mixed-tile", "R2-dff-report",
+                 "R3-mapping", "R4-parity5-via", "R4-parity5-bits", "R4-parity8-via", "R4-parity8-bits",
+                 "R4-lef-blocks", "R5-balance-arrays", "R5-ned-nsd", "R5-area", "fault-bitstream-flip",
+                 "fault-via-deleted", "fault-bdd-merge", "next-release"):
+        assert must in ids, must
+
+
+def test_unmet_printer_flags_an_unlisted_finding(tmp_path):
+    import io
+    import json
+    (tmp_path / "results").mkdir()
+    (tmp_path / "results" / "balance.json").write_text(json.dumps(
+        {"limit": 0.01, "pairs": [{"pair": ["O", "Obar"], "c_ff": [1.0, 1.1], "mismatch": 0.09, "ok": False}]}))
+    buf = io.StringIO()
+    unmet.print_list(tmp_path, out=buf)
+    assert "balance-O-Obar" in buf.getvalue() and "NOT IN docs/unmet.toml" in buf.getvalue()
+
+
+def test_unmet_garbled_file_fails(tmp_path):
+    import pytest
+    p = tmp_path / "u.toml"
+    p.write_text('[[row]]\nid = "x"\nwhat = ""\nreason = "r"\n')
+    with pytest.raises(ValueError):
+        unmet.rows(p)
+    p.write_text('[[row]\nid = "x"')
+    with pytest.raises(Exception):
+        unmet.rows(p)

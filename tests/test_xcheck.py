@@ -1,0 +1,249 @@
+"""Independent benches (omtile.signoff.xcheck): the real crosscheck and resim pass at typ on the
+extracted PLB; a halved entry, a rise/fall swap and a pin-capacitance swap fail; a garbled
+wrdata dump raises SignoffError; the resim limit holds on each side of both of its terms.
+
+The PLB GDS is built, extracted with klayout-pex and characterised at typ in tmp_path.
+"""
+from __future__ import annotations
+
+import copy
+from pathlib import Path
+
+import pytest
+
+from omtile import spec
+from omtile.cells import plb
+from omtile.signoff import pex, sim, xcheck
+from omtile.signoff.kit import SignoffError
+
+CELL = spec.load()["plb"]["name"]
+SI, LI = xcheck.GRID_POINT
+
+
+# ------------------------------------------------------------------------------ fixtures
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory) -> Path:
+    d = tmp_path_factory.mktemp("pex")
+    gds = d / f"{CELL}.gds"
+    plb.build(gds)
+    res = pex.extract(gds, CELL, d / "run", ports=spec.load()["plb"]["ports"])
+    return Path(res["netlist"])
+
+
+@pytest.fixture(scope="module")
+def char_typ(netlist, tmp_path_factory) -> dict:
+    t = spec.load()["template"]
+    return sim.characterise(netlist, CELL, "typ", tmp_path_factory.mktemp("char"),
+                            round(t["pitch_x"] * t["pitch_y"], 4))
+
+
+@pytest.fixture(scope="module")
+def xrun(tmp_path_factory) -> Path:
+    return tmp_path_factory.mktemp("xcheck")
+
+
+@pytest.fixture(scope="module")
+def real(char_typ, netlist, xrun) -> dict:
+    return xcheck.crosscheck(char_typ, netlist, xrun)
+
+
+@pytest.fixture(scope="module")
+def dump(real, xrun) -> Path:
+    """A real wrdata dump of the crosscheck's A->O waveform bench."""
+    p = xrun / "typ" / "wave_A" / xcheck.WRDATA
+    assert p.exists(), f"the crosscheck left no dump at {p}"
+    return p
+
+
+def rel() -> float:
+    return spec.limits()["crosscheck_rel"]
+
+
+def arc(char: dict, pin: str) -> dict:
+    return next(a for a in char["arcs"] if a["related_pin"] == pin)
+
+
+def failed(res: dict) -> set[str]:
+    return {it["name"] for it in res["items"] if not it["ok"]}
+
+
+# ------------------------------------------------------------------------------ the real runs
+
+def test_real_crosscheck_passes(real):
+    assert real["ok"] and real["verdict"] == "pass", [it for it in real["items"] if not it["ok"]]
+    assert real["corner"] == "typ" and real["rel"] == rel()
+    names = {it["name"] for it in real["items"]}
+    for pin, (out, _s, _sb) in xcheck.PASS.items():
+        for k in xcheck.ENTRIES:
+            assert any(n.startswith(f"{pin}->{out} {k}") for n in names), (pin, k)
+    for pin in xcheck.INPUTS:
+        assert f"pin_cap_ff {pin}" in names
+    assert "leakage_nw" in names
+    # 3 condition items, 9 per arc (output pin, two input slews, six entries), 6 caps, leakage
+    assert len(real["items"]) == 3 + 4 * 9 + 6 + 1
+    # the real agreement leaves a wide margin under the tolerance
+    assert real["max_rel_diff"] <= rel() / 5, real["max_rel_diff"]
+
+
+def test_real_resim_passes(char_typ, netlist, tmp_path):
+    r = xcheck.resim(char_typ, netlist, tmp_path)
+    want = spec.load()["bench"]["resim"]
+    assert (r["pin"], r["out"], r["slew_ps"], r["load_ff"]) == (
+        want["pin"], want["out"], want["slew_ps"], want["load_ff"])
+    assert r["rise"]["ok"] and r["fall"]["ok"] and r["ok"] and r["verdict"] == "pass", r
+    assert r["rise"]["sim_ps"] > 0 and r["fall"]["sim_ps"] > 0
+
+
+def test_both_corners_pass_within_a_minute(char_typ, netlist, tmp_path):
+    t = spec.load()["template"]
+    slow = sim.characterise(netlist, CELL, "slow", tmp_path / "char_slow",
+                            round(t["pitch_x"] * t["pitch_y"], 4))
+    res = xcheck.run_all([char_typ, slow], netlist, tmp_path / "x")
+    assert set(res["corners"]) == set(spec.corners()) == {"typ", "slow"}
+    for c, r in res["corners"].items():
+        assert r["crosscheck"]["ok"], (c, r["crosscheck"]["failed"])
+        assert r["resim"]["ok"], (c, r["resim"])
+    assert res["ok"] and res["verdict"] == "pass"
+    assert res["seconds"] < 60, res["seconds"]
+    # one corner alone is not the whole check
+    assert not xcheck.run_all([char_typ], netlist, tmp_path / "y")["ok"]
+
+
+# ------------------------------------------------------------------------------ faults caught
+
+def test_halved_cell_rise_fails(char_typ, netlist, tmp_path):
+    bad = copy.deepcopy(char_typ)
+    a = arc(bad, "B")
+    a["cell_rise"] = [[v / 2 for v in row] for row in a["cell_rise"]]
+    res = xcheck.crosscheck(bad, netlist, tmp_path)
+    assert not res["ok"]
+    assert failed(res) == {"B->O cell_rise"}
+
+
+@pytest.mark.parametrize("pair", [("cell_rise", "cell_fall"),
+                                  ("rise_transition", "fall_transition"),
+                                  ("rise_energy_fj", "fall_energy_fj")])
+def test_rise_fall_swap_fails(char_typ, real, pair):
+    r, f = pair
+    lib_r, lib_f = arc(char_typ, "A")[r][SI][LI], arc(char_typ, "A")[f][SI][LI]
+    # the premise: at the crosscheck point rise and fall differ by more than the tolerance
+    load = char_typ["loads_ff"][LI]
+    e = 0.5 * load * char_typ["vdd"] ** 2 if r.endswith("energy_fj") else 0.0
+    assert xcheck.rel_diff(lib_f + e, lib_r + e) > 2 * rel(), (pair, lib_r, lib_f)
+    bad = copy.deepcopy(char_typ)
+    a = arc(bad, "A")
+    a[r], a[f] = a[f], a[r]
+    res = xcheck.compare(bad, real["independent"])
+    assert not res["ok"]
+    assert {n.split(" (")[0] for n in failed(res)} == {f"A->O {r}", f"A->O {f}"}
+
+
+def test_min_max_pin_cap_swap_fails(char_typ, real):
+    caps = char_typ["pin_cap_ff"]
+    # S and Sbar are the closest pair of different pin capacitances (about 4 % apart)
+    assert xcheck.rel_diff(caps["Sbar"], caps["S"]) > 2 * rel(), caps
+    bad = copy.deepcopy(char_typ)
+    bad["pin_cap_ff"]["S"] = caps["Sbar"]
+    res = xcheck.compare(bad, real["independent"])
+    assert failed(res) == {"pin_cap_ff S"}
+    bad = copy.deepcopy(char_typ)
+    bad["pin_cap_ff"]["A"], bad["pin_cap_ff"]["B"] = caps["B"], caps["A"]
+    assert failed(xcheck.compare(bad, real["independent"])) == {"pin_cap_ff A", "pin_cap_ff B"}
+
+
+def test_leakage_state_for_mean_fails(char_typ, real):
+    states = real["independent"]["leakage_states_nw"]
+    assert len(states) == 8
+    for v in (min(states), max(states)):
+        bad = copy.deepcopy(char_typ)
+        bad["leakage_nw"] = v
+        assert failed(xcheck.compare(bad, real["independent"])) == {"leakage_nw"}
+
+
+def test_missing_figures_fail(char_typ, real):
+    bad = copy.deepcopy(char_typ)
+    bad["arcs"] = [a for a in bad["arcs"] if a["related_pin"] != "Bbar"]
+    del bad["pin_cap_ff"]["Sbar"]
+    del bad["leakage_nw"]
+    assert failed(xcheck.compare(bad, real["independent"])) == {
+        "Bbar->Obar arc", "pin_cap_ff Sbar", "leakage_nw"}
+    bad = copy.deepcopy(char_typ)
+    bad["vdd"] = spec.corners()["slow"]["vdd"]
+    assert "vdd" in failed(xcheck.compare(bad, real["independent"]))
+
+
+def test_bench_refuses_bad_arc(netlist, tmp_path):
+    with pytest.raises(SignoffError):
+        xcheck.waveform_bench(netlist, CELL, "typ", ("A", "Obar"), 80.0, 4.0, tmp_path)
+    with pytest.raises(SignoffError):
+        xcheck.waveform_bench(netlist, CELL, "typ", "S", 80.0, 4.0, tmp_path)
+
+
+# ------------------------------------------------------------------------------ wrdata parsing
+
+def _names(p: Path) -> list[str]:
+    return p.read_text().splitlines()[0].split()[1:]
+
+
+def test_real_dump_parses(dump):
+    cols = xcheck.read_wrdata(dump, _names(dump))
+    assert len(cols) == 1 + len(_names(dump)) and len(cols["time"]) > 100
+
+
+@pytest.mark.parametrize("fault", ["truncated_row", "text_in_column", "nan", "time_backwards",
+                                   "header", "empty", "missing"])
+def test_garbled_dump_raises(dump, tmp_path, fault):
+    lines = dump.read_text().splitlines()
+    names = _names(dump)
+    p = tmp_path / "wave.txt"
+    if fault == "truncated_row":
+        lines[-1] = " ".join(lines[-1].split()[:-1])
+    elif fault == "text_in_column":
+        t = lines[50].split()
+        t[2] = "abc"
+        lines[50] = " ".join(t)
+    elif fault == "nan":
+        t = lines[50].split()
+        t[1] = "nan"
+        lines[50] = " ".join(t)
+    elif fault == "time_backwards":
+        lines[50], lines[51] = lines[51], lines[50]
+    elif fault == "header":
+        names = names[:-1] + ["i(vxx)"]
+    elif fault == "empty":
+        lines = []
+    if fault != "missing":
+        p.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SignoffError):
+        xcheck.read_wrdata(p, names)
+
+
+# ------------------------------------------------------------------------------ resim limit
+
+def test_within_each_side_each_term():
+    lim = spec.limits()
+    r, a = lim["resim_rel"], lim["resim_abs_ps"]
+    eps = 1e-6
+    big = 4 * a / r            # the relative term rules: limit = r * big = 4 a
+    small = 0.25 * a / r       # the absolute term rules: limit = a
+    for lib, limit in ((big, r * big), (small, a)):
+        assert max(r * lib, a) == pytest.approx(limit)
+        for sign in (+1, -1):  # sim above, then below the Liberty value
+            assert xcheck.within(lib + sign * (limit - eps), lib, r, a)
+            assert not xcheck.within(lib + sign * (limit + eps), lib, r, a)
+
+
+def test_resim_compare_uses_within(char_typ):
+    lim = spec.limits()
+    r = spec.load()["bench"]["resim"]
+    a = next(x for x in char_typ["arcs"] if x["related_pin"] == r["pin"] and x["pin"] == r["out"])
+    lib_r = sim.interp2(char_typ["slews_ps"], char_typ["loads_ff"], a["cell_rise"], r["slew_ps"], r["load_ff"])
+    lib_f = sim.interp2(char_typ["slews_ps"], char_typ["loads_ff"], a["cell_fall"], r["slew_ps"], r["load_ff"])
+    lim_r = max(lim["resim_rel"] * lib_r, lim["resim_abs_ps"])
+    w = {"pin": r["pin"], "out": r["out"], "slew_ps": r["slew_ps"], "load_ff": r["load_ff"],
+         "cell_rise": lib_r + 0.99 * lim_r, "cell_fall": lib_f}
+    assert xcheck.resim_compare(char_typ, w)["ok"]
+    w["cell_rise"] = lib_r - 1.01 * lim_r
+    res = xcheck.resim_compare(char_typ, w)
+    assert not res["ok"] and not res["rise"]["ok"] and res["fall"]["ok"]
