@@ -39,6 +39,17 @@ def char(corner: str) -> dict:
     return json.loads((CASES / f"char_{corner}.json").read_text())
 
 
+@pytest.fixture(autouse=True)
+def sample_axes(monkeypatch):
+    """The hand-made samples in tests/cases/views are 3 x 3 tables on their own axes; the
+    writer checks a characterisation against the spec's axes, so these tests set the loaded
+    spec's axes to the samples' (the committed Liberty is compared with the real spec in
+    test_spec.py)."""
+    b = spec.load()["bench"]
+    monkeypatch.setitem(b, "slews_ps", [20.0, 80.0, 320.0])
+    monkeypatch.setitem(b, "loads_ff", [1.0, 4.0, 16.0])
+
+
 @pytest.fixture
 def limits(monkeypatch):
     """The tolerances these tests are written for (1 %, 0.5 ps), set in the loaded spec."""

@@ -13,6 +13,7 @@ import math
 import os
 import re
 import shutil
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -29,8 +30,15 @@ def prepare_dir(run_dir: Path) -> Path:
     src = tech.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
     if not src.exists():
         raise SignoffError(f"kit .spiceinit missing: {src}")
-    text = src.read_text()
-    (run_dir / ".spiceinit").write_text(text.rstrip() + "\nset num_threads=1\n")
+    text = src.read_text().rstrip() + "\nset num_threads=1\n"
+    dst = run_dir / ".spiceinit"
+    if dst.exists() and dst.read_text() == text:
+        return run_dir
+    # written to a temporary name and renamed, so that a run starting in the same folder
+    # never reads a half-written file
+    tmp = run_dir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    tmp.write_text(text)
+    os.replace(tmp, dst)
     return run_dir
 
 
