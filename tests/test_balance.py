@@ -71,3 +71,38 @@ def test_every_listed_miss_is_in_the_unmet_file(signoff_build):
     ids = {r["id"] for r in unmet.rows()}
     for f in unmet.findings(signoff_build):
         assert f["id"] in ids, f
+
+
+NETLIST = """.SUBCKT cell O Obar VSS
+X1 O Obar VSS VSS sg13_lv_nmos w=3e-07 l=1.3e-07
+C1 O VSS 0.30f
+C2 O Obar 0.05f
+C3 Obar VSS 0.32f
+C4 \\$9 O 0.02f
+.ENDS cell
+"""
+
+
+def test_simulated_net_cap_rebuilds_the_sums(tmp_path):
+    from omtile.signoff import pex
+    p = tmp_path / "n.spice"
+    p.write_text(NETLIST)
+    parsed = pex.parse_netlist(p, "cell")["net_cap_ff"]
+    simc = balance.simulated_net_cap(p, "cell", ["O", "Obar"], tmp_path / "run")
+    assert simc["O"] == pytest.approx(0.37, rel=2e-3) and simc["Obar"] == pytest.approx(0.37, rel=2e-3)
+    assert balance.crosscheck(parsed, simc, spec.limits()["crosscheck_rel"]) == []
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_net_cap_crosscheck_catches_a_factor_of_two(factor):
+    simc = {"O": 0.39, "Obar": 0.39}
+    parsed = {"O": 0.39 * factor, "Obar": 0.39}
+    assert balance.crosscheck(parsed, simc, 0.01) == ["O"]
+    parsed = {"O": 0.39, "Obar": 0.39 * factor}
+    assert balance.crosscheck(parsed, simc, 0.01) == ["Obar"]
+
+
+def test_balance_figures_are_crosschecked(signoff_build):
+    r = result(signoff_build, "balance")
+    assert r["crosscheck"]["failed"] == []
+    assert set(r["crosscheck"]["simulated_ff"]) == {n for pr in PAIRS for n in pr}

@@ -121,3 +121,21 @@ def test_step_fails_when_one_corner_fails(monkeypatch, tmp_path, signoff_build, 
 def test_icarus_model_is_the_reference(signoff_build):
     vec = logic.vectors_all()
     assert len(vec) == 16 and sum(v["phase"] == "pre" for v in vec) == 8
+
+
+def test_swing_figures_are_rebuilt_from_waveforms(signoff_build):
+    r = result(signoff_build, "xcheck")
+    for c in spec.corners():
+        assert r["swing"][c]["problems"] == []
+
+
+def test_swing_compare_catches_each_figure_both_ways():
+    from omtile.signoff import xcheck
+    good = {"eval_high_min": 0.99, "eval_low_max": 0.01, "pre_max": 0.02}
+    assert xcheck.swing_compare(good, dict(good), 0.01) == []
+    for k in good:
+        for d in (+0.02, -0.02):
+            bad = dict(good)
+            bad[k] = good[k] + d
+            assert len(xcheck.swing_compare(good, bad, 0.01)) == 1
+    assert xcheck.swing_compare(good, {"eval_high_min": 0.99}, 0.01)  # missing figures

@@ -26,7 +26,7 @@ MACRO omtile_plb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.260 1.660 1.440 1.820 ;
+        RECT 0.260 1.685 1.440 1.845 ;
     END
   END A
   PIN Abar
@@ -34,7 +34,7 @@ MACRO omtile_plb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.400 1.660 3.580 1.820 ;
+        RECT 2.400 1.685 3.580 1.845 ;
     END
   END Abar
   PIN B
@@ -42,7 +42,7 @@ MACRO omtile_plb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.670 1.190 1.830 2.740 ;
+        RECT 1.670 1.215 1.830 2.765 ;
     END
   END B
   PIN Bbar
@@ -50,7 +50,7 @@ MACRO omtile_plb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.010 1.190 2.170 2.740 ;
+        RECT 2.010 1.215 2.170 2.765 ;
     END
   END Bbar
   PIN S
@@ -58,7 +58,7 @@ MACRO omtile_plb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.465 0.480 3.375 0.640 ;
+        RECT 0.465 0.505 3.375 0.665 ;
     END
   END S
   PIN Sbar
@@ -66,7 +66,7 @@ MACRO omtile_plb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.465 0.820 3.375 0.980 ;
+        RECT 0.465 0.845 3.375 1.005 ;
     END
   END Sbar
   PIN O
@@ -74,7 +74,7 @@ MACRO omtile_plb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.750 1.125 0.950 2.335 ;
+        RECT 0.750 1.150 0.950 2.360 ;
     END
   END O
   PIN Obar
@@ -82,7 +82,7 @@ MACRO omtile_plb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.890 1.125 3.090 2.335 ;
+        RECT 2.890 1.150 3.090 2.360 ;
     END
   END Obar
   PIN VDD
@@ -105,26 +105,26 @@ MACRO omtile_plb
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.210 1.190 0.470 1.350 ;
-      RECT 0.210 2.110 0.470 2.270 ;
-      RECT 0.260 1.350 0.420 1.660 ;
-      RECT 0.260 2.270 0.420 2.740 ;
-      RECT 0.420 2.580 1.670 2.740 ;
-      RECT 0.705 1.165 0.995 1.480 ;
-      RECT 0.705 2.085 0.995 2.400 ;
-      RECT 1.230 1.190 1.670 1.350 ;
-      RECT 1.230 2.110 1.490 2.270 ;
-      RECT 1.280 1.820 1.440 2.110 ;
-      RECT 2.170 1.190 2.610 1.350 ;
-      RECT 2.170 2.580 3.420 2.740 ;
-      RECT 2.350 2.110 2.610 2.270 ;
-      RECT 2.400 1.820 2.560 2.110 ;
-      RECT 2.845 1.165 3.135 1.480 ;
-      RECT 2.845 2.085 3.135 2.400 ;
-      RECT 3.370 1.190 3.630 1.350 ;
-      RECT 3.370 2.110 3.630 2.270 ;
-      RECT 3.420 1.350 3.580 1.660 ;
-      RECT 3.420 2.270 3.580 2.740 ;
+      RECT 0.210 1.215 0.470 1.375 ;
+      RECT 0.210 2.135 0.470 2.295 ;
+      RECT 0.260 1.375 0.420 1.685 ;
+      RECT 0.260 2.295 0.420 2.765 ;
+      RECT 0.420 2.605 1.670 2.765 ;
+      RECT 0.705 1.190 0.995 1.505 ;
+      RECT 0.705 2.110 0.995 2.425 ;
+      RECT 1.230 1.215 1.670 1.375 ;
+      RECT 1.230 2.135 1.490 2.295 ;
+      RECT 1.280 1.845 1.440 2.135 ;
+      RECT 2.170 1.215 2.610 1.375 ;
+      RECT 2.170 2.605 3.420 2.765 ;
+      RECT 2.350 2.135 2.610 2.295 ;
+      RECT 2.400 1.845 2.560 2.135 ;
+      RECT 2.845 1.190 3.135 1.505 ;
+      RECT 2.845 2.110 3.135 2.425 ;
+      RECT 3.370 1.215 3.630 1.375 ;
+      RECT 3.370 2.135 3.630 2.295 ;
+      RECT 3.420 1.375 3.580 1.685 ;
+      RECT 3.420 2.295 3.580 2.765 ;
     LAYER Metal2 ;
       RECT 1.580 0.000 1.780 3.360 ;
       RECT 2.060 0.000 2.260 3.360 ;

@@ -87,6 +87,7 @@ def write(build: Path | None = None, out: Path | None = None) -> Path:
               f"at the end of evaluation; both rails <= {s['swing']['low_max']} VDD at the end of pre-discharge. "
               f"Extracted cell, every input combination, {bench['phase_ns']} ns phases, {bench['load_ff']} fF loads "
               f"(run {_run(sm)}):", "",
+              "The xcheck step rebuilds these figures from waveform dumps of the same stimulus.", "",
               "| corner | lowest high rail | highest low rail | highest rail after pre-discharge | logic vs Icarus |",
               "|---|---|---|---|---|"]
         for c, d in sm.get("corners", {}).items():
@@ -101,7 +102,8 @@ def write(build: Path | None = None, out: Path | None = None) -> Path:
             chars[c] = json.loads(f.read_text())
     if chars:
         L += [f"Delays at {bench['input_slew_ps']} ps input slew and {bench['load_ff']} fF load, interpolated in the "
-              "characterisation tables (extracted cell):", "",
+              "characterisation tables (extracted cell); each is re-simulated at that point by a separate waveform "
+              "bench in the xcheck step and must lie within the re-simulation limits (5 % or 2 ps):", "",
               "| corner | arc | rise ps | fall ps | run |", "|---|---|---|---|---|"]
         for c, ch in chars.items():
             for a in ch["arcs"]:
@@ -120,6 +122,11 @@ def write(build: Path | None = None, out: Path | None = None) -> Path:
         L += [f"Dual-rail balance, total extracted C per net (klayout-pex 2.5D CC), limit {100 * bal['limit']:.1f} % "
               f"of the larger (run {_run(bal)}):", "",
               "| pair | C true fF | C complement fF | mismatch | gated | meets |", "|---|---|---|---|---|---|"]
+        cc = bal.get("crosscheck")
+        if cc:
+            L.insert(len(L) - 2, f"Each C is also rebuilt by ngspice (charge on a ramp over the extracted capacitors); "
+                                 f"nets off by more than {100 * cc['rel']:.0f} %: {cc['failed'] or 'none'}.")
+            L.insert(len(L) - 2, "")
         for r in bal["pairs"]:
             L.append(f"| {r['pair'][0]}/{r['pair'][1]} | {r['c_ff'][0]:.4f} | {r['c_ff'][1]:.4f} | "
                      f"{100 * r['mismatch']:.2f} % | {'yes' if r['gated'] else 'no (listed)'} | {'yes' if r['ok'] else 'NO'} |")

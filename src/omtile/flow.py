@@ -10,6 +10,7 @@ when any gate failed or could not run.
 from __future__ import annotations
 
 import argparse
+import concurrent.futures as cf
 import json
 import shutil
 import sys
@@ -66,21 +67,30 @@ class Flow:
         return {"verdict": "pass", "gds": str(self.gds), "area_um2": round(g["W"] * g["H"], 4),
                 "geometry": {k: v for k, v in g.items() if isinstance(v, (int, float, list, tuple))}}
 
+    @staticmethod
+    def both(f_cell, f_array):
+        """The lone cell's and the array's run side by side (each is one kit process)."""
+        with cf.ThreadPoolExecutor(max_workers=2) as ex:
+            a, b = ex.submit(f_cell), ex.submit(f_array)
+            return a.result(), b.result()
+
     def step_drc(self) -> dict:
         from .arrays import abut
         from .signoff import drc
         gds = self.need(self.gds, "gds")
-        r_cell = drc.check(gds, self.b / "drc" / "cell")
-        arr = abut.build(gds, self.cell, 4, 4, self.b / "drc" / f"{self.cell}_array_4x4.gds")
-        r_arr = drc.check(arr, self.b / "drc" / "array")
+        rows, cols = spec.load()["signoff"]["abut_array"]
+        arr = abut.build(gds, self.cell, rows, cols, self.b / "drc" / f"{self.cell}_array_{rows}x{cols}.gds")
+        r_cell, r_arr = self.both(lambda: drc.check(gds, self.b / "drc" / "cell"),
+                                  lambda: drc.check(arr, self.b / "drc" / "array"))
         ok = r_cell["verdict"] == "pass" and r_arr["verdict"] == "pass"
-        return {"verdict": "pass" if ok else "fail", "cell": r_cell, "array_4x4": r_arr}
+        return {"verdict": "pass" if ok else "fail", "cell": r_cell, "array_4x4": r_arr,
+                "array_size": [rows, cols]}
 
     def step_lvs(self) -> dict:
         from .signoff import lvs
         gds = self.need(self.gds, "gds")
-        r_cell = lvs.check(gds, self.cdl, self.b / "lvs" / "cell", self.cell)
-        r_arr = lvs.check_positional(gds, self.cdl, self.b / "lvs" / "array")
+        r_cell, r_arr = self.both(lambda: lvs.check(gds, self.cdl, self.b / "lvs" / "cell", self.cell),
+                                  lambda: lvs.check_positional(gds, self.cdl, self.b / "lvs" / "array"))
         ok = r_cell["verdict"] == "pass" and r_arr["verdict"] == "pass"
         return {"verdict": "pass" if ok else "fail", "cell": r_cell, "array_4x4_positional": r_arr}
 
@@ -173,7 +183,20 @@ class Flow:
         char = json.loads(self.char_json("typ").read_text())
         rs = xcheck.resim(char, net, self.b / "xcheck" / "resim")
         out["resim"] = rs
-        ok = ok and rs["verdict"] == "pass"
+        # the swing figures of the logic step, rebuilt from waveform dumps
+        from .signoff import logic
+        simr = json.loads(self.need(self.b / "results" / "sim.json", "sim").read_text())
+        vec = logic.vectors_all()
+        sw = {}
+        for c in spec.corners():
+            reb = xcheck.swing_rebuild(net, self.cell, c, vec, self.b / "xcheck" / "swing" / c)
+            sw[c] = {"rebuilt": reb, "problems": xcheck.swing_compare(simr["corners"][c]["swing"], reb)}
+            ok = ok and not sw[c]["problems"]
+        out["swing"] = sw
+        chars = [json.loads(self.char_json(c).read_text()) for c in spec.corners()]
+        rd = xcheck.reported_delays(chars, net, self.b / "xcheck" / "reported")
+        out["reported_delays"] = rd
+        ok = ok and rs["verdict"] == "pass" and rd["verdict"] == "pass"
         return {"verdict": "pass" if ok else "fail", **out}
 
     def step_xor(self) -> dict:
@@ -188,6 +211,14 @@ class Flow:
         j = balance.judge(r["net_cap_ff"], self.p["pairs"], self.p["balance_gated"],
                           spec.limits()["balance_rel"])
         j["net_cap_ff"] = r["net_cap_ff"]
+        # the reported C per net, rebuilt by simulation (charge on a ramp) instead of by summing
+        nets = [n for pr in self.p["pairs"] for n in pr]
+        simc = balance.simulated_net_cap(Path(r["netlist"]), self.cell, nets, self.b / "balance" / "sim")
+        rel = spec.limits()["crosscheck_rel"]
+        bad = balance.crosscheck(r["net_cap_ff"], simc, rel)
+        j["crosscheck"] = {"simulated_ff": {k: round(v, 6) for k, v in simc.items()}, "rel": rel, "failed": bad}
+        if bad:
+            j["verdict"] = "fail"
         return j
 
     def step_compare(self) -> dict:

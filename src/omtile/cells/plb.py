@@ -66,7 +66,10 @@ def geometry() -> dict:
     g["tap_cy"] = R("Cnt.b") / 2 + hc
     assert g["tap_cy"] + hc <= rail / 2, "rail must cover the tap contacts"
     assert g["tap_cy"] + hc + act_enc <= tap_h + 1e-9, "tap strip must enclose its contacts"
-    y_s = rail / 2 + m1s_wide                     # S strap bottom (rail is a wide line)
+    # S strap bottom: a template number, at least M1.e from the (wide) VSS rail; set so that
+    # C(S) and C(Sbar) balance (the S strap sees the rail, the Sbar strap the NMOS pads)
+    y_s = p["s_strap_y0"]
+    assert y_s >= rail / 2 + m1s_wide - 1e-9, "S strap closer to the VSS rail than M1.e"
     g["S_y"] = (y_s, y_s + m1w)
     y_sb = g["S_y"][1] + m1s
     g["Sbar_y"] = (y_sb, y_sb + m1w)
@@ -167,8 +170,9 @@ def build(out: Path | None = None) -> kdb.Layout:
         ax0, ax1 = x1 - hc - act_enc, x3 + hc + act_enc
         bx("Activ", ax0, yn0, ax1, yn1)
         bx("Activ", ax0, yp0, ax1, yp1)
-        # gates: Sbar from its strap, S from its (lower) strap, both up past the PMOS strip
-        bx("GatPoly", xsb - L / 2, g["Sbar_y"][0] + hc - pp / 2, xsb + L / 2, yp1 + ext)
+        # gates: both reach down to the level of the (lower) S strap, so that the S and Sbar
+        # gates carry the same poly; Sbar contacts its strap, S its own; both up past the PMOS
+        bx("GatPoly", xsb - L / 2, g["S_y"][0] + hc - pp / 2, xsb + L / 2, yp1 + ext)
         bx("GatPoly", xs - L / 2, g["S_y"][0] + hc - pp / 2, xs + L / 2, yp1 + ext)
         for x, (ys0, _ys1) in ((xsb, g["Sbar_y"]), (xs, g["S_y"])):
             cy = ys0 + hc

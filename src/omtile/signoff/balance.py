@@ -32,3 +32,66 @@ def judge(net_cap_ff: dict[str, float], pairs: list[list[str]], gated: list[list
     fail = [r for r in rows if r["gated"] and not r["ok"]]
     return {"verdict": "fail" if fail else "pass", "limit": limit, "pairs": rows,
             "listed": [r["pair"] for r in rows if not r["ok"] and not r["gated"]]}
+
+
+def simulated_net_cap(netlist, cell: str, nets: list[str], run_dir) -> dict[str, float]:
+    """Total capacitance of each net rebuilt by simulation instead of by summing C lines in
+    Python: the extracted capacitors of the subcircuit (devices left out) with the measured net
+    driven by a 0 -> 1 V ramp and every other node at 0 V; ngspice integrates the charge that the
+    source delivers (fF at 1 V)."""
+    from pathlib import Path
+
+    from . import sim
+
+    netlist = Path(netlist)
+    run_dir = Path(run_dir)
+    joined: list[str] = []
+    for raw in netlist.read_text(errors="replace").splitlines():
+        if raw.startswith("+") and joined:
+            joined[-1] += " " + raw[1:]
+        else:
+            joined.append(raw)
+    caps, inside, ports = [], False, None
+    for ln in joined:
+        t = ln.split()
+        if not t:
+            continue
+        if t[0].upper() == ".SUBCKT" and len(t) > 1 and t[1] == cell:
+            inside, ports = True, t[2:]
+        elif inside and t[0].upper() == ".ENDS":
+            inside = False
+        elif inside and t[0][0].upper() == "C":
+            if len(t) < 4:
+                raise SignoffError(f"unparsable capacitor line: {ln}")
+            caps.append((t[1].replace("\\", ""), t[2].replace("\\", ""), t[3]))
+    if ports is None:
+        raise SignoffError(f"subcircuit {cell} not found in {netlist}")
+    deck = [f"* net capacitance of {cell} by charge"]
+    names = []
+    for i, net in enumerate(nets):
+        if net not in ports:
+            raise SignoffError(f"net {net} is not a port of the extracted {cell}")
+        deck.append(f"VN{i} n{i} 0 PWL(0 0 1n 1)")
+        k = 0
+        for a, b, v in caps:
+            na, nb = (f"n{i}" if x == net else "0" for x in (a, b))
+            if na == nb:
+                continue
+            deck.append(f"C{i}_{k} {na} {nb} {v}")
+            k += 1
+        if k == 0:
+            raise SignoffError(f"no capacitor on net {net}")
+        deck.append(f".meas tran q{i} INTEG i(VN{i}) FROM=0 TO=2n")
+        names.append(f"q{i}")
+    deck.append(".tran 10p 2n")
+    out = sim.ngspice(deck, run_dir, "netcap")
+    m = sim.parse_meas(out, names)
+    return {net: -m[f"q{i}"] * 1e15 for i, net in enumerate(nets)}
+
+
+def crosscheck(parsed: dict[str, float], simulated: dict[str, float], rel: float) -> list[str]:
+    """Nets whose summed capacitance differs from the simulated one by more than rel."""
+    missing = [n for n in simulated if n not in parsed]
+    if missing:
+        raise SignoffError(f"nets without a summed capacitance: {missing}")
+    return [n for n, c in simulated.items() if abs(parsed[n] - c) > rel * c]

@@ -67,9 +67,11 @@ def check(gds: Path, netlist: Path, run_dir: Path, top: str) -> dict:
     return res
 
 
-def check_positional(tile_gds: Path, cell_cdl: Path, run_dir: Path, rows: int = 4, cols: int = 4) -> dict:
-    """LVS of an abutted array whose reference instantiates the cell by position (spec port order)."""
+def check_positional(tile_gds: Path, cell_cdl: Path, run_dir: Path) -> dict:
+    """LVS of an abutted array (spec signoff.abut_array) whose reference instantiates the cell by
+    position, in the spec's port order."""
     p = spec.load()["plb"]
+    rows, cols = spec.load()["signoff"]["abut_array"]
     cell = p["name"]
     top = f"{cell}_array_{rows}x{cols}"
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -84,7 +86,7 @@ def main(argv=None) -> int:
     ap.add_argument("--cdl", type=Path, required=True)
     ap.add_argument("--run-dir", type=Path, required=True)
     ap.add_argument("--top", default=None)
-    ap.add_argument("--positional", action="store_true", help="4x4 abutted array, reference by position")
+    ap.add_argument("--positional", action="store_true", help="abutted array, reference by position")
     ap.add_argument("--step", default=None)
     a = ap.parse_args(argv)
     top = a.top or spec.load()["plb"]["name"]

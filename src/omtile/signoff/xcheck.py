@@ -47,7 +47,7 @@ PASS = {"A": ("O", 0, 1), "Abar": ("Obar", 0, 1), "B": ("O", 1, 0), "Bbar": ("Ob
 PATH_OFF = {"A": (1, 0), "Abar": (1, 0), "B": (0, 1), "Bbar": (0, 1)}
 ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
            "rise_energy_fj", "fall_energy_fj")
-GRID_POINT = (1, 1)  # (slew index, load index) of the crosscheck table point
+GRID_POINT = tuple(spec.load()["signoff"]["crosscheck_point"])  # (slew index, load index)
 WRDATA = "wave.txt"
 
 
@@ -549,6 +549,21 @@ def resim(char: dict, netlist: Path, run_dir: Path) -> dict:
     return res
 
 
+def reported_delays(chars: list[dict], netlist: Path, run_dir: Path) -> dict:
+    """The delays the datasheet reports (every arc, every corner, at the spec's bench point
+    input_slew_ps / load_ff, interpolated in the tables) against waveform_bench at that point,
+    each within the resim limits."""
+    b = spec.load()["bench"]
+    jobs = [("wave", str(netlist), ch["cell"], ch["corner"], a["related_pin"], float(b["input_slew_ps"]),
+             float(b["load_ff"]), str(Path(run_dir) / ch["corner"] / f"reported_{a['related_pin']}"))
+            for ch in chars for a in ch["arcs"]]
+    if not jobs:
+        raise SignoffError("no arcs to re-simulate")
+    by_corner = {ch["corner"]: ch for ch in chars}
+    rows = [resim_compare(by_corner[w["corner"]], w) for w in run_jobs(jobs)]
+    return {"rows": rows, "verdict": "pass" if all(r["verdict"] == "pass" for r in rows) else "fail"}
+
+
 def run_all(chars: list[dict], netlist: Path, run_dir: Path) -> dict:
     """crosscheck and resim for every char dict (one per corner), all benches in one pool."""
     t0 = time.monotonic()
@@ -608,3 +623,49 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# ---------------------------------------------------------------------------------------------
+# the swing figures of the logic bench, rebuilt from a waveform dump
+
+
+def swing_rebuild(netlist: Path, cell: str, corner_name: str, vectors: list[dict], run_dir: Path) -> dict:
+    """The logic bench's stimulus on the extracted cell, its O/Obar waveforms dumped with
+    wrdata instead of sampled by .meas, sampled here (linear interpolation) at the end of each
+    step, and summarised as sim.swing_summary does."""
+    corner = spec.corners()[corner_name]
+    b = _bench()
+    ph = b["phase_ns"] * 1e-9
+    deck, _names = sim.logic_deck(Path(netlist), cell, corner, vectors)
+    deck = [ln for ln in deck if not ln.lower().startswith((".meas", ".tran"))]
+    deck += _control(b["step_ps"], len(vectors) * ph, ["v(o)", "v(ob)"])
+    run_dir = Path(run_dir)
+    sim.ngspice(deck, run_dir, f"swing_{corner_name}")
+    w = read_wrdata(run_dir / WRDATA, ["v(o)", "v(ob)"])
+    t = w["time"]
+
+    def at(col: list[float], x: float) -> float:
+        import bisect
+        k = bisect.bisect_left(t, x)
+        if k <= 0 or k >= len(t):
+            raise SignoffError(f"sample time {x} outside the dump")
+        f = (x - t[k - 1]) / (t[k] - t[k - 1])
+        return col[k - 1] + f * (col[k] - col[k - 1])
+
+    samples = []
+    for k in range(len(vectors)):
+        x = (k + 1) * ph - 2 * b["step_ps"] * 1e-12
+        samples.append({"O": at(w["v(o)"], x), "Obar": at(w["v(ob)"], x)})
+    return sim.swing_summary(samples, vectors, corner["vdd"])
+
+
+def swing_compare(reported: dict, rebuilt: dict, rel: float | None = None) -> list[str]:
+    """Swing figures (fractions of VDD) that differ by more than rel (of VDD)."""
+    rel = spec.limits()["crosscheck_rel"] if rel is None else rel
+    bad = []
+    for k in ("eval_high_min", "eval_low_max", "pre_max"):
+        if k not in reported or k not in rebuilt:
+            bad.append(f"{k} missing")
+        elif abs(reported[k] - rebuilt[k]) > rel:
+            bad.append(f"{k}: reported {reported[k]} rebuilt {rebuilt[k]}")
+    return bad

@@ -1,0 +1,55 @@
+"""Remake the two planted faults that patch committed views (run after `make update-views`).
+
+    python tools/remake_view_faults.py
+
+lef_pin_moved.patch moves pin A's first RECT 0.5 um up; liberty_delay_halved.patch halves the
+first cell_rise value of the typical Liberty. Each keeps its header lines (which say that it is
+a deliberate test bug); only the diff below them is rewritten.
+"""
+from __future__ import annotations
+
+import difflib
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "src"))
+from omtile import spec  # noqa: E402
+
+FAULTS = ROOT / "tests" / "faults"
+
+
+def move_pin_a(text: str) -> str:
+    m = re.search(r"PIN A\b.*?\bRECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;", text, re.S)
+    x0, y0, x1, y1 = (float(v) for v in m.groups())
+    new = f"{x0:.3f} {y0 + 0.5:.3f} {x1:.3f} {y1 + 0.5:.3f}"
+    return text[: m.start(1)] + new + text[m.end(4):]
+
+
+def halve_first_cell_rise(text: str) -> str:
+    i = text.index("cell_rise (")
+    j = text.index("values", i)
+    k = text.index('"', j) + 1
+    m = re.match(r"[-0-9.e]+", text[k:])
+    v = float(m.group(0))
+    return text[:k] + f"{v / 2:.6g}" + text[k + len(m.group(0)):]
+
+
+def remake(patch: str, rel: str, change) -> None:
+    path = ROOT / rel
+    old = path.read_text()
+    new = change(old)
+    assert new != old
+    diff = "".join(difflib.unified_diff(old.splitlines(True), new.splitlines(True), f"a/{rel}", f"b/{rel}", n=3))
+    p = FAULTS / patch
+    head = p.read_text().split("--- a/")[0]
+    p.write_text(head + diff)
+    print(f"rewrote {p.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    cell = spec.load()["plb"]["name"]
+    typ = spec.load()["corners"]["typ"]["liberty"]
+    remake("lef_pin_moved.patch", f"cells/{cell}/{cell}.lef", move_pin_a)
+    remake("liberty_delay_halved.patch", f"cells/{cell}/{cell}_{typ}.lib", halve_first_cell_rise)
