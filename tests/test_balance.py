@@ -106,3 +106,16 @@ def test_balance_figures_are_crosschecked(signoff_build):
     r = result(signoff_build, "balance")
     assert r["crosscheck"]["failed"] == []
     assert set(r["crosscheck"]["simulated_ff"]) == {n for pr in PAIRS for n in pr}
+
+
+def test_net_cap_simulation_refuses_garbled_input(tmp_path):
+    p = tmp_path / "n.spice"
+    p.write_text(NETLIST.replace(".SUBCKT cell", ".SUBCKT other"))
+    with pytest.raises(SignoffError):
+        balance.simulated_net_cap(p, "cell", ["O"], tmp_path / "r1")
+    p.write_text(NETLIST.replace("C1 O VSS 0.30f", "C1 O VSS"))
+    with pytest.raises(SignoffError):
+        balance.simulated_net_cap(p, "cell", ["O"], tmp_path / "r2")
+    p.write_text(NETLIST)
+    with pytest.raises(SignoffError):
+        balance.simulated_net_cap(p, "cell", ["NOPE"], tmp_path / "r3")

@@ -73,7 +73,7 @@ def test_truth_table_all_valid_codes_all_inputs(tmp_path):
             steps.append(step(s, sbar, a, abar, b, bbar))
     got = sim(tmp_path, steps)
     assert L.compare(expect(steps), got) == []
-    # spot checks written out by hand: S=0,Sbar=1 passes A/Abar; S=1,Sbar=0 passes B/Bbar
+    # spot checks written out literally: S=0,Sbar=1 passes A/Abar; S=1,Sbar=0 passes B/Bbar
     by_key = {(v["S"], v["Sbar"], v["A"], v["Abar"], v["B"], v["Bbar"]): g
               for v, g in zip(steps, got) if v["phase"] == "eval"}
     assert by_key[(0, 1, 1, 0, 0, 1)] == {"O": "1", "Obar": "0"}

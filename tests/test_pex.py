@@ -62,3 +62,11 @@ def test_missing_port_fails(signoff_build, tmp_path):
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(SignoffError):
         pex.extract(tmp_path / "none.gds", "omtile_plb", tmp_path / "x")
+
+
+def test_missing_kpex_fails(tmp_path, monkeypatch):
+    import sys
+    monkeypatch.setattr(sys, "executable", str(tmp_path / "python"))
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SignoffError):
+        pex.kpex_exe()

@@ -140,13 +140,19 @@ def test_rise_fall_swap_fails(char_typ, real, pair):
 
 
 def test_min_max_pin_cap_swap_fails(char_typ, real):
+    """The pin capacitance of one pin replaced by another's, for the closest pair of pins whose
+    values differ by more than twice the tolerance (true/complement pins are equal by the
+    mirror symmetry, and S/Sbar are balanced, so those swaps are not detectable)."""
     caps = char_typ["pin_cap_ff"]
-    # S and Sbar are the closest pair of different pin capacitances (about 4 % apart)
-    assert xcheck.rel_diff(caps["Sbar"], caps["S"]) > 2 * rel(), caps
-    bad = copy.deepcopy(char_typ)
-    bad["pin_cap_ff"]["S"] = caps["Sbar"]
-    res = xcheck.compare(bad, real["independent"])
-    assert failed(res) == {"pin_cap_ff S"}
+    pairs = sorted((xcheck.rel_diff(caps[b], caps[a]), a, b) for a in caps for b in caps
+                   if a < b and xcheck.rel_diff(caps[b], caps[a]) > 2 * rel())
+    assert pairs, caps
+    _d, a, b = pairs[0]
+    for lo, hi in ((a, b), (b, a)):
+        bad = copy.deepcopy(char_typ)
+        bad["pin_cap_ff"][lo] = caps[hi]
+        res = xcheck.compare(bad, real["independent"])
+        assert failed(res) == {f"pin_cap_ff {lo}"}
     bad = copy.deepcopy(char_typ)
     bad["pin_cap_ff"]["A"], bad["pin_cap_ff"]["B"] = caps["B"], caps["A"]
     assert failed(xcheck.compare(bad, real["independent"])) == {"pin_cap_ff A", "pin_cap_ff B"}

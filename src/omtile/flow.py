@@ -205,9 +205,11 @@ class Flow:
         return r
 
     def step_balance(self) -> dict:
-        from .signoff import balance, pex
-        gds = self.need(self.gds, "gds")
-        r = pex.extract(gds, self.cell, self.b / "balance", self.cdl, self.p["ports"])
+        from .signoff import balance
+        # the extraction of the pex step (the LVS step checks the same layout against its schematic)
+        r = json.loads(self.need(self.b / "results" / "pex.json", "pex").read_text())
+        if r.get("verdict") != "pass":
+            raise SignoffError("the pex step did not pass")
         j = balance.judge(r["net_cap_ff"], self.p["pairs"], self.p["balance_gated"],
                           spec.limits()["balance_rel"])
         j["net_cap_ff"] = r["net_cap_ff"]
