@@ -58,3 +58,48 @@ def test_unmet_garbled_file_fails(tmp_path):
     p.write_text('[[row]\nid = "x"')
     with pytest.raises(Exception):
         unmet.rows(p)
+
+
+def _copy_build(src, dst, *dirs):
+    import shutil
+    for d in dirs:
+        shutil.copytree(src / d, dst / d)
+    return dst
+
+
+import pytest  # noqa: E402
+
+
+@pytest.mark.parametrize("bad", ["typ", "slow"])
+def test_views_step_fails_when_one_corner_liberty_differs(signoff_build, tmp_path, monkeypatch, bad):
+    """typ's Liberty off while slow is fine, and the reverse: the views step fails either way."""
+    from omtile.signoff import views
+    b = _copy_build(signoff_build, tmp_path / "b", "gds", "char")
+    real = views.check_liberty
+
+    def fake(committed, regenerated, *a, **k):
+        probs = real(committed, regenerated, *a, **k)
+        return probs + (["planted difference"] if bad in committed.name else [])
+    monkeypatch.setattr(views, "check_liberty", fake)
+    r = flow.Flow(b).step_views()
+    assert r["verdict"] == "fail"
+    other = "slow" if bad == "typ" else "typ"
+    assert r["problems"][f"liberty_{bad}"] and not r["problems"][f"liberty_{other}"]
+
+
+@pytest.mark.parametrize("bad", ["typ", "slow"])
+def test_xcheck_step_fails_when_one_corner_fails(signoff_build, tmp_path, monkeypatch, bad):
+    from omtile.signoff import xcheck
+    b = _copy_build(signoff_build, tmp_path / "b", "pex", "char", "results")
+    real = xcheck.crosscheck
+
+    def fake(char, net, run_dir):
+        r = real(char, net, run_dir)
+        if char["corner"] == bad:
+            r = dict(r, verdict="fail", ok=False, failed=["planted"])
+        return r
+    monkeypatch.setattr(xcheck, "crosscheck", fake)
+    r = flow.Flow(b).step_xcheck()
+    assert r["verdict"] == "fail"
+    other = "slow" if bad == "typ" else "typ"
+    assert r[bad]["crosscheck"]["verdict"] == "fail" and r[other]["crosscheck"]["verdict"] == "pass"

@@ -1,7 +1,11 @@
 /* omtile_plb, corner typ (mos_tt, 1.2 V, 25 C):
    Liberty view written by omtile.signoff.views from the characterisation results.
-   characterisation run: command python -m omtile.flow char, commit 075d638+changes, date 2026-12-17 08:22 UTC, where local
-   Units: time ns, capacitance pF, internal energy pJ, leakage nW. */
+   characterisation run: command python -m omtile.flow all, commit e6249d5, date 2026-12-17 08:34 UTC, where local
+   Units: time ns, capacitance pF, internal energy pJ, leakage nW.
+   A pass-transistor cell: its energy comes from the drivers of its inputs, not from VDD.
+   Internal energy = energy from all sources over the half cycle minus 0.5*C_load*VDD^2
+   (negative where the source takes charge back). Data-pin capacitance is measured with
+   the pin's path off; when selected, the pin's driver also charges the output load. */
 library (omtile_typ_1p20V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";

@@ -121,13 +121,17 @@ class Flow:
         from .signoff import sim
         net = self.need(self.netlist, "pex")
         area = spec.load()["template"]["pitch_x"] * spec.load()["template"]["pitch_y"]
-        files = {}
-        for c in spec.corners():
+
+        def one(c: str) -> str:
             d = sim.characterise(net, self.cell, c, self.b / "char" / c, round(area, 4))
             d["run"] = runinfo.stamp()
             self.char_json(c).parent.mkdir(parents=True, exist_ok=True)
             self.char_json(c).write_text(json.dumps(d, indent=1) + "\n")
-            files[c] = str(self.char_json(c))
+            return str(self.char_json(c))
+
+        corners = list(spec.corners())
+        with cf.ThreadPoolExecutor(max_workers=len(corners)) as ex:   # corners side by side
+            files = dict(zip(corners, ex.map(one, corners)))
         return {"verdict": "pass", "files": files}
 
     def regenerate_views(self) -> dict[str, Path]:

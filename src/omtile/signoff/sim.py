@@ -109,6 +109,21 @@ def parse_meas(text: str, names: list[str]) -> dict[str, float]:
     return found
 
 
+INPUTS = ("A", "Abar", "B", "Bbar", "S", "Sbar")
+
+
+def bench_instance(i: int, cell: str, ports: list[str], vdd: float, sources: dict[str, str]) -> tuple[list[str], dict]:
+    """One cell instance with its own supplies and one source per input (nodes suffixed i).
+    `sources` gives each input's source text; an input not named there is held at 0 V."""
+    lines = [f"VDD{i} vdd{i} 0 {vdd}", f"VSS{i} vss{i} 0 0"]
+    conn = {"VDD": f"vdd{i}", "VSS": f"vss{i}", "O": f"o{i}", "Obar": f"ob{i}"}
+    for p in INPUTS:
+        conn[p] = f"{p.lower()}{i}"
+        lines.append(f"V{p}{i} {conn[p]} 0 {sources.get(p, '0')}")
+    lines.append(instance(str(i), cell, ports, conn))
+    return lines, conn
+
+
 def ramp_s(slew_ps: float) -> float:
     """Full 0-100 % ramp time (s) for a 20-80 % input slew."""
     b = spec.load()["bench"]
@@ -129,11 +144,12 @@ def pwl(levels: list[tuple[float, float]], ramp: float) -> str:
 
 
 def parallel(jobs: list, fn, workers: int | None = None):
-    """Run fn(job) for each job in worker processes (each ngspice run is one thread)."""
+    """Run fn(job) for each job in threads, one per core: each job is one single-threaded
+    ngspice process plus a little Python (threads, so no fork of a multi-threaded parent)."""
     n = workers or max(1, min(len(jobs), os.cpu_count() or 1))
     if n == 1:
         return [fn(j) for j in jobs]
-    with cf.ProcessPoolExecutor(max_workers=n) as ex:
+    with cf.ThreadPoolExecutor(max_workers=n) as ex:
         return list(ex.map(fn, jobs))
 
 
@@ -246,22 +262,9 @@ def char_deck(netlist: Path, cell: str, corner: dict, arc, points: list[tuple[fl
     lo, hi, dth = b["slew_lo"], b["slew_hi"], b["delay_th"]
     for i, (slew, load) in enumerate(points):
         tr = ramp_s(slew)
-        deck.append(f"VDD{i} vdd{i} 0 {vdd}")
-        deck.append(f"VSS{i} vss{i} 0 0")
-        conn = {"VDD": f"vdd{i}", "VSS": f"vss{i}", "O": f"o{i}", "Obar": f"ob{i}"}
-        for p in ("A", "Abar", "B", "Bbar", "S", "Sbar"):
-            node = f"{p.lower()}{i}"
-            conn[p] = node
-            if p == pin:
-                src = pwl([(0, 0), (t_r, vdd), (t_f, 0)], tr)
-            elif p == "S":
-                src = f"{vdd * sv}"
-            elif p == "Sbar":
-                src = f"{vdd * sbv}"
-            else:
-                src = "0"
-            deck.append(f"V{p}{i} {node} 0 {src}")
-        deck.append(instance(str(i), cell, ports, conn))
+        lines, conn = bench_instance(i, cell, ports, vdd, {
+            pin: pwl([(0, 0), (t_r, vdd), (t_f, 0)], tr), "S": f"{vdd * sv}", "Sbar": f"{vdd * sbv}"})
+        deck += lines
         o = conn[out]
         inp = conn[pin]
         deck.append(f"CL{i} {o} 0 {load}f")
@@ -285,7 +288,7 @@ def _power_expr(i: int, pin: str) -> str:
     # only the switching source and the supplies carry current worth counting; the static
     # select and data sources are included too so that nothing is left out
     terms = [f"v(vdd{i})*i(VDD{i})"]
-    for p in ("A", "Abar", "B", "Bbar", "S", "Sbar"):
+    for p in INPUTS:
         terms.append(f"v({p.lower()}{i})*i(V{p}{i})")
     return "+".join(terms)
 
@@ -348,26 +351,14 @@ def pin_caps_and_leakage(netlist: Path, cell: str, corner_name: str, run_dir: Pa
     deck = header(corner, [netlist], f"pin capacitance and leakage {corner['lib']}")
     names = []
     t_r, t_f, t_stop = _arc_window()
-    pins = ("A", "Abar", "B", "Bbar", "S", "Sbar")
+    pins = INPUTS
     for i, pin in enumerate(pins):
         sel = {"A": (1, 0), "Abar": (1, 0), "B": (0, 1), "Bbar": (0, 1), "S": (0, 1), "Sbar": (1, 0)}[pin]
         # (S, Sbar) held levels; the ramped pin's own entry is unused
-        deck.append(f"VDD{i} vdd{i} 0 {vdd}")
-        deck.append(f"VSS{i} vss{i} 0 0")
-        conn = {"VDD": f"vdd{i}", "VSS": f"vss{i}", "O": f"o{i}", "Obar": f"ob{i}"}
-        for p in pins:
-            node = f"{p.lower()}{i}"
-            conn[p] = node
-            if p == pin:
-                src = pwl([(0, 0), (t_r, vdd)], ramp_s(b["input_slew_ps"]))
-            elif p == "S":
-                src = f"{vdd * sel[0]}"
-            elif p == "Sbar":
-                src = f"{vdd * sel[1]}"
-            else:
-                src = "0"
-            deck.append(f"V{p}{i} {node} 0 {src}")
-        deck.append(instance(str(i), cell, ports, conn))
+        srcs = {"S": f"{vdd * sel[0]}", "Sbar": f"{vdd * sel[1]}"}
+        srcs[pin] = pwl([(0, 0), (t_r, vdd)], ramp_s(b["input_slew_ps"]))
+        lines, _conn = bench_instance(i, cell, ports, vdd, srcs)
+        deck += lines
         deck += [f"CL{i} o{i} 0 {b['load_ff']}f", f"CLX{i} ob{i} 0 {b['load_ff']}f"]
         deck.append(f".meas tran q{i} INTEG i(V{pin}{i}) FROM={t_r * 0.5:.6e} TO={t_f:.6e}")
         names.append(f"q{i}")
@@ -395,13 +386,8 @@ def leakage(netlist: Path, cell: str, corner_name: str, run_dir: Path) -> float:
         for a in (0, 1):
             for bb in (0, 1):
                 lv = {"A": a, "Abar": 1 - a, "B": bb, "Bbar": 1 - bb, "S": s, "Sbar": 1 - s}
-                deck.append(f"VDD{k} vdd{k} 0 {vdd}")
-                deck.append(f"VSS{k} vss{k} 0 0")
-                conn = {"VDD": f"vdd{k}", "VSS": f"vss{k}", "O": f"o{k}", "Obar": f"ob{k}"}
-                for p, v in lv.items():
-                    conn[p] = f"{p.lower()}{k}"
-                    deck.append(f"V{p}{k} {p.lower()}{k} 0 {vdd * v}")
-                deck.append(instance(str(k), cell, ports, conn))
+                lines, _conn = bench_instance(k, cell, ports, vdd, {p: f"{vdd * v}" for p, v in lv.items()})
+                deck += lines
                 terms = [f"v(vdd{k})*i(VDD{k})"] + [f"v({p.lower()}{k})*i(V{p}{k})" for p in lv]
                 deck.append(f".meas tran p{k} FIND par('-({'+'.join(terms)})') AT=0.9n")
                 names.append(f"p{k}")

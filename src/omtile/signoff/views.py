@@ -772,7 +772,11 @@ def liberty_text(char: dict) -> str:
     stamp = [f"{k} {run[k]}" for k in sorted(run) if str(run[k]).strip()]
     if stamp:
         L.append("   characterisation run: " + ", ".join(stamp).replace("*/", "* /"))
-    L.append("   Units: time ns, capacitance pF, internal energy pJ, leakage nW. */")
+    L.append("   Units: time ns, capacitance pF, internal energy pJ, leakage nW.")
+    L.append("   A pass-transistor cell: its energy comes from the drivers of its inputs, not from VDD.")
+    L.append("   Internal energy = energy from all sources over the half cycle minus 0.5*C_load*VDD^2")
+    L.append("   (negative where the source takes charge back). Data-pin capacitance is measured with")
+    L.append("   the pin's path off; when selected, the pin's driver also charges the output load. */")
     L.append(f"library ({name}) {{")
     L.append("  delay_model : table_lookup;")
     L.append('  time_unit : "1ns";')
