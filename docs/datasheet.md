@@ -37,29 +37,29 @@ Ports (in order): A Abar B Bbar S Sbar O Obar VDD VSS.
 | Metal2 global pair | vertical, x = 1.68 / 2.16 um (true / complement, adjacent, full tile height), 0.2 um wide |
 | Metal3 global pair | horizontal, y = 1.26 / 1.68 um (true / complement, adjacent, full tile width), 0.2 um wide |
 
-Derived by the generator (run `python -m omtile.flow all`, 2026-12-17 08:33 UTC, commit e6249d5 (local)): NMOS strip y = [1.145, 1.445], PMOS strip y = [2.065, 2.365], columns x = [0.34, 0.85, 1.36] (O half; the Obar half is its mirror image).
+Derived by the generator (run `python -m omtile.flow all`, 2026-12-17 08:46 UTC, commit 9904a50 (local)): NMOS strip y = [1.145, 1.445], PMOS strip y = [2.065, 2.365], columns x = [0.34, 0.85, 1.36] (O half; the Obar half is its mirror image).
 
 ## Sign-off
 
 | step | verdict | wall time | run |
 |---|---|---|---|
-| gds | pass | 0.2 s | `python -m omtile.flow all`, 2026-12-17 08:33 UTC, commit e6249d5 (local) |
-| drc | pass | 14.2 s | `python -m omtile.flow all`, 2026-12-17 08:33 UTC, commit e6249d5 (local) |
-| lvs | pass | 4.1 s | `python -m omtile.flow all`, 2026-12-17 08:33 UTC, commit e6249d5 (local) |
-| pex | pass | 5.8 s | `python -m omtile.flow all`, 2026-12-17 08:33 UTC, commit e6249d5 (local) |
-| sim | pass | 3.3 s | `python -m omtile.flow all`, 2026-12-17 08:33 UTC, commit e6249d5 (local) |
-| char | pass | 40.8 s | `python -m omtile.flow all`, 2026-12-17 08:34 UTC, commit e6249d5 (local) |
-| views | pass | 0.1 s | `python -m omtile.flow all`, 2026-12-17 08:34 UTC, commit e6249d5 (local) |
-| xcheck | pass | 8.8 s | `python -m omtile.flow all`, 2026-12-17 08:34 UTC, commit e6249d5 (local) |
-| xor | pass | 0.4 s | `python -m omtile.flow all`, 2026-12-17 08:34 UTC, commit e6249d5 (local) |
-| balance | pass | 0.0 s | `python -m omtile.flow all`, 2026-12-17 08:34 UTC, commit e6249d5 (local) |
-| compare | pass | 11.8 s | `python -m omtile.flow all`, 2026-12-17 08:34 UTC, commit e6249d5 (local) |
+| gds | pass | 0.1 s | `python -m omtile.flow all`, 2026-12-17 08:46 UTC, commit 9904a50 (local) |
+| drc | pass | 14.0 s | `python -m omtile.flow all`, 2026-12-17 08:47 UTC, commit 9904a50 (local) |
+| lvs | pass | 5.2 s | `python -m omtile.flow all`, 2026-12-17 08:47 UTC, commit 9904a50 (local) |
+| pex | pass | 6.7 s | `python -m omtile.flow all`, 2026-12-17 08:47 UTC, commit 9904a50 (local) |
+| sim | pass | 4.0 s | `python -m omtile.flow all`, 2026-12-17 08:47 UTC, commit 9904a50 (local) |
+| char | pass | 27.0 s | `python -m omtile.flow all`, 2026-12-17 08:47 UTC, commit 9904a50 (local) |
+| views | pass | 0.1 s | `python -m omtile.flow all`, 2026-12-17 08:47 UTC, commit 9904a50 (local) |
+| xcheck | pass | 9.0 s | `python -m omtile.flow all`, 2026-12-17 08:47 UTC, commit 9904a50 (local) |
+| xor | pass | 0.3 s | `python -m omtile.flow all`, 2026-12-17 08:47 UTC, commit 9904a50 (local) |
+| balance | pass | 0.0 s | `python -m omtile.flow all`, 2026-12-17 08:47 UTC, commit 9904a50 (local) |
+| compare | pass | 11.5 s | `python -m omtile.flow all`, 2026-12-17 08:48 UTC, commit 9904a50 (local) |
 
 ## Figures
 
-- Area: 3.84 x 3.36 = 12.9024 um2 (run `python -m omtile.flow all`, 2026-12-17 08:33 UTC, commit e6249d5 (local)).
+- Area: 3.84 x 3.36 = 12.9024 um2 (run `python -m omtile.flow all`, 2026-12-17 08:46 UTC, commit 9904a50 (local)).
 
-Stated swing (spec): high rail >= 0.9 VDD and low rail <= 0.1 VDD at the end of evaluation; both rails <= 0.1 VDD at the end of pre-discharge. Extracted cell, every input combination, 1.0 ns phases, 5.0 fF loads (run `python -m omtile.flow all`, 2026-12-17 08:33 UTC, commit e6249d5 (local)):
+Stated swing (spec): high rail >= 0.9 VDD and low rail <= 0.1 VDD at the end of evaluation; both rails <= 0.1 VDD at the end of pre-discharge. Extracted cell, every input combination, 1.0 ns phases, 5.0 fF loads (run `python -m omtile.flow all`, 2026-12-17 08:47 UTC, commit 9904a50 (local)):
 
 The xcheck step rebuilds these figures from waveform dumps of the same stimulus.
 
@@ -72,14 +72,14 @@ Delays at 50.0 ps input slew and 5.0 fF load, interpolated in the characterisati
 
 | corner | arc | rise ps | fall ps | run |
 |---|---|---|---|---|
-| typ | A -> O | 49.9 | 45.2 | `python -m omtile.flow all`, 2026-12-17 08:34 UTC, commit e6249d5 (local) |
-| typ | B -> O | 50.1 | 45.4 | `python -m omtile.flow all`, 2026-12-17 08:34 UTC, commit e6249d5 (local) |
-| typ | Abar -> Obar | 49.9 | 45.2 | `python -m omtile.flow all`, 2026-12-17 08:34 UTC, commit e6249d5 (local) |
-| typ | Bbar -> Obar | 50.1 | 45.4 | `python -m omtile.flow all`, 2026-12-17 08:34 UTC, commit e6249d5 (local) |
-| slow | A -> O | 75.5 | 64.8 | `python -m omtile.flow all`, 2026-12-17 08:34 UTC, commit e6249d5 (local) |
-| slow | B -> O | 75.8 | 65.1 | `python -m omtile.flow all`, 2026-12-17 08:34 UTC, commit e6249d5 (local) |
-| slow | Abar -> Obar | 75.5 | 64.8 | `python -m omtile.flow all`, 2026-12-17 08:34 UTC, commit e6249d5 (local) |
-| slow | Bbar -> Obar | 75.8 | 65.1 | `python -m omtile.flow all`, 2026-12-17 08:34 UTC, commit e6249d5 (local) |
+| typ | A -> O | 49.9 | 45.2 | `python -m omtile.flow all`, 2026-12-17 08:47 UTC, commit 9904a50 (local) |
+| typ | B -> O | 50.1 | 45.4 | `python -m omtile.flow all`, 2026-12-17 08:47 UTC, commit 9904a50 (local) |
+| typ | Abar -> Obar | 49.9 | 45.2 | `python -m omtile.flow all`, 2026-12-17 08:47 UTC, commit 9904a50 (local) |
+| typ | Bbar -> Obar | 50.1 | 45.4 | `python -m omtile.flow all`, 2026-12-17 08:47 UTC, commit 9904a50 (local) |
+| slow | A -> O | 75.5 | 64.8 | `python -m omtile.flow all`, 2026-12-17 08:47 UTC, commit 9904a50 (local) |
+| slow | B -> O | 75.8 | 65.1 | `python -m omtile.flow all`, 2026-12-17 08:47 UTC, commit 9904a50 (local) |
+| slow | Abar -> Obar | 75.5 | 64.8 | `python -m omtile.flow all`, 2026-12-17 08:47 UTC, commit 9904a50 (local) |
+| slow | Bbar -> Obar | 75.8 | 65.1 | `python -m omtile.flow all`, 2026-12-17 08:47 UTC, commit 9904a50 (local) |
 
 Input capacitance (fF, data pins with their path off) and leakage:
 
@@ -88,7 +88,7 @@ Input capacitance (fF, data pins with their path off) and leakage:
 | typ | 0.879 | 0.879 | 1.200 | 1.200 | 2.677 | 2.680 | 0.0412 |
 | slow | 0.905 | 0.905 | 1.226 | 1.226 | 2.600 | 2.603 | 0.2434 |
 
-Dual-rail balance, total extracted C per net (klayout-pex 2.5D CC), limit 1.0 % of the larger (run `python -m omtile.flow all`, 2026-12-17 08:34 UTC, commit e6249d5 (local)):
+Dual-rail balance, total extracted C per net (klayout-pex 2.5D CC), limit 1.0 % of the larger (run `python -m omtile.flow all`, 2026-12-17 08:47 UTC, commit 9904a50 (local)):
 
 Each C is also rebuilt by ngspice (charge on a ramp over the extracted capacitors); nets off by more than 1 %: none.
 
@@ -105,33 +105,33 @@ Bench (both cells, same deck form): ideal-source ramp 0 -> VDD -> 0 on the selec
 
 | figure | unit | corner | omtile_plb | sg13g2_mux2_1 | PLB / sg13g2_mux2_1 | run |
 |---|---|---|---|---|---|---|
-| area (PLB: two rails) | um2 | - | 12.902 | 18.144 | 0.71 | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-| delay rise | ps | typ | 49.0 | 111.2 | 0.44 | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-| delay fall | ps | typ | 45.1 | 135.6 | 0.33 | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-| input capacitance (data pin) | fF | typ | 0.879 | 2.376 | 0.37 | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-| energy per cycle, all sources (net) | fJ | typ | 5.715 | 27.476 | 0.21 | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-|   of which from the cell's VDD | fJ | typ | -0.000 | 25.817 | - | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-| energy per cycle with CMOS drivers | fJ | typ | 10.329 | 31.537 | 0.33 | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-| PLB SDMLp cycle, all sources (net) | fJ | typ | 7.959 | - | - | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-|   of which from the cell's VDD | fJ | typ | -0.000 | - | - | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-| PLB SDMLp cycle with CMOS drivers | fJ | typ | 19.636 | - | - | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-| kit Liberty (sg13g2_stdcell_typ_1p20V_25C.lib) A0 -> X rise / fall | ps | typ | - | 104.3 / 123.3 | - | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-| extracted vs kit Liberty, rise / fall | % | typ | - | +6.6 / +10.0 | - | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-| kit Liberty A0 capacitance (extracted vs Liberty) | fF | typ | - | 2.781 (-14.5 %) | - | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-| kit Liberty VDD energy per cycle: internal rise + fall + C_load VDD^2 (extracted vs Liberty) | fJ | typ | - | 24.608 (+4.9 %) | - | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-| delay rise | ps | slow | 74.2 | 169.5 | 0.44 | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-| delay fall | ps | slow | 64.1 | 206.5 | 0.31 | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-| input capacitance (data pin) | fF | slow | 0.905 | 2.293 | 0.39 | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-| energy per cycle, all sources (net) | fJ | slow | 5.372 | 22.277 | 0.24 | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-|   of which from the cell's VDD | fJ | slow | 0.000 | 20.929 | - | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-| energy per cycle with CMOS drivers | fJ | slow | 8.366 | 25.351 | 0.33 | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-| PLB SDMLp cycle, all sources (net) | fJ | slow | 6.794 | - | - | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-|   of which from the cell's VDD | fJ | slow | 0.000 | - | - | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-| PLB SDMLp cycle with CMOS drivers | fJ | slow | 15.194 | - | - | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-| kit Liberty (sg13g2_stdcell_slow_1p08V_125C.lib) A0 -> X rise / fall | ps | slow | - | 156.2 / 184.8 | - | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-| extracted vs kit Liberty, rise / fall | % | slow | - | +8.5 / +11.8 | - | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-| kit Liberty A0 capacitance (extracted vs Liberty) | fF | slow | - | 2.595 (-11.6 %) | - | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
-| kit Liberty VDD energy per cycle: internal rise + fall + C_load VDD^2 (extracted vs Liberty) | fJ | slow | - | 19.003 (+10.1 %) | - | `python -m omtile.flow all`, 2026-12-17 08:34 UTC |
+| area (PLB: two rails) | um2 | - | 12.902 | 18.144 | 0.71 | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+| delay rise | ps | typ | 49.0 | 111.2 | 0.44 | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+| delay fall | ps | typ | 45.1 | 135.6 | 0.33 | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+| input capacitance (data pin) | fF | typ | 0.879 | 2.376 | 0.37 | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+| energy per cycle, all sources (net) | fJ | typ | 5.715 | 27.476 | 0.21 | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+|   of which from the cell's VDD | fJ | typ | -0.000 | 25.817 | - | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+| energy per cycle with CMOS drivers | fJ | typ | 10.329 | 31.537 | 0.33 | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+| PLB SDMLp cycle, all sources (net) | fJ | typ | 7.959 | - | - | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+|   of which from the cell's VDD | fJ | typ | -0.000 | - | - | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+| PLB SDMLp cycle with CMOS drivers | fJ | typ | 19.636 | - | - | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+| kit Liberty (sg13g2_stdcell_typ_1p20V_25C.lib) A0 -> X rise / fall | ps | typ | - | 104.3 / 123.3 | - | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+| extracted vs kit Liberty, rise / fall | % | typ | - | +6.6 / +10.0 | - | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+| kit Liberty A0 capacitance (extracted vs Liberty) | fF | typ | - | 2.781 (-14.5 %) | - | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+| kit Liberty VDD energy per cycle: internal rise + fall + C_load VDD^2 (extracted vs Liberty) | fJ | typ | - | 24.608 (+4.9 %) | - | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+| delay rise | ps | slow | 74.2 | 169.5 | 0.44 | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+| delay fall | ps | slow | 64.1 | 206.5 | 0.31 | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+| input capacitance (data pin) | fF | slow | 0.905 | 2.293 | 0.39 | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+| energy per cycle, all sources (net) | fJ | slow | 5.372 | 22.277 | 0.24 | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+|   of which from the cell's VDD | fJ | slow | 0.000 | 20.929 | - | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+| energy per cycle with CMOS drivers | fJ | slow | 8.366 | 25.351 | 0.33 | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+| PLB SDMLp cycle, all sources (net) | fJ | slow | 6.794 | - | - | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+|   of which from the cell's VDD | fJ | slow | 0.000 | - | - | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+| PLB SDMLp cycle with CMOS drivers | fJ | slow | 15.194 | - | - | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+| kit Liberty (sg13g2_stdcell_slow_1p08V_125C.lib) A0 -> X rise / fall | ps | slow | - | 156.2 / 184.8 | - | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+| extracted vs kit Liberty, rise / fall | % | slow | - | +8.5 / +11.8 | - | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+| kit Liberty A0 capacitance (extracted vs Liberty) | fF | slow | - | 2.595 (-11.6 %) | - | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
+| kit Liberty VDD energy per cycle: internal rise + fall + C_load VDD^2 (extracted vs Liberty) | fJ | slow | - | 19.003 (+10.1 %) | - | `python -m omtile.flow all`, 2026-12-17 08:48 UTC |
 
 - omtile_plb is dual-rail: one cell holds two 2:1 muxes (O = Sbar?A:B and Obar = Sbar?Abar:Bbar); sg13g2_mux2_1 is one single-rail mux. The PLB area holds both rails.
 - The PLB is a pass-transistor cell: the energy that charges its output comes from the driver of its data input, not from its VDD pin (its VDD only biases the PMOS bodies). sg13g2_mux2_1 is a restoring gate: its output energy comes from its VDD.
@@ -139,8 +139,8 @@ Bench (both cells, same deck form): ideal-source ramp 0 -> VDD -> 0 on the selec
 - energy with CMOS drivers: VDD times the charge each source sends into the cell while it is driven high (rising edge included), plus the energy of the cell's VDD: what the supplies of ideal CMOS drivers at the same VDD would deliver over the cycle (the drivers' own internal energy not included).
 - The delays are from an ideal (zero-impedance) source at the data input: the PLB's pass path adds its resistance to its driver's in a real chain, while sg13g2_mux2_1 restores the level through its own output stage.
 - PLB SDMLp cycle: pre-discharge (S = Sbar = 1, A = Abar = B = Bbar = 0), evaluation (S = 0, Sbar = 1, A = 1, Abar = 0, B = 0, Bbar = 1: one rail of each data pair rises, one select rail falls, O rises), pre-discharge again (O discharges through its NMOS into the data rails at 0); evaluation and pre-discharge edges start together, each a ramp of the bench slew; same integrals, same loads.
-- Cross-check (python -m omtile.flow all, 2026-12-17 08:34 UTC): **pass**, 44 of 44 figures agree with an independent route (delays, energies and input charge from a separate deck's waveform dump at a finer time step, computed in Python; input capacitance also from small-signal AC C(V) integrated over 0..VDD, within the looser spec compare.ac_cap_rel because the off A0 stack of the kit cell holds a slowly settling internal node, so its capacitance depends on the rate; areas from the GDS prBoundary; Liberty gaps recomputed).
-- Commit e6249d5, local.
+- Cross-check (python -m omtile.flow all, 2026-12-17 08:48 UTC): **pass**, 44 of 44 figures agree with an independent route (delays, energies and input charge from a separate deck's waveform dump at a finer time step, computed in Python; input capacitance also from small-signal AC C(V) integrated over 0..VDD, within the looser spec compare.ac_cap_rel because the off A0 stack of the kit cell holds a slowly settling internal node, so its capacitance depends on the rate; areas from the GDS prBoundary; Liberty gaps recomputed).
+- Commit 9904a50, local.
 
 ## Not yet met
 
