@@ -41,16 +41,13 @@ def simulated_net_cap(netlist, cell: str, nets: list[str], run_dir) -> dict[str,
     source delivers (fF at 1 V)."""
     from pathlib import Path
 
-    from . import sim
+    from . import pex, sim
 
     netlist = Path(netlist)
     run_dir = Path(run_dir)
-    joined: list[str] = []
-    for raw in netlist.read_text(errors="replace").splitlines():
-        if raw.startswith("+") and joined:
-            joined[-1] += " " + raw[1:]
-        else:
-            joined.append(raw)
+    if not netlist.exists():
+        raise SignoffError(f"extracted netlist missing: {netlist}")
+    joined = pex.spice_lines(netlist)
     caps, inside, ports = [], False, None
     for ln in joined:
         t = ln.split()

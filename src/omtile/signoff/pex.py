@@ -78,6 +78,17 @@ def _value(tok: str) -> float:
     raise SignoffError(f"unknown unit in '{tok}'")
 
 
+def spice_lines(path: Path) -> list[str]:
+    """The lines of a SPICE file with '+' continuations joined."""
+    lines: list[str] = []
+    for raw in path.read_text(errors="replace").splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
 def parse_netlist(path: Path, cell: str) -> dict:
     """Ports, device count and total capacitance per net (fF) of an extracted subcircuit.
 
@@ -86,12 +97,7 @@ def parse_netlist(path: Path, cell: str) -> dict:
     """
     if not path.exists():
         raise SignoffError(f"extracted netlist missing: {path}")
-    lines: list[str] = []
-    for raw in path.read_text(errors="replace").splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
+    lines = spice_lines(path)
     ports = None
     ended = False
     caps: collections.Counter[str] = collections.Counter()

@@ -175,6 +175,20 @@ def _control(step_ps: float, t_stop: float, vecs: list[str]) -> list[str]:
             f"wrdata {WRDATA} " + " ".join(vecs), ".endc"]
 
 
+def _dump_run(deck: list[str], run_dir: Path, name: str, vecs: list[str], step_ps: float,
+              t_stop: float) -> dict[str, list[float]]:
+    """Run a deck that ends in a transient to t_stop, dump vecs with wrdata, read them back."""
+    deck = deck + _control(step_ps, t_stop, vecs)
+    dump = run_dir / WRDATA
+    dump.unlink(missing_ok=True)
+    sim.ngspice(deck, run_dir, name)
+    cols = read_wrdata(dump, vecs)
+    t = cols["time"]
+    if t[-1] < t_stop * (1 - 1e-9):
+        raise SignoffError(f"{dump}: the dump ends at {t[-1]} s, before {t_stop} s")
+    return cols
+
+
 def _sources_block(levels: dict[str, str], vdd: float, tag: str = "") -> tuple[list[str], dict, list]:
     """Supply and input sources of one instance; (deck lines, port connections, [(v, i)])."""
     lines = [f"VDD{tag} vdd{tag} 0 {vdd}", f"VSS{tag} vss{tag} 0 0"]
@@ -219,15 +233,8 @@ def waveform_bench(netlist: Path, cell: str, corner_name: str, arc, slew_ps: flo
     deck.append(sim.instance("1", cell, ports, conn))
     deck += [f"CLO o 0 {load_ff}f", f"CLOB ob 0 {load_ff}f"]
     vecs = ["v(o)", "v(ob)"] + [x for pr in pairs for x in pr]
-    deck += _control(b["step_ps"], t_stop, vecs)
-    run_dir = Path(run_dir)
-    dump = run_dir / WRDATA
-    dump.unlink(missing_ok=True)
-    sim.ngspice(deck, run_dir, "wave")
-    cols = read_wrdata(dump, vecs)
+    cols = _dump_run(deck, Path(run_dir), "wave", vecs, b["step_ps"], t_stop)
     t = cols["time"]
-    if t[-1] < t_stop * (1 - 1e-9):
-        raise SignoffError(f"{dump}: the dump ends at {t[-1]} s, before {t_stop} s")
     vin, vout = cols[f"v({conn[pin]})"], cols["v(o)" if out == "O" else "v(ob)"]
     lo, hi, dth = b["slew_lo"] * vdd, b["slew_hi"] * vdd, b["delay_th"] * vdd
     win_r, win_f = (0.5 * t_r, ph), (ph, t[-1])
@@ -285,15 +292,9 @@ def pin_cap_bench(netlist: Path, cell: str, corner_name: str, pin: str, run_dir:
     deck.append(sim.instance("1", cell, ports, conn))
     deck += [f"CLO o 0 {b['load_ff']}f", f"CLOB ob 0 {b['load_ff']}f"]
     vecs = [f"v({conn[pin]})", f"i(V{pin})"]
-    deck += _control(b["step_ps"], t_end, vecs)
-    run_dir = Path(run_dir)
-    dump = run_dir / WRDATA
-    dump.unlink(missing_ok=True)
-    sim.ngspice(deck, run_dir, "pincap")
-    cols = read_wrdata(dump, vecs)
+    cols = _dump_run(deck, Path(run_dir), "pincap", vecs, b["step_ps"], t_end)
+    dump = Path(run_dir) / WRDATA
     t = cols["time"]
-    if t[-1] < t_end * (1 - 1e-9):
-        raise SignoffError(f"{dump}: the dump ends at {t[-1]} s, before {t_end} s")
     v = cols[vecs[0]]
     if abs(v[-1] - vdd) > 1e-6 * vdd or abs(_at(t, v, 0.5 * t_r)) > 1e-6 * vdd:
         raise SignoffError(f"{dump}: pin {pin} does not ramp from 0 to {vdd} V")
@@ -334,15 +335,8 @@ def leakage_bench(netlist: Path, cell: str, corner_name: str, run_dir: Path) -> 
         deck.append(sim.instance(f"L{k}", cell, ports, conn))
         all_pairs.append(pairs)
         vecs += [x for pr in pairs for x in pr]
-    deck += _control(10 * b["step_ps"], ph, vecs)
-    run_dir = Path(run_dir)
-    dump = run_dir / WRDATA
-    dump.unlink(missing_ok=True)
-    sim.ngspice(deck, run_dir, "leak")
-    cols = read_wrdata(dump, vecs)
+    cols = _dump_run(deck, Path(run_dir), "leak", vecs, 10 * b["step_ps"], ph)
     t = cols["time"]
-    if t[-1] < ph * (1 - 1e-9):
-        raise SignoffError(f"{dump}: the dump ends at {t[-1]} s, before {ph} s")
     a, z = 0.5 * ph, t[-1]
     per = []
     for pairs in all_pairs:
@@ -638,10 +632,8 @@ def swing_rebuild(netlist: Path, cell: str, corner_name: str, vectors: list[dict
     ph = b["phase_ns"] * 1e-9
     deck, _names = sim.logic_deck(Path(netlist), cell, corner, vectors)
     deck = [ln for ln in deck if not ln.lower().startswith((".meas", ".tran"))]
-    deck += _control(b["step_ps"], len(vectors) * ph, ["v(o)", "v(ob)"])
-    run_dir = Path(run_dir)
-    sim.ngspice(deck, run_dir, f"swing_{corner_name}")
-    w = read_wrdata(run_dir / WRDATA, ["v(o)", "v(ob)"])
+    w = _dump_run(deck, Path(run_dir), f"swing_{corner_name}", ["v(o)", "v(ob)"], b["step_ps"],
+                  len(vectors) * ph)
     t = w["time"]
 
     def at(col: list[float], x: float) -> float:
