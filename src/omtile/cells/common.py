@@ -14,6 +14,21 @@ def new_layout() -> kdb.Layout:
     return ly
 
 
+def read_layout(path, what: str, error: type[Exception] = RuntimeError) -> kdb.Layout:
+    """Read a GDS; a missing or unreadable file raises `error` naming `what`."""
+    from pathlib import Path
+
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{what} GDS not found: {path.name}")
+    ly = kdb.Layout()
+    try:
+        ly.read(str(path))
+    except RuntimeError as e:
+        raise error(f"{what} GDS {path.name} cannot be read: {e}") from None
+    return ly
+
+
 class Painter:
     """Draws boxes and labels on kit layers into one cell, snapping to the kit grid."""
 

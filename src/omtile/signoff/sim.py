@@ -9,10 +9,8 @@
 from __future__ import annotations
 
 import concurrent.futures as cf
-import math
 import os
 import re
-import shutil
 import threading
 from dataclasses import dataclass
 from pathlib import Path
@@ -411,13 +409,3 @@ def interp2(xs: list[float], ys: list[float], table: list[list[float]], x: float
     a = table[i0][j0] * (1 - fy) + table[i0][j1] * fy
     b = table[i1][j0] * (1 - fy) + table[i1][j1] * fy
     return a * (1 - fx) + b * fx
-
-
-def isclose_rel(a: float, b: float, rel: float) -> bool:
-    return math.isclose(a, b, rel_tol=rel, abs_tol=0.0)
-
-
-def copy_netlist(src: Path, dst: Path) -> Path:
-    dst.parent.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(src, dst)
-    return dst

@@ -121,15 +121,10 @@ class _Gds:
     """The facts the LEF is made of, read from the GDS (flattened top cell, dbu integers)."""
 
     def __init__(self, gds: Path):
-        kdb = _kdb()
+        from ..cells.common import read_layout
+
         gds = Path(gds)
-        if not gds.is_file():
-            raise ViewError(f"GDS {gds.name}: file not found")
-        ly = kdb.Layout()
-        try:
-            ly.read(str(gds))
-        except RuntimeError as e:
-            raise ViewError(f"GDS {gds.name}: cannot be read: {e}") from None
+        ly = read_layout(gds, "LEF source", ViewError)
         tops = ly.top_cells()
         if len(tops) != 1:
             raise ViewError(f"GDS {gds.name}: expected one top cell, found {len(tops)}")
@@ -348,6 +343,30 @@ def _lef_tokens(text: str) -> list[tuple[str, int]]:
     return toks
 
 
+class _Tokens:
+    """A cursor over (token, line) pairs, shared by the LEF and Liberty parsers."""
+
+    def __init__(self, toks: list[tuple[str, int]], what: str, name: str, eof: str):
+        self.toks, self.what, self.name, self.eof = toks, what, name, eof
+        self.pos = 0
+
+    def line(self) -> int:
+        return self.toks[min(self.pos, len(self.toks) - 1)][1] if self.toks else 0
+
+    def err(self, msg: str):
+        raise ViewError(f"{self.what} {self.name} line {self.line()}: {msg}")
+
+    def peek(self) -> str:
+        if self.pos >= len(self.toks):
+            self.err(f"unexpected end of file ({self.eof})")
+        return self.toks[self.pos][0]
+
+    def take(self) -> str:
+        t = self.peek()
+        self.pos += 1
+        return t
+
+
 def parse_lef(path: Path) -> dict:
     """Parse the LEF subset write_lef produces.
 
@@ -358,33 +377,18 @@ def parse_lef(path: Path) -> dict:
     path = Path(path)
     text = _read_text(path, "LEF")
     toks = _lef_tokens(text)
-    pos = 0
-
-    def err(msg: str):
-        line = toks[pos][1] if pos < len(toks) else (toks[-1][1] if toks else 0)
-        raise ViewError(f"LEF {path.name} line {line}: {msg}")
+    c = _Tokens(toks, "LEF", path.name, "missing END?")
+    err, peek, take = c.err, c.peek, c.take
 
     def statement() -> list[str]:
-        nonlocal pos
         out = []
-        while pos < len(toks) and toks[pos][0] != ";":
-            out.append(toks[pos][0])
-            pos += 1
-        if pos >= len(toks):
+        while c.pos < len(toks) and toks[c.pos][0] != ";":
+            out.append(toks[c.pos][0])
+            c.pos += 1
+        if c.pos >= len(toks):
             err("statement without ';' (truncated file?)")
-        pos += 1
+        c.pos += 1
         return out
-
-    def peek() -> str:
-        if pos >= len(toks):
-            err("unexpected end of file (missing END?)")
-        return toks[pos][0]
-
-    def take() -> str:
-        nonlocal pos
-        t = peek()
-        pos += 1
-        return t
 
     def num(s: str) -> float:
         try:
@@ -428,7 +432,7 @@ def parse_lef(path: Path) -> dict:
         p = {"direction": None, "use": None, "rects": []}
         while True:
             t = peek()
-            if t == "END" and pos + 1 < len(toks) and toks[pos + 1][0] == name:
+            if t == "END" and c.pos + 1 < len(toks) and toks[c.pos + 1][0] == name:
                 end(name)
                 return p
             if t == "PORT":
@@ -449,7 +453,7 @@ def parse_lef(path: Path) -> dict:
         d: dict = {}
         while True:
             t = peek()
-            if t == "END" and pos + 1 < len(toks) and toks[pos + 1][0] == name:
+            if t == "END" and c.pos + 1 < len(toks) and toks[c.pos + 1][0] == name:
                 end(name)
                 return d
             if kind == "MACRO" and t == "PIN":
@@ -488,7 +492,7 @@ def parse_lef(path: Path) -> dict:
         raise ViewError(f"LEF {path.name}: no statements")
     out = {"sites": {}, "macros": {}, "version": None}
     ended = False
-    while pos < len(toks):
+    while c.pos < len(toks):
         t = peek()
         if ended:
             err(f"text after END LIBRARY: {t!r}")
@@ -952,22 +956,8 @@ def parse_liberty(path: Path) -> dict:
     path = Path(path)
     text = _read_text(path, "Liberty")
     toks = _lib_tokens(text, path.name)
-    pos = 0
-
-    def err(msg: str):
-        line = toks[min(pos, len(toks) - 1)][1] if toks else 0
-        raise ViewError(f"Liberty {path.name} line {line}: {msg}")
-
-    def peek() -> str:
-        if pos >= len(toks):
-            err("unexpected end of file (unbalanced braces?)")
-        return toks[pos][0]
-
-    def take() -> str:
-        nonlocal pos
-        t = peek()
-        pos += 1
-        return t
+    c = _Tokens(toks, "Liberty", path.name, "unbalanced braces?")
+    err, peek, take = c.err, c.peek, c.take
 
     def expect(t: str):
         got = take()
@@ -983,7 +973,7 @@ def parse_liberty(path: Path) -> dict:
             statement(group)
 
     def statement(group: dict):
-        name_line = toks[pos][1] if pos < len(toks) else 0
+        name_line = toks[c.pos][1] if c.pos < len(toks) else 0
         name = take()
         if name in _LIB_PUNCT or name.startswith('"'):
             err(f"expected an attribute or group name, found {name!r}")
@@ -991,7 +981,7 @@ def parse_liberty(path: Path) -> dict:
         if t == ":":
             # a simple attribute: one line, ended by ';'
             parts = []
-            while peek() not in (";", "}", "{", ":") and toks[pos][1] == name_line:
+            while peek() not in (";", "}", "{", ":") and toks[c.pos][1] == name_line:
                 parts.append(take())
             if peek() != ";":
                 err(f"attribute {name} not ended by ';'")
@@ -1026,7 +1016,7 @@ def parse_liberty(path: Path) -> dict:
             if nxt == "{":
                 take()
                 g = {"type": name, "args": [_unq(a) for a in args], "attrs": {}, "complex": {},
-                     "groups": [], "line": toks[pos - 1][1]}
+                     "groups": [], "line": toks[c.pos - 1][1]}
                 body(g)
                 group["groups"].append(g)
             elif nxt == ";":
@@ -1040,7 +1030,7 @@ def parse_liberty(path: Path) -> dict:
     if not toks:
         raise ViewError(f"Liberty {path.name}: no statements")
     root = {"type": "", "args": [], "attrs": {}, "complex": {}, "groups": [], "line": 0}
-    while pos < len(toks):
+    while c.pos < len(toks):
         if peek() == "}":
             err("'}' without a group (unbalanced braces)")
         statement(root)

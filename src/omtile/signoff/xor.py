@@ -28,6 +28,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import runinfo, spec, tech
+from ..cells.common import read_layout
 
 STEP = "xor"
 
@@ -80,14 +81,7 @@ def _shown(path: Path) -> str:
 
 
 def _read(path: Path, what: str) -> kdb.Layout:
-    if not path.is_file():
-        raise XorError(f"{what} GDS not found: {path}")
-    ly = kdb.Layout()
-    try:
-        ly.read(str(path))
-    except RuntimeError as e:
-        raise XorError(f"{what} GDS {path} cannot be read: {e}") from e
-    return ly
+    return read_layout(path, what, XorError)
 
 
 def _layer_numbers(names: list[str]) -> list[tuple[int, int]]:
