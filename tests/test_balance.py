@@ -9,8 +9,8 @@ from omtile.signoff import balance
 from omtile.signoff.kit import SignoffError
 
 LIM = spec.limits()["balance_rel"]
-PAIRS = spec.load()["plb"]["pairs"]
-GATED = spec.load()["plb"]["balance_gated"]
+PAIRS = spec.cell()["pairs"]
+GATED = spec.cell()["balance_gated"]
 
 
 def caps(**kw):

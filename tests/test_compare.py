@@ -18,7 +18,7 @@ from omtile.signoff import compare as cmp
 from omtile.signoff.kit import SignoffError
 
 REF = spec.load()["kit"]["reference_cell"]
-PLB = spec.load()["plb"]["name"]
+PLB = spec.cell()["name"]
 
 
 @pytest.fixture(scope="module")

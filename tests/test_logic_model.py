@@ -48,9 +48,9 @@ def test_model_file_and_ports():
     text = MODEL.read_text()
     assert text.startswith("`timescale 1ps/1fs")
     m = re.search(r"module\s+(\w+)\s*\(([^)]*)\)", text)
-    assert m and m.group(1) == spec.load()["plb"]["name"]
+    assert m and m.group(1) == spec.cell()["name"]
     ports = [p.strip() for p in m.group(2).split(",")]
-    assert ports == [p for p in spec.load()["plb"]["ports"] if p not in ("VDD", "VSS")]
+    assert ports == [p for p in spec.cell()["ports"] if p not in ("VDD", "VSS")]
 
 
 def test_model_specify_block_between_markers():
@@ -86,7 +86,7 @@ def test_vectors_all_shape():
     v = L.vectors_all()
     assert len(v) == 16
     assert [s["phase"] for s in v] == ["pre", "eval"] * 8
-    pre_s, pre_sbar = spec.load()["plb"]["predischarge_select"]
+    pre_s, pre_sbar = spec.cell()["predischarge_select"]
     for s in v:
         if s["phase"] == "pre":
             assert (s["S"], s["Sbar"]) == (pre_s, pre_sbar)

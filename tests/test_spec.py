@@ -14,7 +14,7 @@ from omtile import spec
 from omtile.signoff import views
 
 S = spec.load()
-CELL = S["plb"]["name"]
+CELL = spec.cell()["name"]
 CDIR = ROOT / "cells" / CELL
 
 
@@ -72,7 +72,7 @@ def test_template_numbers():
 
 
 def test_schematic_devices_are_the_spec_sizes():
-    p = S["plb"]
+    p = spec.cell()
     text = (CDIR / f"{CELL}.cdl").read_text()
     devs = [ln for ln in text.splitlines() if ln.startswith("MM")]
     assert len(devs) == 8

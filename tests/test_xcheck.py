@@ -16,7 +16,7 @@ from omtile.cells import plb
 from omtile.signoff import pex, sim, xcheck
 from omtile.signoff.kit import SignoffError
 
-CELL = spec.load()["plb"]["name"]
+CELL = spec.cell()["name"]
 SI, LI = xcheck.GRID_POINT
 
 
@@ -27,7 +27,7 @@ def netlist(tmp_path_factory) -> Path:
     d = tmp_path_factory.mktemp("pex")
     gds = d / f"{CELL}.gds"
     plb.build(gds)
-    res = pex.extract(gds, CELL, d / "run", ports=spec.load()["plb"]["ports"])
+    res = pex.extract(gds, CELL, d / "run", ports=spec.cell()["ports"])
     return Path(res["netlist"])
 
 

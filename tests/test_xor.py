@@ -52,7 +52,7 @@ def test_spec_layers():
 
 
 def test_plb_equals_no_kit_cell(plb_gds):
-    r = xor.compare(plb_gds, spec.load()["plb"]["name"])
+    r = xor.compare(plb_gds, spec.cell()["name"])
     assert r["verdict"] == "pass"
     assert r["equal_to"] == [] and r["matches"] == []
     assert r["cell"] == "omtile_plb"

@@ -49,7 +49,7 @@ def remake(patch: str, rel: str, change) -> None:
 
 
 if __name__ == "__main__":
-    cell = spec.load()["plb"]["name"]
+    cell = spec.cell()["name"]
     typ = spec.load()["corners"]["typ"]["liberty"]
     remake("lef_pin_moved.patch", f"cells/{cell}/{cell}.lef", move_pin_a)
     remake("liberty_delay_halved.patch", f"cells/{cell}/{cell}_{typ}.lib", halve_first_cell_rise)

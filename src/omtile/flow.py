@@ -29,7 +29,7 @@ GATES = ["drc", "lvs", "sim", "views", "xcheck", "xor", "balance"]   # compare i
 class Flow:
     def __init__(self, build: Path):
         self.b = build.resolve()
-        self.p = spec.load()["plb"]
+        self.p = spec.cell()
         self.cell = self.p["name"]
         self.cdl = ROOT / "cells" / self.cell / f"{self.cell}.cdl"
         self.cell_dir = ROOT / "cells" / self.cell

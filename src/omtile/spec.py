@@ -23,3 +23,20 @@ def corners() -> dict:
 
 def limits() -> dict:
     return load()["limits"]
+
+
+def cells() -> dict[str, dict]:
+    """The cell table: name -> its [cells.<name>] table, in the spec's order."""
+    return load()["cells"]
+
+
+def cell(name: str | None = None) -> dict:
+    """One cell's table. Without a name only while the table holds one cell."""
+    cs = cells()
+    if name is None:
+        if len(cs) != 1:
+            raise KeyError(f"the cell table holds {len(cs)} cells: name one of {list(cs)}")
+        return next(iter(cs.values()))
+    if name not in cs:
+        raise KeyError(f"cell {name} is not in the spec's cell table ({list(cs)})")
+    return cs[name]

@@ -320,7 +320,7 @@ def bench_cell(role: str, name: str, netlist: Path) -> dict:
          "pin": a["pin"], "out": a["out"], "outputs": outs,
          "arc_hold": dict(a["arc_hold"]), "cap_hold": dict(a["cap_hold"])}
     if role == "plb":
-        p = spec.load()["plb"]
+        p = spec.cell()
         pre = {q: 0 for q in inputs}
         pre["S"], pre["Sbar"] = p["predischarge_select"]
         ev = dict(cfg["plb_protocol_eval"])
@@ -528,7 +528,7 @@ def compare(build_dir: Path, plb_netlist: Path | None = None, *, ref_cell: str |
     work = build_dir / "compare"
     s = spec.load()
     ref = ref_cell or s["kit"]["reference_cell"]
-    plb_name = s["plb"]["name"]
+    plb_name = spec.cell()["name"]
     corners = list(corners or _cfg()["corners"])
     for c in corners:
         if c not in spec.corners():
@@ -543,7 +543,7 @@ def compare(build_dir: Path, plb_netlist: Path | None = None, *, ref_cell: str |
         plb_gds = work / "gds" / f"{plb_name}.gds"
         plb.build(plb_gds)
         cdl = spec.ROOT / "cells" / plb_name / f"{plb_name}.cdl"
-        jobs.append((str(plb_gds), plb_name, str(work / f"pex_{plb_name}"), str(cdl), s["plb"]["ports"]))
+        jobs.append((str(plb_gds), plb_name, str(work / f"pex_{plb_name}"), str(cdl), spec.cell()["ports"]))
         plb_src = f"built and extracted here, LVS against {cdl.name}: Netlists match"
     elif not Path(plb_netlist).is_file():
         raise SignoffError(f"PLB netlist missing: {plb_netlist}")

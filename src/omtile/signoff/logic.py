@@ -31,7 +31,7 @@ class LogicError(RuntimeError):
 
 
 def _plb_name() -> str:
-    return spec.load()["plb"]["name"]
+    return spec.cell()["name"]
 
 
 def model_path() -> Path:
@@ -56,7 +56,7 @@ def vectors_all(predischarge_first: bool = True) -> list[dict]:
     pre-discharge step (S = Sbar = spec plb.predischarge_select, all data rails 0) followed by
     the evaluation step. With predischarge_first=False only the evaluation steps are listed.
     """
-    pre_s, pre_sbar = spec.load()["plb"]["predischarge_select"]
+    pre_s, pre_sbar = spec.cell()["predischarge_select"]
     steps: list[dict] = []
     for s, sbar in EVAL_CODES:
         for a in (0, 1):

@@ -70,7 +70,7 @@ def check(gds: Path, netlist: Path, run_dir: Path, top: str) -> dict:
 def check_positional(tile_gds: Path, cell_cdl: Path, run_dir: Path) -> dict:
     """LVS of an abutted array (spec signoff.abut_array) whose reference instantiates the cell by
     position, in the spec's port order."""
-    p = spec.load()["plb"]
+    p = spec.cell()
     rows, cols = spec.load()["signoff"]["abut_array"]
     cell = p["name"]
     top = f"{cell}_array_{rows}x{cols}"
@@ -89,7 +89,7 @@ def main(argv=None) -> int:
     ap.add_argument("--positional", action="store_true", help="abutted array, reference by position")
     ap.add_argument("--step", default=None)
     a = ap.parse_args(argv)
-    top = a.top or spec.load()["plb"]["name"]
+    top = a.top or spec.cell()["name"]
     try:
         res = check_positional(a.gds, a.cdl, a.run_dir) if a.positional else check(a.gds, a.cdl, a.run_dir, top)
     except SignoffError as ex:
