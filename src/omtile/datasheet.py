@@ -71,7 +71,8 @@ def write(build: Path | None = None, out: Path | None = None) -> Path:
         L += [f"Derived by the generator (run {_run(g)}): NMOS strip y = {r3(geo.get('nmos_y'))}, PMOS strip y = "
               f"{r3(geo.get('pmos_y'))}, columns x = {r3(geo.get('cols'))} (O half; the Obar half is its mirror image).", ""]
     L += ["## Sign-off", "", "| step | verdict | wall time | run |", "|---|---|---|---|"]
-    for step in ("gds", "drc", "lvs", "pex", "sim", "char", "views", "xcheck", "xor", "balance", "compare"):
+    for step in ("gds", "drc", "lvs", "pex", "sim", "char", "views", "sta", "xcheck", "xor", "balance",
+                 "compare", "chain"):
         d = _res(b, step)
         if d is None:
             L.append(f"| {step} | not run | | |")
@@ -138,6 +139,9 @@ def write(build: Path | None = None, out: Path | None = None) -> Path:
             L += ["## Beside sg13g2_mux2_1 (report, not gated)", "", compare.markdown(cmp_), ""]
         except Exception as ex:  # the report is not a gate; say plainly that it is missing
             L += ["## Beside sg13g2_mux2_1", "", f"Report could not be rendered: {ex}", ""]
+    ch = _res(b, "chain")
+    if ch and "table_md" in ch:
+        L += ["## Chains in series (a report, not a gate)", "", ch["table_md"], ""]
     L += ["## Not yet met", "", "See docs/unmet.toml (printed by `make unmet` and at the end of every CI run).", ""]
     o = out or OUT
     o.write_text("\n".join(L))

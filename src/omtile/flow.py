@@ -22,8 +22,9 @@ from . import runinfo, spec
 from .signoff.kit import SignoffError
 
 ROOT = spec.ROOT
-STEPS = ["gds", "drc", "lvs", "pex", "sim", "char", "views", "xcheck", "xor", "balance", "compare"]
-GATES = ["drc", "lvs", "sim", "views", "xcheck", "xor", "balance"]   # compare is a report
+STEPS = ["gds", "drc", "lvs", "pex", "sim", "char", "views", "sta", "xcheck", "xor", "balance", "compare",
+         "chain"]
+GATES = ["drc", "lvs", "sim", "views", "sta", "xcheck", "xor", "balance"]   # compare, chain: reports
 
 
 class Flow:
@@ -227,6 +228,15 @@ class Flow:
             j["verdict"] = "fail"
         return j
 
+    def step_sta(self) -> dict:
+        from .signoff import sta
+        return sta.check_cell(self.p, self.cell_dir, self.b / "sta")
+
+    def step_chain(self) -> dict:
+        from .signoff import chain
+        # a report: verdict "report" whatever the figures; it fails only when it cannot run
+        return chain.report(self.p, self.need(self.netlist, "pex"), self.cell_dir, self.b / "chain")
+
     def step_compare(self) -> dict:
         from .signoff import compare
         # both cells extracted here against their schematics; the verdict is the report's
@@ -256,7 +266,7 @@ def run_steps(steps: list[str], build: Path) -> int:
             print("           " + res["error"], flush=True)
     print("wall time per step (benchmark, not a gate): " +
           ", ".join(f"{k} {v:.1f} s" for k, v in times.items()))
-    bad = [s for s in steps if verdicts[s] != "pass"]
+    bad = [s for s in steps if verdicts[s] not in ("pass", "report")]
     if bad:
         print("steps not passing: " + ", ".join(f"{s} ({verdicts[s]})" for s in bad))
     return 1 if bad else 0

@@ -46,6 +46,15 @@ def findings(build: Path | None = None) -> list[dict]:
                 out.append({"id": f"balance-{a}-{c}",
                             "text": f"C({a}) {r['c_ff'][0]:.4f} fF vs C({c}) {r['c_ff'][1]:.4f} fF: "
                                     f"mismatch {100 * r['mismatch']:.2f} % > {100 * d['limit']:.2f} %"})
+    ch = res / "chain.json"
+    if ch.exists():
+        d = json.loads(ch.read_text())
+        for r in d.get("rows", []):
+            if not r.get("within"):
+                out.append({"id": r["id"],
+                            "text": f"ngspice {r['ngspice_ps']['rise']} / {r['ngspice_ps']['fall']} ps vs STA "
+                                    f"{r['sta_ps']['rise']} / {r['sta_ps']['fall']} ps (rise / fall), "
+                                    f"limit {100 * d['limit_rel']:.0f} %"})
     for f in sorted(res.glob("*.json")) if res.exists() else []:
         d = json.loads(f.read_text())
         if d.get("verdict") in ("fail", "error"):
