@@ -112,3 +112,85 @@ def test_no_sdc_or_derates_yet():
     spec's extraction strings, compared above. This test fails once one is added without a
     comparison with the spec."""
     assert not [p for d in ("spec", "cells", "src", "tests") for p in (ROOT / d).glob("**/*.sdc")]
+
+
+# ------------------------------------------------------------------------------ chain and sta
+
+def _literals(path: Path) -> tuple[list[float], list[str]]:
+    import io
+    import tokenize
+    nums, strs = [], []
+    for tok in tokenize.generate_tokens(io.StringIO(path.read_text()).readline):
+        if tok.type == tokenize.NUMBER:
+            nums.append(float(tok.string.replace("_", "")))
+        elif tok.type == tokenize.STRING:
+            strs.append(tok.string)
+    return nums, strs
+
+
+def test_chain_and_sta_code_hold_no_spec_number_or_name():
+    """The chain's numbers (load, slew, times, limit) and names (cell, driver, kit, pins) are read
+    from the spec: none is a literal of the modules."""
+    P = S["chain"]
+    values = [P["load_ff"], P["input_slew_ps"], P["edge_ns"], P["start_ns"], S["limits"]["chain_sta_rel"]]
+    names = [P["cell"], P["driver"]["cell"], S["kit"]["name"], S["kit"]["stdcell_lib"],
+             *(f'"{p}"' for p in CT_PORTS), *(f"'{p}'" for p in CT_PORTS)]
+    for mod in ("chain", "sta"):
+        nums, strs = _literals(ROOT / "src" / "omtile" / "signoff" / f"{mod}.py")
+        for v in values:
+            assert v not in nums, (mod, v)
+        for n in names:
+            assert not [s for s in strs if n in s and not s.startswith(('"""', "'''"))], (mod, n)
+
+
+CT_PORTS = spec.cell()["ports"]
+
+
+def test_chain_and_sta_results_use_the_spec(signoff_build):
+    P, L = S["chain"], S["limits"]
+    ch = result(signoff_build, "chain")
+    assert ch["verdict"] == "report" and ch["limit_rel"] == L["chain_sta_rel"]
+    want = sorted((s, c, n) for s in ("buf", "ideal") for c in P["corners"] for n in P["lengths"])
+    assert sorted((r["source"], r["corner"], r["length"]) for r in ch["rows"]) == want
+    # the misses, judged again here from the two figures of each row and the spec's limit
+    for r in ch["rows"]:
+        rel = {e: (r["sta_ps"][e] - r["ngspice_ps"][e]) / r["ngspice_ps"][e] for e in ("rise", "fall")}
+        assert r["within"] == all(abs(v) <= L["chain_sta_rel"] + 1e-3 for v in rel.values()) or \
+            any(abs(abs(v) - L["chain_sta_rel"]) < 2e-3 for v in rel.values()), r
+        assert (r["id"] in ch["misses"]) != r["within"]
+    # the Liberty check at the spec's resim limits
+    for c in P["corners"]:
+        lc = ch["liberty_check"][c]
+        for e in ("rise", "fall"):
+            assert lc[e]["tol_ps"] == pytest.approx(max(L["resim_rel"] * lc[e]["liberty_ps"], L["resim_abs_ps"]), abs=0.01)
+    # what OpenSTA and ngspice were given
+    tcls = sorted((signoff_build / "chain" / "sta").glob("*/*.tcl"))
+    assert len(tcls) == len(want)
+    for f in tcls:
+        t = f.read_text()
+        assert re.search(rf"^set_input_transition {P['input_slew_ps']} ", t, re.M), f
+        assert re.search(rf"^set_load {P['load_ff']} ", t, re.M), f
+        assert "set_cmd_units -time ps -capacitance fF" in t
+        for h, v in P["hold"].items():
+            assert f"set_case_analysis {v} [get_ports {{{h}}}]" in t
+    decks = sorted((signoff_build / "chain" / "ngspice").glob("*/*.sp"))
+    assert len(decks) == 2 * len(P["corners"])
+    for f in decks:
+        t = f.read_text()
+        corner = f.parent.name
+        assert f".lib cornerMOSlv.lib {S['corners'][corner]['lib']}" in t
+        loads = re.findall(r"^CLB?\S* \S+ 0 (\S+)f$", t, re.M)
+        assert loads and all(float(x) == P["load_ff"] for x in loads)
+        ramp = P["input_slew_ps"] / (S["bench"]["slew_hi"] - S["bench"]["slew_lo"]) * 1e-12
+        pts = re.search(r"^VIN\S+ \S+ 0 PWL\(([^)]*)\)", t, re.M).group(1).split()
+        times = [float(x) for x in pts[0::2]]
+        assert times[2] - times[1] == pytest.approx(ramp, rel=1e-6)
+        assert times[1] == pytest.approx(P["start_ns"] * 1e-9)
+    # sta: every corner's committed Liberty, each beside the kit Liberty of its corner
+    st = result(signoff_build, "sta")
+    assert set(st["libraries"]) == {f"{CELL}_{c['liberty']}.lib" for c in S["corners"].values()}
+    for r in st["libraries"].values():
+        lib = S["corners"][r["corner"]]["liberty"]
+        assert r["kit_liberty"].endswith(f"{S['kit']['stdcell_lib']}_{lib}.lib")
+        seen = {(a["from"], a["to"], a["edge"]) for a in r["found_arcs"] + r["missing_arcs"]}
+        assert seen == {(a, o, e) for a, o in spec.cell()["arcs"] for e in ("rise", "fall")}

@@ -112,6 +112,11 @@ def spice_deck(netlist: Path, cell: str, corner_name: str, chains: list[tuple[st
             f".meas tran dbf_{t} TRIG v(inb_{t}) VAL={half} FALL=1 TARG v(ab{n}_{t}) VAL={half} FALL=1",
         ]
         names += [f"dr_{t}", f"df_{t}", f"dbr_{t}", f"dbf_{t}"]
+        if source == "buf":   # the cells' part: from the driver's output to the chain end
+            deck += [
+                f".meas tran sr_{t} TRIG v(a0_{t}) VAL={half} RISE=1 TARG v(a{n}_{t}) VAL={half} RISE=1",
+                f".meas tran sf_{t} TRIG v(a0_{t}) VAL={half} FALL=1 TARG v(a{n}_{t}) VAL={half} FALL=1"]
+            names += [f"sr_{t}", f"sf_{t}"]
     step = spec.load()["bench"]["step_ps"]
     deck.append(f".tran {step}p {t_stop:.6e} 0 {step}p")
     return deck, names
@@ -127,6 +132,8 @@ def _spice_job(job) -> dict:
         t = tag(source, n)
         res[t] = {"rise": m[f"dr_{t}"] * 1e12, "fall": m[f"df_{t}"] * 1e12,
                   "bar_rise": m[f"dbr_{t}"] * 1e12, "bar_fall": m[f"dbf_{t}"] * 1e12}
+        if source == "buf":
+            res[t].update({"cells_rise": m[f"sr_{t}"] * 1e12, "cells_fall": m[f"sf_{t}"] * 1e12})
         for k, v in res[t].items():
             if not v > 0:
                 raise SignoffError(f"chain {t} {corner_name}: non-positive ngspice delay {k} = {v} ps")
@@ -138,7 +145,7 @@ def spice_delays(netlist: Path, cell: str, corners: list[str], lengths: list[int
     """{corner: {tag: {"rise", "fall", ...}}} in ps; one deck per corner and source."""
     jobs = [(str(netlist), cell, c, [(s, n) for n in lengths], str(run_dir / c), f"chain_{c}_{s}")
             for c in corners for s in sources]
-    outs = sim.parallel(jobs, _spice_job, workers=min(len(jobs), 2))
+    outs = sim.parallel(jobs, _spice_job, workers=len(corners))   # one ngspice per corner at a time
     res: dict = {c: {} for c in corners}
     for j, o in zip(jobs, outs):
         res[j[2]].update(o)
@@ -203,7 +210,7 @@ def parse_sta(text: str, what: str) -> dict:
     """{"rise", "fall"} arrival (ps) at chain_out; any warning, error or unread report raises."""
     j = sta_judge(0, text.replace(DONE, "omtile-sta-done"), [], what)
     if j["problems"]:
-        raise SignoffError("; ".join(j["problems"][:5]))
+        raise SignoffError("; ".join(j["problems"]))
     out = {}
     sec = None
     body: dict[str, list[str]] = {}
@@ -227,6 +234,13 @@ def parse_sta(text: str, what: str) -> dict:
         if ends[0] != mark:
             raise SignoffError(f"{what}: input {edge} arrives at the chain end as {ends[0]!r}")
         out[edge] = arr[0]
+        pat = re.compile(r"^\s*[-+]?[0-9.]+\s+([-+]?[0-9.]+)\s+([\^v])\s+drv_a/"
+                         + re.escape(params()["driver"]["out"]) + r"\s+\(\S+\)\s*$")
+        drv = [m for m in map(pat.match, lines) if m]
+        if drv:   # the cells' part: the arrival at the chain end minus that at the driver output
+            if len(drv) != 1 or drv[0].group(2) != mark:
+                raise SignoffError(f"{what}: {edge} report: driver output lines unreadable")
+            out[f"cells_{edge}"] = arr[0] - float(drv[0].group(1))
     return out
 
 
@@ -277,6 +291,9 @@ def compare(spice_d: dict, sta_d: dict, limit: float) -> list[dict]:
                          "sta_ps": {e: round(st[e], 1) for e in ("rise", "fall")},
                          "rel": {e: round(v, 4) for e, v in r.items()},
                          "within": all(abs(v) <= limit for v in r.values())})
+            if "cells_rise" in sp and "cells_rise" in st:   # the cells' part after the driver
+                rows[-1]["cells_ps"] = {"ngspice": {e: round(sp[f"cells_{e}"], 1) for e in ("rise", "fall")},
+                                        "sta": {e: round(st[f"cells_{e}"], 1) for e in ("rise", "fall")}}
     rows.sort(key=lambda r: (r["source"], list(spice_d).index(r["corner"]), r["length"]))
     return rows
 
@@ -349,6 +366,16 @@ def table_md(rows: list[dict], limit: float, run: dict) -> str:
                  f"{r['sta_ps']['rise']:.1f} | {100 * r['rel']['rise']:+.0f} % | "
                  f"{r['ngspice_ps']['fall']:.1f} | {r['sta_ps']['fall']:.1f} | "
                  f"{100 * r['rel']['fall']:+.0f} % | {'yes' if r['within'] else 'no'} |")
+    cells = [r for r in rows if "cells_ps" in r]
+    if cells:
+        t += ["", f"The cells' part of the {drv} rows (from the {drv} output at 50 % to the chain end; "
+              f"STA: the arrival at the end minus that at the {drv} output):", "",
+              "| corner | cells | ngspice rise ps | STA rise ps | ngspice fall ps | STA fall ps |",
+              "|---|---|---|---|---|---|"]
+        for r in cells:
+            c = r["cells_ps"]
+            t.append(f"| {r['corner']} | {r['length']} | {c['ngspice']['rise']:.1f} | {c['sta']['rise']:.1f} | "
+                     f"{c['ngspice']['fall']:.1f} | {c['sta']['fall']:.1f} |")
     return head + "\n".join(t) + "\n"
 
 
@@ -365,8 +392,10 @@ def unmet_rows_toml(rows: list[dict], limit: float) -> str:
                 f'STA within {100 * limit:.0f} % of ngspice on the extracted netlist"',
                 f'reason = "ngspice {r["ngspice_ps"]["rise"]:.1f} / {r["ngspice_ps"]["fall"]:.1f} ps '
                 f'(rise / fall) against OpenSTA {r["sta_ps"]["rise"]:.1f} / {r["sta_ps"]["fall"]:.1f} ps '
-                f'({100 * r["rel"]["rise"]:+.0f} / {100 * r["rel"]["fall"]:+.0f} %): one NLDM table per '
-                f'stage does not model the pass-gate RC ladder; the tables are not tuned to hide it"', ""]
+                f'({100 * r["rel"]["rise"]:+.0f} / {100 * r["rel"]["fall"]:+.0f} %). STA adds one NLDM table per '
+                f'stage and loads each driver with the next data pin as characterised (its path off), '
+                f'while a driver of a pass cell also charges everything behind it (an RC ladder); '
+                f'the tables are not tuned to hide it"', ""]
     return "\n".join(out)
 
 
