@@ -38,10 +38,12 @@ different order from run to run.
 | `make sim` | `omtile.signoff.sim`, `.logic` | ngspice on the extracted PLB at typ and slow, every input combination, against the Verilog model in Icarus; the stated swing |
 | `make char` | `omtile.signoff.sim` | Liberty data (delay, transition, energy, pin capacitance, leakage) |
 | `make views` | `omtile.signoff.views` | regenerated LEF and Liberty equal the committed ones; Verilog specify from the Liberty |
+| `make sta` | `omtile.signoff.sta` | OpenSTA reads each committed Liberty beside the kit's sg13g2_stdcell Liberty of its corner without a warning or error, and finds a path on every arc of the cell table (gate) |
 | `make xcheck` | `omtile.signoff.xcheck` | each Liberty entry type rebuilt by separate benches; one arc re-simulated |
 | `make xor` | `omtile.signoff.xor` | KLayout XOR of Activ, GatPoly, Metal1 against every kit standard cell |
 | `make balance` | `omtile.signoff.balance` | extracted C of O/Obar (gated) and S/Sbar, A/Abar, B/Bbar |
 | `make compare` | `omtile.signoff.compare` | the PLB beside sg13g2_mux2_1 (report) |
+| `make chain` | `omtile.signoff.chain` | chains of 1, 2, 4, 8 cells in series (kit sg13g2_buf_1 or ideal source, typ and slow): ngspice on the extracted netlist beside OpenSTA on the committed Liberty; chains past the spec's limit are rows of the list of unmet figures (a report: it fails CI only when it cannot run) |
 | `make update-views` | `omtile.flow` | copy regenerated LEF/Liberty/specify into cells/ (then commit) |
 | `make unmet` | `omtile.unmet` | print the list of unmet figures |
 
