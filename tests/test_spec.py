@@ -154,9 +154,10 @@ def test_chain_and_sta_results_use_the_spec(signoff_build):
     assert sorted((r["source"], r["corner"], r["length"]) for r in ch["rows"]) == want
     # the misses, judged again here from the two figures of each row and the spec's limit
     for r in ch["rows"]:
-        rel = {e: (r["sta_ps"][e] - r["ngspice_ps"][e]) / r["ngspice_ps"][e] for e in ("rise", "fall")}
-        assert r["within"] == all(abs(v) <= L["chain_sta_rel"] + 1e-3 for v in rel.values()) or \
-            any(abs(abs(v) - L["chain_sta_rel"]) < 2e-3 for v in rel.values()), r
+        for e in ("rise", "fall"):   # the figures are rounded to 0.1 ps in the result
+            rel = (r["sta_ps"][e] - r["ngspice_ps"][e]) / r["ngspice_ps"][e]
+            assert r["rel"][e] == pytest.approx(rel, abs=0.1 / r["ngspice_ps"][e] + 1e-4), r
+        assert r["within"] == all(abs(v) <= L["chain_sta_rel"] for v in r["rel"].values()), r
         assert (r["id"] in ch["misses"]) != r["within"]
     # the Liberty check at the spec's resim limits
     for c in P["corners"]:
