@@ -1,7 +1,7 @@
 """LEF, Liberty and specify views (omtile.signoff.views): writers, parsers and checks.
 
-The GDS is built into a temporary folder; the characterisation inputs are the hand-written
-samples in tests/cases/views (char_typ.json, char_slow.json).
+The GDS is built into a temporary folder; the characterisation inputs are samples written as
+JSON, not simulated, in tests/cases/views (char_typ.json, char_slow.json).
 """
 from __future__ import annotations
 
@@ -239,15 +239,32 @@ def test_lef_missing_empty_garbled_raise(gds, lef, tmp_path):
         "truncated": text[: len(text) // 2],
         "badnum": text.replace("RECT 0.", "RECT 0.x", 1),
         "shortrect": re.sub(r"(RECT \S+ \S+ \S+) \S+ ;", r"\1 ;", text, count=1),
-        "noendlib": text.replace("END LIBRARY", ""),
+        "noport": text.replace("    PORT\n", "", 1),
+        "badkeyword": text.replace("DIRECTION INPUT", "DIRECTON INPUT", 1),
     }
     for name, t in garbled.items():
+        assert t != text, name
         p = tmp_path / f"{name}.lef"
         p.write_text(t)
         with pytest.raises(v.ViewError):
             v.check_lef(p, gds, CDL)
         with pytest.raises(v.ViewError):
             v.parse_lef(p)
+    # END LIBRARY is optional in LEF 5.8 (both readers accept its absence): a text difference
+    p = tmp_path / "noendlib.lef"
+    p.write_text(text.replace("END LIBRARY", ""))
+    assert any(x.startswith("diff:") and "END LIBRARY" in x for x in v.check_lef(p, gds, CDL))
+
+
+def test_lef_reader_error_names_the_line(lef, tmp_path):
+    """A garbled RECT: the reader's message names the line it is on (counted from 1)."""
+    lines = lef.read_text().splitlines(keepends=True)
+    k = next(i for i, l in enumerate(lines) if l.strip().startswith("RECT") and i > 20)
+    lines[k] = lines[k].replace("RECT ", "RECT x", 1)
+    p = tmp_path / "badline.lef"
+    p.write_text("".join(lines))
+    with pytest.raises(v.ViewError, match=rf"line={k + 1}\b"):
+        v.parse_lef(p)
 
 
 # ------------------------------------------------------------------------------ Liberty
@@ -280,10 +297,16 @@ def test_liberty_content(libs):
     pins = {g["args"][0]: g for g in cell["groups"] if g["type"] == "pin"}
     assert list(pins) == ["A", "Abar", "B", "Bbar", "S", "Sbar", "O", "Obar"]
     assert pins["S"]["attrs"]["capacitance"] == pytest.approx(1.1e-3)
-    assert pins["O"]["attrs"]["function"] == "(!S&A)|(S&B)"
-    assert pins["Obar"]["attrs"]["function"] == "(!S&Abar)|(S&Bbar)"
+    fn = spec.cell()["functions"]
+    assert pins["O"]["attrs"]["function"] == fn["O"]
+    assert pins["Obar"]["attrs"]["function"] == fn["Obar"]
+    mt = spec.limits()["max_transition_ps"] * 1e-3
+    assert all(p["attrs"]["max_transition"] == pytest.approx(mt) for p in pins.values())
     timing = [g for g in pins["O"]["groups"] if g["type"] == "timing"]
-    assert [(t["attrs"]["related_pin"], t["attrs"]["when"]) for t in timing] == [("A", "!S&Sbar"), ("B", "S&!Sbar")]
+    assert [(t["attrs"]["related_pin"], t["attrs"]["when"], t["attrs"]["timing_sense"]) for t in timing] == [
+        ("A", "!S&Sbar", "positive_unate"), ("B", "S&!Sbar", "positive_unate"),
+        ("S", "A&!B", "negative_unate"), ("S", "!A&B", "positive_unate"),
+        ("Sbar", "A&!B", "positive_unate"), ("Sbar", "!A&B", "negative_unate")]
     rise = next(t for t in timing[0]["groups"] if t["type"] == "cell_rise")
     c = char("typ")
     for got, want in zip(rise["values"], c["arcs"][0]["cell_rise"], strict=True):
@@ -372,7 +395,7 @@ def test_liberty_other_figures_relative(tmp_path, limits):
     assert len(problems) == 1 and "area" in problems[0], problems
 
 
-def test_liberty_missing_table_arc_pin_attribute(libs, tmp_path, limits):
+def test_liberty_missing_table_arc_pin_attribute(libs, tmp_path, limits, monkeypatch):
     typ = libs[0]
     text = typ.read_text()
     no_table = re.sub(r"\n\s*cell_rise \(\w+\) \{[^{}]*\}", "", text, count=1)
@@ -386,10 +409,16 @@ def test_liberty_missing_table_arc_pin_attribute(libs, tmp_path, limits):
     problems = v.check_liberty(typ, p)
     assert any(x.startswith("missing in regenerated:") and "cell_rise" in x for x in problems), problems
 
-    def drop_arc(c2):
-        del c2["arcs"][1]
-    problems = _regen_vs_changed(tmp_path, drop_arc)
+    # the writer refuses a characterisation without every arc of the spec: the arc is dropped
+    # from the spec too, after the regenerated library is written with all of them
+    regen = v.write_liberty(char("typ"), tmp_path / "regen_all.lib")
+    all_arcs = spec.cell()["arcs"]
+    monkeypatch.setitem(spec.cell(), "arcs", [a for a in all_arcs if a["related"] != "B"])
+    c2 = char("typ")
+    del c2["arcs"][1]
+    problems = v.check_liberty(v.write_liberty(c2, tmp_path / "no_arc.lib"), regen)
     assert any("missing in committed" in x and "timing(related_pin=B" in x for x in problems), problems
+    monkeypatch.setitem(spec.cell(), "arcs", all_arcs)
 
     no_attr = tmp_path / "no_attr.lib"
     no_attr.write_text(text.replace("      max_capacitance : 0.016;\n", "", 1))
@@ -402,7 +431,8 @@ def test_liberty_missing_table_arc_pin_attribute(libs, tmp_path, limits):
     assert problems == ["missing in committed: library/cell(omtile_plb)/pin(Sbar)"], problems
 
     changed = tmp_path / "function.lib"
-    changed.write_text(text.replace('"(!S&A)|(S&B)"', '"(S&A)|(!S&B)"'))
+    fo = spec.cell()["functions"]["O"]
+    changed.write_text(text.replace(f'"{fo}"', '"(S&A)|(!S&B)"'))
     problems = v.check_liberty(changed, typ)
     assert len(problems) == 1 and "pin(O)/function" in problems[0], problems
 
@@ -419,8 +449,9 @@ def test_liberty_garbled_raises(libs, tmp_path):
         "row_missing": re.sub(r'(values \( \\\n)\s*"[^"]*", \\\n', r"\1", text, count=1),
         "bad_number": text.replace(f'"{first_row}"', '"' + first_row.replace("0.", "0.x", 1) + '"', 1),
         "bad_attr_number": text.replace("area : 12.9024;", "area : 12.9.024;"),
-        "no_semicolon": text.replace("area : 12.9024;", "area : 12.9024"),
-        "unterminated_string": text.replace('function : "(!S&A)|(S&B)";', 'function : "(!S&A)|(S&B);', 1),
+        "unterminated_string": text.replace('when : "!S&Sbar";', 'when : "!S&Sbar;', 1),
+        "brace_for_colon": text.replace("area : 12.9024;", "area { 12.9024;"),
+        "two_libraries": text + text,
     }
     for name, t in garbled.items():
         assert t != text, name
@@ -437,6 +468,28 @@ def test_liberty_garbled_raises(libs, tmp_path):
         v.parse_liberty(tmp_path / "empty.lib")
 
 
+def test_liberty_reader_error_names_the_line(libs, tmp_path):
+    """A parse error reports the line it is on, counted from 1 (the reader counts from 0)."""
+    lines = libs[0].read_text().splitlines(keepends=True)
+    for k in (next(i for i, l in enumerate(lines) if "area :" in l),
+              next(i for i, l in enumerate(lines) if "timing_type :" in l)):
+        bad = list(lines)
+        bad[k] = bad[k].replace(" : ", " : {", 1)
+        p = tmp_path / f"line{k}.lib"
+        p.write_text("".join(bad))
+        with pytest.raises(v.ViewError, match=rf" line {k + 1}: "):
+            v.parse_liberty(p)
+
+
+def test_liberty_missing_semicolon_is_accepted_by_the_reader(libs, tmp_path):
+    """liberty-parser, like the Liberty readers of the field, accepts a simple attribute without
+    its ';' at the end of a line: the value is read the same, so this is not a difference."""
+    text = libs[0].read_text()
+    p = tmp_path / "nosemi.lib"
+    p.write_text(text.replace("area : 12.9024;", "area : 12.9024"))
+    assert v.check_liberty(p, libs[0]) == []
+
+
 def test_liberty_writer_refuses_bad_input(tmp_path):
     c = char("typ")
     c["arcs"][0]["cell_rise"][0] = c["arcs"][0]["cell_rise"][0][:2]
@@ -449,6 +502,14 @@ def test_liberty_writer_refuses_bad_input(tmp_path):
     c = char("typ")
     del c["pin_cap_ff"]["Sbar"]
     with pytest.raises(v.ViewError, match="pin_cap_ff"):
+        v.write_liberty(c, tmp_path / "x.lib")
+    c = char("typ")
+    del c["arcs"][-1]                                   # a select arc of the spec missing
+    with pytest.raises(v.ViewError, match="of the spec missing"):
+        v.write_liberty(c, tmp_path / "x.lib")
+    c = char("typ")
+    c["arcs"][4]["timing_sense"] = "positive_unate"     # S->O when A&!B is negative_unate
+    with pytest.raises(v.ViewError, match="timing_sense"):
         v.write_liberty(c, tmp_path / "x.lib")
 
 
@@ -483,7 +544,9 @@ def _bilinear_by_hand(table, slews, loads, s, l):
 # ------------------------------------------------------------------------------ specify
 
 def specify_lines(text: str) -> dict[str, str]:
-    return {m.group(1): m.group(2) for m in re.finditer(r"\((\w+ => \w+)\) = \(([^)]*)\);", text)}
+    """{"A => O": delays, "if (A&!B) S => O": delays, ...} in the block's order."""
+    return {(f"if ({m.group(1)}) " if m.group(1) else "") + m.group(2): m.group(3)
+            for m in re.finditer(r"(?:if \(([^()]*)\) )?\((\w+ => \w+)\) = \(([^)]*)\);", text)}
 
 
 def test_specify_matches_hand_computed_values(libs, bench_point):
@@ -501,7 +564,11 @@ def test_specify_matches_hand_computed_values(libs, bench_point):
     assert got["B => O"] == "13.200:13.200:23.600, 17.000:17.000:30.450"
     assert got["Abar => Obar"] == "16.100:16.100:28.600, 12.300:12.300:21.900"
     assert got["Bbar => Obar"] == "13.300:13.300:23.800, 17.100:17.100:30.650"
-    assert list(got) == ["A => O", "B => O", "Abar => Obar", "Bbar => Obar"]
+    plain = [k for k in got if not k.startswith("if ")]
+    assert plain == ["A => O", "B => O", "Abar => Obar", "Bbar => Obar"]
+    # the select arcs: one state-dependent path per timing group, its condition the when
+    assert sorted(k for k in got if k.startswith("if ")) == sorted(
+        f"if ({a['when']}) {a['related']} => {a['out']}" for a in spec.cell()["arcs"][4:])
     # the libraries given the other way round: the slow figures become typ (and min)
     swapped = specify_lines(v.specify_text(slow, typ))
     assert swapped["A => O"] == "28.400:28.400:16.000, 21.700:21.700:12.200"
@@ -513,11 +580,16 @@ def test_specify_at_the_spec_bench_point(libs):
     b = spec.load()["bench"]
     got = specify_lines(v.specify_text(*libs))
     t, s = char("typ"), char("slow")
-    for at, as_ in zip(t["arcs"], s["arcs"]):
+    n = {}
+    for a in t["arcs"]:
+        n[(a["related_pin"], a["pin"])] = n.get((a["related_pin"], a["pin"]), 0) + 1
+    assert len(got) == len(t["arcs"])
+    for at, as_ in zip(t["arcs"], s["arcs"], strict=True):
         f = [_bilinear_by_hand(a[k], t["slews_ps"], t["loads_ff"], b["input_slew_ps"], b["load_ff"])
              for a in (at, as_) for k in ("cell_rise", "cell_fall")]
         rt, ft, rs, fs = f
-        assert got[f"{at['related_pin']} => {at['pin']}"] == \
+        cond = f"if ({at['when']}) " if n[(at["related_pin"], at["pin"])] > 1 else ""
+        assert got[f"{cond}{at['related_pin']} => {at['pin']}"] == \
             f"{rt:.3f}:{rt:.3f}:{rs:.3f}, {ft:.3f}:{ft:.3f}:{fs:.3f}"
 
 

@@ -110,12 +110,19 @@ def parse_meas(text: str, names: list[str]) -> dict[str, float]:
 INPUTS = ("A", "Abar", "B", "Bbar", "S", "Sbar")
 
 
-def bench_instance(i: int, cell: str, ports: list[str], vdd: float, sources: dict[str, str]) -> tuple[list[str], dict]:
+def bench_instance(i: int, cell: str, ports: list[str], vdd: float, sources: dict[str, str],
+                   inputs=INPUTS, outputs=("O", "Obar")) -> tuple[list[str], dict]:
     """One cell instance with its own supplies and one source per input (nodes suffixed i).
-    `sources` gives each input's source text; an input not named there is held at 0 V."""
+    `sources` gives each input's source text; an input not named there is held at 0 V.
+    Output nodes: o<i> for the first output, ob<i> for the second, out_<name><i> beyond."""
     lines = [f"VDD{i} vdd{i} 0 {vdd}", f"VSS{i} vss{i} 0 0"]
-    conn = {"VDD": f"vdd{i}", "VSS": f"vss{i}", "O": f"o{i}", "Obar": f"ob{i}"}
-    for p in INPUTS:
+    conn = {"VDD": f"vdd{i}", "VSS": f"vss{i}"}
+    for k, o in enumerate(outputs):
+        conn[o] = (f"o{i}", f"ob{i}")[k] if k < 2 else f"out_{o.lower()}{i}"
+    unknown = sorted(set(sources) - set(inputs))
+    if unknown:
+        raise SignoffError(f"sources for {unknown}, which are not inputs of {cell}")
+    for p in inputs:
         conn[p] = f"{p.lower()}{i}"
         lines.append(f"V{p}{i} {conn[p]} 0 {sources.get(p, '0')}")
     lines.append(instance(str(i), cell, ports, conn))
@@ -230,137 +237,249 @@ def swing_summary(samples: list[dict], vectors: list[dict], vdd: float) -> dict:
 
 
 # ---------------------------------------------------------------------------------------------
-# characterisation: arcs with the select held so that the arc's input passes to the output
+# characterisation: the arcs of the cell's spec table ([cells.<name>] arcs)
 
-ARCS = [  # related pin, output, select (S, Sbar) that passes it, Liberty when
-    ("A", "O", (0, 1), "!S&Sbar"),
-    ("B", "O", (1, 0), "S&!Sbar"),
-    ("Abar", "Obar", (0, 1), "!S&Sbar"),
-    ("Bbar", "Obar", (1, 0), "S&!Sbar"),
-]
+
+def cell_inputs(cell_table: dict) -> list[str]:
+    return [p for p in cell_table["ports"] if cell_table["directions"][p] == "input"]
+
+
+def cell_outputs(cell_table: dict) -> list[str]:
+    return [p for p in cell_table["ports"] if cell_table["directions"][p] == "output"]
+
+
+def spec_arcs(cell_table: dict) -> list[dict]:
+    """The arcs of a cell's table, checked: related/partner are inputs, out an output, the
+    hold names inputs other than the switching ones with levels 0/1, the sense is one of
+    positive_unate/negative_unate, no (related, out, when) twice."""
+    ins, outs = cell_inputs(cell_table), cell_outputs(cell_table)
+    arcs = cell_table.get("arcs")
+    if not arcs:
+        raise SignoffError(f"cell {cell_table.get('name')}: no arcs in its spec table")
+    seen = set()
+    for k, a in enumerate(arcs):
+        what = f"cell {cell_table.get('name')} arc {k}"
+        for key in ("related", "out", "hold", "when", "sense"):
+            if key not in a:
+                raise SignoffError(f"{what}: no {key}")
+        sw = [a["related"]] + ([a["partner"]] if "partner" in a else [])
+        if any(p not in ins for p in sw):
+            raise SignoffError(f"{what}: {sw} are not all inputs of the cell")
+        if a["out"] not in outs:
+            raise SignoffError(f"{what}: {a['out']} is not an output of the cell")
+        bad = [p for p, v in a["hold"].items() if p not in ins or p in sw or v not in (0, 1)]
+        if bad:
+            raise SignoffError(f"{what}: hold {bad} is not a 0/1 level of another input")
+        if a["sense"] not in ("positive_unate", "negative_unate"):
+            raise SignoffError(f"{what}: sense {a['sense']!r}")
+        key = (a["related"], a["out"], a["when"])
+        if key in seen:
+            raise SignoffError(f"{what}: {key} twice")
+        seen.add(key)
+    return arcs
+
+
+def _stimulus_key(a: dict) -> tuple:
+    """Arcs with the same switching pins and the same held levels share one stimulus."""
+    sw = frozenset([a["related"]] + ([a["partner"]] if "partner" in a else []))
+    return sw, tuple(sorted(a["hold"].items()))
+
+
+def arc_groups(cell_table: dict) -> list[list[dict]]:
+    """The spec arcs grouped by stimulus, in the spec's order; the first arc of a group
+    defines the stimulus (its related pin rises first)."""
+    groups: dict[tuple, list[dict]] = {}
+    for a in spec_arcs(cell_table):
+        groups.setdefault(_stimulus_key(a), []).append(a)
+    return list(groups.values())
 
 
 def _arc_window() -> tuple[float, float, float]:
     """(rise start, fall start, stop) in s for a characterisation transient: the edges sit half a
-    phase into each phase; the rise half-cycle energy window is [rise/2, phase], the fall one
+    phase into each phase; the first half-cycle energy window is [rise/2, phase], the second
     [phase, stop] (the same convention as the independent bench in xcheck)."""
     ph = spec.load()["bench"]["char_phase_ns"] * 1e-9
     return ph * 0.5, ph * 1.5, ph * 2.5
 
 
-def char_deck(netlist: Path, cell: str, corner: dict, arc, points: list[tuple[float, float]]):
-    """One deck, one cell instance per (slew, load) point, each with its own sources."""
-    pin, out, (sv, sbv), _when = arc
+def _edges(sense: str) -> dict[str, str]:
+    """Output edge -> the related pin's edge that causes it."""
+    return ({"RISE": "RISE", "FALL": "FALL"} if sense == "positive_unate"
+            else {"RISE": "FALL", "FALL": "RISE"})
+
+
+def group_sources(group: list[dict], vdd: float, slew_ps: float) -> dict[str, str]:
+    """Source text for each driven input of one stimulus (an input not named: 0 V)."""
+    first = group[0]
+    t_r, t_f, _ = _arc_window()
+    tr = ramp_s(slew_ps)
+    srcs = {p: f"{vdd * v}" for p, v in first["hold"].items()}
+    srcs[first["related"]] = pwl([(0, 0), (t_r, vdd), (t_f, 0)], tr)
+    if "partner" in first:
+        srcs[first["partner"]] = pwl([(0, vdd), (t_r, 0), (t_f, vdd)], tr)
+    return srcs
+
+
+def _group_name(group: list[dict]) -> str:
+    a = group[0]
+    hold = "".join(f"{p}{v}" for p, v in sorted(a["hold"].items()))
+    return f"{a['related']}{'_' + a['partner'] if 'partner' in a else ''}_{hold}"
+
+
+def char_deck(netlist: Path, cell: str, corner: dict, group: list[dict], points: list[tuple[float, float]],
+              cell_table: dict | None = None):
+    """One deck for one stimulus, one cell instance per (slew, load) point, each with its own
+    sources; the load on every output. Measures each arc's delays and transitions and the
+    energy of each half cycle."""
+    ct = cell_table or spec.cell(cell)
     b = spec.load()["bench"]
     vdd = corner["vdd"]
     ports = subckt_ports(netlist, cell)
-    t_r, t_f, t_stop = _arc_window()
-    deck = header(corner, [netlist], f"char {pin}->{out} {corner['lib']}")
+    _t_r, _t_f, t_stop = _arc_window()
+    t_r, t_f = _t_r, _t_f
+    deck = header(corner, [netlist], f"char {_group_name(group)} {corner['lib']}")
     names = []
     lo, hi, dth = b["slew_lo"], b["slew_hi"], b["delay_th"]
+    half = dth * vdd
+    ins, outs = cell_inputs(ct), cell_outputs(ct)
     for i, (slew, load) in enumerate(points):
-        tr = ramp_s(slew)
-        lines, conn = bench_instance(i, cell, ports, vdd, {
-            pin: pwl([(0, 0), (t_r, vdd), (t_f, 0)], tr), "S": f"{vdd * sv}", "Sbar": f"{vdd * sbv}"})
+        lines, conn = bench_instance(i, cell, ports, vdd, group_sources(group, vdd, slew), ins, outs)
         deck += lines
-        o = conn[out]
-        inp = conn[pin]
-        deck.append(f"CL{i} {o} 0 {load}f")
-        deck.append(f"CLX{i} {conn['Obar' if out == 'O' else 'O']} 0 {load}f")
-        half = dth * vdd
+        for o in outs:
+            deck.append(f"CL{o}{i} {conn[o]} 0 {load}f")
+        for k, a in enumerate(group):
+            inp, o = conn[a["related"]], conn[a["out"]]
+            e = _edges(a["sense"])
+            deck += [
+                f".meas tran dr{i}_{k} TRIG v({inp}) VAL={half} {e['RISE']}=1 TARG v({o}) VAL={half} RISE=1",
+                f".meas tran df{i}_{k} TRIG v({inp}) VAL={half} {e['FALL']}=1 TARG v({o}) VAL={half} FALL=1",
+                f".meas tran tr{i}_{k} TRIG v({o}) VAL={lo * vdd} RISE=1 TARG v({o}) VAL={hi * vdd} RISE=1",
+                f".meas tran tf{i}_{k} TRIG v({o}) VAL={hi * vdd} FALL=1 TARG v({o}) VAL={lo * vdd} FALL=1",
+                # the output's rising 50 % crossing: which half cycle it rises in
+                f".meas tran or{i}_{k} WHEN v({o})={half} RISE=1",
+            ]
+            names += [f"dr{i}_{k}", f"df{i}_{k}", f"tr{i}_{k}", f"tf{i}_{k}", f"or{i}_{k}"]
+        # energy delivered by every source of this instance over each half of the cycle
         deck += [
-            f".meas tran dr{i} TRIG v({inp}) VAL={half} RISE=1 TARG v({o}) VAL={half} RISE=1",
-            f".meas tran df{i} TRIG v({inp}) VAL={half} FALL=1 TARG v({o}) VAL={half} FALL=1",
-            f".meas tran tr{i} TRIG v({o}) VAL={lo * vdd} RISE=1 TARG v({o}) VAL={hi * vdd} RISE=1",
-            f".meas tran tf{i} TRIG v({o}) VAL={hi * vdd} FALL=1 TARG v({o}) VAL={lo * vdd} FALL=1",
-            # energy delivered by every source of this instance over each half of the cycle
-            f".meas tran er{i} INTEG par('-({_power_expr(i, pin)})') FROM={t_r * 0.5:.6e} TO={(t_r + t_f) / 2:.6e}",
-            f".meas tran ef{i} INTEG par('-({_power_expr(i, pin)})') FROM={(t_r + t_f) / 2:.6e} TO={t_stop:.6e}",
+            f".meas tran e1_{i} INTEG par('-({_power_expr(i, ins)})') FROM={t_r * 0.5:.6e} TO={(t_r + t_f) / 2:.6e}",
+            f".meas tran e2_{i} INTEG par('-({_power_expr(i, ins)})') FROM={(t_r + t_f) / 2:.6e} TO={t_stop:.6e}",
         ]
-        names += [f"dr{i}", f"df{i}", f"tr{i}", f"tf{i}", f"er{i}", f"ef{i}"]
+        names += [f"e1_{i}", f"e2_{i}"]
     deck.append(f".tran {b['step_ps']}p {t_stop:.6e} 0 {b['step_ps']}p")
     return deck, names
 
 
-def _power_expr(i: int, pin: str) -> str:
-    # only the switching source and the supplies carry current worth counting; the static
-    # select and data sources are included too so that nothing is left out
+def _power_expr(i: int, inputs) -> str:
+    # every source of the instance: the supply and each input (the switching ones carry the
+    # charge of a pass cell; the static ones are included so that nothing is left out)
     terms = [f"v(vdd{i})*i(VDD{i})"]
-    for p in INPUTS:
+    for p in inputs:
         terms.append(f"v({p.lower()}{i})*i(V{p}{i})")
     return "+".join(terms)
 
 
 def _char_job(job):
-    netlist, cell, corner_name, arc, points, run_dir = job
+    netlist, cell, corner_name, gi, points, run_dir, ct = job
     corner = spec.corners()[corner_name]
-    deck, names = char_deck(Path(netlist), cell, corner, arc, points)
-    out = ngspice(deck, Path(run_dir), f"char_{corner_name}_{arc[0]}_{arc[1]}")
+    group = arc_groups(ct)[gi]
+    deck, names = char_deck(Path(netlist), cell, corner, group, points, ct)
+    out = ngspice(deck, Path(run_dir), f"char_{corner_name}_{_group_name(group)}")
     return parse_meas(out, names)
 
 
-def characterise(netlist: Path, cell: str, corner_name: str, run_dir: Path, area_um2: float) -> dict:
+def group_arcs(group: list[dict], m: dict, slews: list[float], loads: list[float], vdd: float) -> list[dict]:
+    """The Liberty data of each arc of one stimulus from its measurements (ps, fJ).
+
+    Internal energy of a half cycle: the energy from all sources minus 0.5*C*VDD^2 for each
+    output that switches, split equally among the group's arcs; an arc's rise_energy is the
+    half cycle in which its output rises."""
+    t_r, t_f, _ = _arc_window()
+    mid = (t_r + t_f) / 2
+    n_out = len({a["out"] for a in group})
+    arcs = []
+    for k, a in enumerate(group):
+        tab = {key: [] for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                   "rise_energy_fj", "fall_energy_fj")}
+        for si, _s in enumerate(slews):
+            rows = {key: [] for key in tab}
+            for li, load in enumerate(loads):
+                i = si * len(loads) + li
+                e_load = 0.5 * load * 1e-15 * vdd * vdd
+                halves = [(m[f"e{h}_{i}"] - n_out * e_load) / len(group) for h in (1, 2)]
+                rise_first = m[f"or{i}_{k}"] < mid
+                e_rise, e_fall = (halves[0], halves[1]) if rise_first else (halves[1], halves[0])
+                rows["cell_rise"].append(round(m[f"dr{i}_{k}"] * 1e12, 3))
+                rows["cell_fall"].append(round(m[f"df{i}_{k}"] * 1e12, 3))
+                rows["rise_transition"].append(round(m[f"tr{i}_{k}"] * 1e12, 3))
+                rows["fall_transition"].append(round(m[f"tf{i}_{k}"] * 1e12, 3))
+                rows["rise_energy_fj"].append(round(e_rise * 1e15, 6))
+                rows["fall_energy_fj"].append(round(e_fall * 1e15, 6))
+            for key in tab:
+                tab[key].append(rows[key])
+        entry = {"related_pin": a["related"], "pin": a["out"], "timing_sense": a["sense"],
+                 "when": a["when"], **tab}
+        if "partner" in a:
+            entry["partner"] = a["partner"]
+        arcs.append(entry)
+    return arcs
+
+
+def characterise(netlist: Path, cell: str, corner_name: str, run_dir: Path, area_um2: float,
+                 cell_table: dict | None = None) -> dict:
     """The Liberty data of one corner, in the views module's JSON format (ps, fF, fJ)."""
+    ct = cell_table or spec.cell(cell)
     b = spec.load()["bench"]
     corner = spec.corners()[corner_name]
     vdd = corner["vdd"]
     slews, loads = b["slews_ps"], b["loads_ff"]
     points = [(s, l) for s in slews for l in loads]
-    jobs = [(str(netlist), cell, corner_name, arc, points, str(run_dir)) for arc in ARCS]
+    groups = arc_groups(ct)
+    jobs = [(str(netlist), cell, corner_name, gi, points, str(run_dir), ct) for gi in range(len(groups))]
     results = parallel(jobs, _char_job)
-    arcs = []
-    for arc, m in zip(ARCS, results):
-        tab = {k: [] for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                               "rise_energy_fj", "fall_energy_fj")}
-        for si, _s in enumerate(slews):
-            rows = {k: [] for k in tab}
-            for li, load in enumerate(loads):
-                i = si * len(loads) + li
-                e_load = 0.5 * load * 1e-15 * vdd * vdd
-                rows["cell_rise"].append(round(m[f"dr{i}"] * 1e12, 3))
-                rows["cell_fall"].append(round(m[f"df{i}"] * 1e12, 3))
-                rows["rise_transition"].append(round(m[f"tr{i}"] * 1e12, 3))
-                rows["fall_transition"].append(round(m[f"tf{i}"] * 1e12, 3))
-                # internal energy: the energy from all sources over the half cycle minus the
-                # half C.VDD^2 that a timer books per output transition as switching energy
-                # (only the arc's output switches; the other rail stays at 0)
-                rows["rise_energy_fj"].append(round((m[f"er{i}"] - e_load) * 1e15, 6))
-                rows["fall_energy_fj"].append(round((m[f"ef{i}"] - e_load) * 1e15, 6))
-            for k in tab:
-                tab[k].append(rows[k])
-        arcs.append({"related_pin": arc[0], "pin": arc[1], "timing_sense": "positive_unate",
-                     "when": arc[3], **tab})
-    caps, leak = pin_caps_and_leakage(netlist, cell, corner_name, run_dir)
+    by_key = {}
+    for group, m in zip(groups, results):
+        for a in group_arcs(group, m, slews, loads, vdd):
+            by_key[(a["related_pin"], a["pin"], a["when"])] = a
+    arcs = [by_key[(a["related"], a["out"], a["when"])] for a in spec_arcs(ct)]   # the spec's order
+    caps, leak = pin_caps_and_leakage(netlist, cell, corner_name, run_dir, ct)
     return {"cell": cell, "corner": corner_name, "process": corner["lib"], "vdd": vdd,
             "temp": corner["temp"], "liberty_name": corner["liberty"], "area_um2": area_um2,
             "slews_ps": slews, "loads_ff": loads, "pin_cap_ff": caps, "arcs": arcs,
             "leakage_nw": leak}
 
 
-def pin_caps_and_leakage(netlist: Path, cell: str, corner_name: str, run_dir: Path):
-    """Input capacitance by charge: the charge a pin's source delivers on a full 0->VDD ramp,
-    over VDD. Data pins are measured with their path off (the other input selected); a select
-    pin with the other select held at VDD and the data rails at 0. Leakage: mean total static
-    power over the evaluation states."""
-    corner = spec.corners()[corner_name]
+def pin_cap_deck(netlist: Path, cell: str, corner: dict, cell_table: dict) -> tuple[list[str], list[str], list[str]]:
+    """Input capacitance by charge: one instance per input, the pin ramped 0 -> VDD at the
+    bench input slew with the levels of the cell's pin_cap_hold, both outputs unloaded."""
     b = spec.load()["bench"]
     vdd = corner["vdd"]
     ports = subckt_ports(netlist, cell)
-    deck = header(corner, [netlist], f"pin capacitance and leakage {corner['lib']}")
+    ins, outs = cell_inputs(cell_table), cell_outputs(cell_table)
+    holds = cell_table["pin_cap_hold"]
+    deck = header(corner, [netlist], f"pin capacitance {corner['lib']}")
     names = []
-    t_r, t_f, t_stop = _arc_window()
-    pins = INPUTS
-    for i, pin in enumerate(pins):
-        sel = {"A": (1, 0), "Abar": (1, 0), "B": (0, 1), "Bbar": (0, 1), "S": (0, 1), "Sbar": (1, 0)}[pin]
-        # (S, Sbar) held levels; the ramped pin's own entry is unused
-        srcs = {"S": f"{vdd * sel[0]}", "Sbar": f"{vdd * sel[1]}"}
+    t_r, t_f, _ = _arc_window()
+    for i, pin in enumerate(ins):
+        if pin not in holds:
+            raise SignoffError(f"cell {cell}: no pin_cap_hold for input {pin}")
+        srcs = {p: f"{vdd * v}" for p, v in holds[pin].items()}
         srcs[pin] = pwl([(0, 0), (t_r, vdd)], ramp_s(b["input_slew_ps"]))
-        lines, _conn = bench_instance(i, cell, ports, vdd, srcs)
+        lines, _conn = bench_instance(i, cell, ports, vdd, srcs, ins, outs)
         deck += lines
-        deck += [f"CL{i} o{i} 0 {b['load_ff']}f", f"CLX{i} ob{i} 0 {b['load_ff']}f"]
         deck.append(f".meas tran q{i} INTEG i(V{pin}{i}) FROM={t_r * 0.5:.6e} TO={t_f:.6e}")
         names.append(f"q{i}")
     deck.append(f".tran {b['step_ps']}p {t_f:.6e} 0 {b['step_ps']}p")
+    return deck, names, ins
+
+
+def pin_caps_and_leakage(netlist: Path, cell: str, corner_name: str, run_dir: Path,
+                         cell_table: dict | None = None):
+    """Input capacitance (fF) of every input (see pin_cap_deck and the spec's
+    [characterisation] pin_cap) and the leakage (see leakage)."""
+    ct = cell_table or spec.cell(cell)
+    corner = spec.corners()[corner_name]
+    vdd = corner["vdd"]
+    deck, names, pins = pin_cap_deck(netlist, cell, corner, ct)
     out = ngspice(deck, run_dir, f"pincap_{corner_name}")
     m = parse_meas(out, names)
     caps = {pin: round(-m[f"q{i}"] / vdd * 1e15, 4) for i, pin in enumerate(pins)}

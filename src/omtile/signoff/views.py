@@ -23,6 +23,7 @@ import math
 import re
 import sys
 import tempfile
+import textwrap
 from pathlib import Path
 
 from .. import spec, tech
@@ -247,7 +248,8 @@ def lef_text(gds: Path, cdl: Path) -> str:
     L = []
     L.append(f"# {cell}: LEF view written by omtile.signoff.views from the layout and the schematic")
     L.append(f"# ({Path(gds).name}, {Path(cdl).name}); pins are the <Metal>.pin shapes carrying the port label,")
-    L.append("# OBS is the remaining drawn metal.")
+    L.append("# OBS is the remaining drawn metal. ANTENNAGATEAREA / ANTENNADIFFAREA (um2): GatPoly & Activ and")
+    L.append("# Activ - GatPoly on the pin's net, traced through Cont and the metal stack in the layout.")
     L.append("VERSION 5.8 ;")
     L.append('BUSBITCHARS "[]" ;')
     L.append('DIVIDERCHAR "/" ;')
@@ -269,11 +271,18 @@ def lef_text(gds: Path, cdl: Path) -> str:
     L.append("  SYMMETRY X Y ;")
     L.append(f"  SITE {SITE_NAME} ;")
     pin_union = {m: kdb.Region() for m in METALS}
+    ant = antenna_areas(gds)
     for name, d in ports:
         use = SUPPLY_USE.get(name, "SIGNAL")
         L.append(f"  PIN {name}")
         L.append(f"    DIRECTION {CDL_DIRECTION[d]} ;")
         L.append(f"    USE {use} ;")
+        if use == "SIGNAL":
+            a = ant.get(name, {"gate": 0.0, "diff": 0.0})
+            if a["gate"] > 0:
+                L.append(f"    ANTENNAGATEAREA {a['gate']:.6f} ;")
+            if a["diff"] > 0:
+                L.append(f"    ANTENNADIFFAREA {a['diff']:.6f} ;")
         if use != "SIGNAL":
             L.append("    SHAPE ABUTMENT ;")
         L.append("    PORT")
@@ -314,226 +323,211 @@ def write_lef(gds: Path, cdl: Path, out: Path) -> Path:
     return out
 
 
-def _lef_tokens(text: str) -> list[tuple[str, int]]:
-    """(token, line number); comments (# to end of line) dropped, ';' its own token."""
-    toks = []
-    for n, line in enumerate(text.splitlines(), 1):
-        i = 0
-        while i < len(line):
-            c = line[i]
-            if c.isspace():
-                i += 1
-            elif c == "#":
-                break
-            elif c == '"':
-                j = line.find('"', i + 1)
-                if j < 0:
-                    raise ViewError(f"LEF line {n}: unterminated string")
-                toks.append((line[i:j + 1], n))
-                i = j + 1
-            elif c == ";":
-                toks.append((";", n))
-                i += 1
-            else:
-                j = i
-                while j < len(line) and not line[j].isspace() and line[j] not in ';#"':
-                    j += 1
-                toks.append((line[i:j], n))
-                i = j
-    return toks
+# ---------------------------------------------------------------------------------- antenna
+
+# the conductor stack the antenna tracing follows, bottom up: (layer, the via above it)
+_STACK = (("Metal1", "Via1"), ("Metal2", "Via2"), ("Metal3", "Via3"), ("Metal4", "Via4"),
+          ("Metal5", "TopVia1"), ("TopMetal1", "TopVia2"), ("TopMetal2", None))
 
 
-class _Tokens:
-    """A cursor over (token, line) pairs, shared by the LEF and Liberty parsers."""
+def antenna_areas(gds: Path) -> dict[str, dict[str, float]]:
+    """{net label: {"gate": um2, "diff": um2}} of the GDS's top cell, traced with
+    klayout.db.LayoutToNetlist: gate area = GatPoly & Activ of the poly on the net; diffusion
+    area = Activ - GatPoly on the net (connected through Cont); nets named by the <Metal>.text
+    labels. Areas as the kit's device extraction counts them (W*L per gate, AS/AD per terminal)."""
+    kdb = _kdb()
+    g = _Gds(gds)
+    ly, top = g.ly, g.top
 
-    def __init__(self, toks: list[tuple[str, int]], what: str, name: str, eof: str):
-        self.toks, self.what, self.name, self.eof = toks, what, name, eof
-        self.pos = 0
+    def li(name):
+        l, d = tech.layer(name)
+        k = ly.find_layer(l, d)
+        return ly.layer(l, d) if k is None else k
 
-    def line(self) -> int:
-        return self.toks[min(self.pos, len(self.toks) - 1)][1] if self.toks else 0
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
+    activ = l2n.make_layer(li("Activ"), "activ")
+    poly = l2n.make_layer(li("GatPoly"), "poly")
+    cont = l2n.make_layer(li("Cont"), "cont")
+    sd = activ - poly
+    l2n.register(sd, "sd")
+    l2n.connect(poly)
+    l2n.connect(sd)
+    l2n.connect(cont)
+    l2n.connect(poly, cont)
+    l2n.connect(sd, cont)
+    below = cont
+    for metal, via in _STACK:
+        m = l2n.make_layer(li(metal), metal)
+        t = l2n.make_text_layer(li(metal + ".text"), metal + "_text")
+        l2n.connect(m)
+        l2n.connect(below, m)
+        l2n.connect(m, t)
+        if via is None:
+            break
+        v = l2n.make_layer(li(via), via)
+        l2n.connect(v)
+        l2n.connect(m, v)
+        below = v
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    if circuit is None:
+        raise ViewError(f"GDS {g.name}: antenna tracing found no circuit")
+    act = kdb.Region(top.begin_shapes_rec(li("Activ")))
+    act.merge()
+    dbu2 = g.dbu * g.dbu
+    out: dict[str, dict[str, float]] = {}
+    for net in circuit.each_net():
+        name = net.name
+        if not name:
+            continue
+        if name in out:
+            raise ViewError(f"GDS {g.name}: two nets labelled {name}")
+        p = l2n.shapes_of_net(net, poly, True)
+        d = l2n.shapes_of_net(net, sd, True)
+        p.merge()
+        d.merge()
+        out[name] = {"gate": round((p & act).area() * dbu2, 6), "diff": round(d.area() * dbu2, 6)}
+    return out
 
-    def err(self, msg: str):
-        raise ViewError(f"{self.what} {self.name} line {self.line()}: {msg}")
 
-    def peek(self) -> str:
-        if self.pos >= len(self.toks):
-            self.err(f"unexpected end of file ({self.eof})")
-        return self.toks[self.pos][0]
+# ---------------------------------------------------------------------------------- LEF readers
 
-    def take(self) -> str:
-        t = self.peek()
-        self.pos += 1
-        return t
+def _lef_geometry(path: Path) -> dict:
+    """KLayout's LEF reader (klayout.db, LEFDEF reader options): per MACRO its outline (ORIGIN
+    and SIZE), its pin shapes by pin name and layer, its obstructions by layer."""
+    kdb = _kdb()
+    ly = kdb.Layout()
+    opt = kdb.LoadLayoutOptions()
+    cfg = opt.lefdef_config
+    cfg.produce_cell_outlines = True
+    cfg.cell_outline_layer = "OUTLINE"
+    cfg.pin_property_name = "PIN"
+    cfg.produce_lef_pins = True
+    cfg.produce_obstructions = True
+    try:
+        ly.read(str(path), opt)
+    except RuntimeError as e:
+        raise ViewError(f"LEF {Path(path).name}: KLayout's LEF reader: {str(e).split(' in Layout.read')[0]}") from None
+    dbu = ly.dbu
+    macros = {}
+    for cell in ly.each_cell():
+        m = {"pins": {}, "obs": []}
+        for li in ly.layer_indexes():
+            info = ly.get_info(li)
+            layer, _, kind = info.name.rpartition(".")
+            for sh in cell.shapes(li).each():
+                if sh.is_text():
+                    continue
+                b = sh.bbox()
+                rect = (layer, round(b.left * dbu, 6), round(b.bottom * dbu, 6), round(b.right * dbu, 6),
+                        round(b.top * dbu, 6))
+                if info.name == "OUTLINE":
+                    m["outline"] = rect[1:]
+                elif kind == "PIN":
+                    if not sh.is_box():
+                        raise ViewError(f"LEF {Path(path).name}: pin shape {sh} is not a rectangle")
+                    pin = sh.property("PIN")
+                    if not pin:
+                        raise ViewError(f"LEF {Path(path).name}: pin shape {rect} without a pin name")
+                    m["pins"].setdefault(str(pin), []).append(rect)
+                elif kind == "OBS":
+                    m["obs"].append(rect)
+        if "outline" in m:
+            macros[cell.name] = m
+    return macros
+
+
+_ODB_SCRIPT = r"""
+import json, sys
+import odb
+db = odb.dbDatabase.create()
+odb.read_lef(db, sys.argv[1])
+lib = odb.read_lef(db, sys.argv[2])
+dbu = db.getTech().getDbUnitsPerMicron()
+out = {"sites": {}, "macros": {}}
+for st in lib.getSites():
+    out["sites"][st.getName()] = {"class": st.getClass(), "size": [st.getWidth() / dbu, st.getHeight() / dbu]}
+for m in lib.getMasters():
+    sym = [k for k, f in (("X", m.getSymmetryX), ("Y", m.getSymmetryY), ("R90", m.getSymmetryR90)) if f()]
+    d = {"class": m.getType(), "origin": [v / dbu for v in m.getOrigin()],
+         "size": [m.getWidth() / dbu, m.getHeight() / dbu],
+         "site": m.getSite().getName() if m.getSite() else None, "symmetry": sym, "pins": {}}
+    for t in m.getMTerms():
+        gate = []
+        if t.hasDefaultAntennaModel():
+            gate = [[a, l.getName() if l else None] for a, l in t.getDefaultAntennaModel().getGateArea()]
+        diff = [[a, l.getName() if l else None] for a, l in t.getDiffArea()]
+        d["pins"][t.getName()] = {"direction": t.getIoType(), "use": t.getSigType(),
+                                  "antenna_gate": gate, "antenna_diff": diff}
+    out["macros"][m.getName()] = d
+print("ODB-JSON " + json.dumps(out))
+"""
+
+
+def _lef_attributes(path: Path) -> dict:
+    """OpenROAD's LEF reader (odb, with the kit's sg13g2_tech.lef first): what KLayout's reader
+    does not keep: SITE class and size, MACRO class, origin, size, site, symmetry, and per pin
+    DIRECTION, USE and the antenna areas. Any error or warning of the reader raises."""
+    import shutil
+    import subprocess
+    if shutil.which("openroad") is None:
+        raise ViewError("openroad not found on PATH: the LEF attributes cannot be read")
+    tech_lef = tech.stdcell_dir() / "lef" / "sg13g2_tech.lef"
+    if not tech_lef.is_file():
+        raise ViewError(f"kit tech LEF missing: {tech_lef}")
+    with tempfile.TemporaryDirectory() as d:
+        script = Path(d) / "read_lef.py"
+        script.write_text(_ODB_SCRIPT)
+        try:
+            p = subprocess.run(["openroad", "-python", "-no_init", "-no_splash", "-exit", str(script),
+                                str(tech_lef), str(Path(path).resolve())],
+                               capture_output=True, text=True, timeout=120, cwd=d)
+        except subprocess.TimeoutExpired:
+            raise ViewError(f"LEF {Path(path).name}: OpenROAD's LEF reader timed out") from None
+    text = p.stdout + p.stderr
+    bad = [ln.strip() for ln in text.splitlines() if re.search(r"\[(ERROR|WARNING)\b|LEFPARS", ln)]
+    js = [ln for ln in p.stdout.splitlines() if ln.startswith("ODB-JSON ")]
+    if p.returncode != 0 or bad or len(js) != 1:
+        why = "; ".join(bad[:3]) or f"exit {p.returncode}, {len(js)} result lines"
+        raise ViewError(f"LEF {Path(path).name}: OpenROAD's LEF reader: {why}")
+    return json.loads(js[0][len("ODB-JSON "):])
 
 
 def parse_lef(path: Path) -> dict:
-    """Parse the LEF subset write_lef produces.
+    """Read a LEF with KLayout's LEF reader (geometry) and OpenROAD's (attributes).
 
     Returns {"sites": {name: {"class", "size"}}, "macros": {name: {"class", "origin", "size",
-    "site", "symmetry", "pins": {name: {"direction", "use", "rects": [(layer, x0, y0, x1, y1)]}},
-    "obs": [(layer, x0, y0, x1, y1)]}}}. Raises ViewError on a missing, empty or garbled file.
-    """
+    "site", "symmetry", "pins": {name: {"direction", "use", "antenna_gate", "antenna_diff",
+    "rects": [(layer, x0, y0, x1, y1)]}}, "obs": [(layer, x0, y0, x1, y1)]}}}; antenna areas in
+    um2 (0 where the LEF gives none). Raises ViewError on a missing, empty or garbled file, or
+    when the two readers disagree on a macro's outline or pins."""
     path = Path(path)
-    text = _read_text(path, "LEF")
-    toks = _lef_tokens(text)
-    c = _Tokens(toks, "LEF", path.name, "missing END?")
-    err, peek, take = c.err, c.peek, c.take
-
-    def statement() -> list[str]:
-        out = []
-        while c.pos < len(toks) and toks[c.pos][0] != ";":
-            out.append(toks[c.pos][0])
-            c.pos += 1
-        if c.pos >= len(toks):
-            err("statement without ';' (truncated file?)")
-        c.pos += 1
-        return out
-
-    def num(s: str) -> float:
-        try:
-            v = float(s)
-        except ValueError:
-            err(f"{s!r} is not a number")
-        if not math.isfinite(v):
-            err(f"{s!r} is not a finite number")
-        return v
-
-    def end(name: str | None):
-        take()  # END
-        if name is not None:
-            got = take()
-            if got != name:
-                err(f"END {got} closes {name}")
-
-    def geometry(owner: str) -> list[tuple]:
-        out, layer = [], None
-        while peek() != "END":
-            st = statement()
-            if not st:
-                err(f"empty statement in {owner}")
-            if st[0] == "LAYER" and len(st) == 2:
-                layer = st[1]
-            elif st[0] == "RECT":
-                if layer is None:
-                    err(f"RECT before LAYER in {owner}")
-                if len(st) != 5:
-                    err(f"RECT in {owner} needs four numbers")
-                x0, y0, x1, y1 = (num(v) for v in st[1:])
-                if x1 < x0 or y1 < y0:
-                    err(f"RECT in {owner} has its corners swapped")
-                out.append((layer, x0, y0, x1, y1))
-            else:
-                err(f"{st[0]} not supported in {owner}")
-        end(None)
-        return out
-
-    def pin_block(name: str) -> dict:
-        p = {"direction": None, "use": None, "rects": []}
-        while True:
-            t = peek()
-            if t == "END" and c.pos + 1 < len(toks) and toks[c.pos + 1][0] == name:
-                end(name)
-                return p
-            if t == "PORT":
-                take()
-                p["rects"].extend(geometry(f"PIN {name}"))
-                continue
-            st = statement()
-            if st and st[0] == "DIRECTION" and len(st) == 2:
-                p["direction"] = st[1]
-            elif st and st[0] == "USE" and len(st) == 2:
-                p["use"] = st[1]
-            elif st and st[0] in ("SHAPE",):
-                p["shape"] = st[1:]
-            else:
-                err(f"unsupported statement {' '.join(st)!r} in PIN {name}")
-
-    def simple_block(kind: str, name: str) -> dict:
-        d: dict = {}
-        while True:
-            t = peek()
-            if t == "END" and c.pos + 1 < len(toks) and toks[c.pos + 1][0] == name:
-                end(name)
-                return d
-            if kind == "MACRO" and t == "PIN":
-                take()
-                pname = take()
-                if pname in d.setdefault("pins", {}):
-                    err(f"PIN {pname} twice")
-                d["pins"][pname] = pin_block(pname)
-                continue
-            if kind == "MACRO" and t == "OBS":
-                take()
-                d.setdefault("obs", []).extend(geometry("OBS"))
-                continue
-            st = statement()
-            if not st:
-                err(f"empty statement in {kind} {name}")
-            key = st[0]
-            if key == "SIZE":
-                if len(st) != 4 or st[2] != "BY":
-                    err(f"SIZE in {kind} {name} is not 'SIZE w BY h'")
-                d["size"] = (num(st[1]), num(st[3]))
-            elif key == "ORIGIN" and len(st) == 3:
-                d["origin"] = (num(st[1]), num(st[2]))
-            elif key == "FOREIGN" and len(st) in (2, 4):
-                d["foreign"] = st[1]
-            elif key == "CLASS" and len(st) >= 2:
-                d["class"] = " ".join(st[1:])
-            elif key == "SYMMETRY":
-                d["symmetry"] = st[1:]
-            elif key == "SITE" and len(st) == 2:
-                d["site"] = st[1]
-            else:
-                err(f"unsupported statement {' '.join(st)!r} in {kind} {name}")
-
-    if not toks:
-        raise ViewError(f"LEF {path.name}: no statements")
-    out = {"sites": {}, "macros": {}, "version": None}
-    ended = False
-    while c.pos < len(toks):
-        t = peek()
-        if ended:
-            err(f"text after END LIBRARY: {t!r}")
-        if t == "END":
-            take()
-            if take() != "LIBRARY":
-                err("END outside a block")
-            ended = True
-        elif t == "UNITS":
-            take()
-            while peek() != "END":
-                st = statement()
-                if len(st) == 3 and st[0] == "DATABASE" and st[1] == "MICRONS":
-                    out["database_microns"] = num(st[2])
-                else:
-                    err(f"unsupported statement {' '.join(st)!r} in UNITS")
-            end("UNITS")
-        elif t in ("SITE", "MACRO"):
-            take()
-            name = take()
-            if name == ";":
-                err(f"{t} without a name")
-            block = simple_block(t, name)
-            out["sites" if t == "SITE" else "macros"][name] = block
-        else:
-            st = statement()
-            if st and st[0] == "VERSION" and len(st) == 2:
-                out["version"] = st[1]
-            elif st and st[0] in ("BUSBITCHARS", "DIVIDERCHAR") and len(st) == 2:
-                out[st[0].lower()] = st[1]
-            else:
-                err(f"unsupported statement {' '.join(st)!r}")
-    if not ended:
-        raise ViewError(f"LEF {path.name}: no END LIBRARY (truncated file?)")
-    if not out["macros"]:
+    _read_text(path, "LEF")
+    geo = _lef_geometry(path)
+    att = _lef_attributes(path)
+    if not att["macros"]:
         raise ViewError(f"LEF {path.name}: no MACRO")
-    for mname, m in out["macros"].items():
-        if "size" not in m:
-            raise ViewError(f"LEF {path.name}: MACRO {mname} has no SIZE")
-        m.setdefault("pins", {})
-        m.setdefault("obs", [])
+    out = {"sites": {k: {"class": v["class"], "size": tuple(v["size"])} for k, v in att["sites"].items()},
+           "macros": {}}
+    for name, a in att["macros"].items():
+        gm = geo.get(name)
+        if gm is None:
+            raise ViewError(f"LEF {path.name}: KLayout's reader has no MACRO {name}")
+        ox, oy, x1, y1 = gm["outline"]
+        if any(abs(u - v) > 1e-6 for u, v in zip((-ox, -oy, x1 - ox, y1 - oy), (*a["origin"], *a["size"]))):
+            raise ViewError(f"LEF {path.name}: MACRO {name}: the readers disagree on ORIGIN/SIZE")
+        extra = sorted(set(gm["pins"]) - set(a["pins"]))
+        if extra:
+            raise ViewError(f"LEF {path.name}: MACRO {name}: pin shapes of {extra} outside any PIN")
+        pins = {}
+        for pn, pa in a["pins"].items():
+            pins[pn] = {"direction": pa["direction"], "use": pa["use"],
+                        "antenna_gate": round(sum(x for x, _l in pa["antenna_gate"]), 6),
+                        "antenna_diff": round(sum(x for x, _l in pa["antenna_diff"]), 6),
+                        "rects": sorted(gm["pins"].get(pn, []))}
+        out["macros"][name] = {"class": a["class"], "origin": tuple(a["origin"]), "size": tuple(a["size"]),
+                               "site": a["site"], "symmetry": a["symmetry"], "pins": pins,
+                               "obs": sorted(gm["obs"])}
     return out
 
 
@@ -659,7 +653,7 @@ TABLE_GROUPS = TIME_TABLES + POWER_TABLES
 TEMPLATE_GROUPS = ("lu_table_template", "power_lut_template")
 # attributes whose value must be a number
 NUMERIC_ATTRS = {
-    "area", "cell_leakage_power", "capacitance", "max_capacitance", "min_capacitance",
+    "area", "cell_leakage_power", "capacitance", "max_capacitance", "min_capacitance", "max_transition",
     "rise_capacitance", "fall_capacitance", "nom_process", "nom_voltage", "nom_temperature",
     "process", "voltage", "temperature", "value", "slew_derate_from_library",
     "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
@@ -667,11 +661,50 @@ NUMERIC_ATTRS = {
     "input_threshold_pct_rise", "input_threshold_pct_fall",
     "output_threshold_pct_rise", "output_threshold_pct_fall",
 }
-# output functions of the cells this writer knows (Liberty syntax; S and Sbar complementary in
-# evaluation, see cells/omtile_plb/omtile_plb.cdl)
-FUNCTIONS = {
-    "omtile_plb": {"O": "(!S&A)|(S&B)", "Obar": "(!S&Abar)|(S&Bbar)"},
-}
+SENSES = ("positive_unate", "negative_unate")
+
+
+def _cell_table(cell: str) -> dict:
+    try:
+        return spec.cell(cell)
+    except KeyError as e:
+        raise ViewError(f"characterisation: {e.args[0]}") from None
+
+
+def functions(cell: str) -> dict[str, str]:
+    """Output -> Liberty function, from the cell's spec table (functions)."""
+    ct = _cell_table(cell)
+    outs = [p for p in ct["ports"] if ct["directions"][p] == "output"]
+    f = ct.get("functions", {})
+    if sorted(f) != sorted(outs):
+        raise ViewError(f"spec cell {cell}: functions given for {sorted(f)}, outputs are {sorted(outs)}")
+    return {o: f[o] for o in outs}
+
+
+def max_capacitance_ff(char: dict, pin: str, max_transition_ps: float) -> float:
+    """The output's max_capacitance (fF), stated in spec [characterisation] max_capacitance:
+    over every arc ending on `pin` and both transition tables, in the first slew row, the load
+    at which the transition reaches max_transition_ps (linear along the load axis between the
+    two entries that bracket it), capped at the last load index; the least of these."""
+    loads = [float(x) for x in char["loads_ff"]]
+    best = loads[-1]
+    arcs = [a for a in char["arcs"] if a["pin"] == pin]
+    if not arcs:
+        raise ViewError(f"characterisation: no arc ends on {pin}")
+    for a in arcs:
+        for kind in ("rise_transition", "fall_transition"):
+            row = [float(x) for x in a[kind][0]]
+            if row[0] > max_transition_ps:
+                raise ViewError(f"characterisation: {a['related_pin']}->{pin} {kind} is {row[0]:g} ps at "
+                                f"the first table point, past max_transition {max_transition_ps:g} ps")
+            c = loads[-1]
+            for j in range(len(loads) - 1):
+                if row[j + 1] > max_transition_ps:
+                    f = (max_transition_ps - row[j]) / (row[j + 1] - row[j])
+                    c = loads[j] + f * (loads[j + 1] - loads[j])
+                    break
+            best = min(best, c)
+    return best
 # Liberty's process scale factor of the nominal process (no process derating)
 NOMINAL_PROCESS_FACTOR = 1
 DELAY_TEMPLATE = "omtile_delay_{n}x{m}"
@@ -701,8 +734,8 @@ def _validate_char(char: dict) -> None:
     if missing:
         raise ViewError(f"characterisation: keys {missing} missing")
     s = spec.load()
-    if char["cell"] not in FUNCTIONS:
-        raise ViewError(f"characterisation: no output functions known for cell {char['cell']}")
+    outputs = functions(char["cell"])
+    ct = _cell_table(char["cell"])
     corners = s["corners"]
     if char["corner"] not in corners:
         raise ViewError(f"characterisation: corner {char['corner']} is not a spec corner")
@@ -722,9 +755,7 @@ def _validate_char(char: dict) -> None:
         if any(y <= x for x, y in zip(got, got[1:])):
             raise ViewError(f"characterisation: {key} not increasing")
     n, m = len(char["slews_ps"]), len(char["loads_ff"])
-    outputs = FUNCTIONS[char["cell"]]
-    inputs = [p for p in spec.cell()["ports"] if p not in outputs and p not in SUPPLY_USE] \
-        if char["cell"] == spec.cell()["name"] else list(char["pin_cap_ff"])
+    inputs = [p for p in ct["ports"] if ct["directions"][p] == "input"]
     if sorted(char["pin_cap_ff"]) != sorted(inputs):
         raise ViewError(f"characterisation: pin_cap_ff has pins {sorted(char['pin_cap_ff'])}, "
                         f"expected {sorted(inputs)}")
@@ -741,6 +772,8 @@ def _validate_char(char: dict) -> None:
             raise ViewError(f"characterisation: arc {k} ends on {a['pin']}, not an output")
         if a["related_pin"] not in char["pin_cap_ff"]:
             raise ViewError(f"characterisation: arc {k} starts on {a['related_pin']}, not an input")
+        if a["timing_sense"] not in SENSES:
+            raise ViewError(f"characterisation: arc {k} timing_sense {a['timing_sense']!r} is not one of {SENSES}")
         arc_id = (a["related_pin"], a["pin"], a["when"])
         if arc_id in seen:
             raise ViewError(f"characterisation: arc {arc_id} twice")
@@ -755,6 +788,14 @@ def _validate_char(char: dict) -> None:
     for o in outputs:
         if not any(a["pin"] == o for a in char["arcs"]):
             raise ViewError(f"characterisation: no arc ends on output {o}")
+    want = {(a["related"], a["out"], a["when"]): a["sense"] for a in ct.get("arcs", [])}
+    got = {(a["related_pin"], a["pin"], a["when"]): a["timing_sense"] for a in char["arcs"]}
+    if set(got) != set(want):
+        raise ViewError(f"characterisation: arcs {sorted(set(want) - set(got))} of the spec missing, "
+                        f"{sorted(set(got) - set(want))} not in the spec")
+    wrong = sorted(k for k in want if got[k] != want[k])
+    if wrong:
+        raise ViewError(f"characterisation: timing_sense of {wrong} is not the spec's")
 
 
 def liberty_text(char: dict) -> str:
@@ -768,7 +809,10 @@ def liberty_text(char: dict) -> str:
     dt, pt = DELAY_TEMPLATE.format(n=n, m=m), POWER_TEMPLATE.format(n=n, m=m)
     idx1 = ", ".join(_g(v * 1e-3) for v in char["slews_ps"])      # ps -> ns
     idx2 = ", ".join(_g(v * 1e-3) for v in char["loads_ff"])      # fF -> pF
-    outputs = FUNCTIONS[cell]
+    outputs = functions(cell)
+    ct = _cell_table(cell)
+    conv = s["characterisation"]
+    max_tr_ps = float(s["limits"]["max_transition_ps"])
     run = char.get("run", {})
     L: list[str] = []
     L.append(f"/* {cell}, corner {char['corner']} ({char['process']}, {_g(char['vdd'])} V, {_g(char['temp'])} C):")
@@ -778,9 +822,9 @@ def liberty_text(char: dict) -> str:
         L.append("   characterisation run: " + ", ".join(stamp).replace("*/", "* /"))
     L.append("   Units: time ns, capacitance pF, internal energy pJ, leakage nW.")
     L.append("   A pass-transistor cell: its energy comes from the drivers of its inputs, not from VDD.")
-    L.append("   Internal energy = energy from all sources over the half cycle minus 0.5*C_load*VDD^2")
-    L.append("   (negative where the source takes charge back). Data-pin capacitance is measured with")
-    L.append("   the pin's path off; when selected, the pin's driver also charges the output load. */")
+    for key in ("source", "pin_cap", "select_arcs", "energy", "max_capacitance", "chains"):
+        L += ["   " + ln for ln in textwrap.wrap(conv[key].replace("*/", "* /"), 94)]
+    L[-1] += " */"
     L.append(f"library ({name}) {{")
     L.append("  delay_model : table_lookup;")
     L.append('  time_unit : "1ns";')
@@ -833,18 +877,19 @@ def liberty_text(char: dict) -> str:
         L.append(f"{ind}  );")
         L.append(f"{ind}}}")
 
-    ports = spec.cell()["ports"] if cell == spec.cell()["name"] else list(char["pin_cap_ff"]) + list(outputs)
-    for p in ports:
+    for p in ct["ports"]:
         if p in char["pin_cap_ff"]:
             L.append(f"    pin ({p}) {{")
             L.append("      direction : input;")
             L.append(f"      capacitance : {_g(char['pin_cap_ff'][p] * 1e-3)};")   # fF -> pF
+            L.append(f"      max_transition : {_g(max_tr_ps * 1e-3)};")              # ps -> ns
             L.append("    }")
         elif p in outputs:
             L.append(f"    pin ({p}) {{")
             L.append("      direction : output;")
             L.append(f'      function : "{outputs[p]}";')
-            L.append(f"      max_capacitance : {_g(char['loads_ff'][-1] * 1e-3)};")
+            L.append(f"      max_transition : {_g(max_tr_ps * 1e-3)};")
+            L.append(f"      max_capacitance : {_g(max_capacitance_ff(char, p, max_tr_ps) * 1e-3)};")
             arcs = [a for a in char["arcs"] if a["pin"] == p]
             for a in arcs:
                 L.append("      timing () {")
@@ -878,52 +923,6 @@ def write_liberty(char: dict, out: Path) -> Path:
     return out
 
 
-_LIB_PUNCT = set("{}():;,")
-
-
-def _lib_tokens(text: str, name: str) -> list[tuple[str, int]]:
-    toks = []
-    i, n, line = 0, len(text), 1
-    while i < n:
-        c = text[i]
-        if c == "\n":
-            line += 1
-            i += 1
-        elif c.isspace():
-            i += 1
-        elif c == "\\" and i + 1 < n and text[i + 1] in "\r\n":
-            i += 1                          # line continuation
-        elif text.startswith("/*", i):
-            j = text.find("*/", i + 2)
-            if j < 0:
-                raise ViewError(f"Liberty {name} line {line}: unterminated comment")
-            line += text.count("\n", i, j)
-            i = j + 2
-        elif text.startswith("//", i):
-            j = text.find("\n", i)
-            i = n if j < 0 else j
-        elif c == '"':
-            j = i + 1
-            while j < n and text[j] != '"':
-                j += 1
-            if j >= n:
-                raise ViewError(f"Liberty {name} line {line}: unterminated string")
-            s = text[i + 1:j].replace("\\\n", "").replace("\\\r\n", "")
-            toks.append(('"' + s + '"', line))
-            line += text.count("\n", i, j)
-            i = j + 1
-        elif c in _LIB_PUNCT:
-            toks.append((c, line))
-            i += 1
-        else:
-            j = i
-            while j < n and not text[j].isspace() and text[j] not in _LIB_PUNCT and text[j] != '"':
-                j += 1
-            toks.append((text[i:j], line))
-            i = j
-    return toks
-
-
 def _unq(s: str) -> str:
     return s[1:-1] if len(s) >= 2 and s[0] == '"' and s[-1] == '"' else s
 
@@ -944,110 +943,73 @@ def _numbers(s: str, what: str, err) -> list[float]:
     return out
 
 
+def _lp_value(v) -> str:
+    """A value of the maintained reader as our tree holds it: quoted strings keep their quotes
+    in complex attributes (see _lp_group), numbers their Python text."""
+    from liberty.types import EscapedString
+    if isinstance(v, EscapedString):
+        return '"' + str(v.value) + '"'
+    return str(v)
+
+
+def _lp_group(g, where: str, name: str) -> dict:
+    """One group of liberty-parser's tree as {"type", "args", "attrs", "complex", "groups",
+    "line"}; "line" names the group's path (the reader keeps no line numbers per group)."""
+    from liberty.types import EscapedString
+    out = {"type": g.group_name, "args": [_unq(_lp_value(a)) for a in g.args], "attrs": {},
+           "complex": {}, "groups": [], "line": where}
+    for a in g.attributes:
+        v = a.value
+        if isinstance(v, list):
+            out["complex"].setdefault(a.name, []).append([_lp_value(x) for x in v])
+            continue
+        if a.name in out["attrs"]:
+            raise ViewError(f"Liberty {name} {where}: attribute {a.name} twice")
+        if a.name in NUMERIC_ATTRS:
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(float(v)):
+                raise ViewError(f"Liberty {name} {where}: attribute {a.name} = {_lp_value(v)} is not a number")
+            out["attrs"][a.name] = float(v)
+        else:
+            out["attrs"][a.name] = str(v.value) if isinstance(v, EscapedString) else str(v)
+    for c in g.groups:
+        out["groups"].append(_lp_group(c, f"{where}/{c.group_name}({', '.join(map(str, c.args))})", name))
+    return out
+
+
 def parse_liberty(path: Path) -> dict:
-    """Parse the Liberty subset write_liberty produces into a group tree.
+    """Read a Liberty file with liberty-parser (PyPI) into a group tree.
 
     Group: {"type", "args": [str], "attrs": {name: str | float}, "complex": {name: [[str]]},
     "groups": [group], "line"}; numeric attributes (NUMERIC_ATTRS) are floats; tables get
     "index_1", "index_2" (lists of floats, from the table or its template) and "values" (rows of
-    floats). Raises ViewError on a missing, empty or garbled file: unbalanced braces, a table
-    whose rows do not match its indices, a number that does not parse.
+    floats). Raises ViewError on a missing, empty or garbled file: what the reader refuses (its
+    line number, counted from 1), more than one library, a table whose rows do not match its
+    indices, a number that does not parse.
     """
+    from liberty.parser import ExceptionWithLineNum, parse_liberty as lp_parse
     path = Path(path)
     text = _read_text(path, "Liberty")
-    toks = _lib_tokens(text, path.name)
-    c = _Tokens(toks, "Liberty", path.name, "unbalanced braces?")
-    err, peek, take = c.err, c.peek, c.take
-
-    def expect(t: str):
-        got = take()
-        if got != t:
-            err(f"expected {t!r}, found {got!r}")
-
-    def body(group: dict):
-        while True:
-            t = peek()
-            if t == "}":
-                take()
-                return
-            statement(group)
-
-    def statement(group: dict):
-        name_line = toks[c.pos][1] if c.pos < len(toks) else 0
-        name = take()
-        if name in _LIB_PUNCT or name.startswith('"'):
-            err(f"expected an attribute or group name, found {name!r}")
-        t = take()
-        if t == ":":
-            # a simple attribute: one line, ended by ';'
-            parts = []
-            while peek() not in (";", "}", "{", ":") and toks[c.pos][1] == name_line:
-                parts.append(take())
-            if peek() != ";":
-                err(f"attribute {name} not ended by ';'")
-            take()
-            if not parts:
-                err(f"attribute {name} has no value")
-            val = " ".join(parts)
-            if name in NUMERIC_ATTRS:
-                v = _numbers(val, name, err)
-                if len(v) != 1:
-                    err(f"attribute {name} is not one number")
-                group["attrs"][name] = v[0]
-            else:
-                group["attrs"][name] = _unq(val)
-        elif t == "(":
-            args: list[str] = []
-            cur: list[str] = []
-            while True:
-                a = take()
-                if a == ")":
-                    break
-                if a == ",":
-                    args.append(" ".join(cur))
-                    cur = []
-                elif a in "{};:(" and len(a) == 1:
-                    err(f"unexpected {a!r} in the arguments of {name}")
-                else:
-                    cur.append(a)
-            if cur or args:
-                args.append(" ".join(cur))
-            nxt = peek()
-            if nxt == "{":
-                take()
-                g = {"type": name, "args": [_unq(a) for a in args], "attrs": {}, "complex": {},
-                     "groups": [], "line": toks[c.pos - 1][1]}
-                body(g)
-                group["groups"].append(g)
-            elif nxt == ";":
-                take()
-                group["complex"].setdefault(name, []).append(args)
-            else:
-                err(f"{name}(...) followed by {nxt!r}")
-        else:
-            err(f"{name} followed by {t!r}")
-
-    if not toks:
-        raise ViewError(f"Liberty {path.name}: no statements")
-    root = {"type": "", "args": [], "attrs": {}, "complex": {}, "groups": [], "line": 0}
-    while c.pos < len(toks):
-        if peek() == "}":
-            err("'}' without a group (unbalanced braces)")
-        statement(root)
-    libs = [g for g in root["groups"] if g["type"] == "library"]
-    if len(libs) != 1 or len(root["groups"]) != 1 or root["attrs"] or root["complex"]:
-        raise ViewError(f"Liberty {path.name}: expected exactly one library group at the top")
-    lib = libs[0]
-    if len(lib["args"]) != 1:
+    try:
+        lib = lp_parse(text)
+    except ExceptionWithLineNum as e:
+        # the reader counts the newlines it has consumed: the error sits on the next line
+        raise ViewError(f"Liberty {path.name} line {e.line_num + 1}: {e.e!r}") from None
+    except Exception as e:  # the reader's own checks (one top group, ...)
+        raise ViewError(f"Liberty {path.name}: {e}") from None
+    if lib.group_name != "library":
+        raise ViewError(f"Liberty {path.name}: expected exactly one library group at the top, "
+                        f"found {lib.group_name}")
+    if len(lib.args) != 1:
         raise ViewError(f"Liberty {path.name}: library needs one name")
-    _finish_tables(lib, path.name)
-    return lib
+    tree = _lp_group(lib, f"library({lib.args[0]})", path.name)
+    _finish_tables(tree, path.name)
+    return tree
 
 
 def _finish_tables(lib: dict, name: str) -> None:
     """Parse index_1/index_2/values of templates and tables, check table shapes."""
     def err(g, msg):
-        raise ViewError(f"Liberty {name} line {g['line']}: {msg}")
+        raise ViewError(f"Liberty {name} {g['line']}: {msg}")
 
     def nums(g, key) -> list[list[float]] | None:
         if key not in g["complex"]:
@@ -1283,7 +1245,8 @@ def interpolate(index_1: list[float], index_2: list[float], values: list[list[fl
 
 
 def _arc_delays_ps(lib: dict, name: str, slew_ps: float, load_ff: float) -> tuple[str, list]:
-    """(library name, [(related_pin, pin, rise_ps, fall_ps)]) at the given slew and load."""
+    """(library name, [(related_pin, pin, when, rise_ps, fall_ps)]) at the given slew and load;
+    when is "" for the only timing group of its (related_pin, pin)."""
     cells = [g for g in lib["groups"] if g["type"] == "cell"]
     if len(cells) != 1:
         raise ViewError(f"Liberty {name}: expected one cell, found {len(cells)}")
@@ -1302,10 +1265,10 @@ def _arc_delays_ps(lib: dict, name: str, slew_ps: float, load_ff: float) -> tupl
             if not rp:
                 raise ViewError(f"Liberty {name}: timing group of pin {pin['args']} without related_pin")
             arc = (rp, pin["args"][0])
-            if arc in seen:
-                raise ViewError(f"Liberty {name}: arc {arc[0]} -> {arc[1]} twice (conditional paths "
-                                "are not written into the specify block)")
-            seen.add(arc)
+            when = tg["attrs"].get("when", "")
+            if (arc, when) in seen:
+                raise ViewError(f"Liberty {name}: arc {arc[0]} -> {arc[1]} when {when!r} twice")
+            seen.add((arc, when))
             d = {}
             for kind in ("cell_rise", "cell_fall"):
                 tabs = [t for t in tg["groups"] if t["type"] == kind]
@@ -1322,30 +1285,41 @@ def _arc_delays_ps(lib: dict, name: str, slew_ps: float, load_ff: float) -> tupl
                 else:
                     raise ViewError(f"Liberty {name}: {kind} template variables {v1}, {v2} not supported")
                 d[kind] = val * unit_ps
-            out.append((arc[0], arc[1], d["cell_rise"], d["cell_fall"]))
+            out.append((arc[0], arc[1], when, d["cell_rise"], d["cell_fall"]))
     if not out:
         raise ViewError(f"Liberty {name}: no timing arcs")
+    count: dict[tuple, int] = {}
+    for r, p, _w, _ri, _fa in out:
+        count[(r, p)] = count.get((r, p), 0) + 1
+    out = [(r, p, w if count[(r, p)] > 1 else "", ri, fa) for r, p, w, ri, fa in out]
+    for r, p, w, _ri, _fa in out:
+        if count[(r, p)] > 1 and not w:
+            raise ViewError(f"Liberty {name}: arc {r} -> {p} has several timing groups, one without when")
     return lib["args"][0], out
 
 
 def specify_text(lib_typ: Path, lib_slow: Path) -> str:
     """The specify block (the lines between the markers, newline-terminated): for each arc
     (A => O) = (rise_min:rise_typ:rise_max, fall_min:fall_typ:fall_max); in ps, typ from lib_typ,
-    max from lib_slow, both interpolated at spec bench input_slew_ps and load_ff; min = typ."""
+    max from lib_slow, both interpolated at spec bench input_slew_ps and load_ff; min = typ.
+    An arc with several timing groups (the select arcs, one per data state) is written as one
+    state-dependent path per group, `if (<when>) (S => O) = ...`, its condition the Liberty when
+    (the same operators in Verilog)."""
     b = spec.load()["bench"]
     slew, load = float(b["input_slew_ps"]), float(b["load_ff"])
     tn, typ = _arc_delays_ps(parse_liberty(lib_typ), Path(lib_typ).name, slew, load)
     sn, slow = _arc_delays_ps(parse_liberty(lib_slow), Path(lib_slow).name, slew, load)
-    slow_by_arc = {(r, p): (ri, fa) for r, p, ri, fa in slow}
-    if set(slow_by_arc) != {(r, p) for r, p, _, _ in typ}:
+    slow_by_arc = {(r, p, w): (ri, fa) for r, p, w, ri, fa in slow}
+    if set(slow_by_arc) != {(r, p, w) for r, p, w, _, _ in typ}:
         raise ViewError(f"Liberty {Path(lib_typ).name} and {Path(lib_slow).name} have different arcs")
     L = ["  specify",
          f"    // delays in ps at input slew {_g(slew)} ps and load {_g(load)} fF, bilinear in the",
          f"    // Liberty cell_rise/cell_fall tables: typ from {tn}, max from {sn};",
          "    // min = typ (no fast corner yet)."]
-    for r, p, ri, fa in typ:
-        sri, sfa = slow_by_arc[(r, p)]
-        L.append(f"    ({r} => {p}) = ({ri:.3f}:{ri:.3f}:{sri:.3f}, {fa:.3f}:{fa:.3f}:{sfa:.3f});")
+    for r, p, w, ri, fa in typ:
+        sri, sfa = slow_by_arc[(r, p, w)]
+        cond = f"if ({w}) " if w else ""
+        L.append(f"    {cond}({r} => {p}) = ({ri:.3f}:{ri:.3f}:{sri:.3f}, {fa:.3f}:{fa:.3f}:{sfa:.3f});")
     L.append("  endspecify")
     return "\n".join(L) + "\n"
 
