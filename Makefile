@@ -20,7 +20,7 @@ $(VENV)/.done: Makefile
 	rm -rf $(VENV)
 	$(PY312) -m venv $(VENV)
 	$(VENV)/bin/pip install -q uv
-	$(VENV)/bin/uv pip install -q --python $(PY) 'klayout-pex==0.6.12' 'pytest>=8'
+	$(VENV)/bin/uv pip install -q --python $(PY) 'klayout-pex==0.6.12' 'liberty-parser==0.0.29' 'pytest>=8'
 	touch $@
 
 gds drc lvs pex sim char views xcheck xor balance compare datasheet update-views: venv

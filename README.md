@@ -27,6 +27,16 @@ Extraction: klayout-pex 2.5D, mode CC. Magic 8.3.629 was not chosen: the kit not
 same-layer sidewall coupling at twice klayout-pex's (and newer Magic's), with C lines in a
 different order from run to run.
 
+Readers of the views: the committed Liberty is read with `liberty-parser` (PyPI, pinned in the
+Makefile's venv line), a maintained Liberty reader whose tree we walk to compare the committed
+library with the regenerated one, interpolate the specify block and evaluate `function`; the
+LEF is read with KLayout's LEF reader (`klayout.db`, LEFDEF reader options: pin shapes by pin
+name, obstructions, the macro outline) and with OpenROAD's (`openroad -python`, odb, after the
+kit's `sg13g2_tech.lef`: SITE, CLASS, SYMMETRY, DIRECTION, USE and the antenna areas, which
+KLayout's reader does not keep). Both are what the flows that use the views read them with, so
+a view they refuse or read differently fails here rather than in a user's flow; we keep only
+our writers. A LEF the two readers disagree on (outline, pins) fails as well.
+
 ## Steps (one module and one Makefile target each)
 
 | target | module | what |
