@@ -212,7 +212,7 @@ def waveform_bench(netlist: Path, cell: str, corner_name: str, arc, slew_ps: flo
                    load_ff: float, run_dir: Path) -> dict:
     """One instance; the arc's input rises then falls with the select passing it; every other
     data rail at 0; load_ff on O and on Obar. `arc` is a data pin name, a (pin, out) pair or a
-    sim.ARCS entry. Times ps, energies fJ."""
+    char arc (related pin, output). Times ps, energies fJ."""
     pin = arc if isinstance(arc, str) else arc[0]
     out, s_lv, sb_lv = _check_pin(pin)
     if not isinstance(arc, str) and len(arc) > 1 and arc[1] != out:
@@ -266,10 +266,14 @@ def waveform_bench(netlist: Path, cell: str, corner_name: str, arc, slew_ps: flo
             "windows_ns": [[round(w[0] * 1e9, 4), round(w[1] * 1e9, 4)] for w in (win_r, win_f)]}
 
 
-def pin_cap_bench(netlist: Path, cell: str, corner_name: str, pin: str, run_dir: Path) -> dict:
+def pin_cap_bench(netlist: Path, cell: str, corner_name: str, pin: str, run_dir: Path,
+                  path: str = "on") -> dict:
     """Input capacitance (fF) of one pin: -integral of its source current over a 0->VDD ramp
-    (spec bench input_slew_ps) and the following settling, over VDD, with the pin's path off;
-    O and Obar carry the bench load."""
+    (spec bench input_slew_ps) and the following settling, over VDD. The Liberty's convention
+    (path="on"): a data pin with its own path ON (the select level that passes it, from the
+    cell function), both outputs unloaded; a select pin with the other select at VDD. path="off"
+    is the convention before it (the other input selected, spec bench load_ff on O and Obar),
+    kept to show that the two differ."""
     if pin not in INPUTS:
         raise SignoffError(f"{pin!r} is no input of {cell}")
     corner = spec.corners()[corner_name]
@@ -279,8 +283,10 @@ def pin_cap_bench(netlist: Path, cell: str, corner_name: str, pin: str, run_dir:
     t_r, t_end = 0.5 * ph, 1.5 * ph
     netlist = Path(netlist)
     ports = sim.subckt_ports(netlist, cell)
-    if pin in PATH_OFF:
-        s_lv, sb_lv = PATH_OFF[pin]
+    if path not in ("on", "off"):
+        raise SignoffError(f"pin_cap_bench path {path!r}")
+    if pin in PASS:
+        s_lv, sb_lv = PASS[pin][1:] if path == "on" else PATH_OFF[pin]
     else:  # a select pin: the other select held at VDD
         s_lv, sb_lv = (0, 1) if pin == "S" else (1, 0)
     levels = {p: "0" for p in INPUTS}
@@ -290,7 +296,8 @@ def pin_cap_bench(netlist: Path, cell: str, corner_name: str, pin: str, run_dir:
     src, conn, pairs = _sources_block(levels, vdd)
     deck += src
     deck.append(sim.instance("1", cell, ports, conn))
-    deck += [f"CLO o 0 {b['load_ff']}f", f"CLOB ob 0 {b['load_ff']}f"]
+    if path == "off":
+        deck += [f"CLO o 0 {b['load_ff']}f", f"CLOB ob 0 {b['load_ff']}f"]
     vecs = [f"v({conn[pin]})", f"i(V{pin})"]
     cols = _dump_run(deck, Path(run_dir), "pincap", vecs, b["step_ps"], t_end)
     dump = Path(run_dir) / WRDATA
@@ -302,8 +309,101 @@ def pin_cap_bench(netlist: Path, cell: str, corner_name: str, pin: str, run_dir:
     c = q / vdd * 1e15
     if not c > 0:
         raise SignoffError(f"non-positive input capacitance {c} fF on {pin} ({dump})")
-    return {"cell": cell, "corner": corner_name, "pin": pin, "select": [s_lv, sb_lv],
+    return {"cell": cell, "corner": corner_name, "pin": pin, "select": [s_lv, sb_lv], "path": path,
             "cap_ff": round(c, 5), "samples": len(t)}
+
+
+SELECT = ("S", "Sbar")
+# the data states of a select edge: dual-rail data with A != B, so that O (A -> B) and Obar
+# (Abar -> Bbar) both switch when the select pair goes from one evaluation code to the other
+DATA_STATES = ({"A": 1, "Abar": 0, "B": 0, "Bbar": 1}, {"A": 0, "Abar": 1, "B": 1, "Bbar": 0})
+
+
+def select_bench(netlist: Path, cell: str, corner_name: str, state: int, slew_ps: float,
+                 load_ff: float, run_dir: Path) -> dict:
+    """One instance; S rises then falls and Sbar does the opposite with the same ramp (from
+    O = A to O = B and back), the data rails held at DATA_STATES[state]; load_ff on O and Obar.
+    For each (select pin, output): the sense seen in the dump (the output rises when the select
+    pin rises: positive_unate), 50 % delays from that pin's own crossing, 20-80 % output
+    transitions; the energy of all sources over each half cycle. Times ps, energies fJ."""
+    corner = spec.corners()[corner_name]
+    b = _bench()
+    vdd = corner["vdd"]
+    t_r, t_f, t_stop = _times()
+    ph = b["char_phase_ns"] * 1e-9
+    netlist = Path(netlist)
+    ports = sim.subckt_ports(netlist, cell)
+    data = DATA_STATES[state]
+    ramp = sim.ramp_s(slew_ps)
+    levels = {p: f"{vdd * v}" for p, v in data.items()}
+    levels["S"] = sim.pwl([(0.0, 0.0), (t_r, vdd), (t_f, 0.0)], ramp)
+    levels["Sbar"] = sim.pwl([(0.0, vdd), (t_r, 0.0), (t_f, vdd)], ramp)
+    deck = sim.header(corner, [netlist], f"xcheck select bench state {state} {corner['lib']}")
+    src, conn, pairs = _sources_block(levels, vdd)
+    deck += src
+    deck.append(sim.instance("1", cell, ports, conn))
+    deck += [f"CLO o 0 {load_ff}f", f"CLOB ob 0 {load_ff}f"]
+    vecs = ["v(o)", "v(ob)"] + [x for pr in pairs for x in pr]
+    cols = _dump_run(deck, Path(run_dir), "select", vecs, b["step_ps"], t_stop)
+    t = cols["time"]
+    lo, hi, dth = b["slew_lo"] * vdd, b["slew_hi"] * vdd, b["delay_th"] * vdd
+    wins = ((0.5 * t_r, ph), (ph, t[-1]))
+    what = f"{cell} {corner_name} select state {data} slew {slew_ps} ps load {load_ff} fF"
+    outs = {"O": cols["v(o)"], "Obar": cols["v(ob)"]}
+    res = {"cell": cell, "corner": corner_name, "state": dict(data), "slew_ps": slew_ps,
+           "load_ff": load_ff, "vdd": vdd, "samples": len(t), "arcs": {}, "input_slew_ps": {}}
+    for sel in SELECT:
+        vin = cols[f"v({conn[sel]})"]
+        for h, w in enumerate(wins):
+            rising = (sel == "S") == (h == 0)             # S rises first, Sbar falls first
+            a, z = (lo, hi) if rising else (hi, lo)
+            i_a = first_crossing(t, vin, a, rising, *w, what + f" {sel}")
+            i_z = first_crossing(t, vin, z, rising, i_a, w[1], what + f" {sel}")
+            res["input_slew_ps"][f"{sel} {'rise' if rising else 'fall'}"] = round((i_z - i_a) * 1e12, 4)
+    out_rise_half = {}
+    for out, vout in outs.items():
+        r0 = crossings(t, vout, dth, True, *wins[0])
+        f0 = crossings(t, vout, dth, False, *wins[0])
+        if len(r0) + len(f0) != 1:
+            raise SignoffError(f"{what}: {out} crosses {dth:.3g} V {len(r0) + len(f0)} times in the first half")
+        out_rise_half[out] = 0 if r0 else 1
+        for sel in SELECT:
+            vin = cols[f"v({conn[sel]})"]
+            d = {}
+            for h, w in enumerate(wins):
+                sel_rising = (sel == "S") == (h == 0)
+                out_rising = out_rise_half[out] == h
+                t_in = first_crossing(t, vin, dth, sel_rising, *w, what + f" {sel}")
+                t_out = first_crossing(t, vout, dth, out_rising, *w, what + f" {out}")
+                aa, zz = (lo, hi) if out_rising else (hi, lo)
+                t_a = first_crossing(t, vout, aa, out_rising, *w, what + f" {out}")
+                t_z = first_crossing(t, vout, zz, out_rising, t_a, w[1], what + f" {out}")
+                kind = "rise" if out_rising else "fall"
+                d[f"cell_{kind}"] = round((t_out - t_in) * 1e12, 4)
+                d[f"{kind}_transition"] = round((t_z - t_a) * 1e12, 4)
+                if sel_rising:
+                    d["timing_sense"] = "positive_unate" if out_rising else "negative_unate"
+            res["arcs"][f"{sel}->{out}"] = d
+    p = source_power(cols, pairs)
+    res["half_total_fj"] = [round(integrate(t, p, *w) * 1e15, 5) for w in wins]
+    res["out_rise_half"] = out_rise_half
+    return res
+
+
+def when_true(when: str, levels: dict[str, int]) -> bool:
+    """A Liberty when/function expression evaluated on levels, read with liberty-parser's
+    boolean-function reader; a pin the levels do not give raises."""
+    from liberty.boolean_functions import parse_boolean_function
+    import sympy
+    try:
+        expr = parse_boolean_function(when)
+    except Exception as e:
+        raise SignoffError(f"when {when!r} does not parse: {e}") from None
+    names = {str(x) for x in expr.free_symbols}
+    if not names <= set(levels):
+        raise SignoffError(f"when {when!r} names {sorted(names - set(levels))}, not given")
+    v = expr.subs({sympy.Symbol(k): bool(levels[k]) for k in names})
+    return bool(v)
 
 
 def eval_states() -> list[dict[str, int]]:
@@ -364,6 +464,8 @@ def _run_job(job: tuple):
         return waveform_bench(*args)
     if kind == "pincap":
         return pin_cap_bench(*args)
+    if kind == "select":
+        return select_bench(*args)
     if kind == "leak":
         return leakage_bench(*args)
     raise SignoffError(f"unknown bench job {kind}")
@@ -385,6 +487,8 @@ def crosscheck_jobs(char: dict, netlist: Path, run_dir: Path) -> list[tuple]:
     base = Path(run_dir) / corner
     jobs = [("wave", str(netlist), cell, corner, pin, slew, load, str(base / f"wave_{pin}"))
             for pin in PASS]
+    jobs += [("select", str(netlist), cell, corner, k, slew, load, str(base / f"select_{k}"))
+             for k in range(len(DATA_STATES))]
     jobs += [("pincap", str(netlist), cell, corner, pin, str(base / f"pincap_{pin}")) for pin in INPUTS]
     jobs.append(("leak", str(netlist), cell, corner, str(base / "leak")))
     return jobs
@@ -398,9 +502,11 @@ def resim_job(char: dict, netlist: Path, run_dir: Path) -> tuple:
 
 
 def _index(results: list[dict]) -> dict:
-    ind = {"wave": {}, "pin_cap_ff": {}, "leakage_nw": None, "raw": results}
+    ind = {"wave": {}, "select": [], "pin_cap_ff": {}, "leakage_nw": None, "raw": results}
     for r in results:
-        if "cap_ff" in r:
+        if "state" in r:
+            ind["select"].append(r)
+        elif "cap_ff" in r:
             ind["pin_cap_ff"][r["pin"]] = r["cap_ff"]
         elif "leakage_nw" in r:
             ind["leakage_nw"] = r["leakage_nw"]
@@ -450,7 +556,7 @@ def compare(char: dict, ind: dict, rel: float | None = None) -> dict:
     item("slews_ps", char["slews_ps"], b["slews_ps"], ok=list(char["slews_ps"]) == list(b["slews_ps"]))
     item("loads_ff", char["loads_ff"], b["loads_ff"], ok=list(char["loads_ff"]) == list(b["loads_ff"]))
     e_load = 0.5 * load * vdd * vdd
-    arcs = {a.get("related_pin"): a for a in char.get("arcs", [])}
+    arcs = {a.get("related_pin"): a for a in char.get("arcs", []) if a.get("related_pin") in PASS}
     for pin, (out, _s, _sb) in PASS.items():
         w = ind["wave"].get(pin)
         a = arcs.get(pin)
@@ -473,6 +579,7 @@ def compare(char: dict, ind: dict, rel: float | None = None) -> dict:
                 item(f"{tag} {k} (half-cycle total)", round(lib + e_load, 6), w[tot], scale=e_load)
             else:
                 item(f"{tag} {k}", lib, w[k])
+    _compare_select(char, ind, item, si, li, slew, e_load)
     caps = char.get("pin_cap_ff", {})
     for pin in INPUTS:
         if pin not in caps or pin not in ind["pin_cap_ff"]:
@@ -490,6 +597,172 @@ def compare(char: dict, ind: dict, rel: float | None = None) -> dict:
             "max_rel_diff": max((it["rel_diff"] for it in items if it["rel_diff"] is not None), default=None)}
 
 
+def _compare_select(char: dict, ind: dict, item, si: int, li: int, slew: float, e_load: float) -> None:
+    """Each select arc of char (related S or Sbar) against the select bench of the data state
+    its when holds in: sense, both delays and transitions, and the energy of each half cycle
+    (entry x the number of select arcs that state exercises + 0.5*C*VDD^2 per switching output)
+    against the bench's half-cycle total."""
+    sel_arcs = [a for a in char.get("arcs", []) if a.get("related_pin") in SELECT]
+    benches = ind.get("select", [])
+    if not sel_arcs or len(benches) != len(DATA_STATES):
+        item("select arcs", len(sel_arcs), len(benches), ok=False,
+             note="select arcs missing from the char data, or select benches missing")
+        return
+    by_state: dict[int, list[dict]] = {}
+    for a in sel_arcs:
+        tag = f"{a['related_pin']}->{a.get('pin')} when {a.get('when')}"
+        try:
+            hits = [k for k, st in enumerate(DATA_STATES) if when_true(a["when"], st)]
+        except (SignoffError, KeyError) as e:
+            item(f"{tag} when", a.get("when"), None, ok=False, note=str(e))
+            continue
+        if len(hits) != 1:
+            item(f"{tag} when", a.get("when"), len(hits), ok=False,
+                 note="holds in no data state of the select bench, or in more than one")
+            continue
+        by_state.setdefault(hits[0], []).append(a)
+    for k, arcs in by_state.items():
+        w = next(r for r in benches if r["state"] == DATA_STATES[k])
+        n_out = len(w["out_rise_half"])
+        for sel in SELECT:
+            for edge in ("rise", "fall"):
+                key = f"{sel} {edge}"
+                item(f"select state {k} {key} input slew", slew, w["input_slew_ps"].get(key))
+        for a in arcs:
+            tag = f"{a['related_pin']}->{a['pin']} when {a['when']}"
+            b = w["arcs"].get(f"{a['related_pin']}->{a['pin']}")
+            if b is None:
+                item(f"{tag} arc", None, None, ok=False, note="no bench figures for this pin pair")
+                continue
+            item(f"{tag} timing_sense", a.get("timing_sense"), b["timing_sense"],
+                 ok=a.get("timing_sense") == b["timing_sense"])
+            for key in ENTRIES:
+                try:
+                    lib = float(a[key][si][li])
+                except (KeyError, IndexError, TypeError, ValueError):
+                    item(f"{tag} {key}", None, None, ok=False, note="entry missing")
+                    continue
+                if key.endswith("energy_fj"):
+                    rise_half = w["out_rise_half"][a["pin"]]
+                    half = rise_half if key.startswith("rise") else 1 - rise_half
+                    tot = lib * len(arcs) + n_out * e_load
+                    item(f"{tag} {key} (half-cycle total)", round(tot, 6), w["half_total_fj"][half], scale=e_load)
+                else:
+                    item(f"{tag} {key}", lib, b[key])
+
+
+def liberty_limits(lib: dict) -> dict:
+    """{pin: {"max_transition_ps", "max_capacitance_ff" (outputs)}} of a Liberty read with
+    views.parse_liberty, in ps and fF."""
+    from .views import _cap_unit_ff, _time_unit_ps
+    tu, cu = _time_unit_ps(lib, "Liberty"), _cap_unit_ff(lib, "Liberty")
+    cells = [g for g in lib["groups"] if g["type"] == "cell"]
+    if len(cells) != 1:
+        raise SignoffError(f"Liberty: {len(cells)} cells")
+    out = {}
+    for p in cells[0]["groups"]:
+        if p["type"] != "pin":
+            continue
+        a = p["attrs"]
+        d = {"direction": a.get("direction")}
+        if "max_transition" in a:
+            d["max_transition_ps"] = a["max_transition"] * tu
+        if "max_capacitance" in a:
+            d["max_capacitance_ff"] = a["max_capacitance"] * cu
+        out[p["args"][0]] = d
+    return out
+
+
+def limits_jobs(char: dict, limits: dict, netlist: Path, run_dir: Path) -> list[tuple[str, tuple]]:
+    """(output, job) pairs: per output, at the first slew index and the output's
+    max_capacitance, the waveform bench of each data pin that drives it and the select bench
+    of each data state."""
+    slew = float(char["slews_ps"][0])
+    base = Path(run_dir) / char["corner"] / "limits"
+    jobs = []
+    for out in ("O", "Obar"):
+        cap = limits.get(out, {}).get("max_capacitance_ff")
+        if cap is None:
+            continue
+        jobs += [(out, ("wave", str(netlist), char["cell"], char["corner"], pin, slew, cap,
+                        str(base / f"{out}_wave_{pin}")))
+                 for pin, (o, _s, _sb) in PASS.items() if o == out]
+        jobs += [(out, ("select", str(netlist), char["cell"], char["corner"], k, slew, cap,
+                        str(base / f"{out}_select_{k}")))
+                 for k in range(len(DATA_STATES))]
+    return jobs
+
+
+def limits_compare(char: dict, limits: dict, results: dict[str, list[dict]], rel: float | None = None) -> dict:
+    """max_transition on every signal pin is the spec's limits.max_transition_ps and not past the
+    last slew index; each output's max_capacitance is not past the last load index, and at that
+    load with the sharpest input (first slew index) the worst output transition of every arc
+    ending on the output, from the benches, equals max_transition within rel (or stays below it
+    where max_capacitance is the last load index)."""
+    rel = spec.limits()["crosscheck_rel"] if rel is None else rel
+    mt = float(spec.limits()["max_transition_ps"])
+    items = []
+
+    def item(name, lib, ref, ok, note=None):
+        it = {"name": name, "lib": lib, "indep": ref, "ok": bool(ok)}
+        if note:
+            it["note"] = note
+        items.append(it)
+
+    ins = [p for p in INPUTS]
+    for pin in ins + ["O", "Obar"]:
+        got = limits.get(pin, {}).get("max_transition_ps")
+        item(f"{pin} max_transition", got, mt, got is not None and math.isclose(got, mt, rel_tol=1e-6)
+             and got <= float(char["slews_ps"][-1]) * (1 + 1e-9))
+    last = float(char["loads_ff"][-1])
+    for out in ("O", "Obar"):
+        cap = limits.get(out, {}).get("max_capacitance_ff")
+        if cap is None:
+            item(f"{out} max_capacitance", None, None, False, "missing")
+            continue
+        rs = [r for r in results.get(out, []) if abs(r["load_ff"] - cap) <= 1e-9 * max(cap, 1.0)]
+        trans = []
+        for r in rs:
+            if "state" in r:
+                trans += [v for k, d in r["arcs"].items() if k.endswith("->" + out)
+                          for kk, v in d.items() if kk.endswith("_transition")]
+            else:
+                trans += [r["rise_transition"], r["fall_transition"]]
+        n_expect = sum(1 for o, _s, _sb in PASS.values() if o == out) * 2 + len(DATA_STATES) * len(SELECT) * 2
+        if len(trans) != n_expect:
+            item(f"{out} max_capacitance", cap, None, False, f"{len(trans)} bench transitions, expected {n_expect}")
+            continue
+        worst = max(trans)
+        if cap > last * (1 + 1e-9):
+            item(f"{out} max_capacitance", cap, last, False, "past the last load index")
+        elif cap >= last * (1 - 1e-9):
+            item(f"{out} max_capacitance (last load index): worst transition", round(worst, 4), mt,
+                 worst <= mt * (1 + rel))
+        else:
+            item(f"{out} max_capacitance: worst transition", round(worst, 4), mt, abs(worst - mt) <= rel * mt)
+    bad = [it["name"] for it in items if not it["ok"]]
+    return {"corner": char["corner"], "rel": rel, "max_transition_ps": mt, "items": items, "failed": bad,
+            "ok": not bad, "verdict": "fail" if bad else "pass"}
+
+
+def limits_check(char: dict, netlist: Path, run_dir: Path, lib_path: Path | None = None) -> dict:
+    """Read the Liberty (lib_path, or the one views writes from char) with the maintained reader
+    and judge its max_transition and max_capacitance with limits_compare."""
+    from . import views
+    run_dir = Path(run_dir)
+    if lib_path is None:
+        lib_path = views.write_liberty(char, run_dir / char["corner"] / "limits.lib")
+    limits = liberty_limits(views.parse_liberty(lib_path))
+    jobs = limits_jobs(char, limits, netlist, run_dir)
+    by_out: dict[str, list[dict]] = {}
+    for (out, _j), r in zip(jobs, run_jobs([j for _o, j in jobs])):
+        by_out.setdefault(out, []).append(r)
+    res = limits_compare(char, limits, by_out)
+    res["liberty"] = str(lib_path)
+    res["limits"] = limits
+    return res
+
+
 def crosscheck(char: dict, netlist: Path, run_dir: Path) -> dict:
     """Run the independent benches for char's corner and compare (see compare)."""
     t0 = time.monotonic()
@@ -501,8 +774,8 @@ def crosscheck(char: dict, netlist: Path, run_dir: Path) -> dict:
 
 
 def _public(ind: dict) -> dict:
-    return {"wave": ind["wave"], "pin_cap_ff": ind["pin_cap_ff"], "leakage_nw": ind["leakage_nw"],
-            "leakage_states_nw": ind.get("leakage_states_nw")}
+    return {"wave": ind["wave"], "select": ind.get("select", []), "pin_cap_ff": ind["pin_cap_ff"],
+            "leakage_nw": ind["leakage_nw"], "leakage_states_nw": ind.get("leakage_states_nw")}
 
 
 def resim_compare(char: dict, w: dict) -> dict:
