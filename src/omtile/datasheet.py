@@ -109,9 +109,12 @@ def write(build: Path | None = None, out: Path | None = None) -> Path:
             for a in ch["arcs"]:
                 r = sim.interp2(ch["slews_ps"], ch["loads_ff"], a["cell_rise"], bench["input_slew_ps"], bench["load_ff"])
                 fl = sim.interp2(ch["slews_ps"], ch["loads_ff"], a["cell_fall"], bench["input_slew_ps"], bench["load_ff"])
-                L.append(f"| {c} | {a['related_pin']} -> {a['pin']} | {r:.1f} | {fl:.1f} | {_run(ch)} |")
+                w = f" when {a['when']}" if a.get("partner") else ""
+                L.append(f"| {c} | {a['related_pin']} -> {a['pin']}{w} | {r:.1f} | {fl:.1f} | {_run(ch)} |")
         L.append("")
-        L += ["Input capacitance (fF, data pins with their path off) and leakage:", "",
+        conv = chars[next(iter(chars))].get("conventions", {})
+        L += [conv[k] for k in ("source", "select_arcs", "pin_cap", "energy", "max_capacitance", "chains") if k in conv]
+        L += ["", "Input capacitance (fF, by the convention above) and leakage:", "",
               "| corner | " + " | ".join(chars[next(iter(chars))]["pin_cap_ff"]) + " | leakage nW |",
               "|---" * (len(chars[next(iter(chars))]["pin_cap_ff"]) + 2) + "|"]
         for c, ch in chars.items():

@@ -200,6 +200,13 @@ class Flow:
         chars = [json.loads(self.char_json(c).read_text()) for c in spec.corners()]
         rd = xcheck.reported_delays(chars, net, self.b / "xcheck" / "reported")
         out["reported_delays"] = rd
+        # max_transition / max_capacitance of each corner's Liberty, and the LEF antenna areas
+        # against the kit LVS deck's devices
+        out["limits"] = {c: xcheck.limits_check(ch, net, self.b / "xcheck" / "limits") for c, ch in
+                         zip(spec.corners(), chars)}
+        out["antenna"] = xcheck.antenna_check(self.cell_dir / f"{self.cell}.lef", self.need(
+            self.b / "lvs" / "cell" / f"{self.cell}.lvsdb", "lvs"), self.cell)
+        ok = ok and all(r["verdict"] == "pass" for r in out["limits"].values()) and out["antenna"]["verdict"] == "pass"
         ok = ok and rs["verdict"] == "pass" and rd["verdict"] == "pass"
         return {"verdict": "pass" if ok else "fail", **out}
 

@@ -445,7 +445,7 @@ def characterise(netlist: Path, cell: str, corner_name: str, run_dir: Path, area
     return {"cell": cell, "corner": corner_name, "process": corner["lib"], "vdd": vdd,
             "temp": corner["temp"], "liberty_name": corner["liberty"], "area_um2": area_um2,
             "slews_ps": slews, "loads_ff": loads, "pin_cap_ff": caps, "arcs": arcs,
-            "leakage_nw": leak}
+            "leakage_nw": leak, "conventions": dict(spec.load()["characterisation"])}
 
 
 def pin_cap_deck(netlist: Path, cell: str, corner: dict, cell_table: dict) -> tuple[list[str], list[str], list[str]]:

@@ -763,6 +763,75 @@ def limits_check(char: dict, netlist: Path, run_dir: Path, lib_path: Path | None
     return res
 
 
+def device_antenna(lvsdb: Path, cell: str) -> dict[str, dict[str, float]]:
+    """{net: {"gate": um2, "diff": um2}} from the devices that the kit's LVS deck extracted from
+    the layout (its .lvsdb, read with klayout.db.LayoutVsSchematic): gate area = sum of W*L of
+    the devices whose gate terminal is on the net; diffusion area = AS of the source terminals
+    and AD of the drain terminals on the net. A device without G, S, D, W, L, AS or AD raises."""
+    import klayout.db as kdb
+    if not Path(lvsdb).is_file():
+        raise SignoffError(f"LVS database missing: {lvsdb}")
+    lvs = kdb.LayoutVsSchematic()
+    try:
+        lvs.read(str(lvsdb))
+    except RuntimeError as e:
+        raise SignoffError(f"LVS database {lvsdb} unreadable: {e}") from None
+    nl = lvs.netlist()
+    c = nl.circuit_by_name(cell) if nl is not None else None
+    if c is None:
+        raise SignoffError(f"LVS database {lvsdb} has no extracted circuit {cell}")
+    out: dict[str, dict[str, float]] = {}
+    n = 0
+    for d in c.each_device():
+        dc = d.device_class()
+        terms = {t.name: t.id() for t in dc.terminal_definitions()}
+        pars = {p.name: p.id() for p in dc.parameter_definitions()}
+        missing = [k for k in ("G", "S", "D") if k not in terms] + [k for k in ("W", "L", "AS", "AD") if k not in pars]
+        if missing:
+            raise SignoffError(f"{lvsdb}: device {d.expanded_name()} ({dc.name}) has no {missing}")
+        val = {k: d.parameter(pars[k]) for k in ("W", "L", "AS", "AD")}
+        for term, key, v in (("G", "gate", val["W"] * val["L"]), ("S", "diff", val["AS"]), ("D", "diff", val["AD"])):
+            net = d.net_for_terminal(terms[term])
+            if net is None or not net.name:
+                continue
+            out.setdefault(net.name, {"gate": 0.0, "diff": 0.0})[key] += v
+        n += 1
+    if n == 0:
+        raise SignoffError(f"{lvsdb}: no devices in {cell}")
+    return {k: {kk: round(vv, 6) for kk, vv in v.items()} for k, v in out.items()}
+
+
+def antenna_compare(lef_pins: dict, devices: dict, signal_pins: list[str], rel: float | None = None) -> dict:
+    """Each signal pin's ANTENNAGATEAREA and ANTENNADIFFAREA of the LEF (views.parse_lef) against
+    device_antenna: within rel of the device figure; a pin with no gate (diffusion) on its net
+    must have none in the LEF."""
+    rel = spec.limits()["antenna_rel"] if rel is None else rel
+    items = []
+    for pin in signal_pins:
+        lp = lef_pins.get(pin)
+        dv = devices.get(pin, {"gate": 0.0, "diff": 0.0})
+        for key, lkey, word in (("gate", "antenna_gate", "ANTENNAGATEAREA"), ("diff", "antenna_diff", "ANTENNADIFFAREA")):
+            lib = None if lp is None else lp.get(lkey)
+            ref = dv[key]
+            ok = lib is not None and (abs(lib - ref) <= rel * ref if ref > 0 else lib == 0)
+            items.append({"name": f"{pin} {word}", "lib": lib, "indep": ref, "ok": bool(ok)})
+    bad = [it["name"] for it in items if not it["ok"]]
+    return {"rel": rel, "items": items, "failed": bad, "ok": not bad, "verdict": "fail" if bad else "pass"}
+
+
+def antenna_check(lef: Path, lvsdb: Path, cell: str) -> dict:
+    """The committed LEF's antenna areas (read with views.parse_lef) against the devices of the
+    kit LVS deck's extraction of the same layout (its .lvsdb; antenna_compare)."""
+    from . import views
+    macro = views.parse_lef(lef)["macros"].get(cell)
+    if macro is None:
+        raise SignoffError(f"LEF {lef} has no MACRO {cell}")
+    signal = [p for p, d in macro["pins"].items() if d["use"] == "SIGNAL"]
+    res = antenna_compare(macro["pins"], device_antenna(lvsdb, cell), signal)
+    res["lef"], res["lvsdb"] = str(lef), str(lvsdb)
+    return res
+
+
 def crosscheck(char: dict, netlist: Path, run_dir: Path) -> dict:
     """Run the independent benches for char's corner and compare (see compare)."""
     t0 = time.monotonic()
@@ -784,10 +853,12 @@ def resim_compare(char: dict, w: dict) -> dict:
     lim = spec.limits()
     rel, abs_ps = lim["resim_rel"], lim["resim_abs_ps"]
     arc = next((a for a in char.get("arcs", [])
-                if a.get("related_pin") == w["pin"] and a.get("pin") == w["out"]), None)
+                if a.get("related_pin") == w["pin"] and a.get("pin") == w["out"]
+                and ("when" not in w or a.get("when") == w["when"])), None)
     if arc is None:
-        raise SignoffError(f"arc {w['pin']}->{w['out']} missing from the char data ({char['corner']})")
+        raise SignoffError(f"arc {w['pin']}->{w['out']} {w.get('when', '')} missing from the char data ({char['corner']})")
     res = {"cell": char["cell"], "corner": char["corner"], "pin": w["pin"], "out": w["out"],
+           "when": arc.get("when"),
            "slew_ps": w["slew_ps"], "load_ff": w["load_ff"], "rel": rel, "abs_ps": abs_ps}
     ok = True
     for k, name in (("cell_rise", "rise"), ("cell_fall", "fall")):
@@ -821,13 +892,32 @@ def reported_delays(chars: list[dict], netlist: Path, run_dir: Path) -> dict:
     input_slew_ps / load_ff, interpolated in the tables) against waveform_bench at that point,
     each within the resim limits."""
     b = spec.load()["bench"]
-    jobs = [("wave", str(netlist), ch["cell"], ch["corner"], a["related_pin"], float(b["input_slew_ps"]),
-             float(b["load_ff"]), str(Path(run_dir) / ch["corner"] / f"reported_{a['related_pin']}"))
-            for ch in chars for a in ch["arcs"]]
+    slew, load = float(b["input_slew_ps"]), float(b["load_ff"])
+    jobs = [("wave", str(netlist), ch["cell"], ch["corner"], a["related_pin"], slew, load,
+             str(Path(run_dir) / ch["corner"] / f"reported_{a['related_pin']}"))
+            for ch in chars for a in ch["arcs"] if a["related_pin"] in PASS]
     if not jobs:
         raise SignoffError("no arcs to re-simulate")
+    sel = [(ch, k) for ch in chars for k in range(len(DATA_STATES))
+           if any(a["related_pin"] in SELECT for a in ch["arcs"])]
+    jobs += [("select", str(netlist), ch["cell"], ch["corner"], k, slew, load,
+              str(Path(run_dir) / ch["corner"] / f"reported_select_{k}")) for ch, k in sel]
     by_corner = {ch["corner"]: ch for ch in chars}
-    rows = [resim_compare(by_corner[w["corner"]], w) for w in run_jobs(jobs)]
+    rows = []
+    for r in run_jobs(jobs):
+        ch = by_corner[r["corner"]]
+        if "state" not in r:
+            rows.append(resim_compare(ch, r))
+            continue
+        for a in ch["arcs"]:
+            if a["related_pin"] in SELECT and when_true(a["when"], r["state"]):
+                d = r["arcs"][f"{a['related_pin']}->{a['pin']}"]
+                w = {"pin": a["related_pin"], "out": a["pin"], "when": a["when"], "slew_ps": slew,
+                     "load_ff": load, "cell_rise": d["cell_rise"], "cell_fall": d["cell_fall"]}
+                rows.append(resim_compare(ch, w))
+    n_arcs = sum(len(ch["arcs"]) for ch in chars)
+    if len(rows) != n_arcs:
+        raise SignoffError(f"{len(rows)} re-simulated arcs for {n_arcs} arcs of the char data")
     return {"rows": rows, "verdict": "pass" if all(r["verdict"] == "pass" for r in rows) else "fail"}
 
 
