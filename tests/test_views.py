@@ -666,3 +666,83 @@ def test_cli_exit_codes(gds, lef, libs, tmp_path, capsys):
     assert v.main(["check", "specify", str(model)] + args) == 0
     model.write_text("module m; endmodule\n")
     assert v.main(["check", "specify", str(model)] + args) == 2
+
+
+# ------------------------------------------------------------------------------ limits
+
+def _arc(pin, rise_row0, fall_row0, rows=2):
+    """An arc on `pin` whose transition tables have the given first rows (later rows larger)."""
+    return {"related_pin": "X", "pin": pin,
+            "rise_transition": [rise_row0] + [[v + 1000 for v in rise_row0]] * (rows - 1),
+            "fall_transition": [fall_row0] + [[v + 1000 for v in fall_row0]] * (rows - 1)}
+
+
+def test_max_capacitance_is_the_least_crossing_in_both_orders():
+    loads = [1.0, 4.0, 16.0]
+    # arc a crosses 500 ps on its rise table half way from 4 to 16 fF (10 fF); arc b on its fall
+    # table a quarter of the way from 1 to 4 fF (1.75 fF); rows past the first are not used
+    a = _arc("O", [100.0, 300.0, 700.0], [50.0, 100.0, 200.0])
+    b = _arc("O", [100.0, 200.0, 300.0], [100.0, 1700.0, 1800.0])
+    other = _arc("Obar", [10.0, 20.0, 30.0], [10.0, 20.0, 30.0])
+    for arcs in ([a, b, other], [other, b, a]):
+        c = {"loads_ff": loads, "arcs": arcs}
+        assert v.max_capacitance_ff(c, "O", 500.0) == pytest.approx(1.75)       # not 10 (the max)
+        assert v.max_capacitance_ff(c, "Obar", 500.0) == pytest.approx(16.0)    # capped: last index
+    c = {"loads_ff": loads, "arcs": [a]}
+    assert v.max_capacitance_ff(c, "O", 500.0) == pytest.approx(10.0)
+    assert v.max_capacitance_ff(c, "O", 300.0) == pytest.approx(4.0)            # exactly on an entry
+    with pytest.raises(v.ViewError, match="past max_transition"):
+        v.max_capacitance_ff(c, "O", 99.0)
+    with pytest.raises(v.ViewError, match="no arc"):
+        v.max_capacitance_ff(c, "Obar", 500.0)
+
+
+def test_liberty_limits_written(libs):
+    typ = v.parse_liberty(libs[0])
+    cell = next(g for g in typ["groups"] if g["type"] == "cell")
+    pins = {g["args"][0]: g["attrs"] for g in cell["groups"] if g["type"] == "pin"}
+    c = char("typ")
+    mt = spec.limits()["max_transition_ps"]
+    for p in ("O", "Obar"):
+        assert pins[p]["max_capacitance"] == pytest.approx(v.max_capacitance_ff(c, p, mt) * 1e-3)
+    for p, a in pins.items():
+        assert a["max_transition"] == pytest.approx(mt * 1e-3), p
+    text = libs[0].read_text()
+    for key in ("source", "pin_cap", "select_arcs", "energy", "max_capacitance"):
+        first = spec.load()["characterisation"][key].split()[:6]
+        assert " ".join(first) in " ".join(text.split()), key      # the header states it
+
+
+# ------------------------------------------------------------------------------ antenna
+
+def test_lef_antenna_written_from_the_layout(gds, lef):
+    m = v.parse_lef(lef)["macros"]["omtile_plb"]
+    ant = v.antenna_areas(gds)
+    ct = spec.cell()
+    for p in ct["ports"]:
+        if p in ("VDD", "VSS"):
+            continue
+        assert m["pins"][p]["antenna_gate"] == pytest.approx(ant[p]["gate"]), p
+        assert m["pins"][p]["antenna_diff"] == pytest.approx(ant[p]["diff"]), p
+    # the select pins drive gates and touch no diffusion; data pins and outputs the reverse
+    for p in ("S", "Sbar"):
+        assert m["pins"][p]["antenna_gate"] > 0 and m["pins"][p]["antenna_diff"] == 0
+    for p in ("A", "Abar", "B", "Bbar", "O", "Obar"):
+        assert m["pins"][p]["antenna_gate"] == 0 and m["pins"][p]["antenna_diff"] > 0
+
+
+def test_lef_gate_area_against_the_schematic(gds):
+    """ANTENNAGATEAREA from the layout against the schematic's W*L of the devices whose gate is
+    on the pin (a computation that reads no layout)."""
+    from omtile.signoff.pex import spice_lines
+    want: dict[str, float] = {}
+    for ln in spice_lines(CDL):
+        t = ln.split()
+        if t and t[0].upper().startswith("M"):
+            w = float(re.search(r"\bw=([0-9.]+)u", ln).group(1))
+            l = float(re.search(r"\bl=([0-9.]+)u", ln).group(1))
+            want[t[2]] = want.get(t[2], 0.0) + w * l
+    ant = v.antenna_areas(gds)
+    assert set(want) == {"S", "Sbar"}
+    for p, a in want.items():
+        assert ant[p]["gate"] == pytest.approx(a, rel=spec.limits()["antenna_rel"]), p

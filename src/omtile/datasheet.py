@@ -113,8 +113,10 @@ def write(build: Path | None = None, out: Path | None = None) -> Path:
                 L.append(f"| {c} | {a['related_pin']} -> {a['pin']}{w} | {r:.1f} | {fl:.1f} | {_run(ch)} |")
         L.append("")
         conv = chars[next(iter(chars))].get("conventions", {})
-        L += [conv[k] for k in ("source", "select_arcs", "pin_cap", "energy", "max_capacitance", "chains") if k in conv]
-        L += ["", "Input capacitance (fF, by the convention above) and leakage:", "",
+        for k in ("source", "select_arcs", "pin_cap", "energy", "max_capacitance", "chains"):
+            if k in conv:
+                L += [conv[k], ""]
+        L += ["Input capacitance (fF, by the convention above) and leakage:", "",
               "| corner | " + " | ".join(chars[next(iter(chars))]["pin_cap_ff"]) + " | leakage nW |",
               "|---" * (len(chars[next(iter(chars))]["pin_cap_ff"]) + 2) + "|"]
         for c, ch in chars.items():
