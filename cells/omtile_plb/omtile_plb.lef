@@ -1,6 +1,7 @@
 # omtile_plb: LEF view written by omtile.signoff.views from the layout and the schematic
 # (omtile_plb.gds, omtile_plb.cdl); pins are the <Metal>.pin shapes carrying the port label,
-# OBS is the remaining drawn metal.
+# OBS is the remaining drawn metal. ANTENNAGATEAREA / ANTENNADIFFAREA (um2): GatPoly & Activ and
+# Activ - GatPoly on the pin's net, traced through Cont and the metal stack in the layout.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -24,6 +25,7 @@ MACRO omtile_plb
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.204000 ;
     PORT
       LAYER Metal1 ;
         RECT 0.260 1.685 1.440 1.845 ;
@@ -32,6 +34,7 @@ MACRO omtile_plb
   PIN Abar
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.204000 ;
     PORT
       LAYER Metal1 ;
         RECT 2.400 1.685 3.580 1.845 ;
@@ -40,6 +43,7 @@ MACRO omtile_plb
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.204000 ;
     PORT
       LAYER Metal1 ;
         RECT 1.670 1.215 1.830 2.765 ;
@@ -48,6 +52,7 @@ MACRO omtile_plb
   PIN Bbar
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.204000 ;
     PORT
       LAYER Metal1 ;
         RECT 2.010 1.215 2.170 2.765 ;
@@ -56,6 +61,7 @@ MACRO omtile_plb
   PIN S
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.156000 ;
     PORT
       LAYER Metal1 ;
         RECT 0.465 0.505 3.375 0.665 ;
@@ -64,6 +70,7 @@ MACRO omtile_plb
   PIN Sbar
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.156000 ;
     PORT
       LAYER Metal1 ;
         RECT 0.465 0.845 3.375 1.005 ;
@@ -72,6 +79,7 @@ MACRO omtile_plb
   PIN O
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.228000 ;
     PORT
       LAYER Metal2 ;
         RECT 0.750 1.150 0.950 2.360 ;
@@ -80,6 +88,7 @@ MACRO omtile_plb
   PIN Obar
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.228000 ;
     PORT
       LAYER Metal2 ;
         RECT 2.890 1.150 3.090 2.360 ;

@@ -1,11 +1,32 @@
 /* omtile_plb, corner slow (mos_ss, 1.08 V, 125 C):
    Liberty view written by omtile.signoff.views from the characterisation results.
-   characterisation run: command python -m omtile.flow all, commit e6249d5, date 2026-12-17 08:34 UTC, where local
+   characterisation run: command python -m omtile.flow char --build build/x, commit a119e02+changes, date 2026-12-17 11:18 UTC, where local
    Units: time ns, capacitance pF, internal energy pJ, leakage nW.
    A pass-transistor cell: its energy comes from the drivers of its inputs, not from VDD.
-   Internal energy = energy from all sources over the half cycle minus 0.5*C_load*VDD^2
-   (negative where the source takes charge back). Data-pin capacitance is measured with
-   the pin's path off; when selected, the pin's driver also charges the output load. */
+   Every table is driven from an ideal voltage ramp (zero source impedance) at the index_1 slew
+   (20-80 %), with the index_2 load on the arc's output and the same load on the other output
+   rail.
+   Data-pin capacitance is measured with the pin's own path ON (the select code that passes it)
+   and both outputs unloaded: the charge the pin's source delivers on a 0 -> VDD ramp, over VDD.
+   It holds the cell's own output-node capacitance seen through the pass devices; the driver also
+   charges the load on the output through the pass device, which a table-based timer books on the
+   output, not on this pin. Select-pin capacitance: the other select held at VDD, data rails at
+   0, outputs unloaded.
+   Select arcs S/Sbar -> O/Obar: S and Sbar are driven complementary with the same slew,
+   switching between the two evaluation codes with the data rails held as the arc's when states;
+   the related pin's own edge defines the arc (its 50 % crossing starts the delay).
+   Internal energy of one edge: the energy from all sources of the cell over the half cycle,
+   minus 0.5*C_load*VDD^2 for each output that switches, split equally among the timing arcs that
+   the same edge exercises (one for a data arc; S->O, S->Obar, Sbar->O and Sbar->Obar for a
+   select edge). Negative where the source takes charge back.
+   max_capacitance of an output: the largest load, not past the last index_2 entry, at which
+   every transition table of every arc ending on that output stays at or below max_transition in
+   its first index_1 row (the sharpest input; larger input slews add to it and are bounded by
+   max_transition on the output net), linear along index_2 between the two table entries that
+   bracket max_transition.
+   A pass cell has no drive of its own: a chain of pass cells is an RC ladder that one NLDM table
+   per stage does not model; the tables are not tuned to it (see the chain table of the
+   datasheet). */
 library (omtile_slow_1p08V_125C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -50,32 +71,39 @@ library (omtile_slow_1p08V_125C) {
     cell_leakage_power : 0.243445;
     pin (A) {
       direction : input;
-      capacitance : 0.0009055;
+      capacitance : 0.002172;
+      max_transition : 0.5;
     }
     pin (Abar) {
       direction : input;
-      capacitance : 0.0009055;
+      capacitance : 0.002172;
+      max_transition : 0.5;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0012265;
+      capacitance : 0.002547;
+      max_transition : 0.5;
     }
     pin (Bbar) {
       direction : input;
-      capacitance : 0.0012265;
+      capacitance : 0.002547;
+      max_transition : 0.5;
     }
     pin (S) {
       direction : input;
       capacitance : 0.0026003;
+      max_transition : 0.5;
     }
     pin (Sbar) {
       direction : input;
       capacitance : 0.0026034;
+      max_transition : 0.5;
     }
     pin (O) {
       direction : output;
-      function : "(!S&A)|(S&B)";
-      max_capacitance : 0.03;
+      function : "(!S&Sbar&A)|(S&!Sbar&B)|(S&Sbar&A&B)";
+      max_transition : 0.5;
+      max_capacitance : 0.0227497;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -176,6 +204,206 @@ library (omtile_slow_1p08V_125C) {
           );
         }
       }
+      timing () {
+        related_pin : "S";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "A&!B";
+        cell_rise (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.025285, 0.041738, 0.074685, 0.15159, 0.349366", \
+            "0.035714, 0.051899, 0.084608, 0.161347, 0.359028", \
+            "0.061889, 0.078575, 0.110619, 0.186484, 0.383532", \
+            "0.106809, 0.13691, 0.174995, 0.249665, 0.444162", \
+            "0.176025, 0.232918, 0.306822, 0.410086, 0.602744" \
+          );
+        }
+        cell_fall (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.019718, 0.031596, 0.055373, 0.110872, 0.253599", \
+            "0.029687, 0.041463, 0.065133, 0.120549, 0.263227", \
+            "0.052118, 0.06653, 0.09004, 0.145082, 0.287457", \
+            "0.087064, 0.113671, 0.148618, 0.205141, 0.346465", \
+            "0.138841, 0.187638, 0.252102, 0.346046, 0.496831" \
+          );
+        }
+        rise_transition (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.037924, 0.069074, 0.131372, 0.276749, 0.650576", \
+            "0.038891, 0.069073, 0.131373, 0.276748, 0.650576", \
+            "0.049587, 0.075105, 0.132399, 0.276749, 0.650576", \
+            "0.083079, 0.10545, 0.153291, 0.282061, 0.650575", \
+            "0.147462, 0.185181, 0.236031, 0.342134, 0.666803" \
+          );
+        }
+        fall_transition (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.022755, 0.041243, 0.078229, 0.164535, 0.386465", \
+            "0.024165, 0.041345, 0.078229, 0.164535, 0.386466", \
+            "0.035783, 0.04854, 0.080128, 0.164534, 0.386465", \
+            "0.065012, 0.079852, 0.10322, 0.172457, 0.386465", \
+            "0.120597, 0.146936, 0.181882, 0.237628, 0.409476" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "S";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A&B";
+        cell_rise (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.025897, 0.042404, 0.075392, 0.152324, 0.350115", \
+            "0.036292, 0.052495, 0.085256, 0.162044, 0.359759", \
+            "0.062671, 0.079199, 0.111212, 0.18712, 0.384226", \
+            "0.107936, 0.137808, 0.175684, 0.250263, 0.444797", \
+            "0.177513, 0.234176, 0.307824, 0.410829, 0.603345" \
+          );
+        }
+        cell_fall (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.0204, 0.032308, 0.056106, 0.111619, 0.25422", \
+            "0.030333, 0.042133, 0.065833, 0.121278, 0.263833", \
+            "0.052902, 0.067201, 0.090703, 0.145776, 0.288026", \
+            "0.088046, 0.11452, 0.149343, 0.205805, 0.346942", \
+            "0.140055, 0.188698, 0.253011, 0.346805, 0.496974" \
+          );
+        }
+        rise_transition (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.037926, 0.069067, 0.131372, 0.276748, 0.650575", \
+            "0.038781, 0.069069, 0.131371, 0.276747, 0.650575", \
+            "0.049436, 0.07494, 0.132323, 0.276747, 0.650575", \
+            "0.082991, 0.105316, 0.153111, 0.281953, 0.650575", \
+            "0.147397, 0.18508, 0.235934, 0.341954, 0.666683" \
+          );
+        }
+        fall_transition (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.022748, 0.041241, 0.078228, 0.164534, 0.386465", \
+            "0.023984, 0.041301, 0.078228, 0.164535, 0.386465", \
+            "0.035429, 0.048265, 0.079997, 0.164535, 0.386466", \
+            "0.064614, 0.079471, 0.102892, 0.172281, 0.386466", \
+            "0.120207, 0.146522, 0.181476, 0.237268, 0.409633" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "Sbar";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "A&!B";
+        cell_rise (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.025285, 0.041738, 0.074685, 0.15159, 0.349366", \
+            "0.035714, 0.051899, 0.084608, 0.161347, 0.359028", \
+            "0.061889, 0.078575, 0.110619, 0.186484, 0.383532", \
+            "0.106809, 0.13691, 0.174995, 0.249665, 0.444162", \
+            "0.176025, 0.232918, 0.306822, 0.410086, 0.602744" \
+          );
+        }
+        cell_fall (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.019718, 0.031596, 0.055373, 0.110872, 0.253599", \
+            "0.029687, 0.041463, 0.065133, 0.120549, 0.263227", \
+            "0.052118, 0.06653, 0.09004, 0.145082, 0.287457", \
+            "0.087064, 0.113671, 0.148618, 0.205141, 0.346465", \
+            "0.138841, 0.187638, 0.252102, 0.346046, 0.496831" \
+          );
+        }
+        rise_transition (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.037924, 0.069074, 0.131372, 0.276749, 0.650576", \
+            "0.038891, 0.069073, 0.131373, 0.276748, 0.650576", \
+            "0.049587, 0.075105, 0.132399, 0.276749, 0.650576", \
+            "0.083079, 0.10545, 0.153291, 0.282061, 0.650575", \
+            "0.147462, 0.185181, 0.236031, 0.342134, 0.666803" \
+          );
+        }
+        fall_transition (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.022755, 0.041243, 0.078229, 0.164535, 0.386465", \
+            "0.024165, 0.041345, 0.078229, 0.164535, 0.386466", \
+            "0.035783, 0.04854, 0.080128, 0.164534, 0.386465", \
+            "0.065012, 0.079852, 0.10322, 0.172457, 0.386465", \
+            "0.120597, 0.146936, 0.181882, 0.237628, 0.409476" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "Sbar";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "!A&B";
+        cell_rise (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.025897, 0.042404, 0.075392, 0.152324, 0.350115", \
+            "0.036292, 0.052495, 0.085256, 0.162044, 0.359759", \
+            "0.062671, 0.079199, 0.111212, 0.18712, 0.384226", \
+            "0.107936, 0.137808, 0.175684, 0.250263, 0.444797", \
+            "0.177513, 0.234176, 0.307824, 0.410829, 0.603345" \
+          );
+        }
+        cell_fall (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.0204, 0.032308, 0.056106, 0.111619, 0.25422", \
+            "0.030333, 0.042133, 0.065833, 0.121278, 0.263833", \
+            "0.052902, 0.067201, 0.090703, 0.145776, 0.288026", \
+            "0.088046, 0.11452, 0.149343, 0.205805, 0.346942", \
+            "0.140055, 0.188698, 0.253011, 0.346805, 0.496974" \
+          );
+        }
+        rise_transition (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.037926, 0.069067, 0.131372, 0.276748, 0.650575", \
+            "0.038781, 0.069069, 0.131371, 0.276747, 0.650575", \
+            "0.049436, 0.07494, 0.132323, 0.276747, 0.650575", \
+            "0.082991, 0.105316, 0.153111, 0.281953, 0.650575", \
+            "0.147397, 0.18508, 0.235934, 0.341954, 0.666683" \
+          );
+        }
+        fall_transition (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.022748, 0.041241, 0.078228, 0.164534, 0.386465", \
+            "0.023984, 0.041301, 0.078228, 0.164535, 0.386465", \
+            "0.035429, 0.048265, 0.079997, 0.164535, 0.386466", \
+            "0.064614, 0.079471, 0.102892, 0.172281, 0.386466", \
+            "0.120207, 0.146522, 0.181476, 0.237268, 0.409633" \
+          );
+        }
+      }
       internal_power () {
         related_pin : "A";
         when : "!S&Sbar";
@@ -225,14 +453,119 @@ library (omtile_slow_1p08V_125C) {
             "-0.000430731, -0.00153707, -0.00354696, -0.00789521, -0.0169337", \
             "-0.00063809, -0.00197815, -0.00430845, -0.00912202, -0.0178878", \
             "-0.000751121, -0.00230069, -0.00513284, -0.0106137, -0.015838" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "S";
+        when : "A&!B";
+        rise_power (omtile_energy_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.000368845, 0.000369402, 0.000369762, 0.0003703, 0.0007149", \
+            "0.000361835, 0.0003628, 0.000363552, 0.00036445, 0.00074305", \
+            "0.00036068, 0.000361105, 0.000361565, 0.000362825, 0.000840875", \
+            "0.000369727, 0.000367322, 0.000365387, 0.000366625, 0.0011924", \
+            "0.000414505, 0.000402317, 0.000390865, 0.000481575, 0.00310415" \
+          );
+        }
+        fall_power (omtile_energy_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.000440715, 0.000441562, 0.000442135, 0.000442175, 9.0725e-05", \
+            "0.000433285, 0.000434457, 0.00043554, 0.00043595, 5.04e-05", \
+            "0.00043265, 0.000432627, 0.000433112, 0.0004333, -5.3075e-05", \
+            "0.00044267, 0.000439747, 0.000437082, 0.0004323, -0.0004104", \
+            "0.000487538, 0.000475352, 0.000463277, 0.000350275, -0.00234857" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "S";
+        when : "!A&B";
+        rise_power (omtile_energy_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.000440715, 0.000441562, 0.000442135, 0.000442175, 9.0725e-05", \
+            "0.000433285, 0.000434457, 0.00043554, 0.00043595, 5.04e-05", \
+            "0.00043265, 0.000432627, 0.000433112, 0.0004333, -5.3075e-05", \
+            "0.00044267, 0.000439747, 0.000437082, 0.0004323, -0.0004104", \
+            "0.000487538, 0.000475352, 0.000463277, 0.000350275, -0.00234857" \
+          );
+        }
+        fall_power (omtile_energy_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.000368845, 0.000369402, 0.000369762, 0.0003703, 0.0007149", \
+            "0.000361835, 0.0003628, 0.000363552, 0.00036445, 0.00074305", \
+            "0.00036068, 0.000361105, 0.000361565, 0.000362825, 0.000840875", \
+            "0.000369727, 0.000367322, 0.000365387, 0.000366625, 0.0011924", \
+            "0.000414505, 0.000402317, 0.000390865, 0.000481575, 0.00310415" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "Sbar";
+        when : "A&!B";
+        rise_power (omtile_energy_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.000368845, 0.000369402, 0.000369762, 0.0003703, 0.0007149", \
+            "0.000361835, 0.0003628, 0.000363552, 0.00036445, 0.00074305", \
+            "0.00036068, 0.000361105, 0.000361565, 0.000362825, 0.000840875", \
+            "0.000369727, 0.000367322, 0.000365387, 0.000366625, 0.0011924", \
+            "0.000414505, 0.000402317, 0.000390865, 0.000481575, 0.00310415" \
+          );
+        }
+        fall_power (omtile_energy_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.000440715, 0.000441562, 0.000442135, 0.000442175, 9.0725e-05", \
+            "0.000433285, 0.000434457, 0.00043554, 0.00043595, 5.04e-05", \
+            "0.00043265, 0.000432627, 0.000433112, 0.0004333, -5.3075e-05", \
+            "0.00044267, 0.000439747, 0.000437082, 0.0004323, -0.0004104", \
+            "0.000487538, 0.000475352, 0.000463277, 0.000350275, -0.00234857" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "Sbar";
+        when : "!A&B";
+        rise_power (omtile_energy_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.000440715, 0.000441562, 0.000442135, 0.000442175, 9.0725e-05", \
+            "0.000433285, 0.000434457, 0.00043554, 0.00043595, 5.04e-05", \
+            "0.00043265, 0.000432627, 0.000433112, 0.0004333, -5.3075e-05", \
+            "0.00044267, 0.000439747, 0.000437082, 0.0004323, -0.0004104", \
+            "0.000487538, 0.000475352, 0.000463277, 0.000350275, -0.00234857" \
+          );
+        }
+        fall_power (omtile_energy_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.000368845, 0.000369402, 0.000369762, 0.0003703, 0.0007149", \
+            "0.000361835, 0.0003628, 0.000363552, 0.00036445, 0.00074305", \
+            "0.00036068, 0.000361105, 0.000361565, 0.000362825, 0.000840875", \
+            "0.000369727, 0.000367322, 0.000365387, 0.000366625, 0.0011924", \
+            "0.000414505, 0.000402317, 0.000390865, 0.000481575, 0.00310415" \
           );
         }
       }
     }
     pin (Obar) {
       direction : output;
-      function : "(!S&Abar)|(S&Bbar)";
-      max_capacitance : 0.03;
+      function : "(!S&Sbar&Abar)|(S&!Sbar&Bbar)|(S&Sbar&Abar&Bbar)";
+      max_transition : 0.5;
+      max_capacitance : 0.0227497;
       timing () {
         related_pin : "Abar";
         timing_sense : positive_unate;
@@ -333,6 +666,206 @@ library (omtile_slow_1p08V_125C) {
           );
         }
       }
+      timing () {
+        related_pin : "S";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!Abar&Bbar";
+        cell_rise (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.025897, 0.042404, 0.075392, 0.152324, 0.350115", \
+            "0.036292, 0.052495, 0.085256, 0.162044, 0.359759", \
+            "0.062671, 0.079199, 0.111212, 0.18712, 0.384226", \
+            "0.107936, 0.137808, 0.175684, 0.250263, 0.444797", \
+            "0.177513, 0.234176, 0.307824, 0.410829, 0.603345" \
+          );
+        }
+        cell_fall (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.0204, 0.032308, 0.056106, 0.111619, 0.25422", \
+            "0.030333, 0.042133, 0.065833, 0.121278, 0.263833", \
+            "0.052902, 0.067201, 0.090703, 0.145776, 0.288026", \
+            "0.088046, 0.11452, 0.149343, 0.205805, 0.346942", \
+            "0.140055, 0.188698, 0.253011, 0.346805, 0.496974" \
+          );
+        }
+        rise_transition (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.037926, 0.069067, 0.131372, 0.276748, 0.650575", \
+            "0.038781, 0.069069, 0.131371, 0.276747, 0.650575", \
+            "0.049436, 0.07494, 0.132323, 0.276747, 0.650575", \
+            "0.082991, 0.105316, 0.153111, 0.281953, 0.650575", \
+            "0.147397, 0.18508, 0.235934, 0.341954, 0.666683" \
+          );
+        }
+        fall_transition (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.022748, 0.041241, 0.078228, 0.164534, 0.386465", \
+            "0.023984, 0.041301, 0.078228, 0.164535, 0.386465", \
+            "0.035429, 0.048265, 0.079997, 0.164535, 0.386466", \
+            "0.064614, 0.079471, 0.102892, 0.172281, 0.386466", \
+            "0.120207, 0.146522, 0.181476, 0.237268, 0.409633" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "S";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "Abar&!Bbar";
+        cell_rise (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.025285, 0.041738, 0.074685, 0.15159, 0.349366", \
+            "0.035714, 0.051899, 0.084608, 0.161347, 0.359028", \
+            "0.061889, 0.078575, 0.110619, 0.186484, 0.383532", \
+            "0.106809, 0.13691, 0.174995, 0.249665, 0.444162", \
+            "0.176025, 0.232918, 0.306822, 0.410086, 0.602744" \
+          );
+        }
+        cell_fall (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.019718, 0.031596, 0.055373, 0.110872, 0.253599", \
+            "0.029687, 0.041463, 0.065133, 0.120549, 0.263227", \
+            "0.052118, 0.06653, 0.09004, 0.145082, 0.287457", \
+            "0.087064, 0.113671, 0.148618, 0.205141, 0.346465", \
+            "0.138841, 0.187638, 0.252102, 0.346046, 0.496831" \
+          );
+        }
+        rise_transition (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.037924, 0.069074, 0.131372, 0.276749, 0.650576", \
+            "0.038891, 0.069073, 0.131373, 0.276748, 0.650576", \
+            "0.049587, 0.075105, 0.132399, 0.276749, 0.650576", \
+            "0.083079, 0.10545, 0.153291, 0.282061, 0.650575", \
+            "0.147462, 0.185181, 0.236031, 0.342134, 0.666803" \
+          );
+        }
+        fall_transition (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.022755, 0.041243, 0.078229, 0.164535, 0.386465", \
+            "0.024165, 0.041345, 0.078229, 0.164535, 0.386466", \
+            "0.035783, 0.04854, 0.080128, 0.164534, 0.386465", \
+            "0.065012, 0.079852, 0.10322, 0.172457, 0.386465", \
+            "0.120597, 0.146936, 0.181882, 0.237628, 0.409476" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "Sbar";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "!Abar&Bbar";
+        cell_rise (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.025897, 0.042404, 0.075392, 0.152324, 0.350115", \
+            "0.036292, 0.052495, 0.085256, 0.162044, 0.359759", \
+            "0.062671, 0.079199, 0.111212, 0.18712, 0.384226", \
+            "0.107936, 0.137808, 0.175684, 0.250263, 0.444797", \
+            "0.177513, 0.234176, 0.307824, 0.410829, 0.603345" \
+          );
+        }
+        cell_fall (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.0204, 0.032308, 0.056106, 0.111619, 0.25422", \
+            "0.030333, 0.042133, 0.065833, 0.121278, 0.263833", \
+            "0.052902, 0.067201, 0.090703, 0.145776, 0.288026", \
+            "0.088046, 0.11452, 0.149343, 0.205805, 0.346942", \
+            "0.140055, 0.188698, 0.253011, 0.346805, 0.496974" \
+          );
+        }
+        rise_transition (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.037926, 0.069067, 0.131372, 0.276748, 0.650575", \
+            "0.038781, 0.069069, 0.131371, 0.276747, 0.650575", \
+            "0.049436, 0.07494, 0.132323, 0.276747, 0.650575", \
+            "0.082991, 0.105316, 0.153111, 0.281953, 0.650575", \
+            "0.147397, 0.18508, 0.235934, 0.341954, 0.666683" \
+          );
+        }
+        fall_transition (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.022748, 0.041241, 0.078228, 0.164534, 0.386465", \
+            "0.023984, 0.041301, 0.078228, 0.164535, 0.386465", \
+            "0.035429, 0.048265, 0.079997, 0.164535, 0.386466", \
+            "0.064614, 0.079471, 0.102892, 0.172281, 0.386466", \
+            "0.120207, 0.146522, 0.181476, 0.237268, 0.409633" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "Sbar";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "Abar&!Bbar";
+        cell_rise (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.025285, 0.041738, 0.074685, 0.15159, 0.349366", \
+            "0.035714, 0.051899, 0.084608, 0.161347, 0.359028", \
+            "0.061889, 0.078575, 0.110619, 0.186484, 0.383532", \
+            "0.106809, 0.13691, 0.174995, 0.249665, 0.444162", \
+            "0.176025, 0.232918, 0.306822, 0.410086, 0.602744" \
+          );
+        }
+        cell_fall (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.019718, 0.031596, 0.055373, 0.110872, 0.253599", \
+            "0.029687, 0.041463, 0.065133, 0.120549, 0.263227", \
+            "0.052118, 0.06653, 0.09004, 0.145082, 0.287457", \
+            "0.087064, 0.113671, 0.148618, 0.205141, 0.346465", \
+            "0.138841, 0.187638, 0.252102, 0.346046, 0.496831" \
+          );
+        }
+        rise_transition (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.037924, 0.069074, 0.131372, 0.276749, 0.650576", \
+            "0.038891, 0.069073, 0.131373, 0.276748, 0.650576", \
+            "0.049587, 0.075105, 0.132399, 0.276749, 0.650576", \
+            "0.083079, 0.10545, 0.153291, 0.282061, 0.650575", \
+            "0.147462, 0.185181, 0.236031, 0.342134, 0.666803" \
+          );
+        }
+        fall_transition (omtile_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.022755, 0.041243, 0.078229, 0.164535, 0.386465", \
+            "0.024165, 0.041345, 0.078229, 0.164535, 0.386466", \
+            "0.035783, 0.04854, 0.080128, 0.164534, 0.386465", \
+            "0.065012, 0.079852, 0.10322, 0.172457, 0.386465", \
+            "0.120597, 0.146936, 0.181882, 0.237628, 0.409476" \
+          );
+        }
+      }
       internal_power () {
         related_pin : "Abar";
         when : "!S&Sbar";
@@ -382,6 +915,110 @@ library (omtile_slow_1p08V_125C) {
             "-0.000430731, -0.00153707, -0.00354696, -0.00789521, -0.0169337", \
             "-0.00063809, -0.00197815, -0.00430845, -0.00912202, -0.0178878", \
             "-0.000751121, -0.00230069, -0.00513284, -0.0106137, -0.015838" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "S";
+        when : "!Abar&Bbar";
+        rise_power (omtile_energy_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.000440715, 0.000441562, 0.000442135, 0.000442175, 9.0725e-05", \
+            "0.000433285, 0.000434457, 0.00043554, 0.00043595, 5.04e-05", \
+            "0.00043265, 0.000432627, 0.000433112, 0.0004333, -5.3075e-05", \
+            "0.00044267, 0.000439747, 0.000437082, 0.0004323, -0.0004104", \
+            "0.000487538, 0.000475352, 0.000463277, 0.000350275, -0.00234857" \
+          );
+        }
+        fall_power (omtile_energy_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.000368845, 0.000369402, 0.000369762, 0.0003703, 0.0007149", \
+            "0.000361835, 0.0003628, 0.000363552, 0.00036445, 0.00074305", \
+            "0.00036068, 0.000361105, 0.000361565, 0.000362825, 0.000840875", \
+            "0.000369727, 0.000367322, 0.000365387, 0.000366625, 0.0011924", \
+            "0.000414505, 0.000402317, 0.000390865, 0.000481575, 0.00310415" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "S";
+        when : "Abar&!Bbar";
+        rise_power (omtile_energy_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.000368845, 0.000369402, 0.000369762, 0.0003703, 0.0007149", \
+            "0.000361835, 0.0003628, 0.000363552, 0.00036445, 0.00074305", \
+            "0.00036068, 0.000361105, 0.000361565, 0.000362825, 0.000840875", \
+            "0.000369727, 0.000367322, 0.000365387, 0.000366625, 0.0011924", \
+            "0.000414505, 0.000402317, 0.000390865, 0.000481575, 0.00310415" \
+          );
+        }
+        fall_power (omtile_energy_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.000440715, 0.000441562, 0.000442135, 0.000442175, 9.0725e-05", \
+            "0.000433285, 0.000434457, 0.00043554, 0.00043595, 5.04e-05", \
+            "0.00043265, 0.000432627, 0.000433112, 0.0004333, -5.3075e-05", \
+            "0.00044267, 0.000439747, 0.000437082, 0.0004323, -0.0004104", \
+            "0.000487538, 0.000475352, 0.000463277, 0.000350275, -0.00234857" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "Sbar";
+        when : "!Abar&Bbar";
+        rise_power (omtile_energy_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.000440715, 0.000441562, 0.000442135, 0.000442175, 9.0725e-05", \
+            "0.000433285, 0.000434457, 0.00043554, 0.00043595, 5.04e-05", \
+            "0.00043265, 0.000432627, 0.000433112, 0.0004333, -5.3075e-05", \
+            "0.00044267, 0.000439747, 0.000437082, 0.0004323, -0.0004104", \
+            "0.000487538, 0.000475352, 0.000463277, 0.000350275, -0.00234857" \
+          );
+        }
+        fall_power (omtile_energy_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.000368845, 0.000369402, 0.000369762, 0.0003703, 0.0007149", \
+            "0.000361835, 0.0003628, 0.000363552, 0.00036445, 0.00074305", \
+            "0.00036068, 0.000361105, 0.000361565, 0.000362825, 0.000840875", \
+            "0.000369727, 0.000367322, 0.000365387, 0.000366625, 0.0011924", \
+            "0.000414505, 0.000402317, 0.000390865, 0.000481575, 0.00310415" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "Sbar";
+        when : "Abar&!Bbar";
+        rise_power (omtile_energy_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.000368845, 0.000369402, 0.000369762, 0.0003703, 0.0007149", \
+            "0.000361835, 0.0003628, 0.000363552, 0.00036445, 0.00074305", \
+            "0.00036068, 0.000361105, 0.000361565, 0.000362825, 0.000840875", \
+            "0.000369727, 0.000367322, 0.000365387, 0.000366625, 0.0011924", \
+            "0.000414505, 0.000402317, 0.000390865, 0.000481575, 0.00310415" \
+          );
+        }
+        fall_power (omtile_energy_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+          values ( \
+            "0.000440715, 0.000441562, 0.000442135, 0.000442175, 9.0725e-05", \
+            "0.000433285, 0.000434457, 0.00043554, 0.00043595, 5.04e-05", \
+            "0.00043265, 0.000432627, 0.000433112, 0.0004333, -5.3075e-05", \
+            "0.00044267, 0.000439747, 0.000437082, 0.0004323, -0.0004104", \
+            "0.000487538, 0.000475352, 0.000463277, 0.000350275, -0.00234857" \
           );
         }
       }

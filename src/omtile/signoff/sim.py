@@ -86,15 +86,19 @@ def ngspice(deck: list[str], run_dir: Path, name: str, timeout: float = 900) -> 
 _MEAS = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\b", re.I)
 
 
+_MEAS_FAILED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*failed", re.I)
+_MEAS_FAIL_MSG = re.compile(r"measure\s+([a-z_][a-z0-9_]*)\b.*fail", re.I)
+
+
 def parse_meas(text: str, names: list[str]) -> dict[str, float]:
     """Each requested measurement exactly once, as a number; a failed or missing one raises."""
     found: dict[str, float] = {}
     want = {n.lower() for n in names}
     for ln in text.splitlines():
-        low = ln.lower()
-        for n in want:
-            if re.match(rf"^\s*{n}\s*=\s*failed", low) or re.search(rf"measure\s+{n}\b.*fail", low):
-                raise SignoffError(f"measurement {n} failed")
+        for rx in (_MEAS_FAILED, _MEAS_FAIL_MSG):
+            f = rx.search(ln) if rx is _MEAS_FAIL_MSG else rx.match(ln)
+            if f and f.group(1).lower() in want:
+                raise SignoffError(f"measurement {f.group(1).lower()} failed")
         m = _MEAS.match(ln)
         if m and m.group(1).lower() in want:
             k = m.group(1).lower()
