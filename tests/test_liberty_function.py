@@ -13,6 +13,7 @@ import itertools
 
 import pytest
 import sympy
+from liberty.boolean_functions import parse_boolean_function
 from liberty.parser import parse_liberty
 
 from omtile import spec
@@ -84,10 +85,10 @@ def test_the_comparison_catches_a_wrong_function(model):
     """The function written before (O = !S&A | S&B, Sbar ignored) differs from the committed one
     only on codes the model calls invalid; a function with the select sense swapped differs on
     valid codes, and the comparison above would fail on it."""
-    old = sympy.sympify("(~S & A) | (S & B)")
+    old = parse_boolean_function("(!S&A)|(S&B)")
     new = liberty_functions("typ")["O"]
     differ = [c for c in codes() if evaluate(old, c) != evaluate(new, c)]
     assert differ and all(invalid(c, "O") for c in differ)
-    swapped = sympy.sympify("(S & ~Sbar & A) | (~S & Sbar & B) | (S & Sbar & A & B)")
+    swapped = parse_boolean_function("(S&!Sbar&A)|(!S&Sbar&B)|(S&Sbar&A&B)")
     bad = [c for c, m in zip(codes(), model) if m["O"] != "x" and evaluate(swapped, c) != int(m["O"])]
     assert len(bad) == 16, len(bad)        # the two evaluation codes with A != B, each 4 x (Abar, Bbar)

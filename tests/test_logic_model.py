@@ -58,8 +58,11 @@ def test_model_specify_block_between_markers():
     assert text.count(MARK_BEGIN) == 1 and text.count(MARK_END) == 1
     block = text.split(MARK_BEGIN)[1].split(MARK_END)[0]
     assert "specify" in block and "endspecify" in block
-    paths = re.findall(r"\((\w+)\s*=>\s*(\w+)\)\s*=\s*\(([^,]+),([^)]+)\)\s*;", block)
-    assert sorted((a, b) for a, b, _, _ in paths) == sorted(
+    paths = re.findall(r"(?:if \(([^()]*)\) )?\((\w+)\s*=>\s*(\w+)\)\s*=\s*\(([^,]+),([^)]+)\)\s*;", block)
+    # one path per arc of the spec; the select arcs (several per pin pair) state-dependent
+    assert sorted((c, a, b) for c, a, b, _, _ in paths) == sorted(
+        (x["when"] if "partner" in x else "", x["related"], x["out"]) for x in spec.cell()["arcs"])
+    assert sorted((a, b) for c, a, b, _, _ in paths if not c) == sorted(
         [("A", "O"), ("B", "O"), ("Abar", "Obar"), ("Bbar", "Obar")])
 
 
