@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/src
 CELL  := omtile_plb
 
-.PHONY: all venv gds drc lvs pex sim char views xcheck xor balance compare datasheet update-views unmet test clean
+.PHONY: all venv gds drc lvs pex sim char views xcheck xor balance compare datasheet update-views regen-views unmet test clean
 
 all: venv
 	$(PY) -m omtile.flow all
@@ -25,6 +25,16 @@ $(VENV)/.done: Makefile
 
 gds drc lvs pex sim char views xcheck xor balance compare datasheet update-views: venv
 	$(PY) -m omtile.flow $@
+
+# Regenerate the committed views from the current generator in one command: layout, extraction,
+# characterisation into $(B)/regen, copy LEF/Liberty/specify into cells/, then remake the two
+# planted view faults so that they apply with patch -F0 (commit the result).
+regen-views: venv
+	rm -rf $(B)/regen
+	$(PY) -m omtile.flow gds lvs pex char --build $(B)/regen
+	$(PY) -m omtile.flow update-views --build $(B)/regen
+	$(PY) tools/remake_view_faults.py
+	for p in lef_pin_moved liberty_delay_halved; do patch -p1 -F0 --dry-run --batch --forward -i tests/faults/$$p.patch >/dev/null || exit 1; done
 
 unmet: venv
 	$(PY) -m omtile.unmet

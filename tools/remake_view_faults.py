@@ -1,4 +1,4 @@
-"""Remake the two planted faults that patch committed views (run after `make update-views`).
+"""Remake the two planted faults that patch committed views (`make regen-views` runs it last).
 
     python tools/remake_view_faults.py
 

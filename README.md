@@ -53,6 +53,7 @@ our writers. A LEF the two readers disagree on (outline, pins) fails as well.
 | `make balance` | `omtile.signoff.balance` | extracted C of O/Obar (gated) and S/Sbar, A/Abar, B/Bbar |
 | `make compare` | `omtile.signoff.compare` | the PLB beside sg13g2_mux2_1 (report) |
 | `make update-views` | `omtile.flow` | copy regenerated LEF/Liberty/specify into cells/ (then commit) |
+| `make regen-views` | `omtile.flow`, tools/remake_view_faults.py | after a layout or characterisation change: gds, lvs, pex, char into build/regen, update-views, remake the two view fault patches and check that they apply with `patch -F0` (then commit) |
 | `make unmet` | `omtile.unmet` | print the list of unmet figures |
 
 Planted faults are patches in tests/faults (listed in tests/faults/list.toml) that
