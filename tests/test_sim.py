@@ -139,3 +139,101 @@ def test_swing_compare_catches_each_figure_both_ways():
             bad[k] = good[k] + d
             assert len(xcheck.swing_compare(good, bad, 0.01)) == 1
     assert xcheck.swing_compare(good, {"eval_high_min": 0.99}, 0.01)  # missing figures
+
+
+# ------------------------------------------------------------------------------ characterisation plumbing
+
+import copy  # noqa: E402
+
+
+def _ct():
+    return copy.deepcopy(spec.cell())
+
+
+def test_arcs_come_from_the_cell_table():
+    ct = _ct()
+    arcs = sim.spec_arcs(ct)
+    assert arcs is ct["arcs"] and len(arcs) == 12
+    groups = sim.arc_groups(ct)
+    # four data stimuli (one arc each) and two select stimuli (S/Sbar -> O/Obar, four arcs each)
+    assert sorted(len(g) for g in groups) == [1, 1, 1, 1, 4, 4]
+    for g in groups:
+        if len(g) == 4:
+            assert {(a["related"], a["out"]) for a in g} == {("S", "O"), ("S", "Obar"), ("Sbar", "O"), ("Sbar", "Obar")}
+            assert len({tuple(sorted(a["hold"].items())) for a in g}) == 1
+    # an arc added to the table is characterised: no list of arcs lives in sim
+    ct["arcs"] = ct["arcs"][:4]
+    assert len(sim.arc_groups(ct)) == 4
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda a: a.update(out="S"), "not an output"),
+    (lambda a: a.update(related="VDD"), "not all inputs"),
+    (lambda a: a.update(sense="non_unate"), "sense"),
+    (lambda a: a["hold"].update(S=2), "hold"),
+    (lambda a: a["hold"].update(A=1), "hold"),          # the switching pin held
+    (lambda a: a.pop("when"), "no when"),
+])
+def test_bad_arc_in_the_table_raises(change, match):
+    ct = _ct()
+    change(ct["arcs"][0])
+    with pytest.raises(SignoffError, match=match):
+        sim.spec_arcs(ct)
+    ct = _ct()
+    ct["arcs"].append(copy.deepcopy(ct["arcs"][1]))
+    with pytest.raises(SignoffError, match="twice"):
+        sim.spec_arcs(ct)
+
+
+def test_select_stimulus_is_complementary_with_the_same_slew():
+    ct = _ct()
+    g = next(g for g in sim.arc_groups(ct) if len(g) == 4)
+    src = sim.group_sources(g, 1.2, 80.0)
+    rel, par = g[0]["related"], g[0]["partner"]
+    pts = lambda s: [float(x) for x in s[4:-1].split()]          # noqa: E731  PWL( t v t v ... )
+    r, p = pts(src[rel]), pts(src[par])
+    assert r[0::2] == p[0::2]                                   # the same times: same slew, same edges
+    assert [v + w for v, w in zip(r[1::2], p[1::2])] == [1.2] * (len(r) // 2)   # complementary
+    for pin, v in g[0]["hold"].items():
+        assert float(src[pin]) == 1.2 * v
+
+
+def test_energy_split_among_the_arcs_of_one_edge():
+    """Half-cycle energies E1, E2 (J) of a select stimulus: each arc's entry is
+    (E - n_out * 0.5 C VDD^2) / n_arcs, filed as rise or fall by the half its output rises in;
+    both orders of unequal halves."""
+    ct = _ct()
+    g = next(g for g in sim.arc_groups(ct) if len(g) == 4)
+    vdd, load = 1.2, 2.0
+    e_load = 0.5 * load * 1e-15 * vdd * vdd
+    t_r, t_f, _ = sim._arc_window()
+    for e1, e2 in ((5e-15, 3e-15), (3e-15, 5e-15)):
+        m = {"e1_0": e1, "e2_0": e2}
+        for k, a in enumerate(g):
+            m.update({f"dr0_{k}": 1e-11, f"df0_{k}": 2e-11, f"tr0_{k}": 3e-11, f"tf0_{k}": 4e-11,
+                      f"or0_{k}": (t_r if k % 2 else t_f) + 1e-11})
+        arcs = sim.group_arcs(g, m, [10.0], [load], vdd)
+        for k, a in enumerate(arcs):
+            first = (e1 - 2 * e_load) / 4 * 1e15
+            second = (e2 - 2 * e_load) / 4 * 1e15
+            rise, fall = (first, second) if k % 2 else (second, first)
+            assert a["rise_energy_fj"][0][0] == pytest.approx(rise, abs=1e-6)
+            assert a["fall_energy_fj"][0][0] == pytest.approx(fall, abs=1e-6)
+            assert (a["cell_rise"][0][0], a["cell_fall"][0][0]) == (10.0, 20.0)
+
+
+def test_pin_cap_deck_states_the_convention(tmp_path):
+    """Data pins ramp with their own path ON (the data arc's select code), select pins with the
+    other select at VDD; no load on either output."""
+    ct = _ct()
+    net = tmp_path / "n.spice"
+    net.write_text(".SUBCKT " + ct["name"] + " " + " ".join(ct["ports"]) + "\n.ENDS\n")
+    corner = spec.corners()["typ"]
+    deck, names, pins = sim.pin_cap_deck(net, ct["name"], corner, ct)
+    assert pins == ["A", "Abar", "B", "Bbar", "S", "Sbar"]
+    assert not [ln for ln in deck if ln.startswith("C")]
+    passing = {a["related"]: a["hold"] for a in ct["arcs"] if "partner" not in a}
+    for i, p in enumerate(pins):
+        want = passing.get(p) or ({"Sbar": 1} if p == "S" else {"S": 1})
+        for q, v in want.items():
+            assert f"V{q}{i} {q.lower()}{i} 0 {corner['vdd'] * v}" in deck, (p, q)
