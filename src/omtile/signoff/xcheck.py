@@ -9,21 +9,31 @@ every figure in Python from the dump:
   samples), and the energy delivered by all sources of the instance over each half cycle
   (trapezoid integration of the sum of -v*i), minus 0.5*C_load*VDD^2 as the characterisation
   books it;
-* pin_cap_bench: the charge a pin's source delivers on a 0->VDD ramp, over VDD, with the pin's
-  path off (data pins: the other input selected; S with Sbar held at VDD and the reverse);
+* select_bench: S rises then falls with Sbar driven opposite (same ramp) and the data held in
+  one of the two dual-rail states with A != B; for each (select pin, output) the sense seen in
+  the dump, delays from that pin's own 50 % crossing, transitions, and the half-cycle energies;
+* pin_cap_bench: the charge a pin's source delivers on a 0->VDD ramp, over VDD, by the
+  Liberty's convention: data pins with their own path ON, both outputs unloaded; a select pin
+  with the other select held at VDD (path="off" gives the earlier convention, for a test);
 * leakage_bench: the time-averaged static power of all sources over the eight evaluation
   states, then the mean over the states.
 
-The select level that passes each data pin and the eight evaluation states are derived here
-from the cell function (O = Sbar.A + S.B, Obar = Sbar.Abar + S.Bbar), not taken from sim's
-arc table. Only sim's deck plumbing (prepare_dir, ngspice, header, instance, subckt_ports,
-pwl, ramp_s, interp2) is shared.
+The select level that passes each data pin, the data states of a select edge and the eight
+evaluation states are derived here from the cell function (O = Sbar.A + S.B, Obar = Sbar.Abar
++ S.Bbar), not taken from the spec's arc table; a select arc's when is evaluated with
+liberty-parser's boolean reader to pick its bench. Only sim's deck plumbing (prepare_dir,
+ngspice, header, instance, subckt_ports, pwl, ramp_s, interp2) is shared.
 
 resim re-simulates the arc named in spec bench.resim and compares both delays with the Liberty
 data interpolated at that point (within limits.resim_rel or limits.resim_abs_ps).
-crosscheck compares, at one table point (slew index 1, load index 1) of every arc, each entry
-type, and every pin capacitance and the leakage, with the independent value within
-limits.crosscheck_rel.
+crosscheck compares, at one table point (slew index 1, load index 1) of every arc (data and
+select), each entry type, the select arcs' timing_sense, and every pin capacitance and the
+leakage, with the independent value within limits.crosscheck_rel.
+limits_check reads the Liberty and rebuilds max_transition (the spec's limit, not past the last
+slew index) and max_capacitance (benches at the first slew index and that load: the worst
+output transition meets max_transition) within limits.crosscheck_rel.
+antenna_check compares the LEF's ANTENNAGATEAREA / ANTENNADIFFAREA with the devices the kit's
+LVS deck extracted (.lvsdb) within limits.antenna_rel.
 """
 from __future__ import annotations
 
