@@ -1,12 +1,16 @@
 """Abstract and timing views of a leaf cell: LEF, Liberty and the Verilog specify block.
 
-LEF      write_lef(gds, cdl, out) / check_lef(committed, gds, cdl)
+LEF      write_lef(gds, cdl, out) / parse_lef(path) / check_lef(committed, gds, cdl)
          One MACRO (CLASS CORE, SITE omtile_tile) and the SITE itself, pins from the GDS pin
          shapes (<Metal>.pin carrying a <Metal>.text label), obstructions from the remaining
-         drawn metal, size from prBoundary (must equal the spec template pitch).
+         drawn metal, size from prBoundary (must equal the spec template pitch), antenna areas
+         (ANTENNAGATEAREA, ANTENNADIFFAREA) traced on the layout (antenna_areas). Read back with
+         KLayout's LEF reader (geometry) and OpenROAD's (attributes, antenna).
 Liberty  write_liberty(char, out) / parse_liberty(path) / check_liberty(committed, regenerated)
          One corner per file, from the characterisation JSON (ps, fF, fJ) into Liberty units
-         (ns, pF, pJ, nW); thresholds from spec [bench]; tolerances from spec [limits].
+         (ns, pF, pJ, nW); functions and arcs from the cell's spec table, thresholds from spec
+         [bench], max_transition and tolerances from spec [limits], the characterisation
+         conventions of spec [characterisation] in the header. Read back with liberty-parser.
 specify  specify_text(lib_typ, lib_slow) / write_specify(model, ...) / check_specify(model, ...)
          The block between the specify markers of the Verilog model: min:typ:max delays in ps,
          interpolated bilinearly in the Liberty tables at spec [bench] input_slew_ps, load_ff.
