@@ -1,6 +1,6 @@
 /* omtile_plb, corner typ (mos_tt, 1.2 V, 25 C):
    Liberty view written by omtile.signoff.views from the characterisation results.
-   characterisation run: command python -m omtile.flow char --build build/x, commit a119e02+changes, date 2026-12-17 11:18 UTC, where local
+   characterisation run: command python -m omtile.flow gds lvs pex char --build build/regen, commit a74ee64, date 2026-12-17 11:26 UTC, where local
    Units: time ns, capacitance pF, internal energy pJ, leakage nW.
    A pass-transistor cell: its energy comes from the drivers of its inputs, not from VDD.
    Every table is driven from an ideal voltage ramp (zero source impedance) at the index_1 slew
