@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/src
 CELL  := omtile_plb
 
-.PHONY: all venv gds drc lvs pex sim char views xcheck xor balance compare datasheet update-views unmet test clean
+.PHONY: all venv gds drc lvs pinaccess pex sim char views xcheck xor balance compare datasheet update-views unmet test clean
 
 all: venv
 	$(PY) -m omtile.flow all
@@ -23,7 +23,7 @@ $(VENV)/.done: Makefile
 	$(VENV)/bin/uv pip install -q --python $(PY) 'klayout-pex==0.6.12' 'pytest>=8'
 	touch $@
 
-gds drc lvs pex sim char views xcheck xor balance compare datasheet update-views: venv
+gds drc lvs pinaccess pex sim char views xcheck xor balance compare datasheet update-views: venv
 	$(PY) -m omtile.flow $@
 
 unmet: venv

@@ -62,13 +62,21 @@ def test_char_results_use_the_spec(signoff_build):
         assert d["slews_ps"] == S["bench"]["slews_ps"] and d["loads_ff"] == S["bench"]["loads_ff"]
 
 
+def S_TECH_LEF():
+    from omtile import tech
+    return tech.stdcell_dir() / "lef" / S["kit"]["tech_lef"]
+
+
 def test_template_numbers():
     t = S["template"]
     for k in ("pitch_x", "pitch_y"):
         assert round(t[k] / t["track_grid"], 9) == int(round(t[k] / t["track_grid"]))
     lef = (CDIR / f"{CELL}.lef").read_text()
     assert f"SIZE {t['pitch_x']:.3f} BY {t['pitch_y']:.3f}" in lef
-    assert t["m2_global_x"][1] - t["m2_global_x"][0] == pytest.approx(t["track_grid"])  # adjacent
+    # O and Obar on the kit's Metal2 tracks (sg13g2_tech.lef: Metal2 PITCH, OFFSET 0)
+    tl = (S_TECH_LEF()).read_text()
+    m = re.search(r"LAYER Metal2.*?PITCH\s+([0-9.]+)\s*;\s*OFFSET\s+([0-9.]+)", tl, re.S)
+    assert float(m.group(1)) == t["m2_pitch"] and float(m.group(2)) == 0.0
 
 
 def test_schematic_devices_are_the_spec_sizes():

@@ -117,14 +117,11 @@ def test_lef_content(gds, lef):
     assert m["pins"]["VDD"]["use"] == "POWER" and m["pins"]["VSS"]["use"] == "GROUND"
     assert m["pins"]["VDD"]["direction"] == "INOUT"
     assert {r[0] for r in m["pins"]["O"]["rects"]} == {"Metal2"}
-    # obstructions on the three metals the tile draws, and the globals among them
+    # the leaf draws no metal of another net's: no global pair, no Metal3; Metal1 obstructions
+    # only (the other nets' metal is each net's own pin); Metal2 is O and Obar alone
     layers = {r[0] for r in m["obs"]}
-    assert layers == {"Metal1", "Metal2", "Metal3"}
-    gw = t["global_width"]
-    for x in t["m2_global_x"]:
-        assert ("Metal2", round(x - gw / 2, 3), 0.0, round(x + gw / 2, 3), t["pitch_y"]) in m["obs"]
-    for y in t["m3_global_y"]:
-        assert ("Metal3", 0.0, round(y - gw / 2, 3), t["pitch_x"], round(y + gw / 2, 3)) in m["obs"]
+    assert layers <= {"Metal1"}
+    assert {r[0] for p in m["pins"].values() for r in p["rects"]} == {"Metal1", "Metal2"}
     # OBS and pins together cover exactly the drawn metal, without overlapping
     ly = kdb.Layout()
     ly.read(str(gds))

@@ -11,14 +11,14 @@ END UNITS
 SITE omtile_tile
   CLASS CORE ;
   SYMMETRY Y ;
-  SIZE 3.840 BY 3.360 ;
+  SIZE 4.320 BY 3.360 ;
 END omtile_tile
 
 MACRO omtile_plb
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   FOREIGN omtile_plb 0.000 0.000 ;
-  SIZE 3.840 BY 3.360 ;
+  SIZE 4.320 BY 3.360 ;
   SYMMETRY X Y ;
   SITE omtile_tile ;
   PIN A
@@ -26,7 +26,11 @@ MACRO omtile_plb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.260 1.685 1.440 1.845 ;
+        RECT 0.320 1.305 0.580 1.465 ;
+        RECT 0.335 1.775 1.390 1.985 ;
+        RECT 0.370 1.465 0.530 1.775 ;
+        RECT 1.340 2.225 1.600 2.385 ;
+        RECT 1.390 1.775 1.550 2.225 ;
     END
   END A
   PIN Abar
@@ -34,7 +38,11 @@ MACRO omtile_plb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.400 1.685 3.580 1.845 ;
+        RECT 2.720 2.225 2.980 2.385 ;
+        RECT 2.770 1.775 2.930 2.225 ;
+        RECT 2.930 1.775 3.985 1.985 ;
+        RECT 3.740 1.305 4.000 1.465 ;
+        RECT 3.790 1.465 3.950 1.775 ;
     END
   END Abar
   PIN B
@@ -42,7 +50,11 @@ MACRO omtile_plb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.670 1.215 1.830 2.765 ;
+        RECT 0.320 2.225 0.580 2.385 ;
+        RECT 0.370 2.385 0.530 2.695 ;
+        RECT 0.370 2.695 2.025 2.855 ;
+        RECT 1.340 1.305 2.025 1.465 ;
+        RECT 1.780 1.465 2.025 2.695 ;
     END
   END B
   PIN Bbar
@@ -50,7 +62,11 @@ MACRO omtile_plb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.010 1.215 2.170 2.765 ;
+        RECT 2.295 1.305 2.980 1.465 ;
+        RECT 2.295 1.465 2.540 2.695 ;
+        RECT 2.295 2.695 3.790 2.855 ;
+        RECT 3.740 2.225 4.000 2.385 ;
+        RECT 3.790 2.385 3.950 2.855 ;
     END
   END Bbar
   PIN S
@@ -58,7 +74,7 @@ MACRO omtile_plb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.465 0.505 3.375 0.665 ;
+        RECT 0.575 0.500 3.745 0.710 ;
     END
   END S
   PIN Sbar
@@ -66,7 +82,7 @@ MACRO omtile_plb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.465 0.845 3.375 1.005 ;
+        RECT 0.575 0.890 3.745 1.100 ;
     END
   END Sbar
   PIN O
@@ -74,7 +90,7 @@ MACRO omtile_plb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.750 1.150 0.950 2.360 ;
+        RECT 0.860 1.240 1.060 2.450 ;
     END
   END O
   PIN Obar
@@ -82,7 +98,7 @@ MACRO omtile_plb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.890 1.150 3.090 2.360 ;
+        RECT 3.260 1.240 3.460 2.450 ;
     END
   END Obar
   PIN VDD
@@ -91,7 +107,7 @@ MACRO omtile_plb
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.100 3.840 3.620 ;
+        RECT 0.000 3.100 4.320 3.620 ;
     END
   END VDD
   PIN VSS
@@ -100,37 +116,15 @@ MACRO omtile_plb
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.260 3.840 0.260 ;
+        RECT 0.000 -0.260 4.320 0.260 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.210 1.215 0.470 1.375 ;
-      RECT 0.210 2.135 0.470 2.295 ;
-      RECT 0.260 1.375 0.420 1.685 ;
-      RECT 0.260 2.295 0.420 2.765 ;
-      RECT 0.420 2.605 1.670 2.765 ;
-      RECT 0.705 1.190 0.995 1.505 ;
-      RECT 0.705 2.110 0.995 2.425 ;
-      RECT 1.230 1.215 1.670 1.375 ;
-      RECT 1.230 2.135 1.490 2.295 ;
-      RECT 1.280 1.845 1.440 2.135 ;
-      RECT 2.170 1.215 2.610 1.375 ;
-      RECT 2.170 2.605 3.420 2.765 ;
-      RECT 2.350 2.135 2.610 2.295 ;
-      RECT 2.400 1.845 2.560 2.135 ;
-      RECT 2.845 1.190 3.135 1.505 ;
-      RECT 2.845 2.110 3.135 2.425 ;
-      RECT 3.370 1.215 3.630 1.375 ;
-      RECT 3.370 2.135 3.630 2.295 ;
-      RECT 3.420 1.375 3.580 1.685 ;
-      RECT 3.420 2.295 3.580 2.765 ;
-    LAYER Metal2 ;
-      RECT 1.580 0.000 1.780 3.360 ;
-      RECT 2.060 0.000 2.260 3.360 ;
-    LAYER Metal3 ;
-      RECT 0.000 1.160 3.840 1.360 ;
-      RECT 0.000 1.580 3.840 1.780 ;
+      RECT 0.815 1.280 1.105 1.595 ;
+      RECT 0.815 2.200 1.105 2.515 ;
+      RECT 3.215 1.280 3.505 1.595 ;
+      RECT 3.215 2.200 3.505 2.515 ;
   END
 END omtile_plb
 

@@ -41,10 +41,10 @@ module omtile_plb (A, Abar, B, Bbar, S, Sbar, O, Obar);
     // delays in ps at input slew 50 ps and load 5 fF, bilinear in the
     // Liberty cell_rise/cell_fall tables: typ from omtile_typ_1p20V_25C, max from omtile_slow_1p08V_125C;
     // min = typ (no fast corner yet).
-    (A => O) = (49.917:49.917:75.460, 45.234:45.234:64.776);
-    (B => O) = (50.143:50.143:75.808, 45.405:45.405:65.057);
-    (Abar => Obar) = (49.917:49.917:75.460, 45.234:45.234:64.776);
-    (Bbar => Obar) = (50.143:50.143:75.808, 45.405:45.405:65.057);
+    (A => O) = (49.715:49.715:75.115, 45.077:45.077:64.515);
+    (B => O) = (49.990:49.990:75.539, 45.284:45.284:64.856);
+    (Abar => Obar) = (49.715:49.715:75.115, 45.077:45.077:64.515);
+    (Bbar => Obar) = (49.990:49.990:75.539, 45.284:45.284:64.856);
   endspecify
 // specify: end
 

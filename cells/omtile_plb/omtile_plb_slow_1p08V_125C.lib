@@ -1,6 +1,6 @@
 /* omtile_plb, corner slow (mos_ss, 1.08 V, 125 C):
    Liberty view written by omtile.signoff.views from the characterisation results.
-   characterisation run: command python -m omtile.flow all, commit e6249d5, date 2026-12-17 08:34 UTC, where local
+   characterisation run: command python -m omtile.flow gds drc lvs pinaccess pex sim char views xcheck xor balance compare --build build/me, commit 0c75ee0+changes, date 2026-12-17 11:07 UTC, where local
    Units: time ns, capacitance pF, internal energy pJ, leakage nW.
    A pass-transistor cell: its energy comes from the drivers of its inputs, not from VDD.
    Internal energy = energy from all sources over the half cycle minus 0.5*C_load*VDD^2
@@ -46,31 +46,31 @@ library (omtile_slow_1p08V_125C) {
     index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
   }
   cell (omtile_plb) {
-    area : 12.9024;
-    cell_leakage_power : 0.243445;
+    area : 14.5152;
+    cell_leakage_power : 0.237146;
     pin (A) {
       direction : input;
-      capacitance : 0.0009055;
+      capacitance : 0.0009089;
     }
     pin (Abar) {
       direction : input;
-      capacitance : 0.0009055;
+      capacitance : 0.0009089;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0012265;
+      capacitance : 0.0011751;
     }
     pin (Bbar) {
       direction : input;
-      capacitance : 0.0012265;
+      capacitance : 0.0011751;
     }
     pin (S) {
       direction : input;
-      capacitance : 0.0026003;
+      capacitance : 0.0026949;
     }
     pin (Sbar) {
       direction : input;
-      capacitance : 0.0026034;
+      capacitance : 0.0026635;
     }
     pin (O) {
       direction : output;
@@ -85,44 +85,44 @@ library (omtile_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.019829, 0.035742, 0.068333, 0.145018, 0.342676", \
-            "0.0261, 0.03963, 0.070042, 0.145084, 0.34178", \
-            "0.042489, 0.058496, 0.083586, 0.151487, 0.342646", \
-            "0.063692, 0.091258, 0.128719, 0.188797, 0.359733", \
-            "0.086538, 0.133431, 0.198127, 0.296512, 0.456789" \
+            "0.019469, 0.035378, 0.067969, 0.144655, 0.342314", \
+            "0.025786, 0.039289, 0.069684, 0.144721, 0.341418", \
+            "0.041995, 0.058152, 0.083262, 0.151136, 0.342285", \
+            "0.062851, 0.090676, 0.128323, 0.188485, 0.359383", \
+            "0.085191, 0.132447, 0.197454, 0.296078, 0.456481" \
           );
         }
         cell_fall (omtile_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.016588, 0.028163, 0.051739, 0.107111, 0.24964", \
-            "0.024596, 0.034867, 0.05729, 0.111805, 0.253827", \
-            "0.041201, 0.05553, 0.076004, 0.126689, 0.265867", \
-            "0.063424, 0.088718, 0.122633, 0.174221, 0.302383", \
-            "0.08936, 0.133644, 0.193471, 0.283182, 0.423245" \
+            "0.016316, 0.027884, 0.051458, 0.10683, 0.249359", \
+            "0.024358, 0.034608, 0.057019, 0.111527, 0.253547", \
+            "0.040786, 0.055241, 0.07576, 0.126422, 0.265591", \
+            "0.062693, 0.088225, 0.1223, 0.173985, 0.302119", \
+            "0.08812, 0.132778, 0.192893, 0.282815, 0.423013" \
           );
         }
         rise_transition (omtile_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.038681, 0.068941, 0.131237, 0.276612, 0.650438", \
-            "0.052967, 0.076899, 0.132336, 0.276611, 0.650438", \
-            "0.101113, 0.119762, 0.163528, 0.284418, 0.650438", \
-            "0.223543, 0.241199, 0.274396, 0.370885, 0.673719", \
-            "0.51752, 0.541457, 0.583037, 0.656921, 0.897888" \
+            "0.038198, 0.06841, 0.1307, 0.276075, 0.649901", \
+            "0.052556, 0.076477, 0.131835, 0.276075, 0.649901", \
+            "0.100779, 0.119386, 0.163129, 0.283949, 0.649901", \
+            "0.223101, 0.2409, 0.274041, 0.370498, 0.673259", \
+            "0.517084, 0.540969, 0.582675, 0.656579, 0.897504" \
           );
         }
         fall_transition (omtile_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.023025, 0.041193, 0.078182, 0.164487, 0.386417", \
-            "0.033978, 0.045033, 0.07827, 0.164487, 0.386417", \
-            "0.080861, 0.082558, 0.096943, 0.166384, 0.386418", \
-            "0.195903, 0.19949, 0.201085, 0.224095, 0.392788", \
-            "0.489224, 0.486488, 0.493635, 0.500163, 0.548043" \
+            "0.022734, 0.040876, 0.077863, 0.164168, 0.386099", \
+            "0.033947, 0.044838, 0.077966, 0.164169, 0.386099", \
+            "0.0809, 0.082586, 0.09683, 0.166101, 0.386099", \
+            "0.195865, 0.199494, 0.201146, 0.224033, 0.392513", \
+            "0.489397, 0.486504, 0.493613, 0.500248, 0.547991" \
           );
         }
       }
@@ -135,44 +135,44 @@ library (omtile_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.020188, 0.036076, 0.068652, 0.145326, 0.342979", \
-            "0.026489, 0.039992, 0.070378, 0.145402, 0.342087", \
-            "0.043089, 0.058929, 0.083953, 0.151826, 0.342964", \
-            "0.064674, 0.091958, 0.129211, 0.189168, 0.360072", \
-            "0.088017, 0.134568, 0.198931, 0.297046, 0.457161" \
+            "0.019904, 0.035783, 0.068355, 0.14503, 0.342682", \
+            "0.026262, 0.039728, 0.070093, 0.145108, 0.341791", \
+            "0.042731, 0.058679, 0.083709, 0.151547, 0.342671", \
+            "0.064056, 0.09153, 0.12892, 0.188935, 0.359795", \
+            "0.086995, 0.133833, 0.198433, 0.296726, 0.456932" \
           );
         }
         cell_fall (omtile_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.016883, 0.02846, 0.052037, 0.10741, 0.249939", \
-            "0.024875, 0.035147, 0.057577, 0.112099, 0.254123", \
-            "0.041633, 0.055848, 0.076276, 0.12697, 0.266157", \
-            "0.064154, 0.089223, 0.122986, 0.174488, 0.302662", \
-            "0.090556, 0.134502, 0.194053, 0.283563, 0.423511" \
+            "0.016675, 0.028246, 0.05182, 0.107192, 0.249722", \
+            "0.024695, 0.034949, 0.057367, 0.111883, 0.253907", \
+            "0.041311, 0.055626, 0.076089, 0.126764, 0.265943", \
+            "0.063587, 0.088837, 0.122728, 0.174309, 0.302457", \
+            "0.089582, 0.133825, 0.193601, 0.283279, 0.423336" \
           );
         }
         rise_transition (omtile_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.038648, 0.068938, 0.131234, 0.276611, 0.650437", \
-            "0.053039, 0.076847, 0.132302, 0.276611, 0.650438", \
-            "0.101303, 0.119878, 0.163511, 0.284352, 0.650437", \
-            "0.223814, 0.241393, 0.27454, 0.370896, 0.673646", \
-            "0.517771, 0.54174, 0.583267, 0.657079, 0.897907" \
+            "0.038157, 0.068401, 0.130699, 0.276075, 0.649901", \
+            "0.052657, 0.076414, 0.131794, 0.276075, 0.649901", \
+            "0.101011, 0.119528, 0.163111, 0.28387, 0.649901", \
+            "0.223432, 0.241137, 0.274215, 0.370512, 0.673171", \
+            "0.517386, 0.541314, 0.582955, 0.656773, 0.897529" \
           );
         }
         fall_transition (omtile_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.022978, 0.041195, 0.078181, 0.164487, 0.386418", \
-            "0.033629, 0.044865, 0.078262, 0.164487, 0.386417", \
-            "0.08063, 0.082204, 0.096661, 0.166329, 0.386417", \
-            "0.195774, 0.199304, 0.200765, 0.223759, 0.392724", \
-            "0.489029, 0.486339, 0.493481, 0.499863, 0.547686" \
+            "0.022686, 0.040874, 0.077864, 0.164169, 0.386099", \
+            "0.033525, 0.044628, 0.077949, 0.164169, 0.386099", \
+            "0.080624, 0.08216, 0.096487, 0.166036, 0.386099", \
+            "0.195712, 0.19927, 0.20076, 0.223622, 0.392435", \
+            "0.489161, 0.486321, 0.493425, 0.499885, 0.547558" \
           );
         }
       }
@@ -183,22 +183,22 @@ library (omtile_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.0008935, 0.00171634, 0.00342568, 0.0074785, 0.0165932", \
-            "0.000692752, 0.00140113, 0.00297901, 0.0069049, 0.0158495", \
-            "0.000497867, 0.0010458, 0.00236171, 0.0059107, 0.0142329", \
-            "0.0003292, 0.00070687, 0.0017082, 0.0046193, 0.0110884", \
-            "0.000221204, 0.0004192, 0.00106168, 0.0030306, 0.0029724" \
+            "0.00086282, 0.00168401, 0.00339229, 0.0074445, 0.0165653", \
+            "0.000666067, 0.0013719, 0.00294761, 0.0068719, 0.0158223", \
+            "0.000475362, 0.00102057, 0.00233368, 0.00588, 0.0142077", \
+            "0.000310972, 0.00068561, 0.00168405, 0.004592, 0.011068", \
+            "0.000206535, 0.00040229, 0.00104164, 0.0030096, 0.0029646" \
           );
         }
         fall_power (omtile_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.000116165, -0.000784204, -0.002552, -0.00664536, -0.0157972", \
-            "-7.4534e-05, -0.00104472, -0.00287923, -0.00702772, -0.0161367", \
-            "-0.000313669, -0.00142416, -0.00343818, -0.00779066, -0.0168377", \
-            "-0.000515045, -0.00185887, -0.00419374, -0.00901222, -0.0177908", \
-            "-0.000624695, -0.00217625, -0.00501174, -0.0104995, -0.0157507" \
+            "0.000107052, -0.000794458, -0.00256295, -0.00665674, -0.0158151", \
+            "-8.0485e-05, -0.00105285, -0.00288893, -0.0070385, -0.0161547", \
+            "-0.000314994, -0.00142873, -0.00344537, -0.00780002, -0.0168559", \
+            "-0.000510502, -0.00185831, -0.00419714, -0.00901899, -0.0178102", \
+            "-0.000616464, -0.00217026, -0.00500943, -0.0105046, -0.0157761" \
           );
         }
       }
@@ -209,22 +209,22 @@ library (omtile_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.00104565, 0.00187174, 0.00358368, 0.0076384, 0.01675", \
-            "0.00083796, 0.00154991, 0.00313156, 0.007061, 0.0160037", \
-            "0.000637827, 0.00118886, 0.00250837, 0.0060618, 0.0143831", \
-            "0.000464567, 0.0008453, 0.00184985, 0.0047648, 0.011231", \
-            "0.000353243, 0.00055324, 0.00119875, 0.0031697, 0.0030947" \
+            "0.00095835, 0.00178355, 0.00349502, 0.0075495, 0.0166669", \
+            "0.00075348, 0.00146369, 0.00304402, 0.0069726, 0.0159211", \
+            "0.000556515, 0.00110553, 0.00242304, 0.0059747, 0.0143017", \
+            "0.000386595, 0.000765, 0.00176737, 0.0046801, 0.0111531", \
+            "0.00027818, 0.00047637, 0.00111941, 0.0030901, 0.003026" \
           );
         }
         fall_power (omtile_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "1.251e-05, -0.000885247, -0.00265116, -0.00674323, -0.0158902", \
-            "-0.000184933, -0.0011514, -0.00298256, -0.00712832, -0.0162311", \
-            "-0.000430731, -0.00153707, -0.00354696, -0.00789521, -0.0169337", \
-            "-0.00063809, -0.00197815, -0.00430845, -0.00912202, -0.0178878", \
-            "-0.000751121, -0.00230069, -0.00513284, -0.0106137, -0.015838" \
+            "6.9205e-05, -0.000829063, -0.00259522, -0.00668743, -0.0158402", \
+            "-0.000126231, -0.00109401, -0.00292599, -0.00707222, -0.0161812", \
+            "-0.000368733, -0.00147736, -0.00348895, -0.00783844, -0.0168842", \
+            "-0.000571423, -0.00191465, -0.00424789, -0.00906377, -0.0178399", \
+            "-0.000681421, -0.0022328, -0.00506791, -0.0105548, -0.0157952" \
           );
         }
       }
@@ -242,44 +242,44 @@ library (omtile_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.019829, 0.035742, 0.068333, 0.145018, 0.342676", \
-            "0.0261, 0.03963, 0.070042, 0.145084, 0.34178", \
-            "0.042489, 0.058496, 0.083586, 0.151487, 0.342646", \
-            "0.063692, 0.091258, 0.128719, 0.188797, 0.359733", \
-            "0.086538, 0.133431, 0.198127, 0.296512, 0.456789" \
+            "0.019469, 0.035378, 0.067969, 0.144655, 0.342314", \
+            "0.025786, 0.039289, 0.069684, 0.144721, 0.341418", \
+            "0.041995, 0.058152, 0.083262, 0.151136, 0.342285", \
+            "0.062851, 0.090676, 0.128323, 0.188485, 0.359383", \
+            "0.085191, 0.132447, 0.197454, 0.296078, 0.456481" \
           );
         }
         cell_fall (omtile_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.016588, 0.028163, 0.051739, 0.107111, 0.24964", \
-            "0.024596, 0.034867, 0.05729, 0.111805, 0.253827", \
-            "0.041201, 0.05553, 0.076004, 0.126689, 0.265867", \
-            "0.063424, 0.088718, 0.122633, 0.174221, 0.302383", \
-            "0.08936, 0.133644, 0.193471, 0.283182, 0.423245" \
+            "0.016316, 0.027884, 0.051458, 0.10683, 0.249359", \
+            "0.024358, 0.034608, 0.057019, 0.111527, 0.253547", \
+            "0.040786, 0.055241, 0.07576, 0.126422, 0.265591", \
+            "0.062693, 0.088225, 0.1223, 0.173985, 0.302119", \
+            "0.08812, 0.132778, 0.192893, 0.282815, 0.423013" \
           );
         }
         rise_transition (omtile_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.038681, 0.068941, 0.131237, 0.276612, 0.650438", \
-            "0.052967, 0.076899, 0.132336, 0.276611, 0.650438", \
-            "0.101113, 0.119762, 0.163528, 0.284418, 0.650438", \
-            "0.223543, 0.241199, 0.274396, 0.370885, 0.673719", \
-            "0.51752, 0.541457, 0.583037, 0.656921, 0.897888" \
+            "0.038198, 0.06841, 0.1307, 0.276075, 0.649901", \
+            "0.052556, 0.076477, 0.131835, 0.276075, 0.649901", \
+            "0.100779, 0.119386, 0.163129, 0.283949, 0.649901", \
+            "0.223101, 0.2409, 0.274041, 0.370498, 0.673259", \
+            "0.517084, 0.540969, 0.582675, 0.656579, 0.897504" \
           );
         }
         fall_transition (omtile_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.023025, 0.041193, 0.078182, 0.164487, 0.386417", \
-            "0.033978, 0.045033, 0.07827, 0.164487, 0.386417", \
-            "0.080861, 0.082558, 0.096943, 0.166384, 0.386418", \
-            "0.195903, 0.19949, 0.201085, 0.224095, 0.392788", \
-            "0.489224, 0.486488, 0.493635, 0.500163, 0.548043" \
+            "0.022734, 0.040876, 0.077863, 0.164168, 0.386099", \
+            "0.033947, 0.044838, 0.077966, 0.164169, 0.386099", \
+            "0.0809, 0.082586, 0.09683, 0.166101, 0.386099", \
+            "0.195865, 0.199494, 0.201146, 0.224033, 0.392513", \
+            "0.489397, 0.486504, 0.493613, 0.500248, 0.547991" \
           );
         }
       }
@@ -292,44 +292,44 @@ library (omtile_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.020188, 0.036076, 0.068652, 0.145326, 0.342979", \
-            "0.026489, 0.039992, 0.070378, 0.145402, 0.342087", \
-            "0.043089, 0.058929, 0.083953, 0.151826, 0.342964", \
-            "0.064674, 0.091958, 0.129211, 0.189168, 0.360072", \
-            "0.088017, 0.134568, 0.198931, 0.297046, 0.457161" \
+            "0.019904, 0.035783, 0.068355, 0.14503, 0.342682", \
+            "0.026262, 0.039728, 0.070093, 0.145108, 0.341791", \
+            "0.042731, 0.058679, 0.083709, 0.151547, 0.342671", \
+            "0.064056, 0.09153, 0.12892, 0.188935, 0.359795", \
+            "0.086995, 0.133833, 0.198433, 0.296726, 0.456932" \
           );
         }
         cell_fall (omtile_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.016883, 0.02846, 0.052037, 0.10741, 0.249939", \
-            "0.024875, 0.035147, 0.057577, 0.112099, 0.254123", \
-            "0.041633, 0.055848, 0.076276, 0.12697, 0.266157", \
-            "0.064154, 0.089223, 0.122986, 0.174488, 0.302662", \
-            "0.090556, 0.134502, 0.194053, 0.283563, 0.423511" \
+            "0.016675, 0.028246, 0.05182, 0.107192, 0.249722", \
+            "0.024695, 0.034949, 0.057367, 0.111883, 0.253907", \
+            "0.041311, 0.055626, 0.076089, 0.126764, 0.265943", \
+            "0.063587, 0.088837, 0.122728, 0.174309, 0.302457", \
+            "0.089582, 0.133825, 0.193601, 0.283279, 0.423336" \
           );
         }
         rise_transition (omtile_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.038648, 0.068938, 0.131234, 0.276611, 0.650437", \
-            "0.053039, 0.076847, 0.132302, 0.276611, 0.650438", \
-            "0.101303, 0.119878, 0.163511, 0.284352, 0.650437", \
-            "0.223814, 0.241393, 0.27454, 0.370896, 0.673646", \
-            "0.517771, 0.54174, 0.583267, 0.657079, 0.897907" \
+            "0.038157, 0.068401, 0.130699, 0.276075, 0.649901", \
+            "0.052657, 0.076414, 0.131794, 0.276075, 0.649901", \
+            "0.101011, 0.119528, 0.163111, 0.28387, 0.649901", \
+            "0.223432, 0.241137, 0.274215, 0.370512, 0.673171", \
+            "0.517386, 0.541314, 0.582955, 0.656773, 0.897529" \
           );
         }
         fall_transition (omtile_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.022978, 0.041195, 0.078181, 0.164487, 0.386418", \
-            "0.033629, 0.044865, 0.078262, 0.164487, 0.386417", \
-            "0.08063, 0.082204, 0.096661, 0.166329, 0.386417", \
-            "0.195774, 0.199304, 0.200765, 0.223759, 0.392724", \
-            "0.489029, 0.486339, 0.493481, 0.499863, 0.547686" \
+            "0.022686, 0.040874, 0.077864, 0.164169, 0.386099", \
+            "0.033525, 0.044628, 0.077949, 0.164169, 0.386099", \
+            "0.080624, 0.08216, 0.096487, 0.166036, 0.386099", \
+            "0.195712, 0.19927, 0.20076, 0.223622, 0.392435", \
+            "0.489161, 0.486321, 0.493425, 0.499885, 0.547558" \
           );
         }
       }
@@ -340,22 +340,22 @@ library (omtile_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.0008935, 0.00171634, 0.00342568, 0.0074785, 0.0165932", \
-            "0.000692752, 0.00140113, 0.00297901, 0.0069049, 0.0158495", \
-            "0.000497867, 0.0010458, 0.00236171, 0.0059107, 0.0142329", \
-            "0.0003292, 0.00070687, 0.0017082, 0.0046193, 0.0110884", \
-            "0.000221204, 0.0004192, 0.00106168, 0.0030306, 0.0029724" \
+            "0.00086282, 0.00168401, 0.00339229, 0.0074445, 0.0165653", \
+            "0.000666067, 0.0013719, 0.00294761, 0.0068719, 0.0158223", \
+            "0.000475362, 0.00102057, 0.00233368, 0.00588, 0.0142077", \
+            "0.000310972, 0.00068561, 0.00168405, 0.004592, 0.011068", \
+            "0.000206535, 0.00040229, 0.00104164, 0.0030096, 0.0029646" \
           );
         }
         fall_power (omtile_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.000116165, -0.000784204, -0.002552, -0.00664536, -0.0157972", \
-            "-7.4534e-05, -0.00104472, -0.00287923, -0.00702772, -0.0161367", \
-            "-0.000313669, -0.00142416, -0.00343818, -0.00779066, -0.0168377", \
-            "-0.000515045, -0.00185887, -0.00419374, -0.00901222, -0.0177908", \
-            "-0.000624695, -0.00217625, -0.00501174, -0.0104995, -0.0157507" \
+            "0.000107052, -0.000794458, -0.00256295, -0.00665674, -0.0158151", \
+            "-8.0485e-05, -0.00105285, -0.00288893, -0.0070385, -0.0161547", \
+            "-0.000314994, -0.00142873, -0.00344537, -0.00780002, -0.0168559", \
+            "-0.000510502, -0.00185831, -0.00419714, -0.00901899, -0.0178102", \
+            "-0.000616464, -0.00217026, -0.00500943, -0.0105046, -0.0157761" \
           );
         }
       }
@@ -366,22 +366,22 @@ library (omtile_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.00104565, 0.00187174, 0.00358368, 0.0076384, 0.01675", \
-            "0.00083796, 0.00154991, 0.00313156, 0.007061, 0.0160037", \
-            "0.000637827, 0.00118886, 0.00250837, 0.0060618, 0.0143831", \
-            "0.000464567, 0.0008453, 0.00184985, 0.0047648, 0.011231", \
-            "0.000353243, 0.00055324, 0.00119875, 0.0031697, 0.0030947" \
+            "0.00095835, 0.00178355, 0.00349502, 0.0075495, 0.0166669", \
+            "0.00075348, 0.00146369, 0.00304402, 0.0069726, 0.0159211", \
+            "0.000556515, 0.00110553, 0.00242304, 0.0059747, 0.0143017", \
+            "0.000386595, 0.000765, 0.00176737, 0.0046801, 0.0111531", \
+            "0.00027818, 0.00047637, 0.00111941, 0.0030901, 0.003026" \
           );
         }
         fall_power (omtile_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "1.251e-05, -0.000885247, -0.00265116, -0.00674323, -0.0158902", \
-            "-0.000184933, -0.0011514, -0.00298256, -0.00712832, -0.0162311", \
-            "-0.000430731, -0.00153707, -0.00354696, -0.00789521, -0.0169337", \
-            "-0.00063809, -0.00197815, -0.00430845, -0.00912202, -0.0178878", \
-            "-0.000751121, -0.00230069, -0.00513284, -0.0106137, -0.015838" \
+            "6.9205e-05, -0.000829063, -0.00259522, -0.00668743, -0.0158402", \
+            "-0.000126231, -0.00109401, -0.00292599, -0.00707222, -0.0161812", \
+            "-0.000368733, -0.00147736, -0.00348895, -0.00783844, -0.0168842", \
+            "-0.000571423, -0.00191465, -0.00424789, -0.00906377, -0.0178399", \
+            "-0.000681421, -0.0022328, -0.00506791, -0.0105548, -0.0157952" \
           );
         }
       }

@@ -1,6 +1,6 @@
 /* omtile_plb, corner typ (mos_tt, 1.2 V, 25 C):
    Liberty view written by omtile.signoff.views from the characterisation results.
-   characterisation run: command python -m omtile.flow all, commit e6249d5, date 2026-12-17 08:34 UTC, where local
+   characterisation run: command python -m omtile.flow gds drc lvs pinaccess pex sim char views xcheck xor balance compare --build build/me, commit 0c75ee0+changes, date 2026-12-17 11:07 UTC, where local
    Units: time ns, capacitance pF, internal energy pJ, leakage nW.
    A pass-transistor cell: its energy comes from the drivers of its inputs, not from VDD.
    Internal energy = energy from all sources over the half cycle minus 0.5*C_load*VDD^2
@@ -46,31 +46,31 @@ library (omtile_typ_1p20V_25C) {
     index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
   }
   cell (omtile_plb) {
-    area : 12.9024;
-    cell_leakage_power : 0.041224;
+    area : 14.5152;
+    cell_leakage_power : 0.033451;
     pin (A) {
       direction : input;
-      capacitance : 0.0008791;
+      capacitance : 0.0008824;
     }
     pin (Abar) {
       direction : input;
-      capacitance : 0.0008791;
+      capacitance : 0.0008824;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0012;
+      capacitance : 0.0011487;
     }
     pin (Bbar) {
       direction : input;
-      capacitance : 0.0012;
+      capacitance : 0.0011487;
     }
     pin (S) {
       direction : input;
-      capacitance : 0.0026768;
+      capacitance : 0.0027714;
     }
     pin (Sbar) {
       direction : input;
-      capacitance : 0.0026799;
+      capacitance : 0.00274;
     }
     pin (O) {
       direction : output;
@@ -85,44 +85,44 @@ library (omtile_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.012434, 0.021412, 0.040389, 0.085604, 0.202585", \
-            "0.019025, 0.0268, 0.043226, 0.086212, 0.201785", \
-            "0.028427, 0.04154, 0.059953, 0.09592, 0.204287", \
-            "0.037366, 0.058666, 0.089167, 0.137257, 0.229605", \
-            "0.043374, 0.073801, 0.122335, 0.201844, 0.332576" \
+            "0.012229, 0.021199, 0.040173, 0.085389, 0.20237", \
+            "0.018788, 0.026611, 0.043021, 0.085998, 0.20157", \
+            "0.028037, 0.041258, 0.059755, 0.095721, 0.204074", \
+            "0.036767, 0.058214, 0.088843, 0.13704, 0.229407", \
+            "0.042613, 0.073137, 0.12182, 0.201493, 0.332353" \
           );
         }
         cell_fall (omtile_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.011127, 0.01766, 0.031245, 0.06341, 0.146482", \
-            "0.018482, 0.025136, 0.037415, 0.068498, 0.150894", \
-            "0.028691, 0.040656, 0.056963, 0.085164, 0.164037", \
-            "0.039353, 0.059642, 0.087848, 0.130928, 0.205007", \
-            "0.047234, 0.078544, 0.125589, 0.199785, 0.317571" \
+            "0.010973, 0.017501, 0.031082, 0.063245, 0.146318", \
+            "0.018292, 0.024992, 0.037261, 0.068338, 0.15073", \
+            "0.028351, 0.040419, 0.0568, 0.085015, 0.163877", \
+            "0.038799, 0.059245, 0.087575, 0.13075, 0.204859", \
+            "0.046451, 0.077911, 0.125131, 0.199485, 0.317387" \
           );
         }
         rise_transition (omtile_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.025987, 0.043041, 0.080765, 0.170281, 0.400483", \
-            "0.04288, 0.056297, 0.08705, 0.17046, 0.400483", \
-            "0.093388, 0.103021, 0.127116, 0.1944, 0.402141", \
-            "0.211933, 0.224962, 0.244992, 0.296918, 0.465561", \
-            "0.509165, 0.519898, 0.546417, 0.598403, 0.726318" \
+            "0.025714, 0.042733, 0.080432, 0.169952, 0.400152", \
+            "0.042646, 0.056038, 0.086775, 0.170136, 0.400153", \
+            "0.093171, 0.102806, 0.126871, 0.194136, 0.401825", \
+            "0.211661, 0.224713, 0.244804, 0.296681, 0.4653", \
+            "0.508975, 0.519648, 0.546147, 0.59821, 0.726085" \
           );
         }
         fall_transition (omtile_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.014897, 0.024348, 0.045907, 0.096556, 0.226794", \
-            "0.03017, 0.03348, 0.048457, 0.096555, 0.226794", \
-            "0.077647, 0.0785, 0.080907, 0.108172, 0.226796", \
-            "0.193367, 0.192376, 0.194532, 0.197002, 0.259171", \
-            "0.492299, 0.48644, 0.480134, 0.483847, 0.48899" \
+            "0.014794, 0.024179, 0.045718, 0.096368, 0.226607", \
+            "0.030198, 0.033434, 0.048323, 0.096368, 0.226607", \
+            "0.077652, 0.078536, 0.080912, 0.10806, 0.226609", \
+            "0.193461, 0.192388, 0.194553, 0.197026, 0.259066", \
+            "0.49244, 0.486565, 0.480178, 0.48386, 0.48902" \
           );
         }
       }
@@ -135,44 +135,44 @@ library (omtile_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.012656, 0.021618, 0.040583, 0.08579, 0.202767", \
-            "0.019312, 0.027032, 0.043437, 0.086408, 0.201971", \
-            "0.028887, 0.041882, 0.060203, 0.096136, 0.204484", \
-            "0.038021, 0.05919, 0.089551, 0.137526, 0.229822", \
-            "0.044128, 0.074507, 0.122918, 0.202262, 0.332852" \
+            "0.012502, 0.02145, 0.040409, 0.085615, 0.202591", \
+            "0.019146, 0.026894, 0.043278, 0.086236, 0.201796", \
+            "0.028596, 0.041674, 0.060059, 0.095983, 0.204314", \
+            "0.037564, 0.058849, 0.089313, 0.137367, 0.229671", \
+            "0.043526, 0.073994, 0.122529, 0.202001, 0.332689" \
           );
         }
         cell_fall (omtile_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.011298, 0.017832, 0.031421, 0.063587, 0.146661", \
-            "0.018685, 0.025302, 0.037581, 0.068671, 0.151069", \
-            "0.02902, 0.040896, 0.057141, 0.085328, 0.164208", \
-            "0.039869, 0.060025, 0.08812, 0.131119, 0.205169", \
-            "0.047919, 0.079125, 0.126025, 0.200079, 0.317766" \
+            "0.011182, 0.01771, 0.031295, 0.06346, 0.146533", \
+            "0.018538, 0.025195, 0.037463, 0.068546, 0.150943", \
+            "0.028758, 0.040712, 0.057016, 0.085213, 0.164084", \
+            "0.039431, 0.05971, 0.087904, 0.130981, 0.205056", \
+            "0.047286, 0.078617, 0.125661, 0.199842, 0.317623" \
           );
         }
         rise_transition (omtile_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.025999, 0.043026, 0.080762, 0.170282, 0.400483", \
-            "0.042991, 0.056342, 0.08703, 0.170455, 0.400483", \
-            "0.093535, 0.103141, 0.127189, 0.194389, 0.402129", \
-            "0.212098, 0.225123, 0.245116, 0.297003, 0.465553", \
-            "0.509299, 0.52005, 0.546584, 0.598535, 0.726407" \
+            "0.025725, 0.042719, 0.080432, 0.169951, 0.400152", \
+            "0.042773, 0.056097, 0.08675, 0.17013, 0.400152", \
+            "0.09335, 0.102955, 0.126962, 0.194123, 0.40181", \
+            "0.211859, 0.224908, 0.244957, 0.296786, 0.465291", \
+            "0.509137, 0.519832, 0.54635, 0.598371, 0.726193" \
           );
         }
         fall_transition (omtile_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.014777, 0.024329, 0.045909, 0.096556, 0.226794", \
-            "0.029992, 0.0333, 0.048393, 0.096554, 0.226794", \
-            "0.077545, 0.078341, 0.080697, 0.108071, 0.226795", \
-            "0.193244, 0.192274, 0.194398, 0.196792, 0.259059", \
-            "0.492169, 0.486311, 0.480022, 0.483725, 0.488781" \
+            "0.014654, 0.024149, 0.04572, 0.096368, 0.226607", \
+            "0.029973, 0.033219, 0.048236, 0.096368, 0.226607", \
+            "0.077526, 0.078346, 0.080657, 0.107936, 0.226608", \
+            "0.193312, 0.192265, 0.194391, 0.196772, 0.25893", \
+            "0.492283, 0.486408, 0.480043, 0.483713, 0.488767" \
           );
         }
       }
@@ -183,22 +183,22 @@ library (omtile_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.00097694, 0.00193892, 0.00399754, 0.0089604, 0.0217421", \
-            "0.00069901, 0.00146327, 0.00325254, 0.0079077, 0.0204239", \
-            "0.000458599, 0.00099789, 0.00237828, 0.0063238, 0.0178937", \
-            "0.000294568, 0.00060223, 0.00154641, 0.0045556, 0.0140998", \
-            "0.000212834, 0.00035122, 0.0008433, 0.00279, 0.0075266" \
+            "0.00094127, 0.00190051, 0.00395717, 0.0089188, 0.0217007", \
+            "0.00066915, 0.0014299, 0.00321582, 0.0078681, 0.0203835", \
+            "0.000434345, 0.00096996, 0.00234665, 0.0062881, 0.0178557", \
+            "0.000275382, 0.00057971, 0.00151992, 0.0045249, 0.0140665", \
+            "0.000196526, 0.0003332, 0.00082228, 0.0027648, 0.0075066" \
           );
         }
         fall_power (omtile_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "6.0264e-05, -0.00107604, -0.00327867, -0.00834828, -0.0211942", \
-            "-0.000244047, -0.00151675, -0.00386553, -0.00906974, -0.0219978", \
-            "-0.000554799, -0.00209037, -0.0047723, -0.0104052, -0.0237081", \
-            "-0.000731451, -0.00257623, -0.00585136, -0.0123505, -0.0266364", \
-            "-0.000814406, -0.002835, -0.00665744, -0.0146199, -0.0289497" \
+            "5.0385e-05, -0.00108788, -0.00329174, -0.00836209, -0.0212093", \
+            "-0.000248667, -0.00152483, -0.00387628, -0.00908237, -0.0220124", \
+            "-0.000551647, -0.0020926, -0.0047788, -0.0104152, -0.0237217", \
+            "-0.00072242, -0.00257079, -0.00585142, -0.0123561, -0.0266483", \
+            "-0.000802453, -0.00282478, -0.0066503, -0.0146188, -0.0289654" \
           );
         }
       }
@@ -209,22 +209,22 @@ library (omtile_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.00116104, 0.00212761, 0.00419037, 0.0091565, 0.0219398", \
-            "0.00087444, 0.00164296, 0.00343715, 0.0080977, 0.0206179", \
-            "0.000627552, 0.00117074, 0.00255539, 0.0065064, 0.0180821", \
-            "0.000458565, 0.00076928, 0.00171752, 0.0047315, 0.0142806", \
-            "0.000374243, 0.00051411, 0.00100886, 0.0029599, 0.0076931" \
+            "0.00105467, 0.00201955, 0.00408129, 0.0090469, 0.0218308", \
+            "0.00077242, 0.0015384, 0.00333032, 0.0079892, 0.0205094", \
+            "0.000529879, 0.00107028, 0.00245218, 0.0064003, 0.0179749", \
+            "0.000364995, 0.00067304, 0.00161821, 0.004629, 0.0141767", \
+            "0.000283061, 0.00042153, 0.00091386, 0.0028616, 0.0075999" \
           );
         }
         fall_power (omtile_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "-7.0578e-05, -0.00120288, -0.00340241, -0.00846982, -0.0213141", \
-            "-0.000384498, -0.00165203, -0.00399589, -0.00919571, -0.0221203", \
-            "-0.000704343, -0.00223438, -0.00491055, -0.0105374, -0.0238343", \
-            "-0.000886511, -0.00272809, -0.00599797, -0.0124903, -0.0267679", \
-            "-0.000972093, -0.00299119, -0.00681093, -0.014768, -0.029081" \
+            "1.61e-07, -0.00113314, -0.0033332, -0.00840086, -0.0212461", \
+            "-0.000310197, -0.00158001, -0.00392542, -0.00912616, -0.022052", \
+            "-0.000624068, -0.00215824, -0.00483742, -0.0104665, -0.0237658", \
+            "-0.00080141, -0.00264589, -0.00592012, -0.0124165, -0.0266988", \
+            "-0.000884566, -0.00290508, -0.00672731, -0.0146892, -0.0290161" \
           );
         }
       }
@@ -242,44 +242,44 @@ library (omtile_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.012434, 0.021412, 0.040389, 0.085604, 0.202585", \
-            "0.019025, 0.0268, 0.043226, 0.086212, 0.201785", \
-            "0.028427, 0.04154, 0.059953, 0.09592, 0.204287", \
-            "0.037366, 0.058666, 0.089167, 0.137257, 0.229605", \
-            "0.043374, 0.073801, 0.122335, 0.201844, 0.332576" \
+            "0.012229, 0.021199, 0.040173, 0.085389, 0.20237", \
+            "0.018788, 0.026611, 0.043021, 0.085998, 0.20157", \
+            "0.028037, 0.041258, 0.059755, 0.095721, 0.204074", \
+            "0.036767, 0.058214, 0.088843, 0.13704, 0.229407", \
+            "0.042613, 0.073137, 0.12182, 0.201493, 0.332353" \
           );
         }
         cell_fall (omtile_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.011127, 0.01766, 0.031245, 0.06341, 0.146482", \
-            "0.018482, 0.025136, 0.037415, 0.068498, 0.150894", \
-            "0.028691, 0.040656, 0.056963, 0.085164, 0.164037", \
-            "0.039353, 0.059642, 0.087848, 0.130928, 0.205007", \
-            "0.047234, 0.078544, 0.125589, 0.199785, 0.317571" \
+            "0.010973, 0.017501, 0.031082, 0.063245, 0.146318", \
+            "0.018292, 0.024992, 0.037261, 0.068338, 0.15073", \
+            "0.028351, 0.040419, 0.0568, 0.085015, 0.163877", \
+            "0.038799, 0.059245, 0.087575, 0.13075, 0.204859", \
+            "0.046451, 0.077911, 0.125131, 0.199485, 0.317387" \
           );
         }
         rise_transition (omtile_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.025987, 0.043041, 0.080765, 0.170281, 0.400483", \
-            "0.04288, 0.056297, 0.08705, 0.17046, 0.400483", \
-            "0.093388, 0.103021, 0.127116, 0.1944, 0.402141", \
-            "0.211933, 0.224962, 0.244992, 0.296918, 0.465561", \
-            "0.509165, 0.519898, 0.546417, 0.598403, 0.726318" \
+            "0.025714, 0.042733, 0.080432, 0.169952, 0.400152", \
+            "0.042646, 0.056038, 0.086775, 0.170136, 0.400153", \
+            "0.093171, 0.102806, 0.126871, 0.194136, 0.401825", \
+            "0.211661, 0.224713, 0.244804, 0.296681, 0.4653", \
+            "0.508975, 0.519648, 0.546147, 0.59821, 0.726085" \
           );
         }
         fall_transition (omtile_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.014897, 0.024348, 0.045907, 0.096556, 0.226794", \
-            "0.03017, 0.03348, 0.048457, 0.096555, 0.226794", \
-            "0.077647, 0.0785, 0.080907, 0.108172, 0.226796", \
-            "0.193367, 0.192376, 0.194532, 0.197002, 0.259171", \
-            "0.492299, 0.48644, 0.480134, 0.483847, 0.48899" \
+            "0.014794, 0.024179, 0.045718, 0.096368, 0.226607", \
+            "0.030198, 0.033434, 0.048323, 0.096368, 0.226607", \
+            "0.077652, 0.078536, 0.080912, 0.10806, 0.226609", \
+            "0.193461, 0.192388, 0.194553, 0.197026, 0.259066", \
+            "0.49244, 0.486565, 0.480178, 0.48386, 0.48902" \
           );
         }
       }
@@ -292,44 +292,44 @@ library (omtile_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.012656, 0.021618, 0.040583, 0.08579, 0.202767", \
-            "0.019312, 0.027032, 0.043437, 0.086408, 0.201971", \
-            "0.028887, 0.041882, 0.060203, 0.096136, 0.204484", \
-            "0.038021, 0.05919, 0.089551, 0.137526, 0.229822", \
-            "0.044128, 0.074507, 0.122918, 0.202262, 0.332852" \
+            "0.012502, 0.02145, 0.040409, 0.085615, 0.202591", \
+            "0.019146, 0.026894, 0.043278, 0.086236, 0.201796", \
+            "0.028596, 0.041674, 0.060059, 0.095983, 0.204314", \
+            "0.037564, 0.058849, 0.089313, 0.137367, 0.229671", \
+            "0.043526, 0.073994, 0.122529, 0.202001, 0.332689" \
           );
         }
         cell_fall (omtile_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.011298, 0.017832, 0.031421, 0.063587, 0.146661", \
-            "0.018685, 0.025302, 0.037581, 0.068671, 0.151069", \
-            "0.02902, 0.040896, 0.057141, 0.085328, 0.164208", \
-            "0.039869, 0.060025, 0.08812, 0.131119, 0.205169", \
-            "0.047919, 0.079125, 0.126025, 0.200079, 0.317766" \
+            "0.011182, 0.01771, 0.031295, 0.06346, 0.146533", \
+            "0.018538, 0.025195, 0.037463, 0.068546, 0.150943", \
+            "0.028758, 0.040712, 0.057016, 0.085213, 0.164084", \
+            "0.039431, 0.05971, 0.087904, 0.130981, 0.205056", \
+            "0.047286, 0.078617, 0.125661, 0.199842, 0.317623" \
           );
         }
         rise_transition (omtile_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.025999, 0.043026, 0.080762, 0.170282, 0.400483", \
-            "0.042991, 0.056342, 0.08703, 0.170455, 0.400483", \
-            "0.093535, 0.103141, 0.127189, 0.194389, 0.402129", \
-            "0.212098, 0.225123, 0.245116, 0.297003, 0.465553", \
-            "0.509299, 0.52005, 0.546584, 0.598535, 0.726407" \
+            "0.025725, 0.042719, 0.080432, 0.169951, 0.400152", \
+            "0.042773, 0.056097, 0.08675, 0.17013, 0.400152", \
+            "0.09335, 0.102955, 0.126962, 0.194123, 0.40181", \
+            "0.211859, 0.224908, 0.244957, 0.296786, 0.465291", \
+            "0.509137, 0.519832, 0.54635, 0.598371, 0.726193" \
           );
         }
         fall_transition (omtile_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.014777, 0.024329, 0.045909, 0.096556, 0.226794", \
-            "0.029992, 0.0333, 0.048393, 0.096554, 0.226794", \
-            "0.077545, 0.078341, 0.080697, 0.108071, 0.226795", \
-            "0.193244, 0.192274, 0.194398, 0.196792, 0.259059", \
-            "0.492169, 0.486311, 0.480022, 0.483725, 0.488781" \
+            "0.014654, 0.024149, 0.04572, 0.096368, 0.226607", \
+            "0.029973, 0.033219, 0.048236, 0.096368, 0.226607", \
+            "0.077526, 0.078346, 0.080657, 0.107936, 0.226608", \
+            "0.193312, 0.192265, 0.194391, 0.196772, 0.25893", \
+            "0.492283, 0.486408, 0.480043, 0.483713, 0.488767" \
           );
         }
       }
@@ -340,22 +340,22 @@ library (omtile_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.00097694, 0.00193892, 0.00399754, 0.0089604, 0.0217421", \
-            "0.00069901, 0.00146327, 0.00325254, 0.0079077, 0.0204239", \
-            "0.000458599, 0.00099789, 0.00237828, 0.0063238, 0.0178937", \
-            "0.000294568, 0.00060223, 0.00154641, 0.0045556, 0.0140998", \
-            "0.000212834, 0.00035122, 0.0008433, 0.00279, 0.0075266" \
+            "0.00094127, 0.00190051, 0.00395717, 0.0089188, 0.0217007", \
+            "0.00066915, 0.0014299, 0.00321582, 0.0078681, 0.0203835", \
+            "0.000434345, 0.00096996, 0.00234665, 0.0062881, 0.0178557", \
+            "0.000275382, 0.00057971, 0.00151992, 0.0045249, 0.0140665", \
+            "0.000196526, 0.0003332, 0.00082228, 0.0027648, 0.0075066" \
           );
         }
         fall_power (omtile_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "6.0264e-05, -0.00107604, -0.00327867, -0.00834828, -0.0211942", \
-            "-0.000244047, -0.00151675, -0.00386553, -0.00906974, -0.0219978", \
-            "-0.000554799, -0.00209037, -0.0047723, -0.0104052, -0.0237081", \
-            "-0.000731451, -0.00257623, -0.00585136, -0.0123505, -0.0266364", \
-            "-0.000814406, -0.002835, -0.00665744, -0.0146199, -0.0289497" \
+            "5.0385e-05, -0.00108788, -0.00329174, -0.00836209, -0.0212093", \
+            "-0.000248667, -0.00152483, -0.00387628, -0.00908237, -0.0220124", \
+            "-0.000551647, -0.0020926, -0.0047788, -0.0104152, -0.0237217", \
+            "-0.00072242, -0.00257079, -0.00585142, -0.0123561, -0.0266483", \
+            "-0.000802453, -0.00282478, -0.0066503, -0.0146188, -0.0289654" \
           );
         }
       }
@@ -366,22 +366,22 @@ library (omtile_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.00116104, 0.00212761, 0.00419037, 0.0091565, 0.0219398", \
-            "0.00087444, 0.00164296, 0.00343715, 0.0080977, 0.0206179", \
-            "0.000627552, 0.00117074, 0.00255539, 0.0065064, 0.0180821", \
-            "0.000458565, 0.00076928, 0.00171752, 0.0047315, 0.0142806", \
-            "0.000374243, 0.00051411, 0.00100886, 0.0029599, 0.0076931" \
+            "0.00105467, 0.00201955, 0.00408129, 0.0090469, 0.0218308", \
+            "0.00077242, 0.0015384, 0.00333032, 0.0079892, 0.0205094", \
+            "0.000529879, 0.00107028, 0.00245218, 0.0064003, 0.0179749", \
+            "0.000364995, 0.00067304, 0.00161821, 0.004629, 0.0141767", \
+            "0.000283061, 0.00042153, 0.00091386, 0.0028616, 0.0075999" \
           );
         }
         fall_power (omtile_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "-7.0578e-05, -0.00120288, -0.00340241, -0.00846982, -0.0213141", \
-            "-0.000384498, -0.00165203, -0.00399589, -0.00919571, -0.0221203", \
-            "-0.000704343, -0.00223438, -0.00491055, -0.0105374, -0.0238343", \
-            "-0.000886511, -0.00272809, -0.00599797, -0.0124903, -0.0267679", \
-            "-0.000972093, -0.00299119, -0.00681093, -0.014768, -0.029081" \
+            "1.61e-07, -0.00113314, -0.0033332, -0.00840086, -0.0212461", \
+            "-0.000310197, -0.00158001, -0.00392542, -0.00912616, -0.022052", \
+            "-0.000624068, -0.00215824, -0.00483742, -0.0104665, -0.0237658", \
+            "-0.00080141, -0.00264589, -0.00592012, -0.0124165, -0.0266988", \
+            "-0.000884566, -0.00290508, -0.00672731, -0.0146892, -0.0290161" \
           );
         }
       }

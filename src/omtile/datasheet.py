@@ -60,10 +60,10 @@ def write(build: Path | None = None, out: Path | None = None) -> Path:
           f"| rows | odd rows mirrored in y, sharing rails, taps and NWell |" if t["rows_mirrored"] else "| rows | not mirrored |",
           f"| Metal1 rails | VSS at y = 0, VDD at y = pitch y, {t['rail_width']} um wide, centred on the edge |",
           f"| ptap1 / ntap1 | Activ strips {t['tap_height']} um tall inside the tile at the bottom / top edge, one contact per {t['track_grid']} um |",
-          f"| NWell | y = {t['nwell_y0']} um to the top edge (+NW.e), {t['nwell_x_overhang']} um past each side |",
-          f"| pSD | ptap1 strip (+pSD.c1) and y = {t['psd_pmos_y0']} .. {t['psd_pmos_y1']} um over the PMOS strip (pSD.i) |",
-          f"| Metal2 global pair | vertical, x = {t['m2_global_x'][0]} / {t['m2_global_x'][1]} um (true / complement, adjacent, full tile height), {t['global_width']} um wide |",
-          f"| Metal3 global pair | horizontal, y = {t['m3_global_y'][0]} / {t['m3_global_y'][1]} um (true / complement, adjacent, full tile width), {t['global_width']} um wide |",
+          f"| NWell | y = {geo.get('nwell_y0', '?')} um (NW.d above the NMOS strip) to the top edge (+NW.e), {t['nwell_x_overhang']} um past each side |",
+          f"| pSD | ptap1 strip (+pSD.c1) and y = {geo.get('psd_y', ['?', '?'])[0]} .. {geo.get('psd_y', ['?', '?'])[1]} um over the PMOS strip (pSD.i) |",
+          f"| Metal2 tracks | the kit's, pitch {t['m2_pitch']} um from x = 0: O / Obar on x = {geo.get('cols', ['?', '?'])[1]} / {t['pitch_x'] - geo.get('cols', [0, 0])[1]:.2f} um |",
+          "| dual-rail global pairs | not in a leaf (no floating metal): drawn by the array (the arrays issue) |",
           ""]
     if geo:
         def r3(v):
@@ -71,7 +71,8 @@ def write(build: Path | None = None, out: Path | None = None) -> Path:
         L += [f"Derived by the generator (run {_run(g)}): NMOS strip y = {r3(geo.get('nmos_y'))}, PMOS strip y = "
               f"{r3(geo.get('pmos_y'))}, columns x = {r3(geo.get('cols'))} (O half; the Obar half is its mirror image).", ""]
     L += ["## Sign-off", "", "| step | verdict | wall time | run |", "|---|---|---|---|"]
-    for step in ("gds", "drc", "lvs", "pex", "sim", "char", "views", "xcheck", "xor", "balance", "compare"):
+    from .flow import STEPS
+    for step in STEPS:
         d = _res(b, step)
         if d is None:
             L.append(f"| {step} | not run | | |")
@@ -81,6 +82,23 @@ def write(build: Path | None = None, out: Path | None = None) -> Path:
     L += ["## Figures", ""]
     if g:
         L += [f"- Area: {t['pitch_x']} x {t['pitch_y']} = {t['pitch_x'] * t['pitch_y']:.4f} um2 (run {_run(g)}).", ""]
+        L += ["Area history and reason: the tile of commit 3696ca3 was 3.84 x 3.36 = 12.90 um2, but",
+              "OpenROAD found no access point on six of its eight signal pins (0.16 um Metal1 strips, and",
+              "B/Bbar under the Metal2 global pair). The redrawn tile puts O and Obar on the kit's Metal2",
+              "tracks and makes every input strap as tall (or the B detours as wide) as a Via1 landing",
+              "(V1.a + 2 V1.c = 0.21 um). At 3.84 um the two mirrored B detours would need 2 x 0.21 um plus",
+              "M1.b between them where 0.05 um is left once O sits on its track, so the pitch is the next",
+              "multiple of 0.48 um, 4.32 um. The kit's sg13g2_mux2_1 (one single-rail mux) is 18.14 um2;",
+              "this tile holds two (O and Obar).", ""]
+    pa = _res(b, "pinaccess")
+    if pa:
+        L += [f"Pin access (OpenROAD, one instance on the cell's own site, kit sg13g2_tech.lef, pin_access +",
+              f"global_route + detailed_route on {'-'.join(s['signoff']['pin_access_layers'])}, one pin a run; "
+              f"run {_run(pa)}):", "",
+              "| pin | verdict | violations after detailed_route |", "|---|---|---|"]
+        for r in pa.get("pins", []):
+            L.append(f"| {r['pin']} | {r['verdict']} | {r['violations']} |")
+        L.append("")
     sm = _res(b, "sim")
     if sm:
         L += [f"Stated swing (spec): high rail >= {s['swing']['high_min']} VDD and low rail <= {s['swing']['low_max']} VDD "

@@ -22,8 +22,8 @@ from . import runinfo, spec
 from .signoff.kit import SignoffError
 
 ROOT = spec.ROOT
-STEPS = ["gds", "drc", "lvs", "pex", "sim", "char", "views", "xcheck", "xor", "balance", "compare"]
-GATES = ["drc", "lvs", "sim", "views", "xcheck", "xor", "balance"]   # compare is a report
+STEPS = ["gds", "drc", "lvs", "pinaccess", "pex", "sim", "char", "views", "xcheck", "xor", "balance", "compare"]
+GATES = ["drc", "lvs", "pinaccess", "sim", "views", "xcheck", "xor", "balance"]   # compare is a report
 
 
 class Flow:
@@ -93,6 +93,12 @@ class Flow:
                                   lambda: lvs.check_positional(gds, self.cdl, self.b / "lvs" / "array"))
         ok = r_cell["verdict"] == "pass" and r_arr["verdict"] == "pass"
         return {"verdict": "pass" if ok else "fail", "cell": r_cell, "array_4x4_positional": r_arr}
+
+    def step_pinaccess(self) -> dict:
+        from .signoff import pinaccess, views
+        d = self.b / "pinaccess"
+        lef = views.write_lef(self.need(self.gds, "gds"), self.cdl, d / f"{self.cell}.lef")
+        return pinaccess.check(self.cell, lef, d / "run")
 
     def step_pex(self) -> dict:
         from .signoff import pex

@@ -14,9 +14,10 @@ from .. import spec, tech
 from ..cells.common import DBU
 
 
-def _pin_shapes(layout: kdb.Layout, cell: kdb.Cell) -> dict[str, tuple[str, kdb.Box]]:
-    """pin name -> (metal, box of the pin shape carrying the label) inside the tile."""
-    out: dict[str, tuple[str, kdb.Box]] = {}
+def _pin_shapes(layout: kdb.Layout, cell: kdb.Cell) -> dict[str, tuple[str, kdb.Point]]:
+    """pin name -> (metal, point of its label) inside the tile, for labels that lie on a pin
+    shape of their metal (a pin shape may be any polygon: the whole metal of its net)."""
+    out: dict[str, tuple[str, kdb.Point]] = {}
     for metal in ("Metal1", "Metal2", "Metal3"):
         try:
             lp = layout.find_layer(*tech.layer(metal + ".pin"))
@@ -25,14 +26,11 @@ def _pin_shapes(layout: kdb.Layout, cell: kdb.Cell) -> dict[str, tuple[str, kdb.
             continue
         if lp is None or lt is None:
             continue
-        shapes = [s.box for s in cell.shapes(lp).each() if s.is_box()]
-        shapes += [s.polygon.bbox() for s in cell.shapes(lp).each() if s.is_polygon()]
+        shapes = kdb.Region(cell.shapes(lp))
         for t in cell.shapes(lt).each(kdb.Shapes.STexts):
             p = kdb.Point(t.text.x, t.text.y)
-            for b in shapes:
-                if b.contains(p):
-                    out[t.text.string] = (metal, b)
-                    break
+            if any(poly.inside(p) for poly in shapes.each()):
+                out[t.text.string] = (metal, p)
     return out
 
 
@@ -68,19 +66,19 @@ def build(tile_gds: Path, cell_name: str, rows: int, cols: int, out: Path,
             top.insert(kdb.CellInstArray(tile.cell_index(), tr))
             if not labels:
                 continue
-            for name, (metal, box) in pins.items():
+            for name, (metal, pt) in pins.items():
                 if name in ("VDD", "VSS"):
                     continue
                 lt = ly.layer(*tech.layer(metal + ".text"))
-                cx = tr * box.center()
+                cx = tr * pt
                 top.shapes(lt).insert(kdb.Text(f"{name}_{r}_{c}", kdb.Trans(cx.x, cx.y)))
     if labels:
         for name in ("VDD", "VSS"):
-            metal, box = pins[name]
+            metal, pt = pins[name]
             lt = ly.layer(*tech.layer(metal + ".text"))
             for r in range(rows):
                 tr = kdb.Trans(kdb.Trans.R0, 0, r * py) if r % 2 == 0 else kdb.Trans(kdb.Trans.M0, 0, (r + 1) * py)
-                cx = tr * box.center()
+                cx = tr * pt
                 top.shapes(lt).insert(kdb.Text(supply_net(name, r, rows), kdb.Trans(cx.x, cx.y)))
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))

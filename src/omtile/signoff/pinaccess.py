@@ -1,0 +1,151 @@
+"""Pin-access sign-off: OpenROAD's router must reach every signal pin of the cell.
+
+For each signal pin, one OpenROAD run (the set-up of the kit notes, "OpenROAD pin access of one
+cell"): the kit's sg13g2_tech.lef and the cell's LEF (written from the GDS by omtile.signoff.views),
+a one-instance Verilog top with that pin tied to a top-level port, a floorplan of the cell's own
+SITE with the instance in the middle of a die `pin_access_margin` tiles larger on each side,
+`make_tracks`, `place_pins` (Metal3 horizontal, Metal2 vertical), routing layers from the spec,
+then `pin_access`, `global_route` and `detailed_route`.
+
+A pin passes only when the run finishes (a marker printed after detailed_route is found), no
+line holds "[ERROR" (DRT-0073 "No access point" among them), and the last
+"Number of violations = N" line has N at most limits.pin_access_violations. A run that cannot
+start, times out or prints no violation count fails the pin, naming it.
+"""
+from __future__ import annotations
+
+import argparse
+import concurrent.futures as cf
+import re
+import shutil
+import sys
+from pathlib import Path
+
+from .. import spec, tech
+from .kit import SignoffError, need_tool, run
+
+DONE = "OMTILE_PIN_ACCESS_DONE"
+_VIOL = re.compile(r"Number of violations\s*=\s*(\d+)")
+
+
+def tech_lef() -> Path:
+    p = tech.stdcell_dir() / "lef" / f"{spec.load()['kit']['tech_lef']}"
+    if not p.exists():
+        raise SignoffError(f"kit technology LEF missing: {p}")
+    return p
+
+
+def signal_pins(cell: str) -> list[str]:
+    c = spec.cell(cell)
+    return [p for p in c["ports"] if c["directions"][p] in ("input", "output")]
+
+
+def site_of(lef: Path) -> str:
+    m = re.search(r"^\s*SITE\s+(\S+)\s*$", lef.read_text(), re.M)
+    if not m:
+        raise SignoffError(f"{lef.name}: no SITE definition")
+    return m.group(1)
+
+
+def script(cell: str, pin: str, cell_lef: Path, site: str) -> tuple[str, str]:
+    """(Verilog top, Tcl script) of one pin's run."""
+    s = spec.load()
+    t, so = s["template"], s["signoff"]
+    mx, my = so["pin_access_margin"]
+    W, H = t["pitch_x"], t["pitch_y"]
+    die = f"0 0 {W * (2 * mx + 1):.3f} {H * (2 * my + 1):.3f}"
+    core = f"{W * mx:.3f} {H * my:.3f} {W * (mx + 1):.3f} {H * (my + 1):.3f}"
+    verilog = (f"module top (p);\n  inout p;\n  {cell} u1 (.{pin}(p));\nendmodule\n")
+    lo, hi = so["pin_access_layers"]
+    tcl = f"""# pin access of {cell}/{pin}: written by omtile.signoff.pinaccess
+set_thread_count 1
+read_lef {tech_lef()}
+read_lef {cell_lef.resolve()}
+read_verilog top.v
+link_design top
+initialize_floorplan -site {site} -die_area {{{die}}} -core_area {{{core}}}
+make_tracks
+place_inst -name u1 -origin {{{W * mx:.3f} {H * my:.3f}}} -orient R0 -status FIRM
+place_pins -hor_layers Metal3 -ver_layers Metal2
+set_routing_layers -signal {lo}-{hi}
+pin_access
+global_route
+detailed_route -output_drc drc.rpt
+puts "{DONE}"
+exit
+"""
+    return verilog, tcl
+
+
+def judge(pin: str, text: str) -> dict:
+    """The verdict of one pin's run from OpenROAD's output."""
+    limit = spec.limits()["pin_access_violations"]
+    errors = [ln.strip() for ln in text.splitlines() if "[ERROR" in ln]
+    counts = [int(m.group(1)) for m in _VIOL.finditer(text)]
+    done = DONE in text
+    problems = []
+    problems += [f"pin {pin}: {e}" for e in errors]
+    if not done:
+        problems.append(f"pin {pin}: OpenROAD did not finish the detailed route")
+    if not counts:
+        if done:
+            problems.append(f"pin {pin}: detailed_route reported no violation count")
+    elif counts[-1] > limit:
+        problems.append(f"pin {pin}: {counts[-1]} routing violations > {limit}")
+    return {"pin": pin, "verdict": "pass" if not problems else "fail",
+            "violations": counts[-1] if counts else None, "problems": problems}
+
+
+def check_pin(cell: str, pin: str, cell_lef: Path, run_dir: Path) -> dict:
+    need_tool("openroad")
+    d = run_dir / pin
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    v, tcl = script(cell, pin, cell_lef, site_of(cell_lef))
+    (d / "top.v").write_text(v)
+    (d / "run.tcl").write_text(tcl)
+    code, secs = run(["openroad", "-no_init", "-exit", "run.tcl"], cwd=d, log=d / "openroad.out",
+                     timeout=spec.load()["signoff"]["tool_timeout_s"])
+    text = (d / "openroad.out").read_text(errors="replace")
+    r = judge(pin, text)
+    if code != 0 and r["verdict"] == "pass":
+        r["verdict"] = "fail"
+        r["problems"].append(f"pin {pin}: openroad exit code {code}")
+    r["seconds"] = round(secs, 1)
+    return r
+
+
+def check(cell: str, cell_lef: Path, run_dir: Path, pins: list[str] | None = None) -> dict:
+    if not cell_lef.exists():
+        raise SignoffError(f"cell LEF missing: {cell_lef}")
+    pins = pins or signal_pins(cell)
+    with cf.ThreadPoolExecutor(max_workers=max(1, min(len(pins), 8))) as ex:
+        res = list(ex.map(lambda p: check_pin(cell, p, cell_lef, run_dir), pins))
+    failed = [r["pin"] for r in res if r["verdict"] != "pass"]
+    return {"verdict": "pass" if not failed else "fail", "cell": cell, "pins": res,
+            "failed_pins": failed, "problems": [p for r in res for p in r["problems"]],
+            "lef": str(cell_lef)}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--lef", type=Path, required=True)
+    ap.add_argument("--run-dir", type=Path, required=True)
+    ap.add_argument("--pin", action="append")
+    a = ap.parse_args(argv)
+    try:
+        r = check(a.cell, a.lef, a.run_dir, a.pin)
+    except SignoffError as ex:
+        print(f"pin access: cannot run: {ex}", file=sys.stderr)
+        return 2
+    for p in r["pins"]:
+        print(f"{p['pin']:6s} {p['verdict']:4s} violations={p['violations']}")
+    for p in r["problems"]:
+        print("  " + p)
+    return 0 if r["verdict"] == "pass" else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,110 @@
+"""The pin-access gate: OpenROAD's router reaches every signal pin of the cell.
+
+The judged OpenROAD outputs in tests/cases/pinaccess were written by this gate's own runs: a pass
+of pin S, and a run of a copy whose S strap was drawn M1.a tall (DRT-0073).
+"""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT, result
+from omtile import spec
+from omtile.signoff import pinaccess
+from omtile.signoff.kit import SignoffError
+
+CASES = ROOT / "tests" / "cases" / "pinaccess"
+PASS = (CASES / "S_pass.out").read_text()
+NO_ACCESS = (CASES / "S_no_access.out").read_text()
+
+
+def test_every_signal_pin_of_every_cell_routes(signoff_build):
+    r = result(signoff_build, "pinaccess")
+    assert r["verdict"] == "pass", r["problems"]
+    pins = [p["pin"] for p in r["pins"]]
+    assert pins == pinaccess.signal_pins(r["cell"])
+    assert len(pins) == 8
+    for p in r["pins"]:
+        assert p["verdict"] == "pass" and p["violations"] == 0, p
+
+
+def test_signal_pins_come_from_the_cell_table():
+    c = spec.cell("omtile_plb")
+    assert pinaccess.signal_pins("omtile_plb") == [p for p in c["ports"] if p not in ("VDD", "VSS")]
+
+
+def test_a_clean_run_passes():
+    assert pinaccess.judge("S", PASS)["verdict"] == "pass"
+
+
+def test_no_access_point_fails_naming_the_pin():
+    r = pinaccess.judge("S", NO_ACCESS)
+    assert r["verdict"] == "fail"
+    assert "pin S: [ERROR DRT-0073] No access point for u1/S (omtile_plb)." in r["problems"]
+
+
+def test_one_violation_past_the_limit_fails():
+    limit = spec.limits()["pin_access_violations"]
+    text = PASS.replace(f"Number of violations = {0}.", f"Number of violations = {limit + 1}.")
+    assert text != PASS
+    r = pinaccess.judge("S", text)
+    assert r["verdict"] == "fail" and r["violations"] == limit + 1
+    assert any(f"{limit + 1} routing violations" in p for p in r["problems"])
+
+
+def test_violations_cleared_by_a_later_iteration_pass():
+    # the first iterations may report violations that later ones clear: the last count is judged
+    text = PASS.replace("[INFO DRT-0199]   Number of violations = 0.",
+                        "[INFO DRT-0199]   Number of violations = 3.\n[INFO DRT-0199]   Number of violations = 0.")
+    assert pinaccess.judge("S", text)["verdict"] == "pass"
+    # and the reverse order fails
+    text = PASS.replace("[INFO DRT-0199]   Number of violations = 0.",
+                        "[INFO DRT-0199]   Number of violations = 0.\n[INFO DRT-0199]   Number of violations = 3.")
+    assert pinaccess.judge("S", text)["verdict"] == "fail"
+
+
+@pytest.mark.parametrize("cut", ["marker", "count", "all"])
+def test_a_run_cut_short_fails(cut):
+    if cut == "marker":
+        text = PASS.replace(pinaccess.DONE, "")
+    elif cut == "count":
+        text = "\n".join(ln for ln in PASS.splitlines() if "Number of violations" not in ln)
+    else:
+        text = ""
+    r = pinaccess.judge("S", text)
+    assert r["verdict"] == "fail" and r["problems"]
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(SignoffError, match="cell LEF missing"):
+        pinaccess.check("omtile_plb", tmp_path / "none.lef", tmp_path / "run")
+
+
+def test_missing_openroad_fails(tmp_path, monkeypatch, signoff_build):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    lef = signoff_build / "pinaccess" / "omtile_plb.lef"
+    with pytest.raises(SignoffError, match="openroad"):
+        pinaccess.check_pin("omtile_plb", "S", lef, tmp_path / "run")
+
+
+def test_lef_without_site_fails(tmp_path, signoff_build):
+    lef = tmp_path / "x.lef"
+    text = (signoff_build / "pinaccess" / "omtile_plb.lef").read_text()
+    lef.write_text("\n".join(ln for ln in text.splitlines() if not ln.startswith("SITE")))
+    with pytest.raises(SignoffError, match="no SITE"):
+        pinaccess.site_of(lef)
+
+
+def test_script_takes_the_spec_setup(signoff_build):
+    s = spec.load()
+    lef = signoff_build / "pinaccess" / "omtile_plb.lef"
+    v, tcl = pinaccess.script("omtile_plb", "A", lef, "omtile_tile")
+    lo, hi = s["signoff"]["pin_access_layers"]
+    assert f"set_routing_layers -signal {lo}-{hi}" in tcl
+    assert s["kit"]["tech_lef"] in tcl and "pin_access" in tcl and "detailed_route" in tcl
+    mx, my = s["signoff"]["pin_access_margin"]
+    W, H = s["template"]["pitch_x"], s["template"]["pitch_y"]
+    assert f"-origin {{{W * mx:.3f} {H * my:.3f}}}" in tcl
+    assert ".A(p)" in v
