@@ -34,6 +34,7 @@ different order from run to run.
 | `make gds` | `omtile.cells.plb` | the PLB layout from spec/omtile.toml and the kit's rules |
 | `make drc` | `omtile.signoff.drc` | kit `run_drc.py --no_density` on the PLB and a 4x4 abutted array |
 | `make lvs` | `omtile.signoff.lvs` | kit `run_lvs.py` against cells/omtile_plb/omtile_plb.cdl, and a 4x4 array against a reference that instantiates the PLB by position |
+| `make pinaccess` | `omtile.signoff.pinaccess` | OpenROAD reaches every signal pin: one run a pin (kit sg13g2_tech.lef, the cell's own site, pin_access + global_route + detailed_route on Metal1-Metal3), zero violations |
 | `make pex` | `omtile.signoff.pex` | klayout-pex 2.5D |
 | `make sim` | `omtile.signoff.sim`, `.logic` | ngspice on the extracted PLB at typ and slow, every input combination, against the Verilog model in Icarus; the stated swing |
 | `make char` | `omtile.signoff.sim` | Liberty data (delay, transition, energy, pin capacitance, leakage) |
