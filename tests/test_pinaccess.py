@@ -24,8 +24,8 @@ def test_every_signal_pin_of_every_cell_routes(signoff_build):
     r = result(signoff_build, "pinaccess")
     assert r["verdict"] == "pass", r["problems"]
     pins = [p["pin"] for p in r["pins"]]
-    assert pins == pinaccess.signal_pins(r["cell"])
-    assert len(pins) == 8
+    assert pins == pinaccess.signal_pins(r["cell"]) + [pinaccess.ALL]
+    assert len(pins) == 9
     for p in r["pins"]:
         assert p["verdict"] == "pass" and p["violations"] == 0, p
 
@@ -107,4 +107,28 @@ def test_script_takes_the_spec_setup(signoff_build):
     mx, my = s["signoff"]["pin_access_margin"]
     W, H = s["template"]["pitch_x"], s["template"]["pitch_y"]
     assert f"-origin {{{W * mx:.3f} {H * my:.3f}}}" in tcl
-    assert ".A(p)" in v
+    assert ".A(p0)" in v and "Abar" not in v
+    v, _ = pinaccess.script("omtile_plb", pinaccess.ALL, lef, "omtile_tile")
+    for k, p in enumerate(pinaccess.signal_pins("omtile_plb")):
+        assert f".{p}(p{k})" in v
+
+
+def test_one_shrunk_pin_fails_alone(tmp_path):
+    """The planted fault (S strap back to 0.16 um) on a copy: S fails, every other single pin
+    passes, and the all-pins run fails with S."""
+    import shutil
+    import subprocess
+    from conftest import run_flow
+    tree = tmp_path / "tree"
+    for d in ("src", "cells", "spec"):
+        shutil.copytree(ROOT / d, tree / d, ignore=shutil.ignore_patterns("__pycache__"))
+    p = subprocess.run(["patch", "-p1", "-F0", "--batch", "--forward", "-d", str(tree), "-i",
+                        str(ROOT / "tests" / "faults" / "pinaccess_s_shrunk.patch")], capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    run_flow(["gds", "pinaccess"], tree / "build", root=tree)
+    r = result(tree / "build", "pinaccess")
+    assert r["verdict"] == "fail"
+    by = {x["pin"]: x for x in r["pins"]}
+    assert r["failed_pins"] == ["S", pinaccess.ALL]
+    assert all(by[q]["verdict"] == "pass" for q in pinaccess.signal_pins("omtile_plb") if q != "S")
+    assert any("No access point for u1/S" in q for q in by[pinaccess.ALL]["problems"])

@@ -1,6 +1,7 @@
 """Pin-access sign-off: OpenROAD's router must reach every signal pin of the cell.
 
-For each signal pin, one OpenROAD run (the set-up of the kit notes, "OpenROAD pin access of one
+For each signal pin, one OpenROAD run, and then one run with every signal pin tied to a port
+of its own (the pins routed together, as in a block) (the set-up of the kit notes, "OpenROAD pin access of one
 cell"): the kit's sg13g2_tech.lef and the cell's LEF (written from the GDS by omtile.signoff.views),
 a one-instance Verilog top with that pin tied to a top-level port, a floorplan of the cell's own
 SITE with the instance in the middle of a die `pin_access_margin` tiles larger on each side,
@@ -16,6 +17,7 @@ from __future__ import annotations
 
 import argparse
 import concurrent.futures as cf
+import os
 import re
 import shutil
 import sys
@@ -47,15 +49,22 @@ def site_of(lef: Path) -> str:
     return m.group(1)
 
 
+ALL = "all"   # the run name of every signal pin routed together
+
+
 def script(cell: str, pin: str, cell_lef: Path, site: str) -> tuple[str, str]:
-    """(Verilog top, Tcl script) of one pin's run."""
+    """(Verilog top, Tcl script) of one pin's run; pin ALL ties every signal pin to a port."""
     s = spec.load()
     t, so = s["template"], s["signoff"]
     mx, my = so["pin_access_margin"]
     W, H = t["pitch_x"], t["pitch_y"]
     die = f"0 0 {W * (2 * mx + 1):.3f} {H * (2 * my + 1):.3f}"
     core = f"{W * mx:.3f} {H * my:.3f} {W * (mx + 1):.3f} {H * (my + 1):.3f}"
-    verilog = (f"module top (p);\n  inout p;\n  {cell} u1 (.{pin}(p));\nendmodule\n")
+    pins = signal_pins(cell) if pin == ALL else [pin]
+    ports = [f"p{k}" for k in range(len(pins))]
+    conn = ", ".join(f".{q}({n})" for q, n in zip(pins, ports))
+    verilog = (f"module top ({', '.join(ports)});\n  inout {', '.join(ports)};\n"
+               f"  {cell} u1 ({conn});\nendmodule\n")
     lo, hi = so["pin_access_layers"]
     tcl = f"""# pin access of {cell}/{pin}: written by omtile.signoff.pinaccess
 set_thread_count 1
@@ -119,8 +128,8 @@ def check_pin(cell: str, pin: str, cell_lef: Path, run_dir: Path) -> dict:
 def check(cell: str, cell_lef: Path, run_dir: Path, pins: list[str] | None = None) -> dict:
     if not cell_lef.exists():
         raise SignoffError(f"cell LEF missing: {cell_lef}")
-    pins = pins or signal_pins(cell)
-    with cf.ThreadPoolExecutor(max_workers=max(1, min(len(pins), 8))) as ex:
+    pins = pins or signal_pins(cell) + [ALL]
+    with cf.ThreadPoolExecutor(max_workers=max(1, min(len(pins), os.cpu_count() or 1))) as ex:
         res = list(ex.map(lambda p: check_pin(cell, p, cell_lef, run_dir), pins))
     failed = [r["pin"] for r in res if r["verdict"] != "pass"]
     return {"verdict": "pass" if not failed else "fail", "cell": cell, "pins": res,
