@@ -1,16 +1,22 @@
-"""The PLB's whole sign-off, one step per Makefile target.
+"""The sign-off of every cell of the spec's cell table, one step per Makefile target.
 
-    python -m omtile.flow all                   # every step, in order, then the datasheet
-    python -m omtile.flow drc lvs --build DIR   # selected steps into another build folder
+    python -m omtile.flow all                        # every step on every cell, then the datasheet
+    python -m omtile.flow all --cell NAME            # every step on one cell of the table
+    python -m omtile.flow drc lvs --build DIR        # selected steps, every cell, another build folder
+    python -m omtile.flow list                       # the cells of the table and their steps
 
-Each step writes build/results/<step>.json with its verdict ("pass", "fail" or "error") and
-its wall time; the run prints each step's time (a benchmark, not a gate). The exit code is 1
-when any gate failed or could not run.
+A cell is its table in the spec ([cells.<name>]: generator, ports, pairs, protocol, swing or DC
+test, arcs) and its folder cells/<name>/ (schematic, Verilog model, LEF, Liberty). Each step of
+a cell works in build/cells/<cell>/ and writes build/results/<cell>/<step>.json with its verdict
+("pass", "fail", "error", or "n/a" when the cell's table gives the step nothing to check, e.g.
+no arcs to characterise) and its wall time; the run prints each step's time (a benchmark, not a
+gate). The exit code is 1 when any gate failed or could not run.
 """
 from __future__ import annotations
 
 import argparse
 import concurrent.futures as cf
+import importlib
 import json
 import shutil
 import sys
@@ -23,35 +29,59 @@ from .signoff.kit import SignoffError
 
 ROOT = spec.ROOT
 STEPS = ["gds", "drc", "lvs", "pex", "sim", "char", "views", "xcheck", "xor", "balance", "compare"]
-GATES = ["drc", "lvs", "sim", "views", "xcheck", "xor", "balance"]   # compare is a report
+GATES = ["drc", "lvs", "sim", "views", "xcheck", "xor", "balance", "compare"]
+NA = "n/a"
+
+
+def cell_names(cell: str | None = None) -> list[str]:
+    """The cells a run covers: the one named (it must be in the table) or every cell of it."""
+    names = list(spec.cells())
+    if cell is None:
+        return names
+    if cell not in names:
+        raise KeyError(f"cell {cell} is not in the spec's cell table ({names})")
+    return [cell]
+
+
+def not_applicable(step: str, p: dict) -> str | None:
+    """Why the cell's table gives this step nothing to check (None when it applies)."""
+    if step in ("char", "xcheck") and not p.get("arcs"):
+        return "the cell's table lists no arcs"
+    if step == "balance" and not p.get("pairs"):
+        return "the cell's table lists no dual-rail pairs"
+    if step == "compare" and spec.load().get("compare", {}).get("cell") != p["name"]:
+        return "the spec's [compare] table sets another cell beside the kit reference cell"
+    return None
 
 
 class Flow:
-    def __init__(self, build: Path):
+    """The steps of one cell of the table; its work files in build/cells/<cell>/."""
+
+    def __init__(self, build: Path, cell: str):
         self.b = build.resolve()
-        self.p = spec.cell()
+        self.p = spec.cell(cell)
         self.cell = self.p["name"]
-        self.cdl = ROOT / "cells" / self.cell / f"{self.cell}.cdl"
         self.cell_dir = ROOT / "cells" / self.cell
+        self.cdl = self.cell_dir / f"{self.cell}.cdl"
+        self.w = work_dir(self.b, self.cell)
 
     # paths
     @property
     def gds(self) -> Path:
-        return self.b / "gds" / f"{self.cell}.gds"
+        return self.w / "gds" / f"{self.cell}.gds"
 
     @property
     def netlist(self) -> Path:
-        return self.b / "pex" / f"{self.cell}_pex.spice"
+        return self.w / "pex" / f"{self.cell}_pex.spice"
 
     def char_json(self, corner: str) -> Path:
-        return self.b / "char" / f"char_{corner}.json"
+        return self.w / "char" / f"char_{corner}.json"
 
     def lib_name(self, corner: str) -> str:
         return f"{self.cell}_{spec.corners()[corner]['liberty']}.lib"
 
-    def result(self, step: str, data: dict) -> dict:
-        runinfo.write_result(step, data, self.b)
-        return data
+    def result_of(self, step: str) -> dict:
+        return json.loads(self.need(runinfo.result_path(step, self.b, self.cell), step).read_text())
 
     def need(self, path: Path, step: str) -> Path:
         if not path.exists():
@@ -60,12 +90,16 @@ class Flow:
 
     # steps
     def step_gds(self) -> dict:
-        from .cells import plb
-        plb.build(self.gds)
-        from .cells.plb import geometry
-        g = geometry()
-        return {"verdict": "pass", "gds": str(self.gds), "area_um2": round(g["W"] * g["H"], 4),
-                "geometry": {k: v for k, v in g.items() if isinstance(v, (int, float, list, tuple))}}
+        from .signoff.compare import gds_boundary
+        gen = importlib.import_module(self.p["generator"])
+        gen.build(self.gds)
+        b = gds_boundary(self.gds, self.cell)
+        res = {"verdict": "pass", "gds": str(self.gds), "generator": self.p["generator"],
+               "area_um2": round(b["area_um2"], 4), "size_um": [round(b["w_um"], 4), round(b["h_um"], 4)]}
+        if hasattr(gen, "geometry"):
+            g = gen.geometry()
+            res["geometry"] = {k: v for k, v in g.items() if isinstance(v, (int, float, list, tuple))}
+        return res
 
     @staticmethod
     def both(f_cell, f_array):
@@ -79,9 +113,9 @@ class Flow:
         from .signoff import drc
         gds = self.need(self.gds, "gds")
         rows, cols = spec.load()["signoff"]["abut_array"]
-        arr = abut.build(gds, self.cell, rows, cols, self.b / "drc" / f"{self.cell}_array_{rows}x{cols}.gds")
-        r_cell, r_arr = self.both(lambda: drc.check(gds, self.b / "drc" / "cell"),
-                                  lambda: drc.check(arr, self.b / "drc" / "array"))
+        arr = abut.build(gds, self.cell, rows, cols, self.w / "drc" / f"{self.cell}_array_{rows}x{cols}.gds")
+        r_cell, r_arr = self.both(lambda: drc.check(gds, self.w / "drc" / "cell"),
+                                  lambda: drc.check(arr, self.w / "drc" / "array"))
         ok = r_cell["verdict"] == "pass" and r_arr["verdict"] == "pass"
         return {"verdict": "pass" if ok else "fail", "cell": r_cell, "array_4x4": r_arr,
                 "array_size": [rows, cols]}
@@ -89,41 +123,55 @@ class Flow:
     def step_lvs(self) -> dict:
         from .signoff import lvs
         gds = self.need(self.gds, "gds")
-        r_cell, r_arr = self.both(lambda: lvs.check(gds, self.cdl, self.b / "lvs" / "cell", self.cell),
-                                  lambda: lvs.check_positional(gds, self.cdl, self.b / "lvs" / "array"))
+        r_cell, r_arr = self.both(lambda: lvs.check(gds, self.cdl, self.w / "lvs" / "cell", self.cell),
+                                  lambda: lvs.check_positional(gds, self.cdl, self.w / "lvs" / "array", self.p))
         ok = r_cell["verdict"] == "pass" and r_arr["verdict"] == "pass"
         return {"verdict": "pass" if ok else "fail", "cell": r_cell, "array_4x4_positional": r_arr}
 
     def step_pex(self) -> dict:
         from .signoff import pex
         gds = self.need(self.gds, "gds")
-        r = pex.extract(gds, self.cell, self.b / "pex", None, self.p["ports"])
+        r = pex.extract(gds, self.cell, self.w / "pex", None, self.p["ports"])
         return {"verdict": "pass", **r}
 
     def step_sim(self) -> dict:
+        """check = "logic": the table's protocol in ngspice on the extracted cell against the
+        Verilog model in Icarus, digitised against the stated swing; check = "dc": the table's
+        DC tests. Every problem names its corner, step (with its inputs) and pin."""
         from .signoff import logic, sim
         net = self.need(self.netlist, "pex")
-        vec = logic.vectors_all()
-        exp = logic.expected_from_model(vec, self.b / "sim" / "icarus")
-        out = {}
-        ok = True
+        kind = self.p.get("check")
+        out, problems = {}, []
+        if kind == "dc":
+            for c in spec.corners():
+                r = sim.run_dc(net, self.p, c, self.w / "sim" / c)
+                out[c] = r
+                problems += r["problems"]
+            return {"verdict": "fail" if problems else "pass", "check": "dc", "problems": problems,
+                    "corners": out}
+        if kind != "logic":
+            raise SignoffError(f"{self.cell}: check = {kind!r} is neither \"logic\" nor \"dc\"")
+        vec = logic.vectors_all(self.p)
+        exp = logic.expected_from_model(self.p, vec, self.w / "sim" / "icarus")
         for c in spec.corners():
-            smp = sim.run_logic(net, self.cell, c, vec, self.b / "sim" / c)
+            smp = sim.run_logic(net, self.p, c, vec, self.w / "sim" / c)
             vdd = spec.corners()[c]["vdd"]
-            dig = sim.digitise(smp, vdd)
-            mism = logic.compare(exp, dig)
-            sw = sim.swing_summary(smp, vec, vdd)
+            dig = sim.digitise(smp, vdd, self.p)
+            mism = logic.compare(exp, dig, vec)
+            sw = sim.swing_summary(smp, vec, vdd, self.p)
             out[c] = {"mismatches": mism, "swing": sw, "samples": smp}
-            ok = ok and not mism and sw["ok"]
-        return {"verdict": "pass" if ok else "fail", "vectors": len(vec), "corners": out}
+            problems += [f"{c}: logic {m}" for m in mism] + [f"{c}: {m}" for m in sim.swing_problems(sw, self.p)]
+        return {"verdict": "fail" if problems else "pass", "check": "logic", "vectors": len(vec),
+                "problems": problems, "corners": out}
 
     def step_char(self) -> dict:
         from .signoff import sim
         net = self.need(self.netlist, "pex")
-        area = spec.load()["template"]["pitch_x"] * spec.load()["template"]["pitch_y"]
+        area = self.result_of("gds")["area_um2"]
+        arcs = sim.arcs_of(self.p)
 
         def one(c: str) -> str:
-            d = sim.characterise(net, self.cell, c, self.b / "char" / c, round(area, 4))
+            d = sim.characterise(net, self.cell, c, self.w / "char" / c, round(area, 4), arcs)
             d["run"] = runinfo.stamp()
             self.char_json(c).parent.mkdir(parents=True, exist_ok=True)
             self.char_json(c).write_text(json.dumps(d, indent=1) + "\n")
@@ -136,7 +184,7 @@ class Flow:
 
     def regenerate_views(self) -> dict[str, Path]:
         from .signoff import views
-        out = self.b / "views"
+        out = self.w / "views"
         out.mkdir(parents=True, exist_ok=True)
         gen = {"lef": views.write_lef(self.need(self.gds, "gds"), self.cdl, out / f"{self.cell}.lef")}
         for c in spec.corners():
@@ -181,24 +229,24 @@ class Flow:
         out, ok = {}, True
         for c in spec.corners():
             char = json.loads(self.need(self.char_json(c), "char").read_text())
-            cc = xcheck.crosscheck(char, net, self.b / "xcheck" / c)
+            cc = xcheck.crosscheck(char, net, self.w / "xcheck" / c)
             out[c] = {"crosscheck": cc}
             ok = ok and cc["verdict"] == "pass"
         char = json.loads(self.char_json("typ").read_text())
-        rs = xcheck.resim(char, net, self.b / "xcheck" / "resim")
+        rs = xcheck.resim(char, net, self.w / "xcheck" / "resim")
         out["resim"] = rs
         # the swing figures of the logic step, rebuilt from waveform dumps
         from .signoff import logic
-        simr = json.loads(self.need(self.b / "results" / "sim.json", "sim").read_text())
-        vec = logic.vectors_all()
+        simr = self.result_of("sim")
+        vec = logic.vectors_all(self.p)
         sw = {}
         for c in spec.corners():
-            reb = xcheck.swing_rebuild(net, self.cell, c, vec, self.b / "xcheck" / "swing" / c)
+            reb = xcheck.swing_rebuild(net, self.p, c, vec, self.w / "xcheck" / "swing" / c)
             sw[c] = {"rebuilt": reb, "problems": xcheck.swing_compare(simr["corners"][c]["swing"], reb)}
             ok = ok and not sw[c]["problems"]
         out["swing"] = sw
         chars = [json.loads(self.char_json(c).read_text()) for c in spec.corners()]
-        rd = xcheck.reported_delays(chars, net, self.b / "xcheck" / "reported")
+        rd = xcheck.reported_delays(chars, net, self.w / "xcheck" / "reported")
         out["reported_delays"] = rd
         ok = ok and rs["verdict"] == "pass" and rd["verdict"] == "pass"
         return {"verdict": "pass" if ok else "fail", **out}
@@ -211,7 +259,7 @@ class Flow:
     def step_balance(self) -> dict:
         from .signoff import balance
         # the extraction of the pex step (the LVS step checks the same layout against its schematic)
-        r = json.loads(self.need(self.b / "results" / "pex.json", "pex").read_text())
+        r = self.result_of("pex")
         if r.get("verdict") != "pass":
             raise SignoffError("the pex step did not pass")
         j = balance.judge(r["net_cap_ff"], self.p["pairs"], self.p["balance_gated"],
@@ -219,56 +267,86 @@ class Flow:
         j["net_cap_ff"] = r["net_cap_ff"]
         # the reported C per net, rebuilt by simulation (charge on a ramp) instead of by summing
         nets = [n for pr in self.p["pairs"] for n in pr]
-        simc = balance.simulated_net_cap(Path(r["netlist"]), self.cell, nets, self.b / "balance" / "sim")
+        simc = balance.simulated_net_cap(Path(r["netlist"]), self.cell, nets, self.w / "balance" / "sim")
         rel = spec.limits()["crosscheck_rel"]
         bad = balance.crosscheck(r["net_cap_ff"], simc, rel)
         j["crosscheck"] = {"simulated_ff": {k: round(v, 6) for k, v in simc.items()}, "rel": rel, "failed": bad}
         if bad:
             j["verdict"] = "fail"
+            j["problems"] += [f"net {n}: summed C {r['net_cap_ff'][n]:.4f} fF, simulated {simc[n]:.4f} fF, "
+                              f"off by more than {100 * rel:g} %" for n in bad]
         return j
 
     def step_compare(self) -> dict:
         from .signoff import compare
         # both cells extracted here against their schematics; the verdict is the report's
         # cross-check of its own figures (the figures themselves are not gated)
-        d = compare.compare(self.b)
+        d = compare.compare(self.b, cell=self.cell)
         if "verdict" not in d:
             raise SignoffError("the mux2_1 report returned no cross-check verdict")
         return d
 
 
-def run_steps(steps: list[str], build: Path) -> int:
-    f = Flow(build)
-    times, verdicts = {}, {}
-    for s in steps:
-        t0 = time.monotonic()
-        try:
-            res = getattr(f, f"step_{s}")()
-        except Exception as ex:  # any failure to run is a failed step, never a pass
-            res = {"verdict": "error", "error": f"{type(ex).__name__}: {ex}",
-                   "traceback": traceback.format_exc()[-3000:]}
-        secs = time.monotonic() - t0
-        res["seconds"] = round(secs, 1)
-        runinfo.write_result(s, res, f.b)
-        times[s], verdicts[s] = secs, res.get("verdict", "error")
-        print(f"[{s:8s}] {verdicts[s]:5s} {secs:7.1f} s", flush=True)
-        if verdicts[s] == "error":
-            print("           " + res["error"], flush=True)
+def work_dir(build: Path, cell: str) -> Path:
+    """The work files of one cell's steps."""
+    return Path(build).resolve() / "cells" / cell
+
+
+def run_steps(steps: list[str], build: Path, cells: list[str] | None = None) -> int:
+    """The steps on each cell (every cell of the table unless named), one cell after the other."""
+    verdicts, times = {}, {}
+    for cell in cells or cell_names():
+        f = Flow(build, cell)
+        for s in steps:
+            t0 = time.monotonic()
+            why = not_applicable(s, f.p)
+            try:
+                res = {"verdict": NA, "reason": why} if why else getattr(f, f"step_{s}")()
+            except Exception as ex:  # any failure to run is a failed step, never a pass
+                res = {"verdict": "error", "error": f"{type(ex).__name__}: {ex}",
+                       "traceback": traceback.format_exc()[-3000:]}
+            secs = time.monotonic() - t0
+            res["seconds"] = round(secs, 1)
+            runinfo.write_result(s, res, f.b, cell)
+            times[(cell, s)], verdicts[(cell, s)] = secs, res.get("verdict", "error")
+            print(f"[{s:8s}] {cell}: {verdicts[(cell, s)]:5s} {secs:7.1f} s"
+                  + (f" ({why})" if why else ""), flush=True)
+            if verdicts[(cell, s)] == "error":
+                print("           " + res["error"], flush=True)
     print("wall time per step (benchmark, not a gate): " +
-          ", ".join(f"{k} {v:.1f} s" for k, v in times.items()))
-    bad = [s for s in steps if verdicts[s] != "pass"]
+          ", ".join(f"{c}/{s} {v:.1f} s" for (c, s), v in times.items()))
+    bad = [k for k, v in verdicts.items() if v not in ("pass", NA)]
     if bad:
-        print("steps not passing: " + ", ".join(f"{s} ({verdicts[s]})" for s in bad))
+        print("steps not passing: " + ", ".join(f"{c}/{s} ({verdicts[(c, s)]})" for c, s in bad))
     return 1 if bad else 0
+
+
+def list_cells(out=sys.stdout) -> None:
+    """The cell table as the flow reads it: each cell, its generator, its check and its steps."""
+    for name in cell_names():
+        p = spec.cell(name)
+        na = [s for s in STEPS if not_applicable(s, p)]
+        print(f"{name}: generator {p.get('generator')}, check {p.get('check')}, "
+              f"folder cells/{name}, steps {' '.join(s for s in STEPS if s not in na)}"
+              + (f" (n/a: {' '.join(na)})" if na else ""), file=out)
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("steps", nargs="+", help="all, update-views, datasheet or any of: " + " ".join(STEPS))
+    ap.add_argument("steps", nargs="+", help="all, list, update-views, datasheet or any of: " + " ".join(STEPS))
     ap.add_argument("--build", type=Path, default=runinfo.BUILD)
+    ap.add_argument("--cell", default=None, help="one cell of the spec's table (default: every cell)")
     a = ap.parse_args(argv)
+    try:
+        cells = cell_names(a.cell)
+    except KeyError as ex:
+        ap.error(str(ex))
+    if a.steps == ["list"]:
+        list_cells()
+        return 0
     if a.steps == ["update-views"]:
-        Flow(a.build).update_views()
+        for c in cells:
+            Flow(a.build, c).update_views()
         return 0
     if a.steps == ["datasheet"]:
         from . import datasheet
@@ -278,12 +356,13 @@ def main(argv=None) -> int:
     unknown = [s for s in steps if s not in STEPS]
     if unknown:
         ap.error(f"unknown steps {unknown}")
-    rc = run_steps(steps, a.build)
+    rc = run_steps(steps, a.build, cells)
     if a.steps == ["all"]:
         from . import datasheet, unmet
-        datasheet.write(a.build)
+        if a.cell is None:
+            datasheet.write(a.build)
         print()
-        unmet.print_list()
+        unmet.print_list(a.build)
     return rc
 
 

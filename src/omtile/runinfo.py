@@ -48,10 +48,16 @@ def stamp(command: str | None = None) -> dict:
     }
 
 
-def write_result(step: str, data: dict, build: Path | None = None) -> Path:
-    """build/results/<step>.json, with the run stamp."""
+def result_path(step: str, build: Path | None = None, cell: str | None = None) -> Path:
+    """build/results/<cell>/<step>.json (a step of one cell of the table), or
+    build/results/<step>.json for a result of no cell (a tool run on its own)."""
     b = build or BUILD
-    out = b / "results" / f"{step}.json"
+    return b / "results" / cell / f"{step}.json" if cell else b / "results" / f"{step}.json"
+
+
+def write_result(step: str, data: dict, build: Path | None = None, cell: str | None = None) -> Path:
+    """build/results/<cell>/<step>.json (or build/results/<step>.json), with the run stamp."""
+    out = result_path(step, build, cell)
     out.parent.mkdir(parents=True, exist_ok=True)
     data = dict(data)
     data.setdefault("run", stamp())
@@ -59,9 +65,8 @@ def write_result(step: str, data: dict, build: Path | None = None) -> Path:
     return out
 
 
-def read_result(step: str, build: Path | None = None) -> dict:
-    b = build or BUILD
-    p = b / "results" / f"{step}.json"
+def read_result(step: str, build: Path | None = None, cell: str | None = None) -> dict:
+    p = result_path(step, build, cell)
     if not p.exists():
-        raise FileNotFoundError(f"no result for step {step}: {p}")
+        raise FileNotFoundError(f"no result for step {step}{' of ' + cell if cell else ''}: {p}")
     return json.loads(p.read_text())

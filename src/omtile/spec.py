@@ -40,3 +40,39 @@ def cell(name: str | None = None) -> dict:
     if name not in cs:
         raise KeyError(f"cell {name} is not in the spec's cell table ({list(cs)})")
     return cs[name]
+
+
+def generated_by(module: str) -> dict:
+    """The table of the cell whose `generator` is this module (a generator finds its own table)."""
+    hits = [c for c in cells().values() if c.get("generator") == module]
+    if len(hits) != 1:
+        raise KeyError(f"{len(hits)} cells of the table name generator {module}")
+    return hits[0]
+
+
+def ports_by_direction(c: dict, direction: str) -> list[str]:
+    """The cell's ports of one direction ("input", "output", "inout"), in port order."""
+    d = c["directions"]
+    missing = [p for p in c["ports"] if p not in d]
+    if missing:
+        raise KeyError(f"cell {c['name']}: no direction for ports {missing}")
+    return [p for p in c["ports"] if d[p] == direction]
+
+
+def inputs(c: dict) -> list[str]:
+    return ports_by_direction(c, "input")
+
+
+def outputs(c: dict) -> list[str]:
+    return ports_by_direction(c, "output")
+
+
+def output_pairs(c: dict) -> list[list[str]]:
+    """The dual-rail pairs whose both rails are outputs."""
+    outs = set(outputs(c))
+    return [list(p) for p in c.get("pairs", []) if p[0] in outs and p[1] in outs]
+
+
+def swing(c: dict) -> dict:
+    """The stated swing of the cell (the table its `swing` key names)."""
+    return load()[c["swing"]]

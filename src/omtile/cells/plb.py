@@ -32,7 +32,7 @@ R = tech.rule
 def geometry() -> dict:
     """All derived coordinates of the PLB, by name (also used by the datasheet and tests)."""
     t = spec.load()["template"]
-    p = spec.cell()
+    p = spec.generated_by(__name__)
     W, H = t["pitch_x"], t["pitch_y"]
     cnt = R("Cnt.a")
     hc = cnt / 2
@@ -108,7 +108,7 @@ def geometry() -> dict:
 
 def build(out: Path | None = None) -> kdb.Layout:
     s = spec.load()
-    t, p = s["template"], spec.cell()
+    t, p = s["template"], spec.generated_by(__name__)
     g = geometry()
     ly = new_layout()
     top = ly.create_cell(p["name"])

@@ -31,7 +31,15 @@ def judge(net_cap_ff: dict[str, float], pairs: list[list[str]], gated: list[list
         raise SignoffError(f"gated pairs not among the pairs: {missing}")
     fail = [r for r in rows if r["gated"] and not r["ok"]]
     return {"verdict": "fail" if fail else "pass", "limit": limit, "pairs": rows,
+            "problems": [unbalanced(r, limit) for r in fail],
             "listed": [r["pair"] for r in rows if not r["ok"] and not r["gated"]]}
+
+
+def unbalanced(r: dict, limit: float) -> str:
+    """A pair past the limit, named with both C values and the mismatch."""
+    (a, b), (ca, cb) = r["pair"], r["c_ff"]
+    return (f"unbalanced pair {a}/{b}: C({a}) = {ca:.4f} fF, C({b}) = {cb:.4f} fF, "
+            f"mismatch {100 * r['mismatch']:.2f} % > {100 * limit:g} %")
 
 
 def simulated_net_cap(netlist, cell: str, nets: list[str], run_dir) -> dict[str, float]:

@@ -48,6 +48,7 @@ CLI: python -m omtile.signoff.compare [--build DIR] [--plb-netlist F]
 from __future__ import annotations
 
 import argparse
+import importlib
 import concurrent.futures as cf
 import math
 import re
@@ -320,9 +321,8 @@ def bench_cell(role: str, name: str, netlist: Path) -> dict:
          "pin": a["pin"], "out": a["out"], "outputs": outs,
          "arc_hold": dict(a["arc_hold"]), "cap_hold": dict(a["cap_hold"])}
     if role == "plb":
-        p = spec.cell()
         pre = {q: 0 for q in inputs}
-        pre["S"], pre["Sbar"] = p["predischarge_select"]
+        pre.update(spec.cell(name)["predischarge"])
         ev = dict(cfg["plb_protocol_eval"])
         if set(ev) != set(inputs):
             raise SignoffError(f"plb_protocol_eval pins {sorted(ev)} differ from the inputs {inputs}")
@@ -520,15 +520,15 @@ def _extract_job(job) -> dict:
 
 
 def compare(build_dir: Path, plb_netlist: Path | None = None, *, ref_cell: str | None = None,
-            corners: list[str] | None = None, check: bool = True) -> dict:
-    """Extract (as needed), simulate and report both cells; write build/results/compare.json.
+            corners: list[str] | None = None, check: bool = True, cell: str | None = None) -> dict:
+    """Extract (as needed), simulate and report both cells; write build/results/<cell>/compare.json.
 
     With check, the cross-check runs too and its result and verdict go into the report."""
     build_dir = Path(build_dir).resolve()
     work = build_dir / "compare"
     s = spec.load()
     ref = ref_cell or s["kit"]["reference_cell"]
-    plb_name = spec.cell()["name"]
+    plb_name = cell or _cfg()["cell"]
     corners = list(corners or _cfg()["corners"])
     for c in corners:
         if c not in spec.corners():
@@ -539,11 +539,10 @@ def compare(build_dir: Path, plb_netlist: Path | None = None, *, ref_cell: str |
     w, h = lef_size(ref, kf["lef"])
     jobs = [(str(ref_gds), ref, str(work / f"pex_{ref}"), str(kf["cdl"]), None)]
     if plb_netlist is None:
-        from ..cells import plb
         plb_gds = work / "gds" / f"{plb_name}.gds"
-        plb.build(plb_gds)
+        importlib.import_module(spec.cell(plb_name)["generator"]).build(plb_gds)
         cdl = spec.ROOT / "cells" / plb_name / f"{plb_name}.cdl"
-        jobs.append((str(plb_gds), plb_name, str(work / f"pex_{plb_name}"), str(cdl), spec.cell()["ports"]))
+        jobs.append((str(plb_gds), plb_name, str(work / f"pex_{plb_name}"), str(cdl), spec.cell(plb_name)["ports"]))
         plb_src = f"built and extracted here, LVS against {cdl.name}: Netlists match"
     elif not Path(plb_netlist).is_file():
         raise SignoffError(f"PLB netlist missing: {plb_netlist}")
@@ -604,7 +603,7 @@ def compare(build_dir: Path, plb_netlist: Path | None = None, *, ref_cell: str |
     if check:
         data["crosscheck"] = crosscheck(data, build_dir)
         data["verdict"] = data["crosscheck"]["verdict"]
-    runinfo.write_result(STEP, data, build_dir)
+    runinfo.write_result(STEP, data, build_dir, plb_name)
     return data
 
 
@@ -771,11 +770,10 @@ def crosscheck(data: dict, build_dir: Path) -> dict:
     for (cell, c, _w), dmp, ac in zip(jobs, dumps, acs):
         indep[cell["cell"]]["corners"][c] = dict(dmp, cin_ac_ff=ac)
     # areas: prBoundary of the kit cell (copied from the kit GDS) and of a freshly built PLB
-    from ..cells import plb
     plb_name = data["plb"]
     ref = data["reference"]
     pg = work / f"{plb_name}.gds"
-    plb.build(pg)
+    importlib.import_module(spec.cell(plb_name)["generator"]).build(pg)
     indep[plb_name]["area_um2"] = round(gds_boundary(pg, plb_name)["area_um2"], 6)
     rg = kit_cell_gds(ref, work / f"{ref}.gds")
     indep[ref]["area_um2"] = round(gds_boundary(rg, ref)["area_um2"], 6)

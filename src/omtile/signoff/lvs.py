@@ -23,6 +23,49 @@ MATCH = "Congratulations! Netlists match."
 NOMATCH = "Netlists don't match"
 
 
+def _device(d) -> str:
+    if d is None:
+        return "none"
+    return f"{d.expanded_name()} {d.device_class().name} W={d.parameter('W'):.3f} L={d.parameter('L'):.3f}"
+
+
+def cross_reference(db: Path) -> list[str]:
+    """The causes in an LVS database, read with KLayout's own reader
+    (klayout.db.LayoutVsSchematic): every net, device and pin of the cross-reference that is not
+    a plain match, named on both sides (schematic first); devices with their class, W and L (um).
+    """
+    import klayout.db as kdb
+
+    x = kdb.NetlistCrossReference
+    lvsdb = kdb.LayoutVsSchematic()
+    try:
+        lvsdb.read(str(db))
+    except RuntimeError as ex:
+        raise SignoffError(f"KLayout cannot read the LVS database {db}: {ex}") from ex
+    xref = lvsdb.xref()
+    if xref is None:
+        raise SignoffError(f"LVS database without a cross-reference: {db}")
+    out = []
+    for cp in xref.each_circuit_pair():
+        circ = (cp.second() or cp.first()).name
+        for n in xref.each_net_pair(cp):
+            if n.status() != x.Match:
+                a, b = n.first(), n.second()
+                out.append(f"{circ}: net not matched: schematic {b.expanded_name() if b else 'none'}, "
+                           f"layout {a.expanded_name() if a else 'none'}")
+        for d in xref.each_device_pair(cp):
+            if d.status() != x.Match:
+                what = ("device parameters differ" if d.status() == x.MatchWithWarning
+                        else "device not matched")
+                out.append(f"{circ}: {what}: schematic {_device(d.second())}, layout {_device(d.first())}")
+        for q in xref.each_pin_pair(cp):
+            if q.status() != x.Match:
+                a, b = q.first(), q.second()
+                out.append(f"{circ}: pin not matched: schematic {b.name() if b else 'none'}, "
+                           f"layout {a.name() if a else 'none'}")
+    return out
+
+
 def read_verdict(run_dir: Path, top: str) -> dict:
     log = run_dir / f"{top}.log"
     db = run_dir / f"{top}.lvsdb"
@@ -47,9 +90,10 @@ def read_verdict(run_dir: Path, top: str) -> dict:
     mismatched = NOMATCH in text
     if not matched and not mismatched:
         raise SignoffError(f"LVS log holds no verdict line: {log}")
-    ok = matched and not mismatched and not errors
+    xref = cross_reference(db)
+    ok = matched and not mismatched and not errors and not xref
     return {"verdict": "pass" if ok else "fail", "log_match": matched, "errors": errors[:20],
-            "n_errors": len(errors)}
+            "n_errors": len(errors), "cross_reference": xref[:40], "n_cross_reference": len(xref)}
 
 
 def check(gds: Path, netlist: Path, run_dir: Path, top: str) -> dict:
@@ -67,10 +111,9 @@ def check(gds: Path, netlist: Path, run_dir: Path, top: str) -> dict:
     return res
 
 
-def check_positional(tile_gds: Path, cell_cdl: Path, run_dir: Path) -> dict:
-    """LVS of an abutted array (spec signoff.abut_array) whose reference instantiates the cell by
-    position, in the spec's port order."""
-    p = spec.cell()
+def check_positional(tile_gds: Path, cell_cdl: Path, run_dir: Path, p: dict) -> dict:
+    """LVS of an abutted array (spec signoff.abut_array) whose reference instantiates the cell
+    (table p) by position, in the table's port order."""
     rows, cols = spec.load()["signoff"]["abut_array"]
     cell = p["name"]
     top = f"{cell}_array_{rows}x{cols}"
@@ -85,18 +128,19 @@ def main(argv=None) -> int:
     ap.add_argument("--gds", type=Path, required=True)
     ap.add_argument("--cdl", type=Path, required=True)
     ap.add_argument("--run-dir", type=Path, required=True)
-    ap.add_argument("--top", default=None)
+    ap.add_argument("--cell", required=True, help="the cell of the spec's table")
     ap.add_argument("--positional", action="store_true", help="abutted array, reference by position")
     ap.add_argument("--step", default=None)
     a = ap.parse_args(argv)
-    top = a.top or spec.cell()["name"]
+    top = spec.cell(a.cell)["name"]
     try:
-        res = check_positional(a.gds, a.cdl, a.run_dir) if a.positional else check(a.gds, a.cdl, a.run_dir, top)
+        res = (check_positional(a.gds, a.cdl, a.run_dir, spec.cell(a.cell)) if a.positional
+               else check(a.gds, a.cdl, a.run_dir, top))
     except SignoffError as ex:
         print(f"LVS: cannot run: {ex}", file=sys.stderr)
         return 2
     if a.step:
-        runinfo.write_result(a.step, res)
+        runinfo.write_result(a.step, res, cell=top)
     print(f"LVS {Path(res['gds']).name}: {res['verdict']} ({res['n_errors']} errors, {res['seconds']} s)")
     for e in res["errors"]:
         print("  " + e)

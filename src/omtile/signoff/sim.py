@@ -168,60 +168,77 @@ class Digit:
         return "x"
 
 
-def logic_deck(netlist: Path, cell: str, corner: dict, vectors: list[dict]) -> tuple[list[str], list[str]]:
+def out_node(pin: str) -> str:
+    """The bench node of an output pin."""
+    return f"out_{pin.lower()}"
+
+
+def logic_deck(netlist: Path, c: dict, corner: dict, vectors: list[dict]) -> tuple[list[str], list[str]]:
+    """The logic bench of cell table c: one source per input (the table's inputs), the bench
+    load on every output (node out_<pin>), each output sampled at the end of every step."""
     b = spec.load()["bench"]
+    cell = c["name"]
     vdd = corner["vdd"]
     ph = b["phase_ns"] * 1e-9
     ports = subckt_ports(netlist, cell)
+    ins, outs = spec.inputs(c), spec.outputs(c)
+    sup = [q for q in c["ports"] if q not in ins and q not in outs]
     deck = header(corner, [netlist], f"logic bench {cell} {corner['lib']}")
     deck += [f"VDD vdd 0 {vdd}", "VSS vss 0 0"]
     tr = ramp_s(b["input_slew_ps"])
-    for pin in ("A", "Abar", "B", "Bbar", "S", "Sbar"):
+    for pin in ins:
         lv = [(k * ph, vdd * int(v[pin])) for k, v in enumerate(vectors)]
         deck.append(f"V{pin} in_{pin} 0 {pwl(lv, tr)}")
-    conn = {p: f"in_{p}" for p in ("A", "Abar", "B", "Bbar", "S", "Sbar")}
-    conn.update({"O": "o", "Obar": "ob", "VDD": "vdd", "VSS": "vss"})
+    conn = {p: f"in_{p}" for p in ins}
+    conn.update({p: out_node(p) for p in outs})
+    conn.update({p: p.lower() for p in sup})          # VDD, VSS: the supply nodes above
     deck.append(instance("1", cell, ports, conn))
-    deck += [f"CLO o 0 {b['load_ff']}f", f"CLOB ob 0 {b['load_ff']}f"]
+    deck += [f"CL{p} {out_node(p)} 0 {b['load_ff']}f" for p in outs]
     deck.append(f".tran {b['step_ps']}p {len(vectors) * ph:.6e} 0 {b['step_ps']}p")
     names = []
     for k in range(len(vectors)):
         t = (k + 1) * ph - 2 * b["step_ps"] * 1e-12
-        deck.append(f".meas tran o_{k} FIND v(o) AT={t:.6e}")
-        deck.append(f".meas tran ob_{k} FIND v(ob) AT={t:.6e}")
-        names += [f"o_{k}", f"ob_{k}"]
+        for j, p in enumerate(outs):
+            deck.append(f".meas tran o{j}_{k} FIND v({out_node(p)}) AT={t:.6e}")
+            names.append(f"o{j}_{k}")
     return deck, names
 
 
-def run_logic(netlist: Path, cell: str, corner_name: str, vectors: list[dict], run_dir: Path) -> list[dict]:
-    """Sampled O/Obar voltages at the end of each step: [{"O": v, "Obar": v}]."""
+def run_logic(netlist: Path, c: dict, corner_name: str, vectors: list[dict], run_dir: Path) -> list[dict]:
+    """Sampled output voltages at the end of each step: [{<output>: v}]."""
     corner = spec.corners()[corner_name]
-    deck, names = logic_deck(netlist, cell, corner, vectors)
+    deck, names = logic_deck(netlist, c, corner, vectors)
     out = ngspice(deck, run_dir, f"logic_{corner_name}")
     m = parse_meas(out, names)
-    return [{"O": m[f"o_{k}"], "Obar": m[f"ob_{k}"]} for k in range(len(vectors))]
+    outs = spec.outputs(c)
+    return [{p: m[f"o{j}_{k}"] for j, p in enumerate(outs)} for k in range(len(vectors))]
 
 
-def digitise(samples: list[dict], vdd: float) -> list[dict]:
-    s = spec.load()["swing"]
+def digitise(samples: list[dict], vdd: float, c: dict) -> list[dict]:
+    """Each sample as 0, 1 or x against the cell's stated swing."""
+    s = spec.swing(c)
     d = Digit(s["high_min"], s["low_max"])
     return [{k: d(v, vdd) for k, v in smp.items()} for smp in samples]
 
 
-def swing_summary(samples: list[dict], vectors: list[dict], vdd: float) -> dict:
-    """Worst rails, as fractions of VDD: the lowest high rail and the highest low rail at the end
-    of evaluation, and the highest rail at the end of pre-discharge."""
+def swing_summary(samples: list[dict], vectors: list[dict], vdd: float, c: dict) -> dict:
+    """Worst rails, as fractions of VDD, over the cell's dual-rail output pairs: the lowest high
+    rail and the highest low rail at the end of evaluation, and the highest rail at the end of
+    pre-discharge; judged against the cell's stated swing."""
+    pairs = spec.output_pairs(c)
+    if not pairs:
+        raise SignoffError(f"{c['name']}: no dual-rail output pair to judge the swing on")
     hi, lo, pre = [], [], []
     for smp, vec in zip(samples, vectors, strict=True):
-        if vec["phase"] == "pre":
-            pre += [smp["O"] / vdd, smp["Obar"] / vdd]
-        else:
-            a, b = (smp["O"], smp["Obar"])
-            hi.append(max(a, b) / vdd)
-            lo.append(min(a, b) / vdd)
+        for t, f in pairs:
+            if vec["phase"] == "pre":
+                pre += [smp[t] / vdd, smp[f] / vdd]
+            else:
+                hi.append(max(smp[t], smp[f]) / vdd)
+                lo.append(min(smp[t], smp[f]) / vdd)
     if not hi or not pre:
         raise SignoffError("swing summary needs evaluation and pre-discharge samples")
-    s = spec.load()["swing"]
+    s = spec.swing(c)
     res = {"eval_high_min": round(min(hi), 4), "eval_low_max": round(max(lo), 4),
            "pre_max": round(max(pre), 4)}
     res["ok"] = (res["eval_high_min"] >= s["high_min"] and res["eval_low_max"] <= s["low_max"]
@@ -229,15 +246,99 @@ def swing_summary(samples: list[dict], vectors: list[dict], vdd: float) -> dict:
     return res
 
 
+def swing_problems(sw: dict, c: dict) -> list[str]:
+    """The swing figures past the cell's stated swing, each named with its figure and limit."""
+    s = spec.swing(c)
+    out = []
+    if sw["eval_high_min"] < s["high_min"]:
+        out.append(f"swing: lowest high rail at the end of evaluation {sw['eval_high_min']} VDD < {s['high_min']} VDD")
+    if sw["eval_low_max"] > s["low_max"]:
+        out.append(f"swing: highest low rail at the end of evaluation {sw['eval_low_max']} VDD > {s['low_max']} VDD")
+    if sw["pre_max"] > s["low_max"]:
+        out.append(f"swing: highest rail at the end of pre-discharge {sw['pre_max']} VDD > {s['low_max']} VDD")
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# DC test of a cell with check = "dc" (no logic): each entry an operating point
+
+
+def dc_entries(c: dict) -> list[dict]:
+    """The cell's stated DC tests, checked: [{"inputs": {pin: level}, "expect": {pin: [lo, hi]}}]
+    (levels and bounds in fractions of VDD)."""
+    ents = c.get("dc")
+    if not ents:
+        raise SignoffError(f"{c['name']}: check = \"dc\" but the table has no dc entries")
+    ins, outs = spec.inputs(c), spec.outputs(c)
+    for k, e in enumerate(ents):
+        bad = [p for p in e.get("inputs", {}) if p not in ins]
+        if bad:
+            raise SignoffError(f"{c['name']} dc[{k}]: {bad} are not inputs")
+        if not e.get("expect"):
+            raise SignoffError(f"{c['name']} dc[{k}]: no expected output")
+        for p, rng in e["expect"].items():
+            if p not in outs:
+                raise SignoffError(f"{c['name']} dc[{k}]: {p} is not an output")
+            if len(rng) != 2 or not rng[0] <= rng[1]:
+                raise SignoffError(f"{c['name']} dc[{k}]: expect {p} = {rng} is not [lo, hi]")
+    return ents
+
+
+def run_dc(netlist: Path, c: dict, corner_name: str, run_dir: Path) -> dict:
+    """The cell's DC tests at one corner: one instance per entry (own supplies and sources), its
+    outputs at the operating point (a 1 ns transient of constant sources, sampled at its end,
+    each output loaded with the bench load). Returns the voltages and the problems."""
+    corner = spec.corners()[corner_name]
+    b = spec.load()["bench"]
+    cell = c["name"]
+    vdd = corner["vdd"]
+    ents = dc_entries(c)
+    ports = subckt_ports(netlist, cell)
+    ins, outs = spec.inputs(c), spec.outputs(c)
+    deck = header(corner, [netlist], f"DC test {cell} {corner['lib']}")
+    names = []
+    for k, e in enumerate(ents):
+        conn = {"VDD": f"vdd{k}", "VSS": f"vss{k}"}
+        deck += [f"VDD{k} vdd{k} 0 {vdd}", f"VSS{k} vss{k} 0 0"]
+        for p in ins:
+            conn[p] = f"in{k}_{p.lower()}"
+            deck.append(f"V{p}{k} {conn[p]} 0 {vdd * float(e.get('inputs', {}).get(p, 0))}")
+        for j, p in enumerate(outs):
+            conn[p] = f"out{k}_{p.lower()}"
+            deck.append(f"CL{k}_{j} {conn[p]} 0 {b['load_ff']}f")
+        deck.append(instance(f"D{k}", cell, ports, conn))
+        for j, p in enumerate(outs):
+            if p in e["expect"]:
+                deck.append(f".meas tran dc{k}_{j} FIND v({conn[p]}) AT=0.99n")
+                names.append(f"dc{k}_{j}")
+    deck.append(".tran 10p 1n")
+    out = ngspice(deck, run_dir, f"dc_{corner_name}")
+    m = parse_meas(out, names)
+    rows, problems = [], []
+    for k, e in enumerate(ents):
+        for j, p in enumerate(outs):
+            if p not in e["expect"]:
+                continue
+            v = m[f"dc{k}_{j}"] / vdd
+            lo, hi = e["expect"][p]
+            ok = lo <= v <= hi
+            rows.append({"entry": k, "inputs": e.get("inputs", {}), "pin": p, "v_vdd": round(v, 4),
+                         "expect": [lo, hi], "ok": ok})
+            if not ok:
+                problems.append(f"dc[{k}] {corner_name} inputs {e.get('inputs', {})}: {p} = {v:.4f} VDD "
+                                f"outside [{lo}, {hi}] VDD")
+    return {"points": rows, "problems": problems}
+
+
 # ---------------------------------------------------------------------------------------------
 # characterisation: arcs with the select held so that the arc's input passes to the output
 
-ARCS = [  # related pin, output, select (S, Sbar) that passes it, Liberty when
-    ("A", "O", (0, 1), "!S&Sbar"),
-    ("B", "O", (1, 0), "S&!Sbar"),
-    ("Abar", "Obar", (0, 1), "!S&Sbar"),
-    ("Bbar", "Obar", (1, 0), "S&!Sbar"),
-]
+def arcs_of(c: dict) -> list[tuple]:
+    """The cell table's arcs as (related pin, output, select levels that pass it, Liberty when,
+    timing sense)."""
+    if not c.get("arcs"):
+        raise SignoffError(f"{c['name']}: the cell table has no arcs to characterise")
+    return [(a["related_pin"], a["pin"], dict(a["hold"]), a["when"], a["sense"]) for a in c["arcs"]]
 
 
 def _arc_window() -> tuple[float, float, float]:
@@ -250,7 +351,7 @@ def _arc_window() -> tuple[float, float, float]:
 
 def char_deck(netlist: Path, cell: str, corner: dict, arc, points: list[tuple[float, float]]):
     """One deck, one cell instance per (slew, load) point, each with its own sources."""
-    pin, out, (sv, sbv), _when = arc
+    pin, out, hold = arc[:3]
     b = spec.load()["bench"]
     vdd = corner["vdd"]
     ports = subckt_ports(netlist, cell)
@@ -261,7 +362,7 @@ def char_deck(netlist: Path, cell: str, corner: dict, arc, points: list[tuple[fl
     for i, (slew, load) in enumerate(points):
         tr = ramp_s(slew)
         lines, conn = bench_instance(i, cell, ports, vdd, {
-            pin: pwl([(0, 0), (t_r, vdd), (t_f, 0)], tr), "S": f"{vdd * sv}", "Sbar": f"{vdd * sbv}"})
+            **{q: f"{vdd * v}" for q, v in hold.items()}, pin: pwl([(0, 0), (t_r, vdd), (t_f, 0)], tr)})
         deck += lines
         o = conn[out]
         inp = conn[pin]
@@ -299,17 +400,19 @@ def _char_job(job):
     return parse_meas(out, names)
 
 
-def characterise(netlist: Path, cell: str, corner_name: str, run_dir: Path, area_um2: float) -> dict:
-    """The Liberty data of one corner, in the views module's JSON format (ps, fF, fJ)."""
+def characterise(netlist: Path, cell: str, corner_name: str, run_dir: Path, area_um2: float,
+                 arcs: list[tuple]) -> dict:
+    """The Liberty data of one corner, in the views module's JSON format (ps, fF, fJ), for the
+    arcs of the cell's table (arcs_of)."""
     b = spec.load()["bench"]
     corner = spec.corners()[corner_name]
     vdd = corner["vdd"]
     slews, loads = b["slews_ps"], b["loads_ff"]
     points = [(s, l) for s in slews for l in loads]
-    jobs = [(str(netlist), cell, corner_name, arc, points, str(run_dir)) for arc in ARCS]
+    jobs = [(str(netlist), cell, corner_name, arc, points, str(run_dir)) for arc in arcs]
     results = parallel(jobs, _char_job)
-    arcs = []
-    for arc, m in zip(ARCS, results):
+    table_arcs, arcs = arcs, []
+    for arc, m in zip(table_arcs, results):
         tab = {k: [] for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                "rise_energy_fj", "fall_energy_fj")}
         for si, _s in enumerate(slews):
@@ -328,7 +431,7 @@ def characterise(netlist: Path, cell: str, corner_name: str, run_dir: Path, area
                 rows["fall_energy_fj"].append(round((m[f"ef{i}"] - e_load) * 1e15, 6))
             for k in tab:
                 tab[k].append(rows[k])
-        arcs.append({"related_pin": arc[0], "pin": arc[1], "timing_sense": "positive_unate",
+        arcs.append({"related_pin": arc[0], "pin": arc[1], "timing_sense": arc[4],
                      "when": arc[3], **tab})
     caps, leak = pin_caps_and_leakage(netlist, cell, corner_name, run_dir)
     return {"cell": cell, "corner": corner_name, "process": corner["lib"], "vdd": vdd,

@@ -723,8 +723,8 @@ def _validate_char(char: dict) -> None:
             raise ViewError(f"characterisation: {key} not increasing")
     n, m = len(char["slews_ps"]), len(char["loads_ff"])
     outputs = FUNCTIONS[char["cell"]]
-    inputs = [p for p in spec.cell()["ports"] if p not in outputs and p not in SUPPLY_USE] \
-        if char["cell"] == spec.cell()["name"] else list(char["pin_cap_ff"])
+    inputs = [p for p in spec.cells()[char["cell"]]["ports"] if p not in outputs and p not in SUPPLY_USE] \
+        if char["cell"] in spec.cells() else list(char["pin_cap_ff"])
     if sorted(char["pin_cap_ff"]) != sorted(inputs):
         raise ViewError(f"characterisation: pin_cap_ff has pins {sorted(char['pin_cap_ff'])}, "
                         f"expected {sorted(inputs)}")
@@ -833,7 +833,7 @@ def liberty_text(char: dict) -> str:
         L.append(f"{ind}  );")
         L.append(f"{ind}}}")
 
-    ports = spec.cell()["ports"] if cell == spec.cell()["name"] else list(char["pin_cap_ff"]) + list(outputs)
+    ports = spec.cells()[cell]["ports"] if cell in spec.cells() else list(char["pin_cap_ff"]) + list(outputs)
     for p in ports:
         if p in char["pin_cap_ff"]:
             L.append(f"    pin ({p}) {{")

@@ -623,16 +623,17 @@ if __name__ == "__main__":
 # the swing figures of the logic bench, rebuilt from a waveform dump
 
 
-def swing_rebuild(netlist: Path, cell: str, corner_name: str, vectors: list[dict], run_dir: Path) -> dict:
-    """The logic bench's stimulus on the extracted cell, its O/Obar waveforms dumped with
-    wrdata instead of sampled by .meas, sampled here (linear interpolation) at the end of each
-    step, and summarised as sim.swing_summary does."""
+def swing_rebuild(netlist: Path, c: dict, corner_name: str, vectors: list[dict], run_dir: Path) -> dict:
+    """The logic bench's stimulus on the extracted cell (table c), its output waveforms dumped
+    with wrdata instead of sampled by .meas, sampled here (linear interpolation) at the end of
+    each step, and summarised as sim.swing_summary does."""
     corner = spec.corners()[corner_name]
     b = _bench()
     ph = b["phase_ns"] * 1e-9
-    deck, _names = sim.logic_deck(Path(netlist), cell, corner, vectors)
+    deck, _names = sim.logic_deck(Path(netlist), c, corner, vectors)
     deck = [ln for ln in deck if not ln.lower().startswith((".meas", ".tran"))]
-    w = _dump_run(deck, Path(run_dir), f"swing_{corner_name}", ["v(o)", "v(ob)"], b["step_ps"],
+    cols = {p: f"v({sim.out_node(p)})" for p in spec.outputs(c)}
+    w = _dump_run(deck, Path(run_dir), f"swing_{corner_name}", list(cols.values()), b["step_ps"],
                   len(vectors) * ph)
     t = w["time"]
 
@@ -647,8 +648,8 @@ def swing_rebuild(netlist: Path, cell: str, corner_name: str, vectors: list[dict
     samples = []
     for k in range(len(vectors)):
         x = (k + 1) * ph - 2 * b["step_ps"] * 1e-12
-        samples.append({"O": at(w["v(o)"], x), "Obar": at(w["v(ob)"], x)})
-    return sim.swing_summary(samples, vectors, corner["vdd"])
+        samples.append({p: at(w[col], x) for p, col in cols.items()})
+    return sim.swing_summary(samples, vectors, corner["vdd"], c)
 
 
 def swing_compare(reported: dict, rebuilt: dict, rel: float | None = None) -> list[str]:
