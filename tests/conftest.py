@@ -1,4 +1,5 @@
-"""Shared fixtures: one run of the PLB's whole sign-off, rebuilt from source, per test session."""
+"""Shared fixtures: one run of the whole sign-off of every cell of the spec's table, rebuilt from
+source, per test session. CELL is the first cell of the table (the PLB today)."""
 from __future__ import annotations
 
 import json
@@ -14,7 +15,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 os.environ["PDK"] = "ihp-sg13g2"
 
-from omtile import flow  # noqa: E402
+from omtile import flow, runinfo, spec  # noqa: E402
+
+CELL = next(iter(spec.cells()))
 
 
 def run_flow(steps: list[str], build: Path, root: Path = ROOT, timeout: float = 1800) -> subprocess.CompletedProcess:
@@ -25,7 +28,7 @@ def run_flow(steps: list[str], build: Path, root: Path = ROOT, timeout: float = 
 
 @pytest.fixture(scope="session")
 def signoff_build() -> Path:
-    """build/test-flow: every step of the flow on the PLB, from its generator."""
+    """build/test-flow: every step of the flow on every cell of the table, from its generator."""
     b = ROOT / "build" / "test-flow"
     if b.exists():
         shutil.rmtree(b)
@@ -35,5 +38,11 @@ def signoff_build() -> Path:
     return b
 
 
-def result(build: Path, step: str) -> dict:
-    return json.loads((build / "results" / f"{step}.json").read_text())
+def result(build: Path, step: str, cell: str = CELL) -> dict:
+    """A step's result for one cell (build/results/<cell>/<step>.json)."""
+    return json.loads(runinfo.result_path(step, build, cell).read_text())
+
+
+def work(build: Path, cell: str = CELL) -> Path:
+    """The work files of one cell's steps (build/cells/<cell>/)."""
+    return flow.work_dir(build, cell)

@@ -3,14 +3,14 @@ from __future__ import annotations
 
 import pytest
 
-from conftest import result
+from conftest import CELL, result
 from omtile import spec
 from omtile.signoff import balance
 from omtile.signoff.kit import SignoffError
 
 LIM = spec.limits()["balance_rel"]
-PAIRS = spec.cell()["pairs"]
-GATED = spec.cell()["balance_gated"]
+PAIRS = spec.cell(CELL)["pairs"]
+GATED = spec.cell(CELL)["balance_gated"]
 
 
 def caps(**kw):

@@ -18,7 +18,7 @@ from omtile.signoff import compare as cmp
 from omtile.signoff.kit import SignoffError
 
 REF = spec.load()["kit"]["reference_cell"]
-PLB = spec.cell()["name"]
+PLB = spec.load()["compare"]["cell"]
 
 
 @pytest.fixture(scope="module")
@@ -45,7 +45,7 @@ def test_report_runs_at_typ_and_slow(report, build):
         for c in ("typ", "slow"):
             assert set(corner_figs(name)) <= set(cd["corners"][c])
     # written with its run stamp, and the file holds what was returned
-    saved = json.loads((build / "results" / "compare.json").read_text())
+    saved = json.loads((build / "results" / PLB / "compare.json").read_text())
     assert saved == json.loads(json.dumps(report))
     for k in ("command", "date", "commit"):
         assert report["run"][k]
@@ -212,4 +212,4 @@ def test_missing_kit_cell_raises(tmp_path):
         cmp.lef_size("nokit_mux2_1")
     with pytest.raises(SignoffError, match="nokit_mux2_1"):
         cmp.compare(tmp_path, ref_cell="nokit_mux2_1")
-    assert not (tmp_path / "results" / "compare.json").exists()
+    assert not (tmp_path / "results" / PLB / "compare.json").exists()

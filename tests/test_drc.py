@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import result
+from conftest import CELL, result, work
 from omtile import spec
 from omtile.signoff import drc
 from omtile.signoff.kit import SignoffError
@@ -77,7 +77,7 @@ def test_item_without_category_fails(tmp_path):
 def test_missing_kit_python_fails(tmp_path, monkeypatch, signoff_build):
     monkeypatch.delenv("PYTHON_EXE", raising=False)
     with pytest.raises(SignoffError):
-        drc.check(signoff_build / "gds" / "omtile_plb.gds", tmp_path / "run")
+        drc.check(work(signoff_build) / "gds" / f"{CELL}.gds", tmp_path / "run")
 
 
 def test_missing_layout_fails(tmp_path):
@@ -91,12 +91,12 @@ def test_step_fails_when_only_the_array_fails(monkeypatch, tmp_path, signoff_bui
     from omtile import flow
     import shutil
     b = tmp_path / "b"
-    shutil.copytree(signoff_build / "gds", b / "gds")
+    shutil.copytree(work(signoff_build) / "gds", work(b) / "gds")
     for bad in ("cell", "array"):
         def fake(gds, run_dir, topcell=None, bad=bad):
             fails = (run_dir.name == bad)
             return {"verdict": "fail" if fails else "pass", "violations": int(fails)}
         monkeypatch.setattr(drc, "check", fake)
-        assert flow.Flow(b).step_drc()["verdict"] == "fail"
+        assert flow.Flow(b, CELL).step_drc()["verdict"] == "fail"
     monkeypatch.setattr(drc, "check", lambda gds, run_dir, topcell=None: {"verdict": "pass", "violations": 0})
-    assert flow.Flow(b).step_drc()["verdict"] == "pass"
+    assert flow.Flow(b, CELL).step_drc()["verdict"] == "pass"

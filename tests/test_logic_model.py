@@ -6,10 +6,14 @@ import re
 
 import pytest
 
+from conftest import CELL
 from omtile import spec
 from omtile.signoff import logic as L
 
-MODEL = L.model_path()
+P = spec.cell(CELL)
+OUTS = spec.outputs(P)
+EVAL_CODES = [(c["S"], c["Sbar"]) for c in P["eval_codes"]]
+MODEL = L.model_path(P)
 MARK_BEGIN = "// specify: generated from the Liberty, do not edit below"
 MARK_END = "// specify: end"
 
@@ -39,7 +43,7 @@ def expect(steps):
 
 
 def sim(tmp_path, steps, model=MODEL):
-    return L.run_icarus(steps, model, tmp_path / "run")
+    return L.run_icarus(P, steps, model, tmp_path / "run")
 
 
 # ---- the model ------------------------------------------------------------------------
@@ -48,9 +52,9 @@ def test_model_file_and_ports():
     text = MODEL.read_text()
     assert text.startswith("`timescale 1ps/1fs")
     m = re.search(r"module\s+(\w+)\s*\(([^)]*)\)", text)
-    assert m and m.group(1) == spec.cell()["name"]
+    assert m and m.group(1) == P["name"]
     ports = [p.strip() for p in m.group(2).split(",")]
-    assert ports == [p for p in spec.cell()["ports"] if p not in ("VDD", "VSS")]
+    assert ports == [p for p in P["ports"] if p not in ("VDD", "VSS")]
 
 
 def test_model_specify_block_between_markers():
@@ -67,7 +71,7 @@ def test_truth_table_all_valid_codes_all_inputs(tmp_path):
     # every data combination (dual-rail or not) under both evaluation codes, each after a
     # pre-discharge step
     steps = []
-    for s, sbar in L.EVAL_CODES:
+    for s, sbar in EVAL_CODES:
         for a, abar, b, bbar in itertools.product((0, 1), repeat=4):
             steps.append(step(1, 1, 0, 0, 0, 0, phase="pre"))
             steps.append(step(s, sbar, a, abar, b, bbar))
@@ -83,26 +87,26 @@ def test_truth_table_all_valid_codes_all_inputs(tmp_path):
 
 
 def test_vectors_all_shape():
-    v = L.vectors_all()
+    v = L.vectors_all(P)
     assert len(v) == 16
     assert [s["phase"] for s in v] == ["pre", "eval"] * 8
-    pre_s, pre_sbar = spec.cell()["predischarge_select"]
+    pre_s, pre_sbar = P["predischarge"]["S"], P["predischarge"]["Sbar"]
     for s in v:
         if s["phase"] == "pre":
             assert (s["S"], s["Sbar"]) == (pre_s, pre_sbar)
             assert s["A"] == s["Abar"] == s["B"] == s["Bbar"] == 0
         else:
-            assert (s["S"], s["Sbar"]) in L.EVAL_CODES
+            assert (s["S"], s["Sbar"]) in EVAL_CODES
             assert s["Abar"] == 1 - s["A"] and s["Bbar"] == 1 - s["B"]
     evals = {(s["S"], s["Sbar"], s["A"], s["B"]) for s in v if s["phase"] == "eval"}
     assert len(evals) == 8
-    assert L.vectors_all() == v                       # fixed order
-    assert [s["phase"] for s in L.vectors_all(predischarge_first=False)] == ["eval"] * 8
+    assert L.vectors_all(P) == v                       # fixed order
+    assert [s["phase"] for s in L.vectors_all(P, predischarge_first=False)] == ["eval"] * 8
 
 
 def test_vectors_all_on_model(tmp_path):
-    v = L.vectors_all()
-    got = L.expected_from_model(v, tmp_path / "run")
+    v = L.vectors_all(P)
+    got = L.expected_from_model(P, v, tmp_path / "run")
     assert L.compare(expect(v), got) == []
     for s, g in zip(v, got):
         if s["phase"] == "pre":
@@ -153,7 +157,7 @@ def test_nonzero_specify_delays_still_settle_in_a_step(tmp_path):
     block = re.sub(r"=\s*\([^)]*\)\s*;", "= (150.0, 230.0);", block)
     model = tmp_path / "delayed.v"
     model.write_text(head + MARK_BEGIN + block + MARK_END + tail)
-    v = L.vectors_all()
+    v = L.vectors_all(P)
     assert L.compare(expect(v), sim(tmp_path, v, model)) == []
 
 
@@ -164,7 +168,7 @@ def test_wrong_model_is_caught(tmp_path):
     assert bad != text
     model = tmp_path / "swapped.v"
     model.write_text(bad)
-    v = L.vectors_all()
+    v = L.vectors_all(P)
     assert L.compare(expect(v), sim(tmp_path, v, model)) != []
 
 
@@ -213,7 +217,7 @@ def test_model_with_syntax_error_raises(tmp_path):
     model = tmp_path / "broken.v"
     model.write_text(MODEL.read_text().replace("endmodule", "endmodul"))
     with pytest.raises(L.LogicError, match="iverilog"):
-        sim(tmp_path, L.vectors_all(), model)
+        sim(tmp_path, L.vectors_all(P), model)
 
 
 def test_garbled_simulator_output_raises(tmp_path):
@@ -222,18 +226,18 @@ def test_garbled_simulator_output_raises(tmp_path):
     model.write_text(MODEL.read_text().replace(
         "endmodule", "  initial #10 $display(\"hello\");\nendmodule"))
     with pytest.raises(L.LogicError, match="not understood"):
-        sim(tmp_path, L.vectors_all(), model)
+        sim(tmp_path, L.vectors_all(P), model)
 
 
 def test_garbled_simulator_output_via_parser_raises(tmp_path, monkeypatch):
     real = L.parse_output
 
-    def garble(text, n):
-        return real(text.replace("STEP 3 O=", "STEP 3 0="), n)
+    def garble(text, n, outputs):
+        return real(text.replace("STEP 3 O=", "STEP 3 0="), n, outputs)
 
     monkeypatch.setattr(L, "parse_output", garble)
     with pytest.raises(L.LogicError):
-        sim(tmp_path, L.vectors_all(), MODEL)
+        sim(tmp_path, L.vectors_all(P), MODEL)
 
 
 @pytest.mark.parametrize("text", [
@@ -246,11 +250,11 @@ def test_garbled_simulator_output_via_parser_raises(tmp_path, monkeypatch):
 ])
 def test_parse_output_rejects(text):
     with pytest.raises(L.LogicError):
-        L.parse_output(text, 2)
+        L.parse_output(text, 2, OUTS)
 
 
 def test_parse_output_reads_values():
-    assert L.parse_output("STEP 0 O=x Obar=1\nSTEP 1 O=z Obar=0\nDONE 2\n", 2) == [
+    assert L.parse_output("STEP 0 O=x Obar=1\nSTEP 1 O=z Obar=0\nDONE 2\n", 2, OUTS) == [
         {"O": "x", "Obar": "1"}, {"O": "x", "Obar": "0"}]
 
 
@@ -263,7 +267,7 @@ def test_bad_input_value_raises(tmp_path):
 
 def test_missing_model_raises(tmp_path):
     with pytest.raises(L.LogicError):
-        sim(tmp_path, L.vectors_all(), tmp_path / "none.v")
+        sim(tmp_path, L.vectors_all(P), tmp_path / "none.v")
 
 
 def test_icarus_not_on_path_raises(tmp_path, monkeypatch):
@@ -273,4 +277,4 @@ def test_icarus_not_on_path_raises(tmp_path, monkeypatch):
     with pytest.raises(L.LogicError, match="iverilog"):
         L.icarus_available()
     with pytest.raises(L.LogicError, match="PATH"):
-        sim(tmp_path, L.vectors_all())
+        sim(tmp_path, L.vectors_all(P))

@@ -6,16 +6,16 @@ from pathlib import Path
 
 import pytest
 
-from conftest import result
+from conftest import CELL, result, work
 from omtile.signoff import lvs
 from omtile.signoff.kit import SignoffError
 
-TOP = "omtile_plb"
+TOP = CELL
 
 
 def real_run(signoff_build: Path, tmp_path: Path) -> Path:
     d = tmp_path / "lvs"
-    shutil.copytree(signoff_build / "lvs" / "cell", d)
+    shutil.copytree(work(signoff_build) / "lvs" / "cell", d)
     return d
 
 
@@ -79,26 +79,26 @@ def test_missing_log_fails(signoff_build, tmp_path):
 
 def test_missing_schematic_fails(signoff_build, tmp_path):
     with pytest.raises(SignoffError):
-        lvs.check(signoff_build / "gds" / "omtile_plb.gds", tmp_path / "none.cdl", tmp_path / "r", TOP)
+        lvs.check(work(signoff_build) / "gds" / f"{CELL}.gds", tmp_path / "none.cdl", tmp_path / "r", TOP)
 
 
 def test_step_fails_when_only_one_check_fails(monkeypatch, tmp_path, signoff_build):
     from omtile import flow
     b = tmp_path / "b"
-    shutil.copytree(signoff_build / "gds", b / "gds")
+    shutil.copytree(work(signoff_build) / "gds", work(b) / "gds")
     for bad in ("cell", "array"):
         monkeypatch.setattr(lvs, "check", lambda *a, bad=bad, **k: {"verdict": "fail" if bad == "cell" else "pass"})
         monkeypatch.setattr(lvs, "check_positional", lambda *a, bad=bad, **k: {"verdict": "fail" if bad == "array" else "pass"})
-        assert flow.Flow(b).step_lvs()["verdict"] == "fail"
+        assert flow.Flow(b, CELL).step_lvs()["verdict"] == "fail"
 
 
 def test_width_just_inside_passes_and_one_step_past_fails(signoff_build, tmp_path):
     """The deck compares W exactly: 0.30 -> 0.3000001 um still matches (number formatting), one
     grid step (0.305 um) does not."""
-    cdl = (lvs.spec.ROOT / "cells" / "omtile_plb" / "omtile_plb.cdl").read_text()
+    cdl = (lvs.spec.ROOT / "cells" / CELL / f"{CELL}.cdl").read_text()
     line = "MM1 O Sbar A VSS sg13_lv_nmos m=1 w=0.30u"
     assert line in cdl
-    gds = signoff_build / "gds" / "omtile_plb.gds"
+    gds = work(signoff_build) / "gds" / f"{CELL}.gds"
     for w, want in (("0.3000001u", "pass"), ("0.305u", "fail")):
         f = tmp_path / f"w_{w}.cdl"
         f.write_text(cdl.replace(line, line.replace("w=0.30u", f"w={w}")))

@@ -3,7 +3,8 @@ from __future__ import annotations
 
 import pytest
 
-from conftest import result
+from conftest import CELL, result, work
+from omtile import spec
 from omtile.signoff import pex
 from omtile.signoff.kit import SignoffError
 
@@ -49,19 +50,19 @@ def test_missing_netlist_fails(tmp_path):
 def test_real_extraction(signoff_build):
     r = result(signoff_build, "pex")
     assert r["verdict"] == "pass" and r["devices"] == 8
-    for p in ("A", "Abar", "B", "Bbar", "S", "Sbar", "O", "Obar", "VDD", "VSS"):
+    for p in spec.cell(CELL)["ports"]:
         assert p in r["ports"]
 
 
 def test_missing_port_fails(signoff_build, tmp_path):
     with pytest.raises(SignoffError):
-        pex.extract(signoff_build / "gds" / "omtile_plb.gds", "omtile_plb", tmp_path / "x",
+        pex.extract(work(signoff_build) / "gds" / f"{CELL}.gds", CELL, tmp_path / "x",
                     ports=["A", "NOPORT"])
 
 
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(SignoffError):
-        pex.extract(tmp_path / "none.gds", "omtile_plb", tmp_path / "x")
+        pex.extract(tmp_path / "none.gds", CELL, tmp_path / "x")
 
 
 def test_missing_kpex_fails(tmp_path, monkeypatch):

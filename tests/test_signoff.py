@@ -1,7 +1,7 @@
 """The remaining steps of the PLB's sign-off, from the session's run of the whole flow."""
 from __future__ import annotations
 
-from conftest import ROOT, result
+from conftest import CELL, ROOT, result, work
 from omtile import flow, unmet
 
 
@@ -41,12 +41,12 @@ def test_unmet_list_parses_and_names_the_open_rows():
 def test_unmet_printer_flags_an_unlisted_finding(tmp_path):
     import io
     import json
-    (tmp_path / "results").mkdir()
-    (tmp_path / "results" / "balance.json").write_text(json.dumps(
+    (tmp_path / "results" / CELL).mkdir(parents=True)
+    (tmp_path / "results" / CELL / "balance.json").write_text(json.dumps(
         {"limit": 0.01, "pairs": [{"pair": ["O", "Obar"], "c_ff": [1.0, 1.1], "mismatch": 0.09, "ok": False}]}))
     buf = io.StringIO()
     unmet.print_list(tmp_path, out=buf)
-    assert "balance-O-Obar" in buf.getvalue() and "NOT IN docs/unmet.toml" in buf.getvalue()
+    assert f"balance-{CELL}-O-Obar" in buf.getvalue() and "NOT IN docs/unmet.toml" in buf.getvalue()
 
 
 def test_unmet_garbled_file_fails(tmp_path):
@@ -61,9 +61,13 @@ def test_unmet_garbled_file_fails(tmp_path):
 
 
 def _copy_build(src, dst, *dirs):
+    """A copy of some of the cell's work folders (and its results, for "results")."""
     import shutil
     for d in dirs:
-        shutil.copytree(src / d, dst / d)
+        if d == "results":
+            shutil.copytree(src / "results" / CELL, dst / "results" / CELL)
+        else:
+            shutil.copytree(work(src) / d, work(dst) / d)
     return dst
 
 
@@ -81,7 +85,7 @@ def test_views_step_fails_when_one_corner_liberty_differs(signoff_build, tmp_pat
         probs = real(committed, regenerated, *a, **k)
         return probs + (["planted difference"] if bad in committed.name else [])
     monkeypatch.setattr(views, "check_liberty", fake)
-    r = flow.Flow(b).step_views()
+    r = flow.Flow(b, CELL).step_views()
     assert r["verdict"] == "fail"
     other = "slow" if bad == "typ" else "typ"
     assert r["problems"][f"liberty_{bad}"] and not r["problems"][f"liberty_{other}"]
@@ -99,7 +103,7 @@ def test_xcheck_step_fails_when_one_corner_fails(signoff_build, tmp_path, monkey
             r = dict(r, verdict="fail", ok=False, failed=["planted"])
         return r
     monkeypatch.setattr(xcheck, "crosscheck", fake)
-    r = flow.Flow(b).step_xcheck()
+    r = flow.Flow(b, CELL).step_xcheck()
     assert r["verdict"] == "fail"
     other = "slow" if bad == "typ" else "typ"
     assert r[bad]["crosscheck"]["verdict"] == "fail" and r[other]["crosscheck"]["verdict"] == "pass"

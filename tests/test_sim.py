@@ -5,12 +5,13 @@ import shutil
 
 import pytest
 
-from conftest import result
+from conftest import CELL, result, work
 from omtile import spec
 from omtile.signoff import logic, sim
 from omtile.signoff.kit import SignoffError
 
-SW = spec.load()["swing"]
+P = spec.cell(CELL)
+SW = spec.swing(P)
 
 
 def test_extracted_plb_matches_the_model_at_every_corner(signoff_build):
@@ -47,7 +48,7 @@ def test_swing_worst_values_on_unequal_inputs_in_both_orders():
     a = [{"O": 0.01, "Obar": 0.03}, {"O": 1.15, "Obar": 0.05}, {"O": 0.02, "Obar": 0.00}, {"O": 0.02, "Obar": 1.10}]
     b = [a[0], a[3], a[2], a[1]]
     for smp in (a, b):
-        s = sim.swing_summary(smp, VEC, 1.2)
+        s = sim.swing_summary(smp, VEC, 1.2, P)
         assert s["eval_high_min"] == round(1.10 / 1.2, 4)   # lowest high rail, not the highest
         assert s["eval_low_max"] == round(0.05 / 1.2, 4)    # highest low rail, not the lowest
         assert s["pre_max"] == round(0.03 / 1.2, 4)         # highest rail after pre-discharge
@@ -60,12 +61,12 @@ def test_one_rail_missing_the_swing_fails(which):
     # the high rail of the evaluation where `which` is high sits just under 0.9 VDD
     k = 1 if which == "O" else 3
     bad[k][which] = 0.9 * 1.2 - 1e-4
-    assert sim.swing_summary(smp, VEC, 1.2)["ok"]
-    assert not sim.swing_summary(bad, VEC, 1.2)["ok"]
+    assert sim.swing_summary(smp, VEC, 1.2, P)["ok"]
+    assert not sim.swing_summary(bad, VEC, 1.2, P)["ok"]
     # and a rail left just above 0.1 VDD after pre-discharge
     bad2 = [dict(s) for s in smp]
     bad2[2][which] = 0.1 * 1.2 + 1e-4
-    assert not sim.swing_summary(bad2, VEC, 1.2)["ok"]
+    assert not sim.swing_summary(bad2, VEC, 1.2, P)["ok"]
 
 
 def test_parse_meas_strict():
@@ -101,7 +102,7 @@ def test_step_fails_when_one_corner_fails(monkeypatch, tmp_path, signoff_build, 
     """slow fails while typ passes, and the reverse: the logic step fails either way."""
     from omtile import flow
     b = tmp_path / "b"
-    shutil.copytree(signoff_build / "pex", b / "pex")
+    shutil.copytree(work(signoff_build) / "pex", work(b) / "pex")
     real = sim.run_logic
 
     def fake(netlist, cell, corner_name, vectors, run_dir):
@@ -111,7 +112,7 @@ def test_step_fails_when_one_corner_fails(monkeypatch, tmp_path, signoff_build, 
             smp[k] = {"O": smp[k]["Obar"], "Obar": smp[k]["O"]}   # one flipped evaluation
         return smp
     monkeypatch.setattr(sim, "run_logic", fake)
-    r = flow.Flow(b).step_sim()
+    r = flow.Flow(b, CELL).step_sim()
     assert r["verdict"] == "fail"
     assert r["corners"][bad_corner]["mismatches"]
     other = "slow" if bad_corner == "typ" else "typ"
@@ -119,7 +120,7 @@ def test_step_fails_when_one_corner_fails(monkeypatch, tmp_path, signoff_build, 
 
 
 def test_icarus_model_is_the_reference(signoff_build):
-    vec = logic.vectors_all()
+    vec = logic.vectors_all(P)
     assert len(vec) == 16 and sum(v["phase"] == "pre" for v in vec) == 8
 
 

@@ -9,12 +9,11 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, result
+from conftest import CELL, ROOT, result, work
 from omtile import spec
 from omtile.signoff import views
 
 S = spec.load()
-CELL = spec.cell()["name"]
 CDIR = ROOT / "cells" / CELL
 
 
@@ -57,7 +56,7 @@ def test_committed_liberty_matches_the_spec(corner):
 def test_char_results_use_the_spec(signoff_build):
     import json
     for corner, c in S["corners"].items():
-        d = json.loads((signoff_build / "char" / f"char_{corner}.json").read_text())
+        d = json.loads((work(signoff_build) / "char" / f"char_{corner}.json").read_text())
         assert (d["process"], d["vdd"], d["temp"]) == (c["lib"], c["vdd"], c["temp"])
         assert d["slews_ps"] == S["bench"]["slews_ps"] and d["loads_ff"] == S["bench"]["loads_ff"]
 
@@ -72,7 +71,7 @@ def test_template_numbers():
 
 
 def test_schematic_devices_are_the_spec_sizes():
-    p = spec.cell()
+    p = spec.cell(CELL)
     text = (CDIR / f"{CELL}.cdl").read_text()
     devs = [ln for ln in text.splitlines() if ln.startswith("MM")]
     assert len(devs) == 8

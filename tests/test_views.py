@@ -13,6 +13,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from conftest import CELL
 from omtile import spec, tech
 from omtile.cells import plb
 from omtile.signoff import views as v
@@ -111,7 +112,7 @@ def test_lef_content(gds, lef):
     assert m["site"] == v.SITE_NAME and m["class"] == "CORE" and m["symmetry"] == ["X", "Y"]
     assert m["origin"] == (0.0, 0.0)
     # pins in CDL order, directions from *.PININFO, supplies POWER/GROUND
-    assert list(m["pins"]) == spec.cell()["ports"]
+    assert list(m["pins"]) == spec.cell(CELL)["ports"]
     assert m["pins"]["A"]["direction"] == "INPUT" and m["pins"]["A"]["use"] == "SIGNAL"
     assert m["pins"]["O"]["direction"] == "OUTPUT"
     assert m["pins"]["VDD"]["use"] == "POWER" and m["pins"]["VSS"]["use"] == "GROUND"

@@ -11,12 +11,13 @@ from pathlib import Path
 
 import pytest
 
+from conftest import CELL
 from omtile import spec
 from omtile.cells import plb
 from omtile.signoff import pex, sim, xcheck
 from omtile.signoff.kit import SignoffError
 
-CELL = spec.cell()["name"]
+ARCS = sim.arcs_of(spec.cell(CELL))
 SI, LI = xcheck.GRID_POINT
 
 
@@ -27,7 +28,7 @@ def netlist(tmp_path_factory) -> Path:
     d = tmp_path_factory.mktemp("pex")
     gds = d / f"{CELL}.gds"
     plb.build(gds)
-    res = pex.extract(gds, CELL, d / "run", ports=spec.cell()["ports"])
+    res = pex.extract(gds, CELL, d / "run", ports=spec.cell(CELL)["ports"])
     return Path(res["netlist"])
 
 
@@ -35,7 +36,7 @@ def netlist(tmp_path_factory) -> Path:
 def char_typ(netlist, tmp_path_factory) -> dict:
     t = spec.load()["template"]
     return sim.characterise(netlist, CELL, "typ", tmp_path_factory.mktemp("char"),
-                            round(t["pitch_x"] * t["pitch_y"], 4))
+                            round(t["pitch_x"] * t["pitch_y"], 4), ARCS)
 
 
 @pytest.fixture(scope="module")
@@ -98,7 +99,7 @@ def test_real_resim_passes(char_typ, netlist, tmp_path):
 def test_both_corners_pass_within_a_minute(char_typ, netlist, tmp_path):
     t = spec.load()["template"]
     slow = sim.characterise(netlist, CELL, "slow", tmp_path / "char_slow",
-                            round(t["pitch_x"] * t["pitch_y"], 4))
+                            round(t["pitch_x"] * t["pitch_y"], 4), ARCS)
     res = xcheck.run_all([char_typ, slow], netlist, tmp_path / "x")
     assert set(res["corners"]) == set(spec.corners()) == {"typ", "slow"}
     for c, r in res["corners"].items():

@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from conftest import CELL
 from omtile import runinfo, spec, tech
 from omtile.cells import plb
 from omtile.signoff import xor
@@ -52,7 +53,7 @@ def test_spec_layers():
 
 
 def test_plb_equals_no_kit_cell(plb_gds):
-    r = xor.compare(plb_gds, spec.cell()["name"])
+    r = xor.compare(plb_gds, CELL)
     assert r["verdict"] == "pass"
     assert r["equal_to"] == [] and r["matches"] == []
     assert r["cell"] == "omtile_plb"

@@ -1,6 +1,6 @@
 """Remake the two planted faults that patch committed views (run after `make update-views`).
 
-    python tools/remake_view_faults.py
+    python tools/remake_view_faults.py [CELL]      (default: the first cell of the spec's table)
 
 lef_pin_moved.patch moves pin A's first RECT 0.5 um up; liberty_delay_halved.patch halves the
 first cell_rise value of the typical Liberty. Each keeps its header lines (which say that it is
@@ -36,20 +36,20 @@ def halve_first_cell_rise(text: str) -> str:
     return text[:k] + f"{v / 2:.6g}" + text[k + len(m.group(0)):]
 
 
-def remake(patch: str, rel: str, change) -> None:
+def remake(cell: str, patch: str, rel: str, change) -> None:
     path = ROOT / rel
     old = path.read_text()
     new = change(old)
     assert new != old
     diff = "".join(difflib.unified_diff(old.splitlines(True), new.splitlines(True), f"a/{rel}", f"b/{rel}", n=3))
-    p = FAULTS / patch
+    p = FAULTS / cell / patch
     head = p.read_text().split("--- a/")[0]
     p.write_text(head + diff)
     print(f"rewrote {p.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":
-    cell = spec.cell()["name"]
+    cell = sys.argv[1] if len(sys.argv) > 1 else next(iter(spec.cells()))
     typ = spec.load()["corners"]["typ"]["liberty"]
-    remake("lef_pin_moved.patch", f"cells/{cell}/{cell}.lef", move_pin_a)
-    remake("liberty_delay_halved.patch", f"cells/{cell}/{cell}_{typ}.lib", halve_first_cell_rise)
+    remake(cell, "lef_pin_moved.patch", f"cells/{cell}/{cell}.lef", move_pin_a)
+    remake(cell, "liberty_delay_halved.patch", f"cells/{cell}/{cell}_{typ}.lib", halve_first_cell_rise)

@@ -29,7 +29,7 @@ from .signoff.kit import SignoffError
 
 ROOT = spec.ROOT
 STEPS = ["gds", "drc", "lvs", "pex", "sim", "char", "views", "xcheck", "xor", "balance", "compare"]
-GATES = ["drc", "lvs", "sim", "views", "xcheck", "xor", "balance", "compare"]
+GATES = ["drc", "lvs", "sim", "views", "xcheck", "xor", "balance"]   # compare is a report
 NA = "n/a"
 
 

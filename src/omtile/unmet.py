@@ -33,23 +33,24 @@ def rows(path: Path | None = None) -> list[dict]:
 
 
 def findings(build: Path | None = None) -> list[dict]:
-    """Unmet figures found in the newest results: (id, text)."""
+    """Unmet figures found in the newest results (build/results/<cell>/<step>.json): (id, text)."""
     b = build or runinfo.BUILD
     res = b / "results"
     out = []
-    bal = res / "balance.json"
-    if bal.exists():
+    for bal in sorted(res.glob("*/balance.json")) if res.exists() else []:
+        cell = bal.parent.name
         d = json.loads(bal.read_text())
         for r in d.get("pairs", []):
             if not r.get("ok"):
                 a, c = r["pair"]
-                out.append({"id": f"balance-{a}-{c}",
-                            "text": f"C({a}) {r['c_ff'][0]:.4f} fF vs C({c}) {r['c_ff'][1]:.4f} fF: "
+                out.append({"id": f"balance-{cell}-{a}-{c}",
+                            "text": f"{cell}: C({a}) {r['c_ff'][0]:.4f} fF vs C({c}) {r['c_ff'][1]:.4f} fF: "
                                     f"mismatch {100 * r['mismatch']:.2f} % > {100 * d['limit']:.2f} %"})
-    for f in sorted(res.glob("*.json")) if res.exists() else []:
+    for f in sorted(res.glob("*/*.json")) if res.exists() else []:
         d = json.loads(f.read_text())
         if d.get("verdict") in ("fail", "error"):
-            out.append({"id": f"step-{f.stem}", "text": f"step {f.stem}: {d['verdict']}"})
+            cell = f.parent.name
+            out.append({"id": f"step-{cell}-{f.stem}", "text": f"{cell}: step {f.stem}: {d['verdict']}"})
     return out
 
 
@@ -64,7 +65,7 @@ def print_list(build: Path | None = None, out=sys.stdout) -> int:
     fs = findings(build)
     if fs:
         print("-" * 78, file=out)
-        print("unmet in the newest run (build/results):", file=out)
+        print("unmet in the newest run (build/results/<cell>/):", file=out)
         for f in fs:
             flag = "" if f["id"] in known else "   <-- NOT IN docs/unmet.toml"
             print(f"- [{f['id']}] {f['text']}{flag}", file=out)
