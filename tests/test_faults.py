@@ -1,18 +1,47 @@
-"""The fixed list of planted faults (tests/faults/list.toml): each patch, applied to a copy of
-the tree, must make its named gate report "fail"."""
+"""The fixed damage list (tests/faults/table.toml) on every cell of the spec's table: each patch,
+applied to a copy of the tree with no fuzz, must make its gate report "fail" with a result that
+names the cause; the clean run's result of that gate must not hold the same text."""
 from __future__ import annotations
 
+import os
 import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, result, run_flow
+from conftest import ROOT, result, run_flow, work
+from omtile import runinfo, spec
 
-FAULTS = tomllib.loads((ROOT / "tests" / "faults" / "list.toml").read_text())["fault"]
+FAULTS_DIR = ROOT / "tests" / "faults"
+TABLE = tomllib.loads((FAULTS_DIR / "table.toml").read_text())["fault"]
 COPY = ["src", "cells", "spec", "docs"]
+PAIRS = [(f, cell, e) for f in TABLE for cell, e in f["cells"].items() if "patch" in e]
+IDS = [f"{f['id']}-{cell}" for f, cell, _ in PAIRS]
+
+
+def table_problems(table: list[dict], cells: list[str]) -> list[str]:
+    """Each fault has, for each cell of the spec, a patch with its expected cause or the reason
+    it does not fit; no entry names a cell outside the spec."""
+    out = []
+    for f in table:
+        for k in ("id", "what", "gate", "steps", "cells"):
+            if k not in f:
+                out.append(f"fault {f.get('id', '?')}: no {k}")
+        for c in cells:
+            e = f.get("cells", {}).get(c)
+            if e is None:
+                out.append(f"fault {f.get('id')}: no entry for cell {c} (a patch, or why it does not fit)")
+            elif "patch" in e and not e.get("expect"):
+                out.append(f"fault {f.get('id')} on {c}: a patch without its expected cause")
+            elif "patch" not in e and not str(e.get("why", "")).strip():
+                out.append(f"fault {f.get('id')} on {c}: neither a patch nor why it does not fit")
+        for c in f.get("cells", {}):
+            if c not in cells:
+                out.append(f"fault {f.get('id')}: cell {c} is not in the spec's table")
+    return out
 
 
 def copy_tree(dst: Path) -> Path:
@@ -21,32 +50,107 @@ def copy_tree(dst: Path) -> Path:
     return dst
 
 
+def apply(patch: Path, tree: Path, dry: bool = False) -> subprocess.CompletedProcess:
+    """patch -p1 -F0: the patch must apply exactly (offsets allowed, no fuzz)."""
+    return subprocess.run(["patch", "-p1", "-F0", "--batch", "--forward", *(["--dry-run"] if dry else []),
+                           "-d", str(tree), "-i", str(patch)], capture_output=True, text=True)
+
+
+def test_table_covers_every_cell_of_the_spec():
+    assert table_problems(TABLE, list(spec.cells())) == []
+
+
+def test_table_check_flags_a_cell_without_entries():
+    """A second cell in the spec with no table entry under a fault is flagged, and so is a patch
+    without its cause and an entry with neither a patch nor a reason."""
+    cells = list(spec.cells()) + ["nocell"]
+    probs = table_problems(TABLE, cells)
+    assert len(probs) == len(TABLE) and all("nocell" in p for p in probs)
+    bad = [{**TABLE[0], "cells": {c: {"patch": "x.patch"} for c in spec.cells()}},
+           {**TABLE[1], "cells": {c: {} for c in spec.cells()}}]
+    assert len(table_problems(bad, list(spec.cells()))) == 2 * len(spec.cells())
+
+
 def test_every_patch_is_listed_and_says_it_is_a_test_bug():
-    patches = sorted(p.name for p in (ROOT / "tests" / "faults").glob("*.patch"))
-    assert patches == sorted(f["patch"] for f in FAULTS)
+    patches = sorted(str(p.relative_to(FAULTS_DIR)) for p in FAULTS_DIR.glob("*/*.patch"))
+    assert patches == sorted(e["patch"] for _f, _c, e in PAIRS)
+    assert not list(FAULTS_DIR.glob("*.patch")), "patches live in tests/faults/<cell>/"
     for p in patches:
-        head = (ROOT / "tests" / "faults" / p).read_text().splitlines()[:2]
+        head = (FAULTS_DIR / p).read_text().splitlines()[:2]
         assert any("DELIBERATE TEST BUG" in ln for ln in head), p
 
 
-@pytest.mark.parametrize("fault", FAULTS, ids=[f["patch"] for f in FAULTS])
-def test_fault_is_caught(fault, tmp_path, signoff_build):
+@pytest.mark.parametrize("fault,cell,entry", PAIRS, ids=IDS)
+def test_patch_applies_to_the_clean_tree_without_fuzz(fault, cell, entry):
+    p = apply(FAULTS_DIR / entry["patch"], ROOT, dry=True)
+    assert p.returncode == 0, f"{entry['patch']} does not apply with -F0: {p.stdout} {p.stderr}"
+
+
+def test_a_patch_on_stale_context_is_refused(tmp_path):
+    """-F0 refuses a patch whose context lines no longer match (fuzz would have applied it)."""
+    _f, _c, e = PAIRS[0]
+    text = (FAULTS_DIR / e["patch"]).read_text().splitlines(keepends=True)
+    k = next(i for i, ln in enumerate(text) if ln.startswith("@@")) + 1   # first context line
+    text[k] = " " + text[k][1:].rstrip("\n") + "  # stale\n"
+    stale = tmp_path / "stale.patch"
+    stale.write_text("".join(text))
+    assert apply(stale, ROOT, dry=True).returncode != 0
+
+
+@pytest.mark.parametrize("fault,cell,entry", PAIRS, ids=IDS)
+def test_expect_is_absent_from_the_clean_run(fault, cell, entry, signoff_build):
+    """The catch text names the cause: the clean run's result of the same gate does not hold it."""
+    text = runinfo.result_path(fault["gate"], signoff_build, cell).read_text()
+    assert result(signoff_build, fault["gate"], cell)["verdict"] == "pass"
+    assert entry["expect"] not in text, f"{entry['expect']!r} is in the clean {fault['gate']} result of {cell}"
+
+
+@pytest.mark.parametrize("fault,cell,entry", PAIRS, ids=IDS)
+def test_fault_is_caught(fault, cell, entry, tmp_path, signoff_build):
     tree = copy_tree(tmp_path / "tree")
-    patch = ROOT / "tests" / "faults" / fault["patch"]
-    p = subprocess.run(["patch", "-p1", "--batch", "--forward", "-d", str(tree), "-i", str(patch)],
-                       capture_output=True, text=True)
-    assert p.returncode == 0, f"patch does not apply: {p.stdout} {p.stderr}"
+    p = apply(FAULTS_DIR / entry["patch"], tree)
+    assert p.returncode == 0, f"patch does not apply with -F0: {p.stdout} {p.stderr}"
     build = tree / "build"
     if "views" in fault["steps"]:
         # the views check regenerates the Liberty from the characterisation of the clean run
-        shutil.copytree(signoff_build / "char", build / "char")
-    r = run_flow(fault["steps"], build, root=tree)
-    res = result(build, fault["gate"])
-    text = (build / "results" / f"{fault['gate']}.json").read_text()
-    assert res["verdict"] == "fail", f"{fault['patch']}: gate {fault['gate']} gave {res['verdict']}\n{r.stdout}"
-    assert fault["expect"] in text, f"{fault['patch']}: '{fault['expect']}' not in the {fault['gate']} result"
+        shutil.copytree(work(signoff_build, cell) / "char", work(build, cell) / "char")
+    r = run_flow(fault["steps"] + ["--cell", cell], build, root=tree)
+    res = result(build, fault["gate"], cell)
+    text = runinfo.result_path(fault["gate"], build, cell).read_text()
+    assert res["verdict"] == "fail", f"{entry['patch']}: gate {fault['gate']} gave {res['verdict']}\n{r.stdout}"
+    assert entry["expect"] in text, f"{entry['patch']}: {entry['expect']!r} not in the {fault['gate']} result"
     assert r.returncode == 1
-    if fault["patch"] == "lvs_port_swap.patch":
+    if fault["id"] == "lvs-port-swap":
         # run_lvs.py alone passes the lone cell (ports matched by name); the positional array fails
         assert res["cell"]["verdict"] == "pass"
         assert res["array_4x4_positional"]["verdict"] == "fail"
+
+
+def test_flow_lists_a_second_cell_of_a_spec_copy(tmp_path):
+    """Adding a cell is a table entry (and its folder and generator): a copy of the spec with a
+    second entry makes the flow list it with its steps, and --cell takes it."""
+    text = (ROOT / "spec" / "omtile.toml").read_text()
+    first = next(iter(spec.cells()))
+    extra = f"""
+[cells.nocell_dc]
+name = "nocell_dc"
+generator = "{spec.cell(first)['generator']}"
+check = "dc"
+ports = ["IN", "OUT", "VDD", "VSS"]
+directions = {{ IN = "input", OUT = "output", VDD = "inout", VSS = "inout" }}
+dc = [{{ inputs = {{ IN = 0 }}, expect = {{ OUT = [0.9, 1.0] }} }}]
+"""
+    sp = tmp_path / "omtile.toml"
+    sp.write_text(text.replace("\n[swing]", "\n" + extra.lstrip() + "\n[swing]", 1))
+    env = dict(os.environ, OMTILE_SPEC=str(sp), PYTHONPATH=str(ROOT / "src"), PDK="ihp-sg13g2")
+    p = subprocess.run([sys.executable, "-m", "omtile.flow", "list"], cwd=ROOT, env=env,
+                       capture_output=True, text=True, timeout=120)
+    assert p.returncode == 0, p.stderr
+    lines = p.stdout.splitlines()
+    assert [ln.split(":")[0] for ln in lines] == [*spec.cells(), "nocell_dc"]
+    dc = lines[-1]
+    assert "check dc" in dc and "folder cells/nocell_dc" in dc
+    assert "n/a: char xcheck balance compare" in dc      # no arcs, no pairs, not the compare cell
+    p = subprocess.run([sys.executable, "-m", "omtile.flow", "list", "--cell", "nocell"], cwd=ROOT,
+                       env=env, capture_output=True, text=True, timeout=120)
+    assert p.returncode != 0 and "nocell" in p.stderr
