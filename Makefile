@@ -1,4 +1,6 @@
-# Omtile: `make` rebuilds the PLB and runs its whole sign-off; `make test` runs all tests.
+# Omtile: `make` rebuilds every cell of the spec's cell table and runs its whole sign-off, then
+# writes the datasheet; `make CELL=<name>` (and `make <step> CELL=<name>`) runs one cell;
+# `make test` runs all tests.
 SHELL := /bin/bash
 # Python 3.12 is pyenv's 3.12.1 here (a bare python3.12 shim fails without PYENV_VERSION)
 PY312 ?= $(shell PYENV_VERSION=3.12.1 pyenv which python3.12 2>/dev/null)
@@ -7,12 +9,16 @@ PY    := $(VENV)/bin/python
 B     := build
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/src
-CELL  := omtile_plb
+CELL  ?=
+ONE   := $(if $(CELL),--cell $(CELL))
 
-.PHONY: all venv gds drc lvs pex sim char views xcheck xor balance compare datasheet update-views unmet test clean
+.PHONY: all list venv gds drc lvs pex sim char views xcheck xor balance compare datasheet update-views unmet test clean
 
 all: venv
-	$(PY) -m omtile.flow all
+	$(PY) -m omtile.flow all $(ONE)
+
+list: venv
+	$(PY) -m omtile.flow list
 
 venv: $(VENV)/.done
 $(VENV)/.done: Makefile
@@ -23,8 +29,11 @@ $(VENV)/.done: Makefile
 	$(VENV)/bin/uv pip install -q --python $(PY) 'klayout-pex==0.6.12' 'pytest>=8'
 	touch $@
 
-gds drc lvs pex sim char views xcheck xor balance compare datasheet update-views: venv
-	$(PY) -m omtile.flow $@
+gds drc lvs pex sim char views xcheck xor balance compare update-views: venv
+	$(PY) -m omtile.flow $@ $(ONE)
+
+datasheet: venv
+	$(PY) -m omtile.flow datasheet
 
 unmet: venv
 	$(PY) -m omtile.unmet

@@ -9,9 +9,12 @@ built or met.
 
 ## Set-up and use (a fresh machine)
 
-    make          # the main job: rebuild the PLB, run its whole sign-off, write docs/datasheet.md,
-                  # print the list of unmet figures
-    make test     # all tests (what .ci/run calls)
+    make                  # the main job: rebuild every cell of the spec's cell table, run its whole
+                          # sign-off, write docs/datasheet.md, print the list of unmet figures
+    make CELL=omtile_plb  # the same for one cell of the table (no datasheet)
+    make drc CELL=<name>  # one step, one cell (without CELL=: every cell)
+    make list             # the cells of the table and the steps each gets
+    make test             # all tests (what .ci/run calls)
 
 Each creates its own Python 3.12 venv in `.venv` (pyenv's 3.12.1; `uv` installs
 `klayout-pex==0.6.12` and `pytest`). The machine must provide KLayout, ngspice, Icarus Verilog,
@@ -27,15 +30,43 @@ Extraction: klayout-pex 2.5D, mode CC. Magic 8.3.629 was not chosen: the kit not
 same-layer sidewall coupling at twice klayout-pex's (and newer Magic's), with C lines in a
 different order from run to run.
 
+## Cells as data
+
+A cell is a folder and a table, not a flow. `cells/<name>/` holds what is written for the cell:
+its SPICE schematic `<name>.cdl` (written as SPICE, not derived from the layout), its Verilog
+model `<name>.v`, its committed LEF `<name>.lef`, one Liberty per corner
+`<name>_<corner>.lib` and, optionally, a description `<name>.md` that the datasheet quotes.
+`[cells.<name>]` in spec/omtile.toml says the rest (read with `omtile.spec.cells()` and
+`spec.cell(name)`): the generator module (`build(out)` draws the layout; it finds its own table
+with `spec.generated_by(__name__)`), the ports in .SUBCKT order and their directions, the
+dual-rail pairs and which of them the balance gate fails on, the protocol (`predischarge` levels,
+`eval_codes`; the data inputs take every value, a dual-rail data pair its two complementary
+values), the stated swing (`swing` names its table) or, for a cell with `check = "dc"`, its DC
+tests (`dc = [{ inputs = { IN = 1 }, expect = { OUT = [0.0, 0.1] } }]`: input levels and output
+ranges in fractions of VDD, at every corner), and its Liberty arcs (`arcs`: related pin, pin, the
+select levels that pass it, the Liberty `when` and the timing sense).
+
+`python -m omtile.flow all` (what `make` runs) runs every step on every cell of the table, one
+cell after the other, then writes the datasheet (a section per cell and a summary table: cell,
+area, gates passed, delays, C per rail). `--cell <name>` (`make CELL=<name>`) runs one cell.
+Each cell's steps work in `build/cells/<cell>/` and write `build/results/<cell>/<step>.json`. A
+step that the cell's table gives nothing to check (no arcs: char and xcheck; no pairs: balance;
+compare only for the cell that `[compare]` names) writes the verdict `n/a` with its reason; every
+other step passes, fails or errors. Adding a cell: its folder, its generator module and its table
+entry; `make list` shows it, and `make CELL=<name>` signs it off. A test adds a second entry to a
+copy of the spec (the `OMTILE_SPEC` variable points the flow at another spec file) and checks
+that the flow lists it; the DC test path runs on a made-up inverter written as SPICE
+(tests/cases/dc).
+
 ## Steps (one module and one Makefile target each)
 
 | target | module | what |
 |---|---|---|
-| `make gds` | `omtile.cells.plb` | the PLB layout from spec/omtile.toml and the kit's rules |
+| `make gds` | the cell's generator (`omtile.cells.plb`) | the layout from spec/omtile.toml and the kit's rules; area from its prBoundary |
 | `make drc` | `omtile.signoff.drc` | kit `run_drc.py --no_density` on the PLB and a 4x4 abutted array |
 | `make lvs` | `omtile.signoff.lvs` | kit `run_lvs.py` against cells/omtile_plb/omtile_plb.cdl, and a 4x4 array against a reference that instantiates the PLB by position |
 | `make pex` | `omtile.signoff.pex` | klayout-pex 2.5D |
-| `make sim` | `omtile.signoff.sim`, `.logic` | ngspice on the extracted PLB at typ and slow, every input combination, against the Verilog model in Icarus; the stated swing |
+| `make sim` | `omtile.signoff.sim`, `.logic` | ngspice on the extracted cell at typ and slow over the protocol of its table (for the PLB the 8 valid evaluation codes, each after a pre-discharge), against the Verilog model in Icarus; the stated swing; or the DC tests of a `check = "dc"` cell |
 | `make char` | `omtile.signoff.sim` | Liberty data (delay, transition, energy, pin capacitance, leakage) |
 | `make views` | `omtile.signoff.views` | regenerated LEF and Liberty equal the committed ones; Verilog specify from the Liberty |
 | `make xcheck` | `omtile.signoff.xcheck` | each Liberty entry type rebuilt by separate benches; one arc re-simulated |
@@ -45,5 +76,26 @@ different order from run to run.
 | `make update-views` | `omtile.flow` | copy regenerated LEF/Liberty/specify into cells/ (then commit) |
 | `make unmet` | `omtile.unmet` | print the list of unmet figures |
 
-Planted faults are patches in tests/faults (listed in tests/faults/list.toml) that
-tests/test_faults.py applies to a copy of the tree; each must make its named gate fail.
+The fixed damage list runs on every cell: tests/faults/table.toml holds one entry per damage of
+the mission's list (spacing cut below the rule; the only contact of a node removed; two inputs of
+an asymmetric cell swapped or an inner node cut; a LEF pin moved off its shape; a Liberty delay
+halved; a W or L just past the LVS tolerance; two ports swapped in the subcircuit line; and the
+PLB's planted stub on one output rail and S/Inp_0 swap), and under each entry one table per cell
+of the spec: the patch that plants it in that cell (tests/faults/<cell>/*.patch, whose first lines
+say that it is a deliberate test bug) with the text the gate's result must hold, or why the
+damage does not fit that cell. tests/test_faults.py applies each patch to a copy of the tree with
+`patch -p1 -F0` (no fuzz), runs the named steps on the copy and requires the gate to fail with a
+result that names the cause: the DRC rule and its count, the LVS cross-reference's unmatched
+device with its class, W and L (read from the .lvsdb with `klayout.db.LayoutVsSchematic`) or the
+mismatched port, the LEF pin, the Liberty arc (pin, related pin, table), the unbalanced pair with
+both C values and the mismatch, the logic step (with its inputs) and pin. The same text must be
+absent from the clean run's result of the gate; each patch must apply to the clean tree with
+`-F0`; a spec cell without an entry fails the table test.
+
+When a patched file changes (a generator redrawn), remake its patches so they apply with `-F0`
+again: `python tools/remake_fault.py tests/faults/<cell>/<name>.patch` finds each damaged line
+again in the current file, makes the same change and writes the diff with fresh context; for a new
+one-line damage, `python tools/remake_fault.py <patch> --file <path> --old '<text>' --new
+'<text>'` writes it from that edit (keeping the patch's header). Both check the result with
+`patch --dry-run -F0`. The LEF and Liberty patches are remade from the committed views by
+`python tools/remake_view_faults.py [CELL]` after `make update-views`.
