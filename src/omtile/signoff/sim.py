@@ -1,7 +1,8 @@
 """ngspice benches on extracted netlists (one thread per ngspice run).
 
-* logic: every input combination, pre-discharge then evaluation, at each corner; the sampled
-  rails are digitised against the stated swing and compared with the Verilog model in Icarus;
+* logic: the protocol of the cell's table (each evaluation code with every data value, each
+  after a pre-discharge) at each corner; the sampled outputs are digitised against the stated
+  swing and compared with the Verilog model in Icarus; or the DC tests of a check = "dc" cell;
 * char: the Liberty tables (delay, transition, internal energy), pin capacitance, leakage;
 * resim / crosscheck: separate benches that rebuild figures another way (waveform dump and
   crossings computed here, AC capacitance) to compare with the Liberty and the reports.
