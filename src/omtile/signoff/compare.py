@@ -42,7 +42,7 @@ ac_bias_points biases, integrated over 0..VDD (Simpson); areas from the prBounda
 (kit cell, freshly built PLB); the Liberty gaps recomputed from the figures.
 
 CLI: python -m omtile.signoff.compare [--build DIR] [--plb-netlist F]
-     writes build/results/compare.json and build/compare/compare.md; exit 0 when the
+     writes build/results/<cell>/compare.json and build/compare/compare.md; exit 0 when the
      cross-check passes, 1 when it fails, 2 when the report cannot be made.
 """
 from __future__ import annotations

@@ -58,21 +58,22 @@ copy of the spec (the `OMTILE_SPEC` variable points the flow at another spec fil
 that the flow lists it; the DC test path runs on a made-up inverter written as SPICE
 (tests/cases/dc).
 
-## Steps (one module and one Makefile target each)
+## Steps (one module and one Makefile target each; each runs on every cell, or on CELL=)
 
 | target | module | what |
 |---|---|---|
 | `make gds` | the cell's generator (`omtile.cells.plb`) | the layout from spec/omtile.toml and the kit's rules; area from its prBoundary |
-| `make drc` | `omtile.signoff.drc` | kit `run_drc.py --no_density` on the PLB and a 4x4 abutted array |
-| `make lvs` | `omtile.signoff.lvs` | kit `run_lvs.py` against cells/omtile_plb/omtile_plb.cdl, and a 4x4 array against a reference that instantiates the PLB by position |
+| `make drc` | `omtile.signoff.drc` | kit `run_drc.py --no_density` on the cell and a 4x4 abutted array; the result names each rule and its count |
+| `make lvs` | `omtile.signoff.lvs` | kit `run_lvs.py` against cells/<cell>/<cell>.cdl, and a 4x4 array against a reference that instantiates the cell by position; the result lists the cross-reference's unmatched nets and devices (with W and L) |
 | `make pex` | `omtile.signoff.pex` | klayout-pex 2.5D |
 | `make sim` | `omtile.signoff.sim`, `.logic` | ngspice on the extracted cell at typ and slow over the protocol of its table (for the PLB the 8 valid evaluation codes, each after a pre-discharge), against the Verilog model in Icarus; the stated swing; or the DC tests of a `check = "dc"` cell |
-| `make char` | `omtile.signoff.sim` | Liberty data (delay, transition, energy, pin capacitance, leakage) |
+| `make char` | `omtile.signoff.sim` | Liberty data (delay, transition, energy, pin capacitance, leakage) for the arcs of the cell's table |
 | `make views` | `omtile.signoff.views` | regenerated LEF and Liberty equal the committed ones; Verilog specify from the Liberty |
 | `make xcheck` | `omtile.signoff.xcheck` | each Liberty entry type rebuilt by separate benches; one arc re-simulated |
 | `make xor` | `omtile.signoff.xor` | KLayout XOR of Activ, GatPoly, Metal1 against every kit standard cell |
-| `make balance` | `omtile.signoff.balance` | extracted C of O/Obar (gated) and S/Sbar, A/Abar, B/Bbar |
-| `make compare` | `omtile.signoff.compare` | the PLB beside sg13g2_mux2_1 (report) |
+| `make balance` | `omtile.signoff.balance` | extracted C of each dual-rail pair of the cell's table (the `balance_gated` pairs fail CI; for the PLB O/Obar) |
+| `make compare` | `omtile.signoff.compare` | the cell that `[compare]` names (the PLB) beside sg13g2_mux2_1 (report) |
+| `make list` | `omtile.flow` | the cells of the table, their generator, check and steps |
 | `make update-views` | `omtile.flow` | copy regenerated LEF/Liberty/specify into cells/ (then commit) |
 | `make unmet` | `omtile.unmet` | print the list of unmet figures |
 
