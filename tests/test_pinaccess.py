@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, result
+from conftest import ROOT, result, work
 from omtile import spec
 from omtile.signoff import pinaccess
 from omtile.signoff.kit import SignoffError
@@ -84,14 +84,14 @@ def test_missing_lef_fails(tmp_path):
 
 def test_missing_openroad_fails(tmp_path, monkeypatch, signoff_build):
     monkeypatch.setenv("PATH", str(tmp_path))
-    lef = signoff_build / "pinaccess" / "omtile_plb.lef"
+    lef = work(signoff_build) / "pinaccess" / "omtile_plb.lef"
     with pytest.raises(SignoffError, match="openroad"):
         pinaccess.check_pin("omtile_plb", "S", lef, tmp_path / "run")
 
 
 def test_lef_without_site_fails(tmp_path, signoff_build):
     lef = tmp_path / "x.lef"
-    text = (signoff_build / "pinaccess" / "omtile_plb.lef").read_text()
+    text = (work(signoff_build) / "pinaccess" / "omtile_plb.lef").read_text()
     lef.write_text("\n".join(ln for ln in text.splitlines() if not ln.startswith("SITE")))
     with pytest.raises(SignoffError, match="no SITE"):
         pinaccess.site_of(lef)
@@ -99,7 +99,7 @@ def test_lef_without_site_fails(tmp_path, signoff_build):
 
 def test_script_takes_the_spec_setup(signoff_build):
     s = spec.load()
-    lef = signoff_build / "pinaccess" / "omtile_plb.lef"
+    lef = work(signoff_build) / "pinaccess" / "omtile_plb.lef"
     v, tcl = pinaccess.script("omtile_plb", "A", lef, "omtile_tile")
     lo, hi = s["signoff"]["pin_access_layers"]
     assert f"set_routing_layers -signal {lo}-{hi}" in tcl

@@ -33,7 +33,6 @@ from .. import spec, tech
 from .common import DBU, Painter, merge_all, new_layout
 
 R = tech.rule
-CELL = "omtile_plb"
 
 
 def _up(v: float, step: float) -> float:
@@ -44,7 +43,7 @@ def _up(v: float, step: float) -> float:
 def geometry() -> dict:
     """All derived coordinates of the PLB, by name (also used by the datasheet and tests)."""
     t = spec.load()["template"]
-    p = spec.cell(CELL)
+    p = spec.generated_by(__name__)
     W, H = t["pitch_x"], t["pitch_y"]
     cnt = R("Cnt.a")
     hc = cnt / 2
@@ -162,7 +161,7 @@ class _Nets:
 
 def build(out: Path | None = None) -> kdb.Layout:
     s = spec.load()
-    t, p = s["template"], spec.cell(CELL)
+    t, p = s["template"], spec.generated_by(__name__)
     g = geometry()
     ly = new_layout()
     top = ly.create_cell(p["name"])
