@@ -123,7 +123,7 @@ def test_one_shrunk_pin_fails_alone(tmp_path):
     for d in ("src", "cells", "spec"):
         shutil.copytree(ROOT / d, tree / d, ignore=shutil.ignore_patterns("__pycache__"))
     p = subprocess.run(["patch", "-p1", "-F0", "--batch", "--forward", "-d", str(tree), "-i",
-                        str(ROOT / "tests" / "faults" / "pinaccess_s_shrunk.patch")], capture_output=True, text=True)
+                        str(ROOT / "tests" / "faults" / "omtile_plb" / "pinaccess_s_shrunk.patch")], capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
     run_flow(["gds", "pinaccess"], tree / "build", root=tree)
     r = result(tree / "build", "pinaccess")
