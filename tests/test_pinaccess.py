@@ -132,3 +132,12 @@ def test_one_shrunk_pin_fails_alone(tmp_path):
     assert r["failed_pins"] == ["S", pinaccess.ALL]
     assert all(by[q]["verdict"] == "pass" for q in pinaccess.signal_pins("omtile_plb") if q != "S")
     assert any("No access point for u1/S" in q for q in by[pinaccess.ALL]["problems"])
+
+
+def test_garbled_lef_fails_the_pin(tmp_path, signoff_build):
+    """A LEF cut off in the middle of the macro: OpenROAD cannot read it, and the pin fails."""
+    text = (work(signoff_build) / "pinaccess" / "omtile_plb.lef").read_text()
+    lef = tmp_path / "cut.lef"
+    lef.write_text(text[: text.index("PIN S")])
+    r = pinaccess.check_pin("omtile_plb", "S", lef, tmp_path / "run")
+    assert r["verdict"] == "fail" and r["problems"], r
