@@ -1,6 +1,8 @@
 """The remaining steps of the PLB's sign-off, from the session's run of the whole flow."""
 from __future__ import annotations
 
+import pytest
+
 from conftest import ROOT, result
 from omtile import flow, unmet
 
@@ -38,25 +40,83 @@ def test_unmet_list_parses_and_names_the_open_rows():
         assert must in ids, must
 
 
+def _results(build, **override):
+    """A results folder with a passing result for every step, then the overrides."""
+    import json
+    (build / "results").mkdir(parents=True, exist_ok=True)
+    for s in unmet.steps():
+        d = override.get(s, {"verdict": "pass"})
+        if d is not None:
+            (build / "results" / f"{s}.json").write_text(d if isinstance(d, str) else json.dumps(d))
+    return build
+
+
 def test_unmet_printer_flags_an_unlisted_finding(tmp_path):
     import io
-    import json
-    (tmp_path / "results").mkdir()
-    (tmp_path / "results" / "balance.json").write_text(json.dumps(
-        {"limit": 0.01, "pairs": [{"pair": ["O", "Obar"], "c_ff": [1.0, 1.1], "mismatch": 0.09, "ok": False}]}))
+    _results(tmp_path, balance={"verdict": "fail", "limit": 0.01, "pairs": [
+        {"pair": ["O", "Obar"], "c_ff": [1.0, 1.1], "mismatch": 0.09, "ok": False}]})
     buf = io.StringIO()
     unmet.print_list(tmp_path, out=buf)
     assert "balance-O-Obar" in buf.getvalue() and "NOT IN docs/unmet.toml" in buf.getvalue()
+    assert "[step-balance] step balance: fail" in buf.getvalue()
+
+
+def test_unmet_printer_reads_every_step_of_the_flow():
+    assert unmet.steps() == flow.STEPS
+
+
+def test_unmet_printer_passes_a_complete_run(tmp_path):
+    import io
+    _results(tmp_path)
+    buf = io.StringIO()
+    assert unmet.print_list(tmp_path, out=buf) == len(unmet.rows())
+    assert "unmet in the newest run" not in buf.getvalue()
+
+
+def test_unmet_printer_fails_without_results(tmp_path):
+    import io
+    buf = io.StringIO()
+    with pytest.raises(unmet.UnmetError, match="no results"):
+        unmet.print_list(tmp_path, out=buf)
+    assert buf.getvalue() == ""          # nothing printed from a run that is not there
+
+
+@pytest.mark.parametrize("step", ["gds", "compare"])
+def test_unmet_printer_fails_when_one_result_is_missing(tmp_path, step):
+    _results(tmp_path, **{step: None})
+    with pytest.raises(unmet.UnmetError, match=f"result of step {step} missing"):
+        unmet.findings(tmp_path)
+
+
+@pytest.mark.parametrize("bad", [{}, {"verdict": None}, {"verdict": "ok"}, [], "{not json"],
+                         ids=["no-verdict", "null", "unknown", "not-a-table", "garbled"])
+def test_unmet_printer_fails_on_a_result_without_verdict(tmp_path, bad):
+    import json
+    _results(tmp_path, drc=bad if isinstance(bad, str) else json.dumps(bad))
+    with pytest.raises(unmet.UnmetError, match="result of step drc"):
+        unmet.findings(tmp_path)
+
+
+def test_unmet_cli_exits_non_zero_without_results(tmp_path):
+    import os
+    import subprocess
+    import sys
+    env = dict(os.environ, OMTILE_BUILD=str(tmp_path), PYTHONPATH=str(ROOT / "src"))
+    p = subprocess.run([sys.executable, "-m", "omtile.unmet"], env=env, capture_output=True, text=True)
+    assert p.returncode == 1 and "no results" in p.stderr
+    _results(tmp_path)
+    p = subprocess.run([sys.executable, "-m", "omtile.unmet"], env=env, capture_output=True, text=True)
+    assert p.returncode == 0 and "LIST OF UNMET FIGURES" in p.stdout
 
 
 def test_unmet_garbled_file_fails(tmp_path):
-    import pytest
+    import tomllib
     p = tmp_path / "u.toml"
     p.write_text('[[row]]\nid = "x"\nwhat = ""\nreason = "r"\n')
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="lacks 'what'"):
         unmet.rows(p)
     p.write_text('[[row]\nid = "x"')
-    with pytest.raises(Exception):
+    with pytest.raises(tomllib.TOMLDecodeError):
         unmet.rows(p)
 
 
@@ -66,8 +126,6 @@ def _copy_build(src, dst, *dirs):
         shutil.copytree(src / d, dst / d)
     return dst
 
-
-import pytest  # noqa: E402
 
 
 @pytest.mark.parametrize("bad", ["typ", "slow"])

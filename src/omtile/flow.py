@@ -283,7 +283,7 @@ def main(argv=None) -> int:
         from . import datasheet, unmet
         datasheet.write(a.build)
         print()
-        unmet.print_list()
+        unmet.print_list(a.build)
     return rc
 
 

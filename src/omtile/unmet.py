@@ -2,7 +2,9 @@
 
 Besides the rows of the file, the printer reads the newest build results and prints every
 figure that the run found unmet; a finding without its row in the file is flagged, since the
-file must hold every figure not yet met.
+file must hold every figure not yet met. The printer fails (UnmetError, exit 1) when the build
+holds no results, when a step's result is missing or unreadable, or when a result has no
+verdict: a list printed from a partial run would hide what that run did not check.
 """
 from __future__ import annotations
 
@@ -15,6 +17,17 @@ from . import runinfo
 from .spec import ROOT
 
 FILE = ROOT / "docs" / "unmet.toml"
+VERDICTS = ("pass", "fail", "error")
+
+
+class UnmetError(RuntimeError):
+    """The list cannot be printed in full: the run's results are missing or unreadable."""
+
+
+def steps() -> list[str]:
+    """The steps whose results the printer reads: every step of the flow."""
+    from .flow import STEPS
+    return list(STEPS)
 
 
 def rows(path: Path | None = None) -> list[dict]:
@@ -36,32 +49,44 @@ def findings(build: Path | None = None) -> list[dict]:
     """Unmet figures found in the newest results: (id, text)."""
     b = build or runinfo.BUILD
     res = b / "results"
+    if not res.is_dir():
+        raise UnmetError(f"no results in {res}: run the flow first (make)")
+    data = {}
+    for s in steps():
+        f = res / f"{s}.json"
+        if not f.is_file():
+            raise UnmetError(f"result of step {s} missing: {f}")
+        try:
+            d = json.loads(f.read_text())
+        except json.JSONDecodeError as ex:
+            raise UnmetError(f"result of step {s} unreadable ({ex}): {f}") from ex
+        if not isinstance(d, dict) or d.get("verdict") not in VERDICTS:
+            raise UnmetError(f"result of step {s} has no verdict ({VERDICTS}): {f}")
+        data[s] = d
     out = []
-    bal = res / "balance.json"
-    if bal.exists():
-        d = json.loads(bal.read_text())
+    if "balance" in data:
+        d = data["balance"]
         for r in d.get("pairs", []):
             if not r.get("ok"):
                 a, c = r["pair"]
                 out.append({"id": f"balance-{a}-{c}",
                             "text": f"C({a}) {r['c_ff'][0]:.4f} fF vs C({c}) {r['c_ff'][1]:.4f} fF: "
                                     f"mismatch {100 * r['mismatch']:.2f} % > {100 * d['limit']:.2f} %"})
-    for f in sorted(res.glob("*.json")) if res.exists() else []:
-        d = json.loads(f.read_text())
-        if d.get("verdict") in ("fail", "error"):
-            out.append({"id": f"step-{f.stem}", "text": f"step {f.stem}: {d['verdict']}"})
+    for s, d in data.items():
+        if d["verdict"] in ("fail", "error"):
+            out.append({"id": f"step-{s}", "text": f"step {s}: {d['verdict']}"})
     return out
 
 
 def print_list(build: Path | None = None, out=sys.stdout) -> int:
     rs = rows()
+    fs = findings(build)          # before printing anything: a partial run prints no list
     known = {r["id"] for r in rs}
     print("=" * 78, file=out)
     print(f"LIST OF UNMET FIGURES ({len(rs)} rows, docs/unmet.toml)", file=out)
     print("=" * 78, file=out)
     for r in rs:
         print(f"- [{r['id']}] {r['what']}\n    reason: {r['reason']}", file=out)
-    fs = findings(build)
     if fs:
         print("-" * 78, file=out)
         print("unmet in the newest run (build/results):", file=out)
@@ -74,5 +99,14 @@ def print_list(build: Path | None = None, out=sys.stdout) -> int:
     return len(rs)
 
 
+def main() -> int:
+    try:
+        print_list()
+    except UnmetError as ex:
+        print(f"unmet: cannot print the list: {ex}", file=sys.stderr)
+        return 1
+    return 0
+
+
 if __name__ == "__main__":
-    print_list()
+    sys.exit(main())
