@@ -30,13 +30,14 @@ def test_swing_limits_are_the_specs():
     assert (SW["high_min"], SW["low_max"]) == (0.9, 0.1)
 
 
-@pytest.mark.parametrize("vdd", [1.2, 1.08])
-def test_digitise_edges(vdd):
+@pytest.mark.parametrize("corner", list(spec.corners()))
+def test_digitise_edges(corner):
+    vdd = spec.corners()[corner]["vdd"]
     d = sim.Digit(SW["high_min"], SW["low_max"])
-    assert d(0.9 * vdd, vdd) == "1"
-    assert d(0.9 * vdd - 1e-6, vdd) == "x"
-    assert d(0.1 * vdd, vdd) == "0"
-    assert d(0.1 * vdd + 1e-6, vdd) == "x"
+    assert d(SW["high_min"] * vdd, vdd) == "1"
+    assert d(SW["high_min"] * vdd - 1e-6, vdd) == "x"
+    assert d(SW["low_max"] * vdd, vdd) == "0"
+    assert d(SW["low_max"] * vdd + 1e-6, vdd) == "x"
 
 
 VEC = [{"phase": "pre"}, {"phase": "eval"}, {"phase": "pre"}, {"phase": "eval"}]
@@ -53,19 +54,35 @@ def test_swing_worst_values_on_unequal_inputs_in_both_orders():
         assert s["pre_max"] == round(0.03 / 1.2, 4)         # highest rail after pre-discharge
 
 
+EPS = 1e-4   # V: just past a limit
+
+
+def _clean(vdd: float) -> list[dict]:
+    return [{"O": 0.0, "Obar": 0.0}, {"O": vdd, "Obar": 0.0}, {"O": 0.0, "Obar": 0.0}, {"O": 0.0, "Obar": vdd}]
+
+
+@pytest.mark.parametrize("corner", list(spec.corners()))
 @pytest.mark.parametrize("which", ["O", "Obar"])
-def test_one_rail_missing_the_swing_fails(which):
-    smp = [{"O": 0.0, "Obar": 0.0}, {"O": 1.2, "Obar": 0.0}, {"O": 0.0, "Obar": 0.0}, {"O": 0.0, "Obar": 1.2}]
-    bad = [dict(s) for s in smp]
-    # the high rail of the evaluation where `which` is high sits just under 0.9 VDD
-    k = 1 if which == "O" else 3
-    bad[k][which] = 0.9 * 1.2 - 1e-4
-    assert sim.swing_summary(smp, VEC, 1.2)["ok"]
-    assert not sim.swing_summary(bad, VEC, 1.2)["ok"]
-    # and a rail left just above 0.1 VDD after pre-discharge
-    bad2 = [dict(s) for s in smp]
-    bad2[2][which] = 0.1 * 1.2 + 1e-4
-    assert not sim.swing_summary(bad2, VEC, 1.2)["ok"]
+@pytest.mark.parametrize("figure", ["eval_high_min", "eval_low_max", "pre_max"])
+def test_one_rail_just_past_a_swing_limit_fails(corner, which, figure):
+    """Each of the three swing limits, on each rail, at each corner's VDD: at the limit passes,
+    just past it fails, with every other rail clean. The evaluation where `which` is high is
+    step 1 for O and step 3 for Obar; the low rail of the other evaluation is `which`."""
+    vdd = spec.corners()[corner]["vdd"]
+    hi_k = 1 if which == "O" else 3
+    lo_k = 3 if which == "O" else 1
+    k, at, past = {
+        "eval_high_min": (hi_k, SW["high_min"] * vdd, SW["high_min"] * vdd - EPS),   # high rail just below
+        "eval_low_max": (lo_k, SW["low_max"] * vdd, SW["low_max"] * vdd + EPS),      # low rail just above
+        "pre_max": (2, SW["low_max"] * vdd, SW["low_max"] * vdd + EPS),              # pre-discharge just above
+    }[figure]
+    assert sim.swing_summary(_clean(vdd), VEC, vdd)["ok"]
+    for v, ok in ((at, True), (past, False)):
+        smp = _clean(vdd)
+        smp[k][which] = v
+        s = sim.swing_summary(smp, VEC, vdd)
+        assert s["ok"] is ok, (figure, which, v, s)
+        assert s[figure] == round(v / vdd, 4)
 
 
 def test_parse_meas_strict():
@@ -118,9 +135,47 @@ def test_step_fails_when_one_corner_fails(monkeypatch, tmp_path, signoff_build, 
     assert not r["corners"][other]["mismatches"]
 
 
-def test_icarus_model_is_the_reference(signoff_build):
+def _protocol_expectation(vec: list[dict]) -> list[dict]:
+    """The PLB's response written from the protocol in the spec, not from the model: after
+    pre-discharge both rails are 0; under an evaluation code O follows A when Sbar = 1 and B
+    when S = 1 (Obar the complements)."""
+    codes = [(c["S"], c["Sbar"]) for c in spec.cell()["eval_codes"]]
+    out = []
+    for v in vec:
+        if v["phase"] == "pre":
+            out.append({"O": "0", "Obar": "0"})
+            continue
+        assert (v["S"], v["Sbar"]) in codes
+        a, ab = ("A", "Abar") if v["Sbar"] == 1 else ("B", "Bbar")
+        out.append({"O": str(v[a]), "Obar": str(v[ab])})
+    return out
+
+
+def test_icarus_model_is_the_reference(signoff_build, tmp_path):
+    """The logic step's reference is Icarus running the committed Verilog model: a fresh Icarus
+    run on the step's vectors equals the protocol's expectation, and the flow's own Icarus run
+    (its log under build/sim/icarus) printed the same response."""
     vec = logic.vectors_all()
-    assert len(vec) == 16 and sum(v["phase"] == "pre" for v in vec) == 8
+    assert len(vec) == 2 * len(spec.cell()["eval_codes"]) * 4
+    assert sum(v["phase"] == "pre" for v in vec) == len(vec) // 2
+    got = logic.run_icarus(vec, logic.model_path(), tmp_path / "icarus")
+    assert (tmp_path / "icarus" / "logic_tb.log").read_text().count("STEP ") == len(vec)
+    assert logic.compare(_protocol_expectation(vec), got) == []
+    flow_log = signoff_build / "sim" / "icarus" / "logic_tb.log"
+    assert logic.parse_output(flow_log.read_text(), len(vec)) == got
+
+
+def test_icarus_reference_catches_a_wrong_model(tmp_path):
+    """A copy of the model with A and B swapped on the O rail, simulated by Icarus, differs from
+    the protocol: the reference is the model's simulated response, not a table."""
+    text = logic.model_path().read_text()
+    line = "assign O    = rail(S, Sbar, A,    B);"
+    assert line in text
+    m = tmp_path / "swapped.v"
+    m.write_text(text.replace(line, "assign O    = rail(S, Sbar, B,    A);"))
+    vec = logic.vectors_all()
+    got = logic.run_icarus(vec, m, tmp_path / "icarus")
+    assert logic.compare(_protocol_expectation(vec), got)
 
 
 def test_swing_figures_are_rebuilt_from_waveforms(signoff_build):
