@@ -1,8 +1,12 @@
 """LVS gate: verdict from the kit log and the .lvsdb (run_lvs.py exits 0 on a mismatch)."""
 from __future__ import annotations
 
+import concurrent.futures as cf
+import re
 import shutil
 from pathlib import Path
+
+import klayout.db as kdb
 
 import pytest
 
@@ -92,14 +96,75 @@ def test_step_fails_when_only_one_check_fails(monkeypatch, tmp_path, signoff_bui
         assert flow.Flow(b).step_lvs()["verdict"] == "fail"
 
 
-def test_width_just_inside_passes_and_one_step_past_fails(signoff_build, tmp_path):
-    """The deck compares W exactly: 0.30 -> 0.3000001 um still matches (number formatting), one
-    grid step (0.305 um) does not."""
-    cdl = (lvs.spec.ROOT / "cells" / "omtile_plb" / "omtile_plb.cdl").read_text()
-    line = "MM1 O Sbar A VSS sg13_lv_nmos m=1 w=0.30u"
-    assert line in cdl
-    gds = signoff_build / "gds" / "omtile_plb.gds"
-    for w, want in (("0.3000001u", "pass"), ("0.305u", "fail")):
-        f = tmp_path / f"w_{w}.cdl"
-        f.write_text(cdl.replace(line, line.replace("w=0.30u", f"w={w}")))
-        assert lvs.check(gds, f, tmp_path / f"run_{w}", TOP)["verdict"] == want, w
+def _device_lines(cdl: str) -> dict[str, str]:
+    """The first NMOS and the first PMOS device line of the schematic (kit device names)."""
+    kit = lvs.spec.load()["kit"]
+    out = {}
+    for kind in ("nmos", "pmos"):
+        out[kind] = next(ln for ln in cdl.splitlines()
+                         if ln.upper().startswith("M") and f" {kit[kind]} " in f" {ln} ")
+    return out
+
+
+def _with(line: str, param: str, value_um: float) -> str:
+    """The device line with W or L set to value_um (written in um, 7 decimals)."""
+    new, n = re.subn(rf"\b{param}=[0-9.]+u", f"{param}={value_um:.7f}u", line)
+    assert n == 1, (line, param)
+    return new
+
+
+def test_wl_just_inside_passes_and_just_past_fails_on_both_sides(signoff_build, tmp_path):
+    """The kit deck compares W and L with the spec's limits.lvs_wl_tolerance (0: exactly).
+    For one NMOS and one PMOS device, W and L, below and above: a value at the tolerance
+    (plus a 1e-7 um formatting difference, below the layout's database unit) matches; one
+    database unit past the tolerance does not. The spec's key is read here: removing it fails
+    this test."""
+    tol = lvs.spec.limits()["lvs_wl_tolerance"]
+    gds = signoff_build / "gds" / f"{TOP}.gds"
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    dbu = ly.dbu
+    cdl_path = lvs.spec.ROOT / "cells" / TOP / f"{TOP}.cdl"
+    cdl = cdl_path.read_text()
+    cases = []
+    for kind, line in _device_lines(cdl).items():
+        for param in ("w", "l"):
+            nom = float(re.search(rf"\b{param}=([0-9.]+)u", line).group(1))
+            for sign in (-1, +1):
+                edge = nom * (1 + sign * tol)
+                for where, v, want in (("inside", edge - sign * 1e-7, "pass"),
+                                       ("past", edge + sign * dbu, "fail")):
+                    name = f"{kind}_{param}_{'below' if sign < 0 else 'above'}_{where}"
+                    f = tmp_path / f"{name}.cdl"
+                    f.write_text(cdl.replace(line, _with(line, param, v)))
+                    cases.append((name, f, want, f"{v:.7f}"))
+
+    def one(c):
+        name, f, want, v = c
+        r = lvs.check(gds, f, tmp_path / f"run_{name}", TOP)
+        return name, want, r["verdict"], v, r.get("errors", [])[:2]
+
+    with cf.ThreadPoolExecutor(max_workers=4) as ex:
+        got = list(ex.map(one, cases))
+    wrong = [g for g in got if g[1] != g[2]]
+    assert len(got) == 16 and not wrong, wrong
+
+
+def test_lvs_exit_code_is_judged(signoff_build, tmp_path, monkeypatch):
+    """run_lvs.py exits 0 after any comparison: a faked run that leaves the real (matching)
+    log and database but exits 1 fails the gate; the same run exiting 0 passes."""
+    gds = signoff_build / "gds" / f"{TOP}.gds"
+    cdl = lvs.spec.ROOT / "cells" / TOP / f"{TOP}.cdl"
+    real = signoff_build / "lvs" / "cell"
+
+    for code, want in ((0, "pass"), (1, "fail"), (2, "fail")):
+        def fake_run(cmd, cwd=None, log=None, timeout=None, env=None, code=code):
+            run_dir = Path(next(a for a in cmd if a.startswith("--run_dir=")).split("=", 1)[1])
+            for f in (f"{TOP}.log", f"{TOP}.lvsdb"):
+                shutil.copyfile(real / f, run_dir / f)
+            return code, 0.0
+        monkeypatch.setattr(lvs, "run", fake_run)
+        r = lvs.check(gds, cdl, tmp_path / f"run_{code}", TOP)
+        assert r["verdict"] == want and r["exit_code"] == code, r
+        assert r["log_match"] and r["n_errors"] == 0
+        assert bool(r["problems"]) == (code != 0)

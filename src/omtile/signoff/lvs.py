@@ -2,8 +2,9 @@
 
 run_lvs.py exits 0 when the netlists do not match, so the verdict is read from its log and
 from the .lvsdb: pass only when the log says the netlists match, the log has no
-"don't match" line, and the .lvsdb is complete (ends its Z( cross-reference section) with no
-M(E ...) error entry. Ports are matched by name by the kit deck, so a port order in the
+"don't match" line, the .lvsdb is complete (ends its Z( cross-reference section) with no
+M(E ...) error entry, and the script exited 0 (it exits 0 on a match and on a mismatch, so any
+other exit code means it did not finish its comparison: the gate fails whatever the log says). Ports are matched by name by the kit deck, so a port order in the
 .SUBCKT line that differs from the layout is caught by the positional array check
 (check_positional), which instantiates the cell by position in an abutted array.
 """
@@ -62,8 +63,18 @@ def check(gds: Path, netlist: Path, run_dir: Path, top: str) -> dict:
     cmd = [kit_python(), str(lvs_script()), f"--layout={gds}", f"--netlist={netlist}",
            "--run_mode=deep", f"--run_dir={run_dir}", f"--topcell={top}"]
     code, secs = run(cmd, log=run_dir / "run_lvs.out")
-    res = read_verdict(run_dir, top)
-    res.update({"gds": str(gds), "netlist": str(netlist), "exit_code": code, "seconds": round(secs, 1)})
+    res = judge_exit(read_verdict(run_dir, top), code)
+    res.update({"gds": str(gds), "netlist": str(netlist), "seconds": round(secs, 1)})
+    return res
+
+
+def judge_exit(res: dict, exit_code: int) -> dict:
+    """The verdict read from the log and database, with run_lvs.py's exit code judged: the
+    script exits 0 after a comparison whatever its outcome, so a non-zero exit fails."""
+    res = dict(res, exit_code=exit_code, problems=list(res.get("problems", [])))
+    if exit_code != 0:
+        res["problems"].append(f"run_lvs.py exit code {exit_code} (0 expected after a comparison)")
+        res["verdict"] = "fail"
     return res
 
 
