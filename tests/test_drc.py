@@ -100,3 +100,26 @@ def test_step_fails_when_only_the_array_fails(monkeypatch, tmp_path, signoff_bui
         assert flow.Flow(b).step_drc()["verdict"] == "fail"
     monkeypatch.setattr(drc, "check", lambda gds, run_dir, topcell=None: {"verdict": "pass", "violations": 0})
     assert flow.Flow(b).step_drc()["verdict"] == "pass"
+
+
+@pytest.mark.parametrize("items,code,want", [
+    ([], 0, "pass"),                 # clean report, clean exit
+    ([], 1, "fail"),                 # script says violations, report has none
+    ([("M1.b", 1)], 0, "fail"),      # report has one, script says clean
+    ([("M1.b", 1)], 1, "fail"),      # agreed: one violation is past the limit
+    ([], 2, "fail"),                 # script crashed
+], ids=["clean", "exit1-empty", "exit0-item", "agreed-item", "exit2"])
+def test_faked_runner_exit_is_judged_against_the_report(tmp_path, monkeypatch, items, code, want):
+    """check() with run_drc.py replaced by a fake that writes a report and exits with a given
+    code: the exit code and the report must agree, and the count must be within the limit."""
+    gds = tmp_path / "x.gds"
+    gds.write_bytes(b"")
+
+    def fake_run(cmd, cwd=None, log=None, timeout=None, env=None):
+        run_dir = Path(next(a for a in cmd if a.startswith("--run_dir=")).split("=", 1)[1])
+        lyrdb(run_dir, items, name="x.lyrdb")
+        return code, 0.0
+    monkeypatch.setattr(drc, "run", fake_run)
+    r = drc.check(gds, tmp_path / "run")
+    assert r["verdict"] == want, r
+    assert r["violations"] == sum(n for _c, n in items)

@@ -1,6 +1,8 @@
 """Extraction step: klayout-pex netlist parsing and the checks on its output."""
 from __future__ import annotations
 
+from pathlib import Path
+
 import pytest
 
 from conftest import result
@@ -70,3 +72,63 @@ def test_missing_kpex_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SignoffError):
         pex.kpex_exe()
+
+
+def _cdl_with_pmos_width(tmp_path, factor: float):
+    """A copy of the schematic with the first PMOS device's W scaled by factor."""
+    import re
+    from omtile import spec
+    cell = spec.cell()["name"]
+    text = (spec.ROOT / "cells" / cell / f"{cell}.cdl").read_text()
+    pm = spec.load()["kit"]["pmos"]
+    line = next(ln for ln in text.splitlines() if ln.upper().startswith("M") and f" {pm} " in ln)
+    w = float(re.search(r"\bw=([0-9.]+)u", line).group(1))
+    f = tmp_path / f"{cell}_w{factor}.cdl"
+    f.write_text(text.replace(line, re.sub(r"\bw=[0-9.]+u", f"w={w * factor:.4f}u", line)))
+    return f, cell
+
+
+def test_kpex_own_lvs_is_read_with_a_schematic(signoff_build, tmp_path):
+    """With a schematic kpex runs its own LVS (and exits 0 whatever it finds): the true schematic
+    passes, one with a PMOS W changed stops the extraction with kpex's mismatch."""
+    from omtile import spec
+    gds = signoff_build / "gds" / f"{spec.cell()['name']}.gds"
+    good, cell = _cdl_with_pmos_width(tmp_path, 1.0)
+    r = pex.extract(gds, cell, tmp_path / "good", good, spec.cell()["ports"])
+    assert r["devices"] == 8
+    assert "Netlists match" in (tmp_path / "good" / "kpex.out").read_text()
+    bad, _ = _cdl_with_pmos_width(tmp_path, 1.5)
+    with pytest.raises(SignoffError, match="kpex's own LVS"):
+        pex.extract(gds, cell, tmp_path / "bad", bad, spec.cell()["ports"])
+    assert "Netlists don't match" in (tmp_path / "bad" / "kpex.out").read_text()
+
+
+@pytest.mark.parametrize("log,ok", [
+    ("Netlists match.\n", True),
+    ("ERROR : Netlists don't match\n", False),
+    ("Netlists match.\nERROR : Netlists don't match\n", False),
+    ("no comparison line\n", False),
+], ids=["match", "mismatch", "both", "neither"])
+def test_kpex_log_verdict_with_a_schematic(signoff_build, tmp_path, monkeypatch, log, ok):
+    """kpex replaced by a fake that writes the real netlist and a given log, exit 0: with a
+    schematic only a log that says 'Netlists match' and not "don't match" passes."""
+    import shutil
+    from omtile import spec
+    cell = spec.cell()["name"]
+    real_net = signoff_build / "pex" / f"{cell}_pex.spice"
+
+    def fake_run(cmd, cwd=None, log=None, timeout=None, env=None, text=log):
+        shutil.copyfile(real_net, Path(cmd[cmd.index("-o") + 1]))
+        log.write_text(text)
+        return 0, 0.0
+    monkeypatch.setattr(pex, "run", fake_run)
+    monkeypatch.setattr(pex, "kpex_exe", lambda: "kpex")
+    cdl = spec.ROOT / "cells" / cell / f"{cell}.cdl"
+    gds = signoff_build / "gds" / f"{cell}.gds"
+    if ok:
+        assert pex.extract(gds, cell, tmp_path / "r", cdl)["devices"] == 8
+    else:
+        with pytest.raises(SignoffError, match="kpex's own LVS"):
+            pex.extract(gds, cell, tmp_path / "r", cdl)
+    # without a schematic kpex compares with a dummy and its verdict is not read
+    assert pex.extract(gds, cell, tmp_path / "r2", None)["devices"] == 8
