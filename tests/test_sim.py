@@ -1,6 +1,8 @@
 """Logic and swing on the extracted PLB at every corner, and the bench plumbing."""
 from __future__ import annotations
 
+import copy
+import json
 import shutil
 
 import pytest
@@ -194,3 +196,74 @@ def test_swing_compare_catches_each_figure_both_ways():
             bad[k] = good[k] + d
             assert len(xcheck.swing_compare(good, bad, 0.01)) == 1
     assert xcheck.swing_compare(good, {"eval_high_min": 0.99}, 0.01)  # missing figures
+
+
+# ---- the characterised values are judged (the char step can fail) ----------------------------
+
+CHAR_CASES = spec.ROOT / "tests" / "cases" / "views"
+
+
+def _char_sample() -> dict:
+    return json.loads((CHAR_CASES / "char_typ.json").read_text())
+
+
+def test_char_sample_is_clean():
+    assert sim.judge_char(_char_sample()) == []
+
+
+@pytest.mark.parametrize("kind", sim.DELAY_TABLES)
+@pytest.mark.parametrize("side", ["first", "last"])
+def test_one_delay_falling_with_load_fails(kind, side):
+    """One point of one arc's delay table just past monotone (below its lower-load neighbour
+    or above its higher-load neighbour), every other point and arc clean: the judge names it.
+    Equal neighbours pass."""
+    c = _char_sample()
+    arc = c["arcs"][1]
+    row = arc[kind][1]
+    if side == "first":      # the smallest load's delay just above the next one
+        row[0] = row[1]
+        assert sim.judge_char(c) == []
+        row[0] = row[1] + 1e-3
+        where = c["loads_ff"][1]
+    else:                    # the largest load's delay just below the one before
+        row[-1] = row[-2]
+        assert sim.judge_char(c) == []
+        row[-1] = row[-2] - 1e-3
+        where = c["loads_ff"][-1]
+    p = sim.judge_char(c)
+    assert len(p) == 1, p
+    assert p[0].startswith(f"{arc['related_pin']}->{arc['pin']} {kind} slew {c['slews_ps'][1]} ps")
+    assert f"at {where} fF" in p[0]
+
+
+@pytest.mark.parametrize("value,ok", [(0.0, True), (1e-6, True), (-1e-6, False), (float("nan"), False)])
+def test_one_pin_capacitance_at_and_past_zero(value, ok):
+    c = _char_sample()
+    c["pin_cap_ff"]["Sbar"] = value
+    p = sim.judge_char(c)
+    assert (p == []) is ok, p
+    if not ok:
+        assert len(p) == 1 and p[0].startswith("pin Sbar:")
+
+
+def test_char_step_fails_on_one_bad_point(monkeypatch, tmp_path, signoff_build):
+    """The char step over both corners: one corner's characterisation with one bad point fails
+    the step, the other corner's problems stay empty."""
+    from omtile import flow
+    b = tmp_path / "b"
+    shutil.copytree(signoff_build / "pex", b / "pex")
+    real = {c: json.loads((signoff_build / "char" / f"char_{c}.json").read_text())
+            for c in spec.corners()}
+    bad_corner = list(spec.corners())[-1]
+
+    def fake(netlist, cell, corner_name, run_dir, area):
+        d = copy.deepcopy(real[corner_name])
+        if corner_name == bad_corner:
+            d["pin_cap_ff"]["A"] = -d["pin_cap_ff"]["A"]
+        return d
+    monkeypatch.setattr(sim, "characterise", fake)
+    r = flow.Flow(b).step_char()
+    assert r["verdict"] == "fail"
+    assert r["problems"][bad_corner] and all(not v for c, v in r["problems"].items() if c != bad_corner)
+    monkeypatch.setattr(sim, "characterise", lambda n, cell, c, d, a: copy.deepcopy(real[c]))
+    assert flow.Flow(b).step_char()["verdict"] == "pass"

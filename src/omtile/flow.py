@@ -132,7 +132,7 @@ class Flow:
         corners = list(spec.corners())
         with cf.ThreadPoolExecutor(max_workers=len(corners)) as ex:   # corners side by side
             files = dict(zip(corners, ex.map(one, corners)))
-        return {"verdict": "pass", "files": files}
+        return sim.judge_char_files(files)
 
     def regenerate_views(self) -> dict[str, Path]:
         from .signoff import views

@@ -364,9 +364,6 @@ def pin_caps_and_leakage(netlist: Path, cell: str, corner_name: str, run_dir: Pa
     out = ngspice(deck, run_dir, f"pincap_{corner_name}")
     m = parse_meas(out, names)
     caps = {pin: round(-m[f"q{i}"] / vdd * 1e15, 4) for i, pin in enumerate(pins)}
-    for pin, c in caps.items():
-        if not c > 0:
-            raise SignoffError(f"non-positive input capacitance {c} fF on {pin}")
     leak = leakage(netlist, cell, corner_name, run_dir)
     return caps, leak
 
@@ -395,6 +392,44 @@ def leakage(netlist: Path, cell: str, corner_name: str, run_dir: Path) -> float:
     m = parse_meas(out, names)
     vals = [m[n] * 1e9 for n in names]
     return round(sum(vals) / len(vals), 6)
+
+
+DELAY_TABLES = ("cell_rise", "cell_fall")
+
+
+def judge_char(char: dict) -> list[str]:
+    """Problems of one corner's characterised values (empty: none). Every pin capacitance is a
+    finite number >= 0; every delay table is finite and non-decreasing in load at each input
+    slew (a pass path driving more load is never faster). The transition tables are not
+    judged for order: through a pass gate a slow input edge sets the output edge, and the
+    measured output transition at the largest slews dips with load by a few ps."""
+    import math
+    out = []
+    for pin, c in char["pin_cap_ff"].items():
+        if not (isinstance(c, (int, float)) and math.isfinite(c) and c >= 0):
+            out.append(f"pin {pin}: capacitance {c} fF is not a non-negative number")
+    loads = char["loads_ff"]
+    for a in char["arcs"]:
+        for kind in DELAY_TABLES:
+            for si, row in enumerate(a[kind]):
+                if len(row) != len(loads) or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in row):
+                    out.append(f"{a['related_pin']}->{a['pin']} {kind} slew {char['slews_ps'][si]} ps: "
+                               f"row {row} is not {len(loads)} finite numbers")
+                    continue
+                for li in range(1, len(row)):
+                    if row[li] < row[li - 1]:
+                        out.append(f"{a['related_pin']}->{a['pin']} {kind} slew {char['slews_ps'][si]} ps: "
+                                   f"{row[li]} ps at {loads[li]} fF < {row[li - 1]} ps at {loads[li - 1]} fF "
+                                   "(delay falls with load)")
+    return out
+
+
+def judge_char_files(files: dict[str, str]) -> dict:
+    """The char step's result: each corner's characterisation file judged (judge_char)."""
+    import json
+    problems = {c: judge_char(json.loads(Path(f).read_text())) for c, f in files.items()}
+    return {"verdict": "fail" if any(problems.values()) else "pass", "files": files,
+            "problems": problems}
 
 
 def interp2(xs: list[float], ys: list[float], table: list[list[float]], x: float, y: float) -> float:
