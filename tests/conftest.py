@@ -12,15 +12,19 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
-os.environ["PDK"] = "ihp-sg13g2"
 
-from omtile import flow  # noqa: E402
+from omtile import flow, spec  # noqa: E402
+
+KIT = spec.load()["kit"]["name"]
+os.environ["PDK"] = KIT
 
 
-def run_flow(steps: list[str], build: Path, root: Path = ROOT, timeout: float = 1800) -> subprocess.CompletedProcess:
-    env = dict(os.environ, PYTHONPATH=str(root / "src"), PDK="ihp-sg13g2")
+def run_flow(steps: list[str], build: Path, root: Path = ROOT, timeout: float | None = None) -> subprocess.CompletedProcess:
+    """The flow in a subprocess; the time-out (spec timeouts.flow_s) is a safety net only."""
+    env = dict(os.environ, PYTHONPATH=str(root / "src"), PDK=KIT)
     return subprocess.run([sys.executable, "-m", "omtile.flow", *steps, "--build", str(build)],
-                          cwd=root, env=env, capture_output=True, text=True, timeout=timeout)
+                          cwd=root, env=env, capture_output=True, text=True,
+                          timeout=timeout or spec.load()["timeouts"]["flow_s"])
 
 
 @pytest.fixture(scope="session")

@@ -1,5 +1,5 @@
-"""The PLB beside the kit's sg13g2_mux2_1 (omtile.signoff.compare): the report, its Liberty gap
-and its cross-check.
+"""The PLB beside the kit's sg13g2_mux2_1 (omtile.signoff.compare): its figures, their Liberty
+gap and their cross-check (the step's gate).
 
 One report is made per module (both cells extracted by klayout-pex into a temporary build
 folder, both corners simulated, the cross-check run); the tests read it.
@@ -213,3 +213,55 @@ def test_missing_kit_cell_raises(tmp_path):
     with pytest.raises(SignoffError, match="nokit_mux2_1"):
         cmp.compare(tmp_path, ref_cell="nokit_mux2_1")
     assert not (tmp_path / "results" / "compare.json").exists()
+
+
+# ------------------------------------------------------------------ the Liberty gaps' own check
+
+def _gap_data(gaps: dict[str, float] | None = None) -> dict:
+    """A report holding only what the gap rows read: the kit cell's figures at one corner, its
+    Liberty values and the gaps computed from them (then the overrides)."""
+    fig = {"delay_rise_ps": 110.0, "delay_fall_ps": 130.0, "cin_ff": 2.2, "energy_vdd_fj": 30.0}
+    lib = {"delay_rise_ps": 100.0, "delay_fall_ps": 140.0, "cin_ff": 2.0, "energy_vdd_fj": 25.0}
+    for key, f in cmp.GAPS:
+        lib[key] = fig[f] / lib[f] - 1
+    lib.update(gaps or {})
+    return {"reference": REF, "corners": ["typ"], "cells": {REF: {"corners": {"typ": fig}}},
+            "liberty": {"typ": lib}}
+
+
+def test_gap_rows_pass_on_their_own_figures():
+    rows = cmp.liberty_gap_rows(_gap_data())
+    assert [r["figure"] for r in rows] == [k for k, _f in cmp.GAPS]
+    assert all(r["ok"] for r in rows), rows
+
+
+@pytest.mark.parametrize("key", [k for k, _f in cmp.GAPS])
+@pytest.mark.parametrize("sign", [+1, -1], ids=["above", "below"])
+def test_gap_row_just_inside_and_just_past_the_specs_tolerance(key, sign):
+    """One reported gap off by 0.95 and by 1.05 of spec compare.xcheck.gap_abs, the other gaps
+    exact: only that row fails, and only past the tolerance."""
+    tol = spec.load()["compare"]["xcheck"]["gap_abs"]
+    true = _gap_data()["liberty"]["typ"][key]
+    for f, ok in ((0.95, True), (1.05, False)):
+        rows = cmp.liberty_gap_rows(_gap_data({key: true + sign * f * tol}))
+        bad = [r["figure"] for r in rows if not r["ok"]]
+        assert bad == ([] if ok else [key]), (f, rows)
+
+
+def test_gap_tolerance_written_is_the_one_judged(monkeypatch):
+    """The row states the tolerance it was judged with: with the spec's gap_abs set wide, a gap
+    off by half of it passes and the row says that width; set narrow, the same gap fails."""
+    x = spec.load()["compare"]["xcheck"]
+    off = {"gap_rise": _gap_data()["liberty"]["typ"]["gap_rise"] + 0.05}
+    monkeypatch.setitem(x, "gap_abs", 0.1)
+    r = next(r for r in cmp.liberty_gap_rows(_gap_data(off)) if r["figure"] == "gap_rise")
+    assert r["ok"] and r["tol_abs"] == 0.1
+    monkeypatch.setitem(x, "gap_abs", 0.01)
+    r = next(r for r in cmp.liberty_gap_rows(_gap_data(off)) if r["figure"] == "gap_rise")
+    assert not r["ok"] and r["tol_abs"] == 0.01
+
+
+@pytest.mark.parametrize("bad", [None, math.nan, "x"])
+def test_gap_row_without_a_number_fails(bad):
+    rows = cmp.liberty_gap_rows(_gap_data({"gap_cin": bad}))
+    assert [r["figure"] for r in rows if not r["ok"]] == ["gap_cin"]

@@ -46,6 +46,9 @@ def test_committed_liberty_matches_the_spec(corner):
     assert float(_attr(text, "slew_upper_threshold_pct_rise")) == 100 * b["slew_hi"]
     assert float(_attr(text, "input_threshold_pct_rise")) == 100 * b["delay_th"]
     assert float(_attr(text, "output_threshold_pct_fall")) == 100 * b["delay_th"]
+    assert float(_attr(text, "slew_derate_from_library")) == S["liberty"]["slew_derate"]
+    assert float(_attr(text, "nom_process")) == S["liberty"]["nom_process"]
+    assert float(_attr(text, "process")) == S["liberty"]["nom_process"]
     idx1 = re.search(r'index_1\s*\("([^"]+)"\)', text).group(1)
     idx2 = re.search(r'index_2\s*\("([^"]+)"\)', text).group(1)
     assert [float(x) * 1000 for x in idx1.split(",")] == pytest.approx(b["slews_ps"])
@@ -107,8 +110,145 @@ def test_limits():
     assert L["balance_rel"] == 0.01
 
 
-def test_no_sdc_or_derates_yet():
-    """No SDC or timing derate exists yet (no block is timed); the corner-RC pairs are the
-    spec's extraction strings, compared above. This test fails once one is added without a
+def test_no_sdc_yet():
+    """No SDC exists yet (no block is timed); the Liberty's slew derate and the corner-RC pairs
+    are the spec's (compared in this file). This test fails once an SDC is added without a
     comparison with the spec."""
     assert not [p for d in ("spec", "cells", "src", "tests") for p in (ROOT / d).glob("**/*.sdc")]
+
+
+# ------------------------------------------------------------------ numbers the code takes from the spec
+# Each test below sets the loaded spec's value to one no code holds and finds it where the code
+# uses it: a number written back into the code fails here.
+
+
+class _Stop(Exception):
+    pass
+
+
+def test_liberty_derate_and_process_are_written_from_the_spec(monkeypatch, tmp_path):
+    import json
+    c = json.loads((ROOT / "tests" / "cases" / "views" / "char_typ.json").read_text())
+    b = spec.load()["bench"]
+    monkeypatch.setitem(b, "slews_ps", c["slews_ps"])
+    monkeypatch.setitem(b, "loads_ff", c["loads_ff"])
+    monkeypatch.setitem(spec.load()["liberty"], "slew_derate", 0.625)
+    monkeypatch.setitem(spec.load()["liberty"], "nom_process", 1.5)
+    text = views.write_liberty(c, tmp_path / "x.lib").read_text()
+    assert float(_attr(text, "slew_derate_from_library")) == 0.625
+    assert float(_attr(text, "nom_process")) == 1.5 and float(_attr(text, "process")) == 1.5
+
+
+def test_timeouts_come_from_the_spec(monkeypatch, tmp_path):
+    """Every tool time-out is the spec's [timeouts] value (a safety net, not a limit)."""
+    from omtile import runinfo
+    from omtile.signoff import kit, logic, pex, sim
+    to = spec.load()["timeouts"]
+    for k, v in zip(("tool_s", "kpex_s", "ngspice_s", "icarus_s", "git_s"), (1111, 2222, 3333, 4444, 5555)):
+        monkeypatch.setitem(to, k, v)
+    seen = {}
+
+    def fake_sub(cmd, **kw):
+        seen.setdefault(cmd[0], kw.get("timeout"))
+        return subprocess.CompletedProcess(cmd, 0, "", "")
+    monkeypatch.setattr(kit.subprocess, "run", fake_sub)
+    kit.run(["kittool"])
+    assert seen["kittool"] == 1111
+    monkeypatch.setattr(runinfo.subprocess, "run", fake_sub)
+    runinfo.commit()
+    assert seen["git"] == 5555
+    monkeypatch.setattr(logic.subprocess, "run", fake_sub)
+    logic._run(["iverilog"], "iverilog", tmp_path)
+    assert seen["iverilog"] == 4444
+
+    def fake_run(cmd, cwd=None, log=None, timeout=None, env=None):
+        seen[Path(cmd[0]).name] = timeout
+        raise _Stop
+    monkeypatch.setattr(sim, "run", fake_run)
+    with pytest.raises(_Stop):
+        sim.ngspice(["* x", ".op"], tmp_path / "ng", "x")
+    assert seen["ngspice"] == 3333
+    monkeypatch.setattr(pex, "run", fake_run)
+    monkeypatch.setattr(pex, "kpex_exe", lambda: "kpex")
+    (tmp_path / "x.gds").write_bytes(b"")
+    with pytest.raises(_Stop):
+        pex.extract(tmp_path / "x.gds", CELL, tmp_path / "pex")
+    assert seen["kpex"] == 2222
+
+
+def test_kit_name_comes_from_the_spec(monkeypatch, tmp_path):
+    """The kit name (PDK for the tools, kpex's --pdk, the kit folder) is the spec's; the CI
+    script and the Makefile export the same name."""
+    from omtile import tech
+    from omtile.signoff import kit, pex
+    ci = (ROOT / ".ci" / "run").read_text()
+    mk = (ROOT / "Makefile").read_text()
+    assert re.search(r"^export PDK=(\S+)$", ci, re.M).group(1) == S["kit"]["name"]
+    assert re.search(r"^export PDK := (\S+)$", mk, re.M).group(1) == S["kit"]["name"]
+    monkeypatch.setitem(spec.load()["kit"], "name", "nokit")
+    seen = {}
+
+    def fake_sub(cmd, **kw):
+        seen["PDK"] = kw["env"]["PDK"]
+        return subprocess.CompletedProcess(cmd, 0, "", "")
+    monkeypatch.setattr(kit.subprocess, "run", fake_sub)
+    kit.run(["kittool"])
+    assert seen["PDK"] == "nokit"
+
+    def fake_run(cmd, **kw):
+        seen["cmd"] = cmd
+        raise _Stop
+    monkeypatch.setattr(pex, "run", fake_run)
+    monkeypatch.setattr(pex, "kpex_exe", lambda: "kpex")
+    (tmp_path / "x.gds").write_bytes(b"")
+    with pytest.raises(_Stop):
+        pex.extract(tmp_path / "x.gds", CELL, tmp_path / "pex")
+    assert seen["cmd"][seen["cmd"].index("--pdk") + 1] == "nokit"
+    with pytest.raises(tech.KitMissing, match="nokit"):
+        tech.pdk_root()
+
+
+def _netlist(tmp_path) -> Path:
+    f = tmp_path / "n.spice"
+    f.write_text(f".SUBCKT {CELL} " + " ".join(spec.cell()["ports"]) + "\n.ENDS\n")
+    return f
+
+
+def test_bench_times_come_from_the_spec(monkeypatch, tmp_path):
+    """Characterisation window, logic sample time, leakage and net-charge benches, compare
+    window: each deck carries the spec's (changed) value."""
+    from omtile.signoff import balance, compare, sim, xcheck
+    b = spec.load()["bench"]
+    monkeypatch.setitem(b, "char_window", {"rise": 0.4, "fall": 1.3, "stop": 2.7})
+    monkeypatch.setitem(b, "sample_steps_before_end", 7)
+    monkeypatch.setitem(b, "leak_tran_ns", 1.7)
+    monkeypatch.setitem(b, "leak_sample_ns", 1.3)
+    monkeypatch.setitem(b, "leak_step_ps", 13.0)
+    monkeypatch.setitem(b, "netcap_ramp_ns", 1.9)
+    monkeypatch.setitem(b, "netcap_tran_ns", 3.1)
+    monkeypatch.setitem(b, "netcap_step_ps", 17.0)
+    monkeypatch.setitem(spec.load()["compare"], "window", {"rise": 0.3, "fall": 1.1, "stop": 2.9})
+    cph, ph = b["char_phase_ns"] * 1e-9, b["phase_ns"] * 1e-9
+    assert sim._arc_window() == pytest.approx((0.4 * cph, 1.3 * cph, 2.7 * cph))
+    assert xcheck._times() == pytest.approx(sim._arc_window())
+    w = compare.window()
+    assert (w["t_r"], w["t_f"], w["stop"]) == pytest.approx((0.3 * ph, 1.1 * ph, 2.9 * ph))
+    net = _netlist(tmp_path)
+    vec = [{"phase": "eval", "A": 1, "Abar": 0, "B": 0, "Bbar": 1, "S": 0, "Sbar": 1}]
+    deck, _ = sim.logic_deck(net, CELL, S["corners"]["typ"], vec)
+    t = ph - 7 * b["step_ps"] * 1e-12
+    assert f".meas tran o_0 FIND v(o) AT={t:.6e}" in deck
+    decks = []
+
+    def capture(deck, run_dir, name, timeout=None):
+        decks.append("\n".join(deck))
+        raise _Stop
+    monkeypatch.setattr(sim, "ngspice", capture)
+    with pytest.raises(_Stop):
+        sim.leakage(net, CELL, "typ", tmp_path)
+    assert "AT=1.3n" in decks[-1] and ".tran 13.0p 1.7n" in decks[-1]
+    cnet = tmp_path / "c.spice"
+    cnet.write_text(f".SUBCKT {CELL} O VSS\nC1 O VSS 1f\n.ENDS\n")
+    with pytest.raises(_Stop):
+        balance.simulated_net_cap(cnet, CELL, ["O"], tmp_path)
+    assert "PWL(0 0 1.9n 1)" in decks[-1] and "TO=3.1n" in decks[-1] and ".tran 17.0p 3.1n" in decks[-1]

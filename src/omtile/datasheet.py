@@ -85,7 +85,7 @@ def write(build: Path | None = None, out: Path | None = None) -> Path:
     if sm:
         L += [f"Stated swing (spec): high rail >= {s['swing']['high_min']} VDD and low rail <= {s['swing']['low_max']} VDD "
               f"at the end of evaluation; both rails <= {s['swing']['low_max']} VDD at the end of pre-discharge. "
-              f"Extracted cell, every input combination, {bench['phase_ns']} ns phases, {bench['load_ff']} fF loads "
+              f"Extracted cell, the 8 valid evaluation codes (2 select codes x 4 data values), each after a pre-discharge, {bench['phase_ns']} ns phases, {bench['load_ff']} fF loads "
               f"(run {_run(sm)}):", "",
               "The xcheck step rebuilds these figures from waveform dumps of the same stimulus.", "",
               "| corner | lowest high rail | highest low rail | highest rail after pre-discharge | logic vs Icarus |",
@@ -135,8 +135,9 @@ def write(build: Path | None = None, out: Path | None = None) -> Path:
     if cmp_:
         try:
             from .signoff import compare
-            L += ["## Beside sg13g2_mux2_1 (report, not gated)", "", compare.markdown(cmp_), ""]
-        except Exception as ex:  # the report is not a gate; say plainly that it is missing
+            L += ["## Beside sg13g2_mux2_1 (figures not held to limits; their cross-check is a gate)",
+                  "", compare.markdown(cmp_), ""]
+        except Exception as ex:  # the step's own verdict gates; here say plainly what is missing
             L += ["## Beside sg13g2_mux2_1", "", f"Report could not be rendered: {ex}", ""]
     L += ["## Not yet met", "", "See docs/unmet.toml (printed by `make unmet` and at the end of every CI run).", ""]
     o = out or OUT

@@ -23,7 +23,7 @@ from .signoff.kit import SignoffError
 
 ROOT = spec.ROOT
 STEPS = ["gds", "drc", "lvs", "pex", "sim", "char", "views", "xcheck", "xor", "balance", "compare"]
-GATES = ["drc", "lvs", "sim", "views", "xcheck", "xor", "balance"]   # compare is a report
+GATES = ["drc", "lvs", "sim", "char", "views", "xcheck", "xor", "balance", "compare"]
 
 
 class Flow:
@@ -229,8 +229,8 @@ class Flow:
 
     def step_compare(self) -> dict:
         from .signoff import compare
-        # both cells extracted here against their schematics; the verdict is the report's
-        # cross-check of its own figures (the figures themselves are not gated)
+        # both cells extracted here against their schematics; the verdict is the cross-check of
+        # the figures (a gate); the figures themselves are not held to limits
         d = compare.compare(self.b)
         if "verdict" not in d:
             raise SignoffError("the mux2_1 report returned no cross-check verdict")

@@ -9,18 +9,20 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import spec
 from .spec import ROOT
 
 BUILD = Path(os.environ.get("OMTILE_BUILD", ROOT / "build"))
 
 
 def commit() -> str:
+    to = float(spec.load()["timeouts"]["git_s"])
     try:
         out = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
-                             capture_output=True, text=True, timeout=30)
+                             capture_output=True, text=True, timeout=to)
         rev = out.stdout.strip() or "uncommitted"
         dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, timeout=30).stdout.strip()
+                               capture_output=True, text=True, timeout=to).stdout.strip()
         return rev + ("+changes" if dirty else "")
     except (OSError, subprocess.SubprocessError):
         return "unknown"

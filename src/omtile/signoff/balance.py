@@ -6,6 +6,7 @@ goes on the list of unmet figures.
 """
 from __future__ import annotations
 
+from .. import spec
 from .kit import SignoffError
 
 
@@ -63,12 +64,13 @@ def simulated_net_cap(netlist, cell: str, nets: list[str], run_dir) -> dict[str,
             caps.append((t[1].replace("\\", ""), t[2].replace("\\", ""), t[3]))
     if ports is None:
         raise SignoffError(f"subcircuit {cell} not found in {netlist}")
+    bn = spec.load()["bench"]
     deck = [f"* net capacitance of {cell} by charge"]
     names = []
     for i, net in enumerate(nets):
         if net not in ports:
             raise SignoffError(f"net {net} is not a port of the extracted {cell}")
-        deck.append(f"VN{i} n{i} 0 PWL(0 0 1n 1)")
+        deck.append(f"VN{i} n{i} 0 PWL(0 0 {bn['netcap_ramp_ns']}n 1)")
         k = 0
         for a, b, v in caps:
             na, nb = (f"n{i}" if x == net else "0" for x in (a, b))
@@ -78,9 +80,9 @@ def simulated_net_cap(netlist, cell: str, nets: list[str], run_dir) -> dict[str,
             k += 1
         if k == 0:
             raise SignoffError(f"no capacitor on net {net}")
-        deck.append(f".meas tran q{i} INTEG i(VN{i}) FROM=0 TO=2n")
+        deck.append(f".meas tran q{i} INTEG i(VN{i}) FROM=0 TO={bn['netcap_tran_ns']}n")
         names.append(f"q{i}")
-    deck.append(".tran 10p 2n")
+    deck.append(f".tran {bn['netcap_step_ps']}p {bn['netcap_tran_ns']}n")
     out = sim.ngspice(deck, run_dir, "netcap")
     m = sim.parse_meas(out, names)
     return {net: -m[f"q{i}"] * 1e15 for i, net in enumerate(nets)}

@@ -1,5 +1,8 @@
-"""The PLB beside the kit's reference cell (spec kit.reference_cell, sg13g2_mux2_1): a report,
-not a gate.
+"""The PLB beside the kit's reference cell (spec kit.reference_cell, sg13g2_mux2_1): a gate on
+its own figures. The figures are reported, not held to limits (the PLB need not be faster or
+smaller than the kit cell); every one of them is cross-checked against an independent route
+(crosscheck below), and the step's verdict is that cross-check's: a figure that disagrees fails
+the step and CI (flow exit 1).
 
 Both cells are extracted by the same tool and mode (klayout-pex 2.5D, mode CC, one thread, via
 signoff.pex.extract) against their schematics, so kpex's own LVS must report "Netlists match":
@@ -331,10 +334,12 @@ def bench_cell(role: str, name: str, netlist: Path) -> dict:
 
 
 def window() -> dict:
-    """Bench times (s): rising edge start, falling edge start, integration start, stop."""
+    """Bench times (s): rising edge start, falling edge start, integration start (half-way to
+    the rising edge), stop; spec [compare] window, multiples of bench phase_ns."""
     ph = spec.load()["bench"]["phase_ns"] * 1e-9
-    t_r, t_f = 0.25 * ph, 1.25 * ph
-    return {"t_r": t_r, "t_f": t_f, "t0": 0.5 * t_r, "stop": 2.25 * ph}
+    w = _cfg()["window"]
+    t_r, t_f = w["rise"] * ph, w["fall"] * ph
+    return {"t_r": t_r, "t_f": t_f, "t0": 0.5 * t_r, "stop": w["stop"] * ph}
 
 
 def levels(cell: dict, kind: str) -> dict[str, list[tuple[float, float]]]:
@@ -803,24 +808,39 @@ def crosscheck(data: dict, build_dir: Path) -> dict:
                 row(n, c, fig, rep.get(fig), ind[fig], rel, ab, route)
             row(n, c, "cin_ff", rep.get("cin_ff"), ind["cin_ac_ff"], _cfg()["ac_cap_rel"],
                 tol["cap_abs_ff"], f"AC C(V) at {_cfg()['ac_freq_hz']:g} Hz, Simpson over 0..VDD")
-    # the Liberty gaps, recomputed from the reported figures and Liberty values
-    for c in corners:
+    rows += liberty_gap_rows(data)
+    bad = [r for r in rows if not r["ok"]]
+    return {"verdict": "fail" if bad else "pass", "rows": rows, "failed": len(bad),
+            "independent": indep, "tolerances": tol, "run": runinfo.stamp()}
+
+
+GAPS = (("gap_rise", "delay_rise_ps"), ("gap_fall", "delay_fall_ps"), ("gap_cin", "cin_ff"),
+        ("gap_energy_vdd", "energy_vdd_fj"))
+
+
+def liberty_gap_rows(data: dict) -> list[dict]:
+    """The reported gaps of the reference cell to its kit Liberty, each recomputed from the
+    reported figure and the Liberty value: they agree within spec [compare] xcheck.gap_abs, the
+    one value both written to the row and judged with."""
+    tol = float(_cfg()["xcheck"]["gap_abs"])
+    ref = data["reference"]
+    rows = []
+    for c in data["corners"]:
         lb = data.get("liberty", {}).get(c, {})
         m = data["cells"][ref].get("corners", {}).get(c, {})
-        for key, fig in (("gap_rise", "delay_rise_ps"), ("gap_fall", "delay_fall_ps"), ("gap_cin", "cin_ff"),
-                         ("gap_energy_vdd", "energy_vdd_fj")):
+        for key, fig in GAPS:
             try:
                 ind = m[fig] / lb[fig] - 1
             except (KeyError, TypeError, ZeroDivisionError):
                 ind = math.nan
-            ok = isinstance(lb.get(key), (int, float)) and math.isfinite(ind) and abs(lb[key] - ind) <= 1e-3
-            rows.append({"cell": ref, "corner": c, "figure": key, "reported": lb.get(key),
+            rep = lb.get(key)
+            ok = (isinstance(rep, (int, float)) and math.isfinite(rep) and math.isfinite(ind)
+                  and abs(rep - ind) <= tol)
+            rows.append({"cell": ref, "corner": c, "figure": key, "reported": rep,
                          "independent": round(ind, 5) if math.isfinite(ind) else None,
-                         "rel_diff": None, "tol_rel": None, "tol_abs": 1e-3,
+                         "rel_diff": None, "tol_rel": None, "tol_abs": tol,
                          "route": "recomputed from the reported delay and the Liberty value", "ok": ok})
-    bad = [r for r in rows if not r["ok"]]
-    return {"verdict": "fail" if bad else "pass", "rows": rows, "failed": len(bad),
-            "independent": indep, "tolerances": tol, "run": runinfo.stamp()}
+    return rows
 
 
 # ================================================================================ markdown

@@ -7,7 +7,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from .. import tech
+from .. import spec, tech
 
 
 class SignoffError(RuntimeError):
@@ -28,16 +28,23 @@ def need_tool(name: str) -> str:
     return path
 
 
+def tool_timeout(name: str) -> float:
+    """A tool's time-out in seconds, spec [timeouts] (a safety net, never a limit on a result)."""
+    return float(spec.load()["timeouts"][name])
+
+
 def run(cmd: list[str], cwd: Path | None = None, log: Path | None = None,
-        timeout: float = 1800, env: dict | None = None) -> tuple[int, float]:
+        timeout: float | None = None, env: dict | None = None) -> tuple[int, float]:
     """Run a command; return (exit code, wall seconds). A time-out is an error, never a pass.
 
-    The time-out is a safety net for a hung tool only; no result depends on it.
+    The time-out (spec timeouts.tool_s unless given) is a safety net for a hung tool only; no
+    result depends on it. PDK is set to the spec's kit name.
     """
+    if timeout is None:
+        timeout = tool_timeout("tool_s")
     t0 = time.monotonic()
     e = dict(os.environ)
-    e.setdefault("PDK", "ihp-sg13g2")
-    e["PDK"] = "ihp-sg13g2"
+    e["PDK"] = spec.load()["kit"]["name"]
     if env:
         e.update(env)
     try:

@@ -20,7 +20,6 @@ from .. import spec
 INPUTS = ("A", "Abar", "B", "Bbar", "S", "Sbar")
 OUTPUTS = ("O", "Obar")
 EVAL_CODES = ((0, 1), (1, 0))      # (S, Sbar): O = A, then O = B
-TIMEOUT_S = 120                    # safety net for iverilog and vvp; a time-out is a failure
 
 _STEP_RE = re.compile(r"^STEP (\d+) O=([01xXzZ]) Obar=([01xXzZ])$")
 _DONE_RE = re.compile(r"^DONE (\d+)$")
@@ -50,7 +49,7 @@ def icarus_available() -> None:
 
 
 def vectors_all(predischarge_first: bool = True) -> list[dict]:
-    """Every input combination of one evaluation, in a fixed order.
+    """The 8 valid evaluation codes (2 select codes x 4 data values), in a fixed order.
 
     For (S, Sbar) in (0,1), (1,0) and A, B in {0, 1} (Abar = not A, Bbar = not B): a
     pre-discharge step (S = Sbar = spec plb.predischarge_select, all data rails 0) followed by
@@ -106,11 +105,16 @@ def _testbench(vectors: list[dict], module: str, phase_ps: float) -> str:
     return "\n".join(lines)
 
 
+def timeout_s() -> float:
+    """Safety net for iverilog and vvp (spec timeouts.icarus_s); a time-out is a failure."""
+    return float(spec.load()["timeouts"]["icarus_s"])
+
+
 def _run(cmd: list[str], what: str, cwd: Path) -> subprocess.CompletedProcess:
     try:
-        proc = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=TIMEOUT_S)
+        proc = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout_s())
     except subprocess.TimeoutExpired as e:
-        raise LogicError(f"{what} timed out after {TIMEOUT_S} s") from e
+        raise LogicError(f"{what} timed out after {timeout_s()} s") from e
     except OSError as e:
         raise LogicError(f"{what} could not start: {e}") from e
     if proc.returncode != 0:

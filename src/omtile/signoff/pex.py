@@ -18,8 +18,8 @@ import shutil
 import sys
 from pathlib import Path
 
-from .. import runinfo
-from .kit import SignoffError, run
+from .. import runinfo, spec
+from .kit import SignoffError, run, tool_timeout
 
 _UNITS = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -43,11 +43,11 @@ def extract(gds: Path, cell: str, run_dir: Path, cdl: Path | None = None,
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     out = run_dir / f"{cell}_pex.spice"
-    cmd = [kpex_exe(), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds),
+    cmd = [kpex_exe(), "extract", "--pdk", spec.load()["kit"]["name"], "--gds", str(gds),
            *(["--schematic", str(cdl)] if cdl else []), "--cell", cell, "--2.5D", "--mode", "CC", "--threads", "1", "--out-dir", str(run_dir / "kpex"),
            "-o", str(out)]
     log = run_dir / "kpex.out"
-    code, secs = run(cmd, log=log, timeout=900)
+    code, secs = run(cmd, log=log, timeout=tool_timeout("kpex_s"))
     text = log.read_text(errors="replace")
     if code != 0:
         raise SignoffError(f"kpex exit code {code}; see {log}")

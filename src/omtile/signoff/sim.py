@@ -1,6 +1,7 @@
 """ngspice benches on extracted netlists (one thread per ngspice run).
 
-* logic: every input combination, pre-discharge then evaluation, at each corner; the sampled
+* logic: the 8 valid evaluation codes (2 select codes x 4 data values), each after a
+  pre-discharge, at each corner; the sampled
   rails are digitised against the stated swing and compared with the Verilog model in Icarus;
 * char: the Liberty tables (delay, transition, internal energy), pin capacitance, leakage;
 * resim / crosscheck: separate benches that rebuild figures another way (waveform dump and
@@ -16,7 +17,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spec, tech
-from .kit import SignoffError, need_tool, run
+from .kit import SignoffError, need_tool, run, tool_timeout
 
 # ---------------------------------------------------------------------------------------------
 # deck plumbing
@@ -64,9 +65,12 @@ def header(corner: dict, includes: list[Path], title: str) -> list[str]:
             f".temp {corner['temp']}", f".options TEMP={corner['temp']} TNOM=27"]
 
 
-def ngspice(deck: list[str], run_dir: Path, name: str, timeout: float = 900) -> str:
-    """Run one deck in batch mode; return its output. Any error line or exit code fails."""
+def ngspice(deck: list[str], run_dir: Path, name: str, timeout: float | None = None) -> str:
+    """Run one deck in batch mode; return its output. Any error line or exit code fails.
+    The time-out is spec timeouts.ngspice_s unless given."""
     need_tool("ngspice")
+    if timeout is None:
+        timeout = tool_timeout("ngspice_s")
     prepare_dir(run_dir)
     f = run_dir / f"{name}.sp"
     f.write_text("\n".join(deck + [".end", ""]))
@@ -186,7 +190,7 @@ def logic_deck(netlist: Path, cell: str, corner: dict, vectors: list[dict]) -> t
     deck.append(f".tran {b['step_ps']}p {len(vectors) * ph:.6e} 0 {b['step_ps']}p")
     names = []
     for k in range(len(vectors)):
-        t = (k + 1) * ph - 2 * b["step_ps"] * 1e-12
+        t = (k + 1) * ph - b["sample_steps_before_end"] * b["step_ps"] * 1e-12
         deck.append(f".meas tran o_{k} FIND v(o) AT={t:.6e}")
         deck.append(f".meas tran ob_{k} FIND v(ob) AT={t:.6e}")
         names += [f"o_{k}", f"ob_{k}"]
@@ -241,11 +245,13 @@ ARCS = [  # related pin, output, select (S, Sbar) that passes it, Liberty when
 
 
 def _arc_window() -> tuple[float, float, float]:
-    """(rise start, fall start, stop) in s for a characterisation transient: the edges sit half a
-    phase into each phase; the rise half-cycle energy window is [rise/2, phase], the fall one
-    [phase, stop] (the same convention as the independent bench in xcheck)."""
-    ph = spec.load()["bench"]["char_phase_ns"] * 1e-9
-    return ph * 0.5, ph * 1.5, ph * 2.5
+    """(rise start, fall start, stop) in s for a characterisation transient, spec bench
+    char_window (multiples of char_phase_ns); the rise half-cycle energy window is
+    [rise/2, (rise + fall)/2], the fall one [(rise + fall)/2, stop] (the same convention as the
+    independent bench in xcheck)."""
+    b = spec.load()["bench"]
+    ph, w = b["char_phase_ns"] * 1e-9, b["char_window"]
+    return ph * w["rise"], ph * w["fall"], ph * w["stop"]
 
 
 def char_deck(netlist: Path, cell: str, corner: dict, arc, points: list[tuple[float, float]]):
@@ -369,9 +375,10 @@ def pin_caps_and_leakage(netlist: Path, cell: str, corner_name: str, run_dir: Pa
 
 
 def leakage(netlist: Path, cell: str, corner_name: str, run_dir: Path) -> float:
-    """Mean static power (nW) over the eight evaluation states (constant sources, sampled
-    after 0.9 ns)."""
+    """Mean static power (nW) over the eight evaluation states (constant sources held for spec
+    bench leak_tran_ns, read at leak_sample_ns)."""
     corner = spec.corners()[corner_name]
+    b = spec.load()["bench"]
     vdd = corner["vdd"]
     ports = subckt_ports(netlist, cell)
     deck = header(corner, [netlist], f"leakage {corner['lib']}")
@@ -384,10 +391,10 @@ def leakage(netlist: Path, cell: str, corner_name: str, run_dir: Path) -> float:
                 lines, _conn = bench_instance(k, cell, ports, vdd, {p: f"{vdd * v}" for p, v in lv.items()})
                 deck += lines
                 terms = [f"v(vdd{k})*i(VDD{k})"] + [f"v({p.lower()}{k})*i(V{p}{k})" for p in lv]
-                deck.append(f".meas tran p{k} FIND par('-({'+'.join(terms)})') AT=0.9n")
+                deck.append(f".meas tran p{k} FIND par('-({'+'.join(terms)})') AT={b['leak_sample_ns']}n")
                 names.append(f"p{k}")
                 k += 1
-    deck.append(".tran 10p 1n")  # constant sources: the operating point, held for 1 ns
+    deck.append(f".tran {b['leak_step_ps']}p {b['leak_tran_ns']}n")  # constant sources, held
     out = ngspice(deck, run_dir, f"leak_{corner_name}")
     m = parse_meas(out, names)
     vals = [m[n] * 1e9 for n in names]

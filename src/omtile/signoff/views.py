@@ -673,7 +673,6 @@ FUNCTIONS = {
     "omtile_plb": {"O": "(!S&A)|(S&B)", "Obar": "(!S&Abar)|(S&Bbar)"},
 }
 # Liberty's process scale factor of the nominal process (no process derating)
-NOMINAL_PROCESS_FACTOR = 1
 DELAY_TEMPLATE = "omtile_delay_{n}x{m}"
 POWER_TEMPLATE = "omtile_energy_{n}x{m}"
 
@@ -789,7 +788,7 @@ def liberty_text(char: dict) -> str:
     L.append('  leakage_power_unit : "1nW";')
     L.append('  pulling_resistance_unit : "1kohm";')
     L.append("  capacitive_load_unit (1,pf);")
-    L.append(f"  nom_process : {_g(NOMINAL_PROCESS_FACTOR)};")
+    L.append(f"  nom_process : {_g(s['liberty']['nom_process'])};")
     L.append(f"  nom_voltage : {_g(char['vdd'])};")
     L.append(f"  nom_temperature : {_g(char['temp'])};")
     for edge in ("rise", "fall"):
@@ -798,9 +797,9 @@ def liberty_text(char: dict) -> str:
     for edge in ("rise", "fall"):
         L.append(f"  input_threshold_pct_{edge} : {_g(100 * b['delay_th'])};")
         L.append(f"  output_threshold_pct_{edge} : {_g(100 * b['delay_th'])};")
-    L.append("  slew_derate_from_library : 1;")
+    L.append(f"  slew_derate_from_library : {_g(s['liberty']['slew_derate'])};")
     L.append(f"  operating_conditions ({char['liberty_name']}) {{")
-    L.append(f"    process : {_g(NOMINAL_PROCESS_FACTOR)};")
+    L.append(f"    process : {_g(s['liberty']['nom_process'])};")
     L.append(f'    process_label : "{char["process"]}";')
     L.append(f"    temperature : {_g(char['temp'])};")
     L.append(f"    voltage : {_g(char['vdd'])};")

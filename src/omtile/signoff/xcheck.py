@@ -163,10 +163,11 @@ def _bench():
 
 
 def _times() -> tuple[float, float, float]:
-    """(input rise, input fall, stop) in s for the waveform bench: the edges sit half a phase
-    into each phase; the rise half-cycle window is [rise/2, phase], the fall one [phase, stop]."""
-    ph = _bench()["char_phase_ns"] * 1e-9
-    return 0.5 * ph, 1.5 * ph, 2.5 * ph
+    """(input rise, input fall, stop) in s for the waveform bench, spec bench char_window (the
+    characterisation's times); the rise half-cycle window is [rise/2, (rise + fall)/2], the
+    fall one [(rise + fall)/2, stop]."""
+    ph, w = _bench()["char_phase_ns"] * 1e-9, _bench()["char_window"]
+    return w["rise"] * ph, w["fall"] * ph, w["stop"] * ph
 
 
 def _control(step_ps: float, t_stop: float, vecs: list[str]) -> list[str]:
@@ -221,7 +222,6 @@ def waveform_bench(netlist: Path, cell: str, corner_name: str, arc, slew_ps: flo
     b = _bench()
     vdd = corner["vdd"]
     t_r, t_f, t_stop = _times()
-    ph = b["char_phase_ns"] * 1e-9
     netlist = Path(netlist)
     ports = sim.subckt_ports(netlist, cell)
     levels = {p: "0" for p in INPUTS}
@@ -237,7 +237,8 @@ def waveform_bench(netlist: Path, cell: str, corner_name: str, arc, slew_ps: flo
     t = cols["time"]
     vin, vout = cols[f"v({conn[pin]})"], cols["v(o)" if out == "O" else "v(ob)"]
     lo, hi, dth = b["slew_lo"] * vdd, b["slew_hi"] * vdd, b["delay_th"] * vdd
-    win_r, win_f = (0.5 * t_r, ph), (ph, t[-1])
+    mid = (t_r + t_f) / 2
+    win_r, win_f = (0.5 * t_r, mid), (mid, t[-1])
     what = f"{cell} {corner_name} {pin}->{out} slew {slew_ps} ps load {load_ff} fF"
 
     def edge(rising: bool, w):
@@ -276,7 +277,7 @@ def pin_cap_bench(netlist: Path, cell: str, corner_name: str, pin: str, run_dir:
     b = _bench()
     vdd = corner["vdd"]
     ph = b["phase_ns"] * 1e-9
-    t_r, t_end = 0.5 * ph, 1.5 * ph
+    t_r, t_end = b["pincap_window"]["rise"] * ph, b["pincap_window"]["stop"] * ph
     netlist = Path(netlist)
     ports = sim.subckt_ports(netlist, cell)
     if pin in PATH_OFF:
@@ -296,7 +297,7 @@ def pin_cap_bench(netlist: Path, cell: str, corner_name: str, pin: str, run_dir:
     dump = Path(run_dir) / WRDATA
     t = cols["time"]
     v = cols[vecs[0]]
-    if abs(v[-1] - vdd) > 1e-6 * vdd or abs(_at(t, v, 0.5 * t_r)) > 1e-6 * vdd:
+    if abs(v[-1] - vdd) > b["ramp_check_rel"] * vdd or abs(_at(t, v, 0.5 * t_r)) > b["ramp_check_rel"] * vdd:
         raise SignoffError(f"{dump}: pin {pin} does not ramp from 0 to {vdd} V")
     q = -integrate(t, cols[vecs[1]], 0.5 * t_r, t[-1])
     c = q / vdd * 1e15
@@ -335,9 +336,9 @@ def leakage_bench(netlist: Path, cell: str, corner_name: str, run_dir: Path) -> 
         deck.append(sim.instance(f"L{k}", cell, ports, conn))
         all_pairs.append(pairs)
         vecs += [x for pr in pairs for x in pr]
-    cols = _dump_run(deck, Path(run_dir), "leak", vecs, 10 * b["step_ps"], ph)
+    cols = _dump_run(deck, Path(run_dir), "leak", vecs, b["xcheck_leak_step_ratio"] * b["step_ps"], ph)
     t = cols["time"]
-    a, z = 0.5 * ph, t[-1]
+    a, z = b["xcheck_leak_from"] * ph, t[-1]
     per = []
     for pairs in all_pairs:
         p = source_power(cols, pairs)
@@ -646,7 +647,7 @@ def swing_rebuild(netlist: Path, cell: str, corner_name: str, vectors: list[dict
 
     samples = []
     for k in range(len(vectors)):
-        x = (k + 1) * ph - 2 * b["step_ps"] * 1e-12
+        x = (k + 1) * ph - b["sample_steps_before_end"] * b["step_ps"] * 1e-12
         samples.append({"O": at(w["v(o)"], x), "Obar": at(w["v(ob)"], x)})
     return sim.swing_summary(samples, vectors, corner["vdd"])
 

@@ -35,13 +35,13 @@ different order from run to run.
 | `make drc` | `omtile.signoff.drc` | kit `run_drc.py --no_density` on the PLB and a 4x4 abutted array |
 | `make lvs` | `omtile.signoff.lvs` | kit `run_lvs.py` against cells/omtile_plb/omtile_plb.cdl, and a 4x4 array against a reference that instantiates the PLB by position |
 | `make pex` | `omtile.signoff.pex` | klayout-pex 2.5D |
-| `make sim` | `omtile.signoff.sim`, `.logic` | ngspice on the extracted PLB at typ and slow, every input combination, against the Verilog model in Icarus; the stated swing |
-| `make char` | `omtile.signoff.sim` | Liberty data (delay, transition, energy, pin capacitance, leakage) |
+| `make sim` | `omtile.signoff.sim`, `.logic` | ngspice on the extracted PLB at typ and slow, the 8 valid evaluation codes (2 select codes x 4 data values) each after a pre-discharge, against the Verilog model in Icarus; the stated swing |
+| `make char` | `omtile.signoff.sim` | Liberty data (delay, transition, energy, pin capacitance, leakage); fails when a pin capacitance is negative or a delay falls with load at any slew |
 | `make views` | `omtile.signoff.views` | regenerated LEF and Liberty equal the committed ones; Verilog specify from the Liberty |
 | `make xcheck` | `omtile.signoff.xcheck` | each Liberty entry type rebuilt by separate benches; one arc re-simulated |
 | `make xor` | `omtile.signoff.xor` | KLayout XOR of Activ, GatPoly, Metal1 against every kit standard cell |
 | `make balance` | `omtile.signoff.balance` | extracted C of O/Obar (gated) and S/Sbar, A/Abar, B/Bbar |
-| `make compare` | `omtile.signoff.compare` | the PLB beside sg13g2_mux2_1 (report) |
+| `make compare` | `omtile.signoff.compare` | the PLB beside sg13g2_mux2_1: figures not held to limits; each cross-checked by an independent route, and that cross-check is a gate |
 | `make update-views` | `omtile.flow` | copy regenerated LEF/Liberty/specify into cells/ (then commit) |
 | `make unmet` | `omtile.unmet` | print the list of unmet figures |
 
