@@ -14,9 +14,13 @@ built or met.
     make test     # all tests (what .ci/run calls)
 
 Each creates its own Python 3.12 venv in `.venv` (pyenv's 3.12.1; `uv` installs
-`klayout-pex==0.6.12` and `pytest`). The machine must provide KLayout, ngspice, Icarus Verilog,
-Magic, `$PDK_ROOT/ihp-sg13g2` and `$PYTHON_EXE` (the Python with `klayout` for the kit's
-`run_drc.py` / `run_lvs.py`); `.ci/run` checks them and fails with a message when one is missing.
+`klayout-pex==0.6.12` and `pytest`). The tools the tests call that Debian packages (KLayout,
+ngspice, Icarus Verilog, patch, make, git) are installed by `.ci/run` with `apt-get` when they are
+not on PATH (a tool already on PATH is used as it is). The machine must provide what Debian
+does not: `$PDK_ROOT/ihp-sg13g2`, `$PYTHON_EXE` (the Python with `klayout` for the kit's
+`run_drc.py` / `run_lvs.py`) and Python 3.12; `.ci/run` checks them and fails with a message
+when one is missing. `.ci/run` runs `make test`, then prints each sign-off step's wall time (a
+benchmark), the test count, and the list of unmet figures last.
 
 Layer map: our own, read at run time from the kit's `sg13g2.lyp` by layer name (`omtile.tech`),
 with rule values from the kit's DRC rule table by rule name. ihp-gdsfactory 2.0.1 is not used:
