@@ -21,25 +21,33 @@ def caps(**kw):
 
 def test_gate_is_o_obar_and_limit_is_the_specs():
     assert GATED == [["O", "Obar"]]
-    assert LIM == 0.01
+    assert LIM == spec.load()["limits"]["balance_rel"]
+
+
+def _larger(f: float) -> float:
+    """The larger rail (the smaller is 1.0) whose mismatch, of the larger, is f x the limit."""
+    return 1.0 / (1.0 - f * LIM)
 
 
 def test_mismatch_uses_the_larger_rail_in_both_orders():
-    # 1.0 vs 1.0101: 0.99990 % of the larger (pass), 1.01 % of the smaller (would fail)
-    for a, b in ((1.0, 1.0101), (1.0101, 1.0)):
-        assert balance.mismatch(a, b) == pytest.approx(0.0101 / 1.0101)
+    # the larger rail 1 / (1 - 0.995 LIM): 0.995 LIM of the larger (pass), above LIM of the
+    # smaller (would fail)
+    big = _larger(0.995)
+    assert (big - 1.0) / 1.0 > LIM
+    for a, b in ((1.0, big), (big, 1.0)):
+        assert balance.mismatch(a, b) == pytest.approx(0.995 * LIM)
         assert balance.judge(caps(O=a, Obar=b), PAIRS, GATED, LIM)["verdict"] == "pass"
 
 
-@pytest.mark.parametrize("o,ob", [(1.0, 1.0102), (1.0102, 1.0)])
-def test_just_past_fails_on_each_side(o, ob):
-    r = balance.judge(caps(O=o, Obar=ob), PAIRS, GATED, LIM)
+@pytest.mark.parametrize("larger", ["O", "Obar"])
+def test_just_past_fails_on_each_side(larger):
+    r = balance.judge(caps(**{larger: _larger(1.01)}), PAIRS, GATED, LIM)
     assert r["verdict"] == "fail"
 
 
-@pytest.mark.parametrize("o,ob", [(1.0, 1.0100), (1.0100, 1.0)])
-def test_just_inside_passes_on_each_side(o, ob):
-    assert balance.judge(caps(O=o, Obar=ob), PAIRS, GATED, LIM)["verdict"] == "pass"
+@pytest.mark.parametrize("larger", ["O", "Obar"])
+def test_just_inside_passes_on_each_side(larger):
+    assert balance.judge(caps(**{larger: _larger(0.99)}), PAIRS, GATED, LIM)["verdict"] == "pass"
 
 
 def test_ungated_pair_miss_is_listed_not_failed():
@@ -95,11 +103,12 @@ def test_simulated_net_cap_rebuilds_the_sums(tmp_path):
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 def test_net_cap_crosscheck_catches_a_factor_of_two(factor):
+    rel = spec.limits()["crosscheck_rel"]
     simc = {"O": 0.39, "Obar": 0.39}
     parsed = {"O": 0.39 * factor, "Obar": 0.39}
-    assert balance.crosscheck(parsed, simc, 0.01) == ["O"]
+    assert balance.crosscheck(parsed, simc, rel) == ["O"]
     parsed = {"O": 0.39, "Obar": 0.39 * factor}
-    assert balance.crosscheck(parsed, simc, 0.01) == ["Obar"]
+    assert balance.crosscheck(parsed, simc, rel) == ["Obar"]
 
 
 def test_balance_figures_are_crosschecked(signoff_build):

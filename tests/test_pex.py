@@ -48,10 +48,21 @@ def test_missing_netlist_fails(tmp_path):
         pex.parse_netlist(tmp_path / "none.spice", "cell")
 
 
+def schematic_devices() -> int:
+    """The number of MOS devices in the cell's schematic."""
+    from omtile import spec
+    cell = spec.cell()["name"]
+    kit = spec.load()["kit"]
+    text = (spec.ROOT / "cells" / cell / f"{cell}.cdl").read_text()
+    return sum(1 for ln in text.splitlines()
+               if ln.upper().startswith("M") and (f" {kit['nmos']} " in ln or f" {kit['pmos']} " in ln))
+
+
 def test_real_extraction(signoff_build):
+    from omtile import spec
     r = result(signoff_build, "pex")
-    assert r["verdict"] == "pass" and r["devices"] == 8
-    for p in ("A", "Abar", "B", "Bbar", "S", "Sbar", "O", "Obar", "VDD", "VSS"):
+    assert r["verdict"] == "pass" and r["devices"] == schematic_devices()
+    for p in spec.cell()["ports"]:
         assert p in r["ports"]
 
 
@@ -95,7 +106,7 @@ def test_kpex_own_lvs_is_read_with_a_schematic(signoff_build, tmp_path):
     gds = signoff_build / "gds" / f"{spec.cell()['name']}.gds"
     good, cell = _cdl_with_pmos_width(tmp_path, 1.0)
     r = pex.extract(gds, cell, tmp_path / "good", good, spec.cell()["ports"])
-    assert r["devices"] == 8
+    assert r["devices"] == schematic_devices()
     assert "Netlists match" in (tmp_path / "good" / "kpex.out").read_text()
     bad, _ = _cdl_with_pmos_width(tmp_path, 1.5)
     with pytest.raises(SignoffError, match="kpex's own LVS"):
@@ -126,9 +137,9 @@ def test_kpex_log_verdict_with_a_schematic(signoff_build, tmp_path, monkeypatch,
     cdl = spec.ROOT / "cells" / cell / f"{cell}.cdl"
     gds = signoff_build / "gds" / f"{cell}.gds"
     if ok:
-        assert pex.extract(gds, cell, tmp_path / "r", cdl)["devices"] == 8
+        assert pex.extract(gds, cell, tmp_path / "r", cdl)["devices"] == schematic_devices()
     else:
         with pytest.raises(SignoffError, match="kpex's own LVS"):
             pex.extract(gds, cell, tmp_path / "r", cdl)
     # without a schematic kpex compares with a dummy and its verdict is not read
-    assert pex.extract(gds, cell, tmp_path / "r2", None)["devices"] == 8
+    assert pex.extract(gds, cell, tmp_path / "r2", None)["devices"] == schematic_devices()

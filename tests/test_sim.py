@@ -25,7 +25,7 @@ def test_extracted_plb_matches_the_model_at_every_corner(signoff_build):
         assert d["swing"]["eval_high_min"] >= SW["high_min"]
         assert d["swing"]["eval_low_max"] <= SW["low_max"]
         assert d["swing"]["pre_max"] <= SW["low_max"]
-    assert r["vectors"] == 16
+    assert r["vectors"] == len(logic.vectors_all()) == 2 * len(spec.cell()["eval_codes"]) * 4
 
 
 def test_swing_limits_are_the_specs():
