@@ -83,9 +83,12 @@ def write(build: Path | None = None, out: Path | None = None) -> Path:
         L += [f"- Area: {t['pitch_x']} x {t['pitch_y']} = {t['pitch_x'] * t['pitch_y']:.4f} um2 (run {_run(g)}).", ""]
     sm = _res(b, "sim")
     if sm:
+        from .signoff import logic
+        n_eval = sum(v["phase"] == "eval" for v in logic.vectors_all())
+        n_sel = len(spec.cell()["eval_codes"])
         L += [f"Stated swing (spec): high rail >= {s['swing']['high_min']} VDD and low rail <= {s['swing']['low_max']} VDD "
               f"at the end of evaluation; both rails <= {s['swing']['low_max']} VDD at the end of pre-discharge. "
-              f"Extracted cell, the 8 valid evaluation codes (2 select codes x 4 data values), each after a pre-discharge, {bench['phase_ns']} ns phases, {bench['load_ff']} fF loads "
+              f"Extracted cell, the {n_eval} valid evaluation codes ({n_sel} select codes x {n_eval // n_sel} data values), each after a pre-discharge, {bench['phase_ns']} ns phases, {bench['load_ff']} fF loads "
               f"(run {_run(sm)}):", "",
               "The xcheck step rebuilds these figures from waveform dumps of the same stimulus.", "",
               "| corner | lowest high rail | highest low rail | highest rail after pre-discharge | logic vs Icarus |",
@@ -103,7 +106,8 @@ def write(build: Path | None = None, out: Path | None = None) -> Path:
     if chars:
         L += [f"Delays at {bench['input_slew_ps']} ps input slew and {bench['load_ff']} fF load, interpolated in the "
               "characterisation tables (extracted cell); each is re-simulated at that point by a separate waveform "
-              "bench in the xcheck step and must lie within the re-simulation limits (5 % or 2 ps):", "",
+              "bench in the xcheck step and must lie within the re-simulation limits "
+              f"({100 * s['limits']['resim_rel']:g} % or {s['limits']['resim_abs_ps']:g} ps, whichever is larger):", "",
               "| corner | arc | rise ps | fall ps | run |", "|---|---|---|---|---|"]
         for c, ch in chars.items():
             for a in ch["arcs"]:
