@@ -13,6 +13,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
+from omtile import spec
 
 CI = ROOT / ".ci" / "run"
 UTILS = ["bash", "date", "grep", "sed", "tail", "tr", "sort", "dirname", "timeout", "cat", "env",
@@ -82,7 +83,8 @@ done""")
 
 def run_ci(tree: Path, ctx: dict) -> subprocess.CompletedProcess:
     return subprocess.run([shutil.which("bash"), str(tree / ".ci" / "run")], env=ctx["env"],
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True,
+                          timeout=spec.load()["timeouts"]["tool_s"])
 
 
 def calls(ctx: dict) -> list[str]:
