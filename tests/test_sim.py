@@ -170,11 +170,12 @@ def test_icarus_model_is_the_reference(signoff_build, tmp_path):
 def test_icarus_reference_catches_a_wrong_model(tmp_path):
     """A copy of the model with A and B swapped on the O rail, simulated by Icarus, differs from
     the protocol: the reference is the model's simulated response, not a table."""
+    import re
     text = logic.model_path().read_text()
-    line = "assign O    = rail(S, Sbar, A,    B);"
-    assert line in text
+    swapped, n = re.subn(r"(assign\s+O\s*=\s*rail\(\s*S\s*,\s*Sbar\s*,\s*)A(\s*,\s*)B(\s*\))", r"\1B\2A\3", text)
+    assert n == 1, "the model's O assignment is not rail(S, Sbar, A, B)"
     m = tmp_path / "swapped.v"
-    m.write_text(text.replace(line, "assign O    = rail(S, Sbar, B,    A);"))
+    m.write_text(swapped)
     vec = logic.vectors_all()
     got = logic.run_icarus(vec, m, tmp_path / "icarus")
     assert logic.compare(_protocol_expectation(vec), got)

@@ -109,7 +109,7 @@ def main(argv=None) -> int:
     if a.step:
         runinfo.write_result(a.step, res)
     print(f"LVS {Path(res['gds']).name}: {res['verdict']} ({res['n_errors']} errors, {res['seconds']} s)")
-    for e in res["errors"]:
+    for e in res["errors"] + res.get("problems", []):
         print("  " + e)
     return 0 if res["verdict"] == "pass" else 1
 
