@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import CELL, ROOT
 from omtile import spec
 
 CI = ROOT / ".ci" / "run"
@@ -48,7 +48,7 @@ def ci_tree(tmp_path: Path, missing=(), make_rc=0, unmet_rc=0) -> tuple[Path, di
         _stub(bin_ / "make", f"""echo "make $*" >> {log}
 if [ "$1" = test ]; then
   mkdir -p build/test-flow
-  printf '[gds     ] pass      0.1 s\\nwall time per step (benchmark, not a gate): gds 0.1 s\\n' > build/test-flow/flow.out
+  printf '[gds     ] {CELL}: pass      0.1 s\\nwall time per step (benchmark, not a gate): {CELL}/gds 0.1 s\\n' > build/test-flow/flow.out
   printf '........\\n========== 8 passed in 1.00s ==========\\n' > build/pytest.out
   exit {make_rc}
 fi
@@ -73,6 +73,7 @@ for p in "$@"; do
   esac
 done""")
     _stub(bin_ / "pyenv", 'echo /stand-in/python3.12')
+    _stub(bin_ / "openroad", "exit 0")          # not a Debian package here: checked, never installed
     py = tmp_path / "kitpython"
     _stub(py, "exit 0")
     kit = tmp_path / "pdk"
@@ -92,12 +93,24 @@ def calls(ctx: dict) -> list[str]:
 
 
 def test_the_tools_the_code_calls_are_installed_or_checked():
-    """Every external command that src/ and tests/ run is in the Debian table, and Magic,
-    which nothing calls, is not asked for."""
+    """Every external command that src/ and tests/ run is in the Debian table or, for OpenROAD
+    (not a Debian package here), checked on PATH; Magic, which nothing calls, is not asked for."""
     deb = debian_tools()
     for t in ("klayout", "ngspice", "iverilog", "vvp", "patch", "make", "git"):
         assert t in deb, t
+    assert "openroad" not in deb
+    assert "command -v openroad" in CI.read_text()
     assert "magic" not in CI.read_text().lower()
+
+
+def test_missing_openroad_fails_with_a_message(tmp_path):
+    """OpenROAD is not installed from Debian: its absence fails CI by name, before make test."""
+    tree, ctx = ci_tree(tmp_path)
+    (Path(ctx["env"]["PATH"]) / "openroad").unlink()
+    p = run_ci(tree, ctx)
+    assert p.returncode == 2 and "'openroad'" in p.stderr and "not on PATH" in p.stderr
+    assert "make test" not in calls(ctx)
+    assert not any(c.startswith("apt-get") for c in calls(ctx))
 
 
 def test_all_present_with_an_empty_home(tmp_path):

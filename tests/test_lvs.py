@@ -10,16 +10,16 @@ import klayout.db as kdb
 
 import pytest
 
-from conftest import result
+from conftest import CELL, result, work
 from omtile.signoff import lvs
 from omtile.signoff.kit import SignoffError
 
-TOP = "omtile_plb"
+TOP = CELL
 
 
 def real_run(signoff_build: Path, tmp_path: Path) -> Path:
     d = tmp_path / "lvs"
-    shutil.copytree(signoff_build / "lvs" / "cell", d)
+    shutil.copytree(work(signoff_build) / "lvs" / "cell", d)
     return d
 
 
@@ -83,17 +83,17 @@ def test_missing_log_fails(signoff_build, tmp_path):
 
 def test_missing_schematic_fails(signoff_build, tmp_path):
     with pytest.raises(SignoffError):
-        lvs.check(signoff_build / "gds" / "omtile_plb.gds", tmp_path / "none.cdl", tmp_path / "r", TOP)
+        lvs.check(work(signoff_build) / "gds" / f"{CELL}.gds", tmp_path / "none.cdl", tmp_path / "r", TOP)
 
 
 def test_step_fails_when_only_one_check_fails(monkeypatch, tmp_path, signoff_build):
     from omtile import flow
     b = tmp_path / "b"
-    shutil.copytree(signoff_build / "gds", b / "gds")
+    shutil.copytree(work(signoff_build) / "gds", work(b) / "gds")
     for bad in ("cell", "array"):
         monkeypatch.setattr(lvs, "check", lambda *a, bad=bad, **k: {"verdict": "fail" if bad == "cell" else "pass"})
         monkeypatch.setattr(lvs, "check_positional", lambda *a, bad=bad, **k: {"verdict": "fail" if bad == "array" else "pass"})
-        assert flow.Flow(b).step_lvs()["verdict"] == "fail"
+        assert flow.Flow(b, CELL).step_lvs()["verdict"] == "fail"
 
 
 def _device_lines(cdl: str) -> dict[str, str]:
@@ -120,7 +120,7 @@ def test_wl_just_inside_passes_and_just_past_fails_on_both_sides(signoff_build, 
     database unit past the tolerance does not. The spec's key is read here: removing it fails
     this test."""
     tol = lvs.spec.limits()["lvs_wl_tolerance"]
-    gds = signoff_build / "gds" / f"{TOP}.gds"
+    gds = work(signoff_build) / "gds" / f"{TOP}.gds"
     ly = kdb.Layout()
     ly.read(str(gds))
     dbu = ly.dbu
@@ -153,9 +153,9 @@ def test_wl_just_inside_passes_and_just_past_fails_on_both_sides(signoff_build, 
 def test_lvs_exit_code_is_judged(signoff_build, tmp_path, monkeypatch):
     """run_lvs.py exits 0 after any comparison: a faked run that leaves the real (matching)
     log and database but exits 1 fails the gate; the same run exiting 0 passes."""
-    gds = signoff_build / "gds" / f"{TOP}.gds"
+    gds = work(signoff_build) / "gds" / f"{TOP}.gds"
     cdl = lvs.spec.ROOT / "cells" / TOP / f"{TOP}.cdl"
-    real = signoff_build / "lvs" / "cell"
+    real = work(signoff_build) / "lvs" / "cell"
 
     for code, want in ((0, "pass"), (1, "fail"), (2, "fail")):
         def fake_run(cmd, cwd=None, log=None, timeout=None, env=None, code=code):

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from conftest import result
+from conftest import CELL, result, work
+from omtile import spec
 from omtile.signoff import pex
 from omtile.signoff.kit import SignoffError
 
@@ -50,8 +51,7 @@ def test_missing_netlist_fails(tmp_path):
 
 def schematic_devices() -> int:
     """The number of MOS devices in the cell's schematic."""
-    from omtile import spec
-    cell = spec.cell()["name"]
+    cell = spec.cell(CELL)["name"]
     kit = spec.load()["kit"]
     text = (spec.ROOT / "cells" / cell / f"{cell}.cdl").read_text()
     return sum(1 for ln in text.splitlines()
@@ -59,22 +59,21 @@ def schematic_devices() -> int:
 
 
 def test_real_extraction(signoff_build):
-    from omtile import spec
     r = result(signoff_build, "pex")
     assert r["verdict"] == "pass" and r["devices"] == schematic_devices()
-    for p in spec.cell()["ports"]:
+    for p in spec.cell(CELL)["ports"]:
         assert p in r["ports"]
 
 
 def test_missing_port_fails(signoff_build, tmp_path):
     with pytest.raises(SignoffError):
-        pex.extract(signoff_build / "gds" / "omtile_plb.gds", "omtile_plb", tmp_path / "x",
+        pex.extract(work(signoff_build) / "gds" / f"{CELL}.gds", CELL, tmp_path / "x",
                     ports=["A", "NOPORT"])
 
 
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(SignoffError):
-        pex.extract(tmp_path / "none.gds", "omtile_plb", tmp_path / "x")
+        pex.extract(tmp_path / "none.gds", CELL, tmp_path / "x")
 
 
 def test_missing_kpex_fails(tmp_path, monkeypatch):
@@ -88,8 +87,7 @@ def test_missing_kpex_fails(tmp_path, monkeypatch):
 def _cdl_with_pmos_width(tmp_path, factor: float):
     """A copy of the schematic with the first PMOS device's W scaled by factor."""
     import re
-    from omtile import spec
-    cell = spec.cell()["name"]
+    cell = spec.cell(CELL)["name"]
     text = (spec.ROOT / "cells" / cell / f"{cell}.cdl").read_text()
     pm = spec.load()["kit"]["pmos"]
     line = next(ln for ln in text.splitlines() if ln.upper().startswith("M") and f" {pm} " in ln)
@@ -102,15 +100,14 @@ def _cdl_with_pmos_width(tmp_path, factor: float):
 def test_kpex_own_lvs_is_read_with_a_schematic(signoff_build, tmp_path):
     """With a schematic kpex runs its own LVS (and exits 0 whatever it finds): the true schematic
     passes, one with a PMOS W changed stops the extraction with kpex's mismatch."""
-    from omtile import spec
-    gds = signoff_build / "gds" / f"{spec.cell()['name']}.gds"
+    gds = work(signoff_build) / "gds" / f"{CELL}.gds"
     good, cell = _cdl_with_pmos_width(tmp_path, 1.0)
-    r = pex.extract(gds, cell, tmp_path / "good", good, spec.cell()["ports"])
+    r = pex.extract(gds, cell, tmp_path / "good", good, spec.cell(CELL)["ports"])
     assert r["devices"] == schematic_devices()
     assert "Netlists match" in (tmp_path / "good" / "kpex.out").read_text()
     bad, _ = _cdl_with_pmos_width(tmp_path, 1.5)
     with pytest.raises(SignoffError, match="kpex's own LVS"):
-        pex.extract(gds, cell, tmp_path / "bad", bad, spec.cell()["ports"])
+        pex.extract(gds, cell, tmp_path / "bad", bad, spec.cell(CELL)["ports"])
     assert "Netlists don't match" in (tmp_path / "bad" / "kpex.out").read_text()
 
 
@@ -124,9 +121,8 @@ def test_kpex_log_verdict_with_a_schematic(signoff_build, tmp_path, monkeypatch,
     """kpex replaced by a fake that writes the real netlist and a given log, exit 0: with a
     schematic only a log that says 'Netlists match' and not "don't match" passes."""
     import shutil
-    from omtile import spec
-    cell = spec.cell()["name"]
-    real_net = signoff_build / "pex" / f"{cell}_pex.spice"
+    cell = spec.cell(CELL)["name"]
+    real_net = work(signoff_build) / "pex" / f"{cell}_pex.spice"
 
     def fake_run(cmd, cwd=None, log=None, timeout=None, env=None, text=log):
         shutil.copyfile(real_net, Path(cmd[cmd.index("-o") + 1]))
@@ -135,7 +131,7 @@ def test_kpex_log_verdict_with_a_schematic(signoff_build, tmp_path, monkeypatch,
     monkeypatch.setattr(pex, "run", fake_run)
     monkeypatch.setattr(pex, "kpex_exe", lambda: "kpex")
     cdl = spec.ROOT / "cells" / cell / f"{cell}.cdl"
-    gds = signoff_build / "gds" / f"{cell}.gds"
+    gds = work(signoff_build) / "gds" / f"{cell}.gds"
     if ok:
         assert pex.extract(gds, cell, tmp_path / "r", cdl)["devices"] == schematic_devices()
     else:

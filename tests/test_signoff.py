@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import pytest
 
-from conftest import ROOT, result
+from conftest import CELL, ROOT, result, work
 from omtile import flow, unmet
 
 
@@ -40,14 +40,16 @@ def test_unmet_list_parses_and_names_the_open_rows():
         assert must in ids, must
 
 
-def _results(build, **override):
-    """A results folder with a passing result for every step, then the overrides."""
+def _results(build, cells=None, **override):
+    """A results folder with a passing result for every step of every cell of the table
+    (build/results/<cell>/<step>.json), then the overrides (on every cell)."""
     import json
-    (build / "results").mkdir(parents=True, exist_ok=True)
-    for s in unmet.steps():
-        d = override.get(s, {"verdict": "pass"})
-        if d is not None:
-            (build / "results" / f"{s}.json").write_text(d if isinstance(d, str) else json.dumps(d))
+    for c in cells or unmet.cells():
+        (build / "results" / c).mkdir(parents=True, exist_ok=True)
+        for s in unmet.steps():
+            d = override.get(s, {"verdict": "pass"})
+            if d is not None:
+                (build / "results" / c / f"{s}.json").write_text(d if isinstance(d, str) else json.dumps(d))
     return build
 
 
@@ -57,8 +59,8 @@ def test_unmet_printer_flags_an_unlisted_finding(tmp_path):
         {"pair": ["O", "Obar"], "c_ff": [1.0, 1.1], "mismatch": 0.09, "ok": False}]})
     buf = io.StringIO()
     unmet.print_list(tmp_path, out=buf)
-    assert "balance-O-Obar" in buf.getvalue() and "NOT IN docs/unmet.toml" in buf.getvalue()
-    assert "[step-balance] step balance: fail" in buf.getvalue()
+    assert f"balance-{CELL}-O-Obar" in buf.getvalue() and "NOT IN docs/unmet.toml" in buf.getvalue()
+    assert f"[step-{CELL}-balance] {CELL}: step balance: fail" in buf.getvalue()
 
 
 def test_unmet_printer_reads_every_step_of_the_flow():
@@ -84,8 +86,20 @@ def test_unmet_printer_fails_without_results(tmp_path):
 @pytest.mark.parametrize("step", ["gds", "compare"])
 def test_unmet_printer_fails_when_one_result_is_missing(tmp_path, step):
     _results(tmp_path, **{step: None})
-    with pytest.raises(unmet.UnmetError, match=f"result of step {step} missing"):
+    with pytest.raises(unmet.UnmetError, match=f"result of step {step} of cell {CELL} missing"):
         unmet.findings(tmp_path)
+
+
+def test_unmet_printer_reads_every_cell_of_the_table(tmp_path, monkeypatch):
+    """A second cell of the table without results fails the printer; a run named to one cell
+    (flow --cell) is read for that cell alone; a step that does not apply (n/a) is a verdict."""
+    monkeypatch.setattr(unmet, "cells", lambda: [CELL, "nocell"])
+    _results(tmp_path, cells=[CELL], char={"verdict": "n/a", "reason": "no arcs"})
+    with pytest.raises(unmet.UnmetError, match="of cell nocell missing"):
+        unmet.findings(tmp_path)
+    assert unmet.findings(tmp_path, [CELL]) == []
+    _results(tmp_path, cells=["nocell"], drc={"verdict": "fail"})
+    assert [f["id"] for f in unmet.findings(tmp_path)] == ["step-nocell-drc"]
 
 
 @pytest.mark.parametrize("bad", [{}, {"verdict": None}, {"verdict": "ok"}, [], "{not json"],
@@ -93,7 +107,7 @@ def test_unmet_printer_fails_when_one_result_is_missing(tmp_path, step):
 def test_unmet_printer_fails_on_a_result_without_verdict(tmp_path, bad):
     import json
     _results(tmp_path, drc=bad if isinstance(bad, str) else json.dumps(bad))
-    with pytest.raises(unmet.UnmetError, match="result of step drc"):
+    with pytest.raises(unmet.UnmetError, match=f"result of step drc of cell {CELL}"):
         unmet.findings(tmp_path)
 
 
@@ -121,9 +135,13 @@ def test_unmet_garbled_file_fails(tmp_path):
 
 
 def _copy_build(src, dst, *dirs):
+    """A copy of some of the cell's work folders (and its results, for "results")."""
     import shutil
     for d in dirs:
-        shutil.copytree(src / d, dst / d)
+        if d == "results":
+            shutil.copytree(src / "results" / CELL, dst / "results" / CELL)
+        else:
+            shutil.copytree(work(src) / d, work(dst) / d)
     return dst
 
 
@@ -139,7 +157,7 @@ def test_views_step_fails_when_one_corner_liberty_differs(signoff_build, tmp_pat
         probs = real(committed, regenerated, *a, **k)
         return probs + (["planted difference"] if bad in committed.name else [])
     monkeypatch.setattr(views, "check_liberty", fake)
-    r = flow.Flow(b).step_views()
+    r = flow.Flow(b, CELL).step_views()
     assert r["verdict"] == "fail"
     other = "slow" if bad == "typ" else "typ"
     assert r["problems"][f"liberty_{bad}"] and not r["problems"][f"liberty_{other}"]
@@ -157,7 +175,7 @@ def test_xcheck_step_fails_when_one_corner_fails(signoff_build, tmp_path, monkey
             r = dict(r, verdict="fail", ok=False, failed=["planted"])
         return r
     monkeypatch.setattr(xcheck, "crosscheck", fake)
-    r = flow.Flow(b).step_xcheck()
+    r = flow.Flow(b, CELL).step_xcheck()
     assert r["verdict"] == "fail"
     other = "slow" if bad == "typ" else "typ"
     assert r[bad]["crosscheck"]["verdict"] == "fail" and r[other]["crosscheck"]["verdict"] == "pass"

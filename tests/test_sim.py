@@ -7,12 +7,13 @@ import shutil
 
 import pytest
 
-from conftest import result
+from conftest import CELL, result, work
 from omtile import spec
 from omtile.signoff import logic, sim
 from omtile.signoff.kit import SignoffError
 
-SW = spec.load()["swing"]
+P = spec.cell(CELL)
+SW = spec.swing(P)
 
 
 def test_extracted_plb_matches_the_model_at_every_corner(signoff_build):
@@ -25,7 +26,7 @@ def test_extracted_plb_matches_the_model_at_every_corner(signoff_build):
         assert d["swing"]["eval_high_min"] >= SW["high_min"]
         assert d["swing"]["eval_low_max"] <= SW["low_max"]
         assert d["swing"]["pre_max"] <= SW["low_max"]
-    assert r["vectors"] == len(logic.vectors_all()) == 2 * len(spec.cell()["eval_codes"]) * 4
+    assert r["vectors"] == len(logic.vectors_all(P)) == 2 * len(P["eval_codes"]) * 4
 
 
 def test_swing_limits_are_the_specs():
@@ -50,7 +51,7 @@ def test_swing_worst_values_on_unequal_inputs_in_both_orders():
     a = [{"O": 0.01, "Obar": 0.03}, {"O": 1.15, "Obar": 0.05}, {"O": 0.02, "Obar": 0.00}, {"O": 0.02, "Obar": 1.10}]
     b = [a[0], a[3], a[2], a[1]]
     for smp in (a, b):
-        s = sim.swing_summary(smp, VEC, 1.2)
+        s = sim.swing_summary(smp, VEC, 1.2, P)
         assert s["eval_high_min"] == round(1.10 / 1.2, 4)   # lowest high rail, not the highest
         assert s["eval_low_max"] == round(0.05 / 1.2, 4)    # highest low rail, not the lowest
         assert s["pre_max"] == round(0.03 / 1.2, 4)         # highest rail after pre-discharge
@@ -78,11 +79,11 @@ def test_one_rail_just_past_a_swing_limit_fails(corner, which, figure):
         "eval_low_max": (lo_k, SW["low_max"] * vdd, SW["low_max"] * vdd + EPS),      # low rail just above
         "pre_max": (2, SW["low_max"] * vdd, SW["low_max"] * vdd + EPS),              # pre-discharge just above
     }[figure]
-    assert sim.swing_summary(_clean(vdd), VEC, vdd)["ok"]
+    assert sim.swing_summary(_clean(vdd), VEC, vdd, P)["ok"]
     for v, ok in ((at, True), (past, False)):
         smp = _clean(vdd)
         smp[k][which] = v
-        s = sim.swing_summary(smp, VEC, vdd)
+        s = sim.swing_summary(smp, VEC, vdd, P)
         assert s["ok"] is ok, (figure, which, v, s)
         assert s[figure] == round(v / vdd, 4)
 
@@ -120,7 +121,7 @@ def test_step_fails_when_one_corner_fails(monkeypatch, tmp_path, signoff_build, 
     """slow fails while typ passes, and the reverse: the logic step fails either way."""
     from omtile import flow
     b = tmp_path / "b"
-    shutil.copytree(signoff_build / "pex", b / "pex")
+    shutil.copytree(work(signoff_build) / "pex", work(b) / "pex")
     real = sim.run_logic
 
     def fake(netlist, cell, corner_name, vectors, run_dir):
@@ -130,7 +131,7 @@ def test_step_fails_when_one_corner_fails(monkeypatch, tmp_path, signoff_build, 
             smp[k] = {"O": smp[k]["Obar"], "Obar": smp[k]["O"]}   # one flipped evaluation
         return smp
     monkeypatch.setattr(sim, "run_logic", fake)
-    r = flow.Flow(b).step_sim()
+    r = flow.Flow(b, CELL).step_sim()
     assert r["verdict"] == "fail"
     assert r["corners"][bad_corner]["mismatches"]
     other = "slow" if bad_corner == "typ" else "typ"
@@ -138,46 +139,49 @@ def test_step_fails_when_one_corner_fails(monkeypatch, tmp_path, signoff_build, 
 
 
 def _protocol_expectation(vec: list[dict]) -> list[dict]:
-    """The PLB's response written from the protocol in the spec, not from the model: after
-    pre-discharge both rails are 0; under an evaluation code O follows A when Sbar = 1 and B
-    when S = 1 (Obar the complements)."""
-    codes = [(c["S"], c["Sbar"]) for c in spec.cell()["eval_codes"]]
+    """The cell's response written from its table in the spec, not from the model: after
+    pre-discharge every output is 0; under an evaluation code each output follows the related
+    pin of the table's arc whose hold levels the code sets (for the PLB: O follows A when
+    Sbar = 1 and B when S = 1, Obar the complements)."""
+    outs = spec.outputs(P)
+    codes = [dict(c) for c in P["eval_codes"]]
     out = []
     for v in vec:
         if v["phase"] == "pre":
-            out.append({"O": "0", "Obar": "0"})
+            out.append({o: "0" for o in outs})
             continue
-        assert (v["S"], v["Sbar"]) in codes
-        a, ab = ("A", "Abar") if v["Sbar"] == 1 else ("B", "Bbar")
-        out.append({"O": str(v[a]), "Obar": str(v[ab])})
+        assert any(all(v[q] == x for q, x in c.items()) for c in codes)
+        arcs = [a for a in P["arcs"] if all(v[q] == x for q, x in a["hold"].items())]
+        assert sorted(a["pin"] for a in arcs) == sorted(outs), (v, arcs)
+        out.append({a["pin"]: str(v[a["related_pin"]]) for a in arcs})
     return out
 
 
 def test_icarus_model_is_the_reference(signoff_build, tmp_path):
     """The logic step's reference is Icarus running the committed Verilog model: a fresh Icarus
     run on the step's vectors equals the protocol's expectation, and the flow's own Icarus run
-    (its log under build/sim/icarus) printed the same response."""
-    vec = logic.vectors_all()
-    assert len(vec) == 2 * len(spec.cell()["eval_codes"]) * 4
+    (its log under build/cells/<cell>/sim/icarus) printed the same response."""
+    vec = logic.vectors_all(P)
+    assert len(vec) == 2 * len(P["eval_codes"]) * 4
     assert sum(v["phase"] == "pre" for v in vec) == len(vec) // 2
-    got = logic.run_icarus(vec, logic.model_path(), tmp_path / "icarus")
+    got = logic.run_icarus(P, vec, logic.model_path(P), tmp_path / "icarus")
     assert (tmp_path / "icarus" / "logic_tb.log").read_text().count("STEP ") == len(vec)
     assert logic.compare(_protocol_expectation(vec), got) == []
-    flow_log = signoff_build / "sim" / "icarus" / "logic_tb.log"
-    assert logic.parse_output(flow_log.read_text(), len(vec)) == got
+    flow_log = work(signoff_build) / "sim" / "icarus" / "logic_tb.log"
+    assert logic.parse_output(flow_log.read_text(), len(vec), spec.outputs(P)) == got
 
 
 def test_icarus_reference_catches_a_wrong_model(tmp_path):
     """A copy of the model with A and B swapped on the O rail, simulated by Icarus, differs from
     the protocol: the reference is the model's simulated response, not a table."""
     import re
-    text = logic.model_path().read_text()
+    text = logic.model_path(P).read_text()
     swapped, n = re.subn(r"(assign\s+O\s*=\s*rail\(\s*S\s*,\s*Sbar\s*,\s*)A(\s*,\s*)B(\s*\))", r"\1B\2A\3", text)
     assert n == 1, "the model's O assignment is not rail(S, Sbar, A, B)"
     m = tmp_path / "swapped.v"
     m.write_text(swapped)
-    vec = logic.vectors_all()
-    got = logic.run_icarus(vec, m, tmp_path / "icarus")
+    vec = logic.vectors_all(P)
+    got = logic.run_icarus(P, vec, m, tmp_path / "icarus")
     assert logic.compare(_protocol_expectation(vec), got)
 
 
@@ -252,19 +256,21 @@ def test_char_step_fails_on_one_bad_point(monkeypatch, tmp_path, signoff_build):
     the step, the other corner's problems stay empty."""
     from omtile import flow
     b = tmp_path / "b"
-    shutil.copytree(signoff_build / "pex", b / "pex")
-    real = {c: json.loads((signoff_build / "char" / f"char_{c}.json").read_text())
+    shutil.copytree(work(signoff_build) / "pex", work(b) / "pex")
+    (b / "results" / CELL).mkdir(parents=True)                    # the area, from the gds step
+    shutil.copyfile(signoff_build / "results" / CELL / "gds.json", b / "results" / CELL / "gds.json")
+    real = {c: json.loads((work(signoff_build) / "char" / f"char_{c}.json").read_text())
             for c in spec.corners()}
     bad_corner = list(spec.corners())[-1]
 
-    def fake(netlist, cell, corner_name, run_dir, area):
+    def fake(netlist, cell, corner_name, run_dir, area, arcs):
         d = copy.deepcopy(real[corner_name])
         if corner_name == bad_corner:
             d["pin_cap_ff"]["A"] = -d["pin_cap_ff"]["A"]
         return d
     monkeypatch.setattr(sim, "characterise", fake)
-    r = flow.Flow(b).step_char()
+    r = flow.Flow(b, CELL).step_char()
     assert r["verdict"] == "fail"
     assert r["problems"][bad_corner] and all(not v for c, v in r["problems"].items() if c != bad_corner)
-    monkeypatch.setattr(sim, "characterise", lambda n, cell, c, d, a: copy.deepcopy(real[c]))
-    assert flow.Flow(b).step_char()["verdict"] == "pass"
+    monkeypatch.setattr(sim, "characterise", lambda n, cell, c, d, a, arcs: copy.deepcopy(real[c]))
+    assert flow.Flow(b, CELL).step_char()["verdict"] == "pass"

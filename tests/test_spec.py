@@ -9,12 +9,11 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, result
+from conftest import CELL, ROOT, result, work
 from omtile import spec
 from omtile.signoff import views
 
 S = spec.load()
-CELL = spec.cell()["name"]
 CDIR = ROOT / "cells" / CELL
 
 
@@ -60,9 +59,14 @@ def test_committed_liberty_matches_the_spec(corner):
 def test_char_results_use_the_spec(signoff_build):
     import json
     for corner, c in S["corners"].items():
-        d = json.loads((signoff_build / "char" / f"char_{corner}.json").read_text())
+        d = json.loads((work(signoff_build) / "char" / f"char_{corner}.json").read_text())
         assert (d["process"], d["vdd"], d["temp"]) == (c["lib"], c["vdd"], c["temp"])
         assert d["slews_ps"] == S["bench"]["slews_ps"] and d["loads_ff"] == S["bench"]["loads_ff"]
+
+
+def S_TECH_LEF():
+    from omtile import tech
+    return tech.stdcell_dir() / "lef" / S["kit"]["tech_lef"]
 
 
 def test_template_numbers():
@@ -71,11 +75,14 @@ def test_template_numbers():
         assert round(t[k] / t["track_grid"], 9) == int(round(t[k] / t["track_grid"]))
     lef = (CDIR / f"{CELL}.lef").read_text()
     assert f"SIZE {t['pitch_x']:.3f} BY {t['pitch_y']:.3f}" in lef
-    assert t["m2_global_x"][1] - t["m2_global_x"][0] == pytest.approx(t["track_grid"])  # adjacent
+    # O and Obar on the kit's Metal2 tracks (sg13g2_tech.lef: Metal2 PITCH, OFFSET 0)
+    tl = (S_TECH_LEF()).read_text()
+    m = re.search(r"LAYER Metal2.*?PITCH\s+([0-9.]+)\s*;\s*OFFSET\s+([0-9.]+)", tl, re.S)
+    assert float(m.group(1)) == t["m2_pitch"] and float(m.group(2)) == 0.0
 
 
 def test_schematic_devices_are_the_spec_sizes():
-    p = spec.cell()
+    p = spec.cell(CELL)
     text = (CDIR / f"{CELL}.cdl").read_text()
     devs = [ln for ln in text.splitlines() if ln.startswith("MM")]
     assert len(devs) == 8
@@ -142,9 +149,10 @@ def test_liberty_derate_and_process_are_written_from_the_spec(monkeypatch, tmp_p
 def test_timeouts_come_from_the_spec(monkeypatch, tmp_path):
     """Every tool time-out is the spec's [timeouts] value (a safety net, not a limit)."""
     from omtile import runinfo
-    from omtile.signoff import kit, logic, pex, sim
+    from omtile.signoff import kit, logic, pex, pinaccess, sim
     to = spec.load()["timeouts"]
-    for k, v in zip(("tool_s", "kpex_s", "ngspice_s", "icarus_s", "git_s"), (1111, 2222, 3333, 4444, 5555)):
+    for k, v in zip(("tool_s", "kpex_s", "ngspice_s", "icarus_s", "git_s", "openroad_s"),
+                    (1111, 2222, 3333, 4444, 5555, 6666)):
         monkeypatch.setitem(to, k, v)
     seen = {}
 
@@ -174,6 +182,13 @@ def test_timeouts_come_from_the_spec(monkeypatch, tmp_path):
     with pytest.raises(_Stop):
         pex.extract(tmp_path / "x.gds", CELL, tmp_path / "pex")
     assert seen["kpex"] == 2222
+    monkeypatch.setattr(pinaccess, "run", fake_run)
+    monkeypatch.setattr(pinaccess, "need_tool", lambda name: name)
+    monkeypatch.setattr(pinaccess, "tech_lef", lambda: tmp_path / "tech.lef")
+    (tmp_path / "c.lef").write_text("SITE omtile_tile\nEND omtile_tile\n")
+    with pytest.raises(_Stop):
+        pinaccess.check_pin(CELL, pinaccess.signal_pins(CELL)[0], tmp_path / "c.lef", tmp_path / "pa")
+    assert seen["openroad"] == 6666
 
 
 def test_kit_name_comes_from_the_spec(monkeypatch, tmp_path):
@@ -210,13 +225,13 @@ def test_kit_name_comes_from_the_spec(monkeypatch, tmp_path):
 
 def _netlist(tmp_path) -> Path:
     f = tmp_path / "n.spice"
-    f.write_text(f".SUBCKT {CELL} " + " ".join(spec.cell()["ports"]) + "\n.ENDS\n")
+    f.write_text(f".SUBCKT {CELL} " + " ".join(spec.cell(CELL)["ports"]) + "\n.ENDS\n")
     return f
 
 
 def test_bench_times_come_from_the_spec(monkeypatch, tmp_path):
-    """Characterisation window, logic sample time, leakage and net-charge benches, compare
-    window: each deck carries the spec's (changed) value."""
+    """Characterisation window, logic sample time, leakage, DC-test and net-charge benches,
+    compare window: each deck carries the spec's (changed) value."""
     from omtile.signoff import balance, compare, sim, xcheck
     b = spec.load()["bench"]
     monkeypatch.setitem(b, "char_window", {"rise": 0.4, "fall": 1.3, "stop": 2.7})
@@ -235,9 +250,10 @@ def test_bench_times_come_from_the_spec(monkeypatch, tmp_path):
     assert (w["t_r"], w["t_f"], w["stop"]) == pytest.approx((0.3 * ph, 1.1 * ph, 2.9 * ph))
     net = _netlist(tmp_path)
     vec = [{"phase": "eval", "A": 1, "Abar": 0, "B": 0, "Bbar": 1, "S": 0, "Sbar": 1}]
-    deck, _ = sim.logic_deck(net, CELL, S["corners"]["typ"], vec)
+    deck, _ = sim.logic_deck(net, spec.cell(CELL), S["corners"]["typ"], vec)
     t = ph - 7 * b["step_ps"] * 1e-12
-    assert f".meas tran o_0 FIND v(o) AT={t:.6e}" in deck
+    out0 = spec.outputs(spec.cell(CELL))[0]
+    assert f".meas tran o0_0 FIND v({sim.out_node(out0)}) AT={t:.6e}" in deck
     decks = []
 
     def capture(deck, run_dir, name, timeout=None):
@@ -247,6 +263,16 @@ def test_bench_times_come_from_the_spec(monkeypatch, tmp_path):
     with pytest.raises(_Stop):
         sim.leakage(net, CELL, "typ", tmp_path)
     assert "AT=1.3n" in decks[-1] and ".tran 13.0p 1.7n" in decks[-1]
+    monkeypatch.setitem(b, "dc_tran_ns", 1.9)
+    monkeypatch.setitem(b, "dc_sample_ns", 1.8)
+    monkeypatch.setitem(b, "dc_step_ps", 11.0)
+    dc_net = ROOT / "tests" / "cases" / "dc" / "nocell_inv.spice"
+    dc_table = {"name": "nocell_inv", "check": "dc", "ports": ["IN", "OUT", "VDD", "VSS"],
+                "directions": {"IN": "input", "OUT": "output", "VDD": "inout", "VSS": "inout"},
+                "dc": [{"inputs": {"IN": 1}, "expect": {"OUT": [0.0, 0.1]}}]}
+    with pytest.raises(_Stop):
+        sim.run_dc(dc_net, dc_table, "typ", tmp_path)
+    assert "AT=1.8n" in decks[-1] and ".tran 11.0p 1.9n" in decks[-1]
     cnet = tmp_path / "c.spice"
     cnet.write_text(f".SUBCKT {CELL} O VSS\nC1 O VSS 1f\n.ENDS\n")
     with pytest.raises(_Stop):

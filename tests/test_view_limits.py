@@ -15,7 +15,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, result, run_flow
+from conftest import CELL, ROOT, result, run_flow, work
 from omtile import spec
 from omtile.signoff import views as v
 
@@ -147,7 +147,7 @@ def test_relative_term_is_the_specs(tmp_path, monkeypatch):
 # ------------------------------------------------------------------ missing committed views
 
 def _views_files() -> dict[str, str]:
-    cell = spec.cell()["name"]
+    cell = spec.cell(CELL)["name"]
     out = {"lef": f"{cell}.lef"}
     for c, d in spec.corners().items():
         out[f"liberty_{c}"] = f"{cell}_{d['liberty']}.lib"
@@ -162,9 +162,9 @@ def test_missing_committed_view_fails_the_views_step(which, tmp_path, signoff_bu
     for d in ("src", "cells", "spec", "docs"):
         shutil.copytree(ROOT / d, tree / d, ignore=shutil.ignore_patterns("__pycache__"))
     name = _views_files()[which]
-    (tree / "cells" / spec.cell()["name"] / name).unlink()
+    (tree / "cells" / spec.cell(CELL)["name"] / name).unlink()
     build = tree / "build"
-    shutil.copytree(signoff_build / "char", build / "char")
+    shutil.copytree(work(signoff_build) / "char", work(build) / "char")
     r = run_flow(["gds", "views"], build, root=tree)
     res = result(build, "views")
     assert r.returncode == 1 and res["verdict"] == "fail", r.stdout
