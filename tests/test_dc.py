@@ -12,8 +12,8 @@ import sys
 
 import pytest
 
-from conftest import ROOT
-from omtile import flow
+from conftest import KIT, ROOT
+from omtile import flow, spec
 from omtile.signoff import sim
 from omtile.signoff.kit import SignoffError
 
@@ -84,9 +84,10 @@ def test_flow_sim_step_runs_the_dc_test_of_a_table_entry(tmp_path, lo, want):
     net = flow.work_dir(b, "nocell_inv") / "pex" / "nocell_inv_pex.spice"
     net.parent.mkdir(parents=True)
     shutil.copyfile(NET, net)
-    env = dict(os.environ, OMTILE_SPEC=str(sp), PYTHONPATH=str(ROOT / "src"), PDK="ihp-sg13g2")
+    env = dict(os.environ, OMTILE_SPEC=str(sp), PYTHONPATH=str(ROOT / "src"), PDK=KIT)
     p = subprocess.run([sys.executable, "-m", "omtile.flow", "sim", "--cell", "nocell_inv", "--build", str(b)],
-                       cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
+                       cwd=ROOT, env=env, capture_output=True, text=True,
+                       timeout=spec.load()["timeouts"]["flow_s"])
     r = json.loads((b / "results" / "nocell_inv" / "sim.json").read_text())
     assert r["verdict"] == want, (p.stdout, r.get("error"))
     assert r["check"] == "dc" and set(r["corners"]) == {"typ", "slow"}

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, result, run_flow, work
+from conftest import KIT, ROOT, result, run_flow, work
 from omtile import runinfo, spec
 
 FAULTS_DIR = ROOT / "tests" / "faults"
@@ -142,9 +142,9 @@ dc = [{{ inputs = {{ IN = 0 }}, expect = {{ OUT = [0.9, 1.0] }} }}]
 """
     sp = tmp_path / "omtile.toml"
     sp.write_text(text.replace("\n[swing]", "\n" + extra.lstrip() + "\n[swing]", 1))
-    env = dict(os.environ, OMTILE_SPEC=str(sp), PYTHONPATH=str(ROOT / "src"), PDK="ihp-sg13g2")
+    env = dict(os.environ, OMTILE_SPEC=str(sp), PYTHONPATH=str(ROOT / "src"), PDK=KIT)
     p = subprocess.run([sys.executable, "-m", "omtile.flow", "list"], cwd=ROOT, env=env,
-                       capture_output=True, text=True, timeout=120)
+                       capture_output=True, text=True, timeout=spec.load()["timeouts"]["flow_s"])
     assert p.returncode == 0, p.stderr
     lines = p.stdout.splitlines()
     assert [ln.split(":")[0] for ln in lines] == [*spec.cells(), "nocell_dc"]
@@ -152,5 +152,5 @@ dc = [{{ inputs = {{ IN = 0 }}, expect = {{ OUT = [0.9, 1.0] }} }}]
     assert "check dc" in dc and "folder cells/nocell_dc" in dc
     assert "n/a: char xcheck balance compare" in dc      # no arcs, no pairs, not the compare cell
     p = subprocess.run([sys.executable, "-m", "omtile.flow", "list", "--cell", "nocell"], cwd=ROOT,
-                       env=env, capture_output=True, text=True, timeout=120)
+                       env=env, capture_output=True, text=True, timeout=spec.load()["timeouts"]["flow_s"])
     assert p.returncode != 0 and "nocell" in p.stderr

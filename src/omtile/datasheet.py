@@ -186,7 +186,8 @@ def cell_section(b: Path, cell: str) -> list[str]:
     if chars:
         L += [f"Delays at {bench['input_slew_ps']} ps input slew and {bench['load_ff']} fF load, interpolated in the "
               "characterisation tables (extracted cell); each is re-simulated at that point by a separate waveform "
-              "bench in the xcheck step and must lie within the re-simulation limits (5 % or 2 ps):", "",
+              "bench in the xcheck step and must lie within the re-simulation limits "
+              f"({100 * s['limits']['resim_rel']:g} % or {s['limits']['resim_abs_ps']:g} ps, whichever is larger):", "",
               "| corner | arc | rise ps | fall ps | run |", "|---|---|---|---|---|"]
         for c, ch in chars.items():
             for rp, pin, r, fl in bench_delays(ch):
@@ -217,7 +218,8 @@ def cell_section(b: Path, cell: str) -> list[str]:
         ref = s["kit"]["reference_cell"]
         try:
             from .signoff import compare
-            L += [f"### {cell} beside {ref} (report, not gated)", "", compare.markdown(cmp_), ""]
-        except Exception as ex:  # say plainly that the report is missing
+            L += [f"### {cell} beside {ref} (figures not held to limits; their cross-check is a gate)",
+                  "", compare.markdown(cmp_), ""]
+        except Exception as ex:  # the step's own verdict gates; here say plainly what is missing
             L += [f"### {cell} beside {ref}", "", f"Report could not be rendered: {ex}", ""]
     return L

@@ -29,7 +29,7 @@ from .signoff.kit import SignoffError
 
 ROOT = spec.ROOT
 STEPS = ["gds", "drc", "lvs", "pinaccess", "pex", "sim", "char", "views", "xcheck", "xor", "balance", "compare"]
-GATES = ["drc", "lvs", "pinaccess", "sim", "views", "xcheck", "xor", "balance"]   # compare is a report
+GATES = ["drc", "lvs", "pinaccess", "sim", "char", "views", "xcheck", "xor", "balance", "compare"]
 NA = "n/a"
 
 
@@ -186,7 +186,7 @@ class Flow:
         corners = list(spec.corners())
         with cf.ThreadPoolExecutor(max_workers=len(corners)) as ex:   # corners side by side
             files = dict(zip(corners, ex.map(one, corners)))
-        return {"verdict": "pass", "files": files}
+        return sim.judge_char_files(files)
 
     def regenerate_views(self) -> dict[str, Path]:
         from .signoff import views
@@ -285,8 +285,8 @@ class Flow:
 
     def step_compare(self) -> dict:
         from .signoff import compare
-        # both cells extracted here against their schematics; the verdict is the report's
-        # cross-check of its own figures (the figures themselves are not gated)
+        # both cells extracted here against their schematics; the verdict is the cross-check of
+        # the figures (a gate); the figures themselves are not held to limits
         d = compare.compare(self.b, cell=self.cell)
         if "verdict" not in d:
             raise SignoffError("the mux2_1 report returned no cross-check verdict")
@@ -368,7 +368,7 @@ def main(argv=None) -> int:
         if a.cell is None:
             datasheet.write(a.build)
         print()
-        unmet.print_list(a.build)
+        unmet.print_list(a.build, cell_list=cells)
     return rc
 
 

@@ -19,8 +19,6 @@ from pathlib import Path
 
 from .. import spec
 
-TIMEOUT_S = 120                    # safety net for iverilog and vvp; a time-out is a failure
-
 _DONE_RE = re.compile(r"^DONE (\d+)$")
 
 
@@ -120,11 +118,16 @@ def _testbench(vectors: list[dict], module: str, phase_ps: float, inputs: list[s
     return "\n".join(lines)
 
 
+def timeout_s() -> float:
+    """Safety net for iverilog and vvp (spec timeouts.icarus_s); a time-out is a failure."""
+    return float(spec.load()["timeouts"]["icarus_s"])
+
+
 def _run(cmd: list[str], what: str, cwd: Path) -> subprocess.CompletedProcess:
     try:
-        proc = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=TIMEOUT_S)
+        proc = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout_s())
     except subprocess.TimeoutExpired as e:
-        raise LogicError(f"{what} timed out after {TIMEOUT_S} s") from e
+        raise LogicError(f"{what} timed out after {timeout_s()} s") from e
     except OSError as e:
         raise LogicError(f"{what} could not start: {e}") from e
     if proc.returncode != 0:

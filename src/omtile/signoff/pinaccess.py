@@ -11,7 +11,7 @@ then `pin_access`, `global_route` and `detailed_route`.
 A pin passes only when the run finishes (a marker printed after detailed_route is found), no
 line holds "[ERROR" (DRT-0073 "No access point" among them), and the last
 "Number of violations = N" line has N at most limits.pin_access_violations. A run that cannot
-start, times out or prints no violation count fails the pin, naming it.
+start, times out (spec timeouts.openroad_s, a safety net) or prints no violation count fails the pin, naming it.
 """
 from __future__ import annotations
 
@@ -24,7 +24,7 @@ import sys
 from pathlib import Path
 
 from .. import spec, tech
-from .kit import SignoffError, need_tool, run
+from .kit import SignoffError, need_tool, run, tool_timeout
 
 DONE = "OMTILE_PIN_ACCESS_DONE"
 _VIOL = re.compile(r"Number of violations\s*=\s*(\d+)")
@@ -115,7 +115,7 @@ def check_pin(cell: str, pin: str, cell_lef: Path, run_dir: Path) -> dict:
     (d / "top.v").write_text(v)
     (d / "run.tcl").write_text(tcl)
     code, secs = run(["openroad", "-no_init", "-exit", "run.tcl"], cwd=d, log=d / "openroad.out",
-                     timeout=spec.load()["signoff"]["tool_timeout_s"])
+                     timeout=tool_timeout("openroad_s"))
     text = (d / "openroad.out").read_text(errors="replace")
     r = judge(pin, text)
     if code != 0 and r["verdict"] == "pass":

@@ -17,7 +17,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spec, tech
-from .kit import SignoffError, need_tool, run
+from .kit import SignoffError, need_tool, run, tool_timeout
 
 # ---------------------------------------------------------------------------------------------
 # deck plumbing
@@ -65,9 +65,12 @@ def header(corner: dict, includes: list[Path], title: str) -> list[str]:
             f".temp {corner['temp']}", f".options TEMP={corner['temp']} TNOM=27"]
 
 
-def ngspice(deck: list[str], run_dir: Path, name: str, timeout: float = 900) -> str:
-    """Run one deck in batch mode; return its output. Any error line or exit code fails."""
+def ngspice(deck: list[str], run_dir: Path, name: str, timeout: float | None = None) -> str:
+    """Run one deck in batch mode; return its output. Any error line or exit code fails.
+    The time-out is spec timeouts.ngspice_s unless given."""
     need_tool("ngspice")
+    if timeout is None:
+        timeout = tool_timeout("ngspice_s")
     prepare_dir(run_dir)
     f = run_dir / f"{name}.sp"
     f.write_text("\n".join(deck + [".end", ""]))
@@ -198,7 +201,7 @@ def logic_deck(netlist: Path, c: dict, corner: dict, vectors: list[dict]) -> tup
     deck.append(f".tran {b['step_ps']}p {len(vectors) * ph:.6e} 0 {b['step_ps']}p")
     names = []
     for k in range(len(vectors)):
-        t = (k + 1) * ph - 2 * b["step_ps"] * 1e-12
+        t = (k + 1) * ph - b["sample_steps_before_end"] * b["step_ps"] * 1e-12
         for j, p in enumerate(outs):
             deck.append(f".meas tran o{j}_{k} FIND v({out_node(p)}) AT={t:.6e}")
             names.append(f"o{j}_{k}")
@@ -287,8 +290,9 @@ def dc_entries(c: dict) -> list[dict]:
 
 def run_dc(netlist: Path, c: dict, corner_name: str, run_dir: Path) -> dict:
     """The cell's DC tests at one corner: one instance per entry (own supplies and sources), its
-    outputs at the operating point (a 1 ns transient of constant sources, sampled at its end,
-    each output loaded with the bench load). Returns the voltages and the problems."""
+    outputs at the operating point (a transient of constant sources, spec bench dc_tran_ns at
+    dc_step_ps, sampled at dc_sample_ns, each output loaded with the bench load). Returns the
+    voltages and the problems."""
     corner = spec.corners()[corner_name]
     b = spec.load()["bench"]
     cell = c["name"]
@@ -310,9 +314,9 @@ def run_dc(netlist: Path, c: dict, corner_name: str, run_dir: Path) -> dict:
         deck.append(instance(f"D{k}", cell, ports, conn))
         for j, p in enumerate(outs):
             if p in e["expect"]:
-                deck.append(f".meas tran dc{k}_{j} FIND v({conn[p]}) AT=0.99n")
+                deck.append(f".meas tran dc{k}_{j} FIND v({conn[p]}) AT={b['dc_sample_ns']}n")
                 names.append(f"dc{k}_{j}")
-    deck.append(".tran 10p 1n")
+    deck.append(f".tran {b['dc_step_ps']}p {b['dc_tran_ns']}n")   # constant sources, held
     out = ngspice(deck, run_dir, f"dc_{corner_name}")
     m = parse_meas(out, names)
     rows, problems = [], []
@@ -343,11 +347,13 @@ def arcs_of(c: dict) -> list[tuple]:
 
 
 def _arc_window() -> tuple[float, float, float]:
-    """(rise start, fall start, stop) in s for a characterisation transient: the edges sit half a
-    phase into each phase; the rise half-cycle energy window is [rise/2, phase], the fall one
-    [phase, stop] (the same convention as the independent bench in xcheck)."""
-    ph = spec.load()["bench"]["char_phase_ns"] * 1e-9
-    return ph * 0.5, ph * 1.5, ph * 2.5
+    """(rise start, fall start, stop) in s for a characterisation transient, spec bench
+    char_window (multiples of char_phase_ns); the rise half-cycle energy window is
+    [rise/2, (rise + fall)/2], the fall one [(rise + fall)/2, stop] (the same convention as the
+    independent bench in xcheck)."""
+    b = spec.load()["bench"]
+    ph, w = b["char_phase_ns"] * 1e-9, b["char_window"]
+    return ph * w["rise"], ph * w["fall"], ph * w["stop"]
 
 
 def char_deck(netlist: Path, cell: str, corner: dict, arc, points: list[tuple[float, float]]):
@@ -468,17 +474,15 @@ def pin_caps_and_leakage(netlist: Path, cell: str, corner_name: str, run_dir: Pa
     out = ngspice(deck, run_dir, f"pincap_{corner_name}")
     m = parse_meas(out, names)
     caps = {pin: round(-m[f"q{i}"] / vdd * 1e15, 4) for i, pin in enumerate(pins)}
-    for pin, c in caps.items():
-        if not c > 0:
-            raise SignoffError(f"non-positive input capacitance {c} fF on {pin}")
     leak = leakage(netlist, cell, corner_name, run_dir)
     return caps, leak
 
 
 def leakage(netlist: Path, cell: str, corner_name: str, run_dir: Path) -> float:
-    """Mean static power (nW) over the eight evaluation states (constant sources, sampled
-    after 0.9 ns)."""
+    """Mean static power (nW) over the eight evaluation states (constant sources held for spec
+    bench leak_tran_ns, read at leak_sample_ns)."""
     corner = spec.corners()[corner_name]
+    b = spec.load()["bench"]
     vdd = corner["vdd"]
     ports = subckt_ports(netlist, cell)
     deck = header(corner, [netlist], f"leakage {corner['lib']}")
@@ -491,14 +495,52 @@ def leakage(netlist: Path, cell: str, corner_name: str, run_dir: Path) -> float:
                 lines, _conn = bench_instance(k, cell, ports, vdd, {p: f"{vdd * v}" for p, v in lv.items()})
                 deck += lines
                 terms = [f"v(vdd{k})*i(VDD{k})"] + [f"v({p.lower()}{k})*i(V{p}{k})" for p in lv]
-                deck.append(f".meas tran p{k} FIND par('-({'+'.join(terms)})') AT=0.9n")
+                deck.append(f".meas tran p{k} FIND par('-({'+'.join(terms)})') AT={b['leak_sample_ns']}n")
                 names.append(f"p{k}")
                 k += 1
-    deck.append(".tran 10p 1n")  # constant sources: the operating point, held for 1 ns
+    deck.append(f".tran {b['leak_step_ps']}p {b['leak_tran_ns']}n")  # constant sources, held
     out = ngspice(deck, run_dir, f"leak_{corner_name}")
     m = parse_meas(out, names)
     vals = [m[n] * 1e9 for n in names]
     return round(sum(vals) / len(vals), 6)
+
+
+DELAY_TABLES = ("cell_rise", "cell_fall")
+
+
+def judge_char(char: dict) -> list[str]:
+    """Problems of one corner's characterised values (empty: none). Every pin capacitance is a
+    finite number >= 0; every delay table is finite and non-decreasing in load at each input
+    slew (a pass path driving more load is never faster). The transition tables are not
+    judged for order: through a pass gate a slow input edge sets the output edge, and the
+    measured output transition at the largest slews dips with load by a few ps."""
+    import math
+    out = []
+    for pin, c in char["pin_cap_ff"].items():
+        if not (isinstance(c, (int, float)) and math.isfinite(c) and c >= 0):
+            out.append(f"pin {pin}: capacitance {c} fF is not a non-negative number")
+    loads = char["loads_ff"]
+    for a in char["arcs"]:
+        for kind in DELAY_TABLES:
+            for si, row in enumerate(a[kind]):
+                if len(row) != len(loads) or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in row):
+                    out.append(f"{a['related_pin']}->{a['pin']} {kind} slew {char['slews_ps'][si]} ps: "
+                               f"row {row} is not {len(loads)} finite numbers")
+                    continue
+                for li in range(1, len(row)):
+                    if row[li] < row[li - 1]:
+                        out.append(f"{a['related_pin']}->{a['pin']} {kind} slew {char['slews_ps'][si]} ps: "
+                                   f"{row[li]} ps at {loads[li]} fF < {row[li - 1]} ps at {loads[li - 1]} fF "
+                                   "(delay falls with load)")
+    return out
+
+
+def judge_char_files(files: dict[str, str]) -> dict:
+    """The char step's result: each corner's characterisation file judged (judge_char)."""
+    import json
+    problems = {c: judge_char(json.loads(Path(f).read_text())) for c, f in files.items()}
+    return {"verdict": "fail" if any(problems.values()) else "pass", "files": files,
+            "problems": problems}
 
 
 def interp2(xs: list[float], ys: list[float], table: list[list[float]], x: float, y: float) -> float:

@@ -17,9 +17,13 @@ built or met.
     make test             # all tests (what .ci/run calls)
 
 Each creates its own Python 3.12 venv in `.venv` (pyenv's 3.12.1; `uv` installs
-`klayout-pex==0.6.12` and `pytest`). The machine must provide KLayout, ngspice, Icarus Verilog,
-Magic, `$PDK_ROOT/ihp-sg13g2` and `$PYTHON_EXE` (the Python with `klayout` for the kit's
-`run_drc.py` / `run_lvs.py`); `.ci/run` checks them and fails with a message when one is missing.
+`klayout-pex==0.6.12` and `pytest`). The tools the tests call that Debian packages (KLayout,
+ngspice, Icarus Verilog, patch, make, git) are installed by `.ci/run` with `apt-get` when they are
+not on PATH (a tool already on PATH is used as it is). The machine must provide what Debian
+does not: `$PDK_ROOT/ihp-sg13g2`, OpenROAD (`openroad` on PATH, for the pin-access gate),
+`$PYTHON_EXE` (the Python with `klayout` for the kit's `run_drc.py` / `run_lvs.py`) and Python 3.12; `.ci/run` checks them and fails with a message
+when one is missing. `.ci/run` runs `make test`, then prints each sign-off step's wall time (a
+benchmark), the test count, and the list of unmet figures last.
 
 Layer map: our own, read at run time from the kit's `sg13g2.lyp` by layer name (`omtile.tech`),
 with rule values from the kit's DRC rule table by rule name. ihp-gdsfactory 2.0.1 is not used:
@@ -68,12 +72,12 @@ that the flow lists it; the DC test path runs on a made-up inverter written as S
 | `make pinaccess` | `omtile.signoff.pinaccess` | OpenROAD reaches every signal pin: one run a pin (kit sg13g2_tech.lef, the cell's own site, pin_access + global_route + detailed_route on Metal1-Metal3), zero violations |
 | `make pex` | `omtile.signoff.pex` | klayout-pex 2.5D |
 | `make sim` | `omtile.signoff.sim`, `.logic` | ngspice on the extracted cell at typ and slow over the protocol of its table (for the PLB the 8 valid evaluation codes, each after a pre-discharge), against the Verilog model in Icarus; the stated swing; or the DC tests of a `check = "dc"` cell |
-| `make char` | `omtile.signoff.sim` | Liberty data (delay, transition, energy, pin capacitance, leakage) for the arcs of the cell's table |
+| `make char` | `omtile.signoff.sim` | Liberty data (delay, transition, energy, pin capacitance, leakage) for the arcs of the cell's table; fails when a pin capacitance is negative or a delay falls with load at any slew |
 | `make views` | `omtile.signoff.views` | regenerated LEF and Liberty equal the committed ones; Verilog specify from the Liberty |
 | `make xcheck` | `omtile.signoff.xcheck` | each Liberty entry type rebuilt by separate benches; one arc re-simulated |
 | `make xor` | `omtile.signoff.xor` | KLayout XOR of Activ, GatPoly, Metal1 against every kit standard cell |
 | `make balance` | `omtile.signoff.balance` | extracted C of each dual-rail pair of the cell's table (the `balance_gated` pairs fail CI; for the PLB O/Obar) |
-| `make compare` | `omtile.signoff.compare` | the cell that `[compare]` names (the PLB) beside sg13g2_mux2_1 (report) |
+| `make compare` | `omtile.signoff.compare` | the cell that `[compare]` names (the PLB) beside sg13g2_mux2_1: figures not held to limits; each cross-checked by an independent route, and that cross-check is a gate |
 | `make list` | `omtile.flow` | the cells of the table, their generator, check and steps |
 | `make update-views` | `omtile.flow` | copy regenerated LEF/Liberty/specify into cells/ (then commit) |
 | `make unmet` | `omtile.unmet` | print the list of unmet figures |
