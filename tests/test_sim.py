@@ -1,16 +1,19 @@
 """Logic and swing on the extracted PLB at every corner, and the bench plumbing."""
 from __future__ import annotations
 
+import copy
+import json
 import shutil
 
 import pytest
 
-from conftest import result
+from conftest import CELL, result, work
 from omtile import spec
 from omtile.signoff import logic, sim
 from omtile.signoff.kit import SignoffError
 
-SW = spec.load()["swing"]
+P = spec.cell(CELL)
+SW = spec.swing(P)
 
 
 def test_extracted_plb_matches_the_model_at_every_corner(signoff_build):
@@ -23,20 +26,21 @@ def test_extracted_plb_matches_the_model_at_every_corner(signoff_build):
         assert d["swing"]["eval_high_min"] >= SW["high_min"]
         assert d["swing"]["eval_low_max"] <= SW["low_max"]
         assert d["swing"]["pre_max"] <= SW["low_max"]
-    assert r["vectors"] == 16
+    assert r["vectors"] == len(logic.vectors_all(P)) == 2 * len(P["eval_codes"]) * 4
 
 
 def test_swing_limits_are_the_specs():
     assert (SW["high_min"], SW["low_max"]) == (0.9, 0.1)
 
 
-@pytest.mark.parametrize("vdd", [1.2, 1.08])
-def test_digitise_edges(vdd):
+@pytest.mark.parametrize("corner", list(spec.corners()))
+def test_digitise_edges(corner):
+    vdd = spec.corners()[corner]["vdd"]
     d = sim.Digit(SW["high_min"], SW["low_max"])
-    assert d(0.9 * vdd, vdd) == "1"
-    assert d(0.9 * vdd - 1e-6, vdd) == "x"
-    assert d(0.1 * vdd, vdd) == "0"
-    assert d(0.1 * vdd + 1e-6, vdd) == "x"
+    assert d(SW["high_min"] * vdd, vdd) == "1"
+    assert d(SW["high_min"] * vdd - 1e-6, vdd) == "x"
+    assert d(SW["low_max"] * vdd, vdd) == "0"
+    assert d(SW["low_max"] * vdd + 1e-6, vdd) == "x"
 
 
 VEC = [{"phase": "pre"}, {"phase": "eval"}, {"phase": "pre"}, {"phase": "eval"}]
@@ -47,25 +51,41 @@ def test_swing_worst_values_on_unequal_inputs_in_both_orders():
     a = [{"O": 0.01, "Obar": 0.03}, {"O": 1.15, "Obar": 0.05}, {"O": 0.02, "Obar": 0.00}, {"O": 0.02, "Obar": 1.10}]
     b = [a[0], a[3], a[2], a[1]]
     for smp in (a, b):
-        s = sim.swing_summary(smp, VEC, 1.2)
+        s = sim.swing_summary(smp, VEC, 1.2, P)
         assert s["eval_high_min"] == round(1.10 / 1.2, 4)   # lowest high rail, not the highest
         assert s["eval_low_max"] == round(0.05 / 1.2, 4)    # highest low rail, not the lowest
         assert s["pre_max"] == round(0.03 / 1.2, 4)         # highest rail after pre-discharge
 
 
+EPS = 1e-4   # V: just past a limit
+
+
+def _clean(vdd: float) -> list[dict]:
+    return [{"O": 0.0, "Obar": 0.0}, {"O": vdd, "Obar": 0.0}, {"O": 0.0, "Obar": 0.0}, {"O": 0.0, "Obar": vdd}]
+
+
+@pytest.mark.parametrize("corner", list(spec.corners()))
 @pytest.mark.parametrize("which", ["O", "Obar"])
-def test_one_rail_missing_the_swing_fails(which):
-    smp = [{"O": 0.0, "Obar": 0.0}, {"O": 1.2, "Obar": 0.0}, {"O": 0.0, "Obar": 0.0}, {"O": 0.0, "Obar": 1.2}]
-    bad = [dict(s) for s in smp]
-    # the high rail of the evaluation where `which` is high sits just under 0.9 VDD
-    k = 1 if which == "O" else 3
-    bad[k][which] = 0.9 * 1.2 - 1e-4
-    assert sim.swing_summary(smp, VEC, 1.2)["ok"]
-    assert not sim.swing_summary(bad, VEC, 1.2)["ok"]
-    # and a rail left just above 0.1 VDD after pre-discharge
-    bad2 = [dict(s) for s in smp]
-    bad2[2][which] = 0.1 * 1.2 + 1e-4
-    assert not sim.swing_summary(bad2, VEC, 1.2)["ok"]
+@pytest.mark.parametrize("figure", ["eval_high_min", "eval_low_max", "pre_max"])
+def test_one_rail_just_past_a_swing_limit_fails(corner, which, figure):
+    """Each of the three swing limits, on each rail, at each corner's VDD: at the limit passes,
+    just past it fails, with every other rail clean. The evaluation where `which` is high is
+    step 1 for O and step 3 for Obar; the low rail of the other evaluation is `which`."""
+    vdd = spec.corners()[corner]["vdd"]
+    hi_k = 1 if which == "O" else 3
+    lo_k = 3 if which == "O" else 1
+    k, at, past = {
+        "eval_high_min": (hi_k, SW["high_min"] * vdd, SW["high_min"] * vdd - EPS),   # high rail just below
+        "eval_low_max": (lo_k, SW["low_max"] * vdd, SW["low_max"] * vdd + EPS),      # low rail just above
+        "pre_max": (2, SW["low_max"] * vdd, SW["low_max"] * vdd + EPS),              # pre-discharge just above
+    }[figure]
+    assert sim.swing_summary(_clean(vdd), VEC, vdd, P)["ok"]
+    for v, ok in ((at, True), (past, False)):
+        smp = _clean(vdd)
+        smp[k][which] = v
+        s = sim.swing_summary(smp, VEC, vdd, P)
+        assert s["ok"] is ok, (figure, which, v, s)
+        assert s[figure] == round(v / vdd, 4)
 
 
 def test_parse_meas_strict():
@@ -101,7 +121,7 @@ def test_step_fails_when_one_corner_fails(monkeypatch, tmp_path, signoff_build, 
     """slow fails while typ passes, and the reverse: the logic step fails either way."""
     from omtile import flow
     b = tmp_path / "b"
-    shutil.copytree(signoff_build / "pex", b / "pex")
+    shutil.copytree(work(signoff_build) / "pex", work(b) / "pex")
     real = sim.run_logic
 
     def fake(netlist, cell, corner_name, vectors, run_dir):
@@ -111,16 +131,58 @@ def test_step_fails_when_one_corner_fails(monkeypatch, tmp_path, signoff_build, 
             smp[k] = {"O": smp[k]["Obar"], "Obar": smp[k]["O"]}   # one flipped evaluation
         return smp
     monkeypatch.setattr(sim, "run_logic", fake)
-    r = flow.Flow(b).step_sim()
+    r = flow.Flow(b, CELL).step_sim()
     assert r["verdict"] == "fail"
     assert r["corners"][bad_corner]["mismatches"]
     other = "slow" if bad_corner == "typ" else "typ"
     assert not r["corners"][other]["mismatches"]
 
 
-def test_icarus_model_is_the_reference(signoff_build):
-    vec = logic.vectors_all()
-    assert len(vec) == 16 and sum(v["phase"] == "pre" for v in vec) == 8
+def _protocol_expectation(vec: list[dict]) -> list[dict]:
+    """The cell's response written from its table in the spec, not from the model: after
+    pre-discharge every output is 0; under an evaluation code each output follows the related
+    pin of the table's arc whose hold levels the code sets (for the PLB: O follows A when
+    Sbar = 1 and B when S = 1, Obar the complements)."""
+    outs = spec.outputs(P)
+    codes = [dict(c) for c in P["eval_codes"]]
+    out = []
+    for v in vec:
+        if v["phase"] == "pre":
+            out.append({o: "0" for o in outs})
+            continue
+        assert any(all(v[q] == x for q, x in c.items()) for c in codes)
+        arcs = [a for a in P["arcs"] if all(v[q] == x for q, x in a["hold"].items())]
+        assert sorted(a["pin"] for a in arcs) == sorted(outs), (v, arcs)
+        out.append({a["pin"]: str(v[a["related_pin"]]) for a in arcs})
+    return out
+
+
+def test_icarus_model_is_the_reference(signoff_build, tmp_path):
+    """The logic step's reference is Icarus running the committed Verilog model: a fresh Icarus
+    run on the step's vectors equals the protocol's expectation, and the flow's own Icarus run
+    (its log under build/cells/<cell>/sim/icarus) printed the same response."""
+    vec = logic.vectors_all(P)
+    assert len(vec) == 2 * len(P["eval_codes"]) * 4
+    assert sum(v["phase"] == "pre" for v in vec) == len(vec) // 2
+    got = logic.run_icarus(P, vec, logic.model_path(P), tmp_path / "icarus")
+    assert (tmp_path / "icarus" / "logic_tb.log").read_text().count("STEP ") == len(vec)
+    assert logic.compare(_protocol_expectation(vec), got) == []
+    flow_log = work(signoff_build) / "sim" / "icarus" / "logic_tb.log"
+    assert logic.parse_output(flow_log.read_text(), len(vec), spec.outputs(P)) == got
+
+
+def test_icarus_reference_catches_a_wrong_model(tmp_path):
+    """A copy of the model with A and B swapped on the O rail, simulated by Icarus, differs from
+    the protocol: the reference is the model's simulated response, not a table."""
+    import re
+    text = logic.model_path(P).read_text()
+    swapped, n = re.subn(r"(assign\s+O\s*=\s*rail\(\s*S\s*,\s*Sbar\s*,\s*)A(\s*,\s*)B(\s*\))", r"\1B\2A\3", text)
+    assert n == 1, "the model's O assignment is not rail(S, Sbar, A, B)"
+    m = tmp_path / "swapped.v"
+    m.write_text(swapped)
+    vec = logic.vectors_all(P)
+    got = logic.run_icarus(P, vec, m, tmp_path / "icarus")
+    assert logic.compare(_protocol_expectation(vec), got)
 
 
 def test_swing_figures_are_rebuilt_from_waveforms(signoff_build):
@@ -237,3 +299,76 @@ def test_pin_cap_deck_states_the_convention(tmp_path):
         want = passing.get(p) or ({"Sbar": 1} if p == "S" else {"S": 1})
         for q, v in want.items():
             assert f"V{q}{i} {q.lower()}{i} 0 {corner['vdd'] * v}" in deck, (p, q)
+
+
+# ---- the characterised values are judged (the char step can fail) ----------------------------
+
+CHAR_CASES = spec.ROOT / "tests" / "cases" / "views"
+
+
+def _char_sample() -> dict:
+    return json.loads((CHAR_CASES / "char_typ.json").read_text())
+
+
+def test_char_sample_is_clean():
+    assert sim.judge_char(_char_sample()) == []
+
+
+@pytest.mark.parametrize("kind", sim.DELAY_TABLES)
+@pytest.mark.parametrize("side", ["first", "last"])
+def test_one_delay_falling_with_load_fails(kind, side):
+    """One point of one arc's delay table just past monotone (below its lower-load neighbour
+    or above its higher-load neighbour), every other point and arc clean: the judge names it.
+    Equal neighbours pass."""
+    c = _char_sample()
+    arc = c["arcs"][1]
+    row = arc[kind][1]
+    if side == "first":      # the smallest load's delay just above the next one
+        row[0] = row[1]
+        assert sim.judge_char(c) == []
+        row[0] = row[1] + 1e-3
+        where = c["loads_ff"][1]
+    else:                    # the largest load's delay just below the one before
+        row[-1] = row[-2]
+        assert sim.judge_char(c) == []
+        row[-1] = row[-2] - 1e-3
+        where = c["loads_ff"][-1]
+    p = sim.judge_char(c)
+    assert len(p) == 1, p
+    assert p[0].startswith(f"{arc['related_pin']}->{arc['pin']} {kind} slew {c['slews_ps'][1]} ps")
+    assert f"at {where} fF" in p[0]
+
+
+@pytest.mark.parametrize("value,ok", [(0.0, True), (1e-6, True), (-1e-6, False), (float("nan"), False)])
+def test_one_pin_capacitance_at_and_past_zero(value, ok):
+    c = _char_sample()
+    c["pin_cap_ff"]["Sbar"] = value
+    p = sim.judge_char(c)
+    assert (p == []) is ok, p
+    if not ok:
+        assert len(p) == 1 and p[0].startswith("pin Sbar:")
+
+
+def test_char_step_fails_on_one_bad_point(monkeypatch, tmp_path, signoff_build):
+    """The char step over both corners: one corner's characterisation with one bad point fails
+    the step, the other corner's problems stay empty."""
+    from omtile import flow
+    b = tmp_path / "b"
+    shutil.copytree(work(signoff_build) / "pex", work(b) / "pex")
+    (b / "results" / CELL).mkdir(parents=True)                    # the area, from the gds step
+    shutil.copyfile(signoff_build / "results" / CELL / "gds.json", b / "results" / CELL / "gds.json")
+    real = {c: json.loads((work(signoff_build) / "char" / f"char_{c}.json").read_text())
+            for c in spec.corners()}
+    bad_corner = list(spec.corners())[-1]
+
+    def fake(netlist, cell, corner_name, run_dir, area, cell_table=None):
+        d = copy.deepcopy(real[corner_name])
+        if corner_name == bad_corner:
+            d["pin_cap_ff"]["A"] = -d["pin_cap_ff"]["A"]
+        return d
+    monkeypatch.setattr(sim, "characterise", fake)
+    r = flow.Flow(b, CELL).step_char()
+    assert r["verdict"] == "fail"
+    assert r["problems"][bad_corner] and all(not v for c, v in r["problems"].items() if c != bad_corner)
+    monkeypatch.setattr(sim, "characterise", lambda n, cell, c, d, a, cell_table=None: copy.deepcopy(real[c]))
+    assert flow.Flow(b, CELL).step_char()["verdict"] == "pass"

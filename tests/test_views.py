@@ -13,6 +13,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from conftest import CELL
 from omtile import spec, tech
 from omtile.cells import plb
 from omtile.signoff import views as v
@@ -111,20 +112,17 @@ def test_lef_content(gds, lef):
     assert m["site"] == v.SITE_NAME and m["class"] == "CORE" and m["symmetry"] == ["X", "Y"]
     assert m["origin"] == (0.0, 0.0)
     # pins in CDL order, directions from *.PININFO, supplies POWER/GROUND
-    assert list(m["pins"]) == spec.cell()["ports"]
+    assert list(m["pins"]) == spec.cell(CELL)["ports"]
     assert m["pins"]["A"]["direction"] == "INPUT" and m["pins"]["A"]["use"] == "SIGNAL"
     assert m["pins"]["O"]["direction"] == "OUTPUT"
     assert m["pins"]["VDD"]["use"] == "POWER" and m["pins"]["VSS"]["use"] == "GROUND"
     assert m["pins"]["VDD"]["direction"] == "INOUT"
     assert {r[0] for r in m["pins"]["O"]["rects"]} == {"Metal2"}
-    # obstructions on the three metals the tile draws, and the globals among them
+    # the leaf draws no metal of another net's: no global pair, no Metal3; Metal1 obstructions
+    # only (the other nets' metal is each net's own pin); Metal2 is O and Obar alone
     layers = {r[0] for r in m["obs"]}
-    assert layers == {"Metal1", "Metal2", "Metal3"}
-    gw = t["global_width"]
-    for x in t["m2_global_x"]:
-        assert ("Metal2", round(x - gw / 2, 3), 0.0, round(x + gw / 2, 3), t["pitch_y"]) in m["obs"]
-    for y in t["m3_global_y"]:
-        assert ("Metal3", 0.0, round(y - gw / 2, 3), t["pitch_x"], round(y + gw / 2, 3)) in m["obs"]
+    assert layers <= {"Metal1"}
+    assert {r[0] for p in m["pins"].values() for r in p["rects"]} == {"Metal1", "Metal2"}
     # OBS and pins together cover exactly the drawn metal, without overlapping
     ly = kdb.Layout()
     ly.read(str(gds))

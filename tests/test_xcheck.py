@@ -15,12 +15,12 @@ from pathlib import Path
 
 import pytest
 
+from conftest import CELL
 from omtile import spec
 from omtile.cells import plb
 from omtile.signoff import pex, sim, xcheck
 from omtile.signoff.kit import SignoffError
 
-CELL = spec.cell()["name"]
 SI, LI = xcheck.GRID_POINT
 
 
@@ -31,7 +31,7 @@ def netlist(tmp_path_factory) -> Path:
     d = tmp_path_factory.mktemp("pex")
     gds = d / f"{CELL}.gds"
     plb.build(gds)
-    res = pex.extract(gds, CELL, d / "run", ports=spec.cell()["ports"])
+    res = pex.extract(gds, CELL, d / "run", ports=spec.cell(CELL)["ports"])
     return Path(res["netlist"])
 
 
@@ -120,6 +120,8 @@ def test_real_resim_passes(char_typ, netlist, tmp_path):
 
 
 def test_both_corners_pass(char_typ, char_slow, netlist, tmp_path):
+    """Both corners cross-check and re-simulate; the wall time is printed as a benchmark, not
+    judged (limits are by count)."""
     slow = char_slow
     res = xcheck.run_all([char_typ, slow], netlist, tmp_path / "x")
     assert set(res["corners"]) == set(spec.corners()) == {"typ", "slow"}
@@ -127,7 +129,7 @@ def test_both_corners_pass(char_typ, char_slow, netlist, tmp_path):
         assert r["crosscheck"]["ok"], (c, r["crosscheck"]["failed"])
         assert r["resim"]["ok"], (c, r["resim"])
     assert res["ok"] and res["verdict"] == "pass"
-    print(f"xcheck of both corners: {res['seconds']} s (a benchmark, not judged)")
+    print(f"xcheck.run_all, two corners: {res['seconds']} s (benchmark, not a gate)")
     # one corner alone is not the whole check
     assert not xcheck.run_all([char_typ], netlist, tmp_path / "y")["ok"]
 

@@ -9,18 +9,20 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import spec
 from .spec import ROOT
 
 BUILD = Path(os.environ.get("OMTILE_BUILD", ROOT / "build"))
 
 
 def commit() -> str:
+    to = float(spec.load()["timeouts"]["git_s"])
     try:
         out = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
-                             capture_output=True, text=True, timeout=30)
+                             capture_output=True, text=True, timeout=to)
         rev = out.stdout.strip() or "uncommitted"
         dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, timeout=30).stdout.strip()
+                               capture_output=True, text=True, timeout=to).stdout.strip()
         return rev + ("+changes" if dirty else "")
     except (OSError, subprocess.SubprocessError):
         return "unknown"
@@ -48,10 +50,16 @@ def stamp(command: str | None = None) -> dict:
     }
 
 
-def write_result(step: str, data: dict, build: Path | None = None) -> Path:
-    """build/results/<step>.json, with the run stamp."""
+def result_path(step: str, build: Path | None = None, cell: str | None = None) -> Path:
+    """build/results/<cell>/<step>.json (a step of one cell of the table), or
+    build/results/<step>.json for a result of no cell (a tool run on its own)."""
     b = build or BUILD
-    out = b / "results" / f"{step}.json"
+    return b / "results" / cell / f"{step}.json" if cell else b / "results" / f"{step}.json"
+
+
+def write_result(step: str, data: dict, build: Path | None = None, cell: str | None = None) -> Path:
+    """build/results/<cell>/<step>.json (or build/results/<step>.json), with the run stamp."""
+    out = result_path(step, build, cell)
     out.parent.mkdir(parents=True, exist_ok=True)
     data = dict(data)
     data.setdefault("run", stamp())
@@ -59,9 +67,8 @@ def write_result(step: str, data: dict, build: Path | None = None) -> Path:
     return out
 
 
-def read_result(step: str, build: Path | None = None) -> dict:
-    b = build or BUILD
-    p = b / "results" / f"{step}.json"
+def read_result(step: str, build: Path | None = None, cell: str | None = None) -> dict:
+    p = result_path(step, build, cell)
     if not p.exists():
-        raise FileNotFoundError(f"no result for step {step}: {p}")
+        raise FileNotFoundError(f"no result for step {step}{' of ' + cell if cell else ''}: {p}")
     return json.loads(p.read_text())

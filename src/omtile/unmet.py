@@ -2,7 +2,11 @@
 
 Besides the rows of the file, the printer reads the newest build results and prints every
 figure that the run found unmet; a finding without its row in the file is flagged, since the
-file must hold every figure not yet met.
+file must hold every figure not yet met. The results are per cell (build/results/<cell>/<step>.json,
+every cell of the spec's table unless the run named cells). The printer fails (UnmetError,
+exit 1) when the build holds no results, when a cell's step result is missing or unreadable, or
+when a result has no verdict: a list printed from a partial run would hide what that run did
+not check.
 """
 from __future__ import annotations
 
@@ -15,6 +19,23 @@ from . import runinfo
 from .spec import ROOT
 
 FILE = ROOT / "docs" / "unmet.toml"
+VERDICTS = ("pass", "fail", "error", "n/a")
+
+
+class UnmetError(RuntimeError):
+    """The list cannot be printed in full: the run's results are missing or unreadable."""
+
+
+def steps() -> list[str]:
+    """The steps whose results the printer reads: every step of the flow."""
+    from .flow import STEPS
+    return list(STEPS)
+
+
+def cells() -> list[str]:
+    """The cells whose results the printer reads: every cell of the spec's table."""
+    from .flow import cell_names
+    return cell_names()
 
 
 def rows(path: Path | None = None) -> list[dict]:
@@ -32,39 +53,54 @@ def rows(path: Path | None = None) -> list[dict]:
     return out
 
 
-def findings(build: Path | None = None) -> list[dict]:
-    """Unmet figures found in the newest results: (id, text)."""
+def findings(build: Path | None = None, cell_list: list[str] | None = None) -> list[dict]:
+    """Unmet figures found in the newest results (build/results/<cell>/<step>.json): (id, text).
+    Every step of every cell (of cell_list, default the spec's table) must have its result."""
     b = build or runinfo.BUILD
     res = b / "results"
+    if not res.is_dir():
+        raise UnmetError(f"no results in {res}: run the flow first (make)")
+    data = {}
+    for cell in cell_list or cells():
+        for s in steps():
+            f = res / cell / f"{s}.json"
+            if not f.is_file():
+                raise UnmetError(f"result of step {s} of cell {cell} missing: {f}")
+            try:
+                d = json.loads(f.read_text())
+            except json.JSONDecodeError as ex:
+                raise UnmetError(f"result of step {s} of cell {cell} unreadable ({ex}): {f}") from ex
+            if not isinstance(d, dict) or d.get("verdict") not in VERDICTS:
+                raise UnmetError(f"result of step {s} of cell {cell} has no verdict ({VERDICTS}): {f}")
+            data[(cell, s)] = d
     out = []
-    bal = res / "balance.json"
-    if bal.exists():
-        d = json.loads(bal.read_text())
+    for (cell, s), d in data.items():
+        if s != "balance":
+            continue
         for r in d.get("pairs", []):
             if not r.get("ok"):
                 a, c = r["pair"]
-                out.append({"id": f"balance-{a}-{c}",
-                            "text": f"C({a}) {r['c_ff'][0]:.4f} fF vs C({c}) {r['c_ff'][1]:.4f} fF: "
+                out.append({"id": f"balance-{cell}-{a}-{c}",
+                            "text": f"{cell}: C({a}) {r['c_ff'][0]:.4f} fF vs C({c}) {r['c_ff'][1]:.4f} fF: "
                                     f"mismatch {100 * r['mismatch']:.2f} % > {100 * d['limit']:.2f} %"})
-    for f in sorted(res.glob("*.json")) if res.exists() else []:
-        d = json.loads(f.read_text())
-        if d.get("verdict") in ("fail", "error"):
-            out.append({"id": f"step-{f.stem}", "text": f"step {f.stem}: {d['verdict']}"})
+    for (cell, s), d in data.items():
+        if d["verdict"] in ("fail", "error"):
+            out.append({"id": f"step-{cell}-{s}", "text": f"{cell}: step {s}: {d['verdict']}"})
     return out
 
 
-def print_list(build: Path | None = None, out=sys.stdout) -> int:
+def print_list(build: Path | None = None, out=sys.stdout, cell_list: list[str] | None = None) -> int:
     rs = rows()
+    fs = findings(build, cell_list)   # before printing anything: a partial run prints no list
     known = {r["id"] for r in rs}
     print("=" * 78, file=out)
     print(f"LIST OF UNMET FIGURES ({len(rs)} rows, docs/unmet.toml)", file=out)
     print("=" * 78, file=out)
     for r in rs:
         print(f"- [{r['id']}] {r['what']}\n    reason: {r['reason']}", file=out)
-    fs = findings(build)
     if fs:
         print("-" * 78, file=out)
-        print("unmet in the newest run (build/results):", file=out)
+        print("unmet in the newest run (build/results/<cell>/):", file=out)
         for f in fs:
             flag = "" if f["id"] in known else "   <-- NOT IN docs/unmet.toml"
             print(f"- [{f['id']}] {f['text']}{flag}", file=out)
@@ -74,5 +110,14 @@ def print_list(build: Path | None = None, out=sys.stdout) -> int:
     return len(rs)
 
 
+def main() -> int:
+    try:
+        print_list()
+    except UnmetError as ex:
+        print(f"unmet: cannot print the list: {ex}", file=sys.stderr)
+        return 1
+    return 0
+
+
 if __name__ == "__main__":
-    print_list()
+    sys.exit(main())

@@ -2,8 +2,9 @@
 
 run_lvs.py exits 0 when the netlists do not match, so the verdict is read from its log and
 from the .lvsdb: pass only when the log says the netlists match, the log has no
-"don't match" line, and the .lvsdb is complete (ends its Z( cross-reference section) with no
-M(E ...) error entry. Ports are matched by name by the kit deck, so a port order in the
+"don't match" line, the .lvsdb is complete (ends its Z( cross-reference section) with no
+M(E ...) error entry, and the script exited 0 (it exits 0 on a match and on a mismatch, so any
+other exit code means it did not finish its comparison: the gate fails whatever the log says). Ports are matched by name by the kit deck, so a port order in the
 .SUBCKT line that differs from the layout is caught by the positional array check
 (check_positional), which instantiates the cell by position in an abutted array.
 """
@@ -21,6 +22,49 @@ from .kit import SignoffError, kit_python, lvs_script, run
 
 MATCH = "Congratulations! Netlists match."
 NOMATCH = "Netlists don't match"
+
+
+def _device(d) -> str:
+    if d is None:
+        return "none"
+    return f"{d.expanded_name()} {d.device_class().name} W={d.parameter('W'):.3f} L={d.parameter('L'):.3f}"
+
+
+def cross_reference(db: Path) -> list[str]:
+    """The causes in an LVS database, read with KLayout's own reader
+    (klayout.db.LayoutVsSchematic): every net, device and pin of the cross-reference that is not
+    a plain match, named on both sides (schematic first); devices with their class, W and L (um).
+    """
+    import klayout.db as kdb
+
+    x = kdb.NetlistCrossReference
+    lvsdb = kdb.LayoutVsSchematic()
+    try:
+        lvsdb.read(str(db))
+    except RuntimeError as ex:
+        raise SignoffError(f"KLayout cannot read the LVS database {db}: {ex}") from ex
+    xref = lvsdb.xref()
+    if xref is None:
+        raise SignoffError(f"LVS database without a cross-reference: {db}")
+    out = []
+    for cp in xref.each_circuit_pair():
+        circ = (cp.second() or cp.first()).name
+        for n in xref.each_net_pair(cp):
+            if n.status() != x.Match:
+                a, b = n.first(), n.second()
+                out.append(f"{circ}: net not matched: schematic {b.expanded_name() if b else 'none'}, "
+                           f"layout {a.expanded_name() if a else 'none'}")
+        for d in xref.each_device_pair(cp):
+            if d.status() != x.Match:
+                what = ("device parameters differ" if d.status() == x.MatchWithWarning
+                        else "device not matched")
+                out.append(f"{circ}: {what}: schematic {_device(d.second())}, layout {_device(d.first())}")
+        for q in xref.each_pin_pair(cp):
+            if q.status() != x.Match:
+                a, b = q.first(), q.second()
+                out.append(f"{circ}: pin not matched: schematic {b.name() if b else 'none'}, "
+                           f"layout {a.name() if a else 'none'}")
+    return out
 
 
 def read_verdict(run_dir: Path, top: str) -> dict:
@@ -47,9 +91,10 @@ def read_verdict(run_dir: Path, top: str) -> dict:
     mismatched = NOMATCH in text
     if not matched and not mismatched:
         raise SignoffError(f"LVS log holds no verdict line: {log}")
-    ok = matched and not mismatched and not errors
+    xref = cross_reference(db)
+    ok = matched and not mismatched and not errors and not xref
     return {"verdict": "pass" if ok else "fail", "log_match": matched, "errors": errors[:20],
-            "n_errors": len(errors)}
+            "n_errors": len(errors), "cross_reference": xref[:40], "n_cross_reference": len(xref)}
 
 
 def check(gds: Path, netlist: Path, run_dir: Path, top: str) -> dict:
@@ -62,15 +107,24 @@ def check(gds: Path, netlist: Path, run_dir: Path, top: str) -> dict:
     cmd = [kit_python(), str(lvs_script()), f"--layout={gds}", f"--netlist={netlist}",
            "--run_mode=deep", f"--run_dir={run_dir}", f"--topcell={top}"]
     code, secs = run(cmd, log=run_dir / "run_lvs.out")
-    res = read_verdict(run_dir, top)
-    res.update({"gds": str(gds), "netlist": str(netlist), "exit_code": code, "seconds": round(secs, 1)})
+    res = judge_exit(read_verdict(run_dir, top), code)
+    res.update({"gds": str(gds), "netlist": str(netlist), "seconds": round(secs, 1)})
     return res
 
 
-def check_positional(tile_gds: Path, cell_cdl: Path, run_dir: Path) -> dict:
-    """LVS of an abutted array (spec signoff.abut_array) whose reference instantiates the cell by
-    position, in the spec's port order."""
-    p = spec.cell()
+def judge_exit(res: dict, exit_code: int) -> dict:
+    """The verdict read from the log and database, with run_lvs.py's exit code judged: the
+    script exits 0 after a comparison whatever its outcome, so a non-zero exit fails."""
+    res = dict(res, exit_code=exit_code, problems=list(res.get("problems", [])))
+    if exit_code != 0:
+        res["problems"].append(f"run_lvs.py exit code {exit_code} (0 expected after a comparison)")
+        res["verdict"] = "fail"
+    return res
+
+
+def check_positional(tile_gds: Path, cell_cdl: Path, run_dir: Path, p: dict) -> dict:
+    """LVS of an abutted array (spec signoff.abut_array) whose reference instantiates the cell
+    (table p) by position, in the table's port order."""
     rows, cols = spec.load()["signoff"]["abut_array"]
     cell = p["name"]
     top = f"{cell}_array_{rows}x{cols}"
@@ -85,20 +139,21 @@ def main(argv=None) -> int:
     ap.add_argument("--gds", type=Path, required=True)
     ap.add_argument("--cdl", type=Path, required=True)
     ap.add_argument("--run-dir", type=Path, required=True)
-    ap.add_argument("--top", default=None)
+    ap.add_argument("--cell", required=True, help="the cell of the spec's table")
     ap.add_argument("--positional", action="store_true", help="abutted array, reference by position")
     ap.add_argument("--step", default=None)
     a = ap.parse_args(argv)
-    top = a.top or spec.cell()["name"]
+    top = spec.cell(a.cell)["name"]
     try:
-        res = check_positional(a.gds, a.cdl, a.run_dir) if a.positional else check(a.gds, a.cdl, a.run_dir, top)
+        res = (check_positional(a.gds, a.cdl, a.run_dir, spec.cell(a.cell)) if a.positional
+               else check(a.gds, a.cdl, a.run_dir, top))
     except SignoffError as ex:
         print(f"LVS: cannot run: {ex}", file=sys.stderr)
         return 2
     if a.step:
-        runinfo.write_result(a.step, res)
+        runinfo.write_result(a.step, res, cell=top)
     print(f"LVS {Path(res['gds']).name}: {res['verdict']} ({res['n_errors']} errors, {res['seconds']} s)")
-    for e in res["errors"]:
+    for e in res["errors"] + res.get("problems", []):
         print("  " + e)
     return 0 if res["verdict"] == "pass" else 1
 

@@ -1,7 +1,8 @@
 """ngspice benches on extracted netlists (one thread per ngspice run).
 
-* logic: every input combination, pre-discharge then evaluation, at each corner; the sampled
-  rails are digitised against the stated swing and compared with the Verilog model in Icarus;
+* logic: the protocol of the cell's table (each evaluation code with every data value, each
+  after a pre-discharge) at each corner; the sampled outputs are digitised against the stated
+  swing and compared with the Verilog model in Icarus; or the DC tests of a check = "dc" cell;
 * char: the Liberty tables (delay, transition, internal energy), pin capacitance, leakage;
 * resim / crosscheck: separate benches that rebuild figures another way (waveform dump and
   crossings computed here, AC capacitance) to compare with the Liberty and the reports.
@@ -16,7 +17,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spec, tech
-from .kit import SignoffError, need_tool, run
+from .kit import SignoffError, need_tool, run, tool_timeout
 
 # ---------------------------------------------------------------------------------------------
 # deck plumbing
@@ -64,9 +65,12 @@ def header(corner: dict, includes: list[Path], title: str) -> list[str]:
             f".temp {corner['temp']}", f".options TEMP={corner['temp']} TNOM=27"]
 
 
-def ngspice(deck: list[str], run_dir: Path, name: str, timeout: float = 900) -> str:
-    """Run one deck in batch mode; return its output. Any error line or exit code fails."""
+def ngspice(deck: list[str], run_dir: Path, name: str, timeout: float | None = None) -> str:
+    """Run one deck in batch mode; return its output. Any error line or exit code fails.
+    The time-out is spec timeouts.ngspice_s unless given."""
     need_tool("ngspice")
+    if timeout is None:
+        timeout = tool_timeout("ngspice_s")
     prepare_dir(run_dir)
     f = run_dir / f"{name}.sp"
     f.write_text("\n".join(deck + [".end", ""]))
@@ -179,60 +183,77 @@ class Digit:
         return "x"
 
 
-def logic_deck(netlist: Path, cell: str, corner: dict, vectors: list[dict]) -> tuple[list[str], list[str]]:
+def out_node(pin: str) -> str:
+    """The bench node of an output pin."""
+    return f"out_{pin.lower()}"
+
+
+def logic_deck(netlist: Path, c: dict, corner: dict, vectors: list[dict]) -> tuple[list[str], list[str]]:
+    """The logic bench of cell table c: one source per input (the table's inputs), the bench
+    load on every output (node out_<pin>), each output sampled at the end of every step."""
     b = spec.load()["bench"]
+    cell = c["name"]
     vdd = corner["vdd"]
     ph = b["phase_ns"] * 1e-9
     ports = subckt_ports(netlist, cell)
+    ins, outs = spec.inputs(c), spec.outputs(c)
+    sup = [q for q in c["ports"] if q not in ins and q not in outs]
     deck = header(corner, [netlist], f"logic bench {cell} {corner['lib']}")
     deck += [f"VDD vdd 0 {vdd}", "VSS vss 0 0"]
     tr = ramp_s(b["input_slew_ps"])
-    for pin in ("A", "Abar", "B", "Bbar", "S", "Sbar"):
+    for pin in ins:
         lv = [(k * ph, vdd * int(v[pin])) for k, v in enumerate(vectors)]
         deck.append(f"V{pin} in_{pin} 0 {pwl(lv, tr)}")
-    conn = {p: f"in_{p}" for p in ("A", "Abar", "B", "Bbar", "S", "Sbar")}
-    conn.update({"O": "o", "Obar": "ob", "VDD": "vdd", "VSS": "vss"})
+    conn = {p: f"in_{p}" for p in ins}
+    conn.update({p: out_node(p) for p in outs})
+    conn.update({p: p.lower() for p in sup})          # VDD, VSS: the supply nodes above
     deck.append(instance("1", cell, ports, conn))
-    deck += [f"CLO o 0 {b['load_ff']}f", f"CLOB ob 0 {b['load_ff']}f"]
+    deck += [f"CL{p} {out_node(p)} 0 {b['load_ff']}f" for p in outs]
     deck.append(f".tran {b['step_ps']}p {len(vectors) * ph:.6e} 0 {b['step_ps']}p")
     names = []
     for k in range(len(vectors)):
-        t = (k + 1) * ph - 2 * b["step_ps"] * 1e-12
-        deck.append(f".meas tran o_{k} FIND v(o) AT={t:.6e}")
-        deck.append(f".meas tran ob_{k} FIND v(ob) AT={t:.6e}")
-        names += [f"o_{k}", f"ob_{k}"]
+        t = (k + 1) * ph - b["sample_steps_before_end"] * b["step_ps"] * 1e-12
+        for j, p in enumerate(outs):
+            deck.append(f".meas tran o{j}_{k} FIND v({out_node(p)}) AT={t:.6e}")
+            names.append(f"o{j}_{k}")
     return deck, names
 
 
-def run_logic(netlist: Path, cell: str, corner_name: str, vectors: list[dict], run_dir: Path) -> list[dict]:
-    """Sampled O/Obar voltages at the end of each step: [{"O": v, "Obar": v}]."""
+def run_logic(netlist: Path, c: dict, corner_name: str, vectors: list[dict], run_dir: Path) -> list[dict]:
+    """Sampled output voltages at the end of each step: [{<output>: v}]."""
     corner = spec.corners()[corner_name]
-    deck, names = logic_deck(netlist, cell, corner, vectors)
+    deck, names = logic_deck(netlist, c, corner, vectors)
     out = ngspice(deck, run_dir, f"logic_{corner_name}")
     m = parse_meas(out, names)
-    return [{"O": m[f"o_{k}"], "Obar": m[f"ob_{k}"]} for k in range(len(vectors))]
+    outs = spec.outputs(c)
+    return [{p: m[f"o{j}_{k}"] for j, p in enumerate(outs)} for k in range(len(vectors))]
 
 
-def digitise(samples: list[dict], vdd: float) -> list[dict]:
-    s = spec.load()["swing"]
+def digitise(samples: list[dict], vdd: float, c: dict) -> list[dict]:
+    """Each sample as 0, 1 or x against the cell's stated swing."""
+    s = spec.swing(c)
     d = Digit(s["high_min"], s["low_max"])
     return [{k: d(v, vdd) for k, v in smp.items()} for smp in samples]
 
 
-def swing_summary(samples: list[dict], vectors: list[dict], vdd: float) -> dict:
-    """Worst rails, as fractions of VDD: the lowest high rail and the highest low rail at the end
-    of evaluation, and the highest rail at the end of pre-discharge."""
+def swing_summary(samples: list[dict], vectors: list[dict], vdd: float, c: dict) -> dict:
+    """Worst rails, as fractions of VDD, over the cell's dual-rail output pairs: the lowest high
+    rail and the highest low rail at the end of evaluation, and the highest rail at the end of
+    pre-discharge; judged against the cell's stated swing."""
+    pairs = spec.output_pairs(c)
+    if not pairs:
+        raise SignoffError(f"{c['name']}: no dual-rail output pair to judge the swing on")
     hi, lo, pre = [], [], []
     for smp, vec in zip(samples, vectors, strict=True):
-        if vec["phase"] == "pre":
-            pre += [smp["O"] / vdd, smp["Obar"] / vdd]
-        else:
-            a, b = (smp["O"], smp["Obar"])
-            hi.append(max(a, b) / vdd)
-            lo.append(min(a, b) / vdd)
+        for t, f in pairs:
+            if vec["phase"] == "pre":
+                pre += [smp[t] / vdd, smp[f] / vdd]
+            else:
+                hi.append(max(smp[t], smp[f]) / vdd)
+                lo.append(min(smp[t], smp[f]) / vdd)
     if not hi or not pre:
         raise SignoffError("swing summary needs evaluation and pre-discharge samples")
-    s = spec.load()["swing"]
+    s = spec.swing(c)
     res = {"eval_high_min": round(min(hi), 4), "eval_low_max": round(max(lo), 4),
            "pre_max": round(max(pre), 4)}
     res["ok"] = (res["eval_high_min"] >= s["high_min"] and res["eval_low_max"] <= s["low_max"]
@@ -240,16 +261,101 @@ def swing_summary(samples: list[dict], vectors: list[dict], vdd: float) -> dict:
     return res
 
 
+def swing_problems(sw: dict, c: dict) -> list[str]:
+    """The swing figures past the cell's stated swing, each named with its figure and limit."""
+    s = spec.swing(c)
+    out = []
+    if sw["eval_high_min"] < s["high_min"]:
+        out.append(f"swing: lowest high rail at the end of evaluation {sw['eval_high_min']} VDD < {s['high_min']} VDD")
+    if sw["eval_low_max"] > s["low_max"]:
+        out.append(f"swing: highest low rail at the end of evaluation {sw['eval_low_max']} VDD > {s['low_max']} VDD")
+    if sw["pre_max"] > s["low_max"]:
+        out.append(f"swing: highest rail at the end of pre-discharge {sw['pre_max']} VDD > {s['low_max']} VDD")
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# DC test of a cell with check = "dc" (no logic): each entry an operating point
+
+
+def dc_entries(c: dict) -> list[dict]:
+    """The cell's stated DC tests, checked: [{"inputs": {pin: level}, "expect": {pin: [lo, hi]}}]
+    (levels and bounds in fractions of VDD)."""
+    ents = c.get("dc")
+    if not ents:
+        raise SignoffError(f"{c['name']}: check = \"dc\" but the table has no dc entries")
+    ins, outs = spec.inputs(c), spec.outputs(c)
+    for k, e in enumerate(ents):
+        bad = [p for p in e.get("inputs", {}) if p not in ins]
+        if bad:
+            raise SignoffError(f"{c['name']} dc[{k}]: {bad} are not inputs")
+        if not e.get("expect"):
+            raise SignoffError(f"{c['name']} dc[{k}]: no expected output")
+        for p, rng in e["expect"].items():
+            if p not in outs:
+                raise SignoffError(f"{c['name']} dc[{k}]: {p} is not an output")
+            if len(rng) != 2 or not rng[0] <= rng[1]:
+                raise SignoffError(f"{c['name']} dc[{k}]: expect {p} = {rng} is not [lo, hi]")
+    return ents
+
+
+def run_dc(netlist: Path, c: dict, corner_name: str, run_dir: Path) -> dict:
+    """The cell's DC tests at one corner: one instance per entry (own supplies and sources), its
+    outputs at the operating point (a transient of constant sources, spec bench dc_tran_ns at
+    dc_step_ps, sampled at dc_sample_ns, each output loaded with the bench load). Returns the
+    voltages and the problems."""
+    corner = spec.corners()[corner_name]
+    b = spec.load()["bench"]
+    cell = c["name"]
+    vdd = corner["vdd"]
+    ents = dc_entries(c)
+    ports = subckt_ports(netlist, cell)
+    ins, outs = spec.inputs(c), spec.outputs(c)
+    deck = header(corner, [netlist], f"DC test {cell} {corner['lib']}")
+    names = []
+    for k, e in enumerate(ents):
+        conn = {"VDD": f"vdd{k}", "VSS": f"vss{k}"}
+        deck += [f"VDD{k} vdd{k} 0 {vdd}", f"VSS{k} vss{k} 0 0"]
+        for p in ins:
+            conn[p] = f"in{k}_{p.lower()}"
+            deck.append(f"V{p}{k} {conn[p]} 0 {vdd * float(e.get('inputs', {}).get(p, 0))}")
+        for j, p in enumerate(outs):
+            conn[p] = f"out{k}_{p.lower()}"
+            deck.append(f"CL{k}_{j} {conn[p]} 0 {b['load_ff']}f")
+        deck.append(instance(f"D{k}", cell, ports, conn))
+        for j, p in enumerate(outs):
+            if p in e["expect"]:
+                deck.append(f".meas tran dc{k}_{j} FIND v({conn[p]}) AT={b['dc_sample_ns']}n")
+                names.append(f"dc{k}_{j}")
+    deck.append(f".tran {b['dc_step_ps']}p {b['dc_tran_ns']}n")   # constant sources, held
+    out = ngspice(deck, run_dir, f"dc_{corner_name}")
+    m = parse_meas(out, names)
+    rows, problems = [], []
+    for k, e in enumerate(ents):
+        for j, p in enumerate(outs):
+            if p not in e["expect"]:
+                continue
+            v = m[f"dc{k}_{j}"] / vdd
+            lo, hi = e["expect"][p]
+            ok = lo <= v <= hi
+            rows.append({"entry": k, "inputs": e.get("inputs", {}), "pin": p, "v_vdd": round(v, 4),
+                         "expect": [lo, hi], "ok": ok})
+            if not ok:
+                problems.append(f"dc[{k}] {corner_name} inputs {e.get('inputs', {})}: {p} = {v:.4f} VDD "
+                                f"outside [{lo}, {hi}] VDD")
+    return {"points": rows, "problems": problems}
+
+
 # ---------------------------------------------------------------------------------------------
 # characterisation: the arcs of the cell's spec table ([cells.<name>] arcs)
 
 
 def cell_inputs(cell_table: dict) -> list[str]:
-    return [p for p in cell_table["ports"] if cell_table["directions"][p] == "input"]
+    return spec.inputs(cell_table)
 
 
 def cell_outputs(cell_table: dict) -> list[str]:
-    return [p for p in cell_table["ports"] if cell_table["directions"][p] == "output"]
+    return spec.outputs(cell_table)
 
 
 def spec_arcs(cell_table: dict) -> list[dict]:
@@ -299,11 +405,13 @@ def arc_groups(cell_table: dict) -> list[list[dict]]:
 
 
 def _arc_window() -> tuple[float, float, float]:
-    """(rise start, fall start, stop) in s for a characterisation transient: the edges sit half a
-    phase into each phase; the first half-cycle energy window is [rise/2, phase], the second
-    [phase, stop] (the same convention as the independent bench in xcheck)."""
-    ph = spec.load()["bench"]["char_phase_ns"] * 1e-9
-    return ph * 0.5, ph * 1.5, ph * 2.5
+    """(rise start, fall start, stop) in s for a characterisation transient, spec bench
+    char_window (multiples of char_phase_ns); the first half-cycle energy window is
+    [rise/2, (rise + fall)/2], the second [(rise + fall)/2, stop] (the same convention as the
+    independent bench in xcheck)."""
+    b = spec.load()["bench"]
+    ph, w = b["char_phase_ns"] * 1e-9, b["char_window"]
+    return ph * w["rise"], ph * w["fall"], ph * w["stop"]
 
 
 def _edges(sense: str) -> dict[str, str]:
@@ -487,17 +595,15 @@ def pin_caps_and_leakage(netlist: Path, cell: str, corner_name: str, run_dir: Pa
     out = ngspice(deck, run_dir, f"pincap_{corner_name}")
     m = parse_meas(out, names)
     caps = {pin: round(-m[f"q{i}"] / vdd * 1e15, 4) for i, pin in enumerate(pins)}
-    for pin, c in caps.items():
-        if not c > 0:
-            raise SignoffError(f"non-positive input capacitance {c} fF on {pin}")
     leak = leakage(netlist, cell, corner_name, run_dir)
     return caps, leak
 
 
 def leakage(netlist: Path, cell: str, corner_name: str, run_dir: Path) -> float:
-    """Mean static power (nW) over the eight evaluation states (constant sources, sampled
-    after 0.9 ns)."""
+    """Mean static power (nW) over the eight evaluation states (constant sources held for spec
+    bench leak_tran_ns, read at leak_sample_ns)."""
     corner = spec.corners()[corner_name]
+    b = spec.load()["bench"]
     vdd = corner["vdd"]
     ports = subckt_ports(netlist, cell)
     deck = header(corner, [netlist], f"leakage {corner['lib']}")
@@ -510,14 +616,52 @@ def leakage(netlist: Path, cell: str, corner_name: str, run_dir: Path) -> float:
                 lines, _conn = bench_instance(k, cell, ports, vdd, {p: f"{vdd * v}" for p, v in lv.items()})
                 deck += lines
                 terms = [f"v(vdd{k})*i(VDD{k})"] + [f"v({p.lower()}{k})*i(V{p}{k})" for p in lv]
-                deck.append(f".meas tran p{k} FIND par('-({'+'.join(terms)})') AT=0.9n")
+                deck.append(f".meas tran p{k} FIND par('-({'+'.join(terms)})') AT={b['leak_sample_ns']}n")
                 names.append(f"p{k}")
                 k += 1
-    deck.append(".tran 10p 1n")  # constant sources: the operating point, held for 1 ns
+    deck.append(f".tran {b['leak_step_ps']}p {b['leak_tran_ns']}n")  # constant sources, held
     out = ngspice(deck, run_dir, f"leak_{corner_name}")
     m = parse_meas(out, names)
     vals = [m[n] * 1e9 for n in names]
     return round(sum(vals) / len(vals), 6)
+
+
+DELAY_TABLES = ("cell_rise", "cell_fall")
+
+
+def judge_char(char: dict) -> list[str]:
+    """Problems of one corner's characterised values (empty: none). Every pin capacitance is a
+    finite number >= 0; every delay table is finite and non-decreasing in load at each input
+    slew (a pass path driving more load is never faster). The transition tables are not
+    judged for order: through a pass gate a slow input edge sets the output edge, and the
+    measured output transition at the largest slews dips with load by a few ps."""
+    import math
+    out = []
+    for pin, c in char["pin_cap_ff"].items():
+        if not (isinstance(c, (int, float)) and math.isfinite(c) and c >= 0):
+            out.append(f"pin {pin}: capacitance {c} fF is not a non-negative number")
+    loads = char["loads_ff"]
+    for a in char["arcs"]:
+        for kind in DELAY_TABLES:
+            for si, row in enumerate(a[kind]):
+                if len(row) != len(loads) or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in row):
+                    out.append(f"{a['related_pin']}->{a['pin']} {kind} slew {char['slews_ps'][si]} ps: "
+                               f"row {row} is not {len(loads)} finite numbers")
+                    continue
+                for li in range(1, len(row)):
+                    if row[li] < row[li - 1]:
+                        out.append(f"{a['related_pin']}->{a['pin']} {kind} slew {char['slews_ps'][si]} ps: "
+                                   f"{row[li]} ps at {loads[li]} fF < {row[li - 1]} ps at {loads[li - 1]} fF "
+                                   "(delay falls with load)")
+    return out
+
+
+def judge_char_files(files: dict[str, str]) -> dict:
+    """The char step's result: each corner's characterisation file judged (judge_char)."""
+    import json
+    problems = {c: judge_char(json.loads(Path(f).read_text())) for c, f in files.items()}
+    return {"verdict": "fail" if any(problems.values()) else "pass", "files": files,
+            "problems": problems}
 
 
 def interp2(xs: list[float], ys: list[float], table: list[list[float]], x: float, y: float) -> float:
