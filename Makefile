@@ -1,4 +1,6 @@
-# Omtile: `make` rebuilds the PLB and runs its whole sign-off; `make test` runs all tests.
+# Omtile: `make` rebuilds every cell of the spec's cell table and runs its whole sign-off, then
+# writes the datasheet; `make CELL=<name>` (and `make <step> CELL=<name>`) runs one cell;
+# `make test` runs all tests.
 SHELL := /bin/bash
 # Python 3.12 is pyenv's 3.12.1 here (a bare python3.12 shim fails without PYENV_VERSION)
 PY312 ?= $(shell PYENV_VERSION=3.12.1 pyenv which python3.12 2>/dev/null)
@@ -7,12 +9,16 @@ PY    := $(VENV)/bin/python
 B     := build
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/src
-CELL  := omtile_plb
+CELL  ?=
+ONE   := $(if $(CELL),--cell $(CELL))
 
-.PHONY: all venv gds drc lvs pex sim char views xcheck xor balance compare sta chain datasheet update-views unmet test clean
+.PHONY: all list venv gds drc lvs pinaccess pex sim char views sta xcheck xor balance compare chain datasheet update-views regen-views unmet test clean
 
 all: venv
-	$(PY) -m omtile.flow all
+	$(PY) -m omtile.flow all $(ONE)
+
+list: venv
+	$(PY) -m omtile.flow list
 
 venv: $(VENV)/.done
 $(VENV)/.done: Makefile
@@ -20,11 +26,25 @@ $(VENV)/.done: Makefile
 	rm -rf $(VENV)
 	$(PY312) -m venv $(VENV)
 	$(VENV)/bin/pip install -q uv
-	$(VENV)/bin/uv pip install -q --python $(PY) 'klayout-pex==0.6.12' 'pytest>=8'
+	$(VENV)/bin/uv pip install -q --python $(PY) 'klayout-pex==0.6.12' 'liberty-parser==0.0.29' 'pytest>=8'
 	touch $@
 
-gds drc lvs pex sim char views sta xcheck xor balance compare chain datasheet update-views: venv
-	$(PY) -m omtile.flow $@
+gds drc lvs pinaccess pex sim char views sta xcheck xor balance compare chain update-views: venv
+	$(PY) -m omtile.flow $@ $(ONE)
+
+datasheet: venv
+	$(PY) -m omtile.flow datasheet
+
+# Regenerate the committed views from the current generator in one command: layout, extraction,
+# characterisation into $(B)/regen, copy LEF/Liberty/specify into cells/, then remake the two
+# planted view faults in tests/faults/<cell>/ so that they apply with patch -F0 (commit the
+# result). CELL=<name> for one cell; the view faults are remade for CELL or the table's first cell.
+regen-views: venv
+	rm -rf $(B)/regen
+	$(PY) -m omtile.flow gds lvs pex char $(ONE) --build $(B)/regen
+	$(PY) -m omtile.flow update-views $(ONE) --build $(B)/regen
+	$(PY) tools/remake_view_faults.py $(CELL)
+	for p in tests/faults/*/lef_pin_moved.patch tests/faults/*/liberty_delay_halved.patch; do patch -p1 -F0 --dry-run --batch --forward -i $$p >/dev/null || exit 1; done
 
 unmet: venv
 	$(PY) -m omtile.unmet

@@ -28,9 +28,10 @@ from omtile.cells import plb
 from omtile.signoff import chain, pex
 from omtile.signoff.kit import SignoffError
 
-P = spec.load()["chain"]
-CT = spec.cell(P["cell"])
+# the first cell of the table with a chain path (the PLB today)
+CT = next(c for c in spec.cells().values() if c.get("chain"))
 CELL = CT["name"]
+P = chain.params(CT)
 CDIR = ROOT / "cells" / CELL
 CORNERS = P["corners"]
 PIN, OUT = P["path"]["pin"], P["path"]["out"]
@@ -53,7 +54,7 @@ def netlist(tmp_path_factory) -> Path:
 @pytest.fixture(scope="module")
 def one(netlist, tmp_path_factory) -> dict:
     """ngspice: one cell from an ideal source, every corner of the chain table."""
-    return chain.spice_delays(netlist, CELL, CORNERS, [1], ("ideal",), tmp_path_factory.mktemp("one"))
+    return chain.spice_delays(netlist, CT, CORNERS, [1], ("ideal",), tmp_path_factory.mktemp("one"))
 
 
 def edit_table(text: str, pin: str, out: str, kind: str, fn) -> str:
@@ -80,7 +81,7 @@ def swapped(text: str) -> str:
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_one_cell_agrees_with_the_liberty_table(one, corner):
-    r = chain.liberty_check(one[corner][chain.tag("ideal", 1)], lib_of(corner))
+    r = chain.liberty_check(one[corner][chain.tag("ideal", 1)], lib_of(corner), CT)
     assert r["verdict"] == "pass", r
 
 
@@ -88,7 +89,7 @@ def test_one_cell_agrees_with_the_liberty_table(one, corner):
 def test_swapped_rise_fall_fails(one, corner, tmp_path):
     f = tmp_path / lib_of(corner).name
     f.write_text(swapped(lib_of(corner).read_text()))
-    r = chain.liberty_check(one[corner][chain.tag("ideal", 1)], f)
+    r = chain.liberty_check(one[corner][chain.tag("ideal", 1)], f, CT)
     assert r["verdict"] == "fail" and not r["rise"]["ok"] and not r["fall"]["ok"], r
 
 
@@ -97,7 +98,7 @@ def test_swapped_rise_fall_fails(one, corner, tmp_path):
 def test_halved_delay_fails(one, corner, kind, edge, tmp_path):
     f = tmp_path / lib_of(corner).name
     f.write_text(edit_table(lib_of(corner).read_text(), PIN, OUT, kind, lambda v: v / 2))
-    r = chain.liberty_check(one[corner][chain.tag("ideal", 1)], f)
+    r = chain.liberty_check(one[corner][chain.tag("ideal", 1)], f, CT)
     other = "fall" if edge == "rise" else "rise"
     assert r["verdict"] == "fail" and not r[edge]["ok"] and r[other]["ok"], r
 
@@ -106,7 +107,7 @@ def test_ngspice_without_the_cell_cannot_run(tmp_path):
     bad = tmp_path / "empty.spice"
     bad.write_text("* no subcircuit here\n")
     with pytest.raises(SignoffError, match="not found"):
-        chain.spice_delays(bad, CELL, CORNERS[:1], [1], ("ideal",), tmp_path / "run")
+        chain.spice_delays(bad, CT, CORNERS[:1], [1], ("ideal",), tmp_path / "run")
 
 
 def test_driver_spice_is_the_kits():
@@ -121,7 +122,7 @@ def test_driver_spice_is_the_kits():
 @pytest.mark.parametrize("corner", CORNERS)
 def test_sta_one_cell_is_the_table_value(corner, tmp_path):
     st = chain.sta_delays(CT, CDIR, [corner], [1], ("ideal",), tmp_path)[corner][chain.tag("ideal", 1)]
-    tab = chain.liberty_delay_ps(lib_of(corner), PIN, OUT, P["input_slew_ps"], P["load_ff"])
+    tab = chain.liberty_delay_ps(lib_of(corner), PIN, OUT, chain._path_when(CT, PIN, OUT), P["input_slew_ps"], P["load_ff"])
     for e in ("rise", "fall"):
         assert st[e] == pytest.approx(tab[e], abs=0.01), (e, st, tab)
 
@@ -158,17 +159,18 @@ def _sta_text(rise_end: str = "^", fall_end: str = "v", arr: str = "50.0000") ->
 
 
 def test_parse_sta_reads_and_refuses():
-    assert chain.parse_sta(_sta_text(), "x") == {"rise": 50.0, "fall": 50.0}
+    drv = P["driver"]["out"]
+    assert chain.parse_sta(_sta_text(), "x", drv) == {"rise": 50.0, "fall": 50.0}
     with pytest.raises(SignoffError, match="arrives"):
-        chain.parse_sta(_sta_text(rise_end="v"), "x")
+        chain.parse_sta(_sta_text(rise_end="v"), "x", drv)
     with pytest.raises(SignoffError, match="unreadable"):
-        chain.parse_sta(_sta_text().replace("data arrival time", "arrival"), "x")
+        chain.parse_sta(_sta_text().replace("data arrival time", "arrival"), "x", drv)
     with pytest.raises(SignoffError):
-        chain.parse_sta(_sta_text().replace(chain.DONE, ""), "x")
+        chain.parse_sta(_sta_text().replace(chain.DONE, ""), "x", drv)
     with pytest.raises(SignoffError, match="Warning"):
-        chain.parse_sta("Warning 1: x.lib line 4, something.\n" + _sta_text(), "x")
+        chain.parse_sta("Warning 1: x.lib line 4, something.\n" + _sta_text(), "x", drv)
     with pytest.raises(SignoffError, match="no fall"):
-        chain.parse_sta(_sta_text().split("omtile-chain fall")[0] + chain.DONE + "\n", "x")
+        chain.parse_sta(_sta_text().split("omtile-chain fall")[0] + chain.DONE + "\n", "x", drv)
 
 
 # ------------------------------------------------------------------------------ the judgement
@@ -187,7 +189,7 @@ def test_limit_each_side_and_edge(edge, side):
     for sta_v, within in ((past, False), (inside, True)):
         st = _d(sp, sp)
         st[edge] = sta_v
-        rows = chain.compare({c: {"ideal1": _d(sp, sp)}}, {c: {"ideal1": st}}, LIMIT)
+        rows = chain.compare({c: {"ideal1": _d(sp, sp)}}, {c: {"ideal1": st}}, LIMIT, CELL)
         assert rows[0]["within"] is within, (edge, side, sta_v)
 
 
@@ -197,10 +199,10 @@ def test_one_row_past_is_the_only_miss():
     st = {c: {t: dict(v) for t, v in sp[c].items()}}
     n_bad = P["lengths"][-1]
     st[c][chain.tag("ideal", n_bad)]["fall"] = 90.0 * (1 - 2 * LIMIT)
-    rows = chain.compare(sp, st, LIMIT)
-    assert [r["id"] for r in rows if not r["within"]] == [chain.row_id("ideal", n_bad, c)]
-    toml = chain.unmet_rows_toml(rows, LIMIT)
-    assert toml.count("[[row]]") == 1 and chain.row_id("ideal", n_bad, c) in toml
+    rows = chain.compare(sp, st, LIMIT, CELL)
+    assert [r["id"] for r in rows if not r["within"]] == [chain.row_id(CELL, "ideal", n_bad, c)]
+    toml = chain.unmet_rows_toml(rows, LIMIT, CELL, P["driver"]["cell"])
+    assert toml.count("[[row]]") == 1 and chain.row_id(CELL, "ideal", n_bad, c) in toml
     assert "90.0" in toml and f"{90.0 * (1 - 2 * LIMIT):.1f}" in toml
 
 
@@ -208,3 +210,18 @@ def test_relative_difference_keeps_its_sign_and_reference():
     assert chain.rel(110.0, 100.0) == pytest.approx(0.10)
     assert chain.rel(90.0, 100.0) == pytest.approx(-0.10)
     assert chain.rel(100.0, 110.0) == pytest.approx(-10 / 110)
+
+
+def test_chain_path_from_the_cell_table():
+    """The path and held levels come from the cell's table; a table without a chain has none; a
+    path pin that is not an input (or an output that is not an output) cannot run."""
+    assert P["path"] == {k: CT["chain"][k] for k in ("pin", "out", "pin_bar", "out_bar")}
+    assert P["hold"] == CT["chain"]["hold"] and P["cell"] == CELL
+    with pytest.raises(SignoffError, match="no chain"):
+        chain.params({k: v for k, v in CT.items() if k != "chain"})
+    bad = {**CT, "chain": {**CT["chain"], "pin": CT["chain"]["out"]}}
+    with pytest.raises(SignoffError, match="not an input"):
+        chain.params(bad)
+    bad = {**CT, "chain": {**CT["chain"], "out": CT["chain"]["pin"]}}
+    with pytest.raises(SignoffError, match="not an output"):
+        chain.params(bad)

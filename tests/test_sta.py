@@ -15,7 +15,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
-from omtile import spec, unmet
+from omtile import spec
 from omtile.signoff import sta
 from omtile.signoff.kit import SignoffError
 
@@ -42,7 +42,7 @@ def present(committed) -> dict:
     for r in committed["libraries"].values():
         found |= {(a["from"], a["to"]) for a in r["found_arcs"]}
     t = dict(CT)
-    t["arcs"] = [a for a in CT["arcs"] if tuple(a) in found]
+    t["arcs"] = [a for a in CT["arcs"] if (a["related"], a["out"]) in found]
     assert t["arcs"], "no arc of the cell table is found in the committed Liberty"
     return t
 
@@ -56,21 +56,15 @@ def copy_cell(tmp: Path) -> Path:
 
 
 def test_committed_liberties_read_silently_and_have_every_arc(committed):
-    """A pass on the committed Liberty; until the select arcs are in the Liberty, the only
-    problems allowed are arcs of the cell table that OpenSTA does not find, each named in the
-    listed miss step-sta of docs/unmet.toml."""
+    """A pass on the committed Liberty: read without a warning, a path on every arc of the cell
+    table (data and select arcs), both edges, in every corner's file."""
     assert set(committed["libraries"]) == {lib_name(c) for c in CORNERS}
+    want = {(a, o, e) for a, o in sta.expected_arcs(CT) for e in ("rise", "fall")}
+    assert any(a in ("S", "Sbar") for a, _o, _e in want)       # the select arcs are checked
     for r in committed["libraries"].values():
         assert not [p for p in r["problems"] if "OpenSTA:" in p], r["problems"]
-        assert r["found_arcs"], r
-    if committed["verdict"] == "pass":
-        assert not committed["problems"]
-        return
-    assert all("No paths found" in p for p in committed["problems"]), committed["problems"]
-    rows = {r["id"]: r for r in unmet.rows()}
-    assert "step-sta" in rows
-    for m in committed["missing_arcs"]:
-        assert f"{m['from']} -> {m['to']}" in rows["step-sta"]["reason"], m
+        assert {(a["from"], a["to"], a["edge"]) for a in r["found_arcs"]} == want, r
+    assert committed["verdict"] == "pass" and not committed["problems"] and not committed["missing_arcs"]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -108,8 +102,9 @@ def test_planted_warning_fails(tmp_path, present, corner):
 def test_arc_moved_to_another_input_fails(tmp_path, present):
     """The first arc of the table re-pointed at another input of the same output: OpenSTA
     finds no path from the arc's input."""
-    a, o = present["arcs"][0]
-    other = next(x for x, y in present["arcs"] if y == o and x != a)
+    pairs = sta.expected_arcs(present)
+    a, o = pairs[0]
+    other = next(x for x, y in pairs if y == o and x != a)
     d = copy_cell(tmp_path)
     f = d / lib_name(CORNERS[0])
     text = f.read_text()
@@ -149,7 +144,13 @@ def test_cell_table_without_arcs_cannot_run():
     with pytest.raises(SignoffError, match="arcs"):
         sta.expected_arcs(t)
     with pytest.raises(SignoffError, match="not input -> output"):
-        sta.expected_arcs({**CT, "arcs": [list(reversed(CT["arcs"][0]))]})
+        sta.expected_arcs({**CT, "arcs": [{**CT["arcs"][0], "related": CT["arcs"][0]["out"],
+                                           "out": CT["arcs"][0]["related"]}]})
+    with pytest.raises(SignoffError, match="not a table"):
+        sta.expected_arcs({**CT, "arcs": [["A", "O"]]})                 # the provisional pair list
+    # several arcs of one pair (select arcs with different when) are one pair to check
+    pairs = sta.expected_arcs(CT)
+    assert len(pairs) == len(set(pairs)) == len({(a["related"], a["out"]) for a in CT["arcs"]})
 
 
 def _report(a: str, o: str) -> str:
@@ -158,7 +159,7 @@ def _report(a: str, o: str) -> str:
 
 
 def test_judge_needs_the_marker_and_readable_reports():
-    arcs = [tuple(CT["arcs"][0])]
+    arcs = sta.expected_arcs(CT)[:1]
     a, o = arcs[0]
     good = "".join(f"{sta.ARC_MARK} {a} {o} {e}\n{_report(a, o)}" for e in ("rise", "fall"))
     assert sta.judge(0, good + sta.DONE + "\n", arcs, "x")["problems"] == []

@@ -1,9 +1,12 @@
-"""The chain report (a report: it fails CI only when it cannot run).
+"""The chain report of one cell (a report: its figures never fail CI; the step fails only when it
+cannot run: a tool, file or figure missing, an OpenSTA warning, a crash).
 
-Chains of 1, 2, 4 and 8 cells in series on one path (the spec's [chain] table: pin -> out of one
-cell drives pin of the next, pin_bar -> out_bar likewise; the other inputs held), with the kit's
-driver cell (sg13g2_buf_1) in front of the first pin and another in front of the first pin_bar,
-or from an ideal source; a load on the end of each rail; at each corner of the table.
+Chains of 1, 2, 4 and 8 cells in series on one path (the cell table's `chain`: pin -> out of one
+cell drives pin of the next, pin_bar -> out_bar likewise; the other inputs held; the spec's
+[chain] table: lengths, corners, load, slew, times, driver), with the kit's driver cell
+(sg13g2_buf_1) in front of the first pin and another in front of the first pin_bar, or from an
+ideal source; a load on the end of each rail; at each corner of the table. A cell whose table
+has no `chain` has no chain report (the flow writes n/a).
 
 * ngspice on the extracted cell netlist (the pex step) and the kit's SPICE of the driver where it
   lies in the kit: delay from the source (the driver's input) at 50 % to the chain end at 50 %,
@@ -12,6 +15,9 @@ or from an ideal source; a load on the end of each rail; at each corner of the t
   driver): a structural Verilog of the same chain, set_input_transition = the source's 20-80 %
   slew, set_load = the end load, the selects and held data inputs by set_case_analysis; the
   arrival at the chain end.
+
+The Liberty's own table for the one-cell check is read with the views module's reader
+(liberty-parser, views.arc_delays_ps), the same one that writes the specify block.
 
 Where STA and ngspice differ by more than the spec's chain_sta_rel (of the ngspice figure, either
 edge), the chain is a row of the list of unmet figures (docs/unmet.toml) with both numbers.
@@ -27,14 +33,30 @@ from pathlib import Path
 from .. import runinfo, spec, tech
 from . import sim, views
 from .kit import SignoffError
-from .sta import run_sta, judge as sta_judge
+from .sta import judge as sta_judge, run_sta
 
 SOURCES = ("buf", "ideal")       # driver cell in front of the chain, or the ideal source
 DONE = "omtile-chain-done"
 
 
-def params() -> dict:
-    return spec.load()["chain"]
+def params(cell_table: dict) -> dict:
+    """The spec's [chain] table with the cell's own path: {..., "cell", "path", "hold"}."""
+    own = cell_table.get("chain")
+    if not own:
+        raise SignoffError(f"cell table of {cell_table.get('name')} has no chain path")
+    missing = [k for k in ("pin", "out", "pin_bar", "out_bar", "hold") if k not in own]
+    if missing:
+        raise SignoffError(f"cell table of {cell_table['name']}: chain lacks {missing}")
+    d = cell_table["directions"]
+    for k in ("pin", "pin_bar", *own["hold"]):
+        q = own.get(k, k)
+        if d.get(q) != "input":
+            raise SignoffError(f"cell table of {cell_table['name']}: chain {k} = {q} is not an input")
+    for k in ("out", "out_bar"):
+        if d.get(own[k]) != "output":
+            raise SignoffError(f"cell table of {cell_table['name']}: chain {k} = {own[k]} is not an output")
+    return {**spec.load()["chain"], "cell": cell_table["name"],
+            "path": {k: own[k] for k in ("pin", "out", "pin_bar", "out_bar")}, "hold": dict(own["hold"])}
 
 
 def driver_spice() -> Path:
@@ -51,22 +73,24 @@ def tag(source: str, n: int) -> str:
     return f"{source}{n}"
 
 
-def row_id(source: str, n: int, corner: str) -> str:
-    return f"chain-{source}-{n}-{corner}"
+def row_id(cell: str, source: str, n: int, corner: str) -> str:
+    return f"chain-{cell}-{source}-{n}-{corner}"
 
 
 # ------------------------------------------------------------------------------ ngspice
 
-def _times() -> tuple[float, float, float]:
+def _times(p: dict) -> tuple[float, float, float]:
     """(rise start, fall start, stop) in s."""
-    e = params()["edge_ns"] * 1e-9
-    t_r = params()["start_ns"] * 1e-9
+    e = p["edge_ns"] * 1e-9
+    t_r = p["start_ns"] * 1e-9
     return t_r, t_r + e, t_r + 2 * e
 
 
-def spice_deck(netlist: Path, cell: str, corner_name: str, chains: list[tuple[str, int]]) -> tuple[list[str], list[str]]:
+def spice_deck(netlist: Path, cell_table: dict, corner_name: str,
+               chains: list[tuple[str, int]]) -> tuple[list[str], list[str]]:
     """One deck holding several independent chains (source, length); measurement names."""
-    p = params()
+    p = params(cell_table)
+    cell = cell_table["name"]
     corner = spec.corners()[corner_name]
     vdd = corner["vdd"]
     path, hold = p["path"], p["hold"]
@@ -82,7 +106,7 @@ def spice_deck(netlist: Path, cell: str, corner_name: str, chains: list[tuple[st
     deck += ["VDD vdd 0 " + f"{vdd}", "VSS vss 0 0"]
     for h, lv in hold.items():
         deck.append(f"VH{h} hold_{h} 0 {vdd * lv}")
-    t_r, t_f, t_stop = _times()
+    t_r, t_f, t_stop = _times(p)
     ramp = sim.ramp_s(p["input_slew_ps"])
     up = sim.pwl([(0, 0), (t_r, vdd), (t_f, 0)], ramp)
     down = sim.pwl([(0, vdd), (t_r, 0), (t_f, vdd)], ramp)
@@ -123,8 +147,8 @@ def spice_deck(netlist: Path, cell: str, corner_name: str, chains: list[tuple[st
 
 
 def _spice_job(job) -> dict:
-    netlist, cell, corner_name, chains, run_dir, name = job
-    deck, names = spice_deck(Path(netlist), cell, corner_name, chains)
+    netlist, cell_table, corner_name, chains, run_dir, name = job
+    deck, names = spice_deck(Path(netlist), cell_table, corner_name, chains)
     out = sim.ngspice(deck, Path(run_dir), name)
     m = sim.parse_meas(out, names)
     res = {}
@@ -140,10 +164,10 @@ def _spice_job(job) -> dict:
     return res
 
 
-def spice_delays(netlist: Path, cell: str, corners: list[str], lengths: list[int],
+def spice_delays(netlist: Path, cell_table: dict, corners: list[str], lengths: list[int],
                  sources: tuple[str, ...], run_dir: Path) -> dict:
     """{corner: {tag: {"rise", "fall", ...}}} in ps; one deck per corner and source."""
-    jobs = [(str(netlist), cell, c, [(s, n) for n in lengths], str(run_dir / c), f"chain_{c}_{s}")
+    jobs = [(str(netlist), cell_table, c, [(s, n) for n in lengths], str(run_dir / c), f"chain_{c}_{s}")
             for c in corners for s in sources]
     outs = sim.parallel(jobs, _spice_job, workers=len(corners))   # one ngspice per corner at a time
     res: dict = {c: {} for c in corners}
@@ -156,7 +180,7 @@ def spice_delays(netlist: Path, cell: str, corners: list[str], lengths: list[int
 
 def chain_verilog(cell_table: dict, source: str, n: int, top: str) -> str:
     """A structural Verilog of one chain: ports in, inb, the held inputs, out, outb."""
-    p = params()
+    p = params(cell_table)
     path, hold, drv = p["path"], p["hold"], p["driver"]
     cell = cell_table["name"]
     ins = ["chain_in", "chain_inb", *hold]
@@ -183,8 +207,7 @@ def chain_verilog(cell_table: dict, source: str, n: int, top: str) -> str:
     return "\n".join(lines)
 
 
-def sta_script(libs: list[Path], verilog: Path, top: str) -> str:
-    p = params()
+def sta_script(libs: list[Path], verilog: Path, top: str, p: dict) -> str:
     lines = [f"read_liberty {{{q.resolve()}}}" for q in libs]
     lines += [f"read_verilog {{{verilog.resolve()}}}", f"link_design {top}",
               "set_cmd_units -time ps -capacitance fF",
@@ -206,8 +229,9 @@ _ARR = re.compile(r"^\s*([-+]?[0-9.]+)\s+data arrival time\s*$")
 _END = re.compile(r"^\s*[-+]?[0-9.]+\s+[-+]?[0-9.]+\s+([\^v])\s+chain_out\s+\(out\)\s*$")
 
 
-def parse_sta(text: str, what: str) -> dict:
-    """{"rise", "fall"} arrival (ps) at chain_out; any warning, error or unread report raises."""
+def parse_sta(text: str, what: str, driver_out: str) -> dict:
+    """{"rise", "fall"} arrival (ps) at chain_out; any warning, error or unread report raises.
+    driver_out: the driver cell's output pin (the cells' part starts there)."""
     j = sta_judge(0, text.replace(DONE, "omtile-sta-done"), [], what)
     if j["problems"]:
         raise SignoffError("; ".join(j["problems"]))
@@ -235,7 +259,7 @@ def parse_sta(text: str, what: str) -> dict:
             raise SignoffError(f"{what}: input {edge} arrives at the chain end as {ends[0]!r}")
         out[edge] = arr[0]
         pat = re.compile(r"^\s*[-+]?[0-9.]+\s+([-+]?[0-9.]+)\s+([\^v])\s+drv_a/"
-                         + re.escape(params()["driver"]["out"]) + r"\s+\(\S+\)\s*$")
+                         + re.escape(driver_out) + r"\s+\(\S+\)\s*$")
         drv = [m for m in map(pat.match, lines) if m]
         if drv:   # the cells' part: the arrival at the chain end minus that at the driver output
             if len(drv) != 1 or drv[0].group(2) != mark:
@@ -250,6 +274,7 @@ def sta_delays(cell_table: dict, cell_dir: Path, corners: list[str], lengths: li
     corner (tests)."""
     from .sta import kit_liberty
     cell = cell_table["name"]
+    p = params(cell_table)
     res: dict = {}
     for c in corners:
         lib = (libs or {}).get(c) or cell_dir / f"{cell}_{spec.corners()[c]['liberty']}.lib"
@@ -264,10 +289,10 @@ def sta_delays(cell_table: dict, cell_dir: Path, corners: list[str], lengths: li
                 d.mkdir(parents=True, exist_ok=True)
                 v = d / f"{top}.v"
                 v.write_text(chain_verilog(cell_table, s, n, top))
-                code, text = run_sta(sta_script([kit_liberty(c), lib], v, top), d, top)
+                code, text = run_sta(sta_script([kit_liberty(c), lib], v, top, p), d, top)
                 if code != 0:
                     raise SignoffError(f"OpenSTA exit {code} on {d / (top + '.tcl')}")
-                res[c][t] = parse_sta(text, f"{d / top}.log")
+                res[c][t] = parse_sta(text, f"{d / top}.log", p["driver"]["out"])
     return res
 
 
@@ -277,7 +302,7 @@ def rel(sta_ps: float, spice_ps: float) -> float:
     return (sta_ps - spice_ps) / spice_ps
 
 
-def compare(spice_d: dict, sta_d: dict, limit: float) -> list[dict]:
+def compare(spice_d: dict, sta_d: dict, limit: float, cell: str) -> list[dict]:
     """One row per (corner, source, length): both figures, relative differences, within."""
     rows = []
     for c in spice_d:
@@ -286,7 +311,7 @@ def compare(spice_d: dict, sta_d: dict, limit: float) -> list[dict]:
             source = t.rstrip("0123456789")
             n = int(t[len(source):])
             r = {e: rel(st[e], sp[e]) for e in ("rise", "fall")}
-            rows.append({"id": row_id(source, n, c), "corner": c, "source": source, "length": n,
+            rows.append({"id": row_id(cell, source, n, c), "corner": c, "source": source, "length": n,
                          "ngspice_ps": {e: round(sp[e], 1) for e in ("rise", "fall")},
                          "sta_ps": {e: round(st[e], 1) for e in ("rise", "fall")},
                          "rel": {e: round(v, 4) for e, v in r.items()},
@@ -298,41 +323,35 @@ def compare(spice_d: dict, sta_d: dict, limit: float) -> list[dict]:
     return rows
 
 
-def liberty_delay_ps(lib_path: Path, pin: str, out: str, slew_ps: float, load_ff: float) -> dict:
-    """The Liberty's own cell_rise / cell_fall of pin -> out at (slew, load), interpolated."""
-    lib = views.parse_liberty(lib_path)
-    name = lib_path.name
-    tu, cu = views._time_unit_ps(lib, name), views._cap_unit_ff(lib, name)
-    cells = [g for g in lib["groups"] if g["type"] == "cell"]
-    found = []
-    for cg in cells:
-        for pg in cg["groups"]:
-            if pg["type"] == "pin" and out in pg["args"]:
-                found += [t for t in pg["groups"] if t["type"] == "timing"
-                          and t["attrs"].get("related_pin") == pin]
+def liberty_delay_ps(lib_path: Path, pin: str, out: str, when: str | None, slew_ps: float,
+                     load_ff: float) -> dict:
+    """The Liberty's own cell_rise / cell_fall of pin -> out (the timing group with that when, if
+    the arc has several) at (slew, load), interpolated; read with views.arc_delays_ps."""
+    try:
+        _name, arcs = views.arc_delays_ps(lib_path, slew_ps, load_ff)
+    except views.ViewError as ex:
+        raise SignoffError(str(ex)) from None
+    found = [a for a in arcs if a[0] == pin and a[1] == out and (not a[2] or a[2] == when)]
     if len(found) != 1:
-        raise SignoffError(f"{lib_path}: {len(found)} timing groups for {pin} -> {out} (need one)")
-    res = {}
-    for kind, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
-        tabs = [t for t in found[0]["groups"] if t["type"] == kind]
-        if len(tabs) != 1:
-            raise SignoffError(f"{lib_path}: {pin} -> {out} has {len(tabs)} {kind} tables")
-        t = tabs[0]
-        tpl = (t.get("template") or {"attrs": {}})["attrs"]
-        if (tpl.get("variable_1", "input_net_transition"),
-                tpl.get("variable_2", "total_output_net_capacitance")) != (
-                "input_net_transition", "total_output_net_capacitance"):
-            raise SignoffError(f"{lib_path}: {kind} template variables not slew x load")
-        res[edge] = views.interpolate(t["index_1"], t["index_2"], t["values"],
-                                      slew_ps / tu, load_ff / cu) * tu
-    return res
+        raise SignoffError(f"{lib_path}: {len(found)} timing groups for {pin} -> {out} when {when!r} (need one)")
+    return {"rise": found[0][3], "fall": found[0][4]}
 
 
-def liberty_check(spice_one: dict, lib_path: Path) -> dict:
+def _path_when(cell_table: dict, pin: str, out: str) -> str | None:
+    """The `when` of the cell table's arc pin -> out that the chain's held levels select."""
+    hold = params(cell_table)["hold"]
+    for a in cell_table.get("arcs", []):
+        if a["related"] == pin and a["out"] == out and all(hold.get(k) == v for k, v in a["hold"].items()):
+            return a["when"]
+    raise SignoffError(f"cell table of {cell_table['name']}: no arc {pin} -> {out} with the chain's held levels")
+
+
+def liberty_check(spice_one: dict, lib_path: Path, cell_table: dict) -> dict:
     """The one-cell ideal-source ngspice delays against the Liberty table at the same slew and
     load, within the spec's resim limits (max of rel x table and abs), for rise and fall."""
-    p, lim = params(), spec.limits()
-    lib_d = liberty_delay_ps(lib_path, p["path"]["pin"], p["path"]["out"], p["input_slew_ps"], p["load_ff"])
+    p, lim = params(cell_table), spec.limits()
+    pin, out = p["path"]["pin"], p["path"]["out"]
+    lib_d = liberty_delay_ps(lib_path, pin, out, _path_when(cell_table, pin, out), p["input_slew_ps"], p["load_ff"])
     rows, ok = {}, True
     for e in ("rise", "fall"):
         tol = max(lim["resim_rel"] * abs(lib_d[e]), lim["resim_abs_ps"])
@@ -345,8 +364,7 @@ def liberty_check(spice_one: dict, lib_path: Path) -> dict:
 
 # ------------------------------------------------------------------------------ the report
 
-def table_md(rows: list[dict], limit: float, run: dict) -> str:
-    p = params()
+def table_md(rows: list[dict], limit: float, run: dict, p: dict) -> str:
     drv = p["driver"]["cell"]
     head = (f"Chains of {p['cell']} in series on the {p['path']['pin']} -> {p['path']['out']} path "
             f"({p['path']['pin_bar']} -> {p['path']['out_bar']} likewise, driven with the complement; "
@@ -355,7 +373,8 @@ def table_md(rows: list[dict], limit: float, run: dict) -> str:
             f"Source: a kit {drv} in front of each rail (delay from its input), or an ideal source. "
             f"ngspice on the extracted netlist against OpenSTA on the committed Liberty (and the kit "
             f"Liberty for {drv}); diff = (STA - ngspice) / ngspice; a diff past {100 * limit:.0f} % "
-            f"is a row of the list of unmet figures.\n\n"
+            f"is a row of the list of unmet figures. A report: these figures never fail CI; the step "
+            f"fails only when it cannot run.\n\n"
             f"Run: `{run['command']}`, commit {run['commit']}, {run['date']}, {run['where']}.\n\n")
     t = ["| source | corner | cells | ngspice rise ps | STA rise ps | diff rise | ngspice fall ps | "
          "STA fall ps | diff fall | within |",
@@ -379,58 +398,69 @@ def table_md(rows: list[dict], limit: float, run: dict) -> str:
     return head + "\n".join(t) + "\n"
 
 
-def unmet_rows_toml(rows: list[dict], limit: float) -> str:
+def unmet_rows_toml(rows: list[dict], limit: float, cell: str, driver: str) -> str:
     """The rows of docs/unmet.toml for the chains past the limit, with both numbers."""
     out = []
-    drv = params()["driver"]["cell"]
+    drv = driver
     for r in rows:
         if r["within"]:
             continue
         src = f"a kit {drv} in front" if r["source"] == "buf" else "an ideal source"
         out += ["[[row]]", f'id = "{r["id"]}"',
-                f'what = "Chain of {r["length"]} {params()["cell"]} in series ({src}, {r["corner"]}): '
+                f'what = "Chain of {r["length"]} {cell} in series ({src}, {r["corner"]}): '
                 f'STA within {100 * limit:.0f} % of ngspice on the extracted netlist"',
                 f'reason = "ngspice {r["ngspice_ps"]["rise"]:.1f} / {r["ngspice_ps"]["fall"]:.1f} ps '
                 f'(rise / fall) against OpenSTA {r["sta_ps"]["rise"]:.1f} / {r["sta_ps"]["fall"]:.1f} ps '
                 f'({100 * r["rel"]["rise"]:+.0f} / {100 * r["rel"]["fall"]:+.0f} %). STA adds one NLDM table per '
-                f'stage and loads each driver with the next data pin as characterised (its path off), '
-                f'while a driver of a pass cell also charges everything behind it (an RC ladder); '
-                f'the tables are not tuned to hide it"', ""]
+                f'stage, each characterised from an ideal source, and loads each stage with the next data '
+                f'pin capacitance (path ON), while the driver of a pass cell charges everything behind it '
+                f'through the pass devices (an RC ladder); the tables are not tuned to hide it"', ""]
     return "\n".join(out)
 
 
 def report(cell_table: dict, netlist: Path, cell_dir: Path, run_dir: Path) -> dict:
-    p = params()
-    if p["cell"] != cell_table["name"]:
-        raise SignoffError(f"the chain table names {p['cell']}, not {cell_table['name']}")
+    """The chain report of one cell: verdict "report" whenever it ran (its figures never fail
+    CI); any failure to run raises (the flow's verdict is then "error")."""
+    p = params(cell_table)
+    cell = cell_table["name"]
     limit = spec.limits()["chain_sta_rel"]
     corners, lengths = p["corners"], p["lengths"]
-    sp = spice_delays(netlist, cell_table["name"], corners, lengths, SOURCES, run_dir / "ngspice")
+    if 1 not in lengths:
+        raise SignoffError("the chain lengths hold no single cell for the Liberty check")
+    sp = spice_delays(netlist, cell_table, corners, lengths, SOURCES, run_dir / "ngspice")
     st = sta_delays(cell_table, cell_dir, corners, lengths, SOURCES, run_dir / "sta")
-    rows = compare(sp, st, limit)
+    rows = compare(sp, st, limit, cell)
     checks = {}
     for c in corners:
-        lib = cell_dir / f"{cell_table['name']}_{spec.corners()[c]['liberty']}.lib"
-        one = sp[c][tag("ideal", min(lengths))] if min(lengths) == 1 else None
-        if one is None:
-            raise SignoffError("the chain lengths hold no single cell for the Liberty check")
-        checks[c] = liberty_check(one, lib)
+        lib = cell_dir / f"{cell}_{spec.corners()[c]['liberty']}.lib"
+        checks[c] = liberty_check(sp[c][tag("ideal", 1)], lib, cell_table)
     run = runinfo.stamp()
-    return {"verdict": "report", "report": "a report: it fails CI only when it cannot run",
+    return {"verdict": "report", "report": "a report: its figures never fail CI; it fails only when it cannot run",
+            "cell": cell, "driver": p["driver"]["cell"],
             "limit_rel": limit, "rows": rows, "misses": [r["id"] for r in rows if not r["within"]],
             "liberty_check": checks, "ngspice_ps": sp, "sta_ps": st, "run": run,
-            "table_md": table_md(rows, limit, run)}
+            "table_md": table_md(rows, limit, run, p)}
 
 
 def main(argv=None) -> int:
-    """python -m omtile.signoff.chain BUILD: print the unmet rows of BUILD/results/chain.json."""
+    """python -m omtile.signoff.chain BUILD: print the unmet rows of each cell's chain report
+    (BUILD/results/<cell>/chain.json, every cell of the spec's table that has one)."""
     import argparse
-    import json
+    from .. import runinfo as ri
     ap = argparse.ArgumentParser(description=main.__doc__)
     ap.add_argument("build", type=Path)
     a = ap.parse_args(argv)
-    d = json.loads((a.build / "results" / "chain.json").read_text())
-    print(unmet_rows_toml(d["rows"], d["limit_rel"]))
+    found = 0
+    for cell, ct in spec.cells().items():
+        if not ct.get("chain"):
+            continue
+        d = ri.read_result("chain", a.build, cell)
+        if d.get("verdict") != "report":
+            raise SystemExit(f"chain report of {cell}: verdict {d.get('verdict')}: {d.get('error', '')}")
+        print(unmet_rows_toml(d["rows"], d["limit_rel"], cell, d["driver"]))
+        found += 1
+    if not found:
+        raise SystemExit("no cell of the spec's table has a chain path")
     return 0
 
 

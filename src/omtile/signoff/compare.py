@@ -1,5 +1,8 @@
-"""The PLB beside the kit's reference cell (spec kit.reference_cell, sg13g2_mux2_1): a report,
-not a gate.
+"""The PLB beside the kit's reference cell (spec kit.reference_cell, sg13g2_mux2_1): a gate on
+its own figures. The figures are reported, not held to limits (the PLB need not be faster or
+smaller than the kit cell); every one of them is cross-checked against an independent route
+(crosscheck below), and the step's verdict is that cross-check's: a figure that disagrees fails
+the step and CI (flow exit 1).
 
 Both cells are extracted by the same tool and mode (klayout-pex 2.5D, mode CC, one thread, via
 signoff.pex.extract) against their schematics, so kpex's own LVS must report "Netlists match":
@@ -42,12 +45,13 @@ ac_bias_points biases, integrated over 0..VDD (Simpson); areas from the prBounda
 (kit cell, freshly built PLB); the Liberty gaps recomputed from the figures.
 
 CLI: python -m omtile.signoff.compare [--build DIR] [--plb-netlist F]
-     writes build/results/compare.json and build/compare/compare.md; exit 0 when the
+     writes build/results/<cell>/compare.json and build/compare/compare.md; exit 0 when the
      cross-check passes, 1 when it fails, 2 when the report cannot be made.
 """
 from __future__ import annotations
 
 import argparse
+import importlib
 import concurrent.futures as cf
 import math
 import re
@@ -320,9 +324,8 @@ def bench_cell(role: str, name: str, netlist: Path) -> dict:
          "pin": a["pin"], "out": a["out"], "outputs": outs,
          "arc_hold": dict(a["arc_hold"]), "cap_hold": dict(a["cap_hold"])}
     if role == "plb":
-        p = spec.cell()
         pre = {q: 0 for q in inputs}
-        pre["S"], pre["Sbar"] = p["predischarge_select"]
+        pre.update(spec.cell(name)["predischarge"])
         ev = dict(cfg["plb_protocol_eval"])
         if set(ev) != set(inputs):
             raise SignoffError(f"plb_protocol_eval pins {sorted(ev)} differ from the inputs {inputs}")
@@ -331,10 +334,12 @@ def bench_cell(role: str, name: str, netlist: Path) -> dict:
 
 
 def window() -> dict:
-    """Bench times (s): rising edge start, falling edge start, integration start, stop."""
+    """Bench times (s): rising edge start, falling edge start, integration start (half-way to
+    the rising edge), stop; spec [compare] window, multiples of bench phase_ns."""
     ph = spec.load()["bench"]["phase_ns"] * 1e-9
-    t_r, t_f = 0.25 * ph, 1.25 * ph
-    return {"t_r": t_r, "t_f": t_f, "t0": 0.5 * t_r, "stop": 2.25 * ph}
+    w = _cfg()["window"]
+    t_r, t_f = w["rise"] * ph, w["fall"] * ph
+    return {"t_r": t_r, "t_f": t_f, "t0": 0.5 * t_r, "stop": w["stop"] * ph}
 
 
 def levels(cell: dict, kind: str) -> dict[str, list[tuple[float, float]]]:
@@ -520,15 +525,15 @@ def _extract_job(job) -> dict:
 
 
 def compare(build_dir: Path, plb_netlist: Path | None = None, *, ref_cell: str | None = None,
-            corners: list[str] | None = None, check: bool = True) -> dict:
-    """Extract (as needed), simulate and report both cells; write build/results/compare.json.
+            corners: list[str] | None = None, check: bool = True, cell: str | None = None) -> dict:
+    """Extract (as needed), simulate and report both cells; write build/results/<cell>/compare.json.
 
     With check, the cross-check runs too and its result and verdict go into the report."""
     build_dir = Path(build_dir).resolve()
     work = build_dir / "compare"
     s = spec.load()
     ref = ref_cell or s["kit"]["reference_cell"]
-    plb_name = spec.cell()["name"]
+    plb_name = cell or _cfg()["cell"]
     corners = list(corners or _cfg()["corners"])
     for c in corners:
         if c not in spec.corners():
@@ -539,11 +544,10 @@ def compare(build_dir: Path, plb_netlist: Path | None = None, *, ref_cell: str |
     w, h = lef_size(ref, kf["lef"])
     jobs = [(str(ref_gds), ref, str(work / f"pex_{ref}"), str(kf["cdl"]), None)]
     if plb_netlist is None:
-        from ..cells import plb
         plb_gds = work / "gds" / f"{plb_name}.gds"
-        plb.build(plb_gds)
+        importlib.import_module(spec.cell(plb_name)["generator"]).build(plb_gds)
         cdl = spec.ROOT / "cells" / plb_name / f"{plb_name}.cdl"
-        jobs.append((str(plb_gds), plb_name, str(work / f"pex_{plb_name}"), str(cdl), spec.cell()["ports"]))
+        jobs.append((str(plb_gds), plb_name, str(work / f"pex_{plb_name}"), str(cdl), spec.cell(plb_name)["ports"]))
         plb_src = f"built and extracted here, LVS against {cdl.name}: Netlists match"
     elif not Path(plb_netlist).is_file():
         raise SignoffError(f"PLB netlist missing: {plb_netlist}")
@@ -604,7 +608,7 @@ def compare(build_dir: Path, plb_netlist: Path | None = None, *, ref_cell: str |
     if check:
         data["crosscheck"] = crosscheck(data, build_dir)
         data["verdict"] = data["crosscheck"]["verdict"]
-    runinfo.write_result(STEP, data, build_dir)
+    runinfo.write_result(STEP, data, build_dir, plb_name)
     return data
 
 
@@ -771,11 +775,10 @@ def crosscheck(data: dict, build_dir: Path) -> dict:
     for (cell, c, _w), dmp, ac in zip(jobs, dumps, acs):
         indep[cell["cell"]]["corners"][c] = dict(dmp, cin_ac_ff=ac)
     # areas: prBoundary of the kit cell (copied from the kit GDS) and of a freshly built PLB
-    from ..cells import plb
     plb_name = data["plb"]
     ref = data["reference"]
     pg = work / f"{plb_name}.gds"
-    plb.build(pg)
+    importlib.import_module(spec.cell(plb_name)["generator"]).build(pg)
     indep[plb_name]["area_um2"] = round(gds_boundary(pg, plb_name)["area_um2"], 6)
     rg = kit_cell_gds(ref, work / f"{ref}.gds")
     indep[ref]["area_um2"] = round(gds_boundary(rg, ref)["area_um2"], 6)
@@ -803,24 +806,39 @@ def crosscheck(data: dict, build_dir: Path) -> dict:
                 row(n, c, fig, rep.get(fig), ind[fig], rel, ab, route)
             row(n, c, "cin_ff", rep.get("cin_ff"), ind["cin_ac_ff"], _cfg()["ac_cap_rel"],
                 tol["cap_abs_ff"], f"AC C(V) at {_cfg()['ac_freq_hz']:g} Hz, Simpson over 0..VDD")
-    # the Liberty gaps, recomputed from the reported figures and Liberty values
-    for c in corners:
+    rows += liberty_gap_rows(data)
+    bad = [r for r in rows if not r["ok"]]
+    return {"verdict": "fail" if bad else "pass", "rows": rows, "failed": len(bad),
+            "independent": indep, "tolerances": tol, "run": runinfo.stamp()}
+
+
+GAPS = (("gap_rise", "delay_rise_ps"), ("gap_fall", "delay_fall_ps"), ("gap_cin", "cin_ff"),
+        ("gap_energy_vdd", "energy_vdd_fj"))
+
+
+def liberty_gap_rows(data: dict) -> list[dict]:
+    """The reported gaps of the reference cell to its kit Liberty, each recomputed from the
+    reported figure and the Liberty value: they agree within spec [compare] xcheck.gap_abs, the
+    one value both written to the row and judged with."""
+    tol = float(_cfg()["xcheck"]["gap_abs"])
+    ref = data["reference"]
+    rows = []
+    for c in data["corners"]:
         lb = data.get("liberty", {}).get(c, {})
         m = data["cells"][ref].get("corners", {}).get(c, {})
-        for key, fig in (("gap_rise", "delay_rise_ps"), ("gap_fall", "delay_fall_ps"), ("gap_cin", "cin_ff"),
-                         ("gap_energy_vdd", "energy_vdd_fj")):
+        for key, fig in GAPS:
             try:
                 ind = m[fig] / lb[fig] - 1
             except (KeyError, TypeError, ZeroDivisionError):
                 ind = math.nan
-            ok = isinstance(lb.get(key), (int, float)) and math.isfinite(ind) and abs(lb[key] - ind) <= 1e-3
-            rows.append({"cell": ref, "corner": c, "figure": key, "reported": lb.get(key),
+            rep = lb.get(key)
+            ok = (isinstance(rep, (int, float)) and math.isfinite(rep) and math.isfinite(ind)
+                  and abs(rep - ind) <= tol)
+            rows.append({"cell": ref, "corner": c, "figure": key, "reported": rep,
                          "independent": round(ind, 5) if math.isfinite(ind) else None,
-                         "rel_diff": None, "tol_rel": None, "tol_abs": 1e-3,
+                         "rel_diff": None, "tol_rel": None, "tol_abs": tol,
                          "route": "recomputed from the reported delay and the Liberty value", "ok": ok})
-    bad = [r for r in rows if not r["ok"]]
-    return {"verdict": "fail" if bad else "pass", "rows": rows, "failed": len(bad),
-            "independent": indep, "tolerances": tol, "run": runinfo.stamp()}
+    return rows
 
 
 # ================================================================================ markdown

@@ -1,7 +1,8 @@
 """ngspice benches on extracted netlists (one thread per ngspice run).
 
-* logic: every input combination, pre-discharge then evaluation, at each corner; the sampled
-  rails are digitised against the stated swing and compared with the Verilog model in Icarus;
+* logic: the protocol of the cell's table (each evaluation code with every data value, each
+  after a pre-discharge) at each corner; the sampled outputs are digitised against the stated
+  swing and compared with the Verilog model in Icarus; or the DC tests of a check = "dc" cell;
 * char: the Liberty tables (delay, transition, internal energy), pin capacitance, leakage;
 * resim / crosscheck: separate benches that rebuild figures another way (waveform dump and
   crossings computed here, AC capacitance) to compare with the Liberty and the reports.
@@ -16,7 +17,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spec, tech
-from .kit import SignoffError, need_tool, run
+from .kit import SignoffError, need_tool, run, tool_timeout
 
 # ---------------------------------------------------------------------------------------------
 # deck plumbing
@@ -64,9 +65,12 @@ def header(corner: dict, includes: list[Path], title: str) -> list[str]:
             f".temp {corner['temp']}", f".options TEMP={corner['temp']} TNOM=27"]
 
 
-def ngspice(deck: list[str], run_dir: Path, name: str, timeout: float = 900) -> str:
-    """Run one deck in batch mode; return its output. Any error line or exit code fails."""
+def ngspice(deck: list[str], run_dir: Path, name: str, timeout: float | None = None) -> str:
+    """Run one deck in batch mode; return its output. Any error line or exit code fails.
+    The time-out is spec timeouts.ngspice_s unless given."""
     need_tool("ngspice")
+    if timeout is None:
+        timeout = tool_timeout("ngspice_s")
     prepare_dir(run_dir)
     f = run_dir / f"{name}.sp"
     f.write_text("\n".join(deck + [".end", ""]))
@@ -86,15 +90,19 @@ def ngspice(deck: list[str], run_dir: Path, name: str, timeout: float = 900) -> 
 _MEAS = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\b", re.I)
 
 
+_MEAS_FAILED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*failed", re.I)
+_MEAS_FAIL_MSG = re.compile(r"measure\s+([a-z_][a-z0-9_]*)\b.*fail", re.I)
+
+
 def parse_meas(text: str, names: list[str]) -> dict[str, float]:
     """Each requested measurement exactly once, as a number; a failed or missing one raises."""
     found: dict[str, float] = {}
     want = {n.lower() for n in names}
     for ln in text.splitlines():
-        low = ln.lower()
-        for n in want:
-            if re.match(rf"^\s*{n}\s*=\s*failed", low) or re.search(rf"measure\s+{n}\b.*fail", low):
-                raise SignoffError(f"measurement {n} failed")
+        for rx in (_MEAS_FAILED, _MEAS_FAIL_MSG):
+            f = rx.search(ln) if rx is _MEAS_FAIL_MSG else rx.match(ln)
+            if f and f.group(1).lower() in want:
+                raise SignoffError(f"measurement {f.group(1).lower()} failed")
         m = _MEAS.match(ln)
         if m and m.group(1).lower() in want:
             k = m.group(1).lower()
@@ -110,12 +118,19 @@ def parse_meas(text: str, names: list[str]) -> dict[str, float]:
 INPUTS = ("A", "Abar", "B", "Bbar", "S", "Sbar")
 
 
-def bench_instance(i: int, cell: str, ports: list[str], vdd: float, sources: dict[str, str]) -> tuple[list[str], dict]:
+def bench_instance(i: int, cell: str, ports: list[str], vdd: float, sources: dict[str, str],
+                   inputs=INPUTS, outputs=("O", "Obar")) -> tuple[list[str], dict]:
     """One cell instance with its own supplies and one source per input (nodes suffixed i).
-    `sources` gives each input's source text; an input not named there is held at 0 V."""
+    `sources` gives each input's source text; an input not named there is held at 0 V.
+    Output nodes: o<i> for the first output, ob<i> for the second, out_<name><i> beyond."""
     lines = [f"VDD{i} vdd{i} 0 {vdd}", f"VSS{i} vss{i} 0 0"]
-    conn = {"VDD": f"vdd{i}", "VSS": f"vss{i}", "O": f"o{i}", "Obar": f"ob{i}"}
-    for p in INPUTS:
+    conn = {"VDD": f"vdd{i}", "VSS": f"vss{i}"}
+    for k, o in enumerate(outputs):
+        conn[o] = (f"o{i}", f"ob{i}")[k] if k < 2 else f"out_{o.lower()}{i}"
+    unknown = sorted(set(sources) - set(inputs))
+    if unknown:
+        raise SignoffError(f"sources for {unknown}, which are not inputs of {cell}")
+    for p in inputs:
         conn[p] = f"{p.lower()}{i}"
         lines.append(f"V{p}{i} {conn[p]} 0 {sources.get(p, '0')}")
     lines.append(instance(str(i), cell, ports, conn))
@@ -168,60 +183,77 @@ class Digit:
         return "x"
 
 
-def logic_deck(netlist: Path, cell: str, corner: dict, vectors: list[dict]) -> tuple[list[str], list[str]]:
+def out_node(pin: str) -> str:
+    """The bench node of an output pin."""
+    return f"out_{pin.lower()}"
+
+
+def logic_deck(netlist: Path, c: dict, corner: dict, vectors: list[dict]) -> tuple[list[str], list[str]]:
+    """The logic bench of cell table c: one source per input (the table's inputs), the bench
+    load on every output (node out_<pin>), each output sampled at the end of every step."""
     b = spec.load()["bench"]
+    cell = c["name"]
     vdd = corner["vdd"]
     ph = b["phase_ns"] * 1e-9
     ports = subckt_ports(netlist, cell)
+    ins, outs = spec.inputs(c), spec.outputs(c)
+    sup = [q for q in c["ports"] if q not in ins and q not in outs]
     deck = header(corner, [netlist], f"logic bench {cell} {corner['lib']}")
     deck += [f"VDD vdd 0 {vdd}", "VSS vss 0 0"]
     tr = ramp_s(b["input_slew_ps"])
-    for pin in ("A", "Abar", "B", "Bbar", "S", "Sbar"):
+    for pin in ins:
         lv = [(k * ph, vdd * int(v[pin])) for k, v in enumerate(vectors)]
         deck.append(f"V{pin} in_{pin} 0 {pwl(lv, tr)}")
-    conn = {p: f"in_{p}" for p in ("A", "Abar", "B", "Bbar", "S", "Sbar")}
-    conn.update({"O": "o", "Obar": "ob", "VDD": "vdd", "VSS": "vss"})
+    conn = {p: f"in_{p}" for p in ins}
+    conn.update({p: out_node(p) for p in outs})
+    conn.update({p: p.lower() for p in sup})          # VDD, VSS: the supply nodes above
     deck.append(instance("1", cell, ports, conn))
-    deck += [f"CLO o 0 {b['load_ff']}f", f"CLOB ob 0 {b['load_ff']}f"]
+    deck += [f"CL{p} {out_node(p)} 0 {b['load_ff']}f" for p in outs]
     deck.append(f".tran {b['step_ps']}p {len(vectors) * ph:.6e} 0 {b['step_ps']}p")
     names = []
     for k in range(len(vectors)):
-        t = (k + 1) * ph - 2 * b["step_ps"] * 1e-12
-        deck.append(f".meas tran o_{k} FIND v(o) AT={t:.6e}")
-        deck.append(f".meas tran ob_{k} FIND v(ob) AT={t:.6e}")
-        names += [f"o_{k}", f"ob_{k}"]
+        t = (k + 1) * ph - b["sample_steps_before_end"] * b["step_ps"] * 1e-12
+        for j, p in enumerate(outs):
+            deck.append(f".meas tran o{j}_{k} FIND v({out_node(p)}) AT={t:.6e}")
+            names.append(f"o{j}_{k}")
     return deck, names
 
 
-def run_logic(netlist: Path, cell: str, corner_name: str, vectors: list[dict], run_dir: Path) -> list[dict]:
-    """Sampled O/Obar voltages at the end of each step: [{"O": v, "Obar": v}]."""
+def run_logic(netlist: Path, c: dict, corner_name: str, vectors: list[dict], run_dir: Path) -> list[dict]:
+    """Sampled output voltages at the end of each step: [{<output>: v}]."""
     corner = spec.corners()[corner_name]
-    deck, names = logic_deck(netlist, cell, corner, vectors)
+    deck, names = logic_deck(netlist, c, corner, vectors)
     out = ngspice(deck, run_dir, f"logic_{corner_name}")
     m = parse_meas(out, names)
-    return [{"O": m[f"o_{k}"], "Obar": m[f"ob_{k}"]} for k in range(len(vectors))]
+    outs = spec.outputs(c)
+    return [{p: m[f"o{j}_{k}"] for j, p in enumerate(outs)} for k in range(len(vectors))]
 
 
-def digitise(samples: list[dict], vdd: float) -> list[dict]:
-    s = spec.load()["swing"]
+def digitise(samples: list[dict], vdd: float, c: dict) -> list[dict]:
+    """Each sample as 0, 1 or x against the cell's stated swing."""
+    s = spec.swing(c)
     d = Digit(s["high_min"], s["low_max"])
     return [{k: d(v, vdd) for k, v in smp.items()} for smp in samples]
 
 
-def swing_summary(samples: list[dict], vectors: list[dict], vdd: float) -> dict:
-    """Worst rails, as fractions of VDD: the lowest high rail and the highest low rail at the end
-    of evaluation, and the highest rail at the end of pre-discharge."""
+def swing_summary(samples: list[dict], vectors: list[dict], vdd: float, c: dict) -> dict:
+    """Worst rails, as fractions of VDD, over the cell's dual-rail output pairs: the lowest high
+    rail and the highest low rail at the end of evaluation, and the highest rail at the end of
+    pre-discharge; judged against the cell's stated swing."""
+    pairs = spec.output_pairs(c)
+    if not pairs:
+        raise SignoffError(f"{c['name']}: no dual-rail output pair to judge the swing on")
     hi, lo, pre = [], [], []
     for smp, vec in zip(samples, vectors, strict=True):
-        if vec["phase"] == "pre":
-            pre += [smp["O"] / vdd, smp["Obar"] / vdd]
-        else:
-            a, b = (smp["O"], smp["Obar"])
-            hi.append(max(a, b) / vdd)
-            lo.append(min(a, b) / vdd)
+        for t, f in pairs:
+            if vec["phase"] == "pre":
+                pre += [smp[t] / vdd, smp[f] / vdd]
+            else:
+                hi.append(max(smp[t], smp[f]) / vdd)
+                lo.append(min(smp[t], smp[f]) / vdd)
     if not hi or not pre:
         raise SignoffError("swing summary needs evaluation and pre-discharge samples")
-    s = spec.load()["swing"]
+    s = spec.swing(c)
     res = {"eval_high_min": round(min(hi), 4), "eval_low_max": round(max(lo), 4),
            "pre_max": round(max(pre), 4)}
     res["ok"] = (res["eval_high_min"] >= s["high_min"] and res["eval_low_max"] <= s["low_max"]
@@ -229,152 +261,349 @@ def swing_summary(samples: list[dict], vectors: list[dict], vdd: float) -> dict:
     return res
 
 
-# ---------------------------------------------------------------------------------------------
-# characterisation: arcs with the select held so that the arc's input passes to the output
+def swing_problems(sw: dict, c: dict) -> list[str]:
+    """The swing figures past the cell's stated swing, each named with its figure and limit."""
+    s = spec.swing(c)
+    out = []
+    if sw["eval_high_min"] < s["high_min"]:
+        out.append(f"swing: lowest high rail at the end of evaluation {sw['eval_high_min']} VDD < {s['high_min']} VDD")
+    if sw["eval_low_max"] > s["low_max"]:
+        out.append(f"swing: highest low rail at the end of evaluation {sw['eval_low_max']} VDD > {s['low_max']} VDD")
+    if sw["pre_max"] > s["low_max"]:
+        out.append(f"swing: highest rail at the end of pre-discharge {sw['pre_max']} VDD > {s['low_max']} VDD")
+    return out
 
-ARCS = [  # related pin, output, select (S, Sbar) that passes it, Liberty when
-    ("A", "O", (0, 1), "!S&Sbar"),
-    ("B", "O", (1, 0), "S&!Sbar"),
-    ("Abar", "Obar", (0, 1), "!S&Sbar"),
-    ("Bbar", "Obar", (1, 0), "S&!Sbar"),
-]
+
+# ---------------------------------------------------------------------------------------------
+# DC test of a cell with check = "dc" (no logic): each entry an operating point
+
+
+def dc_entries(c: dict) -> list[dict]:
+    """The cell's stated DC tests, checked: [{"inputs": {pin: level}, "expect": {pin: [lo, hi]}}]
+    (levels and bounds in fractions of VDD)."""
+    ents = c.get("dc")
+    if not ents:
+        raise SignoffError(f"{c['name']}: check = \"dc\" but the table has no dc entries")
+    ins, outs = spec.inputs(c), spec.outputs(c)
+    for k, e in enumerate(ents):
+        bad = [p for p in e.get("inputs", {}) if p not in ins]
+        if bad:
+            raise SignoffError(f"{c['name']} dc[{k}]: {bad} are not inputs")
+        if not e.get("expect"):
+            raise SignoffError(f"{c['name']} dc[{k}]: no expected output")
+        for p, rng in e["expect"].items():
+            if p not in outs:
+                raise SignoffError(f"{c['name']} dc[{k}]: {p} is not an output")
+            if len(rng) != 2 or not rng[0] <= rng[1]:
+                raise SignoffError(f"{c['name']} dc[{k}]: expect {p} = {rng} is not [lo, hi]")
+    return ents
+
+
+def run_dc(netlist: Path, c: dict, corner_name: str, run_dir: Path) -> dict:
+    """The cell's DC tests at one corner: one instance per entry (own supplies and sources), its
+    outputs at the operating point (a transient of constant sources, spec bench dc_tran_ns at
+    dc_step_ps, sampled at dc_sample_ns, each output loaded with the bench load). Returns the
+    voltages and the problems."""
+    corner = spec.corners()[corner_name]
+    b = spec.load()["bench"]
+    cell = c["name"]
+    vdd = corner["vdd"]
+    ents = dc_entries(c)
+    ports = subckt_ports(netlist, cell)
+    ins, outs = spec.inputs(c), spec.outputs(c)
+    deck = header(corner, [netlist], f"DC test {cell} {corner['lib']}")
+    names = []
+    for k, e in enumerate(ents):
+        conn = {"VDD": f"vdd{k}", "VSS": f"vss{k}"}
+        deck += [f"VDD{k} vdd{k} 0 {vdd}", f"VSS{k} vss{k} 0 0"]
+        for p in ins:
+            conn[p] = f"in{k}_{p.lower()}"
+            deck.append(f"V{p}{k} {conn[p]} 0 {vdd * float(e.get('inputs', {}).get(p, 0))}")
+        for j, p in enumerate(outs):
+            conn[p] = f"out{k}_{p.lower()}"
+            deck.append(f"CL{k}_{j} {conn[p]} 0 {b['load_ff']}f")
+        deck.append(instance(f"D{k}", cell, ports, conn))
+        for j, p in enumerate(outs):
+            if p in e["expect"]:
+                deck.append(f".meas tran dc{k}_{j} FIND v({conn[p]}) AT={b['dc_sample_ns']}n")
+                names.append(f"dc{k}_{j}")
+    deck.append(f".tran {b['dc_step_ps']}p {b['dc_tran_ns']}n")   # constant sources, held
+    out = ngspice(deck, run_dir, f"dc_{corner_name}")
+    m = parse_meas(out, names)
+    rows, problems = [], []
+    for k, e in enumerate(ents):
+        for j, p in enumerate(outs):
+            if p not in e["expect"]:
+                continue
+            v = m[f"dc{k}_{j}"] / vdd
+            lo, hi = e["expect"][p]
+            ok = lo <= v <= hi
+            rows.append({"entry": k, "inputs": e.get("inputs", {}), "pin": p, "v_vdd": round(v, 4),
+                         "expect": [lo, hi], "ok": ok})
+            if not ok:
+                problems.append(f"dc[{k}] {corner_name} inputs {e.get('inputs', {})}: {p} = {v:.4f} VDD "
+                                f"outside [{lo}, {hi}] VDD")
+    return {"points": rows, "problems": problems}
+
+
+# ---------------------------------------------------------------------------------------------
+# characterisation: the arcs of the cell's spec table ([cells.<name>] arcs)
+
+
+def cell_inputs(cell_table: dict) -> list[str]:
+    return spec.inputs(cell_table)
+
+
+def cell_outputs(cell_table: dict) -> list[str]:
+    return spec.outputs(cell_table)
+
+
+def spec_arcs(cell_table: dict) -> list[dict]:
+    """The arcs of a cell's table, checked: related/partner are inputs, out an output, the
+    hold names inputs other than the switching ones with levels 0/1, the sense is one of
+    positive_unate/negative_unate, no (related, out, when) twice."""
+    ins, outs = cell_inputs(cell_table), cell_outputs(cell_table)
+    arcs = cell_table.get("arcs")
+    if not arcs:
+        raise SignoffError(f"cell {cell_table.get('name')}: no arcs in its spec table")
+    seen = set()
+    for k, a in enumerate(arcs):
+        what = f"cell {cell_table.get('name')} arc {k}"
+        for key in ("related", "out", "hold", "when", "sense"):
+            if key not in a:
+                raise SignoffError(f"{what}: no {key}")
+        sw = [a["related"]] + ([a["partner"]] if "partner" in a else [])
+        if any(p not in ins for p in sw):
+            raise SignoffError(f"{what}: {sw} are not all inputs of the cell")
+        if a["out"] not in outs:
+            raise SignoffError(f"{what}: {a['out']} is not an output of the cell")
+        bad = [p for p, v in a["hold"].items() if p not in ins or p in sw or v not in (0, 1)]
+        if bad:
+            raise SignoffError(f"{what}: hold {bad} is not a 0/1 level of another input")
+        if a["sense"] not in ("positive_unate", "negative_unate"):
+            raise SignoffError(f"{what}: sense {a['sense']!r}")
+        key = (a["related"], a["out"], a["when"])
+        if key in seen:
+            raise SignoffError(f"{what}: {key} twice")
+        seen.add(key)
+    return arcs
+
+
+def _stimulus_key(a: dict) -> tuple:
+    """Arcs with the same switching pins and the same held levels share one stimulus."""
+    sw = frozenset([a["related"]] + ([a["partner"]] if "partner" in a else []))
+    return sw, tuple(sorted(a["hold"].items()))
+
+
+def arc_groups(cell_table: dict) -> list[list[dict]]:
+    """The spec arcs grouped by stimulus, in the spec's order; the first arc of a group
+    defines the stimulus (its related pin rises first)."""
+    groups: dict[tuple, list[dict]] = {}
+    for a in spec_arcs(cell_table):
+        groups.setdefault(_stimulus_key(a), []).append(a)
+    return list(groups.values())
 
 
 def _arc_window() -> tuple[float, float, float]:
-    """(rise start, fall start, stop) in s for a characterisation transient: the edges sit half a
-    phase into each phase; the rise half-cycle energy window is [rise/2, phase], the fall one
-    [phase, stop] (the same convention as the independent bench in xcheck)."""
-    ph = spec.load()["bench"]["char_phase_ns"] * 1e-9
-    return ph * 0.5, ph * 1.5, ph * 2.5
+    """(rise start, fall start, stop) in s for a characterisation transient, spec bench
+    char_window (multiples of char_phase_ns); the first half-cycle energy window is
+    [rise/2, (rise + fall)/2], the second [(rise + fall)/2, stop] (the same convention as the
+    independent bench in xcheck)."""
+    b = spec.load()["bench"]
+    ph, w = b["char_phase_ns"] * 1e-9, b["char_window"]
+    return ph * w["rise"], ph * w["fall"], ph * w["stop"]
 
 
-def char_deck(netlist: Path, cell: str, corner: dict, arc, points: list[tuple[float, float]]):
-    """One deck, one cell instance per (slew, load) point, each with its own sources."""
-    pin, out, (sv, sbv), _when = arc
+def _edges(sense: str) -> dict[str, str]:
+    """Output edge -> the related pin's edge that causes it."""
+    return ({"RISE": "RISE", "FALL": "FALL"} if sense == "positive_unate"
+            else {"RISE": "FALL", "FALL": "RISE"})
+
+
+def group_sources(group: list[dict], vdd: float, slew_ps: float) -> dict[str, str]:
+    """Source text for each driven input of one stimulus (an input not named: 0 V)."""
+    first = group[0]
+    t_r, t_f, _ = _arc_window()
+    tr = ramp_s(slew_ps)
+    srcs = {p: f"{vdd * v}" for p, v in first["hold"].items()}
+    srcs[first["related"]] = pwl([(0, 0), (t_r, vdd), (t_f, 0)], tr)
+    if "partner" in first:
+        srcs[first["partner"]] = pwl([(0, vdd), (t_r, 0), (t_f, vdd)], tr)
+    return srcs
+
+
+def _group_name(group: list[dict]) -> str:
+    a = group[0]
+    hold = "".join(f"{p}{v}" for p, v in sorted(a["hold"].items()))
+    return f"{a['related']}{'_' + a['partner'] if 'partner' in a else ''}_{hold}"
+
+
+def char_deck(netlist: Path, cell: str, corner: dict, group: list[dict], points: list[tuple[float, float]],
+              cell_table: dict | None = None):
+    """One deck for one stimulus, one cell instance per (slew, load) point, each with its own
+    sources; the load on every output. Measures each arc's delays and transitions and the
+    energy of each half cycle."""
+    ct = cell_table or spec.cell(cell)
     b = spec.load()["bench"]
     vdd = corner["vdd"]
     ports = subckt_ports(netlist, cell)
-    t_r, t_f, t_stop = _arc_window()
-    deck = header(corner, [netlist], f"char {pin}->{out} {corner['lib']}")
+    _t_r, _t_f, t_stop = _arc_window()
+    t_r, t_f = _t_r, _t_f
+    deck = header(corner, [netlist], f"char {_group_name(group)} {corner['lib']}")
     names = []
     lo, hi, dth = b["slew_lo"], b["slew_hi"], b["delay_th"]
+    half = dth * vdd
+    ins, outs = cell_inputs(ct), cell_outputs(ct)
     for i, (slew, load) in enumerate(points):
-        tr = ramp_s(slew)
-        lines, conn = bench_instance(i, cell, ports, vdd, {
-            pin: pwl([(0, 0), (t_r, vdd), (t_f, 0)], tr), "S": f"{vdd * sv}", "Sbar": f"{vdd * sbv}"})
+        lines, conn = bench_instance(i, cell, ports, vdd, group_sources(group, vdd, slew), ins, outs)
         deck += lines
-        o = conn[out]
-        inp = conn[pin]
-        deck.append(f"CL{i} {o} 0 {load}f")
-        deck.append(f"CLX{i} {conn['Obar' if out == 'O' else 'O']} 0 {load}f")
-        half = dth * vdd
+        for o in outs:
+            deck.append(f"CL{o}{i} {conn[o]} 0 {load}f")
+        for k, a in enumerate(group):
+            inp, o = conn[a["related"]], conn[a["out"]]
+            e = _edges(a["sense"])
+            deck += [
+                f".meas tran dr{i}_{k} TRIG v({inp}) VAL={half} {e['RISE']}=1 TARG v({o}) VAL={half} RISE=1",
+                f".meas tran df{i}_{k} TRIG v({inp}) VAL={half} {e['FALL']}=1 TARG v({o}) VAL={half} FALL=1",
+                f".meas tran tr{i}_{k} TRIG v({o}) VAL={lo * vdd} RISE=1 TARG v({o}) VAL={hi * vdd} RISE=1",
+                f".meas tran tf{i}_{k} TRIG v({o}) VAL={hi * vdd} FALL=1 TARG v({o}) VAL={lo * vdd} FALL=1",
+                # the output's rising 50 % crossing: which half cycle it rises in
+                f".meas tran or{i}_{k} WHEN v({o})={half} RISE=1",
+            ]
+            names += [f"dr{i}_{k}", f"df{i}_{k}", f"tr{i}_{k}", f"tf{i}_{k}", f"or{i}_{k}"]
+        # energy delivered by every source of this instance over each half of the cycle
         deck += [
-            f".meas tran dr{i} TRIG v({inp}) VAL={half} RISE=1 TARG v({o}) VAL={half} RISE=1",
-            f".meas tran df{i} TRIG v({inp}) VAL={half} FALL=1 TARG v({o}) VAL={half} FALL=1",
-            f".meas tran tr{i} TRIG v({o}) VAL={lo * vdd} RISE=1 TARG v({o}) VAL={hi * vdd} RISE=1",
-            f".meas tran tf{i} TRIG v({o}) VAL={hi * vdd} FALL=1 TARG v({o}) VAL={lo * vdd} FALL=1",
-            # energy delivered by every source of this instance over each half of the cycle
-            f".meas tran er{i} INTEG par('-({_power_expr(i, pin)})') FROM={t_r * 0.5:.6e} TO={(t_r + t_f) / 2:.6e}",
-            f".meas tran ef{i} INTEG par('-({_power_expr(i, pin)})') FROM={(t_r + t_f) / 2:.6e} TO={t_stop:.6e}",
+            f".meas tran e1_{i} INTEG par('-({_power_expr(i, ins)})') FROM={t_r * 0.5:.6e} TO={(t_r + t_f) / 2:.6e}",
+            f".meas tran e2_{i} INTEG par('-({_power_expr(i, ins)})') FROM={(t_r + t_f) / 2:.6e} TO={t_stop:.6e}",
         ]
-        names += [f"dr{i}", f"df{i}", f"tr{i}", f"tf{i}", f"er{i}", f"ef{i}"]
+        names += [f"e1_{i}", f"e2_{i}"]
     deck.append(f".tran {b['step_ps']}p {t_stop:.6e} 0 {b['step_ps']}p")
     return deck, names
 
 
-def _power_expr(i: int, pin: str) -> str:
-    # only the switching source and the supplies carry current worth counting; the static
-    # select and data sources are included too so that nothing is left out
+def _power_expr(i: int, inputs) -> str:
+    # every source of the instance: the supply and each input (the switching ones carry the
+    # charge of a pass cell; the static ones are included so that nothing is left out)
     terms = [f"v(vdd{i})*i(VDD{i})"]
-    for p in INPUTS:
+    for p in inputs:
         terms.append(f"v({p.lower()}{i})*i(V{p}{i})")
     return "+".join(terms)
 
 
 def _char_job(job):
-    netlist, cell, corner_name, arc, points, run_dir = job
+    netlist, cell, corner_name, gi, points, run_dir, ct = job
     corner = spec.corners()[corner_name]
-    deck, names = char_deck(Path(netlist), cell, corner, arc, points)
-    out = ngspice(deck, Path(run_dir), f"char_{corner_name}_{arc[0]}_{arc[1]}")
+    group = arc_groups(ct)[gi]
+    deck, names = char_deck(Path(netlist), cell, corner, group, points, ct)
+    out = ngspice(deck, Path(run_dir), f"char_{corner_name}_{_group_name(group)}")
     return parse_meas(out, names)
 
 
-def characterise(netlist: Path, cell: str, corner_name: str, run_dir: Path, area_um2: float) -> dict:
+def group_arcs(group: list[dict], m: dict, slews: list[float], loads: list[float], vdd: float) -> list[dict]:
+    """The Liberty data of each arc of one stimulus from its measurements (ps, fJ).
+
+    Internal energy of a half cycle: the energy from all sources minus 0.5*C*VDD^2 for each
+    output that switches, split equally among the group's arcs; an arc's rise_energy is the
+    half cycle in which its output rises."""
+    t_r, t_f, _ = _arc_window()
+    mid = (t_r + t_f) / 2
+    n_out = len({a["out"] for a in group})
+    arcs = []
+    for k, a in enumerate(group):
+        tab = {key: [] for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                   "rise_energy_fj", "fall_energy_fj")}
+        for si, _s in enumerate(slews):
+            rows = {key: [] for key in tab}
+            for li, load in enumerate(loads):
+                i = si * len(loads) + li
+                e_load = 0.5 * load * 1e-15 * vdd * vdd
+                halves = [(m[f"e{h}_{i}"] - n_out * e_load) / len(group) for h in (1, 2)]
+                rise_first = m[f"or{i}_{k}"] < mid
+                e_rise, e_fall = (halves[0], halves[1]) if rise_first else (halves[1], halves[0])
+                rows["cell_rise"].append(round(m[f"dr{i}_{k}"] * 1e12, 3))
+                rows["cell_fall"].append(round(m[f"df{i}_{k}"] * 1e12, 3))
+                rows["rise_transition"].append(round(m[f"tr{i}_{k}"] * 1e12, 3))
+                rows["fall_transition"].append(round(m[f"tf{i}_{k}"] * 1e12, 3))
+                rows["rise_energy_fj"].append(round(e_rise * 1e15, 6))
+                rows["fall_energy_fj"].append(round(e_fall * 1e15, 6))
+            for key in tab:
+                tab[key].append(rows[key])
+        entry = {"related_pin": a["related"], "pin": a["out"], "timing_sense": a["sense"],
+                 "when": a["when"], **tab}
+        if "partner" in a:
+            entry["partner"] = a["partner"]
+        arcs.append(entry)
+    return arcs
+
+
+def characterise(netlist: Path, cell: str, corner_name: str, run_dir: Path, area_um2: float,
+                 cell_table: dict | None = None) -> dict:
     """The Liberty data of one corner, in the views module's JSON format (ps, fF, fJ)."""
+    ct = cell_table or spec.cell(cell)
     b = spec.load()["bench"]
     corner = spec.corners()[corner_name]
     vdd = corner["vdd"]
     slews, loads = b["slews_ps"], b["loads_ff"]
     points = [(s, l) for s in slews for l in loads]
-    jobs = [(str(netlist), cell, corner_name, arc, points, str(run_dir)) for arc in ARCS]
+    groups = arc_groups(ct)
+    jobs = [(str(netlist), cell, corner_name, gi, points, str(run_dir), ct) for gi in range(len(groups))]
     results = parallel(jobs, _char_job)
-    arcs = []
-    for arc, m in zip(ARCS, results):
-        tab = {k: [] for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                               "rise_energy_fj", "fall_energy_fj")}
-        for si, _s in enumerate(slews):
-            rows = {k: [] for k in tab}
-            for li, load in enumerate(loads):
-                i = si * len(loads) + li
-                e_load = 0.5 * load * 1e-15 * vdd * vdd
-                rows["cell_rise"].append(round(m[f"dr{i}"] * 1e12, 3))
-                rows["cell_fall"].append(round(m[f"df{i}"] * 1e12, 3))
-                rows["rise_transition"].append(round(m[f"tr{i}"] * 1e12, 3))
-                rows["fall_transition"].append(round(m[f"tf{i}"] * 1e12, 3))
-                # internal energy: the energy from all sources over the half cycle minus the
-                # half C.VDD^2 that a timer books per output transition as switching energy
-                # (only the arc's output switches; the other rail stays at 0)
-                rows["rise_energy_fj"].append(round((m[f"er{i}"] - e_load) * 1e15, 6))
-                rows["fall_energy_fj"].append(round((m[f"ef{i}"] - e_load) * 1e15, 6))
-            for k in tab:
-                tab[k].append(rows[k])
-        arcs.append({"related_pin": arc[0], "pin": arc[1], "timing_sense": "positive_unate",
-                     "when": arc[3], **tab})
-    caps, leak = pin_caps_and_leakage(netlist, cell, corner_name, run_dir)
+    by_key = {}
+    for group, m in zip(groups, results):
+        for a in group_arcs(group, m, slews, loads, vdd):
+            by_key[(a["related_pin"], a["pin"], a["when"])] = a
+    arcs = [by_key[(a["related"], a["out"], a["when"])] for a in spec_arcs(ct)]   # the spec's order
+    caps, leak = pin_caps_and_leakage(netlist, cell, corner_name, run_dir, ct)
     return {"cell": cell, "corner": corner_name, "process": corner["lib"], "vdd": vdd,
             "temp": corner["temp"], "liberty_name": corner["liberty"], "area_um2": area_um2,
             "slews_ps": slews, "loads_ff": loads, "pin_cap_ff": caps, "arcs": arcs,
-            "leakage_nw": leak}
+            "leakage_nw": leak, "conventions": dict(spec.load()["characterisation"])}
 
 
-def pin_caps_and_leakage(netlist: Path, cell: str, corner_name: str, run_dir: Path):
-    """Input capacitance by charge: the charge a pin's source delivers on a full 0->VDD ramp,
-    over VDD. Data pins are measured with their path off (the other input selected); a select
-    pin with the other select held at VDD and the data rails at 0. Leakage: mean total static
-    power over the evaluation states."""
-    corner = spec.corners()[corner_name]
+def pin_cap_deck(netlist: Path, cell: str, corner: dict, cell_table: dict) -> tuple[list[str], list[str], list[str]]:
+    """Input capacitance by charge: one instance per input, the pin ramped 0 -> VDD at the
+    bench input slew with the levels of the cell's pin_cap_hold, both outputs unloaded."""
     b = spec.load()["bench"]
     vdd = corner["vdd"]
     ports = subckt_ports(netlist, cell)
-    deck = header(corner, [netlist], f"pin capacitance and leakage {corner['lib']}")
+    ins, outs = cell_inputs(cell_table), cell_outputs(cell_table)
+    holds = cell_table["pin_cap_hold"]
+    deck = header(corner, [netlist], f"pin capacitance {corner['lib']}")
     names = []
-    t_r, t_f, t_stop = _arc_window()
-    pins = INPUTS
-    for i, pin in enumerate(pins):
-        sel = {"A": (1, 0), "Abar": (1, 0), "B": (0, 1), "Bbar": (0, 1), "S": (0, 1), "Sbar": (1, 0)}[pin]
-        # (S, Sbar) held levels; the ramped pin's own entry is unused
-        srcs = {"S": f"{vdd * sel[0]}", "Sbar": f"{vdd * sel[1]}"}
+    t_r, t_f, _ = _arc_window()
+    for i, pin in enumerate(ins):
+        if pin not in holds:
+            raise SignoffError(f"cell {cell}: no pin_cap_hold for input {pin}")
+        srcs = {p: f"{vdd * v}" for p, v in holds[pin].items()}
         srcs[pin] = pwl([(0, 0), (t_r, vdd)], ramp_s(b["input_slew_ps"]))
-        lines, _conn = bench_instance(i, cell, ports, vdd, srcs)
+        lines, _conn = bench_instance(i, cell, ports, vdd, srcs, ins, outs)
         deck += lines
-        deck += [f"CL{i} o{i} 0 {b['load_ff']}f", f"CLX{i} ob{i} 0 {b['load_ff']}f"]
         deck.append(f".meas tran q{i} INTEG i(V{pin}{i}) FROM={t_r * 0.5:.6e} TO={t_f:.6e}")
         names.append(f"q{i}")
     deck.append(f".tran {b['step_ps']}p {t_f:.6e} 0 {b['step_ps']}p")
+    return deck, names, ins
+
+
+def pin_caps_and_leakage(netlist: Path, cell: str, corner_name: str, run_dir: Path,
+                         cell_table: dict | None = None):
+    """Input capacitance (fF) of every input (see pin_cap_deck and the spec's
+    [characterisation] pin_cap) and the leakage (see leakage)."""
+    ct = cell_table or spec.cell(cell)
+    corner = spec.corners()[corner_name]
+    vdd = corner["vdd"]
+    deck, names, pins = pin_cap_deck(netlist, cell, corner, ct)
     out = ngspice(deck, run_dir, f"pincap_{corner_name}")
     m = parse_meas(out, names)
     caps = {pin: round(-m[f"q{i}"] / vdd * 1e15, 4) for i, pin in enumerate(pins)}
-    for pin, c in caps.items():
-        if not c > 0:
-            raise SignoffError(f"non-positive input capacitance {c} fF on {pin}")
     leak = leakage(netlist, cell, corner_name, run_dir)
     return caps, leak
 
 
 def leakage(netlist: Path, cell: str, corner_name: str, run_dir: Path) -> float:
-    """Mean static power (nW) over the eight evaluation states (constant sources, sampled
-    after 0.9 ns)."""
+    """Mean static power (nW) over the eight evaluation states (constant sources held for spec
+    bench leak_tran_ns, read at leak_sample_ns)."""
     corner = spec.corners()[corner_name]
+    b = spec.load()["bench"]
     vdd = corner["vdd"]
     ports = subckt_ports(netlist, cell)
     deck = header(corner, [netlist], f"leakage {corner['lib']}")
@@ -387,14 +616,52 @@ def leakage(netlist: Path, cell: str, corner_name: str, run_dir: Path) -> float:
                 lines, _conn = bench_instance(k, cell, ports, vdd, {p: f"{vdd * v}" for p, v in lv.items()})
                 deck += lines
                 terms = [f"v(vdd{k})*i(VDD{k})"] + [f"v({p.lower()}{k})*i(V{p}{k})" for p in lv]
-                deck.append(f".meas tran p{k} FIND par('-({'+'.join(terms)})') AT=0.9n")
+                deck.append(f".meas tran p{k} FIND par('-({'+'.join(terms)})') AT={b['leak_sample_ns']}n")
                 names.append(f"p{k}")
                 k += 1
-    deck.append(".tran 10p 1n")  # constant sources: the operating point, held for 1 ns
+    deck.append(f".tran {b['leak_step_ps']}p {b['leak_tran_ns']}n")  # constant sources, held
     out = ngspice(deck, run_dir, f"leak_{corner_name}")
     m = parse_meas(out, names)
     vals = [m[n] * 1e9 for n in names]
     return round(sum(vals) / len(vals), 6)
+
+
+DELAY_TABLES = ("cell_rise", "cell_fall")
+
+
+def judge_char(char: dict) -> list[str]:
+    """Problems of one corner's characterised values (empty: none). Every pin capacitance is a
+    finite number >= 0; every delay table is finite and non-decreasing in load at each input
+    slew (a pass path driving more load is never faster). The transition tables are not
+    judged for order: through a pass gate a slow input edge sets the output edge, and the
+    measured output transition at the largest slews dips with load by a few ps."""
+    import math
+    out = []
+    for pin, c in char["pin_cap_ff"].items():
+        if not (isinstance(c, (int, float)) and math.isfinite(c) and c >= 0):
+            out.append(f"pin {pin}: capacitance {c} fF is not a non-negative number")
+    loads = char["loads_ff"]
+    for a in char["arcs"]:
+        for kind in DELAY_TABLES:
+            for si, row in enumerate(a[kind]):
+                if len(row) != len(loads) or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in row):
+                    out.append(f"{a['related_pin']}->{a['pin']} {kind} slew {char['slews_ps'][si]} ps: "
+                               f"row {row} is not {len(loads)} finite numbers")
+                    continue
+                for li in range(1, len(row)):
+                    if row[li] < row[li - 1]:
+                        out.append(f"{a['related_pin']}->{a['pin']} {kind} slew {char['slews_ps'][si]} ps: "
+                                   f"{row[li]} ps at {loads[li]} fF < {row[li - 1]} ps at {loads[li - 1]} fF "
+                                   "(delay falls with load)")
+    return out
+
+
+def judge_char_files(files: dict[str, str]) -> dict:
+    """The char step's result: each corner's characterisation file judged (judge_char)."""
+    import json
+    problems = {c: judge_char(json.loads(Path(f).read_text())) for c, f in files.items()}
+    return {"verdict": "fail" if any(problems.values()) else "pass", "files": files,
+            "problems": problems}
 
 
 def interp2(xs: list[float], ys: list[float], table: list[list[float]], x: float, y: float) -> float:

@@ -7,7 +7,7 @@ one OpenSTA run (`sta`, on PATH):
 * read_liberty of the kit's sg13g2_stdcell Liberty of the same corner, then of the cell's file;
 * read_verilog of a one-instance top (every signal port of the cell tied to a top port of the
   same name), link_design;
-* for each arc (input, output) of the cell table's `arcs` list and each input edge:
+* for each (input, output) pair of the cell table's `arcs` and each input edge:
   report_checks -unconstrained -rise_from/-fall_from the input port -to the output port;
 * a marker line printed last.
 
@@ -22,7 +22,7 @@ import re
 from pathlib import Path
 
 from .. import spec, tech
-from .kit import SignoffError, need_tool, run
+from .kit import SignoffError, need_tool, run, tool_timeout
 
 DONE = "omtile-sta-done"
 ARC_MARK = "omtile-arc"
@@ -32,23 +32,22 @@ _ALARM = re.compile(r"\b(warn|warning|warnings|error|errors)\b", re.I)
 # ------------------------------------------------------------------------------ inputs
 
 def expected_arcs(cell: dict) -> list[tuple[str, str]]:
-    """The cell table's arcs as (input, output) pairs. Each entry is [input, output] or a table
-    with from/to. A cell table without arcs cannot be checked: that is an error, not a pass."""
+    """The (input, output) pairs of the cell table's arcs (tables with related and out, the
+    format the characterisation reads; several arcs of one pair with different `when` count
+    once). A cell table without arcs cannot be checked: that is an error, not a pass."""
     raw = cell.get("arcs")
     if not raw:
         raise SignoffError(f"cell table of {cell.get('name')} has no 'arcs' list")
     out = []
     for a in raw:
-        if isinstance(a, dict):
-            pair = (a.get("from"), a.get("to"))
-        else:
-            pair = tuple(a)
-        if len(pair) != 2 or not all(isinstance(p, str) and p for p in pair):
-            raise SignoffError(f"cell table of {cell.get('name')}: arc entry {a!r} is not [input, output]")
+        pair = (a.get("related"), a.get("out")) if isinstance(a, dict) else None
+        if pair is None or not all(isinstance(p, str) and p for p in pair):
+            raise SignoffError(f"cell table of {cell.get('name')}: arc entry {a!r} is not a table with related and out")
         d = cell["directions"]
         if d.get(pair[0]) != "input" or d.get(pair[1]) != "output":
             raise SignoffError(f"cell table of {cell['name']}: arc {pair[0]} -> {pair[1]} is not input -> output")
-        out.append(pair)
+        if pair not in out:
+            out.append(pair)
     return out
 
 
@@ -122,7 +121,7 @@ def run_sta(script: str, run_dir: Path, name: str) -> tuple[int, str]:
     f.write_text(script)
     log = run_dir / f"{name}.log"
     code, _ = run(["sta", "-no_init", "-no_splash", "-exit", f.name], cwd=run_dir, log=log,
-                  timeout=600)
+                  timeout=tool_timeout("sta_s"))
     return code, log.read_text(errors="replace")
 
 
