@@ -36,7 +36,9 @@ different order from run to run.
 
 Readers of the views: the committed Liberty is read with `liberty-parser` (PyPI, pinned in the
 Makefile's venv line), a maintained Liberty reader whose tree we walk to compare the committed
-library with the regenerated one, interpolate the specify block and evaluate `function`; the
+library with the regenerated one, interpolate the specify block and the chain report's
+one-cell check, and evaluate `function`; OpenSTA itself reads every committed Liberty in the
+`sta` gate (a warning fails it) and in the chain report; the
 LEF is read with KLayout's LEF reader (`klayout.db`, LEFDEF reader options: pin shapes by pin
 name, obstructions, the macro outline) and with OpenROAD's (`openroad -python`, odb, after the
 kit's `sg13g2_tech.lef`: SITE, CLASS, SYMMETRY, DIRECTION, USE and the antenna areas, which
@@ -66,8 +68,10 @@ held while each input's capacitance is measured (`pin_cap_hold`).
 cell after the other, then writes the datasheet (a section per cell and a summary table: cell,
 area, gates passed, delays, C per rail). `--cell <name>` (`make CELL=<name>`) runs one cell.
 Each cell's steps work in `build/cells/<cell>/` and write `build/results/<cell>/<step>.json`. A
-step that the cell's table gives nothing to check (no arcs: char and xcheck; no pairs: balance;
-compare only for the cell that `[compare]` names) writes the verdict `n/a` with its reason; every
+step that the cell's table gives nothing to check (no arcs: char, xcheck and sta; no pairs:
+balance; no `chain` path: chain; compare only for the cell that `[compare]` names) writes the
+verdict `n/a` with its reason; the chain report writes `report` when it ran (its figures never
+fail CI; it fails, verdict `error`, only when it cannot run); every
 other step passes, fails or errors. Adding a cell: its folder, its generator module and its table
 entry; `make list` shows it, and `make CELL=<name>` signs it off. A test adds a second entry to a
 copy of the spec (the `OMTILE_SPEC` variable points the flow at another spec file) and checks
