@@ -74,6 +74,7 @@ for p in "$@"; do
 done""")
     _stub(bin_ / "pyenv", 'echo /stand-in/python3.12')
     _stub(bin_ / "openroad", "exit 0")          # not a Debian package here: checked, never installed
+    _stub(bin_ / "sta", "exit 0")               # the machine's OpenSTA: checked, never replaced
     py = tmp_path / "kitpython"
     _stub(py, "exit 0")
     kit = tmp_path / "pdk"
@@ -94,21 +95,25 @@ def calls(ctx: dict) -> list[str]:
 
 def test_the_tools_the_code_calls_are_installed_or_checked():
     """Every external command that src/ and tests/ run is in the Debian table or, for OpenROAD
-    (not a Debian package here), checked on PATH; Magic, which nothing calls, is not asked for."""
+    (not a Debian package here) and OpenSTA's sta (the machine's build, not Debian's opensta),
+    checked on PATH; Magic, which nothing calls, is not asked for."""
     deb = debian_tools()
     for t in ("klayout", "ngspice", "iverilog", "vvp", "patch", "make", "git"):
         assert t in deb, t
-    assert "openroad" not in deb
-    assert "command -v openroad" in CI.read_text()
+    for t in ("openroad", "sta"):
+        assert t not in deb and "opensta" not in deb.values()
+        assert f"command -v {t} " in CI.read_text(), t
     assert "magic" not in CI.read_text().lower()
 
 
-def test_missing_openroad_fails_with_a_message(tmp_path):
-    """OpenROAD is not installed from Debian: its absence fails CI by name, before make test."""
+@pytest.mark.parametrize("tool", ["openroad", "sta"])
+def test_missing_openroad_or_sta_fails_with_a_message(tmp_path, tool):
+    """OpenROAD and OpenSTA are not installed from Debian: the absence of either fails CI by
+    name, before make test."""
     tree, ctx = ci_tree(tmp_path)
-    (Path(ctx["env"]["PATH"]) / "openroad").unlink()
+    (Path(ctx["env"]["PATH"]) / tool).unlink()
     p = run_ci(tree, ctx)
-    assert p.returncode == 2 and "'openroad'" in p.stderr and "not on PATH" in p.stderr
+    assert p.returncode == 2 and f"'{tool}'" in p.stderr and "not on PATH" in p.stderr
     assert "make test" not in calls(ctx)
     assert not any(c.startswith("apt-get") for c in calls(ctx))
 

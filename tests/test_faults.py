@@ -150,7 +150,7 @@ dc = [{{ inputs = {{ IN = 0 }}, expect = {{ OUT = [0.9, 1.0] }} }}]
     assert [ln.split(":")[0] for ln in lines] == [*spec.cells(), "nocell_dc"]
     dc = lines[-1]
     assert "check dc" in dc and "folder cells/nocell_dc" in dc
-    assert "n/a: char xcheck balance compare" in dc      # no arcs, no pairs, not the compare cell
+    assert "n/a: char sta xcheck balance compare chain" in dc   # no arcs, no pairs, not the compare cell, no chain path
     p = subprocess.run([sys.executable, "-m", "omtile.flow", "list", "--cell", "nocell"], cwd=ROOT,
                        env=env, capture_output=True, text=True, timeout=spec.load()["timeouts"]["flow_s"])
     assert p.returncode != 0 and "nocell" in p.stderr

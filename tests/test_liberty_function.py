@@ -41,7 +41,7 @@ def invalid(code: dict[str, int], out: str) -> bool:
 @pytest.fixture(scope="module")
 def model(tmp_path_factory) -> list[dict]:
     vec = [{"phase": "eval", **c} for c in codes()]
-    return logic.run_icarus(vec, logic.model_path(), tmp_path_factory.mktemp("icarus64"))
+    return logic.run_icarus(CELL, vec, logic.model_path(CELL), tmp_path_factory.mktemp("icarus64"))
 
 
 def liberty_functions(corner: str) -> dict[str, sympy.Basic]:

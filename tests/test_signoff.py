@@ -15,7 +15,7 @@ def test_every_step_ran(signoff_build):
 
 
 def test_char_views_xcheck_xor_compare_pass(signoff_build):
-    for s in ("char", "views", "xcheck", "xor", "compare"):
+    for s in ("char", "views", "sta", "xcheck", "xor", "compare"):
         r = result(signoff_build, s)
         assert r["verdict"] == "pass", (s, r.get("error") or r.get("problems") or r.get("failed"))
 
@@ -145,7 +145,6 @@ def _copy_build(src, dst, *dirs):
     return dst
 
 
-
 @pytest.mark.parametrize("bad", ["typ", "slow"])
 def test_views_step_fails_when_one_corner_liberty_differs(signoff_build, tmp_path, monkeypatch, bad):
     """typ's Liberty off while slow is fine, and the reverse: the views step fails either way."""
@@ -166,7 +165,7 @@ def test_views_step_fails_when_one_corner_liberty_differs(signoff_build, tmp_pat
 @pytest.mark.parametrize("bad", ["typ", "slow"])
 def test_xcheck_step_fails_when_one_corner_fails(signoff_build, tmp_path, monkeypatch, bad):
     from omtile.signoff import xcheck
-    b = _copy_build(signoff_build, tmp_path / "b", "pex", "char", "results")
+    b = _copy_build(signoff_build, tmp_path / "b", "pex", "char", "lvs", "results")   # lvs: the antenna check's .lvsdb
     real = xcheck.crosscheck
 
     def fake(char, net, run_dir):

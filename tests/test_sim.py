@@ -151,9 +151,10 @@ def _protocol_expectation(vec: list[dict]) -> list[dict]:
             out.append({o: "0" for o in outs})
             continue
         assert any(all(v[q] == x for q, x in c.items()) for c in codes)
-        arcs = [a for a in P["arcs"] if all(v[q] == x for q, x in a["hold"].items())]
-        assert sorted(a["pin"] for a in arcs) == sorted(outs), (v, arcs)
-        out.append({a["pin"]: str(v[a["related_pin"]]) for a in arcs})
+        # the data arcs (no partner: a select pair switching is not a held code)
+        arcs = [a for a in P["arcs"] if "partner" not in a and all(v[q] == x for q, x in a["hold"].items())]
+        assert sorted(a["out"] for a in arcs) == sorted(outs), (v, arcs)
+        out.append({a["out"]: str(v[a["related"]]) for a in arcs})
     return out
 
 

@@ -86,12 +86,14 @@ def edited(src: Path, dst: Path, old: str, new: str, count: int = 1) -> Path:
     return dst
 
 
-def pin_rect(lef_path: Path, pin: str) -> tuple[str, list[float]]:
-    """(the RECT line, its four numbers) of the first RECT of PIN pin."""
+def pin_rect(lef_path: Path, pin: str, tallest: bool = False) -> tuple[str, list[float]]:
+    """(the RECT line, its four numbers) of the first RECT of PIN pin, or of its tallest."""
     text = lef_path.read_text()
     block = text[text.index(f"  PIN {pin}\n"):text.index(f"  END {pin}\n")]
-    line = next(l for l in block.splitlines() if l.strip().startswith("RECT"))
-    return line, [float(x) for x in line.split()[1:5]]
+    lines = [l for l in block.splitlines() if l.strip().startswith("RECT")]
+    nums = [[float(x) for x in l.split()[1:5]] for l in lines]
+    k = max(range(len(lines)), key=lambda i: nums[i][3] - nums[i][1]) if tallest else 0
+    return lines[k], nums[k]
 
 
 # ------------------------------------------------------------------------------ LEF
@@ -128,7 +130,8 @@ def test_lef_content(gds, lef):
     ly.read(str(gds))
     top = ly.top_cell()
     for metal in ("Metal1", "Metal2", "Metal3"):
-        drawn = kdb.Region(top.begin_shapes_rec(ly.find_layer(*tech.layer(metal))))
+        li = ly.find_layer(*tech.layer(metal))
+        drawn = kdb.Region(top.begin_shapes_rec(li)) if li is not None else kdb.Region()   # no such layer drawn
         drawn.merge()
 
         def region(rects):
@@ -160,7 +163,7 @@ def test_lef_pin_moved_off_its_shape_is_caught(gds, lef, tmp_path):
 
 
 def test_lef_rect_moved_inside_its_shape_is_a_text_difference(gds, lef, tmp_path):
-    line, (x0, y0, x1, y1) = pin_rect(lef, "B")
+    line, (x0, y0, x1, y1) = pin_rect(lef, "B", tallest=True)
     assert y1 - y0 > 1.0
     inner = line.replace(f"{um(y0)} {um(x1)} {um(y1)}", f"{um(y0 + 0.5)} {um(x1)} {um(y1 - 0.5)}")
     bad = edited(lef, tmp_path / "inner.lef", line, inner)

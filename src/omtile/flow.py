@@ -264,7 +264,7 @@ class Flow:
         out["limits"] = {c: xcheck.limits_check(ch, net, self.b / "xcheck" / "limits") for c, ch in
                          zip(spec.corners(), chars)}
         out["antenna"] = xcheck.antenna_check(self.cell_dir / f"{self.cell}.lef", self.need(
-            self.b / "lvs" / "cell" / f"{self.cell}.lvsdb", "lvs"), self.cell)
+            self.w / "lvs" / "cell" / f"{self.cell}.lvsdb", "lvs"), self.cell)
         ok = ok and all(r["verdict"] == "pass" for r in out["limits"].values()) and out["antenna"]["verdict"] == "pass"
         ok = ok and rs["verdict"] == "pass" and rd["verdict"] == "pass"
         return {"verdict": "pass" if ok else "fail", **out}
