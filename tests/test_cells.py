@@ -114,3 +114,15 @@ def test_gates_passed_counts_missing_and_failing_gates(tmp_path):
     runinfo.write_result("drc", {"verdict": "fail"}, tmp_path, "nocell_toy")
     (tmp_path / "results" / "nocell_toy" / "lvs.json").unlink()
     assert datasheet.gates_passed(tmp_path, "nocell_toy") == (len(flow.GATES) - 3, len(flow.GATES) - 1)
+
+
+def test_datasheet_writes_with_and_without_results(tmp_path):
+    """The datasheet is written from an empty build (every step "not run") and from the geometry
+    of the first cell's gds result, which the slice-template table quotes."""
+    out = datasheet.write(tmp_path / "empty", tmp_path / "a.md").read_text()
+    assert "| gds | not run |" in out and "NWell | y = ? um" in out
+    r = tmp_path / "b" / "results" / CELL
+    r.mkdir(parents=True)
+    (r / "gds.json").write_text('{"verdict": "pass", "geometry": {"nwell_y0": 1.234}}')
+    out = datasheet.write(tmp_path / "b", tmp_path / "b.md").read_text()
+    assert "NWell | y = 1.234 um" in out

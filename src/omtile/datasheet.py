@@ -95,6 +95,8 @@ def write(build: Path | None = None, out: Path | None = None) -> Path:
           "| cell | area um2 | gates passed | delays rise / fall ps | C per rail fF |", "|---|---|---|---|---|"]
     L += [summary_row(b, c) for c in cells]
     L.append("")
+    # the template's NWell, pSD and Metal2 track figures as the first cell's generator drew them
+    geo = (_cell_res(b, cells[0], "gds") or {}).get("geometry", {}) if cells else {}
     L += ["## Slice template (R1)", "",
           "| item | value |", "|---|---|",
           f"| tile pitch x | {t['pitch_x']} um ({t['pitch_x'] / t['track_grid']:.0f} x {t['track_grid']}) |",
