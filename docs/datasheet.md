@@ -10,21 +10,21 @@ Delays: the slowest arc's rise / fall delay (ps) at 50.0 ps input slew and 5.0 f
 
 | cell | area um2 | gates passed | delays rise / fall ps | C per rail fF |
 |---|---|---|---|---|
-| omtile_plb | 12.9024 | 7 of 7 | typ 50.1 / 45.4; slow 75.8 / 65.1 | O 0.390 / Obar 0.390, S 1.083 / Sbar 1.086, A 0.357 / Abar 0.357, B 0.682 / Bbar 0.682 |
+| omtile_plb | 14.5152 | 11 of 11 | typ 66.4 / 53.5; slow 95.5 / 75.6 | O 0.356 / Obar 0.356, S 1.147 / Sbar 1.145, A 0.360 / Abar 0.360, B 0.638 / Bbar 0.638 |
 
 ## Slice template (R1)
 
 | item | value |
 |---|---|
-| tile pitch x | 3.84 um (8 x 0.48) |
+| tile pitch x | 4.32 um (9 x 0.48) |
 | tile pitch y | 3.36 um (7 x 0.48) |
 | rows | odd rows mirrored in y, sharing rails, taps and NWell |
 | Metal1 rails | VSS at y = 0, VDD at y = pitch y, 0.52 um wide, centred on the edge |
 | ptap1 / ntap1 | Activ strips 0.32 um tall inside the tile at the bottom / top edge, one contact per 0.48 um |
-| NWell | y = 1.755 um to the top edge (+NW.e), 0.24 um past each side |
-| pSD | ptap1 strip (+pSD.c1) and y = 1.765 .. 2.665 um over the PMOS strip (pSD.i) |
-| Metal2 global pair | vertical, x = 1.68 / 2.16 um (true / complement, adjacent, full tile height), 0.2 um wide |
-| Metal3 global pair | horizontal, y = 1.26 / 1.68 um (true / complement, adjacent, full tile width), 0.2 um wide |
+| NWell | y = 1.845 um (NW.d above the NMOS strip) to the top edge (+NW.e), 0.24 um past each side |
+| pSD | ptap1 strip (+pSD.c1) and y = 1.855 .. 2.755 um over the PMOS strip (pSD.i) |
+| Metal2 tracks | the kit's, pitch 0.48 um from x = 0: O / Obar on x = 0.96 / 3.36 um |
+| dual-rail global pairs | not in a leaf (no floating metal): drawn by the array (the arrays issue) |
 
 ## omtile_plb
 
@@ -45,33 +45,61 @@ pre-discharge (SDMLp's wave of zeros); driving them is the input driver's job (n
 Devices: W and L from the cell's table (w_nmos, w_pmos, l): the least W that holds a contact
 (Cnt.a plus twice Cnt.c) and the least L.
 
+**Tile width and pins a router reaches.** The tile of commit 3696ca3 was 3.84 x 3.36 = 12.90 um2,
+but OpenROAD found no access point on six of its eight signal pins (0.16 um Metal1 strips, and
+B/Bbar under a Metal2 global pair drawn in the leaf). The redrawn tile puts O and Obar on the
+kit's Metal2 tracks, makes the S, Sbar and A straps as tall (and the B detours as wide) as a Via1
+landing (V1.a + 2 V1.c = 0.21 um), makes each signal pin shape the whole metal of its net, and
+leaves the dual-rail global pairs to the array (no floating metal in a leaf). At 3.84 um the two
+mirrored B detours would need 2 x 0.21 um plus M1.b between them where 0.05 um is left once O sits
+on its track, so the pitch is the next multiple of 0.48 um: 4.32 x 3.36 = 14.52 um2. The kit's
+sg13g2_mux2_1 (one single-rail mux) is 4.80 x 3.78 = 18.14 um2; this tile holds two (O and Obar).
+
 Devices: sg13_lv_nmos and sg13_lv_pmos, W = 0.3 / 0.3 um, L = 0.13 um.
 
 Generator omtile.cells.plb; check logic; ports (in order): A Abar B Bbar S Sbar O Obar VDD VSS.
 
-Derived by the generator (run `python -m omtile.flow all`, 2026-12-17 11:18 UTC, commit 2ce3ced (local)): NMOS strip y = [1.145, 1.445], PMOS strip y = [2.065, 2.365], columns x = [0.34, 0.85, 1.36] (O half; the Obar half is its mirror image).
+Derived by the generator (run `python -m omtile.flow all`, 2026-12-17 12:07 UTC, commit a4f9585 (local)): NMOS strip y = [1.235, 1.535], PMOS strip y = [2.155, 2.455], columns x = [0.45, 0.96, 1.47] (O half; the Obar half is its mirror image).
 
 ### omtile_plb: sign-off
 
 | step | verdict | wall time | run |
 |---|---|---|---|
-| gds | pass | 0.1 s | `python -m omtile.flow all`, 2026-12-17 11:18 UTC, commit 2ce3ced (local) |
-| drc | pass | 16.3 s | `python -m omtile.flow all`, 2026-12-17 11:19 UTC, commit 2ce3ced (local) |
-| lvs | pass | 4.7 s | `python -m omtile.flow all`, 2026-12-17 11:19 UTC, commit 2ce3ced (local) |
-| pex | pass | 6.8 s | `python -m omtile.flow all`, 2026-12-17 11:19 UTC, commit 2ce3ced (local) |
-| sim | pass | 3.0 s | `python -m omtile.flow all`, 2026-12-17 11:19 UTC, commit 2ce3ced (local) |
-| char | pass | 74.1 s | `python -m omtile.flow all`, 2026-12-17 11:20 UTC, commit 2ce3ced (local) |
-| views | pass | 0.1 s | `python -m omtile.flow all`, 2026-12-17 11:20 UTC, commit 2ce3ced (local) |
-| xcheck | pass | 10.6 s | `python -m omtile.flow all`, 2026-12-17 11:20 UTC, commit 2ce3ced (local) |
-| xor | pass | 0.3 s | `python -m omtile.flow all`, 2026-12-17 11:20 UTC, commit 2ce3ced (local) |
-| balance | pass | 0.0 s | `python -m omtile.flow all`, 2026-12-17 11:20 UTC, commit 2ce3ced (local) |
-| compare | pass | 11.1 s | `python -m omtile.flow all`, 2026-12-17 11:20 UTC, commit 2ce3ced (local) |
+| gds | pass | 0.2 s | `python -m omtile.flow all`, 2026-12-17 12:07 UTC, commit a4f9585 (local) |
+| drc | pass | 13.2 s | `python -m omtile.flow all`, 2026-12-17 12:07 UTC, commit a4f9585 (local) |
+| lvs | pass | 3.5 s | `python -m omtile.flow all`, 2026-12-17 12:07 UTC, commit a4f9585 (local) |
+| pinaccess | pass | 2.0 s | `python -m omtile.flow all`, 2026-12-17 12:07 UTC, commit a4f9585 (local) |
+| pex | pass | 5.1 s | `python -m omtile.flow all`, 2026-12-17 12:07 UTC, commit a4f9585 (local) |
+| sim | pass | 3.2 s | `python -m omtile.flow all`, 2026-12-17 12:07 UTC, commit a4f9585 (local) |
+| char | pass | 30.2 s | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| views | pass | 5.4 s | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| sta | pass | 0.3 s | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| xcheck | pass | 13.9 s | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| xor | pass | 0.3 s | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| balance | pass | 0.0 s | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| compare | pass | 10.3 s | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| chain | report | 42.1 s | `python -m omtile.flow all`, 2026-12-17 12:09 UTC, commit a4f9585 (local) |
 
 ### omtile_plb: figures
 
-- Area (prBoundary): 3.84 x 3.36 = 12.9024 um2 (run `python -m omtile.flow all`, 2026-12-17 11:18 UTC, commit 2ce3ced (local)).
+- Area (prBoundary): 4.32 x 3.36 = 14.5152 um2 (run `python -m omtile.flow all`, 2026-12-17 12:07 UTC, commit a4f9585 (local)).
 
-Stated swing (spec): high rail >= 0.9 VDD and low rail <= 0.1 VDD at the end of evaluation; both rails <= 0.1 VDD at the end of pre-discharge. Extracted cell, the 16 steps of the table's protocol (each evaluation code with every data value, each after a pre-discharge), 1.0 ns phases, 5.0 fF loads (run `python -m omtile.flow all`, 2026-12-17 11:19 UTC, commit 2ce3ced (local)):
+Pin access (OpenROAD, one instance on the cell's own site, kit sg13g2_tech.lef, pin_access +
+global_route + detailed_route on Metal1-Metal3; one run a pin, then one with every signal pin tied to a port ("all"); run `python -m omtile.flow all`, 2026-12-17 12:07 UTC, commit a4f9585 (local)):
+
+| pin | verdict | violations after detailed_route |
+|---|---|---|
+| A | pass | 0 |
+| Abar | pass | 0 |
+| B | pass | 0 |
+| Bbar | pass | 0 |
+| S | pass | 0 |
+| Sbar | pass | 0 |
+| O | pass | 0 |
+| Obar | pass | 0 |
+| all | pass | 0 |
+
+Stated swing (spec): high rail >= 0.9 VDD and low rail <= 0.1 VDD at the end of evaluation; both rails <= 0.1 VDD at the end of pre-discharge. Extracted cell, the 16 steps of the table's protocol (each evaluation code with every data value, each after a pre-discharge), 1.0 ns phases, 5.0 fF loads (run `python -m omtile.flow all`, 2026-12-17 12:07 UTC, commit a4f9585 (local)):
 
 The xcheck step rebuilds these figures from waveform dumps of the same stimulus.
 
@@ -80,70 +108,137 @@ The xcheck step rebuilds these figures from waveform dumps of the same stimulus.
 | slow | 1.0000 VDD | 0.0000 VDD | 0.0000 VDD | equal |
 | typ | 1.0000 VDD | 0.0000 VDD | 0.0000 VDD | equal |
 
-Delays at 50.0 ps input slew and 5.0 fF load, interpolated in the characterisation tables (extracted cell); each is re-simulated at that point by a separate waveform bench in the xcheck step and must lie within the re-simulation limits (5 % or 2 ps):
+Delays at 50.0 ps input slew and 5.0 fF load, interpolated in the characterisation tables (extracted cell); each is re-simulated at that point by a separate waveform bench in the xcheck step and must lie within the re-simulation limits (5 % or 2 ps, whichever is larger):
 
 | corner | arc | rise ps | fall ps | run |
 |---|---|---|---|---|
-| typ | A -> O | 49.9 | 45.2 | `python -m omtile.flow all`, 2026-12-17 11:20 UTC, commit 2ce3ced (local) |
-| typ | B -> O | 50.1 | 45.4 | `python -m omtile.flow all`, 2026-12-17 11:20 UTC, commit 2ce3ced (local) |
-| typ | Abar -> Obar | 49.9 | 45.2 | `python -m omtile.flow all`, 2026-12-17 11:20 UTC, commit 2ce3ced (local) |
-| typ | Bbar -> Obar | 50.1 | 45.4 | `python -m omtile.flow all`, 2026-12-17 11:20 UTC, commit 2ce3ced (local) |
-| slow | A -> O | 75.5 | 64.8 | `python -m omtile.flow all`, 2026-12-17 11:20 UTC, commit 2ce3ced (local) |
-| slow | B -> O | 75.8 | 65.1 | `python -m omtile.flow all`, 2026-12-17 11:20 UTC, commit 2ce3ced (local) |
-| slow | Abar -> Obar | 75.5 | 64.8 | `python -m omtile.flow all`, 2026-12-17 11:20 UTC, commit 2ce3ced (local) |
-| slow | Bbar -> Obar | 75.8 | 65.1 | `python -m omtile.flow all`, 2026-12-17 11:20 UTC, commit 2ce3ced (local) |
+| typ | A -> O | 49.7 | 45.1 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| typ | B -> O | 50.0 | 45.3 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| typ | Abar -> Obar | 49.7 | 45.1 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| typ | Bbar -> Obar | 50.0 | 45.3 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| typ | S -> O when A&!B | 66.1 | 53.1 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| typ | S -> O when !A&B | 66.4 | 53.5 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| typ | S -> Obar when !Abar&Bbar | 66.4 | 53.5 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| typ | S -> Obar when Abar&!Bbar | 66.1 | 53.1 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| typ | Sbar -> O when A&!B | 66.1 | 53.1 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| typ | Sbar -> O when !A&B | 66.4 | 53.5 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| typ | Sbar -> Obar when !Abar&Bbar | 66.4 | 53.5 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| typ | Sbar -> Obar when Abar&!Bbar | 66.1 | 53.1 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| slow | A -> O | 75.1 | 64.5 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| slow | B -> O | 75.5 | 64.9 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| slow | Abar -> Obar | 75.1 | 64.5 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| slow | Bbar -> Obar | 75.5 | 64.9 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| slow | S -> O when A&!B | 94.8 | 74.9 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| slow | S -> O when !A&B | 95.5 | 75.6 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| slow | S -> Obar when !Abar&Bbar | 95.5 | 75.6 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| slow | S -> Obar when Abar&!Bbar | 94.8 | 74.9 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| slow | Sbar -> O when A&!B | 94.8 | 74.9 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| slow | Sbar -> O when !A&B | 95.5 | 75.6 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| slow | Sbar -> Obar when !Abar&Bbar | 95.5 | 75.6 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| slow | Sbar -> Obar when Abar&!Bbar | 94.8 | 74.9 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
 
-Input capacitance (fF, data pins with their path off) and leakage:
+Every table is driven from an ideal voltage ramp (zero source impedance) at the index_1 slew (20-80 %), with the index_2 load on the arc's output and the same load on the other output rail.
+
+Select arcs S/Sbar -> O/Obar: S and Sbar are driven complementary with the same slew, switching between the two evaluation codes with the data rails held as the arc's when states; the related pin's own edge defines the arc (its 50 % crossing starts the delay).
+
+Data-pin capacitance is measured with the pin's own path ON (the select code that passes it) and both outputs unloaded: the charge the pin's source delivers on a 0 -> VDD ramp, over VDD. It holds the cell's own output-node capacitance seen through the pass devices; the driver also charges the load on the output through the pass device, which a table-based timer books on the output, not on this pin. Select-pin capacitance: the other select held at VDD, data rails at 0, outputs unloaded.
+
+Internal energy of one edge: the energy from all sources of the cell over the half cycle, minus 0.5*C_load*VDD^2 for each output that switches, split equally among the timing arcs that the same edge exercises (one for a data arc; S->O, S->Obar, Sbar->O and Sbar->Obar for a select edge). Negative where the source takes charge back.
+
+max_capacitance of an output: the largest load, not past the last index_2 entry, at which every transition table of every arc ending on that output stays at or below max_transition in its first index_1 row (the sharpest input; larger input slews add to it and are bounded by max_transition on the output net), linear along index_2 between the two table entries that bracket max_transition.
+
+A pass cell has no drive of its own: a chain of pass cells is an RC ladder that one NLDM table per stage does not model; the tables are not tuned to it (see the chain table of the datasheet).
+
+Input capacitance (fF, by the convention above) and leakage:
 
 | corner | A | Abar | B | Bbar | S | Sbar | leakage nW |
 |---|---|---|---|---|---|---|---|
-| typ | 0.879 | 0.879 | 1.200 | 1.200 | 2.677 | 2.680 | 0.0412 |
-| slow | 0.905 | 0.905 | 1.226 | 1.226 | 2.600 | 2.603 | 0.2434 |
+| typ | 2.136 | 2.136 | 2.480 | 2.480 | 2.742 | 2.740 | 0.0335 |
+| slow | 2.136 | 2.136 | 2.479 | 2.479 | 2.666 | 2.663 | 0.2371 |
 
-Dual-rail balance, total extracted C per net (klayout-pex 2.5D CC), limit 1.0 % of the larger (run `python -m omtile.flow all`, 2026-12-17 11:20 UTC, commit 2ce3ced (local)):
+Dual-rail balance, total extracted C per net (klayout-pex 2.5D CC), limit 1.0 % of the larger (run `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local)):
 
 Each C is also rebuilt by ngspice (charge on a ramp over the extracted capacitors); nets off by more than 1 %: none.
 
 | pair | C true fF | C complement fF | mismatch | gated | meets |
 |---|---|---|---|---|---|
-| O/Obar | 0.3897 | 0.3897 | 0.00 % | yes | yes |
-| S/Sbar | 1.0834 | 1.0862 | 0.26 % | no (a miss is listed) | yes |
-| A/Abar | 0.3574 | 0.3574 | 0.00 % | no (a miss is listed) | yes |
-| B/Bbar | 0.6817 | 0.6817 | 0.00 % | no (a miss is listed) | yes |
+| O/Obar | 0.3564 | 0.3564 | 0.00 % | yes | yes |
+| S/Sbar | 1.1467 | 1.1445 | 0.19 % | no (a miss is listed) | yes |
+| A/Abar | 0.3604 | 0.3604 | 0.00 % | no (a miss is listed) | yes |
+| B/Bbar | 0.6383 | 0.6383 | 0.00 % | no (a miss is listed) | yes |
 
-### omtile_plb beside sg13g2_mux2_1 (report, not gated)
+### omtile_plb: chains in series (a report, not a gate: its figures never fail CI; the step fails only when it cannot run)
+
+Chains of omtile_plb in series on the A -> O path (Abar -> Obar likewise, driven with the complement; held: S = 0, Sbar = 1, B = 0, Bbar = 0), 5 fF at the end of each rail, input slew 50 ps (20-80 %). Source: a kit sg13g2_buf_1 in front of each rail (delay from its input), or an ideal source. ngspice on the extracted netlist against OpenSTA on the committed Liberty (and the kit Liberty for sg13g2_buf_1); diff = (STA - ngspice) / ngspice; a diff past 10 % is a row of the list of unmet figures. A report: these figures never fail CI; the step fails only when it cannot run.
+
+Run: `python -m omtile.flow all`, commit a4f9585, 2026-12-17 12:09 UTC, local.
+
+| source | corner | cells | ngspice rise ps | STA rise ps | diff rise | ngspice fall ps | STA fall ps | diff fall | within |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_buf_1 | typ | 1 | 116.6 | 108.1 | -7 % | 107.8 | 102.5 | -5 % | yes |
+| sg13g2_buf_1 | typ | 2 | 189.7 | 141.5 | -25 % | 156.1 | 127.0 | -19 % | no |
+| sg13g2_buf_1 | typ | 4 | 397.9 | 231.2 | -42 % | 290.2 | 182.1 | -37 % | no |
+| sg13g2_buf_1 | typ | 8 | 1052.9 | 457.4 | -57 % | 709.0 | 303.7 | -57 % | no |
+| sg13g2_buf_1 | slow | 1 | 179.3 | 166.1 | -7 % | 163.7 | 155.2 | -5 % | yes |
+| sg13g2_buf_1 | slow | 2 | 304.1 | 220.4 | -28 % | 247.2 | 196.8 | -20 % | no |
+| sg13g2_buf_1 | slow | 4 | 663.2 | 381.6 | -42 % | 481.3 | 294.2 | -39 % | no |
+| sg13g2_buf_1 | slow | 8 | 1807.7 | 805.8 | -55 % | 1214.8 | 518.0 | -57 % | no |
+| ideal | typ | 1 | 48.9 | 49.7 | +2 % | 45.0 | 45.1 | +0 % | yes |
+| ideal | typ | 2 | 109.4 | 91.7 | -16 % | 85.5 | 77.6 | -9 % | no |
+| ideal | typ | 4 | 300.4 | 189.7 | -37 % | 207.7 | 144.2 | -31 % | no |
+| ideal | typ | 8 | 928.9 | 426.8 | -54 % | 605.4 | 282.0 | -53 % | no |
+| ideal | slow | 1 | 74.1 | 75.1 | +1 % | 63.9 | 64.5 | +1 % | yes |
+| ideal | slow | 2 | 183.0 | 137.4 | -25 % | 136.5 | 112.5 | -18 % | no |
+| ideal | slow | 4 | 517.4 | 307.5 | -41 % | 351.9 | 218.0 | -38 % | no |
+| ideal | slow | 8 | 1618.7 | 740.9 | -54 % | 1051.6 | 448.6 | -57 % | no |
+
+The cells' part of the sg13g2_buf_1 rows (from the sg13g2_buf_1 output at 50 % to the chain end; STA: the arrival at the end minus that at the sg13g2_buf_1 output):
+
+| corner | cells | ngspice rise ps | STA rise ps | ngspice fall ps | STA fall ps |
+|---|---|---|---|---|---|
+| typ | 1 | 53.0 | 41.7 | 43.0 | 33.8 |
+| typ | 2 | 127.1 | 75.0 | 91.8 | 58.3 |
+| typ | 4 | 335.5 | 164.8 | 225.9 | 113.4 |
+| typ | 8 | 990.5 | 391.0 | 644.6 | 234.9 |
+| slow | 1 | 90.0 | 70.0 | 72.9 | 56.7 |
+| slow | 2 | 216.3 | 124.4 | 157.2 | 98.4 |
+| slow | 4 | 575.7 | 285.5 | 391.3 | 195.7 |
+| slow | 8 | 1720.2 | 709.7 | 1124.8 | 419.5 |
+
+
+### omtile_plb beside sg13g2_mux2_1 (figures not held to limits; their cross-check is a gate)
 
 Bench (both cells, same deck form): ideal-source ramp 0 -> VDD -> 0 on the selected data input (50 ps 20-80 %, 83.333 ps 0-100 %), select held, 5 fF on every output; PLB A -> O with S = 0, Sbar = 1 (O and Obar loaded); sg13g2_mux2_1 A0 -> X with S = 0. Extraction: klayout-pex 0.6.12 2.5D mode CC, its ihp-sg13g2 tech (nominal BEOL); omtile_plb: built and extracted here, LVS against omtile_plb.cdl: Netlists match; sg13g2_mux2_1: kit GDS sg13g2_stdcell.gds cell copied out, LVS against kit CDL sg13g2_stdcell.cdl: Netlists match. Delays 50 %-50 %; input capacitance = charge of a 0 -> VDD ramp / VDD with the path off (PLB S = 1, Sbar = 0; sg13g2_mux2_1 S = 1).
 
 | figure | unit | corner | omtile_plb | sg13g2_mux2_1 | PLB / sg13g2_mux2_1 | run |
 |---|---|---|---|---|---|---|
-| area (PLB: two rails) | um2 | - | 12.902 | 18.144 | 0.71 | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-| delay rise | ps | typ | 49.0 | 111.2 | 0.44 | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-| delay fall | ps | typ | 45.1 | 135.6 | 0.33 | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-| input capacitance (data pin) | fF | typ | 0.879 | 2.376 | 0.37 | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-| energy per cycle, all sources (net) | fJ | typ | 5.715 | 27.476 | 0.21 | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-|   of which from the cell's VDD | fJ | typ | -0.000 | 25.817 | - | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-| energy per cycle with CMOS drivers | fJ | typ | 10.329 | 31.537 | 0.33 | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-| PLB SDMLp cycle, all sources (net) | fJ | typ | 7.959 | - | - | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-|   of which from the cell's VDD | fJ | typ | -0.000 | - | - | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-| PLB SDMLp cycle with CMOS drivers | fJ | typ | 19.636 | - | - | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-| kit Liberty (sg13g2_stdcell_typ_1p20V_25C.lib) A0 -> X rise / fall | ps | typ | - | 104.3 / 123.3 | - | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-| extracted vs kit Liberty, rise / fall | % | typ | - | +6.6 / +10.0 | - | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-| kit Liberty A0 capacitance (extracted vs Liberty) | fF | typ | - | 2.781 (-14.5 %) | - | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-| kit Liberty VDD energy per cycle: internal rise + fall + C_load VDD^2 (extracted vs Liberty) | fJ | typ | - | 24.608 (+4.9 %) | - | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-| delay rise | ps | slow | 74.2 | 169.5 | 0.44 | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-| delay fall | ps | slow | 64.1 | 206.5 | 0.31 | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-| input capacitance (data pin) | fF | slow | 0.905 | 2.293 | 0.39 | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-| energy per cycle, all sources (net) | fJ | slow | 5.372 | 22.277 | 0.24 | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-|   of which from the cell's VDD | fJ | slow | 0.000 | 20.929 | - | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-| energy per cycle with CMOS drivers | fJ | slow | 8.366 | 25.351 | 0.33 | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-| PLB SDMLp cycle, all sources (net) | fJ | slow | 6.794 | - | - | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-|   of which from the cell's VDD | fJ | slow | 0.000 | - | - | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-| PLB SDMLp cycle with CMOS drivers | fJ | slow | 15.194 | - | - | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-| kit Liberty (sg13g2_stdcell_slow_1p08V_125C.lib) A0 -> X rise / fall | ps | slow | - | 156.2 / 184.8 | - | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-| extracted vs kit Liberty, rise / fall | % | slow | - | +8.5 / +11.8 | - | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-| kit Liberty A0 capacitance (extracted vs Liberty) | fF | slow | - | 2.595 (-11.6 %) | - | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
-| kit Liberty VDD energy per cycle: internal rise + fall + C_load VDD^2 (extracted vs Liberty) | fJ | slow | - | 19.003 (+10.1 %) | - | `python -m omtile.flow all`, 2026-12-17 11:20 UTC |
+| area (PLB: two rails) | um2 | - | 14.515 | 18.144 | 0.80 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+| delay rise | ps | typ | 48.8 | 111.2 | 0.44 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+| delay fall | ps | typ | 44.9 | 135.6 | 0.33 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+| input capacitance (data pin) | fF | typ | 0.882 | 2.376 | 0.37 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+| energy per cycle, all sources (net) | fJ | typ | 5.672 | 27.476 | 0.21 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+|   of which from the cell's VDD | fJ | typ | -0.000 | 25.817 | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+| energy per cycle with CMOS drivers | fJ | typ | 10.276 | 31.537 | 0.33 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+| PLB SDMLp cycle, all sources (net) | fJ | typ | 7.907 | - | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+|   of which from the cell's VDD | fJ | typ | -0.000 | - | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+| PLB SDMLp cycle with CMOS drivers | fJ | typ | 19.612 | - | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+| kit Liberty (sg13g2_stdcell_typ_1p20V_25C.lib) A0 -> X rise / fall | ps | typ | - | 104.3 / 123.3 | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+| extracted vs kit Liberty, rise / fall | % | typ | - | +6.6 / +10.0 | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+| kit Liberty A0 capacitance (extracted vs Liberty) | fF | typ | - | 2.781 (-14.5 %) | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+| kit Liberty VDD energy per cycle: internal rise + fall + C_load VDD^2 (extracted vs Liberty) | fJ | typ | - | 24.608 (+4.9 %) | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+| delay rise | ps | slow | 73.9 | 169.5 | 0.44 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+| delay fall | ps | slow | 63.9 | 206.5 | 0.31 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+| input capacitance (data pin) | fF | slow | 0.909 | 2.293 | 0.40 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+| energy per cycle, all sources (net) | fJ | slow | 5.334 | 22.277 | 0.24 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+|   of which from the cell's VDD | fJ | slow | 0.000 | 20.929 | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+| energy per cycle with CMOS drivers | fJ | slow | 8.323 | 25.351 | 0.33 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+| PLB SDMLp cycle, all sources (net) | fJ | slow | 6.748 | - | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+|   of which from the cell's VDD | fJ | slow | 0.000 | - | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+| PLB SDMLp cycle with CMOS drivers | fJ | slow | 15.175 | - | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+| kit Liberty (sg13g2_stdcell_slow_1p08V_125C.lib) A0 -> X rise / fall | ps | slow | - | 156.2 / 184.8 | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+| extracted vs kit Liberty, rise / fall | % | slow | - | +8.5 / +11.8 | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+| kit Liberty A0 capacitance (extracted vs Liberty) | fF | slow | - | 2.595 (-11.6 %) | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+| kit Liberty VDD energy per cycle: internal rise + fall + C_load VDD^2 (extracted vs Liberty) | fJ | slow | - | 19.003 (+10.1 %) | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
 
 - omtile_plb is dual-rail: one cell holds two 2:1 muxes (O = Sbar?A:B and Obar = Sbar?Abar:Bbar); sg13g2_mux2_1 is one single-rail mux. The PLB area holds both rails.
 - The PLB is a pass-transistor cell: the energy that charges its output comes from the driver of its data input, not from its VDD pin (its VDD only biases the PMOS bodies). sg13g2_mux2_1 is a restoring gate: its output energy comes from its VDD.
@@ -151,8 +246,8 @@ Bench (both cells, same deck form): ideal-source ramp 0 -> VDD -> 0 on the selec
 - energy with CMOS drivers: VDD times the charge each source sends into the cell while it is driven high (rising edge included), plus the energy of the cell's VDD: what the supplies of ideal CMOS drivers at the same VDD would deliver over the cycle (the drivers' own internal energy not included).
 - The delays are from an ideal (zero-impedance) source at the data input: the PLB's pass path adds its resistance to its driver's in a real chain, while sg13g2_mux2_1 restores the level through its own output stage.
 - PLB SDMLp cycle: pre-discharge (S = Sbar = 1, A = Abar = B = Bbar = 0), evaluation (S = 0, Sbar = 1, A = 1, Abar = 0, B = 0, Bbar = 1: one rail of each data pair rises, one select rail falls, O rises), pre-discharge again (O discharges through its NMOS into the data rails at 0); evaluation and pre-discharge edges start together, each a ramp of the bench slew; same integrals, same loads.
-- Cross-check (python -m omtile.flow all, 2026-12-17 11:20 UTC): **pass**, 44 of 44 figures agree with an independent route (delays, energies and input charge from a separate deck's waveform dump at a finer time step, computed in Python; input capacitance also from small-signal AC C(V) integrated over 0..VDD, within the looser spec compare.ac_cap_rel because the off A0 stack of the kit cell holds a slowly settling internal node, so its capacitance depends on the rate; areas from the GDS prBoundary; Liberty gaps recomputed).
-- Commit 2ce3ced, local.
+- Cross-check (python -m omtile.flow all, 2026-12-17 12:08 UTC): **pass**, 44 of 44 figures agree with an independent route (delays, energies and input charge from a separate deck's waveform dump at a finer time step, computed in Python; input capacitance also from small-signal AC C(V) integrated over 0..VDD, within the looser spec compare.ac_cap_rel because the off A0 stack of the kit cell holds a slowly settling internal node, so its capacitance depends on the rate; areas from the GDS prBoundary; Liberty gaps recomputed).
+- Commit a4f9585, local.
 
 ## Not yet met
 
