@@ -42,7 +42,8 @@ def char(corner: str) -> dict:
 
 @pytest.fixture(autouse=True)
 def sample_axes(monkeypatch):
-    """The hand-made samples in tests/cases/views are 3 x 3 tables on their own axes; the
+    """The samples in tests/cases/views (written for these tests, not simulation results) are
+    3 x 3 tables on their own axes; the
     writer checks a characterisation against the spec's axes, so these tests set the loaded
     spec's axes to the samples' (the committed Liberty is compared with the real spec in
     test_spec.py)."""
@@ -62,7 +63,8 @@ def limits(monkeypatch):
 
 @pytest.fixture
 def bench_point(monkeypatch):
-    """The bench point the hand-computed specify values are for: 50 ps slew, 5 fF load."""
+    """The bench point (50 ps slew, 5 fF load) of the specify values computed from the sample
+    tables in tests/cases/views."""
     b = spec.load()["bench"]
     monkeypatch.setitem(b, "input_slew_ps", 50.0)
     monkeypatch.setitem(b, "load_ff", 5.0)
