@@ -878,7 +878,7 @@ def markdown(data: dict) -> str:
     L.append(f"| area (PLB: two rails) | um2 | - | {_fmt(P['area_um2'])} | {_fmt(R['area_um2'])} | "
              f"{ratio(P['area_um2'], R['area_um2'])} | {rn} |")
     labels = {"delay_rise_ps": ("delay rise", 1), "delay_fall_ps": ("delay fall", 1),
-              "cin_ff": ("input capacitance (data pin)", 3),
+              "cin_ff": ("input capacitance (data pin, its path off as held above; the Liberty holds it with the path on)", 3),
               "energy_fj": ("energy per cycle, all sources (net)", 3),
               "energy_vdd_fj": ("  of which from the cell's VDD", 3),
               "energy_drv_fj": ("energy per cycle with CMOS drivers", 3),
