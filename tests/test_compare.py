@@ -148,6 +148,53 @@ def test_liberty_reader_at_table_corner():
     assert r["delay_fall_ps"] == pytest.approx(out["cell_fall"][2] * 1000, rel=1e-9)
 
 
+def _kit_cell_text(text: str) -> tuple[int, int]:
+    """(start, end) of the reference cell's group in the kit Liberty text (to its next cell)."""
+    a = text.index(f"cell ({REF})")
+    return a, text.index("\n  cell (", a + 1)
+
+
+def _garble(text: str, how: str) -> str:
+    a, z = _kit_cell_text(text)
+    body = text[a:z]
+    if how == "truncated":              # the file ends inside the reference cell
+        return text[:a + len(body) // 2]
+    if how == "text_in_table":          # a table entry that is no number
+        i = body.index("values (")
+        j = body.index('"', i) + 1
+        return text[:a] + body[:j] + "fast, " + body[j:] + text[z:]
+    if how == "no_arc":                 # the A0 -> X timing group renamed away
+        pin = spec.load()["compare"]["reference"]["pin"]
+        assert f'related_pin : "{pin}";' in body
+        return text[:a] + body.replace(f'related_pin : "{pin}";', 'related_pin : "nopin";', 1) + text[z:]
+    if how == "no_cell":
+        return text[:a] + body.replace(f"cell ({REF})", "cell (nokit_mux2_1)", 1) + text[z:]
+    raise ValueError(how)
+
+
+@pytest.mark.parametrize("how", ["truncated", "text_in_table", "no_arc", "no_cell"])
+def test_garbled_kit_liberty_fails_the_step_naming_the_file(tmp_path, monkeypatch, how):
+    """A garbled copy of the kit Liberty (read with liberty-parser) fails the compare step
+    before any extraction, and the error names the copy."""
+    from omtile import flow
+    src = cmp.kit_liberty("typ")
+    bad = tmp_path / f"garbled_{how}_{src.name}"
+    text = _garble(src.read_text(), how)
+    assert text != src.read_text()
+    bad.write_text(text)
+    real = cmp.kit_liberty
+    monkeypatch.setattr(cmp, "kit_liberty", lambda c: bad if c == "typ" else real(c))
+    with pytest.raises(SignoffError, match=re.escape(bad.name)):
+        cmp.liberty_reference(REF, "A0", "X", "typ", spec.load()["bench"]["input_slew_ps"],
+                              spec.load()["bench"]["load_ff"])
+    build = tmp_path / "build"
+    assert flow.run_steps(["compare"], build, [PLB]) == 1
+    from omtile import runinfo
+    res = json.loads(runinfo.result_path("compare", build, PLB).read_text())
+    assert res["verdict"] == "error" and bad.name in res["error"], res.get("error")
+    assert not (build / "compare" / f"pex_{REF}").exists()      # stopped before any extraction
+
+
 # --------------------------------------------------------------------------- cross-check
 
 def test_crosscheck_passes_on_real_data(report):

@@ -36,7 +36,9 @@ One bench for both cells, at each corner of spec [compare] corners:
   * area: PLB from spec template pitch_x * pitch_y; the kit cell from the kit LEF SIZE line.
   * the kit Liberty's A0 -> X cell_rise / cell_fall, A0 capacitance and internal rise / fall
     energy (+ C_load VDD^2: the supply energy of one cycle) at the bench slew and load, and the
-    gap of the extracted figures to them.
+    gap of the extracted figures to them. The kit Liberty is read with liberty-parser (the
+    maintained reader of views.parse_liberty) and interpolated with views.table_at, before any
+    extraction or simulation: a file the reader refuses stops the report, naming the file.
 
 crosscheck(data, build_dir) rebuilds every figure by another route: delays, energies and the
 input charge from a separate deck's waveform dump (wrdata, a finer time step), crossings and
@@ -170,134 +172,61 @@ def gds_boundary(gds: Path, cell: str) -> dict:
 
 # ------------------------------------------------------------------------------- Liberty
 
-def _block(text: str, start: int) -> tuple[int, int]:
-    """(start, end) of the {...} body whose '{' is the first one at or after start."""
-    i = text.index("{", start)
-    depth = 0
-    for j in range(i, len(text)):
-        ch = text[j]
-        if ch == "{":
-            depth += 1
-        elif ch == "}":
-            depth -= 1
-            if depth == 0:
-                return i + 1, j
-    raise SignoffError("unbalanced braces in the kit Liberty")
-
-
-def _groups(text: str, kind: str, arg: str | None = None) -> list[tuple[str, str]]:
-    """[(argument, body)] of every group `kind (arg) { ... }` at any depth in text."""
-    pat = re.compile(rf"\b{kind}\s*\(\s*\"?([^\")]*)\"?\s*\)\s*\{{")
-    out = []
-    pos = 0
-    while True:
-        m = pat.search(text, pos)
-        if not m:
-            return out
-        a, b = _block(text, m.start())
-        if arg is None or m.group(1) == arg:
-            out.append((m.group(1), text[a:b]))
-        pos = b
-
-
-def _nums(s: str) -> list[float]:
-    return [float(x) for x in re.findall(r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?", s)]
-
-
-def _table(body: str, tpl: dict) -> dict:
-    """index_1, index_2 (from the table, else its template) and values of one Liberty table."""
-    i1 = re.search(r"index_1\s*\(\s*\"([^\"]*)\"", body)
-    i2 = re.search(r"index_2\s*\(\s*\"([^\"]*)\"", body)
-    vals = re.search(r"values\s*\((.*?)\)\s*;", body, re.S)
-    if not vals:
-        raise SignoffError("kit Liberty table without values")
-    idx1 = _nums(i1.group(1)) if i1 else tpl.get("index_1")
-    idx2 = _nums(i2.group(1)) if i2 else tpl.get("index_2")
-    rows = [_nums(r) for r in re.findall(r"\"([^\"]*)\"", vals.group(1))]
-    if not idx1 or not idx2 or len(rows) != len(idx1) or any(len(r) != len(idx2) for r in rows):
-        raise SignoffError("kit Liberty table does not match its indices")
-    return {"index_1": idx1, "index_2": idx2, "values": rows}
-
-
-def interp(xs: list[float], ys: list[float], vals: list[list[float]], x: float, y: float) -> float:
-    """Bilinear interpolation inside the table (a point outside raises)."""
-    def seg(ax, v):
-        if not ax[0] <= v <= ax[-1]:
-            raise SignoffError(f"point {v:g} outside the Liberty table {ax[0]:g}..{ax[-1]:g}")
-        k = 0
-        while k < len(ax) - 2 and v > ax[k + 1]:
-            k += 1
-        return k, (v - ax[k]) / (ax[k + 1] - ax[k])
-    i, t = seg(xs, x)
-    j, u = seg(ys, y)
-    return ((1 - t) * ((1 - u) * vals[i][j] + u * vals[i][j + 1])
-            + t * ((1 - u) * vals[i + 1][j] + u * vals[i + 1][j + 1]))
+def _one(groups: list[dict], what: str, path: Path) -> dict:
+    if len(groups) != 1:
+        raise SignoffError(f"kit Liberty {path.name}: {len(groups)} {what}")
+    return groups[0]
 
 
 def liberty_reference(cell: str, related: str, pin: str, corner_name: str, slew_ps: float,
                       load_ff: float) -> dict:
-    """The kit Liberty's related -> pin cell_rise / cell_fall (ps) at the slew and load, and the
-    related pin's capacitance (fF)."""
+    """The kit Liberty's related -> pin cell_rise / cell_fall (ps) and internal rise / fall
+    energy (fJ) at the slew and load, and the related pin's capacitance (fF). The kit Liberty
+    is read with liberty-parser (views.parse_liberty, the cell alone kept) and its tables
+    interpolated with views.table_at; a file the reader refuses, a missing group or a second
+    one raises SignoffError naming the file."""
+    from . import views
     path = kit_liberty(corner_name)
-    text = path.read_text(errors="replace")
-    tu = re.search(r"time_unit\s*:\s*\"1(ps|ns)\"", text)
-    cu = re.search(r"capacitive_load_unit\s*\(\s*1\s*,\s*(ff|pf)\s*\)", text, re.I)
-    if not tu or not cu:
-        raise SignoffError(f"{path.name}: time or capacitance unit not found")
-    t_ps = 1000.0 if tu.group(1) == "ns" else 1.0
-    c_ff = 1000.0 if cu.group(1).lower() == "pf" else 1.0
-    templates = {}
-    for name, body in _groups(text, "lu_table_template") + _groups(text, "power_lut_template"):
-        v1 = re.search(r"variable_1\s*:\s*(\w+)", body)
-        v2 = re.search(r"variable_2\s*:\s*(\w+)", body)
-        i1 = re.search(r"index_1\s*\(\s*\"([^\"]*)\"", body)
-        i2 = re.search(r"index_2\s*\(\s*\"([^\"]*)\"", body)
-        templates[name] = {"variable_1": v1 and v1.group(1), "variable_2": v2 and v2.group(1),
-                           "index_1": i1 and _nums(i1.group(1)), "index_2": i2 and _nums(i2.group(1))}
-    cells = _groups(text, "cell", cell)
-    if len(cells) != 1:
-        raise SignoffError(f"cell {cell}: {len(cells)} groups in {path.name}")
-    cbody = cells[0][1]
-    rp = _groups(cbody, "pin", related)
-    pp = _groups(cbody, "pin", pin)
-    if len(rp) != 1 or len(pp) != 1:
-        raise SignoffError(f"{path.name}: pins {related}/{pin} of {cell} not found once each")
-    cap = re.search(r"^\s*capacitance\s*:\s*([0-9.eE+-]+)\s*;", rp[0][1], re.M)
-    if not cap:
-        raise SignoffError(f"{path.name}: {cell} pin {related} has no capacitance")
-    arcs = [b for _a, b in _groups(pp[0][1], "timing")
-            if re.search(rf"related_pin\s*:\s*\"{re.escape(related)}\"\s*;", b)]
-    if len(arcs) != 1:
-        raise SignoffError(f"{path.name}: {len(arcs)} timing groups {related} -> {pin} in {cell}")
-    vu = re.search(r"voltage_unit\s*:\s*\"1V\"", text)
-    if not vu:
-        raise SignoffError(f"{path.name}: voltage unit 1V not found")
-    powers = [b for _a, b in _groups(pp[0][1], "internal_power")
-              if re.search(rf"related_pin\s*:\s*\"{re.escape(related)}\"\s*;", b)]
-    if len(powers) != 1 or "when" in powers[0]:
-        raise SignoffError(f"{path.name}: expected one unconditional internal_power {related} -> {pin}")
-    out = {"liberty": path.name, "cin_ff": float(cap.group(1)) * c_ff}
+    try:
+        lib = views.parse_liberty(path, cells=[cell])
+        t_ps, c_ff = views.time_unit_ps(lib, path.name), views.cap_unit_ff(lib, path.name)
+    except views.ViewError as ex:
+        raise SignoffError(f"kit {ex}") from None
+    if str(lib["attrs"].get("voltage_unit", "")).strip() != "1V":
+        raise SignoffError(f"kit Liberty {path.name}: voltage unit 1V not found")
+    cg = _one([g for g in lib["groups"] if g["type"] == "cell" and g["args"] == [cell]],
+              f"cell groups {cell}", path)
+
+    def pin_group(name: str) -> dict:
+        return _one([g for g in cg["groups"] if g["type"] == "pin" and g["args"] == [name]],
+                    f"pin groups {name} in {cell}", path)
+
+    rp, pp = pin_group(related), pin_group(pin)
+    cap = rp["attrs"].get("capacitance")
+    if not isinstance(cap, float):
+        raise SignoffError(f"kit Liberty {path.name}: {cell} pin {related} has no capacitance")
+    arc = _one([g for g in pp["groups"] if g["type"] == "timing"
+                and g["attrs"].get("related_pin") == related],
+               f"timing groups {related} -> {pin} in {cell}", path)
+    power = _one([g for g in pp["groups"] if g["type"] == "internal_power"
+                  and g["attrs"].get("related_pin") == related],
+                 f"internal_power groups {related} -> {pin} in {cell}", path)
+    if "when" in power["attrs"]:
+        raise SignoffError(f"kit Liberty {path.name}: internal_power {related} -> {pin} of {cell} "
+                           "has a when (expected one unconditional group)")
+    out = {"liberty": path.name, "cin_ff": cap * c_ff}
     s, l = slew_ps / t_ps, load_ff / c_ff
-    slew_vars = ("input_net_transition", "input_transition_time")
-    for body, kind, key, scale in ((arcs[0], "cell_rise", "delay_rise_ps", t_ps),
-                                   (arcs[0], "cell_fall", "delay_fall_ps", t_ps),
-                                   # energy unit = voltage unit x capacitance unit (1 V x 1 pF = 1 pJ)
-                                   (powers[0], "rise_power", "internal_rise_fj", c_ff),
-                                   (powers[0], "fall_power", "internal_fall_fj", c_ff)):
-        tabs = list(re.finditer(rf"\b{kind}\s*\(\s*(\w+)\s*\)\s*\{{", body))
-        if len(tabs) != 1:
-            raise SignoffError(f"{path.name}: {len(tabs)} {kind} tables {related} -> {pin}")
-        a, b = _block(body, tabs[0].start())
-        tpl_name = tabs[0].group(1)
-        tpl = templates.get(tpl_name, {})
-        tab = _table(body[a:b], tpl)
-        v1, v2 = tpl.get("variable_1"), tpl.get("variable_2")
-        if v1 in slew_vars and v2 == "total_output_net_capacitance":
-            v = interp(tab["index_1"], tab["index_2"], tab["values"], s, l)
-        elif v1 == "total_output_net_capacitance" and v2 in slew_vars:
-            v = interp(tab["index_1"], tab["index_2"], tab["values"], l, s)
-        else:
-            raise SignoffError(f"{path.name}: template {tpl_name} variables {v1}, {v2} not handled")
+    for grp, kind, key, scale in ((arc, "cell_rise", "delay_rise_ps", t_ps),
+                                  (arc, "cell_fall", "delay_fall_ps", t_ps),
+                                  # energy unit = voltage unit x capacitance unit (1 V x 1 pF = 1 pJ)
+                                  (power, "rise_power", "internal_rise_fj", c_ff),
+                                  (power, "fall_power", "internal_fall_fj", c_ff)):
+        tab = _one([g for g in grp["groups"] if g["type"] == kind],
+                   f"{kind} tables {related} -> {pin} in {cell}", path)
+        try:
+            v = views.table_at(tab, s, l, f"kit Liberty {path.name} {cell} {related} -> {pin}")
+        except views.ViewError as ex:
+            raise SignoffError(str(ex)) from None
         out[key] = v * scale
     return out
 
@@ -538,10 +467,15 @@ def compare(build_dir: Path, plb_netlist: Path | None = None, *, ref_cell: str |
     for c in corners:
         if c not in spec.corners():
             raise SignoffError(f"corner {c} not in spec [corners]")
-    # the kit cell first: a missing kit cell stops the report before any run
+    # the kit cell first: a missing kit cell or a kit Liberty that cannot be read stops the
+    # report before any run
     kf = kit_files()
     ref_gds = kit_cell_gds(ref, work / "gds" / f"{ref}.gds")
     w, h = lef_size(ref, kf["lef"])
+    b = s["bench"]
+    rcfg = _cfg()["reference"]
+    kit_lib = {c: liberty_reference(ref, rcfg["pin"], rcfg["out"], c, b["input_slew_ps"], b["load_ff"])
+               for c in corners}
     jobs = [(str(ref_gds), ref, str(work / f"pex_{ref}"), str(kf["cdl"]), None)]
     if plb_netlist is None:
         plb_gds = work / "gds" / f"{plb_name}.gds"
@@ -573,10 +507,9 @@ def compare(build_dir: Path, plb_netlist: Path | None = None, *, ref_cell: str |
     res = sim.parallel(bjobs, _bench_job)
     for (cell, c, _r), f in zip(bjobs, res):
         cells[cell["cell"]].setdefault("corners", {})[c] = f
-    b = s["bench"]
     lib = {}
     for c in corners:
-        r = liberty_reference(ref, cells[ref]["pin"], cells[ref]["out"], c, b["input_slew_ps"], b["load_ff"])
+        r = dict(kit_lib[c])
         m = cells[ref]["corners"][c]
         r["gap_rise"] = round(m["delay_rise_ps"] / r["delay_rise_ps"] - 1, 4)
         r["gap_fall"] = round(m["delay_fall_ps"] / r["delay_fall_ps"] - 1, 4)

@@ -980,7 +980,7 @@ def _lp_group(g, where: str, name: str) -> dict:
     return out
 
 
-def parse_liberty(path: Path) -> dict:
+def parse_liberty(path: Path, cells: list[str] | tuple[str, ...] | None = None) -> dict:
     """Read a Liberty file with liberty-parser (PyPI) into a group tree.
 
     Group: {"type", "args": [str], "attrs": {name: str | float}, "complex": {name: [[str]]},
@@ -989,6 +989,10 @@ def parse_liberty(path: Path) -> dict:
     floats). Raises ViewError on a missing, empty or garbled file: what the reader refuses (its
     line number, counted from 1), more than one library, a table whose rows do not match its
     indices, a number that does not parse.
+
+    cells: keep only these cell groups (each must be there exactly once) beside the library's
+    own attributes and other groups; the whole file is still read by liberty-parser, the tree is
+    built for the named cells only (a kit library holds hundreds).
     """
     from liberty.parser import ExceptionWithLineNum, parse_liberty as lp_parse
     path = Path(path)
@@ -1005,6 +1009,17 @@ def parse_liberty(path: Path) -> dict:
                         f"found {lib.group_name}")
     if len(lib.args) != 1:
         raise ViewError(f"Liberty {path.name}: library needs one name")
+    if cells is not None:
+        want = list(cells)
+
+        def cell_name(g) -> str:
+            return _unq(_lp_value(g.args[0])) if len(g.args) == 1 else ""
+
+        for c in want:
+            n = sum(1 for g in lib.groups if g.group_name == "cell" and cell_name(g) == c)
+            if n != 1:
+                raise ViewError(f"Liberty {path.name}: cell {c} found {n} times")
+        lib.groups = [g for g in lib.groups if g.group_name != "cell" or cell_name(g) in want]
     tree = _lp_group(lib, f"library({lib.args[0]})", path.name)
     _finish_tables(tree, path.name)
     return tree
@@ -1131,7 +1146,8 @@ def _flatten(lib: dict, name: str) -> tuple[dict, set]:
     return leaves, groups
 
 
-def _time_unit_ps(lib: dict, name: str) -> float:
+def time_unit_ps(lib: dict, name: str = "Liberty") -> float:
+    """The library's time unit in ps (a tree of parse_liberty)."""
     tu = str(lib["attrs"].get("time_unit", ""))
     m = re.fullmatch(r"\s*(1|10|100)\s*(ps|ns)\s*", tu)
     if not m:
@@ -1139,7 +1155,8 @@ def _time_unit_ps(lib: dict, name: str) -> float:
     return float(m.group(1)) * (1.0 if m.group(2) == "ps" else 1000.0)
 
 
-def _cap_unit_ff(lib: dict, name: str) -> float:
+def cap_unit_ff(lib: dict, name: str = "Liberty") -> float:
+    """The library's capacitive_load_unit in fF (a tree of parse_liberty)."""
     cu = lib["complex"].get("capacitive_load_unit")
     if not cu or len(cu[0]) != 2:
         raise ViewError(f"Liberty {name}: capacitive_load_unit missing or not (n,unit)")
@@ -1166,12 +1183,12 @@ def check_liberty(committed: Path, regenerated: Path, max_problems: int = 40) ->
     rel, abs_ps = float(lim["liberty_regen_rel"]), float(lim["liberty_regen_abs_ps"])
     a_lib, b_lib = parse_liberty(committed), parse_liberty(regenerated)
     an, bn = Path(committed).name, Path(regenerated).name
-    unit_ps = _time_unit_ps(b_lib, bn)
+    unit_ps = time_unit_ps(b_lib, bn)
     abs_tol = abs_ps / unit_ps
     a, ag = _flatten(a_lib, an)
     b, bg = _flatten(b_lib, bn)
     problems: list[str] = []
-    if _time_unit_ps(a_lib, an) != unit_ps:
+    if time_unit_ps(a_lib, an) != unit_ps:
         problems.append(f"time_unit differs: committed {a_lib['attrs'].get('time_unit')}, "
                         f"regenerated {b_lib['attrs'].get('time_unit')}")
 
@@ -1248,14 +1265,40 @@ def interpolate(index_1: list[float], index_2: list[float], values: list[list[fl
     return (1 - t) * ((1 - u) * v00 + u * v01) + t * ((1 - u) * v10 + u * v11)
 
 
+SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
+LOAD_VARIABLE = "total_output_net_capacitance"
+
+
+def table_at(table: dict, slew: float, load: float, what: str = "Liberty",
+             slew_variables: tuple[str, ...] = SLEW_VARIABLES) -> float:
+    """A two-dimensional table of a parse_liberty tree (cell_rise, rise_power, ...) at an input
+    slew and an output load given in the library's own time and capacitance units (see
+    time_unit_ps, cap_unit_ff), interpolated bilinearly (interpolate; a point outside the table
+    raises). The axes follow the variables of the table's template (an input slew:
+    input_net_transition or input_transition_time; total_output_net_capacitance), in either
+    order; a table without a template is read as (input_net_transition,
+    total_output_net_capacitance). Other variables (or a slew variable not in slew_variables)
+    raise ViewError."""
+    tpl = table.get("template") or {"attrs": {}}
+    v1 = tpl["attrs"].get("variable_1", SLEW_VARIABLES[0])
+    v2 = tpl["attrs"].get("variable_2", LOAD_VARIABLE)
+    if "index_2" not in table or "values" not in table:
+        raise ViewError(f"{what}: {table.get('type')} is not a two-dimensional table")
+    if v1 in slew_variables and v2 == LOAD_VARIABLE:
+        return interpolate(table["index_1"], table["index_2"], table["values"], slew, load)
+    if v1 == LOAD_VARIABLE and v2 in slew_variables:
+        return interpolate(table["index_1"], table["index_2"], table["values"], load, slew)
+    raise ViewError(f"{what}: {table.get('type')} template variables {v1}, {v2} not supported")
+
+
 def _arc_delays_ps(lib: dict, name: str, slew_ps: float, load_ff: float) -> tuple[str, list]:
     """(library name, [(related_pin, pin, when, rise_ps, fall_ps)]) at the given slew and load;
     when is "" for the only timing group of its (related_pin, pin)."""
     cells = [g for g in lib["groups"] if g["type"] == "cell"]
     if len(cells) != 1:
         raise ViewError(f"Liberty {name}: expected one cell, found {len(cells)}")
-    unit_ps = _time_unit_ps(lib, name)
-    cap_ff = _cap_unit_ff(lib, name)
+    unit_ps = time_unit_ps(lib, name)
+    cap_ff = cap_unit_ff(lib, name)
     slew, load = slew_ps / unit_ps, load_ff / cap_ff
     out = []
     seen = set()
@@ -1278,17 +1321,8 @@ def _arc_delays_ps(lib: dict, name: str, slew_ps: float, load_ff: float) -> tupl
                 tabs = [t for t in tg["groups"] if t["type"] == kind]
                 if len(tabs) != 1:
                     raise ViewError(f"Liberty {name}: arc {arc[0]} -> {arc[1]} has {len(tabs)} {kind} tables")
-                t = tabs[0]
-                tpl = t.get("template") or {"attrs": {}}
-                v1 = tpl["attrs"].get("variable_1", "input_net_transition")
-                v2 = tpl["attrs"].get("variable_2", "total_output_net_capacitance")
-                if (v1, v2) == ("input_net_transition", "total_output_net_capacitance"):
-                    val = interpolate(t["index_1"], t["index_2"], t["values"], slew, load)
-                elif (v1, v2) == ("total_output_net_capacitance", "input_net_transition"):
-                    val = interpolate(t["index_1"], t["index_2"], t["values"], load, slew)
-                else:
-                    raise ViewError(f"Liberty {name}: {kind} template variables {v1}, {v2} not supported")
-                d[kind] = val * unit_ps
+                d[kind] = table_at(tabs[0], slew, load, f"Liberty {name} arc {arc[0]} -> {arc[1]}",
+                                   ("input_net_transition",)) * unit_ps
             out.append((arc[0], arc[1], when, d["cell_rise"], d["cell_fall"]))
     if not out:
         raise ViewError(f"Liberty {name}: no timing arcs")
