@@ -11,6 +11,8 @@ Liberty  write_liberty(char, out) / parse_liberty(path) / check_liberty(committe
          (ns, pF, pJ, nW); functions and arcs from the cell's spec table, thresholds from spec
          [bench], max_transition and tolerances from spec [limits], the characterisation
          conventions of spec [characterisation] in the header. Read back with liberty-parser.
+         Reading any Liberty (ours, or the kit's with parse_liberty(path, cells=[...])):
+         time_unit_ps(lib), cap_unit_ff(lib), table_at(table, slew, load) and interpolate.
 specify  specify_text(lib_typ, lib_slow) / write_specify(model, ...) / check_specify(model, ...)
          The block between the specify markers of the Verilog model: min:typ:max delays in ps,
          interpolated bilinearly in the Liberty tables at spec [bench] input_slew_ps, load_ff.

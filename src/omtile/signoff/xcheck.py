@@ -664,9 +664,10 @@ def _compare_select(char: dict, ind: dict, item, si: int, li: int, slew: float, 
 
 def liberty_limits(lib: dict) -> dict:
     """{pin: {"max_transition_ps", "max_capacitance_ff" (outputs)}} of a Liberty read with
-    views.parse_liberty, in ps and fF."""
-    from .views import _cap_unit_ff, _time_unit_ps
-    tu, cu = _time_unit_ps(lib, "Liberty"), _cap_unit_ff(lib, "Liberty")
+    views.parse_liberty, in ps and fF (the library's units by views.time_unit_ps and
+    views.cap_unit_ff)."""
+    from . import views
+    tu, cu = views.time_unit_ps(lib), views.cap_unit_ff(lib)
     cells = [g for g in lib["groups"] if g["type"] == "cell"]
     if len(cells) != 1:
         raise SignoffError(f"Liberty: {len(cells)} cells")
