@@ -11,6 +11,7 @@ The PLB GDS is built, extracted with klayout-pex and characterised at typ and sl
 from __future__ import annotations
 
 import copy
+import re
 from pathlib import Path
 
 import pytest
@@ -22,6 +23,7 @@ from omtile.signoff import pex, sim, xcheck
 from omtile.signoff.kit import SignoffError
 
 SI, LI = xcheck.GRID_POINT
+PLAN = xcheck.plan(spec.cell(CELL))
 
 
 # ------------------------------------------------------------------------------ fixtures
@@ -94,10 +96,10 @@ def test_real_crosscheck_passes(real):
     assert real["ok"] and real["verdict"] == "pass", [it for it in real["items"] if not it["ok"]]
     assert real["corner"] == "typ" and real["rel"] == rel()
     names = {it["name"] for it in real["items"]}
-    for pin, (out, _s, _sb) in xcheck.PASS.items():
+    for pin, (out, _hold) in PLAN["data"].items():
         for k in xcheck.ENTRIES:
             assert any(n.startswith(f"{pin}->{out} {k}") for n in names), (pin, k)
-    for pin in xcheck.INPUTS:
+    for pin in PLAN["inputs"]:
         assert f"pin_cap_ff {pin}" in names
     assert "leakage_nw" in names
     for a in char_typ_select_arcs(real):
@@ -360,7 +362,7 @@ def test_limits_pass_in_both_corners(limits_real):
     for c, r in limits_real.items():
         assert r["verdict"] == "pass", (c, r["failed"])
         names = {it["name"] for it in r["items"]}
-        assert {f"{p} max_transition" for p in xcheck.INPUTS + ("O", "Obar")} <= names
+        assert {f"{p} max_transition" for p in PLAN["inputs"] + PLAN["outputs"]} <= names
     # slow: max_capacitance below the last load index, where the worst transition meets the limit
     assert limits_real["slow"]["limits"]["O"]["max_capacitance_ff"] < spec.load()["bench"]["loads_ff"][-1]
 
@@ -423,3 +425,155 @@ def test_max_transition_planted_fails(char_typ, netlist, limits_real, tmp_path):
     lib = _edited_lib(limits_real["typ"], tmp_path, "B", "max_transition", 2 * mt * 1e-3)
     res = xcheck.limits_check(char_typ, netlist, tmp_path / "run", lib_path=lib)
     assert res["failed"] == ["B max_transition"]
+
+
+# ------------------------------------------------------------------------------ a table with other pin names
+
+# The PLB's table and extracted netlist with every signal pin renamed: the benches must take
+# their pins, outputs, pairs and protocol from the table they are given, not from the PLB.
+RENAME = {"A": "D0", "Abar": "D0_n", "B": "D1", "Bbar": "D1_n", "S": "SEL", "Sbar": "SEL_n",
+          "O": "Y", "Obar": "Y_n"}
+RENAMED = "nocell_mux"
+
+
+def _rename_expr(e: str) -> str:
+    return re.sub(r"\b[A-Za-z_][A-Za-z0-9_]*\b", lambda m: RENAME.get(m.group(0), m.group(0)), e)
+
+
+def _rename_pins(x):
+    if isinstance(x, str):
+        return RENAME.get(x, x)
+    if isinstance(x, list):
+        return [_rename_pins(y) for y in x]
+    if isinstance(x, dict):
+        return {_rename_pins(k): _rename_pins(v) for k, v in x.items()}
+    return x
+
+
+def renamed_table(ct: dict) -> dict:
+    """A copy of a cell table with its pins renamed (ports, directions, pairs, protocol, arcs
+    with their when, functions, pin_cap_hold, chain) and the name RENAMED."""
+    out = {}
+    for k, v in copy.deepcopy(ct).items():
+        if k == "functions":
+            out[k] = {RENAME[o]: _rename_expr(f) for o, f in v.items()}
+        elif k == "arcs":
+            out[k] = [{kk: (_rename_expr(vv) if kk == "when" else _rename_pins(vv)) for kk, vv in a.items()}
+                      for a in v]
+        elif k in ("ports", "directions", "pairs", "balance_gated", "predischarge", "eval_codes",
+                   "pin_cap_hold", "chain"):
+            out[k] = _rename_pins(v)
+        else:
+            out[k] = v
+    out["name"] = RENAMED
+    return out
+
+
+def renamed_netlist(netlist: Path, out: Path) -> Path:
+    """The extracted netlist with the subcircuit renamed RENAMED and every pin token renamed."""
+    lines = []
+    for ln in netlist.read_text().splitlines():
+        toks = ln.split()
+        if ln.startswith("*") or not toks:
+            lines.append(ln)
+            continue
+        if toks[0].upper() in (".SUBCKT", ".ENDS") and len(toks) > 1 and toks[1] == CELL:
+            toks[1] = RENAMED
+        lines.append(" ".join([toks[0]] + [RENAME.get(t, t) for t in toks[1:]]))
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+@pytest.fixture(scope="module")
+def renamed(netlist, tmp_path_factory) -> tuple[Path, dict]:
+    d = tmp_path_factory.mktemp("renamed")
+    net = renamed_netlist(netlist, d / f"{RENAMED}.spice")
+    assert sim.subckt_ports(net, RENAMED) == [RENAME.get(p, p) for p in sim.subckt_ports(netlist, CELL)]
+    assert not set(RENAME) & set(re.findall(r"[A-Za-z_]\w*", "\n".join(
+        ln for ln in net.read_text().splitlines() if not ln.startswith("*"))))
+    return net, renamed_table(spec.cell(CELL))
+
+
+def test_plan_of_a_renamed_table(renamed):
+    _net, ct = renamed
+    pl = xcheck.plan(ct)
+    assert pl["inputs"] == [RENAME[p] for p in PLAN["inputs"]]
+    assert pl["outputs"] == [RENAME[p] for p in PLAN["outputs"]]
+    assert pl["selects"] == [RENAME[p] for p in PLAN["selects"]]
+    assert pl["data"] == {RENAME[p]: (RENAME[o], _rename_pins(h)) for p, (o, h) in PLAN["data"].items()}
+    for k in ("states", "eval_states", "codes"):
+        assert pl[k] == _rename_pins(PLAN[k]), k
+    assert pl["pin_cap"] == _rename_pins(PLAN["pin_cap"])
+    assert sim.leakage_states(ct) == _rename_pins(sim.leakage_states(spec.cell(CELL)))
+
+
+def test_leakage_and_select_bench_of_a_renamed_table(renamed, real, char_typ, tmp_path):
+    """The characterisation's leakage, the independent leakage bench and the select bench run
+    on the renamed netlist with the renamed table and give the PLB's own figures (the same
+    circuit; ngspice orders the nodes by name, so the agreement is to 1e-4, not bit for bit)."""
+    net, ct = renamed
+    tight = 1e-4
+    leak = sim.leakage(net, RENAMED, "typ", tmp_path / "char_leak", ct)
+    assert leak == pytest.approx(char_typ["leakage_nw"], rel=tight)
+    lb = xcheck.leakage_bench(net, RENAMED, "typ", tmp_path / "leak", ct)
+    ind = real["independent"]
+    assert lb["states"] == _rename_pins(xcheck.plan(spec.cell(CELL))["eval_states"])
+    assert lb["states_nw"] == pytest.approx(ind["leakage_states_nw"], rel=tight)
+    slew, load = xcheck._grid_point(char_typ)
+    sb = xcheck.select_bench(net, RENAMED, "typ", 0, slew, load, tmp_path / "select", ct)
+    ref = ind["select"][0]
+    assert sb["state"] == _rename_pins(ref["state"])
+    assert sorted(sb["arcs"]) == sorted(f"{RENAME[s]}->{RENAME[o]}" for s, o in
+                                        (k.split("->") for k in ref["arcs"]))
+    for key, d in ref["arcs"].items():
+        s, o = key.split("->")
+        got = sb["arcs"][f"{RENAME[s]}->{RENAME[o]}"]
+        assert got["timing_sense"] == d["timing_sense"], key
+        for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            assert got[k] == pytest.approx(d[k], rel=tight), (key, k)
+    assert sb["half_total_fj"] == pytest.approx(ref["half_total_fj"], rel=tight)
+
+
+def test_renamed_table_on_the_plb_netlist_fails(renamed, netlist, tmp_path):
+    """The renamed table's pins are not the ports of the PLB's netlist: the bench cannot run."""
+    _net, ct = renamed
+    with pytest.raises(SignoffError):
+        xcheck.leakage_bench(netlist, CELL, "typ", tmp_path, ct)
+
+
+def _arc_index(ct: dict, related: str, partner: bool) -> int:
+    return next(k for k, a in enumerate(ct["arcs"]) if a["related"] == related and ("partner" in a) == partner)
+
+
+@pytest.mark.parametrize("fault", ["data_hold_other_code", "select_state_equal_data",
+                                   "pin_cap_path_off", "no_functions", "negative_data_arc"])
+def test_plan_refuses_levels_the_function_does_not_support(fault):
+    """Each level the benches take from the table is checked against its functions first."""
+    ct = copy.deepcopy(spec.cell(CELL))
+    codes = ct["eval_codes"]
+    k = _arc_index(ct, PLAN["inputs"][0], partner=False)
+    if fault == "data_hold_other_code":
+        a = ct["arcs"][k]
+        other = next(c for c in codes if any(a["hold"].get(p) != v for p, v in c.items()))
+        a["hold"] = {**a["hold"], **other}
+        match = "does not follow"
+    elif fault == "select_state_equal_data":
+        a = ct["arcs"][_arc_index(ct, PLAN["selects"][0], partner=True)]
+        a["hold"] = {q: 0 for q in a["hold"]}
+        for t, c in ct["pairs"]:            # every data pair at the same value: no output switches
+            if t in a["hold"] and c in a["hold"]:
+                a["hold"][t], a["hold"][c] = 1, 0
+        match = "does not switch"
+    elif fault == "pin_cap_path_off":
+        pin = PLAN["inputs"][0]
+        on = ct["pin_cap_hold"][pin]
+        ct["pin_cap_hold"][pin] = next(c for c in codes if any(on.get(p) != v for p, v in c.items()))
+        match = "opens no path"
+    elif fault == "no_functions":
+        del ct["functions"]
+        match = "functions"
+    else:
+        ct["arcs"][k]["sense"] = "negative_unate"
+        match = "positive_unate"
+    with pytest.raises(SignoffError, match=match):
+        xcheck.plan(ct)

@@ -240,11 +240,11 @@ class Flow:
         out, ok = {}, True
         for c in spec.corners():
             char = json.loads(self.need(self.char_json(c), "char").read_text())
-            cc = xcheck.crosscheck(char, net, self.w / "xcheck" / c)
+            cc = xcheck.crosscheck(char, net, self.w / "xcheck" / c, self.p)
             out[c] = {"crosscheck": cc}
             ok = ok and cc["verdict"] == "pass"
         char = json.loads(self.char_json("typ").read_text())
-        rs = xcheck.resim(char, net, self.w / "xcheck" / "resim")
+        rs = xcheck.resim(char, net, self.w / "xcheck" / "resim", self.p)
         out["resim"] = rs
         # the swing figures of the logic step, rebuilt from waveform dumps
         from .signoff import logic
@@ -257,11 +257,11 @@ class Flow:
             ok = ok and not sw[c]["problems"]
         out["swing"] = sw
         chars = [json.loads(self.char_json(c).read_text()) for c in spec.corners()]
-        rd = xcheck.reported_delays(chars, net, self.w / "xcheck" / "reported")
+        rd = xcheck.reported_delays(chars, net, self.w / "xcheck" / "reported", self.p)
         out["reported_delays"] = rd
         # max_transition / max_capacitance of each corner's Liberty, and the LEF antenna areas
         # against the kit LVS deck's devices
-        out["limits"] = {c: xcheck.limits_check(ch, net, self.b / "xcheck" / "limits") for c, ch in
+        out["limits"] = {c: xcheck.limits_check(ch, net, self.b / "xcheck" / "limits", cell_table=self.p) for c, ch in
                          zip(spec.corners(), chars)}
         out["antenna"] = xcheck.antenna_check(self.cell_dir / f"{self.cell}.lef", self.need(
             self.w / "lvs" / "cell" / f"{self.cell}.lvsdb", "lvs"), self.cell)

@@ -115,12 +115,10 @@ def parse_meas(text: str, names: list[str]) -> dict[str, float]:
     return found
 
 
-INPUTS = ("A", "Abar", "B", "Bbar", "S", "Sbar")
-
-
 def bench_instance(i: int, cell: str, ports: list[str], vdd: float, sources: dict[str, str],
-                   inputs=INPUTS, outputs=("O", "Obar")) -> tuple[list[str], dict]:
-    """One cell instance with its own supplies and one source per input (nodes suffixed i).
+                   inputs, outputs) -> tuple[list[str], dict]:
+    """One cell instance with its own supplies and one source per input (nodes suffixed i);
+    inputs and outputs from the cell's table (cell_inputs, cell_outputs).
     `sources` gives each input's source text; an input not named there is held at 0 V.
     Output nodes: o<i> for the first output, ob<i> for the second, out_<name><i> beyond."""
     lines = [f"VDD{i} vdd{i} 0 {vdd}", f"VSS{i} vss{i} 0 0"]
@@ -595,30 +593,41 @@ def pin_caps_and_leakage(netlist: Path, cell: str, corner_name: str, run_dir: Pa
     out = ngspice(deck, run_dir, f"pincap_{corner_name}")
     m = parse_meas(out, names)
     caps = {pin: round(-m[f"q{i}"] / vdd * 1e15, 4) for i, pin in enumerate(pins)}
-    leak = leakage(netlist, cell, corner_name, run_dir)
+    leak = leakage(netlist, cell, corner_name, run_dir, ct)
     return caps, leak
 
 
-def leakage(netlist: Path, cell: str, corner_name: str, run_dir: Path) -> float:
-    """Mean static power (nW) over the eight evaluation states (constant sources held for spec
-    bench leak_tran_ns, read at leak_sample_ns)."""
+def leakage_states(cell_table: dict) -> list[dict[str, int]]:
+    """The evaluation states of the cell's protocol (each evaluation code of its table with every
+    data value, a dual-rail data pair complementary; logic.vectors_all), as input levels."""
+    from .logic import LogicError, vectors_all
+    ins = cell_inputs(cell_table)
+    try:
+        steps = vectors_all(cell_table, predischarge_first=False)
+    except (LogicError, KeyError) as e:
+        raise SignoffError(f"cell {cell_table.get('name')}: no evaluation states from its protocol: {e}") from None
+    return [{p: st[p] for p in ins} for st in steps]
+
+
+def leakage(netlist: Path, cell: str, corner_name: str, run_dir: Path,
+            cell_table: dict | None = None) -> float:
+    """Mean static power (nW) over the evaluation states of the cell's protocol
+    (leakage_states; constant sources held for spec bench leak_tran_ns, read at
+    leak_sample_ns)."""
+    ct = cell_table or spec.cell(cell)
     corner = spec.corners()[corner_name]
     b = spec.load()["bench"]
     vdd = corner["vdd"]
     ports = subckt_ports(netlist, cell)
+    ins, outs = cell_inputs(ct), cell_outputs(ct)
     deck = header(corner, [netlist], f"leakage {corner['lib']}")
     names = []
-    k = 0
-    for s in (0, 1):
-        for a in (0, 1):
-            for bb in (0, 1):
-                lv = {"A": a, "Abar": 1 - a, "B": bb, "Bbar": 1 - bb, "S": s, "Sbar": 1 - s}
-                lines, _conn = bench_instance(k, cell, ports, vdd, {p: f"{vdd * v}" for p, v in lv.items()})
-                deck += lines
-                terms = [f"v(vdd{k})*i(VDD{k})"] + [f"v({p.lower()}{k})*i(V{p}{k})" for p in lv]
-                deck.append(f".meas tran p{k} FIND par('-({'+'.join(terms)})') AT={b['leak_sample_ns']}n")
-                names.append(f"p{k}")
-                k += 1
+    for k, lv in enumerate(leakage_states(ct)):
+        lines, _conn = bench_instance(k, cell, ports, vdd, {p: f"{vdd * v}" for p, v in lv.items()}, ins, outs)
+        deck += lines
+        terms = [f"v(vdd{k})*i(VDD{k})"] + [f"v({p.lower()}{k})*i(V{p}{k})" for p in lv]
+        deck.append(f".meas tran p{k} FIND par('-({'+'.join(terms)})') AT={b['leak_sample_ns']}n")
+        names.append(f"p{k}")
     deck.append(f".tran {b['leak_step_ps']}p {b['leak_tran_ns']}n")  # constant sources, held
     out = ngspice(deck, run_dir, f"leak_{corner_name}")
     m = parse_meas(out, names)

@@ -9,20 +9,27 @@ every figure in Python from the dump:
   samples), and the energy delivered by all sources of the instance over each half cycle
   (trapezoid integration of the sum of -v*i), minus 0.5*C_load*VDD^2 as the characterisation
   books it;
-* select_bench: S rises then falls with Sbar driven opposite (same ramp) and the data held in
-  one of the two dual-rail states with A != B; for each (select pin, output) the sense seen in
-  the dump, delays from that pin's own 50 % crossing, transitions, and the half-cycle energies;
+* select_bench: the select rails switch from the first evaluation code to the second and back
+  (the same ramp on each), the data held in one of the states of the select arcs; for each
+  (select pin, output) the sense seen in the dump, delays from that pin's own 50 % crossing,
+  transitions, and the half-cycle energies;
 * pin_cap_bench: the charge a pin's source delivers on a 0->VDD ramp, over VDD, by the
-  Liberty's convention: data pins with their own path ON, both outputs unloaded; a select pin
-  with the other select held at VDD (path="off" gives the earlier convention, for a test);
-* leakage_bench: the time-averaged static power of all sources over the eight evaluation
-  states, then the mean over the states.
+  Liberty's convention (the cell's pin_cap_hold: for the PLB, data pins with their own path
+  ON, both outputs unloaded; a select pin with the other select held at VDD); path="off" gives
+  the earlier convention for a data pin (the other evaluation code), for a test;
+* leakage_bench: the time-averaged static power of all sources over the evaluation states of
+  the cell's protocol (each evaluation code with every data value), then the mean over them.
 
-The select level that passes each data pin, the data states of a select edge and the eight
-evaluation states are derived here from the cell function (O = Sbar.A + S.B, Obar = Sbar.Abar
-+ S.Bbar), not taken from the spec's arc table; a select arc's when is evaluated with
-liberty-parser's boolean reader to pick its bench. Only sim's deck plumbing (prepare_dir,
-ngspice, header, instance, subckt_ports, pwl, ramp_s, interp2) is shared.
+What the benches drive comes from the cell's spec table (plan): its inputs and outputs, the
+held levels of its data arcs, the states of its select arcs, its two evaluation codes, its
+pin_cap_hold and its protocol (eval_codes, pairs). Each level is checked against the table's
+Liberty functions, evaluated with liberty-parser's boolean reader, before any bench runs: a
+data arc's held levels must make its output follow its pin, each select state must make every
+output switch between the two codes, and a data pin's pin_cap_hold must open a path from it;
+a select arc's when is evaluated the same way to pick its bench. The figures are then
+measured from the dumps, not taken from the table (a select arc's sense is read from the
+waveform). Only sim's deck plumbing (prepare_dir, ngspice, header, instance, subckt_ports,
+pwl, ramp_s, interp2) is shared.
 
 resim re-simulates the arc named in spec bench.resim and compares both delays with the Liberty
 data interpolated at that point (within limits.resim_rel or limits.resim_abs_ps).
@@ -50,11 +57,6 @@ from .. import runinfo, spec
 from . import sim
 from .kit import SignoffError
 
-INPUTS = ("A", "Abar", "B", "Bbar", "S", "Sbar")
-# data pin -> (output it drives, S level, Sbar level that pass it); from the cell function
-PASS = {"A": ("O", 0, 1), "Abar": ("Obar", 0, 1), "B": ("O", 1, 0), "Bbar": ("Obar", 1, 0)}
-# data pin -> (S, Sbar) that turn its path off: the other input of the mux is selected
-PATH_OFF = {"A": (1, 0), "Abar": (1, 0), "B": (0, 1), "Bbar": (0, 1)}
 ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
            "rise_energy_fj", "fall_energy_fj")
 GRID_POINT = tuple(spec.load()["signoff"]["crosscheck_point"])  # (slew index, load index)
@@ -165,6 +167,116 @@ def source_power(cols: dict[str, list[float]], sources: list[tuple[str, str]]) -
 
 
 # ---------------------------------------------------------------------------------------------
+# what the benches drive: from the cell's table, checked against its functions
+
+
+def _table(cell: str, cell_table: dict | None) -> dict:
+    return cell_table if cell_table is not None else spec.cell(cell)
+
+
+def plan(ct: dict) -> dict:
+    """What the benches of one cell drive, from its spec table ct (spec.cell(name)):
+
+    inputs, outputs  the table's ports by direction;
+    data             {pin: (output, held levels of every input)} of each arc without a partner
+                     (one positive_unate arc per data pin: its pin rises then falls, the other
+                     inputs held at the arc's hold, an input not named there at 0);
+    selects, codes   the inputs that the two evaluation codes (eval_codes) set to different
+                     levels, and the two codes: the select bench goes from the first to the
+                     second and back;
+    states           the held levels (every input but the selects) of the select arcs, distinct,
+                     in the table's order;
+    pin_cap          {pin: levels of every input} of pin_cap_hold (the pin itself ramps);
+    cap_off          {data pin: levels} with the other evaluation code (the path off);
+    eval_states      the protocol's evaluation steps (logic.vectors_all): each evaluation code
+                     with every data value (a dual-rail pair complementary).
+
+    Every level is checked against the table's `functions` (liberty-parser's boolean reader):
+    a data arc's output follows its pin at the held levels, each output switches between the two
+    codes in each select state, a data pin's pin_cap_hold opens a path from it to an output.
+    A table the benches cannot drive raises SignoffError."""
+    from .logic import LogicError, vectors_all
+    name = ct.get("name")
+    ins, outs = spec.inputs(ct), spec.outputs(ct)
+    arcs = sim.spec_arcs(ct)
+    funcs = ct.get("functions") or {}
+    if sorted(funcs) != sorted(outs):
+        raise SignoffError(f"cell {name}: functions for {sorted(funcs)}, the outputs are {outs}")
+
+    def full(hold: dict) -> dict:
+        lv = {q: 0 for q in ins}
+        lv.update(hold)
+        return lv
+
+    def f(out: str, lv: dict) -> bool:
+        return when_true(funcs[out], lv)
+
+    def follows(pin: str, out: str, lv: dict) -> bool:
+        return f(out, {**lv, pin: 1}) and not f(out, {**lv, pin: 0})
+
+    data: dict[str, tuple[str, dict]] = {}
+    for a in arcs:
+        if "partner" in a:
+            continue
+        pin, out = a["related"], a["out"]
+        if pin in data:
+            raise SignoffError(f"cell {name}: two data arcs from {pin}; the waveform bench drives one per pin")
+        if a["sense"] != "positive_unate":
+            raise SignoffError(f"cell {name}: data arc {pin} -> {out} is {a['sense']}; the waveform "
+                               "bench measures positive_unate data arcs only")
+        lv = full(a["hold"])
+        if not follows(pin, out, lv):
+            raise SignoffError(f"cell {name}: data arc {pin} -> {out}: at {a['hold']} the table's "
+                               f"function of {out} does not follow {pin}")
+        data[pin] = (out, lv)
+    codes = [dict(c) for c in ct.get("eval_codes", [])]
+    sel_arcs = [a for a in arcs if "partner" in a]
+    selects: list[str] = []
+    states: list[dict] = []
+    if sel_arcs:
+        if len(codes) != 2 or sorted(codes[0]) != sorted(codes[1]):
+            raise SignoffError(f"cell {name}: the select bench needs two evaluation codes over the "
+                               f"same inputs, the table has {codes}")
+        c0, c1 = codes
+        selects = [q for q in ins if q in c0 and c0[q] != c1[q]]
+        for a in sel_arcs:
+            if not {a["related"], a["partner"]} <= set(selects):
+                raise SignoffError(f"cell {name}: select arc {a['related']}/{a['partner']} -> {a['out']}: "
+                                   f"not the inputs the evaluation codes switch ({selects})")
+            lv = full(a["hold"])
+            st = {q: lv[q] for q in ins if q not in selects}
+            if st not in states:
+                states.append(st)
+        for st in states:
+            for o in outs:
+                if f(o, {**st, **{q: c0[q] for q in selects}}) == f(o, {**st, **{q: c1[q] for q in selects}}):
+                    raise SignoffError(f"cell {name}: select state {st}: by the table's function {o} does "
+                                       f"not switch between the codes {c0} and {c1}")
+    hold = ct.get("pin_cap_hold") or {}
+    missing = [q for q in ins if q not in hold]
+    if missing:
+        raise SignoffError(f"cell {name}: no pin_cap_hold for inputs {missing}")
+    pin_cap = {q: full(hold[q]) for q in ins}
+    cap_off = {}
+    for q in data:
+        on = pin_cap[q]
+        if not any(follows(q, o, on) for o in outs):
+            raise SignoffError(f"cell {name}: pin_cap_hold of {q} ({hold[q]}) opens no path from it by "
+                               "the table's functions")
+        now = [c for c in codes if all(on[k] == v for k, v in c.items())]
+        other = [c for c in codes if c not in now]
+        if now and other:
+            cap_off[q] = {**on, **other[0]}
+    try:
+        ev = vectors_all(ct, predischarge_first=False)
+    except (LogicError, KeyError) as e:
+        raise SignoffError(f"cell {name}: no evaluation states from its protocol: {e}") from None
+    return {"cell": name, "inputs": ins, "outputs": outs, "data": data, "selects": selects,
+            "codes": codes[:2] if sel_arcs else codes, "states": states, "pin_cap": pin_cap,
+            "cap_off": cap_off, "eval_states": [{q: st[q] for q in ins} for st in ev]}
+
+
+# ---------------------------------------------------------------------------------------------
 # decks
 
 
@@ -200,12 +312,15 @@ def _dump_run(deck: list[str], run_dir: Path, name: str, vecs: list[str], step_p
     return cols
 
 
-def _sources_block(levels: dict[str, str], vdd: float, tag: str = "") -> tuple[list[str], dict, list]:
-    """Supply and input sources of one instance; (deck lines, port connections, [(v, i)])."""
+def _sources_block(levels: dict[str, str], vdd: float, pl: dict, tag: str = "") -> tuple[list[str], dict, list]:
+    """Supply and input sources of one instance of the cell of plan pl; (deck lines, port
+    connections, [(v, i)]). Output nodes: o, ob for the first two outputs, out_<name> beyond."""
     lines = [f"VDD{tag} vdd{tag} 0 {vdd}", f"VSS{tag} vss{tag} 0 0"]
-    conn = {"VDD": f"vdd{tag}", "VSS": f"vss{tag}", "O": f"o{tag}", "Obar": f"ob{tag}"}
+    conn = {"VDD": f"vdd{tag}", "VSS": f"vss{tag}"}
+    for k, o in enumerate(pl["outputs"]):
+        conn[o] = (f"o{tag}", f"ob{tag}")[k] if k < 2 else f"out_{o.lower()}{tag}"
     pairs = [(f"v(vdd{tag})", f"i(VDD{tag})"), (f"v(vss{tag})", f"i(VSS{tag})")]
-    for p in INPUTS:
+    for p in pl["inputs"]:
         node = f"in_{p.lower()}{tag}"
         conn[p] = node
         lines.append(f"V{p}{tag} {node} 0 {levels[p]}")
@@ -213,19 +328,25 @@ def _sources_block(levels: dict[str, str], vdd: float, tag: str = "") -> tuple[l
     return lines, conn, pairs
 
 
-def _check_pin(pin: str) -> tuple[str, int, int]:
-    if pin not in PASS:
-        raise SignoffError(f"no arc from pin {pin!r}; data pins are {sorted(PASS)}")
-    return PASS[pin]
+def _check_pin(pin: str, pl: dict) -> tuple[str, dict]:
+    """(output, held levels) of the data arc from pin."""
+    if pin not in pl["data"]:
+        raise SignoffError(f"no data arc from pin {pin!r} of {pl['cell']}; data pins are {sorted(pl['data'])}")
+    return pl["data"][pin]
+
+
+def _loads(conn: dict, pl: dict, load_ff: float) -> list[str]:
+    return [f"CL_{conn[o]} {conn[o]} 0 {load_ff}f" for o in pl["outputs"]]
 
 
 def waveform_bench(netlist: Path, cell: str, corner_name: str, arc, slew_ps: float,
-                   load_ff: float, run_dir: Path) -> dict:
-    """One instance; the arc's input rises then falls with the select passing it; every other
-    data rail at 0; load_ff on O and on Obar. `arc` is a data pin name, a (pin, out) pair or a
+                   load_ff: float, run_dir: Path, cell_table: dict | None = None) -> dict:
+    """One instance; the arc's input rises then falls, every other input at the arc's held
+    levels (see plan); load_ff on every output. `arc` is a data pin name, a (pin, out) pair or a
     char arc (related pin, output). Times ps, energies fJ."""
+    pl = plan(_table(cell, cell_table))
     pin = arc if isinstance(arc, str) else arc[0]
-    out, s_lv, sb_lv = _check_pin(pin)
+    out, hold = _check_pin(pin, pl)
     if not isinstance(arc, str) and len(arc) > 1 and arc[1] != out:
         raise SignoffError(f"arc {pin}->{arc[1]}: {pin} drives {out}")
     corner = spec.corners()[corner_name]
@@ -234,18 +355,17 @@ def waveform_bench(netlist: Path, cell: str, corner_name: str, arc, slew_ps: flo
     t_r, t_f, t_stop = _times()
     netlist = Path(netlist)
     ports = sim.subckt_ports(netlist, cell)
-    levels = {p: "0" for p in INPUTS}
-    levels["S"], levels["Sbar"] = f"{vdd * s_lv}", f"{vdd * sb_lv}"
+    levels = {p: f"{vdd * v}" for p, v in hold.items()}
     levels[pin] = sim.pwl([(0.0, 0.0), (t_r, vdd), (t_f, 0.0)], sim.ramp_s(slew_ps))
     deck = sim.header(corner, [netlist], f"xcheck waveform bench {pin}->{out} {corner['lib']}")
-    src, conn, pairs = _sources_block(levels, vdd)
+    src, conn, pairs = _sources_block(levels, vdd, pl)
     deck += src
     deck.append(sim.instance("1", cell, ports, conn))
-    deck += [f"CLO o 0 {load_ff}f", f"CLOB ob 0 {load_ff}f"]
-    vecs = ["v(o)", "v(ob)"] + [x for pr in pairs for x in pr]
+    deck += _loads(conn, pl, load_ff)
+    vecs = [f"v({conn[o]})" for o in pl["outputs"]] + [x for pr in pairs for x in pr]
     cols = _dump_run(deck, Path(run_dir), "wave", vecs, b["step_ps"], t_stop)
     t = cols["time"]
-    vin, vout = cols[f"v({conn[pin]})"], cols["v(o)" if out == "O" else "v(ob)"]
+    vin, vout = cols[f"v({conn[pin]})"], cols[f"v({conn[out]})"]
     lo, hi, dth = b["slew_lo"] * vdd, b["slew_hi"] * vdd, b["delay_th"] * vdd
     mid = (t_r + t_f) / 2
     win_r, win_f = (0.5 * t_r, mid), (mid, t[-1])
@@ -278,14 +398,15 @@ def waveform_bench(netlist: Path, cell: str, corner_name: str, arc, slew_ps: flo
 
 
 def pin_cap_bench(netlist: Path, cell: str, corner_name: str, pin: str, run_dir: Path,
-                  path: str = "on") -> dict:
+                  path: str = "on", cell_table: dict | None = None) -> dict:
     """Input capacitance (fF) of one pin: -integral of its source current over a 0->VDD ramp
     (spec bench input_slew_ps) and the following settling, over VDD. The Liberty's convention
-    (path="on"): a data pin with its own path ON (the select level that passes it, from the
-    cell function), both outputs unloaded; a select pin with the other select at VDD. path="off"
-    is the convention before it (the other input selected, spec bench load_ff on O and Obar),
-    kept to show that the two differ."""
-    if pin not in INPUTS:
+    (path="on"): the other inputs at the cell's pin_cap_hold (for the PLB: a data pin with its
+    own path ON, a select pin with the other select at VDD), every output unloaded. path="off"
+    is the convention before it for a data pin (the other evaluation code, spec bench load_ff
+    on every output), kept to show that the two differ."""
+    pl = plan(_table(cell, cell_table))
+    if pin not in pl["inputs"]:
         raise SignoffError(f"{pin!r} is no input of {cell}")
     corner = spec.corners()[corner_name]
     b = _bench()
@@ -296,19 +417,20 @@ def pin_cap_bench(netlist: Path, cell: str, corner_name: str, pin: str, run_dir:
     ports = sim.subckt_ports(netlist, cell)
     if path not in ("on", "off"):
         raise SignoffError(f"pin_cap_bench path {path!r}")
-    if pin in PASS:
-        s_lv, sb_lv = PASS[pin][1:] if path == "on" else PATH_OFF[pin]
-    else:  # a select pin: the other select held at VDD
-        s_lv, sb_lv = (0, 1) if pin == "S" else (1, 0)
-    levels = {p: "0" for p in INPUTS}
-    levels["S"], levels["Sbar"] = f"{vdd * s_lv}", f"{vdd * sb_lv}"
+    if path == "on" or pin not in pl["data"]:   # a select pin has no path of its own to turn off
+        hold = pl["pin_cap"][pin]
+    elif pin in pl["cap_off"]:
+        hold = pl["cap_off"][pin]
+    else:
+        raise SignoffError(f"{cell}: no evaluation code turns the path of {pin} off")
+    levels = {p: f"{vdd * v}" for p, v in hold.items()}
     levels[pin] = sim.pwl([(0.0, 0.0), (t_r, vdd)], sim.ramp_s(b["input_slew_ps"]))
     deck = sim.header(corner, [netlist], f"xcheck pin capacitance {pin} {corner['lib']}")
-    src, conn, pairs = _sources_block(levels, vdd)
+    src, conn, pairs = _sources_block(levels, vdd, pl)
     deck += src
     deck.append(sim.instance("1", cell, ports, conn))
     if path == "off":
-        deck += [f"CLO o 0 {b['load_ff']}f", f"CLOB ob 0 {b['load_ff']}f"]
+        deck += _loads(conn, pl, b["load_ff"])
     vecs = [f"v({conn[pin]})", f"i(V{pin})"]
     cols = _dump_run(deck, Path(run_dir), "pincap", vecs, b["step_ps"], t_end)
     dump = Path(run_dir) / WRDATA
@@ -320,23 +442,25 @@ def pin_cap_bench(netlist: Path, cell: str, corner_name: str, pin: str, run_dir:
     c = q / vdd * 1e15
     if not c > 0:
         raise SignoffError(f"non-positive input capacitance {c} fF on {pin} ({dump})")
-    return {"cell": cell, "corner": corner_name, "pin": pin, "select": [s_lv, sb_lv], "path": path,
+    return {"cell": cell, "corner": corner_name, "pin": pin,
+            "hold": {p: v for p, v in hold.items() if p != pin}, "path": path,
             "cap_ff": round(c, 5), "samples": len(t)}
 
 
-SELECT = ("S", "Sbar")
-# the data states of a select edge: dual-rail data with A != B, so that O (A -> B) and Obar
-# (Abar -> Bbar) both switch when the select pair goes from one evaluation code to the other
-DATA_STATES = ({"A": 1, "Abar": 0, "B": 0, "Bbar": 1}, {"A": 0, "Abar": 1, "B": 1, "Bbar": 0})
-
-
 def select_bench(netlist: Path, cell: str, corner_name: str, state: int, slew_ps: float,
-                 load_ff: float, run_dir: Path) -> dict:
-    """One instance; S rises then falls and Sbar does the opposite with the same ramp (from
-    O = A to O = B and back), the data rails held at DATA_STATES[state]; load_ff on O and Obar.
-    For each (select pin, output): the sense seen in the dump (the output rises when the select
-    pin rises: positive_unate), 50 % delays from that pin's own crossing, 20-80 % output
+                 load_ff: float, run_dir: Path, cell_table: dict | None = None) -> dict:
+    """One instance; the select rails go from the first evaluation code to the second and back
+    with the same ramp (for the PLB: S rises then falls, Sbar the opposite, from O = A to O = B
+    and back), the other inputs held at plan states[state]; load_ff on every output. For each
+    (select pin, output): the sense seen in the dump (the output rises when the select pin
+    rises: positive_unate), 50 % delays from that pin's own crossing, 20-80 % output
     transitions; the energy of all sources over each half cycle. Times ps, energies fJ."""
+    pl = plan(_table(cell, cell_table))
+    if not pl["selects"]:
+        raise SignoffError(f"{cell}: no select arcs in its table")
+    if not 0 <= state < len(pl["states"]):
+        raise SignoffError(f"{cell}: no select state {state}")
+    c0, c1 = pl["codes"]
     corner = spec.corners()[corner_name]
     b = _bench()
     vdd = corner["vdd"]
@@ -344,29 +468,34 @@ def select_bench(netlist: Path, cell: str, corner_name: str, state: int, slew_ps
     mid = (t_r + t_f) / 2
     netlist = Path(netlist)
     ports = sim.subckt_ports(netlist, cell)
-    data = DATA_STATES[state]
+    data = pl["states"][state]
     ramp = sim.ramp_s(slew_ps)
     levels = {p: f"{vdd * v}" for p, v in data.items()}
-    levels["S"] = sim.pwl([(0.0, 0.0), (t_r, vdd), (t_f, 0.0)], ramp)
-    levels["Sbar"] = sim.pwl([(0.0, vdd), (t_r, 0.0), (t_f, vdd)], ramp)
+    for p in pl["selects"]:
+        levels[p] = sim.pwl([(0.0, vdd * c0[p]), (t_r, vdd * c1[p]), (t_f, vdd * c0[p])], ramp)
     deck = sim.header(corner, [netlist], f"xcheck select bench state {state} {corner['lib']}")
-    src, conn, pairs = _sources_block(levels, vdd)
+    src, conn, pairs = _sources_block(levels, vdd, pl)
     deck += src
     deck.append(sim.instance("1", cell, ports, conn))
-    deck += [f"CLO o 0 {load_ff}f", f"CLOB ob 0 {load_ff}f"]
-    vecs = ["v(o)", "v(ob)"] + [x for pr in pairs for x in pr]
+    deck += _loads(conn, pl, load_ff)
+    vecs = [f"v({conn[o]})" for o in pl["outputs"]] + [x for pr in pairs for x in pr]
     cols = _dump_run(deck, Path(run_dir), "select", vecs, b["step_ps"], t_stop)
     t = cols["time"]
     lo, hi, dth = b["slew_lo"] * vdd, b["slew_hi"] * vdd, b["delay_th"] * vdd
     wins = ((0.5 * t_r, mid), (mid, t[-1]))
     what = f"{cell} {corner_name} select state {data} slew {slew_ps} ps load {load_ff} fF"
-    outs = {"O": cols["v(o)"], "Obar": cols["v(ob)"]}
+    outs = {o: cols[f"v({conn[o]})"] for o in pl["outputs"]}
     res = {"cell": cell, "corner": corner_name, "state": dict(data), "slew_ps": slew_ps,
            "load_ff": load_ff, "vdd": vdd, "samples": len(t), "arcs": {}, "input_slew_ps": {}}
-    for sel in SELECT:
+
+    def sel_rises(sel: str, h: int) -> bool:
+        """Whether select pin sel rises in half cycle h (first code -> second, then back)."""
+        return (c1[sel] > c0[sel]) == (h == 0)
+
+    for sel in pl["selects"]:
         vin = cols[f"v({conn[sel]})"]
         for h, w in enumerate(wins):
-            rising = (sel == "S") == (h == 0)             # S rises first, Sbar falls first
+            rising = sel_rises(sel, h)
             a, z = (lo, hi) if rising else (hi, lo)
             i_a = first_crossing(t, vin, a, rising, *w, what + f" {sel}")
             i_z = first_crossing(t, vin, z, rising, i_a, w[1], what + f" {sel}")
@@ -378,11 +507,11 @@ def select_bench(netlist: Path, cell: str, corner_name: str, state: int, slew_ps
         if len(r0) + len(f0) != 1:
             raise SignoffError(f"{what}: {out} crosses {dth:.3g} V {len(r0) + len(f0)} times in the first half")
         out_rise_half[out] = 0 if r0 else 1
-        for sel in SELECT:
+        for sel in pl["selects"]:
             vin = cols[f"v({conn[sel]})"]
             d = {}
             for h, w in enumerate(wins):
-                sel_rising = (sel == "S") == (h == 0)
+                sel_rising = sel_rises(sel, h)
                 out_rising = out_rise_half[out] == h
                 t_in = first_crossing(t, vin, dth, sel_rising, *w, what + f" {sel}")
                 t_out = first_crossing(t, vout, dth, out_rising, *w, what + f" {out}")
@@ -417,19 +546,12 @@ def when_true(when: str, levels: dict[str, int]) -> bool:
     return bool(v)
 
 
-def eval_states() -> list[dict[str, int]]:
-    """The eight evaluation states: S/Sbar, A/Abar, B/Bbar each complementary."""
-    out = []
-    for s in (0, 1):
-        for a in (0, 1):
-            for bb in (0, 1):
-                out.append({"A": a, "Abar": 1 - a, "B": bb, "Bbar": 1 - bb, "S": s, "Sbar": 1 - s})
-    return out
-
-
-def leakage_bench(netlist: Path, cell: str, corner_name: str, run_dir: Path) -> dict:
-    """Static power (nW) of each evaluation state, time-averaged over the second half of a
-    1-phase transient with constant sources, and its mean over the states."""
+def leakage_bench(netlist: Path, cell: str, corner_name: str, run_dir: Path,
+                  cell_table: dict | None = None) -> dict:
+    """Static power (nW) of each evaluation state of the cell's protocol (plan eval_states),
+    time-averaged over the second half of a 1-phase transient with constant sources, and its
+    mean over the states."""
+    pl = plan(_table(cell, cell_table))
     corner = spec.corners()[corner_name]
     b = _bench()
     vdd = corner["vdd"]
@@ -437,11 +559,11 @@ def leakage_bench(netlist: Path, cell: str, corner_name: str, run_dir: Path) -> 
     netlist = Path(netlist)
     ports = sim.subckt_ports(netlist, cell)
     deck = sim.header(corner, [netlist], f"xcheck leakage {corner['lib']}")
-    states = eval_states()
+    states = pl["eval_states"]
     all_pairs, vecs = [], []
     for k, st in enumerate(states):
-        levels = {p: f"{vdd * st[p]}" for p in INPUTS}
-        src, conn, pairs = _sources_block(levels, vdd, tag=f"_{k}")
+        levels = {p: f"{vdd * st[p]}" for p in pl["inputs"]}
+        src, conn, pairs = _sources_block(levels, vdd, pl, tag=f"_{k}")
         deck += src
         deck.append(sim.instance(f"L{k}", cell, ports, conn))
         all_pairs.append(pairs)
@@ -454,7 +576,7 @@ def leakage_bench(netlist: Path, cell: str, corner_name: str, run_dir: Path) -> 
         p = source_power(cols, pairs)
         per.append(integrate(t, p, a, z) / (z - a) * 1e9)
     return {"cell": cell, "corner": corner_name, "leakage_nw": round(sum(per) / len(per), 7),
-            "states_nw": [round(x, 7) for x in per], "samples": len(t)}
+            "states": states, "states_nw": [round(x, 7) for x in per], "samples": len(t)}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -490,26 +612,29 @@ def _grid_point(char: dict) -> tuple[float, float]:
         raise SignoffError(f"char data has no table point {GRID_POINT}: {ex!r}") from None
 
 
-def crosscheck_jobs(char: dict, netlist: Path, run_dir: Path) -> list[tuple]:
+def crosscheck_jobs(char: dict, netlist: Path, run_dir: Path, cell_table: dict | None = None) -> list[tuple]:
     cell, corner = char["cell"], char["corner"]
     if corner not in spec.corners():
         raise SignoffError(f"char corner {corner!r} is not a spec corner")
+    ct = _table(cell, cell_table)
+    pl = plan(ct)
     slew, load = _grid_point(char)
     base = Path(run_dir) / corner
-    jobs = [("wave", str(netlist), cell, corner, pin, slew, load, str(base / f"wave_{pin}"))
-            for pin in PASS]
-    jobs += [("select", str(netlist), cell, corner, k, slew, load, str(base / f"select_{k}"))
-             for k in range(len(DATA_STATES))]
-    jobs += [("pincap", str(netlist), cell, corner, pin, str(base / f"pincap_{pin}")) for pin in INPUTS]
-    jobs.append(("leak", str(netlist), cell, corner, str(base / "leak")))
+    jobs = [("wave", str(netlist), cell, corner, pin, slew, load, str(base / f"wave_{pin}"), ct)
+            for pin in pl["data"]]
+    jobs += [("select", str(netlist), cell, corner, k, slew, load, str(base / f"select_{k}"), ct)
+             for k in range(len(pl["states"]))]
+    jobs += [("pincap", str(netlist), cell, corner, pin, str(base / f"pincap_{pin}"), "on", ct)
+             for pin in pl["inputs"]]
+    jobs.append(("leak", str(netlist), cell, corner, str(base / "leak"), ct))
     return jobs
 
 
-def resim_job(char: dict, netlist: Path, run_dir: Path) -> tuple:
+def resim_job(char: dict, netlist: Path, run_dir: Path, cell_table: dict | None = None) -> tuple:
     r = spec.load()["bench"]["resim"]
     corner = char["corner"]
     return ("wave", str(netlist), char["cell"], corner, r["pin"], float(r["slew_ps"]),
-            float(r["load_ff"]), str(Path(run_dir) / corner / "resim"))
+            float(r["load_ff"]), str(Path(run_dir) / corner / "resim"), _table(char["cell"], cell_table))
 
 
 def _index(results: list[dict]) -> dict:
@@ -527,16 +652,16 @@ def _index(results: list[dict]) -> dict:
     return ind
 
 
-def independent(char: dict, netlist: Path, run_dir: Path) -> dict:
+def independent(char: dict, netlist: Path, run_dir: Path, cell_table: dict | None = None) -> dict:
     """The independent figures for char's cell and corner at its crosscheck table point."""
-    return _index(run_jobs(crosscheck_jobs(char, netlist, run_dir)))
+    return _index(run_jobs(crosscheck_jobs(char, netlist, run_dir, cell_table)))
 
 
 # ---------------------------------------------------------------------------------------------
 # comparisons
 
 
-def compare(char: dict, ind: dict, rel: float | None = None) -> dict:
+def compare(char: dict, ind: dict, rel: float | None = None, cell_table: dict | None = None) -> dict:
     """Compare char with independent figures (from `independent`). Each item passes iff
     |lib - indep| <= rel * |indep|; energies are compared as the total source energy of the
     half cycle (entry + 0.5*C*VDD^2), relative to the larger of that total and the load's
@@ -544,6 +669,7 @@ def compare(char: dict, ind: dict, rel: float | None = None) -> dict:
     total is a near-cancellation whose own size is no scale. A missing arc, pin or figure is a
     failed item."""
     rel = spec.limits()["crosscheck_rel"] if rel is None else rel
+    pl = plan(_table(char["cell"], cell_table))
     corner = spec.corners()[char["corner"]]
     b = spec.load()["bench"]
     si, li = GRID_POINT
@@ -567,8 +693,8 @@ def compare(char: dict, ind: dict, rel: float | None = None) -> dict:
     item("slews_ps", char["slews_ps"], b["slews_ps"], ok=list(char["slews_ps"]) == list(b["slews_ps"]))
     item("loads_ff", char["loads_ff"], b["loads_ff"], ok=list(char["loads_ff"]) == list(b["loads_ff"]))
     e_load = 0.5 * load * vdd * vdd
-    arcs = {a.get("related_pin"): a for a in char.get("arcs", []) if a.get("related_pin") in PASS}
-    for pin, (out, _s, _sb) in PASS.items():
+    arcs = {a.get("related_pin"): a for a in char.get("arcs", []) if a.get("related_pin") in pl["data"]}
+    for pin, (out, _hold) in pl["data"].items():
         w = ind["wave"].get(pin)
         a = arcs.get(pin)
         tag = f"{pin}->{out}"
@@ -590,9 +716,9 @@ def compare(char: dict, ind: dict, rel: float | None = None) -> dict:
                 item(f"{tag} {k} (half-cycle total)", round(lib + e_load, 6), w[tot], scale=e_load)
             else:
                 item(f"{tag} {k}", lib, w[k])
-    _compare_select(char, ind, item, si, li, slew, e_load)
+    _compare_select(char, ind, item, si, li, slew, e_load, pl)
     caps = char.get("pin_cap_ff", {})
-    for pin in INPUTS:
+    for pin in pl["inputs"]:
         if pin not in caps or pin not in ind["pin_cap_ff"]:
             item(f"pin_cap_ff {pin}", caps.get(pin), ind["pin_cap_ff"].get(pin), ok=False, note="missing")
         else:
@@ -608,14 +734,18 @@ def compare(char: dict, ind: dict, rel: float | None = None) -> dict:
             "max_rel_diff": max((it["rel_diff"] for it in items if it["rel_diff"] is not None), default=None)}
 
 
-def _compare_select(char: dict, ind: dict, item, si: int, li: int, slew: float, e_load: float) -> None:
-    """Each select arc of char (related S or Sbar) against the select bench of the data state
+def _compare_select(char: dict, ind: dict, item, si: int, li: int, slew: float, e_load: float,
+                    pl: dict) -> None:
+    """Each select arc of char (its related pin one of the plan's selects) against the select bench of the data state
     its when holds in: sense, both delays and transitions, and the energy of each half cycle
     (entry x the number of select arcs that state exercises + 0.5*C*VDD^2 per switching output)
     against the bench's half-cycle total."""
-    sel_arcs = [a for a in char.get("arcs", []) if a.get("related_pin") in SELECT]
+    states = pl["states"]
+    if not pl["selects"] and not any("partner" in a for a in char.get("arcs", [])):
+        return                                      # a cell whose table has no select arcs
+    sel_arcs = [a for a in char.get("arcs", []) if a.get("related_pin") in pl["selects"]]
     benches = ind.get("select", [])
-    if not sel_arcs or len(benches) != len(DATA_STATES):
+    if not sel_arcs or len(benches) != len(states):
         item("select arcs", len(sel_arcs), len(benches), ok=False,
              note="select arcs missing from the char data, or select benches missing")
         return
@@ -623,7 +753,7 @@ def _compare_select(char: dict, ind: dict, item, si: int, li: int, slew: float, 
     for a in sel_arcs:
         tag = f"{a['related_pin']}->{a.get('pin')} when {a.get('when')}"
         try:
-            hits = [k for k, st in enumerate(DATA_STATES) if when_true(a["when"], st)]
+            hits = [k for k, st in enumerate(states) if when_true(a["when"], st)]
         except (SignoffError, KeyError) as e:
             item(f"{tag} when", a.get("when"), None, ok=False, note=str(e))
             continue
@@ -633,9 +763,9 @@ def _compare_select(char: dict, ind: dict, item, si: int, li: int, slew: float, 
             continue
         by_state.setdefault(hits[0], []).append(a)
     for k, arcs in by_state.items():
-        w = next(r for r in benches if r["state"] == DATA_STATES[k])
+        w = next(r for r in benches if r["state"] == states[k])
         n_out = len(w["out_rise_half"])
-        for sel in SELECT:
+        for sel in pl["selects"]:
             for edge in ("rise", "fall"):
                 key = f"{sel} {edge}"
                 item(f"select state {k} {key} input slew", slew, w["input_slew_ps"].get(key))
@@ -685,33 +815,38 @@ def liberty_limits(lib: dict) -> dict:
     return out
 
 
-def limits_jobs(char: dict, limits: dict, netlist: Path, run_dir: Path) -> list[tuple[str, tuple]]:
+def limits_jobs(char: dict, limits: dict, netlist: Path, run_dir: Path,
+                cell_table: dict | None = None) -> list[tuple[str, tuple]]:
     """(output, job) pairs: per output, at the first slew index and the output's
     max_capacitance, the waveform bench of each data pin that drives it and the select bench
     of each data state."""
+    ct = _table(char["cell"], cell_table)
+    pl = plan(ct)
     slew = float(char["slews_ps"][0])
     base = Path(run_dir) / char["corner"] / "limits"
     jobs = []
-    for out in ("O", "Obar"):
+    for out in pl["outputs"]:
         cap = limits.get(out, {}).get("max_capacitance_ff")
         if cap is None:
             continue
         jobs += [(out, ("wave", str(netlist), char["cell"], char["corner"], pin, slew, cap,
-                        str(base / f"{out}_wave_{pin}")))
-                 for pin, (o, _s, _sb) in PASS.items() if o == out]
+                        str(base / f"{out}_wave_{pin}"), ct))
+                 for pin, (o, _hold) in pl["data"].items() if o == out]
         jobs += [(out, ("select", str(netlist), char["cell"], char["corner"], k, slew, cap,
-                        str(base / f"{out}_select_{k}")))
-                 for k in range(len(DATA_STATES))]
+                        str(base / f"{out}_select_{k}"), ct))
+                 for k in range(len(pl["states"]))]
     return jobs
 
 
-def limits_compare(char: dict, limits: dict, results: dict[str, list[dict]], rel: float | None = None) -> dict:
+def limits_compare(char: dict, limits: dict, results: dict[str, list[dict]], rel: float | None = None,
+                   cell_table: dict | None = None) -> dict:
     """max_transition on every signal pin is the spec's limits.max_transition_ps and not past the
     last slew index; each output's max_capacitance is not past the last load index, and at that
     load with the sharpest input (first slew index) the worst output transition of every arc
     ending on the output, from the benches, equals max_transition within rel (or stays below it
     where max_capacitance is the last load index)."""
     rel = spec.limits()["crosscheck_rel"] if rel is None else rel
+    pl = plan(_table(char["cell"], cell_table))
     mt = float(spec.limits()["max_transition_ps"])
     items = []
 
@@ -721,13 +856,12 @@ def limits_compare(char: dict, limits: dict, results: dict[str, list[dict]], rel
             it["note"] = note
         items.append(it)
 
-    ins = [p for p in INPUTS]
-    for pin in ins + ["O", "Obar"]:
+    for pin in pl["inputs"] + pl["outputs"]:
         got = limits.get(pin, {}).get("max_transition_ps")
         item(f"{pin} max_transition", got, mt, got is not None and math.isclose(got, mt, rel_tol=1e-6)
              and got <= float(char["slews_ps"][-1]) * (1 + 1e-9))
     last = float(char["loads_ff"][-1])
-    for out in ("O", "Obar"):
+    for out in pl["outputs"]:
         cap = limits.get(out, {}).get("max_capacitance_ff")
         if cap is None:
             item(f"{out} max_capacitance", None, None, False, "missing")
@@ -740,7 +874,8 @@ def limits_compare(char: dict, limits: dict, results: dict[str, list[dict]], rel
                           for kk, v in d.items() if kk.endswith("_transition")]
             else:
                 trans += [r["rise_transition"], r["fall_transition"]]
-        n_expect = sum(1 for o, _s, _sb in PASS.values() if o == out) * 2 + len(DATA_STATES) * len(SELECT) * 2
+        n_expect = (sum(1 for o, _hold in pl["data"].values() if o == out) * 2
+                    + len(pl["states"]) * len(pl["selects"]) * 2)
         if len(trans) != n_expect:
             item(f"{out} max_capacitance", cap, None, False, f"{len(trans)} bench transitions, expected {n_expect}")
             continue
@@ -757,7 +892,8 @@ def limits_compare(char: dict, limits: dict, results: dict[str, list[dict]], rel
             "ok": not bad, "verdict": "fail" if bad else "pass"}
 
 
-def limits_check(char: dict, netlist: Path, run_dir: Path, lib_path: Path | None = None) -> dict:
+def limits_check(char: dict, netlist: Path, run_dir: Path, lib_path: Path | None = None,
+                 cell_table: dict | None = None) -> dict:
     """Read the Liberty (lib_path, or the one views writes from char) with the maintained reader
     and judge its max_transition and max_capacitance with limits_compare."""
     from . import views
@@ -765,11 +901,11 @@ def limits_check(char: dict, netlist: Path, run_dir: Path, lib_path: Path | None
     if lib_path is None:
         lib_path = views.write_liberty(char, run_dir / char["corner"] / "limits.lib")
     limits = liberty_limits(views.parse_liberty(lib_path))
-    jobs = limits_jobs(char, limits, netlist, run_dir)
+    jobs = limits_jobs(char, limits, netlist, run_dir, cell_table)
     by_out: dict[str, list[dict]] = {}
     for (out, _j), r in zip(jobs, run_jobs([j for _o, j in jobs])):
         by_out.setdefault(out, []).append(r)
-    res = limits_compare(char, limits, by_out)
+    res = limits_compare(char, limits, by_out, cell_table=cell_table)
     res["liberty"] = str(lib_path)
     res["limits"] = limits
     return res
@@ -844,11 +980,12 @@ def antenna_check(lef: Path, lvsdb: Path, cell: str) -> dict:
     return res
 
 
-def crosscheck(char: dict, netlist: Path, run_dir: Path) -> dict:
-    """Run the independent benches for char's corner and compare (see compare)."""
+def crosscheck(char: dict, netlist: Path, run_dir: Path, cell_table: dict | None = None) -> dict:
+    """Run the independent benches for char's corner and compare (see compare); the benches
+    drive what the cell's table gives (plan; cell_table, else spec.cell(char["cell"]))."""
     t0 = time.monotonic()
-    ind = independent(char, netlist, run_dir)
-    res = compare(char, ind)
+    ind = independent(char, netlist, run_dir, cell_table)
+    res = compare(char, ind, cell_table=cell_table)
     res["independent"] = _public(ind)
     res["seconds"] = round(time.monotonic() - t0, 1)
     return res
@@ -885,35 +1022,40 @@ def resim_compare(char: dict, w: dict) -> dict:
     return res
 
 
-def resim(char: dict, netlist: Path, run_dir: Path) -> dict:
+def resim(char: dict, netlist: Path, run_dir: Path, cell_table: dict | None = None) -> dict:
     """Re-simulate the spec's bench.resim arc with waveform_bench; compare both delays."""
     r = spec.load()["bench"]["resim"]
-    out = _check_pin(r["pin"])[0]
+    out = _check_pin(r["pin"], plan(_table(char["cell"], cell_table)))[0]
     if r["out"] != out:
         raise SignoffError(f"spec bench.resim names {r['pin']}->{r['out']}, but {r['pin']} drives {out}")
     t0 = time.monotonic()
-    w = _run_job(resim_job(char, netlist, run_dir))
+    w = _run_job(resim_job(char, netlist, run_dir, cell_table))
     res = resim_compare(char, w)
     res["bench"] = w
     res["seconds"] = round(time.monotonic() - t0, 1)
     return res
 
 
-def reported_delays(chars: list[dict], netlist: Path, run_dir: Path) -> dict:
+def reported_delays(chars: list[dict], netlist: Path, run_dir: Path, cell_table: dict | None = None) -> dict:
     """The delays the datasheet reports (every arc, every corner, at the spec's bench point
     input_slew_ps / load_ff, interpolated in the tables) against waveform_bench at that point,
     each within the resim limits."""
     b = spec.load()["bench"]
     slew, load = float(b["input_slew_ps"]), float(b["load_ff"])
+    cells = {ch["cell"] for ch in chars}
+    if len(cells) != 1:
+        raise SignoffError(f"char data of {len(cells)} cells: {sorted(cells)}")
+    ct = _table(next(iter(cells)), cell_table)
+    pl = plan(ct)
     jobs = [("wave", str(netlist), ch["cell"], ch["corner"], a["related_pin"], slew, load,
-             str(Path(run_dir) / ch["corner"] / f"reported_{a['related_pin']}"))
-            for ch in chars for a in ch["arcs"] if a["related_pin"] in PASS]
+             str(Path(run_dir) / ch["corner"] / f"reported_{a['related_pin']}"), ct)
+            for ch in chars for a in ch["arcs"] if a["related_pin"] in pl["data"]]
     if not jobs:
         raise SignoffError("no arcs to re-simulate")
-    sel = [(ch, k) for ch in chars for k in range(len(DATA_STATES))
-           if any(a["related_pin"] in SELECT for a in ch["arcs"])]
+    sel = [(ch, k) for ch in chars for k in range(len(pl["states"]))
+           if any(a["related_pin"] in pl["selects"] for a in ch["arcs"])]
     jobs += [("select", str(netlist), ch["cell"], ch["corner"], k, slew, load,
-              str(Path(run_dir) / ch["corner"] / f"reported_select_{k}")) for ch, k in sel]
+              str(Path(run_dir) / ch["corner"] / f"reported_select_{k}"), ct) for ch, k in sel]
     by_corner = {ch["corner"]: ch for ch in chars}
     rows = []
     for r in run_jobs(jobs):
@@ -922,7 +1064,7 @@ def reported_delays(chars: list[dict], netlist: Path, run_dir: Path) -> dict:
             rows.append(resim_compare(ch, r))
             continue
         for a in ch["arcs"]:
-            if a["related_pin"] in SELECT and when_true(a["when"], r["state"]):
+            if a["related_pin"] in pl["selects"] and when_true(a["when"], r["state"]):
                 d = r["arcs"][f"{a['related_pin']}->{a['pin']}"]
                 w = {"pin": a["related_pin"], "out": a["pin"], "when": a["when"], "slew_ps": slew,
                      "load_ff": load, "cell_rise": d["cell_rise"], "cell_fall": d["cell_fall"]}
@@ -933,19 +1075,19 @@ def reported_delays(chars: list[dict], netlist: Path, run_dir: Path) -> dict:
     return {"rows": rows, "verdict": "pass" if all(r["verdict"] == "pass" for r in rows) else "fail"}
 
 
-def run_all(chars: list[dict], netlist: Path, run_dir: Path) -> dict:
+def run_all(chars: list[dict], netlist: Path, run_dir: Path, cell_table: dict | None = None) -> dict:
     """crosscheck and resim for every char dict (one per corner), all benches in one pool."""
     t0 = time.monotonic()
     jobs, spans = [], []
     for ch in chars:
-        cj = crosscheck_jobs(ch, netlist, run_dir)
+        cj = crosscheck_jobs(ch, netlist, run_dir, cell_table)
         spans.append((len(jobs), len(jobs) + len(cj)))
-        jobs += cj + [resim_job(ch, netlist, run_dir)]
+        jobs += cj + [resim_job(ch, netlist, run_dir, cell_table)]
     results = run_jobs(jobs)
     out = {"corners": {}, "ok": True}
     for ch, (a, z) in zip(chars, spans):
         ind = _index(results[a:z])
-        cx = compare(ch, ind)
+        cx = compare(ch, ind, cell_table=cell_table)
         cx["independent"] = _public(ind)
         rs = resim_compare(ch, results[z])
         rs["bench"] = results[z]
