@@ -114,7 +114,7 @@ def test_real_crosscheck_passes(real):
 
 def test_real_resim_passes(char_typ, netlist, tmp_path):
     r = xcheck.resim(char_typ, netlist, tmp_path)
-    want = spec.load()["bench"]["resim"]
+    want = xcheck.resim_arc(spec.cell(CELL))
     assert (r["pin"], r["out"], r["slew_ps"], r["load_ff"]) == (
         want["pin"], want["out"], want["slew_ps"], want["load_ff"])
     assert r["rise"]["ok"] and r["fall"]["ok"] and r["ok"] and r["verdict"] == "pass", r
@@ -268,7 +268,7 @@ def test_within_each_side_each_term():
 
 def test_resim_compare_uses_within(char_typ):
     lim = spec.limits()
-    r = spec.load()["bench"]["resim"]
+    r = xcheck.resim_arc(spec.cell(CELL))
     a = next(x for x in char_typ["arcs"] if x["related_pin"] == r["pin"] and x["pin"] == r["out"])
     lib_r = sim.interp2(char_typ["slews_ps"], char_typ["loads_ff"], a["cell_rise"], r["slew_ps"], r["load_ff"])
     lib_f = sim.interp2(char_typ["slews_ps"], char_typ["loads_ff"], a["cell_fall"], r["slew_ps"], r["load_ff"])
@@ -461,7 +461,7 @@ def renamed_table(ct: dict) -> dict:
             out[k] = [{kk: (_rename_expr(vv) if kk == "when" else _rename_pins(vv)) for kk, vv in a.items()}
                       for a in v]
         elif k in ("ports", "directions", "pairs", "balance_gated", "predischarge", "eval_codes",
-                   "pin_cap_hold", "chain"):
+                   "pin_cap_hold", "chain", "resim"):
             out[k] = _rename_pins(v)
         else:
             out[k] = v
@@ -505,6 +505,22 @@ def test_plan_of_a_renamed_table(renamed):
         assert pl[k] == _rename_pins(PLAN[k]), k
     assert pl["pin_cap"] == _rename_pins(PLAN["pin_cap"])
     assert sim.leakage_states(ct) == _rename_pins(sim.leakage_states(spec.cell(CELL)))
+    want = xcheck.resim_arc(spec.cell(CELL))
+    assert xcheck.resim_arc(ct) == {**want, "pin": RENAME[want["pin"]], "out": RENAME[want["out"]]}
+
+
+@pytest.mark.parametrize("bad", [None, "other_out"])
+def test_resim_arc_from_the_table(bad):
+    ct = copy.deepcopy(spec.cell(CELL))
+    if bad is None:
+        del ct["resim"]
+        match = "no resim arc"
+    else:
+        other = next(o for o in PLAN["outputs"] if o != ct["resim"]["out"])
+        ct["resim"]["out"] = other
+        match = "drives"
+    with pytest.raises(SignoffError, match=match):
+        xcheck.resim_arc(ct)
 
 
 def test_leakage_and_select_bench_of_a_renamed_table(renamed, real, char_typ, tmp_path):

@@ -31,8 +31,8 @@ measured from the dumps, not taken from the table (a select arc's sense is read 
 waveform). Only sim's deck plumbing (prepare_dir, ngspice, header, instance, subckt_ports,
 pwl, ramp_s, interp2) is shared.
 
-resim re-simulates the arc named in spec bench.resim and compares both delays with the Liberty
-data interpolated at that point (within limits.resim_rel or limits.resim_abs_ps).
+resim re-simulates the arc named in the cell table's resim at the point of spec bench.resim and
+compares both delays with the Liberty data interpolated at that point (within limits.resim_rel or limits.resim_abs_ps).
 crosscheck compares, at one table point (slew index 1, load index 1) of every arc (data and
 select), each entry type, the select arcs' timing_sense, and every pin capacitance and the
 leakage, with the independent value within limits.crosscheck_rel.
@@ -630,11 +630,26 @@ def crosscheck_jobs(char: dict, netlist: Path, run_dir: Path, cell_table: dict |
     return jobs
 
 
-def resim_job(char: dict, netlist: Path, run_dir: Path, cell_table: dict | None = None) -> tuple:
+def resim_arc(ct: dict) -> dict:
+    """The arc re-simulated by resim: pin and out from the cell's table (its resim), the slew
+    and load of spec bench.resim; the pin must have a data arc to that output."""
+    own = ct.get("resim")
+    if not own or "pin" not in own or "out" not in own:
+        raise SignoffError(f"cell {ct.get('name')}: its table names no resim arc (resim = {{ pin, out }})")
+    out = _check_pin(own["pin"], plan(ct))[0]
+    if own["out"] != out:
+        raise SignoffError(f"cell {ct.get('name')}: resim names {own['pin']}->{own['out']}, but "
+                           f"{own['pin']} drives {out}")
     r = spec.load()["bench"]["resim"]
+    return {"pin": own["pin"], "out": own["out"], "slew_ps": float(r["slew_ps"]), "load_ff": float(r["load_ff"])}
+
+
+def resim_job(char: dict, netlist: Path, run_dir: Path, cell_table: dict | None = None) -> tuple:
+    ct = _table(char["cell"], cell_table)
+    r = resim_arc(ct)
     corner = char["corner"]
-    return ("wave", str(netlist), char["cell"], corner, r["pin"], float(r["slew_ps"]),
-            float(r["load_ff"]), str(Path(run_dir) / corner / "resim"), _table(char["cell"], cell_table))
+    return ("wave", str(netlist), char["cell"], corner, r["pin"], r["slew_ps"], r["load_ff"],
+            str(Path(run_dir) / corner / "resim"), ct)
 
 
 def _index(results: list[dict]) -> dict:
@@ -1023,11 +1038,7 @@ def resim_compare(char: dict, w: dict) -> dict:
 
 
 def resim(char: dict, netlist: Path, run_dir: Path, cell_table: dict | None = None) -> dict:
-    """Re-simulate the spec's bench.resim arc with waveform_bench; compare both delays."""
-    r = spec.load()["bench"]["resim"]
-    out = _check_pin(r["pin"], plan(_table(char["cell"], cell_table)))[0]
-    if r["out"] != out:
-        raise SignoffError(f"spec bench.resim names {r['pin']}->{r['out']}, but {r['pin']} drives {out}")
+    """Re-simulate the cell's resim arc (resim_arc) with waveform_bench; compare both delays."""
     t0 = time.monotonic()
     w = _run_job(resim_job(char, netlist, run_dir, cell_table))
     res = resim_compare(char, w)

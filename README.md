@@ -37,7 +37,9 @@ different order from run to run.
 Readers of the views: the committed Liberty is read with `liberty-parser` (PyPI, pinned in the
 Makefile's venv line), a maintained Liberty reader whose tree we walk to compare the committed
 library with the regenerated one, interpolate the specify block and the chain report's
-one-cell check, and evaluate `function`; OpenSTA itself reads every committed Liberty in the
+one-cell check, and evaluate `function`, and the kit's `sg13g2_stdcell` Liberty that the
+compare step reads for its reference cell's rows (the library is parsed whole, the tree built
+for that cell alone); OpenSTA itself reads every committed Liberty in the
 `sta` gate (a warning fails it) and in the chain report; the
 LEF is read with KLayout's LEF reader (`klayout.db`, LEFDEF reader options: pin shapes by pin
 name, obstructions, the macro outline) and with OpenROAD's (`openroad -python`, odb, after the
@@ -91,7 +93,7 @@ that the flow lists it; the DC test path runs on a made-up inverter written as S
 | `make char` | `omtile.signoff.sim` | Liberty data (delay, transition, energy, pin capacitance, leakage) for the arcs of the cell's table; fails when a pin capacitance is negative or a delay falls with load at any slew |
 | `make views` | `omtile.signoff.views` | regenerated LEF and Liberty equal the committed ones; Verilog specify from the Liberty |
 | `make sta` | `omtile.signoff.sta` | OpenSTA reads each committed Liberty beside the kit's sg13g2_stdcell Liberty of its corner without a warning or error, and finds a path on every arc of the cell table (gate) |
-| `make xcheck` | `omtile.signoff.xcheck` | each Liberty entry type rebuilt by separate benches; one arc re-simulated |
+| `make xcheck` | `omtile.signoff.xcheck` | each Liberty entry type rebuilt by separate benches that drive what the cell's table gives (its pins, arcs, evaluation codes, pin_cap_hold), each level checked against the table's functions first; one arc re-simulated |
 | `make xor` | `omtile.signoff.xor` | KLayout XOR of Activ, GatPoly, Metal1 against every kit standard cell |
 | `make balance` | `omtile.signoff.balance` | extracted C of each dual-rail pair of the cell's table (the `balance_gated` pairs fail CI; for the PLB O/Obar) |
 | `make compare` | `omtile.signoff.compare` | the cell that `[compare]` names (the PLB) beside sg13g2_mux2_1: figures not held to limits; each cross-checked by an independent route, and that cross-check is a gate |
