@@ -261,7 +261,7 @@ class Flow:
         out["reported_delays"] = rd
         # max_transition / max_capacitance of each corner's Liberty, and the LEF antenna areas
         # against the kit LVS deck's devices
-        out["limits"] = {c: xcheck.limits_check(ch, net, self.b / "xcheck" / "limits", cell_table=self.p) for c, ch in
+        out["limits"] = {c: xcheck.limits_check(ch, net, self.w / "xcheck" / "limits", cell_table=self.p) for c, ch in
                          zip(spec.corners(), chars)}
         out["antenna"] = xcheck.antenna_check(self.cell_dir / f"{self.cell}.lef", self.need(
             self.w / "lvs" / "cell" / f"{self.cell}.lvsdb", "lvs"), self.cell)
