@@ -168,8 +168,8 @@ def test_xcheck_step_fails_when_one_corner_fails(signoff_build, tmp_path, monkey
     b = _copy_build(signoff_build, tmp_path / "b", "pex", "char", "lvs", "results")   # lvs: the antenna check's .lvsdb
     real = xcheck.crosscheck
 
-    def fake(char, net, run_dir):
-        r = real(char, net, run_dir)
+    def fake(char, net, run_dir, cell_table=None):
+        r = real(char, net, run_dir, cell_table)
         if char["corner"] == bad:
             r = dict(r, verdict="fail", ok=False, failed=["planted"])
         return r
