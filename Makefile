@@ -26,7 +26,7 @@ $(VENV)/.done: Makefile
 	rm -rf $(VENV)
 	$(PY312) -m venv $(VENV)
 	$(VENV)/bin/pip install -q uv
-	$(VENV)/bin/uv pip install -q --python $(PY) 'klayout-pex==0.6.12' 'liberty-parser==0.0.29' 'pytest>=8'
+	$(VENV)/bin/uv pip install -q --python $(PY) 'klayout-pex==0.6.12' 'liberty-parser==0.0.29' 'networkx==3.6.1' 'dd==0.6.0' 'pytest>=8'
 	touch $@
 
 gds drc lvs pinaccess pex sim char views sta xcheck xor balance compare chain update-views: venv
