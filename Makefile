@@ -12,7 +12,7 @@ export PYTHONPATH := $(CURDIR)/src
 CELL  ?=
 ONE   := $(if $(CELL),--cell $(CELL))
 
-.PHONY: all list venv gds drc lvs pinaccess pex sim char views sta xcheck xor balance compare chain datasheet update-views regen-views unmet test clean
+.PHONY: map map-bench all list venv gds drc lvs pinaccess pex sim char views sta xcheck xor balance compare chain datasheet update-views regen-views unmet test clean
 
 all: venv
 	$(PY) -m omtile.flow all $(ONE)
@@ -45,6 +45,16 @@ regen-views: venv
 	$(PY) -m omtile.flow update-views $(ONE) --build $(B)/regen
 	$(PY) tools/remake_view_faults.py $(CELL)
 	for p in tests/faults/*/lef_pin_moved.patch tests/faults/*/liberty_delay_halved.patch; do patch -p1 -F0 --dry-run --batch --forward -i $$p >/dev/null || exit 1; done
+
+# The mapping flow (R3): make map EXPR='...' ORDER=a,b,c OUT=dir   (or PLA=file [ORDER=...])
+# EXPR goes to the flow through the environment, so that | & ! ? : need no extra quoting
+map: venv
+	@test -n "$(OUT)" || { echo "make map: give OUT=dir"; exit 2; }
+	$(PY) -m omtile.mapping $(if $(PLA),--pla '$(PLA)') $(if $(EXPR),--expr "$$EXPR") $(if $(ORDER),--order '$(ORDER)') $(if $(NAME),--name '$(NAME)') --out '$(OUT)'
+
+# the mapping benchmark (printed, not gated): $(B)/results/mapping.json, read by the datasheet
+map-bench: venv
+	$(PY) -m omtile.mapping.bench --build $(B)
 
 unmet: venv
 	$(PY) -m omtile.unmet

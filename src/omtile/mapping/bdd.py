@@ -91,6 +91,10 @@ class Builder:
             return (T1, not v)
         return (T1 if v else T0, False)
 
+    def key(self, level: int, lo: tuple[int, bool], hi: tuple[int, bool]) -> tuple:
+        """The unique table's key: the node's level and both its edges (child and complement)."""
+        return (level, lo, hi)
+
     def make(self, level: int, lo: tuple[int, bool], hi: tuple[int, bool]) -> tuple[int, bool]:
         """The node (level, lo, hi), reduced: equal children drop the node; with complement edges
         a complemented hi edge is moved to the node's output; the unique table merges isomorphic
@@ -100,7 +104,7 @@ class Builder:
         out_comp = False
         if self.bdd.complement and hi[1]:
             lo, hi, out_comp = (lo[0], not lo[1]), (hi[0], False), True
-        key = (level, lo, hi)
+        key = self.key(level, lo, hi)
         n = self.unique.get(key)
         if n is None:
             n = self.next_id

@@ -89,9 +89,9 @@ def check(bdd: Robdd, plain: Robdd, funcs: list[Function], order: list[str]) -> 
     if plain.count() != dd_plain:
         problems.append(f"nodes_plain: {plain.count()} in the ROBDD without complement edges, {dd_plain} distinct "
                         f"cofactors in dd for the order {','.join(order)}")
-    # node by node
-    for which, g in (("ROBDD", bdd), ("plain ROBDD", plain)):
-        problems += _node_by_node(which, g, b, roots, order)
+    # node by node: these name the cause (two nodes merged wrongly, a merge missed), so first
+    problems[:0] = [p for which, g in (("ROBDD", bdd), ("plain ROBDD", plain))
+                    for p in _node_by_node(which, g, b, roots, order)]
     # the function on every vector
     n = len(order)
     for f in funcs:
@@ -113,8 +113,49 @@ def check(bdd: Robdd, plain: Robdd, funcs: list[Function], order: list[str]) -> 
     return problems, figs
 
 
+def _dd_side(which: str, g: Robdd, b: cudd.BDD, roots: dict, order: list[str]) -> list[str]:
+    """Each dd node (a distinct cofactor, up to complement with complement edges) is reached by
+    a path; the same path followed in our graph (while its node tests a variable of the path)
+    reaches one of our nodes. Two different dd nodes of one variable reaching the same node of
+    ours are two nodes merged wrongly: named with both paths and a vector where they differ."""
+    reached: dict[int, list] = {}
+    seen = set()
+    for name, u in roots.items():
+        stack = [(u, {})]
+        while stack:
+            f, path = stack.pop()
+            if f == b.true or f == b.false:
+                continue
+            rep = f if not (g.complement and f.negated) else ~f
+            if rep in seen:
+                continue
+            seen.add(rep)
+            n, _c = g.roots[name]
+            while not g.is_terminal(n) and g.graph.nodes[n]["var"] in path:
+                n = (g.hi(n) if path[g.graph.nodes[n]["var"]] else g.lo(n))[0]
+            reached.setdefault(n, []).append((rep, path, f.var))
+            stack.append((b.let({f.var: True}, f), {**path, f.var: 1}))
+            stack.append((b.let({f.var: False}, f), {**path, f.var: 0}))
+    out = []
+    for n, hits in reached.items():
+        if g.is_terminal(n):
+            continue
+        var = g.graph.nodes[n]["var"]
+        same = [h for h in hits if h[2] == var]
+        if len(same) > 1:
+            (r0, p0, _), (r1, p1, _) = same[0], same[1]
+            diff = b.pick(b.apply("xor", r0, r1), care_vars=set(order)) or {}
+            vec = " ".join(f"{x}={int(diff[x])}" for x in order if x in diff)
+            out.append(f"{which}: nodes merged wrongly into {g.name(n)}: dd's node at path {_path_text(p0)} "
+                       f"and its node at path {_path_text(p1)} are two different nodes of {var} "
+                       f"(they differ at {vec})")
+    return out
+
+
 def _node_by_node(which: str, g: Robdd, b: cudd.BDD, roots: dict, order: list[str]) -> list[str]:
-    """Walk the graph from each root with the path's cofactor in CUDD beside it."""
+    """Walk the graph from each root with the path's cofactor in CUDD beside it (after the dd
+    side's walk, whose findings name merged nodes)."""
+    first = _dd_side(which, g, b, roots, order)
     seen: dict[int, tuple] = {}      # node -> (dd function of the node's regular polarity, path)
     back: dict = {}                  # dd representative -> node
     out: list[str] = []
@@ -146,11 +187,11 @@ def _node_by_node(which: str, g: Robdd, b: cudd.BDD, roots: dict, order: list[st
                 r0 = u0 if not (g.complement and u0.negated) else ~u0
                 out.append(f"{which}: nodes merged wrongly into {g.name(n)}: the node at path {_path_text(p0)} "
                            f"(output {name}) and the node at path {_path_text(path)} are different nodes in dd "
-                           f"(@{int(r0)} and @{int(rep)}; their functions differ at {vec})")
+                           f"(their functions differ at {vec})")
             continue
         seen[n] = (u, path)
         if rep in back and back[rep] != n:
-            out.append(f"{which}: {g.name(back[rep])} and {g.name(n)} are one node in dd (@{int(rep)}): "
+            out.append(f"{which}: {g.name(back[rep])} and {g.name(n)} are one node in dd (path {_path_text(path)}): "
                        f"a merge was missed")
         back[rep] = n
         lo, hi = g.lo(n), g.hi(n)
@@ -159,4 +200,4 @@ def _node_by_node(which: str, g: Robdd, b: cudd.BDD, roots: dict, order: list[st
         # when comp: the child's own function is the cofactor, negated back when comp
         stack.append((lo[0], ~ulo if lo[1] else ulo, {**path, var: 0}, name))
         stack.append((hi[0], ~uhi if hi[1] else uhi, {**path, var: 1}, name))
-    return out
+    return first + out

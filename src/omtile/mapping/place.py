@@ -171,11 +171,13 @@ def check(bdd: Robdd, pl: Placement, arch: Arch) -> list[str]:
     sel = {p.name: p for p in arch.points if p.pin == "select"}
 
     def select_of(rc):
-        s = [sel[n] for n in pts[rc] if n in sel]
+        s = [sel[n] for n in pts.get(rc, ()) if n in sel]
         return s[0] if len(s) == 1 else None
 
     def source(rc, pin, depth=0):
         """(node or ("const", v), polarity) feeding pin of the PLB at rc, through buffers."""
+        if rc not in g:
+            return None, f"no PLB at {rc}"
         ins = [(u, d) for u, _v, k, d in g.in_edges(rc, keys=True, data=True) if k == pin]
         if len(ins) != 1:
             return None, f"{len(ins)} sources"
@@ -243,7 +245,8 @@ def check(bdd: Robdd, pl: Placement, arch: Arch) -> list[str]:
             out.append(f"MSBT: the nodes of column {c} are not contiguous (rows {rs})")
         for r in rs[:-1]:
             lo = bdd.lo(pl.grid[(r, c)].node)
-            if pl.grid[(r + 1, c)].node != lo[0]:
+            below = pl.grid.get((r + 1, c))
+            if below is None or below.node != lo[0]:
                 out.append(f"MSBT: PLB ({r + 1}, {c}) is not the 0-child of ({r}, {c})")
         top = pl.grid[(rs[0], c)]
         if rs[0] == 0 and (0, c) in pl.outputs.values():

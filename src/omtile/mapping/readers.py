@@ -5,7 +5,8 @@ They use nothing of the mapper but the spec's [array] table (the point list, the
 each reader turns its file into the set of connected points of every PLB of the region, and
 `points_netlist` turns that into Verilog in which every PLB of the region is an instance and
 every connected point is one `assign` from its source rail to the PLB's pin rail (a pin with no
-point floats: z; two points on one pin fight: x where they differ). Any line not understood,
+point floats: z; two points on one pin fight: x where they differ). Every global pair has its
+driver: the input pairs beyond the mapped inputs are driven as inputs tied to 0. Any line not understood,
 a missing header item, a PLB outside the region or a bit-stream of the wrong length raises
 ReadError naming the line.
 """
@@ -118,8 +119,8 @@ def points_netlist(h: dict, pts: dict[tuple[int, int], set[str]], arch: Arch, mo
          f"  output {', '.join(outs + [o + '_bar' for o in outs])};"]
     for k in range(arch.max_inputs):
         L.append(f"  wire g_in{k}_t, g_in{k}_f;")
-        if k < len(ins):
-            L.append(f"  omtile_standin_select_driver drv_in{k} (.X({ins[k]}), .PRE(PRE), .T(g_in{k}_t), .F(g_in{k}_f));")
+        x = ins[k] if k < len(ins) else "1'b0"       # a pair beyond the mapped inputs: its input tied to 0
+        L.append(f"  omtile_standin_select_driver drv_in{k} (.X({x}), .PRE(PRE), .T(g_in{k}_t), .F(g_in{k}_f));")
     L.append("  wire g_cs_t, g_cs_f, g_cd_t, g_cd_f;")
     L.append(f"  omtile_standin_select_driver drv_cs (.X(1'b{arch.const_select}), .PRE(PRE), .T(g_cs_t), .F(g_cs_f));")
     L.append(f"  omtile_standin_data_driver drv_cd (.X(1'b{arch.const_data}), .PRE(PRE), .T(g_cd_t), .F(g_cd_f));")
