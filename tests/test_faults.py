@@ -72,7 +72,10 @@ def test_table_check_flags_a_cell_without_entries():
 
 
 def test_every_patch_is_listed_and_says_it_is_a_test_bug():
-    patches = sorted(str(p.relative_to(FAULTS_DIR)) for p in FAULTS_DIR.glob("*/*.patch"))
+    # the flow-level patches (tests/faults/flow.toml, tests/test_mapping_faults.py) are listed there
+    flow = {f["patch"] for f in tomllib.loads((FAULTS_DIR / "flow.toml").read_text())["fault"]}
+    patches = sorted(str(p.relative_to(FAULTS_DIR)) for p in FAULTS_DIR.glob("*/*.patch")
+                     if str(p.relative_to(FAULTS_DIR)) not in flow)
     assert patches == sorted(e["patch"] for _f, _c, e in PAIRS)
     assert not list(FAULTS_DIR.glob("*.patch")), "patches live in tests/faults/<cell>/"
     for p in patches:

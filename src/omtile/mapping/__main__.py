@@ -74,6 +74,9 @@ def _check(path: Path, a, funcs, order, arch) -> int:
                 probs = arraycheck.run(path, top, funcs, order, None, wd)
             else:
                 h, pts = (readers.read_vias if a.check_vias else readers.read_bits)(path, arch)
+                if list(h["outputs"]) != [f.name for f in funcs]:
+                    raise readers.ReadError(f"the file's outputs {list(h['outputs'])} are not the functions' "
+                                            f"{[f.name for f in funcs]} (--name)")
                 top = f"{h['name']}_readback"
                 nl = wd / f"{top}.v"
                 nl.write_text(readers.points_netlist(h, pts, arch, top))
@@ -98,7 +101,9 @@ def re_module(path: Path) -> str:
 
 
 def _one_line(ex: Exception) -> str:
-    return " ".join(str(ex).split("\n")[0].split()) if str(ex) else ex.__class__.__name__
+    """The error on one line (a tool's multi-line message joined, cut at 400 characters)."""
+    t = " ".join(str(ex).split()) if str(ex) else ex.__class__.__name__
+    return t if len(t) <= 400 else t[:397] + "..."
 
 
 _CHECKS = ("mapping check", "placement check", "array function check")
