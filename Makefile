@@ -15,6 +15,7 @@ ONE   := $(if $(CELL),--cell $(CELL))
 .PHONY: map map-bench all list venv gds drc lvs pinaccess pex sim char views sta xcheck xor balance compare chain datasheet update-views regen-views unmet test clean
 
 all: venv
+	$(if $(CELL),,$(PY) -m omtile.mapping.bench --build $(B))
 	$(PY) -m omtile.flow all $(ONE)
 
 list: venv
