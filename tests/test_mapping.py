@@ -70,6 +70,16 @@ def test_case_against_dd_and_expectations(c, mapped):
     assert j["run"]["command"] and j["run"]["date"]
 
 
+def test_a_shared_child_is_reached_through_a_buffer(mapped):
+    """The document's example: X1's 1-child is X2's 1-child (the X3 node); it is placed once and
+    reached through one buffer (3 nodes, 4 PLBs), not placed twice (5 PLBs)."""
+    m, s, _ = mapped["doc_example"]
+    assert (s["nodes"], s["plbs"], s["buffers"], m.placement.shared) == (3, 4, 1, 1)
+    funcs, order = m.funcs, m.order
+    un = place.place(m.bdd, m.arch, share=False)
+    assert (un.plbs, un.buffers) == (5, 1) and place.check(m.bdd, un, m.arch) == []
+
+
 def test_parity_is_n_plbs(mapped):
     for n in (5, 8):
         m, s, _ = mapped[f"parity{n}"]
@@ -132,7 +142,9 @@ def test_placement_check_catches_a_lost_edge_and_a_moved_node(mapped):
     import copy
     pl = copy.deepcopy(m.placement)
     buf = next(rc for rc, p in pl.grid.items() if p.kind == "buffer")
-    pl.grid[buf].points.discard(m.arch.find("inp1", "right", False).name)     # the buffered path cut
+    cut = {n for n in pl.grid[buf].points if m.arch.by_name[n].source in ("below", "right")}
+    assert len(cut) == 1
+    pl.grid[buf].points -= cut                                                  # the buffered path cut
     probs = place.check(m.bdd, pl, m.arch)
     assert any("0 sources" in p for p in probs), probs
     pl = copy.deepcopy(m.placement)

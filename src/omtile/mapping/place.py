@@ -43,6 +43,7 @@ class Placement:
     cols: int
     outputs: dict[str, tuple[int, int]]     # output -> (row, col) of its PLB
     vertices: list[list[tuple[int, int]]]   # MSBT vertices: the node PLBs of each, top to bottom
+    shared: int = 0                         # 1-edges reached through buffers instead of a copy
 
     @property
     def plbs(self) -> int:
@@ -57,8 +58,12 @@ class Placement:
         return max((len(v) for v in self.vertices), default=0)
 
 
-def place(bdd: Robdd, arch: Arch) -> Placement:
+def place(bdd: Robdd, arch: Arch, share: bool = True) -> Placement:
+    """share: a 1-child already placed (below and to the right) is reached through buffers
+    when that costs no more PLBs than placing its subtree again."""
     order = bdd.order
+    copies: dict[int, list[tuple[int, int]]] = {}
+    shared = [0]
     grid: dict[tuple[int, int], Plb] = {}
     vertices: list[list[tuple[int, int]]] = []
     outputs: dict[str, tuple[int, int]] = {}
@@ -68,6 +73,76 @@ def place(bdd: Robdd, arch: Arch) -> Placement:
         if (r, c) in grid:
             raise MappingError(f"placement: PLB ({r}, {c}) used twice")   # a placer bug, never expected
         grid[(r, c)] = plb
+        if plb.kind == "node":
+            copies.setdefault(plb.node, []).append((r, c))
+
+    size_memo: dict[int, int] = {}
+
+    def tree_size(n: int) -> int:
+        """PLBs of a copy of the subtree under n (nodes only, a lower bound of its cost)."""
+        if bdd.is_terminal(n):
+            return 0
+        if n not in size_memo:
+            lo, hi = bdd.lo(n)[0], bdd.hi(n)[0]
+            size_memo[n] = 1 + tree_size(lo) + (0 if hi == lo else tree_size(hi))
+        return size_memo[n]
+
+    def monotone_path(src: tuple[int, int], dst: tuple[int, int]) -> list[tuple[int, int]] | None:
+        """Free cells from the one after src to dst, each step up or left; None if there is none."""
+        (rs, cs), (rd, cd) = src, dst
+        if rd > rs or cd > cs:
+            return None
+        if src == dst:
+            return []
+        reach: dict[tuple[int, int], tuple[int, int]] = {}
+        for r in range(rs, rd - 1, -1):
+            for c in range(cs, cd - 1, -1):
+                if (r, c) == src or (r, c) in grid:
+                    continue
+                for prev in ((r + 1, c), (r, c + 1)):      # from below, from the right
+                    if prev == src or prev in reach:
+                        reach[(r, c)] = prev
+                        break
+        if dst not in reach:
+            return None
+        path, cur = [], dst
+        while cur != src:
+            path.append(cur)
+            cur = reach[cur]
+        return path[::-1]
+
+    def route(child: int, r: int, col: int, lo_terminal: bool) -> bool:
+        """Reach an already placed copy of the 1-child through buffers instead of placing the
+        subtree again: into Inp_1 from the right, or from below when the 0-edge is a constant.
+        Taken when the buffers are no more than the subtree's nodes."""
+        best = None
+        for src in copies.get(child, []):
+            for entry, via in (((r, col + 1), "right"), ((r + 1, col), "below")):
+                if via == "below" and not lo_terminal:
+                    continue
+                path = monotone_path(src, entry)
+                if path is not None and (best is None or len(path) < len(best[0])):
+                    best = (path, via, src)
+        if best is None or len(best[0]) > tree_size(child):
+            return False
+        path, via, src = best
+        prev = src
+        for cell in path:
+            b = Plb("buffer")
+            if prev == (cell[0] + 1, cell[1]):             # from below: pass Inp_0
+                b.points |= {arch.pass_point("inp0").name, arch.find("inp0", "below", False).name,
+                             arch.const_point("inp1", arch.const_data).name}
+            else:                                         # from the right: pass Inp_1
+                b.points |= {arch.pass_point("inp1").name, arch.find("inp1", "right", False).name,
+                             arch.const_point("inp0", arch.const_data).name}
+            put(cell[0], cell[1], b)
+            prev = cell
+        if via == "below":
+            pts = grid[(r, col)].points
+            pts.discard(arch.find("inp1", "right", False).name)
+            pts.add(arch.find("inp1", "below", False).name)
+        shared[0] += 1
+        return True
 
     def data_point(pin: str, edge: tuple[int, bool], source: str) -> str:
         n, comp = edge
@@ -102,6 +177,8 @@ def place(bdd: Robdd, arch: Arch) -> Placement:
             lo, hi = bdd.lo(n), bdd.hi(n)
             if bdd.is_terminal(hi[0]) or hi[0] == lo[0]:
                 continue
+            if share and route(hi[0], r, col, bdd.is_terminal(lo[0])):
+                continue
             c_new = next_col[0]
             next_col[0] += 1
             for cb in range(col + 1, c_new):    # buffers carry the 1-child leftwards on row r
@@ -131,7 +208,7 @@ def place(bdd: Robdd, arch: Arch) -> Placement:
     if rows > arch.max_rows or cols > arch.max_cols:
         raise MappingError(f"the placement needs {rows} rows x {cols} columns; the array has at most "
                            f"{arch.max_rows} x {arch.max_cols}")
-    return Placement(grid, rows, cols, outputs, vertices)
+    return Placement(grid, rows, cols, outputs, vertices, shared[0])
 
 
 # ------------------------------------------------------------------------------ placement check
