@@ -17,7 +17,7 @@ built or met.
     make test             # all tests (what .ci/run calls)
 
 Each creates its own Python 3.12 venv in `.venv` (pyenv's 3.12.1; `uv` installs
-`klayout-pex==0.6.12` and `pytest`). The tools the tests call that Debian packages (KLayout,
+`klayout-pex==0.6.12`, `liberty-parser`, `networkx`, `dd` and `pytest`, pinned in the Makefile). The tools the tests call that Debian packages (KLayout,
 ngspice, Icarus Verilog, patch, make, git) are installed by `.ci/run` with `apt-get` when they are
 not on PATH (a tool already on PATH is used as it is). The machine must provide what Debian
 does not: `$PDK_ROOT/ihp-sg13g2`, OpenROAD (`openroad` on PATH, for the pin-access gate),
@@ -77,6 +77,31 @@ entry; `make list` shows it, and `make CELL=<name>` signs it off. A test adds a 
 copy of the spec (the `OMTILE_SPEC` variable points the flow at another spec file) and checks
 that the flow lists it; the DC test path runs on a made-up inverter written as SPICE
 (tests/cases/dc).
+
+## Mapping flow (R3)
+
+    make map EXPR='(X1 | X2) & !X3' ORDER=X1,X2,X3 OUT=build/map/doc   # or PLA=file [ORDER=...]
+    make map-bench                                                       # the benchmark (printed, not gated)
+
+`python -m omtile.mapping` (same options: `--expr --pla --order --out --name`; a Python API in
+`omtile.mapping`) turns a Boolean expression (variables, `~ ! & | ^`, parentheses, `?:`, 0/1)
+or an espresso PLA and a variable order into a ROBDD by cofactoring with complement edges
+(a networkx graph), its MSBT and placement, and writes `<name>.json`, the via map
+`<name>.vias`, the bit-stream `<name>.bits` and the structural Verilog `<name>.v` into OUT, each
+file whole or not at all. Before writing it checks the ROBDD against `dd` (CUDD) as an
+independent oracle (node counts with and without complement edges, node by node, all 2^n
+vectors), the placement over the placed graph, and the array function in Icarus through the PLB
+protocol on all 2^n vectors: the emitted netlist and the netlists that independent readers
+(`omtile.mapping.readers`) make of the via map and of the bit-stream. The array's logical
+architecture (configuration points of a PLB, global pairs, drivers, size limits) is the spec's
+`[array]` table; formats and the points are in the datasheet's mapping section. The dual-rail
+input driver cell does not exist yet: the netlists use behavioural stand-ins
+(src/omtile/mapping/standin_drivers.v). Cases: tests/cases/mapping/cases.toml (DES S-box 8 from
+tests/fixtures/des_sbox8.pla); tests: tests/test_mapping.py. Flow-level planted patches (a wrong
+merge in the reducer, a flipped bit-stream bit, a deleted via) are listed in
+tests/faults/flow.toml and run by tests/test_mapping_faults.py, each on a copy with
+`patch -p1 -F0`; their inputs are the committed parity-5 files of tests/cases/mapping/golden/,
+which a test keeps equal to what the flow emits.
 
 ## Steps (one module and one Makefile target each; each runs on every cell, or on CELL=)
 
