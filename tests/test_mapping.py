@@ -21,6 +21,7 @@ from omtile.mapping import (Arch, MappingError, arraycheck, bdd as bddmod, expr 
 from omtile.mapping.expr import Function
 
 CASES_DIR = ROOT / "tests" / "cases" / "mapping"
+MAXI = spec.load()["array"]["max_inputs"]          # the array's input limit (spec [array])
 CASES = tomllib.loads((CASES_DIR / "cases.toml").read_text())["case"]
 GOLDEN = CASES_DIR / "golden"
 
@@ -123,7 +124,7 @@ def test_oracle_catches_a_wrong_merge_and_names_both_nodes(monkeypatch):
 
 
 def test_oracle_flags_a_count_that_differs():
-    funcs, order = exprmod.from_expr("a & b | c", ["a", "b", "c"], 8, "g")
+    funcs, order = exprmod.from_expr("a & b | c", ["a", "b", "c"], MAXI, "g")
     tables = {f.name: f.table(order) for f in funcs}
     g = bddmod.build(tables, order)
     plain = bddmod.build(tables, order, complement=False)
@@ -158,7 +159,7 @@ def test_placement_fits_the_array_limits_just(monkeypatch):
     """The array's size limits from the spec: the parity-8 column fits 8 rows, not 7; the S-box
     fits its columns, not one fewer."""
     a = spec.load()["array"]
-    funcs, order = exprmod.from_expr("x0^x1^x2^x3^x4^x5^x6^x7", [f"x{k}" for k in range(8)], 8, "p")
+    funcs, order = exprmod.from_expr("x0^x1^x2^x3^x4^x5^x6^x7", [f"x{k}" for k in range(8)], MAXI, "p")
     monkeypatch.setitem(a, "max_rows", 8)
     assert map_functions(funcs, order, "p").placement.rows == 8
     monkeypatch.setitem(a, "max_rows", 7)
@@ -236,7 +237,7 @@ def test_array_check_cannot_run_without_icarus(mapped, tmp_path, monkeypatch):
         arraycheck.run(folder / "mux.v", "mux", m.funcs, m.order, None, tmp_path)
 
 
-@pytest.mark.parametrize("damage", ["garbled", "short", "header", "outside"])
+@pytest.mark.parametrize("damage", ["garbled", "short", "header", "outside", "missing"])
 def test_readers_refuse_a_garbled_file(damage, mapped, tmp_path):
     m, folder = _folder(mapped, "mux")
     for kind, reader in (("vias", readers.read_vias), ("bits", readers.read_bits)):
@@ -247,6 +248,10 @@ def test_readers_refuse_a_garbled_file(damage, mapped, tmp_path):
             lines = lines[:-1] if kind == "bits" else lines[:3]
         elif damage == "header":
             lines[0] = "omtile-something 1"
+        elif damage == "missing":
+            with pytest.raises(readers.ReadError, match="cannot read"):
+                reader(tmp_path / f"none.{kind}", m.arch)
+            continue
         else:
             lines = [ln.replace("cols ", "cols 0") if ln.startswith("cols ") else ln for ln in lines]
             lines = [("rows 0" if ln.startswith("rows ") else ln) for ln in lines]
@@ -275,7 +280,7 @@ def test_array_check_output_must_be_complete(tmp_path, mapped, monkeypatch):
 def test_emitted_files_equal_the_committed_parity5(mapped, tmp_path):
     """The committed parity-5 via map, bit-stream and netlist (the inputs of the planted
     patches of tests/faults/mapping) are what the flow emits today."""
-    funcs, order = exprmod.from_expr("a ^ b ^ c ^ d ^ e", list("abcde"), 8, "parity5")
+    funcs, order = exprmod.from_expr("a ^ b ^ c ^ d ^ e", list("abcde"), MAXI, "parity5")
     m = map_functions(funcs, order, "parity5")
     for fn, t in texts(m).items():
         assert (GOLDEN / fn).read_text() == t, fn
@@ -295,8 +300,10 @@ BAD = [
     (["--expr", "a & b c", "--order", "a,b,c"], "syntax error at column 7"),
     (["--expr", "a & b", "--order", "a"], "variable b is not in the order"),
     (["--expr", "a & b", "--order", "a,b,a"], "variable order: a appears twice"),
-    (["--expr", "x0^x1^x2^x3^x4^x5^x6^x7^x8", "--order", "x0,x1,x2,x3,x4,x5,x6,x7,x8"],
-     "9 inputs in the order; the array serves at most 8"),
+    (["--expr", "^".join(f"x{k}" for k in range(MAXI + 1)), "--order", ",".join(f"x{k}" for k in range(MAXI + 1))],
+     f"{MAXI + 1} inputs in the order; the array serves at most {MAXI}"),
+    (["--expr", "a & x", "--order", "a,x", "--name", "PRE"], "cannot name the netlist's module"),
+    (["--expr", "a & module", "--order", "a,module"], "module is a Verilog keyword"),
     (["--expr", "   ", "--order", "a"], "empty expression"),
     (["--expr", "a", "--order", ""], "empty name"),
     (["--pla", "tests/cases/mapping/no_such.pla"], "cannot read"),
@@ -316,9 +323,30 @@ def test_bad_input_one_line_error_no_file(args, msg, tmp_path):
     assert not out.exists()
 
 
-def test_eight_inputs_map_nine_do_not(tmp_path):
-    ok = _cli(["--expr", "x0^x1^x2^x3^x4^x5^x6^x7", "--order", "x0,x1,x2,x3,x4,x5,x6,x7", "--out", str(tmp_path / "o")])
+def test_as_many_inputs_as_the_array_serves_map(tmp_path):
+    """The limit's other side (one more is a bad input above)."""
+    xs = [f"x{k}" for k in range(MAXI)]
+    ok = _cli(["--expr", "^".join(xs), "--order", ",".join(xs), "--out", str(tmp_path / "o")])
     assert ok.returncode == 0, ok.stderr
+
+
+def test_outputs_limit_just(monkeypatch):
+    """The adder's three outputs map with max_outputs 3, not with 2."""
+    monkeypatch.setitem(spec.load()["array"], "max_outputs", 3)
+    funcs, order = exprmod.read_pla(CASES_DIR / "adder2.pla", None, MAXI)
+    map_functions(funcs, order, "adder2")
+    monkeypatch.setitem(spec.load()["array"], "max_outputs", 2)
+    with pytest.raises(MappingError, match="3 outputs; the array serves at most 2"):
+        map_functions(funcs, order, "adder2")
+
+
+@pytest.mark.parametrize("lengths", [(1, 3), (3, 1)])
+def test_most_nodes_in_one_vertex_in_either_order(lengths):
+    """msbt_max_nodes is the greatest vertex (and rows the lowest row + 1), whichever comes first."""
+    verts = [[(r, c) for r in range(n)] for c, n in enumerate(lengths)]
+    grid = {rc: place.Plb("node") for v in verts for rc in v}
+    pl = place.Placement(grid, 1 + max(r for r, _ in grid), len(verts), {}, verts)
+    assert pl.msbt_max_nodes == 3 and pl.rows == 3
 
 
 def test_cli_writes_nothing_when_a_check_fails(tmp_path, monkeypatch):
@@ -351,7 +379,7 @@ def test_sbox8_fixture_is_the_s8_table():
     text = (ROOT / "tests" / "fixtures" / "des_sbox8.pla").read_text()
     table = [[int(x) for x in ln.split(":")[1].split()] for ln in text.splitlines() if ln.startswith("# S8 row")]
     assert len(table) == 4 and all(sorted(r) == list(range(16)) for r in table)
-    funcs, order = exprmod.read_pla(ROOT / "tests" / "fixtures" / "des_sbox8.pla", None, 8)
+    funcs, order = exprmod.read_pla(ROOT / "tests" / "fixtures" / "des_sbox8.pla", None, MAXI)
     for k in range(64):
         v = exprmod.vector(k, order)
         row, col = 2 * v["b1"] + v["b6"], 8 * v["b2"] + 4 * v["b3"] + 2 * v["b4"] + v["b5"]

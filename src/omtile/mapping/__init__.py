@@ -77,8 +77,8 @@ def _problems_error(what: str, problems: list[str]) -> MappingError:
 
 def map_functions(funcs: list[Function], order: list[str], name: str, arch: Arch | None = None) -> Mapping:
     a = arch or Arch()
-    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name) or name in exprmod.VERILOG_KEYWORDS:
-        raise MappingError(f"name {name!r} cannot name a Verilog module")
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name) or exprmod.port_name_problem(name):
+        raise MappingError(f"name {name!r} cannot name the netlist's module and output")
     if len(funcs) > a.max_outputs:
         raise MappingError(f"{len(funcs)} outputs; the array serves at most {a.max_outputs}")
     t0 = time.perf_counter()

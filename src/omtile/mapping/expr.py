@@ -41,6 +41,19 @@ triand trior trireg unsigned use uwire vectored wait wand weak0 weak1 while wire
 PRE""".split())
 
 
+# names the emitted netlists use for their own wires and instances (omtile.mapping.emit, .readers)
+_INTERNAL = re.compile(r"(g_in\d+|g_c[sd])_[tf]|o_\d+_\d+_[tf]|p_\d+_\d+_\w+_[tf]|col\d+_[tf]|drv_\w+|plb_\d+_\d+|dut|\w+_bar")
+
+
+def port_name_problem(v: str) -> str | None:
+    """Why v cannot name a port of the emitted netlist (None if it can)."""
+    if v in VERILOG_KEYWORDS:
+        return f"{v} is a Verilog keyword"
+    if _INTERNAL.fullmatch(v):
+        return f"{v} is a name the netlist uses for its own wires"
+    return None
+
+
 def tokenize(text: str) -> list[tuple[str, str, int]]:
     """(kind, text, column) tokens; kind is name, const or op; column is 1-based."""
     out, pos = [], 0
@@ -198,8 +211,9 @@ def check_order(order: list[str], used: list[str], max_inputs: int) -> list[str]
             raise MappingError(f"variable order: {v!r} is not a variable name")
         if v in seen:
             raise MappingError(f"variable order: {v} appears twice")
-        if v in VERILOG_KEYWORDS:
-            raise MappingError(f"variable {v} is a Verilog keyword (it would name a port of the netlist)")
+        why = port_name_problem(v)
+        if why:
+            raise MappingError(f"variable {v} cannot name a port of the netlist: {why}")
         seen.add(v)
     missing = [v for v in used if v not in seen]
     if missing:
@@ -298,7 +312,7 @@ def read_pla(path: Path, order: list[str] | None, max_inputs: int) -> tuple[list
     if set(ob) & set(ilb):
         raise MappingError(f"PLA {p}: {sorted(set(ob) & set(ilb))[0]} is both an input and an output")
     for o in ob:
-        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", o) or o in VERILOG_KEYWORDS:
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", o) or port_name_problem(o):
             raise MappingError(f"PLA {p}: output name {o!r} cannot name a netlist port")
     order = check_order(order if order is not None else ilb, ilb, max_inputs)
     funcs = []

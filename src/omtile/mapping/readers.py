@@ -63,8 +63,15 @@ def _header(lines: list[str], kind: str, path: Path, arch: Arch) -> tuple[dict, 
     return h, k
 
 
+def _lines(path: Path) -> list[str]:
+    try:
+        return Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as ex:
+        raise ReadError(f"{path}: cannot read ({ex.__class__.__name__})") from None
+
+
 def read_vias(path: Path, arch: Arch) -> tuple[dict, dict[tuple[int, int], set[str]]]:
-    lines = Path(path).read_text().splitlines()
+    lines = _lines(path)
     h, k = _header(lines, "vias", path, arch)
     pts: dict[tuple[int, int], set[str]] = {}
     for i in range(k, len(lines)):
@@ -89,7 +96,7 @@ def read_vias(path: Path, arch: Arch) -> tuple[dict, dict[tuple[int, int], set[s
 
 
 def read_bits(path: Path, arch: Arch) -> tuple[dict, dict[tuple[int, int], set[str]]]:
-    lines = Path(path).read_text().splitlines()
+    lines = _lines(path)
     h, k = _header(lines, "bits", path, arch)
     body = [(i, ln.strip()) for i, ln in enumerate(lines[k:], k + 1) if ln.strip()]
     n = h["rows"] * h["cols"]
