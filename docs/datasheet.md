@@ -249,6 +249,66 @@ Bench (both cells, same deck form): ideal-source ramp 0 -> VDD -> 0 on the selec
 - Cross-check (python -m omtile.flow all, 2026-12-17 12:08 UTC): **pass**, 44 of 44 figures agree with an independent route (delays, energies and input charge from a separate deck's waveform dump at a finer time step, computed in Python; input capacitance also from small-signal AC C(V) integrated over 0..VDD, within the looser spec compare.ac_cap_rel because the off A0 stack of the kit cell holds a slowly settling internal node, so its capacitance depends on the rate; areas from the GDS prBoundary; Liberty gaps recomputed).
 - Commit a4f9585, local.
 
+## Mapping flow (R3)
+
+`make map EXPR='...' ORDER=a,b,c OUT=dir` (or `PLA=file`; `python -m omtile.mapping` takes the same as `--expr --pla --order --out --name`): expression or PLA and variable order -> ROBDD by cofactoring with complement edges (networkx) -> MSBT -> placement -> via map, bit-stream and structural Verilog ("DPA Resistant Logic Arrays for Security Applications", sections 3.2-3.8). Before any file is written the flow checks the ROBDD against dd (CUDD: node counts with and without complement edges, node by node, all 2^n vectors), the placement over the placed graph (every ROBDD edge a neighbour connection or a path through buffers, the MSBT rule), and the array function in Icarus on all 2^n vectors through the PLB protocol (pre-discharge, evaluation) three times: the emitted netlist, and the netlists that independent readers make of the via map and of the bit-stream. A failed check or a bad input is a one-line error, a non-zero exit and no file.
+
+### Logical architecture of the array (spec [array])
+
+PLB: omtile_plb; Inp_0 = A/Abar (passed at S=0, Sbar=1: the 0-child), Inp_1 = B/Bbar (the 1-child), select S/Sbar, output O/Obar. Row 0 is the top row, column 0 the left column; signals move up and left: a PLB's output feeds the PLB above (its Inp_0, or its Inp_1 from below) and the PLB on the left (its Inp_1). Each row carries 8 global input (select) pairs, one constant select pair (logic 0: straight it passes Inp_0, crossed Inp_1) and one constant data pair (logic 1; crossed 0); each column one output pair, read at the top edge. Array limits: 8 inputs, 8 outputs, 100 x 100 PLBs.
+
+Edge drivers (single-rail in, dual-rail out), one a global pair: a select driver holds both rails at 1 in pre-discharge, a data driver both at 0; in evaluation each drives (x, not x). The dual-rail input driver cell is not built (unmet row R2-driver): the netlists use the behavioural stand-ins of src/omtile/mapping/standin_drivers.v.
+
+Configuration points of one PLB, in scan-chain order: each is one via site in the via variant and one bit (flip-flop) in the bit-stream variant, and joins both rails of a pair, straight or crossed. **19 bits per PLB** (the document's routing, section 2.4, needs 26).
+
+| bit | point | PLB pair | from | crossed |
+|---|---|---|---|---|
+| 0-7 | S_in{k} (k = 0..7) | S/Sbar | global input pair k of the PLB's row (the k-th variable of the order) | no |
+| 8 | S_c | S/Sbar | the row's constant select pair | no |
+| 9 | S_cx | S/Sbar | the row's constant select pair | yes |
+| 10 | A_d | A/Abar | O/Obar of the PLB below | no |
+| 11 | A_dx | A/Abar | O/Obar of the PLB below | yes |
+| 12 | A_c | A/Abar | the row's constant data pair | no |
+| 13 | A_cx | A/Abar | the row's constant data pair | yes |
+| 14 | B_r | B/Bbar | O/Obar of the PLB on the right | no |
+| 15 | B_d | B/Bbar | O/Obar of the PLB below | no |
+| 16 | B_c | B/Bbar | the row's constant data pair | no |
+| 17 | O_o | O/Obar | the column's output pair (PLB drives it) | no |
+| 18 | O_ox | O/Obar | the column's output pair (PLB drives it) | yes |
+
+Why these points: with complement edges the 1-edge is never complemented (CUDD's convention), so Inp_1 needs no crossed point; a node whose two children are one node with opposite polarity (every node of a parity chain) takes that child once, below, on Inp_0 crossed and Inp_1 straight, so parity of n inputs is n PLBs and no buffer; a buffer is a PLB on the constant select pair (straight passes Inp_0 from below, crossed Inp_1 from the right) with its other data input on the constant data pair, so that no input floats in pre-discharge.
+
+### Formats
+
+The via map `<name>.vias` and the bit-stream `<name>.bits` are text, one item a line, with the same header: `omtile-vias 1` or `omtile-bits 1`; `name <name>`; `rows <R>` and `cols <C>` (the mapped region, from row 0 and column 0); `points <P>` (points per PLB); `inputs <x0> <x1> ...` (global input pair k carries the k-th input); one `output <name> <column>` per output. The via map then lists one via site a line, `via <row> <col> <point>`. The bit-stream lists the scan chain, one line a PLB in chain order (row 0 left to right, then row 1, ...), each line the PLB's P bits in the order of the table above (1: connected). The first bit of the file belongs to the flip-flop at the chain's input end, so the last bit is shifted in first. Global input pairs beyond the mapped inputs are driven as inputs tied to 0.
+
+`<name>.v`: module `<name>` with ports `<inputs> PRE <outputs> <outputs>_bar` (PRE = 1 pre-discharge, 0 evaluation); one instance of the PLB a placed PLB (`plb_<row>_<col>`), the stand-in drivers, wires from each source rail to each PLB pin (a crossed point swaps the rails). Simulate it with cells/omtile_plb/omtile_plb.v and src/omtile/mapping/standin_drivers.v.
+
+`<name>.json`: `inputs` (the order), `outputs`, `nodes_plain` (internal ROBDD nodes without complement edges), `nodes` (with isomorphic and complementary nodes merged), `dd` (dd's counts), `msbt_vertices`, `msbt_max_nodes` (the most nodes in one vertex), `columns` and `rows` of the placement, `plbs` (buffers included), `buffers`, `config_points` (`per_plb`, `total` over the region, `vias` = bits set), `checks`, `run`.
+
+Placement: the ROBDD is unfolded into a tree from each output (a node reached by two paths is placed twice, as the document's binary tree), except a node whose two children are one node; one MSBT vertex (a chain of 0-edges) a column, starting in its parent's row; each output in its own column, its root in row 0.
+
+### Benchmark (printed, not gated)
+
+Whole flow per case (map, the checks, the files written), run `python -m omtile.mapping.bench --build build`, 2026-12-17 12:39 UTC, commit d3d59ca (local):
+
+| case | order | nodes | nodes without complement edges | rows x columns | PLBs (buffers) | wall time s |
+|---|---|---|---|---|---|---|
+| parity5 | x0,x1,x2,x3,x4 | 5 | 9 | 5 x 1 | 5 (0) | 0.166 |
+| parity5 | x4,x3,x2,x1,x0 | 5 | 9 | 5 x 1 | 5 (0) | 0.131 |
+| parity8 | x0,x1,x2,x3,x4,x5,x6,x7 | 8 | 15 | 8 x 1 | 8 (0) | 0.476 |
+| parity8 | x7,x6,x5,x4,x3,x2,x1,x0 | 8 | 15 | 8 x 1 | 8 (0) | 0.544 |
+| sbox8_y1 | b1,b2,b3,b4,b5,b6 | 21 | 28 | 6 x 19 | 63 (24) | 0.955 |
+| sbox8_y1 | b2,b3,b4,b5,b1,b6 | 22 | 28 | 6 x 20 | 70 (27) | 0.848 |
+| sbox8_y2 | b1,b2,b3,b4,b5,b6 | 18 | 24 | 6 x 15 | 51 (14) | 0.609 |
+| sbox8_y2 | b2,b3,b4,b5,b1,b6 | 18 | 23 | 5 x 13 | 48 (13) | 0.647 |
+| sbox8_y3 | b1,b2,b3,b4,b5,b6 | 18 | 22 | 5 x 13 | 42 (13) | 0.640 |
+| sbox8_y3 | b2,b3,b4,b5,b1,b6 | 18 | 24 | 5 x 22 | 63 (25) | 0.910 |
+| sbox8_y4 | b1,b2,b3,b4,b5,b6 | 22 | 26 | 5 x 19 | 66 (24) | 0.786 |
+| sbox8_y4 | b2,b3,b4,b5,b1,b6 | 21 | 27 | 5 x 17 | 64 (26) | 0.742 |
+
+Parity checkers: parity5 (x0 first) 5 PLBs, 0 buffers; parity5 (reversed) 5 PLBs, 0 buffers; parity8 (x0 first) 8 PLBs, 0 buffers; parity8 (reversed) 8 PLBs, 0 buffers.
+
 ## Not yet met
 
 See docs/unmet.toml (printed by `make unmet` and at the end of every CI run).
