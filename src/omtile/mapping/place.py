@@ -199,7 +199,8 @@ def place(bdd: Robdd, arch: Arch, share: bool = True) -> Placement:
             vertices.append([])
         else:
             chain(n, 0, col)
-        grid[(0, col)].points.add(arch.find("out", "column_out", comp).name)
+        # a constant output's buffer already gives its value: its output pair goes out straight
+        grid[(0, col)].points.add(arch.find("out", "column_out", comp and not bdd.is_terminal(n)).name)
         outputs[name] = (0, col)
     rows = 1 + max(r for r, _c in grid)
     cols = next_col[0]

@@ -58,6 +58,21 @@ id = "mixed_ops"
 expr = "!(a ^ b) | (c ? d & ~a : 1) & !0"
 order = "d,c,b,a"
 
+# constant outputs: one buffer PLB on the constant data pair, no ROBDD node
+[[case]]
+id = "constant0"
+expr = "a & ~a"
+order = "a"
+nodes = 0
+plbs = 1
+
+[[case]]
+id = "constant1"
+expr = "a | !a"
+order = "a"
+nodes = 0
+plbs = 1
+
 [[case]]
 id = "random4"
 random = { inputs = 4, seeds = [1, 2, 3] }
