@@ -59,33 +59,33 @@ Devices: sg13_lv_nmos and sg13_lv_pmos, W = 0.3 / 0.3 um, L = 0.13 um.
 
 Generator omtile.cells.plb; check logic; ports (in order): A Abar B Bbar S Sbar O Obar VDD VSS.
 
-Derived by the generator (run `python -m omtile.flow all`, 2026-12-17 12:07 UTC, commit a4f9585 (local)): NMOS strip y = [1.235, 1.535], PMOS strip y = [2.155, 2.455], columns x = [0.45, 0.96, 1.47] (O half; the Obar half is its mirror image).
+Derived by the generator (run `python -m omtile.flow all`, 2026-12-17 12:51 UTC, commit 70011a7 (local)): NMOS strip y = [1.235, 1.535], PMOS strip y = [2.155, 2.455], columns x = [0.45, 0.96, 1.47] (O half; the Obar half is its mirror image).
 
 ### omtile_plb: sign-off
 
 | step | verdict | wall time | run |
 |---|---|---|---|
-| gds | pass | 0.2 s | `python -m omtile.flow all`, 2026-12-17 12:07 UTC, commit a4f9585 (local) |
-| drc | pass | 13.2 s | `python -m omtile.flow all`, 2026-12-17 12:07 UTC, commit a4f9585 (local) |
-| lvs | pass | 3.5 s | `python -m omtile.flow all`, 2026-12-17 12:07 UTC, commit a4f9585 (local) |
-| pinaccess | pass | 2.0 s | `python -m omtile.flow all`, 2026-12-17 12:07 UTC, commit a4f9585 (local) |
-| pex | pass | 5.1 s | `python -m omtile.flow all`, 2026-12-17 12:07 UTC, commit a4f9585 (local) |
-| sim | pass | 3.2 s | `python -m omtile.flow all`, 2026-12-17 12:07 UTC, commit a4f9585 (local) |
-| char | pass | 30.2 s | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| views | pass | 5.4 s | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| sta | pass | 0.3 s | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| xcheck | pass | 13.9 s | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| xor | pass | 0.3 s | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| balance | pass | 0.0 s | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| compare | pass | 10.3 s | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| chain | report | 42.1 s | `python -m omtile.flow all`, 2026-12-17 12:09 UTC, commit a4f9585 (local) |
+| gds | pass | 0.3 s | `python -m omtile.flow all`, 2026-12-17 12:51 UTC, commit 70011a7 (local) |
+| drc | pass | 13.7 s | `python -m omtile.flow all`, 2026-12-17 12:51 UTC, commit 70011a7 (local) |
+| lvs | pass | 4.6 s | `python -m omtile.flow all`, 2026-12-17 12:51 UTC, commit 70011a7 (local) |
+| pinaccess | pass | 2.2 s | `python -m omtile.flow all`, 2026-12-17 12:51 UTC, commit 70011a7 (local) |
+| pex | pass | 7.2 s | `python -m omtile.flow all`, 2026-12-17 12:51 UTC, commit 70011a7 (local) |
+| sim | pass | 3.9 s | `python -m omtile.flow all`, 2026-12-17 12:51 UTC, commit 70011a7 (local) |
+| char | pass | 37.0 s | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| views | pass | 3.8 s | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| sta | pass | 0.4 s | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| xcheck | pass | 19.0 s | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| xor | pass | 0.3 s | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| balance | pass | 0.0 s | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| compare | pass | 14.7 s | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| chain | report | 46.4 s | `python -m omtile.flow all`, 2026-12-17 12:53 UTC, commit 70011a7 (local) |
 
 ### omtile_plb: figures
 
-- Area (prBoundary): 4.32 x 3.36 = 14.5152 um2 (run `python -m omtile.flow all`, 2026-12-17 12:07 UTC, commit a4f9585 (local)).
+- Area (prBoundary): 4.32 x 3.36 = 14.5152 um2 (run `python -m omtile.flow all`, 2026-12-17 12:51 UTC, commit 70011a7 (local)).
 
 Pin access (OpenROAD, one instance on the cell's own site, kit sg13g2_tech.lef, pin_access +
-global_route + detailed_route on Metal1-Metal3; one run a pin, then one with every signal pin tied to a port ("all"); run `python -m omtile.flow all`, 2026-12-17 12:07 UTC, commit a4f9585 (local)):
+global_route + detailed_route on Metal1-Metal3; one run a pin, then one with every signal pin tied to a port ("all"); run `python -m omtile.flow all`, 2026-12-17 12:51 UTC, commit 70011a7 (local)):
 
 | pin | verdict | violations after detailed_route |
 |---|---|---|
@@ -99,7 +99,7 @@ global_route + detailed_route on Metal1-Metal3; one run a pin, then one with eve
 | Obar | pass | 0 |
 | all | pass | 0 |
 
-Stated swing (spec): high rail >= 0.9 VDD and low rail <= 0.1 VDD at the end of evaluation; both rails <= 0.1 VDD at the end of pre-discharge. Extracted cell, the 16 steps of the table's protocol (each evaluation code with every data value, each after a pre-discharge), 1.0 ns phases, 5.0 fF loads (run `python -m omtile.flow all`, 2026-12-17 12:07 UTC, commit a4f9585 (local)):
+Stated swing (spec): high rail >= 0.9 VDD and low rail <= 0.1 VDD at the end of evaluation; both rails <= 0.1 VDD at the end of pre-discharge. Extracted cell, the 16 steps of the table's protocol (each evaluation code with every data value, each after a pre-discharge), 1.0 ns phases, 5.0 fF loads (run `python -m omtile.flow all`, 2026-12-17 12:51 UTC, commit 70011a7 (local)):
 
 The xcheck step rebuilds these figures from waveform dumps of the same stimulus.
 
@@ -112,30 +112,30 @@ Delays at 50.0 ps input slew and 5.0 fF load, interpolated in the characterisati
 
 | corner | arc | rise ps | fall ps | run |
 |---|---|---|---|---|
-| typ | A -> O | 49.7 | 45.1 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| typ | B -> O | 50.0 | 45.3 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| typ | Abar -> Obar | 49.7 | 45.1 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| typ | Bbar -> Obar | 50.0 | 45.3 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| typ | S -> O when A&!B | 66.1 | 53.1 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| typ | S -> O when !A&B | 66.4 | 53.5 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| typ | S -> Obar when !Abar&Bbar | 66.4 | 53.5 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| typ | S -> Obar when Abar&!Bbar | 66.1 | 53.1 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| typ | Sbar -> O when A&!B | 66.1 | 53.1 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| typ | Sbar -> O when !A&B | 66.4 | 53.5 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| typ | Sbar -> Obar when !Abar&Bbar | 66.4 | 53.5 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| typ | Sbar -> Obar when Abar&!Bbar | 66.1 | 53.1 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| slow | A -> O | 75.1 | 64.5 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| slow | B -> O | 75.5 | 64.9 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| slow | Abar -> Obar | 75.1 | 64.5 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| slow | Bbar -> Obar | 75.5 | 64.9 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| slow | S -> O when A&!B | 94.8 | 74.9 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| slow | S -> O when !A&B | 95.5 | 75.6 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| slow | S -> Obar when !Abar&Bbar | 95.5 | 75.6 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| slow | S -> Obar when Abar&!Bbar | 94.8 | 74.9 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| slow | Sbar -> O when A&!B | 94.8 | 74.9 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| slow | Sbar -> O when !A&B | 95.5 | 75.6 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| slow | Sbar -> Obar when !Abar&Bbar | 95.5 | 75.6 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
-| slow | Sbar -> Obar when Abar&!Bbar | 94.8 | 74.9 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local) |
+| typ | A -> O | 49.7 | 45.1 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| typ | B -> O | 50.0 | 45.3 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| typ | Abar -> Obar | 49.7 | 45.1 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| typ | Bbar -> Obar | 50.0 | 45.3 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| typ | S -> O when A&!B | 66.1 | 53.1 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| typ | S -> O when !A&B | 66.4 | 53.5 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| typ | S -> Obar when !Abar&Bbar | 66.4 | 53.5 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| typ | S -> Obar when Abar&!Bbar | 66.1 | 53.1 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| typ | Sbar -> O when A&!B | 66.1 | 53.1 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| typ | Sbar -> O when !A&B | 66.4 | 53.5 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| typ | Sbar -> Obar when !Abar&Bbar | 66.4 | 53.5 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| typ | Sbar -> Obar when Abar&!Bbar | 66.1 | 53.1 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| slow | A -> O | 75.1 | 64.5 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| slow | B -> O | 75.5 | 64.9 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| slow | Abar -> Obar | 75.1 | 64.5 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| slow | Bbar -> Obar | 75.5 | 64.9 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| slow | S -> O when A&!B | 94.8 | 74.9 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| slow | S -> O when !A&B | 95.5 | 75.6 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| slow | S -> Obar when !Abar&Bbar | 95.5 | 75.6 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| slow | S -> Obar when Abar&!Bbar | 94.8 | 74.9 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| slow | Sbar -> O when A&!B | 94.8 | 74.9 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| slow | Sbar -> O when !A&B | 95.5 | 75.6 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| slow | Sbar -> Obar when !Abar&Bbar | 95.5 | 75.6 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| slow | Sbar -> Obar when Abar&!Bbar | 94.8 | 74.9 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
 
 Every table is driven from an ideal voltage ramp (zero source impedance) at the index_1 slew (20-80 %), with the index_2 load on the arc's output and the same load on the other output rail.
 
@@ -156,7 +156,7 @@ Input capacitance (fF, by the convention above) and leakage:
 | typ | 2.136 | 2.136 | 2.480 | 2.480 | 2.742 | 2.740 | 0.0335 |
 | slow | 2.136 | 2.136 | 2.479 | 2.479 | 2.666 | 2.663 | 0.2371 |
 
-Dual-rail balance, total extracted C per net (klayout-pex 2.5D CC), limit 1.0 % of the larger (run `python -m omtile.flow all`, 2026-12-17 12:08 UTC, commit a4f9585 (local)):
+Dual-rail balance, total extracted C per net (klayout-pex 2.5D CC), limit 1.0 % of the larger (run `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local)):
 
 Each C is also rebuilt by ngspice (charge on a ramp over the extracted capacitors); nets off by more than 1 %: none.
 
@@ -171,7 +171,7 @@ Each C is also rebuilt by ngspice (charge on a ramp over the extracted capacitor
 
 Chains of omtile_plb in series on the A -> O path (Abar -> Obar likewise, driven with the complement; held: S = 0, Sbar = 1, B = 0, Bbar = 0), 5 fF at the end of each rail, input slew 50 ps (20-80 %). Source: a kit sg13g2_buf_1 in front of each rail (delay from its input), or an ideal source. ngspice on the extracted netlist against OpenSTA on the committed Liberty (and the kit Liberty for sg13g2_buf_1); diff = (STA - ngspice) / ngspice; a diff past 10 % is a row of the list of unmet figures. A report: these figures never fail CI; the step fails only when it cannot run.
 
-Run: `python -m omtile.flow all`, commit a4f9585, 2026-12-17 12:09 UTC, local.
+Run: `python -m omtile.flow all`, commit 70011a7, 2026-12-17 12:53 UTC, local.
 
 | source | corner | cells | ngspice rise ps | STA rise ps | diff rise | ngspice fall ps | STA fall ps | diff fall | within |
 |---|---|---|---|---|---|---|---|---|---|
@@ -212,33 +212,33 @@ Bench (both cells, same deck form): ideal-source ramp 0 -> VDD -> 0 on the selec
 
 | figure | unit | corner | omtile_plb | sg13g2_mux2_1 | PLB / sg13g2_mux2_1 | run |
 |---|---|---|---|---|---|---|
-| area (PLB: two rails) | um2 | - | 14.515 | 18.144 | 0.80 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-| delay rise | ps | typ | 48.8 | 111.2 | 0.44 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-| delay fall | ps | typ | 44.9 | 135.6 | 0.33 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-| input capacitance (data pin) | fF | typ | 0.882 | 2.376 | 0.37 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-| energy per cycle, all sources (net) | fJ | typ | 5.672 | 27.476 | 0.21 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-|   of which from the cell's VDD | fJ | typ | -0.000 | 25.817 | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-| energy per cycle with CMOS drivers | fJ | typ | 10.276 | 31.537 | 0.33 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-| PLB SDMLp cycle, all sources (net) | fJ | typ | 7.907 | - | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-|   of which from the cell's VDD | fJ | typ | -0.000 | - | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-| PLB SDMLp cycle with CMOS drivers | fJ | typ | 19.612 | - | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-| kit Liberty (sg13g2_stdcell_typ_1p20V_25C.lib) A0 -> X rise / fall | ps | typ | - | 104.3 / 123.3 | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-| extracted vs kit Liberty, rise / fall | % | typ | - | +6.6 / +10.0 | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-| kit Liberty A0 capacitance (extracted vs Liberty) | fF | typ | - | 2.781 (-14.5 %) | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-| kit Liberty VDD energy per cycle: internal rise + fall + C_load VDD^2 (extracted vs Liberty) | fJ | typ | - | 24.608 (+4.9 %) | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-| delay rise | ps | slow | 73.9 | 169.5 | 0.44 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-| delay fall | ps | slow | 63.9 | 206.5 | 0.31 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-| input capacitance (data pin) | fF | slow | 0.909 | 2.293 | 0.40 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-| energy per cycle, all sources (net) | fJ | slow | 5.334 | 22.277 | 0.24 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-|   of which from the cell's VDD | fJ | slow | 0.000 | 20.929 | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-| energy per cycle with CMOS drivers | fJ | slow | 8.323 | 25.351 | 0.33 | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-| PLB SDMLp cycle, all sources (net) | fJ | slow | 6.748 | - | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-|   of which from the cell's VDD | fJ | slow | 0.000 | - | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-| PLB SDMLp cycle with CMOS drivers | fJ | slow | 15.175 | - | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-| kit Liberty (sg13g2_stdcell_slow_1p08V_125C.lib) A0 -> X rise / fall | ps | slow | - | 156.2 / 184.8 | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-| extracted vs kit Liberty, rise / fall | % | slow | - | +8.5 / +11.8 | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-| kit Liberty A0 capacitance (extracted vs Liberty) | fF | slow | - | 2.595 (-11.6 %) | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
-| kit Liberty VDD energy per cycle: internal rise + fall + C_load VDD^2 (extracted vs Liberty) | fJ | slow | - | 19.003 (+10.1 %) | - | `python -m omtile.flow all`, 2026-12-17 12:08 UTC |
+| area (PLB: two rails) | um2 | - | 14.515 | 18.144 | 0.80 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+| delay rise | ps | typ | 48.8 | 111.2 | 0.44 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+| delay fall | ps | typ | 44.9 | 135.6 | 0.33 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+| input capacitance (data pin, its path off as held above; the Liberty holds it with the path on) | fF | typ | 0.882 | 2.376 | 0.37 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+| energy per cycle, all sources (net) | fJ | typ | 5.672 | 27.476 | 0.21 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+|   of which from the cell's VDD | fJ | typ | -0.000 | 25.817 | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+| energy per cycle with CMOS drivers | fJ | typ | 10.276 | 31.537 | 0.33 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+| PLB SDMLp cycle, all sources (net) | fJ | typ | 7.907 | - | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+|   of which from the cell's VDD | fJ | typ | -0.000 | - | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+| PLB SDMLp cycle with CMOS drivers | fJ | typ | 19.612 | - | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+| kit Liberty (sg13g2_stdcell_typ_1p20V_25C.lib) A0 -> X rise / fall | ps | typ | - | 104.3 / 123.3 | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+| extracted vs kit Liberty, rise / fall | % | typ | - | +6.6 / +10.0 | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+| kit Liberty A0 capacitance (extracted vs Liberty) | fF | typ | - | 2.781 (-14.5 %) | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+| kit Liberty VDD energy per cycle: internal rise + fall + C_load VDD^2 (extracted vs Liberty) | fJ | typ | - | 24.608 (+4.9 %) | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+| delay rise | ps | slow | 73.9 | 169.5 | 0.44 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+| delay fall | ps | slow | 63.9 | 206.5 | 0.31 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+| input capacitance (data pin, its path off as held above; the Liberty holds it with the path on) | fF | slow | 0.909 | 2.293 | 0.40 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+| energy per cycle, all sources (net) | fJ | slow | 5.334 | 22.277 | 0.24 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+|   of which from the cell's VDD | fJ | slow | 0.000 | 20.929 | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+| energy per cycle with CMOS drivers | fJ | slow | 8.323 | 25.351 | 0.33 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+| PLB SDMLp cycle, all sources (net) | fJ | slow | 6.748 | - | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+|   of which from the cell's VDD | fJ | slow | 0.000 | - | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+| PLB SDMLp cycle with CMOS drivers | fJ | slow | 15.175 | - | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+| kit Liberty (sg13g2_stdcell_slow_1p08V_125C.lib) A0 -> X rise / fall | ps | slow | - | 156.2 / 184.8 | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+| extracted vs kit Liberty, rise / fall | % | slow | - | +8.5 / +11.8 | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+| kit Liberty A0 capacitance (extracted vs Liberty) | fF | slow | - | 2.595 (-11.6 %) | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+| kit Liberty VDD energy per cycle: internal rise + fall + C_load VDD^2 (extracted vs Liberty) | fJ | slow | - | 19.003 (+10.1 %) | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
 
 - omtile_plb is dual-rail: one cell holds two 2:1 muxes (O = Sbar?A:B and Obar = Sbar?Abar:Bbar); sg13g2_mux2_1 is one single-rail mux. The PLB area holds both rails.
 - The PLB is a pass-transistor cell: the energy that charges its output comes from the driver of its data input, not from its VDD pin (its VDD only biases the PMOS bodies). sg13g2_mux2_1 is a restoring gate: its output energy comes from its VDD.
@@ -246,8 +246,8 @@ Bench (both cells, same deck form): ideal-source ramp 0 -> VDD -> 0 on the selec
 - energy with CMOS drivers: VDD times the charge each source sends into the cell while it is driven high (rising edge included), plus the energy of the cell's VDD: what the supplies of ideal CMOS drivers at the same VDD would deliver over the cycle (the drivers' own internal energy not included).
 - The delays are from an ideal (zero-impedance) source at the data input: the PLB's pass path adds its resistance to its driver's in a real chain, while sg13g2_mux2_1 restores the level through its own output stage.
 - PLB SDMLp cycle: pre-discharge (S = Sbar = 1, A = Abar = B = Bbar = 0), evaluation (S = 0, Sbar = 1, A = 1, Abar = 0, B = 0, Bbar = 1: one rail of each data pair rises, one select rail falls, O rises), pre-discharge again (O discharges through its NMOS into the data rails at 0); evaluation and pre-discharge edges start together, each a ramp of the bench slew; same integrals, same loads.
-- Cross-check (python -m omtile.flow all, 2026-12-17 12:08 UTC): **pass**, 44 of 44 figures agree with an independent route (delays, energies and input charge from a separate deck's waveform dump at a finer time step, computed in Python; input capacitance also from small-signal AC C(V) integrated over 0..VDD, within the looser spec compare.ac_cap_rel because the off A0 stack of the kit cell holds a slowly settling internal node, so its capacitance depends on the rate; areas from the GDS prBoundary; Liberty gaps recomputed).
-- Commit a4f9585, local.
+- Cross-check (python -m omtile.flow all, 2026-12-17 12:52 UTC): **pass**, 44 of 44 figures agree with an independent route (delays, energies and input charge from a separate deck's waveform dump at a finer time step, computed in Python; input capacitance also from small-signal AC C(V) integrated over 0..VDD, within the looser spec compare.ac_cap_rel because the off A0 stack of the kit cell holds a slowly settling internal node, so its capacitance depends on the rate; areas from the GDS prBoundary; Liberty gaps recomputed).
+- Commit 70011a7, local.
 
 ## Mapping flow (R3)
 
@@ -290,22 +290,22 @@ Placement: the ROBDD is unfolded into a tree from each output (a node reached by
 
 ### Benchmark (printed, not gated)
 
-Whole flow per case (map, the checks, the files written), run `python -m omtile.mapping.bench --build build`, 2026-12-17 12:39 UTC, commit d3d59ca (local):
+Whole flow per case (map, the checks, the files written), run `python -m omtile.mapping.bench --build build`, 2026-12-17 12:51 UTC, commit 70011a7 (local):
 
 | case | order | nodes | nodes without complement edges | rows x columns | PLBs (buffers) | wall time s |
 |---|---|---|---|---|---|---|
-| parity5 | x0,x1,x2,x3,x4 | 5 | 9 | 5 x 1 | 5 (0) | 0.166 |
-| parity5 | x4,x3,x2,x1,x0 | 5 | 9 | 5 x 1 | 5 (0) | 0.131 |
-| parity8 | x0,x1,x2,x3,x4,x5,x6,x7 | 8 | 15 | 8 x 1 | 8 (0) | 0.476 |
-| parity8 | x7,x6,x5,x4,x3,x2,x1,x0 | 8 | 15 | 8 x 1 | 8 (0) | 0.544 |
-| sbox8_y1 | b1,b2,b3,b4,b5,b6 | 21 | 28 | 6 x 19 | 63 (24) | 0.955 |
-| sbox8_y1 | b2,b3,b4,b5,b1,b6 | 22 | 28 | 6 x 20 | 70 (27) | 0.848 |
-| sbox8_y2 | b1,b2,b3,b4,b5,b6 | 18 | 24 | 6 x 15 | 51 (14) | 0.609 |
-| sbox8_y2 | b2,b3,b4,b5,b1,b6 | 18 | 23 | 5 x 13 | 48 (13) | 0.647 |
-| sbox8_y3 | b1,b2,b3,b4,b5,b6 | 18 | 22 | 5 x 13 | 42 (13) | 0.640 |
-| sbox8_y3 | b2,b3,b4,b5,b1,b6 | 18 | 24 | 5 x 22 | 63 (25) | 0.910 |
-| sbox8_y4 | b1,b2,b3,b4,b5,b6 | 22 | 26 | 5 x 19 | 66 (24) | 0.786 |
-| sbox8_y4 | b2,b3,b4,b5,b1,b6 | 21 | 27 | 5 x 17 | 64 (26) | 0.742 |
+| parity5 | x0,x1,x2,x3,x4 | 5 | 9 | 5 x 1 | 5 (0) | 0.191 |
+| parity5 | x4,x3,x2,x1,x0 | 5 | 9 | 5 x 1 | 5 (0) | 0.165 |
+| parity8 | x0,x1,x2,x3,x4,x5,x6,x7 | 8 | 15 | 8 x 1 | 8 (0) | 0.547 |
+| parity8 | x7,x6,x5,x4,x3,x2,x1,x0 | 8 | 15 | 8 x 1 | 8 (0) | 0.536 |
+| sbox8_y1 | b1,b2,b3,b4,b5,b6 | 21 | 28 | 6 x 19 | 63 (24) | 0.759 |
+| sbox8_y1 | b2,b3,b4,b5,b1,b6 | 22 | 28 | 6 x 20 | 70 (27) | 0.927 |
+| sbox8_y2 | b1,b2,b3,b4,b5,b6 | 18 | 24 | 6 x 15 | 51 (14) | 0.540 |
+| sbox8_y2 | b2,b3,b4,b5,b1,b6 | 18 | 23 | 5 x 13 | 48 (13) | 0.474 |
+| sbox8_y3 | b1,b2,b3,b4,b5,b6 | 18 | 22 | 5 x 13 | 42 (13) | 0.465 |
+| sbox8_y3 | b2,b3,b4,b5,b1,b6 | 18 | 24 | 5 x 22 | 63 (25) | 0.647 |
+| sbox8_y4 | b1,b2,b3,b4,b5,b6 | 22 | 26 | 5 x 19 | 66 (24) | 0.609 |
+| sbox8_y4 | b2,b3,b4,b5,b1,b6 | 21 | 27 | 5 x 17 | 64 (26) | 0.565 |
 
 Parity checkers: parity5 (x0 first) 5 PLBs, 0 buffers; parity5 (reversed) 5 PLBs, 0 buffers; parity8 (x0 first) 8 PLBs, 0 buffers; parity8 (reversed) 8 PLBs, 0 buffers.
 
