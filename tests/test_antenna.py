@@ -109,3 +109,17 @@ def test_antenna_without_lvsdb_fails(run, tmp_path):
     garbled.write_text("#%lvsdb-klayout\nJ(\n")
     with pytest.raises(SignoffError):
         xcheck.antenna_check(run["lef"], garbled, CELL)
+
+
+@pytest.mark.parametrize("reader", ["antenna", "xref"])
+def test_missing_or_garbled_lvsdb_fails_naming_it(run, tmp_path, reader):
+    """Both readers of the kit's .lvsdb go through lvs.read_lvsdb: a missing or cut file raises,
+    naming it."""
+    read = (lambda p: xcheck.device_antenna(p, CELL)) if reader == "antenna" else lvs.cross_reference
+    with pytest.raises(SignoffError, match="LVS database missing: .*none.lvsdb"):
+        read(tmp_path / "none.lvsdb")
+    cut = tmp_path / "cut.lvsdb"
+    text = run["lvsdb"].read_text()
+    cut.write_text(text[: len(text) // 2])
+    with pytest.raises(SignoffError, match="cannot read the LVS database .*cut.lvsdb"):
+        read(cut)

@@ -1,7 +1,8 @@
 """The pin-access gate: OpenROAD's router reaches every signal pin of the cell.
 
 The judged OpenROAD outputs in tests/cases/pinaccess were written by this gate's own runs: a pass
-of pin S, and a run of a copy whose S strap was drawn M1.a tall (DRT-0073).
+of pin S, and a run of a copy whose S strap was drawn M1.a tall (DRT-0073); the file paths in
+them are written as $PDK_ROOT/... and build/... (the judge reads no path).
 """
 from __future__ import annotations
 

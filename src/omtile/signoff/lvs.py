@@ -30,19 +30,30 @@ def _device(d) -> str:
     return f"{d.expanded_name()} {d.device_class().name} W={d.parameter('W'):.3f} L={d.parameter('L'):.3f}"
 
 
-def cross_reference(db: Path) -> list[str]:
-    """The causes in an LVS database, read with KLayout's own reader
-    (klayout.db.LayoutVsSchematic): every net, device and pin of the cross-reference that is not
-    a plain match, named on both sides (schematic first); devices with their class, W and L (um).
-    """
+def read_lvsdb(db: Path):
+    """An LVS database read with KLayout's own reader (klayout.db.LayoutVsSchematic); a missing
+    or unreadable file raises SignoffError naming it."""
     import klayout.db as kdb
 
-    x = kdb.NetlistCrossReference
+    if not Path(db).is_file():
+        raise SignoffError(f"LVS database missing: {db}")
     lvsdb = kdb.LayoutVsSchematic()
     try:
         lvsdb.read(str(db))
     except RuntimeError as ex:
         raise SignoffError(f"KLayout cannot read the LVS database {db}: {ex}") from ex
+    return lvsdb
+
+
+def cross_reference(db: Path) -> list[str]:
+    """The causes in an LVS database (read_lvsdb): every net, device and pin of the
+    cross-reference that is not a plain match, named on both sides (schematic first); devices
+    with their class, W and L (um).
+    """
+    import klayout.db as kdb
+
+    x = kdb.NetlistCrossReference
+    lvsdb = read_lvsdb(db)
     xref = lvsdb.xref()
     if xref is None:
         raise SignoffError(f"LVS database without a cross-reference: {db}")

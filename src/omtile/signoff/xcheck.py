@@ -339,6 +339,19 @@ def _loads(conn: dict, pl: dict, load_ff: float) -> list[str]:
     return [f"CL_{conn[o]} {conn[o]} 0 {load_ff}f" for o in pl["outputs"]]
 
 
+def _instance_deck(netlist: Path, cell: str, corner: dict, title: str, levels: dict[str, str],
+                   pl: dict, load_ff: float | None) -> tuple[list[str], dict, list]:
+    """Header, supplies, input sources at `levels`, one instance of the cell and (unless load_ff
+    is None) load_ff on every output: (deck lines, port connections, [(v, i)] of the sources)."""
+    deck = sim.header(corner, [netlist], title)
+    src, conn, pairs = _sources_block(levels, corner["vdd"], pl)
+    deck += src
+    deck.append(sim.instance("1", cell, sim.subckt_ports(netlist, cell), conn))
+    if load_ff is not None:
+        deck += _loads(conn, pl, load_ff)
+    return deck, conn, pairs
+
+
 def waveform_bench(netlist: Path, cell: str, corner_name: str, arc, slew_ps: float,
                    load_ff: float, run_dir: Path, cell_table: dict | None = None) -> dict:
     """One instance; the arc's input rises then falls, every other input at the arc's held
@@ -354,14 +367,10 @@ def waveform_bench(netlist: Path, cell: str, corner_name: str, arc, slew_ps: flo
     vdd = corner["vdd"]
     t_r, t_f, t_stop = _times()
     netlist = Path(netlist)
-    ports = sim.subckt_ports(netlist, cell)
     levels = {p: f"{vdd * v}" for p, v in hold.items()}
     levels[pin] = sim.pwl([(0.0, 0.0), (t_r, vdd), (t_f, 0.0)], sim.ramp_s(slew_ps))
-    deck = sim.header(corner, [netlist], f"xcheck waveform bench {pin}->{out} {corner['lib']}")
-    src, conn, pairs = _sources_block(levels, vdd, pl)
-    deck += src
-    deck.append(sim.instance("1", cell, ports, conn))
-    deck += _loads(conn, pl, load_ff)
+    deck, conn, pairs = _instance_deck(netlist, cell, corner, f"xcheck waveform bench {pin}->{out} {corner['lib']}",
+                                       levels, pl, load_ff)
     vecs = [f"v({conn[o]})" for o in pl["outputs"]] + [x for pr in pairs for x in pr]
     cols = _dump_run(deck, Path(run_dir), "wave", vecs, b["step_ps"], t_stop)
     t = cols["time"]
@@ -414,7 +423,6 @@ def pin_cap_bench(netlist: Path, cell: str, corner_name: str, pin: str, run_dir:
     ph = b["phase_ns"] * 1e-9
     t_r, t_end = b["pincap_window"]["rise"] * ph, b["pincap_window"]["stop"] * ph
     netlist = Path(netlist)
-    ports = sim.subckt_ports(netlist, cell)
     if path not in ("on", "off"):
         raise SignoffError(f"pin_cap_bench path {path!r}")
     if path == "on" or pin not in pl["data"]:   # a select pin has no path of its own to turn off
@@ -425,12 +433,8 @@ def pin_cap_bench(netlist: Path, cell: str, corner_name: str, pin: str, run_dir:
         raise SignoffError(f"{cell}: no evaluation code turns the path of {pin} off")
     levels = {p: f"{vdd * v}" for p, v in hold.items()}
     levels[pin] = sim.pwl([(0.0, 0.0), (t_r, vdd)], sim.ramp_s(b["input_slew_ps"]))
-    deck = sim.header(corner, [netlist], f"xcheck pin capacitance {pin} {corner['lib']}")
-    src, conn, pairs = _sources_block(levels, vdd, pl)
-    deck += src
-    deck.append(sim.instance("1", cell, ports, conn))
-    if path == "off":
-        deck += _loads(conn, pl, b["load_ff"])
+    deck, conn, pairs = _instance_deck(netlist, cell, corner, f"xcheck pin capacitance {pin} {corner['lib']}",
+                                       levels, pl, b["load_ff"] if path == "off" else None)
     vecs = [f"v({conn[pin]})", f"i(V{pin})"]
     cols = _dump_run(deck, Path(run_dir), "pincap", vecs, b["step_ps"], t_end)
     dump = Path(run_dir) / WRDATA
@@ -467,17 +471,13 @@ def select_bench(netlist: Path, cell: str, corner_name: str, state: int, slew_ps
     t_r, t_f, t_stop = _times()
     mid = (t_r + t_f) / 2
     netlist = Path(netlist)
-    ports = sim.subckt_ports(netlist, cell)
     data = pl["states"][state]
     ramp = sim.ramp_s(slew_ps)
     levels = {p: f"{vdd * v}" for p, v in data.items()}
     for p in pl["selects"]:
         levels[p] = sim.pwl([(0.0, vdd * c0[p]), (t_r, vdd * c1[p]), (t_f, vdd * c0[p])], ramp)
-    deck = sim.header(corner, [netlist], f"xcheck select bench state {state} {corner['lib']}")
-    src, conn, pairs = _sources_block(levels, vdd, pl)
-    deck += src
-    deck.append(sim.instance("1", cell, ports, conn))
-    deck += _loads(conn, pl, load_ff)
+    deck, conn, pairs = _instance_deck(netlist, cell, corner, f"xcheck select bench state {state} {corner['lib']}",
+                                       levels, pl, load_ff)
     vecs = [f"v({conn[o]})" for o in pl["outputs"]] + [x for pr in pairs for x in pr]
     cols = _dump_run(deck, Path(run_dir), "select", vecs, b["step_ps"], t_stop)
     t = cols["time"]
@@ -931,15 +931,9 @@ def device_antenna(lvsdb: Path, cell: str) -> dict[str, dict[str, float]]:
     the layout (its .lvsdb, read with klayout.db.LayoutVsSchematic): gate area = sum of W*L of
     the devices whose gate terminal is on the net; diffusion area = AS of the source terminals
     and AD of the drain terminals on the net. A device without G, S, D, W, L, AS or AD raises."""
-    import klayout.db as kdb
-    if not Path(lvsdb).is_file():
-        raise SignoffError(f"LVS database missing: {lvsdb}")
-    lvs = kdb.LayoutVsSchematic()
-    try:
-        lvs.read(str(lvsdb))
-    except RuntimeError as e:
-        raise SignoffError(f"LVS database {lvsdb} unreadable: {e}") from None
-    nl = lvs.netlist()
+    from .lvs import read_lvsdb
+    db = read_lvsdb(lvsdb)          # held while its netlist is read (the netlist belongs to it)
+    nl = db.netlist()
     c = nl.circuit_by_name(cell) if nl is not None else None
     if c is None:
         raise SignoffError(f"LVS database {lvsdb} has no extracted circuit {cell}")
