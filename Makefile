@@ -45,7 +45,6 @@ regen-views: venv
 	$(PY) -m omtile.flow gds lvs pex char $(ONE) --build $(B)/regen
 	$(PY) -m omtile.flow update-views $(ONE) --build $(B)/regen
 	$(PY) tools/remake_view_faults.py $(CELL)
-	for p in tests/faults/*/lef_pin_moved.patch tests/faults/*/liberty_delay_halved.patch; do patch -p1 -F0 --dry-run --batch --forward -i $$p >/dev/null || exit 1; done
 
 # The mapping flow (R3): make map EXPR='...' ORDER=a,b,c OUT=dir   (or PLA=file [ORDER=...])
 # EXPR goes to the flow through the environment, so that | & ! ? : need no extra quoting

@@ -265,14 +265,14 @@ def test_array_check_output_must_be_complete(tmp_path, mapped, monkeypatch):
     """A simulator output cut short is an error, never a pass."""
     m, folder = _folder(mapped, "mux")
     from omtile.signoff import logic
-    real = logic._run
+    real = logic.run_tool
 
     def cut(cmd, what, cwd):
         p = real(cmd, what, cwd)
         if cmd[0] == "vvp":
             p = subprocess.CompletedProcess(p.args, 0, "\n".join(p.stdout.splitlines()[:-2]), p.stderr)
         return p
-    monkeypatch.setattr(logic, "_run", cut)
+    monkeypatch.setattr(logic, "run_tool", cut)
     with pytest.raises(arraycheck.ArrayCheckError, match="phases|DONE"):
         arraycheck.run(folder / "mux.v", "mux", m.funcs, m.order, None, tmp_path)
 

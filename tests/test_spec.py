@@ -166,7 +166,7 @@ def test_timeouts_come_from_the_spec(monkeypatch, tmp_path):
     runinfo.commit()
     assert seen["git"] == 5555
     monkeypatch.setattr(logic.subprocess, "run", fake_sub)
-    logic._run(["iverilog"], "iverilog", tmp_path)
+    logic.run_tool(["iverilog"], "iverilog", tmp_path)
     assert seen["iverilog"] == 4444
 
     def fake_run(cmd, cwd=None, log=None, timeout=None, env=None):

@@ -67,6 +67,16 @@ def outputs(c: dict) -> list[str]:
     return ports_by_direction(c, "output")
 
 
+def signal_ports(c: dict) -> list[str]:
+    """The ports that carry logic (inputs and outputs, in port order; supplies are inout)."""
+    return [p for p in c["ports"] if p in inputs(c) or p in outputs(c)]
+
+
+def supplies(c: dict) -> list[str]:
+    """The supply ports (inout), in port order."""
+    return ports_by_direction(c, "inout")
+
+
 def output_pairs(c: dict) -> list[list[str]]:
     """The dual-rail pairs whose both rails are outputs."""
     outs = set(outputs(c))

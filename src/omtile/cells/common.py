@@ -57,10 +57,9 @@ class Painter:
     def label(self, name: str, text: str, x: float, y: float) -> None:
         self.cell.shapes(self._li(name)).insert(kdb.Text(text, kdb.Trans(self._u(x), self._u(y))))
 
-    def pin(self, metal: str, text: str, x0: float, y0: float, x1: float, y1: float) -> None:
-        """Pin shape (purpose pin) plus its text (purpose text) at the shape's centre."""
-        self.box(metal + ".pin", x0, y0, x1, y1)
-        self.label(metal + ".text", text, (x0 + x1) / 2, (y0 + y1) / 2)
+    def region(self, name: str, reg: kdb.Region) -> None:
+        """A region (already in database units) on a kit layer."""
+        self.cell.shapes(self._li(name)).insert(reg)
 
 
 def merge_all(layout: kdb.Layout, cell: kdb.Cell) -> None:

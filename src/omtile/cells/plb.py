@@ -30,7 +30,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import spec, tech
-from .common import DBU, Painter, merge_all, new_layout
+from .common import Painter, merge_all, new_layout
 
 R = tech.rule
 
@@ -154,7 +154,7 @@ class _Nets:
             for b in boxes:
                 reg.insert(b)
             reg.merge()
-            self.d.cell.shapes(self.d._li(layer + ".pin")).insert(reg)
+            self.d.region(layer + ".pin", reg)
         for net, (layer, x, y) in labels.items():
             self.d.label(layer + ".text", net, x, y)
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import Arch, MappingError, arraycheck, readers, write
 from . import expr as exprmod
-from . import map_expr, map_pla
+from . import _problems_error, map_functions
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -48,7 +48,7 @@ def main(argv: list[str] | None = None) -> int:
         if not a.out:
             raise MappingError("no output folder (--out DIR, make map OUT=DIR)")
         name = a.name or ("f" if a.expr is not None else Path(a.pla).stem)
-        m = map_expr(a.expr, order, name) if a.expr is not None else map_pla(Path(a.pla), order, name)
+        m = map_functions(funcs, order, name, arch)     # the functions parsed above, once
     except MappingError as ex:
         print(f"omtile.mapping: error: {_one_line(ex)}", file=sys.stderr)
         return 2 if _is_input_error(ex) else 1
@@ -85,8 +85,8 @@ def _check(path: Path, a, funcs, order, arch) -> int:
             print(f"omtile.mapping: error: array function check could not run: {_one_line(ex)}", file=sys.stderr)
             return 1
     if probs:
-        more = f" (and {len(probs) - 1} more)" if len(probs) > 1 else ""
-        print(f"omtile.mapping: error: array function check ({path.name}): {probs[0]}{more}", file=sys.stderr)
+        print(f"omtile.mapping: error: {_problems_error(f'array function check ({path.name})', probs)}",
+              file=sys.stderr)
         return 1
     print(f"array function check ({path.name}): pass, {1 << len(order)} vectors")
     return 0

@@ -11,7 +11,6 @@ ArrayCheckError: it never passes.
 from __future__ import annotations
 
 import re
-import tempfile
 from pathlib import Path
 
 from .. import spec
@@ -26,8 +25,8 @@ class ArrayCheckError(RuntimeError):
 
 
 def plb_model() -> Path:
-    name = spec.load()["array"]["plb"]
-    return spec.ROOT / "cells" / name / f"{name}.v"
+    """The Verilog model of the array's PLB cell (spec array.plb)."""
+    return logic.model_path(spec.cell(spec.load()["array"]["plb"]))
 
 
 def testbench(top: str, inputs: list[str], outputs: list[str], n_vec: int, phase_ps: float) -> str:
@@ -46,7 +45,7 @@ def testbench(top: str, inputs: list[str], outputs: list[str], n_vec: int, phase
     return "\n".join(L)
 
 
-def simulate(netlist: Path, top: str, inputs: list[str], outputs: list[str], workdir: Path | None = None) -> list[dict]:
+def simulate(netlist: Path, top: str, inputs: list[str], outputs: list[str], workdir: Path) -> list[dict]:
     """[(phase, k, {pin: value})] for every vector, read strictly from vvp's output."""
     try:
         logic.icarus_available()
@@ -54,8 +53,7 @@ def simulate(netlist: Path, top: str, inputs: list[str], outputs: list[str], wor
         raise ArrayCheckError(str(ex)) from None
     n_vec = 1 << len(inputs)
     phase_ps = float(spec.load()["bench"]["phase_ns"]) * 1000.0
-    own = workdir is None
-    wd = Path(tempfile.mkdtemp(prefix="omtile-map-")) if own else Path(workdir)
+    wd = Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
     tb = wd / "map_tb.v"
     tb.write_text(testbench(top, inputs, outputs, n_vec, phase_ps))
@@ -64,9 +62,9 @@ def simulate(netlist: Path, top: str, inputs: list[str], outputs: list[str], wor
         if not Path(f).is_file():
             raise ArrayCheckError(f"array check: {f} not found")
     try:
-        logic._run(["iverilog", "-g2012", "-s", "omtile_map_tb", "-o", str(image), str(tb),
+        logic.run_tool(["iverilog", "-g2012", "-s", "omtile_map_tb", "-o", str(image), str(tb),
                     str(Path(netlist).resolve()), str(plb_model()), str(STANDIN)], "iverilog", wd)
-        proc = logic._run(["vvp", "-n", str(image)], "vvp", wd)
+        proc = logic.run_tool(["vvp", "-n", str(image)], "vvp", wd)
     except logic.LogicError as ex:
         raise ArrayCheckError(f"array check could not run: {ex}") from None
     outs = outputs + [o + "_bar" for o in outputs]
@@ -113,8 +111,8 @@ def compare(got: list, funcs: list[Function], order: list[str], inputs: list[str
     return out
 
 
-def run(netlist: Path, top: str, funcs: list[Function], order: list[str], inputs: list[str] | None = None,
-        workdir: Path | None = None) -> list[str]:
+def run(netlist: Path, top: str, funcs: list[Function], order: list[str], inputs: list[str] | None,
+        workdir: Path) -> list[str]:
     ins = inputs if inputs is not None else order
     got = simulate(netlist, top, ins, [f.name for f in funcs], workdir)
     return compare(got, funcs, order, ins)

@@ -125,7 +125,3 @@ def verilog(name: str, pl: Placement, arch: Arch, inputs: list[str]) -> str:
     L += ["endmodule", ""]
     return "\n".join(L)
 
-
-def plb_model() -> Path:
-    a = spec.load()["array"]
-    return spec.ROOT / "cells" / a["plb"] / f"{a['plb']}.v"

@@ -33,10 +33,9 @@ from pathlib import Path
 from .. import runinfo, spec, tech
 from . import sim, views
 from .kit import SignoffError
-from .sta import judge as sta_judge, run_sta
+from .sta import DONE, judge as sta_judge, run_sta
 
 SOURCES = ("buf", "ideal")       # driver cell in front of the chain, or the ideal source
-DONE = "omtile-chain-done"
 
 
 def params(cell_table: dict) -> dict:
@@ -232,7 +231,7 @@ _END = re.compile(r"^\s*[-+]?[0-9.]+\s+[-+]?[0-9.]+\s+([\^v])\s+chain_out\s+\(ou
 def parse_sta(text: str, what: str, driver_out: str) -> dict:
     """{"rise", "fall"} arrival (ps) at chain_out; any warning, error or unread report raises.
     driver_out: the driver cell's output pin (the cells' part starts there)."""
-    j = sta_judge(0, text.replace(DONE, "omtile-sta-done"), [], what)
+    j = sta_judge(0, text, [], what)     # the exit code is judged by the caller
     if j["problems"]:
         raise SignoffError("; ".join(j["problems"]))
     out = {}
@@ -272,7 +271,7 @@ def sta_delays(cell_table: dict, cell_dir: Path, corners: list[str], lengths: li
                sources: tuple[str, ...], run_dir: Path, libs: dict[str, Path] | None = None) -> dict:
     """{corner: {tag: {"rise", "fall"}}} arrival in ps; `libs` overrides the cell's Liberty per
     corner (tests)."""
-    from .sta import kit_liberty
+    from .kit import kit_liberty
     cell = cell_table["name"]
     p = params(cell_table)
     res: dict = {}
@@ -401,11 +400,10 @@ def table_md(rows: list[dict], limit: float, run: dict, p: dict) -> str:
 def unmet_rows_toml(rows: list[dict], limit: float, cell: str, driver: str) -> str:
     """The rows of docs/unmet.toml for the chains past the limit, with both numbers."""
     out = []
-    drv = driver
     for r in rows:
         if r["within"]:
             continue
-        src = f"a kit {drv} in front" if r["source"] == "buf" else "an ideal source"
+        src = f"a kit {driver} in front" if r["source"] == "buf" else "an ideal source"
         out += ["[[row]]", f'id = "{r["id"]}"',
                 f'what = "Chain of {r["length"]} {cell} in series ({src}, {r["corner"]}): '
                 f'STA within {100 * limit:.0f} % of ngspice on the extracted netlist"',
@@ -446,7 +444,6 @@ def main(argv=None) -> int:
     """python -m omtile.signoff.chain BUILD: print the unmet rows of each cell's chain report
     (BUILD/results/<cell>/chain.json, every cell of the spec's table that has one)."""
     import argparse
-    from .. import runinfo as ri
     ap = argparse.ArgumentParser(description=main.__doc__)
     ap.add_argument("build", type=Path)
     a = ap.parse_args(argv)
@@ -454,7 +451,7 @@ def main(argv=None) -> int:
     for cell, ct in spec.cells().items():
         if not ct.get("chain"):
             continue
-        d = ri.read_result("chain", a.build, cell)
+        d = runinfo.read_result("chain", a.build, cell)
         if d.get("verdict") != "report":
             raise SystemExit(f"chain report of {cell}: verdict {d.get('verdict')}: {d.get('error', '')}")
         print(unmet_rows_toml(d["rows"], d["limit_rel"], cell, d["driver"]))

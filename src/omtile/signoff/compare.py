@@ -64,7 +64,7 @@ import klayout.db as kdb
 
 from .. import runinfo, spec, tech
 from . import pex, sim
-from .kit import SignoffError
+from .kit import SignoffError, kit_liberty
 
 STEP = "compare"
 UNITS = {"area_um2": "um2", "delay_rise_ps": "ps", "delay_fall_ps": "ps", "cin_ff": "fF",
@@ -112,15 +112,6 @@ def kit_files() -> dict[str, Path]:
         if not p.is_file():
             raise SignoffError(f"kit {k} file missing: {p}")
     return f
-
-
-def kit_liberty(corner_name: str) -> Path:
-    c = spec.corners()[corner_name]
-    lib = spec.load()["kit"]["stdcell_lib"]
-    p = tech.stdcell_dir() / "lib" / f"{lib}_{c['liberty']}.lib"
-    if not p.is_file():
-        raise SignoffError(f"kit Liberty missing: {p}")
-    return p
 
 
 def kit_cell_gds(cell: str, out: Path) -> Path:

@@ -59,6 +59,25 @@ def run(cmd: list[str], cwd: Path | None = None, log: Path | None = None,
     return p.returncode, time.monotonic() - t0
 
 
+def tech_lef() -> Path:
+    """The kit's technology LEF (spec kit.tech_lef in libs.ref/<stdcell_lib>/lef)."""
+    from .. import spec
+    p = tech.stdcell_dir() / "lef" / spec.load()["kit"]["tech_lef"]
+    if not p.is_file():
+        raise SignoffError(f"kit technology LEF missing: {p}")
+    return p
+
+
+def kit_liberty(corner_name: str) -> Path:
+    """The kit standard-cell Liberty of one spec corner."""
+    from .. import spec
+    lib = spec.load()["kit"]["stdcell_lib"]
+    p = tech.stdcell_dir() / "lib" / f"{lib}_{spec.corners()[corner_name]['liberty']}.lib"
+    if not p.is_file():
+        raise SignoffError(f"kit Liberty missing: {p}")
+    return p
+
+
 def drc_script() -> Path:
     p = tech.klayout_tech() / "drc" / "run_drc.py"
     if not p.exists():

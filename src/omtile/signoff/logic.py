@@ -123,7 +123,7 @@ def timeout_s() -> float:
     return float(spec.load()["timeouts"]["icarus_s"])
 
 
-def _run(cmd: list[str], what: str, cwd: Path) -> subprocess.CompletedProcess:
+def run_tool(cmd: list[str], what: str, cwd: Path) -> subprocess.CompletedProcess:
     try:
         proc = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout_s())
     except subprocess.TimeoutExpired as e:
@@ -192,11 +192,11 @@ def run_icarus(c: dict, vectors: list[dict], model: Path, workdir: Path) -> list
     tb.write_text(_testbench(vectors, c["name"], phase_ps, ins, outs))
     image = workdir / "logic_tb.vvp"
     image.unlink(missing_ok=True)
-    _run(["iverilog", "-g2012", "-gspecify", "-s", "omtile_logic_tb", "-o", str(image),
+    run_tool(["iverilog", "-g2012", "-gspecify", "-s", "omtile_logic_tb", "-o", str(image),
           str(tb), str(model.resolve())], "iverilog", workdir)
     if not image.is_file():
         raise LogicError("iverilog produced no simulation image")
-    proc = _run(["vvp", "-n", str(image)], "vvp", workdir)
+    proc = run_tool(["vvp", "-n", str(image)], "vvp", workdir)
     (workdir / "logic_tb.log").write_text(proc.stdout + proc.stderr)
     return parse_output(proc.stdout, len(vectors), outs)
 

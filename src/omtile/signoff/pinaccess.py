@@ -23,23 +23,15 @@ import shutil
 import sys
 from pathlib import Path
 
-from .. import spec, tech
-from .kit import SignoffError, need_tool, run, tool_timeout
+from .. import spec
+from .kit import SignoffError, need_tool, run, tech_lef, tool_timeout
 
 DONE = "OMTILE_PIN_ACCESS_DONE"
 _VIOL = re.compile(r"Number of violations\s*=\s*(\d+)")
 
 
-def tech_lef() -> Path:
-    p = tech.stdcell_dir() / "lef" / f"{spec.load()['kit']['tech_lef']}"
-    if not p.exists():
-        raise SignoffError(f"kit technology LEF missing: {p}")
-    return p
-
-
 def signal_pins(cell: str) -> list[str]:
-    c = spec.cell(cell)
-    return [p for p in c["ports"] if c["directions"][p] in ("input", "output")]
+    return spec.signal_ports(spec.cell(cell))
 
 
 def site_of(lef: Path) -> str:

@@ -445,8 +445,7 @@ def char_deck(netlist: Path, cell: str, corner: dict, group: list[dict], points:
     b = spec.load()["bench"]
     vdd = corner["vdd"]
     ports = subckt_ports(netlist, cell)
-    _t_r, _t_f, t_stop = _arc_window()
-    t_r, t_f = _t_r, _t_f
+    t_r, t_f, t_stop = _arc_window()
     deck = header(corner, [netlist], f"char {_group_name(group)} {corner['lib']}")
     names = []
     lo, hi, dth = b["slew_lo"], b["slew_hi"], b["delay_th"]

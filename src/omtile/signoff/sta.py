@@ -21,8 +21,8 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from .. import spec, tech
-from .kit import SignoffError, need_tool, run, tool_timeout
+from .. import spec
+from .kit import SignoffError, kit_liberty, need_tool, run, tool_timeout
 
 DONE = "omtile-sta-done"
 ARC_MARK = "omtile-arc"
@@ -53,8 +53,7 @@ def expected_arcs(cell: dict) -> list[tuple[str, str]]:
 
 def signal_ports(cell: dict) -> list[str]:
     """The cell's ports that carry logic (inputs and outputs; supplies are inout)."""
-    d = cell["directions"]
-    return [p for p in cell["ports"] if d.get(p) in ("input", "output")]
+    return spec.signal_ports(cell)
 
 
 def corner_of(lib: Path, cell_name: str) -> str:
@@ -64,14 +63,6 @@ def corner_of(lib: Path, cell_name: str) -> str:
             return name
     raise SignoffError(f"{lib}: no spec corner has this Liberty name "
                        f"(expected {cell_name}_<liberty>.lib with a corner's liberty)")
-
-
-def kit_liberty(corner_name: str) -> Path:
-    k = spec.load()["kit"]
-    p = tech.stdcell_dir() / "lib" / f"{k['stdcell_lib']}_{spec.corners()[corner_name]['liberty']}.lib"
-    if not p.exists():
-        raise SignoffError(f"kit Liberty missing: {p}")
-    return p
 
 
 def cell_libraries(cell: dict, cell_dir: Path) -> tuple[list[Path], list[str]]:

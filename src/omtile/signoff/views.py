@@ -471,23 +471,25 @@ print("ODB-JSON " + json.dumps(out))
 
 
 def _lef_attributes(path: Path) -> dict:
-    """OpenROAD's LEF reader (odb, with the kit's sg13g2_tech.lef first): what KLayout's reader
+    """OpenROAD's LEF reader (odb, with the kit's technology LEF, spec kit.tech_lef, first): what KLayout's reader
     does not keep: SITE class and size, MACRO class, origin, size, site, symmetry, and per pin
     DIRECTION, USE and the antenna areas. Any error or warning of the reader raises."""
     import shutil
     import subprocess
     if shutil.which("openroad") is None:
         raise ViewError("openroad not found on PATH: the LEF attributes cannot be read")
-    tech_lef = tech.stdcell_dir() / "lef" / "sg13g2_tech.lef"
-    if not tech_lef.is_file():
-        raise ViewError(f"kit tech LEF missing: {tech_lef}")
+    from .kit import SignoffError, tech_lef as kit_tech_lef, tool_timeout
+    try:
+        tech_lef = kit_tech_lef()
+    except SignoffError as ex:
+        raise ViewError(str(ex)) from None
     with tempfile.TemporaryDirectory() as d:
         script = Path(d) / "read_lef.py"
         script.write_text(_ODB_SCRIPT)
         try:
             p = subprocess.run(["openroad", "-python", "-no_init", "-no_splash", "-exit", str(script),
                                 str(tech_lef), str(Path(path).resolve())],
-                               capture_output=True, text=True, timeout=float(spec.load()["timeouts"]["openroad_s"]), cwd=d)
+                               capture_output=True, text=True, timeout=tool_timeout("openroad_s"), cwd=d)
         except subprocess.TimeoutExpired:
             raise ViewError(f"LEF {Path(path).name}: OpenROAD's LEF reader timed out") from None
     text = p.stdout + p.stderr

@@ -46,6 +46,8 @@ from __future__ import annotations
 
 import argparse
 import concurrent.futures as cf
+import copy
+import functools
 import json
 import os
 import math
@@ -175,6 +177,17 @@ def _table(cell: str, cell_table: dict | None) -> dict:
 
 
 def plan(ct: dict) -> dict:
+    """The bench plan of a cell table (see _plan), computed once per distinct table: every bench
+    job asks for it, and each computation parses the table's functions."""
+    return copy.deepcopy(_plan_of(json.dumps(ct, sort_keys=True)))
+
+
+@functools.lru_cache(maxsize=None)
+def _plan_of(key: str) -> dict:
+    return _plan(json.loads(key))
+
+
+def _plan(ct: dict) -> dict:
     """What the benches of one cell drive, from its spec table ct (spec.cell(name)):
 
     inputs, outputs  the table's ports by direction;
