@@ -12,7 +12,7 @@ export PYTHONPATH := $(CURDIR)/src
 CELL  ?=
 ONE   := $(if $(CELL),--cell $(CELL))
 
-.PHONY: map map-bench all list venv gds drc lvs pinaccess pex sim char views sta xcheck xor balance compare chain datasheet update-views regen-views unmet test clean
+.PHONY: map map-bench all list venv gds drc lvs pinaccess pex sim char views sta xcheck xor balance compare chain mixed energy datasheet update-views regen-views unmet test clean
 
 all: venv
 	$(if $(CELL),,$(PY) -m omtile.mapping.bench --build $(B))
@@ -30,7 +30,7 @@ $(VENV)/.done: Makefile
 	$(VENV)/bin/uv pip install -q --python $(PY) 'klayout-pex==0.6.12' 'liberty-parser==0.0.29' 'networkx==3.6.1' 'dd==0.6.0' 'pytest>=8'
 	touch $@
 
-gds drc lvs pinaccess pex sim char views sta xcheck xor balance compare chain update-views: venv
+gds drc lvs pinaccess pex sim char views sta xcheck xor balance compare chain mixed energy update-views: venv
 	$(PY) -m omtile.flow $@ $(ONE)
 
 datasheet: venv

@@ -35,7 +35,7 @@ def signoff_build() -> Path:
     b = ROOT / "build" / "test-flow"
     if b.exists():
         shutil.rmtree(b)
-    p = run_flow(flow.STEPS, b)
+    p = run_flow(flow.STEPS + flow.TILE_STEPS, b)
     (b / "flow.out").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
     print(p.stdout)
     return b

@@ -34,6 +34,15 @@ STEPS = ["gds", "drc", "lvs", "pinaccess", "pex", "sim", "char", "views", "sta",
 GATES = ["drc", "lvs", "pinaccess", "sim", "char", "views", "sta", "xcheck", "xor", "balance", "compare"]
 NA = "n/a"
 REPORT = "report"        # the verdict of a report (chain): its figures never fail CI
+# The steps that span several cells of the table, run once after every cell's own steps (only
+# when the run covers the whole table); their work in build/cells/tile/, their results in
+# build/results/tile/<step>.json:
+#   mixed   the mixed tile of the leaves (edges, drivers, PLBs in the array's placements):
+#           kit DRC and LVS against a netlist that instantiates the cells by position
+#   energy  the drivers' per-cycle supply charge and edge-order margins, and the PLB's per-cycle
+#           energy over every (previous, current) evaluation code, driven by the drivers
+TILE = "tile"
+TILE_STEPS = ["mixed", "energy"]
 
 
 def cell_names(cell: str | None = None) -> list[str]:
@@ -314,19 +323,40 @@ class Flow:
         return d
 
 
+class TileFlow:
+    """The steps that span several cells (TILE_STEPS); work in build/cells/tile/."""
+
+    def __init__(self, build: Path):
+        self.b = build.resolve()
+        self.w = work_dir(self.b, TILE)
+
+    def step_mixed(self) -> dict:
+        from .arrays import mixed
+        return mixed.check(self.b, self.w / "mixed")
+
+    def step_energy(self) -> dict:
+        from .signoff import energy
+        return energy.report(self.b, self.w / "energy")
+
+
 def work_dir(build: Path, cell: str) -> Path:
     """The work files of one cell's steps."""
     return Path(build).resolve() / "cells" / cell
 
 
 def run_steps(steps: list[str], build: Path, cells: list[str] | None = None) -> int:
-    """The steps on each cell (every cell of the table unless named), one cell after the other."""
+    """The steps on each cell (every cell of the table unless named), one cell after the other;
+    then the tile steps among `steps` (TILE_STEPS), when the run covers the whole table."""
     verdicts, times = {}, {}
-    for cell in cells or cell_names():
-        f = Flow(build, cell)
-        for s in steps:
+    cell_steps = [s for s in steps if s in STEPS]
+    tile_steps = [s for s in steps if s in TILE_STEPS] if cells is None else []
+    runs = [(cell, Flow(build, cell), cell_steps) for cell in cells or cell_names()]
+    if tile_steps:
+        runs.append((TILE, TileFlow(build), tile_steps))
+    for cell, f, todo in runs:
+        for s in todo:
             t0 = time.monotonic()
-            why = not_applicable(s, f.p)
+            why = not_applicable(s, f.p) if cell != TILE else None
             try:
                 res = {"verdict": NA, "reason": why} if why else getattr(f, f"step_{s}")()
             except Exception as ex:  # any failure to run is a failed step, never a pass
@@ -360,7 +390,8 @@ def list_cells(out=sys.stdout) -> None:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("steps", nargs="+", help="all, list, update-views, datasheet or any of: " + " ".join(STEPS))
+    ap.add_argument("steps", nargs="+", help="all, list, update-views, datasheet or any of: "
+                    + " ".join(STEPS + TILE_STEPS))
     ap.add_argument("--build", type=Path, default=runinfo.BUILD)
     ap.add_argument("--cell", default=None, help="one cell of the spec's table (default: every cell)")
     a = ap.parse_args(argv)
@@ -379,8 +410,8 @@ def main(argv=None) -> int:
         from . import datasheet
         datasheet.write(a.build)
         return 0
-    steps = STEPS if a.steps == ["all"] else a.steps
-    unknown = [s for s in steps if s not in STEPS]
+    steps = STEPS + TILE_STEPS if a.steps == ["all"] else a.steps
+    unknown = [s for s in steps if s not in STEPS + TILE_STEPS]
     if unknown:
         ap.error(f"unknown steps {unknown}")
     rc = run_steps(steps, a.build, cells)

@@ -73,6 +73,19 @@ def findings(build: Path | None = None, cell_list: list[str] | None = None) -> l
             if not isinstance(d, dict) or d.get("verdict") not in VERDICTS:
                 raise UnmetError(f"result of step {s} of cell {cell} has no verdict ({VERDICTS}): {f}")
             data[(cell, s)] = d
+    if cell_list is None:                     # a run of the whole table: its tile steps too
+        from .flow import TILE, TILE_STEPS
+        for s in TILE_STEPS:
+            f = res / TILE / f"{s}.json"
+            if not f.is_file():
+                raise UnmetError(f"result of tile step {s} missing: {f}")
+            try:
+                d = json.loads(f.read_text())
+            except json.JSONDecodeError as ex:
+                raise UnmetError(f"result of tile step {s} unreadable ({ex}): {f}") from ex
+            if not isinstance(d, dict) or d.get("verdict") not in VERDICTS:
+                raise UnmetError(f"result of tile step {s} has no verdict ({VERDICTS}): {f}")
+            data[(TILE, s)] = d
     out = []
     for (cell, s), d in data.items():
         if s != "balance":
