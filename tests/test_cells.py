@@ -126,3 +126,50 @@ def test_datasheet_writes_with_and_without_results(tmp_path):
     (r / "gds.json").write_text('{"verdict": "pass", "geometry": {"nwell_y0": 1.234}}')
     out = datasheet.write(tmp_path / "b", tmp_path / "b.md").read_text()
     assert "NWell | y = 1.234 um" in out
+
+
+def test_run_steps_runs_cells_side_by_side_then_the_tile_steps(tmp_path, monkeypatch):
+    """spec flow.cell_jobs cells at once, each cell's steps in order; the tile steps once, after
+    every cell; a run named to cells has no tile steps; an exception is an error verdict."""
+    import threading
+    import time as _t
+    log, lock, live, peak = [], threading.Lock(), [0], [0]
+
+    class FakeFlow:
+        def __init__(self, build, cell):
+            self.b, self.cell, self.p = build, cell, {"name": cell}
+
+        def __getattr__(self, name):
+            def step():
+                with lock:
+                    live[0] += 1
+                    peak[0] = max(peak[0], live[0])
+                    log.append((self.cell, name[5:]))
+                _t.sleep(0.05)
+                with lock:
+                    live[0] -= 1
+                if self.cell == "c2" and name == "step_drc":
+                    raise RuntimeError("planted")
+                return {"verdict": "pass"}
+            return step
+
+    class FakeTile(FakeFlow):
+        def __init__(self, build):
+            super().__init__(build, flow.TILE)
+
+    cells = ["c0", "c1", "c2", "c3"]
+    monkeypatch.setattr(flow, "Flow", FakeFlow)
+    monkeypatch.setattr(flow, "TileFlow", FakeTile)
+    monkeypatch.setattr(flow, "cell_names", lambda cell=None: cells)
+    monkeypatch.setattr(flow, "not_applicable", lambda s, p: None)
+    rc = flow.run_steps(["gds", "drc", "mixed", "energy"], tmp_path)
+    assert rc == 1                                   # c2/drc raised: an error, never a pass
+    assert flow.runinfo.read_result("drc", tmp_path, "c2")["verdict"] == "error"
+    jobs = spec.load()["flow"]["cell_jobs"]
+    assert 1 < peak[0] <= jobs
+    for c in cells:
+        assert log.index((c, "gds")) < log.index((c, "drc"))
+    assert log[-2:] == [(flow.TILE, "mixed"), (flow.TILE, "energy")]
+    log.clear()
+    assert flow.run_steps(["gds", "mixed"], tmp_path, cells=["c0"]) == 0
+    assert log == [("c0", "gds")]

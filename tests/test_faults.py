@@ -108,21 +108,47 @@ def test_expect_is_absent_from_the_clean_run(fault, cell, entry, signoff_build):
     assert entry["expect"] not in text, f"{entry['expect']!r} is in the clean {fault['gate']} result of {cell}"
 
 
-@pytest.mark.parametrize("fault,cell,entry", PAIRS, ids=IDS)
-def test_fault_is_caught(fault, cell, entry, tmp_path, signoff_build):
-    tree = copy_tree(tmp_path / "tree")
+def run_fault(fault: dict, cell: str, entry: dict, where: Path, clean: Path) -> dict:
+    """One planted fault: a copy of the tree, the patch applied with -F0, the fault's steps on
+    its cell; returns the patch and flow outcomes and the gate's result (None when missing)."""
+    tree = copy_tree(where / "tree")
     p = apply(FAULTS_DIR / entry["patch"], tree)
-    assert p.returncode == 0, f"patch does not apply with -F0: {p.stdout} {p.stderr}"
+    out = {"patch_rc": p.returncode, "patch_out": p.stdout + p.stderr}
+    if p.returncode != 0:
+        return out
     build = tree / "build"
     if "views" in fault["steps"]:
         # the views check regenerates the Liberty from the characterisation of the clean run
-        shutil.copytree(work(signoff_build, cell) / "char", work(build, cell) / "char")
+        shutil.copytree(work(clean, cell) / "char", work(build, cell) / "char")
     r = run_flow(fault["steps"] + ["--cell", cell], build, root=tree)
-    res = result(build, fault["gate"], cell)
-    text = runinfo.result_path(fault["gate"], build, cell).read_text()
-    assert res["verdict"] == "fail", f"{entry['patch']}: gate {fault['gate']} gave {res['verdict']}\n{r.stdout}"
-    assert entry["expect"] in text, f"{entry['patch']}: {entry['expect']!r} not in the {fault['gate']} result"
-    assert r.returncode == 1
+    f = runinfo.result_path(fault["gate"], build, cell)
+    out.update(flow_rc=r.returncode, stdout=r.stdout[-4000:],
+               text=f.read_text() if f.exists() else None)
+    return out
+
+
+@pytest.fixture(scope="session")
+def fault_runs(signoff_build, tmp_path_factory) -> dict:
+    """Every planted fault of the table, spec flow.fault_jobs at once (each its own flow
+    process on its own copy of the tree)."""
+    import concurrent.futures as cf
+    base = tmp_path_factory.mktemp("faults")
+    jobs = int(spec.load()["flow"]["fault_jobs"])
+    with cf.ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        futs = {i: ex.submit(run_fault, f, c, e, base / i, signoff_build) for i, (f, c, e) in zip(IDS, PAIRS)}
+        return {i: fu.result() for i, fu in futs.items()}
+
+
+@pytest.mark.parametrize("fault,cell,entry", PAIRS, ids=IDS)
+def test_fault_is_caught(fault, cell, entry, fault_runs):
+    import json
+    r = fault_runs[f"{fault['id']}-{cell}"]
+    assert r["patch_rc"] == 0, f"patch does not apply with -F0: {r['patch_out']}"
+    assert r["text"] is not None, f"{entry['patch']}: no {fault['gate']} result\n{r['stdout']}"
+    res = json.loads(r["text"])
+    assert res["verdict"] == "fail", f"{entry['patch']}: gate {fault['gate']} gave {res['verdict']}\n{r['stdout']}"
+    assert entry["expect"] in r["text"], f"{entry['patch']}: {entry['expect']!r} not in the {fault['gate']} result"
+    assert r["flow_rc"] == 1
     if fault["id"] == "lvs-port-swap":
         # run_lvs.py alone passes the lone cell (ports matched by name); the positional array fails
         assert res["cell"]["verdict"] == "pass"

@@ -11,6 +11,8 @@ def test_every_step_ran(signoff_build):
     out = (signoff_build / "flow.out").read_text()
     for s in flow.STEPS:
         assert f"[{s:8s}]" in out, s
+    for s in flow.TILE_STEPS:
+        assert f"[{s:8s}] {flow.TILE}:" in out, s
     assert "wall time per step" in out
 
 
@@ -42,7 +44,7 @@ def test_unmet_list_parses_and_names_the_open_rows():
         assert gone not in ids, gone
 
 
-def _results(build, cells=None, **override):
+def _results(build, cells=None, tile=None, **override):
     """A results folder with a passing result for every step of every cell of the table
     (build/results/<cell>/<step>.json), then the overrides (on every cell)."""
     import json
@@ -52,6 +54,12 @@ def _results(build, cells=None, **override):
             d = override.get(s, {"verdict": "pass"})
             if d is not None:
                 (build / "results" / c / f"{s}.json").write_text(d if isinstance(d, str) else json.dumps(d))
+    if cells is None if tile is None else tile:   # a whole-table run: the tile steps too
+        (build / "results" / flow.TILE).mkdir(parents=True, exist_ok=True)
+        for s in flow.TILE_STEPS:
+            d = override.get(s, {"verdict": "pass"})
+            if d is not None:
+                (build / "results" / flow.TILE / f"{s}.json").write_text(d if isinstance(d, str) else json.dumps(d))
     return build
 
 
@@ -92,6 +100,25 @@ def test_unmet_printer_fails_when_one_result_is_missing(tmp_path, step):
         unmet.findings(tmp_path)
 
 
+@pytest.mark.parametrize("step", ["mixed", "energy"])
+def test_unmet_printer_fails_when_a_tile_result_is_missing_or_garbled(tmp_path, step):
+    _results(tmp_path, **{step: None})
+    with pytest.raises(unmet.UnmetError, match=f"result of tile step {step} missing"):
+        unmet.findings(tmp_path)
+    _results(tmp_path, **{step: "{not json"})
+    with pytest.raises(unmet.UnmetError, match=f"result of tile step {step} unreadable"):
+        unmet.findings(tmp_path)
+
+
+def test_unmet_printer_lists_a_failed_tile_step_and_skips_tiles_for_one_cell(tmp_path):
+    _results(tmp_path, energy={"verdict": "fail"})
+    assert [f["id"] for f in unmet.findings(tmp_path)] == [f"step-{flow.TILE}-energy"]
+    # a run named to cells (flow --cell) has no tile steps: they are not read
+    import shutil
+    shutil.rmtree(tmp_path / "results" / flow.TILE)
+    assert unmet.findings(tmp_path, list(unmet.cells())) == []
+
+
 def test_unmet_printer_reads_every_cell_of_the_table(tmp_path, monkeypatch):
     """A second cell of the table without results fails the printer; a run named to one cell
     (flow --cell) is read for that cell alone; a step that does not apply (n/a) is a verdict."""
@@ -100,7 +127,7 @@ def test_unmet_printer_reads_every_cell_of_the_table(tmp_path, monkeypatch):
     with pytest.raises(unmet.UnmetError, match="of cell nocell missing"):
         unmet.findings(tmp_path)
     assert unmet.findings(tmp_path, [CELL]) == []
-    _results(tmp_path, cells=["nocell"], drc={"verdict": "fail"})
+    _results(tmp_path, cells=["nocell"], tile=True, drc={"verdict": "fail"})
     assert [f["id"] for f in unmet.findings(tmp_path)] == ["step-nocell-drc"]
 
 

@@ -21,6 +21,7 @@ import importlib
 import json
 import shutil
 import sys
+import threading
 import time
 import traceback
 from pathlib import Path
@@ -345,15 +346,15 @@ def work_dir(build: Path, cell: str) -> Path:
 
 
 def run_steps(steps: list[str], build: Path, cells: list[str] | None = None) -> int:
-    """The steps on each cell (every cell of the table unless named), one cell after the other;
-    then the tile steps among `steps` (TILE_STEPS), when the run covers the whole table."""
+    """The steps on each cell (every cell of the table unless named), spec flow.cell_jobs cells
+    side by side, each cell's steps in order; then the tile steps among `steps` (TILE_STEPS),
+    when the run covers the whole table. Each line printed names its cell and step."""
     verdicts, times = {}, {}
+    lock = threading.Lock()
     cell_steps = [s for s in steps if s in STEPS]
     tile_steps = [s for s in steps if s in TILE_STEPS] if cells is None else []
-    runs = [(cell, Flow(build, cell), cell_steps) for cell in cells or cell_names()]
-    if tile_steps:
-        runs.append((TILE, TileFlow(build), tile_steps))
-    for cell, f, todo in runs:
+
+    def one(cell: str, f, todo: list[str]) -> None:
         for s in todo:
             t0 = time.monotonic()
             why = not_applicable(s, f.p) if cell != TILE else None
@@ -365,14 +366,24 @@ def run_steps(steps: list[str], build: Path, cells: list[str] | None = None) -> 
             secs = time.monotonic() - t0
             res["seconds"] = round(secs, 1)
             runinfo.write_result(s, res, f.b, cell)
-            times[(cell, s)], verdicts[(cell, s)] = secs, res.get("verdict", "error")
-            print(f"[{s:8s}] {cell}: {verdicts[(cell, s)]:5s} {secs:7.1f} s"
-                  + (f" ({why})" if why else ""), flush=True)
-            if verdicts[(cell, s)] == "error":
-                print("           " + res["error"], flush=True)
+            with lock:
+                times[(cell, s)], verdicts[(cell, s)] = secs, res.get("verdict", "error")
+                print(f"[{s:8s}] {cell}: {verdicts[(cell, s)]:5s} {secs:7.1f} s"
+                      + (f" ({why})" if why else ""), flush=True)
+                if verdicts[(cell, s)] == "error":
+                    print("           " + res["error"], flush=True)
+
+    names = cells or cell_names()
+    jobs = max(1, min(len(names), int(spec.load()["flow"]["cell_jobs"])))
+    with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
+        for fut in [ex.submit(one, c, Flow(build, c), cell_steps) for c in names]:
+            fut.result()
+    if tile_steps:
+        one(TILE, TileFlow(build), tile_steps)
+    order = [(c, s) for c in [*names, TILE] for s in STEPS + TILE_STEPS if (c, s) in times]
     print("wall time per step (benchmark, not a gate): " +
-          ", ".join(f"{c}/{s} {v:.1f} s" for (c, s), v in times.items()))
-    bad = [k for k, v in verdicts.items() if v not in ("pass", NA, REPORT)]
+          ", ".join(f"{c}/{s} {times[(c, s)]:.1f} s" for c, s in order))
+    bad = [k for k in order if verdicts[k] not in ("pass", NA, REPORT)]
     if bad:
         print("steps not passing: " + ", ".join(f"{c}/{s} ({verdicts[(c, s)]})" for c, s in bad))
     return 1 if bad else 0

@@ -65,9 +65,24 @@ def header(corner: dict, includes: list[Path], title: str) -> list[str]:
             f".temp {corner['temp']}", f".options TEMP={corner['temp']} TNOM=27"]
 
 
+_SLOTS_LOCK = threading.Lock()
+_SLOTS: list[threading.BoundedSemaphore] = []
+
+
+def ngspice_slots() -> threading.BoundedSemaphore:
+    """The process-wide bound on ngspice runs at once (spec flow.ngspice_jobs; 0: one per core),
+    shared by every step and cell that runs side by side in this process."""
+    with _SLOTS_LOCK:
+        if not _SLOTS:
+            n = int(spec.load()["flow"]["ngspice_jobs"]) or (os.cpu_count() or 1)
+            _SLOTS.append(threading.BoundedSemaphore(max(1, n)))
+        return _SLOTS[0]
+
+
 def ngspice(deck: list[str], run_dir: Path, name: str, timeout: float | None = None) -> str:
     """Run one deck in batch mode; return its output. Any error line or exit code fails.
-    The time-out is spec timeouts.ngspice_s unless given."""
+    The time-out is spec timeouts.ngspice_s unless given (counted from the run's start, not
+    from the wait for a free slot)."""
     need_tool("ngspice")
     if timeout is None:
         timeout = tool_timeout("ngspice_s")
@@ -75,8 +90,9 @@ def ngspice(deck: list[str], run_dir: Path, name: str, timeout: float | None = N
     f = run_dir / f"{name}.sp"
     f.write_text("\n".join(deck + [".end", ""]))
     log = run_dir / f"{name}.out"
-    code, _ = run(["ngspice", "-b", f.name], cwd=run_dir, log=log, timeout=timeout,
-                  env={"OMP_NUM_THREADS": "1"})
+    with ngspice_slots():
+        code, _ = run(["ngspice", "-b", f.name], cwd=run_dir, log=log, timeout=timeout,
+                      env={"OMP_NUM_THREADS": "1"})
     text = log.read_text(errors="replace")
     if code != 0:
         raise SignoffError(f"ngspice exit {code} on {f}; see {log}")
