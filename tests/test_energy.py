@@ -309,3 +309,52 @@ def test_broken_order_gives_a_larger_ned(sch_nets, tmp_path):
     assert b["eval"]["ned"] > 2 * o["eval"]["ned"]
     assert b["cycle"]["ned"] > 1.5 * o["cycle"]["ned"]
     assert b["cycle"]["max"] > o["cycle"]["max"]
+
+
+# ---------------------------------------------------------------------------------------------
+# the other least / greatest figures of the report, on unequal inputs in both orders
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bench_margin_is_the_least_over_the_cycles(order):
+    def row(s_eval, a_eval, b_eval, s_pre, a_pre, b_pre):
+        t = {"s_eval": s_eval, "a_eval": a_eval, "b_eval": b_eval, "s_pre": s_pre, "a_pre": a_pre, "b_pre": b_pre}
+        return {"crossing_ps": t, "rails": {k: k.split("_")[0].upper() for k in t}}
+    rows = [row(100, 150, 130, 90, 40, 60),     # eval margin 30, pre margin 30
+            row(100, 90, 140, 90, 70, 20),      # eval -10 (A first), pre 20 (A last)
+            row(120, 200, 180, 95, 10, 20)][::order]   # eval 60, pre 75
+    labels = ["c0", "c1", "c2"][::order]
+    m = E.bench_margins(rows, labels)
+    assert m["eval"]["margin_ps"] == -10 and m["eval"]["at"] == "c1" and m["eval"]["data_rail"] == "A"
+    assert m["pre"]["margin_ps"] == 20 and m["pre"]["at"] == "c1" and m["pre"]["data_rail"] == "A"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rails_at_x_switch_worst_in_both_orders(order):
+    rows = [{"role": "select", "cell": "omtile_drvs", "rails_at_x_switch_vdd": [0.99, 0.95]},
+            {"role": "select", "cell": "omtile_drvs", "rails_at_x_switch_vdd": [0.85, 1.0]},
+            {"role": "data", "cell": "omtile_drvd", "rails_at_x_switch_vdd": [0.02, 0.0]},
+            {"role": "data", "cell": "omtile_drvd", "rails_at_x_switch_vdd": [0.0, 0.12]}][::order]
+    st = E.settled_at_x_switch(rows)
+    assert st["select"]["worst_vdd"] == 0.85 and not st["select"]["settled"]
+    assert st["data"]["worst_vdd"] == 0.12 and not st["data"]["settled"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_crosscheck_worst_difference_in_both_orders(order):
+    items = [("a", "energy", 10.0, 10.001), ("b", "energy", 10.0, 10.05), ("c", "energy", 10.0, 10.002)][::order]
+    xc = E.crosscheck(items)
+    assert xc["worst_abs_diff"]["energy"]["what"] == "b"
+    assert xc["worst_abs_diff"]["energy"]["diff"] == pytest.approx(0.05)
+
+
+def test_section_from_a_result(tmp_path):
+    from omtile import runinfo
+    goal = E.cfg()["ned_goal"]
+    nets = {r: {"cell": c, "netlist": "x", "kind": "test"} for r, c in E.cells().items()}
+    r = E.assemble(_fake_results({"typ": 2 * goal, "slow": 0.5 * goal}, {"typ": 5.0, "slow": -5.0}), nets)
+    runinfo.write_result("energy", r, tmp_path, flow.TILE)
+    text = "\n".join(E.section(tmp_path))
+    assert "verdict fail" in text and "R5-plb-ned-typ" in text
+    assert f"| typ | ordered | {r['plb']['typ']['ordered']['spread']['cycle']['mean']:.3f} | {100 * 2 * goal:.2f} %" in text
+    assert "| slow | evaluation |" in text and "| -5.00 | NO |" in text
