@@ -3,16 +3,18 @@ PLB's per-cycle energy driven by them, at the corners of spec [energy].
 
 Every bench runs cycles of one pre-discharge phase (EV = 0) then one evaluation phase (EV = 1),
 spec bench phase_ns each; a phase starts at the start of the EV ramp (bench input_slew_ps); the
-single-rail inputs X switch at spec energy.x_switch of the pre-discharge phase. All supplies
-are ideal sources; the input sources (X, EV) are not counted (they stand for the logic outside
-the tile).
+single-rail inputs X switch at spec energy.x_switch of the pre-discharge phase; the "X switch
+window" runs from there to the end of pre-discharge (its energy is reported apart, so that the
+cost of the input edges shows beside the rest of the cycle). All supplies are ideal sources;
+the input sources (X, EV) are not counted (they stand for the logic outside the tile).
 
 1. drivers: each driver cell (spec [drivers] select, data) in its four histories (previous X,
    X): one cycle with the previous X, then the measured cycle in which X switches in
    pre-discharge; the stated load (select_load_ff / data_load_ff) on each output. The charge
    drawn from the driver's VDD per cycle and per phase, NED and NSD over the four, and the
    cost of an X edge (mean charge of the two histories with an X edge minus that of the two
-   without). A report.
+   without), and the driver rails' levels when X switches (are they back at their
+   pre-discharge levels?). A report.
 2. edge order (a gate): the same bench (all eight driver instances on one EV ramp). In
    evaluation each select rail that falls must reach low_max x VDD before any data rail rises
    through low_max x VDD; in pre-discharge each data rail must fall to low_max x VDD before any
@@ -25,8 +27,10 @@ the tile).
    sequence of order 2 over the eight codes (every ordered pair once); it is cut into spec
    energy.chunks runs side by side, each starting with one cycle of its first pair's previous
    code. Counted: the VDD of the three drivers plus the PLB's own VDD (reported apart). NED and
-   NSD per phase and per cycle; the goal energy.ned_goal is a report target (a miss goes on the
-   list of unmet figures), not a verdict.
+   NSD per phase and per cycle (and of the cycle less the X switch window); the goal
+   energy.ned_goal is a report target (a miss goes on the list of unmet figures, id
+   R5-plb-ned-<corner>), not a verdict. The edge order seen in this bench (the drivers loaded by
+   the PLB only) is reported too, from the same crossings as the gate.
 4. broken order: the same 64-code bench with the select driver's EV delayed by
    energy.broken_select_delay_ps (its rails resolve after the data rails rise): the spread the
    broken order causes, beside the ordered one.
