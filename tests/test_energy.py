@@ -358,3 +358,16 @@ def test_section_from_a_result(tmp_path):
     assert "verdict fail" in text and "R5-plb-ned-typ" in text
     assert f"| typ | ordered | {r['plb']['typ']['ordered']['spread']['cycle']['mean']:.3f} | {100 * 2 * goal:.2f} %" in text
     assert "| slow | evaluation |" in text and "| -5.00 | NO |" in text
+
+
+def test_bench_order_notes():
+    def eo(ev, pre):
+        return {"eval": {"margin_ps": ev, "at": "p"}, "pre": {"margin_ps": pre, "at": "p"}}
+    ok = {"typ": {"ordered": {"edge_order": eo(5.0, 5.0)}, "broken": {"edge_order": eo(-50.0, 300.0)}}}
+    assert E.bench_order_notes(ok) == []
+    bad = {"typ": {"ordered": {"edge_order": eo(5.0, 5.0)}, "broken": {"edge_order": eo(-50.0, 300.0)}},
+           "slow": {"ordered": {"edge_order": eo(-1.0, 5.0)}, "broken": {"edge_order": eo(0.0, 300.0)}}}
+    n = E.bench_order_notes(bad)
+    assert len(n) == 2 and all(x.startswith("slow: ") for x in n)
+    assert "ordered PLB bench does not keep the order in evaluation" in n[0]
+    assert "broken PLB bench keeps the order" in n[1]

@@ -48,7 +48,6 @@ from __future__ import annotations
 
 import argparse
 import bisect
-import json
 import math
 import re
 import statistics
@@ -445,7 +444,7 @@ def judge_margins(corners: dict[str, list[dict]], limit_ps: float) -> tuple[dict
             def desc(r, verb):
                 return (f"{r['role']} driver {r['cell']} rail {r['rails'][ph]} (X {r['px']}->{r['x']}) {verb} "
                         f"through low_max at {r['crossing_ps'][ph]:.2f} ps")
-            verbs = ("falls", "rises") if ph == "eval" else ("falls", "rises")
+            verbs = ("falls", "rises")      # both phases: the first rail falls, the second rises
             row = {"margin_ps": mg, "ok": mg >= limit_ps, "limit_ps": limit_ps,
                    "first": {k: a[k] for k in ("role", "cell", "px", "x")} | {"rail": a["rails"][ph], "t_ps": a["crossing_ps"][ph]},
                    "second": {k: b[k] for k in ("role", "cell", "px", "x")} | {"rail": b["rails"][ph], "t_ps": b["crossing_ps"][ph]}}
@@ -747,6 +746,24 @@ def jobs(nets: dict, work_dir: Path) -> list[tuple]:
     return out
 
 
+def bench_order_notes(plb: dict) -> list[str]:
+    """What the PLB benches' own crossings say about their names: the ordered bench should keep
+    the order in both phases, the broken bench should break it in evaluation. A note (the
+    figures stand as measured) whenever either is not so."""
+    out = []
+    for c, bb in plb.items():
+        for ph, m in bb["ordered"]["edge_order"].items():
+            if m["margin_ps"] < 0:
+                out.append(f"{c}: the ordered PLB bench does not keep the order in {PHASE_NAME[ph]} (least margin "
+                           f"{m['margin_ps']:.2f} ps at {m['at']}): its figures include the drivers' own order "
+                           "faults")
+        m = bb["broken"]["edge_order"]["eval"]
+        if m["margin_ps"] >= 0:
+            out.append(f"{c}: the broken PLB bench keeps the order in evaluation (least margin {m['margin_ps']:.2f} ps): "
+                       "spec energy.broken_select_delay_ps is too short to break it")
+    return out
+
+
 def assemble(results: list[tuple], nets: dict) -> dict:
     """The step's result from the jobs' figures: reports, the edge-order gate, the cross-check
     and the unmet figures."""
@@ -776,7 +793,8 @@ def assemble(results: list[tuple], nets: dict) -> dict:
                           "text": f"PLB driven by the drivers, {c}: per-cycle NED {100 * n:.2f} % over the 64 "
                                   f"(previous, current) codes > goal {100 * goal:g} %"})
     problems += [f"cross-check: {f}" for f in xc["failed"]]
-    return {"verdict": "fail" if problems else "pass", "problems": problems, "unmet": unmet,
+    notes = bench_order_notes(plb)
+    return {"verdict": "fail" if problems else "pass", "problems": problems, "unmet": unmet, "notes": notes,
             "netlists": {r: {"cell": v["cell"], "netlist": str(v["netlist"]), "kind": v["kind"]} for r, v in nets.items()},
             "settings": {"corners": cornered, "phase_ns": spec.load()["bench"]["phase_ns"],
                          "x_switch_ns": x_switch_s(0) * 1e9, "input_slew_ps": spec.load()["bench"]["input_slew_ps"],
@@ -897,6 +915,8 @@ def section(build: Path) -> list[str]:
           "crossing time) from the .meas lines against the same run's waveform dump (v x i integrated and "
           f"crossings interpolated in Python): {len(xc['failed'])} disagree beyond max({100 * xc['rel']:g} %, "
           f"{xc['floors']['energy']} fJ / {xc['floors']['time']} ps).", ""]
+    if r.get("notes"):
+        L += ["Notes:", ""] + [f"- {n}" for n in r["notes"]] + [""]
     if r.get("problems"):
         L += ["Problems:", ""] + [f"- {p}" for p in r["problems"]] + [""]
     if r.get("unmet"):
