@@ -5,7 +5,8 @@ Every bench runs cycles of one pre-discharge phase (EV = 0) then one evaluation 
 spec bench phase_ns each; a phase starts at the start of the EV ramp (bench input_slew_ps); the
 single-rail inputs X switch at spec energy.x_switch of the pre-discharge phase; the "X switch
 window" runs from there to the end of pre-discharge (its energy is reported apart, so that the
-cost of the input edges shows beside the rest of the cycle). All supplies are ideal sources;
+cost of the input edges shows beside the rest of the cycle). Each energy window opens spec
+energy.window_guard_ps before its edge; crossing times are given from the edge. All supplies are ideal sources;
 the input sources (X, EV) are not counted (they stand for the logic outside the tile).
 
 1. drivers: each driver cell (spec [drivers] select, data) in its four histories (previous X,
@@ -98,12 +99,24 @@ def cycle_s() -> float:
     return 2 * phase_s()
 
 
+def edges(k: int) -> dict[str, float]:
+    """The stimulus edges of cycle k (s): the EV ramp starts of its pre-discharge and
+    evaluation phases, the X switch."""
+    t0 = k * cycle_s()
+    return {"pre": t0, "eval": t0 + phase_s(), "xin": x_switch_s(k)}
+
+
 def windows(k: int) -> dict[str, tuple[float, float]]:
     """(start, end) in s of cycle k (from 0), of its two phases and of the X switch window (from
-    the X switch to the end of pre-discharge)."""
-    t0, ph = k * cycle_s(), phase_s()
-    return {"cycle": (t0, t0 + 2 * ph), "pre": (t0, t0 + ph), "eval": (t0 + ph, t0 + 2 * ph),
-            "xin": (x_switch_s(k), t0 + ph)}
+    the X switch to the end of pre-discharge). Each opens spec energy.window_guard_ps before the
+    edge that starts it, so that no window boundary falls on a stimulus edge (where the supply
+    current steps and two integrations of the samples may book the step differently)."""
+    g = cfg()["window_guard_ps"] * 1e-12
+    e, e1 = edges(k), edges(k + 1)
+    if not 0 <= g < min(e["xin"] - e["pre"], e["eval"] - e["xin"]):
+        raise SignoffError(f"spec energy.window_guard_ps {cfg()['window_guard_ps']} does not fit between the edges")
+    return {"cycle": (e["pre"] - g, e1["pre"] - g), "pre": (e["pre"] - g, e["eval"] - g),
+            "eval": (e["eval"] - g, e1["pre"] - g), "xin": (e["xin"] - g, e["eval"] - g)}
 
 
 def x_switch_s(k: int) -> float:
@@ -119,10 +132,9 @@ def ev_levels(n_cycles: int, vdd: float, delay_s: float = 0.0) -> list[tuple[flo
     plus delay_s)."""
     lv = [(0.0, 0.0)]
     for k in range(n_cycles):
-        w = windows(k)
-        lv.append((w["eval"][0] + delay_s, vdd))
+        lv.append((edges(k)["eval"] + delay_s, vdd))
         if k + 1 < n_cycles:
-            lv.append((w["cycle"][1] + delay_s, 0.0))
+            lv.append((edges(k + 1)["pre"] + delay_s, 0.0))
     return lv
 
 
@@ -248,14 +260,14 @@ def netlists(build: Path, schematic_drivers: Path | None = None) -> dict[str, di
 def _control(t_stop: float, vecs: list[str]) -> list[str]:
     """The transient, the dump, and quit (without it ngspice -b runs the analysis a second time
     after the control block and prints every .meas twice)."""
-    step = spec.load()["bench"]["step_ps"]
+    step = cfg()["step_ps"]
     return [".control", "set wr_singlescale", "set wr_vecnames",
             f"tran {step}p {t_stop:.6e} 0 {step}p",
             f"wrdata {WRDATA} " + " ".join(vecs), "quit", ".endc"]
 
 
 def _t_stop(n_cycles: int) -> float:
-    return n_cycles * cycle_s() + 2 * spec.load()["bench"]["step_ps"] * 1e-12
+    return n_cycles * cycle_s() + 2 * cfg()["step_ps"] * 1e-12
 
 
 def _driver_instance(tag: str, role: str, nets: dict, x: str, ev: str, y: str, yb: str, vdd: str) -> str:
@@ -357,13 +369,13 @@ def driver_figures(bench: dict, m: dict, cols: dict) -> dict:
         e_dump = {f: integrate(t, p, *w1[f]) * 1e15 for f in FIGS}
         cr, cr_dump = {}, {}
         for ph, (k, rising) in driver_rails(it["role"], it["px"], it["x"]).items():
-            cr[ph] = (m[f"t_{tg}_{ph}"] - w1[ph][0]) * 1e12
+            cr[ph] = (m[f"t_{tg}_{ph}"] - edges(1)[ph]) * 1e12
             c = crossings(t, cols[f"v({it['rails'][k]})"], bench["th"], rising, w1[ph][0], w1[ph][1])
             if not c:
                 raise SignoffError(f"{bench['corner']}: {it['cell']} {tg}: rail {it['rails'][k]} does not "
                                    f"{'rise' if rising else 'fall'} through {bench['th']:.4g} V in the "
                                    f"{PHASE_NAME[ph]} phase of the dump")
-            cr_dump[ph] = (c[0] - w1[ph][0]) * 1e12
+            cr_dump[ph] = (c[0] - edges(1)[ph]) * 1e12
         # the rails when X switches: both select rails high, both data rails low (a report)
         tx = x_switch_s(1)
         at_x = [value_at(t, cols[f"v({n})"], tx) / vdd for n in it["rails"]]
@@ -605,9 +617,10 @@ def plb_figures(bench: dict, m: dict, cols: dict) -> list[dict]:
         cr = {c["key"] + "_" + c["phase"]: c for c in bench["cross"] if c["k"] == k}
         t_m, t_d = {}, {}
         for nm, c in cr.items():
-            ph0 = w[c["phase"]][0]
+            ph0 = edges(k)[c["phase"]]
             t_m[nm] = (m[c["meas"]] - ph0) * 1e12
-            hit = crossings(t, cols[f"v({c['node']})"], bench["th"], c["rising"], ph0, w[c["phase"]][1])
+            hit = crossings(t, cols[f"v({c['node']})"], bench["th"], c["rising"], w[c["phase"]][0],
+                            w[c["phase"]][1])
             if not hit:
                 raise SignoffError(f"{bench['corner']} PLB bench cycle {k}: rail {c['rail']} does not "
                                    f"{'rise' if c['rising'] else 'fall'} through {bench['th']:.4g} V in the dump")
@@ -801,6 +814,7 @@ def assemble(results: list[tuple], nets: dict) -> dict:
                          "select_load_ff": d["select_load_ff"], "data_load_ff": d["data_load_ff"],
                          "plb_load_ff": spec.load()["bench"]["load_ff"],
                          "broken_select_delay_ps": cfg()["broken_select_delay_ps"], "ned_goal": goal,
+                         "window_guard_ps": cfg()["window_guard_ps"], "step_ps": cfg()["step_ps"],
                          "edge_margin_min_ps": lim, "chunks": cfg()["chunks"],
                          "supplies": "drivers' VDD (three drivers in the PLB bench) plus the PLB's own VDD; "
                                      "input sources X and EV not counted"},
@@ -851,7 +865,9 @@ def section(build: Path) -> list[str]:
           f"{r.get('seconds', r.get('sim_seconds', '?'))} s.", "",
           "Netlists: " + "; ".join(f"{v['cell']} {v['kind']}" for v in r["netlists"].values()) + ".", "",
           f"Cycles of one pre-discharge (EV = 0) then one evaluation phase (EV = 1), {s['phase_ns']} ns each, "
-          f"EV ramps of {s['input_slew_ps']} ps (20-80 %), phases from the start of the EV ramp; the "
+          f"EV ramps of {s['input_slew_ps']} ps (20-80 %), phases from the start of the EV ramp (each energy window opens "
+          f"{s.get('window_guard_ps', '?')} ps before its edge; crossing times from the edge); ngspice maximum "
+          f"time step {s.get('step_ps', '?')} ps; the "
           f"single-rail inputs X switch {s['x_switch_ns']:.3f} ns into pre-discharge (spec energy.x_switch); "
           f"the X switch window runs from there to the end of pre-discharge. Supplies counted: {s['supplies']}. "
           "NED = (max E - min E) / max E, NSD = std(E) / mean(E) (population std), over the figures named.", ""]
