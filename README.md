@@ -123,6 +123,7 @@ which a test keeps equal to what the flow emits.
 | `make balance` | `omtile.signoff.balance` | extracted C of each dual-rail pair of the cell's table (the `balance_gated` pairs fail CI; for the PLB O/Obar) |
 | `make compare` | `omtile.signoff.compare` | the cell that `[compare]` names (the PLB) beside sg13g2_mux2_1: figures not held to limits; each cross-checked by an independent route, and that cross-check is a gate |
 | `make chain` | `omtile.signoff.chain` | for each cell whose table has a `chain` path: chains of 1, 2, 4, 8 cells in series (kit sg13g2_buf_1 or ideal source, typ and slow), ngspice on the extracted netlist beside OpenSTA on the committed Liberty; chains past the spec's chain_sta_rel are rows of the list of unmet figures. A report, not a gate: its figures never fail CI (verdict `report`); it fails only when it cannot run (a tool, file or figure missing, an OpenSTA warning, a crash) |
+| `make energy` | `omtile.signoff.energy` | tile step (whole table only), on the extracted PLB and drivers at the corners of spec `[energy]`: each driver's charge from VDD over its four (previous X, X) histories at its stated load, with NED/NSD and the cost of an X edge (report); the edge order of the two drivers on one EV ramp (gate: margin >= `[drivers] edge_margin_min_ps` at every corner); the PLB driven by the drivers over all 64 (previous, current) evaluation codes, in the drivers' own order and with the select driver's EV delayed (`energy.broken_select_delay_ps`): per-cycle and per-phase energy, NED and NSD (report; per-cycle NED above `energy.ned_goal` is a row of the list of unmet figures). Every energy and crossing time is rebuilt from a waveform dump in Python and must agree with its .meas figure (gate). `python -m omtile.signoff.energy --schematic-drivers` runs it with the drivers' schematics |
 | `make list` | `omtile.flow` | the cells of the table, their generator, check and steps |
 | `make update-views` | `omtile.flow` | copy regenerated LEF/Liberty/specify into cells/ (then commit) |
 | `make regen-views` | `omtile.flow`, tools/remake_view_faults.py | after a layout or characterisation change: gds, lvs, pex, char into build/regen, update-views, remake the two view fault patches and check that they apply with `patch -F0` (then commit) |
