@@ -42,8 +42,9 @@ dump (v*i integrated; crossings interpolated) and must agree within limits.cross
 the floors energy.crosscheck_abs_fj / crosscheck_abs_ps); a disagreement fails the step.
 
 The step reads the extracted netlists build/cells/<cell>/pex/<cell>_pex.spice of the PLB and
-both drivers. `python -m omtile.signoff.energy --schematic-drivers` runs the same benches with
-the drivers' schematics (their CDL turned into kit device calls, same W/L) for development.
+both drivers. `python -m omtile.signoff.energy --schematic-drivers [DIR]` runs the same benches
+with the drivers' schematics (cells/<cell>/<cell>.cdl, or DIR/<cell>.cdl, turned into kit device
+calls with the same W/L) for development, before the drivers are drawn.
 """
 from __future__ import annotations
 
@@ -235,16 +236,21 @@ def cells() -> dict[str, str]:
     return {"select": d["select"], "data": d["data"], "plb": spec.load()["array"]["plb"]}
 
 
-def netlists(build: Path, schematic_drivers: Path | None = None) -> dict[str, dict]:
+def netlists(build: Path, schematic_drivers: Path | None = None, cdl_dir: Path | None = None) -> dict[str, dict]:
     """role -> {cell, netlist, kind}: the extracted netlists of the flow's pex step (a missing one
-    raises, naming it), or with schematic_drivers (a folder) the drivers' schematics turned into
-    device calls there and the PLB's extraction."""
+    raises, naming it), or with schematic_drivers (a folder) the drivers' schematics (from cells/,
+    or cdl_dir/<cell>.cdl) turned into device calls there and the PLB's extraction."""
     out = {}
     for role, cell in cells().items():
         if schematic_drivers is not None and role != "plb":
             from ..spec import ROOT
-            net = cdl_to_spice(ROOT / "cells" / cell / f"{cell}.cdl", Path(schematic_drivers) / f"{cell}_sch.spice")
-            out[role] = {"cell": cell, "netlist": net, "kind": "schematic (CDL as device calls)"}
+            cdl = Path(cdl_dir) / f"{cell}.cdl" if cdl_dir else ROOT / "cells" / cell / f"{cell}.cdl"
+            net = cdl_to_spice(cdl, Path(schematic_drivers) / f"{cell}_sch.spice")
+            try:
+                shown = Path(cdl).resolve().relative_to(ROOT)
+            except ValueError:
+                shown = Path(cdl).name
+            out[role] = {"cell": cell, "netlist": net, "kind": f"schematic {shown} (CDL as device calls)"}
             continue
         net = pex_netlist(build, cell)
         if not net.exists():
@@ -821,11 +827,12 @@ def assemble(results: list[tuple], nets: dict) -> dict:
             "drivers": drivers, "margins": margins, "plb": plb, "crosscheck": xc}
 
 
-def report(build: Path, work_dir: Path, schematic_drivers: bool = False, workers: int | None = None) -> dict:
+def report(build: Path, work_dir: Path, schematic_drivers: bool = False, workers: int | None = None,
+           cdl_dir: Path | None = None) -> dict:
     """The tile step: see the module's docstring. SignoffError when it cannot run."""
     t0 = time.monotonic()
     work_dir = Path(work_dir)
-    nets = netlists(Path(build), work_dir / "schematic" if schematic_drivers else None)
+    nets = netlists(Path(build), work_dir / "schematic" if schematic_drivers else None, cdl_dir)
     js = jobs(nets, work_dir)
     results = sim.parallel(js, _job, workers)
     res = assemble(results, nets)
@@ -943,13 +950,16 @@ def section(build: Path) -> list[str]:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--build", type=Path, default=runinfo.BUILD)
-    ap.add_argument("--schematic-drivers", action="store_true",
-                    help="the drivers' schematics (CDL as device calls) instead of their extraction")
+    ap.add_argument("--schematic-drivers", nargs="?", const=True, default=False, metavar="DIR",
+                    help="the drivers' schematics (CDL as device calls) instead of their extraction: "
+                         "cells/<cell>/<cell>.cdl, or DIR/<cell>.cdl")
     a = ap.parse_args(argv)
     from ..flow import TILE, work_dir
     t0 = time.monotonic()
     try:
-        res = report(a.build, work_dir(a.build, TILE) / "energy", schematic_drivers=a.schematic_drivers)
+        sch = a.schematic_drivers
+        res = report(a.build, work_dir(a.build, TILE) / "energy", schematic_drivers=bool(sch),
+                     cdl_dir=Path(sch) if isinstance(sch, str) else None)
     except SignoffError as ex:
         res = {"verdict": "error", "error": f"SignoffError: {ex}"}
     res["seconds"] = round(time.monotonic() - t0, 1)
