@@ -284,24 +284,42 @@ class Flow:
         return r
 
     def step_balance(self) -> dict:
-        from .signoff import balance
+        from .signoff import balance, pex
         # the extraction of the pex step (the LVS step checks the same layout against its schematic)
         r = self.result_of("pex")
         if r.get("verdict") != "pass":
             raise SignoffError("the pex step did not pass")
-        j = balance.judge(r["net_cap_ff"], self.p["pairs"], self.p["balance_gated"],
-                          spec.limits()["balance_rel"])
+        lim = spec.limits()
+        j = balance.judge(r["net_cap_ff"], self.p["pairs"], self.p["balance_gated"], lim["balance_rel"])
         j["net_cap_ff"] = r["net_cap_ff"]
-        # the reported C per net, rebuilt by simulation (charge on a ramp) instead of by summing
-        nets = [n for pr in self.p["pairs"] for n in pr]
-        simc = balance.simulated_net_cap(Path(r["netlist"]), self.cell, nets, self.w / "balance" / "sim")
-        rel = spec.limits()["crosscheck_rel"]
-        bad = balance.crosscheck(r["net_cap_ff"], simc, rel)
-        j["crosscheck"] = {"simulated_ff": {k: round(v, 6) for k, v in simc.items()}, "rel": rel, "failed": bad}
+        # each coupling against its image under the true/complement swap
+        net = pex.parse_netlist(Path(r["netlist"]), self.cell)
+        if net["net_cap_ff"] != r["net_cap_ff"]:
+            raise SignoffError(f"the netlist {r['netlist']} no longer holds the pex step's totals")
+        own = [balance.GROUND, *balance.substrate_nets()]
+        cj = balance.judge_couplings(net["coupling_ff"], r["net_cap_ff"], self.p,
+                                     lim["coupling_image_rel"], own)
+        # the totals and the couplings used, rebuilt by simulation (charge on a ramp) in one run:
+        # a ramp on each net that is not its own image
+        ramp = [n for n in cj["images"] if cj["images"][n] != n]
+        simc = balance.simulated_caps(Path(r["netlist"]), self.cell, ramp, self.w / "balance" / "sim")
+        rel = lim["crosscheck_rel"]
+        tot = {n: simc["total"][n] for pr in self.p["pairs"] for n in pr}
+        bad = balance.crosscheck(r["net_cap_ff"], tot, rel)
+        keys = [tuple(x[k]) for x in cj["rows"] for k in ("coupling", "image")]
+        keys += [tuple(u["coupling"]) for u in cj["unknown"]]
+        keys += [tuple(s["coupling"]) for s in cj["self_image"] if set(s["coupling"]) & set(ramp)]
+        bad_c = balance.crosscheck_couplings(net["coupling_ff"], simc["coupling"], keys, rel)
+        j["crosscheck"] = {"simulated_ff": {k: round(v, 6) for k, v in tot.items()}, "rel": rel, "failed": bad,
+                           "couplings_checked": len(keys), "couplings_failed": bad_c, "ramped": ramp}
+        j["couplings"] = cj
+        j["problems"] += cj["problems"]
         if bad:
-            j["verdict"] = "fail"
-            j["problems"] += [f"net {n}: summed C {r['net_cap_ff'][n]:.4f} fF, simulated {simc[n]:.4f} fF, "
+            j["problems"] += [f"net {n}: summed C {r['net_cap_ff'][n]:.4f} fF, simulated {tot[n]:.4f} fF, "
                               f"off by more than {100 * rel:g} %" for n in bad]
+        j["problems"] += bad_c
+        if j["problems"]:
+            j["verdict"] = "fail"
         return j
 
     def step_sta(self) -> dict:

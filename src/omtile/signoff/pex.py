@@ -90,7 +90,10 @@ def spice_lines(path: Path) -> list[str]:
 
 
 def parse_netlist(path: Path, cell: str) -> dict:
-    """Ports, device count and total capacitance per net (fF) of an extracted subcircuit.
+    """Ports, device count, total capacitance per net (fF) and each coupling capacitance (fF,
+    `coupling_ff`: the C lines between two nets summed, keyed by the two net names sorted) of an
+    extracted subcircuit. Net names lose kpex's escape ("\\$1" -> "$1"); the SPICE ground
+    node "0" is a net like any other here.
 
     Every line inside the subcircuit must be a device (X/M), a capacitor (C), a resistor (R),
     a comment or a continuation; anything else is an error.
@@ -101,6 +104,7 @@ def parse_netlist(path: Path, cell: str) -> dict:
     ports = None
     ended = False
     caps: collections.Counter[str] = collections.Counter()
+    pair_caps: collections.Counter[tuple[str, str]] = collections.Counter()
     devices = 0
     inside = False
     for ln in lines:
@@ -126,8 +130,11 @@ def parse_netlist(path: Path, cell: str) -> dict:
             if len(toks) < 4:
                 raise SignoffError(f"unparsable capacitor line: {s}")
             v = _value(toks[3]) * 1e15
-            for n in toks[1:3]:
-                caps[n.replace("\\", "")] += v
+            a, b = (n.replace("\\", "") for n in toks[1:3])
+            for n in (a, b):
+                caps[n] += v
+            if a != b:
+                pair_caps[tuple(sorted((a, b)))] += v
         elif head.startswith(("X", "M")):
             devices += 1
         elif head.startswith("R"):
@@ -136,7 +143,8 @@ def parse_netlist(path: Path, cell: str) -> dict:
             raise SignoffError(f"unexpected line in the extracted netlist: {s}")
     if ports is None or not ended:
         raise SignoffError(f"subcircuit {cell} missing or unterminated in {path}")
-    return {"ports": ports, "devices": devices, "net_cap_ff": {k: round(v, 6) for k, v in sorted(caps.items())}}
+    return {"ports": ports, "devices": devices, "net_cap_ff": {k: round(v, 6) for k, v in sorted(caps.items())},
+            "coupling_ff": {k: round(v, 9) for k, v in sorted(pair_caps.items())}}
 
 
 def main(argv=None) -> int:

@@ -1,0 +1,5 @@
+* Balance test case, written as SPICE: the subcircuit has no .ENDS (must fail).
+.SUBCKT cell O Obar VSS
+X$1 O Obar VSS VSS sg13_lv_nmos w=3e-07 l=1.3e-07
+Cext_1 O VSS 0.30f
+Cext_2 Obar VSS 0.30f
