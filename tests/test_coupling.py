@@ -340,5 +340,6 @@ def test_unmet_findings_name_each_coupling_miss(tmp_path):
 def test_real_plb_couplings_are_judged_and_crosschecked(signoff_build):
     r = result(signoff_build, "balance")
     cj = r["couplings"]
+    assert cj["limit"] == LIM and r["crosscheck"]["rel"] == XREL
     assert cj["rows"] and cj["unknown"] == [] and r["crosscheck"]["couplings_failed"] == []
     assert r["crosscheck"]["couplings_checked"] >= 2 * len(cj["rows"])
