@@ -18,10 +18,11 @@ C(xbar, VSS); a coupling absent from the netlist is 0. A coupling that is its ow
 is held to limits.coupling_image_rel. Why this reference: when the rails of a pair switch,
 a coupling whose image differs by dC moves the energy of one data value against the other by
 up to dC x VDD^2; the total check holds that energy to a fraction of the pair's larger total
-C, so the coupling is held to the same kind of fraction of the same reference (relative to
-the coupling itself, a 100 % miss on a 0.001 fF coupling would fail and a large absolute miss
-on a large coupling could pass). A coupling between two pairs moves the energy of both, so it
-is held against the smaller of the two references (the stricter).
+C, so the coupling is held to the same kind of fraction of the same reference. (Relative to
+the coupling itself, a miss on a 0.001 fF coupling, which moves a negligible part of the pair's
+energy, would fail as readily as one on a coupling of half the pair's C.) A coupling between
+two pairs moves the energy of both, so it is held against the smaller of the two references
+(the stricter).
 
 A miss on a pair in balance_gated (or a coupling that touches a rail of one) fails the step;
 any other miss is listed (the list of unmet figures), and so is a coupling to a net with no
