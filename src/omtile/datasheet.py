@@ -222,6 +222,25 @@ def cell_section(b: Path, cell: str) -> list[str]:
             L.append(f"| {r['pair'][0]}/{r['pair'][1]} | {r['c_ff'][0]:.4f} | {r['c_ff'][1]:.4f} | "
                      f"{100 * r['mismatch']:.2f} % | {'yes' if r['gated'] else 'no (a miss is listed)'} | {'yes' if r['ok'] else 'NO'} |")
         L.append("")
+        cj = bal.get("couplings")
+        if cj and "images" in cj:
+            L += [f"Couplings against their images, limit {100 * cj['limit']:.1f} % of the pair's larger total C. "
+                  "Each image is a swap of nets under which the schematic maps onto itself with its pairs' rails "
+                  "exchanged, checked against the schematic:", ""]
+            L += [f"- {st}." for st in cj.get("statements", [])]
+            L += ["", "| image (pairs) | swap | gated | couplings compared | past the limit |", "|---|---|---|---|---|"]
+            for im in cj["images"]:
+                rows = [r for r in cj["rows"] if r["image_of"] == im["label"]]
+                sw = ", ".join(f"{a}:{b}" for a, b in im["swap"].items())
+                L.append(f"| {im['label']} | {sw} | {'yes' if im['gated'] else 'no (a miss is listed)'} | "
+                         f"{len(rows)} | {sum(1 for r in rows if not r['ok'])} |")
+            if cj.get("unknown"):
+                L += ["", f"Couplings to nets without a schematic name (listed): {len(cj['unknown'])}."]
+            L.append("")
+        ap = bal.get("all_pairs")
+        if ap:
+            L += [f"Every pair's rails exchanged at once: {ap['past_limit']} of {len(ap['rows'])} comparisons past the "
+                  f"limit. {ap['why']}", ""]
     chn = _cell_res(b, cell, "chain")
     if chn and "table_md" in chn:
         L += [f"### {cell}: chains in series (a report, not a gate: its figures never fail CI; the step "

@@ -293,26 +293,50 @@ class Flow:
         lim = spec.limits()
         j = balance.judge(r["net_cap_ff"], self.p["pairs"], self.p["balance_gated"], lim["balance_rel"])
         j["net_cap_ff"] = r["net_cap_ff"]
-        # each coupling against its image under the true/complement swap
+        # the images of the cell table, each checked against the schematic
+        images = balance.cell_images(self.p)
+        sch = balance.read_schematic(self.cdl, self.cell)
+        sym = [balance.check_symmetry(sch, im) for im in images]
+        j["symmetry"] = sym
+        j["problems"] += [q for s in sym for q in s["problems"]]
+        # schematic names of the extracted nets (LVS cross-reference of an extraction with the schematic)
         net = pex.parse_netlist(Path(r["netlist"]), self.cell)
         if net["net_cap_ff"] != r["net_cap_ff"]:
             raise SignoffError(f"the netlist {r['netlist']} no longer holds the pex step's totals")
+        xn = balance.extracted_names(Path(r["netlist"]), self.need(self.gds, "gds"), self.cdl, self.cell,
+                                     self.p["ports"], sch["nets"], self.w / "balance" / "kpex")
+        names = xn["names"]
+        j["extracted_names"] = xn
+        cf = balance.renamed(net["coupling_ff"], names)
+        tf = {names.get(n, n): v for n, v in net["net_cap_ff"].items()}
         own = [balance.GROUND, *balance.substrate_nets()]
-        cj = balance.judge_couplings(net["coupling_ff"], r["net_cap_ff"], self.p,
-                                     lim["coupling_image_rel"], own)
+        known = set(sch["nets"]) | set(self.p["ports"]) | set(own)
+        lim_c = lim["coupling_image_rel"]
+        cj = balance.judge_couplings(cf, tf, self.p, lim_c, images, known)
+        for s in sym:
+            cj.setdefault("statements", []).append(s["statement"])
+        j["all_pairs"] = balance.all_pairs_report(cf, tf, self.p, lim_c, known, sch)
         # the totals and the couplings used, rebuilt by simulation (charge on a ramp) in one run:
-        # a ramp on each net that is not its own image
-        ramp = [n for n in cj["images"] if cj["images"][n] != n]
-        simc = balance.simulated_caps(Path(r["netlist"]), self.cell, ramp, self.w / "balance" / "sim")
+        # a ramp on each net that an image moves, and on one end of each other coupling used
+        keys = [tuple(x[k]) for x in cj["rows"] for k in ("coupling", "image")]
+        keys += [tuple(u["coupling"]) for u in cj["unknown"]]
+        moved = {n for im in images for n in im["map"]} | {n for pr in self.p["pairs"] for n in pr}
+        ramp = sorted(n for n in moved if n in tf)
+        for a, b in keys:
+            if a not in ramp and b not in ramp:
+                ramp.append(a if a in tf else b)
+        inv = {v: k for k, v in names.items()}
+        sim_raw = balance.simulated_caps(Path(r["netlist"]), self.cell, [inv.get(n, n) for n in ramp],
+                                         self.w / "balance" / "sim")
+        simc = {"total": {names.get(x, x): v for x, v in sim_raw["total"].items()},
+                "coupling": {names.get(x, x): {names.get(y, y): v for y, v in row.items()}
+                             for x, row in sim_raw["coupling"].items()}}
         rel = lim["crosscheck_rel"]
         tot = {n: simc["total"][n] for pr in self.p["pairs"] for n in pr}
         bad = balance.crosscheck(r["net_cap_ff"], tot, rel)
-        keys = [tuple(x[k]) for x in cj["rows"] for k in ("coupling", "image")]
-        keys += [tuple(u["coupling"]) for u in cj["unknown"]]
-        keys += [tuple(s["coupling"]) for s in cj["self_image"] if set(s["coupling"]) & set(ramp)]
-        bad_c = balance.crosscheck_couplings(net["coupling_ff"], simc["coupling"], keys, rel)
+        bad_c = balance.crosscheck_couplings(cf, simc["coupling"], keys, rel)
         j["crosscheck"] = {"simulated_ff": {k: round(v, 6) for k, v in tot.items()}, "rel": rel, "failed": bad,
-                           "couplings_checked": len(keys), "couplings_failed": bad_c, "ramped": ramp}
+                           "couplings_checked": len(set(keys)), "couplings_failed": bad_c, "ramped": ramp}
         j["couplings"] = cj
         j["problems"] += cj["problems"]
         if bad:

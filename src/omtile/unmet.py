@@ -97,20 +97,23 @@ def findings(build: Path | None = None, cell_list: list[str] | None = None) -> l
                             "text": f"{cell}: C({a}) {r['c_ff'][0]:.4f} fF vs C({c}) {r['c_ff'][1]:.4f} fF: "
                                     f"mismatch {100 * r['mismatch']:.2f} % > {100 * d['limit']:.2f} %"})
         cj = d.get("couplings", {})
+        miss: dict[str, list[str]] = {}
         for r in cj.get("rows", []):
             if not r.get("ok"):
                 (a, b), (ia, ib) = r["coupling"], r["image"]
                 n0, n1 = r["ref"]["nets"]
-                out.append({"id": r["id"],
-                            "text": f"{cell}: coupling C({a}, {b}) {r['c_ff']:.4f} fF vs its image C({ia}, {ib}) "
-                                    f"{r['c_image_ff']:.4f} fF: {100 * r['miss']:.2f} % of max C({n0}), C({n1}) "
-                                    f"{r['ref']['c_ff']:.4f} fF > {100 * cj['limit']:.2f} %"
-                                    + (" (gated: fails the step)" if r.get("gated") else "")})
+                miss.setdefault(r["id"], []).append(
+                    f"under the swap of {r['image_of']}: C({a}, {b}) {r['c_ff']:.4f} fF vs its image C({ia}, {ib}) "
+                    f"{r['c_image_ff']:.4f} fF, {100 * r['miss']:.2f} % of max C({n0}), C({n1}) "
+                    f"{r['ref']['c_ff']:.4f} fF > {100 * cj['limit']:.2f} %"
+                    + (" (gated: fails the step)" if r.get("gated") else ""))
+        for i, texts in miss.items():
+            out.append({"id": i, "text": f"{cell}: coupling " + "; ".join(texts)})
         for u in cj.get("unknown", []):
             a, b = u["coupling"]
             out.append({"id": u["id"],
-                        "text": f"{cell}: coupling C({a}, {b}) {u['c_ff']:.4f} fF not judged: no known image "
-                                f"for {', '.join(u['no_image'])}" + (" (gated: fails the step)" if u.get("gated") else "")})
+                        "text": f"{cell}: coupling C({a}, {b}) {u['c_ff']:.4f} fF not judged: no schematic name "
+                                f"for {', '.join(u['no_name'])}" + (" (gated: fails the step)" if u.get("gated") else "")})
     for (cell, s), d in data.items():
         if s != "chain":
             continue

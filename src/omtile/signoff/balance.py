@@ -1,32 +1,38 @@
 """Dual-rail balance of the extracted cell: the total capacitance of each true/complement pair,
-and each coupling capacitance against its image under the true/complement swap.
+and each coupling capacitance against its image under the cell's own symmetries.
 
 Totals: mismatch = |C(true) - C(complement)| / max(C(true), C(complement)), against
 limits.balance_rel.
 
-Couplings (limits.coupling_image_rel): the swap maps each rail of a pair of the cell table to
-its partner, every other port (supplies, single-rail inputs), the SPICE ground node "0" and
-kpex's substrate nets to themselves, and an internal net by the cell table's `images` (a net
-it does not name has no known image). The image of the coupling C(x, y) is C(image(x),
-image(y)): C(x, y) against C(xbar, ybar), C(x, ybar) against C(xbar, y), C(x, VSS) against
-C(xbar, VSS); a coupling absent from the netlist is 0. A coupling that is its own image
-(C(x, xbar), C(VDD, VSS)) is equal to it by construction. The miss of a coupling,
+Images (the cell table's `images`): each dual-rail pair has one image, a swap of nets under
+which the cell's schematic maps onto itself with that pair's two rails exchanged (for the PLB,
+O/Obar, A/Abar and B/Bbar share {O:Obar, A:Abar, B:Bbar} with S, Sbar fixed; S/Sbar has
+{S:Sbar, A:B, Abar:Bbar} with O, Obar fixed, the mux's own symmetry). A net the swap does not
+name maps to itself; so do the SPICE ground node "0" and kpex's substrate nets. The step checks
+each swap against the schematic (check_symmetry: every device's terminals mapped, the device
+multiset unchanged, apart from the devices the table names in `except`, which must each break
+it), so a stated swap cannot hide a miss.
 
-    |C(x, y) - C(image)| / Cref,  Cref = min over the ends n of the coupling that are not their
-                                  own image of max(C(n), C(image(n))) (totals),
+Couplings (limits.coupling_image_rel): under each image, the coupling C(x, y) is compared with
+C(image(x), image(y)) (a coupling absent from the netlist is 0; a coupling that is its own image
+is equal to it by construction). The miss,
 
-is held to limits.coupling_image_rel. Why this reference: when the rails of a pair switch,
-a coupling whose image differs by dC moves the energy of one data value against the other by
-up to dC x VDD^2; the total check holds that energy to a fraction of the pair's larger total
-C, so the coupling is held to the same kind of fraction of the same reference. (Relative to
+    |C(x, y) - C(image)| / Cref,  Cref = min over the ends n of the coupling that the swap moves
+                                  of max(C(n), C(image(n))) (totals),
+
+is held to limits.coupling_image_rel. Why this reference: when the data flips the rails of a
+pair, a coupling whose image differs by dC moves the energy of one data value against the
+other by up to dC x VDD^2; the total check holds that energy to a fraction of the pair's larger
+total C, so the coupling is held to the same kind of fraction of the same reference. (Relative to
 the coupling itself, a miss on a 0.001 fF coupling, which moves a negligible part of the pair's
 energy, would fail as readily as one on a coupling of half the pair's C.) A coupling between
-two pairs moves the energy of both, so it is held against the smaller of the two references
-(the stricter).
+two moved nets is held against the smaller of the two references (the stricter).
 
-A miss on a pair in balance_gated (or a coupling that touches a rail of one) fails the step;
-any other miss is listed (the list of unmet figures), and so is a coupling to a net with no
-known image (which fails the step when it touches a gated rail: its balance cannot be judged).
+A miss under the image of a pair in balance_gated fails the step; a miss under another image is
+listed (the list of unmet figures). Internal nets take their schematic names from the LVS
+cross-reference of a kpex extraction with the schematic (extracted_names); a coupling to a net
+with no name is listed, and fails the step when it touches a gated rail. The swap of every pair
+at once is reported beside, not judged (all_pairs_report says why).
 """
 from __future__ import annotations
 
@@ -184,45 +190,320 @@ def substrate_nets() -> list[str]:
     return [*names, SUBSTRATE]
 
 
-def image_map(p: dict, nets, own: list[str]) -> dict[str, str | None]:
-    """The image of each net under the true/complement swap: a rail of a pair of the cell table
-    (p["pairs"]) its partner; a net the table's `images` names (internal nets, or a single-rail
-    port whose complement is an internal net) the name it gives, both ways; every other port of
-    the table and each name of `own` (the ground node and the substrate) itself; any other net
-    None (no known image)."""
-    img: dict[str, str] = {}
+# ------------------------------------------------------------------ the schematic and its symmetries
 
-    def put(a: str, b: str, why: str):
-        for x, y in ((a, b), (b, a)):
-            if img.get(x, y) != y:
-                raise SignoffError(f"cell {p.get('name')}: net {x} has two images ({img[x]}, {y}; {why})")
-            img[x] = y
+def _num(tok: str) -> float:
+    from . import pex
+    v = pex._value(tok)
+    return float(f"{v:.9g}")
 
-    for a, b in p.get("pairs", []):
-        if a == b:
-            raise SignoffError(f"cell {p.get('name')}: pair {a}/{b} of one net")
-        put(a, b, "pairs")
-    paired = set(img)
-    nets = set(nets)
-    for a, b in p.get("images", {}).items():
-        if a in paired or b in paired:
-            raise SignoffError(f"cell {p.get('name')}: images {a} = {b} names a rail of a pair "
-                               f"(pairs set those images)")
-        stale = [n for n in (a, b) if n not in nets]
-        if stale:
-            raise SignoffError(f"cell {p.get('name')}: images {a} = {b} names {stale}, which the "
-                               f"extracted netlist does not hold (nets: {sorted(nets)})")
-        put(a, b, "images")
-    out: dict[str, str | None] = {}
-    for n in nets:
-        if n in img:
-            out[n] = img[n]
-        elif n in p["ports"] or n in own:
-            out[n] = n
-        else:
-            out[n] = None
+
+def read_schematic(cdl, cell: str) -> dict:
+    """The cell's schematic (.cdl, SPICE written for the cell): its ports, its nets and its MOS
+    devices, each {"name", "model", "d", "g", "s", "b", "params": {k: value}} (values as
+    numbers, 9 significant digits). Inside the subcircuit only comments, blank lines and M
+    devices (name d g s b model k=v ...) are read; any other line is an error."""
+    from pathlib import Path
+
+    from . import pex
+
+    cdl = Path(cdl)
+    if not cdl.is_file():
+        raise SignoffError(f"schematic missing: {cdl}")
+    ports, devs, inside, ended = None, [], False, False
+    for ln in pex.spice_lines(cdl):
+        t = ln.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0].upper() == ".SUBCKT" and len(t) > 1 and t[1] == cell:
+            inside, ports = True, t[2:]
+        elif inside and t[0].upper() == ".ENDS":
+            inside, ended = False, True
+        elif inside:
+            if t[0][0].upper() != "M" or len(t) < 6 or any("=" in x for x in t[1:6]):
+                raise SignoffError(f"unparsed line in the schematic {cdl}: {ln}")
+            params = {}
+            for x in t[6:]:
+                k, eq, v = x.partition("=")
+                if not eq or not k or not v:
+                    raise SignoffError(f"unparsed parameter '{x}' in the schematic {cdl}: {ln}")
+                try:
+                    params[k.lower()] = _num(v)
+                except SignoffError:
+                    params[k.lower()] = v
+            devs.append({"name": t[0], "d": t[1], "g": t[2], "s": t[3], "b": t[4], "model": t[5],
+                         "params": params})
+    if ports is None or not ended:
+        raise SignoffError(f"subcircuit {cell} missing or unterminated in {cdl}")
+    if not devs:
+        raise SignoffError(f"schematic {cdl} of {cell} holds no device")
+    nets = set(ports) | {d[k] for d in devs for k in "dgsb"}
+    return {"cell": cell, "path": str(cdl), "ports": ports, "nets": nets, "devices": devs}
+
+
+def cell_images(p: dict) -> list[dict]:
+    """The images of the cell table (key `images`, see the spec's cell-table header), checked:
+    each entry {pairs = [true rails], swap = {net = net}, except = [device names]}; the swap is
+    read both ways (a net named twice fails), exchanges the two rails of each pair it lists, and
+    every pair of the table has exactly one image. Returns per entry: label ("O/Obar, A/Abar"),
+    pairs, swap (as the table writes it), map (both ways; a net not named maps to itself),
+    except, gated (an entry holding a pair of balance_gated)."""
+    cell = p.get("name", "?")
+    pairs = [tuple(x) for x in p.get("pairs", [])]
+    if not pairs:
+        return []
+    gated = [tuple(g) for g in p.get("balance_gated", [])]
+    ents = p.get("images")
+    if not isinstance(ents, list) or not ents:
+        raise SignoffError(f"cell {cell}: no images: each dual-rail pair needs the swap of nets under "
+                           f"which the schematic maps onto itself with that pair's rails exchanged")
+    true_of = {a: (a, b) for a, b in pairs}
+    seen: dict[str, int] = {}
+    out = []
+    for k, e in enumerate(ents):
+        if (not isinstance(e, dict) or set(e) - {"pairs", "swap", "except"} or not isinstance(e.get("pairs"), list)
+                or not e["pairs"] or not isinstance(e.get("swap"), dict)):
+            raise SignoffError(f"cell {cell}: images[{k}] is not {{pairs = [...], swap = {{...}}, except = [...]}}: {e}")
+        m: dict[str, str] = {}
+        for a, b in e["swap"].items():
+            if not isinstance(b, str) or a == b:
+                raise SignoffError(f"cell {cell}: images[{k}] swap {a} = {b!r} is not a net exchanged with another")
+            for x, y in ((a, b), (b, a)):
+                if m.get(x, y) != y:
+                    raise SignoffError(f"cell {cell}: images[{k}]: net {x} has two images ({m[x]}, {y})")
+                m[x] = y
+        for t in e["pairs"]:
+            if t not in true_of:
+                raise SignoffError(f"cell {cell}: images[{k}] names {t}, which is not the true rail of a pair")
+            if t in seen:
+                raise SignoffError(f"cell {cell}: pair {'/'.join(true_of[t])} has two images ({seen[t]}, {k})")
+            seen[t] = k
+            a, b = true_of[t]
+            if m.get(a) != b:
+                raise SignoffError(f"cell {cell}: images[{k}] does not exchange {a} and {b}")
+        exc = e.get("except", [])
+        if not isinstance(exc, list) or not all(isinstance(x, str) for x in exc) or len(set(exc)) != len(exc):
+            raise SignoffError(f"cell {cell}: images[{k}] except is not a list of distinct device names: {exc}")
+        prs = [true_of[t] for t in e["pairs"]]
+        out.append({"label": ", ".join(f"{a}/{b}" for a, b in prs), "pairs": [list(x) for x in prs],
+                    "swap": dict(e["swap"]), "map": m, "except": list(exc),
+                    "gated": any(x in gated for x in prs)})
+    missing = [f"{a}/{b}" for a, b in pairs if a not in seen]
+    if missing:
+        raise SignoffError(f"cell {cell}: no image for the pairs {missing}")
     return out
 
+
+def all_pairs_image(p: dict) -> dict:
+    """The swap of every pair's rails at once (every other net fixed): reported, not judged."""
+    m = {}
+    for a, b in p.get("pairs", []):
+        m[a], m[b] = b, a
+    prs = [list(x) for x in p.get("pairs", [])]
+    return {"label": "every pair at once", "pairs": prs, "swap": {a: b for a, b in prs}, "map": m,
+            "except": [], "gated": False}
+
+
+def _dev_text(d: dict, f=lambda n: n) -> str:
+    w, l = d["params"].get("w"), d["params"].get("l")
+    size = (f" W {w * 1e6:g} L {l * 1e6:g}" if isinstance(w, float) and isinstance(l, float) else "")
+    return f"{d['model']}{size}: D {f(d['d'])} G {f(d['g'])} S {f(d['s'])} B {f(d['b'])}"
+
+
+def check_symmetry(sch: dict, im: dict) -> dict:
+    """Whether the swap of an image (cell_images) is a symmetry of the schematic (read_schematic):
+    applied to every device's terminals (gate to gate, bulk to bulk, drain and source as a set),
+    the devices outside the image's `except` must be the same multiset (model, parameters,
+    connections) as before, and each device of `except` must map onto no device of the
+    schematic (an exception that is not needed, or names no device, fails: the list cannot hide
+    more than the devices that break the symmetry). Returns ok, problems (each naming its device
+    or net), mapped (the count of devices that map), except and a plain statement."""
+    from collections import Counter
+
+    f = lambda n: im["map"].get(n, n)
+
+    def key(d: dict, g=lambda n: n) -> tuple:
+        return (d["model"], tuple(sorted(d["params"].items(), key=str)), g(d["g"]), g(d["b"]),
+                tuple(sorted((g(d["d"]), g(d["s"])))))
+
+    lab = im["label"]
+    problems = [f"swap of {lab}: net {n} is not a net of the schematic {sch['cell']}"
+                for n in sorted(im["map"]) if n not in sch["nets"]]
+    names = [d["name"] for d in sch["devices"]]
+    problems += [f"swap of {lab}: except names {x}, which is not a device of the schematic {sch['cell']}"
+                 for x in im["except"] if x not in names]
+    exc = set(im["except"])
+    keep = [d for d in sch["devices"] if d["name"] not in exc]
+    have = Counter(key(d) for d in keep)
+    left = Counter(have)
+    for d in keep:
+        k = key(d, f)
+        if left[k] > 0:
+            left[k] -= 1
+        else:
+            problems.append(f"swap of {lab} is not a symmetry of the schematic {sch['cell']}: device {d['name']} "
+                            f"({_dev_text(d)}) maps to ({_dev_text(d, f)}), which no device of the schematic"
+                            + (" outside the exception" if exc else "") + " is")
+    every = Counter(key(d) for d in sch["devices"])
+    for d in sch["devices"]:
+        if d["name"] in exc and every[key(d, f)] > 0:
+            problems.append(f"swap of {lab}: except names {d['name']}, which maps onto a device of the "
+                            f"schematic ({_dev_text(d, f)}): the exception is not needed")
+    n_ok = len(keep) - sum(1 for q in problems if " is not a symmetry " in q)
+    if im["except"]:
+        st = (f"Under the swap of {lab}, devices {', '.join(im['except'])} are outside the symmetry by design "
+              f"(their images are not devices of the schematic); every other device ({len(keep)}) maps onto a "
+              f"device of the schematic" if not problems else f"The swap of {lab} is not a symmetry of the schematic")
+    else:
+        st = (f"Under the swap of {lab}, every device ({len(keep)}) maps onto a device of the schematic"
+              if not problems else f"The swap of {lab} is not a symmetry of the schematic")
+    return {"image": lab, "ok": not problems, "problems": problems, "mapped": n_ok, "devices": len(sch["devices"]),
+            "except": list(im["except"]), "statement": st}
+
+
+# ------------------------------------------------------------------ names of the extracted nets
+
+def netlist_devices(path, cell: str) -> list[tuple[str, tuple[str, ...], str]]:
+    """The devices of an extracted subcircuit in file order: (name, nets, model and parameters)."""
+    from pathlib import Path
+
+    from . import pex
+
+    out, inside, ended = [], False, False
+    for ln in pex.spice_lines(Path(path)):
+        t = ln.split()
+        if not t:
+            continue
+        if t[0].upper() == ".SUBCKT" and len(t) > 1 and t[1] == cell:
+            inside = True
+        elif inside and t[0].upper() == ".ENDS":
+            inside, ended = False, True
+        elif inside and t[0][0].upper() in "XM":
+            i = next((k for k, x in enumerate(t) if "=" in x), len(t))
+            if i < 3:
+                raise SignoffError(f"unparsable device line: {ln}")
+            out.append((t[0], tuple(x.replace("\\", "") for x in t[1:i - 1]), " ".join(t[i - 1:])))
+    if not ended:
+        raise SignoffError(f"subcircuit {cell} missing or unterminated in {path}")
+    return out
+
+
+def pair_extractions(a_path, b_path, cell: str) -> dict[str, str]:
+    """{net of b: net of a} for two extractions of the same layout that may number the unnamed
+    nets ("$<n>") differently (kpex does, with and without a schematic): the devices must be the
+    same in the same order, their terminals then pair the nets (named nets with themselves, one
+    to one); every capacitor of b renamed must be the capacitor of a. Anything else fails."""
+    from . import pex
+
+    da, db = netlist_devices(a_path, cell), netlist_devices(b_path, cell)
+    if len(da) != len(db):
+        raise SignoffError(f"{b_path} holds {len(db)} devices, {a_path} {len(da)}: not the same extraction")
+    m: dict[str, str] = {}
+    back: dict[str, str] = {}
+    for (na, ta, ra), (nb, tb, rb) in zip(da, db):
+        if (na, ra, len(ta)) != (nb, rb, len(tb)):
+            raise SignoffError(f"device {nb} of {b_path} differs from {na} of {a_path}: not the same extraction")
+        for x, y in zip(tb, ta):
+            if m.get(x, y) != y or back.get(y, x) != x or (not x.startswith("$") and x != y):
+                raise SignoffError(f"net {x} of {b_path} pairs with both {m.get(x, y)} and {y} of {a_path} "
+                                   f"(device {nb}): not the same extraction")
+            m[x], back[y] = y, x
+    na_, nb_ = pex.parse_netlist(a_path, cell), pex.parse_netlist(b_path, cell)
+    for n in {n for k in nb_["coupling_ff"] for n in k} | set(nb_["ports"]):
+        if n not in m:
+            if n.startswith("$"):
+                raise SignoffError(f"unnamed net {n} of {b_path} touches no device: cannot pair it with a net of {a_path}")
+            if back.get(n, n) != n:
+                raise SignoffError(f"net {n} of {b_path} cannot be paired with a net of {a_path}")
+            m[n] = back[n] = n
+    renamed = {tuple(sorted((m[x], m[y]))): v for (x, y), v in nb_["coupling_ff"].items()}
+    if renamed != na_["coupling_ff"]:
+        diff = sorted(set(renamed.items()) ^ set(na_["coupling_ff"].items()))[:3]
+        raise SignoffError(f"the capacitors of {b_path}, nets paired by the devices, are not those of {a_path} "
+                           f"(first differences {diff}): not the same extraction")
+    return m
+
+
+def lvs_names(lvsdb, cell: str, sch_nets) -> dict[str, str]:
+    """{layout net: schematic net} from the cross-reference of an LVS database (nets that
+    match), the schematic names spelt as in the schematic (KLayout's reader upper-cases them)."""
+    import klayout.db as kdb
+
+    from .lvs import read_lvsdb
+
+    spell: dict[str, str] = {}
+    for n in sch_nets:
+        if spell.setdefault(n.upper(), n) != n:
+            raise SignoffError(f"schematic nets {spell[n.upper()]} and {n} differ only in case")
+    db = read_lvsdb(lvsdb)
+    x = db.xref()
+    if x is None:
+        raise SignoffError(f"LVS database without a cross-reference: {lvsdb}")
+    out = {}
+    cps = [cp for cp in x.each_circuit_pair() if cp.first() is not None and cp.first().name == cell]
+    if len(cps) != 1:
+        raise SignoffError(f"LVS database {lvsdb} holds no cross-reference of circuit {cell}")
+    for np_ in x.each_net_pair(cps[0]):
+        a, b = np_.first(), np_.second()
+        if a is None or b is None or np_.status() != kdb.NetlistCrossReference.Match:
+            continue
+        s = b.expanded_name()
+        if s.upper() not in spell:
+            raise SignoffError(f"LVS database {lvsdb}: schematic net {s} is not a net of the schematic")
+        out[a.expanded_name()] = spell[s.upper()]
+    return out
+
+
+def extracted_names(netlist, gds, cdl, cell: str, ports: list[str], sch_nets, run_dir) -> dict:
+    """Schematic names for the nets of the pex step's netlist (which kpex extracted without a
+    schematic: an unlabelled net is "$<n>" there). kpex numbers unlabelled nets differently with
+    and without a schematic (measured: omtile_drvd, two nets exchanged), and the kit LVS numbers
+    them its own way, so the names come from a second kpex extraction of the same layout with
+    the schematic (its own LVS must report "Netlists match"): the cross-reference of that run's
+    LVS database names its nets, and its netlist is paired with the pex step's net by net
+    (pair_extractions). Returns names ({pex-step net: schematic net}, for the nets whose name
+    differs), unnamed (nets with no name), and the files used."""
+    from pathlib import Path
+
+    from . import pex
+
+    run_dir = Path(run_dir)
+    r = pex.extract(Path(gds), cell, run_dir, Path(cdl), ports)
+    dbs = sorted((run_dir / "kpex").glob(f"*/{cell}.lvsdb.gz"))
+    if len(dbs) != 1:
+        raise SignoffError(f"kpex wrote {len(dbs)} LVS databases of {cell} under {run_dir / 'kpex'} (one expected)")
+    xr = lvs_names(dbs[0], cell, sch_nets)
+    b2a = pair_extractions(Path(netlist), Path(r["netlist"]), cell)
+    names, unnamed = {}, []
+    for b, a in sorted(b2a.items()):
+        s = xr.get(b)
+        if s is None:
+            if a.startswith("$"):
+                unnamed.append(a)
+            continue
+        if not a.startswith("$") and s != a:
+            raise SignoffError(f"layout net {a} of {cell} matches the schematic net {s}")
+        if s != a:
+            names[a] = s
+    taken = set(b2a.values()) - set(names)
+    clash = sorted(s for s in names.values() if s in taken)
+    if clash:
+        raise SignoffError(f"schematic names {clash} are also names of other extracted nets of {cell}")
+    return {"names": names, "unnamed": unnamed, "lvsdb": str(dbs[0]), "netlist_with_schematic": r["netlist"]}
+
+
+def renamed(coupling_ff: dict, names: dict[str, str]) -> dict:
+    """coupling_ff with its nets renamed (names; a net not named keeps its name)."""
+    out: dict = {}
+    for (a, b), v in coupling_ff.items():
+        k = tuple(sorted((names.get(a, a), names.get(b, b))))
+        if k in out:
+            raise SignoffError(f"two couplings become C{k} after renaming")
+        out[k] = v
+    return out
+
+
+# ------------------------------------------------------------------ each coupling against its images
 
 def net_order(p: dict, nets) -> list[str]:
     """The order in which nets are named: the rails of the pairs in the table's order, the other
@@ -236,26 +517,29 @@ def net_order(p: dict, nets) -> list[str]:
 
 
 def judge_couplings(coupling_ff: dict, net_cap_ff: dict[str, float], p: dict, limit: float,
-                    own: list[str]) -> dict:
-    """Each coupling against its image (see the module's docstring). coupling_ff: {(a, b): C}
-    (pex.parse_netlist's coupling_ff); net_cap_ff: the totals; p: the cell's table; own: the
-    names that are their own image besides the ports (the ground node and the substrate).
-    Returns rows (every comparison, once, under the coupling named first), unknown (the
-    couplings to a net with no known image), self_image (the couplings that are their own
-    image), problems (the misses that fail the step) and listed (the ids of every miss)."""
+                    images: list[dict], known) -> dict:
+    """Each coupling against its image under each image of the cell (cell_images; see the
+    module's docstring). coupling_ff: {(a, b): C} with the nets under their schematic names
+    (pex.parse_netlist's coupling_ff, renamed); net_cap_ff: the totals, same names; known: the
+    nets with a known name (the schematic's nets, the ports, the ground node and the substrate);
+    a coupling to any other net is not judged but listed (and fails on a gated rail).
+    Returns rows (every comparison, once per image, under the coupling named first), unknown,
+    self_image (per image, the count of couplings that are their own image), problems (the
+    misses under a gated image and the gated couplings to unknown nets: they fail the step) and
+    listed (the ids of every miss and every coupling to an unknown net)."""
     cell = p.get("name", "?")
     nets = {n for k in coupling_ff for n in k}
     for pr in p.get("pairs", []):
         for n in pr:
             if n not in net_cap_ff:
                 raise SignoffError(f"extraction holds no capacitance for {n}")
-    img = image_map(p, nets | {n for pr in p.get("pairs", []) for n in pr}, own)
-    rank = {n: i for i, n in enumerate(net_order(p, nets))}
-    gated = {n for pr in p.get("balance_gated", []) for n in pr}
     pairs = [list(pr) for pr in p.get("pairs", [])]
     for g in p.get("balance_gated", []):
         if list(g) not in pairs:
             raise SignoffError(f"gated pair {g} is not among the pairs")
+    gated = {n for pr in p.get("balance_gated", []) for n in pr}
+    known = set(known)
+    rank = {n: i for i, n in enumerate(net_order(p, nets | {n for im in images for n in im["map"]}))}
 
     def named(a: str, b: str) -> tuple[str, str]:
         return (a, b) if rank[a] <= rank[b] else (b, a)
@@ -263,58 +547,87 @@ def judge_couplings(coupling_ff: dict, net_cap_ff: dict[str, float], p: dict, li
     def value(a: str, b: str) -> float:
         return coupling_ff.get(tuple(sorted((a, b))), 0.0)
 
-    rows, unknown, selfs, done = [], [], [], set()
-    for key in sorted(coupling_ff, key=lambda k: sorted(rank[n] for n in k)):
+    order = sorted(coupling_ff, key=lambda k: sorted(rank[n] for n in k))
+    unknown = []
+    for key in order:
         a, b = named(*key)
         c = coupling_ff[key]
         if c < 0:
             raise SignoffError(f"negative coupling C({a}, {b}) = {c} fF")
-        touch = sorted({n for n in (a, b, img[a] or a, img[b] or b) if n in gated}, key=rank.get)
-        no = [n for n in (a, b) if img[n] is None]
+        no = [n for n in (a, b) if n not in known]
         if no:
-            unknown.append({"id": f"coupling-{cell}-{a}-{b}", "coupling": [a, b], "c_ff": c,
-                            "no_image": no, "gated": bool(touch)})
-            continue
-        ia, ib = named(img[a], img[b])
-        if {ia, ib} == {a, b}:
-            selfs.append({"coupling": [a, b], "c_ff": c})
-            continue
-        first = min((a, b), (ia, ib), key=lambda k: sorted(rank[n] for n in k))
-        if first != (a, b):
-            a, b, ia, ib = ia, ib, a, b
-        cmp_key = frozenset({(a, b), (ia, ib)})
-        if cmp_key in done:
-            continue
-        done.add(cmp_key)
-        c, ci = value(a, b), value(ia, ib)
-        refs = []
-        for n in (a, b):
-            if img[n] != n:
-                big = max(net_cap_ff[n], net_cap_ff[img[n]])
-                if not big > 0:
-                    raise SignoffError(f"non-positive total capacitance on {n}/{img[n]}")
-                refs.append((big, sorted((n, img[n]), key=rank.get)))
-        ref, ref_nets = min(refs)
-        miss = abs(c - ci) / ref
-        rows.append({"id": f"coupling-{cell}-{a}-{b}", "coupling": [a, b], "c_ff": c,
-                     "image": [ia, ib], "c_image_ff": ci, "diff_ff": round(abs(c - ci), 9),
-                     "ref": {"nets": ref_nets, "c_ff": ref}, "miss": round(miss, 6),
-                     "ok": miss <= limit, "gated": bool(touch), "gated_rails": touch})
+            unknown.append({"id": f"coupling-{cell}-{a}-{b}", "coupling": [a, b], "c_ff": c, "no_name": no,
+                            "gated": any(n in gated for n in (a, b))})
+    rows, selfs = [], {}
+    for im in images:
+        f = lambda n, m=im["map"]: m.get(n, n)
+        done, nself = set(), 0
+        for key in order:
+            a, b = named(*key)
+            if a not in known or b not in known:
+                continue
+            ia, ib = named(f(a), f(b))
+            if {ia, ib} == {a, b}:
+                nself += 1
+                continue
+            if min((a, b), (ia, ib), key=lambda k: sorted(rank[n] for n in k)) != (a, b):
+                a, b, ia, ib = ia, ib, a, b
+            ck = frozenset({(a, b), (ia, ib)})
+            if ck in done:
+                continue
+            done.add(ck)
+            c, ci = value(a, b), value(ia, ib)
+            refs = []
+            for n in (a, b):
+                if f(n) != n:
+                    big = max(net_cap_ff.get(n, 0.0), net_cap_ff.get(f(n), 0.0))
+                    if not big > 0:
+                        raise SignoffError(f"non-positive total capacitance on {n}/{f(n)}")
+                    refs.append((big, sorted((n, f(n)), key=rank.get)))
+            ref, ref_nets = min(refs)
+            miss = abs(c - ci) / ref
+            rows.append({"id": f"coupling-{cell}-{a}-{b}", "image_of": im["label"], "coupling": [a, b], "c_ff": c,
+                         "image": [ia, ib], "c_image_ff": ci, "diff_ff": round(abs(c - ci), 9),
+                         "ref": {"nets": ref_nets, "c_ff": ref}, "miss": round(miss, 6),
+                         "ok": miss <= limit, "gated": im["gated"]})
+        selfs[im["label"]] = nself
     problems = [image_miss(r, limit) for r in rows if r["gated"] and not r["ok"]]
     problems += [no_image(u) for u in unknown if u["gated"]]
-    listed = [r["id"] for r in rows if not r["ok"]] + [u["id"] for u in unknown]
-    return {"limit": limit, "rows": rows, "unknown": unknown, "self_image": selfs,
-            "images": {n: img[n] for n in sorted(img, key=rank.get)},
-            "problems": problems, "listed": listed}
+    listed = list(dict.fromkeys([r["id"] for r in rows if not r["ok"]] + [u["id"] for u in unknown]))
+    return {"limit": limit, "images": [{k: im[k] for k in ("label", "pairs", "swap", "except", "gated")}
+                                       for im in images],
+            "rows": rows, "unknown": unknown, "self_image": selfs, "problems": problems, "listed": listed}
+
+
+ALL_PAIRS_WHY = ("Not judged: exchanging the rails of every pair at once is not a symmetry of the schematic "
+                 "({why}), so these figures set couplings against ones that no change of data exchanges; "
+                 "each pair is judged under its own image (the swap that maps the schematic onto itself).")
+
+
+def all_pairs_report(coupling_ff: dict, net_cap_ff: dict, p: dict, limit: float, known, sch: dict) -> dict:
+    """The couplings under the swap of every pair at once (all_pairs_image): figures reported,
+    not judged, not listed, with the sentence saying why (from check_symmetry on the schematic)."""
+    im = all_pairs_image(p)
+    sym = check_symmetry(sch, im)
+    j = judge_couplings(coupling_ff, net_cap_ff, p, limit, [im], known)
+    rows = [{k: r[k] for k in ("coupling", "c_ff", "image", "c_image_ff", "diff_ff", "ref", "miss")}
+            | {"past_limit": not r["ok"]} for r in j["rows"]]
+    if sym["ok"]:
+        why = ("Not judged: each pair is judged under its own image; this swap maps the schematic onto "
+               "itself as well, and its figures are given for comparison.")
+    else:
+        why = ALL_PAIRS_WHY.format(why=sym["problems"][0].split(": ", 1)[1])
+    return {"judged": False, "swap": im["swap"], "symmetry": sym["ok"], "why": why, "rows": rows,
+            "past_limit": sum(1 for r in rows if r["past_limit"])}
 
 
 def image_miss(r: dict, limit: float) -> str:
-    """A coupling past the limit, named with its image, both values and the reference."""
+    """A coupling past the limit under an image, named with its image, both values and the reference."""
     (a, b), (ia, ib) = r["coupling"], r["image"]
     n0, n1 = r["ref"]["nets"]
-    g = f" (gated rail {', '.join(r['gated_rails'])})" if r["gated"] else ""
-    return (f"coupling image miss{g}: C({a}, {b}) = {r['c_ff']:.4f} fF vs its image "
-            f"C({ia}, {ib}) = {r['c_image_ff']:.4f} fF: difference {r['diff_ff']:.4f} fF = "
+    g = " (gated)" if r["gated"] else ""
+    return (f"coupling image miss under the swap of {r['image_of']}{g}: C({a}, {b}) = {r['c_ff']:.4f} fF vs its "
+            f"image C({ia}, {ib}) = {r['c_image_ff']:.4f} fF: difference {r['diff_ff']:.4f} fF = "
             f"{100 * r['miss']:.2f} % of max C({n0}), C({n1}) = {r['ref']['c_ff']:.4f} fF "
             f"> {100 * limit:g} %")
 
@@ -322,8 +635,8 @@ def image_miss(r: dict, limit: float) -> str:
 def no_image(u: dict) -> str:
     a, b = u["coupling"]
     g = " on a gated rail" if u["gated"] else ""
-    return (f"coupling C({a}, {b}) = {u['c_ff']:.4f} fF{g} cannot be judged: no known image for "
-            f"{', '.join(u['no_image'])} (name it in the cell table's images)")
+    return (f"coupling C({a}, {b}) = {u['c_ff']:.4f} fF{g} cannot be judged: no schematic name for "
+            f"{', '.join(u['no_name'])} (the LVS cross-reference does not name it)")
 
 
 def crosscheck_couplings(coupling_ff: dict, simulated: dict, keys, rel: float) -> list[str]:

@@ -1,6 +1,8 @@
 * Balance test case, written as SPICE, not derived from a layout: a driver-like cell (ports
 * X EV Y Ybar VDD VSS, pair Y/Ybar) with internal nets as kpex writes unlabelled nets
-* (\$3, \$4, \$7), couplings to the SPICE ground node 0 and to kpex's substrate net sub!.
+* (\$3, \$4, \$7; the tests name \$3 and \$4 N1 and N2, as the LVS cross-reference would,
+* and leave \$7 without a name), couplings to the SPICE ground node 0 and to kpex's
+* substrate net sub!.
 * The fields in braces are set by tests/test_coupling.py; a line whose field is left out is
 * dropped.
 .SUBCKT drv X EV Y Ybar VDD VSS

@@ -57,7 +57,7 @@ model `<name>.v`, its committed LEF `<name>.lef`, one Liberty per corner
 `[cells.<name>]` in spec/omtile.toml says the rest (read with `omtile.spec.cells()` and
 `spec.cell(name)`): the generator module (`build(out)` draws the layout; it finds its own table
 with `spec.generated_by(__name__)`), the ports in .SUBCKT order and their directions, the
-dual-rail pairs and which of them the balance gate fails on (`images`: the swap image of internal nets), the protocol (`predischarge` levels,
+dual-rail pairs and which of them the balance gate fails on, their images (`images`: the swaps of nets that map the schematic onto itself with a pair's rails exchanged), the protocol (`predischarge` levels,
 `eval_codes`; the data inputs take every value, a dual-rail data pair its two complementary
 values), the stated swing (`swing` names its table) or, for a cell with `check = "dc"`, its DC
 tests (`dc = [{ inputs = { IN = 1 }, expect = { OUT = [0.0, 0.1] } }]`: input levels and output
@@ -120,7 +120,7 @@ which a test keeps equal to what the flow emits.
 | `make sta` | `omtile.signoff.sta` | OpenSTA reads each committed Liberty beside the kit's sg13g2_stdcell Liberty of its corner without a warning or error, and finds a path on every arc of the cell table (gate) |
 | `make xcheck` | `omtile.signoff.xcheck` | each Liberty entry type rebuilt by separate benches that drive what the cell's table gives (its pins, arcs, evaluation codes, pin_cap_hold), each level checked against the table's functions first; one arc re-simulated |
 | `make xor` | `omtile.signoff.xor` | KLayout XOR of Activ, GatPoly, Metal1 against every kit standard cell |
-| `make balance` | `omtile.signoff.balance` | extracted C of each dual-rail pair of the cell's table, and each coupling C(x, y) against its image under the true/complement swap (C(xbar, ybar); unpaired ports, ground and substrate their own image, internal nets by the table's `images`) at `coupling_image_rel`; a miss on or touching a `balance_gated` pair fails CI (for the PLB O/Obar), any other miss and any coupling to a net with no known image is listed; totals and couplings rebuilt by one ngspice run on the extracted capacitors |
+| `make balance` | `omtile.signoff.balance` | extracted C of each dual-rail pair of the cell's table; each image of the table (`images`: a swap of nets under which the schematic maps onto itself with a pair's rails exchanged) checked against the .cdl device by device (the devices it names in `except` must each break it); then each coupling C(x, y) against C(swap(x), swap(y)) under each image at `coupling_image_rel`, internal nets named by the LVS cross-reference of a kpex run with the schematic (paired net by net with the pex step's netlist); a miss under the image of a `balance_gated` pair fails CI (for the PLB O/Obar), a miss under another image and a coupling to a net with no name are listed; the swap of every pair at once is reported, not judged; totals and couplings rebuilt by one ngspice run on the extracted capacitors |
 | `make compare` | `omtile.signoff.compare` | the cell that `[compare]` names (the PLB) beside sg13g2_mux2_1: figures not held to limits; each cross-checked by an independent route, and that cross-check is a gate |
 | `make chain` | `omtile.signoff.chain` | for each cell whose table has a `chain` path: chains of 1, 2, 4, 8 cells in series (kit sg13g2_buf_1 or ideal source, typ and slow), ngspice on the extracted netlist beside OpenSTA on the committed Liberty; chains past the spec's chain_sta_rel are rows of the list of unmet figures. A report, not a gate: its figures never fail CI (verdict `report`); it fails only when it cannot run (a tool, file or figure missing, an OpenSTA warning, a crash) |
 | `make list` | `omtile.flow` | the cells of the table, their generator, check and steps |
