@@ -285,24 +285,66 @@ class Flow:
         return r
 
     def step_balance(self) -> dict:
-        from .signoff import balance
+        from .signoff import balance, pex
         # the extraction of the pex step (the LVS step checks the same layout against its schematic)
         r = self.result_of("pex")
         if r.get("verdict") != "pass":
             raise SignoffError("the pex step did not pass")
-        j = balance.judge(r["net_cap_ff"], self.p["pairs"], self.p["balance_gated"],
-                          spec.limits()["balance_rel"])
+        lim = spec.limits()
+        j = balance.judge(r["net_cap_ff"], self.p["pairs"], self.p["balance_gated"], lim["balance_rel"])
         j["net_cap_ff"] = r["net_cap_ff"]
-        # the reported C per net, rebuilt by simulation (charge on a ramp) instead of by summing
-        nets = [n for pr in self.p["pairs"] for n in pr]
-        simc = balance.simulated_net_cap(Path(r["netlist"]), self.cell, nets, self.w / "balance" / "sim")
-        rel = spec.limits()["crosscheck_rel"]
-        bad = balance.crosscheck(r["net_cap_ff"], simc, rel)
-        j["crosscheck"] = {"simulated_ff": {k: round(v, 6) for k, v in simc.items()}, "rel": rel, "failed": bad}
+        # the images of the cell table, each checked against the schematic
+        images = balance.cell_images(self.p)
+        sch = balance.read_schematic(self.cdl, self.cell)
+        sym = [balance.check_symmetry(sch, im) for im in images]
+        j["symmetry"] = sym
+        j["problems"] += [q for s in sym for q in s["problems"]]
+        # schematic names of the extracted nets (LVS cross-reference of an extraction with the schematic)
+        net = pex.parse_netlist(Path(r["netlist"]), self.cell)
+        if net["net_cap_ff"] != r["net_cap_ff"]:
+            raise SignoffError(f"the netlist {r['netlist']} no longer holds the pex step's totals")
+        xn = balance.extracted_names(Path(r["netlist"]), self.need(self.gds, "gds"), self.cdl, self.cell,
+                                     self.p["ports"], sch["nets"], self.w / "balance" / "kpex")
+        names = xn["names"]
+        j["extracted_names"] = xn
+        cf = balance.renamed(net["coupling_ff"], names)
+        tf = {names.get(n, n): v for n, v in net["net_cap_ff"].items()}
+        own = [balance.GROUND, *balance.substrate_nets()]
+        known = set(sch["nets"]) | set(self.p["ports"]) | set(own)
+        lim_c = lim["coupling_image_rel"]
+        cj = balance.judge_couplings(cf, tf, self.p, lim_c, images, known)
+        for s in sym:
+            cj.setdefault("statements", []).append(s["statement"])
+        j["all_pairs"] = balance.all_pairs_report(cf, tf, self.p, lim_c, known, sch)
+        # the totals and the couplings used, rebuilt by simulation (charge on a ramp) in one run:
+        # a ramp on each net that an image moves, and on one end of each other coupling used
+        keys = [tuple(x[k]) for x in cj["rows"] for k in ("coupling", "image")]
+        keys += [tuple(u["coupling"]) for u in cj["unknown"]]
+        moved = {n for im in images for n in im["map"]} | {n for pr in self.p["pairs"] for n in pr}
+        ramp = sorted(n for n in moved if n in tf)
+        for a, b in keys:
+            if a not in ramp and b not in ramp:
+                ramp.append(a if a in tf else b)
+        inv = {v: k for k, v in names.items()}
+        sim_raw = balance.simulated_caps(Path(r["netlist"]), self.cell, [inv.get(n, n) for n in ramp],
+                                         self.w / "balance" / "sim")
+        simc = {"total": {names.get(x, x): v for x, v in sim_raw["total"].items()},
+                "coupling": {names.get(x, x): {names.get(y, y): v for y, v in row.items()}
+                             for x, row in sim_raw["coupling"].items()}}
+        rel = lim["crosscheck_rel"]
+        tot = {n: simc["total"][n] for pr in self.p["pairs"] for n in pr}
+        bad = balance.crosscheck(r["net_cap_ff"], tot, rel)
+        bad_c = balance.crosscheck_couplings(cf, simc["coupling"], keys, rel)
+        j["crosscheck"] = {"simulated_ff": {k: round(v, 6) for k, v in tot.items()}, "rel": rel, "failed": bad,
+                           "couplings_checked": len(set(keys)), "couplings_failed": bad_c, "ramped": ramp}
+        j["couplings"] = cj
+        j["problems"] += cj["problems"]
         if bad:
-            j["verdict"] = "fail"
-            j["problems"] += [f"net {n}: summed C {r['net_cap_ff'][n]:.4f} fF, simulated {simc[n]:.4f} fF, "
+            j["problems"] += [f"net {n}: summed C {r['net_cap_ff'][n]:.4f} fF, simulated {tot[n]:.4f} fF, "
                               f"off by more than {100 * rel:g} %" for n in bad]
+        j["problems"] += bad_c
+        if j["problems"]:
+            j["verdict"] = "fail"
         return j
 
     def step_sta(self) -> dict:
