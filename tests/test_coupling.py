@@ -46,7 +46,7 @@ DRV_CELL = {"name": "drv", "ports": ["X", "EV", "Y", "Ybar", "VDD", "VSS"], "pai
             "balance_gated": [["Y", "Ybar"]],
             "images": [{"pairs": ["Y"], "swap": {"Y": "Ybar", "N1": "N2"}}]}
 DRV_NAMES = {"$3": "N1", "$4": "N2"}
-DRV_BASE = {"n4_Ybar": 0.02, "n7_Y": None, "Y_gnd": 0.01}
+DRV_BASE = {"n4_Ybar": 0.02, "n7_Y": None, "Y_gnd": 0.01, "n4_VSS": 0.1}
 
 
 def write_case(tmp_path: Path, name: str, fields: dict) -> Path:
@@ -236,6 +236,16 @@ def test_internal_image_miss_and_ground_miss_fail_under_the_gated_image(tmp_path
     assert len(r["problems"]) == 2
     assert any("C(Y, N1) = 0.0200 fF" in p and "C(Ybar, N2) = 0.0400 fF" in p for p in r["problems"])
     assert any("C(Y, 0) = 0.0300 fF" in p and "C(Ybar, 0) = 0.0100 fF" in p for p in r["problems"])
+
+
+@pytest.mark.parametrize("c", [0.05, 0.2], ids=["smaller", "larger"])
+def test_a_miss_off_the_gated_rails_under_the_gated_image_is_listed_not_failed(tmp_path, c):
+    """Under the image of the gated pair, C(N2, VSS) against C(N1, VSS) touches no rail of the
+    gated pair: a miss there is listed (the list of unmet figures), never a failed step."""
+    r = judged(tmp_path, "internal.spice", DRV_CELL, n4_VSS=c)
+    x = row(r, "N1", "VSS", "Y/Ybar")
+    assert not x["ok"] and not x["gated"]
+    assert r["problems"] == [] and x["id"] in r["listed"]
 
 
 def test_a_gated_coupling_to_a_net_without_name_fails(tmp_path):

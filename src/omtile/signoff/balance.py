@@ -28,8 +28,8 @@ the coupling itself, a miss on a 0.001 fF coupling, which moves a negligible par
 energy, would fail as readily as one on a coupling of half the pair's C.) A coupling between
 two moved nets is held against the smaller of the two references (the stricter).
 
-A miss under the image of a pair in balance_gated fails the step; a miss under another image is
-listed (the list of unmet figures). Internal nets take their schematic names from the LVS
+A miss on a gated pair fails the step: under the image of a pair in balance_gated, a coupling that
+touches a rail of a gated pair; any other miss is listed (the list of unmet figures). Internal nets take their schematic names from the LVS
 cross-reference of a kpex extraction with the schematic (extracted_names); a coupling to a net
 with no name is listed, and fails the step when it touches a gated rail. The swap of every pair
 at once is reported beside, not judged (all_pairs_report says why).
@@ -525,7 +525,7 @@ def judge_couplings(coupling_ff: dict, net_cap_ff: dict[str, float], p: dict, li
     a coupling to any other net is not judged but listed (and fails on a gated rail).
     Returns rows (every comparison, once per image, under the coupling named first), unknown,
     self_image (per image, the count of couplings that are their own image), problems (the
-    misses under a gated image and the gated couplings to unknown nets: they fail the step) and
+    misses on a gated rail under a gated image and the gated couplings to unknown nets: they fail the step) and
     listed (the ids of every miss and every coupling to an unknown net)."""
     cell = p.get("name", "?")
     nets = {n for k in coupling_ff for n in k}
@@ -589,7 +589,10 @@ def judge_couplings(coupling_ff: dict, net_cap_ff: dict[str, float], p: dict, li
             rows.append({"id": f"coupling-{cell}-{a}-{b}", "image_of": im["label"], "coupling": [a, b], "c_ff": c,
                          "image": [ia, ib], "c_image_ff": ci, "diff_ff": round(abs(c - ci), 9),
                          "ref": {"nets": ref_nets, "c_ff": ref}, "miss": round(miss, 6),
-                         "ok": miss <= limit, "gated": im["gated"]})
+                         "ok": miss <= limit,
+                         # a miss fails the step when it is on a gated pair: under a gated pair's
+                         # image, a coupling that touches a rail of a gated pair
+                         "gated": im["gated"] and any(n in gated for n in (a, b, ia, ib))})
         selfs[im["label"]] = nself
     problems = [image_miss(r, limit) for r in rows if r["gated"] and not r["ok"]]
     problems += [no_image(u) for u in unknown if u["gated"]]

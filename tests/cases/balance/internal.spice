@@ -13,7 +13,7 @@ Cext_2 Ybar VSS 0.30f
 Cext_3 \$3 Y 0.02f
 Cext_4 \$4 Ybar {n4_Ybar}f
 Cext_5 \$3 VSS 0.1f
-Cext_6 \$4 VSS 0.1f
+Cext_6 \$4 VSS {n4_VSS}f
 Cext_7 X Y 0.01f
 Cext_8 X Ybar 0.01f
 Cext_9 \$7 EV 0.03f

@@ -120,7 +120,7 @@ which a test keeps equal to what the flow emits.
 | `make sta` | `omtile.signoff.sta` | OpenSTA reads each committed Liberty beside the kit's sg13g2_stdcell Liberty of its corner without a warning or error, and finds a path on every arc of the cell table (gate) |
 | `make xcheck` | `omtile.signoff.xcheck` | each Liberty entry type rebuilt by separate benches that drive what the cell's table gives (its pins, arcs, evaluation codes, pin_cap_hold), each level checked against the table's functions first; one arc re-simulated |
 | `make xor` | `omtile.signoff.xor` | KLayout XOR of Activ, GatPoly, Metal1 against every kit standard cell |
-| `make balance` | `omtile.signoff.balance` | extracted C of each dual-rail pair of the cell's table; each image of the table (`images`: a swap of nets under which the schematic maps onto itself with a pair's rails exchanged) checked against the .cdl device by device (the devices it names in `except` must each break it); then each coupling C(x, y) against C(swap(x), swap(y)) under each image at `coupling_image_rel`, internal nets named by the LVS cross-reference of a kpex run with the schematic (paired net by net with the pex step's netlist); a miss under the image of a `balance_gated` pair fails CI (for the PLB O/Obar), a miss under another image and a coupling to a net with no name are listed; the swap of every pair at once is reported, not judged; totals and couplings rebuilt by one ngspice run on the extracted capacitors |
+| `make balance` | `omtile.signoff.balance` | extracted C of each dual-rail pair of the cell's table; each image of the table (`images`: a swap of nets under which the schematic maps onto itself with a pair's rails exchanged) checked against the .cdl device by device (the devices it names in `except` must each break it); then each coupling C(x, y) against C(swap(x), swap(y)) under each image at `coupling_image_rel`, internal nets named by the LVS cross-reference of a kpex run with the schematic (paired net by net with the pex step's netlist); a miss on a gated pair fails CI (under the image of a `balance_gated` pair, a coupling that touches one of its rails: for the PLB O/Obar), any other miss and a coupling to a net with no name are listed (a coupling with no name fails on a gated rail); the swap of every pair at once is reported, not judged; totals and couplings rebuilt by one ngspice run on the extracted capacitors |
 | `make compare` | `omtile.signoff.compare` | the cell that `[compare]` names (the PLB) beside sg13g2_mux2_1: figures not held to limits; each cross-checked by an independent route, and that cross-check is a gate |
 | `make chain` | `omtile.signoff.chain` | for each cell whose table has a `chain` path: chains of 1, 2, 4, 8 cells in series (kit sg13g2_buf_1 or ideal source, typ and slow), ngspice on the extracted netlist beside OpenSTA on the committed Liberty; chains past the spec's chain_sta_rel are rows of the list of unmet figures. A report, not a gate: its figures never fail CI (verdict `report`); it fails only when it cannot run (a tool, file or figure missing, an OpenSTA warning, a crash) |
 | `make energy` | `omtile.signoff.energy` | tile step (whole table only), on the extracted PLB and drivers at the corners of spec `[energy]`: each driver's charge from VDD over its four (previous X, X) histories at its stated load, with NED/NSD and the cost of an X edge (report); the edge order of the two drivers on one EV ramp (gate: margin >= `[drivers] edge_margin_min_ps` at every corner); the PLB driven by the drivers over all 64 (previous, current) evaluation codes, in the drivers' own order and with the select driver's EV delayed (`energy.broken_select_delay_ps`): per-cycle and per-phase energy, NED and NSD (report; per-cycle NED above `energy.ned_goal` is a row of the list of unmet figures). Every energy and crossing time is rebuilt from a waveform dump in Python and must agree with its .meas figure (gate). `python -m omtile.signoff.energy --schematic-drivers` runs it with the drivers' schematics |
