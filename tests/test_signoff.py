@@ -119,6 +119,12 @@ def test_unmet_printer_lists_a_failed_tile_step_and_skips_tiles_for_one_cell(tmp
     assert unmet.findings(tmp_path, list(unmet.cells())) == []
 
 
+def test_unmet_printer_lists_the_energy_figures_past_their_goal(tmp_path):
+    row = {"id": "R5-plb-ned-typ", "text": "omtile_plb: per-cycle NED 11.3 % > goal 1 %"}
+    _results(tmp_path, energy={"verdict": "pass", "unmet": [row]})
+    assert unmet.findings(tmp_path) == [row]
+
+
 def test_unmet_printer_reads_every_cell_of_the_table(tmp_path, monkeypatch):
     """A second cell of the table without results fails the printer; a run named to one cell
     (flow --cell) is read for that cell alone; a step that does not apply (n/a) is a verdict."""

@@ -123,6 +123,10 @@ def findings(build: Path | None = None, cell_list: list[str] | None = None) -> l
                             "text": f"{cell}: ngspice {r['ngspice_ps']['rise']} / {r['ngspice_ps']['fall']} ps vs STA "
                                     f"{r['sta_ps']['rise']} / {r['sta_ps']['fall']} ps (rise / fall), "
                                     f"limit {100 * d['limit_rel']:.0f} %"})
+    from .flow import TILE
+    if (TILE, "energy") in data:              # the energy report's figures past their goal
+        from .signoff import energy
+        out += energy.unmet_rows(data[(TILE, "energy")])
     for (cell, s), d in data.items():
         if d["verdict"] in ("fail", "error"):
             out.append({"id": f"step-{cell}-{s}", "text": f"{cell}: step {s}: {d['verdict']}"})
