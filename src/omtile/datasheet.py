@@ -173,17 +173,27 @@ def cell_section(b: Path, cell: str) -> list[str]:
         L.append("")
     elif sm and "corners" in sm:
         sw = spec.swing(p)
+        pre_keys = [k for k in ("pre_max", "pre_min")
+                    if any(k in d.get("swing", {}) for d in sm.get("corners", {}).values())]
+        pre_word = {"pre_max": f"the rails expected low <= {sw['low_max']} VDD",
+                    "pre_min": f"the rails expected high >= {sw['high_min']} VDD"}
+        pre_col = {"pre_max": "highest rail after pre-discharge", "pre_min": "lowest rail after pre-discharge"}
+        pre_text = (f"both rails <= {sw['low_max']} VDD" if pre_keys == ["pre_max"]
+                    else f"both rails >= {sw['high_min']} VDD" if pre_keys == ["pre_min"]
+                    else " and ".join(pre_word[k] for k in pre_keys))
         L += [f"Stated swing (spec): high rail >= {sw['high_min']} VDD and low rail <= {sw['low_max']} VDD "
-              f"at the end of evaluation; both rails <= {sw['low_max']} VDD at the end of pre-discharge. "
+              f"at the end of evaluation; {pre_text} at the end of pre-discharge. "
               f"Extracted cell, the {sm.get('vectors', '?')} steps of the table's protocol (each evaluation code "
               f"with every data value, each after a pre-discharge), {bench['phase_ns']} ns phases, "
               f"{bench['load_ff']} fF loads (run {_run(sm)}):", "",
               "The xcheck step rebuilds these figures from waveform dumps of the same stimulus.", "",
-              "| corner | lowest high rail | highest low rail | highest rail after pre-discharge | logic vs Icarus |",
-              "|---|---|---|---|---|"]
+              "| corner | lowest high rail | highest low rail | " + " | ".join(pre_col[k] for k in pre_keys)
+              + " | logic vs Icarus |",
+              "|---|---|---|" + "---|" * len(pre_keys) + "---|"]
         for c, d in sm.get("corners", {}).items():
             s_ = d["swing"]
-            L.append(f"| {c} | {s_['eval_high_min']:.4f} VDD | {s_['eval_low_max']:.4f} VDD | {s_['pre_max']:.4f} VDD | "
+            pre = " | ".join(f"{s_[k]:.4f} VDD" if k in s_ else "-" for k in pre_keys)
+            L.append(f"| {c} | {s_['eval_high_min']:.4f} VDD | {s_['eval_low_max']:.4f} VDD | {pre} | "
                      f"{'equal' if not d['mismatches'] else str(len(d['mismatches'])) + ' mismatches'} |")
         L.append("")
     chars = _chars(b, cell)
@@ -200,7 +210,7 @@ def cell_section(b: Path, cell: str) -> list[str]:
         L.append("")
         first = chars[next(iter(chars))]
         conv = first.get("conventions", {})
-        for k in ("source", "select_arcs", "pin_cap", "energy", "max_capacitance", "chains"):
+        for k in ("source", "select_arcs", "arcs", "pin_cap", "energy", "leakage", "max_capacitance", "chains"):
             if k in conv:
                 L += [conv[k], ""]
         L += ["Input capacitance (fF, by the convention above) and leakage:", "",

@@ -86,3 +86,40 @@ def output_pairs(c: dict) -> list[list[str]]:
 def swing(c: dict) -> dict:
     """The stated swing of the cell (the table its `swing` key names)."""
     return load()[c["swing"]]
+
+
+KINDS = ("pass", "restoring")
+
+
+def kind(c: dict) -> str:
+    """The cell's kind (its table's `kind`): "pass" (outputs driven through pass devices from the
+    inputs) or "restoring" (outputs driven from the supplies by the cell's own devices)."""
+    k = c.get("kind")
+    if k not in KINDS:
+        raise KeyError(f"cell {c.get('name')}: kind = {k!r} is not one of {KINDS}")
+    return k
+
+
+def conventions(c: dict) -> dict:
+    """The characterisation conventions of the cell's kind ([characterisation.<kind>]): the
+    rules (energy_sources, load_energy, leakage_states), the header text, the texts in order."""
+    k = kind(c)
+    conv = load().get("characterisation", {}).get(k)
+    if not conv:
+        raise KeyError(f"cell {c.get('name')}: the spec has no [characterisation.{k}] table")
+    for key in ("header", "texts", "energy_sources", "load_energy", "leakage_states"):
+        if key not in conv:
+            raise KeyError(f"[characterisation.{k}] has no {key}")
+    missing = [t for t in conv["texts"] if t not in conv]
+    if missing:
+        raise KeyError(f"[characterisation.{k}] names texts {missing} that it does not hold")
+    return conv
+
+
+def power_ground(c: dict) -> tuple[str, str]:
+    """The cell's supply ports (inout), power first: exactly two, in port order (the cell tables
+    list the power port before the ground port)."""
+    s = supplies(c)
+    if len(s) != 2:
+        raise KeyError(f"cell {c.get('name')}: {len(s)} supply (inout) ports {s}; the benches need power and ground")
+    return s[0], s[1]

@@ -116,13 +116,15 @@ def parse_meas(text: str, names: list[str]) -> dict[str, float]:
 
 
 def bench_instance(i: int, cell: str, ports: list[str], vdd: float, sources: dict[str, str],
-                   inputs, outputs) -> tuple[list[str], dict]:
+                   inputs, outputs, supplies: tuple[str, str] = ("VDD", "VSS")) -> tuple[list[str], dict]:
     """One cell instance with its own supplies and one source per input (nodes suffixed i);
-    inputs and outputs from the cell's table (cell_inputs, cell_outputs).
+    inputs, outputs and the (power, ground) ports from the cell's table (cell_inputs,
+    cell_outputs, spec.power_ground). Bench nodes vdd<i>, vss<i> and sources VDD<i>, VSS<i>
+    whatever the ports are called.
     `sources` gives each input's source text; an input not named there is held at 0 V.
     Output nodes: o<i> for the first output, ob<i> for the second, out_<name><i> beyond."""
     lines = [f"VDD{i} vdd{i} 0 {vdd}", f"VSS{i} vss{i} 0 0"]
-    conn = {"VDD": f"vdd{i}", "VSS": f"vss{i}"}
+    conn = {supplies[0]: f"vdd{i}", supplies[1]: f"vss{i}"}
     for k, o in enumerate(outputs):
         conn[o] = (f"o{i}", f"ob{i}")[k] if k < 2 else f"out_{o.lower()}{i}"
     unknown = sorted(set(sources) - set(inputs))
@@ -133,6 +135,32 @@ def bench_instance(i: int, cell: str, ports: list[str], vdd: float, sources: dic
         lines.append(f"V{p}{i} {conn[p]} 0 {sources.get(p, '0')}")
     lines.append(instance(str(i), cell, ports, conn))
     return lines, conn
+
+
+def schematic_netlist(cdl: Path, out: Path) -> Path:
+    """A netlist ngspice can simulate from a cell's schematic (SPICE, M devices): each
+    `M<name> d g s b <model> <params>` line becomes `XM<name> d g s b <model> <params>` (the kit's
+    devices are subcircuits), every other line kept as it stands. For benches before a layout
+    exists (no parasitics); the flow itself runs on the extracted netlist. A device whose model is
+    not the spec's kit nmos/pmos raises."""
+    kit = spec.load()["kit"]
+    models = {kit["nmos"], kit["pmos"]}
+    lines, n = [], 0
+    for raw in Path(cdl).read_text().splitlines():
+        t = raw.split()
+        if t and t[0][0] in "mM" and not raw.lstrip().startswith("*"):
+            if len(t) < 6 or t[5] not in models:
+                raise SignoffError(f"{cdl}: device line {raw!r} is not d g s b <{'|'.join(sorted(models))}>")
+            lines.append("X" + raw.lstrip())
+            n += 1
+        else:
+            lines.append(raw)
+    if n == 0:
+        raise SignoffError(f"{cdl}: no MOS devices")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
 
 
 def ramp_s(slew_ps: float) -> float:
@@ -195,7 +223,7 @@ def logic_deck(netlist: Path, c: dict, corner: dict, vectors: list[dict]) -> tup
     ph = b["phase_ns"] * 1e-9
     ports = subckt_ports(netlist, cell)
     ins, outs = spec.inputs(c), spec.outputs(c)
-    sup = [q for q in c["ports"] if q not in ins and q not in outs]
+    power, ground = spec.power_ground(c)
     deck = header(corner, [netlist], f"logic bench {cell} {corner['lib']}")
     deck += [f"VDD vdd 0 {vdd}", "VSS vss 0 0"]
     tr = ramp_s(b["input_slew_ps"])
@@ -204,7 +232,7 @@ def logic_deck(netlist: Path, c: dict, corner: dict, vectors: list[dict]) -> tup
         deck.append(f"V{pin} in_{pin} 0 {pwl(lv, tr)}")
     conn = {p: f"in_{p}" for p in ins}
     conn.update({p: out_node(p) for p in outs})
-    conn.update({p: p.lower() for p in sup})          # VDD, VSS: the supply nodes above
+    conn.update({power: "vdd", ground: "vss"})        # the supply nodes above
     deck.append(instance("1", cell, ports, conn))
     deck += [f"CL{p} {out_node(p)} 0 {b['load_ff']}f" for p in outs]
     deck.append(f".tran {b['step_ps']}p {len(vectors) * ph:.6e} 0 {b['step_ps']}p")
@@ -234,28 +262,69 @@ def digitise(samples: list[dict], vdd: float, c: dict) -> list[dict]:
     return [{k: d(v, vdd) for k, v in smp.items()} for smp in samples]
 
 
+def expected_levels(c: dict, step: dict) -> dict[str, int]:
+    """Each output's level (0/1) at one step's input levels by the cell table's Liberty
+    functions (read with liberty-parser's boolean reader, as xcheck does); an input level the
+    step does not give as 0 or 1 raises."""
+    from .xcheck import when_true
+    ins = spec.inputs(c)
+    funcs = c.get("functions") or {}
+    outs = spec.outputs(c)
+    if sorted(funcs) != sorted(outs):
+        raise SignoffError(f"{c['name']}: functions for {sorted(funcs)}, the outputs are {outs}")
+    lv = {}
+    for p in ins:
+        v = str(step.get(p, "")).strip()
+        if v not in ("0", "1"):
+            raise SignoffError(f"{c['name']}: step {step} gives {p} = {step.get(p)!r}, not 0 or 1: "
+                               "no expected output level")
+        lv[p] = int(v)
+    return {o: int(when_true(funcs[o], lv)) for o in outs}
+
+
+# the swing figures: (phase, expected level) -> (name, worst of, limit key, limit sense)
+SWING_FIGURES = {
+    ("eval", 1): ("eval_high_min", min, "high_min", ">="),
+    ("eval", 0): ("eval_low_max", max, "low_max", "<="),
+    ("pre", 0): ("pre_max", max, "low_max", "<="),
+    ("pre", 1): ("pre_min", min, "high_min", ">="),
+}
+SWING_TEXT = {
+    "eval_high_min": "lowest high rail at the end of evaluation",
+    "eval_low_max": "highest low rail at the end of evaluation",
+    "pre_max": "highest low rail at the end of pre-discharge",
+    "pre_min": "lowest high rail at the end of pre-discharge",
+}
+
+
 def swing_summary(samples: list[dict], vectors: list[dict], vdd: float, c: dict) -> dict:
-    """Worst rails, as fractions of VDD, over the cell's dual-rail output pairs: the lowest high
-    rail and the highest low rail at the end of evaluation, and the highest rail at the end of
-    pre-discharge; judged against the cell's stated swing."""
+    """Worst rails, as fractions of VDD, over the cell's dual-rail output pairs, each rail
+    classed by its expected level at the step (expected_levels: the table's functions at the
+    step's inputs): at the end of evaluation the lowest rail expected high (eval_high_min) and
+    the highest expected low (eval_low_max); at the end of pre-discharge the highest rail
+    expected low (pre_max: both rails of a cell that pre-discharges to 0) and the lowest expected
+    high (pre_min: a cell that pre-charges to 1). A figure no rail falls under is absent;
+    evaluation needs both, pre-discharge at least one. Judged against the cell's stated swing."""
     pairs = spec.output_pairs(c)
     if not pairs:
         raise SignoffError(f"{c['name']}: no dual-rail output pair to judge the swing on")
-    hi, lo, pre = [], [], []
+    got: dict[str, list[float]] = {}
     for smp, vec in zip(samples, vectors, strict=True):
-        for t, f in pairs:
-            if vec["phase"] == "pre":
-                pre += [smp[t] / vdd, smp[f] / vdd]
-            else:
-                hi.append(max(smp[t], smp[f]) / vdd)
-                lo.append(min(smp[t], smp[f]) / vdd)
-    if not hi or not pre:
-        raise SignoffError("swing summary needs evaluation and pre-discharge samples")
-    s = spec.swing(c)
-    res = {"eval_high_min": round(min(hi), 4), "eval_low_max": round(max(lo), 4),
-           "pre_max": round(max(pre), 4)}
-    res["ok"] = (res["eval_high_min"] >= s["high_min"] and res["eval_low_max"] <= s["low_max"]
-                 and res["pre_max"] <= s["low_max"])
+        ph = vec.get("phase")
+        if ph not in ("pre", "eval"):
+            raise SignoffError(f"{c['name']}: step {vec} is neither pre-discharge nor evaluation")
+        exp = expected_levels(c, vec)
+        for pr in pairs:
+            for o in pr:
+                name = SWING_FIGURES[(ph, exp[o])][0]
+                got.setdefault(name, []).append(smp[o] / vdd)
+    if not ("eval_high_min" in got and "eval_low_max" in got) or not ("pre_max" in got or "pre_min" in got):
+        raise SignoffError("swing summary needs evaluation samples of both levels and pre-discharge samples")
+    res = {}
+    for name, worst, _lim, _sense in SWING_FIGURES.values():
+        if name in got:
+            res[name] = round(worst(got[name]), 4)
+    res["ok"] = not swing_problems(res, c)
     return res
 
 
@@ -263,12 +332,13 @@ def swing_problems(sw: dict, c: dict) -> list[str]:
     """The swing figures past the cell's stated swing, each named with its figure and limit."""
     s = spec.swing(c)
     out = []
-    if sw["eval_high_min"] < s["high_min"]:
-        out.append(f"swing: lowest high rail at the end of evaluation {sw['eval_high_min']} VDD < {s['high_min']} VDD")
-    if sw["eval_low_max"] > s["low_max"]:
-        out.append(f"swing: highest low rail at the end of evaluation {sw['eval_low_max']} VDD > {s['low_max']} VDD")
-    if sw["pre_max"] > s["low_max"]:
-        out.append(f"swing: highest rail at the end of pre-discharge {sw['pre_max']} VDD > {s['low_max']} VDD")
+    for name, _worst, lim, sense in SWING_FIGURES.values():
+        if name not in sw:
+            continue
+        v = sw[name]
+        bad = v < s[lim] if sense == ">=" else v > s[lim]
+        if bad:
+            out.append(f"swing: {SWING_TEXT[name]} {v} VDD {'<' if sense == '>=' else '>'} {s[lim]} VDD")
     return out
 
 
@@ -452,7 +522,8 @@ def char_deck(netlist: Path, cell: str, corner: dict, group: list[dict], points:
     half = dth * vdd
     ins, outs = cell_inputs(ct), cell_outputs(ct)
     for i, (slew, load) in enumerate(points):
-        lines, conn = bench_instance(i, cell, ports, vdd, group_sources(group, vdd, slew), ins, outs)
+        lines, conn = bench_instance(i, cell, ports, vdd, group_sources(group, vdd, slew), ins, outs,
+                                     spec.power_ground(ct))
         deck += lines
         for o in outs:
             deck.append(f"CL{o}{i} {conn[o]} 0 {load}f")
@@ -468,19 +539,45 @@ def char_deck(netlist: Path, cell: str, corner: dict, group: list[dict], points:
                 f".meas tran or{i}_{k} WHEN v({o})={half} RISE=1",
             ]
             names += [f"dr{i}_{k}", f"df{i}_{k}", f"tr{i}_{k}", f"tf{i}_{k}", f"or{i}_{k}"]
-        # energy delivered by every source of this instance over each half of the cycle
+        # energy delivered over each half of the cycle by the sources of the cell kind's
+        # convention (energy_sources: every source of the instance, or its supply only)
+        pw = _power_expr(i, ins if energy_sources(ct) == "all" else [])
         deck += [
-            f".meas tran e1_{i} INTEG par('-({_power_expr(i, ins)})') FROM={t_r * 0.5:.6e} TO={(t_r + t_f) / 2:.6e}",
-            f".meas tran e2_{i} INTEG par('-({_power_expr(i, ins)})') FROM={(t_r + t_f) / 2:.6e} TO={t_stop:.6e}",
+            f".meas tran e1_{i} INTEG par('-({pw})') FROM={t_r * 0.5:.6e} TO={(t_r + t_f) / 2:.6e}",
+            f".meas tran e2_{i} INTEG par('-({pw})') FROM={(t_r + t_f) / 2:.6e} TO={t_stop:.6e}",
         ]
         names += [f"e1_{i}", f"e2_{i}"]
     deck.append(f".tran {b['step_ps']}p {t_stop:.6e} 0 {b['step_ps']}p")
     return deck, names
 
 
+def energy_sources(ct: dict) -> str:
+    """"all" (every source of the instance: supply and inputs) or "supplies", by the
+    characterisation conventions of the cell's kind (spec.conventions)."""
+    v = spec.conventions(ct)["energy_sources"]
+    if v not in ("all", "supplies"):
+        raise SignoffError(f"characterisation energy_sources = {v!r} is neither \"all\" nor \"supplies\"")
+    return v
+
+
+def load_energy_j(ct: dict, load_ff: float, vdd: float, rises: bool) -> float:
+    """The load's share taken out of the half-cycle energy of one output (J), by the conventions
+    of the cell's kind: half_per_switching_output, 0.5*C*VDD^2 whichever way the output switches
+    (every source counted: a falling output returns its charge to the source it came from);
+    full_per_rising_output, C*VDD^2 when it rises (the charge drawn from the supply), 0 when it
+    falls (its load discharges into ground)."""
+    rule = spec.conventions(ct)["load_energy"]
+    e = load_ff * 1e-15 * vdd * vdd
+    if rule == "half_per_switching_output":
+        return 0.5 * e
+    if rule == "full_per_rising_output":
+        return e if rises else 0.0
+    raise SignoffError(f"characterisation load_energy = {rule!r} is not a known rule")
+
+
 def _power_expr(i: int, inputs) -> str:
-    # every source of the instance: the supply and each input (the switching ones carry the
-    # charge of a pass cell; the static ones are included so that nothing is left out)
+    # the supply of the instance and each input named (the switching ones carry the charge of a
+    # pass cell; the static ones are included so that nothing is left out)
     terms = [f"v(vdd{i})*i(VDD{i})"]
     for p in inputs:
         terms.append(f"v({p.lower()}{i})*i(V{p}{i})")
@@ -496,15 +593,20 @@ def _char_job(job):
     return parse_meas(out, names)
 
 
-def group_arcs(group: list[dict], m: dict, slews: list[float], loads: list[float], vdd: float) -> list[dict]:
+def group_arcs(group: list[dict], m: dict, slews: list[float], loads: list[float], vdd: float,
+               cell_table: dict | None = None) -> list[dict]:
     """The Liberty data of each arc of one stimulus from its measurements (ps, fJ).
 
-    Internal energy of a half cycle: the energy from all sources minus 0.5*C*VDD^2 for each
-    output that switches, split equally among the group's arcs; an arc's rise_energy is the
-    half cycle in which its output rises."""
+    Internal energy of a half cycle: the energy from the sources of the kind's convention minus
+    the load's share of each output of the group's arcs (load_energy_j: for a pass cell
+    0.5*C*VDD^2 for each output that switches, for a restoring cell C*VDD^2 for each output that
+    rises in that half), split equally among the group's arcs; an arc's rise_energy is the half
+    cycle in which its output rises. Without a cell table: the pass convention."""
     t_r, t_f, _ = _arc_window()
     mid = (t_r + t_f) / 2
-    n_out = len({a["out"] for a in group})
+    ct = cell_table if cell_table is not None else {"kind": "pass", "name": "(no table)"}
+    outs = list(dict.fromkeys(a["out"] for a in group))
+    first = {a["out"]: k for k, a in reversed(list(enumerate(group)))}     # an arc of each output
     arcs = []
     for k, a in enumerate(group):
         tab = {key: [] for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
@@ -513,8 +615,10 @@ def group_arcs(group: list[dict], m: dict, slews: list[float], loads: list[float
             rows = {key: [] for key in tab}
             for li, load in enumerate(loads):
                 i = si * len(loads) + li
-                e_load = 0.5 * load * 1e-15 * vdd * vdd
-                halves = [(m[f"e{h}_{i}"] - n_out * e_load) / len(group) for h in (1, 2)]
+                # each output rises in one half (the half of its rising 50 % crossing)
+                r1 = {o: m[f"or{i}_{first[o]}"] < mid for o in outs}
+                halves = [(m[f"e{h}_{i}"] - sum(load_energy_j(ct, load, vdd, r1[o] == (h == 1)) for o in outs))
+                          / len(group) for h in (1, 2)]
                 rise_first = m[f"or{i}_{k}"] < mid
                 e_rise, e_fall = (halves[0], halves[1]) if rise_first else (halves[1], halves[0])
                 rows["cell_rise"].append(round(m[f"dr{i}_{k}"] * 1e12, 3))
@@ -547,14 +651,14 @@ def characterise(netlist: Path, cell: str, corner_name: str, run_dir: Path, area
     results = parallel(jobs, _char_job)
     by_key = {}
     for group, m in zip(groups, results):
-        for a in group_arcs(group, m, slews, loads, vdd):
+        for a in group_arcs(group, m, slews, loads, vdd, ct):
             by_key[(a["related_pin"], a["pin"], a["when"])] = a
     arcs = [by_key[(a["related"], a["out"], a["when"])] for a in spec_arcs(ct)]   # the spec's order
     caps, leak = pin_caps_and_leakage(netlist, cell, corner_name, run_dir, ct)
     return {"cell": cell, "corner": corner_name, "process": corner["lib"], "vdd": vdd,
             "temp": corner["temp"], "liberty_name": corner["liberty"], "area_um2": area_um2,
             "slews_ps": slews, "loads_ff": loads, "pin_cap_ff": caps, "arcs": arcs,
-            "leakage_nw": leak, "conventions": dict(spec.load()["characterisation"])}
+            "leakage_nw": leak, "conventions": dict(spec.conventions(ct))}
 
 
 def pin_cap_deck(netlist: Path, cell: str, corner: dict, cell_table: dict) -> tuple[list[str], list[str], list[str]]:
@@ -573,7 +677,7 @@ def pin_cap_deck(netlist: Path, cell: str, corner: dict, cell_table: dict) -> tu
             raise SignoffError(f"cell {cell}: no pin_cap_hold for input {pin}")
         srcs = {p: f"{vdd * v}" for p, v in holds[pin].items()}
         srcs[pin] = pwl([(0, 0), (t_r, vdd)], ramp_s(b["input_slew_ps"]))
-        lines, _conn = bench_instance(i, cell, ports, vdd, srcs, ins, outs)
+        lines, _conn = bench_instance(i, cell, ports, vdd, srcs, ins, outs, spec.power_ground(cell_table))
         deck += lines
         deck.append(f".meas tran q{i} INTEG i(V{pin}{i}) FROM={t_r * 0.5:.6e} TO={t_f:.6e}")
         names.append(f"q{i}")
@@ -597,10 +701,19 @@ def pin_caps_and_leakage(netlist: Path, cell: str, corner_name: str, run_dir: Pa
 
 
 def leakage_states(cell_table: dict) -> list[dict[str, int]]:
-    """The evaluation states of the cell's protocol (each evaluation code of its table with every
-    data value, a dual-rail data pair complementary; logic.vectors_all), as input levels."""
+    """The static states the leakage is averaged over, by the conventions of the cell's kind
+    (leakage_states): "evaluation", the evaluation states of the cell's protocol (each evaluation
+    code of its table with every data value, a dual-rail data pair complementary;
+    logic.vectors_all); "all", every combination of input levels (inputs in port order, the
+    last one toggling fastest). As input levels."""
+    import itertools
     from .logic import LogicError, vectors_all
     ins = cell_inputs(cell_table)
+    rule = spec.conventions(cell_table)["leakage_states"]
+    if rule == "all":
+        return [dict(zip(ins, v)) for v in itertools.product((0, 1), repeat=len(ins))]
+    if rule != "evaluation":
+        raise SignoffError(f"characterisation leakage_states = {rule!r} is neither \"evaluation\" nor \"all\"")
     try:
         steps = vectors_all(cell_table, predischarge_first=False)
     except (LogicError, KeyError) as e:
@@ -622,7 +735,8 @@ def leakage(netlist: Path, cell: str, corner_name: str, run_dir: Path,
     deck = header(corner, [netlist], f"leakage {corner['lib']}")
     names = []
     for k, lv in enumerate(leakage_states(ct)):
-        lines, _conn = bench_instance(k, cell, ports, vdd, {p: f"{vdd * v}" for p, v in lv.items()}, ins, outs)
+        lines, _conn = bench_instance(k, cell, ports, vdd, {p: f"{vdd * v}" for p, v in lv.items()}, ins, outs,
+                                      spec.power_ground(ct))
         deck += lines
         terms = [f"v(vdd{k})*i(VDD{k})"] + [f"v({p.lower()}{k})*i(V{p}{k})" for p in lv]
         deck.append(f".meas tran p{k} FIND par('-({'+'.join(terms)})') AT={b['leak_sample_ns']}n")

@@ -10,7 +10,7 @@ Liberty  write_liberty(char, out) / parse_liberty(path) / check_liberty(committe
          One corner per file, from the characterisation JSON (ps, fF, fJ) into Liberty units
          (ns, pF, pJ, nW); functions and arcs from the cell's spec table, thresholds from spec
          [bench], max_transition and tolerances from spec [limits], the characterisation
-         conventions of spec [characterisation] in the header. Read back with liberty-parser.
+         conventions of the cell's kind (spec [characterisation.<kind>]) in the header. Read back with liberty-parser.
          Reading any Liberty (ours, or the kit's with parse_liberty(path, cells=[...])):
          time_unit_ps(lib), cap_unit_ff(lib), table_at(table, slew, load) and interpolate.
 specify  specify_text(lib_typ, lib_slow) / write_specify(model, ...) / check_specify(model, ...)
@@ -819,7 +819,10 @@ def liberty_text(char: dict) -> str:
     idx2 = ", ".join(_g(v * 1e-3) for v in char["loads_ff"])      # fF -> pF
     outputs = functions(cell)
     ct = _cell_table(cell)
-    conv = s["characterisation"]
+    try:
+        conv = spec.conventions(ct)         # the texts of the cell's kind (pass, restoring)
+    except KeyError as e:
+        raise ViewError(f"characterisation conventions: {e.args[0]}") from None
     max_tr_ps = float(s["limits"]["max_transition_ps"])
     run = char.get("run", {})
     L: list[str] = []
@@ -829,8 +832,7 @@ def liberty_text(char: dict) -> str:
     if stamp:
         L.append("   characterisation run: " + ", ".join(stamp).replace("*/", "* /"))
     L.append("   Units: time ns, capacitance pF, internal energy pJ, leakage nW.")
-    L.append("   A pass-transistor cell: its energy comes from the drivers of its inputs, not from VDD.")
-    for key in ("source", "pin_cap", "select_arcs", "energy", "max_capacitance", "chains"):
+    for key in ["header"] + list(conv["texts"]):
         L += ["   " + ln for ln in textwrap.wrap(conv[key].replace("*/", "* /"), 94)]
     L[-1] += " */"
     L.append(f"library ({name}) {{")

@@ -190,24 +190,37 @@ def _plan_of(key: str) -> dict:
 def _plan(ct: dict) -> dict:
     """What the benches of one cell drive, from its spec table ct (spec.cell(name)):
 
-    inputs, outputs  the table's ports by direction;
-    data             {pin: (output, held levels of every input)} of each arc without a partner
-                     (one positive_unate arc per data pin: its pin rises then falls, the other
-                     inputs held at the arc's hold, an input not named there at 0);
+    inputs, outputs  the table's ports by direction; supplies: its (power, ground) ports;
+    kind, energy_sources, load_energy
+                     the cell's kind and the energy rules of its conventions
+                     ([characterisation.<kind>]: every source or the supplies only; the load's
+                     share 0.5*C*VDD^2 per switching output or C*VDD^2 per rising output);
+    data_arcs        each arc without a partner, in the table's order: {pin, out, when, sense,
+                     levels (every input; the pin itself ramps), stim (its stimulus)}; a pin may
+                     have several (two outputs on one edge, or other held levels);
+    stimuli          the distinct (pin, levels) of the data arcs: {pin, levels, name, arcs (their
+                     indices)}; the waveform bench drives one: its pin rises then falls, the other
+                     inputs held; name is the pin, or the pin and its held levels when the pin has
+                     several stimuli;
+    data_pins        the pins of the data arcs;
     selects, codes   the inputs that the two evaluation codes (eval_codes) set to different
                      levels, and the two codes: the select bench goes from the first to the
-                     second and back;
+                     second and back (only for a table with select arcs, those with a partner);
     states           the held levels (every input but the selects) of the select arcs, distinct,
                      in the table's order;
     pin_cap          {pin: levels of every input} of pin_cap_hold (the pin itself ramps);
     cap_off          {data pin: levels} with the other evaluation code (the path off);
     eval_states      the protocol's evaluation steps (logic.vectors_all): each evaluation code
-                     with every data value (a dual-rail pair complementary).
+                     with every data value (a dual-rail pair complementary);
+    leak_states      the states the leakage is averaged over, by the kind's leakage_states rule:
+                     the evaluation states, or every combination of input levels.
 
     Every level is checked against the table's `functions` (liberty-parser's boolean reader):
-    a data arc's output follows its pin at the held levels, each output switches between the two
-    codes in each select state, a data pin's pin_cap_hold opens a path from it to an output.
-    A table the benches cannot drive raises SignoffError."""
+    a data arc's output depends on its pin at the held levels with the arc's sense (positive:
+    it follows the pin; negative: it follows the pin's complement), each output switches
+    between the two codes in each select state, an input's pin_cap_hold makes an output depend
+    on it. A table the benches cannot drive raises SignoffError."""
+    import itertools
     from .logic import LogicError, vectors_all
     name = ct.get("name")
     ins, outs = spec.inputs(ct), spec.outputs(ct)
@@ -215,6 +228,18 @@ def _plan(ct: dict) -> dict:
     funcs = ct.get("functions") or {}
     if sorted(funcs) != sorted(outs):
         raise SignoffError(f"cell {name}: functions for {sorted(funcs)}, the outputs are {outs}")
+    try:
+        kind = spec.kind(ct)
+        conv = spec.conventions(ct)
+        supplies = spec.power_ground(ct)
+    except KeyError as e:
+        raise SignoffError(str(e.args[0])) from None
+    if conv["energy_sources"] not in ("all", "supplies"):
+        raise SignoffError(f"[characterisation.{kind}] energy_sources = {conv['energy_sources']!r}")
+    if conv["load_energy"] not in ("half_per_switching_output", "full_per_rising_output"):
+        raise SignoffError(f"[characterisation.{kind}] load_energy = {conv['load_energy']!r}")
+    if conv["leakage_states"] not in ("evaluation", "all"):
+        raise SignoffError(f"[characterisation.{kind}] leakage_states = {conv['leakage_states']!r}")
 
     def full(hold: dict) -> dict:
         lv = {q: 0 for q in ins}
@@ -224,24 +249,36 @@ def _plan(ct: dict) -> dict:
     def f(out: str, lv: dict) -> bool:
         return when_true(funcs[out], lv)
 
-    def follows(pin: str, out: str, lv: dict) -> bool:
-        return f(out, {**lv, pin: 1}) and not f(out, {**lv, pin: 0})
+    def depends(pin: str, out: str, lv: dict) -> bool:
+        return f(out, {**lv, pin: 1}) != f(out, {**lv, pin: 0})
 
-    data: dict[str, tuple[str, dict]] = {}
+    data_arcs: list[dict] = []
+    stimuli: list[dict] = []
     for a in arcs:
         if "partner" in a:
             continue
         pin, out = a["related"], a["out"]
-        if pin in data:
-            raise SignoffError(f"cell {name}: two data arcs from {pin}; the waveform bench drives one per pin")
-        if a["sense"] != "positive_unate":
-            raise SignoffError(f"cell {name}: data arc {pin} -> {out} is {a['sense']}; the waveform "
-                               "bench measures positive_unate data arcs only")
         lv = full(a["hold"])
-        if not follows(pin, out, lv):
+        lv[pin] = 0
+        if not depends(pin, out, lv):
             raise SignoffError(f"cell {name}: data arc {pin} -> {out}: at {a['hold']} the table's "
                                f"function of {out} does not follow {pin}")
-        data[pin] = (out, lv)
+        sense = "positive_unate" if f(out, {**lv, pin: 1}) else "negative_unate"
+        if a["sense"] != sense:
+            raise SignoffError(f"cell {name}: data arc {pin} -> {out} is {a['sense']}, but at {a['hold']} "
+                               f"the table's function of {out} is {sense} in {pin}")
+        k = next((n for n, st in enumerate(stimuli) if st["pin"] == pin and st["levels"] == lv), None)
+        if k is None:
+            k = len(stimuli)
+            stimuli.append({"pin": pin, "levels": lv, "arcs": []})
+        stimuli[k]["arcs"].append(len(data_arcs))
+        data_arcs.append({"pin": pin, "out": out, "when": a["when"], "sense": a["sense"], "levels": lv,
+                          "stim": k})
+    for st in stimuli:
+        several = sum(1 for x in stimuli if x["pin"] == st["pin"]) > 1
+        st["name"] = st["pin"] + ("_" + "".join(f"{q}{v}" for q, v in st["levels"].items() if q != st["pin"])
+                                  if several else "")
+    data_pins = list(dict.fromkeys(a["pin"] for a in data_arcs))
     codes = [dict(c) for c in ct.get("eval_codes", [])]
     sel_arcs = [a for a in arcs if "partner" in a]
     selects: list[str] = []
@@ -271,11 +308,15 @@ def _plan(ct: dict) -> dict:
         raise SignoffError(f"cell {name}: no pin_cap_hold for inputs {missing}")
     pin_cap = {q: full(hold[q]) for q in ins}
     cap_off = {}
-    for q in data:
+    for q in ins:
+        if q in selects:
+            continue
         on = pin_cap[q]
-        if not any(follows(q, o, on) for o in outs):
+        if not any(depends(q, o, on) for o in outs):
             raise SignoffError(f"cell {name}: pin_cap_hold of {q} ({hold[q]}) opens no path from it by "
                                "the table's functions")
+        if q not in data_pins:
+            continue
         now = [c for c in codes if all(on[k] == v for k, v in c.items())]
         other = [c for c in codes if c not in now]
         if now and other:
@@ -284,9 +325,31 @@ def _plan(ct: dict) -> dict:
         ev = vectors_all(ct, predischarge_first=False)
     except (LogicError, KeyError) as e:
         raise SignoffError(f"cell {name}: no evaluation states from its protocol: {e}") from None
-    return {"cell": name, "inputs": ins, "outputs": outs, "data": data, "selects": selects,
+    eval_states = [{q: st[q] for q in ins} for st in ev]
+    if conv["leakage_states"] == "all":
+        leak_states = [dict(zip(ins, v)) for v in itertools.product((0, 1), repeat=len(ins))]
+    else:
+        leak_states = eval_states
+    return {"cell": name, "inputs": ins, "outputs": outs, "supplies": list(supplies), "kind": kind,
+            "energy_sources": conv["energy_sources"], "load_energy": conv["load_energy"],
+            "data_arcs": data_arcs, "stimuli": stimuli, "data_pins": data_pins, "selects": selects,
             "codes": codes[:2] if sel_arcs else codes, "states": states, "pin_cap": pin_cap,
-            "cap_off": cap_off, "eval_states": [{q: st[q] for q in ins} for st in ev]}
+            "cap_off": cap_off, "eval_states": eval_states, "leak_states": leak_states}
+
+
+def load_share_fj(pl: dict, load_ff: float, vdd: float, rises: bool) -> float:
+    """The load's share of one switching output in a half cycle (fJ), by the plan's load_energy
+    rule: 0.5*C*VDD^2 whichever way it switches, or C*VDD^2 when it rises and 0 when it falls."""
+    e = load_ff * vdd * vdd          # fF * V^2 = fJ
+    if pl["load_energy"] == "half_per_switching_output":
+        return 0.5 * e
+    return e if rises else 0.0
+
+
+def energy_pairs(pl: dict, pairs: list) -> list:
+    """The (v, i) source pairs whose energy the plan's energy_sources rule counts: every source
+    of the instance, or its two supply sources (the first two pairs of _sources_block)."""
+    return list(pairs) if pl["energy_sources"] == "all" else list(pairs[:2])
 
 
 # ---------------------------------------------------------------------------------------------
@@ -327,9 +390,11 @@ def _dump_run(deck: list[str], run_dir: Path, name: str, vecs: list[str], step_p
 
 def _sources_block(levels: dict[str, str], vdd: float, pl: dict, tag: str = "") -> tuple[list[str], dict, list]:
     """Supply and input sources of one instance of the cell of plan pl; (deck lines, port
-    connections, [(v, i)]). Output nodes: o, ob for the first two outputs, out_<name> beyond."""
+    connections, [(v, i)]: the power and ground sources first, then the inputs). Output nodes:
+    o, ob for the first two outputs, out_<name> beyond."""
     lines = [f"VDD{tag} vdd{tag} 0 {vdd}", f"VSS{tag} vss{tag} 0 0"]
-    conn = {"VDD": f"vdd{tag}", "VSS": f"vss{tag}"}
+    power, ground = pl["supplies"]
+    conn = {power: f"vdd{tag}", ground: f"vss{tag}"}
     for k, o in enumerate(pl["outputs"]):
         conn[o] = (f"o{tag}", f"ob{tag}")[k] if k < 2 else f"out_{o.lower()}{tag}"
     pairs = [(f"v(vdd{tag})", f"i(VDD{tag})"), (f"v(vss{tag})", f"i(VSS{tag})")]
@@ -341,11 +406,31 @@ def _sources_block(levels: dict[str, str], vdd: float, pl: dict, tag: str = "") 
     return lines, conn, pairs
 
 
-def _check_pin(pin: str, pl: dict) -> tuple[str, dict]:
-    """(output, held levels) of the data arc from pin."""
-    if pin not in pl["data"]:
-        raise SignoffError(f"no data arc from pin {pin!r} of {pl['cell']}; data pins are {sorted(pl['data'])}")
-    return pl["data"][pin]
+def _data_arc(arc, pl: dict) -> dict:
+    """The plan's data arc that `arc` names: a pin (it must have exactly one data arc, or all its
+    data arcs on one stimulus: the first is taken), a (pin, out) pair (exactly one data arc) or a
+    (pin, out, when) triple."""
+    if isinstance(arc, str):
+        arc = (arc,)
+    arc = tuple(arc)
+    pin = arc[0]
+    hits = [a for a in pl["data_arcs"] if a["pin"] == pin]
+    if not hits:
+        raise SignoffError(f"no data arc from pin {pin!r} of {pl['cell']}; data pins are {sorted(pl['data_pins'])}")
+    if len(arc) > 1:
+        outs = [a for a in hits if a["out"] == arc[1]]
+        if not outs:
+            raise SignoffError(f"arc {pin}->{arc[1]}: {pin} drives {sorted({a['out'] for a in hits})} in "
+                               f"the data arcs of {pl['cell']}")
+        hits = outs
+    if len(arc) > 2:
+        hits = [a for a in hits if a["when"] == arc[2]]
+        if not hits:
+            raise SignoffError(f"no data arc {pin}->{arc[1]} when {arc[2]} in {pl['cell']}")
+    if len({a["stim"] for a in hits}) != 1 or (len(arc) > 1 and len(hits) != 1):
+        raise SignoffError(f"{'->'.join(arc)} names {len(hits)} data arcs of {pl['cell']} "
+                           f"({[(a['out'], a['when']) for a in hits]}): name the output and when")
+    return hits[0]
 
 
 def _loads(conn: dict, pl: dict, load_ff: float) -> list[str]:
@@ -367,12 +452,22 @@ def _instance_deck(netlist: Path, cell: str, corner: dict, title: str, levels: d
 
 def waveform_bench(netlist: Path, cell: str, corner_name: str, arc, slew_ps: float,
                    load_ff: float, run_dir: Path, cell_table: dict | None = None) -> dict:
-    """One instance; the arc's input rises then falls, every other input at the arc's held
-    levels (see plan); load_ff on every output. `arc` is a data pin name, a (pin, out) pair or a
-    char arc (related pin, output). Times ps, energies fJ."""
+    """One instance; the stimulus of a data arc: its input rises then falls, every other input
+    at the arc's held levels (see plan); load_ff on every output. `arc` is a data pin name, a
+    (pin, out) pair, a (pin, out, when) triple or a char arc (related pin, output).
+
+    Every output that crosses 50 % once in each half cycle switches (one that never crosses is
+    static; anything else raises): for each, the sense seen in the dump (it rises in the half
+    where the pin rises: positive_unate), 50 % delays from the pin's crossing in the same half,
+    20-80 % transitions (outs). The energy of each half cycle (half_total_fj) from the sources
+    the kind's convention counts (energy_pairs). The figures of the named arc's output are
+    also given flat (cell_rise ... fall_transition, timing_sense, rise_total_fj: the half
+    total of the half in which it rises, rise_energy_fj: that total less the load's share of
+    every switching output, over the arcs of the stimulus). Times ps, energies fJ."""
     pl = plan(_table(cell, cell_table))
-    pin = arc if isinstance(arc, str) else arc[0]
-    out, hold = _check_pin(pin, pl)
+    da = _data_arc(arc, pl)
+    pin, out = da["pin"], da["out"]
+    stim = pl["stimuli"][da["stim"]]
     if not isinstance(arc, str) and len(arc) > 1 and arc[1] != out:
         raise SignoffError(f"arc {pin}->{arc[1]}: {pin} drives {out}")
     corner = spec.corners()[corner_name]
@@ -380,43 +475,69 @@ def waveform_bench(netlist: Path, cell: str, corner_name: str, arc, slew_ps: flo
     vdd = corner["vdd"]
     t_r, t_f, t_stop = _times()
     netlist = Path(netlist)
-    levels = {p: f"{vdd * v}" for p, v in hold.items()}
+    levels = {p: f"{vdd * v}" for p, v in stim["levels"].items()}
     levels[pin] = sim.pwl([(0.0, 0.0), (t_r, vdd), (t_f, 0.0)], sim.ramp_s(slew_ps))
-    deck, conn, pairs = _instance_deck(netlist, cell, corner, f"xcheck waveform bench {pin}->{out} {corner['lib']}",
-                                       levels, pl, load_ff)
+    deck, conn, pairs = _instance_deck(netlist, cell, corner,
+                                       f"xcheck waveform bench {stim['name']} {corner['lib']}", levels, pl, load_ff)
     vecs = [f"v({conn[o]})" for o in pl["outputs"]] + [x for pr in pairs for x in pr]
     cols = _dump_run(deck, Path(run_dir), "wave", vecs, b["step_ps"], t_stop)
     t = cols["time"]
-    vin, vout = cols[f"v({conn[pin]})"], cols[f"v({conn[out]})"]
+    vin = cols[f"v({conn[pin]})"]
     lo, hi, dth = b["slew_lo"] * vdd, b["slew_hi"] * vdd, b["delay_th"] * vdd
     mid = (t_r + t_f) / 2
-    win_r, win_f = (0.5 * t_r, mid), (mid, t[-1])
-    what = f"{cell} {corner_name} {pin}->{out} slew {slew_ps} ps load {load_ff} fF"
+    wins = ((0.5 * t_r, mid), (mid, t[-1]))
+    what = f"{cell} {corner_name} stimulus {stim['name']} slew {slew_ps} ps load {load_ff} fF"
 
-    def edge(rising: bool, w):
-        tin = first_crossing(t, vin, dth, rising, *w, what + " input")
-        tout = first_crossing(t, vout, dth, rising, *w, what + " output")
+    def slew_of(v, rising, w, label):
         a, z = (lo, hi) if rising else (hi, lo)
-        t_a = first_crossing(t, vout, a, rising, *w, what + " output")
-        t_z = first_crossing(t, vout, z, rising, t_a, w[1], what + " output")
-        i_a = first_crossing(t, vin, a, rising, *w, what + " input")
-        i_z = first_crossing(t, vin, z, rising, i_a, w[1], what + " input")
-        return (tout - tin) * 1e12, (t_z - t_a) * 1e12, (i_z - i_a) * 1e12
+        t_a = first_crossing(t, v, a, rising, *w, label)
+        t_z = first_crossing(t, v, z, rising, t_a, w[1], label)
+        return (t_z - t_a) * 1e12
 
-    d_r, tr_r, in_r = edge(True, win_r)
-    d_f, tr_f, in_f = edge(False, win_f)
-    p = source_power(cols, pairs)
-    e_r = integrate(t, p, *win_r) * 1e15
-    e_f = integrate(t, p, *win_f) * 1e15
-    e_load = 0.5 * load_ff * vdd * vdd  # fF * V^2 = fJ
-    return {"cell": cell, "corner": corner_name, "pin": pin, "out": out, "slew_ps": slew_ps,
-            "load_ff": load_ff, "vdd": vdd, "samples": len(t),
-            "input_slew_rise_ps": round(in_r, 4), "input_slew_fall_ps": round(in_f, 4),
-            "cell_rise": round(d_r, 4), "cell_fall": round(d_f, 4),
-            "rise_transition": round(tr_r, 4), "fall_transition": round(tr_f, 4),
-            "rise_total_fj": round(e_r, 5), "fall_total_fj": round(e_f, 5),
-            "rise_energy_fj": round(e_r - e_load, 5), "fall_energy_fj": round(e_f - e_load, 5),
-            "windows_ns": [[round(w[0] * 1e9, 4), round(w[1] * 1e9, 4)] for w in (win_r, win_f)]}
+    in_r = slew_of(vin, True, wins[0], what + " input")
+    in_f = slew_of(vin, False, wins[1], what + " input")
+    t_in = [first_crossing(t, vin, dth, True, *wins[0], what + " input"),
+            first_crossing(t, vin, dth, False, *wins[1], what + " input")]
+    figs = {}
+    for o in pl["outputs"]:
+        vout = cols[f"v({conn[o]})"]
+        n = [(len(crossings(t, vout, dth, True, *w)), len(crossings(t, vout, dth, False, *w))) for w in wins]
+        if n == [(0, 0), (0, 0)]:
+            continue                                  # a static output
+        if n == [(1, 0), (0, 1)]:
+            rh = 0
+        elif n == [(0, 1), (1, 0)]:
+            rh = 1
+        else:
+            raise SignoffError(f"{what}: {o} crosses {dth:.3g} V (rising, falling) {n[0]} times in the "
+                               f"first half cycle and {n[1]} in the second")
+        d = {"rise_half": rh, "timing_sense": "positive_unate" if rh == 0 else "negative_unate"}
+        for h, kind in ((rh, "rise"), (1 - rh, "fall")):
+            rising = kind == "rise"
+            tout = first_crossing(t, vout, dth, rising, *wins[h], what + f" {o}")
+            d[f"cell_{kind}"] = round((tout - t_in[h]) * 1e12, 4)
+            d[f"{kind}_transition"] = round(slew_of(vout, rising, wins[h], what + f" {o}"), 4)
+        figs[o] = d
+    if out not in figs:
+        raise SignoffError(f"{what}: {out} does not switch (the arc {pin} -> {out} when {da['when']})")
+    p = source_power(cols, energy_pairs(pl, pairs))
+    half = [integrate(t, p, *w) * 1e15 for w in wins]
+    share = [sum(load_share_fj(pl, load_ff, vdd, figs[o]["rise_half"] == h) for o in figs) for h in (0, 1)]
+    n_arcs = len(stim["arcs"])
+    rh = figs[out]["rise_half"]
+    res = {"cell": cell, "corner": corner_name, "pin": pin, "out": out, "when": da["when"],
+           "stim": stim["name"], "hold": {q: v for q, v in stim["levels"].items() if q != pin},
+           "slew_ps": slew_ps, "load_ff": load_ff, "vdd": vdd, "samples": len(t),
+           "input_slew_rise_ps": round(in_r, 4), "input_slew_fall_ps": round(in_f, 4),
+           "outs": figs, "half_total_fj": [round(e, 5) for e in half], "n_arcs": n_arcs,
+           "load_share_fj": [round(e, 6) for e in share]}
+    res.update({k: figs[out][k] for k in ("timing_sense", "cell_rise", "cell_fall", "rise_transition",
+                                          "fall_transition")})
+    for kind, h in (("rise", rh), ("fall", 1 - rh)):
+        res[f"{kind}_total_fj"] = round(half[h], 5)
+        res[f"{kind}_energy_fj"] = round((half[h] - share[h]) / n_arcs, 5)
+    res["windows_ns"] = [[round(w[0] * 1e9, 4), round(w[1] * 1e9, 4)] for w in wins]
+    return res
 
 
 def pin_cap_bench(netlist: Path, cell: str, corner_name: str, pin: str, run_dir: Path,
@@ -438,7 +559,7 @@ def pin_cap_bench(netlist: Path, cell: str, corner_name: str, pin: str, run_dir:
     netlist = Path(netlist)
     if path not in ("on", "off"):
         raise SignoffError(f"pin_cap_bench path {path!r}")
-    if path == "on" or pin not in pl["data"]:   # a select pin has no path of its own to turn off
+    if path == "on" or pin not in pl["data_pins"]:   # a select pin has no path of its own to turn off
         hold = pl["pin_cap"][pin]
     elif pin in pl["cap_off"]:
         hold = pl["cap_off"][pin]
@@ -537,7 +658,7 @@ def select_bench(netlist: Path, cell: str, corner_name: str, state: int, slew_ps
                 if sel_rising:
                     d["timing_sense"] = "positive_unate" if out_rising else "negative_unate"
             res["arcs"][f"{sel}->{out}"] = d
-    p = source_power(cols, pairs)
+    p = source_power(cols, energy_pairs(pl, pairs))
     res["half_total_fj"] = [round(integrate(t, p, *w) * 1e15, 5) for w in wins]
     res["out_rise_half"] = out_rise_half
     return res
@@ -561,7 +682,8 @@ def when_true(when: str, levels: dict[str, int]) -> bool:
 
 def leakage_bench(netlist: Path, cell: str, corner_name: str, run_dir: Path,
                   cell_table: dict | None = None) -> dict:
-    """Static power (nW) of each evaluation state of the cell's protocol (plan eval_states),
+    """Static power (nW) of all sources in each state of the plan's leak_states (the evaluation
+    states of the cell's protocol, or every combination of input levels, by its kind),
     time-averaged over the second half of a 1-phase transient with constant sources, and its
     mean over the states."""
     pl = plan(_table(cell, cell_table))
@@ -572,7 +694,7 @@ def leakage_bench(netlist: Path, cell: str, corner_name: str, run_dir: Path,
     netlist = Path(netlist)
     ports = sim.subckt_ports(netlist, cell)
     deck = sim.header(corner, [netlist], f"xcheck leakage {corner['lib']}")
-    states = pl["eval_states"]
+    states = pl["leak_states"]
     all_pairs, vecs = [], []
     for k, st in enumerate(states):
         levels = {p: f"{vdd * st[p]}" for p in pl["inputs"]}
@@ -633,8 +755,8 @@ def crosscheck_jobs(char: dict, netlist: Path, run_dir: Path, cell_table: dict |
     pl = plan(ct)
     slew, load = _grid_point(char)
     base = Path(run_dir) / corner
-    jobs = [("wave", str(netlist), cell, corner, pin, slew, load, str(base / f"wave_{pin}"), ct)
-            for pin in pl["data"]]
+    jobs = [("wave", str(netlist), cell, corner, _stim_arc(pl, st), slew, load, str(base / f"wave_{st['name']}"), ct)
+            for st in pl["stimuli"]]
     jobs += [("select", str(netlist), cell, corner, k, slew, load, str(base / f"select_{k}"), ct)
              for k in range(len(pl["states"]))]
     jobs += [("pincap", str(netlist), cell, corner, pin, str(base / f"pincap_{pin}"), "on", ct)
@@ -643,26 +765,39 @@ def crosscheck_jobs(char: dict, netlist: Path, run_dir: Path, cell_table: dict |
     return jobs
 
 
+def _stim_arc(pl: dict, st: dict) -> tuple:
+    """The (pin, out, when) of the first data arc of a stimulus (a waveform bench's arc)."""
+    a = pl["data_arcs"][st["arcs"][0]]
+    return (a["pin"], a["out"], a["when"])
+
+
 def resim_arc(ct: dict) -> dict:
     """The arc re-simulated by resim: pin and out from the cell's table (its resim), the slew
     and load of spec bench.resim; the pin must have a data arc to that output."""
     own = ct.get("resim")
     if not own or "pin" not in own or "out" not in own:
         raise SignoffError(f"cell {ct.get('name')}: its table names no resim arc (resim = {{ pin, out }})")
-    out = _check_pin(own["pin"], plan(ct))[0]
-    if own["out"] != out:
+    pl = plan(ct)
+    hits = [a for a in pl["data_arcs"] if a["pin"] == own["pin"]]
+    if not hits:
+        raise SignoffError(f"cell {ct.get('name')}: resim names {own['pin']}->{own['out']}, but {own['pin']} "
+                           "has no data arc")
+    outs = [a for a in hits if a["out"] == own["out"]]
+    if len(outs) != 1:
         raise SignoffError(f"cell {ct.get('name')}: resim names {own['pin']}->{own['out']}, but "
-                           f"{own['pin']} drives {out}")
+                           f"{own['pin']} drives {sorted({a['out'] for a in hits})} "
+                           f"({len(outs)} data arcs to {own['out']})")
     r = spec.load()["bench"]["resim"]
-    return {"pin": own["pin"], "out": own["out"], "slew_ps": float(r["slew_ps"]), "load_ff": float(r["load_ff"])}
+    return {"pin": own["pin"], "out": own["out"], "when": outs[0]["when"], "slew_ps": float(r["slew_ps"]),
+            "load_ff": float(r["load_ff"])}
 
 
 def resim_job(char: dict, netlist: Path, run_dir: Path, cell_table: dict | None = None) -> tuple:
     ct = _table(char["cell"], cell_table)
     r = resim_arc(ct)
     corner = char["corner"]
-    return ("wave", str(netlist), char["cell"], corner, r["pin"], r["slew_ps"], r["load_ff"],
-            str(Path(run_dir) / corner / "resim"), ct)
+    return ("wave", str(netlist), char["cell"], corner, (r["pin"], r["out"], r["when"]), r["slew_ps"],
+            r["load_ff"], str(Path(run_dir) / corner / "resim"), ct)
 
 
 def _index(results: list[dict]) -> dict:
@@ -676,7 +811,7 @@ def _index(results: list[dict]) -> dict:
             ind["leakage_nw"] = r["leakage_nw"]
             ind["leakage_states_nw"] = r["states_nw"]
         else:
-            ind["wave"][r["pin"]] = r
+            ind["wave"][r["stim"]] = r
     return ind
 
 
@@ -721,18 +856,28 @@ def compare(char: dict, ind: dict, rel: float | None = None, cell_table: dict | 
     item("slews_ps", char["slews_ps"], b["slews_ps"], ok=list(char["slews_ps"]) == list(b["slews_ps"]))
     item("loads_ff", char["loads_ff"], b["loads_ff"], ok=list(char["loads_ff"]) == list(b["loads_ff"]))
     e_load = 0.5 * load * vdd * vdd
-    arcs = {a.get("related_pin"): a for a in char.get("arcs", []) if a.get("related_pin") in pl["data"]}
-    for pin, (out, _hold) in pl["data"].items():
-        w = ind["wave"].get(pin)
-        a = arcs.get(pin)
-        tag = f"{pin}->{out}"
+    arcs = {(a.get("related_pin"), a.get("pin"), a.get("when")): a for a in char.get("arcs", [])}
+    pairs = [(d["pin"], d["out"]) for d in pl["data_arcs"]]
+    for da in pl["data_arcs"]:
+        pin, out = da["pin"], da["out"]
+        st = pl["stimuli"][da["stim"]]
+        w = ind["wave"].get(st["name"])
+        a = arcs.get((pin, out, da["when"]))
+        tag = f"{pin}->{out}" + (f" when {da['when']}" if pairs.count((pin, out)) > 1 else "")
         if a is None or w is None:
             item(f"{tag} arc", None, None, ok=False, note="arc missing from the char data or the bench")
             continue
-        item(f"{tag} output pin", a.get("pin"), out, ok=a.get("pin") == out)
+        fig = w["outs"].get(out)
+        if fig is None:
+            item(f"{tag} arc", None, None, ok=False, note=f"{out} does not switch in the bench")
+            continue
+        # the sense seen in the dump
+        item(f"{tag} timing_sense", a.get("timing_sense"), fig["timing_sense"],
+             ok=a.get("timing_sense") == fig["timing_sense"])
         # the bench drives the slew that the table index names
         item(f"{tag} input slew rise", slew, w["input_slew_rise_ps"])
         item(f"{tag} input slew fall", slew, w["input_slew_fall_ps"])
+        n_arcs = len(st["arcs"])
         for k in ENTRIES:
             try:
                 lib = float(a[k][si][li])
@@ -740,10 +885,14 @@ def compare(char: dict, ind: dict, rel: float | None = None, cell_table: dict | 
                 item(f"{tag} {k}", None, None, ok=False, note="entry missing")
                 continue
             if k.endswith("energy_fj"):
-                tot = k.replace("energy", "total")
-                item(f"{tag} {k} (half-cycle total)", round(lib + e_load, 6), w[tot], scale=e_load)
+                # the half cycle in which the output rises (rise_energy) or falls, as a total:
+                # the entry times the arcs of the stimulus plus the load's share of every
+                # output that switches in the bench
+                h = fig["rise_half"] if k.startswith("rise") else 1 - fig["rise_half"]
+                tot = lib * n_arcs + sum(load_share_fj(pl, load, vdd, f["rise_half"] == h) for f in w["outs"].values())
+                item(f"{tag} {k} (half-cycle total)", round(tot, 6), w["half_total_fj"][h], scale=e_load)
             else:
-                item(f"{tag} {k}", lib, w[k])
+                item(f"{tag} {k}", lib, fig[k])
     _compare_select(char, ind, item, si, li, slew, e_load, pl)
     caps = char.get("pin_cap_ff", {})
     for pin in pl["inputs"]:
@@ -792,7 +941,6 @@ def _compare_select(char: dict, ind: dict, item, si: int, li: int, slew: float, 
         by_state.setdefault(hits[0], []).append(a)
     for k, arcs in by_state.items():
         w = next(r for r in benches if r["state"] == states[k])
-        n_out = len(w["out_rise_half"])
         for sel in pl["selects"]:
             for edge in ("rise", "fall"):
                 key = f"{sel} {edge}"
@@ -814,7 +962,8 @@ def _compare_select(char: dict, ind: dict, item, si: int, li: int, slew: float, 
                 if key.endswith("energy_fj"):
                     rise_half = w["out_rise_half"][a["pin"]]
                     half = rise_half if key.startswith("rise") else 1 - rise_half
-                    tot = lib * len(arcs) + n_out * e_load
+                    tot = lib * len(arcs) + sum(load_share_fj(pl, w["load_ff"], w["vdd"], rh == half)
+                                                for rh in w["out_rise_half"].values())
                     item(f"{tag} {key} (half-cycle total)", round(tot, 6), w["half_total_fj"][half], scale=e_load)
                 else:
                     item(f"{tag} {key}", lib, b[key])
@@ -846,8 +995,8 @@ def liberty_limits(lib: dict) -> dict:
 def limits_jobs(char: dict, limits: dict, netlist: Path, run_dir: Path,
                 cell_table: dict | None = None) -> list[tuple[str, tuple]]:
     """(output, job) pairs: per output, at the first slew index and the output's
-    max_capacitance, the waveform bench of each data pin that drives it and the select bench
-    of each data state."""
+    max_capacitance, the waveform bench of each stimulus of a data arc ending on it and the
+    select bench of each data state."""
     ct = _table(char["cell"], cell_table)
     pl = plan(ct)
     slew = float(char["slews_ps"][0])
@@ -857,9 +1006,10 @@ def limits_jobs(char: dict, limits: dict, netlist: Path, run_dir: Path,
         cap = limits.get(out, {}).get("max_capacitance_ff")
         if cap is None:
             continue
-        jobs += [(out, ("wave", str(netlist), char["cell"], char["corner"], pin, slew, cap,
-                        str(base / f"{out}_wave_{pin}"), ct))
-                 for pin, (o, _hold) in pl["data"].items() if o == out]
+        stims = list(dict.fromkeys(a["stim"] for a in pl["data_arcs"] if a["out"] == out))
+        jobs += [(out, ("wave", str(netlist), char["cell"], char["corner"], _stim_arc(pl, pl["stimuli"][k]), slew,
+                        cap, str(base / f"{out}_wave_{pl['stimuli'][k]['name']}"), ct))
+                 for k in stims]
         jobs += [(out, ("select", str(netlist), char["cell"], char["corner"], k, slew, cap,
                         str(base / f"{out}_select_{k}"), ct))
                  for k in range(len(pl["states"]))]
@@ -901,8 +1051,10 @@ def limits_compare(char: dict, limits: dict, results: dict[str, list[dict]], rel
                 trans += [v for k, d in r["arcs"].items() if k.endswith("->" + out)
                           for kk, v in d.items() if kk.endswith("_transition")]
             else:
-                trans += [r["rise_transition"], r["fall_transition"]]
-        n_expect = (sum(1 for o, _hold in pl["data"].values() if o == out) * 2
+                f = r["outs"].get(out)
+                if f is not None:
+                    trans += [f["rise_transition"], f["fall_transition"]]
+        n_expect = (len({a["stim"] for a in pl["data_arcs"] if a["out"] == out}) * 2
                     + len(pl["states"]) * len(pl["selects"]) * 2)
         if len(trans) != n_expect:
             item(f"{out} max_capacitance", cap, None, False, f"{len(trans)} bench transitions, expected {n_expect}")
@@ -1065,9 +1217,11 @@ def reported_delays(chars: list[dict], netlist: Path, run_dir: Path, cell_table:
         raise SignoffError(f"char data of {len(cells)} cells: {sorted(cells)}")
     ct = _table(next(iter(cells)), cell_table)
     pl = plan(ct)
-    jobs = [("wave", str(netlist), ch["cell"], ch["corner"], a["related_pin"], slew, load,
-             str(Path(run_dir) / ch["corner"] / f"reported_{a['related_pin']}"), ct)
-            for ch in chars for a in ch["arcs"] if a["related_pin"] in pl["data"]]
+    jobs = [("wave", str(netlist), ch["cell"], ch["corner"], _stim_arc(pl, st), slew, load,
+             str(Path(run_dir) / ch["corner"] / f"reported_{st['name']}"), ct)
+            for ch in chars for st in pl["stimuli"]
+            if any((a["related_pin"], a["pin"], a["when"]) == (d["pin"], d["out"], d["when"])
+                   for a in ch["arcs"] for d in (pl["data_arcs"][k] for k in st["arcs"]))]
     if not jobs:
         raise SignoffError("no arcs to re-simulate")
     sel = [(ch, k) for ch in chars for k in range(len(pl["states"]))
@@ -1079,7 +1233,15 @@ def reported_delays(chars: list[dict], netlist: Path, run_dir: Path, cell_table:
     for r in run_jobs(jobs):
         ch = by_corner[r["corner"]]
         if "state" not in r:
-            rows.append(resim_compare(ch, r))
+            st = next(x for x in pl["stimuli"] if x["name"] == r["stim"])
+            for k in st["arcs"]:
+                d = pl["data_arcs"][k]
+                f = r["outs"].get(d["out"])
+                if f is None:
+                    raise SignoffError(f"{r['corner']}: {d['out']} does not switch in the bench of {st['name']}")
+                rows.append(resim_compare(ch, {"pin": d["pin"], "out": d["out"], "when": d["when"], "slew_ps": slew,
+                                               "load_ff": load, "cell_rise": f["cell_rise"],
+                                               "cell_fall": f["cell_fall"]}))
             continue
         for a in ch["arcs"]:
             if a["related_pin"] in pl["selects"] and when_true(a["when"], r["state"]):
@@ -1191,7 +1353,13 @@ def swing_compare(reported: dict, rebuilt: dict, rel: float | None = None) -> li
     """Swing figures (fractions of VDD) that differ by more than rel (of VDD)."""
     rel = spec.limits()["crosscheck_rel"] if rel is None else rel
     bad = []
-    for k in ("eval_high_min", "eval_low_max", "pre_max"):
+    keys = [k for k in ("eval_high_min", "eval_low_max", "pre_max", "pre_min") if k in reported or k in rebuilt]
+    for k in ("eval_high_min", "eval_low_max"):
+        if k not in keys:
+            keys.append(k)
+    if "pre_max" not in keys and "pre_min" not in keys:
+        keys.append("pre_max")
+    for k in keys:
         if k not in reported or k not in rebuilt:
             bad.append(f"{k} missing")
         elif abs(reported[k] - rebuilt[k]) > rel:
