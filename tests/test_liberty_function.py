@@ -19,7 +19,7 @@ from liberty.parser import parse_liberty
 from omtile import spec
 from omtile.signoff import logic
 
-CELL = spec.cell()
+CELL = spec.cell(next(iter(spec.cells())))   # the PLB: the first cell of the table
 NAME = CELL["name"]
 INS = [p for p in CELL["ports"] if CELL["directions"][p] == "input"]
 OUTS = [p for p in CELL["ports"] if CELL["directions"][p] == "output"]

@@ -210,7 +210,7 @@ import copy  # noqa: E402
 
 
 def _ct():
-    return copy.deepcopy(spec.cell())
+    return copy.deepcopy(spec.cell(CELL))
 
 
 def test_arcs_come_from_the_cell_table():

@@ -19,7 +19,7 @@ from omtile import spec
 from omtile.signoff import sta
 from omtile.signoff.kit import SignoffError
 
-CT = spec.cell()
+CT = spec.cell(next(iter(spec.cells())))   # the PLB: the first cell of the table
 CELL = CT["name"]
 CDIR = ROOT / "cells" / CELL
 CORNERS = list(spec.corners())

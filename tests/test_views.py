@@ -300,7 +300,7 @@ def test_liberty_content(libs):
     pins = {g["args"][0]: g for g in cell["groups"] if g["type"] == "pin"}
     assert list(pins) == ["A", "Abar", "B", "Bbar", "S", "Sbar", "O", "Obar"]
     assert pins["S"]["attrs"]["capacitance"] == pytest.approx(1.1e-3)
-    fn = spec.cell()["functions"]
+    fn = spec.cell(CELL)["functions"]
     assert pins["O"]["attrs"]["function"] == fn["O"]
     assert pins["Obar"]["attrs"]["function"] == fn["Obar"]
     mt = spec.limits()["max_transition_ps"] * 1e-3
@@ -415,13 +415,13 @@ def test_liberty_missing_table_arc_pin_attribute(libs, tmp_path, limits, monkeyp
     # the writer refuses a characterisation without every arc of the spec: the arc is dropped
     # from the spec too, after the regenerated library is written with all of them
     regen = v.write_liberty(char("typ"), tmp_path / "regen_all.lib")
-    all_arcs = spec.cell()["arcs"]
-    monkeypatch.setitem(spec.cell(), "arcs", [a for a in all_arcs if a["related"] != "B"])
+    all_arcs = spec.cell(CELL)["arcs"]
+    monkeypatch.setitem(spec.cell(CELL), "arcs", [a for a in all_arcs if a["related"] != "B"])
     c2 = char("typ")
     del c2["arcs"][1]
     problems = v.check_liberty(v.write_liberty(c2, tmp_path / "no_arc.lib"), regen)
     assert any("missing in committed" in x and "timing(related_pin=B" in x for x in problems), problems
-    monkeypatch.setitem(spec.cell(), "arcs", all_arcs)
+    monkeypatch.setitem(spec.cell(CELL), "arcs", all_arcs)
 
     no_attr = tmp_path / "no_attr.lib"
     no_attr.write_text(text.replace("      max_capacitance : 0.016;\n", "", 1))
@@ -434,7 +434,7 @@ def test_liberty_missing_table_arc_pin_attribute(libs, tmp_path, limits, monkeyp
     assert problems == ["missing in committed: library/cell(omtile_plb)/pin(Sbar)"], problems
 
     changed = tmp_path / "function.lib"
-    fo = spec.cell()["functions"]["O"]
+    fo = spec.cell(CELL)["functions"]["O"]
     changed.write_text(text.replace(f'"{fo}"', '"(S&A)|(!S&B)"'))
     problems = v.check_liberty(changed, typ)
     assert len(problems) == 1 and "pin(O)/function" in problems[0], problems
@@ -571,7 +571,7 @@ def test_specify_matches_hand_computed_values(libs, bench_point):
     assert plain == ["A => O", "B => O", "Abar => Obar", "Bbar => Obar"]
     # the select arcs: one state-dependent path per timing group, its condition the when
     assert sorted(k for k in got if k.startswith("if ")) == sorted(
-        f"if ({a['when']}) {a['related']} => {a['out']}" for a in spec.cell()["arcs"][4:])
+        f"if ({a['when']}) {a['related']} => {a['out']}" for a in spec.cell(CELL)["arcs"][4:])
     # the libraries given the other way round: the slow figures become typ (and min)
     swapped = specify_lines(v.specify_text(slow, typ))
     assert swapped["A => O"] == "28.400:28.400:16.000, 21.700:21.700:12.200"
@@ -721,7 +721,7 @@ def test_liberty_limits_written(libs):
 def test_lef_antenna_written_from_the_layout(gds, lef):
     m = v.parse_lef(lef)["macros"]["omtile_plb"]
     ant = v.antenna_areas(gds)
-    ct = spec.cell()
+    ct = spec.cell(CELL)
     for p in ct["ports"]:
         if p in ("VDD", "VSS"):
             continue

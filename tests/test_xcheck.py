@@ -283,11 +283,11 @@ def test_resim_compare_uses_within(char_typ):
 
 # ------------------------------------------------------------------------------ select arcs
 
-SEL = spec.cell()["arcs"][4]          # a select arc of the spec (S -> O when A&!B)
+SEL = spec.cell(CELL)["arcs"][4]          # a select arc of the spec (S -> O when A&!B)
 
 
 def test_select_arcs_are_all_rebuilt(real):
-    want = sorted(f"{a['related']}->{a['out']} when {a['when']}" for a in spec.cell()["arcs"] if "partner" in a)
+    want = sorted(f"{a['related']}->{a['out']} when {a['when']}" for a in spec.cell(CELL)["arcs"] if "partner" in a)
     assert char_typ_select_arcs(real) == want and len(want) == 8
 
 
@@ -316,7 +316,7 @@ def test_select_edges_swapped_fail(char_typ, real, pair):
 
 
 def test_select_sense_swapped_fails(char_typ, real):
-    for sa in [a for a in spec.cell()["arcs"] if "partner" in a]:
+    for sa in [a for a in spec.cell(CELL)["arcs"] if "partner" in a]:
         bad = copy.deepcopy(char_typ)
         a = sel_arc(bad, sa["related"], sa["out"], sa["when"])
         a["timing_sense"] = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}[a["timing_sense"]]

@@ -5,10 +5,13 @@ one cell instance per table point. The benches here write their own decks, each 
 instance of the cell and its own sources, dump the waveforms with ngspice `wrdata` and compute
 every figure in Python from the dump:
 
-* waveform_bench: 50 % delays, 20-80 % output transitions (linear interpolation between
-  samples), and the energy delivered by all sources of the instance over each half cycle
-  (trapezoid integration of the sum of -v*i), minus 0.5*C_load*VDD^2 as the characterisation
-  books it;
+* waveform_bench: the stimulus of a data arc (its pin rises then falls, the other inputs held):
+  for every output that switches, the sense seen in the dump, 50 % delays, 20-80 % output
+  transitions (linear interpolation between samples), and the energy delivered over each half
+  cycle by the sources the cell kind's convention counts (every source of a pass cell, the
+  supply of a restoring cell; trapezoid integration of the sum of -v*i), less the load's share
+  as the characterisation books it (0.5*C_load*VDD^2 per switching output, or C_load*VDD^2 per
+  rising output);
 * select_bench: the select rails switch from the first evaluation code to the second and back
   (the same ramp on each), the data held in one of the states of the select arcs; for each
   (select pin, output) the sense seen in the dump, delays from that pin's own 50 % crossing,
@@ -17,24 +20,28 @@ every figure in Python from the dump:
   Liberty's convention (the cell's pin_cap_hold: for the PLB, data pins with their own path
   ON, both outputs unloaded; a select pin with the other select held at VDD); path="off" gives
   the earlier convention for a data pin (the other evaluation code), for a test;
-* leakage_bench: the time-averaged static power of all sources over the evaluation states of
-  the cell's protocol (each evaluation code with every data value), then the mean over them.
+* leakage_bench: the time-averaged static power of all sources over the states of the cell
+  kind's convention (a pass cell: the evaluation states of its protocol, each evaluation code
+  with every data value; a restoring cell: every combination of input levels), then the mean.
 
-What the benches drive comes from the cell's spec table (plan): its inputs and outputs, the
-held levels of its data arcs, the states of its select arcs, its two evaluation codes, its
-pin_cap_hold and its protocol (eval_codes, pairs). Each level is checked against the table's
-Liberty functions, evaluated with liberty-parser's boolean reader, before any bench runs: a
-data arc's held levels must make its output follow its pin, each select state must make every
-output switch between the two codes, and a data pin's pin_cap_hold must open a path from it;
+What the benches drive comes from the cell's spec table (plan): its inputs, outputs and
+supplies, its kind, the held levels of its data arcs (several per pin: one stimulus may end on
+two outputs, and one pin may have arcs at other held levels), the states of its select arcs, its
+two evaluation codes, its pin_cap_hold and its protocol (eval_codes, pairs). Each level is
+checked against the table's Liberty functions, evaluated with liberty-parser's boolean reader,
+before any bench runs: a data arc's held levels must make its output depend on its pin with the
+arc's sense, each select state must make every output switch between the two codes, and an
+input's pin_cap_hold must make an output depend on it;
 a select arc's when is evaluated the same way to pick its bench. The figures are then
-measured from the dumps, not taken from the table (a select arc's sense is read from the
+measured from the dumps, not taken from the table (every arc's sense is read from the
 waveform). Only sim's deck plumbing (prepare_dir, ngspice, header, instance, subckt_ports,
-pwl, ramp_s, interp2) is shared.
+pwl, ramp_s, interp2) and the swing summary (swing_rebuild) are shared; the energy and leakage
+rules of the kind are read from the spec and applied here on their own.
 
 resim re-simulates the arc named in the cell table's resim at the point of spec bench.resim and
 compares both delays with the Liberty data interpolated at that point (within limits.resim_rel or limits.resim_abs_ps).
 crosscheck compares, at one table point (slew index 1, load index 1) of every arc (data and
-select), each entry type, the select arcs' timing_sense, and every pin capacitance and the
+select), each entry type, every arc's timing_sense, and every pin capacitance and the
 leakage, with the independent value within limits.crosscheck_rel.
 limits_check reads the Liberty and rebuilds max_transition (the spec's limit, not past the last
 slew index) and max_capacitance (benches at the first slew index and that load: the worst
