@@ -43,15 +43,19 @@ def test_digitise_edges(corner):
     assert d(SW["low_max"] * vdd + 1e-6, vdd) == "x"
 
 
-VEC = [{"phase": "pre"}, {"phase": "eval"}, {"phase": "pre"}, {"phase": "eval"}]
+# pre-discharge, an evaluation with O high (A = 1 passed), pre-discharge, one with Obar high
+_PRE = {"phase": "pre", **P["predischarge"]}
+_CODE = P["eval_codes"][0]                        # S = 0, Sbar = 1: A/Abar passed
+VEC = [_PRE, {"phase": "eval", **_CODE, "A": 1, "Abar": 0, "B": 0, "Bbar": 1}, _PRE,
+       {"phase": "eval", **_CODE, "A": 0, "Abar": 1, "B": 0, "Bbar": 1}]
 
 
 def test_swing_worst_values_on_unequal_inputs_in_both_orders():
     # evaluation 1: O high 1.15, Obar low 0.05; evaluation 2: Obar high 1.10, O low 0.02
     a = [{"O": 0.01, "Obar": 0.03}, {"O": 1.15, "Obar": 0.05}, {"O": 0.02, "Obar": 0.00}, {"O": 0.02, "Obar": 1.10}]
     b = [a[0], a[3], a[2], a[1]]
-    for smp in (a, b):
-        s = sim.swing_summary(smp, VEC, 1.2, P)
+    for smp, vec in ((a, VEC), (b, [VEC[0], VEC[3], VEC[2], VEC[1]])):
+        s = sim.swing_summary(smp, vec, 1.2, P)
         assert s["eval_high_min"] == round(1.10 / 1.2, 4)   # lowest high rail, not the highest
         assert s["eval_low_max"] == round(0.05 / 1.2, 4)    # highest low rail, not the lowest
         assert s["pre_max"] == round(0.03 / 1.2, 4)         # highest rail after pre-discharge

@@ -712,7 +712,7 @@ def test_liberty_limits_written(libs):
         assert a["max_transition"] == pytest.approx(mt * 1e-3), p
     text = libs[0].read_text()
     for key in ("source", "pin_cap", "select_arcs", "energy", "max_capacitance"):
-        first = spec.load()["characterisation"][key].split()[:6]
+        first = spec.load()["characterisation"]["pass"][key].split()[:6]
         assert " ".join(first) in " ".join(text.split()), key      # the header states it
 
 

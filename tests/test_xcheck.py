@@ -82,8 +82,10 @@ def failed(res: dict) -> set[str]:
 
 
 def char_typ_select_arcs(res: dict) -> list[str]:
-    """The select-arc tags ("S->O when A&!B") named in a crosscheck result."""
-    return sorted({it["name"].split(" timing_sense")[0] for it in res["items"] if it["name"].endswith("timing_sense")})
+    """The select-arc tags ("S->O when A&!B") named in a crosscheck result (a data arc's tag has
+    no when: its pin has one data arc to its output)."""
+    return sorted({it["name"].split(" timing_sense")[0] for it in res["items"]
+                   if it["name"].endswith("timing_sense") and " when " in it["name"]})
 
 
 def sel_arc(char: dict, related: str, out: str, when: str) -> dict:
@@ -96,8 +98,9 @@ def test_real_crosscheck_passes(real):
     assert real["ok"] and real["verdict"] == "pass", [it for it in real["items"] if not it["ok"]]
     assert real["corner"] == "typ" and real["rel"] == rel()
     names = {it["name"] for it in real["items"]}
-    for pin, (out, _hold) in PLAN["data"].items():
-        for k in xcheck.ENTRIES:
+    for d in PLAN["data_arcs"]:
+        pin, out = d["pin"], d["out"]
+        for k in xcheck.ENTRIES + ("timing_sense",):
             assert any(n.startswith(f"{pin}->{out} {k}") for n in names), (pin, k)
     for pin in PLAN["inputs"]:
         assert f"pin_cap_ff {pin}" in names
@@ -105,7 +108,7 @@ def test_real_crosscheck_passes(real):
     for a in char_typ_select_arcs(real):
         for k in xcheck.ENTRIES + ("timing_sense",):
             assert any(n.startswith(f"{a} {k}") for n in names), (a, k)
-    # 3 condition items, 9 per data arc (output pin, two input slews, six entries), per select
+    # 3 condition items, 9 per data arc (timing_sense, two input slews, six entries), per select
     # bench state 4 input slews and 7 per select arc (sense, six entries), 6 caps, leakage
     assert len(real["items"]) == 3 + 4 * 9 + 2 * (4 + 4 * 7) + 6 + 1
     # the real agreement leaves a wide margin under the tolerance
@@ -500,13 +503,17 @@ def test_plan_of_a_renamed_table(renamed):
     assert pl["inputs"] == [RENAME[p] for p in PLAN["inputs"]]
     assert pl["outputs"] == [RENAME[p] for p in PLAN["outputs"]]
     assert pl["selects"] == [RENAME[p] for p in PLAN["selects"]]
-    assert pl["data"] == {RENAME[p]: (RENAME[o], _rename_pins(h)) for p, (o, h) in PLAN["data"].items()}
-    for k in ("states", "eval_states", "codes"):
+    assert pl["data_arcs"] == [{**d, "pin": RENAME[d["pin"]], "out": RENAME[d["out"]], "when": _rename_expr(d["when"]),
+                                "levels": _rename_pins(d["levels"])} for d in PLAN["data_arcs"]]
+    assert [(st["pin"], st["levels"], st["arcs"]) for st in pl["stimuli"]] == [
+        (RENAME[st["pin"]], _rename_pins(st["levels"]), st["arcs"]) for st in PLAN["stimuli"]]
+    for k in ("states", "eval_states", "leak_states", "codes", "data_pins", "supplies"):
         assert pl[k] == _rename_pins(PLAN[k]), k
     assert pl["pin_cap"] == _rename_pins(PLAN["pin_cap"])
     assert sim.leakage_states(ct) == _rename_pins(sim.leakage_states(spec.cell(CELL)))
     want = xcheck.resim_arc(spec.cell(CELL))
-    assert xcheck.resim_arc(ct) == {**want, "pin": RENAME[want["pin"]], "out": RENAME[want["out"]]}
+    assert xcheck.resim_arc(ct) == {**want, "pin": RENAME[want["pin"]], "out": RENAME[want["out"]],
+                                    "when": _rename_expr(want["when"])}
 
 
 @pytest.mark.parametrize("bad", [None, "other_out"])
@@ -533,7 +540,8 @@ def test_leakage_and_select_bench_of_a_renamed_table(renamed, real, char_typ, tm
     assert leak == pytest.approx(char_typ["leakage_nw"], rel=tight)
     lb = xcheck.leakage_bench(net, RENAMED, "typ", tmp_path / "leak", ct)
     ind = real["independent"]
-    assert lb["states"] == _rename_pins(xcheck.plan(spec.cell(CELL))["eval_states"])
+    assert lb["states"] == _rename_pins(xcheck.plan(spec.cell(CELL))["leak_states"])
+    assert xcheck.plan(spec.cell(CELL))["leak_states"] == xcheck.plan(spec.cell(CELL))["eval_states"]   # a pass cell
     assert lb["states_nw"] == pytest.approx(ind["leakage_states_nw"], rel=tight)
     slew, load = xcheck._grid_point(char_typ)
     sb = xcheck.select_bench(net, RENAMED, "typ", 0, slew, load, tmp_path / "select", ct)
@@ -590,6 +598,6 @@ def test_plan_refuses_levels_the_function_does_not_support(fault):
         match = "functions"
     else:
         ct["arcs"][k]["sense"] = "negative_unate"
-        match = "positive_unate"
+        match = "function of .* is positive_unate"
     with pytest.raises(SignoffError, match=match):
         xcheck.plan(ct)
