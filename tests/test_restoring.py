@@ -529,3 +529,38 @@ def test_waveform_bench_names_the_arc(nets, tmp_path):
     with pytest.raises(SignoffError, match="drives"):
         xcheck.waveform_bench(nets["omtile_drvs"], "omtile_drvs", "typ", ("X", "Z"), 30.0, 2.0, tmp_path,
                               spec.cell("omtile_drvs"))
+
+
+@pytest.mark.parametrize("c", DRIVERS)
+def test_leakage_doubled_fails(chars, xruns, c):
+    for k in CORNERS:
+        bad = copy.deepcopy(chars[(c, k)])
+        bad["leakage_nw"] = 2 * bad["leakage_nw"]
+        assert _compare(c, k, bad, xruns) == {"leakage_nw"}
+
+
+def _edited(lib: Path, out: Path, pin: str, attr: str, value: float) -> Path:
+    """The Liberty with one attribute of one pin set to value (library units)."""
+    text = lib.read_text()
+    i = text.index(f"pin ({pin})")
+    j = text.index(f"{attr} :", i)
+    k = text.index(";", j)
+    out.write_text(text[:j] + f"{attr} : {value:.6g}" + text[k:])
+    return out
+
+
+@pytest.mark.parametrize("plant", ["max_capacitance_half", "max_capacitance_double", "max_transition_double"])
+def test_driver_limits_planted_fail(chars, nets, libs, tmp_path, plant):
+    """max_capacitance (the last load index for both drivers: their transitions stay under
+    max_transition at every load of the table) halved or doubled, max_transition doubled, on
+    one output of the data driver at slow: fails naming that pin's figure alone."""
+    c, k, pin = "omtile_drvd", "slow", "Ybar"
+    ct = spec.cell(c)
+    real = xcheck.liberty_limits(views.parse_liberty(libs[c][k]))
+    attr, unit = ("max_capacitance", 1e-3) if plant.startswith("max_capacitance") else ("max_transition", 1e-3)
+    key = "max_capacitance_ff" if attr == "max_capacitance" else "max_transition_ps"
+    factor = 0.5 if plant.endswith("half") else 2.0
+    lib = _edited(libs[c][k], tmp_path / "planted.lib", pin, attr, real[pin][key] * factor * unit)
+    res = xcheck.limits_check(chars[(c, k)], nets[c], tmp_path / "run", lib_path=lib, cell_table=ct)
+    assert res["verdict"] == "fail"
+    assert {n.split(":")[0].split(" (")[0] for n in res["failed"]} == {f"{pin} {attr}"}, res["failed"]

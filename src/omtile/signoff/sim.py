@@ -723,9 +723,9 @@ def leakage_states(cell_table: dict) -> list[dict[str, int]]:
 
 def leakage(netlist: Path, cell: str, corner_name: str, run_dir: Path,
             cell_table: dict | None = None) -> float:
-    """Mean static power (nW) over the evaluation states of the cell's protocol
-    (leakage_states; constant sources held for spec bench leak_tran_ns, read at
-    leak_sample_ns)."""
+    """Mean static power (nW) of all sources over the states of leakage_states (the evaluation
+    states of the protocol of a pass cell, every input combination of a restoring cell;
+    constant sources held for spec bench leak_tran_ns, read at leak_sample_ns)."""
     ct = cell_table or spec.cell(cell)
     corner = spec.corners()[corner_name]
     b = spec.load()["bench"]
@@ -754,9 +754,10 @@ DELAY_TABLES = ("cell_rise", "cell_fall")
 def judge_char(char: dict) -> list[str]:
     """Problems of one corner's characterised values (empty: none). Every pin capacitance is a
     finite number >= 0; every delay table is finite and non-decreasing in load at each input
-    slew (a pass path driving more load is never faster). The transition tables are not
-    judged for order: through a pass gate a slow input edge sets the output edge, and the
-    measured output transition at the largest slews dips with load by a few ps."""
+    slew (a cell driving more load is never faster, through a pass path or from its own
+    devices). The transition tables are not judged for order: through a pass gate a slow input
+    edge sets the output edge, and the measured output transition at the largest slews dips
+    with load by a few ps."""
     import math
     out = []
     for pin, c in char["pin_cap_ff"].items():
