@@ -564,3 +564,43 @@ def test_driver_limits_planted_fail(chars, nets, libs, tmp_path, plant):
     res = xcheck.limits_check(chars[(c, k)], nets[c], tmp_path / "run", lib_path=lib, cell_table=ct)
     assert res["verdict"] == "fail"
     assert {n.split(":")[0].split(" (")[0] for n in res["failed"]} == {f"{pin} {attr}"}, res["failed"]
+
+
+@pytest.mark.parametrize("kind", [None, "restoring_cmos", ""])
+def test_a_table_without_a_known_kind_cannot_be_characterised(kind, tmp_path):
+    """The conventions come from the cell's kind: a table without one, or with an unknown one,
+    cannot be planned, have its leakage states or energy rule, or be written to a Liberty."""
+    ct = copy.deepcopy(spec.cell("omtile_drvs"))
+    if kind is None:
+        del ct["kind"]
+    else:
+        ct["kind"] = kind
+    with pytest.raises(SignoffError, match="kind"):
+        xcheck.plan(ct)
+    with pytest.raises(KeyError, match="kind"):
+        sim.leakage_states(ct)
+    with pytest.raises(KeyError, match="kind"):
+        sim.energy_sources(ct)
+    with pytest.raises(KeyError, match="kind"):
+        spec.conventions(ct)
+
+
+@pytest.mark.parametrize("key", ["header", "texts", "energy_sources", "load_energy", "leakage_states", "arcs"])
+def test_conventions_missing_a_key_raise(monkeypatch, key):
+    conv = spec.load()["characterisation"]["restoring"]
+    monkeypatch.delitem(conv, key)
+    with pytest.raises(KeyError):
+        spec.conventions(spec.cell("omtile_drvs"))
+
+
+@pytest.mark.parametrize("key,value", [("energy_sources", "inputs"), ("load_energy", "none"),
+                                       ("leakage_states", "some")])
+def test_an_unknown_convention_rule_raises(monkeypatch, key, value):
+    monkeypatch.setitem(spec.load()["characterisation"]["restoring"], key, value)
+    ct = spec.cell("omtile_drvs")
+    with pytest.raises(SignoffError, match=key):
+        xcheck._plan(ct)          # not the cached plan: its key is the table, not the conventions
+    with pytest.raises(SignoffError, match=key):
+        {"energy_sources": lambda: sim.energy_sources(ct),
+         "load_energy": lambda: sim.load_energy_j(ct, 1.0, 1.2, True),
+         "leakage_states": lambda: sim.leakage_states(ct)}[key]()
