@@ -599,7 +599,7 @@ def test_an_unknown_convention_rule_raises(monkeypatch, key, value):
     monkeypatch.setitem(spec.load()["characterisation"]["restoring"], key, value)
     ct = spec.cell("omtile_drvs")
     with pytest.raises(SignoffError, match=key):
-        xcheck._plan(ct)          # not the cached plan: its key is the table, not the conventions
+        xcheck.plan(ct)
     with pytest.raises(SignoffError, match=key):
         {"energy_sources": lambda: sim.energy_sources(ct),
          "load_energy": lambda: sim.load_energy_j(ct, 1.0, 1.2, True),

@@ -184,14 +184,16 @@ def _table(cell: str, cell_table: dict | None) -> dict:
 
 
 def plan(ct: dict) -> dict:
-    """The bench plan of a cell table (see _plan), computed once per distinct table: every bench
-    job asks for it, and each computation parses the table's functions."""
-    return copy.deepcopy(_plan_of(json.dumps(ct, sort_keys=True)))
+    """The bench plan of a cell table (see _plan), computed once per distinct table and spec
+    [characterisation] (the conventions of its kind): every bench job asks for it, and each
+    computation parses the table's functions."""
+    key = {"table": ct, "characterisation": spec.load().get("characterisation")}
+    return copy.deepcopy(_plan_of(json.dumps(key, sort_keys=True)))
 
 
 @functools.lru_cache(maxsize=None)
 def _plan_of(key: str) -> dict:
-    return _plan(json.loads(key))
+    return _plan(json.loads(key)["table"])
 
 
 def _plan(ct: dict) -> dict:
