@@ -59,6 +59,8 @@ def not_applicable(step: str, p: dict) -> str | None:
     """Why the cell's table gives this step nothing to check (None when it applies)."""
     if step in ("char", "xcheck", "sta") and not p.get("arcs"):
         return "the cell's table lists no arcs"
+    if step == "pinaccess" and not spec.signal_ports(p):
+        return "the cell has no signal pins (supplies only)"
     if step == "chain" and not p.get("chain"):
         return "the cell's table gives no chain path"
     if step == "balance" and not p.get("pairs"):
@@ -134,9 +136,19 @@ class Flow:
         return {"verdict": "pass" if ok else "fail", "cell": r_cell, "array_4x4": r_arr,
                 "array_size": [rows, cols]}
 
+    def device_less(self) -> bool:
+        """The cell's schematic holds no device (the edge cell)."""
+        from .signoff import lvs
+        return lvs.schematic_devices(self.cdl, self.cell) == 0
+
     def step_lvs(self) -> dict:
         from .signoff import lvs
         gds = self.need(self.gds, "gds")
+        if self.device_less():      # the kit deck drops a circuit without devices: LVS in context
+            r_cell, r_arr = self.both(lambda: lvs.check_context(gds, self.cdl, self.w / "lvs" / "cell", self.p),
+                                      lambda: lvs.check_context_array(gds, self.cdl, self.w / "lvs" / "array", self.p))
+            ok = r_cell["verdict"] == "pass" and r_arr["verdict"] == "pass"
+            return {"verdict": "pass" if ok else "fail", "cell_in_context": r_cell, "array_4x4_positional": r_arr}
         r_cell, r_arr = self.both(lambda: lvs.check(gds, self.cdl, self.w / "lvs" / "cell", self.cell),
                                   lambda: lvs.check_positional(gds, self.cdl, self.w / "lvs" / "array", self.p))
         ok = r_cell["verdict"] == "pass" and r_arr["verdict"] == "pass"
@@ -151,7 +163,8 @@ class Flow:
     def step_pex(self) -> dict:
         from .signoff import pex
         gds = self.need(self.gds, "gds")
-        r = pex.extract(gds, self.cell, self.w / "pex", None, self.p["ports"])
+        r = pex.extract(gds, self.cell, self.w / "pex", None, self.p["ports"],
+                        min_devices=0 if self.device_less() else 1)
         return {"verdict": "pass", **r}
 
     def step_sim(self) -> dict:
@@ -167,8 +180,11 @@ class Flow:
                 r = sim.run_dc(net, self.p, c, self.w / "sim" / c)
                 out[c] = r
                 problems += r["problems"]
-            return {"verdict": "fail" if problems else "pass", "check": "dc", "problems": problems,
-                    "corners": out}
+            res = {"check": "dc", "problems": problems, "corners": out}
+            if self.p.get("ties"):
+                res["ties"] = self.dc_ties()
+                problems += res["ties"]["problems"]
+            return {"verdict": "fail" if problems else "pass", **res}
         if kind != "logic":
             raise SignoffError(f"{self.cell}: check = {kind!r} is neither \"logic\" nor \"dc\"")
         vec = logic.vectors_all(self.p)
@@ -183,6 +199,17 @@ class Flow:
             problems += [f"{c}: logic {m}" for m in mism] + [f"{c}: {m}" for m in sim.swing_problems(sw, self.p)]
         return {"verdict": "fail" if problems else "pass", "check": "logic", "vectors": len(vec),
                 "problems": problems, "corners": out}
+
+    def dc_ties(self) -> dict:
+        """The table's well ties, read from the LVS database of the lvs step (the cell in its
+        context when it has no devices, else the lone cell)."""
+        from .signoff import lvs
+        if self.device_less():
+            r = self.result_of("lvs")["cell_in_context"]
+            db = self.w / "lvs" / "cell" / "lvs" / f"{self.cell}_beside_{r['context']}.lvsdb"
+        else:
+            db = self.w / "lvs" / "cell" / f"{self.cell}.lvsdb"
+        return lvs.tie_check(self.need(db, "lvs"), self.need(self.gds, "gds"), self.cell, self.p["ties"])
 
     def step_char(self) -> dict:
         from .signoff import sim
@@ -202,12 +229,21 @@ class Flow:
             files = dict(zip(corners, ex.map(one, corners)))
         return sim.judge_char_files(files)
 
+    def liberty_corners(self) -> list[str]:
+        """The corners of the cell's Liberty views; none when its table says liberty = false (a
+        cell with no arcs and no logic, e.g. the edge cell)."""
+        if self.p.get("liberty", True) is False:
+            if self.p.get("arcs"):
+                raise SignoffError(f"{self.cell}: liberty = false but the table lists arcs")
+            return []
+        return list(spec.corners())
+
     def regenerate_views(self) -> dict[str, Path]:
         from .signoff import views
         out = self.w / "views"
         out.mkdir(parents=True, exist_ok=True)
         gen = {"lef": views.write_lef(self.need(self.gds, "gds"), self.cdl, out / f"{self.cell}.lef")}
-        for c in spec.corners():
+        for c in self.liberty_corners():
             char = json.loads(self.need(self.char_json(c), "char").read_text())
             gen[c] = views.write_liberty(char, out / self.lib_name(c))
         return gen
@@ -219,13 +255,15 @@ class Flow:
         lef = self.cell_dir / f"{self.cell}.lef"
         problems["lef"] = (views.check_lef(lef, self.gds, self.cdl) if lef.exists()
                            else [f"committed LEF missing: {lef.relative_to(ROOT)}"])
-        for c in spec.corners():
+        for c in self.liberty_corners():
             lib = self.cell_dir / self.lib_name(c)
             problems[f"liberty_{c}"] = (views.check_liberty(lib, gen[c]) if lib.exists()
                                         else [f"committed Liberty missing: {lib.relative_to(ROOT)}"])
         libs = [self.cell_dir / self.lib_name(c) for c in ("typ", "slow")]
         model = self.cell_dir / f"{self.cell}.v"
-        if all(p.exists() for p in libs):
+        if not self.liberty_corners():
+            problems.update(self.no_liberty_problems())
+        elif all(p.exists() for p in libs):
             problems["specify"] = views.check_specify(model, *libs)
         else:
             problems["specify"] = ["specify not checked: a committed Liberty is missing"]
@@ -233,11 +271,24 @@ class Flow:
         return {"verdict": "pass" if ok else "fail", "problems": problems,
                 "regenerated": {k: str(v) for k, v in gen.items()}}
 
+    def no_liberty_problems(self) -> dict[str, list[str]]:
+        """A cell without Liberty: no Liberty file may be committed for it, and its model holds
+        no specify block."""
+        stray = sorted(p.name for p in self.cell_dir.glob(f"{self.cell}_*.lib"))
+        model = self.cell_dir / f"{self.cell}.v"
+        text = model.read_text() if model.exists() else None
+        return {"liberty": [f"Liberty committed for a cell with liberty = false: {n}" for n in stray],
+                "specify": (["model missing: " + str(model.relative_to(ROOT))] if text is None else
+                            ["the model holds a specify block, the cell has no Liberty"] if "specify" in text.replace(
+                                "// specify", "") else [])}
+
     def update_views(self) -> None:
         """Developer action: copy the regenerated views into cells/ (then commit them)."""
         from .signoff import views
         gen = self.regenerate_views()
         shutil.copyfile(gen["lef"], self.cell_dir / f"{self.cell}.lef")
+        if not self.liberty_corners():
+            return
         for c in spec.corners():
             shutil.copyfile(gen[c], self.cell_dir / self.lib_name(c))
         views.write_specify(self.cell_dir / f"{self.cell}.v",
@@ -280,7 +331,9 @@ class Flow:
 
     def step_xor(self) -> dict:
         from .signoff import xor
-        r = xor.compare(self.need(self.gds, "gds"), self.cell)
+        # a cell with no devices has no GatPoly to compare
+        r = xor.compare(self.need(self.gds, "gds"), self.cell,
+                        may_be_empty=("GatPoly",) if self.device_less() else ())
         return r
 
     def step_balance(self) -> dict:

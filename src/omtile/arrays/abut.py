@@ -1,4 +1,5 @@
-"""Abutment arrays of one tile: rows at pitch_y (odd rows mirrored in y), columns at pitch_x.
+"""Abutment arrays of one cell: rows at pitch_y (odd rows mirrored in y), columns at the cell's
+prBoundary width (pitch_x for a tile).
 
 Used for the DRC of an abutted tile field and for the positional LVS: every instance pin gets a
 top-level label "<pin>_<row>_<col>" and the reference netlist instantiates the cell by position,
@@ -45,6 +46,17 @@ def supply_net(name: str, row: int, rows: int) -> str:
     return f"{name}_{k}"
 
 
+def _width(layout: kdb.Layout, cell: kdb.Cell) -> int:
+    """The column pitch of the array: the cell's prBoundary width (the tile pitch_x for a tile,
+    a multiple of track_grid for an edge cell), database units."""
+    li = layout.find_layer(*tech.layer("prBoundary.boundary"))
+    r = kdb.Region() if li is None else kdb.Region(cell.begin_shapes_rec(li))
+    r.merge()
+    if r.count() != 1 or not next(iter(r.each())).is_box():
+        raise ValueError(f"{cell.name}: prBoundary is not one rectangle ({r.count()} shapes)")
+    return r.bbox().width()
+
+
 def build(tile_gds: Path, cell_name: str, rows: int, cols: int, out: Path,
           top_name: str | None = None, labels: bool = True) -> Path:
     t = spec.load()["template"]
@@ -55,7 +67,7 @@ def build(tile_gds: Path, cell_name: str, rows: int, cols: int, out: Path,
     tile = ly.create_cell(cell_name)
     tile.copy_tree(src.cell(cell_name))
     top = ly.create_cell(top_name or f"{cell_name}_array_{rows}x{cols}")
-    px, py = int(round(t["pitch_x"] / DBU)), int(round(t["pitch_y"] / DBU))
+    px, py = _width(ly, tile), int(round(t["pitch_y"] / DBU))
     pins = _pin_shapes(ly, tile)
     for r in range(rows):
         for c in range(cols):

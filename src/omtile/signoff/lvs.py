@@ -145,6 +145,172 @@ def check_positional(tile_gds: Path, cell_cdl: Path, run_dir: Path, p: dict) -> 
     return check(gds, ref, run_dir / "lvs", top)
 
 
+# ---------------------------------------------------------------------------------------------
+# a cell with no devices (the edge cell): the kit deck purges the layout netlist
+# (rfmos_model_mapping.lvs calls netlist.purge), which drops every circuit without devices, so
+# the LVS of such a cell on its own compares nothing and reports "Netlists don't match" (as it
+# does for the kit's own sg13g2_fill_1 against the kit CDL). Its LVS runs beside the device cell
+# its table names (`context`): the lone cell beside that cell with the neighbour's tap contacts
+# removed, flat, so that the neighbour's wells are tied by this cell's taps only; the positional
+# array puts it at both ends of rows of that cell (mirrored rows).
+
+
+def schematic_devices(cdl: Path, cell: str) -> int:
+    """The device lines (M, X, R, C, D, Q) of the cell's .SUBCKT in its schematic."""
+    n, inside = 0, False
+    for raw in Path(cdl).read_text(errors="replace").splitlines():
+        t = raw.split()
+        if not t or t[0].startswith("*"):
+            continue
+        head = t[0].upper()
+        if head == ".SUBCKT":
+            inside = len(t) > 1 and t[1] == cell
+        elif head == ".ENDS":
+            inside = False
+        elif inside and head[0] in "MXRCDQ":
+            n += 1
+    return n
+
+
+def _context_inputs(p: dict, run_dir: Path) -> tuple[str, Path, Path]:
+    """The table's context cell: its GDS written by its generator into run_dir, its schematic."""
+    import importlib
+
+    nb = p.get("context")
+    if not nb:
+        raise SignoffError(f"{p['name']}: the schematic has no devices and the table names no `context` cell")
+    q = spec.cell(nb)
+    gds = run_dir / f"{nb}.gds"
+    importlib.import_module(q["generator"]).build(gds)
+    return nb, gds, spec.ROOT / "cells" / nb / f"{nb}.cdl"
+
+
+def check_context(cell_gds: Path, cell_cdl: Path, run_dir: Path, p: dict) -> dict:
+    """LVS of a device-less cell beside its context cell (taps of the context removed), flat,
+    against a reference that instantiates both by position."""
+    from ..arrays import rows as rws
+
+    run_dir.mkdir(parents=True, exist_ok=True)
+    nb, nb_gds, nb_cdl = _context_inputs(p, run_dir)
+    top = f"{p['name']}_beside_{nb}"
+    placement = [[p["name"], nb]]
+    stripped = []
+
+    def edit(ly, c):
+        if c.name == nb:
+            stripped.append(rws.strip_tap_contacts(ly, c))
+
+    pl = rws.build(placement, {p["name"]: cell_gds, nb: nb_gds}, run_dir / f"{top}.gds", top, flat=True, edit=edit,
+                   supply=rws.plain_supply)
+    if not stripped or not stripped[0]:
+        raise SignoffError(f"context cell {nb}: no tap contacts found to remove")
+    ref = rws.reference_netlist(placement, {p["name"]: cell_cdl, nb: nb_cdl}, run_dir / f"{top}.cdl", top,
+                                supply=rws.plain_supply)
+    res = check(Path(pl["gds"]), ref, run_dir / "lvs", top)
+    res.update({"context": nb, "placement": placement, "context_tap_contacts_removed": stripped[0]})
+    return res
+
+
+def check_context_array(cell_gds: Path, cell_cdl: Path, run_dir: Path, p: dict) -> dict:
+    """Positional LVS of the spec's abutment array (rows x columns) with this cell at both ends
+    of every row and the context cell between (mirrored rows)."""
+    from ..arrays import rows as rws
+
+    n_rows, n_cols = spec.load()["signoff"]["abut_array"]
+    run_dir.mkdir(parents=True, exist_ok=True)
+    nb, nb_gds, nb_cdl = _context_inputs(p, run_dir)
+    top = f"{p['name']}_array_{n_rows}x{n_cols}"
+    placement = [[p["name"]] + [nb] * (n_cols - 2) + [p["name"]] for _ in range(n_rows)]
+    pl = rws.build(placement, {p["name"]: cell_gds, nb: nb_gds}, run_dir / f"{top}.gds", top)
+    ref = rws.reference_netlist(placement, {p["name"]: cell_cdl, nb: nb_cdl}, run_dir / f"{top}.cdl", top)
+    res = check(Path(pl["gds"]), ref, run_dir / "lvs", top)
+    res.update({"context": nb, "placement": placement})
+    return res
+
+
+def _bare_substrate_point(gds: Path, cell: str):
+    """A point of the cell (database units) with nothing drawn on it but the substrate: inside
+    its prBoundary, outside every drawn layer (NWell, Activ, implants, poly, contacts, metal)."""
+    import klayout.db as kdb
+
+    from .. import tech
+    from ..cells.common import read_layout
+
+    ly = read_layout(gds, f"cell {cell}", SignoffError)
+    c = ly.cell(cell)
+    if c is None:
+        raise SignoffError(f"{gds} holds no cell {cell}")
+    bl = ly.find_layer(*tech.layer("prBoundary.boundary"))
+    if bl is None:
+        raise SignoffError(f"{cell}: no prBoundary")
+    bare = kdb.Region(c.begin_shapes_rec(bl))
+    for li in ly.layer_indexes():
+        if li != bl:
+            bare -= kdb.Region(c.begin_shapes_rec(li))
+    boxes = sorted((b.bbox() for b in bare.decompose_convex_to_region().each()),
+                   key=lambda b: (-b.area(), b.left, b.bottom))
+    if not boxes:
+        raise SignoffError(f"{cell}: no bare substrate inside its boundary")
+    return boxes[0].center()
+
+
+def tie_check(lvsdb: Path, gds: Path, cell: str, ties: dict, offset_um: float = 0.0) -> dict:
+    """The well ties of the cell as the kit LVS reports them (the layout netlist of an LVS
+    database whose top holds the cell, flat, at x offset offset_um): ties = {"NWell": net,
+    "substrate": net}. NWell: every NWell shape of the database lies on that net. substrate: the
+    net of the substrate at a bare point of the cell (_bare_substrate_point) is that net.
+    Problems name the well, the net found and the net wanted."""
+    import klayout.db as kdb
+
+    from .. import tech
+
+    unknown = sorted(set(ties) - {"NWell", "substrate"})
+    if unknown or not ties:
+        raise SignoffError(f"{cell}: ties {sorted(ties)}: only NWell and substrate can be checked")
+    db = read_lvsdb(lvsdb)
+    nl = db.netlist()
+    tops = [c for c in nl.each_circuit_top_down()]
+    if not tops:
+        raise SignoffError(f"LVS database {lvsdb} holds no layout circuit")
+    top = tops[0]
+    nets = list(top.each_net())
+    problems, found = [], {}
+    if "NWell" in ties:
+        nl_layer = "/".join(str(v) for v in tech.layer("NWell"))
+        li = [i for i in db.layer_indexes() if db.layer_info(i).to_s() == nl_layer]
+        if len(li) != 1:
+            raise SignoffError(f"LVS database {lvsdb}: no single NWell layer ({nl_layer})")
+        total = db.layer_by_index(li[0]).area()
+        if total == 0:
+            raise SignoffError(f"LVS database {lvsdb}: no NWell shapes")
+        on = {}
+        for n in nets:
+            a = db.shapes_of_net(n, db.layer_by_index(li[0]), True).area()
+            if a:
+                on[n.expanded_name()] = a
+        found["NWell"] = {k: round(v / total, 6) for k, v in on.items()}
+        want = ties["NWell"]
+        if on.get(want, 0) != total:
+            problems.append(f"NWell: {100 * on.get(want, 0) / total:.1f} % of its area on net {want}, "
+                            f"the rest on {sorted(set(on) - {want}) or 'no net'}")
+    if "substrate" in ties:
+        pt = _bare_substrate_point(gds, cell)
+        pt = kdb.Point(pt.x + int(round(offset_um / db.internal_layout().dbu)), pt.y)
+        probe = kdb.Region(kdb.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))
+        hits = set()
+        for n in nets:
+            for i in db.layer_indexes():
+                if not (db.shapes_of_net(n, db.layer_by_index(i), True) & probe).is_empty():
+                    hits.add(n.expanded_name())
+        found["substrate"] = sorted(hits)
+        want = ties["substrate"]
+        if hits != {want}:
+            problems.append(f"substrate at ({pt.x / 1000:g}, {pt.y / 1000:g}) um: on net(s) "
+                            f"{sorted(hits) or 'none'}, not {want} alone")
+    return {"verdict": "fail" if problems else "pass", "problems": problems, "found": found,
+            "lvsdb": str(lvsdb)}
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--gds", type=Path, required=True)

@@ -35,7 +35,9 @@ def kpex_exe() -> str:
 
 
 def extract(gds: Path, cell: str, run_dir: Path, cdl: Path | None = None,
-            ports: list[str] | None = None) -> dict:
+            ports: list[str] | None = None, min_devices: int = 1) -> dict:
+    """min_devices: the least device count the netlist must hold (0 for a cell whose schematic
+    has none, e.g. the edge cell)."""
     for f in (gds, cdl):
         if f is not None and not f.exists():
             raise SignoffError(f"extraction input missing: {f}")
@@ -56,8 +58,8 @@ def extract(gds: Path, cell: str, run_dir: Path, cdl: Path | None = None,
     if not out.exists():
         raise SignoffError(f"kpex wrote no netlist {out}")
     net = parse_netlist(out, cell)
-    if net["devices"] == 0:
-        raise SignoffError(f"extracted netlist of {cell} holds no device: {out}")
+    if net["devices"] < min_devices:
+        raise SignoffError(f"extracted netlist of {cell} holds {net['devices']} devices (at least {min_devices}): {out}")
     missing = [p for p in (ports or []) if p not in net["ports"]]
     if missing:
         raise SignoffError(f"extracted subcircuit {cell} lacks the ports {missing}: {out}")

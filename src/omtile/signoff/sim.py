@@ -278,7 +278,8 @@ def swing_problems(sw: dict, c: dict) -> list[str]:
 
 def dc_entries(c: dict) -> list[dict]:
     """The cell's stated DC tests, checked: [{"inputs": {pin: level}, "expect": {pin: [lo, hi]}}]
-    (levels and bounds in fractions of VDD)."""
+    (levels and bounds in fractions of VDD); an entry may also (a cell with no outputs: only)
+    give max_supply_na, the most current (nA, either sign) the VDD source may deliver."""
     ents = c.get("dc")
     if not ents:
         raise SignoffError(f"{c['name']}: check = \"dc\" but the table has no dc entries")
@@ -287,14 +288,42 @@ def dc_entries(c: dict) -> list[dict]:
         bad = [p for p in e.get("inputs", {}) if p not in ins]
         if bad:
             raise SignoffError(f"{c['name']} dc[{k}]: {bad} are not inputs")
-        if not e.get("expect"):
-            raise SignoffError(f"{c['name']} dc[{k}]: no expected output")
-        for p, rng in e["expect"].items():
+        _dc_supply_limit(c, k, e)
+        if not e.get("expect") and "max_supply_na" not in e:
+            raise SignoffError(f"{c['name']} dc[{k}]: no expected output and no max_supply_na")
+        for p, rng in e.get("expect", {}).items():
             if p not in outs:
                 raise SignoffError(f"{c['name']} dc[{k}]: {p} is not an output")
             if len(rng) != 2 or not rng[0] <= rng[1]:
                 raise SignoffError(f"{c['name']} dc[{k}]: expect {p} = {rng} is not [lo, hi]")
     return ents
+
+
+def _dc_supply_limit(c: dict, k: int, e: dict) -> float | None:
+    """An entry's max_supply_na, checked (a number >= 0), or None."""
+    if "max_supply_na" not in e:
+        return None
+    v = e["max_supply_na"]
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not v >= 0:
+        raise SignoffError(f"{c['name']} dc[{k}]: max_supply_na = {v!r} is not a number >= 0")
+    return float(v)
+
+
+def _dc_supply_rows(c: dict, ents: list[dict], m: dict, corner_name: str) -> tuple[list, list]:
+    """The supply-current rows and problems of the entries that give max_supply_na."""
+    rows, problems = [], []
+    for k, e in enumerate(ents):
+        lim = _dc_supply_limit(c, k, e)
+        if lim is None:
+            continue
+        i_na = -m[f"idd{k}"] * 1e9           # current delivered by the VDD source
+        ok = abs(i_na) <= lim
+        rows.append({"entry": k, "inputs": e.get("inputs", {}), "supply": "VDD", "i_na": i_na,
+                     "max_na": lim, "ok": ok})
+        if not ok:
+            problems.append(f"dc[{k}] {corner_name} inputs {e.get('inputs', {})}: supply current I(VDD) = "
+                            f"{i_na:.4g} nA, more than max_supply_na {lim:g} nA")
+    return rows, problems
 
 
 def run_dc(netlist: Path, c: dict, corner_name: str, run_dir: Path) -> dict:
@@ -322,16 +351,19 @@ def run_dc(netlist: Path, c: dict, corner_name: str, run_dir: Path) -> dict:
             deck.append(f"CL{k}_{j} {conn[p]} 0 {b['load_ff']}f")
         deck.append(instance(f"D{k}", cell, ports, conn))
         for j, p in enumerate(outs):
-            if p in e["expect"]:
+            if p in e.get("expect", {}):
                 deck.append(f".meas tran dc{k}_{j} FIND v({conn[p]}) AT={b['dc_sample_ns']}n")
                 names.append(f"dc{k}_{j}")
+        if "max_supply_na" in e:
+            deck.append(f".meas tran idd{k} FIND i(VDD{k}) AT={b['dc_sample_ns']}n")
+            names.append(f"idd{k}")
     deck.append(f".tran {b['dc_step_ps']}p {b['dc_tran_ns']}n")   # constant sources, held
     out = ngspice(deck, run_dir, f"dc_{corner_name}")
     m = parse_meas(out, names)
     rows, problems = [], []
     for k, e in enumerate(ents):
         for j, p in enumerate(outs):
-            if p not in e["expect"]:
+            if p not in e.get("expect", {}):
                 continue
             v = m[f"dc{k}_{j}"] / vdd
             lo, hi = e["expect"][p]
@@ -341,7 +373,8 @@ def run_dc(netlist: Path, c: dict, corner_name: str, run_dir: Path) -> dict:
             if not ok:
                 problems.append(f"dc[{k}] {corner_name} inputs {e.get('inputs', {})}: {p} = {v:.4f} VDD "
                                 f"outside [{lo}, {hi}] VDD")
-    return {"points": rows, "problems": problems}
+    srows, sprob = _dc_supply_rows(c, ents, m, corner_name)
+    return {"points": rows, "problems": problems + sprob, **({"supply": srows} if srows else {})}
 
 
 # ---------------------------------------------------------------------------------------------

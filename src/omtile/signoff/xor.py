@@ -128,7 +128,8 @@ def _pick_cell(ly: kdb.Layout, cell: str | None, gds: Path) -> kdb.Cell:
     return tops[0]
 
 
-def compare(gds: Path, cell: str | None = None, kit_gds: Path | None = None) -> dict:
+def compare(gds: Path, cell: str | None = None, kit_gds: Path | None = None,
+            may_be_empty: tuple[str, ...] = ()) -> dict:
     """XOR our cell against every kit cell; see the module docstring for the rule.
 
     Returns {"verdict", "cell", "kit_cells_compared", "equal_to", "matches", "closest",
@@ -136,7 +137,8 @@ def compare(gds: Path, cell: str | None = None, kit_gds: Path | None = None) -> 
     "closest" is the kit cell (and orientation) with the least total XOR area,
     "closest_relative" the one with the least XOR area / (our area + kit area), summed over
     the layers (0 = equal, 1 = no overlap), which does not favour the smallest kit cells.
-    Raises XorError if it cannot run.
+    may_be_empty: compared layers our cell may lack (GatPoly of a cell with no devices); every
+    other compared layer must hold shapes, and at least one must. Raises XorError if it cannot run.
     """
     t0 = time.perf_counter()
     gds = Path(gds)
@@ -165,8 +167,10 @@ def compare(gds: Path, cell: str | None = None, kit_gds: Path | None = None) -> 
     ours_scale, kit_scale = scales
     ours_regs = _regions(ours_ly, ours, lds, ours_scale)
     for n, r in zip(names, ours_regs):
-        if r.is_empty():
+        if r.is_empty() and n not in may_be_empty:
             raise XorError(f"cell {ours.name} in {gds} has no {n} shapes")
+    if all(r.is_empty() for r in ours_regs):
+        raise XorError(f"cell {ours.name} in {gds} has none of the compared layers {names}")
     um2 = dbu ** 2
     ours_orients = {o: _normalised(ours_regs, t) for o, t in ORIENTATIONS.items()}
 
