@@ -220,6 +220,30 @@ def _rects(region, what: str) -> list[tuple[int, int, int, int]]:
     return sorted(tuple(b) for b in out)
 
 
+def macro_class(cell: str) -> str:
+    """The LEF MACRO CLASS of a cell: its table's lef_class (e.g. "ENDCAP PRE" for the edge cell),
+    else CORE (a tile on SITE omtile_tile)."""
+    try:
+        return str(spec.cell(cell).get("lef_class", "CORE"))
+    except KeyError:
+        return "CORE"
+
+
+def size_problem(cell: str, w: int, h: int, dbu: float) -> str | None:
+    """Why a MACRO of w x h (dbu) does not fit its class: a CORE tile is the template pitch; any
+    other class (an edge cell) is pitch_y tall and a multiple of track_grid wide."""
+    t = spec.load()["template"]
+    u = lambda v: int(round(v / dbu))                                          # noqa: E731
+    if macro_class(cell) == "CORE":
+        if (w, h) != (u(t["pitch_x"]), u(t["pitch_y"])):
+            return f"{w * dbu:g} x {h * dbu:g}, the template pitch is {t['pitch_x']:g} x {t['pitch_y']:g}"
+        return None
+    if h != u(t["pitch_y"]) or w <= 0 or w % u(t["track_grid"]):
+        return (f"{w * dbu:g} x {h * dbu:g}, a {macro_class(cell)} cell is pitch_y {t['pitch_y']:g} tall and a "
+                f"multiple of track_grid {t['track_grid']:g} wide")
+    return None
+
+
 def lef_text(gds: Path, cdl: Path) -> str:
     """The LEF view of the GDS's top cell, as text (see write_lef)."""
     kdb = _kdb()
@@ -239,9 +263,10 @@ def lef_text(gds: Path, cdl: Path) -> str:
     if b.left != 0 or b.bottom != 0:
         raise ViewError(f"{cell}: prBoundary starts at ({f(b.left)}, {f(b.bottom)}), not at the origin")
     px, py = int(round(t["pitch_x"] / g.dbu)), int(round(t["pitch_y"] / g.dbu))
-    if (b.width(), b.height()) != (px, py):
-        raise ViewError(f"{cell}: prBoundary is {f(b.width())} x {f(b.height())}, "
-                        f"the template pitch is {fu(t['pitch_x'])} x {fu(t['pitch_y'])}")
+    why = size_problem(cell, b.width(), b.height(), g.dbu)
+    if why:
+        raise ViewError(f"{cell}: prBoundary is {why}")
+    core = macro_class(cell) == "CORE"
     pins = g.pins()
     names = [p for p, _ in ports]
     extra = sorted(set(pins) - set(names))
@@ -263,19 +288,21 @@ def lef_text(gds: Path, cdl: Path) -> str:
     L.append(f"  DATABASE MICRONS {int(round(1 / g.dbu))} ;")
     L.append("END UNITS")
     L.append("")
-    L.append(f"SITE {SITE_NAME}")
-    L.append("  CLASS CORE ;")
-    L.append("  SYMMETRY Y ;")
-    L.append(f"  SIZE {f(px)} BY {f(py)} ;")
-    L.append(f"END {SITE_NAME}")
-    L.append("")
+    if core:
+        L.append(f"SITE {SITE_NAME}")
+        L.append("  CLASS CORE ;")
+        L.append("  SYMMETRY Y ;")
+        L.append(f"  SIZE {f(px)} BY {f(py)} ;")
+        L.append(f"END {SITE_NAME}")
+        L.append("")
     L.append(f"MACRO {cell}")
-    L.append("  CLASS CORE ;")
+    L.append(f"  CLASS {macro_class(cell)} ;")
     L.append(f"  ORIGIN {f(0)} {f(0)} ;")
     L.append(f"  FOREIGN {cell} {f(0)} {f(0)} ;")
     L.append(f"  SIZE {f(b.width())} BY {f(b.height())} ;")
     L.append("  SYMMETRY X Y ;")
-    L.append(f"  SITE {SITE_NAME} ;")
+    if core:
+        L.append(f"  SITE {SITE_NAME} ;")
     pin_union = {m: kdb.Region() for m in METALS}
     ant = antenna_areas(gds)
     for name, d in ports:
@@ -620,6 +647,9 @@ def check_lef(committed: Path, gds: Path, cdl: Path) -> list[str]:
                                 f"{ob.right * dbu:g} {ob.top * dbu:g})")
 
     # (c)
+    if macro_class(cell) != "CORE":
+        problems += _edge_size_problems(cell, m, dbu)
+        return problems + _port_problems(m, ports)
     want = (u(t["pitch_x"]), u(t["pitch_y"]))
     for kind, name, block in [("MACRO", cell, m)] + [("SITE", SITE_NAME, lef["sites"].get(SITE_NAME))]:
         if block is None:
@@ -636,6 +666,27 @@ def check_lef(committed: Path, gds: Path, cdl: Path) -> list[str]:
         problems.append(f"size: MACRO {cell} is not on SITE {SITE_NAME} (SITE {m.get('site')})")
 
     # (d)
+    return problems + _port_problems(m, ports)
+
+
+def _edge_size_problems(cell: str, m: dict, dbu: float) -> list[str]:
+    """(c) for a MACRO that is not a CORE tile: its class, its size (size_problem), no SITE."""
+    out = []
+    if str(m.get("class")).replace("_", " ") != macro_class(cell):     # odb: ENDCAP_PRE
+        out.append(f"size: MACRO {cell} CLASS {m.get('class')}, the table gives {macro_class(cell)}")
+    if "size" not in m:
+        return out + [f"size: MACRO {cell} has no SIZE"]
+    why = size_problem(cell, int(round(m["size"][0] / dbu)), int(round(m["size"][1] / dbu)), dbu)
+    if why:
+        out.append(f"size: MACRO {cell} SIZE {why}")
+    if m.get("site"):
+        out.append(f"size: MACRO {cell} of CLASS {macro_class(cell)} names SITE {m['site']}")
+    return out
+
+
+def _port_problems(m: dict, ports: list[tuple[str, str]]) -> list[str]:
+    """(d) the PINs against the CDL ports: presence, DIRECTION, USE."""
+    problems: list[str] = []
     names = [p for p, _ in ports]
     for pname, d in ports:
         if pname not in m["pins"]:
