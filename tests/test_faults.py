@@ -114,8 +114,9 @@ def test_fault_is_caught(fault, cell, entry, tmp_path, signoff_build):
     p = apply(FAULTS_DIR / entry["patch"], tree)
     assert p.returncode == 0, f"patch does not apply with -F0: {p.stdout} {p.stderr}"
     build = tree / "build"
-    if "views" in fault["steps"]:
+    if "views" in fault["steps"] and (work(signoff_build, cell) / "char").is_dir():
         # the views check regenerates the Liberty from the characterisation of the clean run
+        # (a cell without Liberty, the edge cell, has none)
         shutil.copytree(work(signoff_build, cell) / "char", work(build, cell) / "char")
     r = run_flow(fault["steps"] + ["--cell", cell], build, root=tree)
     res = result(build, fault["gate"], cell)
