@@ -16,7 +16,8 @@ from conftest import KIT, ROOT
 from omtile import spec
 
 FAULTS_DIR = ROOT / "tests" / "faults"
-FLOW = tomllib.loads((FAULTS_DIR / "flow.toml").read_text())["fault"]
+# the mapping faults of flow.toml (its tile faults, kind = "tile", are run by tests/test_mixed.py)
+FLOW = [f for f in tomllib.loads((FAULTS_DIR / "flow.toml").read_text())["fault"] if f.get("kind", "mapping") == "mapping"]
 COPY = ["src", "cells", "spec", "tests/cases/mapping"]
 
 
