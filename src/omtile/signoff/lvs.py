@@ -305,7 +305,8 @@ def tie_check(lvsdb: Path, gds: Path, cell: str, ties: dict, offset_um: float = 
         found["substrate"] = sorted(hits)
         want = ties["substrate"]
         if hits != {want}:
-            problems.append(f"substrate at ({pt.x / 1000:g}, {pt.y / 1000:g}) um: on net(s) "
+            u = db.internal_layout().dbu
+            problems.append(f"substrate: at ({pt.x * u:g}, {pt.y * u:g}) um on net(s) "
                             f"{sorted(hits) or 'none'}, not {want} alone")
     return {"verdict": "fail" if problems else "pass", "problems": problems, "found": found,
             "lvsdb": str(lvsdb)}

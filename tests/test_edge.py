@@ -1,0 +1,183 @@
+"""The edge cell (omtile_edge): its DC test (supply current of a cell with no signal pins, well
+ties read from the kit LVS database) and its LVS beside the PLB (the kit deck drops a circuit
+without devices). The supply-current check runs on a made-up cell written as SPICE
+(tests/cases/dc/nocell_tap.spice, 1 GOhm between the supplies); the tie check on the edge cell
+drawn by its generator, clean and with one tap contact removed."""
+from __future__ import annotations
+
+import json
+import shutil
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from conftest import ROOT
+from omtile import spec, tech
+from omtile.cells import edge
+from omtile.signoff import lvs, sim, xor
+from omtile.signoff.kit import SignoffError
+
+NET = ROOT / "tests" / "cases" / "dc" / "nocell_tap.spice"
+TAP = {"name": "nocell_tap", "check": "dc", "ports": ["VDD", "VSS"],
+       "directions": {"VDD": "inout", "VSS": "inout"}, "dc": [{"max_supply_na": 2.0}]}
+EDGE = spec.cell("omtile_edge")
+CDL = ROOT / "cells" / "omtile_edge" / "omtile_edge.cdl"
+
+
+def tap(*limits):
+    return {**TAP, "dc": [{"max_supply_na": v} for v in limits]}
+
+
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory):
+    d = tmp_path_factory.mktemp("tap")
+    return {c: sim.run_dc(NET, TAP, c, d / c)["supply"][0]["i_na"] for c in spec.corners()}
+
+
+def test_supply_current_is_vdd_over_the_resistor(measured):
+    for c, i in measured.items():
+        assert i == pytest.approx(spec.corners()[c]["vdd"], rel=1e-3)
+
+
+@pytest.mark.parametrize("side,want", [("above", True), ("below", False)])
+def test_limit_just_past_the_measured_current(measured, tmp_path, side, want):
+    """The limit a hair above the measured current passes, a hair below fails and the problem
+    names the entry, the corner, the supply and both currents."""
+    i = measured["typ"]
+    lim = i * (1 + 1e-4) if side == "above" else i * (1 - 1e-4)
+    r = sim.run_dc(NET, tap(lim), "typ", tmp_path)
+    assert r["supply"][0]["ok"] is want
+    if want:
+        assert r["problems"] == []
+    else:
+        assert len(r["problems"]) == 1
+        assert r["problems"][0].startswith("dc[0] typ") and "I(VDD) = " in r["problems"][0]
+
+
+def test_one_corner_fails_the_other_passes(measured, tmp_path):
+    """A limit between the slow (1.08 V) and the typ (1.2 V) current: typ fails, slow passes."""
+    lim = (measured["typ"] + measured["slow"]) / 2
+    r = {c: sim.run_dc(NET, tap(lim), c, tmp_path / c) for c in ("typ", "slow")}
+    assert [p["ok"] for p in r["typ"]["supply"]] == [False]
+    assert [p["ok"] for p in r["slow"]["supply"]] == [True] and r["slow"]["problems"] == []
+
+
+def test_one_entry_fails_the_other_passes(measured, tmp_path):
+    i = measured["typ"]
+    r = sim.run_dc(NET, tap(i * 2, i / 2), "typ", tmp_path)
+    assert [p["ok"] for p in r["supply"]] == [True, False]
+    assert len(r["problems"]) == 1 and r["problems"][0].startswith("dc[1] typ")
+
+
+@pytest.mark.parametrize("bad", [[], [{}], [{"max_supply_na": -1.0}], [{"max_supply_na": "1"}],
+                                 [{"max_supply_na": True}], [{"inputs": {"VDD": 1}, "max_supply_na": 1.0}]])
+def test_garbled_supply_entries_fail(tmp_path, bad):
+    with pytest.raises(SignoffError):
+        sim.run_dc(NET, {**TAP, "dc": bad}, "typ", tmp_path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(Exception):
+        sim.run_dc(tmp_path / "none.spice", TAP, "typ", tmp_path)
+
+
+# ------------------------------------------------------------------------------ well ties
+
+
+def _edge_gds(out: Path, drop: str | None = None) -> Path:
+    """The edge cell from its generator; drop = "ntap" / "ptap" removes that tap's contact."""
+    ly = edge.build()
+    c = ly.top_cell()
+    li = ly.find_layer(*tech.layer("Cont"))
+    h = spec.load()["template"]["pitch_y"]
+    for sh in list(c.shapes(li).each()):
+        top = sh.bbox().center().y * ly.dbu > h / 2
+        if (drop == "ntap" and top) or (drop == "ptap" and not top):
+            c.shapes(li).erase(sh)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
+
+
+@pytest.fixture(scope="module")
+def context_runs(tmp_path_factory):
+    out = {}
+    for drop in (None, "ntap", "ptap"):
+        d = tmp_path_factory.mktemp(f"ctx_{drop}")
+        gds = _edge_gds(d / "omtile_edge.gds", drop)
+        r = lvs.check_context(gds, CDL, d / "lvs", EDGE)
+        db = d / "lvs" / "lvs" / f"omtile_edge_beside_{EDGE['context']}.lvsdb"
+        out[drop] = (gds, r, db)
+    return out
+
+
+def test_clean_edge_passes_lvs_beside_a_tapless_plb_and_ties_its_wells(context_runs):
+    gds, r, db = context_runs[None]
+    assert r["verdict"] == "pass" and r["context_tap_contacts_removed"] > 0
+    t = lvs.tie_check(db, gds, "omtile_edge", EDGE["ties"])
+    assert t["verdict"] == "pass", t
+    assert t["found"] == {"NWell": {"VDD": 1.0}, "substrate": ["VSS"]}
+
+
+@pytest.mark.parametrize("drop,well,net", [("ntap", "NWell", "VDD"), ("ptap", "substrate", "VSS")])
+def test_a_tap_without_its_contact_fails_lvs_and_the_tie_names_the_well(context_runs, drop, well, net):
+    """One tap's only contact removed: the LVS beside the tapless PLB fails on that supply, and
+    the tie check names the well and its net; the other well still passes."""
+    gds, r, db = context_runs[drop]
+    assert r["verdict"] == "fail"
+    assert any(f"vs. '{net}'" in e for e in r["errors"]), r["errors"]
+    t = lvs.tie_check(db, gds, "omtile_edge", EDGE["ties"])
+    assert t["verdict"] == "fail" and len(t["problems"]) == 1
+    assert t["problems"][0].startswith(f"{well}:") and net in t["problems"][0]
+
+
+def test_tie_check_of_missing_or_garbled_input_fails(context_runs, tmp_path):
+    gds, _r, db = context_runs[None]
+    with pytest.raises(SignoffError):
+        lvs.tie_check(tmp_path / "none.lvsdb", gds, "omtile_edge", EDGE["ties"])
+    bad = tmp_path / "bad.lvsdb"
+    bad.write_text("#%lvsdb-klayout\nJ(\n")
+    with pytest.raises(SignoffError):
+        lvs.tie_check(bad, gds, "omtile_edge", EDGE["ties"])
+    for ties in ({}, {"PWell": "VSS"}):
+        with pytest.raises(SignoffError):
+            lvs.tie_check(db, gds, "omtile_edge", ties)
+    with pytest.raises(SignoffError):
+        lvs.tie_check(db, tmp_path / "none.gds", "omtile_edge", EDGE["ties"])
+
+
+def test_lone_device_less_cell_does_not_match_in_the_kit_deck(context_runs, tmp_path):
+    """Why the edge's LVS runs beside the PLB: the kit deck compares nothing for a cell without
+    devices and reports a mismatch (its circuit is purged)."""
+    gds, _r, _db = context_runs[None]
+    r = lvs.check(gds, CDL, tmp_path / "lone", "omtile_edge")
+    assert r["verdict"] == "fail" and not r["log_match"]
+
+
+def test_schematic_devices_counts_the_subckt_devices():
+    assert lvs.schematic_devices(CDL, "omtile_edge") == 0
+    assert lvs.schematic_devices(ROOT / "cells" / "omtile_plb" / "omtile_plb.cdl", "omtile_plb") == 8
+
+
+def test_edge_geometry_and_size():
+    g = edge.geometry()
+    t = spec.load()["template"]
+    assert g["W"] == pytest.approx(0.96)
+    assert round(g["W"] / t["track_grid"], 9) == round(g["W"] / t["track_grid"])
+    # one track_grid narrower cannot hold the ntap contact NW.e + Cnt.c inside an NWell that ends
+    # at the outer edge
+    assert g["xc"] - tech.rule("Cnt.a") / 2 - tech.rule("Cnt.c") >= tech.rule("NW.e") - 1e-9
+    assert g["xc"] - t["track_grid"] - tech.rule("Cnt.a") / 2 - tech.rule("Cnt.c") < tech.rule("NW.e")
+
+
+def test_xor_of_the_edge_allows_no_gatpoly_only_when_asked(tmp_path):
+    gds = _edge_gds(tmp_path / "omtile_edge.gds")
+    with pytest.raises(xor.XorError):
+        xor.compare(gds, "omtile_edge")
+    assert xor.compare(gds, "omtile_edge", may_be_empty=("GatPoly",))["verdict"] == "pass"
+    empty = kdb.Layout()
+    empty.create_cell("omtile_edge")
+    empty.write(str(tmp_path / "empty.gds"))
+    with pytest.raises(xor.XorError):
+        xor.compare(tmp_path / "empty.gds", "omtile_edge", may_be_empty=("GatPoly",))
