@@ -467,7 +467,7 @@ def main(argv=None) -> int:
     unknown = [s for s in steps if s not in STEPS + TILE_STEPS]
     if unknown:
         ap.error(f"unknown steps {unknown}")
-    rc = run_steps(steps, a.build, cells)
+    rc = run_steps(steps, a.build, None if a.cell is None else cells)   # tile steps: whole table only
     if a.steps == ["all"]:
         from . import datasheet, unmet
         if a.cell is None:
