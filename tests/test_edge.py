@@ -181,3 +181,63 @@ def test_xor_of_the_edge_allows_no_gatpoly_only_when_asked(tmp_path):
     empty.write(str(tmp_path / "empty.gds"))
     with pytest.raises(xor.XorError):
         xor.compare(tmp_path / "empty.gds", "omtile_edge", may_be_empty=("GatPoly",))
+
+
+# ------------------------------------------------------------------------------ flow and views
+
+
+def test_steps_with_nothing_to_check_say_why():
+    from omtile import flow
+    na = {s: flow.not_applicable(s, EDGE) for s in flow.STEPS}
+    assert {s for s, why in na.items() if why} == {"pinaccess", "char", "sta", "xcheck", "balance",
+                                                    "compare", "chain"}
+    assert "no signal pins" in na["pinaccess"] and "no arcs" in na["char"]
+    # the PLB keeps its pin-access gate
+    assert flow.not_applicable("pinaccess", spec.cell("omtile_plb")) is None
+
+
+def test_views_of_a_cell_without_liberty(tmp_path):
+    """liberty = false: no Liberty corners; a Liberty file committed for it, or a specify block in
+    its model, is a problem; liberty = false with arcs is refused."""
+    from omtile import flow
+    f = flow.Flow(tmp_path / "b", "omtile_edge")
+    assert f.liberty_corners() == []
+    f.cell_dir = tmp_path / "cells"
+    f.cell_dir.mkdir()
+    (f.cell_dir / "omtile_edge.v").write_text((ROOT / "cells/omtile_edge/omtile_edge.v").read_text())
+    assert f.no_liberty_problems() == {"liberty": [], "specify": []}
+    (f.cell_dir / "omtile_edge_typ_1p20V_25C.lib").write_text("library (x) { }\n")
+    (f.cell_dir / "omtile_edge.v").write_text("module omtile_edge ();\nspecify\nendspecify\nendmodule\n")
+    p = f.no_liberty_problems()
+    assert p["liberty"] == ["Liberty committed for a cell with liberty = false: omtile_edge_typ_1p20V_25C.lib"]
+    assert p["specify"] and "specify block" in p["specify"][0]
+    (f.cell_dir / "omtile_edge.v").unlink()
+    assert f.no_liberty_problems()["specify"][0].startswith("model missing")
+    f.p = {**EDGE, "arcs": [{"related": "A", "out": "Y"}]}
+    with pytest.raises(SignoffError):
+        f.liberty_corners()
+
+
+def test_edge_lef_is_regenerated_and_checked(tmp_path):
+    from omtile.signoff import views
+    gds = _edge_gds(tmp_path / "omtile_edge.gds")
+    lef = ROOT / "cells" / "omtile_edge" / "omtile_edge.lef"
+    assert views.check_lef(lef, gds, CDL) == []
+    m = views.parse_lef(lef)["macros"]["omtile_edge"]
+    assert m["class"] == "ENDCAP_PRE" and m["site"] is None and m["size"] == (0.96, 3.36)
+    assert m["obs"] == []                      # Metal2 and above left free
+    bad = tmp_path / "bad.lef"
+    bad.write_text(lef.read_text().replace("SIZE 0.960 BY 3.360", "SIZE 1.000 BY 3.360"))
+    probs = views.check_lef(bad, gds, CDL)
+    assert any(p.startswith("size: MACRO omtile_edge SIZE 1 x 3.36") for p in probs), probs
+    with pytest.raises(views.ViewError):
+        views.check_lef(tmp_path / "none.lef", gds, CDL)
+
+
+@pytest.mark.parametrize("w,h,ok", [(960, 3360, True), (480, 3360, True), (1000, 3360, False),
+                                    (960, 3780, False), (0, 3360, False)])
+def test_edge_size_rule(w, h, ok):
+    from omtile.signoff import views
+    assert (views.size_problem("omtile_edge", w, h, 0.001) is None) is ok
+    assert views.size_problem("omtile_plb", 4320, 3360, 0.001) is None
+    assert views.size_problem("omtile_plb", 960, 3360, 0.001) is not None

@@ -19,6 +19,7 @@ import argparse
 import concurrent.futures as cf
 import importlib
 import json
+import re
 import shutil
 import sys
 import time
@@ -276,11 +277,14 @@ class Flow:
         no specify block."""
         stray = sorted(p.name for p in self.cell_dir.glob(f"{self.cell}_*.lib"))
         model = self.cell_dir / f"{self.cell}.v"
-        text = model.read_text() if model.exists() else None
+        if not model.exists():
+            specify = [f"model missing: {model.name}"]
+        elif re.search(r"^\s*specify\b", model.read_text(), re.M):
+            specify = ["the model holds a specify block, the cell has no Liberty"]
+        else:
+            specify = []
         return {"liberty": [f"Liberty committed for a cell with liberty = false: {n}" for n in stray],
-                "specify": (["model missing: " + str(model.relative_to(ROOT))] if text is None else
-                            ["the model holds a specify block, the cell has no Liberty"] if "specify" in text.replace(
-                                "// specify", "") else [])}
+                "specify": specify}
 
     def update_views(self) -> None:
         """Developer action: copy the regenerated views into cells/ (then commit them)."""
