@@ -2,8 +2,9 @@
 
     python tools/remake_view_faults.py [CELL]      (default: the first cell of the spec's table)
 
-lef_pin_moved.patch moves the first RECT of the cell's first input pin (the PLB's A) 0.5 um up;
-liberty_delay_halved.patch halves the first cell_rise value of the typical Liberty. Each keeps
+lef_pin_moved.patch moves the first RECT of the cell's first input pin (the PLB's A; the first
+port, VDD, of a cell with no signal pins) 0.5 um up; liberty_delay_halved.patch halves the first
+cell_rise value of the typical Liberty (none for a cell with liberty = false). Each keeps
 its header lines (which say that it is a deliberate test bug); only the diff below them is
 rewritten (tools/remake_fault.py's diff), and each must then apply with `patch -F0`.
 """
@@ -58,6 +59,9 @@ def remake(cell: str, patch: str, rel: str, change) -> None:
 if __name__ == "__main__":
     cell = sys.argv[1] if len(sys.argv) > 1 else next(iter(spec.cells()))
     typ = spec.load()["corners"]["typ"]["liberty"]
-    pin = spec.inputs(spec.cell(cell))[0]
+    table = spec.cell(cell)
+    # the first input pin; a cell with no signal pins (the edge cell): its first port (VDD)
+    pin = (spec.inputs(table) or table["ports"])[0]
     remake(cell, "lef_pin_moved.patch", f"cells/{cell}/{cell}.lef", lambda t: move_first_input_pin(t, pin))
-    remake(cell, "liberty_delay_halved.patch", f"cells/{cell}/{cell}_{typ}.lib", halve_first_cell_rise)
+    if table.get("liberty", True) is not False:       # a cell with liberty = false has no Liberty fault
+        remake(cell, "liberty_delay_halved.patch", f"cells/{cell}/{cell}_{typ}.lib", halve_first_cell_rise)
