@@ -145,7 +145,7 @@ directions = {{ IN = "input", OUT = "output", VDD = "inout", VSS = "inout" }}
 dc = [{{ inputs = {{ IN = 0 }}, expect = {{ OUT = [0.9, 1.0] }} }}]
 """
     sp = tmp_path / "omtile.toml"
-    sp.write_text(text.replace("\n[swing]", "\n" + extra.lstrip() + "\n[swing]", 1))
+    sp.write_text(text.rstrip("\n") + "\n" + extra)       # appended: the last cell of the table
     env = dict(os.environ, OMTILE_SPEC=str(sp), PYTHONPATH=str(ROOT / "src"), PDK=KIT)
     p = subprocess.run([sys.executable, "-m", "omtile.flow", "list"], cwd=ROOT, env=env,
                        capture_output=True, text=True, timeout=spec.load()["timeouts"]["flow_s"])
