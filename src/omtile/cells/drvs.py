@@ -56,7 +56,8 @@ def geometry() -> dict:
     span = rel["s8"] + v["brk"] + rel["s3"]          # s0 .. s0' (the mirror image of s0)
     s0_min = R("Act.b") / 2 + v["act_ext"]
     W = up(span + 2 * s0_min, t["track_grid"])
-    s0 = round((W - span) / 2, 6)
+    grid = tech.grid()
+    s0 = round(int(round((W - span) / 2 / grid, 6)) * grid, 6)     # on the kit grid
     g["W"], g["H"] = W, v["H"]
     for k, r in rel.items():
         g[k] = round(s0 + r, 6)
