@@ -1,4 +1,5 @@
-"""Abutment arrays of one tile: rows at pitch_y (odd rows mirrored in y), columns at pitch_x.
+"""Abutment arrays of one tile: rows at pitch_y (odd rows mirrored in y), columns at the tile's
+own width (its prBoundary: pitch_x for the PLB, a multiple of the track grid for a wider cell).
 
 Used for the DRC of an abutted tile field and for the positional LVS: every instance pin gets a
 top-level label "<pin>_<row>_<col>" and the reference netlist instantiates the cell by position,
@@ -45,6 +46,18 @@ def supply_net(name: str, row: int, rows: int) -> str:
     return f"{name}_{k}"
 
 
+def cell_width(layout: kdb.Layout, cell: kdb.Cell) -> int:
+    """The width (database units) of a tile: its prBoundary box, which starts at x = 0."""
+    li = layout.find_layer(*tech.layer("prBoundary.boundary"))
+    reg = kdb.Region(cell.shapes(li)) if li is not None else kdb.Region()
+    if reg.is_empty():
+        raise ValueError(f"{cell.name}: no prBoundary shape")
+    b = reg.bbox()
+    if b.left != 0 or b.bottom != 0:
+        raise ValueError(f"{cell.name}: prBoundary does not start at the origin")
+    return b.width()
+
+
 def build(tile_gds: Path, cell_name: str, rows: int, cols: int, out: Path,
           top_name: str | None = None, labels: bool = True) -> Path:
     t = spec.load()["template"]
@@ -55,7 +68,7 @@ def build(tile_gds: Path, cell_name: str, rows: int, cols: int, out: Path,
     tile = ly.create_cell(cell_name)
     tile.copy_tree(src.cell(cell_name))
     top = ly.create_cell(top_name or f"{cell_name}_array_{rows}x{cols}")
-    px, py = int(round(t["pitch_x"] / DBU)), int(round(t["pitch_y"] / DBU))
+    px, py = cell_width(ly, tile), int(round(t["pitch_y"] / DBU))
     pins = _pin_shapes(ly, tile)
     for r in range(rows):
         for c in range(cols):
