@@ -53,8 +53,10 @@ def test_clean_tile_passes_drc_and_positional_lvs(clean):
     inst = clean["placement"]["instances"]
     ends = {(i["row"], i["orientation"]) for i in inst if i["cell"] == "omtile_edge" and i["col"] > 0}
     assert ends == {(0, "MY"), (1, "MXMY"), (2, "MY"), (3, "MXMY")}
-    w = clean["placement"]["row_widths_um"]
-    assert len(set(w)) == 1, w                 # every row ends at the same x
+    # each row ends with its mirrored edge cell: the row's width is where that cell's outer side is
+    for r, w in enumerate(clean["placement"]["row_widths_um"]):
+        last = max((i for i in inst if i["row"] == r), key=lambda i: i["col"])
+        assert last["cell"] == "omtile_edge" and last["x_um"] == pytest.approx(w - 0.96)
 
 
 def test_missing_gds_fails_naming_the_cell(gds_build, tmp_path):
@@ -97,7 +99,7 @@ def _apply(patch: Path, tree: Path, dry: bool = False) -> subprocess.CompletedPr
 
 
 def test_tile_faults_are_listed_and_say_they_are_test_bugs():
-    assert [f["id"] for f in TILE] == ["tile-gap", "tile-label-unmirrored"]
+    assert [f["id"] for f in TILE] == ["tile-gap", "tile-supply-label-unmirrored"]
     listed = sorted(f["patch"] for f in TILE)
     assert sorted(str(p.relative_to(FAULTS_DIR)) for p in (FAULTS_DIR / "tile").glob("*.patch")) == listed
     for f in TILE:
