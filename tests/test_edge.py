@@ -241,3 +241,37 @@ def test_edge_size_rule(w, h, ok):
     assert (views.size_problem("omtile_edge", w, h, 0.001) is None) is ok
     assert views.size_problem("omtile_plb", 4320, 3360, 0.001) is None
     assert views.size_problem("omtile_plb", 960, 3360, 0.001) is not None
+
+
+@pytest.mark.parametrize("patched", [False, True])
+def test_flow_sim_step_runs_the_edge_dc_test(tmp_path, patched):
+    """`flow gds lvs pex sim --cell omtile_edge` on a copy of the tree: clean, the DC test passes
+    at every corner with the ties found; with the ntap's only contact removed (the planted LVS
+    fault's patch), the sim step fails and names the NWell and VDD."""
+    import subprocess
+    import sys
+    from conftest import KIT
+    tree = tmp_path / "tree"
+    for d in ("src", "cells", "spec"):
+        shutil.copytree(ROOT / d, tree / d, ignore=shutil.ignore_patterns("__pycache__"))
+    if patched:
+        p = subprocess.run(["patch", "-p1", "-F0", "--batch", "-d", str(tree), "-i",
+                            str(ROOT / "tests/faults/omtile_edge/lvs_only_contact.patch")], capture_output=True, text=True)
+        assert p.returncode == 0, p.stdout + p.stderr
+    b = tree / "build"
+    env = dict(__import__("os").environ, PYTHONPATH=str(tree / "src"), PDK=KIT)
+    p = subprocess.run([sys.executable, "-m", "omtile.flow", "gds", "lvs", "pex", "sim", "--cell", "omtile_edge",
+                        "--build", str(b)], cwd=tree, env=env, capture_output=True, text=True,
+                       timeout=spec.load()["timeouts"]["flow_s"])
+    r = json.loads((b / "results" / "omtile_edge" / "sim.json").read_text())
+    assert r["check"] == "dc" and set(r["corners"]) == set(spec.corners())
+    if not patched:
+        assert r["verdict"] == "pass", r.get("error", r.get("problems"))
+        assert r["ties"]["found"] == {"NWell": {"VDD": 1.0}, "substrate": ["VSS"]}
+        assert all(abs(x["i_na"]) <= EDGE["dc"][0]["max_supply_na"] for c in r["corners"].values()
+                   for x in c["supply"])
+        assert p.returncode == 0
+    else:
+        assert r["verdict"] == "fail", r.get("error")
+        assert any(x.startswith("NWell: 0.0 % of its area on net VDD") for x in r["problems"]), r["problems"]
+        assert p.returncode == 1

@@ -206,8 +206,7 @@ class Flow:
         context when it has no devices, else the lone cell)."""
         from .signoff import lvs
         if self.device_less():
-            r = self.result_of("lvs")["cell_in_context"]
-            db = self.w / "lvs" / "cell" / "lvs" / f"{self.cell}_beside_{r['context']}.lvsdb"
+            db = Path(self.result_of("lvs")["cell_in_context"]["lvsdb"])
         else:
             db = self.w / "lvs" / "cell" / f"{self.cell}.lvsdb"
         return lvs.tie_check(self.need(db, "lvs"), self.need(self.gds, "gds"), self.cell, self.p["ties"])

@@ -207,7 +207,8 @@ def check_context(cell_gds: Path, cell_cdl: Path, run_dir: Path, p: dict) -> dic
     ref = rws.reference_netlist(placement, {p["name"]: cell_cdl, nb: nb_cdl}, run_dir / f"{top}.cdl", top,
                                 supply=rws.plain_supply)
     res = check(Path(pl["gds"]), ref, run_dir / "lvs", top)
-    res.update({"context": nb, "placement": placement, "context_tap_contacts_removed": stripped[0]})
+    res.update({"context": nb, "placement": placement, "context_tap_contacts_removed": stripped[0],
+                "lvsdb": str(run_dir / "lvs" / f"{top}.lvsdb")})    # this cell at x = 0 of its flat top
     return res
 
 
