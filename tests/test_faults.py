@@ -117,8 +117,9 @@ def run_fault(fault: dict, cell: str, entry: dict, where: Path, clean: Path) -> 
     if p.returncode != 0:
         return out
     build = tree / "build"
-    if "views" in fault["steps"]:
+    if "views" in fault["steps"] and (work(clean, cell) / "char").is_dir():
         # the views check regenerates the Liberty from the characterisation of the clean run
+        # (a cell without Liberty, the edge cell, has none)
         shutil.copytree(work(clean, cell) / "char", work(build, cell) / "char")
     r = run_flow(fault["steps"] + ["--cell", cell], build, root=tree)
     f = runinfo.result_path(fault["gate"], build, cell)
@@ -170,7 +171,7 @@ directions = {{ IN = "input", OUT = "output", VDD = "inout", VSS = "inout" }}
 dc = [{{ inputs = {{ IN = 0 }}, expect = {{ OUT = [0.9, 1.0] }} }}]
 """
     sp = tmp_path / "omtile.toml"
-    sp.write_text(text.replace("\n[swing]", "\n" + extra.lstrip() + "\n[swing]", 1))
+    sp.write_text(text.rstrip("\n") + "\n" + extra)       # appended: the last cell of the table
     env = dict(os.environ, OMTILE_SPEC=str(sp), PYTHONPATH=str(ROOT / "src"), PDK=KIT)
     p = subprocess.run([sys.executable, "-m", "omtile.flow", "list"], cwd=ROOT, env=env,
                        capture_output=True, text=True, timeout=spec.load()["timeouts"]["flow_s"])
