@@ -165,3 +165,25 @@ def test_timeout_comes_from_the_spec(tmp_path, monkeypatch):
         pinaccess.check_pin(CELL, pinaccess.signal_pins(CELL)[0], lef, tmp_path / "run")
     assert seen["timeout"] == 4321
     assert "tool_timeout_s" not in spec.load()["signoff"]
+
+
+def test_die_tile_is_the_macro_size(tmp_path):
+    """The die is built from the cell's own MACRO SIZE (a driver is wider than the PLB's tile);
+    a LEF without the MACRO or its SIZE fails, naming it; the wider and the narrower of two sizes
+    each give their own origin."""
+    s = spec.load()
+    mx, my = s["signoff"]["pin_access_margin"]
+    H = s["template"]["pitch_y"]
+    for w in (6.72, 4.32):
+        lef = tmp_path / f"c{w}.lef"
+        lef.write_text(f"MACRO {CELL}\n  CLASS CORE ;\n  SIZE {w} BY {H} ;\nEND {CELL}\n")
+        assert pinaccess.macro_size(lef, CELL) == (w, H)
+        _v, tcl = pinaccess.script(CELL, "A", lef, "omtile_tile")
+        assert f"-origin {{{w * mx:.3f} {H * my:.3f}}}" in tcl
+    lef = tmp_path / "nosize.lef"
+    lef.write_text(f"MACRO {CELL}\n  CLASS CORE ;\nEND {CELL}\n")
+    with pytest.raises(SignoffError, match="has no SIZE"):
+        pinaccess.macro_size(lef, CELL)
+    lef.write_text("MACRO other\n  SIZE 1 BY 1 ;\nEND other\n")
+    with pytest.raises(SignoffError, match=f"no MACRO {CELL}"):
+        pinaccess.macro_size(lef, CELL)

@@ -162,7 +162,8 @@ def build(out: Path | None = None) -> kdb.Layout:
     row.pad(sXB, "n", "XB")
     row.pad(sXB, "p", "XB")
     row.riser("XB", sXB, v["ync"], v["ypc"])
-    row.m2_run("XB", T1, sXB, g["xb_via"])
+    # the jog starts at the riser's edge (no via there), leaving the Metal2 track left of it free
+    row.box("Metal2", sXB - v["m2w"] / 2, T1 - v["m2w"] / 2, g["xb_via"] + v["vh"], T1 + v["m2w"] / 2, "XB")
     row.track_via("XB", T1, g["xb_via"])
     row.track("XB", T1, g["xb_via"], W - g["c2"] + hc + e)
     row.track("EV", T3, g["c3"] - hc - e, W - g["c3"] + hc + e)

@@ -138,7 +138,8 @@ def build(out: Path | None = None) -> kdb.Layout:
     row.pad(s5, "n", "XB")
     row.pad(s5, "p", "XB")
     row.riser("XB", s5, v["ync"], v["ypc"])
-    row.m2_run("XB", T1, s5, g["xb_via"])
+    # the jog starts at the riser's edge (no via there), leaving the Metal2 track left of it free
+    row.box("Metal2", s5 - v["m2w"] / 2, T1 - v["m2w"] / 2, g["xb_via"] + v["vh"], T1 + v["m2w"] / 2, "XB")
     row.track_via("XB", T1, g["xb_via"])
     row.track("XB", T1, g["xb_via"], W - g["c2"] + hc + R("M1.c1"))
     # EV: both gates of the ENB inverter on T2, the track on to s8 (the Via1 landing)

@@ -4,7 +4,8 @@ For each signal pin, one OpenROAD run, and then one run with every signal pin ti
 of its own (the pins routed together, as in a block) (the set-up of the kit notes, "OpenROAD pin access of one
 cell"): the kit's sg13g2_tech.lef and the cell's LEF (written from the GDS by omtile.signoff.views),
 a one-instance Verilog top with that pin tied to a top-level port, a floorplan of the cell's own
-SITE with the instance in the middle of a die `pin_access_margin` tiles larger on each side,
+SITE with the instance in the middle of a die `pin_access_margin` tiles larger on each side (a
+tile: the cell's own MACRO SIZE),
 `make_tracks`, `place_pins` (Metal3 horizontal, Metal2 vertical), routing layers from the spec,
 then `pin_access`, `global_route` and `detailed_route`.
 
@@ -44,12 +45,25 @@ def site_of(lef: Path) -> str:
 ALL = "all"   # the run name of every signal pin routed together
 
 
+def macro_size(lef: Path, cell: str) -> tuple[float, float]:
+    """(width, height) um of MACRO cell from its SIZE line: the tile of the die below (the PLB's is
+    the template pitch; a driver is wider)."""
+    text = lef.read_text()
+    m = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", text, re.M | re.S)
+    if not m:
+        raise SignoffError(f"{lef.name}: no MACRO {cell}")
+    sz = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", m.group(1), re.M)
+    if not sz:
+        raise SignoffError(f"{lef.name}: MACRO {cell} has no SIZE")
+    return float(sz.group(1)), float(sz.group(2))
+
+
 def script(cell: str, pin: str, cell_lef: Path, site: str) -> tuple[str, str]:
     """(Verilog top, Tcl script) of one pin's run; pin ALL ties every signal pin to a port."""
     s = spec.load()
     t, so = s["template"], s["signoff"]
     mx, my = so["pin_access_margin"]
-    W, H = t["pitch_x"], t["pitch_y"]
+    W, H = macro_size(cell_lef, cell)
     die = f"0 0 {W * (2 * mx + 1):.3f} {H * (2 * my + 1):.3f}"
     core = f"{W * mx:.3f} {H * my:.3f} {W * (mx + 1):.3f} {H * (my + 1):.3f}"
     pins = signal_pins(cell) if pin == ALL else [pin]
