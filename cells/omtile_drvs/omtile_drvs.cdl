@@ -16,18 +16,22 @@ ME1N ENB EV VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 ME2N ENB EV VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 ME1P NE EV VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 ME2P ENB EV NE VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-* N1 = not (X or ENB); Y = not N1
+* N1 = not (X or ENB); Y = not N1 (two fingers)
 MA1N N1 X VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MA2N N1 ENB VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MA1P NA X VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
 MA2P N1 ENB NA VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
-MYN Y N1 VSS VSS sg13_lv_nmos m=1 w=0.885u l=0.13u ng=1
-MYP Y N1 VDD VDD sg13_lv_pmos m=1 w=0.555u l=0.13u ng=1
-* N2 = not (XB or ENB); Ybar = not N2
+MYN1 Y N1 VSS VSS sg13_lv_nmos m=1 w=0.885u l=0.13u ng=1
+MYN2 Y N1 VSS VSS sg13_lv_nmos m=1 w=0.885u l=0.13u ng=1
+MYP1 Y N1 VDD VDD sg13_lv_pmos m=1 w=0.555u l=0.13u ng=1
+MYP2 Y N1 VDD VDD sg13_lv_pmos m=1 w=0.555u l=0.13u ng=1
+* N2 = not (XB or ENB); Ybar = not N2 (two fingers)
 MB1N N2 XB VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MB2N N2 ENB VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MB1P NB XB VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
 MB2P N2 ENB NB VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
-MYBN Ybar N2 VSS VSS sg13_lv_nmos m=1 w=0.885u l=0.13u ng=1
-MYBP Ybar N2 VDD VDD sg13_lv_pmos m=1 w=0.555u l=0.13u ng=1
+MYBN1 Ybar N2 VSS VSS sg13_lv_nmos m=1 w=0.885u l=0.13u ng=1
+MYBN2 Ybar N2 VSS VSS sg13_lv_nmos m=1 w=0.885u l=0.13u ng=1
+MYBP1 Ybar N2 VDD VDD sg13_lv_pmos m=1 w=0.555u l=0.13u ng=1
+MYBP2 Ybar N2 VDD VDD sg13_lv_pmos m=1 w=0.555u l=0.13u ng=1
 .ENDS

@@ -27,7 +27,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import spec, tech
-from .drvrow import R, Row, cg, up, vertical
+from .drvrow import R, Row, cg, out_track, output_stage, up, vertical
 
 
 def geometry() -> dict:
@@ -44,8 +44,8 @@ def geometry() -> dict:
     # its pad M1.b from EDA's via at sD
     g["dx_d2"] = round(Lc / 2 - hc - R("Cnt.d"), 6)
     d_d2 = max(cc, v["vh"] + R("M1.b") + hc + R("M1.c1") - g["dx_d2"])
-    rel = {"s0": 0.0, "c1": c, "s1": 2 * c}
-    rel["c2"] = c + d12
+    rel = {"s0": 0.0, "c1a": c, "sY": 2 * c, "c1": 3 * c, "s1": 4 * c}   # c1: the output finger next to the logic
+    rel["c2"] = rel["c1"] + d12
     rel["s2"] = rel["c2"] + c
     rel["c3"] = rel["s2"] + c
     rel["s3"] = rel["c3"] + c
@@ -71,8 +71,7 @@ def geometry() -> dict:
     for k, r in rel.items():
         g[k] = round(s0 + r, 6)
     g["xb_via"] = round(s0 + xb_via, 6)
-    m2p = t["m2_pitch"]
-    g["out_track"] = max(m2p, round(s0 / m2p) * m2p)
+    g["out_track"] = out_track(g["sY"])
     g["y_gate_out"] = round((v["yn0"] + p["w_out_n"] + v["yp1"] - p["w_out_p"]) / 2, 6)
     return g
 
@@ -101,30 +100,18 @@ def build(out: Path | None = None) -> kdb.Layout:
                                    "sR2", "cD1", "sE")}
             s0, c1, s1, c2, s2, c3, s3, c4, s4 = (k[n] for n in ("s0", "c1", "s1", "c2", "s2", "c3", "s3", "c4", "s4"))
             sD, cD2, sR2, cD1, sE = (k[n] for n in ("sD", "cD2", "sR2", "cD1", "sE"))
-            en = ext(c1, L, s0, s1)
-            row.column(c1, L, p["w_out_n"], p["w_out_p"], ext_n=(en[0], act_c), ext_p=(en[0], act_c))
+            output_stage(row, s0, L, p["w_out_n"], p["w_out_p"], g["y_gate_out"], "N1", "Y",
+                         g["out_track"], labels)
             row.column(c2, L, wmin, wmin, ext_n=ext(c2, L, s1, s2), ext_p=ext(c2, L, s1, s2))
             # the wider PMOS on EV stops Act.c past its gate (Gat.d to the poly of c2 and c4)
             row.column(c3, L, wmin, p["w_nand_p_ev"], ext_n=ext(c3, L, s2, s3), ext_p=(act_c, act_c))
             row.column(c4, L, wmin, wmin, ext_n=ext(c4, L, s3, s4), ext_p=ext(c4, L, s3, s4))
             row.column(cD2, Lc, wmin, wmin, ext_n=ext(cD2, Lc, sD, sR2), ext_p=ext(cD2, Lc, sD, sR2))
             row.column(cD1, Lc, wmin, wmin, ext_n=ext(cD1, Lc, sR2, sE), ext_p=ext(cD1, Lc, sR2, sE))
-            # Y: contacts on both strips, Metal2 strip on the output track between them
-            yn = row.pad(s0, "n", "Y")
-            yp = row.pad(s0, "p", "Y")
-            xt = g["out_track"]
-            w2 = v["m2w"] / 2
-            e2 = R("V1.a") / 2 + R("Vn.c1")
-            row.box("Metal2", min(s0, xt) - w2, yn - e2, max(s0, xt) + w2, yp + e2, "Y")
-            labels[row.net("Y")] = ("Metal2", row.X(xt), (yn + yp) / 2)
-            for s in (s1, sR2):
-                row.supply(s, "n")
-                row.supply(s, "p")
+            row.supply(sR2, "n")
+            row.supply(sR2, "p")
             row.supply(s3, "p")
-            # N1: output gate (joined down to T2), PMOS drain at s2, both drains at s4
-            yg = g["y_gate_out"]
-            row.gate_contact(c1, yg, "N1")
-            row.box("Metal1", c1 - hc - e, T2 - v["th"], c1 + hc + e, yg, "N1")
+            # N1: T2 from the output gates, PMOS drain at s2, both drains at s4
             row.track("N1", T2, c1 - hc - e, s2 + v["vh"])
             row.pad(s2, "p", "N1")
             row.riser("N1", s2, v["ypc"], T2)

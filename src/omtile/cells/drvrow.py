@@ -270,3 +270,37 @@ class Row:
             out.parent.mkdir(parents=True, exist_ok=True)
             self.ly.write(str(out))
         return self.ly
+
+
+def output_stage(row: Row, s0: float, L: float, wn: float, wp: float, y_gate: float,
+                 n_in: str, n_out: str, out_track: float, labels: dict) -> None:
+    """The output inverter of one half, two fingers with the output between them:
+    | s0 supplies | c1a n_in | sY n_out | c1b n_in | s1 supplies |. The strips stop Act.c past
+    c1b's gate edge towards the logic on the right (Cnt.e / Gat.d to the next column). n_out is a
+    Metal2 strip from its NMOS to its PMOS contact, widened over the Metal2 track out_track (the
+    pin); the two gate contacts at y_gate are joined by Metal1, which drops to track T2."""
+    g = row.g
+    c = cg(L)
+    c1a, sY, c1b, s1 = s0 + c, s0 + 2 * c, s0 + 3 * c, s0 + 4 * c
+    full = round(c - L / 2 + g["act_ext"], 6)
+    row.column(c1a, L, wn, wp)
+    row.column(c1b, L, wn, wp, ext_n=(full, R("Act.c")), ext_p=(full, R("Act.c")))
+    for s in (s0, s1):
+        row.supply(s, "n")
+        row.supply(s, "p")
+    yn = row.pad(sY, "n", n_out)
+    yp = row.pad(sY, "p", n_out)
+    w2, e2 = g["m2w"] / 2, R("V1.a") / 2 + R("Vn.c1")
+    row.box("Metal2", min(sY, out_track) - w2, yn - e2, max(sY, out_track) + w2, yp + e2, n_out)
+    labels[row.net(n_out)] = ("Metal2", row.X(out_track), (yn + yp) / 2)
+    hc, e = R("Cnt.a") / 2, R("M1.c1")
+    row.gate_contact(c1a, y_gate, n_in)
+    row.gate_contact(c1b, y_gate, n_in)
+    row.box("Metal1", c1a, y_gate - g["th"], c1b, y_gate + g["th"], n_in)
+    row.box("Metal1", c1b - hc - e, g["T"][1] - g["th"], c1b + hc + e, y_gate, n_in)
+
+
+def out_track(sY: float) -> float:
+    """The kit's Metal2 track nearest the output contact (never the one on the cell edge)."""
+    m2p = spec.load()["template"]["m2_pitch"]
+    return max(m2p, round(sY / m2p) * m2p)

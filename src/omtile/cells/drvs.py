@@ -23,7 +23,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import spec, tech
-from .drvrow import R, Row, cg, up, vertical
+from .drvrow import R, Row, cg, out_track, output_stage, up, vertical
 
 
 def geometry() -> dict:
@@ -39,9 +39,11 @@ def geometry() -> dict:
     d12 = max(2 * c, L / 2 + R("Act.c") + R("Cnt.e") + R("Cnt.a") / 2)
     # offsets from s0 (the Y contact)
     rel = {"s0": 0.0}
-    rel["c1"] = c
-    rel["s1"] = 2 * c
-    rel["c2"] = c + d12
+    rel["c1a"] = c
+    rel["sY"] = 2 * c
+    rel["c1"] = 3 * c                                # c1b: the output finger next to the logic
+    rel["s1"] = 4 * c
+    rel["c2"] = rel["c1"] + d12
     rel["s2"] = rel["c2"] + c
     rel["c3"] = rel["s2"] + c
     rel["s3"] = rel["c3"] + c
@@ -63,8 +65,7 @@ def geometry() -> dict:
         g[k] = round(s0 + r, 6)
     # X's contact on cX is narrow (end enclosure up/down); XB lands on T1 far enough right
     g["xb_via"] = round(max(g["s5"], g["cX"] + R("Cnt.a") / 2 + R("M1.b") + v["vh"]), 6)
-    m2p = t["m2_pitch"]
-    g["out_track"] = max(m2p, round(s0 / m2p) * m2p)
+    g["out_track"] = out_track(g["sY"])
     g["y_gate_out"] = round((v["yn0"] + p["w_out_n"] + v["yp1"] - p["w_out_p"]) / 2, 6)
     return g
 
@@ -77,7 +78,6 @@ def build(out: Path | None = None) -> kdb.Layout:
     L, W = g["L"], g["W"]
     row = Row(p["name"], W)
     row.frame(g["s0"] - v["act_ext"])
-    act_c = R("Act.c")
     wmin = p["w_min"]
     hc = R("Cnt.a") / 2
     labels: dict[str, tuple[str, float, float]] = {}
@@ -90,26 +90,12 @@ def build(out: Path | None = None) -> kdb.Layout:
     for mirror, ren in ((False, {}), (True, {"Y": "Ybar", "N1": "N2", "X": "XB"})):
         with row.half(mirror, ren):
             s0, c1, s1, c2, s2, c3, s3 = (g[k] for k in ("s0", "c1", "s1", "c2", "s2", "c3", "s3"))
-            # output inverter: its NMOS strip stops Act.c past the gate towards c2
-            en = ext(c1, s0, s1)
-            row.column(c1, L, p["w_out_n"], p["w_out_p"], ext_n=(en[0], act_c), ext_p=(en[0], act_c))
+            output_stage(row, s0, L, p["w_out_n"], p["w_out_p"], g["y_gate_out"], "N1", "Y",
+                         g["out_track"], labels)
             row.column(c2, L, wmin, p["w_nor_p"], ext_n=ext(c2, s1, s2), ext_p=ext(c2, s1, s2))
             row.column(c3, L, wmin, p["w_nor_p"], ext_n=ext(c3, s2, s3), ext_p=ext(c3, s2, s3))
-            # Y: contacts on both strips, Metal2 strip on the output track between them
-            yn = row.pad(s0, "n", "Y")
-            yp = row.pad(s0, "p", "Y")
-            xt = g["out_track"]
-            w2 = v["m2w"] / 2
-            e2 = R("V1.a") / 2 + R("Vn.c1")
-            row.box("Metal2", min(s0, xt) - w2, yn - e2, max(s0, xt) + w2, yp + e2, "Y")
-            labels[row.net("Y")] = ("Metal2", row.X(xt), (yn + yp) / 2)
-            row.supply(s1, "n")
-            row.supply(s1, "p")
             row.supply(s3, "n")
-            # N1: output gate (joined down to T2), NMOS drain at s2, PMOS drain at s3
-            yg = g["y_gate_out"]
-            row.gate_contact(c1, yg, "N1")
-            row.box("Metal1", c1 - hc - R("M1.c1"), T2 - v["th"], c1 + hc + R("M1.c1"), yg, "N1")
+            # N1: NMOS drain at s2, PMOS drain at s3, T2 from the output gates
             row.track("N1", T2, c1 - hc - R("M1.c1"), s3 + v["vh"])
             row.pad(s2, "n", "N1")
             row.riser("N1", s2, v["ync"], T2)
