@@ -17,6 +17,15 @@ module omtile_drvd (X, EV, Y, Ybar);
   assign Ybar = (EV === 1'b0) ? 1'b0 : (EV === 1'b1 && (X === 1'b0 || X === 1'b1)) ? ~X : 1'bx;
 
 // specify: generated from the Liberty, do not edit below
+  specify
+    // delays in ps at input slew 50 ps and load 5 fF, bilinear in the
+    // Liberty cell_rise/cell_fall tables: typ from omtile_typ_1p20V_25C, max from omtile_slow_1p08V_125C;
+    // min = typ (no fast corner yet).
+    (X => Y) = (248.436:248.436:404.373, 156.572:156.572:238.346);
+    (EV => Y) = (354.871:354.871:575.510, 111.435:111.435:163.465);
+    (X => Ybar) = (303.345:303.345:491.269, 190.825:190.825:296.623);
+    (EV => Ybar) = (355.610:355.610:576.922, 111.312:111.312:163.293);
+  endspecify
 // specify: end
 
 endmodule
