@@ -8,12 +8,13 @@ Pre-discharge (EV = 0): Y = Ybar = 0; evaluation (EV = 1): Y = X, Ybar = not X, 
 
 Floor plan (x from the left edge; the Ybar half is the mirror image of the Y half about the
 cell's vertical centre line, so that Y and Ybar see mirrored geometry):
-  Y half  | s0 Y | c1 N1 (output inverter) | s1 supplies | c2 X | s2 N1 (PMOS) | c3 EV | s3 VDD |
+  Y half  | s0 supplies | c1a N1 | sY Y | c1 N1 | s1 supplies |   (output inverter, two fingers)
+          | c2 X | s2 N1 (PMOS) | c3 EV | s3 VDD |
           | c4 EDA | s4 N1 (both strips) | sD EDA | cD2 E1A | sR2 supplies | cD1 EV | sE E1A |
   centre  | sR supplies | cX X | sXB XB |
   Ybar half: the mirror image, with XB, N2, EDB, E1B.
 The NAND3 NMOS stack runs VSS - X - EV - EDA - N1 (s1 .. s4), its PMOS in parallel.
-Tracks: T1 X (c2 to cX) and XB (from sXB to c2'); T2 N1 (c1 to s2), EDA (c4 to sD), E1A (cD2
+Tracks: T1 X (c2 to cX) and XB (from sXB to c2'); T2 N1 (the output gates to s2), EDA (c4 to sD), E1A (cD2
 to sE) and their mirror images; T3 EV (c3 to c3', through cD1 and cD1'). N1 reaches s4 by a
 Metal2 run over the PMOS contacts (s2 to s4). Y and Ybar are Metal2 strips on the kit's Metal2
 track nearest their output contacts (the output pins); X and EV are Metal1 pins with a Via1

@@ -7,11 +7,12 @@ Pre-discharge (EV = 0): Y = Ybar = 1; evaluation (EV = 1): Y = X, Ybar = not X.
 
 Floor plan (x from the left edge; the Ybar half is the mirror image of the Y half about the
 cell's vertical centre line, so that Y and Ybar see mirrored geometry):
-  Y half   | s0 Y | c1 N1 (output inverter) | s1 supplies | c2 X | s2 N1 (NMOS) | c3 ENB | s3 N1 (PMOS) |
+  Y half   | s0 supplies | c1a N1 | sY Y | c1 N1 | s1 supplies |   (output inverter, two fingers)
+           | c2 X | s2 N1 (NMOS) | c3 ENB | s3 N1 (PMOS) |
   centre   | s4 supplies | cX X | s5 XB | s6 supplies | cA EV | s7 ENB (NMOS) | cB EV | s8 ENB (PMOS) |
   Ybar half: the mirror image of the Y half, with XB for X and N2 for N1.
-Tracks: T1 carries X (c2 to cX) and XB (from s5 to c2'); T2 N1 (c1 to s3), EV (cA to s8) and
-N2; T3 ENB (c3 to c3'). Y and Ybar are Metal2 strips on the kit's Metal2 track nearest their
+Tracks: T1 carries X (c2 to cX) and XB (from s5 to c2'); T2 N1 (the output gates to s3), EV
+(cA to s8) and N2; T3 ENB (c3 to c3'). Y and Ybar are Metal2 strips on the kit's Metal2 track nearest their
 output contacts (the output pins); X and EV are Metal1 pins, each with a Via1 landing (on T1 at
 s4, on T2 at s8) clear of every Metal2. Every coordinate comes from the template numbers in the
 spec and the kit's rule values.
