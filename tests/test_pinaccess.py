@@ -160,7 +160,7 @@ def test_timeout_comes_from_the_spec(tmp_path, monkeypatch):
     monkeypatch.setattr(pinaccess, "need_tool", lambda name: name)
     monkeypatch.setattr(pinaccess, "tech_lef", lambda: tmp_path / "tech.lef")
     lef = tmp_path / "cell.lef"
-    lef.write_text("SITE omtile_tile\nEND omtile_tile\n")
+    lef.write_text(f"SITE omtile_tile\nEND omtile_tile\nMACRO {CELL}\n  SIZE 4.32 BY 3.36 ;\nEND {CELL}\n")
     with pytest.raises(_Stop):
         pinaccess.check_pin(CELL, pinaccess.signal_pins(CELL)[0], lef, tmp_path / "run")
     assert seen["timeout"] == 4321

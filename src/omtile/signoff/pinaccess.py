@@ -49,10 +49,13 @@ def macro_size(lef: Path, cell: str) -> tuple[float, float]:
     """(width, height) um of MACRO cell from its SIZE line: the tile of the die below (the PLB's is
     the template pitch; a driver is wider)."""
     text = lef.read_text()
-    m = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", text, re.M | re.S)
+    m = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$", text, re.M)
     if not m:
         raise SignoffError(f"{lef.name}: no MACRO {cell}")
-    sz = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", m.group(1), re.M)
+    # the macro's own lines: up to its END (or the end of a cut-off file, which OpenROAD rejects)
+    end = re.compile(rf"^\s*END\s+{re.escape(cell)}\s*$", re.M).search(text, m.end())
+    body = text[m.end(): end.start() if end else len(text)]
+    sz = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", body, re.M)
     if not sz:
         raise SignoffError(f"{lef.name}: MACRO {cell} has no SIZE")
     return float(sz.group(1)), float(sz.group(2))
