@@ -56,4 +56,7 @@ between them. Y and Ybar are Metal2 strips on the kit's Metal2 tracks (the outpu
 Metal1 pins with a Via1 landing clear of every Metal2. **Not met in the flow**: the pin-access
 step cannot write the LEF of a cell wider than the template pitch (the views module's width
 check); with a copy of the spec whose pitch_x is this cell's width, pin access passes on every
-pin with 0 violations.
+pin with 0 violations. The views step cannot run either (the same LEF writer), so no LEF is committed; the Liberty
+views (typ, slow) and the Verilog specify block are written by the views module from the
+characterisation (they agree with a regeneration from a clean run). The xcheck step stops with
+"two data arcs from X; the waveform bench drives one per pin" (X drives Y and Ybar).

@@ -55,4 +55,7 @@ Metal2. **Not met in the flow**: the logic step's swing check reads every rail a
 pre-discharge against low_max (the PLB's protocol), while this cell holds its rails at 1 there
 (the logic itself matches the Verilog model at typ and slow); the pin-access step cannot write
 the LEF of a cell wider than the template pitch (the views module's width check). With a copy of
-the spec whose pitch_x is this cell's width, pin access passes on every pin with 0 violations.
+the spec whose pitch_x is this cell's width, pin access passes on every pin with 0 violations. The views step cannot run either (the same LEF writer), so no LEF is committed; the Liberty
+views (typ, slow) and the Verilog specify block are written by the views module from the
+characterisation (they agree with a regeneration from a clean run). The xcheck step stops with
+"two data arcs from X; the waveform bench drives one per pin" (X drives Y and Ybar).
