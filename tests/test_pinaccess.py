@@ -101,7 +101,7 @@ def test_lef_without_site_fails(tmp_path, signoff_build):
 def test_script_takes_the_spec_setup(signoff_build):
     s = spec.load()
     lef = work(signoff_build) / "pinaccess" / f"{CELL}.lef"
-    v, tcl = pinaccess.script(CELL, "A", lef, "omtile_tile")
+    v, tcl = pinaccess.script(CELL, "A", lef, "omtile_site")
     lo, hi = s["signoff"]["pin_access_layers"]
     assert f"set_routing_layers -signal {lo}-{hi}" in tcl
     assert s["kit"]["tech_lef"] in tcl and "pin_access" in tcl and "detailed_route" in tcl
@@ -109,7 +109,7 @@ def test_script_takes_the_spec_setup(signoff_build):
     W, H = s["template"]["pitch_x"], s["template"]["pitch_y"]
     assert f"-origin {{{W * mx:.3f} {H * my:.3f}}}" in tcl
     assert ".A(p0)" in v and "Abar" not in v
-    v, _ = pinaccess.script(CELL, pinaccess.ALL, lef, "omtile_tile")
+    v, _ = pinaccess.script(CELL, pinaccess.ALL, lef, "omtile_site")
     for k, p in enumerate(pinaccess.signal_pins(CELL)):
         assert f".{p}(p{k})" in v
 
@@ -160,7 +160,7 @@ def test_timeout_comes_from_the_spec(tmp_path, monkeypatch):
     monkeypatch.setattr(pinaccess, "need_tool", lambda name: name)
     monkeypatch.setattr(pinaccess, "tech_lef", lambda: tmp_path / "tech.lef")
     lef = tmp_path / "cell.lef"
-    lef.write_text(f"SITE omtile_tile\nEND omtile_tile\nMACRO {CELL}\n  SIZE 4.32 BY 3.36 ;\nEND {CELL}\n")
+    lef.write_text(f"SITE omtile_site\nEND omtile_site\nMACRO {CELL}\n  SIZE 4.32 BY 3.36 ;\nEND {CELL}\n")
     with pytest.raises(_Stop):
         pinaccess.check_pin(CELL, pinaccess.signal_pins(CELL)[0], lef, tmp_path / "run")
     assert seen["timeout"] == 4321
@@ -178,7 +178,7 @@ def test_die_tile_is_the_macro_size(tmp_path):
         lef = tmp_path / f"c{w}.lef"
         lef.write_text(f"MACRO {CELL}\n  CLASS CORE ;\n  SIZE {w} BY {H} ;\nEND {CELL}\n")
         assert pinaccess.macro_size(lef, CELL) == (w, H)
-        _v, tcl = pinaccess.script(CELL, "A", lef, "omtile_tile")
+        _v, tcl = pinaccess.script(CELL, "A", lef, "omtile_site")
         assert f"-origin {{{w * mx:.3f} {H * my:.3f}}}" in tcl
     lef = tmp_path / "nosize.lef"
     lef.write_text(f"MACRO {CELL}\n  CLASS CORE ;\nEND {CELL}\n")

@@ -185,7 +185,7 @@ def test_timeouts_come_from_the_spec(monkeypatch, tmp_path):
     monkeypatch.setattr(pinaccess, "run", fake_run)
     monkeypatch.setattr(pinaccess, "need_tool", lambda name: name)
     monkeypatch.setattr(pinaccess, "tech_lef", lambda: tmp_path / "tech.lef")
-    (tmp_path / "c.lef").write_text(f"SITE omtile_tile\nEND omtile_tile\nMACRO {CELL}\n  SIZE 4.32 BY 3.36 ;\nEND {CELL}\n")
+    (tmp_path / "c.lef").write_text(f"SITE omtile_site\nEND omtile_site\nMACRO {CELL}\n  SIZE 4.32 BY 3.36 ;\nEND {CELL}\n")
     with pytest.raises(_Stop):
         pinaccess.check_pin(CELL, pinaccess.signal_pins(CELL)[0], tmp_path / "c.lef", tmp_path / "pa")
     assert seen["openroad"] == 6666

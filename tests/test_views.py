@@ -183,18 +183,26 @@ def test_lef_size_wrong_is_caught(gds, lef, tmp_path):
     assert any(p.startswith("size: MACRO omtile_plb") for p in problems), problems
 
 
-def test_lef_writer_refuses_boundary_off_pitch(gds, tmp_path):
+@pytest.mark.parametrize("dx,dy", [(10, 0), (-10, 0), (0, 10), (0, -10)], ids=["wider", "narrower", "taller", "shorter"])
+def test_lef_writer_refuses_boundary_off_the_site_grid(gds, tmp_path, dx, dy):
+    """A row cell is pitch_y tall and a multiple of track_grid wide: 10 nm off either way fails."""
     ly = kdb.Layout()
     ly.read(str(gds))
     top = ly.top_cell()
     sh = top.shapes(ly.find_layer(*tech.layer("prBoundary.boundary")))
     box = next(iter(sh.each())).bbox()
     sh.clear()
-    sh.insert(kdb.Box(box.left, box.bottom, box.right + 480, box.top))
-    wide = tmp_path / "wide.gds"
-    ly.write(str(wide))
-    with pytest.raises(v.ViewError, match="template pitch"):
-        v.write_lef(wide, CDL, tmp_path / "wide.lef")
+    sh.insert(kdb.Box(box.left, box.bottom, box.right + dx, box.top + dy))
+    off = tmp_path / "off.gds"
+    ly.write(str(off))
+    with pytest.raises(v.ViewError, match="multiple of track_grid"):
+        v.write_lef(off, CDL, tmp_path / "off.lef")
+
+
+def test_lef_site_is_one_track_by_the_row_height(lef):
+    t = spec.load()["template"]
+    site = v.parse_lef(lef)["sites"][v.SITE_NAME]
+    assert tuple(site["size"]) == pytest.approx((t["track_grid"], t["pitch_y"]))
 
 
 def test_lef_writer_refuses_unlabelled_pin_shape(gds, tmp_path):

@@ -1,32 +1,35 @@
 /* omtile_drvd, corner slow (mos_ss, 1.08 V, 125 C):
    Liberty view written by omtile.signoff.views from the characterisation results.
-   characterisation run: command python -m omtile.flow char --cell omtile_drvd --build build/f, commit 8970e10, date 2026-12-17 15:01 UTC, where local
+   characterisation run: command python -m omtile.flow gds lvs pex char --cell omtile_drvd --build build/regen-omtile_drvd, commit 602f096+changes, date 2026-12-17 15:35 UTC, where local
    Units: time ns, capacitance pF, internal energy pJ, leakage nW.
-   A pass-transistor cell: its energy comes from the drivers of its inputs, not from VDD.
+   A restoring CMOS cell: each output is driven from VDD or VSS by the cell's own devices; its
+   energy comes from VDD.
    Every table is driven from an ideal voltage ramp (zero source impedance) at the index_1 slew
    (20-80 %), with the index_2 load on the arc's output and the same load on the other output
    rail.
-   Data-pin capacitance is measured with the pin's own path ON (the select code that passes it)
-   and both outputs unloaded: the charge the pin's source delivers on a 0 -> VDD ramp, over VDD.
-   It holds the cell's own output-node capacitance seen through the pass devices; the driver also
-   charges the load on the output through the pass device, which a table-based timer books on the
-   output, not on this pin. Select-pin capacitance: the other select held at VDD, data rails at
-   0, outputs unloaded.
-   Select arcs S/Sbar -> O/Obar: S and Sbar are driven complementary with the same slew,
-   switching between the two evaluation codes with the data rails held as the arc's when states;
-   the related pin's own edge defines the arc (its 50 % crossing starts the delay).
-   Internal energy of one edge: the energy from all sources of the cell over the half cycle,
-   minus 0.5*C_load*VDD^2 for each output that switches, split equally among the timing arcs that
-   the same edge exercises (one for a data arc; S->O, S->Obar, Sbar->O and Sbar->Obar for a
-   select edge). Negative where the source takes charge back.
+   Input capacitance: the charge the pin's source delivers on a 0 -> VDD ramp, over VDD, with the
+   other inputs at the levels of the cell table's pin_cap_hold (chosen so that an output depends
+   on the pin) and both outputs unloaded. It holds the gate and Miller charge of the devices the
+   pin drives; the outputs are driven by the cell's own devices, so no output load is seen
+   through the pin.
+   Each arc of the cell table is measured with its related pin rising then falling (each edge
+   given bench char_phase_ns to settle), the other inputs held at the arc's levels; an edge that
+   switches both outputs (X -> Y and X -> Ybar) gives one arc per output, each with its own
+   timing_sense; an input whose arcs need different held levels (EV -> Y with X at 0, EV -> Ybar
+   with X at 1) has one timing group per held state, named by its when.
+   Internal energy of one edge: the energy from the supply of the cell over the half cycle, minus
+   C_load*VDD^2 for each output that rises in it (the charge of its load, drawn from VDD; a
+   falling output discharges its load into VSS), split equally among the timing arcs that the
+   same edge exercises. The energy an input's source delivers to the pin is not included: a timer
+   books it as the switching energy of the input net (0.5*C_pin*VDD^2 per edge), and that of each
+   output net (0.5*C_load*VDD^2 per edge), on top of these tables.
+   cell_leakage_power: the mean static power of all sources of the cell over every combination of
+   input levels (pre-discharge and evaluation states alike), each held constant.
    max_capacitance of an output: the largest load, not past the last index_2 entry, at which
    every transition table of every arc ending on that output stays at or below max_transition in
    its first index_1 row (the sharpest input; larger input slews add to it and are bounded by
    max_transition on the output net), linear along index_2 between the two table entries that
-   bracket max_transition.
-   A pass cell has no drive of its own: a chain of pass cells is an RC ladder that one NLDM table
-   per stage does not model; the tables are not tuned to it (see the chain table of the
-   datasheet). */
+   bracket max_transition. */
 library (omtile_slow_1p08V_125C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -68,7 +71,7 @@ library (omtile_slow_1p08V_125C) {
   }
   cell (omtile_drvd) {
     area : 37.0944;
-    cell_leakage_power : 1.87187;
+    cell_leakage_power : 1.73256;
     pin (X) {
       direction : input;
       capacitance : 0.0037592;
@@ -191,22 +194,22 @@ library (omtile_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.008885, 0.00884265, 0.0088447, 0.0089226, 0.00907635", \
-            "0.0088316, 0.00878925, 0.00879125, 0.0088692, 0.0090206", \
-            "0.00874885, 0.00870635, 0.00870825, 0.008786, 0.0089277", \
-            "0.0086423, 0.0085997, 0.0086011, 0.00867715, 0.0087408", \
-            "0.0084956, 0.00844495, 0.0084256, 0.00837625, 0.0046509" \
+            "0.0074493, 0.007407, 0.00740905, 0.00748705, 0.00764115", \
+            "0.00742395, 0.00738155, 0.0073836, 0.00746155, 0.00761325", \
+            "0.00737575, 0.0073333, 0.0073352, 0.00741295, 0.0075552", \
+            "0.0073114, 0.0072688, 0.00727025, 0.00734645, 0.0074122", \
+            "0.00721685, 0.0071669, 0.0071494, 0.00710755, 0.0033894" \
           );
         }
         fall_power (omtile_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.00888155, 0.0088397, 0.0088429, 0.00892185, 0.0090878", \
-            "0.0088192, 0.00877755, 0.00878105, 0.0088608, 0.0090305", \
-            "0.00874535, 0.0087036, 0.0087066, 0.00878525, 0.0089656", \
-            "0.00866195, 0.00861935, 0.0086188, 0.00868955, 0.008943", \
-            "0.00869835, 0.0086453, 0.008637, 0.0087937, 0.0128036" \
+            "0.0096877, 0.009646, 0.0096494, 0.00972855, 0.00989445", \
+            "0.00964655, 0.00960485, 0.0096084, 0.00968815, 0.0098576", \
+            "0.00959475, 0.00955295, 0.0095559, 0.0096345, 0.00981425", \
+            "0.00954335, 0.0095007, 0.0095001, 0.00957065, 0.00982185", \
+            "0.00962305, 0.00956955, 0.0095596, 0.0097089, 0.0137116" \
           );
         }
       }
@@ -217,22 +220,22 @@ library (omtile_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.0157407, 0.0165522, 0.018275, 0.0223875, 0.0329137", \
-            "0.0154574, 0.016269, 0.0179917, 0.0221039, 0.0325979", \
-            "0.0150195, 0.0158308, 0.0175532, 0.0216636, 0.0320248", \
-            "0.0144418, 0.0152521, 0.0169713, 0.021065, 0.0303606", \
-            "0.0136399, 0.014395, 0.0158789, 0.0169546, 0.0203337" \
+            "0.0099502, 0.0098869, 0.0098602, 0.0098906, 0.009922", \
+            "0.009819, 0.0097558, 0.0097289, 0.0097589, 0.0097585", \
+            "0.009564, 0.0095006, 0.0094735, 0.0095018, 0.0093709", \
+            "0.00923617, 0.0091718, 0.0091419, 0.0091552, 0.0079699", \
+            "0.00866638, 0.0085534, 0.0083026, 0.0052912, 0.0070131" \
           );
         }
         fall_power (omtile_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.0176547, 0.0168403, 0.0152144, 0.0113172, 0.0010941", \
-            "0.0172866, 0.0164723, 0.0148471, 0.0109539, 0.0007667", \
-            "0.016884, 0.016066, 0.0144323, 0.0105341, 0.000487", \
-            "0.0164526, 0.015615, 0.0139532, 0.0100437, 0.0010733", \
-            "0.0169651, 0.0161096, 0.0145991, 0.0136267, 0.0105372" \
+            "0.0215227, 0.0215836, 0.0217079, 0.0218936, 0.0221662", \
+            "0.0213003, 0.0213608, 0.021485, 0.0216741, 0.0219815", \
+            "0.0210463, 0.0211029, 0.0212185, 0.0214022, 0.021847", \
+            "0.0207874, 0.0208244, 0.0209116, 0.0210821, 0.0225924", \
+            "0.0213973, 0.0214109, 0.0216367, 0.0247538, 0.0233237" \
           );
         }
       }
@@ -349,22 +352,22 @@ library (omtile_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.00888155, 0.0088397, 0.0088429, 0.00892185, 0.0090878", \
-            "0.0088192, 0.00877755, 0.00878105, 0.0088608, 0.0090305", \
-            "0.00874535, 0.0087036, 0.0087066, 0.00878525, 0.0089656", \
-            "0.00866195, 0.00861935, 0.0086188, 0.00868955, 0.008943", \
-            "0.00869835, 0.0086453, 0.008637, 0.0087937, 0.0128036" \
+            "0.0096877, 0.009646, 0.0096494, 0.00972855, 0.00989445", \
+            "0.00964655, 0.00960485, 0.0096084, 0.00968815, 0.0098576", \
+            "0.00959475, 0.00955295, 0.0095559, 0.0096345, 0.00981425", \
+            "0.00954335, 0.0095007, 0.0095001, 0.00957065, 0.00982185", \
+            "0.00962305, 0.00956955, 0.0095596, 0.0097089, 0.0137116" \
           );
         }
         fall_power (omtile_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.008885, 0.00884265, 0.0088447, 0.0089226, 0.00907635", \
-            "0.0088316, 0.00878925, 0.00879125, 0.0088692, 0.0090206", \
-            "0.00874885, 0.00870635, 0.00870825, 0.008786, 0.0089277", \
-            "0.0086423, 0.0085997, 0.0086011, 0.00867715, 0.0087408", \
-            "0.0084956, 0.00844495, 0.0084256, 0.00837625, 0.0046509" \
+            "0.0074493, 0.007407, 0.00740905, 0.00748705, 0.00764115", \
+            "0.00742395, 0.00738155, 0.0073836, 0.00746155, 0.00761325", \
+            "0.00737575, 0.0073333, 0.0073352, 0.00741295, 0.0075552", \
+            "0.0073114, 0.0072688, 0.00727025, 0.00734645, 0.0074122", \
+            "0.00721685, 0.0071669, 0.0071494, 0.00710755, 0.0033894" \
           );
         }
       }
@@ -375,22 +378,22 @@ library (omtile_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.0160017, 0.0168125, 0.0185345, 0.0226461, 0.0331692", \
-            "0.0157204, 0.0165311, 0.018253, 0.0223643, 0.0328546", \
-            "0.0152806, 0.0160912, 0.0178127, 0.021922, 0.0322766", \
-            "0.0147005, 0.01551, 0.0172282, 0.0213202, 0.0305858", \
-            "0.0138694, 0.0146228, 0.016096, 0.0170721, 0.0203092" \
+            "0.0104017, 0.0103377, 0.0103101, 0.0103396, 0.0103669", \
+            "0.0102703, 0.0102062, 0.0101785, 0.0102075, 0.010202", \
+            "0.0100136, 0.0099495, 0.0099214, 0.0099486, 0.0098088", \
+            "0.0096832, 0.009618, 0.0095869, 0.0095977, 0.0083757", \
+            "0.00904201, 0.0089245, 0.0086565, 0.0055479, 0.006829" \
           );
         }
         fall_power (omtile_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.017398, 0.0165838, 0.0149586, 0.0110622, 0.000841", \
-            "0.0170251, 0.0162109, 0.0145863, 0.0106939, 0.0005097", \
-            "0.016618, 0.0158001, 0.0141666, 0.0102689, 0.0002277", \
-            "0.0161864, 0.0153488, 0.0136872, 0.0097785, 0.0008376", \
-            "0.0167309, 0.0158766, 0.014376, 0.0135023, 0.0105535" \
+            "0.021075, 0.0211362, 0.0212612, 0.0214478, 0.0217234", \
+            "0.0208486, 0.0209091, 0.0210339, 0.0212238, 0.0215354", \
+            "0.0205918, 0.0206486, 0.0207644, 0.0209486, 0.0214015", \
+            "0.0203344, 0.0203715, 0.020459, 0.0206312, 0.0221776", \
+            "0.0210176, 0.0210353, 0.0212775, 0.0244908, 0.0235004" \
           );
         }
       }

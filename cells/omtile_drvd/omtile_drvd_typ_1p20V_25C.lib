@@ -1,32 +1,35 @@
 /* omtile_drvd, corner typ (mos_tt, 1.2 V, 25 C):
    Liberty view written by omtile.signoff.views from the characterisation results.
-   characterisation run: command python -m omtile.flow char --cell omtile_drvd --build build/f, commit 8970e10, date 2026-12-17 15:01 UTC, where local
+   characterisation run: command python -m omtile.flow gds lvs pex char --cell omtile_drvd --build build/regen-omtile_drvd, commit 602f096+changes, date 2026-12-17 15:35 UTC, where local
    Units: time ns, capacitance pF, internal energy pJ, leakage nW.
-   A pass-transistor cell: its energy comes from the drivers of its inputs, not from VDD.
+   A restoring CMOS cell: each output is driven from VDD or VSS by the cell's own devices; its
+   energy comes from VDD.
    Every table is driven from an ideal voltage ramp (zero source impedance) at the index_1 slew
    (20-80 %), with the index_2 load on the arc's output and the same load on the other output
    rail.
-   Data-pin capacitance is measured with the pin's own path ON (the select code that passes it)
-   and both outputs unloaded: the charge the pin's source delivers on a 0 -> VDD ramp, over VDD.
-   It holds the cell's own output-node capacitance seen through the pass devices; the driver also
-   charges the load on the output through the pass device, which a table-based timer books on the
-   output, not on this pin. Select-pin capacitance: the other select held at VDD, data rails at
-   0, outputs unloaded.
-   Select arcs S/Sbar -> O/Obar: S and Sbar are driven complementary with the same slew,
-   switching between the two evaluation codes with the data rails held as the arc's when states;
-   the related pin's own edge defines the arc (its 50 % crossing starts the delay).
-   Internal energy of one edge: the energy from all sources of the cell over the half cycle,
-   minus 0.5*C_load*VDD^2 for each output that switches, split equally among the timing arcs that
-   the same edge exercises (one for a data arc; S->O, S->Obar, Sbar->O and Sbar->Obar for a
-   select edge). Negative where the source takes charge back.
+   Input capacitance: the charge the pin's source delivers on a 0 -> VDD ramp, over VDD, with the
+   other inputs at the levels of the cell table's pin_cap_hold (chosen so that an output depends
+   on the pin) and both outputs unloaded. It holds the gate and Miller charge of the devices the
+   pin drives; the outputs are driven by the cell's own devices, so no output load is seen
+   through the pin.
+   Each arc of the cell table is measured with its related pin rising then falling (each edge
+   given bench char_phase_ns to settle), the other inputs held at the arc's levels; an edge that
+   switches both outputs (X -> Y and X -> Ybar) gives one arc per output, each with its own
+   timing_sense; an input whose arcs need different held levels (EV -> Y with X at 0, EV -> Ybar
+   with X at 1) has one timing group per held state, named by its when.
+   Internal energy of one edge: the energy from the supply of the cell over the half cycle, minus
+   C_load*VDD^2 for each output that rises in it (the charge of its load, drawn from VDD; a
+   falling output discharges its load into VSS), split equally among the timing arcs that the
+   same edge exercises. The energy an input's source delivers to the pin is not included: a timer
+   books it as the switching energy of the input net (0.5*C_pin*VDD^2 per edge), and that of each
+   output net (0.5*C_load*VDD^2 per edge), on top of these tables.
+   cell_leakage_power: the mean static power of all sources of the cell over every combination of
+   input levels (pre-discharge and evaluation states alike), each held constant.
    max_capacitance of an output: the largest load, not past the last index_2 entry, at which
    every transition table of every arc ending on that output stays at or below max_transition in
    its first index_1 row (the sharpest input; larger input slews add to it and are bounded by
    max_transition on the output net), linear along index_2 between the two table entries that
-   bracket max_transition.
-   A pass cell has no drive of its own: a chain of pass cells is an RC ladder that one NLDM table
-   per stage does not model; the tables are not tuned to it (see the chain table of the
-   datasheet). */
+   bracket max_transition. */
 library (omtile_typ_1p20V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -68,7 +71,7 @@ library (omtile_typ_1p20V_25C) {
   }
   cell (omtile_drvd) {
     area : 37.0944;
-    cell_leakage_power : 0.408506;
+    cell_leakage_power : 0.411018;
     pin (X) {
       direction : input;
       capacitance : 0.0038919;
@@ -191,22 +194,22 @@ library (omtile_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.0114025, 0.0113003, 0.0112594, 0.0113267, 0.0115147", \
-            "0.0113048, 0.0112026, 0.0111616, 0.0112288, 0.011417", \
-            "0.0111711, 0.0110686, 0.0110274, 0.0110944, 0.0112829", \
-            "0.0110435, 0.0109407, 0.0108981, 0.0109617, 0.0111446", \
-            "0.011122, 0.0109928, 0.0109201, 0.0109461, 0.0110356" \
+            "0.0095776, 0.00947545, 0.00943455, 0.00950185, 0.00969", \
+            "0.00952935, 0.0094271, 0.0093861, 0.0094533, 0.00964145", \
+            "0.0094521, 0.0093497, 0.00930845, 0.00937545, 0.0095639", \
+            "0.00938865, 0.00928585, 0.0092433, 0.00930685, 0.00948975", \
+            "0.0095253, 0.0093969, 0.0093254, 0.0093527, 0.00944435" \
           );
         }
         fall_power (omtile_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.0113685, 0.0112669, 0.0112274, 0.0112964, 0.0114827", \
-            "0.0112675, 0.011166, 0.0111267, 0.0111959, 0.0113839", \
-            "0.0111583, 0.0110563, 0.011015, 0.0110788, 0.011265", \
-            "0.0110669, 0.0109586, 0.0109038, 0.0109458, 0.0111199", \
-            "0.0113733, 0.0112044, 0.0110651, 0.0110116, 0.0111647" \
+            "0.0124039, 0.0123024, 0.0122632, 0.0123323, 0.0125187", \
+            "0.0123361, 0.0122345, 0.0121951, 0.0122643, 0.0124522", \
+            "0.0122644, 0.0121624, 0.012121, 0.0121847, 0.0123708", \
+            "0.0122293, 0.0121209, 0.0120662, 0.012108, 0.0122819", \
+            "0.0126031, 0.0124347, 0.0122962, 0.0122438, 0.0123975" \
           );
         }
       }
@@ -217,22 +220,22 @@ library (omtile_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.0197889, 0.0207442, 0.0228367, 0.0278855, 0.0409887", \
-            "0.0193041, 0.0202593, 0.0223518, 0.0274006, 0.0405037", \
-            "0.0185594, 0.0195147, 0.0216072, 0.0266559, 0.0397587", \
-            "0.0180486, 0.0190038, 0.0210964, 0.0261451, 0.0392463", \
-            "0.0184308, 0.0193762, 0.0214545, 0.0264768, 0.0390764" \
+            "0.0124233, 0.0122985, 0.012231, 0.0122398, 0.0123832", \
+            "0.0121855, 0.0120607, 0.0119932, 0.012002, 0.0121451", \
+            "0.0117539, 0.0116292, 0.0115617, 0.0115704, 0.0117132", \
+            "0.0115348, 0.0114101, 0.0113426, 0.0113513, 0.0114926", \
+            "0.011994, 0.0118597, 0.0117783, 0.0117614, 0.0114093" \
           );
         }
         fall_power (omtile_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.0222753, 0.0212386, 0.0192116, 0.0144002, 0.0016653", \
-            "0.0217012, 0.0206622, 0.0186316, 0.0138212, 0.0010926", \
-            "0.021149, 0.0200979, 0.0180433, 0.0132101, 0.0004935", \
-            "0.0207098, 0.0195983, 0.0174672, 0.0125619, -0.0001629", \
-            "0.0215447, 0.0202718, 0.0179343, 0.0128321, 0.0004484" \
+            "0.0272697, 0.0273133, 0.0274467, 0.0276759, 0.0279015", \
+            "0.0269187, 0.0269594, 0.0270886, 0.0273179, 0.0275493", \
+            "0.026586, 0.0266148, 0.0267198, 0.0269263, 0.0271693", \
+            "0.0264081, 0.0263776, 0.0264075, 0.026543, 0.0267787", \
+            "0.0274312, 0.0272394, 0.0270633, 0.0270028, 0.0275733" \
           );
         }
       }
@@ -349,22 +352,22 @@ library (omtile_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.0113685, 0.0112669, 0.0112274, 0.0112964, 0.0114827", \
-            "0.0112675, 0.011166, 0.0111267, 0.0111959, 0.0113839", \
-            "0.0111583, 0.0110563, 0.011015, 0.0110788, 0.011265", \
-            "0.0110669, 0.0109586, 0.0109038, 0.0109458, 0.0111199", \
-            "0.0113733, 0.0112044, 0.0110651, 0.0110116, 0.0111647" \
+            "0.0124039, 0.0123024, 0.0122632, 0.0123323, 0.0125187", \
+            "0.0123361, 0.0122345, 0.0121951, 0.0122643, 0.0124522", \
+            "0.0122644, 0.0121624, 0.012121, 0.0121847, 0.0123708", \
+            "0.0122293, 0.0121209, 0.0120662, 0.012108, 0.0122819", \
+            "0.0126031, 0.0124347, 0.0122962, 0.0122438, 0.0123975" \
           );
         }
         fall_power (omtile_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.0114025, 0.0113003, 0.0112594, 0.0113267, 0.0115147", \
-            "0.0113048, 0.0112026, 0.0111616, 0.0112288, 0.011417", \
-            "0.0111711, 0.0110686, 0.0110274, 0.0110944, 0.0112829", \
-            "0.0110435, 0.0109407, 0.0108981, 0.0109617, 0.0111446", \
-            "0.011122, 0.0109928, 0.0109201, 0.0109461, 0.0110356" \
+            "0.0095776, 0.00947545, 0.00943455, 0.00950185, 0.00969", \
+            "0.00952935, 0.0094271, 0.0093861, 0.0094533, 0.00964145", \
+            "0.0094521, 0.0093497, 0.00930845, 0.00937545, 0.0095639", \
+            "0.00938865, 0.00928585, 0.0092433, 0.00930685, 0.00948975", \
+            "0.0095253, 0.0093969, 0.0093254, 0.0093527, 0.00944435" \
           );
         }
       }
@@ -375,22 +378,22 @@ library (omtile_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.0201138, 0.0210679, 0.0231592, 0.0282067, 0.0413088", \
-            "0.0196288, 0.0205829, 0.0226742, 0.0277217, 0.0408236", \
-            "0.018881, 0.0198351, 0.0219264, 0.0269738, 0.0400754", \
-            "0.0183697, 0.0193239, 0.0214152, 0.0264626, 0.0395625", \
-            "0.0187502, 0.0196952, 0.0217727, 0.0267942, 0.0393821" \
+            "0.0129851, 0.0128592, 0.0127905, 0.0127981, 0.0129403", \
+            "0.0127458, 0.0126199, 0.0125512, 0.0125586, 0.0127006", \
+            "0.0123122, 0.0121863, 0.0121176, 0.012125, 0.0122667", \
+            "0.0120922, 0.0119664, 0.0118977, 0.0119051, 0.0120451", \
+            "0.0125491, 0.0124142, 0.0123321, 0.0123141, 0.011947" \
           );
         }
         fall_power (omtile_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.0219566, 0.02092, 0.0188936, 0.0140831, 0.0013479", \
-            "0.0213752, 0.0203361, 0.0183059, 0.013496, 0.0007675", \
-            "0.0208196, 0.0197685, 0.0177138, 0.0128807, 0.0001642", \
-            "0.0203821, 0.0192703, 0.0171389, 0.0122334, -0.0004917", \
-            "0.0212203, 0.019948, 0.0176107, 0.0125084, 0.0001359" \
+            "0.0267127, 0.0267563, 0.0268904, 0.0271204, 0.0273459", \
+            "0.0263557, 0.0263963, 0.0265258, 0.0267557, 0.0269871", \
+            "0.0260216, 0.0260503, 0.0261553, 0.0263618, 0.0266049", \
+            "0.0258456, 0.0258149, 0.0258446, 0.02598, 0.0262152", \
+            "0.0268717, 0.0266805, 0.0265047, 0.0264442, 0.0270292" \
           );
         }
       }

@@ -1,32 +1,35 @@
 /* omtile_drvs, corner slow (mos_ss, 1.08 V, 125 C):
    Liberty view written by omtile.signoff.views from the characterisation results.
-   characterisation run: command python -m omtile.flow char --cell omtile_drvs --build build/f, commit 7fbd4e0, date 2026-12-17 15:05 UTC, where local
+   characterisation run: command python -m omtile.flow gds lvs pex char --cell omtile_drvs --build build/regen-omtile_drvs, commit 602f096+changes, date 2026-12-17 15:34 UTC, where local
    Units: time ns, capacitance pF, internal energy pJ, leakage nW.
-   A pass-transistor cell: its energy comes from the drivers of its inputs, not from VDD.
+   A restoring CMOS cell: each output is driven from VDD or VSS by the cell's own devices; its
+   energy comes from VDD.
    Every table is driven from an ideal voltage ramp (zero source impedance) at the index_1 slew
    (20-80 %), with the index_2 load on the arc's output and the same load on the other output
    rail.
-   Data-pin capacitance is measured with the pin's own path ON (the select code that passes it)
-   and both outputs unloaded: the charge the pin's source delivers on a 0 -> VDD ramp, over VDD.
-   It holds the cell's own output-node capacitance seen through the pass devices; the driver also
-   charges the load on the output through the pass device, which a table-based timer books on the
-   output, not on this pin. Select-pin capacitance: the other select held at VDD, data rails at
-   0, outputs unloaded.
-   Select arcs S/Sbar -> O/Obar: S and Sbar are driven complementary with the same slew,
-   switching between the two evaluation codes with the data rails held as the arc's when states;
-   the related pin's own edge defines the arc (its 50 % crossing starts the delay).
-   Internal energy of one edge: the energy from all sources of the cell over the half cycle,
-   minus 0.5*C_load*VDD^2 for each output that switches, split equally among the timing arcs that
-   the same edge exercises (one for a data arc; S->O, S->Obar, Sbar->O and Sbar->Obar for a
-   select edge). Negative where the source takes charge back.
+   Input capacitance: the charge the pin's source delivers on a 0 -> VDD ramp, over VDD, with the
+   other inputs at the levels of the cell table's pin_cap_hold (chosen so that an output depends
+   on the pin) and both outputs unloaded. It holds the gate and Miller charge of the devices the
+   pin drives; the outputs are driven by the cell's own devices, so no output load is seen
+   through the pin.
+   Each arc of the cell table is measured with its related pin rising then falling (each edge
+   given bench char_phase_ns to settle), the other inputs held at the arc's levels; an edge that
+   switches both outputs (X -> Y and X -> Ybar) gives one arc per output, each with its own
+   timing_sense; an input whose arcs need different held levels (EV -> Y with X at 0, EV -> Ybar
+   with X at 1) has one timing group per held state, named by its when.
+   Internal energy of one edge: the energy from the supply of the cell over the half cycle, minus
+   C_load*VDD^2 for each output that rises in it (the charge of its load, drawn from VDD; a
+   falling output discharges its load into VSS), split equally among the timing arcs that the
+   same edge exercises. The energy an input's source delivers to the pin is not included: a timer
+   books it as the switching energy of the input net (0.5*C_pin*VDD^2 per edge), and that of each
+   output net (0.5*C_load*VDD^2 per edge), on top of these tables.
+   cell_leakage_power: the mean static power of all sources of the cell over every combination of
+   input levels (pre-discharge and evaluation states alike), each held constant.
    max_capacitance of an output: the largest load, not past the last index_2 entry, at which
    every transition table of every arc ending on that output stays at or below max_transition in
    its first index_1 row (the sharpest input; larger input slews add to it and are bounded by
    max_transition on the output net), linear along index_2 between the two table entries that
-   bracket max_transition.
-   A pass cell has no drive of its own: a chain of pass cells is an RC ladder that one NLDM table
-   per stage does not model; the tables are not tuned to it (see the chain table of the
-   datasheet). */
+   bracket max_transition. */
 library (omtile_slow_1p08V_125C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -68,7 +71,7 @@ library (omtile_slow_1p08V_125C) {
   }
   cell (omtile_drvs) {
     area : 25.8048;
-    cell_leakage_power : 1.2686;
+    cell_leakage_power : 1.18843;
     pin (X) {
       direction : input;
       capacitance : 0.0036545;
@@ -191,22 +194,22 @@ library (omtile_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.00860895, 0.00861395, 0.008666, 0.00880945, 0.0090419", \
-            "0.00854775, 0.0085526, 0.0086046, 0.008748, 0.00898105", \
-            "0.00845205, 0.0084567, 0.0085082, 0.0086491, 0.0088746", \
-            "0.00832385, 0.00832565, 0.0083704, 0.00849535, 0.00869395", \
-            "0.00822835, 0.00820895, 0.0082257, 0.0083118, 0.0080618" \
+            "0.0071565, 0.0071615, 0.0072136, 0.00735715, 0.0075898", \
+            "0.00711825, 0.0071231, 0.00717505, 0.0073184, 0.0075515", \
+            "0.0070521, 0.0070567, 0.0071082, 0.0072491, 0.0074746", \
+            "0.00697405, 0.00697585, 0.00702055, 0.00714545, 0.0073441", \
+            "0.00694625, 0.00692765, 0.00694535, 0.0070324, 0.00678375" \
           );
         }
         fall_power (omtile_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.00851815, 0.00851995, 0.008567, 0.0086999, 0.0089177", \
-            "0.008449, 0.00845085, 0.0084982, 0.00863175, 0.0088509", \
-            "0.0083561, 0.00835765, 0.0084044, 0.0085368, 0.00875645", \
-            "0.00824885, 0.0082494, 0.00829285, 0.00841745, 0.0086355", \
-            "0.008231, 0.00821355, 0.0082322, 0.0083282, 0.00893635" \
+            "0.0093134, 0.00931545, 0.0093628, 0.00949605, 0.00971405", \
+            "0.00927015, 0.00927205, 0.0093194, 0.00945305, 0.0096723", \
+            "0.00920805, 0.00920955, 0.0092563, 0.00938865, 0.00960825", \
+            "0.0091389, 0.00913945, 0.00918285, 0.00930735, 0.0095253", \
+            "0.0091754, 0.00915855, 0.0091778, 0.0092744, 0.0098822" \
           );
         }
       }
@@ -217,22 +220,22 @@ library (omtile_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.0102081, 0.0111096, 0.0129181, 0.0171195, 0.0278263", \
-            "0.0100411, 0.0109425, 0.0127509, 0.0169522, 0.027659", \
-            "0.0098789, 0.0107802, 0.0125886, 0.0167899, 0.0274966", \
-            "0.009753, 0.0106543, 0.0124627, 0.0166639, 0.0273707", \
-            "0.00965871, 0.0105607, 0.0123706, 0.0165766, 0.0273057" \
+            "0.0110964, 0.0111231, 0.0111821, 0.0113011, 0.0115103", \
+            "0.010977, 0.0110035, 0.0110624, 0.0111813, 0.0113905", \
+            "0.0108588, 0.0108854, 0.0109442, 0.0110631, 0.0112722", \
+            "0.0107748, 0.0108013, 0.0108601, 0.0109789, 0.0111881", \
+            "0.010741, 0.0107682, 0.0108285, 0.0109521, 0.0111836" \
           );
         }
         fall_power (omtile_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.0109268, 0.01001, 0.0082709, 0.0043005, -0.0060117", \
-            "0.0108224, 0.0099053, 0.0081661, 0.0041961, -0.0061158", \
-            "0.0106297, 0.0097119, 0.0079719, 0.0040008, -0.0063113", \
-            "0.0103397, 0.0094214, 0.0076802, 0.0037064, -0.0066069", \
-            "0.0100589, 0.0091378, 0.0073906, 0.0034035, -0.006938" \
+            "0.00885696, 0.00881494, 0.00882544, 0.00893751, 0.00912297", \
+            "0.00882254, 0.00878022, 0.00879063, 0.00890296, 0.00908874", \
+            "0.00872284, 0.00867982, 0.00868934, 0.0088007, 0.00898621", \
+            "0.00857402, 0.00853055, 0.00853893, 0.00864758, 0.00883186", \
+            "0.00841424, 0.00836787, 0.00837026, 0.00846545, 0.00862159" \
           );
         }
       }
@@ -349,22 +352,22 @@ library (omtile_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.00851815, 0.00851995, 0.008567, 0.0086999, 0.0089177", \
-            "0.008449, 0.00845085, 0.0084982, 0.00863175, 0.0088509", \
-            "0.0083561, 0.00835765, 0.0084044, 0.0085368, 0.00875645", \
-            "0.00824885, 0.0082494, 0.00829285, 0.00841745, 0.0086355", \
-            "0.008231, 0.00821355, 0.0082322, 0.0083282, 0.00893635" \
+            "0.0093134, 0.00931545, 0.0093628, 0.00949605, 0.00971405", \
+            "0.00927015, 0.00927205, 0.0093194, 0.00945305, 0.0096723", \
+            "0.00920805, 0.00920955, 0.0092563, 0.00938865, 0.00960825", \
+            "0.0091389, 0.00913945, 0.00918285, 0.00930735, 0.0095253", \
+            "0.0091754, 0.00915855, 0.0091778, 0.0092744, 0.0098822" \
           );
         }
         fall_power (omtile_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.00860895, 0.00861395, 0.008666, 0.00880945, 0.0090419", \
-            "0.00854775, 0.0085526, 0.0086046, 0.008748, 0.00898105", \
-            "0.00845205, 0.0084567, 0.0085082, 0.0086491, 0.0088746", \
-            "0.00832385, 0.00832565, 0.0083704, 0.00849535, 0.00869395", \
-            "0.00822835, 0.00820895, 0.0082257, 0.0083118, 0.0080618" \
+            "0.0071565, 0.0071615, 0.0072136, 0.00735715, 0.0075898", \
+            "0.00711825, 0.0071231, 0.00717505, 0.0073184, 0.0075515", \
+            "0.0070521, 0.0070567, 0.0071082, 0.0072491, 0.0074746", \
+            "0.00697405, 0.00697585, 0.00702055, 0.00714545, 0.0073441", \
+            "0.00694625, 0.00692765, 0.00694535, 0.0070324, 0.00678375" \
           );
         }
       }
@@ -375,22 +378,22 @@ library (omtile_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.01017, 0.0110706, 0.0128782, 0.0170787, 0.0277851", \
-            "0.0100041, 0.0109047, 0.0127122, 0.0169126, 0.027619", \
-            "0.0098422, 0.0107427, 0.0125502, 0.0167506, 0.0274569", \
-            "0.009716, 0.0106165, 0.0124239, 0.0166242, 0.0273307", \
-            "0.00962034, 0.0105215, 0.0123306, 0.0165361, 0.0272664" \
+            "0.0112396, 0.0112654, 0.0113234, 0.0114415, 0.0116504", \
+            "0.011121, 0.0111467, 0.0112046, 0.0113227, 0.0115315", \
+            "0.0110019, 0.0110276, 0.0110855, 0.0112035, 0.0114122", \
+            "0.0109156, 0.0109413, 0.0109992, 0.0111171, 0.0113259", \
+            "0.0108762, 0.0109026, 0.010962, 0.0110851, 0.0113177" \
           );
         }
         fall_power (omtile_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.0110829, 0.0101653, 0.008425, 0.004454, -0.0058576", \
-            "0.0109791, 0.0100611, 0.0083208, 0.0043502, -0.0059609", \
-            "0.0107842, 0.0098654, 0.008124, 0.0041523, -0.0061591", \
-            "0.0104883, 0.009569, 0.0078264, 0.0038519, -0.0064609", \
-            "0.0102003, 0.0092784, 0.0075302, 0.0035421, -0.0068004" \
+            "0.00879088, 0.00874809, 0.00875743, 0.0088689, 0.00905498", \
+            "0.0087572, 0.00871402, 0.00872325, 0.00883507, 0.00902158", \
+            "0.00865446, 0.00861047, 0.00861865, 0.00872935, 0.00891554", \
+            "0.00850019, 0.00845571, 0.00846273, 0.00857063, 0.00875551", \
+            "0.00833506, 0.00828788, 0.00828911, 0.00838339, 0.00853847" \
           );
         }
       }

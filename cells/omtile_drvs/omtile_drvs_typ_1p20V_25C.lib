@@ -1,32 +1,35 @@
 /* omtile_drvs, corner typ (mos_tt, 1.2 V, 25 C):
    Liberty view written by omtile.signoff.views from the characterisation results.
-   characterisation run: command python -m omtile.flow char --cell omtile_drvs --build build/f, commit 7fbd4e0, date 2026-12-17 15:05 UTC, where local
+   characterisation run: command python -m omtile.flow gds lvs pex char --cell omtile_drvs --build build/regen-omtile_drvs, commit 602f096+changes, date 2026-12-17 15:34 UTC, where local
    Units: time ns, capacitance pF, internal energy pJ, leakage nW.
-   A pass-transistor cell: its energy comes from the drivers of its inputs, not from VDD.
+   A restoring CMOS cell: each output is driven from VDD or VSS by the cell's own devices; its
+   energy comes from VDD.
    Every table is driven from an ideal voltage ramp (zero source impedance) at the index_1 slew
    (20-80 %), with the index_2 load on the arc's output and the same load on the other output
    rail.
-   Data-pin capacitance is measured with the pin's own path ON (the select code that passes it)
-   and both outputs unloaded: the charge the pin's source delivers on a 0 -> VDD ramp, over VDD.
-   It holds the cell's own output-node capacitance seen through the pass devices; the driver also
-   charges the load on the output through the pass device, which a table-based timer books on the
-   output, not on this pin. Select-pin capacitance: the other select held at VDD, data rails at
-   0, outputs unloaded.
-   Select arcs S/Sbar -> O/Obar: S and Sbar are driven complementary with the same slew,
-   switching between the two evaluation codes with the data rails held as the arc's when states;
-   the related pin's own edge defines the arc (its 50 % crossing starts the delay).
-   Internal energy of one edge: the energy from all sources of the cell over the half cycle,
-   minus 0.5*C_load*VDD^2 for each output that switches, split equally among the timing arcs that
-   the same edge exercises (one for a data arc; S->O, S->Obar, Sbar->O and Sbar->Obar for a
-   select edge). Negative where the source takes charge back.
+   Input capacitance: the charge the pin's source delivers on a 0 -> VDD ramp, over VDD, with the
+   other inputs at the levels of the cell table's pin_cap_hold (chosen so that an output depends
+   on the pin) and both outputs unloaded. It holds the gate and Miller charge of the devices the
+   pin drives; the outputs are driven by the cell's own devices, so no output load is seen
+   through the pin.
+   Each arc of the cell table is measured with its related pin rising then falling (each edge
+   given bench char_phase_ns to settle), the other inputs held at the arc's levels; an edge that
+   switches both outputs (X -> Y and X -> Ybar) gives one arc per output, each with its own
+   timing_sense; an input whose arcs need different held levels (EV -> Y with X at 0, EV -> Ybar
+   with X at 1) has one timing group per held state, named by its when.
+   Internal energy of one edge: the energy from the supply of the cell over the half cycle, minus
+   C_load*VDD^2 for each output that rises in it (the charge of its load, drawn from VDD; a
+   falling output discharges its load into VSS), split equally among the timing arcs that the
+   same edge exercises. The energy an input's source delivers to the pin is not included: a timer
+   books it as the switching energy of the input net (0.5*C_pin*VDD^2 per edge), and that of each
+   output net (0.5*C_load*VDD^2 per edge), on top of these tables.
+   cell_leakage_power: the mean static power of all sources of the cell over every combination of
+   input levels (pre-discharge and evaluation states alike), each held constant.
    max_capacitance of an output: the largest load, not past the last index_2 entry, at which
    every transition table of every arc ending on that output stays at or below max_transition in
    its first index_1 row (the sharpest input; larger input slews add to it and are bounded by
    max_transition on the output net), linear along index_2 between the two table entries that
-   bracket max_transition.
-   A pass cell has no drive of its own: a chain of pass cells is an RC ladder that one NLDM table
-   per stage does not model; the tables are not tuned to it (see the chain table of the
-   datasheet). */
+   bracket max_transition. */
 library (omtile_typ_1p20V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -68,7 +71,7 @@ library (omtile_typ_1p20V_25C) {
   }
   cell (omtile_drvs) {
     area : 25.8048;
-    cell_leakage_power : 0.2823;
+    cell_leakage_power : 0.258684;
     pin (X) {
       direction : input;
       capacitance : 0.0038017;
@@ -191,22 +194,22 @@ library (omtile_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.0110116, 0.0109801, 0.0110037, 0.0111579, 0.0114521", \
-            "0.0109051, 0.0108733, 0.0108965, 0.0110495, 0.0113414", \
-            "0.010747, 0.0107145, 0.0107356, 0.0108788, 0.0111485", \
-            "0.0106225, 0.0105731, 0.0105687, 0.0106739, 0.0109028", \
-            "0.0107864, 0.0106946, 0.0106428, 0.0106873, 0.010847" \
+            "0.00915545, 0.00912395, 0.00914755, 0.00930175, 0.00959605", \
+            "0.00908775, 0.0090559, 0.0090791, 0.0092321, 0.00952385", \
+            "0.0089873, 0.00895485, 0.00897585, 0.009119, 0.00938865", \
+            "0.00894685, 0.0088978, 0.00889355, 0.00899905, 0.00922805", \
+            "0.00919495, 0.00910385, 0.0090529, 0.00909855, 0.0092599" \
           );
         }
         fall_power (omtile_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.010873, 0.0108369, 0.0108536, 0.0109933, 0.0112662", \
-            "0.0107519, 0.0107153, 0.0107317, 0.0108715, 0.0111457", \
-            "0.0106136, 0.0105767, 0.0105915, 0.0107266, 0.0109979", \
-            "0.0104993, 0.0104549, 0.0104556, 0.0105676, 0.0108223", \
-            "0.0107278, 0.010631, 0.0105551, 0.0105731, 0.0107572" \
+            "0.0119039, 0.0118679, 0.0118848, 0.0120247, 0.0122979", \
+            "0.0118273, 0.0117907, 0.0118072, 0.0119469, 0.0122212", \
+            "0.0117371, 0.0117002, 0.0117149, 0.0118499, 0.0121212", \
+            "0.0116884, 0.011644, 0.0116447, 0.0117566, 0.0120112", \
+            "0.0119904, 0.0118942, 0.0118192, 0.0118386, 0.0120254" \
           );
         }
       }
@@ -217,22 +220,22 @@ library (omtile_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.0128429, 0.0139418, 0.0161599, 0.0213363, 0.0345603", \
-            "0.0125862, 0.0136849, 0.0159029, 0.0210792, 0.0343031", \
-            "0.0123857, 0.0134844, 0.0157024, 0.0208786, 0.0341023", \
-            "0.0122284, 0.0133269, 0.0155446, 0.0207204, 0.0339432", \
-            "0.0121425, 0.0132365, 0.0154474, 0.020612, 0.0338169" \
+            "0.0140147, 0.0140336, 0.0140917, 0.0142281, 0.0144922", \
+            "0.0138334, 0.0138522, 0.0139101, 0.0140464, 0.0143103", \
+            "0.0136943, 0.013713, 0.013771, 0.0139072, 0.0141709", \
+            "0.0136037, 0.0136223, 0.0136799, 0.0138157, 0.0140786", \
+            "0.0136266, 0.0136405, 0.0136915, 0.0138161, 0.014061" \
           );
         }
         fall_power (omtile_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.0140956, 0.0128967, 0.0106745, 0.0057243, -0.0070155", \
-            "0.0138931, 0.0126932, 0.0104703, 0.0055197, -0.0072199", \
-            "0.0135426, 0.0123418, 0.0101174, 0.0051647, -0.0075755", \
-            "0.0131769, 0.0119749, 0.0097476, 0.0047886, -0.0079546", \
-            "0.0130111, 0.0118059, 0.0095712, 0.0045974, -0.0081556" \
+            "0.0114385, 0.0113195, 0.0112574, 0.0113471, 0.0115674", \
+            "0.0113561, 0.0112361, 0.0111732, 0.0112626, 0.011483", \
+            "0.0111832, 0.0110624, 0.010998, 0.0110853, 0.0113051", \
+            "0.0110032, 0.0108811, 0.0108139, 0.0108949, 0.0111118", \
+            "0.0109645, 0.0108393, 0.0107646, 0.0108308, 0.0110378" \
           );
         }
       }
@@ -349,22 +352,22 @@ library (omtile_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.010873, 0.0108369, 0.0108536, 0.0109933, 0.0112662", \
-            "0.0107519, 0.0107153, 0.0107317, 0.0108715, 0.0111457", \
-            "0.0106136, 0.0105767, 0.0105915, 0.0107266, 0.0109979", \
-            "0.0104993, 0.0104549, 0.0104556, 0.0105676, 0.0108223", \
-            "0.0107278, 0.010631, 0.0105551, 0.0105731, 0.0107572" \
+            "0.0119039, 0.0118679, 0.0118848, 0.0120247, 0.0122979", \
+            "0.0118273, 0.0117907, 0.0118072, 0.0119469, 0.0122212", \
+            "0.0117371, 0.0117002, 0.0117149, 0.0118499, 0.0121212", \
+            "0.0116884, 0.011644, 0.0116447, 0.0117566, 0.0120112", \
+            "0.0119904, 0.0118942, 0.0118192, 0.0118386, 0.0120254" \
           );
         }
         fall_power (omtile_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.0110116, 0.0109801, 0.0110037, 0.0111579, 0.0114521", \
-            "0.0109051, 0.0108733, 0.0108965, 0.0110495, 0.0113414", \
-            "0.010747, 0.0107145, 0.0107356, 0.0108788, 0.0111485", \
-            "0.0106225, 0.0105731, 0.0105687, 0.0106739, 0.0109028", \
-            "0.0107864, 0.0106946, 0.0106428, 0.0106873, 0.010847" \
+            "0.00915545, 0.00912395, 0.00914755, 0.00930175, 0.00959605", \
+            "0.00908775, 0.0090559, 0.0090791, 0.0092321, 0.00952385", \
+            "0.0089873, 0.00895485, 0.00897585, 0.009119, 0.00938865", \
+            "0.00894685, 0.0088978, 0.00889355, 0.00899905, 0.00922805", \
+            "0.00919495, 0.00910385, 0.0090529, 0.00909855, 0.0092599" \
           );
         }
       }
@@ -375,22 +378,22 @@ library (omtile_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.0127968, 0.0138944, 0.0161111, 0.021286, 0.0345091", \
-            "0.0125414, 0.0136389, 0.0158555, 0.0210303, 0.0342533", \
-            "0.0123408, 0.0134382, 0.0156548, 0.0208295, 0.0340523", \
-            "0.0121813, 0.0132786, 0.0154949, 0.0206692, 0.0338911", \
-            "0.0120884, 0.0131812, 0.0153907, 0.0205538, 0.0337576" \
+            "0.0142029, 0.0142205, 0.0142772, 0.0144122, 0.0146753", \
+            "0.0140221, 0.0140396, 0.0140961, 0.0142309, 0.0144939", \
+            "0.0138814, 0.0138989, 0.0139554, 0.0140901, 0.0143529", \
+            "0.0137871, 0.0138044, 0.0138607, 0.013995, 0.0142569", \
+            "0.013799, 0.0138117, 0.0138613, 0.0139843, 0.0142281" \
           );
         }
         fall_power (omtile_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
           values ( \
-            "0.0142873, 0.0130875, 0.010864, 0.0059125, -0.0068269", \
-            "0.014085, 0.0128841, 0.0106596, 0.0057079, -0.0070313", \
-            "0.0137288, 0.0125269, 0.0103008, 0.0053467, -0.0073932", \
-            "0.0133564, 0.0121533, 0.0099243, 0.004964, -0.0077791", \
-            "0.013187, 0.0119811, 0.0097452, 0.0047703, -0.0079824" \
+            "0.011348, 0.0112282, 0.0111646, 0.0112532, 0.0114738", \
+            "0.0112647, 0.0111438, 0.0110793, 0.0111675, 0.0113883", \
+            "0.0110847, 0.0109628, 0.0108967, 0.0109826, 0.0112026", \
+            "0.0108971, 0.010774, 0.0107051, 0.0107848, 0.0110018", \
+            "0.0108533, 0.0107273, 0.0106513, 0.0107163, 0.0109234" \
           );
         }
       }

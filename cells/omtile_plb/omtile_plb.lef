@@ -9,11 +9,11 @@ UNITS
   DATABASE MICRONS 1000 ;
 END UNITS
 
-SITE omtile_tile
+SITE omtile_site
   CLASS CORE ;
   SYMMETRY Y ;
-  SIZE 4.320 BY 3.360 ;
-END omtile_tile
+  SIZE 0.480 BY 3.360 ;
+END omtile_site
 
 MACRO omtile_plb
   CLASS CORE ;
@@ -21,7 +21,7 @@ MACRO omtile_plb
   FOREIGN omtile_plb 0.000 0.000 ;
   SIZE 4.320 BY 3.360 ;
   SYMMETRY X Y ;
-  SITE omtile_tile ;
+  SITE omtile_site ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;

@@ -1,7 +1,7 @@
 """Abstract and timing views of a leaf cell: LEF, Liberty and the Verilog specify block.
 
 LEF      write_lef(gds, cdl, out) / parse_lef(path) / check_lef(committed, gds, cdl)
-         One MACRO (CLASS CORE, SITE omtile_tile) and the SITE itself, pins from the GDS pin
+         One MACRO (CLASS CORE, SITE omtile_site) and the SITE itself, pins from the GDS pin
          shapes (<Metal>.pin carrying a <Metal>.text label), obstructions from the remaining
          drawn metal, size from prBoundary (must equal the spec template pitch), antenna areas
          (ANTENNAGATEAREA, ANTENNADIFFAREA) traced on the layout (antenna_areas). Read back with
@@ -46,7 +46,7 @@ CDL_DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 # metal layers searched for pin shapes and obstructions, bottom up (kit layer names, which are
 # also the kit tech LEF's routing layer names)
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
-SITE_NAME = "omtile_tile"
+SITE_NAME = "omtile_site"
 
 
 def _read_text(path: Path, what: str) -> str:
@@ -222,7 +222,7 @@ def _rects(region, what: str) -> list[tuple[int, int, int, int]]:
 
 def macro_class(cell: str) -> str:
     """The LEF MACRO CLASS of a cell: its table's lef_class (e.g. "ENDCAP PRE" for the edge cell),
-    else CORE (a tile on SITE omtile_tile)."""
+    else CORE (a cell of the row on SITE omtile_site)."""
     try:
         return str(spec.cell(cell).get("lef_class", "CORE"))
     except KeyError:
@@ -230,14 +230,11 @@ def macro_class(cell: str) -> str:
 
 
 def size_problem(cell: str, w: int, h: int, dbu: float) -> str | None:
-    """Why a MACRO of w x h (dbu) does not fit its class: a CORE tile is the template pitch; any
-    other class (an edge cell) is pitch_y tall and a multiple of track_grid wide."""
+    """Why a MACRO of w x h (dbu) does not fit its class: every cell of a row (CORE on SITE
+    omtile_site, or another class such as the edge cell's) is pitch_y tall and a multiple of
+    track_grid wide (the site's width: the PLB is pitch_x, the drivers wider)."""
     t = spec.load()["template"]
     u = lambda v: int(round(v / dbu))                                          # noqa: E731
-    if macro_class(cell) == "CORE":
-        if (w, h) != (u(t["pitch_x"]), u(t["pitch_y"])):
-            return f"{w * dbu:g} x {h * dbu:g}, the template pitch is {t['pitch_x']:g} x {t['pitch_y']:g}"
-        return None
     if h != u(t["pitch_y"]) or w <= 0 or w % u(t["track_grid"]):
         return (f"{w * dbu:g} x {h * dbu:g}, a {macro_class(cell)} cell is pitch_y {t['pitch_y']:g} tall and a "
                 f"multiple of track_grid {t['track_grid']:g} wide")
@@ -262,7 +259,7 @@ def lef_text(gds: Path, cdl: Path) -> str:
     b = g.boundary()
     if b.left != 0 or b.bottom != 0:
         raise ViewError(f"{cell}: prBoundary starts at ({f(b.left)}, {f(b.bottom)}), not at the origin")
-    px, py = int(round(t["pitch_x"] / g.dbu)), int(round(t["pitch_y"] / g.dbu))
+    sx, py = int(round(t["track_grid"] / g.dbu)), int(round(t["pitch_y"] / g.dbu))
     why = size_problem(cell, b.width(), b.height(), g.dbu)
     if why:
         raise ViewError(f"{cell}: prBoundary is {why}")
@@ -292,7 +289,7 @@ def lef_text(gds: Path, cdl: Path) -> str:
         L.append(f"SITE {SITE_NAME}")
         L.append("  CLASS CORE ;")
         L.append("  SYMMETRY Y ;")
-        L.append(f"  SIZE {f(px)} BY {f(py)} ;")
+        L.append(f"  SIZE {f(sx)} BY {f(py)} ;")
         L.append(f"END {SITE_NAME}")
         L.append("")
     L.append(f"MACRO {cell}")
@@ -348,7 +345,7 @@ def lef_text(gds: Path, cdl: Path) -> str:
 
 
 def write_lef(gds: Path, cdl: Path, out: Path) -> Path:
-    """Write the LEF 5.8 view (SITE omtile_tile + MACRO) of the GDS's top cell to out."""
+    """Write the LEF 5.8 view (SITE omtile_site + MACRO) of the GDS's top cell to out."""
     text = lef_text(gds, cdl)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -602,7 +599,8 @@ def check_lef(committed: Path, gds: Path, cdl: Path) -> list[str]:
 
     (a) 'diff:' text differs from a freshly regenerated LEF (comments dropped, whitespace
         normalised); (b) 'pin <P>:' a PIN RECT not inside the GDS pin shapes of that layer carrying
-        the label <P>; (c) 'size:' MACRO or SITE size differs from the template pitch;
+        the label <P>; (c) 'size:' the MACRO is not the layout's prBoundary, not pitch_y tall and a
+        multiple of track_grid wide, or the SITE is not track_grid by pitch_y;
     (d) 'ports:' a CDL port without a PIN, a PIN that is no port, or a wrong DIRECTION/USE.
     Raises ViewError when the committed LEF is missing, empty or garbled, or the GDS/CDL unusable.
     """
@@ -647,21 +645,27 @@ def check_lef(committed: Path, gds: Path, cdl: Path) -> list[str]:
                                 f"{ob.right * dbu:g} {ob.top * dbu:g})")
 
     # (c)
+    b = g.boundary()
+    if "size" in m and (u(m["size"][0]), u(m["size"][1])) != (b.width(), b.height()):
+        problems.append(f"size: MACRO {cell} SIZE {m['size'][0]:g} BY {m['size'][1]:g} is not the layout's "
+                        f"prBoundary {b.width() * dbu:g} x {b.height() * dbu:g}")
     if macro_class(cell) != "CORE":
         problems += _edge_size_problems(cell, m, dbu)
         return problems + _port_problems(m, ports)
-    want = (u(t["pitch_x"]), u(t["pitch_y"]))
-    for kind, name, block in [("MACRO", cell, m)] + [("SITE", SITE_NAME, lef["sites"].get(SITE_NAME))]:
-        if block is None:
-            problems.append(f"size: LEF has no SITE {SITE_NAME}")
-            continue
-        if "size" not in block:
-            problems.append(f"size: {kind} {name} has no SIZE")
-            continue
-        got = (u(block["size"][0]), u(block["size"][1]))
-        if got != want:
-            problems.append(f"size: {kind} {name} SIZE {block['size'][0]:g} BY {block['size'][1]:g} is not the "
-                            f"template pitch {t['pitch_x']:g} BY {t['pitch_y']:g}")
+    if "size" not in m:
+        problems.append(f"size: MACRO {cell} has no SIZE")
+    else:
+        why = size_problem(cell, u(m["size"][0]), u(m["size"][1]), dbu)
+        if why:
+            problems.append(f"size: MACRO {cell} SIZE {why}")
+    site = lef["sites"].get(SITE_NAME)
+    if site is None:
+        problems.append(f"size: LEF has no SITE {SITE_NAME}")
+    elif "size" not in site:
+        problems.append(f"size: SITE {SITE_NAME} has no SIZE")
+    elif (u(site["size"][0]), u(site["size"][1])) != (u(t["track_grid"]), u(t["pitch_y"])):
+        problems.append(f"size: SITE {SITE_NAME} SIZE {site['size'][0]:g} BY {site['size'][1]:g} is not the "
+                        f"template track_grid {t['track_grid']:g} BY pitch_y {t['pitch_y']:g}")
     if m.get("site") != SITE_NAME:
         problems.append(f"size: MACRO {cell} is not on SITE {SITE_NAME} (SITE {m.get('site')})")
 
