@@ -3,7 +3,7 @@
 The LEF writer traces the layout with klayout.db (GatPoly & Activ and Activ - GatPoly on each
 pin's net); xcheck.antenna_check reads the LEF back (views.parse_lef) and compares it with the
 devices the kit's LVS deck extracted from the same layout (W*L of the devices whose gate is on
-the net, AS/AD of the terminals on it, from its .lvsdb). A doubled area, two pins' areas swapped,
+the net, the merged source/drain terminal shapes on it, from its .lvsdb). A doubled area, two pins' areas swapped,
 an area dropped or put on a pin that has none must fail, naming the pin.
 """
 from __future__ import annotations
@@ -18,7 +18,7 @@ from omtile.cells import plb
 from omtile.signoff import lvs, views, xcheck
 from omtile.signoff.kit import SignoffError
 
-CELL = spec.cell()["name"]
+CELL = "omtile_plb"
 CDL = spec.ROOT / "cells" / CELL / f"{CELL}.cdl"
 
 
@@ -58,7 +58,7 @@ def failed(res: dict) -> set[str]:
 def test_antenna_agrees_with_the_lvs_devices(run):
     res = xcheck.antenna_check(run["lef"], run["lvsdb"], CELL)
     assert res["verdict"] == "pass", res["failed"]
-    signal = [p for p in spec.cell()["ports"] if p not in ("VDD", "VSS")]
+    signal = spec.signal_ports(spec.cell(CELL))
     assert {it["name"] for it in res["items"]} == {f"{p} {w}" for p in signal
                                                    for w in ("ANTENNAGATEAREA", "ANTENNADIFFAREA")}
     dev = xcheck.device_antenna(run["lvsdb"], CELL)
@@ -123,3 +123,21 @@ def test_missing_or_garbled_lvsdb_fails_naming_it(run, tmp_path, reader):
     cut.write_text(text[: len(text) // 2])
     with pytest.raises(SignoffError, match="cannot read the LVS database .*cut.lvsdb"):
         read(cut)
+
+
+def test_two_finger_outputs_of_a_driver_agree_on_both_rails(tmp_path):
+    """The select driver's two-finger output inverters share their drain between the fingers: the
+    deck's device geometry counts that diffusion once on Y and on Ybar, as the LEF does (its
+    AS/AD parameters, split unlike the layout on a combined device, would not)."""
+    from omtile.cells import drvs
+    cell = "omtile_drvs"
+    gds = tmp_path / f"{cell}.gds"
+    drvs.build(gds)
+    cdl = spec.ROOT / "cells" / cell / f"{cell}.cdl"
+    r = lvs.check(gds, cdl, tmp_path / "lvs", cell)
+    assert r["verdict"] == "pass", r
+    lef = views.write_lef(gds, cdl, tmp_path / f"{cell}.lef")
+    res = xcheck.antenna_check(lef, tmp_path / "lvs" / f"{cell}.lvsdb", cell)
+    assert res["verdict"] == "pass", res["failed"]
+    dev = xcheck.device_antenna(tmp_path / "lvs" / f"{cell}.lvsdb", cell)
+    assert dev["Y"]["diff"] == dev["Ybar"]["diff"] > 0

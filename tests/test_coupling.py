@@ -2,14 +2,13 @@
 onto itself with one pair's rails exchanged; src/omtile/signoff/balance.py cell_images,
 check_symmetry), each coupling capacitance against its image under each of them
 (judge_couplings) at spec limits.coupling_image_rel, the schematic names of the extracted
-nets (extracted_names, pair_extractions, lvs_names), the all-pairs figures (all_pairs_report,
+nets (extracted_names, lvs_names), the all-pairs figures (all_pairs_report,
 reported, not judged) and the rebuild by simulation (simulated_caps, crosscheck_couplings) at
 limits.crosscheck_rel.
 
 The cases are netlists written as SPICE in tests/cases/balance/ (pairs.spice: three pairs;
 internal.spice: a driver-like cell with internal nets, the ground node 0 and the substrate);
-each test sets their fields. The symmetry check reads the PLB's committed schematic and copies
-of the driver schematics of branch wt-drv (tests/cases/balance/omtile_drv*.cdl)."""
+each test sets their fields. The symmetry check reads the cells' committed schematics."""
 from __future__ import annotations
 
 import json
@@ -323,8 +322,8 @@ def test_plb_images_are_symmetries_of_its_schematic():
 
 
 @pytest.mark.parametrize("cell", ["omtile_drvs", "omtile_drvd"])
-def test_driver_images_are_symmetries_of_the_wt_drv_schematics_apart_from_the_input_inverter(cell):
-    sch = balance.read_schematic(CASES / f"{cell}.cdl", cell)
+def test_driver_images_are_symmetries_of_their_schematics_apart_from_the_input_inverter(cell):
+    sch = balance.read_schematic(ROOT / "cells" / cell / f"{cell}.cdl", cell)
     (im,) = _spec_images(cell)
     r = balance.check_symmetry(sch, im)
     assert r["ok"], r["problems"]
@@ -366,7 +365,7 @@ def test_one_device_changed_in_the_schematic_fails_naming_it(tmp_path, dev, old,
 
 
 def _drv(tmp_path: Path, cell: str, old: str = "", new: str = "") -> dict:
-    text = (CASES / f"{cell}.cdl").read_text()
+    text = (ROOT / "cells" / cell / f"{cell}.cdl").read_text()
     if old:
         assert old in text
         text = text.replace(old, new)
@@ -391,7 +390,7 @@ def test_the_exception_cannot_hide_a_changed_device(tmp_path):
     ([], "device MXBN "),
 ])
 def test_the_exception_list_cannot_hide_more_than_the_named_devices(exc, text):
-    sch = balance.read_schematic(CASES / "omtile_drvs.cdl", "omtile_drvs")
+    sch = balance.read_schematic(ROOT / "cells" / "omtile_drvs" / "omtile_drvs.cdl", "omtile_drvs")
     (im,) = _spec_images("omtile_drvs")
     r = balance.check_symmetry(sch, {**im, "except": exc})
     assert not r["ok"] and any(text in q for q in r["problems"]), r["problems"]
@@ -441,37 +440,12 @@ def test_all_pairs_figures_are_reported_not_judged_with_the_reason():
 
 # ------------------------------------------------------------------ the names of the extracted nets
 
-def _no7(tmp_path: Path, name: str, swap: bool, **fields) -> Path:
-    """internal.spice without \\$7 (a net on no device), \\$3 and \\$4 exchanged if swap."""
-    p = write_case(tmp_path, "internal.spice", {**DRV_BASE, **fields})
-    text = "\n".join(ln for ln in p.read_text().splitlines() if "\\$7" not in ln)
-    if swap:
-        text = text.replace("\\$3", "\\$X").replace("\\$4", "\\$3").replace("\\$X", "\\$4")
-    q = tmp_path / name
-    q.write_text(text + "\n")
-    return q
-
-
-def test_two_numberings_of_the_same_extraction_pair_net_by_net(tmp_path):
-    a = _no7(tmp_path, "a.spice", False)
-    b = _no7(tmp_path, "b.spice", True)
-    m = balance.pair_extractions(a, b, "drv")
-    assert m["$3"] == "$4" and m["$4"] == "$3" and m["Y"] == "Y" and m["0"] == "0"
-
-
-@pytest.mark.parametrize("change", ["cap", "device", "unnamed_floating"])
-def test_extractions_that_differ_do_not_pair(tmp_path, change):
-    a = _no7(tmp_path, "a.spice", False)
-    if change == "cap":
-        b = _no7(tmp_path, "b.spice", True, n4_Ybar=0.03)
-    elif change == "device":
-        b = _no7(tmp_path, "b.spice", True)
-        b.write_text(b.read_text().replace("X$2 Ybar EV", "X$2 Ybar X"))
-    else:
-        a = write_case(tmp_path, "internal.spice", DRV_BASE)   # with \$7, which touches no device
-        b = a
-    with pytest.raises(SignoffError):
-        balance.pair_extractions(a, b, "drv")
+def test_names_need_the_pex_runs_own_lvs_database(tmp_path):
+    """A netlist without the kpex LVS database beside it (an extraction without the schematic)
+    has no names: the step fails rather than judging unnamed nets."""
+    p = write_case(tmp_path, "internal.spice", DRV_BASE)
+    with pytest.raises(SignoffError, match="0 kpex LVS databases of drv"):
+        balance.extracted_names(p, "drv", {"Y", "N1"})
 
 
 def test_a_missing_or_garbled_lvs_database_fails(tmp_path):
@@ -485,19 +459,18 @@ def test_a_missing_or_garbled_lvs_database_fails(tmp_path):
 
 def test_kit_mux_internal_nets_take_schematic_names(tmp_path):
     """The whole route on a layout with unlabelled internal nets (the kit's sg13g2_mux2_1, read
-    from the kit): kpex without a schematic names them $<n>; the cross-reference of a kpex run
-    with the schematic names every one."""
+    from the kit): kpex names them $<n>; the cross-reference of the same run's LVS (with the
+    schematic) names every one."""
     from omtile.signoff import compare
     cell = "sg13g2_mux2_1"
     f = compare.kit_files()
     gds = compare.kit_cell_gds(cell, tmp_path / "mux.gds")
     sch = balance.read_schematic(f["cdl"], cell)
-    r = pex.extract(gds, cell, tmp_path / "pex", None, None)
+    r = pex.extract(gds, cell, tmp_path / "pex", f["cdl"], None)
     net = pex.parse_netlist(Path(r["netlist"]), cell)
     unnamed = {n for k in net["coupling_ff"] for n in k if n.startswith("$")}
     assert len(unnamed) >= 4
-    xn = balance.extracted_names(Path(r["netlist"]), gds, f["cdl"], cell, sch["ports"], sch["nets"],
-                                 tmp_path / "kpex")
+    xn = balance.extracted_names(Path(r["netlist"]), cell, sch["nets"])
     assert xn["unnamed"] == [] and set(xn["names"]) == unnamed
     assert set(xn["names"].values()) <= sch["nets"] - set(sch["ports"])
     assert len(set(xn["names"].values())) == len(unnamed)

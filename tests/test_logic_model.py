@@ -65,7 +65,7 @@ def test_model_specify_block_between_markers():
     paths = re.findall(r"(?:if \(([^()]*)\) )?\((\w+)\s*=>\s*(\w+)\)\s*=\s*\(([^,]+),([^)]+)\)\s*;", block)
     # one path per arc of the spec; the select arcs (several per pin pair) state-dependent
     assert sorted((c, a, b) for c, a, b, _, _ in paths) == sorted(
-        (x["when"] if "partner" in x else "", x["related"], x["out"]) for x in spec.cell()["arcs"])
+        (x["when"] if "partner" in x else "", x["related"], x["out"]) for x in spec.cell(CELL)["arcs"])
     assert sorted((a, b) for c, a, b, _, _ in paths if not c) == sorted(
         [("A", "O"), ("B", "O"), ("Abar", "Obar"), ("Bbar", "Obar")])
 

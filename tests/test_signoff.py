@@ -35,12 +35,13 @@ def test_plb_equals_no_kit_cell(signoff_build):
 
 def test_unmet_list_parses_and_names_the_open_rows():
     ids = {r["id"] for r in unmet.rows()}
-    for must in ("R2-driver", "R2-dff", "R2-switch", "R2-edge", "R2-mixed-tile", "R2-dff-report",
+    for must in ("R2-dff", "R2-switch", "R2-mixed-tile", "R2-dff-report",
                  "R4-parity5-via", "R4-parity5-bits", "R4-parity8-via", "R4-parity8-bits",
                  "R4-lef-blocks", "R5-balance-arrays", "R5-ned-nsd", "R5-area", "next-release"):
         assert must in ids, must
     # built and caught (tests/test_mapping.py, tests/test_mapping_faults.py): off the list
-    for gone in ("R3-mapping", "fault-bitstream-flip", "fault-via-deleted", "fault-bdd-merge"):
+    for gone in ("R3-mapping", "fault-bitstream-flip", "fault-via-deleted", "fault-bdd-merge",
+                 "R2-driver", "R2-edge", "R5-plb-charge"):
         assert gone not in ids, gone
 
 

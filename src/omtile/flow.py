@@ -165,8 +165,10 @@ class Flow:
     def step_pex(self) -> dict:
         from .signoff import pex
         gds = self.need(self.gds, "gds")
-        r = pex.extract(gds, self.cell, self.w / "pex", None, self.p["ports"],
-                        min_devices=0 if self.device_less() else 1)
+        # with the schematic (kpex's own LVS must match): the balance step names the extracted
+        # nets by that run's cross-reference; a cell without devices has no LVS to run
+        r = pex.extract(gds, self.cell, self.w / "pex", None if self.device_less() else self.cdl,
+                        self.p["ports"], min_devices=0 if self.device_less() else 1)
         return {"verdict": "pass", **r}
 
     def step_sim(self) -> dict:
@@ -359,8 +361,7 @@ class Flow:
         net = pex.parse_netlist(Path(r["netlist"]), self.cell)
         if net["net_cap_ff"] != r["net_cap_ff"]:
             raise SignoffError(f"the netlist {r['netlist']} no longer holds the pex step's totals")
-        xn = balance.extracted_names(Path(r["netlist"]), self.need(self.gds, "gds"), self.cdl, self.cell,
-                                     self.p["ports"], sch["nets"], self.w / "balance" / "kpex")
+        xn = balance.extracted_names(Path(r["netlist"]), self.cell, sch["nets"])
         names = xn["names"]
         j["extracted_names"] = xn
         cf = balance.renamed(net["coupling_ff"], names)

@@ -363,67 +363,6 @@ def check_symmetry(sch: dict, im: dict) -> dict:
 
 # ------------------------------------------------------------------ names of the extracted nets
 
-def netlist_devices(path, cell: str) -> list[tuple[str, tuple[str, ...], str]]:
-    """The devices of an extracted subcircuit in file order: (name, nets, model and parameters)."""
-    from pathlib import Path
-
-    from . import pex
-
-    out, inside, ended = [], False, False
-    for ln in pex.spice_lines(Path(path)):
-        t = ln.split()
-        if not t:
-            continue
-        if t[0].upper() == ".SUBCKT" and len(t) > 1 and t[1] == cell:
-            inside = True
-        elif inside and t[0].upper() == ".ENDS":
-            inside, ended = False, True
-        elif inside and t[0][0].upper() in "XM":
-            i = next((k for k, x in enumerate(t) if "=" in x), len(t))
-            if i < 3:
-                raise SignoffError(f"unparsable device line: {ln}")
-            out.append((t[0], tuple(x.replace("\\", "") for x in t[1:i - 1]), " ".join(t[i - 1:])))
-    if not ended:
-        raise SignoffError(f"subcircuit {cell} missing or unterminated in {path}")
-    return out
-
-
-def pair_extractions(a_path, b_path, cell: str) -> dict[str, str]:
-    """{net of b: net of a} for two extractions of the same layout that may number the unnamed
-    nets ("$<n>") differently (kpex does, with and without a schematic): the devices must be the
-    same in the same order, their terminals then pair the nets (named nets with themselves, one
-    to one); every capacitor of b renamed must be the capacitor of a. Anything else fails."""
-    from . import pex
-
-    da, db = netlist_devices(a_path, cell), netlist_devices(b_path, cell)
-    if len(da) != len(db):
-        raise SignoffError(f"{b_path} holds {len(db)} devices, {a_path} {len(da)}: not the same extraction")
-    m: dict[str, str] = {}
-    back: dict[str, str] = {}
-    for (na, ta, ra), (nb, tb, rb) in zip(da, db):
-        if (na, ra, len(ta)) != (nb, rb, len(tb)):
-            raise SignoffError(f"device {nb} of {b_path} differs from {na} of {a_path}: not the same extraction")
-        for x, y in zip(tb, ta):
-            if m.get(x, y) != y or back.get(y, x) != x or (not x.startswith("$") and x != y):
-                raise SignoffError(f"net {x} of {b_path} pairs with both {m.get(x, y)} and {y} of {a_path} "
-                                   f"(device {nb}): not the same extraction")
-            m[x], back[y] = y, x
-    na_, nb_ = pex.parse_netlist(a_path, cell), pex.parse_netlist(b_path, cell)
-    for n in {n for k in nb_["coupling_ff"] for n in k} | set(nb_["ports"]):
-        if n not in m:
-            if n.startswith("$"):
-                raise SignoffError(f"unnamed net {n} of {b_path} touches no device: cannot pair it with a net of {a_path}")
-            if back.get(n, n) != n:
-                raise SignoffError(f"net {n} of {b_path} cannot be paired with a net of {a_path}")
-            m[n] = back[n] = n
-    renamed = {tuple(sorted((m[x], m[y]))): v for (x, y), v in nb_["coupling_ff"].items()}
-    if renamed != na_["coupling_ff"]:
-        diff = sorted(set(renamed.items()) ^ set(na_["coupling_ff"].items()))[:3]
-        raise SignoffError(f"the capacitors of {b_path}, nets paired by the devices, are not those of {a_path} "
-                           f"(first differences {diff}): not the same extraction")
-    return m
-
-
 def lvs_names(lvsdb, cell: str, sch_nets) -> dict[str, str]:
     """{layout net: schematic net} from the cross-reference of an LVS database (nets that
     match), the schematic names spelt as in the schematic (KLayout's reader upper-cases them)."""
@@ -454,29 +393,30 @@ def lvs_names(lvsdb, cell: str, sch_nets) -> dict[str, str]:
     return out
 
 
-def extracted_names(netlist, gds, cdl, cell: str, ports: list[str], sch_nets, run_dir) -> dict:
-    """Schematic names for the nets of the pex step's netlist (which kpex extracted without a
-    schematic: an unlabelled net is "$<n>" there). kpex numbers unlabelled nets differently with
-    and without a schematic (measured: omtile_drvd, two nets exchanged), and the kit LVS numbers
-    them its own way, so the names come from a second kpex extraction of the same layout with
-    the schematic (its own LVS must report "Netlists match"): the cross-reference of that run's
-    LVS database names its nets, and its netlist is paired with the pex step's net by net
-    (pair_extractions). Returns names ({pex-step net: schematic net}, for the nets whose name
-    differs), unnamed (nets with no name), and the files used."""
+def extracted_names(netlist, cell: str, sch_nets) -> dict:
+    """Schematic names for the nets of the pex step's netlist, in which kpex writes an unlabelled
+    net as "$<n>". The pex step extracts with the schematic, so kpex runs its own LVS on the same
+    extraction (it must report "Netlists match", pex.extract checks that): the cross-reference
+    of that run's LVS database (kpex/*/<cell>.lvsdb.gz beside the netlist) names its nets. The
+    numbering of one run only: kpex numbers unlabelled nets differently with and without a
+    schematic (measured on omtile_drvd: two nets exchanged), and the kit LVS numbers them its own
+    way, so no other run's names are used. Returns names ({extracted net: schematic net}, for the
+    nets whose name differs), unnamed (nets of the netlist with no name) and the database used."""
     from pathlib import Path
 
     from . import pex
 
-    run_dir = Path(run_dir)
-    r = pex.extract(Path(gds), cell, run_dir, Path(cdl), ports)
-    dbs = sorted((run_dir / "kpex").glob(f"*/{cell}.lvsdb.gz"))
+    netlist = Path(netlist)
+    dbs = sorted((netlist.parent / "kpex").glob(f"*/{cell}.lvsdb.gz"))
     if len(dbs) != 1:
-        raise SignoffError(f"kpex wrote {len(dbs)} LVS databases of {cell} under {run_dir / 'kpex'} (one expected)")
+        raise SignoffError(f"{len(dbs)} kpex LVS databases of {cell} beside {netlist} (one expected: "
+                           "the pex step extracts with the schematic)")
     xr = lvs_names(dbs[0], cell, sch_nets)
-    b2a = pair_extractions(Path(netlist), Path(r["netlist"]), cell)
+    net = pex.parse_netlist(netlist, cell)
+    nets = {n for k in net["coupling_ff"] for n in k} | set(net["net_cap_ff"]) | set(net["ports"])
     names, unnamed = {}, []
-    for b, a in sorted(b2a.items()):
-        s = xr.get(b)
+    for a in sorted(nets):
+        s = xr.get(a)
         if s is None:
             if a.startswith("$"):
                 unnamed.append(a)
@@ -485,11 +425,11 @@ def extracted_names(netlist, gds, cdl, cell: str, ports: list[str], sch_nets, ru
             raise SignoffError(f"layout net {a} of {cell} matches the schematic net {s}")
         if s != a:
             names[a] = s
-    taken = set(b2a.values()) - set(names)
+    taken = nets - set(names)
     clash = sorted(s for s in names.values() if s in taken)
     if clash:
         raise SignoffError(f"schematic names {clash} are also names of other extracted nets of {cell}")
-    return {"names": names, "unnamed": unnamed, "lvsdb": str(dbs[0]), "netlist_with_schematic": r["netlist"]}
+    return {"names": names, "unnamed": unnamed, "lvsdb": str(dbs[0])}
 
 
 def renamed(coupling_ff: dict, names: dict[str, str]) -> dict:

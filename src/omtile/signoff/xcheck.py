@@ -1103,32 +1103,52 @@ def limits_check(char: dict, netlist: Path, run_dir: Path, lib_path: Path | None
 def device_antenna(lvsdb: Path, cell: str) -> dict[str, dict[str, float]]:
     """{net: {"gate": um2, "diff": um2}} from the devices that the kit's LVS deck extracted from
     the layout (its .lvsdb, read with klayout.db.LayoutVsSchematic): gate area = sum of W*L of
-    the devices whose gate terminal is on the net; diffusion area = AS of the source terminals
-    and AD of the drain terminals on the net. A device without G, S, D, W, L, AS or AD raises."""
+    the devices whose gate terminal is on the net; diffusion area = the area of the source and
+    drain terminal shapes on the net (the deck's own device geometry, merged, so a diffusion that
+    two fingers share counts once). Not the AS/AD parameters: on a device the deck combined from
+    fingers whose source and drain alternate, they are split between source and drain unlike the
+    layout (measured on the drivers' two-finger output inverters: Y 0.486, Ybar 0.763 um2 against
+    0.547 um2 of diffusion each). A device without G, S, D, W or L raises."""
+    import klayout.db as kdb
+
     from .lvs import read_lvsdb
     db = read_lvsdb(lvsdb)          # held while its netlist is read (the netlist belongs to it)
     nl = db.netlist()
     c = nl.circuit_by_name(cell) if nl is not None else None
     if c is None:
         raise SignoffError(f"LVS database {lvsdb} has no extracted circuit {cell}")
+    dbu2 = db.internal_layout().dbu ** 2
     out: dict[str, dict[str, float]] = {}
+    diff: dict[str, dict[int, kdb.Region]] = {}
     n = 0
     for d in c.each_device():
         dc = d.device_class()
         terms = {t.name: t.id() for t in dc.terminal_definitions()}
         pars = {p.name: p.id() for p in dc.parameter_definitions()}
-        missing = [k for k in ("G", "S", "D") if k not in terms] + [k for k in ("W", "L", "AS", "AD") if k not in pars]
+        missing = [k for k in ("G", "S", "D") if k not in terms] + [k for k in ("W", "L") if k not in pars]
         if missing:
             raise SignoffError(f"{lvsdb}: device {d.expanded_name()} ({dc.name}) has no {missing}")
-        val = {k: d.parameter(pars[k]) for k in ("W", "L", "AS", "AD")}
-        for term, key, v in (("G", "gate", val["W"] * val["L"]), ("S", "diff", val["AS"]), ("D", "diff", val["AD"])):
-            net = d.net_for_terminal(terms[term])
-            if net is None or not net.name:
-                continue
-            out.setdefault(net.name, {"gate": 0.0, "diff": 0.0})[key] += v
+        net = d.net_for_terminal(terms["G"])
+        if net is not None and net.name:
+            out.setdefault(net.name, {"gate": 0.0, "diff": 0.0})["gate"] += d.parameter(pars["W"]) * d.parameter(pars["L"])
         n += 1
     if n == 0:
         raise SignoffError(f"{lvsdb}: no devices in {cell}")
+    for net in c.each_net():
+        if not net.name:
+            continue
+        for tr in net.each_terminal():
+            name = tr.device().device_class().terminal_definitions()[tr.terminal_id()].name
+            if name not in ("S", "D"):
+                continue
+            for li, reg in db.shapes_of_terminal(tr, kdb.ICplxTrans()).items():
+                diff.setdefault(net.name, {}).setdefault(li, kdb.Region()).insert(reg)
+    for name, layers in diff.items():
+        area = 0.0
+        for reg in layers.values():
+            reg.merge()
+            area += reg.area() * dbu2
+        out.setdefault(name, {"gate": 0.0, "diff": 0.0})["diff"] = area
     return {k: {kk: round(vv, 6) for kk, vv in v.items()} for k, v in out.items()}
 
 

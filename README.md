@@ -2,10 +2,13 @@
 
 A tiled, dual-rail logic-array macro for IHP SG13G2 (`$PDK_ROOT/ihp-sg13g2`), built from our own
 leaf cells, for crypto blocks that must not leak data through supply current. The circuit is the
-SDMLp cellular array of "DPA Resistant Logic Arrays for Security Applications"; the first leaf is
-the PLB, `omtile_plb` (one differential pass-transistor 2:1 mux), taken through every sign-off
-step on this machine. See docs/datasheet.md for the cell and docs/unmet.toml for what is not yet
-built or met.
+SDMLp cellular array of "DPA Resistant Logic Arrays for Security Applications". The leaves built
+so far, each taken through every sign-off step on this machine: the PLB `omtile_plb` (one
+differential pass-transistor 2:1 mux), the dual-rail input drivers `omtile_drvs` (select pairs:
+both rails 1 in pre-discharge) and `omtile_drvd` (data and constant pairs: both rails 0 in
+pre-discharge), and the edge/tap slice `omtile_edge` that ends a row; then the first mixed tile
+of them. See docs/datasheet.md for the cells and docs/unmet.toml for what is not yet built or
+met.
 
 ## Set-up and use (a fresh machine)
 
@@ -66,8 +69,10 @@ the output, an optional `partner` driven complementary to it (a select pair), th
 other inputs held during the arc (`hold`), the Liberty `when` and the timing sense), and the levels
 held while each input's capacitance is measured (`pin_cap_hold`).
 
-`python -m omtile.flow all` (what `make` runs) runs every step on every cell of the table, one
-cell after the other, then writes the datasheet (a section per cell and a summary table: cell,
+`python -m omtile.flow all` (what `make` runs) runs every step on every cell of the table
+(`[flow] cell_jobs` cells side by side, each cell's steps in order; at most `ngspice_jobs`
+ngspice runs at once in the process, 0 meaning one per core), then the tile steps that span
+several cells (`mixed`, `energy`; results in `build/results/tile/`), then writes the datasheet (a section per cell and a summary table: cell,
 area, gates passed, delays, C per rail). `--cell <name>` (`make CELL=<name>`) runs one cell.
 Each cell's steps work in `build/cells/<cell>/` and write `build/results/<cell>/<step>.json`. A
 step that the cell's table gives nothing to check (no arcs: char, xcheck and sta; no pairs:
@@ -116,13 +121,14 @@ which a test keeps equal to what the flow emits.
 | `make pex` | `omtile.signoff.pex` | klayout-pex 2.5D |
 | `make sim` | `omtile.signoff.sim`, `.logic` | ngspice on the extracted cell at typ and slow over the protocol of its table (for the PLB the 8 valid evaluation codes, each after a pre-discharge), against the Verilog model in Icarus; the stated swing; or the DC tests of a `check = "dc"` cell |
 | `make char` | `omtile.signoff.sim` | Liberty data (delay, transition, energy, pin capacitance, leakage) for the arcs of the cell's table; fails when a pin capacitance is negative or a delay falls with load at any slew |
-| `make views` | `omtile.signoff.views` | regenerated LEF and Liberty equal the committed ones; Verilog specify from the Liberty |
+| `make views` | `omtile.signoff.views` | regenerated LEF and Liberty equal the committed ones (LEF: SITE omtile_site, one track_grid wide and pitch_y tall; each row cell pitch_y tall and a multiple of track_grid wide, its SIZE its prBoundary); Verilog specify from the Liberty |
 | `make sta` | `omtile.signoff.sta` | OpenSTA reads each committed Liberty beside the kit's sg13g2_stdcell Liberty of its corner without a warning or error, and finds a path on every arc of the cell table (gate) |
 | `make xcheck` | `omtile.signoff.xcheck` | each Liberty entry type rebuilt by separate benches that drive what the cell's table gives (its pins, arcs, evaluation codes, pin_cap_hold), each level checked against the table's functions first; one arc re-simulated |
 | `make xor` | `omtile.signoff.xor` | KLayout XOR of Activ, GatPoly, Metal1 against every kit standard cell |
 | `make balance` | `omtile.signoff.balance` | extracted C of each dual-rail pair of the cell's table; each image of the table (`images`: a swap of nets under which the schematic maps onto itself with a pair's rails exchanged) checked against the .cdl device by device (the devices it names in `except` must each break it); then each coupling C(x, y) against C(swap(x), swap(y)) under each image at `coupling_image_rel`, internal nets named by the LVS cross-reference of a kpex run with the schematic (paired net by net with the pex step's netlist); a miss on a gated pair fails CI (under the image of a `balance_gated` pair, a coupling that touches one of its rails: for the PLB O/Obar), any other miss and a coupling to a net with no name are listed (a coupling with no name fails on a gated rail); the swap of every pair at once is reported, not judged; totals and couplings rebuilt by one ngspice run on the extracted capacitors |
 | `make compare` | `omtile.signoff.compare` | the cell that `[compare]` names (the PLB) beside sg13g2_mux2_1: figures not held to limits; each cross-checked by an independent route, and that cross-check is a gate |
 | `make chain` | `omtile.signoff.chain` | for each cell whose table has a `chain` path: chains of 1, 2, 4, 8 cells in series (kit sg13g2_buf_1 or ideal source, typ and slow), ngspice on the extracted netlist beside OpenSTA on the committed Liberty; chains past the spec's chain_sta_rel are rows of the list of unmet figures. A report, not a gate: its figures never fail CI (verdict `report`); it fails only when it cannot run (a tool, file or figure missing, an OpenSTA warning, a crash) |
+| `make mixed` | `omtile.arrays.mixed` | tile step (whole table only): the mixed tile of spec `[mixed_tile]` (edge cells at both row ends, a driver where the row's inputs enter, PLBs, odd rows mirrored) from each cell's gds-step GDS: kit DRC (`--no_density`) zero errors and kit LVS against a netlist that instantiates the cells by position (written from the placement and the cells' schematics) |
 | `make energy` | `omtile.signoff.energy` | tile step (whole table only), on the extracted PLB and drivers at the corners of spec `[energy]`: each driver's charge from VDD over its four (previous X, X) histories at its stated load, with NED/NSD and the cost of an X edge (report); the edge order of the two drivers on one EV ramp (gate: margin >= `[drivers] edge_margin_min_ps` at every corner); the PLB driven by the drivers over all 64 (previous, current) evaluation codes, in the drivers' own order and with the select driver's EV delayed (`energy.broken_select_delay_ps`): per-cycle and per-phase energy, NED and NSD (report; per-cycle NED above `energy.ned_goal` is a row of the list of unmet figures). Every energy and crossing time is rebuilt from a waveform dump in Python and must agree with its .meas figure (gate). `python -m omtile.signoff.energy --schematic-drivers` runs it with the drivers' schematics |
 | `make list` | `omtile.flow` | the cells of the table, their generator, check and steps |
 | `make update-views` | `omtile.flow` | copy regenerated LEF/Liberty/specify into cells/ (then commit) |

@@ -11,6 +11,9 @@ Delays: the slowest arc's rise / fall delay (ps) at 50.0 ps input slew and 5.0 f
 | cell | area um2 | gates passed | delays rise / fall ps | C per rail fF |
 |---|---|---|---|---|
 | omtile_plb | 14.5152 | 11 of 11 | typ 66.4 / 53.5; slow 95.5 / 75.6 | O 0.356 / Obar 0.356, S 1.147 / Sbar 1.145, A 0.360 / Abar 0.360, B 0.638 / Bbar 0.638 |
+| omtile_drvs | 25.8048 | 8 of 10 | typ 307.6 / 209.6; slow 491.2 / 323.3 | none |
+| omtile_drvd | 37.0944 | 9 of 10 | typ 355.6 / 190.8; slow 576.9 / 296.6 | Y 0.393 / Ybar 0.393 |
+| omtile_edge | 3.2256 | 5 of 5 | none | none |
 
 ## Slice template (R1)
 
@@ -59,33 +62,33 @@ Devices: sg13_lv_nmos and sg13_lv_pmos, W = 0.3 / 0.3 um, L = 0.13 um.
 
 Generator omtile.cells.plb; check logic; ports (in order): A Abar B Bbar S Sbar O Obar VDD VSS.
 
-Derived by the generator (run `python -m omtile.flow all`, 2026-12-17 12:51 UTC, commit 70011a7 (local)): NMOS strip y = [1.235, 1.535], PMOS strip y = [2.155, 2.455], columns x = [0.45, 0.96, 1.47] (O half; the Obar half is its mirror image).
+Derived by the generator (run `python -m omtile.flow all --build build/full`, 2026-12-17 15:36 UTC, commit ff0a36c (local)): NMOS strip y = [1.235, 1.535], PMOS strip y = [2.155, 2.455], columns x = [0.45, 0.96, 1.47] (O half; the Obar half is its mirror image).
 
 ### omtile_plb: sign-off
 
 | step | verdict | wall time | run |
 |---|---|---|---|
-| gds | pass | 0.3 s | `python -m omtile.flow all`, 2026-12-17 12:51 UTC, commit 70011a7 (local) |
-| drc | pass | 13.7 s | `python -m omtile.flow all`, 2026-12-17 12:51 UTC, commit 70011a7 (local) |
-| lvs | pass | 4.6 s | `python -m omtile.flow all`, 2026-12-17 12:51 UTC, commit 70011a7 (local) |
-| pinaccess | pass | 2.2 s | `python -m omtile.flow all`, 2026-12-17 12:51 UTC, commit 70011a7 (local) |
-| pex | pass | 7.2 s | `python -m omtile.flow all`, 2026-12-17 12:51 UTC, commit 70011a7 (local) |
-| sim | pass | 3.9 s | `python -m omtile.flow all`, 2026-12-17 12:51 UTC, commit 70011a7 (local) |
-| char | pass | 37.0 s | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| views | pass | 3.8 s | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| sta | pass | 0.4 s | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| xcheck | pass | 19.0 s | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| xor | pass | 0.3 s | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| balance | pass | 0.0 s | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| compare | pass | 14.7 s | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| chain | report | 46.4 s | `python -m omtile.flow all`, 2026-12-17 12:53 UTC, commit 70011a7 (local) |
+| gds | pass | 0.5 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:36 UTC, commit ff0a36c (local) |
+| drc | pass | 21.6 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:36 UTC, commit ff0a36c+changes (local) |
+| lvs | pass | 6.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local) |
+| pinaccess | pass | 3.7 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local) |
+| pex | pass | 8.9 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local) |
+| sim | pass | 10.1 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local) |
+| char | pass | 111.5 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| views | pass | 1.5 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| sta | pass | 0.4 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| xcheck | pass | 53.7 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| xor | pass | 0.8 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| balance | pass | 12.1 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| compare | pass | 15.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| chain | report | 43.5 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:41 UTC, commit ff0a36c+changes (local) |
 
 ### omtile_plb: figures
 
-- Area (prBoundary): 4.32 x 3.36 = 14.5152 um2 (run `python -m omtile.flow all`, 2026-12-17 12:51 UTC, commit 70011a7 (local)).
+- Area (prBoundary): 4.32 x 3.36 = 14.5152 um2 (run `python -m omtile.flow all --build build/full`, 2026-12-17 15:36 UTC, commit ff0a36c (local)).
 
 Pin access (OpenROAD, one instance on the cell's own site, kit sg13g2_tech.lef, pin_access +
-global_route + detailed_route on Metal1-Metal3; one run a pin, then one with every signal pin tied to a port ("all"); run `python -m omtile.flow all`, 2026-12-17 12:51 UTC, commit 70011a7 (local)):
+global_route + detailed_route on Metal1-Metal3; one run a pin, then one with every signal pin tied to a port ("all"); run `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local)):
 
 | pin | verdict | violations after detailed_route |
 |---|---|---|
@@ -99,7 +102,7 @@ global_route + detailed_route on Metal1-Metal3; one run a pin, then one with eve
 | Obar | pass | 0 |
 | all | pass | 0 |
 
-Stated swing (spec): high rail >= 0.9 VDD and low rail <= 0.1 VDD at the end of evaluation; both rails <= 0.1 VDD at the end of pre-discharge. Extracted cell, the 16 steps of the table's protocol (each evaluation code with every data value, each after a pre-discharge), 1.0 ns phases, 5.0 fF loads (run `python -m omtile.flow all`, 2026-12-17 12:51 UTC, commit 70011a7 (local)):
+Stated swing (spec): high rail >= 0.9 VDD and low rail <= 0.1 VDD at the end of evaluation; both rails <= 0.1 VDD at the end of pre-discharge. Extracted cell, the 16 steps of the table's protocol (each evaluation code with every data value, each after a pre-discharge), 1.0 ns phases, 5.0 fF loads (run `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local)):
 
 The xcheck step rebuilds these figures from waveform dumps of the same stimulus.
 
@@ -112,30 +115,30 @@ Delays at 50.0 ps input slew and 5.0 fF load, interpolated in the characterisati
 
 | corner | arc | rise ps | fall ps | run |
 |---|---|---|---|---|
-| typ | A -> O | 49.7 | 45.1 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| typ | B -> O | 50.0 | 45.3 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| typ | Abar -> Obar | 49.7 | 45.1 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| typ | Bbar -> Obar | 50.0 | 45.3 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| typ | S -> O when A&!B | 66.1 | 53.1 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| typ | S -> O when !A&B | 66.4 | 53.5 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| typ | S -> Obar when !Abar&Bbar | 66.4 | 53.5 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| typ | S -> Obar when Abar&!Bbar | 66.1 | 53.1 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| typ | Sbar -> O when A&!B | 66.1 | 53.1 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| typ | Sbar -> O when !A&B | 66.4 | 53.5 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| typ | Sbar -> Obar when !Abar&Bbar | 66.4 | 53.5 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| typ | Sbar -> Obar when Abar&!Bbar | 66.1 | 53.1 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| slow | A -> O | 75.1 | 64.5 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| slow | B -> O | 75.5 | 64.9 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| slow | Abar -> Obar | 75.1 | 64.5 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| slow | Bbar -> Obar | 75.5 | 64.9 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| slow | S -> O when A&!B | 94.8 | 74.9 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| slow | S -> O when !A&B | 95.5 | 75.6 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| slow | S -> Obar when !Abar&Bbar | 95.5 | 75.6 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| slow | S -> Obar when Abar&!Bbar | 94.8 | 74.9 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| slow | Sbar -> O when A&!B | 94.8 | 74.9 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| slow | Sbar -> O when !A&B | 95.5 | 75.6 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| slow | Sbar -> Obar when !Abar&Bbar | 95.5 | 75.6 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
-| slow | Sbar -> Obar when Abar&!Bbar | 94.8 | 74.9 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local) |
+| typ | A -> O | 49.7 | 45.1 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| typ | B -> O | 50.0 | 45.3 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| typ | Abar -> Obar | 49.7 | 45.1 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| typ | Bbar -> Obar | 50.0 | 45.3 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| typ | S -> O when A&!B | 66.1 | 53.1 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| typ | S -> O when !A&B | 66.4 | 53.5 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| typ | S -> Obar when !Abar&Bbar | 66.4 | 53.5 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| typ | S -> Obar when Abar&!Bbar | 66.1 | 53.1 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| typ | Sbar -> O when A&!B | 66.1 | 53.1 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| typ | Sbar -> O when !A&B | 66.4 | 53.5 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| typ | Sbar -> Obar when !Abar&Bbar | 66.4 | 53.5 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| typ | Sbar -> Obar when Abar&!Bbar | 66.1 | 53.1 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| slow | A -> O | 75.1 | 64.5 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| slow | B -> O | 75.5 | 64.9 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| slow | Abar -> Obar | 75.1 | 64.5 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| slow | Bbar -> Obar | 75.5 | 64.9 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| slow | S -> O when A&!B | 94.8 | 74.9 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| slow | S -> O when !A&B | 95.5 | 75.6 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| slow | S -> Obar when !Abar&Bbar | 95.5 | 75.6 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| slow | S -> Obar when Abar&!Bbar | 94.8 | 74.9 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| slow | Sbar -> O when A&!B | 94.8 | 74.9 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| slow | Sbar -> O when !A&B | 95.5 | 75.6 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| slow | Sbar -> Obar when !Abar&Bbar | 95.5 | 75.6 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| slow | Sbar -> Obar when Abar&!Bbar | 94.8 | 74.9 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
 
 Every table is driven from an ideal voltage ramp (zero source impedance) at the index_1 slew (20-80 %), with the index_2 load on the arc's output and the same load on the other output rail.
 
@@ -156,7 +159,7 @@ Input capacitance (fF, by the convention above) and leakage:
 | typ | 2.136 | 2.136 | 2.480 | 2.480 | 2.742 | 2.740 | 0.0335 |
 | slow | 2.136 | 2.136 | 2.479 | 2.479 | 2.666 | 2.663 | 0.2371 |
 
-Dual-rail balance, total extracted C per net (klayout-pex 2.5D CC), limit 1.0 % of the larger (run `python -m omtile.flow all`, 2026-12-17 12:52 UTC, commit 70011a7 (local)):
+Dual-rail balance, total extracted C per net (klayout-pex 2.5D CC), limit 1.0 % of the larger (run `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local)):
 
 Each C is also rebuilt by ngspice (charge on a ramp over the extracted capacitors); nets off by more than 1 %: none.
 
@@ -167,11 +170,23 @@ Each C is also rebuilt by ngspice (charge on a ramp over the extracted capacitor
 | A/Abar | 0.3604 | 0.3604 | 0.00 % | no (a miss is listed) | yes |
 | B/Bbar | 0.6383 | 0.6383 | 0.00 % | no (a miss is listed) | yes |
 
+Couplings against their images, limit 1.0 % of the pair's larger total C. Each image is a swap of nets under which the schematic maps onto itself with its pairs' rails exchanged, checked against the schematic:
+
+- Under the swap of O/Obar, A/Abar, B/Bbar, every device (8) maps onto a device of the schematic.
+- Under the swap of S/Sbar, every device (8) maps onto a device of the schematic.
+
+| image (pairs) | swap | gated | couplings compared | past the limit |
+|---|---|---|---|---|
+| O/Obar, A/Abar, B/Bbar | A:Abar, B:Bbar, O:Obar | yes | 17 | 0 |
+| S/Sbar | A:B, Abar:Bbar, S:Sbar | no (a miss is listed) | 17 | 14 |
+
+Every pair's rails exchanged at once: 7 of 19 comparisons past the limit. Not judged: exchanging the rails of every pair at once is not a symmetry of the schematic (device MM1 (sg13_lv_nmos W 0.3 L 0.13: D O G Sbar S A B VSS) maps to (sg13_lv_nmos W 0.3 L 0.13: D Obar G S S Abar B VSS), which no device of the schematic is), so these figures set couplings against ones that no change of data exchanges; each pair is judged under its own image (the swap that maps the schematic onto itself).
+
 ### omtile_plb: chains in series (a report, not a gate: its figures never fail CI; the step fails only when it cannot run)
 
 Chains of omtile_plb in series on the A -> O path (Abar -> Obar likewise, driven with the complement; held: S = 0, Sbar = 1, B = 0, Bbar = 0), 5 fF at the end of each rail, input slew 50 ps (20-80 %). Source: a kit sg13g2_buf_1 in front of each rail (delay from its input), or an ideal source. ngspice on the extracted netlist against OpenSTA on the committed Liberty (and the kit Liberty for sg13g2_buf_1); diff = (STA - ngspice) / ngspice; a diff past 10 % is a row of the list of unmet figures. A report: these figures never fail CI; the step fails only when it cannot run.
 
-Run: `python -m omtile.flow all`, commit 70011a7, 2026-12-17 12:53 UTC, local.
+Run: `python -m omtile.flow all --build build/full`, commit ff0a36c+changes, 2026-12-17 15:41 UTC, local.
 
 | source | corner | cells | ngspice rise ps | STA rise ps | diff rise | ngspice fall ps | STA fall ps | diff fall | within |
 |---|---|---|---|---|---|---|---|---|---|
@@ -212,33 +227,33 @@ Bench (both cells, same deck form): ideal-source ramp 0 -> VDD -> 0 on the selec
 
 | figure | unit | corner | omtile_plb | sg13g2_mux2_1 | PLB / sg13g2_mux2_1 | run |
 |---|---|---|---|---|---|---|
-| area (PLB: two rails) | um2 | - | 14.515 | 18.144 | 0.80 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-| delay rise | ps | typ | 48.8 | 111.2 | 0.44 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-| delay fall | ps | typ | 44.9 | 135.6 | 0.33 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-| input capacitance (data pin, its path off as held above; the Liberty holds it with the path on) | fF | typ | 0.882 | 2.376 | 0.37 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-| energy per cycle, all sources (net) | fJ | typ | 5.672 | 27.476 | 0.21 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-|   of which from the cell's VDD | fJ | typ | -0.000 | 25.817 | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-| energy per cycle with CMOS drivers | fJ | typ | 10.276 | 31.537 | 0.33 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-| PLB SDMLp cycle, all sources (net) | fJ | typ | 7.907 | - | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-|   of which from the cell's VDD | fJ | typ | -0.000 | - | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-| PLB SDMLp cycle with CMOS drivers | fJ | typ | 19.612 | - | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-| kit Liberty (sg13g2_stdcell_typ_1p20V_25C.lib) A0 -> X rise / fall | ps | typ | - | 104.3 / 123.3 | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-| extracted vs kit Liberty, rise / fall | % | typ | - | +6.6 / +10.0 | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-| kit Liberty A0 capacitance (extracted vs Liberty) | fF | typ | - | 2.781 (-14.5 %) | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-| kit Liberty VDD energy per cycle: internal rise + fall + C_load VDD^2 (extracted vs Liberty) | fJ | typ | - | 24.608 (+4.9 %) | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-| delay rise | ps | slow | 73.9 | 169.5 | 0.44 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-| delay fall | ps | slow | 63.9 | 206.5 | 0.31 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-| input capacitance (data pin, its path off as held above; the Liberty holds it with the path on) | fF | slow | 0.909 | 2.293 | 0.40 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-| energy per cycle, all sources (net) | fJ | slow | 5.334 | 22.277 | 0.24 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-|   of which from the cell's VDD | fJ | slow | 0.000 | 20.929 | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-| energy per cycle with CMOS drivers | fJ | slow | 8.323 | 25.351 | 0.33 | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-| PLB SDMLp cycle, all sources (net) | fJ | slow | 6.748 | - | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-|   of which from the cell's VDD | fJ | slow | 0.000 | - | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-| PLB SDMLp cycle with CMOS drivers | fJ | slow | 15.175 | - | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-| kit Liberty (sg13g2_stdcell_slow_1p08V_125C.lib) A0 -> X rise / fall | ps | slow | - | 156.2 / 184.8 | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-| extracted vs kit Liberty, rise / fall | % | slow | - | +8.5 / +11.8 | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-| kit Liberty A0 capacitance (extracted vs Liberty) | fF | slow | - | 2.595 (-11.6 %) | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
-| kit Liberty VDD energy per cycle: internal rise + fall + C_load VDD^2 (extracted vs Liberty) | fJ | slow | - | 19.003 (+10.1 %) | - | `python -m omtile.flow all`, 2026-12-17 12:52 UTC |
+| area (PLB: two rails) | um2 | - | 14.515 | 18.144 | 0.80 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+| delay rise | ps | typ | 48.8 | 111.2 | 0.44 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+| delay fall | ps | typ | 44.9 | 135.6 | 0.33 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+| input capacitance (data pin, its path off as held above; the Liberty holds it with the path on) | fF | typ | 0.882 | 2.376 | 0.37 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+| energy per cycle, all sources (net) | fJ | typ | 5.672 | 27.476 | 0.21 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+|   of which from the cell's VDD | fJ | typ | -0.000 | 25.817 | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+| energy per cycle with CMOS drivers | fJ | typ | 10.276 | 31.537 | 0.33 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+| PLB SDMLp cycle, all sources (net) | fJ | typ | 7.907 | - | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+|   of which from the cell's VDD | fJ | typ | -0.000 | - | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+| PLB SDMLp cycle with CMOS drivers | fJ | typ | 19.612 | - | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+| kit Liberty (sg13g2_stdcell_typ_1p20V_25C.lib) A0 -> X rise / fall | ps | typ | - | 104.3 / 123.3 | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+| extracted vs kit Liberty, rise / fall | % | typ | - | +6.6 / +10.0 | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+| kit Liberty A0 capacitance (extracted vs Liberty) | fF | typ | - | 2.781 (-14.5 %) | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+| kit Liberty VDD energy per cycle: internal rise + fall + C_load VDD^2 (extracted vs Liberty) | fJ | typ | - | 24.608 (+4.9 %) | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+| delay rise | ps | slow | 73.9 | 169.5 | 0.44 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+| delay fall | ps | slow | 63.9 | 206.5 | 0.31 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+| input capacitance (data pin, its path off as held above; the Liberty holds it with the path on) | fF | slow | 0.909 | 2.293 | 0.40 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+| energy per cycle, all sources (net) | fJ | slow | 5.334 | 22.277 | 0.24 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+|   of which from the cell's VDD | fJ | slow | 0.000 | 20.929 | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+| energy per cycle with CMOS drivers | fJ | slow | 8.323 | 25.351 | 0.33 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+| PLB SDMLp cycle, all sources (net) | fJ | slow | 6.748 | - | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+|   of which from the cell's VDD | fJ | slow | 0.000 | - | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+| PLB SDMLp cycle with CMOS drivers | fJ | slow | 15.175 | - | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+| kit Liberty (sg13g2_stdcell_slow_1p08V_125C.lib) A0 -> X rise / fall | ps | slow | - | 156.2 / 184.8 | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+| extracted vs kit Liberty, rise / fall | % | slow | - | +8.5 / +11.8 | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+| kit Liberty A0 capacitance (extracted vs Liberty) | fF | slow | - | 2.595 (-11.6 %) | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+| kit Liberty VDD energy per cycle: internal rise + fall + C_load VDD^2 (extracted vs Liberty) | fJ | slow | - | 19.003 (+10.1 %) | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
 
 - omtile_plb is dual-rail: one cell holds two 2:1 muxes (O = Sbar?A:B and Obar = Sbar?Abar:Bbar); sg13g2_mux2_1 is one single-rail mux. The PLB area holds both rails.
 - The PLB is a pass-transistor cell: the energy that charges its output comes from the driver of its data input, not from its VDD pin (its VDD only biases the PMOS bodies). sg13g2_mux2_1 is a restoring gate: its output energy comes from its VDD.
@@ -246,8 +261,403 @@ Bench (both cells, same deck form): ideal-source ramp 0 -> VDD -> 0 on the selec
 - energy with CMOS drivers: VDD times the charge each source sends into the cell while it is driven high (rising edge included), plus the energy of the cell's VDD: what the supplies of ideal CMOS drivers at the same VDD would deliver over the cycle (the drivers' own internal energy not included).
 - The delays are from an ideal (zero-impedance) source at the data input: the PLB's pass path adds its resistance to its driver's in a real chain, while sg13g2_mux2_1 restores the level through its own output stage.
 - PLB SDMLp cycle: pre-discharge (S = Sbar = 1, A = Abar = B = Bbar = 0), evaluation (S = 0, Sbar = 1, A = 1, Abar = 0, B = 0, Bbar = 1: one rail of each data pair rises, one select rail falls, O rises), pre-discharge again (O discharges through its NMOS into the data rails at 0); evaluation and pre-discharge edges start together, each a ramp of the bench slew; same integrals, same loads.
-- Cross-check (python -m omtile.flow all, 2026-12-17 12:52 UTC): **pass**, 44 of 44 figures agree with an independent route (delays, energies and input charge from a separate deck's waveform dump at a finer time step, computed in Python; input capacitance also from small-signal AC C(V) integrated over 0..VDD, within the looser spec compare.ac_cap_rel because the off A0 stack of the kit cell holds a slowly settling internal node, so its capacitance depends on the rate; areas from the GDS prBoundary; Liberty gaps recomputed).
-- Commit 70011a7, local.
+- Cross-check (python -m omtile.flow all --build build/full, 2026-12-17 15:40 UTC): **pass**, 44 of 44 figures agree with an independent route (delays, energies and input charge from a separate deck's waveform dump at a finer time step, computed in Python; input capacitance also from small-signal AC C(V) integrated over 0..VDD, within the looser spec compare.ac_cap_rel because the off A0 stack of the kit cell holds a slowly settling internal node, so its capacitance depends on the rate; areas from the GDS prBoundary; Liberty gaps recomputed).
+- Commit ff0a36c+changes, local.
+
+## omtile_drvs
+
+Select-pair input driver (issue 6): single-rail X and the phase input EV in, the dual-rail select
+pair Y/Ybar out. Pre-discharge (EV = 0): Y = Ybar = 1 (the PLB's S = Sbar = 1); evaluation
+(EV = 1): Y = X, Ybar = not X. A restoring CMOS cell of sg13_lv devices in the PLB's row (rails,
+ptap1/ntap1 strips, NWell and pSD bands of the PLB; it abuts the PLB and the data driver in plain
+and mirrored rows).
+
+**Circuit** (schematic written as SPICE, not derived from the layout): XB = not X;
+ENB = not EV from two NMOS in parallel (fast fall when EV rises) and two PMOS in series (slow
+rise when EV falls); N1 = NOR(X, ENB), N2 = NOR(XB, ENB); Y = not N1, Ybar = not N2, each output
+inverter two fingers. In evaluation a select rail falls three stages after EV rises, before the
+data driver's delayed rise; in pre-discharge the rails rise only after the slow ENB rise, after
+the data rails (two stages after EV falls) have fallen: the edge order of spec [drivers].
+
+| device | W um | L um |
+|---|---|---|
+| XB inverter, ENB NMOS (2, parallel), ENB PMOS (2, series), NOR NMOS | 0.30 | 0.13 |
+| NOR PMOS (series) | 0.48 | 0.13 |
+| output inverter, per finger (2) | NMOS 0.885, PMOS 0.555 | 0.13 |
+
+**Sizing decision.** The select rail's fall is the race in evaluation and the select rail's rise
+to 90 % must finish inside the pre-discharge phase at slow. The output PMOS is bounded by the
+row: the NWell edge is the PLB's (1.845 um), the PMOS strip starts NW.c above it and ends pSD.i
+below the pSD edge that keeps Cnt.g1 / pSD.d1 from the ntap1 strip, so one finger holds at most
+0.555 um (the NMOS 0.885 um below the edge). With one finger the select rail reached 90 % only
+985 ps after EV fell (extracted, slow), 0.91 VDD at the end of the phase; two fingers give 786 ps.
+The earlier schematic's NOR(EV, EVD) with a two-inverter delay chain (four columns) is replaced
+by the parallel/series ENB inverter (two columns): with a plain ENB inverter the pre-discharge
+margin was about 0 ps (schematic, typ and slow); the series PMOS pair gives +81 ps (typ) and
++138 ps (slow) on the schematic. The NOR PMOS are the widest that still let a gate contact sit on
+the channel's top track (Cnt.e); the logic NMOS the least W that holds a contact.
+
+**Measured** (tools/driver_study.py: both drivers on one EV ramp of bench input_slew_ps, each
+output rail loaded with the spec's stated load, select_load_ff on this cell, data_load_ff on the
+data driver; times in ps from the start of the EV ramp, whose 50 % point is at 41.7 ps; the
+margins of spec [drivers], limit edge_margin_min_ps = 0):
+
+| netlist | corner | select fall to 10 % | data rise through 10 % | evaluation margin | select rise through 10 % | data fall to 10 % | pre-discharge margin | select rise to 90 % |
+|---|---|---|---|---|---|---|---|---|
+| schematic | typ | 296.2 | 296.2 | +0.1 | 276.2 | 194.9 | +81.3 | 448.6 |
+| schematic | slow | 434.2 | 449.8 | +15.6 | 410.3 | 272.5 | +137.8 | 678.9 |
+| extracted | typ | 328.3 | 368.8 | +40.5 | 335.5 | 214.1 | +121.4 | 512.4 |
+| extracted | slow | 485.7 | 571.6 | +85.9 | 510.4 | 300.3 | +210.2 | 786.0 |
+
+Swing at the stated load (extracted, slow): the falling select rail 0.00 VDD at the end of
+evaluation, the rising one 0.995 VDD at the end of pre-discharge (limits 0.1 / 0.9 VDD).
+Extracted output capacitance (klayout-pex, the cell alone): C(Y) = 0.3887 fF, C(Ybar) = 0.3895 fF,
+mismatch 0.21 % (limit 1 %).
+
+**Area**: 7.68 x 3.36 = 25.80 um2 (16 x 0.48 um wide), beside the kit's sg13g2_buf_1 and
+sg13g2_nand2_1 (1.92 x 3.78 = 7.26 um2 each).
+
+**Layout**: the Ybar half is the mirror image of the Y half; Y and Ybar are Metal2 strips on the
+kit's Metal2 tracks (the output pins), X and EV Metal1 pins with a Via1 landing clear of every
+Metal2. **Not met in the flow**: the logic step's swing check reads every rail at the end of
+pre-discharge against low_max (the PLB's protocol), while this cell holds its rails at 1 there
+(the logic itself matches the Verilog model at typ and slow); the pin-access step cannot write
+the LEF of a cell wider than the template pitch (the views module's width check). With a copy of
+the spec whose pitch_x is this cell's width, pin access passes on every pin with 0 violations. The views step cannot run either (the same LEF writer), so no LEF is committed; the Liberty
+views (typ, slow) and the Verilog specify block are written by the views module from the
+characterisation (they agree with a regeneration from a clean run). The xcheck step stops with
+"two data arcs from X; the waveform bench drives one per pin" (X drives Y and Ybar).
+
+Generator omtile.cells.drvs; check logic; ports (in order): X EV Y Ybar VDD VSS.
+
+### omtile_drvs: sign-off
+
+| step | verdict | wall time | run |
+|---|---|---|---|
+| gds | pass | 0.5 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:36 UTC, commit ff0a36c (local) |
+| drc | pass | 21.8 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:36 UTC, commit ff0a36c+changes (local) |
+| lvs | pass | 6.2 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local) |
+| pinaccess | pass | 4.4 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local) |
+| pex | pass | 9.6 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local) |
+| sim | pass | 7.6 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local) |
+| char | pass | 104.8 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| views | pass | 1.9 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| sta | pass | 0.4 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| xcheck | fail | 38.6 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| xor | pass | 0.5 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| balance | error | 14.2 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| compare | n/a (the spec's [compare] table sets another cell beside the kit reference cell) | 0.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| chain | n/a (the cell's table gives no chain path) | 0.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+
+### omtile_drvs: figures
+
+- Area (prBoundary): 7.68 x 3.36 = 25.8048 um2 (run `python -m omtile.flow all --build build/full`, 2026-12-17 15:36 UTC, commit ff0a36c (local)).
+
+Pin access (OpenROAD, one instance on the cell's own site, kit sg13g2_tech.lef, pin_access +
+global_route + detailed_route on Metal1-Metal3; one run a pin, then one with every signal pin tied to a port ("all"); run `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local)):
+
+| pin | verdict | violations after detailed_route |
+|---|---|---|
+| X | pass | 0 |
+| EV | pass | 0 |
+| Y | pass | 0 |
+| Ybar | pass | 0 |
+| all | pass | 0 |
+
+Stated swing (spec): high rail >= 0.9 VDD and low rail <= 0.1 VDD at the end of evaluation; both rails >= 0.9 VDD at the end of pre-discharge. Extracted cell, the 4 steps of the table's protocol (each evaluation code with every data value, each after a pre-discharge), 1.0 ns phases, 5.0 fF loads (run `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local)):
+
+The xcheck step rebuilds these figures from waveform dumps of the same stimulus.
+
+| corner | lowest high rail | highest low rail | lowest rail after pre-discharge | logic vs Icarus |
+|---|---|---|---|---|
+| slow | 1.0000 VDD | 0.0000 VDD | 1.0000 VDD | equal |
+| typ | 1.0000 VDD | 0.0000 VDD | 1.0000 VDD | equal |
+
+Delays at 50.0 ps input slew and 5.0 fF load, interpolated in the characterisation tables (extracted cell); each is re-simulated at that point by a separate waveform bench in the xcheck step and must lie within the re-simulation limits (5 % or 2 ps, whichever is larger):
+
+| corner | arc | rise ps | fall ps | run |
+|---|---|---|---|---|
+| typ | X -> Y | 125.7 | 171.9 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| typ | X -> Ybar | 191.4 | 209.6 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| typ | EV -> Y | 306.0 | 193.6 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| typ | EV -> Ybar | 307.6 | 195.1 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| slow | X -> Y | 192.9 | 263.2 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| slow | X -> Ybar | 299.6 | 323.3 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| slow | EV -> Y | 488.6 | 297.1 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| slow | EV -> Ybar | 491.2 | 299.7 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+
+Every table is driven from an ideal voltage ramp (zero source impedance) at the index_1 slew (20-80 %), with the index_2 load on the arc's output and the same load on the other output rail.
+
+Each arc of the cell table is measured with its related pin rising then falling (each edge given bench char_phase_ns to settle), the other inputs held at the arc's levels; an edge that switches both outputs (X -> Y and X -> Ybar) gives one arc per output, each with its own timing_sense; an input whose arcs need different held levels (EV -> Y with X at 0, EV -> Ybar with X at 1) has one timing group per held state, named by its when.
+
+Input capacitance: the charge the pin's source delivers on a 0 -> VDD ramp, over VDD, with the other inputs at the levels of the cell table's pin_cap_hold (chosen so that an output depends on the pin) and both outputs unloaded. It holds the gate and Miller charge of the devices the pin drives; the outputs are driven by the cell's own devices, so no output load is seen through the pin.
+
+Internal energy of one edge: the energy from the supply of the cell over the half cycle, minus C_load*VDD^2 for each output that rises in it (the charge of its load, drawn from VDD; a falling output discharges its load into VSS), split equally among the timing arcs that the same edge exercises. The energy an input's source delivers to the pin is not included: a timer books it as the switching energy of the input net (0.5*C_pin*VDD^2 per edge), and that of each output net (0.5*C_load*VDD^2 per edge), on top of these tables.
+
+cell_leakage_power: the mean static power of all sources of the cell over every combination of input levels (pre-discharge and evaluation states alike), each held constant.
+
+max_capacitance of an output: the largest load, not past the last index_2 entry, at which every transition table of every arc ending on that output stays at or below max_transition in its first index_1 row (the sharpest input; larger input slews add to it and are bounded by max_transition on the output net), linear along index_2 between the two table entries that bracket max_transition.
+
+Input capacitance (fF, by the convention above) and leakage:
+
+| corner | X | EV | leakage nW |
+|---|---|---|---|
+| typ | 3.802 | 3.145 | 0.2587 |
+| slow | 3.655 | 3.021 | 1.1884 |
+
+## omtile_drvd
+
+Data-pair (and constant-pair) input driver (issue 6): single-rail X and the phase input EV in,
+the dual-rail data pair Y/Ybar out. Pre-discharge (EV = 0): Y = Ybar = 0 (the PLB's wave of
+zeros); evaluation (EV = 1): Y = X, Ybar = not X. A restoring CMOS cell of sg13_lv devices in the
+PLB's row (rails, ptap1/ntap1 strips, NWell and pSD bands of the PLB; it abuts the PLB and the
+select driver in plain and mirrored rows).
+
+**Circuit** (schematic written as SPICE, not derived from the layout): XB = not X; each rail has
+its own delay chain of two long-channel inverters (EV -> E1A -> EDA for Y, EV -> E1B -> EDB for
+Ybar); N1 = NAND3(X, EV, EDA), Y = not N1; N2 = NAND3(XB, EV, EDB), Ybar = not N2; each output
+inverter two fingers. When EV falls a rail falls two stages later (the NAND's EV PMOS, then the
+output NMOS); when EV rises it rises only after the chain, after the select rails have fallen.
+
+| device | W um | L um |
+|---|---|---|
+| XB inverter, NAND NMOS (3, series), NAND PMOS on X and on EDA/EDB | 0.30 | 0.13 |
+| NAND PMOS on EV | 0.48 | 0.13 |
+| delay chain inverters (2 per rail) | 0.30 | 0.20 |
+| output inverter, per finger (2) | NMOS 0.885, PMOS 0.555 | 0.13 |
+
+**Sizing decision.** In evaluation the data rail must rise through 10 % after the select rail has
+fallen to 10 % and still reach 90 % inside the phase at slow; the window is set by the chain. The
+output PMOS is bounded by the PLB's NWell edge (one finger at most 0.555 um, see the select
+driver); with one finger the data rail reached only 0.80 VDD at the end of evaluation (extracted,
+slow, 20 fF), so the output inverter has two fingers. A chain shared by both rails does not route
+in three channel tracks (EV, EDA/EDB and X/XB cross the chain), so each rail has its own chain.
+Chain length L on the extracted layout (typ / slow evaluation margin, slow data rise to 90 %,
+cell width): 0.13 um: +5.9 / +31.8 ps, 815 ps, 11.04 um; 0.20 um: +40.5 / +85.9 ps, 870 ps,
+11.04 um; 0.25 um: +64.2 / +125.2 ps, 909 ps, 11.52 um; 0.30 um: +89.7 / +168.1 ps, 952 ps,
+11.52 um. 0.20 um is the longest chain at the least width (11.04 um). The NAND PMOS on EV (the
+pull-up that starts the fall in pre-discharge) is the widest that still lets a gate contact sit on
+the channel's top track; the other devices the least W that holds a contact.
+
+**Measured** (tools/driver_study.py, the bench and conventions of the select driver's table:
+both drivers on one EV ramp, stated loads select_load_ff / data_load_ff, ps from the EV ramp
+start, EV at 50 % at 41.7 ps):
+
+| netlist | corner | select fall to 10 % | data rise through 10 % | evaluation margin | data rise to 90 % | data fall to 10 % | select rise through 10 % | pre-discharge margin |
+|---|---|---|---|---|---|---|---|---|
+| schematic | typ | 296.2 | 296.2 | +0.1 | 474.9 | 194.9 | 276.2 | +81.3 |
+| schematic | slow | 434.2 | 449.8 | +15.6 | 732.9 | 272.5 | 410.3 | +137.8 |
+| extracted | typ | 328.3 | 368.8 | +40.5 | 556.8 | 214.1 | 335.5 | +121.4 |
+| extracted | slow | 485.7 | 571.6 | +85.9 | 870.0 | 300.3 | 510.4 | +210.2 |
+
+Swing at the stated load (extracted, slow): the rising data rail 0.986 VDD at the end of
+evaluation, both rails 0.00 VDD at the end of pre-discharge (limits 0.9 / 0.1 VDD). The
+schematic's evaluation margin at typ (+0.1 ps) is the thinnest figure; the extracted layout,
+whose diffusion areas and wiring slow the chain more than the select path, has +40.5 ps.
+Extracted output capacitance (klayout-pex, the cell alone): C(Y) = C(Ybar) = 0.3933 fF (mismatch
+0.00 %, limit 1 %).
+
+**Area**: 11.04 x 3.36 = 37.09 um2 (23 x 0.48 um wide), beside the kit's sg13g2_buf_1 and
+sg13g2_nand2_1 (1.92 x 3.78 = 7.26 um2 each).
+
+**Layout**: the Ybar half (with its chain) is the mirror image of the Y half; the XB inverter sits
+between them. Y and Ybar are Metal2 strips on the kit's Metal2 tracks (the output pins), X and EV
+Metal1 pins with a Via1 landing clear of every Metal2. **Not met in the flow**: the pin-access
+step cannot write the LEF of a cell wider than the template pitch (the views module's width
+check); with a copy of the spec whose pitch_x is this cell's width, pin access passes on every
+pin with 0 violations. The views step cannot run either (the same LEF writer), so no LEF is committed; the Liberty
+views (typ, slow) and the Verilog specify block are written by the views module from the
+characterisation (they agree with a regeneration from a clean run). The xcheck step stops with
+"two data arcs from X; the waveform bench drives one per pin" (X drives Y and Ybar).
+
+Generator omtile.cells.drvd; check logic; ports (in order): X EV Y Ybar VDD VSS.
+
+### omtile_drvd: sign-off
+
+| step | verdict | wall time | run |
+|---|---|---|---|
+| gds | pass | 0.5 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:36 UTC, commit ff0a36c (local) |
+| drc | pass | 21.4 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:36 UTC, commit ff0a36c+changes (local) |
+| lvs | pass | 5.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local) |
+| pinaccess | pass | 4.2 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local) |
+| pex | pass | 12.9 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local) |
+| sim | pass | 6.8 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local) |
+| char | pass | 209.9 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| views | pass | 0.9 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| sta | pass | 0.3 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| xcheck | fail | 25.3 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:41 UTC, commit ff0a36c+changes (local) |
+| xor | pass | 0.6 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:41 UTC, commit ff0a36c+changes (local) |
+| balance | pass | 12.4 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:41 UTC, commit ff0a36c+changes (local) |
+| compare | n/a (the spec's [compare] table sets another cell beside the kit reference cell) | 0.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:41 UTC, commit ff0a36c+changes (local) |
+| chain | n/a (the cell's table gives no chain path) | 0.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:41 UTC, commit ff0a36c+changes (local) |
+
+### omtile_drvd: figures
+
+- Area (prBoundary): 11.04 x 3.36 = 37.0944 um2 (run `python -m omtile.flow all --build build/full`, 2026-12-17 15:36 UTC, commit ff0a36c (local)).
+
+Pin access (OpenROAD, one instance on the cell's own site, kit sg13g2_tech.lef, pin_access +
+global_route + detailed_route on Metal1-Metal3; one run a pin, then one with every signal pin tied to a port ("all"); run `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local)):
+
+| pin | verdict | violations after detailed_route |
+|---|---|---|
+| X | pass | 0 |
+| EV | pass | 0 |
+| Y | pass | 0 |
+| Ybar | pass | 0 |
+| all | pass | 0 |
+
+Stated swing (spec): high rail >= 0.9 VDD and low rail <= 0.1 VDD at the end of evaluation; both rails <= 0.1 VDD at the end of pre-discharge. Extracted cell, the 4 steps of the table's protocol (each evaluation code with every data value, each after a pre-discharge), 1.0 ns phases, 5.0 fF loads (run `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local)):
+
+The xcheck step rebuilds these figures from waveform dumps of the same stimulus.
+
+| corner | lowest high rail | highest low rail | highest rail after pre-discharge | logic vs Icarus |
+|---|---|---|---|---|
+| slow | 0.9995 VDD | 0.0000 VDD | 0.0000 VDD | equal |
+| typ | 1.0000 VDD | 0.0000 VDD | 0.0000 VDD | equal |
+
+Delays at 50.0 ps input slew and 5.0 fF load, interpolated in the characterisation tables (extracted cell); each is re-simulated at that point by a separate waveform bench in the xcheck step and must lie within the re-simulation limits (5 % or 2 ps, whichever is larger):
+
+| corner | arc | rise ps | fall ps | run |
+|---|---|---|---|---|
+| typ | X -> Y | 248.4 | 156.6 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| typ | X -> Ybar | 303.3 | 190.8 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| typ | EV -> Y | 354.9 | 111.4 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| typ | EV -> Ybar | 355.6 | 111.3 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| slow | X -> Y | 404.4 | 238.3 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| slow | X -> Ybar | 491.3 | 296.6 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| slow | EV -> Y | 575.5 | 163.5 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| slow | EV -> Ybar | 576.9 | 163.3 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+
+Every table is driven from an ideal voltage ramp (zero source impedance) at the index_1 slew (20-80 %), with the index_2 load on the arc's output and the same load on the other output rail.
+
+Each arc of the cell table is measured with its related pin rising then falling (each edge given bench char_phase_ns to settle), the other inputs held at the arc's levels; an edge that switches both outputs (X -> Y and X -> Ybar) gives one arc per output, each with its own timing_sense; an input whose arcs need different held levels (EV -> Y with X at 0, EV -> Ybar with X at 1) has one timing group per held state, named by its when.
+
+Input capacitance: the charge the pin's source delivers on a 0 -> VDD ramp, over VDD, with the other inputs at the levels of the cell table's pin_cap_hold (chosen so that an output depends on the pin) and both outputs unloaded. It holds the gate and Miller charge of the devices the pin drives; the outputs are driven by the cell's own devices, so no output load is seen through the pin.
+
+Internal energy of one edge: the energy from the supply of the cell over the half cycle, minus C_load*VDD^2 for each output that rises in it (the charge of its load, drawn from VDD; a falling output discharges its load into VSS), split equally among the timing arcs that the same edge exercises. The energy an input's source delivers to the pin is not included: a timer books it as the switching energy of the input net (0.5*C_pin*VDD^2 per edge), and that of each output net (0.5*C_load*VDD^2 per edge), on top of these tables.
+
+cell_leakage_power: the mean static power of all sources of the cell over every combination of input levels (pre-discharge and evaluation states alike), each held constant.
+
+max_capacitance of an output: the largest load, not past the last index_2 entry, at which every transition table of every arc ending on that output stays at or below max_transition in its first index_1 row (the sharpest input; larger input slews add to it and are bounded by max_transition on the output net), linear along index_2 between the two table entries that bracket max_transition.
+
+Input capacitance (fF, by the convention above) and leakage:
+
+| corner | X | EV | leakage nW |
+|---|---|---|---|
+| typ | 3.892 | 7.811 | 0.4110 |
+| slow | 3.759 | 7.504 | 1.7326 |
+
+Dual-rail balance, total extracted C per net (klayout-pex 2.5D CC), limit 1.0 % of the larger (run `python -m omtile.flow all --build build/full`, 2026-12-17 15:41 UTC, commit ff0a36c+changes (local)):
+
+Each C is also rebuilt by ngspice (charge on a ramp over the extracted capacitors); nets off by more than 1 %: none.
+
+| pair | C true fF | C complement fF | mismatch | gated | meets |
+|---|---|---|---|---|---|
+| Y/Ybar | 0.3933 | 0.3933 | 0.00 % | yes | yes |
+
+Couplings against their images, limit 1.0 % of the pair's larger total C. Each image is a swap of nets under which the schematic maps onto itself with its pairs' rails exchanged, checked against the schematic:
+
+- Under the swap of Y/Ybar, devices MXBN, MXBP are outside the symmetry by design (their images are not devices of the schematic); every other device (28) maps onto a device of the schematic.
+
+| image (pairs) | swap | gated | couplings compared | past the limit |
+|---|---|---|---|---|
+| Y/Ybar | A1:B1, A2:B2, E1A:E1B, EDA:EDB, N1:N2, X:XB, Y:Ybar | yes | 33 | 6 |
+
+Every pair's rails exchanged at once: 4 of 13 comparisons past the limit. Not judged: exchanging the rails of every pair at once is not a symmetry of the schematic (device MYN1 (sg13_lv_nmos W 0.885 L 0.13: D Y G N1 S VSS B VSS) maps to (sg13_lv_nmos W 0.885 L 0.13: D Ybar G N1 S VSS B VSS), which no device of the schematic is), so these figures set couplings against ones that no change of data exchanges; each pair is judged under its own image (the swap that maps the schematic onto itself).
+
+## omtile_edge
+
+Edge (end-cap and tap) cell that ends each row of tiles: 0.96 x 3.36 um = 3.2256 um2, no devices
+and no signal pins. It is drawn with its outer side at x = 0. At the left end of a row it is
+placed as drawn; at the right end it is mirrored in x (LEF SYMMETRY X Y, so it also goes in
+mirrored rows).
+
+**What it holds.** The Metal1 rails (VSS at y = 0, VDD at y = 3.36, 0.52 um wide, centred on the
+row edges) run on from the abutting cell. There is one ptap1 (P+ Activ in pSD, one contact to VSS)
+and one ntap1 (N+ Activ in NWell, one contact to VDD). Each sits on the abutting cell's tap strip,
+so the strips join. The row's NWell and pSD end inside the edge cell: the abutting cell's NWell
+overhang (0.24 um) and pSD overhang (pSD.c1) land inside it. The edge cell's own NWell and ptap
+pSD end at its outer side. Like the abutting cell, they overhang its inner side, so a lone edge
+cell keeps NW.e. Nothing is drawn on Metal2 or above, and the LEF has no OBS, so the array's
+dual-rail global pairs (Metal2/Metal3) may run over the edge cell or end on it.
+
+**Width.** The ntap contact has to sit NW.e + Cnt.c inside an NWell that ends at the outer side,
+and on the abutting cell's tap-contact grid (0.24 + k x 0.48 um), so that Cnt.b holds between
+both cells' contacts. The first such position is 0.72 um; half a grid step past it gives 0.96 um.
+One track (0.48 um) would be enough only if the NWell overhung the outer side as the PLB's does,
+and then the row would not be closed.
+
+**Taps and LVS.** The taps carry no "well" or "sub!" label. The kit's LVS deck therefore extracts
+no ntap1/ptap1 device for them: each tap joins its well to its rail, as in the kit's standard
+cells. The schematic is an empty .SUBCKT omtile_edge VDD VSS (written as SPICE). The kit deck
+purges the layout netlist (its RF-MOS model mapping calls netlist.purge), and that drops any
+circuit without devices. As a result, the kit LVS of a device-less cell on its own compares
+nothing and reports "Netlists don't match". The same happens to the kit's own sg13g2_fill_1
+against the kit CDL. So the lvs step checks the edge cell beside the PLB (spec `context`):
+- **Lone cell:** the edge cell beside a PLB whose own tap contacts are removed, flattened, against
+  a reference that instantiates both by position. Here only the edge cell's taps tie the PLB's
+  wells. If either tap loses its contact, the PLB's MOS bulks float and LVS fails on VDD or VSS.
+- **4 x 4 positional array:** four mirrored rows, each edge, PLB, PLB, edge.
+
+**DC test (check = "dc").** The sim step runs it at every corner and checks two things:
+- **Well ties:** in the LVS database of that lone-cell run, every NWell shape lies on net VDD,
+  and the substrate at a bare point of the edge cell (nothing drawn there) lies on net VSS.
+- **Supply current:** with VDD and VSS applied, the current from VDD is at most
+  `max_supply_na` = 0.001 nA. That is about 4 % of one PLB's leakage current. The extraction
+  holds only coupling capacitance (no device), so the measured current is the solver's, about
+  1e-12 nA at typ and 0 at slow. The test would catch any resistive or device path that an
+  extraction finds.
+
+**Views.**
+- **LEF:** CLASS ENDCAP PRE (LEF 5.8), no SITE (its width is not the tile pitch), pins VDD/VSS as
+  the rails, USE POWER/GROUND, SHAPE ABUTMENT. OpenROAD's LEF reader accepts it with no warning.
+- **Verilog model:** an empty module, so that a netlist which instantiates the cell elaborates.
+- **Liberty:** none (spec `liberty = false`). The cell has no logic pin and no arc. Its area is
+  in the LEF. The leakage a Liberty could state would be the figure above, which the extraction
+  models as zero (the well junctions are not in it). OpenROAD places and reports LEF-only
+  ENDCAP masters, and synthesis never uses it, so a Liberty would add a file but no information.
+  A library user who needs the cell in a Liberty-driven power report would need one with
+  area, pg_pins and a junction-leakage figure taken from the kit's diode models. We have not
+  made one.
+
+**Steps that do not apply.**
+- pinaccess: no signal pins.
+- char, sta, xcheck: no arcs.
+- balance: no dual-rail pairs.
+- chain: no chain path.
+- compare: another cell is set beside the kit reference.
+
+The xor step compares Activ and Metal1, since the cell has no GatPoly.
+
+Generator omtile.cells.edge; check dc; ports (in order): VDD VSS.
+
+### omtile_edge: sign-off
+
+| step | verdict | wall time | run |
+|---|---|---|---|
+| gds | pass | 0.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| drc | pass | 28.3 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| lvs | pass | 6.6 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| pinaccess | n/a (the cell has no signal pins (supplies only)) | 0.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| pex | pass | 5.3 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| sim | pass | 0.3 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| char | n/a (the cell's table lists no arcs) | 0.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| views | pass | 0.7 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| sta | n/a (the cell's table lists no arcs) | 0.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| xcheck | n/a (the cell's table lists no arcs) | 0.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| xor | pass | 0.1 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| balance | n/a (the cell's table lists no dual-rail pairs) | 0.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| compare | n/a (the spec's [compare] table sets another cell beside the kit reference cell) | 0.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| chain | n/a (the cell's table gives no chain path) | 0.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+
+### omtile_edge: figures
+
+- Area (prBoundary): 0.96 x 3.36 = 3.2256 um2 (run `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local)).
+
+DC tests of the cell's table, outputs at the operating point (run `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local)):
+
+| corner | entry | inputs | pin | V / VDD | expected | meets |
+|---|---|---|---|---|---|---|
 
 ## Mapping flow (R3)
 
@@ -288,26 +698,73 @@ The via map `<name>.vias` and the bit-stream `<name>.bits` are text, one item a 
 
 Placement: the ROBDD is unfolded into a tree from each output (a node reached by two paths is placed twice, as the document's binary tree), except a node whose two children are one node; one MSBT vertex (a chain of 0-edges) a column, starting in its parent's row; each output in its own column, its root in row 0.
 
-### Benchmark (printed, not gated)
+### Benchmark
 
-Whole flow per case (map, the checks, the files written), run `python -m omtile.mapping.bench --build build`, 2026-12-17 12:51 UTC, commit 70011a7 (local):
+Not run in this build (`make map-bench`).
 
-| case | order | nodes | nodes without complement edges | rows x columns | PLBs (buffers) | wall time s |
+## Input drivers and per-cycle energy (tile step energy, R5)
+
+Run `python -m omtile.flow all --build build/full`, 2026-12-17 15:43 UTC, commit ff0a36c+changes (local); verdict pass (the drivers' edge order is the gate; the energies are a report); 34 ngspice runs side by side, 64.4 s.
+
+Netlists: omtile_drvd extracted (pex step); omtile_plb extracted (pex step); omtile_drvs extracted (pex step).
+
+Cycles of one pre-discharge (EV = 0) then one evaluation phase (EV = 1), 1.0 ns each, EV ramps of 50.0 ps (20-80 %), phases from the start of the EV ramp (each energy window opens 10.0 ps before its edge; crossing times from the edge); ngspice maximum time step 2.0 ps; the single-rail inputs X switch 0.750 ns into pre-discharge (spec energy.x_switch); the X switch window runs from there to the end of pre-discharge. Supplies counted: drivers' VDD (three drivers in the PLB bench) plus the PLB's own VDD; input sources X and EV not counted. NED = (max E - min E) / max E, NSD = std(E) / mean(E) (population std), over the figures named.
+
+### Drivers: charge from VDD, four histories (previous X -> X), 25.0 fF (select) / 20.0 fF (data) on each rail
+
+One cycle with the previous X, then the measured cycle (X switches in its pre-discharge). X edge cost: mean charge of the histories with an X edge minus that of the two without.
+
+| corner | cell | X 0->0 fC | X 0->1 fC | X 1->0 fC | X 1->1 fC | NED / NSD cycle | NED pre / eval | X edge cost fC (cycle / X window) |
+|---|---|---|---|---|---|---|---|---|
+| slow | omtile_drvs | 45.630 | 45.846 | 49.513 | 45.756 | 7.84 % / 3.50 % | 8.84 % / 3.14 % | 1.986 / 1.788 |
+| slow | omtile_drvd | 50.336 | 50.110 | 54.188 | 50.345 | 7.53 % / 3.32 % | 15.80 % / 1.66 % | 1.808 / 1.686 |
+| typ | omtile_drvs | 51.129 | 51.257 | 55.465 | 51.267 | 7.82 % / 3.52 % | 8.93 % / 2.70 % | 2.163 / 1.984 |
+| typ | omtile_drvd | 56.500 | 56.178 | 60.872 | 56.508 | 7.71 % / 3.38 % | 16.04 % / 1.74 % | 2.021 / 1.875 |
+
+- slow, rails when X switches: select rails >= 0.844 VDD (NOT settled, high_min 0.9), data rails <= 0.000 VDD (settled, low_max 0.1).
+- typ, rails when X switches: select rails >= 0.999 VDD (settled, high_min 0.9), data rails <= 0.000 VDD (settled, low_max 0.1).
+
+### Edge order (gate: margin >= 0.0 ps at each corner)
+
+Both drivers on one EV ramp, stated loads; crossings of low_max x VDD in ps from the phase start; the worst pair over the histories.
+
+| corner | phase | must cross first | ps | must cross second | ps | margin ps | meets |
+|---|---|---|---|---|---|---|---|
+| slow | evaluation | omtile_drvs Ybar (X 1->1) | 485.65 | omtile_drvd Y (X 1->1) | 571.82 | 86.17 | yes |
+| slow | pre-discharge | omtile_drvd Ybar (X 0->0) | 300.26 | omtile_drvs Y (X 0->0) | 510.42 | 210.16 | yes |
+| typ | evaluation | omtile_drvs Ybar (X 1->1) | 328.33 | omtile_drvd Y (X 1->1) | 368.82 | 40.49 | yes |
+| typ | pre-discharge | omtile_drvd Ybar (X 0->0) | 214.07 | omtile_drvs Y (X 0->0) | 335.48 | 121.41 | yes |
+
+### PLB over the 64 (previous, current) evaluation codes, driven by the drivers
+
+5.0 fF on O and on Obar; the drivers see only the PLB's pins. Ordered: the drivers' own edge order. Broken: the select driver's EV 300.0 ps after the data drivers' EV (spec energy.broken_select_delay_ps). Goal (report target, spec energy.ned_goal): per-cycle NED <= 1.00 % in the ordered bench.
+
+| corner | bench | mean E cycle fJ | NED / NSD cycle | NED / NSD pre | NED / NSD eval | NED / NSD cycle less X window | PLB VDD mean fJ | max at | min at |
+|---|---|---|---|---|---|---|---|---|---|
+| slow | ordered | 96.680 | 12.15 % / 3.25 % | 17.37 % / 4.87 % | 4.15 % / 1.17 % | 2.27 % / 0.58 % | 0.0005 | (A=1 B=1 S=1) -> (A=0 B=0 S=0) | (A=0 B=0 S=0) -> (A=1 B=1 S=0) |
+| slow | broken | 99.153 | 12.13 % / 3.70 % | 17.50 % / 4.91 % | 12.07 % / 4.98 % | 5.96 % / 2.22 % | 0.0005 | (A=1 B=1 S=1) -> (A=0 B=0 S=0) | (A=0 B=0 S=0) -> (A=1 B=1 S=0) |
+| typ | ordered | 121.275 | 12.22 % / 3.26 % | 17.40 % / 4.88 % | 4.17 % / 1.17 % | 2.25 % / 0.58 % | 0.0001 | (A=1 B=1 S=1) -> (A=0 B=0 S=0) | (A=0 B=0 S=0) -> (A=1 B=1 S=0) |
+| typ | broken | 131.857 | 21.82 % / 8.66 % | 17.39 % / 4.88 % | 33.72 % / 18.99 % | 16.72 % / 8.37 % | 0.0001 | (A=1 B=1 S=1) -> (A=0 B=1 S=0) | (A=0 B=0 S=0) -> (A=1 B=1 S=0) |
+
+Edge order seen in the PLB bench (a report): the least margin over the 64 cycles, ps.
+
+| corner | bench | phase | margin ps | select rail ps | data rail ps | at |
 |---|---|---|---|---|---|---|
-| parity5 | x0,x1,x2,x3,x4 | 5 | 9 | 5 x 1 | 5 (0) | 0.191 |
-| parity5 | x4,x3,x2,x1,x0 | 5 | 9 | 5 x 1 | 5 (0) | 0.165 |
-| parity8 | x0,x1,x2,x3,x4,x5,x6,x7 | 8 | 15 | 8 x 1 | 8 (0) | 0.547 |
-| parity8 | x7,x6,x5,x4,x3,x2,x1,x0 | 8 | 15 | 8 x 1 | 8 (0) | 0.536 |
-| sbox8_y1 | b1,b2,b3,b4,b5,b6 | 21 | 28 | 6 x 19 | 63 (24) | 0.759 |
-| sbox8_y1 | b2,b3,b4,b5,b1,b6 | 22 | 28 | 6 x 20 | 70 (27) | 0.927 |
-| sbox8_y2 | b1,b2,b3,b4,b5,b6 | 18 | 24 | 6 x 15 | 51 (14) | 0.540 |
-| sbox8_y2 | b2,b3,b4,b5,b1,b6 | 18 | 23 | 5 x 13 | 48 (13) | 0.474 |
-| sbox8_y3 | b1,b2,b3,b4,b5,b6 | 18 | 22 | 5 x 13 | 42 (13) | 0.465 |
-| sbox8_y3 | b2,b3,b4,b5,b1,b6 | 18 | 24 | 5 x 22 | 63 (25) | 0.647 |
-| sbox8_y4 | b1,b2,b3,b4,b5,b6 | 22 | 26 | 5 x 19 | 66 (24) | 0.609 |
-| sbox8_y4 | b2,b3,b4,b5,b1,b6 | 21 | 27 | 5 x 17 | 64 (26) | 0.565 |
+| slow | ordered | evaluation | 133.35 | Sbar 375.33 | A 508.68 | (A=1 B=0 S=1) -> (A=1 B=1 S=1) |
+| slow | ordered | pre-discharge | 236.70 | S 468.60 | A 231.90 | (A=1 B=0 S=0) -> (A=1 B=1 S=1) |
+| slow | broken | evaluation | -157.52 | Sbar 677.93 | A 520.41 | (A=1 B=0 S=1) -> (A=1 B=1 S=1) |
+| slow | broken | pre-discharge | 537.00 | S 768.60 | A 231.60 | (A=1 B=0 S=0) -> (A=1 B=1 S=1) |
+| typ | ordered | evaluation | 72.20 | Sbar 259.00 | A 331.20 | (A=1 B=1 S=1) -> (A=1 B=1 S=1) |
+| typ | ordered | pre-discharge | 136.60 | S 309.20 | A 172.60 | (A=1 B=0 S=0) -> (A=1 B=1 S=1) |
+| typ | broken | evaluation | -222.00 | Sbar 559.80 | A 337.80 | (A=0 B=1 S=1) -> (A=1 B=1 S=1) |
+| typ | broken | pre-discharge | 436.50 | S 609.10 | A 172.60 | (A=1 B=0 S=0) -> (A=1 B=1 S=1) |
 
-Parity checkers: parity5 (x0 first) 5 PLBs, 0 buffers; parity5 (reversed) 5 PLBs, 0 buffers; parity8 (x0 first) 8 PLBs, 0 buffers; parity8 (reversed) 8 PLBs, 0 buffers.
+Independent rebuild: 4704 figures (every energy per cycle, phase and window, every crossing time) from the .meas lines against the same run's waveform dump (v x i integrated and crossings interpolated in Python): 0 disagree beyond max(1 %, 0.01 fJ / 0.1 ps).
+
+Unmet figures:
+
+- R5-plb-ned-typ: PLB driven by the drivers, typ: per-cycle NED 12.22 % over the 64 (previous, current) codes > goal 1 %
+- R5-plb-ned-slow: PLB driven by the drivers, slow: per-cycle NED 12.15 % over the 64 (previous, current) codes > goal 1 %
 
 ## Not yet met
 
