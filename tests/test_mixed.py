@@ -123,3 +123,18 @@ def test_tile_fault_is_caught(f, clean, tmp_path):
     assert res["verdict"] == "fail", (res.get("error"), p.stdout)
     assert any(f["expect"] in c for c in res["causes"]), res["causes"][:5]
     assert p.returncode == 1
+
+
+def test_datasheet_section_names_the_run_and_the_verdicts(tmp_path):
+    import json
+    from omtile import flow
+    from omtile.arrays import mixed
+    assert "Not run in this build." in mixed.section(tmp_path)
+    d = tmp_path / "results" / flow.TILE
+    d.mkdir(parents=True)
+    (d / "mixed.json").write_text(json.dumps({
+        "verdict": "fail", "causes": ["drc: M1.b x2"], "run": {"command": "c", "date": "d", "commit": "abc", "where": "w"},
+        "placement": {"height_um": 13.44}, "drc": {"violations": 2, "verdict": "fail"}, "lvs": {"verdict": "pass"}}))
+    text = "\n".join(mixed.section(tmp_path))
+    assert "commit abc" in text and "verdict fail" in text and "2 violations (fail)" in text
+    assert "Causes: drc: M1.b x2" in text

@@ -113,7 +113,9 @@ def write(build: Path | None = None, out: Path | None = None) -> Path:
         L += cell_section(b, c)
     from .mapping import report as mapping_report   # the mapping flow's section (build/results/mapping.json)
     L += mapping_report.section(b)
-    from .signoff import energy                     # the tile step energy (build/results/tile/energy.json)
+    from .arrays import mixed                       # the tile steps (build/results/tile/)
+    from .signoff import energy
+    L += mixed.section(b)
     L += energy.section(b)
     L += ["## Not yet met", "", "See docs/unmet.toml (printed by `make unmet` and at the end of every CI run).", ""]
     o = out or OUT

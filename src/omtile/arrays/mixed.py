@@ -90,3 +90,28 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def section(build: Path) -> list[str]:
+    """The datasheet's lines for the mixed tile (build/results/tile/mixed.json), naming its run."""
+    from .. import runinfo
+    from ..flow import TILE
+    L = ["## Mixed tile (tile step mixed)", ""]
+    try:
+        d = runinfo.read_result("mixed", build, TILE)
+    except FileNotFoundError:
+        return L + ["Not run in this build.", ""]
+    r = d.get("run", {})
+    L += [f"Run: `{r.get('command', '?')}`, {r.get('date', '?')}, commit {r.get('commit', '?')} ({r.get('where', '?')}); "
+          f"verdict {d.get('verdict')}.", ""]
+    rows = spec.load()["mixed_tile"]["rows"]
+    L += ["Rows from the bottom (odd rows mirrored in y; the edge cell at the right end mirrored in x):", ""]
+    L += [f"- row {i}: " + " | ".join(r_) for i, r_ in enumerate(rows)]
+    pl = d.get("placement", {})
+    drc, lvs = d.get("drc", {}), d.get("lvs", {})
+    L += ["", f"Height {pl.get('height_um', '?')} um. Kit DRC (--no_density): {drc.get('violations', '?')} violations "
+          f"({drc.get('verdict', '?')}); kit LVS against a netlist that instantiates the cells by position "
+          f"(written from the placement and the cells' schematics): {lvs.get('verdict', '?')}.", ""]
+    if d.get("causes"):
+        L += ["Causes: " + "; ".join(map(str, d["causes"])), ""]
+    return L

@@ -101,9 +101,9 @@ vectors), the placement over the placed graph, and the array function in Icarus 
 protocol on all 2^n vectors: the emitted netlist and the netlists that independent readers
 (`omtile.mapping.readers`) make of the via map and of the bit-stream. The array's logical
 architecture (configuration points of a PLB, global pairs, drivers, size limits) is the spec's
-`[array]` table; formats and the points are in the datasheet's mapping section. The dual-rail
-input driver cell does not exist yet: the netlists use behavioural stand-ins
-(src/omtile/mapping/standin_drivers.v). Cases: tests/cases/mapping/cases.toml (DES S-box 8 from
+`[array]` table; formats and the points are in the datasheet's mapping section. The emitted
+netlists still use behavioural stand-ins of the input drivers (src/omtile/mapping/standin_drivers.v),
+not the driver cells' models (a row of the list of unmet figures). Cases: tests/cases/mapping/cases.toml (DES S-box 8 from
 tests/fixtures/des_sbox8.pla); tests: tests/test_mapping.py. Flow-level planted patches (a wrong
 merge in the reducer, a flipped bit-stream bit, a deleted via) are listed in
 tests/faults/flow.toml and run by tests/test_mapping_faults.py, each on a copy with
