@@ -41,6 +41,8 @@ start, EV at 50 % at 41.7 ps):
 | extracted | typ | 328.3 | 368.8 | +40.5 | 556.8 | 214.1 | 335.5 | +121.4 |
 | extracted | slow | 485.7 | 571.6 | +85.9 | 870.0 | 300.3 | 510.4 | +210.2 |
 
+Runs: `python tools/driver_study.py` (schematic rows) and `python tools/driver_study.py --build build/full` (extracted rows: the netlists of that build's pex step, `python -m omtile.flow all --build build/full`), 2026-12-17 16:00 UTC, commit 6252b28 (local).
+
 Swing at the stated load (extracted, slow): the rising data rail 0.986 VDD at the end of
 evaluation, both rails 0.00 VDD at the end of pre-discharge (limits 0.9 / 0.1 VDD). The
 schematic's evaluation margin at typ (+0.1 ps) is the thinnest figure; the extracted layout,
@@ -53,10 +55,4 @@ sg13g2_nand2_1 (1.92 x 3.78 = 7.26 um2 each).
 
 **Layout**: the Ybar half (with its chain) is the mirror image of the Y half; the XB inverter sits
 between them. Y and Ybar are Metal2 strips on the kit's Metal2 tracks (the output pins), X and EV
-Metal1 pins with a Via1 landing clear of every Metal2. **Not met in the flow**: the pin-access
-step cannot write the LEF of a cell wider than the template pitch (the views module's width
-check); with a copy of the spec whose pitch_x is this cell's width, pin access passes on every
-pin with 0 violations. The views step cannot run either (the same LEF writer), so no LEF is committed; the Liberty
-views (typ, slow) and the Verilog specify block are written by the views module from the
-characterisation (they agree with a regeneration from a clean run). The xcheck step stops with
-"two data arcs from X; the waveform bench drives one per pin" (X drives Y and Ybar).
+Metal1 pins with a Via1 landing clear of every Metal2. Every gate of the cell table runs on this cell in the flow (pin access on its own width: the LEF's SITE omtile_site is one track wide, so a row cell may be any multiple of it); the datasheet's summary row gives the run's verdicts.

@@ -41,6 +41,8 @@ margins of spec [drivers], limit edge_margin_min_ps = 0):
 | extracted | typ | 328.3 | 368.8 | +40.5 | 335.5 | 214.1 | +121.4 | 512.4 |
 | extracted | slow | 485.7 | 571.6 | +85.9 | 510.4 | 300.3 | +210.2 | 786.0 |
 
+Runs: `python tools/driver_study.py` (schematic rows) and `python tools/driver_study.py --build build/full` (extracted rows: the netlists of that build's pex step, `python -m omtile.flow all --build build/full`), 2026-12-17 16:00 UTC, commit 6252b28 (local).
+
 Swing at the stated load (extracted, slow): the falling select rail 0.00 VDD at the end of
 evaluation, the rising one 0.995 VDD at the end of pre-discharge (limits 0.1 / 0.9 VDD).
 Extracted output capacitance (klayout-pex, the cell alone): C(Y) = 0.3887 fF, C(Ybar) = 0.3895 fF,
@@ -51,11 +53,4 @@ sg13g2_nand2_1 (1.92 x 3.78 = 7.26 um2 each).
 
 **Layout**: the Ybar half is the mirror image of the Y half; Y and Ybar are Metal2 strips on the
 kit's Metal2 tracks (the output pins), X and EV Metal1 pins with a Via1 landing clear of every
-Metal2. **Not met in the flow**: the logic step's swing check reads every rail at the end of
-pre-discharge against low_max (the PLB's protocol), while this cell holds its rails at 1 there
-(the logic itself matches the Verilog model at typ and slow); the pin-access step cannot write
-the LEF of a cell wider than the template pitch (the views module's width check). With a copy of
-the spec whose pitch_x is this cell's width, pin access passes on every pin with 0 violations. The views step cannot run either (the same LEF writer), so no LEF is committed; the Liberty
-views (typ, slow) and the Verilog specify block are written by the views module from the
-characterisation (they agree with a regeneration from a clean run). The xcheck step stops with
-"two data arcs from X; the waveform bench drives one per pin" (X drives Y and Ybar).
+Metal2. Every gate of the cell table runs on this cell in the flow (pin access on its own width: the LEF's SITE omtile_site is one track wide, so a row cell may be any multiple of it); the datasheet's summary row gives the run's verdicts.
