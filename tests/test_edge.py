@@ -237,10 +237,12 @@ def test_edge_lef_is_regenerated_and_checked(tmp_path):
 @pytest.mark.parametrize("w,h,ok", [(960, 3360, True), (480, 3360, True), (1000, 3360, False),
                                     (960, 3780, False), (0, 3360, False)])
 def test_edge_size_rule(w, h, ok):
+    """Every row cell (the edge cell and the CORE cells alike) is pitch_y tall and a multiple of
+    track_grid (the width of SITE omtile_site) wide."""
     from omtile.signoff import views
     assert (views.size_problem("omtile_edge", w, h, 0.001) is None) is ok
+    assert (views.size_problem("omtile_plb", w, h, 0.001) is None) is ok
     assert views.size_problem("omtile_plb", 4320, 3360, 0.001) is None
-    assert views.size_problem("omtile_plb", 960, 3360, 0.001) is not None
 
 
 @pytest.mark.parametrize("patched", [False, True])

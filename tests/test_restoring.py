@@ -470,11 +470,11 @@ def test_the_two_arcs_of_one_edge_exchanged_fail(chars, xruns, c):
 
 def test_the_arcs_of_two_held_states_exchanged_fail(chars, xruns):
     """EV -> Y's tables (one held state of X) filed under EV -> Ybar (the other) and the reverse.
-    The data driver's two EV arcs differ (fails, naming at least the entries that differ by more
-    than twice the tolerance, and only exchanged entries); the select
-    driver's are equal within the tolerance by the mirror symmetry of its schematic (Y and Ybar
-    halves), so there the exchange is not detectable and changes no figure: stated, not claimed
-    as caught."""
+    Where the two arcs differ by more than twice the tolerance, the exchange fails, naming those
+    entries, and nothing but exchanged entries fails. Both drivers' schematics mirror their Y and
+    Ybar halves, so the two EV arcs are equal within the tolerance on most entries: there the
+    exchange is not detectable and changes no figure (stated, not claimed as caught)."""
+    every = {f"EV->{o} {key}" for o in ("Y", "Ybar") for key in xcheck.ENTRIES}
     for c in DRIVERS:
         for k in CORNERS:
             bad = copy.deepcopy(chars[(c, k)])
@@ -483,12 +483,10 @@ def test_the_arcs_of_two_held_states_exchanged_fail(chars, xruns):
             for key in xcheck.ENTRIES:
                 y[key], yb[key] = yb[key], y[key]
             res = xcheck.compare(bad, xruns[(c, k)]["independent"], cell_table=spec.cell(c))
-            if c == "omtile_drvs":
-                assert not [key for key in diff if not key.endswith("energy_fj")], (k, diff)
-                continue
-            assert not res["ok"] and diff, (k, diff)
-            every = {f"EV->{o} {key}" for o in ("Y", "Ybar") for key in xcheck.ENTRIES}
-            assert {f"EV->{o} {key}" for o in ("Y", "Ybar") for key in diff} <= failed(res) <= every, (k, diff, failed(res))
+            assert failed(res) <= every, (c, k, failed(res))
+            if diff:
+                assert not res["ok"], (c, k, diff)
+                assert {f"EV->{o} {key}" for o in ("Y", "Ybar") for key in diff} <= failed(res), (c, k, diff)
 
 
 @pytest.mark.parametrize("c", DRIVERS)

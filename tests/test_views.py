@@ -111,7 +111,7 @@ def test_lef_content(gds, lef):
     d = v.parse_lef(lef)
     m = d["macros"]["omtile_plb"]
     assert m["size"] == (t["pitch_x"], t["pitch_y"])
-    assert d["sites"][v.SITE_NAME]["size"] == (t["pitch_x"], t["pitch_y"])
+    assert d["sites"][v.SITE_NAME]["size"] == (t["track_grid"], t["pitch_y"])
     assert d["sites"][v.SITE_NAME]["class"] == "CORE"
     assert m["site"] == v.SITE_NAME and m["class"] == "CORE" and m["symmetry"] == ["X", "Y"]
     assert m["origin"] == (0.0, 0.0)
