@@ -12,7 +12,7 @@ export PYTHONPATH := $(CURDIR)/src
 CELL  ?=
 ONE   := $(if $(CELL),--cell $(CELL))
 
-.PHONY: map map-bench all list venv gds drc lvs pinaccess pex sim char views sta xcheck xor balance compare chain mixed energy datasheet update-views regen-views unmet test clean
+.PHONY: reference map map-bench all list venv gds drc lvs pinaccess pex sim char views sta xcheck xor balance compare chain mixed energy datasheet update-views regen-views unmet test clean
 
 all: venv
 	$(if $(CELL),,$(PY) -m omtile.mapping.bench --build $(B))
@@ -55,6 +55,11 @@ map: venv
 # the mapping benchmark (printed, not gated): $(B)/results/mapping.json, read by the datasheet
 map-bench: venv
 	$(PY) -m omtile.mapping.bench --build $(B)
+
+# the reference builds of R5 (Yosys and OpenROAD-flow-scripts on the kit's sg13g2_stdcell):
+# make reference [FUNC=parity5]; $(B)/results/reference.json, read by the datasheet
+reference: venv
+	$(PY) -m omtile.reference $(if $(FUNC),--func '$(FUNC)') --build $(B)
 
 unmet: venv
 	$(PY) -m omtile.unmet
