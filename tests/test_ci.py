@@ -75,11 +75,15 @@ done""")
     _stub(bin_ / "pyenv", 'echo /stand-in/python3.12')
     _stub(bin_ / "openroad", "exit 0")          # not a Debian package here: checked, never installed
     _stub(bin_ / "sta", "exit 0")               # the machine's OpenSTA: checked, never replaced
+    _stub(bin_ / "yosys", "exit 0")             # the machine's Yosys (reference builds): checked
+    flow = tmp_path / "orfs" / "flow"           # OpenROAD-flow-scripts (reference builds): checked
+    flow.mkdir(parents=True)
+    (flow / "Makefile").write_text("# stand-in\n")
     py = tmp_path / "kitpython"
     _stub(py, "exit 0")
     kit = tmp_path / "pdk"
     (kit / "ihp-sg13g2").mkdir(parents=True)
-    env = {"PATH": str(bin_), "HOME": "", "PDK_ROOT": str(kit), "PYTHON_EXE": str(py)}
+    env = {"PATH": str(bin_), "HOME": "", "PDK_ROOT": str(kit), "PYTHON_EXE": str(py), "FLOW_HOME": str(flow)}
     return tree, {"env": env, "log": log}
 
 
@@ -106,7 +110,7 @@ def test_the_tools_the_code_calls_are_installed_or_checked():
     assert "magic" not in CI.read_text().lower()
 
 
-@pytest.mark.parametrize("tool", ["openroad", "sta"])
+@pytest.mark.parametrize("tool", ["openroad", "sta", "yosys"])
 def test_missing_openroad_or_sta_fails_with_a_message(tmp_path, tool):
     """OpenROAD and OpenSTA are not installed from Debian: the absence of either fails CI by
     name, before make test."""
@@ -152,7 +156,7 @@ def test_a_tool_that_cannot_be_installed_fails(tmp_path):
 
 
 @pytest.mark.parametrize("drop,text", [("PDK_ROOT", "PDK_ROOT is not set"),
-                                       ("PYTHON_EXE", "PYTHON_EXE")])
+                                       ("PYTHON_EXE", "PYTHON_EXE"), ("FLOW_HOME", "FLOW_HOME")])
 def test_what_debian_does_not_package_is_checked(tmp_path, drop, text):
     tree, ctx = ci_tree(tmp_path)
     del ctx["env"][drop]

@@ -110,6 +110,23 @@ tests/faults/flow.toml and run by tests/test_mapping_faults.py, each on a copy w
 `patch -p1 -F0`; their inputs are the committed parity-5 files of tests/cases/mapping/golden/,
 which a test keeps equal to what the flow emits.
 
+## Reference builds (R5)
+
+    make reference                 # every function of spec [reference] (parity5, parity8), side by side
+    make reference FUNC=parity5    # one
+
+`python -m omtile.reference [--func ID] [--build DIR]` writes each function as a Verilog assign
+from the mapping flow's parse of the same expression, then runs OpenROAD-flow-scripts
+(`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=...`, platform ihp-sg13g2 with the kit's LEFs, typ
+Liberty and GDS, OR_SEED fixed, TMPDIR=/tmp) in build/reference/<id>/. It reports cell count and
+cell area (synthesised and routed, fill and decap cells not counted), core and die area and the
+worst input-to-output delay at typ and slow (bench input slew and load) in
+build/results/reference.json, and fails when a figure disagrees with its independent route (the
+kit LEF's SIZE lines over the netlists' and the DEF's instances, DEF rows and die, OpenSTA re-run
+on the routed Verilog) or when Icarus finds the written, synthesised or routed netlist unequal to
+the expression on any of the 2^n vectors. Both builds take about a minute together on 8 cores.
+`--measure-only` reads the figures again from the runs already there. Tests: tests/test_reference.py.
+
 ## Steps (one module and one Makefile target each; each runs on every cell, or on CELL=)
 
 | target | module | what |
