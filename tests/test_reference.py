@@ -354,21 +354,41 @@ def test_slow_delay_of_another_library_fails(ref_build, tmp_path, monkeypatch):
 
 
 def test_a_planted_wrong_function_is_caught(ref_build, tmp_path):
-    """Deliberate test bug on a copy of the routed netlist: its first sg13g2_xnor2_1 instance
-    becomes sg13g2_nand2_1 (same pins A, B, Y). The Icarus check of the routed netlist fails and names the
-    vectors; the synthesised netlist still passes. (The sta re-run reads the same changed netlist,
-    so the delay checks may fail beside it.)"""
+    """tests/faults/reference/routed_nand_for_xnor.patch (a deliberate test bug) applied with
+    `patch -p1 -F0` to a copy of the routed parity5 netlist: an sg13g2_xnor2_1 instance becomes
+    sg13g2_nand2_1. The Icarus check of the routed netlist fails and names the vectors; the
+    synthesised netlist still passes. (The sta re-run reads the same changed netlist, so the delay
+    checks may fail beside it.)"""
     f = _copy(ref_build, "parity5", tmp_path / "p5")
-    v = ref.orfs_paths(ref.function("parity5"), f)["results"] / "6_final.v"
-    text = v.read_text()
-    assert "sg13g2_xnor2_1" in text
-    v.write_text(text.replace("sg13g2_xnor2_1", "sg13g2_nand2_1", 1))
+    res = ref.orfs_paths(ref.function("parity5"), f)["results"]
+    patch = ROOT / "tests" / "faults" / "reference" / "routed_nand_for_xnor.patch"
+    assert patch.read_text().startswith("DELIBERATE TEST BUG")
+    p = subprocess.run(["patch", "-p1", "-F0", "-i", str(patch)], cwd=res, capture_output=True, text=True,
+                       timeout=S["timeouts"]["tool_s"])
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert "sg13g2_nand2_1" in (res / "6_final.v").read_text()
     r = ref.measure(ref.function("parity5"), f)
     assert r["verdict"] == "fail" and "function of the routed netlist" in r["failed"]
     assert not [c for c in r["failed"] if c.startswith("function") and "routed" not in c]
     routed = next(i for i in r["icarus"] if i["netlist"] == "routed")
     assert routed["errors"] > 0 and routed["first_misses"]
     assert next(i for i in r["icarus"] if i["netlist"] == "synth")["ok"]
+
+
+def test_route_drc_violations_past_the_limit_fail(ref_build, tmp_path):
+    """The detailed router's violation count one past spec limits.drc_errors: that item fails
+    alone; its metrics file removed: an error."""
+    f = _copy(ref_build, "parity5", tmp_path / "p5")
+    m = ref.orfs_paths(ref.function("parity5"), f)["logs"] / "5_2_route.json"
+    d = json.loads(m.read_text())
+    assert d[ref.ROUTE_DRC] == S["limits"]["drc_errors"]
+    d[ref.ROUTE_DRC] = S["limits"]["drc_errors"] + 1
+    m.write_text(json.dumps(d))
+    r = ref.measure(ref.function("parity5"), f)
+    assert r["verdict"] == "fail" and r["failed"] == ["route DRC violations"]
+    m.unlink()
+    with pytest.raises(SignoffError, match="5_2_route.json"):
+        ref.measure(ref.function("parity5"), f)
 
 
 def test_a_failed_orfs_run_is_an_error(tmp_path):

@@ -25,6 +25,7 @@ Cross-checks (a gate): each figure against an independent route, |a - b| <= max(
 synthesised Verilog and of the routed DEF with the SIZE lines of the kit's cell LEF; core area
 from the DEF's rows and the kit's site size, die area from the DEF's DIEAREA; each corner's
 delay re-run by OpenSTA (sta) on the routed Verilog with the kit's Liberty and the flow's SPEF.
+The detailed router's DRC violation count must be at most spec limits.drc_errors (a gate).
 Function check (a gate): the written Verilog, the synthesised netlist and the routed netlist
 simulated in Icarus (kit cell models) on all 2^n input vectors against omtile.mapping.expr's
 evaluator. A tool that fails, a missing report and a number that cannot be read fail the run;
@@ -468,6 +469,7 @@ def xcheck(what: str, figure: float, independent: float, rel: float, abs_: float
 
 # ------------------------------------------------------------------------------------ one function
 
+ROUTE_DRC = "detailedroute__route__drc_errors"
 METRICS = ["finish__design__instance__count__stdcell", "finish__design__instance__area__stdcell",
            "finish__design__core__area", "finish__design__die__area", "finish__timing__setup__ws"]
 
@@ -485,6 +487,7 @@ def measure(fn: dict, folder: Path) -> dict:
     syn_n, syn_a = cell_area(netlist_cells(res / "1_2_yosys.v", macros), macros)
     # routed block: the flow's metrics vs the DEF with the LEF sizes
     m = read_metrics(logs / "6_report.json", METRICS)
+    drc = read_metrics(logs / "5_2_route.json", [ROUTE_DRC])[ROUTE_DRC]
     d = read_def(res / "6_final.def")
     fin_n, fin_a = cell_area(def_cells(d, macros), macros)
     site = p["site"]
@@ -532,7 +535,10 @@ def measure(fn: dict, folder: Path) -> dict:
     func = [icarus_check(fn, [folder / f"{fn['id']}.v"], chk, "rtl"),
             icarus_check(fn, [res / "1_2_yosys.v", *models], chk, "synth"),
             icarus_check(fn, [vnet, *models], chk, "routed")]
-    bad = [c["what"] for c in checks if not c["ok"]] + [f"function of the {f['netlist']} netlist" for f in func if not f["ok"]]
+    drc_max = spec.limits()["drc_errors"]
+    route = {"drc_errors": drc, "limit": drc_max, "ok": drc <= drc_max,
+             "source": f"ORFS detailed route metrics (5_2_route.json {ROUTE_DRC})"}
+    bad = [c["what"] for c in checks if not c["ok"]] + ([] if route["ok"] else ["route DRC violations"]) + [f"function of the {f['netlist']} netlist" for f in func if not f["ok"]]
     b = spec.load()["bench"]
     return {
         "function": {"expr": fn["expr"], "order": order_of(fn), "out": fn["out"]},
@@ -547,7 +553,7 @@ def measure(fn: dict, folder: Path) -> dict:
                        "slew_thresholds": "the kit Liberty's (20-80 %)", "clock_period_ns": period,
                        "corner": p["corner"], "or_seed": p["or_seed"], "buffer_ports": p["buffer_ports"],
                        "die_um": p["die_um"], "core_um": p["core_um"]},
-        "checks": checks, "icarus": func,
+        "checks": checks, "icarus": func, "route": route,
         "verdict": "pass" if not bad else "fail", "failed": bad,
     }
 
@@ -675,7 +681,8 @@ def section(build: Path) -> list[str]:
           "Figures are a report; each is cross-checked against an independent route (cell lists of the "
           "netlists and DEF with the kit LEF's SIZE lines, DEF rows and die, OpenSTA re-run on the routed "
           "Verilog) and the written, synthesised and routed netlists are simulated in Icarus on all 2^n vectors "
-          "against the mapping's evaluator: a gate. The typ delay is the flow's (clock period minus its worst setup "
+          "against the mapping's evaluator, and the detailed router's DRC violations are held at the spec's "
+          "limit: a gate. The typ delay is the flow's (clock period minus its worst setup "
           "slack), the slow delay openroad's on the flow's final database with the kit's slow Liberty; the path is "
           "as sta names it.", "",
           f"Tools: {'; '.join(f'{k} {v}' for k, v in d.get('tools', {}).items())}.", "",
@@ -691,12 +698,12 @@ def section(build: Path) -> list[str]:
         dl = [r["delay"].get(c) for c in p["sta_corners"]]
         path = "; ".join(f"{c} {v['from']} -> {v['to']}" for c, v in zip(p["sta_corners"], dl) if v)
         cl = ", ".join(f"{n} {c}" for c, n in r["routed"]["cell_list"].items())
-        ok = sum(c["ok"] for c in r["checks"]) + sum(i["ok"] for i in r["icarus"])
-        n = len(r["checks"]) + len(r["icarus"])
+        ok = sum(c["ok"] for c in r["checks"]) + sum(i["ok"] for i in r["icarus"]) + r["route"]["ok"]
+        n = len(r["checks"]) + len(r["icarus"]) + 1
         L.append(f"| {f} | {r['synth']['cells']} / {r['synth']['area_um2']:.2f} | {r['routed']['cells']} / "
                  f"{r['routed']['area_um2']:.2f} | {cl} | {r['routed']['core_um2']:.1f} | {r['routed']['die_um2']:.1f} | "
                  + " | ".join(f"{v['delay_ps']:.1f}" if v else "not run" for v in dl)
-                 + f" | {path} | {ok} of {n} pass | {rs}; ORFS run {orfs_run(r)} |")
+                 + f" | {path} | {ok} of {n} pass (route DRC violations {r['route']['drc_errors']:g}) | {rs}; ORFS run {orfs_run(r)} |")
     L.append("")
     for f, r in d.get("functions", {}).items():
         if r.get("verdict") == "fail":
