@@ -303,23 +303,53 @@ def test_a_garbled_metric_fails(ref_build, tmp_path):
         ref.measure(ref.function("parity5"), f)
 
 
+AREA_FIGURES = [("routed cell area um2", "finish__design__instance__area__stdcell"),
+                ("core area um2", "finish__design__core__area"),
+                ("die area um2", "finish__design__die__area"),
+                ("routed cells", "finish__design__instance__count__stdcell"),
+                ("synthesised cell area um2", None), ("synthesised cells", None)]
+
+
+def _set_figure(f: Path, fid: str, key: str | None, what: str, value: float) -> None:
+    """Write one figure into the copy: a metric of 6_report.json, or a line of synth_stat.txt."""
+    if key:
+        m = _metrics(f, fid)
+        d = json.loads(m.read_text())
+        d[key] = value
+        m.write_text(json.dumps(d))
+        return
+    st = ref.orfs_paths(ref.function(fid), f)["reports"] / "synth_stat.txt"
+    text = st.read_text()
+    if what == "synthesised cells":
+        new = re.sub(r"^(\s*)(\d+)(\s+\S+\s+cells\s*)$", lambda m: f"{m.group(1)}{int(value)}{m.group(3)}",
+                     text, count=1, flags=re.M)
+    else:
+        new = re.sub(r"(Chip area for (?:top )?module '\\?\w+':\s*)\S+", lambda m: f"{m.group(1)}{value!r}", text)
+    assert new != text
+    st.write_text(new)
+
+
 @pytest.mark.parametrize("sign", [1, -1])
-def test_routed_area_just_past_its_limit_fails_alone(ref_build, tmp_path, sign):
-    """The flow's routed cell area moved just past the cross-check limit: that check alone fails."""
+@pytest.mark.parametrize("what,key", AREA_FIGURES)
+def test_an_area_figure_just_past_its_limit_fails_alone(ref_build, tmp_path, sign, what, key):
+    """One figure (the flow's metric or Yosys's statistic) moved just past its cross-check
+    limit: that check alone fails; just inside, all pass. Counts are held exactly: one cell more
+    or less fails."""
     f = _copy(ref_build, "parity8", tmp_path / "p8")
     x = S["reference"]["xcheck"]
-    m = _metrics(f, "parity8")
-    d = json.loads(m.read_text())
     base = ref.measure(ref.function("parity8"), f)
-    ind = next(c for c in base["checks"] if c["what"] == "routed cell area um2")["independent"]
-    lim = max(x["area_rel"] * ind, x["area_abs_um2"])
-    d["finish__design__instance__area__stdcell"] = ind + sign * 1.01 * lim
-    m.write_text(json.dumps(d))
+    assert base["verdict"] == "pass"
+    ind = next(c for c in base["checks"] if c["what"] == what)["independent"]
+    if what.endswith("cells"):
+        _set_figure(f, "parity8", key, what, ind + sign)
+    else:
+        lim = max(x["area_rel"] * ind, x["area_abs_um2"])
+        _set_figure(f, "parity8", key, what, ind + sign * 1.01 * lim)
     r = ref.measure(ref.function("parity8"), f)
-    assert r["verdict"] == "fail" and r["failed"] == ["routed cell area um2"]
-    d["finish__design__instance__area__stdcell"] = ind + sign * 0.99 * lim
-    m.write_text(json.dumps(d))
-    assert ref.measure(ref.function("parity8"), f)["verdict"] == "pass"
+    assert r["verdict"] == "fail" and r["failed"] == [what]
+    if not what.endswith("cells"):
+        _set_figure(f, "parity8", key, what, ind + sign * 0.99 * lim)
+        assert ref.measure(ref.function("parity8"), f)["verdict"] == "pass"
 
 
 @pytest.mark.parametrize("sign", [1, -1])

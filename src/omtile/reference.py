@@ -151,14 +151,20 @@ def sdc_text(fn: dict) -> str:
 def kit_files() -> dict[str, Path]:
     d, lib = tech.stdcell_dir(), spec.load()["kit"]["stdcell_lib"]
     files = {"tech_lef": kit.tech_lef(), "cell_lef": d / "lef" / f"{lib}.lef",
-             "gds": d / "gds" / f"{lib}.gds", "verilog": d / "verilog" / f"{lib}.v",
-             "udp": d / "verilog" / "sg13g2_udp.v"}
+             "gds": d / "gds" / f"{lib}.gds", "verilog": d / "verilog" / f"{lib}.v"}
     for c in set([params()["corner"], *params()["sta_corners"]]):
         files[f"lib_{c}"] = kit.kit_liberty(c)
     for k, f in files.items():
         if not f.is_file():
             raise SignoffError(f"kit file missing ({k}): {f}")
     return files
+
+
+def verilog_models() -> list[Path]:
+    """The kit's cell models for Icarus: every Verilog file of the library's verilog folder (the
+    cells and the primitives they use)."""
+    k = kit_files()["verilog"]
+    return sorted(k.parent.glob("*.v"))
 
 
 def config_text(fn: dict, folder: Path) -> str:
@@ -531,7 +537,7 @@ def measure(fn: dict, folder: Path) -> dict:
         xcheck("die area um2", m["finish__design__die__area"], d["die_um2"], a_rel, a_abs, "DIEAREA of 6_final.def"),
     ]
     # function: the written Verilog, the synthesised and the routed netlist against the evaluator
-    models = [k["verilog"], k["udp"]]
+    models = verilog_models()
     func = [icarus_check(fn, [folder / f"{fn['id']}.v"], chk, "rtl"),
             icarus_check(fn, [res / "1_2_yosys.v", *models], chk, "synth"),
             icarus_check(fn, [vnet, *models], chk, "routed")]
