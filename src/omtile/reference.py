@@ -392,7 +392,7 @@ def run_tcl(tool: str, script: str, run_dir: Path, name: str) -> str:
     f = run_dir / f"{name}.tcl"
     f.write_text(script)
     exe = kit.need_tool(tool)
-    cmd = [exe, "-no_init", "-exit", str(f)] if tool == "sta" else [exe, "-no_init", "-exit", str(f)]
+    cmd = [exe, "-no_init", "-exit", str(f)]         # the same options for sta and openroad
     log = run_dir / f"{name}.out"
     rc, _ = kit.run(cmd, cwd=run_dir, log=log, timeout=kit.tool_timeout("sta_s"))
     text = log.read_text()
