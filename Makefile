@@ -16,6 +16,7 @@ ONE   := $(if $(CELL),--cell $(CELL))
 
 all: venv
 	$(if $(CELL),,$(PY) -m omtile.mapping.bench --build $(B))
+	$(if $(CELL),,$(PY) -m omtile.reference --build $(B))
 	$(PY) -m omtile.flow all $(ONE)
 
 list: venv

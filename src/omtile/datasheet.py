@@ -115,8 +115,10 @@ def write(build: Path | None = None, out: Path | None = None) -> Path:
     L += mapping_report.section(b)
     from .arrays import mixed                       # the tile steps (build/results/tile/)
     from .signoff import energy
+    from . import reference                         # the Yosys/OpenROAD reference (build/results/reference.json)
     L += mixed.section(b)
     L += energy.section(b)
+    L += reference.section(b)
     L += ["## Not yet met", "", "See docs/unmet.toml (printed by `make unmet` and at the end of every CI run).", ""]
     o = out or OUT
     o.write_text("\n".join(L))
