@@ -53,6 +53,19 @@ def rows(path: Path | None = None) -> list[dict]:
     return out
 
 
+def _read_result(f: Path, what: str) -> dict:
+    """One step's result; missing, unreadable or without a verdict raises UnmetError naming it."""
+    if not f.is_file():
+        raise UnmetError(f"result of {what} missing: {f}")
+    try:
+        d = json.loads(f.read_text())
+    except json.JSONDecodeError as ex:
+        raise UnmetError(f"result of {what} unreadable ({ex}): {f}") from ex
+    if not isinstance(d, dict) or d.get("verdict") not in VERDICTS:
+        raise UnmetError(f"result of {what} has no verdict ({VERDICTS}): {f}")
+    return d
+
+
 def findings(build: Path | None = None, cell_list: list[str] | None = None) -> list[dict]:
     """Unmet figures found in the newest results (build/results/<cell>/<step>.json): (id, text).
     Every step of every cell (of cell_list, default the spec's table) must have its result."""
@@ -60,32 +73,11 @@ def findings(build: Path | None = None, cell_list: list[str] | None = None) -> l
     res = b / "results"
     if not res.is_dir():
         raise UnmetError(f"no results in {res}: run the flow first (make)")
-    data = {}
-    for cell in cell_list or cells():
-        for s in steps():
-            f = res / cell / f"{s}.json"
-            if not f.is_file():
-                raise UnmetError(f"result of step {s} of cell {cell} missing: {f}")
-            try:
-                d = json.loads(f.read_text())
-            except json.JSONDecodeError as ex:
-                raise UnmetError(f"result of step {s} of cell {cell} unreadable ({ex}): {f}") from ex
-            if not isinstance(d, dict) or d.get("verdict") not in VERDICTS:
-                raise UnmetError(f"result of step {s} of cell {cell} has no verdict ({VERDICTS}): {f}")
-            data[(cell, s)] = d
+    from .flow import TILE, TILE_STEPS
+    want = [(cell, s, f"step {s} of cell {cell}") for cell in cell_list or cells() for s in steps()]
     if cell_list is None:                     # a run of the whole table: its tile steps too
-        from .flow import TILE, TILE_STEPS
-        for s in TILE_STEPS:
-            f = res / TILE / f"{s}.json"
-            if not f.is_file():
-                raise UnmetError(f"result of tile step {s} missing: {f}")
-            try:
-                d = json.loads(f.read_text())
-            except json.JSONDecodeError as ex:
-                raise UnmetError(f"result of tile step {s} unreadable ({ex}): {f}") from ex
-            if not isinstance(d, dict) or d.get("verdict") not in VERDICTS:
-                raise UnmetError(f"result of tile step {s} has no verdict ({VERDICTS}): {f}")
-            data[(TILE, s)] = d
+        want += [(TILE, s, f"tile step {s}") for s in TILE_STEPS]
+    data = {(cell, s): _read_result(res / cell / f"{s}.json", what) for cell, s, what in want}
     out = []
     for (cell, s), d in data.items():
         if s != "balance":
@@ -123,7 +115,6 @@ def findings(build: Path | None = None, cell_list: list[str] | None = None) -> l
                             "text": f"{cell}: ngspice {r['ngspice_ps']['rise']} / {r['ngspice_ps']['fall']} ps vs STA "
                                     f"{r['sta_ps']['rise']} / {r['sta_ps']['fall']} ps (rise / fall), "
                                     f"limit {100 * d['limit_rel']:.0f} %"})
-    from .flow import TILE
     if (TILE, "energy") in data:              # the energy report's figures past their goal
         from .signoff import energy
         out += energy.unmet_rows(data[(TILE, "energy")])
