@@ -11,8 +11,8 @@ Delays: the slowest arc's rise / fall delay (ps) at 50.0 ps input slew and 5.0 f
 | cell | area um2 | gates passed | delays rise / fall ps | C per rail fF |
 |---|---|---|---|---|
 | omtile_plb | 14.5152 | 11 of 11 | typ 66.4 / 53.5; slow 95.5 / 75.6 | O 0.356 / Obar 0.356, S 1.147 / Sbar 1.145, A 0.360 / Abar 0.360, B 0.638 / Bbar 0.638 |
-| omtile_drvs | 25.8048 | 8 of 10 | typ 307.6 / 209.6; slow 491.2 / 323.3 | none |
-| omtile_drvd | 37.0944 | 9 of 10 | typ 355.6 / 190.8; slow 576.9 / 296.6 | Y 0.393 / Ybar 0.393 |
+| omtile_drvs | 25.8048 | 10 of 10 | typ 307.6 / 209.6; slow 491.2 / 323.3 | Y 0.389 / Ybar 0.390 |
+| omtile_drvd | 37.0944 | 10 of 10 | typ 355.6 / 190.8; slow 576.9 / 296.6 | Y 0.393 / Ybar 0.393 |
 | omtile_edge | 3.2256 | 5 of 5 | none | none |
 
 ## Slice template (R1)
@@ -62,33 +62,33 @@ Devices: sg13_lv_nmos and sg13_lv_pmos, W = 0.3 / 0.3 um, L = 0.13 um.
 
 Generator omtile.cells.plb; check logic; ports (in order): A Abar B Bbar S Sbar O Obar VDD VSS.
 
-Derived by the generator (run `python -m omtile.flow all --build build/full`, 2026-12-17 15:36 UTC, commit ff0a36c (local)): NMOS strip y = [1.235, 1.535], PMOS strip y = [2.155, 2.455], columns x = [0.45, 0.96, 1.47] (O half; the Obar half is its mirror image).
+Derived by the generator (run `python -m omtile.flow all`, 2026-12-17 16:27 UTC, commit cde3b09 (local)): NMOS strip y = [1.235, 1.535], PMOS strip y = [2.155, 2.455], columns x = [0.45, 0.96, 1.47] (O half; the Obar half is its mirror image).
 
 ### omtile_plb: sign-off
 
 | step | verdict | wall time | run |
 |---|---|---|---|
-| gds | pass | 0.5 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:36 UTC, commit ff0a36c (local) |
-| drc | pass | 21.6 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:36 UTC, commit ff0a36c+changes (local) |
-| lvs | pass | 6.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local) |
-| pinaccess | pass | 3.7 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local) |
-| pex | pass | 8.9 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local) |
-| sim | pass | 10.1 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local) |
-| char | pass | 111.5 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| views | pass | 1.5 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| sta | pass | 0.4 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| xcheck | pass | 53.7 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| xor | pass | 0.8 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| balance | pass | 12.1 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| compare | pass | 15.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| chain | report | 43.5 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:41 UTC, commit ff0a36c+changes (local) |
+| gds | pass | 0.4 s | `python -m omtile.flow all`, 2026-12-17 16:27 UTC, commit cde3b09 (local) |
+| drc | pass | 48.1 s | `python -m omtile.flow all`, 2026-12-17 16:28 UTC, commit cde3b09 (local) |
+| lvs | pass | 12.5 s | `python -m omtile.flow all`, 2026-12-17 16:28 UTC, commit cde3b09 (local) |
+| pinaccess | pass | 6.1 s | `python -m omtile.flow all`, 2026-12-17 16:28 UTC, commit cde3b09 (local) |
+| pex | pass | 14.1 s | `python -m omtile.flow all`, 2026-12-17 16:28 UTC, commit cde3b09 (local) |
+| sim | pass | 14.3 s | `python -m omtile.flow all`, 2026-12-17 16:29 UTC, commit cde3b09 (local) |
+| char | pass | 391.9 s | `python -m omtile.flow all`, 2026-12-17 16:35 UTC, commit cde3b09 (local) |
+| views | pass | 1.8 s | `python -m omtile.flow all`, 2026-12-17 16:35 UTC, commit cde3b09 (local) |
+| sta | pass | 0.4 s | `python -m omtile.flow all`, 2026-12-17 16:35 UTC, commit cde3b09 (local) |
+| xcheck | pass | 98.0 s | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| xor | pass | 0.5 s | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| balance | pass | 0.1 s | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| compare | pass | 19.5 s | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| chain | report | 53.8 s | `python -m omtile.flow all`, 2026-12-17 16:38 UTC, commit cde3b09 (local) |
 
 ### omtile_plb: figures
 
-- Area (prBoundary): 4.32 x 3.36 = 14.5152 um2 (run `python -m omtile.flow all --build build/full`, 2026-12-17 15:36 UTC, commit ff0a36c (local)).
+- Area (prBoundary): 4.32 x 3.36 = 14.5152 um2 (run `python -m omtile.flow all`, 2026-12-17 16:27 UTC, commit cde3b09 (local)).
 
 Pin access (OpenROAD, one instance on the cell's own site, kit sg13g2_tech.lef, pin_access +
-global_route + detailed_route on Metal1-Metal3; one run a pin, then one with every signal pin tied to a port ("all"); run `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local)):
+global_route + detailed_route on Metal1-Metal3; one run a pin, then one with every signal pin tied to a port ("all"); run `python -m omtile.flow all`, 2026-12-17 16:28 UTC, commit cde3b09 (local)):
 
 | pin | verdict | violations after detailed_route |
 |---|---|---|
@@ -102,7 +102,7 @@ global_route + detailed_route on Metal1-Metal3; one run a pin, then one with eve
 | Obar | pass | 0 |
 | all | pass | 0 |
 
-Stated swing (spec): high rail >= 0.9 VDD and low rail <= 0.1 VDD at the end of evaluation; both rails <= 0.1 VDD at the end of pre-discharge. Extracted cell, the 16 steps of the table's protocol (each evaluation code with every data value, each after a pre-discharge), 1.0 ns phases, 5.0 fF loads (run `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local)):
+Stated swing (spec): high rail >= 0.9 VDD and low rail <= 0.1 VDD at the end of evaluation; both rails <= 0.1 VDD at the end of pre-discharge. Extracted cell, the 16 steps of the table's protocol (each evaluation code with every data value, each after a pre-discharge), 1.0 ns phases, 5.0 fF loads (run `python -m omtile.flow all`, 2026-12-17 16:29 UTC, commit cde3b09 (local)):
 
 The xcheck step rebuilds these figures from waveform dumps of the same stimulus.
 
@@ -115,30 +115,30 @@ Delays at 50.0 ps input slew and 5.0 fF load, interpolated in the characterisati
 
 | corner | arc | rise ps | fall ps | run |
 |---|---|---|---|---|
-| typ | A -> O | 49.7 | 45.1 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| typ | B -> O | 50.0 | 45.3 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| typ | Abar -> Obar | 49.7 | 45.1 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| typ | Bbar -> Obar | 50.0 | 45.3 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| typ | S -> O when A&!B | 66.1 | 53.1 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| typ | S -> O when !A&B | 66.4 | 53.5 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| typ | S -> Obar when !Abar&Bbar | 66.4 | 53.5 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| typ | S -> Obar when Abar&!Bbar | 66.1 | 53.1 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| typ | Sbar -> O when A&!B | 66.1 | 53.1 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| typ | Sbar -> O when !A&B | 66.4 | 53.5 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| typ | Sbar -> Obar when !Abar&Bbar | 66.4 | 53.5 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| typ | Sbar -> Obar when Abar&!Bbar | 66.1 | 53.1 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| slow | A -> O | 75.1 | 64.5 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| slow | B -> O | 75.5 | 64.9 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| slow | Abar -> Obar | 75.1 | 64.5 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| slow | Bbar -> Obar | 75.5 | 64.9 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| slow | S -> O when A&!B | 94.8 | 74.9 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| slow | S -> O when !A&B | 95.5 | 75.6 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| slow | S -> Obar when !Abar&Bbar | 95.5 | 75.6 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| slow | S -> Obar when Abar&!Bbar | 94.8 | 74.9 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| slow | Sbar -> O when A&!B | 94.8 | 74.9 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| slow | Sbar -> O when !A&B | 95.5 | 75.6 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| slow | Sbar -> Obar when !Abar&Bbar | 95.5 | 75.6 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| slow | Sbar -> Obar when Abar&!Bbar | 94.8 | 74.9 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| typ | A -> O | 49.7 | 45.1 | `python -m omtile.flow all`, 2026-12-17 16:34 UTC, commit cde3b09 (local) |
+| typ | B -> O | 50.0 | 45.3 | `python -m omtile.flow all`, 2026-12-17 16:34 UTC, commit cde3b09 (local) |
+| typ | Abar -> Obar | 49.7 | 45.1 | `python -m omtile.flow all`, 2026-12-17 16:34 UTC, commit cde3b09 (local) |
+| typ | Bbar -> Obar | 50.0 | 45.3 | `python -m omtile.flow all`, 2026-12-17 16:34 UTC, commit cde3b09 (local) |
+| typ | S -> O when A&!B | 66.1 | 53.1 | `python -m omtile.flow all`, 2026-12-17 16:34 UTC, commit cde3b09 (local) |
+| typ | S -> O when !A&B | 66.4 | 53.5 | `python -m omtile.flow all`, 2026-12-17 16:34 UTC, commit cde3b09 (local) |
+| typ | S -> Obar when !Abar&Bbar | 66.4 | 53.5 | `python -m omtile.flow all`, 2026-12-17 16:34 UTC, commit cde3b09 (local) |
+| typ | S -> Obar when Abar&!Bbar | 66.1 | 53.1 | `python -m omtile.flow all`, 2026-12-17 16:34 UTC, commit cde3b09 (local) |
+| typ | Sbar -> O when A&!B | 66.1 | 53.1 | `python -m omtile.flow all`, 2026-12-17 16:34 UTC, commit cde3b09 (local) |
+| typ | Sbar -> O when !A&B | 66.4 | 53.5 | `python -m omtile.flow all`, 2026-12-17 16:34 UTC, commit cde3b09 (local) |
+| typ | Sbar -> Obar when !Abar&Bbar | 66.4 | 53.5 | `python -m omtile.flow all`, 2026-12-17 16:34 UTC, commit cde3b09 (local) |
+| typ | Sbar -> Obar when Abar&!Bbar | 66.1 | 53.1 | `python -m omtile.flow all`, 2026-12-17 16:34 UTC, commit cde3b09 (local) |
+| slow | A -> O | 75.1 | 64.5 | `python -m omtile.flow all`, 2026-12-17 16:35 UTC, commit cde3b09 (local) |
+| slow | B -> O | 75.5 | 64.9 | `python -m omtile.flow all`, 2026-12-17 16:35 UTC, commit cde3b09 (local) |
+| slow | Abar -> Obar | 75.1 | 64.5 | `python -m omtile.flow all`, 2026-12-17 16:35 UTC, commit cde3b09 (local) |
+| slow | Bbar -> Obar | 75.5 | 64.9 | `python -m omtile.flow all`, 2026-12-17 16:35 UTC, commit cde3b09 (local) |
+| slow | S -> O when A&!B | 94.8 | 74.9 | `python -m omtile.flow all`, 2026-12-17 16:35 UTC, commit cde3b09 (local) |
+| slow | S -> O when !A&B | 95.5 | 75.6 | `python -m omtile.flow all`, 2026-12-17 16:35 UTC, commit cde3b09 (local) |
+| slow | S -> Obar when !Abar&Bbar | 95.5 | 75.6 | `python -m omtile.flow all`, 2026-12-17 16:35 UTC, commit cde3b09 (local) |
+| slow | S -> Obar when Abar&!Bbar | 94.8 | 74.9 | `python -m omtile.flow all`, 2026-12-17 16:35 UTC, commit cde3b09 (local) |
+| slow | Sbar -> O when A&!B | 94.8 | 74.9 | `python -m omtile.flow all`, 2026-12-17 16:35 UTC, commit cde3b09 (local) |
+| slow | Sbar -> O when !A&B | 95.5 | 75.6 | `python -m omtile.flow all`, 2026-12-17 16:35 UTC, commit cde3b09 (local) |
+| slow | Sbar -> Obar when !Abar&Bbar | 95.5 | 75.6 | `python -m omtile.flow all`, 2026-12-17 16:35 UTC, commit cde3b09 (local) |
+| slow | Sbar -> Obar when Abar&!Bbar | 94.8 | 74.9 | `python -m omtile.flow all`, 2026-12-17 16:35 UTC, commit cde3b09 (local) |
 
 Every table is driven from an ideal voltage ramp (zero source impedance) at the index_1 slew (20-80 %), with the index_2 load on the arc's output and the same load on the other output rail.
 
@@ -159,7 +159,7 @@ Input capacitance (fF, by the convention above) and leakage:
 | typ | 2.136 | 2.136 | 2.480 | 2.480 | 2.742 | 2.740 | 0.0335 |
 | slow | 2.136 | 2.136 | 2.479 | 2.479 | 2.666 | 2.663 | 0.2371 |
 
-Dual-rail balance, total extracted C per net (klayout-pex 2.5D CC), limit 1.0 % of the larger (run `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local)):
+Dual-rail balance, total extracted C per net (klayout-pex 2.5D CC), limit 1.0 % of the larger (run `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local)):
 
 Each C is also rebuilt by ngspice (charge on a ramp over the extracted capacitors); nets off by more than 1 %: none.
 
@@ -186,7 +186,7 @@ Every pair's rails exchanged at once: 7 of 19 comparisons past the limit. Not ju
 
 Chains of omtile_plb in series on the A -> O path (Abar -> Obar likewise, driven with the complement; held: S = 0, Sbar = 1, B = 0, Bbar = 0), 5 fF at the end of each rail, input slew 50 ps (20-80 %). Source: a kit sg13g2_buf_1 in front of each rail (delay from its input), or an ideal source. ngspice on the extracted netlist against OpenSTA on the committed Liberty (and the kit Liberty for sg13g2_buf_1); diff = (STA - ngspice) / ngspice; a diff past 10 % is a row of the list of unmet figures. A report: these figures never fail CI; the step fails only when it cannot run.
 
-Run: `python -m omtile.flow all --build build/full`, commit ff0a36c+changes, 2026-12-17 15:41 UTC, local.
+Run: `python -m omtile.flow all`, commit cde3b09, 2026-12-17 16:38 UTC, local.
 
 | source | corner | cells | ngspice rise ps | STA rise ps | diff rise | ngspice fall ps | STA fall ps | diff fall | within |
 |---|---|---|---|---|---|---|---|---|---|
@@ -227,33 +227,33 @@ Bench (both cells, same deck form): ideal-source ramp 0 -> VDD -> 0 on the selec
 
 | figure | unit | corner | omtile_plb | sg13g2_mux2_1 | PLB / sg13g2_mux2_1 | run |
 |---|---|---|---|---|---|---|
-| area (PLB: two rails) | um2 | - | 14.515 | 18.144 | 0.80 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-| delay rise | ps | typ | 48.8 | 111.2 | 0.44 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-| delay fall | ps | typ | 44.9 | 135.6 | 0.33 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-| input capacitance (data pin, its path off as held above; the Liberty holds it with the path on) | fF | typ | 0.882 | 2.376 | 0.37 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-| energy per cycle, all sources (net) | fJ | typ | 5.672 | 27.476 | 0.21 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-|   of which from the cell's VDD | fJ | typ | -0.000 | 25.817 | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-| energy per cycle with CMOS drivers | fJ | typ | 10.276 | 31.537 | 0.33 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-| PLB SDMLp cycle, all sources (net) | fJ | typ | 7.907 | - | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-|   of which from the cell's VDD | fJ | typ | -0.000 | - | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-| PLB SDMLp cycle with CMOS drivers | fJ | typ | 19.612 | - | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-| kit Liberty (sg13g2_stdcell_typ_1p20V_25C.lib) A0 -> X rise / fall | ps | typ | - | 104.3 / 123.3 | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-| extracted vs kit Liberty, rise / fall | % | typ | - | +6.6 / +10.0 | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-| kit Liberty A0 capacitance (extracted vs Liberty) | fF | typ | - | 2.781 (-14.5 %) | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-| kit Liberty VDD energy per cycle: internal rise + fall + C_load VDD^2 (extracted vs Liberty) | fJ | typ | - | 24.608 (+4.9 %) | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-| delay rise | ps | slow | 73.9 | 169.5 | 0.44 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-| delay fall | ps | slow | 63.9 | 206.5 | 0.31 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-| input capacitance (data pin, its path off as held above; the Liberty holds it with the path on) | fF | slow | 0.909 | 2.293 | 0.40 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-| energy per cycle, all sources (net) | fJ | slow | 5.334 | 22.277 | 0.24 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-|   of which from the cell's VDD | fJ | slow | 0.000 | 20.929 | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-| energy per cycle with CMOS drivers | fJ | slow | 8.323 | 25.351 | 0.33 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-| PLB SDMLp cycle, all sources (net) | fJ | slow | 6.748 | - | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-|   of which from the cell's VDD | fJ | slow | 0.000 | - | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-| PLB SDMLp cycle with CMOS drivers | fJ | slow | 15.175 | - | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-| kit Liberty (sg13g2_stdcell_slow_1p08V_125C.lib) A0 -> X rise / fall | ps | slow | - | 156.2 / 184.8 | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-| extracted vs kit Liberty, rise / fall | % | slow | - | +8.5 / +11.8 | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-| kit Liberty A0 capacitance (extracted vs Liberty) | fF | slow | - | 2.595 (-11.6 %) | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
-| kit Liberty VDD energy per cycle: internal rise + fall + C_load VDD^2 (extracted vs Liberty) | fJ | slow | - | 19.003 (+10.1 %) | - | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC |
+| area (PLB: two rails) | um2 | - | 14.515 | 18.144 | 0.80 | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+| delay rise | ps | typ | 48.8 | 111.2 | 0.44 | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+| delay fall | ps | typ | 44.9 | 135.6 | 0.33 | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+| input capacitance (data pin, its path off as held above; the Liberty holds it with the path on) | fF | typ | 0.882 | 2.376 | 0.37 | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+| energy per cycle, all sources (net) | fJ | typ | 5.672 | 27.476 | 0.21 | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+|   of which from the cell's VDD | fJ | typ | -0.000 | 25.817 | - | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+| energy per cycle with CMOS drivers | fJ | typ | 10.276 | 31.537 | 0.33 | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+| PLB SDMLp cycle, all sources (net) | fJ | typ | 7.907 | - | - | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+|   of which from the cell's VDD | fJ | typ | -0.000 | - | - | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+| PLB SDMLp cycle with CMOS drivers | fJ | typ | 19.612 | - | - | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+| kit Liberty (sg13g2_stdcell_typ_1p20V_25C.lib) A0 -> X rise / fall | ps | typ | - | 104.3 / 123.3 | - | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+| extracted vs kit Liberty, rise / fall | % | typ | - | +6.6 / +10.0 | - | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+| kit Liberty A0 capacitance (extracted vs Liberty) | fF | typ | - | 2.781 (-14.5 %) | - | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+| kit Liberty VDD energy per cycle: internal rise + fall + C_load VDD^2 (extracted vs Liberty) | fJ | typ | - | 24.608 (+4.9 %) | - | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+| delay rise | ps | slow | 73.9 | 169.5 | 0.44 | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+| delay fall | ps | slow | 63.9 | 206.5 | 0.31 | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+| input capacitance (data pin, its path off as held above; the Liberty holds it with the path on) | fF | slow | 0.909 | 2.293 | 0.40 | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+| energy per cycle, all sources (net) | fJ | slow | 5.334 | 22.277 | 0.24 | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+|   of which from the cell's VDD | fJ | slow | 0.000 | 20.929 | - | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+| energy per cycle with CMOS drivers | fJ | slow | 8.323 | 25.351 | 0.33 | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+| PLB SDMLp cycle, all sources (net) | fJ | slow | 6.748 | - | - | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+|   of which from the cell's VDD | fJ | slow | 0.000 | - | - | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+| PLB SDMLp cycle with CMOS drivers | fJ | slow | 15.175 | - | - | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+| kit Liberty (sg13g2_stdcell_slow_1p08V_125C.lib) A0 -> X rise / fall | ps | slow | - | 156.2 / 184.8 | - | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+| extracted vs kit Liberty, rise / fall | % | slow | - | +8.5 / +11.8 | - | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+| kit Liberty A0 capacitance (extracted vs Liberty) | fF | slow | - | 2.595 (-11.6 %) | - | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
+| kit Liberty VDD energy per cycle: internal rise + fall + C_load VDD^2 (extracted vs Liberty) | fJ | slow | - | 19.003 (+10.1 %) | - | `python -m omtile.flow all`, 2026-12-17 16:37 UTC |
 
 - omtile_plb is dual-rail: one cell holds two 2:1 muxes (O = Sbar?A:B and Obar = Sbar?Abar:Bbar); sg13g2_mux2_1 is one single-rail mux. The PLB area holds both rails.
 - The PLB is a pass-transistor cell: the energy that charges its output comes from the driver of its data input, not from its VDD pin (its VDD only biases the PMOS bodies). sg13g2_mux2_1 is a restoring gate: its output energy comes from its VDD.
@@ -261,8 +261,8 @@ Bench (both cells, same deck form): ideal-source ramp 0 -> VDD -> 0 on the selec
 - energy with CMOS drivers: VDD times the charge each source sends into the cell while it is driven high (rising edge included), plus the energy of the cell's VDD: what the supplies of ideal CMOS drivers at the same VDD would deliver over the cycle (the drivers' own internal energy not included).
 - The delays are from an ideal (zero-impedance) source at the data input: the PLB's pass path adds its resistance to its driver's in a real chain, while sg13g2_mux2_1 restores the level through its own output stage.
 - PLB SDMLp cycle: pre-discharge (S = Sbar = 1, A = Abar = B = Bbar = 0), evaluation (S = 0, Sbar = 1, A = 1, Abar = 0, B = 0, Bbar = 1: one rail of each data pair rises, one select rail falls, O rises), pre-discharge again (O discharges through its NMOS into the data rails at 0); evaluation and pre-discharge edges start together, each a ramp of the bench slew; same integrals, same loads.
-- Cross-check (python -m omtile.flow all --build build/full, 2026-12-17 15:40 UTC): **pass**, 44 of 44 figures agree with an independent route (delays, energies and input charge from a separate deck's waveform dump at a finer time step, computed in Python; input capacitance also from small-signal AC C(V) integrated over 0..VDD, within the looser spec compare.ac_cap_rel because the off A0 stack of the kit cell holds a slowly settling internal node, so its capacitance depends on the rate; areas from the GDS prBoundary; Liberty gaps recomputed).
-- Commit ff0a36c+changes, local.
+- Cross-check (python -m omtile.flow all, 2026-12-17 16:37 UTC): **pass**, 44 of 44 figures agree with an independent route (delays, energies and input charge from a separate deck's waveform dump at a finer time step, computed in Python; input capacitance also from small-signal AC C(V) integrated over 0..VDD, within the looser spec compare.ac_cap_rel because the off A0 stack of the kit cell holds a slowly settling internal node, so its capacitance depends on the rate; areas from the GDS prBoundary; Liberty gaps recomputed).
+- Commit cde3b09, local.
 
 ## omtile_drvs
 
@@ -309,6 +309,8 @@ margins of spec [drivers], limit edge_margin_min_ps = 0):
 | extracted | typ | 328.3 | 368.8 | +40.5 | 335.5 | 214.1 | +121.4 | 512.4 |
 | extracted | slow | 485.7 | 571.6 | +85.9 | 510.4 | 300.3 | +210.2 | 786.0 |
 
+Runs: `python tools/driver_study.py` (schematic rows) and `python tools/driver_study.py --build build/full` (extracted rows: the netlists of that build's pex step, `python -m omtile.flow all --build build/full`), 2026-12-17 16:00 UTC, commit 6252b28 (local).
+
 Swing at the stated load (extracted, slow): the falling select rail 0.00 VDD at the end of
 evaluation, the rising one 0.995 VDD at the end of pre-discharge (limits 0.1 / 0.9 VDD).
 Extracted output capacitance (klayout-pex, the cell alone): C(Y) = 0.3887 fF, C(Ybar) = 0.3895 fF,
@@ -319,14 +321,7 @@ sg13g2_nand2_1 (1.92 x 3.78 = 7.26 um2 each).
 
 **Layout**: the Ybar half is the mirror image of the Y half; Y and Ybar are Metal2 strips on the
 kit's Metal2 tracks (the output pins), X and EV Metal1 pins with a Via1 landing clear of every
-Metal2. **Not met in the flow**: the logic step's swing check reads every rail at the end of
-pre-discharge against low_max (the PLB's protocol), while this cell holds its rails at 1 there
-(the logic itself matches the Verilog model at typ and slow); the pin-access step cannot write
-the LEF of a cell wider than the template pitch (the views module's width check). With a copy of
-the spec whose pitch_x is this cell's width, pin access passes on every pin with 0 violations. The views step cannot run either (the same LEF writer), so no LEF is committed; the Liberty
-views (typ, slow) and the Verilog specify block are written by the views module from the
-characterisation (they agree with a regeneration from a clean run). The xcheck step stops with
-"two data arcs from X; the waveform bench drives one per pin" (X drives Y and Ybar).
+Metal2. Every gate of the cell table runs on this cell in the flow (pin access on its own width: the LEF's SITE omtile_site is one track wide, so a row cell may be any multiple of it); the datasheet's summary row gives the run's verdicts.
 
 Generator omtile.cells.drvs; check logic; ports (in order): X EV Y Ybar VDD VSS.
 
@@ -334,27 +329,27 @@ Generator omtile.cells.drvs; check logic; ports (in order): X EV Y Ybar VDD VSS.
 
 | step | verdict | wall time | run |
 |---|---|---|---|
-| gds | pass | 0.5 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:36 UTC, commit ff0a36c (local) |
-| drc | pass | 21.8 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:36 UTC, commit ff0a36c+changes (local) |
-| lvs | pass | 6.2 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local) |
-| pinaccess | pass | 4.4 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local) |
-| pex | pass | 9.6 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local) |
-| sim | pass | 7.6 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local) |
-| char | pass | 104.8 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| views | pass | 1.9 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| sta | pass | 0.4 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| xcheck | fail | 38.6 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| xor | pass | 0.5 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| balance | error | 14.2 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| compare | n/a (the spec's [compare] table sets another cell beside the kit reference cell) | 0.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| chain | n/a (the cell's table gives no chain path) | 0.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| gds | pass | 0.4 s | `python -m omtile.flow all`, 2026-12-17 16:27 UTC, commit cde3b09 (local) |
+| drc | pass | 48.0 s | `python -m omtile.flow all`, 2026-12-17 16:28 UTC, commit cde3b09 (local) |
+| lvs | pass | 11.5 s | `python -m omtile.flow all`, 2026-12-17 16:28 UTC, commit cde3b09 (local) |
+| pinaccess | pass | 7.7 s | `python -m omtile.flow all`, 2026-12-17 16:28 UTC, commit cde3b09 (local) |
+| pex | pass | 20.9 s | `python -m omtile.flow all`, 2026-12-17 16:28 UTC, commit cde3b09 (local) |
+| sim | pass | 6.1 s | `python -m omtile.flow all`, 2026-12-17 16:29 UTC, commit cde3b09 (local) |
+| char | pass | 343.2 s | `python -m omtile.flow all`, 2026-12-17 16:34 UTC, commit cde3b09 (local) |
+| views | pass | 3.8 s | `python -m omtile.flow all`, 2026-12-17 16:34 UTC, commit cde3b09 (local) |
+| sta | pass | 0.8 s | `python -m omtile.flow all`, 2026-12-17 16:34 UTC, commit cde3b09 (local) |
+| xcheck | pass | 102.1 s | `python -m omtile.flow all`, 2026-12-17 16:36 UTC, commit cde3b09 (local) |
+| xor | pass | 1.6 s | `python -m omtile.flow all`, 2026-12-17 16:36 UTC, commit cde3b09 (local) |
+| balance | pass | 1.9 s | `python -m omtile.flow all`, 2026-12-17 16:36 UTC, commit cde3b09 (local) |
+| compare | n/a (the spec's [compare] table sets another cell beside the kit reference cell) | 0.0 s | `python -m omtile.flow all`, 2026-12-17 16:36 UTC, commit cde3b09 (local) |
+| chain | n/a (the cell's table gives no chain path) | 0.0 s | `python -m omtile.flow all`, 2026-12-17 16:36 UTC, commit cde3b09 (local) |
 
 ### omtile_drvs: figures
 
-- Area (prBoundary): 7.68 x 3.36 = 25.8048 um2 (run `python -m omtile.flow all --build build/full`, 2026-12-17 15:36 UTC, commit ff0a36c (local)).
+- Area (prBoundary): 7.68 x 3.36 = 25.8048 um2 (run `python -m omtile.flow all`, 2026-12-17 16:27 UTC, commit cde3b09 (local)).
 
 Pin access (OpenROAD, one instance on the cell's own site, kit sg13g2_tech.lef, pin_access +
-global_route + detailed_route on Metal1-Metal3; one run a pin, then one with every signal pin tied to a port ("all"); run `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local)):
+global_route + detailed_route on Metal1-Metal3; one run a pin, then one with every signal pin tied to a port ("all"); run `python -m omtile.flow all`, 2026-12-17 16:28 UTC, commit cde3b09 (local)):
 
 | pin | verdict | violations after detailed_route |
 |---|---|---|
@@ -364,7 +359,7 @@ global_route + detailed_route on Metal1-Metal3; one run a pin, then one with eve
 | Ybar | pass | 0 |
 | all | pass | 0 |
 
-Stated swing (spec): high rail >= 0.9 VDD and low rail <= 0.1 VDD at the end of evaluation; both rails >= 0.9 VDD at the end of pre-discharge. Extracted cell, the 4 steps of the table's protocol (each evaluation code with every data value, each after a pre-discharge), 1.0 ns phases, 5.0 fF loads (run `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local)):
+Stated swing (spec): high rail >= 0.9 VDD and low rail <= 0.1 VDD at the end of evaluation; both rails >= 0.9 VDD at the end of pre-discharge. Extracted cell, the 4 steps of the table's protocol (each evaluation code with every data value, each after a pre-discharge), 1.0 ns phases, 5.0 fF loads (run `python -m omtile.flow all`, 2026-12-17 16:29 UTC, commit cde3b09 (local)):
 
 The xcheck step rebuilds these figures from waveform dumps of the same stimulus.
 
@@ -377,14 +372,14 @@ Delays at 50.0 ps input slew and 5.0 fF load, interpolated in the characterisati
 
 | corner | arc | rise ps | fall ps | run |
 |---|---|---|---|---|
-| typ | X -> Y | 125.7 | 171.9 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| typ | X -> Ybar | 191.4 | 209.6 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| typ | EV -> Y | 306.0 | 193.6 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| typ | EV -> Ybar | 307.6 | 195.1 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| slow | X -> Y | 192.9 | 263.2 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| slow | X -> Ybar | 299.6 | 323.3 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| slow | EV -> Y | 488.6 | 297.1 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
-| slow | EV -> Ybar | 491.2 | 299.7 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:39 UTC, commit ff0a36c+changes (local) |
+| typ | X -> Y | 125.7 | 171.9 | `python -m omtile.flow all`, 2026-12-17 16:34 UTC, commit cde3b09 (local) |
+| typ | X -> Ybar | 191.4 | 209.6 | `python -m omtile.flow all`, 2026-12-17 16:34 UTC, commit cde3b09 (local) |
+| typ | EV -> Y | 306.0 | 193.6 | `python -m omtile.flow all`, 2026-12-17 16:34 UTC, commit cde3b09 (local) |
+| typ | EV -> Ybar | 307.6 | 195.1 | `python -m omtile.flow all`, 2026-12-17 16:34 UTC, commit cde3b09 (local) |
+| slow | X -> Y | 192.9 | 263.2 | `python -m omtile.flow all`, 2026-12-17 16:34 UTC, commit cde3b09 (local) |
+| slow | X -> Ybar | 299.6 | 323.3 | `python -m omtile.flow all`, 2026-12-17 16:34 UTC, commit cde3b09 (local) |
+| slow | EV -> Y | 488.6 | 297.1 | `python -m omtile.flow all`, 2026-12-17 16:34 UTC, commit cde3b09 (local) |
+| slow | EV -> Ybar | 491.2 | 299.7 | `python -m omtile.flow all`, 2026-12-17 16:34 UTC, commit cde3b09 (local) |
 
 Every table is driven from an ideal voltage ramp (zero source impedance) at the index_1 slew (20-80 %), with the index_2 load on the arc's output and the same load on the other output rail.
 
@@ -404,6 +399,24 @@ Input capacitance (fF, by the convention above) and leakage:
 |---|---|---|---|
 | typ | 3.802 | 3.145 | 0.2587 |
 | slow | 3.655 | 3.021 | 1.1884 |
+
+Dual-rail balance, total extracted C per net (klayout-pex 2.5D CC), limit 1.0 % of the larger (run `python -m omtile.flow all`, 2026-12-17 16:36 UTC, commit cde3b09 (local)):
+
+Each C is also rebuilt by ngspice (charge on a ramp over the extracted capacitors); nets off by more than 1 %: none.
+
+| pair | C true fF | C complement fF | mismatch | gated | meets |
+|---|---|---|---|---|---|
+| Y/Ybar | 0.3887 | 0.3895 | 0.21 % | yes | yes |
+
+Couplings against their images, limit 1.0 % of the pair's larger total C. Each image is a swap of nets under which the schematic maps onto itself with its pairs' rails exchanged, checked against the schematic:
+
+- Under the swap of Y/Ybar, devices MXBN, MXBP are outside the symmetry by design (their images are not devices of the schematic); every other device (20) maps onto a device of the schematic.
+
+| image (pairs) | swap | gated | couplings compared | past the limit |
+|---|---|---|---|---|
+| Y/Ybar | N1:N2, NA:NB, X:XB, Y:Ybar | yes | 21 | 9 |
+
+Every pair's rails exchanged at once: 4 of 9 comparisons past the limit. Not judged: exchanging the rails of every pair at once is not a symmetry of the schematic (device MYN1 (sg13_lv_nmos W 0.885 L 0.13: D Y G N1 S VSS B VSS) maps to (sg13_lv_nmos W 0.885 L 0.13: D Ybar G N1 S VSS B VSS), which no device of the schematic is), so these figures set couplings against ones that no change of data exchanges; each pair is judged under its own image (the swap that maps the schematic onto itself).
 
 ## omtile_drvd
 
@@ -450,6 +463,8 @@ start, EV at 50 % at 41.7 ps):
 | extracted | typ | 328.3 | 368.8 | +40.5 | 556.8 | 214.1 | 335.5 | +121.4 |
 | extracted | slow | 485.7 | 571.6 | +85.9 | 870.0 | 300.3 | 510.4 | +210.2 |
 
+Runs: `python tools/driver_study.py` (schematic rows) and `python tools/driver_study.py --build build/full` (extracted rows: the netlists of that build's pex step, `python -m omtile.flow all --build build/full`), 2026-12-17 16:00 UTC, commit 6252b28 (local).
+
 Swing at the stated load (extracted, slow): the rising data rail 0.986 VDD at the end of
 evaluation, both rails 0.00 VDD at the end of pre-discharge (limits 0.9 / 0.1 VDD). The
 schematic's evaluation margin at typ (+0.1 ps) is the thinnest figure; the extracted layout,
@@ -462,13 +477,7 @@ sg13g2_nand2_1 (1.92 x 3.78 = 7.26 um2 each).
 
 **Layout**: the Ybar half (with its chain) is the mirror image of the Y half; the XB inverter sits
 between them. Y and Ybar are Metal2 strips on the kit's Metal2 tracks (the output pins), X and EV
-Metal1 pins with a Via1 landing clear of every Metal2. **Not met in the flow**: the pin-access
-step cannot write the LEF of a cell wider than the template pitch (the views module's width
-check); with a copy of the spec whose pitch_x is this cell's width, pin access passes on every
-pin with 0 violations. The views step cannot run either (the same LEF writer), so no LEF is committed; the Liberty
-views (typ, slow) and the Verilog specify block are written by the views module from the
-characterisation (they agree with a regeneration from a clean run). The xcheck step stops with
-"two data arcs from X; the waveform bench drives one per pin" (X drives Y and Ybar).
+Metal1 pins with a Via1 landing clear of every Metal2. Every gate of the cell table runs on this cell in the flow (pin access on its own width: the LEF's SITE omtile_site is one track wide, so a row cell may be any multiple of it); the datasheet's summary row gives the run's verdicts.
 
 Generator omtile.cells.drvd; check logic; ports (in order): X EV Y Ybar VDD VSS.
 
@@ -476,27 +485,27 @@ Generator omtile.cells.drvd; check logic; ports (in order): X EV Y Ybar VDD VSS.
 
 | step | verdict | wall time | run |
 |---|---|---|---|
-| gds | pass | 0.5 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:36 UTC, commit ff0a36c (local) |
-| drc | pass | 21.4 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:36 UTC, commit ff0a36c+changes (local) |
-| lvs | pass | 5.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local) |
-| pinaccess | pass | 4.2 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local) |
-| pex | pass | 12.9 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local) |
-| sim | pass | 6.8 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local) |
-| char | pass | 209.9 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| views | pass | 0.9 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| sta | pass | 0.3 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| xcheck | fail | 25.3 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:41 UTC, commit ff0a36c+changes (local) |
-| xor | pass | 0.6 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:41 UTC, commit ff0a36c+changes (local) |
-| balance | pass | 12.4 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:41 UTC, commit ff0a36c+changes (local) |
-| compare | n/a (the spec's [compare] table sets another cell beside the kit reference cell) | 0.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:41 UTC, commit ff0a36c+changes (local) |
-| chain | n/a (the cell's table gives no chain path) | 0.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:41 UTC, commit ff0a36c+changes (local) |
+| gds | pass | 0.3 s | `python -m omtile.flow all`, 2026-12-17 16:27 UTC, commit cde3b09 (local) |
+| drc | pass | 47.1 s | `python -m omtile.flow all`, 2026-12-17 16:28 UTC, commit cde3b09 (local) |
+| lvs | pass | 16.1 s | `python -m omtile.flow all`, 2026-12-17 16:28 UTC, commit cde3b09 (local) |
+| pinaccess | pass | 4.6 s | `python -m omtile.flow all`, 2026-12-17 16:28 UTC, commit cde3b09 (local) |
+| pex | pass | 17.4 s | `python -m omtile.flow all`, 2026-12-17 16:28 UTC, commit cde3b09 (local) |
+| sim | pass | 10.1 s | `python -m omtile.flow all`, 2026-12-17 16:29 UTC, commit cde3b09 (local) |
+| char | pass | 524.4 s | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| views | pass | 0.6 s | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| sta | pass | 0.3 s | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| xcheck | pass | 28.3 s | `python -m omtile.flow all`, 2026-12-17 16:38 UTC, commit cde3b09 (local) |
+| xor | pass | 0.7 s | `python -m omtile.flow all`, 2026-12-17 16:38 UTC, commit cde3b09 (local) |
+| balance | pass | 0.1 s | `python -m omtile.flow all`, 2026-12-17 16:38 UTC, commit cde3b09 (local) |
+| compare | n/a (the spec's [compare] table sets another cell beside the kit reference cell) | 0.0 s | `python -m omtile.flow all`, 2026-12-17 16:38 UTC, commit cde3b09 (local) |
+| chain | n/a (the cell's table gives no chain path) | 0.0 s | `python -m omtile.flow all`, 2026-12-17 16:38 UTC, commit cde3b09 (local) |
 
 ### omtile_drvd: figures
 
-- Area (prBoundary): 11.04 x 3.36 = 37.0944 um2 (run `python -m omtile.flow all --build build/full`, 2026-12-17 15:36 UTC, commit ff0a36c (local)).
+- Area (prBoundary): 11.04 x 3.36 = 37.0944 um2 (run `python -m omtile.flow all`, 2026-12-17 16:27 UTC, commit cde3b09 (local)).
 
 Pin access (OpenROAD, one instance on the cell's own site, kit sg13g2_tech.lef, pin_access +
-global_route + detailed_route on Metal1-Metal3; one run a pin, then one with every signal pin tied to a port ("all"); run `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local)):
+global_route + detailed_route on Metal1-Metal3; one run a pin, then one with every signal pin tied to a port ("all"); run `python -m omtile.flow all`, 2026-12-17 16:28 UTC, commit cde3b09 (local)):
 
 | pin | verdict | violations after detailed_route |
 |---|---|---|
@@ -506,7 +515,7 @@ global_route + detailed_route on Metal1-Metal3; one run a pin, then one with eve
 | Ybar | pass | 0 |
 | all | pass | 0 |
 
-Stated swing (spec): high rail >= 0.9 VDD and low rail <= 0.1 VDD at the end of evaluation; both rails <= 0.1 VDD at the end of pre-discharge. Extracted cell, the 4 steps of the table's protocol (each evaluation code with every data value, each after a pre-discharge), 1.0 ns phases, 5.0 fF loads (run `python -m omtile.flow all --build build/full`, 2026-12-17 15:37 UTC, commit ff0a36c+changes (local)):
+Stated swing (spec): high rail >= 0.9 VDD and low rail <= 0.1 VDD at the end of evaluation; both rails <= 0.1 VDD at the end of pre-discharge. Extracted cell, the 4 steps of the table's protocol (each evaluation code with every data value, each after a pre-discharge), 1.0 ns phases, 5.0 fF loads (run `python -m omtile.flow all`, 2026-12-17 16:29 UTC, commit cde3b09 (local)):
 
 The xcheck step rebuilds these figures from waveform dumps of the same stimulus.
 
@@ -519,14 +528,14 @@ Delays at 50.0 ps input slew and 5.0 fF load, interpolated in the characterisati
 
 | corner | arc | rise ps | fall ps | run |
 |---|---|---|---|---|
-| typ | X -> Y | 248.4 | 156.6 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| typ | X -> Ybar | 303.3 | 190.8 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| typ | EV -> Y | 354.9 | 111.4 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| typ | EV -> Ybar | 355.6 | 111.3 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| slow | X -> Y | 404.4 | 238.3 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| slow | X -> Ybar | 491.3 | 296.6 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| slow | EV -> Y | 575.5 | 163.5 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| slow | EV -> Ybar | 576.9 | 163.3 | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| typ | X -> Y | 248.4 | 156.6 | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| typ | X -> Ybar | 303.3 | 190.8 | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| typ | EV -> Y | 354.9 | 111.4 | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| typ | EV -> Ybar | 355.6 | 111.3 | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| slow | X -> Y | 404.4 | 238.3 | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| slow | X -> Ybar | 491.3 | 296.6 | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| slow | EV -> Y | 575.5 | 163.5 | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| slow | EV -> Ybar | 576.9 | 163.3 | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
 
 Every table is driven from an ideal voltage ramp (zero source impedance) at the index_1 slew (20-80 %), with the index_2 load on the arc's output and the same load on the other output rail.
 
@@ -547,7 +556,7 @@ Input capacitance (fF, by the convention above) and leakage:
 | typ | 3.892 | 7.811 | 0.4110 |
 | slow | 3.759 | 7.504 | 1.7326 |
 
-Dual-rail balance, total extracted C per net (klayout-pex 2.5D CC), limit 1.0 % of the larger (run `python -m omtile.flow all --build build/full`, 2026-12-17 15:41 UTC, commit ff0a36c+changes (local)):
+Dual-rail balance, total extracted C per net (klayout-pex 2.5D CC), limit 1.0 % of the larger (run `python -m omtile.flow all`, 2026-12-17 16:38 UTC, commit cde3b09 (local)):
 
 Each C is also rebuilt by ngspice (charge on a ramp over the extracted capacitors); nets off by more than 1 %: none.
 
@@ -635,26 +644,26 @@ Generator omtile.cells.edge; check dc; ports (in order): VDD VSS.
 
 | step | verdict | wall time | run |
 |---|---|---|---|
-| gds | pass | 0.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| drc | pass | 28.3 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| lvs | pass | 6.6 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| pinaccess | n/a (the cell has no signal pins (supplies only)) | 0.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| pex | pass | 5.3 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| sim | pass | 0.3 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| char | n/a (the cell's table lists no arcs) | 0.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| views | pass | 0.7 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| sta | n/a (the cell's table lists no arcs) | 0.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| xcheck | n/a (the cell's table lists no arcs) | 0.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| xor | pass | 0.1 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| balance | n/a (the cell's table lists no dual-rail pairs) | 0.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| compare | n/a (the spec's [compare] table sets another cell beside the kit reference cell) | 0.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
-| chain | n/a (the cell's table gives no chain path) | 0.0 s | `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local) |
+| gds | pass | 0.0 s | `python -m omtile.flow all`, 2026-12-17 16:36 UTC, commit cde3b09 (local) |
+| drc | pass | 49.1 s | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| lvs | pass | 6.9 s | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| pinaccess | n/a (the cell has no signal pins (supplies only)) | 0.0 s | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| pex | pass | 6.8 s | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| sim | pass | 0.4 s | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| char | n/a (the cell's table lists no arcs) | 0.0 s | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| views | pass | 0.7 s | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| sta | n/a (the cell's table lists no arcs) | 0.0 s | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| xcheck | n/a (the cell's table lists no arcs) | 0.0 s | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| xor | pass | 0.2 s | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| balance | n/a (the cell's table lists no dual-rail pairs) | 0.0 s | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| compare | n/a (the spec's [compare] table sets another cell beside the kit reference cell) | 0.0 s | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
+| chain | n/a (the cell's table gives no chain path) | 0.0 s | `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local) |
 
 ### omtile_edge: figures
 
-- Area (prBoundary): 0.96 x 3.36 = 3.2256 um2 (run `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local)).
+- Area (prBoundary): 0.96 x 3.36 = 3.2256 um2 (run `python -m omtile.flow all`, 2026-12-17 16:36 UTC, commit cde3b09 (local)).
 
-DC tests of the cell's table, outputs at the operating point (run `python -m omtile.flow all --build build/full`, 2026-12-17 15:40 UTC, commit ff0a36c+changes (local)):
+DC tests of the cell's table, outputs at the operating point (run `python -m omtile.flow all`, 2026-12-17 16:37 UTC, commit cde3b09 (local)):
 
 | corner | entry | inputs | pin | V / VDD | expected | meets |
 |---|---|---|---|---|---|---|
@@ -698,13 +707,43 @@ The via map `<name>.vias` and the bit-stream `<name>.bits` are text, one item a 
 
 Placement: the ROBDD is unfolded into a tree from each output (a node reached by two paths is placed twice, as the document's binary tree), except a node whose two children are one node; one MSBT vertex (a chain of 0-edges) a column, starting in its parent's row; each output in its own column, its root in row 0.
 
-### Benchmark
+### Benchmark (printed, not gated)
 
-Not run in this build (`make map-bench`).
+Whole flow per case (map, the checks, the files written), run `python -m omtile.mapping.bench --build build`, 2026-12-17 16:26 UTC, commit cde3b09 (local):
+
+| case | order | nodes | nodes without complement edges | rows x columns | PLBs (buffers) | wall time s |
+|---|---|---|---|---|---|---|
+| parity5 | x0,x1,x2,x3,x4 | 5 | 9 | 5 x 1 | 5 (0) | 0.195 |
+| parity5 | x4,x3,x2,x1,x0 | 5 | 9 | 5 x 1 | 5 (0) | 0.169 |
+| parity8 | x0,x1,x2,x3,x4,x5,x6,x7 | 8 | 15 | 8 x 1 | 8 (0) | 0.503 |
+| parity8 | x7,x6,x5,x4,x3,x2,x1,x0 | 8 | 15 | 8 x 1 | 8 (0) | 0.601 |
+| sbox8_y1 | b1,b2,b3,b4,b5,b6 | 21 | 28 | 6 x 19 | 63 (24) | 0.949 |
+| sbox8_y1 | b2,b3,b4,b5,b1,b6 | 22 | 28 | 6 x 20 | 70 (27) | 0.947 |
+| sbox8_y2 | b1,b2,b3,b4,b5,b6 | 18 | 24 | 6 x 15 | 51 (14) | 0.623 |
+| sbox8_y2 | b2,b3,b4,b5,b1,b6 | 18 | 23 | 5 x 13 | 48 (13) | 0.541 |
+| sbox8_y3 | b1,b2,b3,b4,b5,b6 | 18 | 22 | 5 x 13 | 42 (13) | 0.530 |
+| sbox8_y3 | b2,b3,b4,b5,b1,b6 | 18 | 24 | 5 x 22 | 63 (25) | 0.849 |
+| sbox8_y4 | b1,b2,b3,b4,b5,b6 | 22 | 26 | 5 x 19 | 66 (24) | 0.699 |
+| sbox8_y4 | b2,b3,b4,b5,b1,b6 | 21 | 27 | 5 x 17 | 64 (26) | 0.880 |
+
+Parity checkers: parity5 (x0 first) 5 PLBs, 0 buffers; parity5 (reversed) 5 PLBs, 0 buffers; parity8 (x0 first) 8 PLBs, 0 buffers; parity8 (reversed) 8 PLBs, 0 buffers.
+
+## Mixed tile (tile step mixed)
+
+Run: `python -m omtile.flow all`, 2026-12-17 16:39 UTC, commit cde3b09 (local); verdict pass.
+
+Rows from the bottom (odd rows mirrored in y; the edge cell at the right end mirrored in x):
+
+- row 0: omtile_edge | omtile_drvs | omtile_plb | omtile_plb | omtile_plb | omtile_edge
+- row 1: omtile_edge | omtile_drvs | omtile_plb | omtile_plb | omtile_plb | omtile_edge
+- row 2: omtile_edge | omtile_drvd | omtile_plb | omtile_plb | omtile_plb | omtile_edge
+- row 3: omtile_edge | omtile_drvd | omtile_plb | omtile_plb | omtile_plb | omtile_edge
+
+Height 13.44 um. Kit DRC (--no_density): 0 violations (pass); kit LVS against a netlist that instantiates the cells by position (written from the placement and the cells' schematics): pass.
 
 ## Input drivers and per-cycle energy (tile step energy, R5)
 
-Run `python -m omtile.flow all --build build/full`, 2026-12-17 15:43 UTC, commit ff0a36c+changes (local); verdict pass (the drivers' edge order is the gate; the energies are a report); 34 ngspice runs side by side, 64.4 s.
+Run `python -m omtile.flow all`, 2026-12-17 16:41 UTC, commit cde3b09 (local); verdict pass (the drivers' edge order is the gate; the energies are a report); 34 ngspice runs side by side, 130.6 s.
 
 Netlists: omtile_drvd extracted (pex step); omtile_plb extracted (pex step); omtile_drvs extracted (pex step).
 
@@ -765,6 +804,19 @@ Unmet figures:
 
 - R5-plb-ned-typ: PLB driven by the drivers, typ: per-cycle NED 12.22 % over the 64 (previous, current) codes > goal 1 %
 - R5-plb-ned-slow: PLB driven by the drivers, slow: per-cycle NED 12.15 % over the 64 (previous, current) codes > goal 1 %
+
+## Reference builds on sg13g2_stdcell (R5)
+
+Each function of spec [reference], written as a Verilog assign from the mapping flow's parse of the same expression, synthesised by Yosys and placed and routed by OpenROAD-flow-scripts (platform ihp-sg13g2, with the kit's technology LEF, cell LEF, typ Liberty and GDS; OR_SEED 1; no port buffers). Die 100 x 100 um, core box 65 x 65 um: set by the kit's power grid (it needs a core of about 54 um a side), not by the function, whose own figure is its cell area (fill and decap cells not counted). Delay: the worst input-to-output path, 50.0 ps input slew (20-80 %), 5.0 fF on the output, the flow's SPEF. Figures are a report; each is cross-checked against an independent route (cell lists of the netlists and DEF with the kit LEF's SIZE lines, DEF rows and die, OpenSTA re-run on the routed Verilog) and the written, synthesised and routed netlists are simulated in Icarus on all 2^n vectors against the mapping's evaluator, and the detailed router's DRC violations are held at the spec's limit: a gate. The typ delay is the flow's (clock period minus its worst setup slack), the slow delay openroad's on the flow's final database with the kit's slow Liberty; the path is as sta names it.
+
+Tools: iverilog Icarus Verilog version 13.0 (stable) (v13_0); openroad 26Q2; sta 3.1.0; yosys Yosys 0.69+post (git sha1 v0.69, Release, GNU /usr/bin/c++ 14.2.0).
+
+| function | synthesised cells / um2 | routed cells / um2 | cells | core um2 | die um2 | delay typ ps | delay slow ps | worst path | checks | run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| parity5 | 4 / 58.06 | 4 / 58.06 | 4 sg13g2_xnor2_1 | 3890.1 | 10000.0 | 357.4 | 553.4 | typ e -> f; slow e -> f | 12 of 12 pass (route DRC violations 0) | `python -m omtile.reference --build build`, 2026-12-17 16:26 UTC, commit cde3b09; ORFS run 2026-12-17 16:27 UTC, commit cde3b09, 61.9 s |
+| parity8 | 7 / 101.61 | 7 / 101.61 | 6 sg13g2_xnor2_1, 1 sg13g2_xor2_1 | 3890.1 | 10000.0 | 385.9 | 594.4 | typ x7 -> f; slow x5 -> f | 12 of 12 pass (route DRC violations 0) | `python -m omtile.reference --build build`, 2026-12-17 16:26 UTC, commit cde3b09; ORFS run 2026-12-17 16:27 UTC, commit cde3b09, 62.7 s |
+
+The arrays' own area beside these figures comes with the array layout (not drawn yet: a row of the list of unmet figures).
 
 ## Not yet met
 
