@@ -391,14 +391,17 @@ def test_a_planted_wrong_function_is_caught(ref_build, tmp_path):
     checks may fail beside it.)"""
     f = _copy(ref_build, "parity5", tmp_path / "p5")
     res = ref.orfs_paths(ref.function("parity5"), f)["results"]
-    patch = ROOT / "tests" / "faults" / "reference" / "routed_nand_for_xnor.patch"
+    import tomllib
+    (entry,) = [f for f in tomllib.loads((ROOT / "tests" / "faults" / "flow.toml").read_text())["fault"]
+                if f.get("kind") == "reference"]
+    patch = ROOT / "tests" / "faults" / entry["patch"]
     assert patch.read_text().startswith("DELIBERATE TEST BUG")
     p = subprocess.run(["patch", "-p1", "-F0", "-i", str(patch)], cwd=res, capture_output=True, text=True,
                        timeout=S["timeouts"]["tool_s"])
     assert p.returncode == 0, p.stdout + p.stderr
     assert "sg13g2_nand2_1" in (res / "6_final.v").read_text()
     r = ref.measure(ref.function("parity5"), f)
-    assert r["verdict"] == "fail" and "function of the routed netlist" in r["failed"]
+    assert r["verdict"] == "fail" and entry["expect"] in r["failed"]
     assert not [c for c in r["failed"] if c.startswith("function") and "routed" not in c]
     routed = next(i for i in r["icarus"] if i["netlist"] == "routed")
     assert routed["errors"] > 0 and routed["first_misses"]
