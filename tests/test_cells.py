@@ -173,3 +173,21 @@ def test_run_steps_runs_cells_side_by_side_then_the_tile_steps(tmp_path, monkeyp
     log.clear()
     assert flow.run_steps(["gds", "mixed"], tmp_path, cells=["c0"]) == 0
     assert log == [("c0", "gds")]
+
+
+def test_datasheet_lists_each_coupling_past_its_limit(tmp_path):
+    """The balance section quotes each coupling miss with both values and whether it fails the
+    step (on a gated rail) or is listed."""
+    import json
+    r = tmp_path / "b" / "results" / CELL
+    r.mkdir(parents=True)
+    row = {"id": "coupling-x", "image_of": "S/Sbar", "coupling": ["O", "S"], "c_ff": 0.0119, "image": ["O", "Sbar"],
+           "c_image_ff": 0.0473, "miss": 0.0309, "ref": {"nets": ["S", "Sbar"], "c_ff": 1.1467}, "ok": False, "gated": False}
+    ok = {**row, "coupling": ["A", "B"], "image": ["Abar", "Bbar"], "ok": True, "miss": 0.0}
+    (r / "balance.json").write_text(json.dumps({
+        "verdict": "pass", "limit": 0.01, "pairs": [],
+        "couplings": {"limit": 0.01, "statements": [], "rows": [row, ok], "unknown": [],
+                      "images": [{"label": "S/Sbar", "swap": {"S": "Sbar"}, "gated": False}]}}))
+    out = datasheet.write(tmp_path / "b", tmp_path / "b.md").read_text()
+    assert "| S/Sbar | C(O, S) | 0.0119 | C(O, Sbar) | 0.0473 | 3.09 % of 1.1467 fF | no |" in out
+    assert "C(A, B)" not in out

@@ -248,8 +248,17 @@ def cell_section(b: Path, cell: str) -> list[str]:
             for im in cj["images"]:
                 rows = [r for r in cj["rows"] if r["image_of"] == im["label"]]
                 sw = ", ".join(f"{a}:{b}" for a, b in im["swap"].items())
-                L.append(f"| {im['label']} | {sw} | {'yes' if im['gated'] else 'no (a miss is listed)'} | "
+                L.append(f"| {im['label']} | {sw} | {'yes (a miss on a gated rail fails)' if im['gated'] else 'no (a miss is listed)'} | "
                          f"{len(rows)} | {sum(1 for r in rows if not r['ok'])} |")
+            miss = [r for r in cj["rows"] if not r["ok"]]
+            if miss:
+                L += ["", "Couplings past the limit (each a row of the list of unmet figures unless it fails the step):", "",
+                      "| image | coupling | C fF | its image | C fF | miss (of the reference C) | fails the step |",
+                      "|---|---|---|---|---|---|---|"]
+                for r in miss:
+                    (a, b_), (ia, ib) = r["coupling"], r["image"]
+                    L.append(f"| {r['image_of']} | C({a}, {b_}) | {r['c_ff']:.4f} | C({ia}, {ib}) | {r['c_image_ff']:.4f} | "
+                             f"{100 * r['miss']:.2f} % of {r['ref']['c_ff']:.4f} fF | {'yes' if r.get('gated') else 'no'} |")
             if cj.get("unknown"):
                 L += ["", f"Couplings to nets without a schematic name (listed): {len(cj['unknown'])}."]
             L.append("")

@@ -177,8 +177,27 @@ Couplings against their images, limit 1.0 % of the pair's larger total C. Each i
 
 | image (pairs) | swap | gated | couplings compared | past the limit |
 |---|---|---|---|---|
-| O/Obar, A/Abar, B/Bbar | A:Abar, B:Bbar, O:Obar | yes | 17 | 0 |
+| O/Obar, A/Abar, B/Bbar | A:Abar, B:Bbar, O:Obar | yes (a miss on a gated rail fails) | 17 | 0 |
 | S/Sbar | A:B, Abar:Bbar, S:Sbar | no (a miss is listed) | 17 | 14 |
+
+Couplings past the limit (each a row of the list of unmet figures unless it fails the step):
+
+| image | coupling | C fF | its image | C fF | miss (of the reference C) | fails the step |
+|---|---|---|---|---|---|---|
+| S/Sbar | C(O, S) | 0.0119 | C(O, Sbar) | 0.0473 | 3.09 % of 1.1467 fF | no |
+| S/Sbar | C(O, A) | 0.1225 | C(O, B) | 0.0897 | 5.14 % of 0.6383 fF | no |
+| S/Sbar | C(Obar, S) | 0.0119 | C(Obar, Sbar) | 0.0473 | 3.09 % of 1.1467 fF | no |
+| S/Sbar | C(Obar, Abar) | 0.1225 | C(Obar, Bbar) | 0.0897 | 5.14 % of 0.6383 fF | no |
+| S/Sbar | C(S, A) | 0.0172 | C(Sbar, B) | 0.0772 | 9.39 % of 0.6383 fF | no |
+| S/Sbar | C(S, Abar) | 0.0172 | C(Sbar, Bbar) | 0.0772 | 9.39 % of 0.6383 fF | no |
+| S/Sbar | C(S, B) | 0.0145 | C(Sbar, A) | 0.0304 | 2.50 % of 0.6383 fF | no |
+| S/Sbar | C(S, Bbar) | 0.0145 | C(Sbar, Abar) | 0.0304 | 2.50 % of 0.6383 fF | no |
+| S/Sbar | C(S, VSS) | 0.4979 | C(Sbar, VSS) | 0.2739 | 19.54 % of 1.1467 fF | no |
+| S/Sbar | C(A, VDD) | 0.0181 | C(B, VDD) | 0.1884 | 26.69 % of 0.6383 fF | no |
+| S/Sbar | C(A, VSS) | 0.0481 | C(B, VSS) | 0.0360 | 1.90 % of 0.6383 fF | no |
+| S/Sbar | C(Abar, VDD) | 0.0181 | C(Bbar, VDD) | 0.1884 | 26.69 % of 0.6383 fF | no |
+| S/Sbar | C(Abar, VSS) | 0.0481 | C(Bbar, VSS) | 0.0360 | 1.90 % of 0.6383 fF | no |
+| S/Sbar | C(A, Abar) | 0.0000 | C(B, Bbar) | 0.1061 | 16.62 % of 0.6383 fF | no |
 
 Every pair's rails exchanged at once: 7 of 19 comparisons past the limit. Not judged: exchanging the rails of every pair at once is not a symmetry of the schematic (device MM1 (sg13_lv_nmos W 0.3 L 0.13: D O G Sbar S A B VSS) maps to (sg13_lv_nmos W 0.3 L 0.13: D Obar G S S Abar B VSS), which no device of the schematic is), so these figures set couplings against ones that no change of data exchanges; each pair is judged under its own image (the swap that maps the schematic onto itself).
 
@@ -271,6 +290,8 @@ pair Y/Ybar out. Pre-discharge (EV = 0): Y = Ybar = 1 (the PLB's S = Sbar = 1); 
 (EV = 1): Y = X, Ybar = not X. A restoring CMOS cell of sg13_lv devices in the PLB's row (rails,
 ptap1/ntap1 strips, NWell and pSD bands of the PLB; it abuts the PLB and the data driver in plain
 and mirrored rows).
+
+The two polarities of the PLB protocol are two cells (this one and omtile_drvd), not one cell with a polarity option: the select driver's outputs are inverters of NOR gates (rails 1 in pre-discharge), the data driver's inverters of NAND3 gates with a delayed EV (rails 0 in pre-discharge), so the two differ in their gates, not only in their wiring.
 
 **Circuit** (schematic written as SPICE, not derived from the layout): XB = not X;
 ENB = not EV from two NMOS in parallel (fast fall when EV rises) and two PMOS in series (slow
@@ -414,7 +435,21 @@ Couplings against their images, limit 1.0 % of the pair's larger total C. Each i
 
 | image (pairs) | swap | gated | couplings compared | past the limit |
 |---|---|---|---|---|
-| Y/Ybar | N1:N2, NA:NB, X:XB, Y:Ybar | yes | 21 | 9 |
+| Y/Ybar | N1:N2, NA:NB, X:XB, Y:Ybar | yes (a miss on a gated rail fails) | 21 | 9 |
+
+Couplings past the limit (each a row of the list of unmet figures unless it fails the step):
+
+| image | coupling | C fF | its image | C fF | miss (of the reference C) | fails the step |
+|---|---|---|---|---|---|---|
+| Y/Ybar | C(X, EV) | 0.0172 | C(EV, XB) | 0.1534 | 11.87 % of 1.1481 fF | no |
+| Y/Ybar | C(X, VDD) | 0.1021 | C(VDD, XB) | 0.1166 | 1.26 % of 1.1481 fF | no |
+| Y/Ybar | C(X, VSS) | 0.2704 | C(VSS, XB) | 0.3233 | 4.61 % of 1.1481 fF | no |
+| Y/Ybar | C(X, ENB) | 0.1083 | C(ENB, XB) | 0.2110 | 8.94 % of 1.1481 fF | no |
+| Y/Ybar | C(EV, N1) | 0.0021 | C(EV, N2) | 0.0263 | 2.39 % of 1.0127 fF | no |
+| Y/Ybar | C(VDD, N1) | 0.1757 | C(VDD, N2) | 0.1569 | 1.85 % of 1.0127 fF | no |
+| Y/Ybar | C(ENB, N1) | 0.1161 | C(ENB, N2) | 0.1711 | 5.43 % of 1.0127 fF | no |
+| Y/Ybar | C(ENB, NA) | 0.0011 | C(ENB, NB) | 0.0021 | 4.50 % of 0.0207 fF | no |
+| Y/Ybar | C(X, N2) | 0.0000 | C(N1, XB) | 0.0469 | 4.63 % of 1.0127 fF | no |
 
 Every pair's rails exchanged at once: 4 of 9 comparisons past the limit. Not judged: exchanging the rails of every pair at once is not a symmetry of the schematic (device MYN1 (sg13_lv_nmos W 0.885 L 0.13: D Y G N1 S VSS B VSS) maps to (sg13_lv_nmos W 0.885 L 0.13: D Ybar G N1 S VSS B VSS), which no device of the schematic is), so these figures set couplings against ones that no change of data exchanges; each pair is judged under its own image (the swap that maps the schematic onto itself).
 
@@ -425,6 +460,8 @@ the dual-rail data pair Y/Ybar out. Pre-discharge (EV = 0): Y = Ybar = 0 (the PL
 zeros); evaluation (EV = 1): Y = X, Ybar = not X. A restoring CMOS cell of sg13_lv devices in the
 PLB's row (rails, ptap1/ntap1 strips, NWell and pSD bands of the PLB; it abuts the PLB and the
 select driver in plain and mirrored rows).
+
+The two polarities of the PLB protocol are two cells (this one and omtile_drvs), not one cell with a polarity option: the select driver's outputs are inverters of NOR gates (rails 1 in pre-discharge), the data driver's inverters of NAND3 gates with a delayed EV (rails 0 in pre-discharge), so the two differ in their gates, not only in their wiring.
 
 **Circuit** (schematic written as SPICE, not derived from the layout): XB = not X; each rail has
 its own delay chain of two long-channel inverters (EV -> E1A -> EDA for Y, EV -> E1B -> EDB for
@@ -570,7 +607,18 @@ Couplings against their images, limit 1.0 % of the pair's larger total C. Each i
 
 | image (pairs) | swap | gated | couplings compared | past the limit |
 |---|---|---|---|---|
-| Y/Ybar | A1:B1, A2:B2, E1A:E1B, EDA:EDB, N1:N2, X:XB, Y:Ybar | yes | 33 | 6 |
+| Y/Ybar | A1:B1, A2:B2, E1A:E1B, EDA:EDB, N1:N2, X:XB, Y:Ybar | yes (a miss on a gated rail fails) | 33 | 6 |
+
+Couplings past the limit (each a row of the list of unmet figures unless it fails the step):
+
+| image | coupling | C fF | its image | C fF | miss (of the reference C) | fails the step |
+|---|---|---|---|---|---|---|
+| Y/Ybar | C(X, EV) | 0.1585 | C(EV, XB) | 0.1415 | 1.24 % of 1.3698 fF | no |
+| Y/Ybar | C(X, VSS) | 0.3450 | C(VSS, XB) | 0.2931 | 3.78 % of 1.3698 fF | no |
+| Y/Ybar | C(X, E1A) | 0.2103 | C(E1B, XB) | 0.3609 | 14.92 % of 1.0095 fF | no |
+| Y/Ybar | C(X, E1B) | 0.0028 | C(E1A, XB) | 0.0554 | 5.22 % of 1.0095 fF | no |
+| Y/Ybar | C(VDD, E1A) | 0.1383 | C(VDD, E1B) | 0.1158 | 2.23 % of 1.0095 fF | no |
+| Y/Ybar | C(VSS, E1A) | 0.1986 | C(VSS, E1B) | 0.1749 | 2.34 % of 1.0095 fF | no |
 
 Every pair's rails exchanged at once: 4 of 13 comparisons past the limit. Not judged: exchanging the rails of every pair at once is not a symmetry of the schematic (device MYN1 (sg13_lv_nmos W 0.885 L 0.13: D Y G N1 S VSS B VSS) maps to (sg13_lv_nmos W 0.885 L 0.13: D Ybar G N1 S VSS B VSS), which no device of the schematic is), so these figures set couplings against ones that no change of data exchanges; each pair is judged under its own image (the swap that maps the schematic onto itself).
 

@@ -4,6 +4,8 @@ zeros); evaluation (EV = 1): Y = X, Ybar = not X. A restoring CMOS cell of sg13_
 PLB's row (rails, ptap1/ntap1 strips, NWell and pSD bands of the PLB; it abuts the PLB and the
 select driver in plain and mirrored rows).
 
+The two polarities of the PLB protocol are two cells (this one and omtile_drvs), not one cell with a polarity option: the select driver's outputs are inverters of NOR gates (rails 1 in pre-discharge), the data driver's inverters of NAND3 gates with a delayed EV (rails 0 in pre-discharge), so the two differ in their gates, not only in their wiring.
+
 **Circuit** (schematic written as SPICE, not derived from the layout): XB = not X; each rail has
 its own delay chain of two long-channel inverters (EV -> E1A -> EDA for Y, EV -> E1B -> EDB for
 Ybar); N1 = NAND3(X, EV, EDA), Y = not N1; N2 = NAND3(XB, EV, EDB), Ybar = not N2; each output

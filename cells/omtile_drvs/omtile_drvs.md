@@ -4,6 +4,8 @@ pair Y/Ybar out. Pre-discharge (EV = 0): Y = Ybar = 1 (the PLB's S = Sbar = 1); 
 ptap1/ntap1 strips, NWell and pSD bands of the PLB; it abuts the PLB and the data driver in plain
 and mirrored rows).
 
+The two polarities of the PLB protocol are two cells (this one and omtile_drvd), not one cell with a polarity option: the select driver's outputs are inverters of NOR gates (rails 1 in pre-discharge), the data driver's inverters of NAND3 gates with a delayed EV (rails 0 in pre-discharge), so the two differ in their gates, not only in their wiring.
+
 **Circuit** (schematic written as SPICE, not derived from the layout): XB = not X;
 ENB = not EV from two NMOS in parallel (fast fall when EV rises) and two PMOS in series (slow
 rise when EV falls); N1 = NOR(X, ENB), N2 = NOR(XB, ENB); Y = not N1, Ybar = not N2, each output
