@@ -1,0 +1,634 @@
+"""The via-programmed array: drawn from the mapping flow's via map, out of the signed-off leaves.
+
+    python -m omtile.arrays.via_array --expr 'a ^ b' --order a,b --name f --out DIR [--vias FILE]
+    make array EXPR='a ^ b' ORDER=a,b NAME=f [OUT=dir]
+
+The command maps the function (omtile.mapping: DIR/map/<name>.vias, .bits, .v, .json), then
+  * draws the array from a via map (DIR/map/<name>.vias, or FILE): DIR/<name>.gds;
+  * writes a structural SPICE netlist of the same array from the mapping's placement held in
+    memory (never from the via map given, never from the layout): DIR/<name>.cdl, the leaf
+    cells' own schematics (cells/<cell>/<cell>.cdl) instantiated by position;
+  * runs the kit's DRC (--no_density) and LVS (signoff.drc, signoff.lvs) on it and writes
+    DIR/<name>_array.json. Exit 0 when both pass, 1 when one fails (one line on stderr naming
+    the rule or the nets and devices LVS could not match), 2 when it cannot run (a missing,
+    garbled or unreadable via map, a point the drawing has no via site for, a row with more
+    global pairs than its free tracks).
+
+Architecture (the numbers in spec [array_layout], the reasons in docs/array.md):
+  * rows of the mapping from the top (row 0) are layout rows from the bottom (R - 1 - r);
+    odd layout rows are mirrored in y (template rows_mirrored); each row is the edge cell, the
+    row's input drivers, the PLB columns at pitch_x (column 0 at one x in every row: the rows'
+    left ends are ragged), the edge cell mirrored in x;
+  * Metal3 tracks along each row (track k at k * track_pitch from the row's lower edge): the
+    global pairs that the row's PLBs use (true and complement on adjacent tracks of one length,
+    from the driver's Y pin to the last column), one driver per pair at the row's left end
+    (spec [array] drivers: a select driver for an input pair and the constant select pair, a
+    data driver for the constant data pair); the below link (the O, Obar of the PLB below); each
+    PLB's own O, Obar (out_tracks, a Via2 on its Metal2 pin);
+  * one Metal2 riser per PLB input pin (a Via1 onto its Metal1 strap), crossing every track of
+    the row: a configuration point is a Via2 at the crossing of the pin's riser and the source
+    track (one a rail: true to true, or crossed);
+  * Metal4: each PLB's O, Obar go up (link_tracks) to the below link of the PLB above; each
+    column's output pair (column_tracks) runs to the top edge; O_o / O_ox is a Via3 at the
+    crossing of the PLB's out track and the column line.
+Every fixed wire is drawn in every PLB of the region whether used or not; only the vias (and the
+drivers and global tracks a row uses) follow the map. B_r (inp1 from the PLB on the right) has
+no via site in this drawing: a map that sets it is refused (docs/array.md).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .. import spec, tech
+from ..cells.common import DBU
+from ..signoff.kit import SignoffError
+from . import abut
+from . import rows as rws
+
+R = tech.rule
+
+
+class ArrayError(RuntimeError):
+    """The array cannot be drawn from this input (names the line, point or row)."""
+
+
+# ------------------------------------------------------------------------------------------
+# the plan: which pairs, drivers and tracks each row has, which vias each PLB has
+
+@dataclass
+class RowPlan:
+    r: int                      # mapping row (0 at the top)
+    L: int                      # layout row (0 at the bottom)
+    mirrored: bool
+    below: bool                 # a PLB row below: the below link is drawn
+    pairs: list[str] = field(default_factory=list)              # pair ids in driver order
+    slots: dict[str, tuple[int, int]] = field(default_factory=dict)   # pair -> (true, complement) track
+
+
+def pair_of(p) -> str | None:
+    """The global pair a configuration point connects to (None for a local source)."""
+    if p.source == "input":
+        return f"in{p.k}"
+    if p.source == "const_select":
+        return "cs"
+    if p.source == "const_data":
+        return "cd"
+    return None
+
+
+def pair_role(pair: str) -> str:
+    return "input" if pair.startswith("in") else {"cs": "const_select", "cd": "const_data"}[pair]
+
+
+def _pair_key(pair: str) -> tuple:
+    return ({"cd": 0, "cs": 1}.get(pair, 2), int(pair[2:]) if pair.startswith("in") else 0)
+
+
+def plan(rows: int, cols: int, pts: dict[tuple[int, int], set[str]], arch, lay: dict | None = None) -> list[RowPlan]:
+    lay = lay or spec.load()["array_layout"]
+    mirror = bool(spec.load()["template"]["rows_mirrored"])
+    n = int(lay["tracks"])
+    out_frame = [int(k) for k in lay["out_tracks"]]
+    below = [int(k) for k in lay["below_tracks"]]
+    plans = []
+    for r in range(rows):
+        L = rows - 1 - r
+        m = mirror and L % 2 == 1
+        rp = RowPlan(r, L, m, r < rows - 1)
+        used: set[str] = set()
+        for c in range(cols):
+            for name in pts.get((r, c), ()):
+                p = arch.by_name[name]
+                if p.source == "right":
+                    raise ArrayError(f"PLB ({r}, {c}): point {name} (inp1 from the PLB on the right) has no via "
+                                     f"site in this array's drawing (docs/array.md: not built)")
+                if p.source == "below" and not rp.below:
+                    raise ArrayError(f"PLB ({r}, {c}): point {name} takes the PLB below, but row {r} is the bottom row")
+                q = pair_of(p)
+                if q:
+                    used.add(q)
+        rp.pairs = sorted(used, key=_pair_key)
+        taken = {(n + 1 - k) if m else k for k in out_frame}
+        if rp.below:
+            taken |= set(below)
+        free = [k for k in range(1, n + 1) if k not in taken]
+        slots = []
+        k = 0
+        while k < len(free) - 1:
+            if free[k + 1] == free[k] + 1:
+                slots.append((free[k], free[k + 1]))
+                k += 2
+            else:
+                k += 1
+        if len(rp.pairs) > len(slots):
+            raise ArrayError(f"row {r}: {len(rp.pairs)} global pairs ({', '.join(rp.pairs)}) but only {len(slots)} "
+                             f"pairs of adjacent free tracks (tracks {free}; docs/array.md)")
+        # the last pairs of the list take the upper free tracks: fill from the top
+        for q, s in zip(rp.pairs, slots[len(slots) - len(rp.pairs):]):
+            rp.slots[q] = s
+        plans.append(rp)
+    return plans
+
+
+def driver_cell(pair: str, arch) -> str:
+    kind = arch.drivers[pair_role(pair)]              # "select" or "data" (spec [array] drivers)
+    return spec.load()["drivers"][kind]
+
+
+def driver_input(pair: str, inputs: list[str], arch) -> str | int:
+    """What a driver's single-rail input X carries: an input name or the constant."""
+    if pair == "cs":
+        return arch.const_select
+    if pair == "cd":
+        return arch.const_data
+    return inputs[int(pair[2:])]
+
+
+def x_label(pair: str, r: int, inputs: list[str]) -> str:
+    """The top-level name of a driver's X pin: in_<input>_r<row>, cs_r<row>, cd_r<row>."""
+    if pair.startswith("in"):
+        return f"in_{inputs[int(pair[2:])]}_r{r}"
+    return f"{pair}_r{r}"
+
+
+def ev_label(pair: str, r: int) -> str:
+    return f"EV_{pair}_r{r}"
+
+
+# ------------------------------------------------------------------------------------------
+# the drawing
+
+def _pin_region(ly: kdb.Layout, cell: kdb.Cell, pin: str, metal: str) -> kdb.Region:
+    lp = ly.find_layer(*tech.layer(metal + ".pin"))
+    lt = ly.find_layer(*tech.layer(metal + ".text"))
+    if lp is None or lt is None:
+        raise ArrayError(f"{cell.name}: no {metal} pin layer")
+    pts = [kdb.Point(t.text.x, t.text.y) for t in cell.shapes(lt).each(kdb.Shapes.STexts) if t.text.string == pin]
+    reg = kdb.Region(cell.shapes(lp))
+    reg.merge()
+    hit = kdb.Region([p for p in reg.each() if any(p.inside(q) for q in pts)])
+    if hit.is_empty():
+        raise ArrayError(f"{cell.name}: no {metal} pin shape labelled {pin}")
+    return hit
+
+
+def _metal_num(name: str) -> int:
+    if not name.startswith("Metal") or not name[5:].isdigit():
+        raise ArrayError(f"spec [array_layout]: {name} is not a MetalN layer")
+    return int(name[5:])
+
+
+class Canvas:
+    """Boxes in um, per layer, merged at the end into the top cell."""
+
+    def __init__(self, ly: kdb.Layout, top: kdb.Cell):
+        self.ly, self.top = ly, top
+        self.regs: dict[str, kdb.Region] = {}
+
+    @staticmethod
+    def u(v: float) -> int:
+        return int(round(v / DBU))
+
+    def box(self, layer: str, b: kdb.DBox):
+        self.regs.setdefault(layer, kdb.Region()).insert(kdb.Box(self.u(b.left), self.u(b.bottom), self.u(b.right), self.u(b.top)))
+
+    def text(self, layer: str, s: str, x: float, y: float):
+        self.top.shapes(self.ly.layer(*tech.layer(layer + ".text"))).insert(kdb.Text(s, kdb.Trans(self.u(x), self.u(y))))
+
+    def flush(self):
+        for layer, reg in self.regs.items():
+            reg.merge()
+            self.top.shapes(self.ly.layer(*tech.layer(layer))).insert(reg)
+
+
+def leaf_gds(cell: str, work: Path) -> Path:
+    """The leaf's GDS written by its own generator (the gds step's module) into work."""
+    import importlib
+    out = work / f"{cell}.gds"
+    if not out.is_file():
+        importlib.import_module(spec.cell(cell)["generator"]).build(out)
+    return out
+
+
+def build(h: dict, pts: dict, arch, gds: dict[str, Path], out: Path, top_name: str) -> dict:
+    """Draw the array of header h and points pts (a via map's). gds: leaf cell -> its GDS."""
+    s = spec.load()
+    t, lay = s["template"], s["array_layout"]
+    rows, cols, inputs = h["rows"], h["cols"], h["inputs"]
+    plans = plan(rows, cols, pts, arch, lay)
+    W, H = t["pitch_x"], t["pitch_y"]
+    m2p = t["m2_pitch"]
+    nk = int(lay["tracks"])
+    tp = float(lay["track_pitch"])
+    v, venc, vend = R("Vn.a"), R("Vn.c"), R("Vn.c1")
+    v1, v1enc, v1end = R("V1.a"), R("V1.c"), R("V1.c1")
+    mw = R("Mn.a")
+    hv = v / 2
+    reach = hv + vend                      # a metal's end beyond a via's centre
+    nr, nt = _metal_num(lay["riser_layer"]), _metal_num(lay["track_layer"])
+    nl, nc = _metal_num(lay["link_layer"]), _metal_num(lay["column_layer"])
+    if nr != 2 or nt != 3 or nl != 4 or nc != 4:
+        raise ArrayError("spec [array_layout]: this drawing has risers on Metal2, tracks on Metal3, links and columns on Metal4")
+    RL, TL, LL = "Metal2", "Metal3", "Metal4"
+    plb_name = arch.plb["name"]
+    edge_name = next(n for n, c in s["cells"].items() if str(c.get("lef_class", "")).startswith("ENDCAP"))
+
+    ly = kdb.Layout()
+    ly.dbu = DBU
+    cells: dict[str, kdb.Cell] = {}
+    names = {plb_name, edge_name} | {driver_cell(q, arch) for rp in plans for q in rp.pairs}
+    for name in sorted(names):
+        src = kdb.Layout()
+        src.read(str(gds[name]))
+        c = ly.create_cell(name)
+        c.copy_tree(src.cell(name))
+        cells[name] = c
+    top = ly.create_cell(top_name)
+    cv = Canvas(ly, top)
+    widths = {n: rws.boundary(ly, c, n).width() * DBU for n, c in cells.items()}
+    for n in cells:
+        if abs(rws.boundary(ly, cells[n], n).height() * DBU - H) > 1e-9:
+            raise ArrayError(f"cell {n} is not {H} um tall")
+
+    # PLB pins and their Via1 landings (the PLB's own frame)
+    from ..cells import plb as plbgen
+    g = plbgen.geometry()
+    ymid = lambda pr: round((pr[0] + pr[1]) / 2, 3)
+    s_, a_, b_ = (arch.pairs[k] for k in ("select", "inp0", "inp1"))
+    o_t, o_f = arch.pairs["out"]
+    risers = {}                             # PLB pin -> (x of its riser, y of its Via1)
+    for role, pr, ykey in (("S", s_, None), ("A", a_, "A_y"), ("B", b_, "A_y")):
+        k = int(lay["risers"][role])
+        x_t, x_f = k * m2p, round(W - k * m2p, 6)
+        if role == "S":
+            risers[pr[0]] = (x_t, ymid(g["S_y"]))
+            risers[pr[1]] = (x_f, ymid(g["Sbar_y"]))
+        else:
+            risers[pr[0]] = (x_t, ymid(g[ykey]))
+            risers[pr[1]] = (x_f, ymid(g[ykey]))
+    plb = cells[plb_name]
+    for pin, (x, y) in risers.items():
+        reg = _pin_region(ly, plb, pin, "Metal1")
+        vb = kdb.DBox(x - v1 / 2, y - v1 / 2, x + v1 / 2, y + v1 / 2)
+        ok = any((kdb.Region(kdb.Box(Canvas.u(vb.left - ex), Canvas.u(vb.bottom - ey), Canvas.u(vb.right + ex),
+                                     Canvas.u(vb.top + ey))) - reg).is_empty()
+                 for ex, ey in ((v1enc, v1end), (v1end, v1enc)))
+        if not ok:
+            raise ArrayError(f"{plb_name}: no Via1 landing for pin {pin} at ({x:g}, {y:g}) (V1.c / V1.c1)")
+    o_pin = {o_t: _pin_region(ly, plb, o_t, "Metal2").bbox(), o_f: _pin_region(ly, plb, o_f, "Metal2").bbox()}
+    out_y = {o_t: int(lay["out_tracks"][0]) * tp, o_f: int(lay["out_tracks"][1]) * tp}
+    o_x = {q: (b.left + b.right) / 2 * DBU for q, b in o_pin.items()}
+    for q in (o_t, o_f):
+        b = o_pin[q]
+        if not (b.bottom * DBU <= out_y[q] - reach + 1e-9 and out_y[q] + reach <= b.top * DBU + 1e-9):
+            raise ArrayError(f"{plb_name}: out track of {q} at y {out_y[q]:g} has no Via2 landing on its Metal2 pin")
+    link_x = [int(k) * m2p for k in lay["link_tracks"]]
+    col_x = [int(k) * m2p for k in lay["column_tracks"]]
+    if [round(x, 6) for x in link_x] != [round(o_x[o_t], 6), round(o_x[o_f], 6)]:
+        raise ArrayError("spec [array_layout] link_tracks are not on the PLB's O and Obar Metal2 tracks")
+    r_lo, r_hi = tp - reach, nk * tp + reach          # riser extent (frame): crosses every track
+    if r_lo < R("Mn.b") / 2 - 1e-9 or H - r_hi < R("Mn.b") / 2 - 1e-9:
+        raise ArrayError("risers closer to the row edge than Mn.b / 2")
+
+    # x of PLB column 0: the widest row's drivers after the edge cell
+    drv_w = {rp.r: sum(widths[driver_cell(q, arch)] for q in rp.pairs) for rp in plans}
+    x0 = round(widths[edge_name] + max(drv_w.values(), default=0.0), 6)
+    x_end = x0 + cols * W
+
+    def rtrans(rp: RowPlan, x: float = 0.0) -> kdb.DCplxTrans:
+        if rp.mirrored:
+            return kdb.DCplxTrans(1, 0, True, x, (rp.L + 1) * H)    # mirror in x axis then shift
+        return kdb.DCplxTrans(1, 0, False, x, rp.L * H)
+
+    def frame_track(rp: RowPlan, k: int) -> float:
+        """The y (the row's cells' frame) of track k counted from the row's lower edge."""
+        return ((nk + 1 - k) if rp.mirrored else k) * tp
+
+    def place(cell: str, rp: RowPlan, x: float, flip_x: bool = False):
+        c = cells[cell]
+        w = widths[cell]
+        tr = rtrans(rp, x + (w if flip_x else 0.0))
+        if flip_x:
+            tr = tr * kdb.DCplxTrans(1, 180, True, 0, 0)      # mirror about the y axis
+        top.insert(kdb.DCellInstArray(c.cell_index(), tr))
+        return tr
+
+    def dbox(tr, x0_, y0_, x1_, y1_) -> kdb.DBox:
+        return tr * kdb.DBox(x0_, y0_, x1_, y1_)
+
+    def via(layer: str, tr, x: float, y: float):
+        cv.box(layer, dbox(tr, x - hv, y - hv, x + hv, y + hv))
+
+    instances = []
+    vias_drawn = []
+    out_abs: dict[tuple[int, int], dict[str, kdb.DPoint]] = {}   # (r, c) -> O/Obar Via3 centre (abs)
+    bl_abs: dict[tuple[int, int], dict[str, kdb.DPoint]] = {}
+    labels_x = []
+    for rp in plans:
+        # cells: edge, drivers, PLBs, edge mirrored in x
+        x = x0 - drv_w[rp.r] - widths[edge_name]
+        tr = place(edge_name, rp, x)
+        instances.append({"cell": edge_name, "row": rp.r, "x_um": round(x, 6)})
+        pins = abut._pin_shapes(ly, cells[edge_name])
+        for sup in ("VDD", "VSS"):
+            metal, pt = pins[sup]
+            p = tr * kdb.DPoint(pt.x * DBU, pt.y * DBU)
+            cv.text(metal, abut.supply_net(sup, rp.L, rows), p.x, p.y)
+        x += widths[edge_name]
+        for q in rp.pairs:
+            dc = driver_cell(q, arch)
+            tr = place(dc, rp, x)
+            instances.append({"cell": dc, "row": rp.r, "pair": q, "x_um": round(x, 6)})
+            dp = abut._pin_shapes(ly, cells[dc])
+            for pin, lab in (("X", x_label(q, rp.r, inputs)), ("EV", ev_label(q, rp.r))):
+                metal, pt = dp[pin]
+                p = tr * kdb.DPoint(pt.x * DBU, pt.y * DBU)
+                cv.text(metal, lab, p.x, p.y)
+                labels_x.append(lab)
+            # the pair's tracks: from the driver's Y pin to the last column, Via2 on Y and Ybar
+            kt, kf = rp.slots[q]
+            yt, yf = frame_track(rp, kt), frame_track(rp, kf)
+            ys = {}
+            for pin, yy in (("Y", yt), ("Ybar", yf)):
+                b = _pin_region(ly, cells[dc], pin, "Metal2").bbox()
+                bx0, bx1, by0, by1 = b.left * DBU, b.right * DBU, b.bottom * DBU, b.top * DBU
+                cxp = round(round((bx0 + bx1) / 2 / 0.01) * 0.01, 3)
+                if yy - reach < by0 or yy + reach > by1:        # the pin extended on Metal2 to the track
+                    cv.box(RL, dbox(tr, bx0, min(by0, yy - reach), bx1, max(by1, yy + reach)))
+                via("Via2", tr, cxp, yy)
+                ys[pin] = cxp
+            xa = (tr * kdb.DPoint(ys["Y"] - reach, 0)).x
+            for yy in (yt, yf):
+                cv.box(TL, dbox(rtrans(rp), xa, yy - mw / 2, x_end - W + risers[a_[1]][0] + reach, yy + mw / 2))
+            x += widths[dc]
+        # PLB columns
+        for c in range(cols):
+            xc = x0 + c * W
+            tr = place(plb_name, rp, xc)
+            instances.append({"cell": plb_name, "row": rp.r, "col": c, "x_um": round(xc, 6)})
+            for pin, (rx, ry) in risers.items():
+                cv.box(RL, dbox(tr, rx - mw / 2, r_lo, rx + mw / 2, r_hi))
+                cv.box("Via1", dbox(tr, rx - v1 / 2, ry - v1 / 2, rx + v1 / 2, ry + v1 / 2))
+            # own outputs: Via2 on the pin, a Metal3 track across the column lines
+            ends = {o_t: (o_x[o_t], col_x[1]), o_f: (col_x[0], o_x[o_f])}
+            out_abs[(rp.r, c)] = {}
+            for q in (o_t, o_f):
+                yy = out_y[q]
+                lo, hi = min(ends[q]), max(ends[q])
+                cv.box(TL, dbox(tr, lo - reach, yy - mw / 2, hi + reach, yy + mw / 2))
+                via("Via2", tr, o_x[q], yy)
+                if rp.r > 0:               # up to the PLB above: Via3 onto the link
+                    via("Via3", tr, o_x[q], yy)
+                out_abs[(rp.r, c)][q] = tr * kdb.DPoint(o_x[q], yy)
+            # the below link: a pair of Metal3 tracks across every riser, Via3 from the link
+            if rp.below:
+                bl_abs[(rp.r, c)] = {}
+                xs = [xx for xx, _ in risers.values()]
+                for q, k in zip((o_t, o_f), lay["below_tracks"]):
+                    yy = frame_track(rp, int(k))
+                    cv.box(TL, dbox(tr, min(xs) - reach, yy - mw / 2, max(xs) + reach, yy + mw / 2))
+                    via("Via3", tr, o_x[q], yy)
+                    bl_abs[(rp.r, c)][q] = tr * kdb.DPoint(o_x[q], yy)
+            # configuration vias of this PLB
+            for name in sorted(pts.get((rp.r, c), ()), key=lambda n_: arch.by_name[n_].index):
+                p = arch.by_name[name]
+                if p.pin == "out":
+                    # Via3 at O's out track x true column line (straight) or complement (crossed)
+                    for q, ci in ((o_t, 1 if p.crossed else 0), (o_f, 0 if p.crossed else 1)):
+                        via("Via3", tr, col_x[ci], out_y[q])
+                    vias_drawn.append((rp.r, c, name))
+                    continue
+                pin_t, pin_f = arch.pairs[p.pin]
+                q = pair_of(p)
+                if q:
+                    kt, kf = rp.slots[q]
+                    src_y = (frame_track(rp, kt), frame_track(rp, kf))
+                elif p.source == "below":
+                    src_y = tuple(frame_track(rp, int(k)) for k in lay["below_tracks"])
+                else:
+                    raise ArrayError(f"PLB ({rp.r}, {c}): point {name}: no via site for source {p.source}")
+                if p.crossed:
+                    src_y = (src_y[1], src_y[0])
+                via("Via2", tr, risers[pin_t][0], src_y[0])
+                via("Via2", tr, risers[pin_f][0], src_y[1])
+                vias_drawn.append((rp.r, c, name))
+        x = x0 + cols * W
+        place(edge_name, rp, x, flip_x=True)
+        instances.append({"cell": edge_name, "row": rp.r, "x_um": round(x, 6), "mirrored_x": True})
+    # Metal4: links up (O of (r+1, c) -> below link of (r, c)), column lines to the top edge
+    for (r, c), d in bl_abs.items():
+        for q in (o_t, o_f):
+            a, b = out_abs[(r + 1, c)][q], d[q]
+            cv.box(LL, kdb.DBox(a.x - mw / 2, min(a.y, b.y) - reach, a.x + mw / 2, max(a.y, b.y) + reach))
+    top_y = rows * H
+    y_low = min(p.y for d in out_abs.values() for p in d.values()) - reach
+    outs = {}
+    for o, c in h["outputs"].items():
+        outs[c] = o
+    for c in range(cols):
+        for i, xx in enumerate(col_x):
+            xa = x0 + c * W + xx
+            cv.box(LL, kdb.DBox(xa - mw / 2, y_low, xa + mw / 2, top_y))
+            if c in outs:
+                cv.text(LL, outs[c] + ("" if i == 0 else "_bar"), xa, top_y - mw / 2)
+    cv.flush()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    xs_left = min(i["x_um"] for i in instances)
+    return {"gds": str(out), "top": top_name, "rows": rows, "cols": cols,
+            "width_um": round(x_end + widths[edge_name] - xs_left, 6), "height_um": round(top_y, 6),
+            "x_column0_um": x0, "left_end_um": xs_left,
+            "row_plans": [{"row": rp.r, "layout_row": rp.L, "mirrored": rp.mirrored, "below_link": rp.below,
+                           "pairs": {q: list(rp.slots[q]) for q in rp.pairs}} for rp in plans],
+            "configuration_points": len(vias_drawn), "instances": len(instances)}
+
+
+# ------------------------------------------------------------------------------------------
+# the reference netlist, from the mapping (never from the layout)
+
+def reference(h: dict, pts: dict, arch, cdl: dict[str, Path], out: Path, top_name: str) -> Path:
+    from ..signoff.views import read_cdl_ports
+
+    s = spec.load()
+    rows, cols, inputs = h["rows"], h["cols"], h["inputs"]
+    plans = plan(rows, cols, pts, arch)
+    plb = arch.plb["name"]
+    edge = next(n for n, c in s["cells"].items() if str(c.get("lef_class", "")).startswith("ENDCAP"))
+    o_t, o_f = arch.pairs["out"]
+    # nets of each PLB's outputs: the output's name where the map puts a column point on it
+    onet = {}
+    for r in range(rows):
+        for c in range(cols):
+            onet[(r, c)] = {o_t: f"o_{r}_{c}_t", o_f: f"o_{r}_{c}_f"}
+    col_out = {c: o for o, c in h["outputs"].items()}
+    for (r, c), names in pts.items():
+        for name in names:
+            p = arch.by_name[name]
+            if p.pin == "out":
+                if c not in col_out:
+                    raise ArrayError(f"PLB ({r}, {c}): {name} onto column {c}, which carries no output")
+                o = col_out[c]
+                t_, f_ = (o + "_bar", o) if p.crossed else (o, o + "_bar")
+                onet[(r, c)] = {o_t: t_, o_f: f_}
+    cells = {plb, edge} | {driver_cell(q, arch) for rp in plans for q in rp.pairs}
+    ports_of = {}
+    text = [f"* {top_name}: the via-programmed array written from the mapping's placement and points",
+            "* (omtile.arrays.via_array.reference), the leaf cells' schematics instantiated by position"]
+    for name in sorted(cells):
+        _c, ports = read_cdl_ports(cdl[name], name)
+        ports_of[name] = [p for p, _ in ports]
+        text.append(Path(cdl[name]).read_text())
+    inst, top_ports = [], []
+
+    def sup(p, rp):
+        return abut.supply_net(p, rp.L, rows)
+
+    for rp in plans:
+        inst.append(f"XE{rp.r}_l " + " ".join(sup(p, rp) for p in ports_of[edge]) + f" {edge}")
+        inst.append(f"XE{rp.r}_r " + " ".join(sup(p, rp) for p in ports_of[edge]) + f" {edge}")
+        for q in rp.pairs:
+            dc = driver_cell(q, arch)
+            net = {"X": x_label(q, rp.r, inputs), "EV": ev_label(q, rp.r)}
+            yt, yf = spec.load()["drivers"]["outputs"]
+            net[yt], net[yf] = f"g_{q}_r{rp.r}_t", f"g_{q}_r{rp.r}_f"
+            top_ports += [net["X"], net["EV"]]
+            inst.append(f"XD_{q}_r{rp.r} " + " ".join(sup(p, rp) if p in ("VDD", "VSS") else net[p]
+                                                      for p in ports_of[dc]) + f" {dc}")
+        for c in range(cols):
+            conn = {}
+            for name in sorted(pts.get((rp.r, c), ()), key=lambda n_: arch.by_name[n_].index):
+                p = arch.by_name[name]
+                if p.pin == "out":
+                    continue
+                q = pair_of(p)
+                if q:
+                    t_, f_ = f"g_{q}_r{rp.r}_t", f"g_{q}_r{rp.r}_f"
+                elif p.source == "below":
+                    t_, f_ = onet[(rp.r + 1, c)][o_t], onet[(rp.r + 1, c)][o_f]
+                else:
+                    raise ArrayError(f"PLB ({rp.r}, {c}): point {name}: no via site for source {p.source}")
+                if p.crossed:
+                    t_, f_ = f_, t_
+                pt_, pf_ = arch.pairs[p.pin]
+                for pin, n_ in ((pt_, t_), (pf_, f_)):
+                    if pin in conn and conn[pin] != n_:
+                        raise ArrayError(f"PLB ({rp.r}, {c}): two points on pin {pin}")
+                    conn[pin] = n_
+            conn[o_t], conn[o_f] = onet[(rp.r, c)][o_t], onet[(rp.r, c)][o_f]
+            nets = []
+            for p in ports_of[plb]:
+                if p in ("VDD", "VSS"):
+                    nets.append(sup(p, rp))
+                else:
+                    nets.append(conn.get(p, f"nc_{rp.r}_{c}_{p}"))
+            inst.append(f"XP{rp.r}_{c} " + " ".join(nets) + f" {plb}")
+    outs = []
+    for o in h["outputs"]:
+        outs += [o, o + "_bar"]
+    supplies = sorted({abut.supply_net(p, rp.L, rows) for p in ("VDD", "VSS") for rp in plans})
+    text += [f".SUBCKT {top_name} " + " ".join(top_ports + outs + supplies)] + inst + [".ENDS", ""]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(text))
+    return out
+
+
+# ------------------------------------------------------------------------------------------
+
+def _mapping_points(m) -> tuple[dict, dict]:
+    pl = m.placement
+    h = {"name": m.name, "rows": pl.rows, "cols": pl.cols, "inputs": list(m.order),
+         "outputs": {o: rc[1] for o, rc in pl.outputs.items()}}
+    pts = {rc: set(p.points) for rc, p in pl.grid.items() if p.points}
+    return h, pts
+
+
+def run(expr: str, order: str | None, name: str, out: Path, vias: Path | None = None, signoff: bool = True) -> dict:
+    """Map, draw, write the reference, sign off. Raises ArrayError / SignoffError / MappingError
+    when it cannot run; returns the result with its verdict."""
+    from .. import mapping
+    from ..mapping import expr as exprmod
+    from ..mapping import readers
+
+    t0 = time.monotonic()
+    arch = mapping.Arch()
+    order_l = [x.strip() for x in order.split(",")] if order else None
+    funcs, order_l = exprmod.from_expr(expr, order_l, arch.max_inputs, name)
+    m = mapping.map_functions(funcs, order_l, name, arch)
+    mapping.write(m, out / "map")
+    vias = Path(vias) if vias else out / "map" / f"{name}.vias"
+    try:
+        hv_, pv = readers.read_vias(vias, arch)
+    except readers.ReadError as ex:
+        raise ArrayError(f"via map: {ex}") from None
+    hm, pm = _mapping_points(m)
+    if (hv_["rows"], hv_["cols"], hv_["inputs"], hv_["outputs"]) != (hm["rows"], hm["cols"], hm["inputs"], hm["outputs"]):
+        raise ArrayError(f"via map {vias}: its region, inputs or outputs are not the mapping's")
+    names = {arch.plb["name"]} | set(spec.load()["drivers"][k] for k in ("select", "data"))
+    names |= {n for n, c in spec.load()["cells"].items() if str(c.get("lef_class", "")).startswith("ENDCAP")}
+    leaves = out / "leaves"
+    leaves.mkdir(parents=True, exist_ok=True)
+    gds = {n: leaf_gds(n, leaves) for n in sorted(names)}
+    cdl = {n: spec.ROOT / "cells" / n / f"{n}.cdl" for n in names}
+    top = f"{name}_array"
+    res = {"name": name, "expr": expr, "order": ",".join(order_l), "via_map": str(vias)}
+    res["layout"] = build(hv_, pv, arch, gds, out / f"{top}.gds", top)
+    ref = reference(hm, pm, arch, cdl, out / f"{top}.cdl", top)
+    res["reference"] = str(ref)
+    res["build_seconds"] = round(time.monotonic() - t0, 1)
+    if not signoff:
+        return res
+    from ..signoff import drc, lvs
+    r_drc = drc.check(out / f"{top}.gds", out / "drc")
+    r_lvs = lvs.check(out / f"{top}.gds", ref, out / "lvs", top)
+    causes = [f"DRC: {p}" for p in r_drc["problems"]]
+    causes += [f"LVS: {e}" for e in r_lvs["errors"] + r_lvs["cross_reference"] + r_lvs.get("problems", [])]
+    if r_lvs["verdict"] != "pass" and not any(c.startswith("LVS") for c in causes):
+        causes.append("LVS: the netlists do not match (no cause in the database)")
+    ok = r_drc["verdict"] == "pass" and r_lvs["verdict"] == "pass"
+    res.update({"verdict": "pass" if ok else "fail", "causes": causes,
+                "drc": {k: r_drc.get(k) for k in ("verdict", "violations", "by_rule", "seconds")},
+                "lvs": {k: r_lvs.get(k) for k in ("verdict", "log_match", "errors", "cross_reference", "seconds")},
+                "seconds": round(time.monotonic() - t0, 1)})
+    (out / f"{top}.json").write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
+    return res
+
+
+def main(argv=None) -> int:
+    from ..mapping import MappingError
+
+    ap = argparse.ArgumentParser(prog="python -m omtile.arrays.via_array", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--expr", required=True)
+    ap.add_argument("--order")
+    ap.add_argument("--name", default="f")
+    ap.add_argument("--out", type=Path, required=True)
+    ap.add_argument("--vias", type=Path, help="draw from this via map instead of the one the mapping writes")
+    ap.add_argument("--no-signoff", action="store_true", help="draw and write the netlist only")
+    a = ap.parse_args(argv)
+    try:
+        r = run(a.expr, a.order, a.name, a.out.resolve(), a.vias, not a.no_signoff)
+    except (ArrayError, SignoffError, MappingError, OSError) as ex:
+        print(f"via array: cannot run: {' '.join(str(ex).split())[:400]}", file=sys.stderr)
+        return 2
+    lo = r["layout"]
+    size = f"{lo['rows']} x {lo['cols']} PLBs, {lo['width_um']:g} x {lo['height_um']:g} um"
+    if a.no_signoff:
+        print(f"{r['name']}: {size}; {lo['gds']}; reference {r['reference']} (no sign-off run)")
+        return 0
+    print(f"{r['name']}: {size}; DRC {r['drc']['verdict']} ({r['drc']['violations']} violations), "
+          f"LVS {r['lvs']['verdict']}; {r['seconds']} s; {a.out}/{r['name']}_array.json")
+    if r["verdict"] != "pass":
+        print(f"via array: {r['name']}: fail: {'; '.join(r['causes'])[:1500]}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
