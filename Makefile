@@ -12,7 +12,7 @@ export PYTHONPATH := $(CURDIR)/src
 CELL  ?=
 ONE   := $(if $(CELL),--cell $(CELL))
 
-.PHONY: map map-bench all list venv gds drc lvs pinaccess pex sim char views sta xcheck xor balance compare chain mixed energy datasheet update-views regen-views unmet test clean
+.PHONY: map map-bench array all list venv gds drc lvs pinaccess pex sim char views sta xcheck xor balance compare chain mixed energy datasheet update-views regen-views unmet test clean
 
 all: venv
 	$(if $(CELL),,$(PY) -m omtile.mapping.bench --build $(B))
@@ -51,6 +51,13 @@ regen-views: venv
 map: venv
 	@test -n "$(OUT)" || { echo "make map: give OUT=dir"; exit 2; }
 	$(PY) -m omtile.mapping $(if $(PLA),--pla '$(PLA)') $(if $(EXPR),--expr "$$EXPR") $(if $(ORDER),--order '$(ORDER)') $(if $(NAME),--name '$(NAME)') --out '$(OUT)'
+
+# The via-programmed array (R4, arrays.via_array): make array EXPR='...' ORDER=a,b,c [NAME=f] [OUT=dir]
+# maps the function (the mapping flow, into OUT/map), draws the array from its via map (or VIAS=file),
+# writes the structural SPICE netlist from the mapping and runs the kit's DRC and LVS on it
+array: venv
+	@test -n "$$EXPR" || { echo "make array: give EXPR='...'"; exit 2; }
+	$(PY) -m omtile.arrays.via_array --expr "$$EXPR" $(if $(ORDER),--order '$(ORDER)') --name '$(or $(NAME),f)' --out '$(or $(OUT),$(B)/arrays/$(or $(NAME),f))' $(if $(VIAS),--vias '$(VIAS)')
 
 # the mapping benchmark (printed, not gated): $(B)/results/mapping.json, read by the datasheet
 map-bench: venv

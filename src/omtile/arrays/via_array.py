@@ -95,6 +95,10 @@ def plan(rows: int, cols: int, pts: dict[tuple[int, int], set[str]], arch, lay: 
     lay = lay or spec.load()["array_layout"]
     mirror = bool(spec.load()["template"]["rows_mirrored"])
     n = int(lay["tracks"])
+    most = int(spec.load()["drivers"]["load_plbs"])
+    if cols > most:
+        raise ArrayError(f"{cols} columns: a row's global pair would load its driver with {cols} PLBs, the drivers "
+                         f"are sized for spec [drivers] load_plbs = {most}")
     out_frame = [int(k) for k in lay["out_tracks"]]
     below = [int(k) for k in lay["below_tracks"]]
     plans = []
@@ -220,7 +224,7 @@ def leaf_gds(cell: str, work: Path) -> Path:
 def build(h: dict, pts: dict, arch, gds: dict[str, Path], out: Path, top_name: str) -> dict:
     """Draw the array of header h and points pts (a via map's). gds: leaf cell -> its GDS."""
     s = spec.load()
-    t, lay = s["template"], s["array_layout"]
+    t, lay, drv = s["template"], s["array_layout"], s["drivers"]
     rows, cols, inputs = h["rows"], h["cols"], h["inputs"]
     plans = plan(rows, cols, pts, arch, lay)
     W, H = t["pitch_x"], t["pitch_y"]
@@ -347,7 +351,7 @@ def build(h: dict, pts: dict, arch, gds: dict[str, Path], out: Path, top_name: s
             tr = place(dc, rp, x)
             instances.append({"cell": dc, "row": rp.r, "pair": q, "x_um": round(x, 6)})
             dp = abut._pin_shapes(ly, cells[dc])
-            for pin, lab in (("X", x_label(q, rp.r, inputs)), ("EV", ev_label(q, rp.r))):
+            for pin, lab in ((drv["input"], x_label(q, rp.r, inputs)), (drv["phase"], ev_label(q, rp.r))):
                 metal, pt = dp[pin]
                 p = tr * kdb.DPoint(pt.x * DBU, pt.y * DBU)
                 cv.text(metal, lab, p.x, p.y)
@@ -356,15 +360,15 @@ def build(h: dict, pts: dict, arch, gds: dict[str, Path], out: Path, top_name: s
             kt, kf = rp.slots[q]
             yt, yf = frame_track(rp, kt), frame_track(rp, kf)
             ys = {}
-            for pin, yy in (("Y", yt), ("Ybar", yf)):
+            for pin, yy in ((drv["outputs"][0], yt), (drv["outputs"][1], yf)):
                 b = _pin_region(ly, cells[dc], pin, "Metal2").bbox()
                 bx0, bx1, by0, by1 = b.left * DBU, b.right * DBU, b.bottom * DBU, b.top * DBU
-                cxp = round(round((bx0 + bx1) / 2 / 0.01) * 0.01, 3)
+                cxp = round(round((bx0 + bx1) / 2 / tech.grid()) * tech.grid(), 6)
                 if yy - reach < by0 or yy + reach > by1:        # the pin extended on Metal2 to the track
                     cv.box(RL, dbox(tr, bx0, min(by0, yy - reach), bx1, max(by1, yy + reach)))
                 via("Via2", tr, cxp, yy)
                 ys[pin] = cxp
-            xa = (tr * kdb.DPoint(ys["Y"] - reach, 0)).x
+            xa = (tr * kdb.DPoint(ys[drv["outputs"][0]] - reach, 0)).x
             for yy in (yt, yf):
                 cv.box(TL, dbox(rtrans(rp), xa, yy - mw / 2, x_end - W + risers[a_[1]][0] + reach, yy + mw / 2))
             x += widths[dc]
@@ -495,10 +499,11 @@ def reference(h: dict, pts: dict, arch, cdl: dict[str, Path], out: Path, top_nam
         inst.append(f"XE{rp.r}_r " + " ".join(sup(p, rp) for p in ports_of[edge]) + f" {edge}")
         for q in rp.pairs:
             dc = driver_cell(q, arch)
-            net = {"X": x_label(q, rp.r, inputs), "EV": ev_label(q, rp.r)}
-            yt, yf = spec.load()["drivers"]["outputs"]
+            drv = s["drivers"]
+            net = {drv["input"]: x_label(q, rp.r, inputs), drv["phase"]: ev_label(q, rp.r)}
+            yt, yf = drv["outputs"]
             net[yt], net[yf] = f"g_{q}_r{rp.r}_t", f"g_{q}_r{rp.r}_f"
-            top_ports += [net["X"], net["EV"]]
+            top_ports += [net[drv["input"]], net[drv["phase"]]]
             inst.append(f"XD_{q}_r{rp.r} " + " ".join(sup(p, rp) if p in ("VDD", "VSS") else net[p]
                                                       for p in ports_of[dc]) + f" {dc}")
         for c in range(cols):

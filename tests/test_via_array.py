@@ -1,0 +1,198 @@
+"""The via-programmed array (arrays.via_array, `make array`): drawn from the mapping's via map out
+of the leaves; the kit's DRC (--no_density) finds nothing and the kit's LVS matches a netlist
+written from the mapping (never from the via map or the layout). A deleted via in the via map
+(tests/faults/flow.toml, kind = "array") is caught by LVS with the nets named; a missing or
+garbled via map, a map with a point the drawing has no via site for, and a row with more global
+pairs than its free tracks cannot run."""
+from __future__ import annotations
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from conftest import KIT, ROOT
+from omtile import spec
+from omtile.arrays import via_array as va
+from omtile.mapping import Arch
+
+FAULTS_DIR = ROOT / "tests" / "faults"
+ARRAY = [f for f in tomllib.loads((FAULTS_DIR / "flow.toml").read_text())["fault"] if f.get("kind") == "array"]
+CASES = {c["id"]: c for c in tomllib.loads((ROOT / "tests/cases/mapping/cases.toml").read_text())["case"]}
+COPY = ["src", "cells", "spec", "tests/cases/mapping"]
+
+
+def run(tree: Path, args: list[str], out: Path) -> subprocess.CompletedProcess:
+    env = dict(os.environ, PYTHONPATH=str(tree / "src"), PDK=KIT)
+    return subprocess.run([sys.executable, "-m", "omtile.arrays.via_array", *[a.replace("{out}", str(out)) for a in args]],
+                          cwd=tree, env=env, capture_output=True, text=True,
+                          timeout=spec.load()["timeouts"]["flow_s"])
+
+
+def apply(patch: Path, tree: Path, dry: bool = False) -> subprocess.CompletedProcess:
+    return subprocess.run(["patch", "-p1", "-F0", "--batch", "--forward", *(["--dry-run"] if dry else []),
+                           "-d", str(tree), "-i", str(patch)], capture_output=True, text=True)
+
+
+def case_args(cid: str, out: Path) -> list[str]:
+    c = CASES[cid]
+    return ["--expr", c["expr"], "--order", c["order"], "--name", cid, "--out", str(out)]
+
+
+# ---- sign-off of the generated arrays -------------------------------------------------------
+
+@pytest.mark.parametrize("cid", ["parity5", "parity8"])
+def test_parity_array_drc_and_lvs(cid, tmp_path):
+    p = run(ROOT, case_args(cid, tmp_path / "out"), tmp_path / "out")
+    assert p.returncode == 0, p.stdout + p.stderr
+    r = json.loads((tmp_path / "out" / f"{cid}_array.json").read_text())
+    assert r["verdict"] == "pass" and not r["causes"]
+    assert r["drc"]["violations"] == 0 and r["drc"]["verdict"] == "pass"
+    assert r["lvs"]["verdict"] == "pass" and r["lvs"]["log_match"]
+    lo = r["layout"]
+    n = CASES[cid]["plbs"]
+    assert (lo["rows"], lo["cols"]) == (n, 1)
+    assert lo["height_um"] == pytest.approx(n * spec.load()["template"]["pitch_y"])
+    # one configuration via site per set point of the map: 3 a PLB and the output point
+    assert lo["configuration_points"] == 3 * n + 1
+    # every row carries its input's select pair; the bottom row the constant data pair too
+    pairs = {rp["row"]: set(rp["pairs"]) for rp in lo["row_plans"]}
+    assert pairs == {r_: ({f"in{r_}"} | ({"cd"} if r_ == n - 1 else set())) for r_ in range(n)}
+
+
+# ---- the planted fault: a deleted via --------------------------------------------------------
+
+def test_array_fault_table_and_patch():
+    assert [f["id"] for f in ARRAY] == ["array-via-deleted"]
+    for f in ARRAY:
+        for k in ("id", "what", "patch", "args", "expect"):
+            assert f.get(k), (f.get("id"), k)
+        head = (FAULTS_DIR / f["patch"]).read_text().splitlines()[:2]
+        assert any("DELIBERATE TEST BUG" in ln for ln in head), f["patch"]
+        assert apply(FAULTS_DIR / f["patch"], ROOT, dry=True).returncode == 0, "patch does not apply with -F0"
+    assert sorted(str(p.relative_to(FAULTS_DIR)) for p in (FAULTS_DIR / "array").glob("*.patch")) == \
+        sorted(f["patch"] for f in ARRAY)
+
+
+@pytest.mark.parametrize("f", ARRAY, ids=[f["id"] for f in ARRAY])
+def test_array_fault_clean_tree_passes(f, tmp_path):
+    p = run(ROOT, f["args"], tmp_path / "out")
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert f["expect"] not in p.stdout + p.stderr
+
+
+@pytest.mark.parametrize("f", ARRAY, ids=[f["id"] for f in ARRAY])
+def test_array_fault_is_caught(f, tmp_path):
+    tree = tmp_path / "tree"
+    for d in COPY:
+        shutil.copytree(ROOT / d, tree / d, ignore=shutil.ignore_patterns("__pycache__"))
+    p = apply(FAULTS_DIR / f["patch"], tree)
+    assert p.returncode == 0, p.stdout + p.stderr
+    r = run(tree, f["args"], tmp_path / "out")
+    lines = r.stderr.strip().splitlines()
+    assert r.returncode == 1, r.stdout + r.stderr
+    assert len(lines) == 1 and f["expect"] in lines[0], r.stderr
+    res = json.loads((tmp_path / "out" / "parity5_array.json").read_text())
+    assert res["drc"]["violations"] == 0 and res["lvs"]["verdict"] == "fail"
+
+
+# ---- inputs that cannot run ------------------------------------------------------------------
+
+def test_missing_via_map_cannot_run(tmp_path):
+    p = run(ROOT, ["--vias", str(tmp_path / "none.vias")] + case_args("parity5", tmp_path / "out"), tmp_path / "out")
+    assert p.returncode == 2 and "none.vias" in p.stderr and "cannot read" in p.stderr
+    assert not (tmp_path / "out" / "parity5_array.gds").exists()
+
+
+@pytest.mark.parametrize("damage, expect", [
+    (lambda s: s.replace("via 2 0 A_dx", "via 2 0 A_zz"), "unknown configuration point 'A_zz'"),
+    (lambda s: s.replace("via 2 0 A_dx", "via 2 A_dx"), "not a via line"),
+    (lambda s: s.replace("via 2 0 A_dx", "via 9 0 A_dx"), "outside the 5 x 1 region"),
+    (lambda s: s.replace("omtile-vias 1", "omtile-vias 2"), "not an omtile-vias 1 file"),
+    (lambda s: s.replace("inputs a b c d e", "inputs a b c e d"), "not the mapping's"),
+    (lambda s: "", "not an omtile-vias 1 file"),
+])
+def test_garbled_via_map_cannot_run(damage, expect, tmp_path):
+    bad = tmp_path / "bad.vias"
+    bad.write_text(damage((ROOT / "tests/cases/mapping/golden/parity5.vias").read_text()))
+    args = ["--vias", str(bad)] + case_args("parity5", tmp_path / "out")
+    p = run(ROOT, args, tmp_path / "out")
+    assert p.returncode == 2, p.stdout + p.stderr
+    assert expect in p.stderr and len(p.stderr.strip().splitlines()) == 1
+    assert not (tmp_path / "out" / "parity5_array.gds").exists()
+
+
+# ---- the plan: tracks of a row, points without a via site ------------------------------------
+
+def _pts(row_points: dict[int, list[str]]) -> dict:
+    return {(r, 0): set(v) for r, v in row_points.items()}
+
+
+def test_row_pairs_at_the_track_limit_on_both_sides():
+    a = Arch()
+    # a bottom row (no below link): two pairs fit, three do not
+    va.plan(2, 1, _pts({1: ["S_in0", "A_c"]}), a)
+    with pytest.raises(va.ArrayError, match=r"row 1: 3 global pairs \(cd, cs, in0\)"):
+        va.plan(2, 1, _pts({1: ["S_in0", "S_c", "A_c"]}), a)
+    # a row with the below link: one pair fits, two do not
+    va.plan(2, 1, _pts({0: ["S_in0", "A_d"]}), a)
+    with pytest.raises(va.ArrayError, match=r"row 0: 2 global pairs \(cd, in0\)"):
+        va.plan(2, 1, _pts({0: ["S_in0", "A_c"]}), a)
+    # the same limit in a mirrored row (layout row 1 of 3 rows: mapping row 1)
+    va.plan(3, 1, _pts({1: ["S_in0", "A_d"]}), a)
+    with pytest.raises(va.ArrayError, match=r"row 1: 2 global pairs"):
+        va.plan(3, 1, _pts({1: ["S_in1", "S_in0"]}), a)
+
+
+def test_pairs_take_adjacent_tracks_and_rows_differ_by_mirror():
+    a = Arch()
+    ps = va.plan(3, 1, _pts({0: ["S_in2"], 1: ["S_in1"], 2: ["S_in0", "A_c"]}), a)
+    for rp in ps:
+        for kt, kf in rp.slots.values():
+            assert kf == kt + 1
+    used = lambda rp: {k for s in rp.slots.values() for k in s}
+    lay = spec.load()["array_layout"]
+    out_abs = lambda rp: {(lay["tracks"] + 1 - k) if rp.mirrored else k for k in lay["out_tracks"]}
+    for rp in ps:
+        assert not used(rp) & out_abs(rp)
+        if rp.below:
+            assert not used(rp) & set(lay["below_tracks"])
+    assert [rp.mirrored for rp in ps] == [False, True, False]
+
+
+def test_columns_at_the_driver_load_on_both_sides():
+    a = Arch()
+    most = spec.load()["drivers"]["load_plbs"]
+    va.plan(1, most, _pts({0: ["S_in0", "A_c"]}), a)
+    with pytest.raises(va.ArrayError, match=f"{most + 1} columns"):
+        va.plan(1, most + 1, _pts({0: ["S_in0", "A_c"]}), a)
+
+
+def test_point_without_a_via_site_is_refused():
+    with pytest.raises(va.ArrayError, match=r"PLB \(0, 0\): point B_r .* no via site"):
+        va.plan(1, 2, {(0, 0): {"S_in0", "B_r", "A_c"}}, Arch())
+    with pytest.raises(va.ArrayError, match="bottom row"):
+        va.plan(1, 1, {(0, 0): {"S_in0", "A_d"}}, Arch())
+
+
+def test_reference_is_written_from_the_mapping_not_the_via_map(tmp_path):
+    """The netlist of the clean mapping and the drawing of a damaged via map differ: the
+    reference connects B of PLB (3, 0) to the PLB below, the damaged map leaves it open."""
+    from omtile import mapping
+    from omtile.mapping import expr as exprmod
+
+    a = Arch()
+    funcs, order = exprmod.from_expr(CASES["parity5"]["expr"], CASES["parity5"]["order"].split(","), a.max_inputs, "parity5")
+    m = mapping.map_functions(funcs, order, "parity5", a)
+    h, pts = va._mapping_points(m)
+    cdl = {n: ROOT / "cells" / n / f"{n}.cdl" for n in ("omtile_plb", "omtile_drvs", "omtile_drvd", "omtile_edge")}
+    ref = va.reference(h, pts, a, cdl, tmp_path / "ref.cdl", "parity5_array").read_text()
+    line = next(ln for ln in ref.splitlines() if ln.startswith("XP3_0 "))
+    # ports A Abar B Bbar S Sbar O Obar VDD VSS: A_dx and B_d from PLB (4, 0)
+    assert line.split()[1:5] == ["o_4_0_f", "o_4_0_t", "o_4_0_t", "o_4_0_f"]
+    assert "parity5 parity5_bar" in next(ln for ln in ref.splitlines() if ln.startswith("XP0_0 "))

@@ -1,0 +1,86 @@
+# The via-programmed array (arrays.via_array, `make array`)
+
+`make array EXPR='...' ORDER=a,b,... NAME=f [OUT=dir] [VIAS=file]` maps the function (the mapping
+flow, into `OUT/map`), draws the array from the via map (`OUT/map/<name>.vias`, or `VIAS`) out of
+the signed-off leaves (`omtile_plb`, `omtile_drvs`, `omtile_drvd`, `omtile_edge`, each built by
+its own generator), writes a structural SPICE netlist of the array from the mapping's placement
+held in memory (the leaves' `.cdl` subcircuits instantiated by position; never from the via map
+it was given, never from the layout), and runs the kit's `run_drc.py --no_density` and
+`run_lvs.py` on it (`signoff.drc`, `signoff.lvs`). Result: `OUT/<name>_array.json`; exit 0 when
+both pass, 1 when one fails (one line naming the rule or the nets LVS could not match), 2 when it
+cannot run. Every number of the drawing is in spec `[array_layout]` (and `[template]`); rule
+values come from the kit's rule table.
+
+The logical architecture is the mapping's (spec `[array]`, "DPA Resistant Logic Arrays for
+Security Applications", sections 2.3, 2.4 and 3.8): per PLB 19 configuration points; select
+pairs and constants along each row; Inp_0 from the PLB below; each column's output pair read at
+the top edge.
+
+## Rows
+
+Mapping row r (row 0 at the top) is layout row R - 1 - r (from the bottom); odd layout rows are
+mirrored in y and share rails and NWell with their neighbour. A row is, left to right: the edge
+cell, the row's input drivers, the PLB columns at pitch_x = 4.32 um, the edge cell mirrored in x.
+PLB column 0 is at one x in every row, so rows with fewer drivers start further right (ragged
+left end). Every position of the mapped region holds a PLB.
+
+## Tracks, risers, vias (one row is pitch_y = 3.36 um)
+
+| layer | direction | what | where |
+|---|---|---|---|
+| Metal2 | vertical | one riser per PLB input pin (A, Abar, B, Bbar, S, Sbar), Via1 onto the pin's Metal1 | Metal2 tracks 1, 8 (A, Abar), 3, 6 (S, Sbar), 4, 5 (B, Bbar) of 0.48 um from the tile's left edge; from track 1 to track 7 of the row |
+| Metal3 | horizontal | 7 tracks at 0.42 um (the kit's Metal3 pitch), k * 0.42 from the row's lower edge, k = 1..7 | below link: tracks 2, 1 (O, Obar of the PLB below); the PLB's own O, Obar: tracks 4, 5 of its frame (Via2 on its Metal2 pin); the row's global pairs: the other tracks, true and complement adjacent |
+| Metal4 | vertical | each PLB's O, Obar up to the below link of the PLB above | on the O, Obar Metal2 tracks (2, 7) |
+| Metal4 | vertical | each column's output pair, to the array's top edge (labels `<out>`, `<out>_bar`) | tracks 3, 6 |
+
+A configuration point is a pair of vias: Via2 at the crossing of the pin's riser and the source
+track (S_in{k}, S_c, S_cx: a select pair; A_c, A_cx, B_c: the constant data pair; A_d, A_dx, B_d:
+the below link), straight (true riser to true track) or crossed; O_o / O_ox is a Via3 at the
+crossing of the PLB's out track and the column line. Risers, out tracks, below links and column
+lines are drawn in every PLB whether used or not; the vias, the row's drivers and its global
+tracks follow the map. Each global pair runs from its driver's Y pin (Ybar's track starts at the
+same x) to the last column: true and complement on adjacent Metal3 tracks of equal length (R1).
+The driver's Y/Ybar Metal2 pin is lengthened to the track where the track lies beyond it.
+
+Why 7 tracks, not 8: a Metal2 riser holding a Via2 on a track at the row edge (k = 0 or 8) would
+end 0.145 um (V2 half size + Vn.c1) beyond it, and the riser of the same pin in the mirrored
+neighbour row mirrors it: their ends would be closer than Mn.b = 0.21 um. With k = 1..7 the riser
+ends 0.275 um from the row edge.
+
+## The routing choice and its limits (stated simplifications)
+
+- All global pairs cannot run along every row. max_inputs = 8 input pairs plus the constant
+  select and the constant data pair are 10 pairs, 20 tracks: 8.4 um of Metal3 at 0.42 um, 2.5
+  row heights. A row has 7 Metal3 tracks, of which the PLB's own outputs take 2 and the below
+  link 2 (in every row but the bottom one). Metal5 at the same 0.42 um pitch would add 8 tracks
+  per row (20 needed, 7 + 8 = 15 with no local wiring at all), and a via stack from Metal5 down to
+  a riser needs a Metal3 pad that a local Metal3 track on the same height would touch.
+  **Chosen: each row carries only the global pairs its own PLBs use, with its own driver for each
+  at its left end** (select driver `omtile_drvs` for an input pair and the constant select pair,
+  data driver `omtile_drvd` for the constant data pair: spec `[array] drivers`). A row with the
+  below link has room for one pair, the bottom row for two; a map needing more is refused with
+  the row named. The parity arrays need one select pair a row and the constant data pair in the
+  bottom row.
+- An input used by several rows has one driver in each: the array's pins are the drivers'
+  single-rail inputs `in_<input>_r<row>`, `cs_r<row>`, `cd_r<row>` and phase inputs
+  `EV_<pair>_r<row>`; the block that instantiates the array joins them (they are not joined
+  inside it). A driver's load is its row: at most spec `[drivers] load_plbs` = 8 PLB columns,
+  the load it is sized for; a wider array is refused.
+- **B_r (Inp_1 from the PLB on the right) has no via site**: its source (the right neighbour's
+  O/Obar, Metal2 at 0.96 / 3.36 um of the next tile) would need a Metal3 span longer than the
+  tile pitch for Obar, which the row's 7 tracks cannot hold beside the rest. A map that sets B_r
+  (any map with more than one MSBT vertex, i.e. more than one column in use by a 1-edge) is
+  refused with the PLB and point named. Not built.
+- The drivers dominate the area: a select driver is 7.68 um and a data driver 11.04 um wide,
+  against 4.32 um a PLB column.
+
+## Sizes
+
+| array | rows x columns | drivers | size (um) | area (um2) |
+|---|---|---|---|---|
+| parity5 | 5 x 1 | 5 select, 1 data | 24.96 x 16.80 | 419.3 |
+| parity8 | 8 x 1 | 8 select, 1 data | 24.96 x 26.88 | 670.9 |
+
+Width: edge 0.96 + data driver 11.04 + select driver 7.68 + PLB 4.32 + edge 0.96 (the bottom
+row; the other rows start 11.04 um further right). Both pass the kit's DRC with zero violations
+and the kit's LVS against the netlist written from the mapping (tests/test_via_array.py).
