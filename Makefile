@@ -54,10 +54,11 @@ map: venv
 
 # The via-programmed array (R4, arrays.via_array): make array EXPR='...' ORDER=a,b,c [NAME=f] [OUT=dir]
 # maps the function (the mapping flow, into OUT/map), draws the array from its via map (or VIAS=file),
-# writes the structural SPICE netlist from the mapping and runs the kit's DRC and LVS on it
+# writes the structural SPICE netlist from the mapping and runs the kit's DRC and LVS on it;
+# SIM=1 adds klayout-pex and ngspice through the protocol against Icarus (spec [array_sim])
 array: venv
 	@test -n "$$EXPR" || { echo "make array: give EXPR='...'"; exit 2; }
-	$(PY) -m omtile.arrays.via_array --expr "$$EXPR" $(if $(ORDER),--order '$(ORDER)') --name '$(or $(NAME),f)' --out '$(or $(OUT),$(B)/arrays/$(or $(NAME),f))' $(if $(VIAS),--vias '$(VIAS)')
+	$(PY) -m omtile.arrays.via_array --expr "$$EXPR" $(if $(ORDER),--order '$(ORDER)') --name '$(or $(NAME),f)' --out '$(or $(OUT),$(B)/arrays/$(or $(NAME),f))' $(if $(VIAS),--vias '$(VIAS)') $(if $(SIM),--sim)
 
 # the mapping benchmark (printed, not gated): $(B)/results/mapping.json, read by the datasheet
 map-bench: venv

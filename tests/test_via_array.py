@@ -46,11 +46,17 @@ def case_args(cid: str, out: Path) -> list[str]:
 
 # ---- sign-off of the generated arrays -------------------------------------------------------
 
-@pytest.mark.parametrize("cid", ["parity5", "parity8"])
-def test_parity_array_drc_and_lvs(cid, tmp_path):
-    p = run(ROOT, case_args(cid, tmp_path / "out"), tmp_path / "out")
+@pytest.fixture(scope="module")
+def p5(tmp_path_factory) -> dict:
+    """parity5 drawn, signed off and re-simulated (--sim) once for the tests below."""
+    out = tmp_path_factory.mktemp("p5") / "out"
+    p = run(ROOT, case_args("parity5", out) + ["--sim"], out)
+    r = json.loads((out / "parity5_array.json").read_text()) if (out / "parity5_array.json").is_file() else {}
+    return {"proc": p, "res": r}
+
+
+def _check_signoff(cid: str, p: subprocess.CompletedProcess, r: dict):
     assert p.returncode == 0, p.stdout + p.stderr
-    r = json.loads((tmp_path / "out" / f"{cid}_array.json").read_text())
     assert r["verdict"] == "pass" and not r["causes"]
     assert r["drc"]["violations"] == 0 and r["drc"]["verdict"] == "pass"
     assert r["lvs"]["verdict"] == "pass" and r["lvs"]["log_match"]
@@ -63,6 +69,63 @@ def test_parity_array_drc_and_lvs(cid, tmp_path):
     # every row carries its input's select pair; the bottom row the constant data pair too
     pairs = {rp["row"]: set(rp["pairs"]) for rp in lo["row_plans"]}
     assert pairs == {r_: ({f"in{r_}"} | ({"cd"} if r_ == n - 1 else set())) for r_ in range(n)}
+
+
+def test_parity5_array_drc_and_lvs(p5):
+    _check_signoff("parity5", p5["proc"], p5["res"])
+
+
+def test_parity8_array_drc_and_lvs(tmp_path):
+    p = run(ROOT, case_args("parity8", tmp_path / "out"), tmp_path / "out")
+    _check_signoff("parity8", p, json.loads((tmp_path / "out" / "parity8_array.json").read_text()))
+
+
+def test_parity5_resimulation_agrees_with_icarus(p5):
+    sm = p5["res"]["sim"]
+    a = spec.load()["array_sim"]
+    assert sm["verdict"] == "pass" and not sm["problems"]
+    assert list(sm["corners"]) == a["corners"]
+    assert len(sm["vectors"]) == a["vectors"] == len(set(sm["vectors"]))
+    for rows in sm["corners"].values():
+        assert len(rows) == 2 * a["vectors"] and all(x["agree"] for x in rows)
+        assert {x["phase"] for x in rows} == {"PRE", "EVAL"}
+    assert sm["extraction"]["devices"] > 0
+    assert all(v and v > 0 for v in sm["extraction"]["output_net_cap_ff"].values())
+
+
+def test_resimulation_judge_limits_and_one_failing_vector():
+    from omtile.arrays import array_sim
+    from omtile.signoff.kit import SignoffError
+    vdd = 1.2
+    sw = spec.load()["swing"]
+    hi, lo = sw["high_min"] * vdd, sw["low_max"] * vdd
+    outs = ["f", "f_bar"]
+    order = ["a"]
+    ref = {("PRE", 0): {"f": "0", "f_bar": "0"}, ("EVAL", 0): {"f": "0", "f_bar": "1"},
+           ("PRE", 1): {"f": "0", "f_bar": "0"}, ("EVAL", 1): {"f": "1", "f_bar": "0"}}
+
+    def m(ev1_high, pre_low):
+        return {"pre0_0": pre_low, "pre0_1": 0.0, "ev0_0": 0.0, "ev0_1": vdd,
+                "pre1_0": 0.0, "pre1_1": 0.0, "ev1_0": ev1_high, "ev1_1": 0.0}
+    eps = 1e-4
+    assert array_sim.judge(m(hi + eps, lo - eps), [0, 1], outs, ref, order, vdd, "typ")[1] == []
+    rows, probs = array_sim.judge(m(hi - eps, lo - eps), [0, 1], outs, ref, order, vdd, "typ")
+    assert len(probs) == 1 and probs[0].startswith("typ: vector 1 (a=1) EVAL: ngspice f=x")
+    assert [x["agree"] for x in rows] == [True, True, True, False]
+    rows, probs = array_sim.judge(m(hi + eps, lo + eps), [0, 1], outs, ref, order, vdd, "typ")
+    assert len(probs) == 1 and probs[0].startswith("typ: vector 0 (a=0) PRE: ngspice f=x")
+    bad = m(hi + eps, 0.0)
+    del bad["ev1_0"]
+    with pytest.raises(SignoffError, match="no sample"):
+        array_sim.judge(bad, [0, 1], outs, ref, order, vdd, "typ")
+
+
+def test_resimulation_vectors_are_drawn_with_the_seed():
+    from omtile.arrays import array_sim
+    assert array_sim.vectors(2, 4, 1) == [0, 1, 2, 3]
+    assert array_sim.vectors(2, 9, 1) == [0, 1, 2, 3]
+    v = array_sim.vectors(5, 4, 1)
+    assert v == array_sim.vectors(5, 4, 1) and len(set(v)) == 4 and v != array_sim.vectors(5, 4, 2)
 
 
 # ---- the planted fault: a deleted via --------------------------------------------------------

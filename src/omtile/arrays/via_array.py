@@ -554,7 +554,8 @@ def _mapping_points(m) -> tuple[dict, dict]:
     return h, pts
 
 
-def run(expr: str, order: str | None, name: str, out: Path, vias: Path | None = None, signoff: bool = True) -> dict:
+def run(expr: str, order: str | None, name: str, out: Path, vias: Path | None = None, signoff: bool = True,
+        simulate: bool = False) -> dict:
     """Map, draw, write the reference, sign off. Raises ArrayError / SignoffError / MappingError
     when it cannot run; returns the result with its verdict."""
     from .. import mapping
@@ -597,6 +598,15 @@ def run(expr: str, order: str | None, name: str, out: Path, vias: Path | None = 
     if r_lvs["verdict"] != "pass" and not any(c.startswith("LVS") for c in causes):
         causes.append("LVS: the netlists do not match (no cause in the database)")
     ok = r_drc["verdict"] == "pass" and r_lvs["verdict"] == "pass"
+    if simulate:
+        from . import array_sim
+        if not ok:
+            raise ArrayError("the re-simulation needs an array that passes DRC and LVS: " + "; ".join(causes)[:300])
+        sm = array_sim.run(out / f"{top}.gds", ref, top, hm, plan(hm["rows"], hm["cols"], pm, arch), arch, funcs,
+                           order_l, out / "map" / f"{name}.v", out / "sim", x_label, ev_label)
+        res["sim"] = sm
+        causes += [f"re-simulation: {p}" for p in sm["problems"]]
+        ok = sm["verdict"] == "pass"
     res.update({"verdict": "pass" if ok else "fail", "causes": causes,
                 "drc": {k: r_drc.get(k) for k in ("verdict", "violations", "by_rule", "seconds")},
                 "lvs": {k: r_lvs.get(k) for k in ("verdict", "log_match", "errors", "cross_reference", "seconds")},
@@ -616,9 +626,11 @@ def main(argv=None) -> int:
     ap.add_argument("--out", type=Path, required=True)
     ap.add_argument("--vias", type=Path, help="draw from this via map instead of the one the mapping writes")
     ap.add_argument("--no-signoff", action="store_true", help="draw and write the netlist only")
+    ap.add_argument("--sim", action="store_true", help="also extract (klayout-pex) and re-simulate in ngspice "
+                    "against Icarus on the emitted Verilog (spec [array_sim])")
     a = ap.parse_args(argv)
     try:
-        r = run(a.expr, a.order, a.name, a.out.resolve(), a.vias, not a.no_signoff)
+        r = run(a.expr, a.order, a.name, a.out.resolve(), a.vias, not a.no_signoff, a.sim)
     except (ArrayError, SignoffError, MappingError, OSError) as ex:
         print(f"via array: cannot run: {' '.join(str(ex).split())[:400]}", file=sys.stderr)
         return 2
@@ -628,7 +640,10 @@ def main(argv=None) -> int:
         print(f"{r['name']}: {size}; {lo['gds']}; reference {r['reference']} (no sign-off run)")
         return 0
     print(f"{r['name']}: {size}; DRC {r['drc']['verdict']} ({r['drc']['violations']} violations), "
-          f"LVS {r['lvs']['verdict']}; {r['seconds']} s; {a.out}/{r['name']}_array.json")
+          f"LVS {r['lvs']['verdict']}"
+          + (f"; re-simulation {r['sim']['verdict']} ({len(r['sim']['vectors'])} vectors, "
+             f"{', '.join(r['sim']['corners'])})" if "sim" in r else "")
+          + f"; {r['seconds']} s; {a.out}/{r['name']}_array.json")
     if r["verdict"] != "pass":
         print(f"via array: {r['name']}: fail: {'; '.join(r['causes'])[:1500]}", file=sys.stderr)
         return 1
