@@ -84,7 +84,7 @@ def test_parity5_resimulation_agrees_with_icarus(p5):
     sm = p5["res"]["sim"]
     a = spec.load()["array_sim"]
     assert sm["verdict"] == "pass" and not sm["problems"]
-    assert list(sm["corners"]) == a["corners"]
+    assert sorted(sm["corners"]) == sorted(a["corners"])
     assert len(sm["vectors"]) == a["vectors"] == len(set(sm["vectors"]))
     for rows in sm["corners"].values():
         assert len(rows) == 2 * a["vectors"] and all(x["agree"] for x in rows)

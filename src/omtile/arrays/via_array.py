@@ -546,6 +546,43 @@ def reference(h: dict, pts: dict, arch, cdl: dict[str, Path], out: Path, top_nam
 
 # ------------------------------------------------------------------------------------------
 
+def reference_pins(ref: Path, top: str) -> dict[str, list[str]]:
+    """Net (upper case, as the LVS database names it) -> the instance pins the reference joins
+    to it ("XP3_0.B"), read from the reference's top subcircuit and its cells' port lists."""
+    from ..signoff.views import read_cdl_ports
+    from .. import spec as _spec
+    ports_of: dict[str, list[str]] = {}
+    lines = ref.read_text().splitlines()
+    inside, out = False, {}
+    for ln in lines:
+        t = ln.split()
+        if not t:
+            continue
+        if t[0].upper() == ".SUBCKT":
+            inside = t[1] == top
+            continue
+        if t[0].upper() == ".ENDS":
+            inside = False
+        elif inside and t[0].upper().startswith("X"):
+            cell = t[-1]
+            if cell not in ports_of:
+                ports_of[cell] = [q for q, _ in read_cdl_ports(_spec.ROOT / "cells" / cell / f"{cell}.cdl", cell)[1]]
+            for q, n in zip(ports_of[cell], t[1:-1]):
+                out.setdefault(n.upper(), []).append(f"{t[0]}.{q}")
+    return out
+
+
+def _name_reference_pins(causes: list[str], pins: dict[str, list[str]]) -> list[str]:
+    import re
+    named = []
+    for c in causes:
+        m = re.search(r"schematic ([^,\s]+),", c)
+        if m and m.group(1).upper() in pins:
+            c += f" (reference pins {', '.join(pins[m.group(1).upper()])})"
+        named.append(c)
+    return named
+
+
 def _mapping_points(m) -> tuple[dict, dict]:
     pl = m.placement
     h = {"name": m.name, "rows": pl.rows, "cols": pl.cols, "inputs": list(m.order),
@@ -594,7 +631,8 @@ def run(expr: str, order: str | None, name: str, out: Path, vias: Path | None = 
     r_drc = drc.check(out / f"{top}.gds", out / "drc")
     r_lvs = lvs.check(out / f"{top}.gds", ref, out / "lvs", top)
     causes = [f"DRC: {p}" for p in r_drc["problems"]]
-    causes += [f"LVS: {e}" for e in r_lvs["errors"] + r_lvs["cross_reference"] + r_lvs.get("problems", [])]
+    causes += [f"LVS: {e}" for e in _name_reference_pins(r_lvs["errors"] + r_lvs["cross_reference"]
+                                                          + r_lvs.get("problems", []), reference_pins(ref, top))]
     if r_lvs["verdict"] != "pass" and not any(c.startswith("LVS") for c in causes):
         causes.append("LVS: the netlists do not match (no cause in the database)")
     ok = r_drc["verdict"] == "pass" and r_lvs["verdict"] == "pass"
