@@ -84,3 +84,31 @@ ends 0.275 um from the row edge.
 Width: edge 0.96 + data driver 11.04 + select driver 7.68 + PLB 4.32 + edge 0.96 (the bottom
 row; the other rows start 11.04 um further right). Both pass the kit's DRC with zero violations
 and the kit's LVS against the netlist written from the mapping (tests/test_via_array.py).
+
+## Re-simulation with parasitics (`make array ... SIM=1`, arrays.array_sim)
+
+klayout-pex 0.6.12 (2.5D, mode CC, one thread) extracts the drawn array with the reference
+netlist (its own LVS must match); ngspice runs the extracted netlist through the PLB protocol at
+the spec's `[array_sim]` corners (typ, slow): per vector a pre-discharge phase (EV = 0 on every
+driver; the inputs take the vector's values at its start) and an evaluation phase (EV = 1), each
+`phase_ns` = 4 ns, the bench load (5 fF) on each output rail; the rails are sampled 2 ps before
+each phase ends, digitised against `[swing]` (high >= 0.9 VDD, low <= 0.1 VDD) and compared with
+Icarus on the mapping's emitted Verilog (stand-in drivers) for the same vector and phase.
+`vectors` = 4 of the 2^n, drawn with random.Random(1).
+
+| array | extraction | vectors | typ | slow |
+|---|---|---|---|---|
+| parity5 | 86 s | 8, 4, 16, 7 (of 32) | agrees, 8 of 8 phases | agrees, 8 of 8 phases |
+| parity8 | 116 s | 68, 32, 130, 60 (of 256) | pre-discharge agrees; evaluation: the rail that must rise is at 0.82-0.84 VDD at the end of 4 ns (x) | pre-discharge agrees; evaluation: 0.44-0.46 VDD (x) |
+
+In every sampled parity8 evaluation the rail that rises is the one Icarus gives and the other
+stays below 0.04 VDD: the logic is right, the array is too slow for a 4 ns phase. Measured on
+the extracted parity8 with a 12 ns phase (vectors 32 and 68): the rising rail passes 0.9 VDD
+between 2.4 and 4.8 ns into evaluation at typ (0.47 / 0.91 VDD there) and between 7.2 and 9.6 ns
+at slow (0.88 / 0.97 VDD). parity5 with a 2 ns phase: 0.84 VDD (typ), 0.44 VDD (slow). The
+evaluation runs down a ladder of pass gates (a PLB's Inp_0 from the PLB below) whose every node
+carries its O pin, its out track, the Metal4 link and the below link of the PLB above, 2.8 fF
+on parity5's output net and 4.2 fF on parity8's (klayout-pex, per net total), plus the 5 fF load.
+
+Output pair capacitance (klayout-pex, per-net totals, reported, not gated here): parity5 2.774 /
+2.881 fF (O / Obar, 3.8 %), parity8 4.273 / 4.166 fF (2.5 %).
