@@ -259,3 +259,75 @@ def test_reference_is_written_from_the_mapping_not_the_via_map(tmp_path):
     # ports A Abar B Bbar S Sbar O Obar VDD VSS: A_dx and B_d from PLB (4, 0)
     assert line.split()[1:5] == ["o_4_0_f", "o_4_0_t", "o_4_0_t", "o_4_0_f"]
     assert "parity5 parity5_bar" in next(ln for ln in ref.splitlines() if ln.startswith("XP0_0 "))
+
+
+# ---- geometry of the drawing: R1 pairs, vias where the map says -----------------------------
+
+def _draw(tmp: Path, vias: Path | None = None) -> tuple[dict, "object"]:
+    import klayout.db as kdb
+    args = case_args("parity5", tmp) + ["--no-signoff"] + (["--vias", str(vias)] if vias else [])
+    p = run(ROOT, args, tmp)
+    assert p.returncode == 0, p.stdout + p.stderr
+    ly = kdb.Layout()
+    ly.read(str(tmp / "parity5_array.gds"))
+    return ly, ly.top_cell()
+
+
+def _layer(ly, cell, name):
+    import klayout.db as kdb
+    from omtile import tech
+    li = ly.find_layer(*tech.layer(name))
+    r = kdb.Region(cell.begin_shapes_rec(li)) if li is not None else kdb.Region()
+    r.merge()
+    return r
+
+
+def test_global_pairs_are_adjacent_tracks_of_equal_length(tmp_path):
+    """R1: each global pair's true and complement Metal3 tracks, read back from the GDS, lie on
+    adjacent tracks and span the same x range (from the driver's Y pin to the last column)."""
+    from omtile.mapping import readers
+    ly, top = _draw(tmp_path / "out")
+    lay, t = spec.load()["array_layout"], spec.load()["template"]
+    m3 = _layer(ly, top, lay["track_layer"])
+    h, pts = readers.read_vias(tmp_path / "out" / "map" / "parity5.vias", Arch())
+    plans = va.plan(h["rows"], h["cols"], pts, Arch())
+    dbu = ly.dbu
+    n_pairs = 0
+    for rp in plans:
+        for q, (kt, kf) in rp.slots.items():
+            spans = []
+            for k in (kt, kf):
+                y = rp.L * t["pitch_y"] + k * lay["track_pitch"]
+                hit = [p.bbox() for p in m3.each() if p.bbox().bottom * dbu < y < p.bbox().top * dbu
+                       and p.bbox().width() * dbu > t["pitch_x"]]
+                assert len(hit) == 1, (rp.r, q, k, hit)
+                spans.append((hit[0].left, hit[0].right, (hit[0].bottom + hit[0].top) / 2 * dbu))
+            assert spans[0][:2] == spans[1][:2], (rp.r, q, spans)
+            assert abs(abs(spans[0][2] - spans[1][2]) - lay["track_pitch"]) < 1e-6
+            n_pairs += 1
+    assert n_pairs == 6                        # five select pairs and the constant data pair
+
+
+def test_deleted_via_removes_exactly_its_two_vias(tmp_path):
+    """The drawing follows the via map: deleting `via 3 0 B_d` from the map removes the two
+    Via2 of PLB (3, 0)'s B and Bbar risers on the below link, and nothing else."""
+    bad = tmp_path / "bad.vias"
+    bad.write_text((ROOT / "tests/cases/mapping/golden/parity5.vias").read_text().replace("via 3 0 B_d\n", ""))
+    ly1, top1 = _draw(tmp_path / "clean")
+    ly2, top2 = _draw(tmp_path / "bad", bad)
+    for name in ("Via1", "Via3", "Metal2", "Metal3", "Metal4"):
+        assert (_layer(ly1, top1, name) ^ _layer(ly2, top2, name)).is_empty(), name
+    diff = _layer(ly1, top1, "Via2") - _layer(ly2, top2, "Via2")
+    assert (_layer(ly2, top2, "Via2") - _layer(ly1, top1, "Via2")).is_empty()
+    boxes = sorted(p.bbox() for p in diff.each())
+    assert len(boxes) == 2
+    t, lay = spec.load()["template"], spec.load()["array_layout"]
+    dbu = ly1.dbu
+    xs = sorted(round((b.left + b.right) / 2 * dbu, 3) for b in boxes)
+    # x of PLB column 0: the PLB instances of the drawing
+    col0 = min(i.trans.disp.x for i in top1.each_inst() if i.cell.name == "omtile_plb") * dbu
+    assert xs == [round(col0 + lay["risers"]["B"] * t["m2_pitch"], 3),
+                  round(col0 + t["pitch_x"] - lay["risers"]["B"] * t["m2_pitch"], 3)]
+    # both in layout row 1 (mapping row 3 of 5), on its below-link tracks
+    ys = sorted(round((b.bottom + b.top) / 2 * dbu, 3) for b in boxes)
+    assert ys == sorted(round(1 * t["pitch_y"] + k * lay["track_pitch"], 3) for k in lay["below_tracks"])
