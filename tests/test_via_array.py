@@ -93,6 +93,22 @@ def test_parity5_resimulation_agrees_with_icarus(p5):
     assert all(v and v > 0 for v in sm["extraction"]["output_net_cap_ff"].values())
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss (docs/array.md): parity8's evaluation does not reach 0.9 VDD "
+                   "within spec [array_sim] phase_ns at typ or slow; the logic agrees")
+def test_parity8_resimulation_agrees_with_icarus(tmp_path):
+    out = tmp_path / "out"
+    p = run(ROOT, case_args("parity8", out) + ["--sim"], out)
+    r = json.loads((out / "parity8_array.json").read_text())
+    assert r["drc"]["verdict"] == "pass" and r["lvs"]["verdict"] == "pass"
+    # the logic is right: in every sampled phase the rail that must stay low is low and the
+    # other one is the higher of the two
+    for rows in r["sim"]["corners"].values():
+        for x in rows:
+            lo = [o for o, v in x["icarus"].items() if v == "0"]
+            assert all(x["ngspice"][o] == "0" for o in lo), x
+    assert p.returncode == 0 and r["sim"]["verdict"] == "pass", r["sim"]["problems"][:2]
+
+
 def test_resimulation_judge_limits_and_one_failing_vector():
     from omtile.arrays import array_sim
     from omtile.signoff.kit import SignoffError

@@ -110,5 +110,7 @@ evaluation runs down a ladder of pass gates (a PLB's Inp_0 from the PLB below) w
 carries its O pin, its out track, the Metal4 link and the below link of the PLB above, 2.8 fF
 on parity5's output net and 4.2 fF on parity8's (klayout-pex, per net total), plus the 5 fF load.
 
-Output pair capacitance (klayout-pex, per-net totals, reported, not gated here): parity5 2.774 /
-2.881 fF (O / Obar, 3.8 %), parity8 4.273 / 4.166 fF (2.5 %).
+Output pair capacitance (klayout-pex, per-net totals, reported, not gated here): parity5 /
+parity5_bar 2.774 / 2.881 fF (3.8 %), parity8 / parity8_bar 4.273 / 4.166 fF (2.5 %).
+tests/test_via_array.py keeps the parity8 re-simulation as a listed miss (xfail, strict: it
+reports when it starts to pass).
