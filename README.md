@@ -110,6 +110,22 @@ tests/faults/flow.toml and run by tests/test_mapping_faults.py, each on a copy w
 `patch -p1 -F0`; their inputs are the committed parity-5 files of tests/cases/mapping/golden/,
 which a test keeps equal to what the flow emits.
 
+## Via-programmed array (R4, first part)
+
+    make array EXPR='a ^ b ^ c ^ d ^ e' ORDER=a,b,c,d,e NAME=parity5 [OUT=dir] [VIAS=file] [SIM=1]
+
+`python -m omtile.arrays.via_array` maps the function, draws the array from the via map out of
+the leaf cells (PLB tiles at pitch, the edge cell at both row ends, one input driver per global
+pair a row uses, Metal3 tracks, Metal2 risers, Metal4 links and column lines, a Via2/Via3 pair
+per configuration point), writes a structural SPICE netlist from the mapping's placement (the
+leaves' `.cdl` by position) and runs the kit's DRC (--no_density) and LVS against it; `SIM=1`
+adds klayout-pex and ngspice through the protocol against Icarus on the emitted Verilog
+(`omtile.arrays.array_sim`, spec `[array_sim]`). Numbers: spec `[array_layout]`; the routing
+choice, its limits (no via site for Inp_1 from the right: maps with more than one column are
+refused; each row carries only its own global pairs) and the results: docs/array.md. Tests:
+tests/test_via_array.py; the deleted-via fault of the drawn array: tests/faults/flow.toml
+(kind = "array").
+
 ## Steps (one module and one Makefile target each; each runs on every cell, or on CELL=)
 
 | target | module | what |
