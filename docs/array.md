@@ -101,6 +101,12 @@ Icarus on the mapping's emitted Verilog (stand-in drivers) for the same vector a
 | parity5 | 86 s | 8, 4, 16, 7 (of 32) | agrees, 8 of 8 phases | agrees, 8 of 8 phases |
 | parity8 | 116 s | 68, 32, 130, 60 (of 256) | pre-discharge agrees; evaluation: the rail that must rise is at 0.82-0.84 VDD at the end of 4 ns (x) | pre-discharge agrees; evaluation: 0.44-0.46 VDD (x) |
 
+parity5 on all 32 vectors (the same bench with `vectors` set to 32, run once outside the tests,
+811 s in all: 13.5 min wall): 64 of 64 phases agree with Icarus at typ and at slow; the lowest
+high rail at the end of evaluation 1.194 V (typ, 0.995 VDD) and 1.000 V (slow, 0.926 VDD, against
+the 0.9 VDD = 0.972 V limit); the highest low rail 0.001 V (typ) and 0.012 V (slow); every
+pre-discharge sample 0.000 V.
+
 In every sampled parity8 evaluation the rail that rises is the one Icarus gives and the other
 stays below 0.04 VDD: the logic is right, the array is too slow for a 4 ns phase. Measured on
 the extracted parity8 with a 12 ns phase (vectors 32 and 68): the rising rail passes 0.9 VDD
