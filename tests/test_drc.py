@@ -123,3 +123,21 @@ def test_faked_runner_exit_is_judged_against_the_report(tmp_path, monkeypatch, i
     r = drc.check(gds, tmp_path / "run")
     assert r["verdict"] == want, r
     assert r["violations"] == sum(n for _c, n in items)
+
+
+def test_each_deck_runs_the_specs_thread_count(tmp_path, monkeypatch):
+    """The kit's run_drc.py gets --density_thr = spec flow.drc_threads (it sets the KLayout
+    threads of every deck it runs), beside --no_density."""
+    seen = {}
+
+    def fake_run(cmd, log=None, **kw):
+        seen["cmd"] = cmd
+        return 0, 0.0
+
+    monkeypatch.setattr(drc, "run", fake_run)
+    gds = tmp_path / "x.gds"
+    gds.write_bytes(b"")
+    with pytest.raises(SignoffError):
+        drc.check(gds, tmp_path / "run", "x")      # no report: fails after the call
+    assert "--no_density" in seen["cmd"]
+    assert f"--density_thr={spec.load()['flow']['drc_threads']}" in seen["cmd"]

@@ -57,7 +57,11 @@ def check(gds: Path, run_dir: Path, topcell: str | None = None) -> dict:
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    cmd = [kit_python(), str(drc_script()), f"--path={gds}", "--no_density", f"--run_dir={run_dir}"]
+    # KLayout threads of each rule deck: spec flow.drc_threads (the kit's run_drc.py sets them with
+    # --density_thr for every deck it runs; its default, one per core, once left the
+    # sg13g2_maximal deck spinning for 25 minutes on a small tile while other runs shared the cores)
+    cmd = [kit_python(), str(drc_script()), f"--path={gds}", "--no_density", f"--run_dir={run_dir}",
+           f"--density_thr={int(spec.load()['flow']['drc_threads'])}"]
     if topcell:
         cmd.append(f"--topcell={topcell}")
     code, secs = run(cmd, log=run_dir / "run_drc.out")
