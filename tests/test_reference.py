@@ -383,29 +383,34 @@ def test_slow_delay_of_another_library_fails(ref_build, tmp_path, monkeypatch):
     assert r["verdict"] == "fail" and r["failed"] == ["delay slow ps"]
 
 
-def test_a_planted_wrong_function_is_caught(ref_build, tmp_path):
-    """tests/faults/reference/routed_nand_for_xnor.patch (a deliberate test bug) applied with
-    `patch -p1 -F0` to a copy of the routed parity5 netlist: an sg13g2_xnor2_1 instance becomes
-    sg13g2_nand2_1. The Icarus check of the routed netlist fails and names the vectors; the
-    synthesised netlist still passes. (The sta re-run reads the same changed netlist, so the delay
-    checks may fail beside it.)"""
-    f = _copy(ref_build, "parity5", tmp_path / "p5")
-    res = ref.orfs_paths(ref.function("parity5"), f)["results"]
+def test_a_planted_wrong_function_is_caught(tmp_path):
+    """The reference's planted fault of tests/faults/flow.toml (kind reference: a deliberate test
+    bug that makes the Verilog writer write XOR as OR) applied with `patch -p1 -F0` to a copy of
+    the tree; the reference build of parity5 run there fails its function check on the written
+    netlist, naming it and the failing vectors, and so on the synthesised and routed ones."""
+    import os
+    import shutil
+    import sys
     import tomllib
     (entry,) = [f for f in tomllib.loads((ROOT / "tests" / "faults" / "flow.toml").read_text())["fault"]
                 if f.get("kind") == "reference"]
     patch = ROOT / "tests" / "faults" / entry["patch"]
-    assert patch.read_text().startswith("DELIBERATE TEST BUG")
-    p = subprocess.run(["patch", "-p1", "-F0", "-i", str(patch)], cwd=res, capture_output=True, text=True,
-                       timeout=S["timeouts"]["tool_s"])
+    assert "DELIBERATE TEST BUG" in patch.read_text().splitlines()[0]
+    tree = tmp_path / "tree"
+    for d in ("src", "spec", "cells", "tests"):
+        shutil.copytree(ROOT / d, tree / d, ignore=shutil.ignore_patterns("__pycache__"))
+    p = subprocess.run(["patch", "-p1", "-F0", "--batch", "-i", str(patch)], cwd=tree, capture_output=True,
+                       text=True, timeout=S["timeouts"]["tool_s"])
     assert p.returncode == 0, p.stdout + p.stderr
-    assert "sg13g2_nand2_1" in (res / "6_final.v").read_text()
-    r = ref.measure(ref.function("parity5"), f)
-    assert r["verdict"] == "fail" and entry["expect"] in r["failed"]
-    assert not [c for c in r["failed"] if c.startswith("function") and "routed" not in c]
-    routed = next(i for i in r["icarus"] if i["netlist"] == "routed")
-    assert routed["errors"] > 0 and routed["first_misses"]
-    assert next(i for i in r["icarus"] if i["netlist"] == "synth")["ok"]
+    env = dict(os.environ, PYTHONPATH=str(tree / "src"), TMPDIR="/tmp")
+    r = subprocess.run([sys.executable, "-m", "omtile.reference", "--func", "parity5", "--build", str(tmp_path / "b")],
+                       cwd=tree, env=env, capture_output=True, text=True, timeout=S["reference"]["timeout_s"])
+    assert r.returncode == 1, r.stdout[-2000:] + r.stderr[-2000:]
+    d = json.loads((tmp_path / "b" / "results" / "reference.json").read_text())["functions"]["parity5"]
+    assert d["verdict"] == "fail" and entry["expect"] in d["failed"]
+    rtl = next(i for i in d["icarus"] if i["netlist"] == "rtl")
+    assert rtl["errors"] > 0 and rtl["first_misses"]
+    assert "function of the routed netlist" in d["failed"]
 
 
 def test_route_drc_violations_past_the_limit_fail(ref_build, tmp_path):

@@ -93,7 +93,7 @@ def test_parity5_resimulation_agrees_with_icarus(p5):
     assert all(v and v > 0 for v in sm["extraction"]["output_net_cap_ff"].values())
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (docs/array.md): parity8's evaluation does not reach 0.9 VDD "
+@pytest.mark.xfail(strict=True, reason="listed miss (docs/unmet.toml row R4-parity8-via; docs/array.md): parity8's evaluation does not reach 0.9 VDD "
                    "within spec [array_sim] phase_ns at typ or slow; the logic agrees")
 def test_parity8_resimulation_agrees_with_icarus(tmp_path):
     out = tmp_path / "out"
