@@ -37,8 +37,8 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
     raise SignoffError(f"subcircuit {cell} not found in {netlist}")
 
 
-def deck(netlist: Path, top: str, corner: dict, h: dict, plans: list, arch, vecs: list[int],
-         x_label, ev_label) -> tuple[list[str], list[str]]:
+def deck(netlist: Path, top: str, corner: dict, h: dict, ports: dict, vecs: list[int]) -> tuple[list[str], list[str]]:
+    """ports: the array's top-level ports by role (via_array.top_ports)."""
     s = spec.load()
     b, a = s["bench"], s["array_sim"]
     vdd = corner["vdd"]
@@ -46,7 +46,7 @@ def deck(netlist: Path, top: str, corner: dict, h: dict, plans: list, arch, vecs
     tr = sim.ramp_s(b["input_slew_ps"])
     ins = h["inputs"]
     n = len(ins)
-    ports = subckt_ports(netlist, top)
+    sub_ports = subckt_ports(netlist, top)
     conn: dict[str, str] = {}
     L = sim.header(corner, [netlist], f"array bench {top} {corner['lib']}")
     L += [f"VVDD vdd 0 {vdd}"]
@@ -54,37 +54,33 @@ def deck(netlist: Path, top: str, corner: dict, h: dict, plans: list, arch, vecs
     for k in range(len(vecs)):
         evl += [(2 * k * ph, 0.0), ((2 * k + 1) * ph, vdd)]
     L.append(f"VEV ev 0 {sim.pwl(evl, tr)}")
-    for rp in plans:
-        for q in rp.pairs:
-            conn[ev_label(q, rp.r)] = "ev"
-            xl = x_label(q, rp.r, ins)
-            if q.startswith("in"):
-                i = int(q[2:])
-                lv = [(2 * k * ph, vdd * ((v >> (n - 1 - i)) & 1)) for k, v in enumerate(vecs)]
-                L.append(f"VX_{xl} x_{xl} 0 {sim.pwl(lv, tr)}")
-            else:
-                const = arch.const_select if q == "cs" else arch.const_data
-                L.append(f"VX_{xl} x_{xl} 0 {vdd * const}")
-            conn[xl] = f"x_{xl}"
-    outs = []
-    for o in h["outputs"]:
-        outs += [o, o + "_bar"]
+    for p in ports["phase"]:
+        conn[p] = "ev"
+    for i, x in enumerate(ins):
+        if x not in ports["inputs"]:
+            continue
+        lv = [(2 * k * ph, vdd * ((v >> (n - 1 - i)) & 1)) for k, v in enumerate(vecs)]
+        L.append(f"VX_{x} x_{x} 0 {sim.pwl(lv, tr)}")
+        for p in ports["inputs"][x]:
+            conn[p] = f"x_{x}"
+    for p, const in ports["constants"].items():
+        conn[p] = "vdd" if const else "0"
+    outs = list(ports["outputs"])
     for o in outs:
         conn[o] = f"out_{o}"
-    for p in ports:
-        if p.startswith("VDD"):
-            conn[p] = "vdd"
-        elif p == "VSS":
-            conn[p] = "0"
-    missing = [p for p in list(conn) if p not in ports and not p.startswith("VDD") and p != "VSS"]
+    for p in ports["supplies"]["VDD"]:
+        conn[p] = "vdd"
+    for p in ports["supplies"]["VSS"]:
+        conn[p] = "0"
+    missing = [p for p in conn if p not in sub_ports]
     if missing:
         raise SignoffError(f"extracted {top} lacks the ports {missing}")
     k_int = 0
-    for p in ports:                          # nets kpex lists as ports beyond the labelled ones
+    for p in sub_ports:                      # nets kpex lists as ports beyond the labelled ones
         if p not in conn:
             conn[p] = f"int_{k_int}"
             k_int += 1
-    L.append(f"X1 " + " ".join(conn[p] for p in ports) + f" {top}")
+    L.append(f"X1 " + " ".join(conn[p] for p in sub_ports) + f" {top}")
     L += [f"CL_{o} out_{o} 0 {b['load_ff']}f" for o in outs]
     L.append(f".tran {b['step_ps']}p {2 * len(vecs) * ph:.6e} 0 {b['step_ps']}p")
     names = []
@@ -124,8 +120,7 @@ def judge(m: dict[str, float], vecs: list[int], outs: list[str], ref_v: dict, or
     return rows, problems
 
 
-def run(gds: Path, ref: Path, top: str, h: dict, plans: list, arch, funcs, order, verilog: Path,
-        work: Path, x_label, ev_label) -> dict:
+def run(gds: Path, ref: Path, top: str, h: dict, funcs, order, verilog: Path, work: Path, ports: dict) -> dict:
     from ..mapping import arraycheck
 
     s = spec.load()
@@ -147,7 +142,7 @@ def run(gds: Path, ref: Path, top: str, h: dict, plans: list, arch, funcs, order
     problems = []
     def one(cname):
         corner = spec.corners()[cname]
-        L, names = deck(net, top, corner, h, plans, arch, vecs, x_label, ev_label)
+        L, names = deck(net, top, corner, h, ports, vecs)
         return sim.parse_meas(sim.ngspice(L, work / "ngspice" / cname, f"array_{cname}"), names)
 
     for cname, m in zip(a["corners"], sim.parallel(list(a["corners"]), one)):

@@ -166,6 +166,30 @@ def ev_label(pair: str, r: int) -> str:
     return f"EV_{pair}_r{r}"
 
 
+def top_ports(h: dict, plans: list, arch) -> dict:
+    """The array's top-level ports by role, as the drawing labels them and the reference
+    netlist names them: inputs {input name: [ports that carry it]}, phase [the ports of the
+    phase input EV], constants {port: 0 or 1 (tie it there)}, outputs [o, o_bar, ...],
+    supplies {"VDD": [ports], "VSS": [ports]}. The benches (arrays.array_sim, the macro's
+    Liberty) connect through this and nothing else."""
+    inputs = h["inputs"]
+    res = {"inputs": {}, "phase": [], "constants": {}, "outputs": [], "supplies": {"VDD": [], "VSS": []}}
+    for rp in plans:
+        for q in rp.pairs:
+            xl = x_label(q, rp.r, inputs)
+            if q.startswith("in"):
+                res["inputs"].setdefault(inputs[int(q[2:])], []).append(xl)
+            else:
+                res["constants"][xl] = int(driver_input(q, inputs, arch))
+            res["phase"].append(ev_label(q, rp.r))
+    for o in h["outputs"]:
+        res["outputs"] += [o, o + "_bar"]
+    rows = h["rows"]
+    for sup in ("VDD", "VSS"):
+        res["supplies"][sup] = sorted({abut.supply_net(sup, rp.L, rows) for rp in plans})
+    return res
+
+
 # ------------------------------------------------------------------------------------------
 # the drawing
 
@@ -640,8 +664,8 @@ def run(expr: str, order: str | None, name: str, out: Path, vias: Path | None = 
         from . import array_sim
         if not ok:
             raise ArrayError("the re-simulation needs an array that passes DRC and LVS: " + "; ".join(causes)[:300])
-        sm = array_sim.run(out / f"{top}.gds", ref, top, hm, plan(hm["rows"], hm["cols"], pm, arch), arch, funcs,
-                           order_l, out / "map" / f"{name}.v", out / "sim", x_label, ev_label)
+        sm = array_sim.run(out / f"{top}.gds", ref, top, hm, funcs, order_l, out / "map" / f"{name}.v", out / "sim",
+                           top_ports(hm, plan(hm["rows"], hm["cols"], pm, arch), arch))
         res["sim"] = sm
         causes += [f"re-simulation: {p}" for p in sm["problems"]]
         ok = sm["verdict"] == "pass"
