@@ -660,6 +660,12 @@ def run(expr: str, order: str | None, name: str, out: Path, vias: Path | None = 
     if r_lvs["verdict"] != "pass" and not any(c.startswith("LVS") for c in causes):
         causes.append("LVS: the netlists do not match (no cause in the database)")
     ok = r_drc["verdict"] == "pass" and r_lvs["verdict"] == "pass"
+    res["ports"] = top_ports(hm, plan(hm["rows"], hm["cols"], pm, arch), arch)
+    if ok:                                  # the LEF block view and its pin access (arrays.macro_lef)
+        from . import macro_lef
+        res["macro"] = macro_lef.signoff(out / f"{top}.gds", res["ports"], out)
+        causes += res["macro"]["causes"]
+        ok = res["macro"]["verdict"] == "pass"
     if simulate:
         from . import array_sim
         if not ok:
@@ -703,6 +709,8 @@ def main(argv=None) -> int:
         return 0
     print(f"{r['name']}: {size}; DRC {r['drc']['verdict']} ({r['drc']['violations']} violations), "
           f"LVS {r['lvs']['verdict']}"
+          + (f"; LEF {r['macro']['lef']}, pin access {(r['macro']['pin_access'] or {}).get('verdict', 'not run')}"
+             if "macro" in r else "")
           + (f"; re-simulation {r['sim']['verdict']} ({len(r['sim']['vectors'])} vectors, "
              f"{', '.join(r['sim']['corners'])})" if "sim" in r else "")
           + f"; {r['seconds']} s; {a.out}/{r['name']}_array.json")

@@ -9,6 +9,15 @@ tile: the cell's own MACRO SIZE),
 `make_tracks`, `place_pins` (Metal3 horizontal, Metal2 vertical), routing layers from the spec,
 then `pin_access`, `global_route` and `detailed_route`.
 
+Block runs (check_block: a macro's LEF, the array macros of arrays.via_array): the same gate on a
+CLASS BLOCK macro: the kit's sg13g2_tech.lef, the kit's standard-cell LEF (read for its SITE
+only: initialize_floorplan needs one to make rows; none of its cells is placed) and the macro's
+LEF; a one-instance top with the pin tied to a port; a die of the macro's SIZE plus spec
+[macro_views] pin_access_margin on each side, the macro placed FIRM at (margin, margin);
+`make_tracks`, `place_pins`, routing layers spec [macro_views] pin_access_layers, `pin_access`,
+`global_route`, `detailed_route`. One run per signal pin and one with all of them; a run that
+times out fails its pin (named), never a pass.
+
 A pin passes only when the run finishes (a marker printed after detailed_route is found), no
 line holds "[ERROR" (DRT-0073 "No access point" among them), and the last
 "Number of violations = N" line has N at most limits.pin_access_violations. A run that cannot
@@ -144,6 +153,94 @@ def check(cell: str, cell_lef: Path, run_dir: Path, pins: list[str] | None = Non
     return {"verdict": "pass" if not failed else "fail", "cell": cell, "pins": res,
             "failed_pins": failed, "problems": [p for r in res for p in r["problems"]],
             "lef": str(cell_lef)}
+
+
+# ------------------------------------------------------------------------------------------
+# block runs: a macro (CLASS BLOCK) placed in a die
+
+def kit_site_lef() -> Path:
+    """The kit's standard-cell LEF: its SITE (CoreSite) gives initialize_floorplan its rows."""
+    from .. import tech
+    p = tech.stdcell_dir() / "lef" / f"{spec.load()['kit']['stdcell_lib']}.lef"
+    if not p.is_file():
+        raise SignoffError(f"kit standard-cell LEF missing: {p}")
+    return p
+
+
+def block_script(macro: str, pin: str, lef: Path, pins: list[str]) -> tuple[str, str]:
+    """(Verilog top, Tcl script) of one pin's run on a block macro; pin ALL ties every pin of pins
+    to a port of its own."""
+    mv = spec.load()["macro_views"]
+    mg = float(mv["pin_access_margin"])
+    W, H = macro_size(lef, macro)
+    site_lef = kit_site_lef()
+    die = f"0 0 {W + 2 * mg:.3f} {H + 2 * mg:.3f}"
+    core = f"{mg:.3f} {mg:.3f} {W + mg:.3f} {H + mg:.3f}"
+    tied = list(pins) if pin == ALL else [pin]
+    ports = [f"p{k}" for k in range(len(tied))]
+    conn = ", ".join(f".{q}({n})" for q, n in zip(tied, ports))
+    verilog = (f"module top ({', '.join(ports)});\n  inout {', '.join(ports)};\n"
+               f"  {macro} u1 ({conn});\nendmodule\n")
+    lo, hi = mv["pin_access_layers"]
+    tcl = f"""# pin access of the block {macro}/{pin}: written by omtile.signoff.pinaccess (block run)
+set_thread_count 1
+read_lef {tech_lef()}
+read_lef {site_lef}
+read_lef {Path(lef).resolve()}
+read_verilog top.v
+link_design top
+initialize_floorplan -site {site_of(site_lef)} -die_area {{{die}}} -core_area {{{core}}}
+make_tracks
+place_inst -name u1 -origin {{{mg:.3f} {mg:.3f}}} -orient R0 -status FIRM
+place_pins -hor_layers Metal3 -ver_layers Metal2
+set_routing_layers -signal {lo}-{hi}
+pin_access
+global_route
+detailed_route -output_drc drc.rpt
+puts "{DONE}"
+exit
+"""
+    return verilog, tcl
+
+
+def check_block_pin(macro: str, pin: str, lef: Path, pins: list[str], run_dir: Path) -> dict:
+    """One run of a block's pin (or ALL); a run that cannot start or times out fails the pin."""
+    d = run_dir / pin
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    try:
+        need_tool("openroad")
+        v, tcl = block_script(macro, pin, lef, pins)
+        (d / "top.v").write_text(v)
+        (d / "run.tcl").write_text(tcl)
+        code, secs = run(["openroad", "-no_init", "-exit", "run.tcl"], cwd=d, log=d / "openroad.out",
+                         timeout=tool_timeout("openroad_s"))
+    except SignoffError as ex:
+        return {"pin": pin, "verdict": "fail", "violations": None, "problems": [f"pin {pin}: {ex}"], "seconds": None}
+    r = judge(pin, (d / "openroad.out").read_text(errors="replace"))
+    if code != 0 and r["verdict"] == "pass":
+        r["verdict"] = "fail"
+        r["problems"].append(f"pin {pin}: openroad exit code {code}")
+    r["seconds"] = round(secs, 1)
+    return r
+
+
+def check_block(macro: str, lef: Path, pins: list[str], run_dir: Path, which: list[str] | None = None) -> dict:
+    """The gate on a block macro: each signal pin of pins alone, then ALL (or the runs in which).
+    The result names each failing pin (failed_pins, problems)."""
+    lef = Path(lef)
+    if not lef.is_file():
+        raise SignoffError(f"macro LEF missing: {lef}")
+    if not pins:
+        raise SignoffError(f"macro {macro}: no signal pins to reach")
+    runs = which or list(pins) + [ALL]
+    jobs = max(1, int(spec.load()["macro_views"]["pin_access_jobs"]))
+    with cf.ThreadPoolExecutor(max_workers=min(jobs, len(runs))) as ex:
+        res = list(ex.map(lambda p: check_block_pin(macro, p, lef, pins, run_dir), runs))
+    failed = [r["pin"] for r in res if r["verdict"] != "pass"]
+    return {"verdict": "pass" if not failed else "fail", "macro": macro, "pins": res, "failed_pins": failed,
+            "problems": [p for r in res for p in r["problems"]], "lef": str(lef)}
 
 
 def main(argv=None) -> int:

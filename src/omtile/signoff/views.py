@@ -360,11 +360,13 @@ _STACK = (("Metal1", "Via1"), ("Metal2", "Via2"), ("Metal3", "Via3"), ("Metal4",
           ("Metal5", "TopVia1"), ("TopMetal1", "TopVia2"), ("TopMetal2", None))
 
 
-def antenna_areas(gds: Path) -> dict[str, dict[str, float]]:
+def antenna_areas(gds: Path, nets=None) -> dict[str, dict[str, float]]:
     """{net label: {"gate": um2, "diff": um2}} of the GDS's top cell, traced with
     klayout.db.LayoutToNetlist: gate area = GatPoly & Activ of the poly on the net; diffusion
     area = Activ - GatPoly on the net (connected through Cont); nets named by the <Metal>.text
-    labels. Areas as the kit's device extraction counts them (W*L per gate, AS/AD per terminal)."""
+    labels. Areas as the kit's device extraction counts them (W*L per gate, AS/AD per terminal).
+    nets: only these labels (a macro's signal pins; its supply labels may name several rails
+    that join only through the substrate); two nets of one of them labelled alike still raise."""
     kdb = _kdb()
     g = _Gds(gds)
     ly, top = g.ly, g.top
@@ -408,7 +410,7 @@ def antenna_areas(gds: Path) -> dict[str, dict[str, float]]:
     out: dict[str, dict[str, float]] = {}
     for net in circuit.each_net():
         name = net.name
-        if not name:
+        if not name or (nets is not None and name not in nets):
             continue
         if name in out:
             raise ViewError(f"GDS {g.name}: two nets labelled {name}")

@@ -120,3 +120,52 @@ Output pair capacitance (klayout-pex, per-net totals, reported, not gated here):
 parity5_bar 2.774 / 2.881 fF (3.8 %), parity8 / parity8_bar 4.273 / 4.166 fF (2.5 %).
 tests/test_via_array.py keeps the parity8 re-simulation as a listed miss (xfail, strict: it
 reports when it starts to pass).
+
+## The LEF block view and its pin access (arrays.macro_lef, `make array`)
+
+Once DRC and LVS pass, `make array` writes `OUT/<name>_array.lef` (arrays.macro_lef.write),
+checks it and runs the pin-access gate on the macro's signal pins (arrays.macro_lef.signoff:
+result under `macro` in `OUT/<name>_array.json`, OpenROAD runs in `OUT/pinaccess/<pin>/`).
+A failure is a cause of the run (exit 1); a LEF that cannot be written or read fails it too.
+
+What the LEF holds (`python -m omtile.arrays.macro_lef lef|check --gds G --ports OUT/<name>_array.json`):
+
+- MACRO `<name>_array`, CLASS BLOCK, ORIGIN 0 0, FOREIGN at 0 0, SYMMETRY X Y, no SITE.
+- SIZE: the top cell's own prBoundary when it draws one; else the bounding box of the placed
+  cells' prBoundary shapes (the rows' abutment extent: the array today draws none of its own).
+  The leaves' Metal1 rails, centred on the row edges, hang 0.26 um over the top and bottom edge;
+  they are written where they are drawn, as the kit's own cells do.
+- PINs: the top cell's own `<Metal>.pin` shapes under its own `<Metal>.text` labels (the leaves'
+  pin shapes are not the macro's pins). Every label must be a port of `via_array.top_ports` and
+  every port must have a shape. DIRECTION / USE by role: input and constant tie port INPUT SIGNAL;
+  the phase EV INPUT with USE spec `[macro_views] phase_use` = CLOCK; output OUTPUT SIGNAL;
+  VDD / VSS INOUT POWER / GROUND. ANTENNAGATEAREA / ANTENNADIFFAREA of each signal pin come from
+  the cells' helper (signoff.views.antenna_areas), traced on the array's layout, limited to the
+  signal labels (the supply labels may name rails joined only through the substrate).
+- OBS: per metal layer, the merged drawn metal of the whole hierarchy minus the pin shapes, as
+  rectangles (not a covering): the router keeps the free tracks between the lines.
+
+USE CLOCK for EV: OpenROAD 26Q2 reads it without a message, and its router routes the net tied to
+an EV pin like any other signal net (the all-pins run of parity5 routes every net, EV's among
+them, to 0 violations); a clock is what EV is to the array (one phase for every driver).
+
+The LEF check (arrays.macro_lef.check): the LEF equals a second write from the same GDS
+(comments dropped); each PIN RECT lies inside the drawn metal of its layer, on a shape that
+carries the pin's own label; every port has a PIN with its role's DIRECTION and USE, and no PIN
+is something else. OpenROAD's reader (odb.read_lef after the kit's tech LEF) and KLayout's LEF
+reader both read it (signoff.views.parse_lef: any ERROR or WARNING fails).
+
+The pin-access gate (signoff.pinaccess.check_block): per signal pin one OpenROAD run and one run
+with all of them, each tied to a top-level port; the kit's sg13g2_tech.lef, the kit's
+standard-cell LEF (for its SITE only: initialize_floorplan makes rows from one) and the macro's
+LEF; a die of the macro's SIZE plus `[macro_views] pin_access_margin` (10 um) on each side, the
+macro placed FIRM at (10, 10); make_tracks, place_pins (Metal3 horizontal, Metal2 vertical),
+signal routing Metal1-Metal5, pin_access, global_route, detailed_route, zero violations after the
+last iteration; `pin_access_jobs` = 2 runs side by side. A run that times out or prints no count
+fails its pin, named.
+
+What the router cannot see: a LEF pin moved off its shape, even onto the macro's own obstruction
+of the same layer, is still reached (measured on parity5: its output pin moved onto Metal4 OBS,
+0 violations). The LEF check is what names such a pin, and the gate's result (`failed_pins`)
+lists both kinds. A pin shrunk to a 0.1 um square inside its shape fails the router
+(DRT-0073 "No access point", named).
