@@ -69,6 +69,15 @@ def _check_signoff(cid: str, p: subprocess.CompletedProcess, r: dict):
     # every row carries its input's select pair; the bottom row the constant data pair too
     pairs = {rp["row"]: set(rp["pairs"]) for rp in lo["row_plans"]}
     assert pairs == {r_: ({f"in{r_}"} | ({"cd"} if r_ == n - 1 else set())) for r_ in range(n)}
+    # the pin column: one line per input, the phase pin, VDD, VSS, left to right at m2_pitch;
+    # the reference's subcircuit has exactly those ports and the output pair (no constant port)
+    ins = CASES[cid]["order"].split(",")
+    s = spec.load()
+    names = ins + [s["array_layout"]["phase_pin"], "VDD", "VSS"]
+    assert [n_ for n_, _ in lo["pin_column"]] == names
+    assert [x_ for _, x_ in lo["pin_column"]] == pytest.approx([(j + 0.5) * s["template"]["m2_pitch"] for j in range(len(names))])
+    head = next(ln for ln in Path(r["reference"]).read_text().splitlines() if ln.startswith(f".SUBCKT {cid}_array "))
+    assert head.split()[2:] == ins + [s["array_layout"]["phase_pin"], cid, cid + "_bar", "VDD", "VSS"]
 
 
 def test_parity5_array_drc_and_lvs(p5):

@@ -155,38 +155,42 @@ def driver_input(pair: str, inputs: list[str], arch) -> str | int:
     return inputs[int(pair[2:])]
 
 
-def x_label(pair: str, r: int, inputs: list[str]) -> str:
-    """The top-level name of a driver's X pin: in_<input>_r<row>, cs_r<row>, cd_r<row>."""
-    if pair.startswith("in"):
-        return f"in_{inputs[int(pair[2:])]}_r{r}"
-    return f"{pair}_r{r}"
+def pin_lines(h: dict, plans: list) -> list[str]:
+    """The macro's pin column, left to right: each input the map uses (in the order), the phase
+    pin, VDD, VSS (spec [array_layout] pin_layer, phase_pin)."""
+    lay = spec.load()["array_layout"]
+    ins = h["inputs"]
+    used = sorted({int(q[2:]) for rp in plans for q in rp.pairs if q.startswith("in")})
+    names = [ins[i] for i in used] + [lay["phase_pin"], "VDD", "VSS"]
+    outs = [o + sfx for o in h["outputs"] for sfx in ("", "_bar")]
+    clash = sorted({n for n in names + outs if (names + outs).count(n) > 1})
+    if clash:
+        raise ArrayError(f"port names clash: {clash} (an input or output named like the phase pin, a supply or another port)")
+    return names
 
 
-def ev_label(pair: str, r: int) -> str:
-    return f"EV_{pair}_r{r}"
+def x_net(pair: str, inputs: list[str], arch) -> str:
+    """The net on a driver's X: the input's pin, or the supply of the pair's constant."""
+    v = driver_input(pair, inputs, arch)
+    if isinstance(v, str):
+        return v
+    return "VDD" if v else "VSS"
 
 
 def top_ports(h: dict, plans: list, arch) -> dict:
     """The array's top-level ports by role, as the drawing labels them and the reference
     netlist names them: inputs {input name: [ports that carry it]}, phase [the ports of the
-    phase input EV], constants {port: 0 or 1 (tie it there)}, outputs [o, o_bar, ...],
+    phase input], constants {port: 0 or 1 (tie it there)}, outputs [o, o_bar, ...],
     supplies {"VDD": [ports], "VSS": [ports]}. The benches (arrays.array_sim, the macro's
-    Liberty) connect through this and nothing else."""
-    inputs = h["inputs"]
-    res = {"inputs": {}, "phase": [], "constants": {}, "outputs": [], "supplies": {"VDD": [], "VSS": []}}
-    for rp in plans:
-        for q in rp.pairs:
-            xl = x_label(q, rp.r, inputs)
-            if q.startswith("in"):
-                res["inputs"].setdefault(inputs[int(q[2:])], []).append(xl)
-            else:
-                res["constants"][xl] = int(driver_input(q, inputs, arch))
-            res["phase"].append(ev_label(q, rp.r))
+    Liberty) connect through this and nothing else. The drawing ties the constants inside and
+    joins each input's, the phase's and each supply's rows in the pin column, so every role has
+    one port a name."""
+    names = pin_lines(h, plans)
+    phase = spec.load()["array_layout"]["phase_pin"]
+    res = {"inputs": {n: [n] for n in names[:-3]}, "phase": [phase], "constants": {}, "outputs": [],
+           "supplies": {"VDD": ["VDD"], "VSS": ["VSS"]}}
     for o in h["outputs"]:
         res["outputs"] += [o, o + "_bar"]
-    rows = h["rows"]
-    for sup in ("VDD", "VSS"):
-        res["supplies"][sup] = sorted({abut.supply_net(sup, rp.L, rows) for rp in plans})
     return res
 
 
@@ -205,6 +209,45 @@ def _pin_region(ly: kdb.Layout, cell: kdb.Cell, pin: str, metal: str) -> kdb.Reg
     if hit.is_empty():
         raise ArrayError(f"{cell.name}: no {metal} pin shape labelled {pin}")
     return hit
+
+
+def _driver_columns(ly: kdb.Layout, cell: kdb.Cell, pins: tuple[str, ...], height: float) -> dict[str, tuple[float, float]]:
+    """pin -> (x, y), the driver's frame: a Via1 on the pin's Metal1 (V1.c, V1.c1) under a
+    Metal2 column (Mn.a wide) that keeps Mn.b from the cell's Metal2 and from the columns of the
+    pins before it over the cell's whole height, so that a line from the pin may end on any
+    track of the row or on either rail. The first such x from the pin's left end."""
+    u = Canvas.u
+    v1, v1enc, v1end, mw, sp = R("V1.a"), R("V1.c"), R("V1.c1"), R("Mn.a"), R("Mn.b")
+    m2 = kdb.Region()
+    for lname in ("Metal2", "Metal2.pin"):
+        li = ly.find_layer(*tech.layer(lname))
+        if li is not None:
+            m2.insert(kdb.Region(cell.begin_shapes_rec(li)))
+    m2.merge()
+    step = u(tech.grid())
+    res = {}
+    for pin in pins:
+        reg = _pin_region(ly, cell, pin, "Metal1")
+        bb = reg.bbox()
+        found = None
+        for xc in range(bb.left + u(v1 / 2), bb.right - u(v1 / 2) + 1, step):
+            col = kdb.Region(kdb.Box(xc - u(mw / 2), 0, xc + u(mw / 2), u(height)))
+            if not (m2.sized(u(sp) - 1) & col).is_empty():
+                continue
+            for yc in range(bb.bottom + u(v1 / 2), bb.top - u(v1 / 2) + 1, step):
+                if any((kdb.Region(kdb.Box(xc - u(v1 / 2 + ex), yc - u(v1 / 2 + ey), xc + u(v1 / 2 + ex),
+                                           yc + u(v1 / 2 + ey))) - reg).is_empty()
+                       for ex, ey in ((v1end, v1enc), (v1enc, v1end))):
+                    found = (xc * DBU, yc * DBU)
+                    break
+            if found:
+                break
+        if not found:
+            raise ArrayError(f"{cell.name}: no free Metal2 column over pin {pin} for a line to the pin column")
+        res[pin] = (round(found[0], 6), round(found[1], 6))
+        m2.insert(kdb.Box(u(found[0] - mw / 2), 0, u(found[0] + mw / 2), u(height)))
+        m2.merge()
+    return res
 
 
 def _metal_num(name: str) -> int:
@@ -325,10 +368,19 @@ def build(h: dict, pts: dict, arch, gds: dict[str, Path], out: Path, top_name: s
     if r_lo < R("Mn.b") / 2 - 1e-9 or H - r_hi < R("Mn.b") / 2 - 1e-9:
         raise ArrayError("risers closer to the row edge than Mn.b / 2")
 
-    # x of PLB column 0: the widest row's drivers after the edge cell
+    # the pin column (x from 0): one Metal2 line per pin; then the rows. x of PLB column 0: the
+    # widest row's drivers after the edge cell
+    if _metal_num(lay["pin_layer"]) != 2:
+        raise ArrayError("spec [array_layout]: this drawing has its pin column on Metal2")
+    pin_names = pin_lines(h, plans)
+    px = len(pin_names) * m2p
+    line_x = {n: round((j + 0.5) * m2p, 6) for j, n in enumerate(pin_names)}
     drv_w = {rp.r: sum(widths[driver_cell(q, arch)] for q in rp.pairs) for rp in plans}
-    x0 = round(widths[edge_name] + max(drv_w.values(), default=0.0), 6)
+    x0 = round(px + widths[edge_name] + max(drv_w.values(), default=0.0), 6)
     x_end = x0 + cols * W
+    rw = float(t["rail_width"])
+    strips = {n: _driver_columns(ly, cells[n], (drv["input"], drv["phase"]), H)
+              for n in sorted({driver_cell(q, arch) for rp in plans for q in rp.pairs})}
 
     def rtrans(rp: RowPlan, x: float = 0.0) -> kdb.DCplxTrans:
         if rp.mirrored:
@@ -354,32 +406,70 @@ def build(h: dict, pts: dict, arch, gds: dict[str, Path], out: Path, top_name: s
     def via(layer: str, tr, x: float, y: float):
         cv.box(layer, dbox(tr, x - hv, y - hv, x + hv, y + hv))
 
+    min_len = R("Mn.d") / mw                # a Metal2 strip in a driver's free column (Mn.d)
+
+    def strip(tr, x: float, y0_: float, y1_: float):
+        lo, hi = min(y0_, y1_) - reach, max(y0_, y1_) + reach
+        if hi - lo < min_len:               # lengthened inside the column, which is free from 0 to H
+            hi = lo + min_len
+            if hi > H:
+                lo, hi = H - min_len, H
+        cv.box(RL, dbox(tr, x - mw / 2, lo, x + mw / 2, hi))
+
     instances = []
     vias_drawn = []
     out_abs: dict[tuple[int, int], dict[str, kdb.DPoint]] = {}   # (r, c) -> O/Obar Via3 centre (abs)
     bl_abs: dict[tuple[int, int], dict[str, kdb.DPoint]] = {}
-    labels_x = []
     for rp in plans:
         # cells: edge, drivers, PLBs, edge mirrored in x
         x = x0 - drv_w[rp.r] - widths[edge_name]
         tr = place(edge_name, rp, x)
         instances.append({"cell": edge_name, "row": rp.r, "x_um": round(x, 6)})
-        pins = abut._pin_shapes(ly, cells[edge_name])
-        for sup in ("VDD", "VSS"):
-            metal, pt = pins[sup]
-            p = tr * kdb.DPoint(pt.x * DBU, pt.y * DBU)
-            cv.text(metal, abut.supply_net(sup, rp.L, rows), p.x, p.y)
+        # the row's rails on Metal1 to the pin column's VDD and VSS lines (Via1 on each)
+        for edge_k in (rp.L, rp.L + 1):
+            sup = "VSS" if edge_k % 2 == 0 else "VDD"
+            ye = edge_k * H
+            cv.box("Metal1", kdb.DBox(line_x[sup] - reach, ye - rw / 2, x + m2p, ye + rw / 2))
+            yv = ye if 0 < edge_k < rows else ye + (1 if edge_k == 0 else -1) * (rw / 2 - hv - v1enc)
+            cv.box("Via1", kdb.DBox(line_x[sup] - v1 / 2, yv - v1 / 2, line_x[sup] + v1 / 2, yv + v1 / 2))
+        # the row's lines to the pin column: one free Metal3 track for each input driver's X and
+        # one for the row's EV (the track nearest the pin first)
+        free = [k for k in range(1, nk + 1) if not any(k in sl for sl in rp.slots.values())]
+        need = [q for q in rp.pairs if q.startswith("in")]
+        if len(free) < len(need) + 1:
+            raise ArrayError(f"row {rp.r}: {len(need) + 1} lines to the pin column but only the free tracks {free}")
+        line_track: dict[str, int] = {}
+        for key, pin in [(q, drv["input"]) for q in need] + [("EV", drv["phase"])]:
+            qd = need[0] if key == "EV" and need else (key if key != "EV" else rp.pairs[0])
+            yp = strips[driver_cell(qd, arch)][pin][1]
+            k = min(free, key=lambda k_: (abs(frame_track(rp, k_) - yp), k_))
+            free.remove(k)
+            line_track[key] = k
+        ev_x = []
         x += widths[edge_name]
         for q in rp.pairs:
             dc = driver_cell(q, arch)
             tr = place(dc, rp, x)
             instances.append({"cell": dc, "row": rp.r, "pair": q, "x_um": round(x, 6)})
-            dp = abut._pin_shapes(ly, cells[dc])
-            for pin, lab in ((drv["input"], x_label(q, rp.r, inputs)), (drv["phase"], ev_label(q, rp.r))):
-                metal, pt = dp[pin]
-                p = tr * kdb.DPoint(pt.x * DBU, pt.y * DBU)
-                cv.text(metal, lab, p.x, p.y)
-                labels_x.append(lab)
+            for pin in (drv["input"], drv["phase"]):
+                sx, sy = strips[dc][pin]
+                cv.box("Via1", dbox(tr, sx - v1 / 2, sy - v1 / 2, sx + v1 / 2, sy + v1 / 2))
+                if pin == drv["input"] and not q.startswith("in"):
+                    # a constant: X tied to its rail on Metal2 (Via1 inside the rail's Metal1)
+                    yr = H - rw / 2 + hv + v1enc if x_net(q, inputs, arch) == "VDD" else rw / 2 - hv - v1enc
+                    cv.box("Via1", dbox(tr, sx - v1 / 2, yr - v1 / 2, sx + v1 / 2, yr + v1 / 2))
+                    strip(tr, sx, sy, yr)
+                    continue
+                yt_ = frame_track(rp, line_track[q if pin == drv["input"] else "EV"])
+                via("Via2", tr, sx, yt_)
+                strip(tr, sx, sy, yt_)
+                xa_ = (tr * kdb.DPoint(sx, yt_)).x
+                if pin == drv["input"]:
+                    dest = x_net(q, inputs, arch)
+                    cv.box(TL, dbox(rtrans(rp), line_x[dest] - reach, yt_ - mw / 2, xa_ + reach, yt_ + mw / 2))
+                    cv.box("Via2", dbox(rtrans(rp), line_x[dest] - hv, yt_ - hv, line_x[dest] + hv, yt_ + hv))
+                else:
+                    ev_x.append(xa_)
             # the pair's tracks: from the driver's Y pin to the last column, Via2 on Y and Ybar
             kt, kf = rp.slots[q]
             yt, yf = frame_track(rp, kt), frame_track(rp, kf)
@@ -396,6 +486,11 @@ def build(h: dict, pts: dict, arch, gds: dict[str, Path], out: Path, top_name: s
             for yy in (yt, yf):
                 cv.box(TL, dbox(rtrans(rp), xa, yy - mw / 2, x_end - W + risers[a_[1]][0] + reach, yy + mw / 2))
             x += widths[dc]
+        if ev_x:
+            ph_ = lay["phase_pin"]
+            yt_ = frame_track(rp, line_track["EV"])
+            cv.box(TL, dbox(rtrans(rp), line_x[ph_] - reach, yt_ - mw / 2, max(ev_x) + reach, yt_ + mw / 2))
+            cv.box("Via2", dbox(rtrans(rp), line_x[ph_] - hv, yt_ - hv, line_x[ph_] + hv, yt_ + hv))
         # PLB columns
         for c in range(cols):
             xc = x0 + c * W
@@ -465,14 +560,21 @@ def build(h: dict, pts: dict, arch, gds: dict[str, Path], out: Path, top_name: s
             xa = x0 + c * W + xx
             cv.box(LL, kdb.DBox(xa - mw / 2, y_low, xa + mw / 2, top_y))
             if c in outs:
+                cv.box(LL + ".pin", kdb.DBox(xa - mw / 2, y_low, xa + mw / 2, top_y))
                 cv.text(LL, outs[c] + ("" if i == 0 else "_bar"), xa, top_y - mw / 2)
+    # the pin column: full-height Metal2 lines, each its own pin shape and label
+    for n, xl in line_x.items():
+        b = kdb.DBox(xl - mw / 2, 0.0, xl + mw / 2, top_y)
+        cv.box(RL, b)
+        cv.box(RL + ".pin", b)
+        cv.text(RL, n, xl, mw / 2)
     cv.flush()
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
     xs_left = min(i["x_um"] for i in instances)
     return {"gds": str(out), "top": top_name, "rows": rows, "cols": cols,
-            "width_um": round(x_end + widths[edge_name] - xs_left, 6), "height_um": round(top_y, 6),
-            "x_column0_um": x0, "left_end_um": xs_left,
+            "width_um": round(x_end + widths[edge_name], 6), "height_um": round(top_y, 6),
+            "x_column0_um": x0, "left_end_um": xs_left, "pin_column": [[n_, x_] for n_, x_ in line_x.items()],
             "row_plans": [{"row": rp.r, "layout_row": rp.L, "mirrored": rp.mirrored, "below_link": rp.below,
                            "pairs": {q: list(rp.slots[q]) for q in rp.pairs}} for rp in plans],
             "configuration_points": len(vias_drawn), "instances": len(instances)}
@@ -513,10 +615,12 @@ def reference(h: dict, pts: dict, arch, cdl: dict[str, Path], out: Path, top_nam
         _c, ports = read_cdl_ports(cdl[name], name)
         ports_of[name] = [p for p, _ in ports]
         text.append(Path(cdl[name]).read_text())
-    inst, top_ports = [], []
+    inst = []
 
-    def sup(p, rp):
-        return abut.supply_net(p, rp.L, rows)
+    def sup(p, rp):                          # the pin column straps every row's rails
+        return p
+    phase = s["array_layout"]["phase_pin"]
+    names = pin_lines(h, plans)
 
     for rp in plans:
         inst.append(f"XE{rp.r}_l " + " ".join(sup(p, rp) for p in ports_of[edge]) + f" {edge}")
@@ -524,10 +628,9 @@ def reference(h: dict, pts: dict, arch, cdl: dict[str, Path], out: Path, top_nam
         for q in rp.pairs:
             dc = driver_cell(q, arch)
             drv = s["drivers"]
-            net = {drv["input"]: x_label(q, rp.r, inputs), drv["phase"]: ev_label(q, rp.r)}
+            net = {drv["input"]: x_net(q, inputs, arch), drv["phase"]: phase}
             yt, yf = drv["outputs"]
             net[yt], net[yf] = f"g_{q}_r{rp.r}_t", f"g_{q}_r{rp.r}_f"
-            top_ports += [net[drv["input"]], net[drv["phase"]]]
             inst.append(f"XD_{q}_r{rp.r} " + " ".join(sup(p, rp) if p in ("VDD", "VSS") else net[p]
                                                       for p in ports_of[dc]) + f" {dc}")
         for c in range(cols):
@@ -561,8 +664,7 @@ def reference(h: dict, pts: dict, arch, cdl: dict[str, Path], out: Path, top_nam
     outs = []
     for o in h["outputs"]:
         outs += [o, o + "_bar"]
-    supplies = sorted({abut.supply_net(p, rp.L, rows) for p in ("VDD", "VSS") for rp in plans})
-    text += [f".SUBCKT {top_name} " + " ".join(top_ports + outs + supplies)] + inst + [".ENDS", ""]
+    text += [f".SUBCKT {top_name} " + " ".join(names[:-2] + outs + names[-2:])] + inst + [".ENDS", ""]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(text))
     return out

@@ -61,11 +61,21 @@ ends 0.275 um from the row edge.
   below link has room for one pair, the bottom row for two; a map needing more is refused with
   the row named. The parity arrays need one select pair a row and the constant data pair in the
   bottom row.
-- An input used by several rows has one driver in each: the array's pins are the drivers'
-  single-rail inputs `in_<input>_r<row>`, `cs_r<row>`, `cd_r<row>` and phase inputs
-  `EV_<pair>_r<row>`; the block that instantiates the array joins them (they are not joined
-  inside it). A driver's load is its row: at most spec `[drivers] load_plbs` = 8 PLB columns,
-  the load it is sized for; a wider array is refused.
+- An input used by several rows has one driver in each. The array's pins are joined inside it,
+  in a **pin column** at its left edge (spec `[array_layout] pin_layer`, `phase_pin`): one
+  full-height Metal2 line per pin at the template's m2_pitch, left to right each input the map
+  uses (in the variable order), `EV`, `VDD`, `VSS`; each line is its own pin shape and label.
+  Each driver's X and EV reach it through a Via1 on the driver's Metal1 pin, a Metal2 strip in a
+  column of the driver that is free from rail to rail (found from the driver's own layout, at
+  least Mn.d in area), a Via2 and a free Metal3 track of the row (the row's global pairs keep
+  theirs; over the drivers the below link and the out tracks are free), the track nearest the
+  pin first; one track carries the row's EV past all its drivers. A constant pair's driver has
+  its X tied on Metal2 to the rail of its constant inside the driver (constant 1: VDD, 0: VSS).
+  Each row's Metal1 rails run left to the VDD and VSS lines with a Via1 on each, so the lines
+  strap every row's supplies: the array has one VDD and one VSS. The reference netlist names the
+  same ports (the inputs, `EV`, the outputs, `VDD`, `VSS`); `via_array.top_ports` gives them by
+  role to the benches. A driver's load is its row: at most spec `[drivers] load_plbs` = 8 PLB
+  columns, the load it is sized for; a wider array is refused.
 - **B_r (Inp_1 from the PLB on the right) has no via site**: its source (the right neighbour's
   O/Obar, Metal2 at 0.96 / 3.36 um of the next tile) would need a Metal3 span longer than the
   tile pitch for Obar, which the row's 7 tracks cannot hold beside the rest. A map that sets B_r
@@ -78,12 +88,14 @@ ends 0.275 um from the row edge.
 
 | array | rows x columns | drivers | size (um) | area (um2) |
 |---|---|---|---|---|
-| parity5 | 5 x 1 | 5 select, 1 data | 24.96 x 16.80 | 419.3 |
-| parity8 | 8 x 1 | 8 select, 1 data | 24.96 x 26.88 | 670.9 |
+| parity5 | 5 x 1 | 5 select, 1 data | 28.80 x 16.80 | 483.8 |
+| parity8 | 8 x 1 | 8 select, 1 data | 30.24 x 26.88 | 812.9 |
 
-Width: edge 0.96 + data driver 11.04 + select driver 7.68 + PLB 4.32 + edge 0.96 (the bottom
-row; the other rows start 11.04 um further right). Both pass the kit's DRC with zero violations
-and the kit's LVS against the netlist written from the mapping (tests/test_via_array.py).
+Width: the pin column (one line per input, EV, VDD, VSS at 0.48 um: 3.84 um for parity5, 5.28
+um for parity8) + edge 0.96 + data driver 11.04 + select driver 7.68 + PLB 4.32 + edge 0.96 (the
+bottom row; the other rows start 11.04 um further right). Both pass the kit's DRC with zero
+violations and the kit's LVS against the netlist written from the mapping
+(tests/test_via_array.py; sizes from `make array` at the commit that added the pin column).
 
 ## Re-simulation with parasitics (`make array ... SIM=1`, arrays.array_sim)
 
