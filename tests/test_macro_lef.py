@@ -1,10 +1,10 @@
 """The LEF block view of an array macro (arrays.macro_lef) and the pin-access gate of its signal
 pins (signoff.pinaccess block runs), both run by `make array` once DRC and LVS pass.
 
-The damaged LEFs are copies written by these tests: a pin moved off its shape onto the macro's
-own obstruction (OpenROAD's router still reaches it there: the LEF check names it), one pin
-shrunk to a 0.1 um square inside its shape (the router finds no access point: the gate names it,
-the other pins pass)."""
+The damaged LEFs are copies written by these tests: an output pin moved one pitch off its shape
+into free space (OpenROAD's router still reaches it there: the LEF check names it), an input pin
+moved onto its neighbour's line (both name it), one pin shrunk to a 0.1 um square inside its
+shape (the router finds no access point: the gate names it, the other pins pass)."""
 from __future__ import annotations
 
 import json
@@ -57,27 +57,6 @@ def _edit_pin(lef: Path, pin: str, out: Path, f) -> Path:
         lines[i] = "" if r is None else lines[i][: lines[i].index("RECT")] + "RECT {:.3f} {:.3f} {:.3f} {:.3f} ;".format(*r)
     out.write_text("\n".join(ln for ln in lines if ln) + "\n")
     return out
-
-
-def _onto_obstruction(lef: Path, pin: str) -> tuple[float, float]:
-    """A shift (um) that puts every RECT of pin inside the macro's OBS of its layer, the first
-    found scanning the OBS rectangles in order (0.05 um steps)."""
-    import klayout.db as kdb
-    m = views._lef_geometry(lef)["parity5_array"]
-    rects = m["pins"][pin]
-    layer = rects[0][0]
-    u = lambda v: int(round(v * 1000))                                               # noqa: E731
-    pr = kdb.Region([kdb.Box(u(a), u(b), u(c), u(d)) for _l, a, b, c, d in rects])
-    pb = pr.bbox()
-    obs = kdb.Region([kdb.Box(u(a), u(b), u(c), u(d)) for l_, a, b, c, d in m["obs"] if l_ == layer])
-    obs.merge()
-    for p in obs.each():
-        b = p.bbox()
-        for x in range(b.left, b.right - pb.width() + 1, 50):
-            for y in range(b.bottom, b.top - pb.height() + 1, 50):
-                if (pr.moved(x - pb.left, y - pb.bottom) - obs).is_empty():
-                    return (x - pb.left) / 1000, (y - pb.bottom) / 1000
-    raise AssertionError(f"no place on the {layer} obstruction holds pin {pin}")
 
 
 # ---- the array run writes the LEF; it reads back; its pins route ---------------------------------
@@ -174,16 +153,28 @@ def test_lef_that_differs_from_a_second_write_fails(p5, tmp_path):
 
 
 def test_pin_moved_off_its_shape_fails_naming_the_pin(p5, tmp_path):
-    """The pin moved onto the macro's own obstruction of its layer: OpenROAD's router still
-    reaches it (measured: the pin's run passes), so the gate's LEF check is what names it; every
-    other pin passes."""
+    """The output pin moved one Metal4 pitch (template m2_pitch) sideways, into free space:
+    OpenROAD's router still reaches it there (measured: every run passes), so the gate's LEF
+    check is what names it; no other pin is named."""
     pin = p5["ports"]["outputs"][0]
-    dx, dy = _onto_obstruction(p5["lef"], pin)
-    bad = _edit_pin(p5["lef"], pin, tmp_path / "parity5_array.lef", lambda a, b, c, d: (a + dx, b + dy, c + dx, d + dy))
+    dx = spec.load()["template"]["m2_pitch"]
+    bad = _edit_pin(p5["lef"], pin, tmp_path / "parity5_array.lef", lambda a, b, c, d: (a + dx, b, c + dx, d))
     r = macro_lef.gate(bad, p5["gds"], p5["ports"], tmp_path / "pinaccess")
     assert r["verdict"] == "fail" and r["failed_pins"] == [pin], r["causes"]
-    assert any(c.startswith(f"LEF: pin {pin}: ") and ("not on drawn" in c or "labelled" in c) for c in r["causes"])
+    assert any(c.startswith(f"LEF: pin {pin}: Metal4 RECT ") and "is not on drawn Metal4" in c for c in r["causes"])
     assert r["pin_access"]["verdict"] == "pass"
+
+
+def test_pin_moved_onto_its_neighbour_fails_naming_the_pin(p5, tmp_path):
+    """The first input's pin moved one pitch onto the next input's line: the LEF check names it
+    (the metal there carries the other label) and the router finds no access point for it."""
+    a, b = list(p5["ports"]["inputs"])[:2]
+    dx = spec.load()["template"]["m2_pitch"]
+    bad = _edit_pin(p5["lef"], a, tmp_path / "parity5_array.lef", lambda x0, y0, x1, y1: (x0 + dx, y0, x1 + dx, y1))
+    r = macro_lef.gate(bad, p5["gds"], p5["ports"], tmp_path / "pinaccess")
+    assert r["verdict"] == "fail" and r["failed_pins"][0] == a, r["causes"]
+    assert any(c.startswith(f"LEF: pin {a}: Metal2 RECT ") and f"labelled ['{b}'], not {a}" in c for c in r["causes"])
+    assert f"pin {a}: [ERROR DRT-0073] No access point for u1/{a} (parity5_array)." in r["pin_access"]["problems"]
 
 
 def test_one_pin_without_access_fails_alone(p5, tmp_path):

@@ -6,10 +6,11 @@
 
 What the LEF holds (numbers and choices in spec [macro_views]):
   * MACRO <top>, CLASS BLOCK, ORIGIN 0 0, FOREIGN <top> 0 0, SYMMETRY X Y; no SITE (a block).
-  * SIZE: the top cell's own prBoundary when it draws one, else the bounding box of the placed
-    cells' prBoundary shapes (the abutment extent of the rows). Drawn metal that hangs over that
-    box (the leaves' Metal1 rails, centred on the row edges, as in the kit's own cells) is written
-    where it is drawn.
+  * SIZE: the top cell's own prBoundary when it draws one, else the box from the origin (the
+    drawing's lower-left corner: the pin column, drawn in the top, starts at x = 0) to the far
+    corner of the placed cells' prBoundary shapes (extent). Metal that hangs over the rows' upper
+    and lower edge (the Metal1 rails centred on them, as in the kit's own cells) is written where
+    it is drawn.
   * PIN: the top cell's own <Metal>.pin shapes that carry one of the top cell's own <Metal>.text
     labels (the leaves' pin shapes and labels are not the macro's pins); each label must be a port
     of via_array.top_ports and each port must have a pin shape. DIRECTION and USE from the port's
@@ -105,8 +106,13 @@ def top_pins(g: _Gds) -> dict[str, dict[str, object]]:
 
 
 def extent(g: _Gds):
-    """(box, what): the top cell's own prBoundary if drawn (one rectangle), else the bounding box
-    of every prBoundary shape of the hierarchy (the placed cells' abutment extent)."""
+    """(box, what): the top cell's own prBoundary if drawn (one rectangle); else the box from the
+    origin (the drawing's lower-left corner: the pin column starts at x = 0, the bottom row at
+    y = 0) to the upper right corner of the placed cells' prBoundary shapes. A cell's prBoundary
+    below the origin, or a cell or a shape of the top's own left of it, raises. Metal that hangs
+    over the rows' upper and lower edge (the rails centred on them, and the pin column's
+    supply lines joining them) is written where it is drawn, as in the kit's own cells."""
+    kdb = views._kdb()
     own = _own_region(g, "prBoundary.boundary")
     if not own.is_empty():
         polys = list(own.each())
@@ -116,7 +122,14 @@ def extent(g: _Gds):
     allb = g.region("prBoundary.boundary")
     if allb.is_empty():
         raise ViewError(f"GDS {g.name}: no prBoundary in the top cell or its cells: no SIZE")
-    return allb.bbox(), "the bounding box of the placed cells' prBoundary"
+    b = allb.bbox()
+    left = min([b.left] + [kdb.Region(g.top.shapes(li)).bbox().left for li in g.ly.layer_indexes()
+                           if not kdb.Region(g.top.shapes(li)).is_empty()])
+    if b.bottom != 0 or left < 0:
+        raise ViewError(f"GDS {g.name}: the cells' prBoundary starts at y = {b.bottom * g.dbu:g} (not 0) or the "
+                        f"drawing at x = {left * g.dbu:g} (left of 0): the origin is not its lower-left corner")
+    return (kdb.Box(0, 0, b.right, b.top),
+            "from the origin (the pin column's left edge) to the far corner of the placed cells' prBoundary")
 
 
 def lef_text(gds: Path, ports: dict) -> str:
@@ -145,7 +158,7 @@ def lef_text(gds: Path, ports: dict) -> str:
     ant = views.antenna_areas(gds, set(sig))
 
     L = [f"# {cell}: LEF block view written by omtile.arrays.macro_lef from the layout ({Path(gds).name})",
-         "# and the array's top-level ports (arrays.via_array.top_ports). SIZE: " + what + ";",
+         "# and the array's top-level ports (arrays.via_array.top_ports).", f"# SIZE: {what};",
          "# pins: the top cell's <Metal>.pin shapes under its <Metal>.text labels; OBS: the remaining",
          "# drawn metal of the whole hierarchy; antenna areas (um2) traced on the layout (signoff.views).",
          "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "UNITS",

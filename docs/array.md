@@ -143,10 +143,13 @@ A failure is a cause of the run (exit 1); a LEF that cannot be written or read f
 What the LEF holds (`python -m omtile.arrays.macro_lef lef|check --gds G --ports OUT/<name>_array.json`):
 
 - MACRO `<name>_array`, CLASS BLOCK, ORIGIN 0 0, FOREIGN at 0 0, SYMMETRY X Y, no SITE.
-- SIZE: the top cell's own prBoundary when it draws one; else the bounding box of the placed
-  cells' prBoundary shapes (the rows' abutment extent: the array today draws none of its own).
-  The leaves' Metal1 rails, centred on the row edges, hang 0.26 um over the top and bottom edge;
-  they are written where they are drawn, as the kit's own cells do.
+- SIZE: the top cell's own prBoundary when it draws one; else (the array today draws none of
+  its own) the box from the origin, the drawing's lower-left corner (the pin column, drawn in
+  the top cell, starts at x = 0; the bottom row at y = 0), to the far corner of the placed cells'
+  prBoundary shapes: parity5 28.80 x 16.80 um, the layout's own width and height. A cell's
+  prBoundary below the origin or anything left of it stops the writer. The Metal1 rails, centred
+  on the row edges, hang 0.26 um over the top and bottom edge; they are written where they are
+  drawn, as the kit's own cells do.
 - PINs: the top cell's own `<Metal>.pin` shapes under its own `<Metal>.text` labels (the leaves'
   pin shapes are not the macro's pins). Every label must be a port of `via_array.top_ports` and
   every port must have a shape. DIRECTION / USE by role: input and constant tie port INPUT SIGNAL;
@@ -176,8 +179,10 @@ signal routing Metal1-Metal5, pin_access, global_route, detailed_route, zero vio
 last iteration; `pin_access_jobs` = 2 runs side by side. A run that times out or prints no count
 fails its pin, named.
 
-What the router cannot see: a LEF pin moved off its shape, even onto the macro's own obstruction
-of the same layer, is still reached (measured on parity5: its output pin moved onto Metal4 OBS,
-0 violations). The LEF check is what names such a pin, and the gate's result (`failed_pins`)
-lists both kinds. A pin shrunk to a 0.1 um square inside its shape fails the router
-(DRT-0073 "No access point", named).
+What the router cannot see: a LEF pin moved off its shape into free space is still reached
+(parity5's output pin moved one Metal4 pitch sideways: every run 0 violations). The LEF check
+is what names such a pin, and the gate's result (`failed_pins`) lists the pins named by either.
+An input pin moved onto its neighbour's line is named by both (the LEF check: the metal there
+carries the other label; the router: DRT-0073 "No access point"); a pin shrunk to a 0.1 um square
+inside its shape fails the router alone (DRT-0073), every other pin passing
+(tests/test_macro_lef.py).
