@@ -297,3 +297,20 @@ def test_size_is_the_top_prboundary_when_drawn(p5, tmp_path):
     t2 = macro_lef.lef_text(gds, p5["ports"])
     assert f"SIZE {w * ly.dbu:.3f} BY {h * ly.dbu:.3f} ;" in t2 and "the top cell's prBoundary" in t2
     assert re.sub(r"SIZE .*;|#.*", "", t2) == re.sub(r"SIZE .*;|#.*", "", text)
+
+
+def test_block_run_violation_limit_on_both_sides(tmp_path, monkeypatch):
+    """A block pin's run at limits.pin_access_violations passes, one past it fails naming the pin."""
+    limit = spec.limits()["pin_access_violations"]
+    lef = tmp_path / "m.lef"
+    lef.write_text("MACRO m\n  CLASS BLOCK ;\n  SIZE 10 BY 10 ;\nEND m\n")
+    monkeypatch.setattr(pinaccess, "need_tool", lambda name: name)
+    for n, verdict in ((limit, "pass"), (limit + 1, "fail")):
+        def fake(cmd, cwd=None, log=None, timeout=None, env=None, n=n):
+            log.write_text(f"[INFO DRT-0199]   Number of violations = {n}.\n{pinaccess.DONE}\n")
+            return 0, 0.1
+        monkeypatch.setattr(pinaccess, "run", fake)
+        r = pinaccess.check_block("m", lef, ["a"], tmp_path / "run", ["a"])
+        assert r["verdict"] == verdict and r["pins"][0]["violations"] == n
+        if verdict == "fail":
+            assert r["failed_pins"] == ["a"] and r["problems"] == [f"pin a: {n} routing violations > {limit}"]

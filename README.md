@@ -141,7 +141,11 @@ adds klayout-pex and ngspice through the protocol against Icarus on the emitted 
 choice, its limits (no via site for Inp_1 from the right: maps with more than one column are
 refused; each row carries only its own global pairs) and the results: docs/array.md. Tests:
 tests/test_via_array.py; the deleted-via fault of the drawn array: tests/faults/flow.toml
-(kind = "array").
+(kind = "array"). Once DRC and LVS pass, the run writes the macro's LEF block view
+(`OUT/<name>_array.lef`, `omtile.arrays.macro_lef`: CLASS BLOCK, pins from the top's pin shapes,
+OBS from the remaining metal), checks it against a second write and the drawn metal, and runs
+OpenROAD's pin access, global and detailed route on each signal pin and on all of them
+(`omtile.signoff.pinaccess.check_block`, spec `[macro_views]`); tests/test_macro_lef.py.
 
 ## Steps (one module and one Makefile target each; each runs on every cell, or on CELL=)
 
