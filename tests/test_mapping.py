@@ -6,6 +6,7 @@ from __future__ import annotations
 import json
 import os
 import random
+import re
 import shutil
 import subprocess
 import sys
@@ -286,6 +287,142 @@ def test_emitted_files_equal_the_committed_parity5(mapped, tmp_path):
         assert (GOLDEN / fn).read_text() == t, fn
 
 
+# ------------------------------------------------------------------------------ the driver cells
+
+def _two_outputs():
+    """Two outputs the drawn array can hold (two columns, no B_r point)."""
+    a = Arch()
+    funcs = []
+    for i, t in enumerate(["a ^ b", "~a ^ b"]):
+        funcs += exprmod.from_expr(t, ["a", "b"], a.max_inputs, f"y{i}")[0]
+    return map_functions(funcs, ["a", "b"], "two", a)
+
+
+def _module_ports(text: str, module: str) -> list[str]:
+    m = re.search(rf"^module {module} \(([^)]*)\);", text, re.M)
+    assert m, module
+    return [p.strip() for p in m.group(1).split(",")]
+
+
+@pytest.mark.parametrize("case", ["parity5", "two_outputs"])
+def test_netlist_ports_are_the_drawn_arrays(case, tmp_path):
+    """The emitted netlist and the readers' netlist have the drawn array's top-level ports (the
+    .SUBCKT line of its reference netlist, arrays.via_array) without its supplies, in its order:
+    the inputs, EV, each output then its complement (with two outputs: y0 y0_bar y1 y1_bar)."""
+    from omtile.arrays import via_array as va
+    if case == "parity5":
+        funcs, order = exprmod.from_expr("a ^ b ^ c ^ d ^ e", list("abcde"), MAXI, "parity5")
+        m = map_functions(funcs, order, "parity5")
+    else:
+        m = _two_outputs()
+    h, pts = va._mapping_points(m)
+    cdl = {n: ROOT / "cells" / n / f"{n}.cdl" for n in spec.cells()}
+    ref = va.reference(h, pts, m.arch, cdl, tmp_path / "ref.cdl", "top").read_text()
+    sub = next(ln.split()[2:] for ln in ref.splitlines() if ln.startswith(".SUBCKT top "))
+    sup = {p for ps in va.top_ports(h, va.plan(h["rows"], h["cols"], pts, m.arch), m.arch)["supplies"].values()
+           for p in ps}
+    want = [p for p in sub if p not in sup]
+    assert spec.load()["array_layout"]["phase_pin"] in want and len(want) == len(sub) - 2
+    assert _module_ports(texts(m)[f"{m.name}.v"], m.name) == want
+    assert _module_ports(readers.points_netlist(h, pts, m.arch, "rb"), "rb") == want
+    if case == "two_outputs":
+        assert want[-4:] == ["y0", "y0_bar", "y1", "y1_bar"]
+
+
+def _instances(text: str) -> dict[str, str]:
+    """Instance name -> cell of every driver instance (drv_...) of a netlist."""
+    return {i: c for c, i in re.findall(r"^\s*(\w+) (drv_\w+) \(", text, re.M)}
+
+
+def test_netlists_instantiate_the_driver_cells_of_the_spec(mapped):
+    """Every driver instance of the emitted netlist and of the readers' netlist is the cell that
+    spec [drivers] names for its pair's kind (spec [array] drivers), its pins those of the spec."""
+    m, folder = _folder(mapped, "doc_example")
+    s = spec.load()
+    d, kinds = s["drivers"], s["array"]["drivers"]
+    want = {"drv_cs": d[kinds["const_select"]], "drv_cd": d[kinds["const_data"]]}
+    v = (folder / "doc_example.v").read_text()
+    h, pts = readers.read_vias(folder / "doc_example.vias", m.arch)
+    rb = readers.points_netlist(h, pts, m.arch, "rb")
+    for text in (v, rb):
+        got = _instances(text)
+        assert got and all(c == want.get(i, d[kinds["input"]]) for i, c in got.items()), got
+        pins = f"(.{d['input']}(" , f".{d['phase']}({s['array_layout']['phase_pin']}), .{d['outputs'][0]}(", f", .{d['outputs'][1]}("
+        for ln in text.splitlines():
+            if " drv_" in ln:
+                assert all(p in ln for p in pins), ln
+    assert "drv_cd" in _instances(v) and "drv_cs" in _instances(rb)
+
+
+def test_driver_cell_names_and_phase_pin_come_from_the_spec(monkeypatch, tmp_path):
+    """Renamed in the spec, the netlists follow: the phase pin renamed, the check still passes (the
+    bench drives the same pin); the data driver renamed to a cell that has no model, the netlist
+    names it and the array check cannot run: an error naming the cell, never a pass."""
+    funcs, order = exprmod.from_expr("a ^ b ^ c ^ d ^ e", list("abcde"), MAXI, "parity5")
+    monkeypatch.setitem(spec.load()["array_layout"], "phase_pin", "PH")
+    m = map_functions(funcs, order, "parity5")
+    v = texts(m)["parity5.v"]
+    assert _module_ports(v, "parity5")[5] == "PH" and ".EV(PH)" in v and "EV" not in _module_ports(v, "parity5")
+    (tmp_path / "parity5.v").write_text(v)
+    assert arraycheck.run(tmp_path / "parity5.v", "parity5", m.funcs, m.order, None, tmp_path / "ok") == []
+    monkeypatch.setitem(spec.load()["drivers"], "data", "omtile_nodriver")
+    m = map_functions(funcs, order, "parity5")
+    v = texts(m)["parity5.v"]
+    assert "omtile_nodriver drv_cd (" in v and "omtile_drvd" not in v
+    (tmp_path / "bad.v").write_text(v)
+    with pytest.raises(arraycheck.ArrayCheckError, match="omtile_nodriver"):
+        arraycheck.run(tmp_path / "bad.v", "parity5", m.funcs, m.order, None, tmp_path / "bad")
+
+
+def test_driver_phase_pin_garbled_cannot_run(monkeypatch, tmp_path):
+    """spec [drivers] phase garbled (a pin the driver models do not have): Icarus refuses the
+    netlist; the check raises, it never passes."""
+    funcs, order = exprmod.from_expr("a ^ b", ["a", "b"], MAXI, "g")
+    monkeypatch.setitem(spec.load()["drivers"], "phase", "PRE")
+    m = map_functions(funcs, order, "g")
+    (tmp_path / "g.v").write_text(texts(m)["g.v"])
+    with pytest.raises(arraycheck.ArrayCheckError, match="could not run"):
+        arraycheck.run(tmp_path / "g.v", "g", m.funcs, m.order, None, tmp_path / "w")
+
+
+# the damage to a copy of one driver model: its pre-discharge level inverted (the data driver's
+# rails 1/1, the select driver's 0/0), or its phase read inverted (pre-discharge at EV = 1)
+MODEL_DAMAGE = [
+    ("omtile_drvd", "(EV === 1'b0) ? 1'b0", "(EV === 1'b0) ? 1'b1", "pre-discharge: doc_example/doc_example_bar expected 0/0, got 1/1"),
+    ("omtile_drvs", "(EV === 1'b0) ? 1'b1", "(EV === 1'b0) ? 1'b0", "pre-discharge: doc_example/doc_example_bar expected 0/0, got x/x"),
+    ("omtile_drvs", "EV === 1'b", "EV !== 1'b", "evaluation: doc_example/doc_example_bar expected 0/1, got x/x"),
+]
+
+
+@pytest.mark.parametrize("cell,old,new,cause", MODEL_DAMAGE, ids=["drvd-pre-1", "drvs-pre-0", "drvs-phase-inverted"])
+def test_array_check_runs_the_driver_cells_models(cell, old, new, cause, mapped, tmp_path, monkeypatch):
+    """The check compiles the cells' own models (cells/<name>/<name>.v): the clean models pass;
+    one model's copy damaged (the rest clean), the check fails naming a vector and its phase."""
+    from omtile.signoff import logic
+    m, folder = _folder(mapped, "doc_example")
+    assert {p.name for p in arraycheck.driver_models()} == {f"{n}.v" for n in set(m.arch.driver_cells.values())}
+    assert arraycheck.run(folder / "doc_example.v", "doc_example", m.funcs, m.order, None, tmp_path / "ok") == []
+    src = logic.model_path(spec.cell(cell))
+    text = src.read_text()
+    assert old in text
+    bad = tmp_path / cell / f"{cell}.v"
+    bad.parent.mkdir()
+    bad.write_text(text.replace(old, new))
+    real = logic.model_path
+    monkeypatch.setattr(logic, "model_path", lambda c: bad if c["name"] == cell else real(c))
+    probs = arraycheck.run(folder / "doc_example.v", "doc_example", m.funcs, m.order, None, tmp_path / "bad")
+    assert probs and probs[0] == f"vector 0 (X1=0 X2=0 X3=0) {cause}", probs
+
+
+def test_array_check_cannot_run_without_a_driver_model(mapped, tmp_path, monkeypatch):
+    from omtile.signoff import logic
+    m, folder = _folder(mapped, "mux")
+    real = logic.model_path
+    monkeypatch.setattr(logic, "model_path", lambda c: tmp_path / "none.v" if c["name"] == spec.load()["drivers"]["select"] else real(c))
+    with pytest.raises(arraycheck.ArrayCheckError, match="none.v not found"):
+        arraycheck.run(folder / "mux.v", "mux", m.funcs, m.order, None, tmp_path)
+
+
 # ------------------------------------------------------------------------------ command line, bad input
 
 def _cli(args: list[str], cwd: Path = ROOT, root: Path = ROOT) -> subprocess.CompletedProcess:
@@ -302,7 +439,8 @@ BAD = [
     (["--expr", "a & b", "--order", "a,b,a"], "variable order: a appears twice"),
     (["--expr", "^".join(f"x{k}" for k in range(MAXI + 1)), "--order", ",".join(f"x{k}" for k in range(MAXI + 1))],
      f"{MAXI + 1} inputs in the order; the array serves at most {MAXI}"),
-    (["--expr", "a & x", "--order", "a,x", "--name", "PRE"], "cannot name the netlist's module"),
+    (["--expr", "a & x", "--order", "a,x", "--name", "EV"], "cannot name the netlist's module"),
+    (["--expr", "a & EV", "--order", "a,EV"], "EV is the netlist's phase port"),
     (["--expr", "a & module", "--order", "a,module"], "module is a Verilog keyword"),
     (["--expr", "   ", "--order", "a"], "empty expression"),
     (["--expr", "a", "--order", ""], "empty name"),

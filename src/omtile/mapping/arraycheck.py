@@ -1,9 +1,13 @@
 """The array function check: a netlist of the mapped array (the emitted <name>.v, or the netlist
 of configuration points read back from the via map or the bit-stream) runs in Icarus through the
-PLB protocol on all 2^n input vectors: for each vector a pre-discharge phase (PRE = 1; every
-output pair must read 0/0) then an evaluation phase (PRE = 0; each output pair must read
-f / not f, f the expression's value). Functional simulation (no specify delays); each phase
-lasts the spec's bench phase_ns. The first failing vector is named with its inputs.
+PLB protocol on all 2^n input vectors: for each vector a pre-discharge phase (labelled PRE: the
+phase pin EV = 0; every output pair must read 0/0) then an evaluation phase (labelled EVAL:
+EV = 1; each output pair must read f / not f, f the expression's value). Icarus compiles the
+netlist with the cells' own Verilog models (cells/<name>/<name>.v): the PLB (spec [array] plb)
+and the driver cells (spec [drivers], one per role of spec [array] drivers). Functional
+simulation: Icarus without -gspecify ignores the models' specify blocks, so the outputs settle
+without delay; each phase lasts the spec's bench phase_ns. The first failing vector is named
+with its inputs.
 
 A check that cannot run (no Icarus, a compile error, output not understood, a time-out) raises
 ArrayCheckError: it never passes.
@@ -15,9 +19,9 @@ from pathlib import Path
 
 from .. import spec
 from ..signoff import logic
-from .expr import Function, vector
+from .arch import Arch
+from .expr import Function, MappingError, vector
 
-STANDIN = Path(__file__).with_name("standin_drivers.v")
 
 
 class ArrayCheckError(RuntimeError):
@@ -29,18 +33,36 @@ def plb_model() -> Path:
     return logic.model_path(spec.cell(spec.load()["array"]["plb"]))
 
 
+def driver_models() -> list[Path]:
+    """The Verilog models of the driver cells the mapping's netlists instantiate (spec [drivers],
+    by the roles of spec [array] drivers), each once."""
+    try:
+        cells = sorted(set(Arch().driver_cells.values()))
+        return [logic.model_path(spec.cell(n)) for n in cells]
+    except (KeyError, MappingError) as ex:
+        raise ArrayCheckError(f"array check: driver cells: {ex}") from None
+
+
+def models() -> list[Path]:
+    """Every cell model the array check compiles beside the netlist: the PLB's, the drivers'."""
+    return [plb_model(), *driver_models()]
+
+
 def testbench(top: str, inputs: list[str], outputs: list[str], n_vec: int, phase_ps: float) -> str:
+    """Each vector: its inputs set with the phase pin at 0 (pre-discharge, printed as PRE), then
+    the phase pin at 1 (evaluation, printed as EVAL); the outputs printed at the end of each phase."""
+    ev = spec.load()["array_layout"]["phase_pin"]
     outs = outputs + [o + "_bar" for o in outputs]
     L = ["`timescale 1ps/1fs", "module omtile_map_tb;",
-         f"  reg {', '.join(inputs + ['PRE'])};", f"  wire {', '.join(outs)};",
-         f"  {top} dut (" + ", ".join(f".{p}({p})" for p in inputs + ["PRE"] + outs) + ");",
+         f"  reg {', '.join(inputs + [ev])};", f"  wire {', '.join(outs)};",
+         f"  {top} dut (" + ", ".join(f".{p}({p})" for p in inputs + [ev] + outs) + ");",
          "  initial begin"]
     fmt = " ".join(f"{o}=%b" for o in outs)
     n = len(inputs)
     for k in range(n_vec):
         bits = " ".join(f"{x} = 1'b{(k >> (n - 1 - i)) & 1};" for i, x in enumerate(inputs))
-        L.append(f"    {bits} PRE = 1'b1; #({phase_ps}); $display(\"PRE {k} {fmt}\", {', '.join(outs)});")
-        L.append(f"    PRE = 1'b0; #({phase_ps}); $display(\"EVAL {k} {fmt}\", {', '.join(outs)});")
+        L.append(f"    {bits} {ev} = 1'b0; #({phase_ps}); $display(\"PRE {k} {fmt}\", {', '.join(outs)});")
+        L.append(f"    {ev} = 1'b1; #({phase_ps}); $display(\"EVAL {k} {fmt}\", {', '.join(outs)});")
     L += [f'    $display("DONE {n_vec}");', "    $finish(0);", "  end", "endmodule", ""]
     return "\n".join(L)
 
@@ -58,12 +80,13 @@ def simulate(netlist: Path, top: str, inputs: list[str], outputs: list[str], wor
     tb = wd / "map_tb.v"
     tb.write_text(testbench(top, inputs, outputs, n_vec, phase_ps))
     image = wd / "map_tb.vvp"
-    for f in (netlist, plb_model(), STANDIN):
+    cell_models = models()
+    for f in (netlist, *cell_models):
         if not Path(f).is_file():
             raise ArrayCheckError(f"array check: {f} not found")
     try:
         logic.run_tool(["iverilog", "-g2012", "-s", "omtile_map_tb", "-o", str(image), str(tb),
-                    str(Path(netlist).resolve()), str(plb_model()), str(STANDIN)], "iverilog", wd)
+                        str(Path(netlist).resolve()), *(str(f) for f in cell_models)], "iverilog", wd)
         proc = logic.run_tool(["vvp", "-n", str(image)], "vvp", wd)
     except logic.LogicError as ex:
         raise ArrayCheckError(f"array check could not run: {ex}") from None

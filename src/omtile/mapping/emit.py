@@ -15,15 +15,8 @@ the file belongs to the flip-flop at the chain's input end; shifting loads the l
 """
 from __future__ import annotations
 
-from pathlib import Path
-
-from .. import spec
 from .arch import Arch
 from .place import Placement
-
-STANDIN = Path(__file__).with_name("standin_drivers.v")
-SELECT_DRIVER = "omtile_standin_select_driver"
-DATA_DRIVER = "omtile_standin_data_driver"
 
 
 def header(kind: str, name: str, pl_rows: int, pl_cols: int, arch: Arch, inputs: list[str],
@@ -54,35 +47,35 @@ def bit_stream(name: str, pl: Placement, arch: Arch, inputs: list[str]) -> str:
 
 
 def verilog(name: str, pl: Placement, arch: Arch, inputs: list[str]) -> str:
-    """Structural netlist: one PLB instance per placed PLB, the stand-in edge drivers, wires
-    straight from each source rail to each PLB pin (crossed points swap the rails)."""
+    """Structural netlist: one PLB instance per placed PLB, one driver cell (spec [drivers]) per
+    global pair in use, wires straight from each source rail to each PLB pin (crossed points swap
+    the rails)."""
     plb = arch.plb["name"]
     (s_t, s_f), (a_t, a_f), (b_t, b_f), (o_t, o_f) = (arch.pairs[k] for k in ("select", "inp0", "inp1", "out"))
     role_pins = {"select": (s_t, s_f), "inp0": (a_t, a_f), "inp1": (b_t, b_f)}
     outs = list(pl.outputs)
-    ports = inputs + ["PRE"] + outs + [f"{o}_bar" for o in outs]
+    ports = arch.module_ports(inputs, outs)
+    n_in = len(inputs) + 1
     L = [f"// {name}: structural netlist of the mapped array (python -m omtile.mapping).",
-         f"// PLB instances of {plb} (cells/{plb}/{plb}.v); edge drivers are the behavioural STAND-INS",
-         f"// of src/omtile/mapping/{STANDIN.name} until the dual-rail input driver cell exists.",
-         "// PRE = 1: pre-discharge (select pairs 1/1, data pairs 0/0); PRE = 0: evaluation.",
-         f"// Each output leaves as a pair: <out> and <out>_bar.",
+         f"// PLB instances of {plb} (cells/{plb}/{plb}.v).",
+         *arch.driver_comment(),
          "`timescale 1ps/1fs",
          f"module {name} ({', '.join(ports)});",
-         f"  input {', '.join(inputs + ['PRE'])};",
-         f"  output {', '.join(outs + [o + '_bar' for o in outs])};"]
+         f"  input {', '.join(ports[:n_in])};",
+         f"  output {', '.join(ports[n_in:])};"]
     used_inputs = sorted({arch.by_name[n].k for p in pl.grid.values() for n in p.points
                           if arch.by_name[n].source == "input"})
     need_cs = any(arch.by_name[n].source == "const_select" for p in pl.grid.values() for n in p.points)
     need_cd = any(arch.by_name[n].source == "const_data" for p in pl.grid.values() for n in p.points)
     for k in used_inputs:
         L.append(f"  wire g_in{k}_t, g_in{k}_f;")
-        L.append(f"  {SELECT_DRIVER} drv_in{k} (.X({inputs[k]}), .PRE(PRE), .T(g_in{k}_t), .F(g_in{k}_f));")
+        L.append(arch.driver_line("input", f"drv_in{k}", inputs[k], f"g_in{k}_t", f"g_in{k}_f"))
     if need_cs:
         L.append("  wire g_cs_t, g_cs_f;")
-        L.append(f"  {SELECT_DRIVER} drv_cs (.X(1'b{arch.const_select}), .PRE(PRE), .T(g_cs_t), .F(g_cs_f));")
+        L.append(arch.driver_line("const_select", "drv_cs", f"1'b{arch.const_select}", "g_cs_t", "g_cs_f"))
     if need_cd:
         L.append("  wire g_cd_t, g_cd_f;")
-        L.append(f"  {DATA_DRIVER} drv_cd (.X(1'b{arch.const_data}), .PRE(PRE), .T(g_cd_t), .F(g_cd_f));")
+        L.append(arch.driver_line("const_data", "drv_cd", f"1'b{arch.const_data}", "g_cd_t", "g_cd_f"))
     for (r, c) in sorted(pl.grid):
         L.append(f"  wire o_{r}_{c}_t, o_{r}_{c}_f;")
 

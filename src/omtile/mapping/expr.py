@@ -38,7 +38,7 @@ parameter pmos posedge primitive pull0 pull1 pulldown pullup pulsestyle_onevent 
 real realtime reg release repeat rnmos rpmos rtran rtranif0 rtranif1 scalared showcancelled signed small
 specify specparam strong0 strong1 supply0 supply1 table task time tran tranif0 tranif1 tri tri0 tri1
 triand trior trireg unsigned use uwire vectored wait wand weak0 weak1 while wire wor xnor xor logic bit
-PRE""".split())
+""".split())
 
 
 # names the emitted netlists use for their own wires and instances (omtile.mapping.emit, .readers)
@@ -51,7 +51,15 @@ def port_name_problem(v: str) -> str | None:
         return f"{v} is a Verilog keyword"
     if _INTERNAL.fullmatch(v):
         return f"{v} is a name the netlist uses for its own wires"
+    if v == phase_port():
+        return f"{v} is the netlist's phase port (spec [array_layout] phase_pin)"
     return None
+
+
+def phase_port() -> str:
+    """The phase input of the emitted netlists (as of the drawn array): spec [array_layout] phase_pin."""
+    from .. import spec
+    return spec.load()["array_layout"]["phase_pin"]
 
 
 def tokenize(text: str) -> list[tuple[str, str, int]]:

@@ -1,10 +1,12 @@
 """Independent readers of the emitted via map and bit-stream (formats in omtile.mapping.emit's
 docstring and the datasheet), and the netlist of the array's configuration points they give.
 
-They use nothing of the mapper but the spec's [array] table (the point list, the PLB's pins):
+They use nothing of the mapper but the spec's [array] table (the point list, the PLB's pins, the
+driver cell of each global pair: spec [drivers]):
 each reader turns its file into the set of connected points of every PLB of the region, and
 `points_netlist` turns that into Verilog in which every PLB of the region is an instance and
-every connected point is one `assign` from its source rail to the PLB's pin rail (a pin with no
+every connected point is one `assign` from its source rail to the PLB's pin rail (ports in the
+emitted netlist's order, the driver cells instantiated as there) (a pin with no
 point floats: z; two points on one pin fight: x where they differ). Every global pair has its
 driver: the input pairs beyond the mapped inputs are driven as inputs tied to 0. Any line not understood,
 a missing header item, a PLB outside the region or a bit-stream of the wrong length raises
@@ -119,18 +121,21 @@ def points_netlist(h: dict, pts: dict[tuple[int, int], set[str]], arch: Arch, mo
     roles = {k: arch.pairs[k] for k in ("select", "inp0", "inp1", "out")}
     ins, outs = h["inputs"], list(h["outputs"])
     rows, cols = h["rows"], h["cols"]
+    ports = arch.module_ports(ins, outs)
+    n_in = len(ins) + 1
     L = [f"// {module}: netlist of the configuration points read back from {h['name']} (omtile.mapping.readers)",
+         *arch.driver_comment(),
          "`timescale 1ps/1fs",
-         f"module {module} ({', '.join(ins + ['PRE'] + outs + [o + '_bar' for o in outs])});",
-         f"  input {', '.join(ins + ['PRE'])};",
-         f"  output {', '.join(outs + [o + '_bar' for o in outs])};"]
+         f"module {module} ({', '.join(ports)});",
+         f"  input {', '.join(ports[:n_in])};",
+         f"  output {', '.join(ports[n_in:])};"]
     for k in range(arch.max_inputs):
         L.append(f"  wire g_in{k}_t, g_in{k}_f;")
         x = ins[k] if k < len(ins) else "1'b0"       # a pair beyond the mapped inputs: its input tied to 0
-        L.append(f"  omtile_standin_select_driver drv_in{k} (.X({x}), .PRE(PRE), .T(g_in{k}_t), .F(g_in{k}_f));")
+        L.append(arch.driver_line("input", f"drv_in{k}", x, f"g_in{k}_t", f"g_in{k}_f"))
     L.append("  wire g_cs_t, g_cs_f, g_cd_t, g_cd_f;")
-    L.append(f"  omtile_standin_select_driver drv_cs (.X(1'b{arch.const_select}), .PRE(PRE), .T(g_cs_t), .F(g_cs_f));")
-    L.append(f"  omtile_standin_data_driver drv_cd (.X(1'b{arch.const_data}), .PRE(PRE), .T(g_cd_t), .F(g_cd_f));")
+    L.append(arch.driver_line("const_select", "drv_cs", f"1'b{arch.const_select}", "g_cs_t", "g_cs_f"))
+    L.append(arch.driver_line("const_data", "drv_cd", f"1'b{arch.const_data}", "g_cd_t", "g_cd_f"))
     for c in range(cols):
         L.append(f"  wire col{c}_t, col{c}_f;")
     for r in range(rows + 1):

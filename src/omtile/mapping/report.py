@@ -27,6 +27,11 @@ def section(build: Path) -> list[str]:
     a = Arch()
     t = a.t
     pr = {k: "/".join(v) for k, v in a.pairs.items()}
+    sel = a.driver_cells["input"]
+    dat = a.driver_cells["const_data"]
+    yt, yf = a.driver_outs
+    ev = a.phase_port
+    models = ", ".join(f"cells/{n}/{n}.v" for n in [t["plb"], *sorted(set(a.driver_cells.values()))])
     L = ["## Mapping flow (R3)", "",
          "`make map EXPR='...' ORDER=a,b,c OUT=dir` (or `PLA=file`; `python -m omtile.mapping` takes the same as "
          "`--expr --pla --order --out --name`): expression or PLA and variable order -> ROBDD by cofactoring with "
@@ -46,10 +51,12 @@ def section(build: Path) -> list[str]:
          f"(logic {a.const_select}: straight it passes Inp_0, crossed Inp_1) and one constant data pair (logic "
          f"{a.const_data}; crossed {1 - a.const_data}); each column one output pair, read at the top edge. "
          f"Array limits: {a.max_inputs} inputs, {a.max_outputs} outputs, {a.max_rows} x {a.max_cols} PLBs.", "",
-         "Edge drivers (single-rail in, dual-rail out), one a global pair: a select driver holds both rails at 1 in "
-         "pre-discharge, a data driver both at 0; in evaluation each drives (x, not x). The dual-rail input driver "
-         "cell is not built (unmet row R2-driver): the netlists use the behavioural stand-ins of "
-         "src/omtile/mapping/standin_drivers.v.", "",
+         "Input drivers (single-rail in, dual-rail out), one a global pair, the driver cells of spec [drivers]: "
+         + ", ".join(f"{a.driver_cells[r]} ({a.drivers[r]} driver) on {w}" for r, w in
+                     (("input", "the input pairs"), ("const_select", "the constant select pair"),
+                      ("const_data", "the constant data pair")))
+         + f". In pre-discharge ({a.driver_phase} = 0) a select driver holds both rails at 1, a data driver both at 0; "
+         f"in evaluation ({a.driver_phase} = 1) each drives {yt} = {a.driver_in}, {yf} = not {a.driver_in}.", "",
          f"Configuration points of one PLB, in scan-chain order: each is one via site in the via variant and one bit "
          f"(flip-flop) in the bit-stream variant, and joins both rails of a pair, straight or crossed. "
          f"**{a.bits_per_plb} bits per PLB** (the document's routing, section 2.4, needs {t.get('doc_bits_per_plb', '?')}).", "",
@@ -81,10 +88,14 @@ def section(build: Path) -> list[str]:
           "to right, then row 1, ...), each line the PLB's P bits in the order of the table above (1: connected). The "
           "first bit of the file belongs to the flip-flop at the chain's input end, so the last bit is shifted in "
           "first. Global input pairs beyond the mapped inputs are driven as inputs tied to 0.", "",
-          "`<name>.v`: module `<name>` with ports `<inputs> PRE <outputs> <outputs>_bar` (PRE = 1 pre-discharge, 0 "
-          "evaluation); one instance of the PLB a placed PLB (`plb_<row>_<col>`), the stand-in drivers, wires from "
-          "each source rail to each PLB pin (a crossed point swaps the rails). Simulate it with "
-          f"cells/{t['plb']}/{t['plb']}.v and src/omtile/mapping/standin_drivers.v.", "",
+          f"`<name>.v`: module `<name>` with ports `<inputs> {ev} <output> <output>_bar ...` ({ev} = 0 pre-discharge, "
+          f"1 evaluation), in the order of the drawn array's ports without its supplies (the drawn array has no pin "
+          f"for an input that no PLB uses; the module has a port for every input of the order); one instance of the "
+          f"PLB a placed PLB (`plb_<row>_<col>`), one driver cell a global pair in use (`drv_in<k>`, `drv_cs`, "
+          f"`drv_cd`: {sel} or {dat}, ports {a.driver_in} {a.driver_phase} {yt} {yf} by name, supplies left out as in "
+          f"their models), wires from each source rail to each PLB pin (a crossed point swaps the rails). Simulate it "
+          f"with the cells' own models: {models}. The array function check runs them in Icarus without "
+          f"-gspecify (functional: the models' specify delays are not applied), each phase bench phase_ns long.", "",
           "`<name>.json`: `inputs` (the order), `outputs`, `nodes_plain` (internal ROBDD nodes without complement "
           "edges), `nodes` (with isomorphic and complementary nodes merged), `dd` (dd's counts), `msbt_vertices`, "
           "`msbt_max_nodes` (the most nodes in one vertex), `columns` and `rows` of the placement, `plbs` (buffers "

@@ -102,8 +102,9 @@ protocol on all 2^n vectors: the emitted netlist and the netlists that independe
 (`omtile.mapping.readers`) make of the via map and of the bit-stream. The array's logical
 architecture (configuration points of a PLB, global pairs, drivers, size limits) is the spec's
 `[array]` table; formats and the points are in the datasheet's mapping section. The emitted
-netlists still use behavioural stand-ins of the input drivers (src/omtile/mapping/standin_drivers.v),
-not the driver cells' models (a row of the list of unmet figures). Cases: tests/cases/mapping/cases.toml (DES S-box 8 from
+netlists instantiate the driver cells named in spec `[drivers]` (omtile_drvs, omtile_drvd) with
+the phase input EV (0 pre-discharge, 1 evaluation), ports in the drawn array's order; the Icarus
+check compiles the cells' own models (cells/<name>/<name>.v), functionally (no specify delays). Cases: tests/cases/mapping/cases.toml (DES S-box 8 from
 tests/fixtures/des_sbox8.pla); tests: tests/test_mapping.py. Flow-level planted patches (a wrong
 merge in the reducer, a flipped bit-stream bit, a deleted via) are listed in
 tests/faults/flow.toml and run by tests/test_mapping_faults.py, each on a copy with

@@ -105,7 +105,8 @@ the spec's `[array_sim]` corners (typ, slow): per vector a pre-discharge phase (
 driver; the inputs take the vector's values at its start) and an evaluation phase (EV = 1), each
 `phase_ns` = 4 ns, the bench load (5 fF) on each output rail; the rails are sampled 2 ps before
 each phase ends, digitised against `[swing]` (high >= 0.9 VDD, low <= 0.1 VDD) and compared with
-Icarus on the mapping's emitted Verilog (stand-in drivers) for the same vector and phase.
+Icarus on the mapping's emitted Verilog (the driver cells' and the PLB's own Verilog models,
+functional) for the same vector and phase.
 `vectors` = 4 of the 2^n, drawn with random.Random(1).
 
 | array | extraction | vectors | typ | slow |
