@@ -5,7 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from .. import spec
-from .expr import MappingError
+from .expr import MappingError, phase_port
 
 
 @dataclass(frozen=True)
@@ -43,7 +43,7 @@ class Arch:
         self.driver_outs = tuple(d["outputs"])     # (true rail, complement rail)
         if len(self.driver_outs) != 2:
             raise MappingError(f"spec [drivers] outputs {list(self.driver_outs)}: not a true and a complement rail")
-        self.phase_port = spec.load()["array_layout"]["phase_pin"]
+        self.phase_port = phase_port()           # the netlists' phase input: the drawn array's phase pin
         pts: list[Point] = []
         for p in a["points"]:
             if p["source"] == "input":

@@ -20,7 +20,7 @@ from pathlib import Path
 from .. import spec
 from ..signoff import logic
 from .arch import Arch
-from .expr import Function, MappingError, vector
+from .expr import Function, MappingError, phase_port, vector
 
 
 
@@ -51,7 +51,7 @@ def models() -> list[Path]:
 def testbench(top: str, inputs: list[str], outputs: list[str], n_vec: int, phase_ps: float) -> str:
     """Each vector: its inputs set with the phase pin at 0 (pre-discharge, printed as PRE), then
     the phase pin at 1 (evaluation, printed as EVAL); the outputs printed at the end of each phase."""
-    ev = spec.load()["array_layout"]["phase_pin"]
+    ev = phase_port()
     outs = outputs + [o + "_bar" for o in outputs]
     L = ["`timescale 1ps/1fs", "module omtile_map_tb;",
          f"  reg {', '.join(inputs + [ev])};", f"  wire {', '.join(outs)};",

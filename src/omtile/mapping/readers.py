@@ -5,9 +5,9 @@ They use nothing of the mapper but the spec's [array] table (the point list, the
 driver cell of each global pair: spec [drivers]):
 each reader turns its file into the set of connected points of every PLB of the region, and
 `points_netlist` turns that into Verilog in which every PLB of the region is an instance and
-every connected point is one `assign` from its source rail to the PLB's pin rail (ports in the
-emitted netlist's order, the driver cells instantiated as there) (a pin with no
-point floats: z; two points on one pin fight: x where they differ). Every global pair has its
+every connected point is one `assign` from its source rail to the PLB's pin rail (a pin with no
+point floats: z; two points on one pin fight: x where they differ); its ports and driver cells
+are those of the emitted netlist (omtile.mapping.arch: module_ports, driver_line). Every global pair has its
 driver: the input pairs beyond the mapped inputs are driven as inputs tied to 0. Any line not understood,
 a missing header item, a PLB outside the region or a bit-stream of the wrong length raises
 ReadError naming the line.
