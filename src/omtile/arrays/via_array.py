@@ -771,7 +771,7 @@ def run(expr: str, order: str | None, name: str, out: Path, vias: Path | None = 
     if simulate:
         from . import array_sim
         if not ok:
-            raise ArrayError("the re-simulation needs an array that passes DRC and LVS: " + "; ".join(causes)[:300])
+            raise ArrayError("the re-simulation needs an array that passes DRC, LVS and its LEF and pin-access checks: " + "; ".join(causes)[:300])
         sm = array_sim.run(out / f"{top}.gds", ref, top, hm, funcs, order_l, out / "map" / f"{name}.v", out / "sim",
                            top_ports(hm, plan(hm["rows"], hm["cols"], pm, arch), arch))
         res["sim"] = sm
