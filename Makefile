@@ -12,11 +12,12 @@ export PYTHONPATH := $(CURDIR)/src
 CELL  ?=
 ONE   := $(if $(CELL),--cell $(CELL))
 
-.PHONY: reference map map-bench array all list venv gds drc lvs pinaccess pex sim char views sta xcheck xor balance compare chain mixed energy datasheet update-views regen-views unmet test clean
+.PHONY: reference map map-bench array arrays all list venv gds drc lvs pinaccess pex sim char views sta xcheck xor balance compare chain mixed energy datasheet update-views regen-views unmet test clean
 
 all: venv
 	$(if $(CELL),,$(PY) -m omtile.mapping.bench --build $(B))
 	$(if $(CELL),,$(PY) -m omtile.reference --build $(B))
+	$(if $(CELL),,$(PY) -m omtile.arrays.report --build $(B))
 	$(PY) -m omtile.flow all $(ONE)
 
 list: venv
@@ -64,6 +65,11 @@ array: venv
 # the mapping benchmark (printed, not gated): $(B)/results/mapping.json, read by the datasheet
 map-bench: venv
 	$(PY) -m omtile.mapping.bench --build $(B)
+
+# the functions of spec [reference] as via-programmed array macros, signed off with their views:
+# make arrays [FUNC=parity5]; $(B)/arrays/<id>/, $(B)/results/arrays.json, read by the datasheet
+arrays: venv
+	$(PY) -m omtile.arrays.report $(if $(FUNC),--func '$(FUNC)') --build $(B)
 
 # the reference builds of R5 (Yosys and OpenROAD-flow-scripts on the kit's sg13g2_stdcell):
 # make reference [FUNC=parity5]; $(B)/results/reference.json, read by the datasheet

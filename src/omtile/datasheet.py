@@ -119,6 +119,8 @@ def write(build: Path | None = None, out: Path | None = None) -> Path:
     L += mixed.section(b)
     L += energy.section(b)
     L += reference.section(b)
+    from .arrays import report as arrays_report     # the array macros (build/results/arrays.json)
+    L += arrays_report.section(b)
     L += ["## Not yet met", "", "See docs/unmet.toml (printed by `make unmet` and at the end of every CI run).", ""]
     o = out or OUT
     o.write_text("\n".join(L))

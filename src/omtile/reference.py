@@ -714,8 +714,7 @@ def section(build: Path) -> list[str]:
     for f, r in d.get("functions", {}).items():
         if r.get("verdict") == "fail":
             L.append(f"- {f}: FAILED: {', '.join(r['failed'])}")
-    L += ["The arrays' own area beside these figures comes with the array layout (not drawn yet: a row of the "
-          "list of unmet figures).", ""]
+    L += ["The array macros of the same functions, beside these figures: the next section.", ""]
     return L
 
 
