@@ -861,6 +861,42 @@ def _validate_char(char: dict) -> None:
         raise ViewError(f"characterisation: timing_sense of {wrong} is not the spec's")
 
 
+def library_head(name: str, char: dict) -> list[str]:
+    """The opening of a Liberty library of one corner: the library group and its fixed
+    attributes (units, thresholds and slew derate from spec [bench] and [liberty], nominal
+    conditions and operating_conditions from the char dict's vdd, temp, process, liberty_name).
+    Shared by the cells' views and the array macro's Liberty (arrays.macro_lib)."""
+    s = spec.load()
+    b = s["bench"]
+    H: list[str] = []
+    H.append(f"library ({name}) {{")
+    H.append("  delay_model : table_lookup;")
+    H.append('  time_unit : "1ns";')
+    H.append('  voltage_unit : "1V";')
+    H.append('  current_unit : "1mA";')
+    H.append('  leakage_power_unit : "1nW";')
+    H.append('  pulling_resistance_unit : "1kohm";')
+    H.append("  capacitive_load_unit (1,pf);")
+    H.append(f"  nom_process : {_g(s['liberty']['nom_process'])};")
+    H.append(f"  nom_voltage : {_g(char['vdd'])};")
+    H.append(f"  nom_temperature : {_g(char['temp'])};")
+    for edge in ("rise", "fall"):
+        H.append(f"  slew_lower_threshold_pct_{edge} : {_g(100 * b['slew_lo'])};")
+        H.append(f"  slew_upper_threshold_pct_{edge} : {_g(100 * b['slew_hi'])};")
+    for edge in ("rise", "fall"):
+        H.append(f"  input_threshold_pct_{edge} : {_g(100 * b['delay_th'])};")
+        H.append(f"  output_threshold_pct_{edge} : {_g(100 * b['delay_th'])};")
+    H.append(f"  slew_derate_from_library : {_g(s['liberty']['slew_derate'])};")
+    H.append(f"  operating_conditions ({char['liberty_name']}) {{")
+    H.append(f"    process : {_g(s['liberty']['nom_process'])};")
+    H.append(f'    process_label : "{char["process"]}";')
+    H.append(f"    temperature : {_g(char['temp'])};")
+    H.append(f"    voltage : {_g(char['vdd'])};")
+    H.append("  }")
+    H.append(f"  default_operating_conditions : {char['liberty_name']};")
+    return H
+
+
 def liberty_text(char: dict) -> str:
     """The Liberty library of one corner as text (see write_liberty)."""
     _validate_char(char)
@@ -890,31 +926,7 @@ def liberty_text(char: dict) -> str:
     for key in ["header"] + list(conv["texts"]):
         L += ["   " + ln for ln in textwrap.wrap(conv[key].replace("*/", "* /"), 94)]
     L[-1] += " */"
-    L.append(f"library ({name}) {{")
-    L.append("  delay_model : table_lookup;")
-    L.append('  time_unit : "1ns";')
-    L.append('  voltage_unit : "1V";')
-    L.append('  current_unit : "1mA";')
-    L.append('  leakage_power_unit : "1nW";')
-    L.append('  pulling_resistance_unit : "1kohm";')
-    L.append("  capacitive_load_unit (1,pf);")
-    L.append(f"  nom_process : {_g(s['liberty']['nom_process'])};")
-    L.append(f"  nom_voltage : {_g(char['vdd'])};")
-    L.append(f"  nom_temperature : {_g(char['temp'])};")
-    for edge in ("rise", "fall"):
-        L.append(f"  slew_lower_threshold_pct_{edge} : {_g(100 * b['slew_lo'])};")
-        L.append(f"  slew_upper_threshold_pct_{edge} : {_g(100 * b['slew_hi'])};")
-    for edge in ("rise", "fall"):
-        L.append(f"  input_threshold_pct_{edge} : {_g(100 * b['delay_th'])};")
-        L.append(f"  output_threshold_pct_{edge} : {_g(100 * b['delay_th'])};")
-    L.append(f"  slew_derate_from_library : {_g(s['liberty']['slew_derate'])};")
-    L.append(f"  operating_conditions ({char['liberty_name']}) {{")
-    L.append(f"    process : {_g(s['liberty']['nom_process'])};")
-    L.append(f'    process_label : "{char["process"]}";')
-    L.append(f"    temperature : {_g(char['temp'])};")
-    L.append(f"    voltage : {_g(char['vdd'])};")
-    L.append("  }")
-    L.append(f"  default_operating_conditions : {char['liberty_name']};")
+    L += library_head(name, char)
     L.append(f"  lu_table_template ({dt}) {{")
     L.append("    variable_1 : input_net_transition;")
     L.append("    variable_2 : total_output_net_capacitance;")
