@@ -56,10 +56,11 @@ map: venv
 # The via-programmed array (R4, arrays.via_array): make array EXPR='...' ORDER=a,b,c [NAME=f] [OUT=dir]
 # maps the function (the mapping flow, into OUT/map), draws the array from its via map (or VIAS=file),
 # writes the structural SPICE netlist from the mapping and runs the kit's DRC and LVS on it;
-# SIM=1 adds klayout-pex and ngspice through the protocol against Icarus (spec [array_sim])
+# SIM=1 adds klayout-pex and ngspice through the protocol against Icarus (spec [array_sim]); LIB=1 writes
+# the macro's Liberty per corner into OUT/liberty (arrays.macro_lib, spec [macro_liberty])
 array: venv
 	@test -n "$$EXPR" || { echo "make array: give EXPR='...'"; exit 2; }
-	$(PY) -m omtile.arrays.via_array --expr "$$EXPR" $(if $(ORDER),--order '$(ORDER)') --name '$(or $(NAME),f)' --out '$(or $(OUT),$(B)/arrays/$(or $(NAME),f))' $(if $(VIAS),--vias '$(VIAS)') $(if $(SIM),--sim)
+	$(PY) -m omtile.arrays.via_array --expr "$$EXPR" $(if $(ORDER),--order '$(ORDER)') --name '$(or $(NAME),f)' --out '$(or $(OUT),$(B)/arrays/$(or $(NAME),f))' $(if $(VIAS),--vias '$(VIAS)') $(if $(SIM),--sim) $(if $(LIB),--liberty)
 
 # the mapping benchmark (printed, not gated): $(B)/results/mapping.json, read by the datasheet
 map-bench: venv

@@ -616,7 +616,7 @@ def _mapping_points(m) -> tuple[dict, dict]:
 
 
 def run(expr: str, order: str | None, name: str, out: Path, vias: Path | None = None, signoff: bool = True,
-        simulate: bool = False) -> dict:
+        simulate: bool = False, liberty: bool = False) -> dict:
     """Map, draw, write the reference, sign off. Raises ArrayError / SignoffError / MappingError
     when it cannot run; returns the result with its verdict."""
     from .. import mapping
@@ -669,6 +669,22 @@ def run(expr: str, order: str | None, name: str, out: Path, vias: Path | None = 
         res["sim"] = sm
         causes += [f"re-simulation: {p}" for p in sm["problems"]]
         ok = sm["verdict"] == "pass"
+    if liberty:
+        from . import macro_lib
+        from ..signoff import pex
+        if not (r_drc["verdict"] == "pass" and r_lvs["verdict"] == "pass"):
+            raise ArrayError("the Liberty needs an array that passes DRC and LVS: " + "; ".join(causes)[:300])
+        if "sim" in res:
+            net = Path(res["sim"]["extraction"]["netlist"])
+        else:
+            net = Path(pex.extract(out / f"{top}.gds", top, out / "sim" / "pex", ref)["netlist"])
+        lb = macro_lib.run(net, top, hm, funcs, top_ports(hm, plan(hm["rows"], hm["cols"], pm, arch), arch),
+                           res["layout"], out / "liberty")
+        res["liberty"] = {k: lb[k] for k in ("verdict", "problems", "seconds", "seconds_characterise")}
+        res["liberty"]["files"] = {c: r["liberty"] for c, r in lb["corners"].items()}
+        res["liberty"]["result"] = str(out / "liberty" / f"{top}_liberty.json")
+        causes += [f"Liberty: {p}" for p in lb["problems"]]
+        ok = ok and lb["verdict"] == "pass"
     res.update({"verdict": "pass" if ok else "fail", "causes": causes,
                 "drc": {k: r_drc.get(k) for k in ("verdict", "violations", "by_rule", "seconds")},
                 "lvs": {k: r_lvs.get(k) for k in ("verdict", "log_match", "errors", "cross_reference", "seconds")},
@@ -690,9 +706,11 @@ def main(argv=None) -> int:
     ap.add_argument("--no-signoff", action="store_true", help="draw and write the netlist only")
     ap.add_argument("--sim", action="store_true", help="also extract (klayout-pex) and re-simulate in ngspice "
                     "against Icarus on the emitted Verilog (spec [array_sim])")
+    ap.add_argument("--liberty", action="store_true", help="also write the macro's Liberty (arrays.macro_lib, spec "
+                    "[macro_liberty]): characterised on the extraction, re-simulated arc, OpenSTA")
     a = ap.parse_args(argv)
     try:
-        r = run(a.expr, a.order, a.name, a.out.resolve(), a.vias, not a.no_signoff, a.sim)
+        r = run(a.expr, a.order, a.name, a.out.resolve(), a.vias, not a.no_signoff, a.sim, a.liberty)
     except (ArrayError, SignoffError, MappingError, OSError) as ex:
         print(f"via array: cannot run: {' '.join(str(ex).split())[:400]}", file=sys.stderr)
         return 2
@@ -705,6 +723,8 @@ def main(argv=None) -> int:
           f"LVS {r['lvs']['verdict']}"
           + (f"; re-simulation {r['sim']['verdict']} ({len(r['sim']['vectors'])} vectors, "
              f"{', '.join(r['sim']['corners'])})" if "sim" in r else "")
+          + (f"; Liberty {r['liberty']['verdict']} ({', '.join(r['liberty']['files'].values())})"
+             if "liberty" in r else "")
           + f"; {r['seconds']} s; {a.out}/{r['name']}_array.json")
     if r["verdict"] != "pass":
         print(f"via array: {r['name']}: fail: {'; '.join(r['causes'])[:1500]}", file=sys.stderr)
