@@ -212,12 +212,15 @@ def test_tables_take_the_worst_vector_per_entry_in_both_orders():
         jobs = []
         for si in range(n):
             for li in range(k):
-                rows = [row(5, "f", 100.0 + si), row(9, "f", 120.0 + li), row(2, "f_bar", 50.0)]
+                rows = [row(5, "f", 100.0 + 30.0 * si), row(9, "f", 120.0 + li), row(2, "f_bar", 50.0)]
                 jobs.append({"corner": "typ", "si": si, "li": li, "rows": rows[::-1] if flip else rows})
         f = ml.tables(jobs, ["f", "f_bar"], n, k, ["a"])
         fa = f[0]
-        assert fa["cell_rise"][0][0] == 120.0 and fa["cell_rise_vector"][0][0] == 9
-        assert fa["cell_rise"][n - 1][0] == 100.0 + n - 1 if n - 1 > 20 else True
+        for si in range(n):
+            for li in range(k):
+                want = max((100.0 + 30.0 * si, 5), (120.0 + li, 9))
+                assert (fa["cell_rise"][si][li], fa["cell_rise_vector"][si][li]) == want
+        assert {fa["cell_rise_vector"][0][0], fa["cell_rise_vector"][n - 1][0]} == {9, 5}
         assert fa["vectors"] == [5, 9] and f[1]["vectors"] == [2]
         assert f[1]["cell_fall"][0][0] == 100.0 and f[1]["cell_fall_vector"][0][0] == 2
 
@@ -380,3 +383,57 @@ def test_instance_needs_every_port_and_the_netlist(tmp_path):
     with pytest.raises(SignoffError, match="missing"):
         ml.characterise(tmp_path / "none.spice", "m_array", {"inputs": ["a"], "outputs": {"f": 0}}, [], ports, 1.0,
                         tmp_path / "w")
+
+
+def test_macro_lib_holds_no_spec_number():
+    """The bench numbers are read from spec [macro_liberty]: no float literal of the module is one
+    of them (its integer literals are indices and digit counts; its powers of ten unit factors)."""
+    import io
+    import tokenize
+    m = spec.load()["macro_liberty"]
+    values = [m["pre_ns"], m["eval_ns"], m["x_switch"], m["start_ps"], m["step_ps"], m["setup_pushout"],
+              m["pincap_window_ns"], m["sta_load_ff"], *m["slews_ps"], *m["loads_ff"], *m["setup_bracket_ps"],
+              *m["hold_bracket_ps"], *m["constraint"].values()]
+    src = (ROOT / "src" / "omtile" / "arrays" / "macro_lib.py").read_text()
+    floats = [float(t.string) for t in tokenize.generate_tokens(io.StringIO(src).readline)
+              if t.type == tokenize.NUMBER and ("." in t.string or "e" in t.string.lower())]
+    unit = {10.0 ** k for k in range(-15, 16)}          # unit factors (1e-12, 1e3, ...) are not bench numbers
+    assert [v for v in values if v in floats and v != 0 and abs(v) not in unit] == []
+    strs = [t.string for t in tokenize.generate_tokens(io.StringIO(src).readline) if t.type == tokenize.STRING]
+    assert not [x for x in strs if x in ('"typ"', '"slow"', "'typ'", "'slow'")]
+
+
+def test_pool_keeps_the_order_and_stops_at_the_first_error():
+    assert ml.run_pool([3, 1, 2], lambda x: x * 10, 2) == [30, 10, 20]
+    ran = []
+
+    def fn(x):
+        ran.append(x)
+        if x == 0:
+            raise SignoffError("job 0 cannot run")
+        return x
+    with pytest.raises(SignoffError, match="job 0"):
+        ml.run_pool(list(range(200)), fn, 1)
+    assert len(ran) < 200
+
+
+def test_read_back_names_a_changed_constraint_or_capacitance(tmp_path):
+    ch = synthetic_char()
+    lib = ml.write_liberty(ch, tmp_path)
+    text = lib.read_text()
+    lib.write_text(text.replace('values ("-0.145");', 'values ("-0.0725");', 1))
+    probs = ml.read_back(lib, ch)
+    assert len(probs) == 1 and "pin a hold_falling fall_constraint" in probs[0]
+    lib.write_text(text.replace("capacitance : 0.0031;", "capacitance : 0.0062;", 1))
+    probs = ml.read_back(lib, ch)
+    assert len(probs) == 1 and "pin b capacitance" in probs[0]
+
+
+def test_phases_from_the_spec_or_given():
+    m = spec.load()["macro_liberty"]
+    assert ml.phases() == {"pre_ns": m["pre_ns"], "eval_ns": m["eval_ns"]}
+    assert ml.phases({"eval_ns": 7.5}) == {"pre_ns": m["pre_ns"], "eval_ns": 7.5}
+    with pytest.raises(SignoffError, match="neither"):
+        ml.phases({"typ": 3.0})
+    with pytest.raises(SignoffError, match="positive"):
+        ml.phases({"pre_ns": 0.0})

@@ -109,6 +109,8 @@ def phases(given: dict | None = None) -> dict:
     p = params()
     ph = {"pre_ns": float(p["pre_ns"]), "eval_ns": float(p["eval_ns"])}
     if given:
+        if not any(k in given for k in ph):
+            raise SignoffError(f"phases {given!r} give neither pre_ns nor eval_ns")
         for k in ph:
             if k in given:
                 ph[k] = float(given[k])
@@ -388,7 +390,7 @@ def bisect(passes, fail_at: float, pass_at: float, steps: int, what: str) -> tup
         raise SignoffError(f"{what}: passes at {fail_at:g} ps, the bracket end that must fail")
     lo, hi = fail_at, pass_at
     for _ in range(int(steps)):
-        mid = 0.5 * (lo + hi)
+        mid = (lo + hi) / 2
         ok = bool(passes(mid))
         trace.append((mid, ok))
         if ok:
@@ -630,6 +632,21 @@ def _job(job):
     raise SignoffError(f"job kind {kind!r}")
 
 
+def run_pool(jobs: list, fn, workers: int) -> list:
+    """fn(job) for each job on `workers` threads (each runs one single-threaded ngspice at a time),
+    results in job order. The first job that raises cancels the jobs not yet started, and its
+    error is raised once the running ones end."""
+    import concurrent.futures as cf
+    with cf.ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
+        futs = [ex.submit(fn, j) for j in jobs]
+        for f in cf.as_completed(futs):
+            if f.exception() is not None:
+                for g in futs:
+                    g.cancel()
+                raise f.exception()
+        return [f.result() for f in futs]
+
+
 def tables(arc_jobs: list[dict], rails_: list[str], n: int, m: int, order: list[str]) -> list[dict]:
     """The arcs of one corner from its arc benches: each entry the largest over the vectors in
     which the rail rises (worst), with the vector named."""
@@ -674,18 +691,20 @@ def characterise(netlist: Path, top: str, h: dict, funcs, ports: dict, area_um2:
     if bad:
         raise SignoffError(f"inputs {bad} are not inputs of {top}")
     jobs = []
+    for c in corners:               # the arc benches first: the longest runs, and the first to fail
+        d = run_dir / c
+        for si in range(len(p["slews_ps"])):
+            for li in range(len(p["loads_ff"])):
+                jobs.append(("arc", str(netlist), top, c, h, ports, funcs, vecs, si, li, ph, str(d / "arcs")))
     for c in corners:
         d = run_dir / c
         for inp in chosen:
             for edge in ("rise", "fall"):
                 jobs.append(("setup", str(netlist), top, c, h, ports, funcs, inp, edge, ph, str(d / f"setup_{inp}_{edge}")))
                 jobs.append(("hold", str(netlist), top, c, h, ports, funcs, inp, edge, ph, str(d / f"hold_{inp}_{edge}")))
-        for si in range(len(p["slews_ps"])):
-            for li in range(len(p["loads_ff"])):
-                jobs.append(("arc", str(netlist), top, c, h, ports, funcs, vecs, si, li, ph, str(d / "arcs")))
         jobs.append(("pincap", str(netlist), top, c, h, ports, str(d / "pincap")))
     t0 = time.monotonic()
-    results = sim.parallel(jobs, _job, workers=int(p["jobs"]))
+    results = run_pool(jobs, _job, int(p["jobs"]))
     secs = round(time.monotonic() - t0, 1)
     out = {}
     rs = rails(h["outputs"])
@@ -897,6 +916,22 @@ def read_back(path: Path, char: dict) -> list[str]:
     def close(a, b):
         return abs(a - b) <= 1e-5 * max(abs(a), abs(b), 1e-9)
 
+    for x in ["EV"] + list(char["inputs"]):
+        c = pins[x]["attrs"].get("capacitance")
+        if not isinstance(c, float) or not close(c * 1e3, char["pin_cap_ff"][x]):
+            problems.append(f"{path.name}: pin {x} capacitance reads {c}, written {char['pin_cap_ff'][x] * 1e-3}")
+    for x, kinds in char["constraints"].items():
+        for kind, edges in kinds.items():
+            ts = [t for t in pins[x]["groups"] if t["type"] == "timing" and t["attrs"].get("timing_type") == kind
+                  and t["attrs"].get("related_pin") == "EV"]
+            if len(ts) != 1:
+                problems.append(f"{path.name}: pin {x} has {len(ts)} {kind} groups related to EV")
+                continue
+            for edge in ("rise", "fall"):
+                g = [t for t in ts[0]["groups"] if t["type"] == f"{edge}_constraint"]
+                v = edges[edge]["value_ps"]
+                if len(g) != 1 or not close(g[0]["values"][0][0] * 1e3, v):
+                    problems.append(f"{path.name}: pin {x} {kind} {edge}_constraint does not read {v * 1e-3}")
     for a in char["arcs"]:
         for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             got = arc_table(lib, char["cell"], a["pin"], key)
@@ -1178,7 +1213,7 @@ def run(netlist: Path, top: str, h: dict, funcs, ports: dict, layout: dict, work
                         ch["phases"], work / "resim" / c)
         return b
 
-    benches = sim.parallel(jobs, one, workers=int(params()["jobs"]))
+    benches = run_pool(jobs, one, int(params()["jobs"]))
     for (c, ch, lib, *_), b in zip(jobs, benches):
         rb = read_back(lib, ch)
         rs = resim_compare(lib, top, b)

@@ -31,6 +31,9 @@ Architecture (the numbers in spec [array_layout], the reasons in docs/array.md):
   * Metal4: each PLB's O, Obar go up (link_tracks) to the below link of the PLB above; each
     column's output pair (column_tracks) runs to the top edge; O_o / O_ox is a Via3 at the
     crossing of the PLB's out track and the column line.
+With --sim the drawn array is extracted and re-simulated against Icarus (arrays.array_sim); with
+--liberty its Liberty timing view is written per corner into DIR/liberty (arrays.macro_lib).
+
 Every fixed wire is drawn in every PLB of the region whether used or not; only the vias (and the
 drivers and global tracks a row uses) follow the map. B_r (inp1 from the PLB on the right) has
 no via site in this drawing: a map that sets it is refused (docs/array.md).
@@ -678,8 +681,9 @@ def run(expr: str, order: str | None, name: str, out: Path, vias: Path | None = 
             net = Path(res["sim"]["extraction"]["netlist"])
         else:
             net = Path(pex.extract(out / f"{top}.gds", top, out / "sim" / "pex", ref)["netlist"])
+        # the phases: measured ones where the re-simulation gives them ({pre_ns, eval_ns}), else the spec's
         lb = macro_lib.run(net, top, hm, funcs, top_ports(hm, plan(hm["rows"], hm["cols"], pm, arch), arch),
-                           res["layout"], out / "liberty")
+                           res["layout"], out / "liberty", ph=res.get("sim", {}).get("phases"))
         res["liberty"] = {k: lb[k] for k in ("verdict", "problems", "seconds", "seconds_characterise")}
         res["liberty"]["files"] = {c: r["liberty"] for c, r in lb["corners"].items()}
         res["liberty"]["result"] = str(out / "liberty" / f"{top}_liberty.json")

@@ -120,3 +120,57 @@ Output pair capacitance (klayout-pex, per-net totals, reported, not gated here):
 parity5_bar 2.774 / 2.881 fF (3.8 %), parity8 / parity8_bar 4.273 / 4.166 fF (2.5 %).
 tests/test_via_array.py keeps the parity8 re-simulation as a listed miss (xfail, strict: it
 reports when it starts to pass).
+
+## The macro's Liberty (`make array ... LIB=1`, arrays.macro_lib)
+
+`--liberty` (LIB=1) characterises the drawn array on its klayout-pex extraction (the one
+`--sim` makes, or its own) in ngspice and writes `OUT/liberty/<name>_array_<corner>.lib` for each
+corner of spec `[macro_liberty]` (typ, slow), with a JSON of the data beside it. The benches reach
+the array only through `via_array.top_ports` and tie every port of a role to one node (one EV,
+one node per input), so they hold whether the drawing has one port per driver or one per role.
+
+Cell `<name>_array`: area = the layout's width x height; pins EV (`clock : true`), one per
+input (named as the input), one per output rail.
+
+| what | Liberty | bench |
+|---|---|---|
+| EV rising -> each rail | `rising_edge`: cell_rise, rise_transition, 3 x 3 over EV slew (30, 100, 300 ps) and load on each rail (1, 4, 10 fF) | cycles of evaluation (6 ns) then pre-discharge (4 ns) from the DC point in pre-discharge; each entry the largest over the vectors in which that rail rises (2 per rail, the first of a seeded shuffle; named beside each table) |
+| EV falling -> each rail | `falling_edge`: cell_fall, fall_transition | the pre-discharge after each evaluation |
+| setup of each input | `setup_rising`, scalar rise/fall_constraint | bisection (7 steps after both bracket ends) of the input's 50 % time before EV's rising 50 %: passes when the rail that must rise crosses 50 % no later than 1.1 x its settled delay and the other rail stays at or below 0.1 VDD |
+| hold of each input | `hold_falling`, scalar | an input of a pre-discharged pass array must stay until evaluation ends: from the evaluated state, up to EV's falling 50 % the high rail stays at or above 0.9 VDD and the low rail at or below 0.1 VDD |
+| pin capacitance | EV, each input | charge of the pin's source on a 0 -> VDD ramp over VDD (inputs in pre-discharge, EV with every input at 1) |
+
+A separate bench (its own deck from the DC point, 1 ps step, waveform dump, crossings computed in
+Python) re-simulates EV rising -> the first output's true rail at (100 ps, 4 fF) with the vector
+the table names there, against the value read back from the written .lib (limits resim_rel /
+resim_abs_ps); OpenSTA reads each .lib with no warning and, with the macro in a one-instance
+top (clock EV, period pre + eval = 10 ns, high for 6 ns; inputs 2 ns after EV falls; 4 fF on
+each output), reports a setup and a hold check on every input and the EV -> output paths.
+
+parity5, extracted (both corners in one pool of 3 ngspice runs: 200 s of characterisation on a
+machine shared with other jobs, 570 CPU s; `make array ... LIB=1` in all, with DRC, LVS and the
+extraction: about 6 min):
+
+| figure | typ | slow |
+|---|---|---|
+| EV rising -> parity5 cell_rise (100 ps, 4 fF) | 1314 ps (separate bench 1314.1) | 2247 ps (2247.2) |
+| EV rising -> parity5 rise_transition (100 ps, 4 fF) | 1251 ps | 2043 ps |
+| EV falling -> parity5 cell_fall / fall_transition (100 ps, 4 fF) | 440 / 117 ps | 706 / 197 ps |
+| setup (least negative over inputs and edges) | -250 ps (e fall) | -422 ps (e fall) |
+| hold (least negative) | -141 ps (a rise) | -211 ps (a rise) |
+| pin capacitance: each input / EV | 3.17 / 22.0 fF | 3.03 / 21.4 fF |
+| the rail that stays low: its highest level in evaluation / in pre-discharge (any table point) | 0.053 / 0.353 VDD | 0.051 / 0.342 VDD |
+| wall time, one corner alone (characterisation; with the separate bench and OpenSTA) | 100 s; 122 s | 107 s; 127 s |
+
+The setups are negative: an input may settle after EV rises, while the evaluation wave climbs
+the chain. During pre-discharge the chain joins the two rails of a pair through the PLBs of the
+chain (both selects at 1), so the rail that was low rises briefly (0.3 VDD at 10 fF) as the high
+rail falls (0.35 VDD at most); both end at 0 within the phase. The [swing] limits hold at the end of every phase.
+
+What the timing model leaves out: EV is the only clock and every output arc starts at one of its
+edges; the inputs have no arc to the outputs (a change in evaluation is forbidden by the hold,
+not timed); no data-dependent delay beyond the largest over the vectors run (other vectors are
+not covered); setup and hold at one slew, one load and one vector pair per input edge; output
+transitions of 1-2.6 ns (an RC ladder of pass gates), beyond the cells' max_transition (500 ps):
+a cell driven by the macro is read past its tables; no internal power, leakage, noise or
+crosstalk; nominal BEOL extraction.
