@@ -129,7 +129,7 @@ the expression on any of the 2^n vectors. Both builds take about a minute togeth
 
 ## Via-programmed array (R4, first part)
 
-    make array EXPR='a ^ b ^ c ^ d ^ e' ORDER=a,b,c,d,e NAME=parity5 [OUT=dir] [VIAS=file] [SIM=1]
+    make array EXPR='a ^ b ^ c ^ d ^ e' ORDER=a,b,c,d,e NAME=parity5 [OUT=dir] [VIAS=file] [SIM=1] [LIB=1]
 
 `python -m omtile.arrays.via_array` maps the function, draws the array from the via map out of
 the leaf cells (PLB tiles at pitch, the edge cell at both row ends, one input driver per global
@@ -137,7 +137,10 @@ pair a row uses, Metal3 tracks, Metal2 risers, Metal4 links and column lines, a 
 per configuration point), writes a structural SPICE netlist from the mapping's placement (the
 leaves' `.cdl` by position) and runs the kit's DRC (--no_density) and LVS against it; `SIM=1`
 adds klayout-pex and ngspice through the protocol against Icarus on the emitted Verilog
-(`omtile.arrays.array_sim`, spec `[array_sim]`). Numbers: spec `[array_layout]`; the routing
+(`omtile.arrays.array_sim`, spec `[array_sim]`); `LIB=1` writes the macro's Liberty per corner into
+`OUT/liberty` (EV as the clock, EV -> output arcs, setup and hold of each input, pin capacitance,
+characterised on the extraction; a separate bench re-simulates one arc; OpenSTA reads and times it:
+`omtile.arrays.macro_lib`, spec `[macro_liberty]`, tests/test_macro_liberty.py). Numbers: spec `[array_layout]`; the routing
 choice, its limits (no via site for Inp_1 from the right: maps with more than one column are
 refused; each row carries only its own global pairs) and the results: docs/array.md. Tests:
 tests/test_via_array.py; the deleted-via fault of the drawn array: tests/faults/flow.toml
