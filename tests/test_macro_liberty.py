@@ -13,6 +13,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -392,8 +393,7 @@ def test_macro_lib_holds_no_spec_number():
     import tokenize
     m = spec.load()["macro_liberty"]
     values = [m["pre_ns"], m["eval_ns"], m["x_switch"], m["start_ps"], m["step_ps"], m["setup_pushout"],
-              m["pincap_window_ns"], m["sta_load_ff"], *m["slews_ps"], *m["loads_ff"], *m["setup_bracket_ps"],
-              *m["hold_bracket_ps"], *m["constraint"].values()]
+              m["pincap_window_ns"], m["sta_load_ff"], *m["slews_ps"], *m["loads_ff"], *m["constraint"].values()]
     src = (ROOT / "src" / "omtile" / "arrays" / "macro_lib.py").read_text()
     floats = [float(t.string) for t in tokenize.generate_tokens(io.StringIO(src).readline)
               if t.type == tokenize.NUMBER and ("." in t.string or "e" in t.string.lower())]
@@ -411,10 +411,11 @@ def test_pool_keeps_the_order_and_stops_at_the_first_error():
         ran.append(x)
         if x == 0:
             raise SignoffError("job 0 cannot run")
+        time.sleep(0.02)
         return x
     with pytest.raises(SignoffError, match="job 0"):
         ml.run_pool(list(range(200)), fn, 1)
-    assert len(ran) < 200
+    assert len(ran) < 20
 
 
 def test_read_back_names_a_changed_constraint_or_capacitance(tmp_path):
@@ -437,3 +438,9 @@ def test_phases_from_the_spec_or_given():
         ml.phases({"typ": 3.0})
     with pytest.raises(SignoffError, match="positive"):
         ml.phases({"pre_ns": 0.0})
+
+
+def test_constraint_brackets_are_the_cycle():
+    ph = {"pre_ns": 3.0, "eval_ns": 7.0}
+    assert ml.setup_bracket(ph) == (-7000.0, 3000.0)
+    assert ml.hold_bracket(ph) == (-7000.0, 0.0)

@@ -29,9 +29,11 @@ input (named as the input), one per output rail (o, o_bar). Numbers in spec [mac
 * Setup (setup_rising) and hold (hold_falling) of every input to EV, scalar, one value per input
   edge (rise_constraint: the input rising from the all-0 vector; fall_constraint: falling back
   to it); EV at constraint.ev_slew_ps, the input at bench input_slew_ps, constraint.load_ff on
-  each rail. Bisection of the input's 50 % time against EV's 50 % time, bisect_steps steps
-  after both bracket ends are run (a bracket end that does not fail or pass as stated fails
-  the search); the passing end of the last interval is written.
+  each rail. Bisection of the input's 50 % time against EV's 50 % time over the cycle (setup:
+  from the input switching pre_ns before EV rises, which must pass, to eval_ns after, which
+  must fail; hold: from eval_ns before EV falls, which must fail, to EV's fall, which must
+  pass), bisect_steps steps after both bracket ends are run (an end that does not fail or pass
+  as stated fails the search); the passing end of the last interval is written.
   - setup: from the DC operating point in pre-discharge with the old value; it passes when the
     rail that must rise crosses 50 % no later than (1 + setup_pushout) x its delay with the input
     settled (from the DC point with the new value), and the other rail stays at or below swing
@@ -400,6 +402,19 @@ def bisect(passes, fail_at: float, pass_at: float, steps: int, what: str) -> tup
     return hi, trace
 
 
+def setup_bracket(ph: dict) -> tuple[float, float]:
+    """(must fail, must pass) offsets in ps of the input's 50 % before EV's rising 50 %: the input
+    switching eval_ns after EV rises (as the evaluation ends), and pre_ns before (as the
+    pre-discharge starts)."""
+    return -ph["eval_ns"] * 1e3, ph["pre_ns"] * 1e3
+
+
+def hold_bracket(ph: dict) -> tuple[float, float]:
+    """(must fail, must pass) offsets in ps of the input's 50 % after EV's falling 50 %: the input
+    switching eval_ns before (as the evaluation starts), and with EV's fall itself."""
+    return -ph["eval_ns"] * 1e3, 0.0
+
+
 def _edge_vectors(order: list[str], inp: str, edge: str) -> tuple[int, int]:
     """(old, new) vector of one input edge: rise from all 0 to the input alone at 1, or back."""
     n = len(order)
@@ -525,7 +540,7 @@ def setup_search(netlist, top, cname, h, ports, funcs, inp, edge, ph, run_dir) -
             ok &= v >= b["delay_th"] * vdd and w <= sw["low_max"] * vdd
         return ok
 
-    lo, hi = (float(x) for x in p["setup_bracket_ps"])
+    lo, hi = setup_bracket(ph)
     val, trace = bisect(passes, lo, hi, int(p["bisect_steps"]), what)
     return {"corner": cname, "input": inp, "edge": edge, "kind": "setup_rising", "value_ps": round(val, 3),
             "settled_delay_ps": [round(x, 3) for x in d_ref], "deadline_ps": round(deadline, 3),
@@ -556,7 +571,7 @@ def hold_search(netlist, top, cname, h, ports, funcs, inp, edge, ph, run_dir) ->
             ok &= v >= sw["high_min"] * vdd and w <= sw["low_max"] * vdd
         return ok
 
-    lo, hi = (float(x) for x in p["hold_bracket_ps"])
+    lo, hi = hold_bracket(ph)
     val, trace = bisect(passes, lo, hi, int(p["bisect_steps"]), what)
     return {"corner": cname, "input": inp, "edge": edge, "kind": "hold_falling", "value_ps": round(val, 3),
             "old_vector": old, "new_vector": new, "trace": [[round(x, 3), ok] for x, ok in trace]}

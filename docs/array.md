@@ -136,8 +136,8 @@ input (named as the input), one per output rail.
 |---|---|---|
 | EV rising -> each rail | `rising_edge`: cell_rise, rise_transition, 3 x 3 over EV slew (30, 100, 300 ps) and load on each rail (1, 4, 10 fF) | cycles of evaluation (6 ns) then pre-discharge (4 ns) from the DC point in pre-discharge; each entry the largest over the vectors in which that rail rises (2 per rail, the first of a seeded shuffle; named beside each table) |
 | EV falling -> each rail | `falling_edge`: cell_fall, fall_transition | the pre-discharge after each evaluation |
-| setup of each input | `setup_rising`, scalar rise/fall_constraint | bisection (7 steps after both bracket ends) of the input's 50 % time before EV's rising 50 %: passes when the rail that must rise crosses 50 % no later than 1.1 x its settled delay and the other rail stays at or below 0.1 VDD |
-| hold of each input | `hold_falling`, scalar | an input of a pre-discharged pass array must stay until evaluation ends: from the evaluated state, up to EV's falling 50 % the high rail stays at or above 0.9 VDD and the low rail at or below 0.1 VDD |
+| setup of each input | `setup_rising`, scalar rise/fall_constraint | bisection (8 steps after both bracket ends: from the input switching pre_ns before EV rises, which must pass, to eval_ns after, which must fail) of the input's 50 % time before EV's rising 50 %: passes when the rail that must rise crosses 50 % no later than 1.1 x its settled delay and the other rail stays at or below 0.1 VDD |
+| hold of each input | `hold_falling`, scalar | an input of a pre-discharged pass array must stay until evaluation ends: bisection from the input switching eval_ns before EV falls (must fail) to EV's fall (must pass); from the evaluated state, up to EV's falling 50 % the high rail stays at or above 0.9 VDD and the low rail at or below 0.1 VDD |
 | pin capacitance | EV, each input | charge of the pin's source on a 0 -> VDD ramp over VDD (inputs in pre-discharge, EV with every input at 1) |
 
 A separate bench (its own deck from the DC point, 1 ps step, waveform dump, crossings computed in
