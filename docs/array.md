@@ -147,20 +147,22 @@ resim_abs_ps); OpenSTA reads each .lib with no warning and, with the macro in a 
 top (clock EV, period pre + eval = 10 ns, high for 6 ns; inputs 2 ns after EV falls; 4 fF on
 each output), reports a setup and a hold check on every input and the EV -> output paths.
 
-parity5, extracted (both corners in one pool of 3 ngspice runs: 200 s of characterisation on a
-machine shared with other jobs, 570 CPU s; `make array ... LIB=1` in all, with DRC, LVS and the
-extraction: about 6 min):
+parity5, extracted (tests/test_macro_liberty.py: both corners in one pool of 3 ngspice runs, 267 s
+of characterisation on a machine shared with other jobs, 796 s of ngspice runs: arc benches 258 s,
+setup 298 s, hold 235 s, pin capacitance 6 s; the separate bench and OpenSTA 24 s; the whole
+`via_array --liberty` run with DRC, LVS and the extraction 397 s):
 
 | figure | typ | slow |
 |---|---|---|
 | EV rising -> parity5 cell_rise (100 ps, 4 fF) | 1314 ps (separate bench 1314.1) | 2247 ps (2247.2) |
 | EV rising -> parity5 rise_transition (100 ps, 4 fF) | 1251 ps | 2043 ps |
 | EV falling -> parity5 cell_fall / fall_transition (100 ps, 4 fF) | 440 / 117 ps | 706 / 197 ps |
-| setup (least negative over inputs and edges) | -250 ps (e fall) | -422 ps (e fall) |
-| hold (least negative) | -141 ps (a rise) | -211 ps (a rise) |
-| pin capacitance: each input / EV | 3.17 / 22.0 fF | 3.03 / 21.4 fF |
+| setup (least negative over inputs and edges; most negative) | -219 ps (e fall); -336 ps (a fall) | -414 ps (e rise); -570 ps (a fall) |
+| hold (least negative; most negative) | -141 ps (a rise); -375 ps (e rise) | -211 ps (a rise); -586 ps (e rise) |
+| pin capacitance: each input / EV | 3.14-3.18 / 21.9 fF | 3.01-3.04 / 21.2 fF |
+| OpenSTA slack, period 10 ns (least: setup e / hold a) | 2.22 / 2.14 ns | 2.41 / 2.21 ns |
 | the rail that stays low: its highest level in evaluation / in pre-discharge (any table point) | 0.053 / 0.353 VDD | 0.051 / 0.342 VDD |
-| wall time, one corner alone (characterisation; with the separate bench and OpenSTA) | 100 s; 122 s | 107 s; 127 s |
+| wall time, one corner alone (characterisation; with the separate bench and OpenSTA), 7 bisection steps then | 100 s; 122 s | 107 s; 127 s |
 
 The setups are negative: an input may settle after EV rises, while the evaluation wave climbs
 the chain. During pre-discharge the chain joins the two rails of a pair through the PLBs of the
