@@ -393,7 +393,8 @@ def test_macro_lib_holds_no_spec_number():
     import tokenize
     m = spec.load()["macro_liberty"]
     values = [m["pre_ns"], m["eval_ns"], m["x_switch"], m["start_ps"], m["step_ps"], m["setup_pushout"],
-              m["pincap_window_ns"], m["sta_load_ff"], *m["slews_ps"], *m["loads_ff"], *m["constraint"].values()]
+              m["pincap_window_ns"], m["sta_load_ff"], *m["slews_ps"], *m["loads_ff"], *m["constraint"].values(),
+              m["rshunt_ohm"]]
     src = (ROOT / "src" / "omtile" / "arrays" / "macro_lib.py").read_text()
     floats = [float(t.string) for t in tokenize.generate_tokens(io.StringIO(src).readline)
               if t.type == tokenize.NUMBER and ("." in t.string or "e" in t.string.lower())]

@@ -90,11 +90,6 @@ from ..signoff.kit import SignoffError
 from . import array_sim
 
 TEMPLATE = "omtile_macro_delay_{n}x{m}"
-# the characterisation benches: 1e12 ohm from every node to ground, so that the extraction's
-# floating metal (a net with no device) does not leave the DC operating point singular (kit
-# notes: it moves delays by 0.1 ps or less; it halves each run's operating-point time here). The
-# separate resim bench runs without it.
-RSHUNT = ".options rshunt=1e12"
 STA_MARK = "omtile-macro"
 
 
@@ -104,6 +99,13 @@ STA_MARK = "omtile-macro"
 
 def params() -> dict:
     return spec.load()["macro_liberty"]
+
+
+def rshunt() -> str:
+    """The characterisation benches' resistance from every node to ground (spec rshunt_ohm), so
+    that the extraction's floating metal does not leave the DC operating point singular. The
+    separate resim bench runs without it."""
+    return f".options rshunt={float(params()['rshunt_ohm']):g}"
 
 
 def phases(given: dict | None = None) -> dict:
@@ -286,7 +288,7 @@ def arc_deck(netlist: Path, top: str, corner: dict, h: dict, ports: dict, funcs,
     tl = arc_timeline(len(vecs), ph)
     tr_ev, tr_x = sim.ramp_s(slew_ps), sim.ramp_s(b["input_slew_ps"])
     L = sim.header(corner, [netlist], f"macro arc bench {top} {corner['lib']} EV slew {slew_ps} ps load {load_ff} fF")
-    L += [RSHUNT, f"VVDD vdd 0 {vdd}"]
+    L += [rshunt(), f"VVDD vdd 0 {vdd}"]
     evl = [(0.0, 0.0)]
     for k in range(len(vecs)):
         evl += [(tl["rise"][k], vdd), (tl["fall"][k], 0.0)]
@@ -447,7 +449,7 @@ def constraint_deck(kind: str, netlist: Path, top: str, corner: dict, h: dict, p
     tr_ev, tr_x = sim.ramp_s(c["ev_slew_ps"]), sim.ramp_s(b["input_slew_ps"])
     st = float(c["step_ps"])
     L = sim.header(corner, [netlist], f"macro {kind} bench {top} {corner['lib']} input {inp} {edge}")
-    L += [RSHUNT, f"VVDD vdd 0 {vdd}"]
+    L += [rshunt(), f"VVDD vdd 0 {vdd}"]
     info = {"old": old, "new": new}
     if kind == "setup_ref":
         t_ev = t0
@@ -593,7 +595,7 @@ def pincap_deck(netlist: Path, top: str, corner: dict, h: dict, ports: dict) -> 
     w = float(p["pincap_window_ns"]) * 1e-9
     tr = sim.ramp_s(b["input_slew_ps"])
     L = sim.header(corner, [netlist], f"macro pin capacitance {top} {corner['lib']}")
-    L += [RSHUNT, f"VVDD vdd 0 {vdd}"]
+    L += [rshunt(), f"VVDD vdd 0 {vdd}"]
     pins = order + ["EV"]
     starts = {x: t0 + i * w for i, x in enumerate(pins)}
     for x in order:
