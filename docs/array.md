@@ -164,6 +164,16 @@ setup 298 s, hold 235 s, pin capacitance 6 s; the separate bench and OpenSTA 24 
 | the rail that stays low: its highest level in evaluation / in pre-discharge (any table point) | 0.053 / 0.353 VDD | 0.051 / 0.342 VDD |
 | wall time, one corner alone (characterisation; with the separate bench and OpenSTA), 7 bisection steps then | 100 s; 122 s | 107 s; 127 s |
 
+parity8 with the spec's phases cannot be characterised: at slow its rail does not pass 80 % VDD
+inside the 6 ns evaluation at 4 fF (the run stops, naming the vector and the point; `make array
+... LIB=1`, 277 s). Run once outside the tests with the evaluation phase given as 10 ns
+(`macro_lib.run(..., ph={"eval_ns": 10})`, 640 s of characterisation, 1950 CPU s): both corners
+pass (resim within 0.3 ps on cell_rise, 30 ps on rise_transition; OpenSTA silent, least slack
+2.1 ns at a 14 ns period); EV rising -> parity8 at (100 ps, 4 fF) 2652 / 4609 ps (typ / slow),
+rise_transition 2854 / 4659 ps, up to 3082 / 5311 ps at (300 ps, 10 fF); EV falling 689 / 1126 ps;
+setup -375 / -594 ps at least (x6, x7), hold -117 / -195 ps at most (x0); EV 30.5 / 29.6 fF;
+the low rail's pre-discharge bump 0.44 / 0.43 VDD.
+
 The setups are negative: an input may settle after EV rises, while the evaluation wave climbs
 the chain. During pre-discharge the chain joins the two rails of a pair through the PLBs of the
 chain (both selects at 1), so the rail that was low rises briefly (0.3 VDD at 10 fF) as the high
