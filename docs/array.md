@@ -187,3 +187,69 @@ An input pin moved onto its neighbour's line is named by both (the LEF check: th
 carries the other label; the router: DRT-0073 "No access point"); a pin shrunk to a 0.1 um square
 inside its shape fails the router alone (DRT-0073), every other pin passing
 (tests/test_macro_lef.py).
+
+## The macro's Liberty (`make array ... LIB=1`, arrays.macro_lib)
+
+`--liberty` (LIB=1) characterises the drawn array on its klayout-pex extraction (the one
+`--sim` makes, or its own) in ngspice and writes `OUT/liberty/<name>_array_<corner>.lib` for each
+corner of spec `[macro_liberty]` (typ, slow), with a JSON of the data beside it. The benches reach
+the array only through `via_array.top_ports` and tie every port of a role to one node (one EV,
+one node per input), so they hold whether the drawing has one port per driver or one per role.
+
+Cell `<name>_array`: area = the layout's width x height; pins EV (`clock : true`), one per
+input (named as the input), one per output rail.
+
+| what | Liberty | bench |
+|---|---|---|
+| EV rising -> each rail | `rising_edge`: cell_rise, rise_transition, 3 x 3 over EV slew (30, 100, 300 ps) and load on each rail (1, 4, 10 fF) | cycles of evaluation (6 ns) then pre-discharge (4 ns) from the DC point in pre-discharge; each entry the largest over the vectors in which that rail rises (2 per rail, the first of a seeded shuffle; named beside each table) |
+| EV falling -> each rail | `falling_edge`: cell_fall, fall_transition | the pre-discharge after each evaluation |
+| setup of each input | `setup_rising`, scalar rise/fall_constraint | bisection (8 steps after both bracket ends: from the input switching pre_ns before EV rises, which must pass, to eval_ns after, which must fail) of the input's 50 % time before EV's rising 50 %: passes when the rail that must rise crosses 50 % no later than 1.1 x its settled delay and the other rail stays at or below 0.1 VDD |
+| hold of each input | `hold_falling`, scalar | an input of a pre-discharged pass array must stay until evaluation ends: bisection from the input switching eval_ns before EV falls (must fail) to EV's fall (must pass); from the evaluated state, up to EV's falling 50 % the high rail stays at or above 0.9 VDD and the low rail at or below 0.1 VDD |
+| pin capacitance | EV, each input | charge of the pin's source on a 0 -> VDD ramp over VDD (inputs in pre-discharge, EV with every input at 1) |
+
+A separate bench (its own deck from the DC point, 1 ps step, waveform dump, crossings computed in
+Python) re-simulates EV rising -> the first output's true rail at (100 ps, 4 fF) with the vector
+the table names there, against the value read back from the written .lib (limits resim_rel /
+resim_abs_ps); OpenSTA reads each .lib with no warning and, with the macro in a one-instance
+top (clock EV, period pre + eval = 10 ns, high for 6 ns; inputs 2 ns after EV falls; 4 fF on
+each output), reports a setup and a hold check on every input and the EV -> output paths.
+
+parity5, extracted (tests/test_macro_liberty.py: both corners in one pool of 3 ngspice runs, 267 s
+of characterisation on a machine shared with other jobs, 796 s of ngspice runs: arc benches 258 s,
+setup 298 s, hold 235 s, pin capacitance 6 s; the separate bench and OpenSTA 24 s; the whole
+`via_array --liberty` run with DRC, LVS and the extraction 397 s):
+
+| figure | typ | slow |
+|---|---|---|
+| EV rising -> parity5 cell_rise (100 ps, 4 fF) | 1314 ps (separate bench 1314.1) | 2247 ps (2247.2) |
+| EV rising -> parity5 rise_transition (100 ps, 4 fF) | 1251 ps | 2043 ps |
+| EV falling -> parity5 cell_fall / fall_transition (100 ps, 4 fF) | 440 / 117 ps | 706 / 197 ps |
+| setup (least negative over inputs and edges; most negative) | -219 ps (e fall); -336 ps (a fall) | -414 ps (e rise); -570 ps (a fall) |
+| hold (least negative; most negative) | -141 ps (a rise); -375 ps (e rise) | -211 ps (a rise); -586 ps (e rise) |
+| pin capacitance: each input / EV | 3.14-3.18 / 21.9 fF | 3.01-3.04 / 21.2 fF |
+| OpenSTA slack, period 10 ns (least: setup e / hold a) | 2.22 / 2.14 ns | 2.41 / 2.21 ns |
+| the rail that stays low: its highest level in evaluation / in pre-discharge (any table point) | 0.053 / 0.353 VDD | 0.051 / 0.342 VDD |
+| wall time, one corner alone (characterisation; with the separate bench and OpenSTA), 7 bisection steps then | 100 s; 122 s | 107 s; 127 s |
+
+parity8 with the spec's phases cannot be characterised: at slow its rail does not pass 80 % VDD
+inside the 6 ns evaluation at 4 fF (the run stops, naming the vector and the point; `make array
+... LIB=1`, 277 s). Run once outside the tests with the evaluation phase given as 10 ns
+(`macro_lib.run(..., ph={"eval_ns": 10})`, 640 s of characterisation, 1950 CPU s): both corners
+pass (resim within 0.3 ps on cell_rise, 30 ps on rise_transition; OpenSTA silent, least slack
+2.1 ns at a 14 ns period); EV rising -> parity8 at (100 ps, 4 fF) 2652 / 4609 ps (typ / slow),
+rise_transition 2854 / 4659 ps, up to 3082 / 5311 ps at (300 ps, 10 fF); EV falling 689 / 1126 ps;
+setup -375 / -594 ps at least (x6, x7), hold -117 / -195 ps at most (x0); EV 30.5 / 29.6 fF;
+the low rail's pre-discharge bump 0.44 / 0.43 VDD.
+
+The setups are negative: an input may settle after EV rises, while the evaluation wave climbs
+the chain. During pre-discharge the chain joins the two rails of a pair through the PLBs of the
+chain (both selects at 1), so the rail that was low rises briefly (0.3 VDD at 10 fF) as the high
+rail falls (0.35 VDD at most); both end at 0 within the phase. The [swing] limits hold at the end of every phase.
+
+What the timing model leaves out: EV is the only clock and every output arc starts at one of its
+edges; the inputs have no arc to the outputs (a change in evaluation is forbidden by the hold,
+not timed); no data-dependent delay beyond the largest over the vectors run (other vectors are
+not covered); setup and hold at one slew, one load and one vector pair per input edge; output
+transitions of 1-2.6 ns (an RC ladder of pass gates), beyond the cells' max_transition (500 ps):
+a cell driven by the macro is read past its tables; no internal power, leakage, noise or
+crosstalk; nominal BEOL extraction.
