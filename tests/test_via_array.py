@@ -7,10 +7,12 @@ pairs than its free tracks cannot run."""
 from __future__ import annotations
 
 import json
+import math
 import os
 import shutil
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -49,15 +51,25 @@ def case_args(cid: str, out: Path) -> list[str]:
 @pytest.fixture(scope="module")
 def p5(tmp_path_factory) -> dict:
     """parity5 drawn, signed off and re-simulated (--sim) once for the tests below."""
-    out = tmp_path_factory.mktemp("p5") / "out"
-    p = run(ROOT, case_args("parity5", out) + ["--sim"], out)
-    r = json.loads((out / "parity5_array.json").read_text()) if (out / "parity5_array.json").is_file() else {}
-    return {"proc": p, "res": r}
+    return _sim_case("parity5", tmp_path_factory.mktemp("p5") / "out")
+
+
+@pytest.fixture(scope="module")
+def p8(tmp_path_factory) -> dict:
+    """parity8 drawn, signed off and re-simulated (--sim) once for the tests below."""
+    return _sim_case("parity8", tmp_path_factory.mktemp("p8") / "out")
+
+
+def _sim_case(cid: str, out: Path) -> dict:
+    t0 = time.monotonic()
+    p = run(ROOT, case_args(cid, out) + ["--sim"], out)
+    f = out / f"{cid}_array.json"
+    r = json.loads(f.read_text()) if f.is_file() else {}
+    return {"proc": p, "res": r, "out": out, "wall_s": round(time.monotonic() - t0, 1)}
 
 
 def _check_signoff(cid: str, p: subprocess.CompletedProcess, r: dict):
-    assert p.returncode == 0, p.stdout + p.stderr
-    assert r["verdict"] == "pass" and not r["causes"]
+    assert r, p.stdout + p.stderr
     assert r["drc"]["violations"] == 0 and r["drc"]["verdict"] == "pass"
     assert r["lvs"]["verdict"] == "pass" and r["lvs"]["log_match"]
     lo = r["layout"]
@@ -69,79 +81,351 @@ def _check_signoff(cid: str, p: subprocess.CompletedProcess, r: dict):
     # every row carries its input's select pair; the bottom row the constant data pair too
     pairs = {rp["row"]: set(rp["pairs"]) for rp in lo["row_plans"]}
     assert pairs == {r_: ({f"in{r_}"} | ({"cd"} if r_ == n - 1 else set())) for r_ in range(n)}
+    assert not [c for c in r["causes"] if c.startswith(("DRC", "LVS"))]
 
 
 def test_parity5_array_drc_and_lvs(p5):
     _check_signoff("parity5", p5["proc"], p5["res"])
 
 
-def test_parity8_array_drc_and_lvs(tmp_path):
-    p = run(ROOT, case_args("parity8", tmp_path / "out"), tmp_path / "out")
-    _check_signoff("parity8", p, json.loads((tmp_path / "out" / "parity8_array.json").read_text()))
+def test_parity8_array_drc_and_lvs(p8):
+    _check_signoff("parity8", p8["proc"], p8["res"])
 
 
-def test_parity5_resimulation_agrees_with_icarus(p5):
-    sm = p5["res"]["sim"]
+def _check_resimulation(cid: str, case: dict):
+    """Every vector at every corner, in both passes; the checking pass at the phases derived
+    from the measuring pass; each vector agrees with Icarus in both phases."""
+    p, r = case["proc"], case["res"]
+    assert p.returncode == 0, p.stdout + p.stderr
+    sm = r["sim"]
     a = spec.load()["array_sim"]
+    n = len(CASES[cid]["order"].split(","))
     assert sm["verdict"] == "pass" and not sm["problems"]
-    assert sorted(sm["corners"]) == sorted(a["corners"])
-    assert len(sm["vectors"]) == a["vectors"] == len(set(sm["vectors"]))
-    for rows in sm["corners"].values():
-        assert len(rows) == 2 * a["vectors"] and all(x["agree"] for x in rows)
-        assert {x["phase"] for x in rows} == {"PRE", "EVAL"}
+    assert sorted(sm["vectors"]) == list(range(1 << n)) and sm["vectors"] != sorted(sm["vectors"])
+    ph = sm["phases"]
+    assert ph["derived"]
+    for kind, key in (("swing_ps", "ev_ns"), ("pre_discharge_ps", "pre_ns")):
+        worst = sm["measure"]["corners"][a["derive_corner"]]["figures"][kind]["worst"]
+        assert worst * (1 + a["margin"]) * 1e-3 < ph[key] <= worst * (1 + a["margin"]) * 1e-3 + 1 + a["phase_grid_ns"]
+    assert sm["check"]["phases_ns"] == {"pre": ph["pre_ns"], "ev": ph["ev_ns"]}
+    assert sorted(sm["check"]["corners"]) == sorted(a["corners"])
+    for tag, corners in (("measure", [a["derive_corner"]]), ("check", a["corners"])):
+        assert sorted(sm[tag]["corners"]) == sorted(corners)
+        for c in sm[tag]["corners"].values():
+            rows = c["rows"]
+            assert sorted(x["vector"] for x in rows) == list(range(1 << n))
+            assert all(x["agree"] and x["PRE"]["agree"] and x["EVAL"]["agree"] for x in rows)
+            for kind in ("eval_delay_ps", "swing_ps", "pre_discharge_ps"):
+                f = c["figures"][kind]
+                assert f["n"] == 1 << n and 0 < f["least"] <= f["worst"]
+    for cn, c in sm["check"]["corners"].items():
+        e = c["energy_fj"]
+        assert {k: e[k]["n"] for k in e} == {"pre": 1 << n, "eval": 1 << n, "cycle": 1 << n}
+        assert all(0 < e[k]["min"] <= e[k]["mean"] <= e[k]["max"] and 0 <= e[k]["ned"] < 1 for k in e)
+    b = sm["balance"]
+    assert b["limit"] == a["balance_rel"] and len(b["pairs"]) == 1
+    assert [m["pair"] for m in b["misses"]] == [x["pair"] for x in b["pairs"] if not x["ok"]]
     assert sm["extraction"]["devices"] > 0
     assert all(v and v > 0 for v in sm["extraction"]["output_net_cap_ff"].values())
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (docs/unmet.toml row R4-parity8-via; docs/array.md): parity8's evaluation does not reach 0.9 VDD "
-                   "within spec [array_sim] phase_ns at typ or slow; the logic agrees")
-def test_parity8_resimulation_agrees_with_icarus(tmp_path):
-    out = tmp_path / "out"
-    p = run(ROOT, case_args("parity8", out) + ["--sim"], out)
-    r = json.loads((out / "parity8_array.json").read_text())
-    assert r["drc"]["verdict"] == "pass" and r["lvs"]["verdict"] == "pass"
-    # the logic is right: in every sampled phase the rail that must stay low is low and the
-    # other one is the higher of the two
-    for rows in r["sim"]["corners"].values():
-        for x in rows:
-            lo = [o for o, v in x["icarus"].items() if v == "0"]
-            assert all(x["ngspice"][o] == "0" for o in lo), x
-    assert p.returncode == 0 and r["sim"]["verdict"] == "pass", r["sim"]["problems"][:2]
+def test_parity5_resimulation_agrees_with_icarus(p5):
+    _check_resimulation("parity5", p5)
 
 
-def test_resimulation_judge_limits_and_one_failing_vector():
+def test_parity8_resimulation_agrees_with_icarus(p8):
+    _check_resimulation("parity8", p8)
+
+
+def test_array_step_agrees_with_1ps(p5):
+    """spec [array_sim] step_ps against the cells' 1 ps on one vector (after its dummy) of the
+    extracted parity5 at the derive corner, at the derived phases: its evaluation delay, time
+    to swing and pre-discharge time within limits resim_rel / resim_abs_ps, its charges per
+    phase within resim_rel."""
+    from omtile import mapping
+    from omtile.arrays import array_sim
+    from omtile.mapping import arraycheck
+    from omtile.mapping import expr as exprmod
+    sm = p5["res"]["sim"]
+    a = spec.load()["array_sim"]
+    assert a["step_ps"] > spec.load()["bench"]["step_ps"]
+    c = CASES["parity5"]
+    arch = Arch()
+    funcs, order = exprmod.from_expr(c["expr"], c["order"].split(","), arch.max_inputs, "parity5")
+    m = mapping.map_functions(funcs, order, "parity5", arch)
+    h, pts = va._mapping_points(m)
+    ports = va.top_ports(h, va.plan(h["rows"], h["cols"], pts, arch), arch)
+    work = p5["out"] / "steps"
+    got = arraycheck.simulate(p5["out"] / "map" / "parity5.v", "parity5", order, list(h["outputs"]), work / "icarus")
+    ref_v = {(ph, k): vals for ph, k, vals in got}
+    cyc = [sm["vectors"][-1], sm["vectors"][0]]
+    ph = sm["phases"]
+    res = array_sim.step_study(Path(sm["extraction"]["netlist"]), "parity5_array", h, ports, ref_v, cyc,
+                               a["derive_corner"], ph["pre_ns"] * 1e-9, ph["ev_ns"] * 1e-9,
+                               [spec.load()["bench"]["step_ps"], a["step_ps"]], work)
+    rows, probs = array_sim.compare_step(res[spec.load()["bench"]["step_ps"]]["meas"], res[a["step_ps"]]["meas"])
+    assert probs == [], probs
+    assert {x["name"] for x in rows} == {"ed1_0", "sw1_0", "pd1_0", "qp1", "qe1"}
+
+
+# ---- the re-simulation's judging, on planted measurements --------------------------------
+
+VDD = 1.2
+H1 = {"name": "f", "inputs": ["a"], "outputs": {"f": 0}}
+OUTS = ["f", "f_bar"]
+REF = {("PRE", 0): {"f": "0", "f_bar": "0"}, ("EVAL", 0): {"f": "0", "f_bar": "1"},
+       ("PRE", 1): {"f": "0", "f_bar": "0"}, ("EVAL", 1): {"f": "1", "f_bar": "0"}}
+T_PRE, T_EV = 2e-9, 4e-9
+
+
+def _room():
+    from omtile.arrays import array_sim
+    th = spec.load()["bench"]["delay_th"]
+    pt = array_sim.phase_times(T_PRE, T_EV)
+    ev = T_EV - pt["ramp"] * th - pt["sample"]
+    return {"ed": ev, "sw": ev, "pd": T_PRE - pt["ramp"] * (1 - th) - pt["sample"]}
+
+
+def _meas(ev2_high=VDD, pre1_low=0.0, ed2=1e-9, sw2=2e-9, pd2=0.5e-9, qe1=-100e-15, qp2=-90e-15):
+    """Cycles: 0 the dummy (vector 1), 1 vector 0, 2 vector 1."""
+    m = {"pre1_0": pre1_low, "pre1_1": 0.0, "ev1_0": 0.0, "ev1_1": VDD,
+         "pre2_0": 0.0, "pre2_1": 0.0, "ev2_0": ev2_high, "ev2_1": 0.0,
+         "ed1_0": 1.1e-9, "sw1_0": 2.1e-9, "pd1_0": 0.6e-9, "ed2_0": ed2, "sw2_0": sw2, "pd2_0": pd2,
+         "qp1": -80e-15, "qe1": qe1, "qp2": qp2, "qe2": -110e-15}
+    return m
+
+
+def _judge(m, cyc=(1, 0, 1), ref=REF):
+    from omtile.arrays import array_sim
+    return array_sim.judge(m, list(cyc), H1, OUTS, ref, ["a"], VDD, "typ", T_PRE, T_EV)
+
+
+def test_resimulation_judge_swing_limits_and_one_failing_vector():
+    sw = spec.load()["swing"]
+    hi, lo = sw["high_min"] * VDD, sw["low_max"] * VDD
+    eps = 1e-4
+    rows, probs = _judge(_meas(hi + eps, lo - eps))
+    assert probs == [] and [x["agree"] for x in rows] == [True, True]
+    rows, probs = _judge(_meas(hi - eps, lo - eps))
+    assert len(probs) == 1 and probs[0].startswith("typ: vector 1 (a=1, after 0) EVAL: ngspice f=x")
+    assert [x["agree"] for x in rows] == [True, False] and not rows[1]["EVAL"]["agree"] and rows[1]["PRE"]["agree"]
+    rows, probs = _judge(_meas(hi + eps, lo + eps))
+    assert len(probs) == 1 and probs[0].startswith("typ: vector 0 (a=0, after 1) PRE: ngspice f=x")
+    assert [x["agree"] for x in rows] == [False, True]
+
+
+@pytest.mark.parametrize("key", ["ed", "sw", "pd"])
+def test_resimulation_judge_times_within_their_phase(key):
+    """A time just inside the room its phase leaves is a figure; just past it (a later cycle's
+    crossing), zero or no crossing at all, it is a problem of that vector only."""
+    room = _room()[key]
+    name = {"ed": "ed2", "sw": "sw2", "pd": "pd2"}[key]
+    kind = {"ed": "eval_delay_ps", "sw": "swing_ps", "pd": "pre_discharge_ps"}[key]
+    rows, probs = _judge(_meas(**{name: room - 1e-13}))
+    assert probs == [] and rows[1][kind]["f"] == pytest.approx((room - 1e-13) * 1e12, abs=0.01)
+    for bad, seen in ((room + 1e-13, "only after"), (None, "no crossing"), (0.0, "before EV")):
+        rows, probs = _judge(_meas(**{name: bad}))
+        assert len(probs) == 1 and probs[0].startswith("typ: vector 1 (a=1, after 0): ") and seen in probs[0], probs
+        assert rows[1][kind]["f"] is None and not rows[1]["agree"] and rows[0]["agree"]
+    # the rail: the one Icarus says rises (f for vector 1), for the pre-discharge the previous one (f_bar)
+    rows, probs = _judge(_meas(**{name: None}))
+    assert ("rail f_bar" if key == "pd" else "rail f:") in probs[0]
+
+
+def test_resimulation_judge_charges():
+    rows, _ = _judge(_meas())
+    assert rows[0]["charge_fc"] == {"pre": 80.0, "eval": 100.0, "cycle": 180.0}
+    assert rows[1]["charge_fc"] == {"pre": 90.0, "eval": 110.0, "cycle": 200.0}
+
+
+@pytest.mark.parametrize("drop", ["ev2_0", "pre1_1", "sw2_0", "qe1"])
+def test_resimulation_judge_missing_measurement_cannot_run(drop):
+    from omtile.signoff.kit import SignoffError
+    m = _meas()
+    del m[drop]
+    with pytest.raises(SignoffError, match=f"no measurement {drop}"):
+        _judge(m)
+
+
+@pytest.mark.parametrize("drop", [("EVAL", 1), ("PRE", 0)])
+def test_resimulation_judge_vector_icarus_lacks_cannot_run(drop):
+    from omtile.signoff.kit import SignoffError
+    ref = dict(REF)
+    del ref[drop]
+    with pytest.raises(SignoffError, match="Icarus gives no"):
+        _judge(_meas(), ref=ref)
+
+
+def test_resimulation_judge_icarus_not_dual_rail_cannot_run():
+    from omtile.signoff.kit import SignoffError
+    ref = dict(REF)
+    ref[("EVAL", 1)] = {"f": "1", "f_bar": "1"}
+    with pytest.raises(SignoffError, match="not dual-rail"):
+        _judge(_meas(), ref=ref)
+
+
+def test_worst_and_least_keep_their_labels_in_both_orders():
     from omtile.arrays import array_sim
     from omtile.signoff.kit import SignoffError
-    vdd = 1.2
-    sw = spec.load()["swing"]
-    hi, lo = sw["high_min"] * vdd, sw["low_max"] * vdd
-    outs = ["f", "f_bar"]
-    order = ["a"]
-    ref = {("PRE", 0): {"f": "0", "f_bar": "0"}, ("EVAL", 0): {"f": "0", "f_bar": "1"},
-           ("PRE", 1): {"f": "0", "f_bar": "0"}, ("EVAL", 1): {"f": "1", "f_bar": "0"}}
-
-    def m(ev1_high, pre_low):
-        return {"pre0_0": pre_low, "pre0_1": 0.0, "ev0_0": 0.0, "ev0_1": vdd,
-                "pre1_0": 0.0, "pre1_1": 0.0, "ev1_0": ev1_high, "ev1_1": 0.0}
-    eps = 1e-4
-    assert array_sim.judge(m(hi + eps, lo - eps), [0, 1], outs, ref, order, vdd, "typ")[1] == []
-    rows, probs = array_sim.judge(m(hi - eps, lo - eps), [0, 1], outs, ref, order, vdd, "typ")
-    assert len(probs) == 1 and probs[0].startswith("typ: vector 1 (a=1) EVAL: ngspice f=x")
-    assert [x["agree"] for x in rows] == [True, True, True, False]
-    rows, probs = array_sim.judge(m(hi + eps, lo + eps), [0, 1], outs, ref, order, vdd, "typ")
-    assert len(probs) == 1 and probs[0].startswith("typ: vector 0 (a=0) PRE: ngspice f=x")
-    bad = m(hi + eps, 0.0)
-    del bad["ev1_0"]
-    with pytest.raises(SignoffError, match="no sample"):
-        array_sim.judge(bad, [0, 1], outs, ref, order, vdd, "typ")
+    for vals, labs in (([1.0, 3.0, 2.0], ["a", "b", "c"]), ([2.0, 3.0, 1.0], ["c", "b", "a"])):
+        w = array_sim.worst_least(vals, labs)
+        assert (w["worst"], w["worst_at"], w["least"], w["least_at"]) == (3.0, "b", 1.0, "a")
+    with pytest.raises(SignoffError):
+        array_sim.worst_least([], [])
 
 
-def test_resimulation_vectors_are_drawn_with_the_seed():
+def _row(v, u, ed, sw, pd, q=(80.0, 100.0)):
+    return {"vector": v, "previous": u, "eval_delay_ps": {"f": ed}, "swing_ps": {"f": sw},
+            "pre_discharge_ps": {"f": pd}, "charge_fc": {"pre": q[0], "eval": q[1], "cycle": q[0] + q[1]}}
+
+
+def test_figures_and_derived_phases_in_both_orders():
+    """The worst of each time (not the least, not the last) sets the phase: the same rows in
+    both orders give the same figures and phases."""
     from omtile.arrays import array_sim
-    assert array_sim.vectors(2, 4, 1) == [0, 1, 2, 3]
-    assert array_sim.vectors(2, 9, 1) == [0, 1, 2, 3]
-    v = array_sim.vectors(5, 4, 1)
-    assert v == array_sim.vectors(5, 4, 1) and len(set(v)) == 4 and v != array_sim.vectors(5, 4, 2)
+    a = spec.load()["array_sim"]
+    rows = [_row(0, 1, 1000.0, 3000.0, 500.0), _row(1, 0, 1500.0, 2000.0, 900.0)]
+    for rr in (rows, rows[::-1]):
+        f = array_sim.figures(rr, H1)
+        assert (f["eval_delay_ps"]["worst"], f["eval_delay_ps"]["worst_at"]) == (1500.0, "vector 1 after 0")
+        assert (f["eval_delay_ps"]["least"], f["eval_delay_ps"]["least_at"]) == (1000.0, "vector 0 after 1")
+        assert (f["swing_ps"]["worst"], f["swing_ps"]["least"]) == (3000.0, 2000.0)
+        assert (f["pre_discharge_ps"]["worst"], f["pre_discharge_ps"]["least"]) == (900.0, 500.0)
+        d = array_sim.derive(rr, H1)
+        pt = array_sim.phase_times(0.0, 0.0)
+        th = spec.load()["bench"]["delay_th"]
+        g = a["phase_grid_ns"]
+        ev = (3000e-12 * (1 + a["margin"]) + pt["ramp"] * th + pt["sample"]) * 1e9
+        pre = (900e-12 * (1 + a["margin"]) + pt["ramp"] * (1 - th) + pt["sample"]) * 1e9
+        assert d["ev_ns"] == pytest.approx(math.ceil(ev / g) * g)
+        assert d["pre_ns"] == pytest.approx(math.ceil(pre / g) * g)
+        assert d["ev_ns"] - g < ev <= d["ev_ns"] and d["pre_ns"] - g < pre <= d["pre_ns"]
+
+
+def test_phase_grid_just_either_side_of_a_step():
+    from omtile.arrays import array_sim
+    assert array_sim.ceil_grid(2.0, 0.5) == 2.0
+    assert array_sim.ceil_grid(2.0 + 1e-6, 0.5) == 2.5
+    assert array_sim.ceil_grid(2.0 - 1e-6, 0.5) == 2.0
+
+
+def test_no_phase_from_a_vector_without_a_figure():
+    from omtile.arrays import array_sim
+    from omtile.signoff.kit import SignoffError
+    rows = [_row(0, 1, 1000.0, 3000.0, 500.0), _row(1, 0, 1500.0, None, 900.0)]
+    with pytest.raises(SignoffError, match=r"no phases derived: vectors \[1\]"):
+        array_sim.derive(rows, H1)
+    with pytest.raises(SignoffError, match="no phases derived"):
+        array_sim.derive([], H1)
+
+
+def test_energy_spread_in_both_orders():
+    from omtile.arrays import array_sim
+    rows = [_row(0, 1, 1.0, 1.0, 1.0, (80.0, 100.0)), _row(1, 0, 1.0, 1.0, 1.0, (60.0, 150.0))]
+    for rr in (rows, rows[::-1]):
+        e = array_sim.energies(rr, VDD)
+        assert (e["eval"]["max"], e["eval"]["max_at"]) == (pytest.approx(150.0 * VDD), "vector 1 after 0")
+        assert (e["eval"]["min"], e["eval"]["min_at"]) == (pytest.approx(100.0 * VDD), "vector 0 after 1")
+        assert e["eval"]["ned"] == pytest.approx(50.0 / 150.0)
+        assert e["eval"]["nsd"] == pytest.approx(25.0 / 125.0)
+        assert e["pre"]["ned"] == pytest.approx(20.0 / 80.0)
+        assert (e["cycle"]["max"], e["cycle"]["min"]) == (pytest.approx(210.0 * VDD), pytest.approx(180.0 * VDD))
+
+
+@pytest.mark.parametrize("co, cb", [(1.0, 1.0), (1.0, 0.9901), (0.9901, 1.0)])
+def test_balance_inside_the_limit_both_orders(co, cb):
+    from omtile.arrays import array_sim
+    b = array_sim.judge_balance({"f": co, "f_bar": cb}, H1, 0.01)
+    assert b["misses"] == [] and b["pairs"][0]["ok"]
+
+
+@pytest.mark.parametrize("co, cb", [(1.0, 0.9899), (0.9899, 1.0)])
+def test_balance_just_past_the_limit_is_listed_both_orders(co, cb):
+    from omtile.arrays import array_sim
+    b = array_sim.judge_balance({"f": co, "f_bar": cb}, H1, 0.01)
+    assert len(b["misses"]) == 1
+    ms = b["misses"][0]
+    assert ms["pair"] == ["f", "f_bar"] and ms["c_ff"] == [co, cb] and ms["mismatch"] == pytest.approx(0.0101)
+    assert f"C(f) = {co:.4f} fF, C(f_bar) = {cb:.4f} fF" in ms["text"]
+
+
+def test_balance_of_two_pairs_lists_only_the_one_that_misses():
+    from omtile.arrays import array_sim
+    h = {"outputs": {"f": 0, "g": 0}}
+    b = array_sim.judge_balance({"f": 1.0, "f_bar": 1.0, "g": 1.0, "g_bar": 1.2}, h, 0.01)
+    assert [m["pair"] for m in b["misses"]] == [["g", "g_bar"]]
+
+
+@pytest.mark.parametrize("caps", [{"f": 1.0}, {"f": 1.0, "f_bar": None}, {"f": 0.0, "f_bar": 0.0}])
+def test_balance_without_a_figure_cannot_run(caps):
+    from omtile.arrays import array_sim
+    from omtile.signoff.kit import SignoffError
+    with pytest.raises(SignoffError):
+        array_sim.judge_balance(caps, H1, 0.01)
+
+
+@pytest.mark.parametrize("factor, ok", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
+def test_step_comparison_limits_both_sides(factor, ok):
+    """A time of 1 ns: resim_rel (5 %) is larger than resim_abs_ps; a charge: resim_rel."""
+    from omtile.arrays import array_sim
+    lim = spec.limits()
+    assert lim["resim_rel"] * 1000 > lim["resim_abs_ps"]
+    ref = {"ed1_0": 1e-9, "qe1": -100e-15}
+    for k in ref:
+        got = dict(ref, **{k: ref[k] * factor})
+        rows, probs = array_sim.compare_step(ref, got)
+        assert (probs == []) == ok, (k, probs)
+        if not ok:
+            assert len(probs) == 1 and probs[0].startswith(f"{k}:")
+
+
+def test_step_comparison_absolute_floor_both_sides():
+    from omtile.arrays import array_sim
+    ab = spec.limits()["resim_abs_ps"] * 1e-12
+    ref = {"ed1_0": 10e-12}                     # 5 % of 10 ps is below the 2 ps floor
+    assert array_sim.compare_step(ref, {"ed1_0": 10e-12 + ab * 0.99})[1] == []
+    assert len(array_sim.compare_step(ref, {"ed1_0": 10e-12 - ab * 1.01})[1]) == 1
+
+
+def test_step_comparison_garbled_input():
+    from omtile.arrays import array_sim
+    from omtile.signoff.kit import SignoffError
+    with pytest.raises(SignoffError, match="no measurement sw1_0"):
+        array_sim.compare_step({"ed1_0": 1e-9, "sw1_0": 2e-9}, {"ed1_0": 1e-9})
+    with pytest.raises(SignoffError, match="holds no times"):
+        array_sim.compare_step({"pre1_0": 0.0}, {"pre1_0": 0.0})
+    assert array_sim.compare_step({"ed1_0": 1e-9}, {"ed1_0": None})[1] == ["ed1_0: no crossing (larger step)"]
+
+
+def test_resimulation_vectors_are_a_seeded_permutation_in_chunks():
+    from omtile.arrays import array_sim
+    v = array_sim.vectors(5, 1)
+    assert sorted(v) == list(range(32)) and v != sorted(v)
+    assert v == array_sim.vectors(5, 1) and v != array_sim.vectors(5, 2)
+    ch = array_sim.split(v, 3)
+    assert [len(c["vectors"]) for c in ch] == [10, 11, 11]
+    assert sum((c["vectors"] for c in ch), []) == v
+    assert [c["dummy"] for c in ch] == [v[-1], v[9], v[20]]
+    assert len(array_sim.split(v[:2], 4)) == 2
+
+
+def test_ngspice_failed_crossing_is_none_only_where_allowed(tmp_path):
+    """ngspice's "Error: measure ..." of a crossing it does not find: None where the bench
+    allows it, an error elsewhere; a measurement neither printed nor failed raises."""
+    from omtile.signoff import sim
+    from omtile.signoff.kit import SignoffError
+    deck = ["* rc", "V1 a 0 PWL(0 0 1n 0 1.1n 1)", "R1 a b 1k", "C1 b 0 1p", ".tran 10p 5n",
+            ".meas tran ok TRIG v(a) VAL=0.5 RISE=1 TARG v(b) VAL=0.5 RISE=1",
+            ".meas tran never TRIG v(a) VAL=0.5 RISE=1 TARG v(b) VAL=1.5 RISE=1"]
+    text = sim.ngspice(deck, tmp_path / "a", "rc", meas_may_fail={"never"})
+    m = sim.parse_meas(text, ["ok", "never"], failed_ok=True)
+    assert m["never"] is None and 0.5e-9 < m["ok"] < 1.5e-9
+    with pytest.raises(SignoffError, match="never"):
+        sim.parse_meas(text, ["ok", "never"])
+    with pytest.raises(SignoffError, match="missing"):
+        sim.parse_meas(text, ["ok", "never", "absent"], failed_ok=True)
+    with pytest.raises(SignoffError, match="reported errors"):
+        sim.ngspice(deck, tmp_path / "b", "rc")
 
 
 # ---- the planted fault: a deleted via --------------------------------------------------------

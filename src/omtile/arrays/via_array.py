@@ -679,6 +679,7 @@ def run(expr: str, order: str | None, name: str, out: Path, vias: Path | None = 
 
 def main(argv=None) -> int:
     from ..mapping import MappingError
+    from . import array_sim
 
     ap = argparse.ArgumentParser(prog="python -m omtile.arrays.via_array", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -703,8 +704,7 @@ def main(argv=None) -> int:
         return 0
     print(f"{r['name']}: {size}; DRC {r['drc']['verdict']} ({r['drc']['violations']} violations), "
           f"LVS {r['lvs']['verdict']}"
-          + (f"; re-simulation {r['sim']['verdict']} ({len(r['sim']['vectors'])} vectors, "
-             f"{', '.join(r['sim']['corners'])})" if "sim" in r else "")
+          + (f"; re-simulation {r['sim']['verdict']} ({array_sim.summary(r['sim'])})" if "sim" in r else "")
           + f"; {r['seconds']} s; {a.out}/{r['name']}_array.json")
     if r["verdict"] != "pass":
         print(f"via array: {r['name']}: fail: {'; '.join(r['causes'])[:1500]}", file=sys.stderr)

@@ -79,8 +79,11 @@ def ngspice_slots() -> threading.BoundedSemaphore:
         return _SLOTS[0]
 
 
-def ngspice(deck: list[str], run_dir: Path, name: str, timeout: float | None = None) -> str:
-    """Run one deck in batch mode; return its output. Any error line or exit code fails.
+def ngspice(deck: list[str], run_dir: Path, name: str, timeout: float | None = None,
+            meas_may_fail: set[str] | frozenset = frozenset()) -> str:
+    """Run one deck in batch mode; return its output. Any error line or exit code fails, apart
+    from ngspice's "Error: measure <name> ..." line of a measurement named in meas_may_fail (a
+    crossing that a bench reads as a finding, parse_meas(failed_ok=True)).
     The time-out is spec timeouts.ngspice_s unless given (counted from the run's start, not
     from the wait for a free slot)."""
     need_tool("ngspice")
@@ -96,8 +99,10 @@ def ngspice(deck: list[str], run_dir: Path, name: str, timeout: float | None = N
     text = log.read_text(errors="replace")
     if code != 0:
         raise SignoffError(f"ngspice exit {code} on {f}; see {log}")
+    may = {n.lower() for n in meas_may_fail}
     bad = [ln for ln in text.splitlines()
-           if re.search(r"\berror\b", ln, re.I) and "no error" not in ln.lower()]
+           if re.search(r"\berror\b", ln, re.I) and "no error" not in ln.lower()
+           and not ((f := _MEAS_ERROR.match(ln)) and f.group(1).lower() in may)]
     if bad:
         raise SignoffError(f"ngspice reported errors on {f}: {bad[:3]}")
     return text
@@ -108,27 +113,37 @@ _MEAS = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?
 
 _MEAS_FAILED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*failed", re.I)
 _MEAS_FAIL_MSG = re.compile(r"measure\s+([a-z_][a-z0-9_]*)\b.*fail", re.I)
+_MEAS_ERROR = re.compile(r"^\s*error:\s*measure\s+([a-z_][a-z0-9_]*)\b", re.I)
+_MEAS_TRAN_FAILED = re.compile(r"^\s*\.meas\w*\s+tran\s+([a-z_][a-z0-9_]*)\b.*\bfailed!?\s*$", re.I)
 
 
-def parse_meas(text: str, names: list[str]) -> dict[str, float]:
-    """Each requested measurement exactly once, as a number; a failed or missing one raises."""
+def parse_meas(text: str, names: list[str], failed_ok: bool = False) -> dict[str, float]:
+    """Each requested measurement exactly once, as a number; a failed or missing one raises.
+    failed_ok: a measurement that ngspice reports as failed is None instead (a bench that reads
+    "no crossing" as a finding); one neither printed nor reported failed still raises."""
     found: dict[str, float] = {}
+    failed: set[str] = set()
     want = {n.lower() for n in names}
     for ln in text.splitlines():
-        for rx in (_MEAS_FAILED, _MEAS_FAIL_MSG):
+        for rx in (_MEAS_FAILED, _MEAS_FAIL_MSG) + ((_MEAS_ERROR, _MEAS_TRAN_FAILED) if failed_ok else ()):
             f = rx.search(ln) if rx is _MEAS_FAIL_MSG else rx.match(ln)
             if f and f.group(1).lower() in want:
-                raise SignoffError(f"measurement {f.group(1).lower()} failed")
+                if not failed_ok:
+                    raise SignoffError(f"measurement {f.group(1).lower()} failed")
+                failed.add(f.group(1).lower())
         m = _MEAS.match(ln)
         if m and m.group(1).lower() in want:
             k = m.group(1).lower()
             if k in found:
                 raise SignoffError(f"measurement {k} printed twice")
             found[k] = float(m.group(2))
-    missing = sorted(want - set(found))
+    both = sorted(failed & set(found))
+    if both:
+        raise SignoffError(f"measurements both printed and reported failed: {both[:5]}")
+    missing = sorted(want - set(found) - failed)
     if missing:
         raise SignoffError(f"measurements missing from ngspice output: {missing[:5]}")
-    return found
+    return {**found, **{k: None for k in failed}}
 
 
 def bench_instance(i: int, cell: str, ports: list[str], vdd: float, sources: dict[str, str],
