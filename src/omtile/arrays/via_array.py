@@ -679,7 +679,6 @@ def run(expr: str, order: str | None, name: str, out: Path, vias: Path | None = 
 
 def main(argv=None) -> int:
     from ..mapping import MappingError
-    from . import array_sim
 
     ap = argparse.ArgumentParser(prog="python -m omtile.arrays.via_array", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -702,6 +701,8 @@ def main(argv=None) -> int:
     if a.no_signoff:
         print(f"{r['name']}: {size}; {lo['gds']}; reference {r['reference']} (no sign-off run)")
         return 0
+    if "sim" in r:
+        from . import array_sim
     print(f"{r['name']}: {size}; DRC {r['drc']['verdict']} ({r['drc']['violations']} violations), "
           f"LVS {r['lvs']['verdict']}"
           + (f"; re-simulation {r['sim']['verdict']} ({array_sim.summary(r['sim'])})" if "sim" in r else "")

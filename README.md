@@ -136,7 +136,10 @@ the leaf cells (PLB tiles at pitch, the edge cell at both row ends, one input dr
 pair a row uses, Metal3 tracks, Metal2 risers, Metal4 links and column lines, a Via2/Via3 pair
 per configuration point), writes a structural SPICE netlist from the mapping's placement (the
 leaves' `.cdl` by position) and runs the kit's DRC (--no_density) and LVS against it; `SIM=1`
-adds klayout-pex and ngspice through the protocol against Icarus on the emitted Verilog
+adds klayout-pex and ngspice through the protocol against Icarus on the emitted Verilog on every
+input vector: a measuring pass at slow, the phases derived from it, a checking pass at typ and
+slow at those phases, with the evaluation delay, time to swing, pre-discharge time, charge per
+phase (NED, NSD) and the output pairs' O/Obar capacitance reported
 (`omtile.arrays.array_sim`, spec `[array_sim]`). Numbers: spec `[array_layout]`; the routing
 choice, its limits (no via site for Inp_1 from the right: maps with more than one column are
 refused; each row carries only its own global pairs) and the results: docs/array.md. Tests:
