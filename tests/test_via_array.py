@@ -200,6 +200,60 @@ def _judge(m, cyc=(1, 0, 1), ref=REF):
     return array_sim.judge(m, list(cyc), H1, OUTS, ref, ["a"], VDD, "typ", T_PRE, T_EV)
 
 
+def _tiny_netlist(tmp: Path, ports: list[str]) -> Path:
+    f = tmp / "tiny.spice"
+    f.write_text(".SUBCKT tiny " + " ".join(ports) + "\n.ENDS tiny\n")
+    return f
+
+
+TINY_PORTS = {"inputs": {"a": ["in_a_r0"]}, "phase": ["EV_in0_r0"], "constants": {},
+              "outputs": ["f", "f_bar"], "supplies": {"VDD": ["VDD"], "VSS": ["VSS"]}}
+
+
+def test_deck_measures_the_rail_icarus_names_at_each_cycle(tmp_path):
+    """Cycle c starts at c x (t_pre + t_ev); the evaluation delay and the time to swing look at
+    the rail that rises in that cycle from the start of its evaluation, the pre-discharge time at
+    the rail that rose in the cycle before from the start of its pre-discharge."""
+    from omtile.arrays import array_sim
+    net = _tiny_netlist(tmp_path, ["in_a_r0", "EV_in0_r0", "f", "f_bar", "VDD", "VSS"])
+    cyc = [1, 0, 1]
+    rises = [array_sim.rising(REF, v, H1) for v in cyc]
+    assert rises == [{"f": "f"}, {"f": "f_bar"}, {"f": "f"}]
+    corner = spec.corners()["typ"]
+    L, names = array_sim.deck(net, "tiny", corner, H1, TINY_PORTS, cyc, rises, T_PRE, T_EV)
+    T = T_PRE + T_EV
+    meas = {ln.split()[2]: ln for ln in L if ln.startswith(".meas")}
+    assert sorted(meas) == sorted(names)
+    assert set(names) == {f"{k}{c}_{j}" for c in (1, 2) for k in ("pre", "ev") for j in (0, 1)} | \
+        {f"{k}{c}_0" for c in (1, 2) for k in ("ed", "sw", "pd")} | {f"{k}{c}" for c in (1, 2) for k in ("qp", "qe")}
+    td = lambda s: [float(x.split("=")[1]) for x in s.split() if x.startswith("TD=")]
+    assert "TARG v(out_f_bar)" in meas["ed1_0"] and "TARG v(out_f)" in meas["ed2_0"]
+    assert "TARG v(out_f_bar)" in meas["sw1_0"] and "TARG v(out_f)" in meas["sw2_0"]
+    assert "TARG v(out_f)" in meas["pd1_0"] and "TARG v(out_f_bar)" in meas["pd2_0"]
+    assert td(meas["ed2_0"]) == pytest.approx([2 * T + T_PRE] * 2)
+    assert td(meas["pd2_0"]) == pytest.approx([2 * T] * 2)
+    assert "RISE=1" in meas["ed2_0"] and "FALL=1" in meas["pd2_0"]
+    sw = spec.load()["swing"]
+    assert f"VAL={sw['high_min'] * corner['vdd']:.6g} " in meas["sw2_0"]
+    assert f"VAL={sw['low_max'] * corner['vdd']:.6g} " in meas["pd2_0"]
+    assert f"FROM={2 * T:.6e} TO={2 * T + T_PRE:.6e}" in meas["qp2"]
+    assert f"FROM={2 * T + T_PRE:.6e} TO={3 * T:.6e}" in meas["qe2"]
+    tran = next(ln for ln in L if ln.startswith(".tran"))
+    step = spec.load()["array_sim"]["step_ps"]
+    assert tran == f".tran {step}p {3 * T:.6e} 0 {step}p"
+    x1 = next(ln for ln in L if ln.startswith("X1 "))
+    assert x1.split() == ["X1", "x_a", "ev", "out_f", "out_f_bar", "vdd", "0", "tiny"]
+
+
+def test_deck_on_a_netlist_without_a_port_cannot_run(tmp_path):
+    from omtile.arrays import array_sim
+    from omtile.signoff.kit import SignoffError
+    net = _tiny_netlist(tmp_path, ["in_a_r0", "f", "f_bar", "VDD", "VSS"])
+    rises = [array_sim.rising(REF, v, H1) for v in (1, 0)]
+    with pytest.raises(SignoffError, match="lacks the ports"):
+        array_sim.deck(net, "tiny", spec.corners()["typ"], H1, TINY_PORTS, [1, 0], rises, T_PRE, T_EV)
+
+
 def test_resimulation_judge_swing_limits_and_one_failing_vector():
     sw = spec.load()["swing"]
     hi, lo = sw["high_min"] * VDD, sw["low_max"] * VDD

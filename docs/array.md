@@ -88,35 +88,123 @@ and the kit's LVS against the netlist written from the mapping (tests/test_via_a
 ## Re-simulation with parasitics (`make array ... SIM=1`, arrays.array_sim)
 
 klayout-pex 0.6.12 (2.5D, mode CC, one thread) extracts the drawn array with the reference
-netlist (its own LVS must match); ngspice runs the extracted netlist through the PLB protocol at
-the spec's `[array_sim]` corners (typ, slow): per vector a pre-discharge phase (EV = 0 on every
-driver; the inputs take the vector's values at its start) and an evaluation phase (EV = 1), each
-`phase_ns` = 4 ns, the bench load (5 fF) on each output rail; the rails are sampled 2 ps before
+netlist (its own LVS must match); ngspice (one thread a run) runs the extracted netlist through
+the PLB protocol: per cycle a pre-discharge phase (EV = 0 on every driver; the inputs take the
+cycle's vector at its start) then an evaluation phase (EV = 1), the bench load (5 fF) on each
+output rail. The rails are sampled `sample_steps_before_end` (2) x `[array_sim] step_ps` before
 each phase ends, digitised against `[swing]` (high >= 0.9 VDD, low <= 0.1 VDD) and compared with
 Icarus on the mapping's emitted Verilog (stand-in drivers) for the same vector and phase.
-`vectors` = 4 of the 2^n, drawn with random.Random(1).
 
-| array | extraction | vectors | typ | slow |
-|---|---|---|---|---|
-| parity5 | 86 s | 8, 4, 16, 7 (of 32) | agrees, 8 of 8 phases | agrees, 8 of 8 phases |
-| parity8 | 116 s | 68, 32, 130, 60 (of 256) | pre-discharge agrees; evaluation: the rail that must rise is at 0.82-0.84 VDD at the end of 4 ns (x) | pre-discharge agrees; evaluation: 0.44-0.46 VDD (x) |
+**Vectors.** Every one of the 2^n (32, 256), in the order `random.Random(seed).shuffle` gives
+(`seed` = 1), so that successive cycles have varied histories. Each pass cuts the order into
+`chunks` = 4 contiguous decks per corner, run `jobs` = 4 side by side (`signoff.sim.parallel`);
+each deck starts with one dummy cycle on the vector that precedes its first one in the order
+(the last vector for the first deck), so every measured vector follows the same vector as it
+would in one long run. The dummy cycle is not judged.
 
-parity5 on all 32 vectors (the same bench with `vectors` set to 32, run once outside the tests,
-811 s in all: 13.5 min wall): 64 of 64 phases agree with Icarus at typ and at slow; the lowest
-high rail at the end of evaluation 1.194 V (typ, 0.995 VDD) and 1.000 V (slow, 0.926 VDD, against
-the 0.9 VDD = 0.972 V limit); the highest low rail 0.001 V (typ) and 0.012 V (slow); every
-pre-discharge sample 0.000 V.
+**Measured per vector** (ngspice `.meas` on the waveform, from EV crossing `delay_th` x VDD):
+the evaluation delay (EV rising to the rail that Icarus says rises crossing 0.5 VDD), the time
+to swing (to that rail crossing 0.9 VDD), the pre-discharge time (EV falling to the rail that
+rose in the previous cycle falling below 0.1 VDD), and the charge drawn from the VDD source in
+each phase (`.meas INTEG` of its current; energy = VDD x charge). A crossing that ngspice does
+not find, or finds only after the phase has ended, is a failure of that vector, never a figure.
 
-In every sampled parity8 evaluation the rail that rises is the one Icarus gives and the other
-stays below 0.04 VDD: the logic is right, the array is too slow for a 4 ns phase. Measured on
-the extracted parity8 with a 12 ns phase (vectors 32 and 68): the rising rail passes 0.9 VDD
-between 2.4 and 4.8 ns into evaluation at typ (0.47 / 0.91 VDD there) and between 7.2 and 9.6 ns
-at slow (0.88 / 0.97 VDD). parity5 with a 2 ns phase: 0.84 VDD (typ), 0.44 VDD (slow). The
+**How the phases are derived: two passes.**
+1. Measuring pass, at `derive_corner` = slow only, with long phases (`measure_pre_ns` = 4,
+   `measure_ev_ns` = 12) on every vector.
+2. Phases: evaluation = the worst time to swing x (1 + `margin`) + the EV ramp's time to
+   0.5 VDD + the sample offset, pre-discharge = the worst pre-discharge time x (1 + `margin`) +
+   the EV ramp's time to fall to 0.5 VDD + the sample offset, each rounded up to a multiple of
+   `phase_grid_ns` = 0.5 ns; `margin` = 0.2. A vector without a figure in the measuring pass
+   leaves no phase derived: the checking pass does not run and the result fails.
+3. Checking pass, at typ and slow, at the derived phases, on every vector: the agreement with
+   Icarus (the acceptance line), the per-corner figures and the energy come from this pass.
+One pass at fixed long phases would not check the array at the phases it is said to need; the
+measuring pass costs 42-45 % of the simulation time (below).
+
+**Time step.** `[array_sim] step_ps` = 100 ps (the maximum time step; the cells' benches use
+bench `step_ps` = 1 ps). tests/test_via_array.py (`test_array_step_agrees_with_1ps`) runs one
+vector of the extracted parity5 at slow after its dummy cycle at 1 ps and at 100 ps and holds
+its evaluation delay, time to swing and pre-discharge time to limits `resim_rel` / `resim_abs_ps`
+(5 % or 2 ps, the larger) and its charge per phase to `resim_rel`. Measured the same way on the first three vectors of the
+order after a dummy, at slow, phases 1.5 / 5 ns (parity5) and 2 / 10 ns (parity8, the phases
+derived at a 50 ps step), four runs side by side:
+
+| array | step ps | evaluation delay ps | time to swing ps | pre-discharge ps | ngspice s |
+|---|---|---|---|---|---|
+| parity5 | 1 | 2137.2 / 2280.3 / 2326.6 | 3547.4 / 3711.1 / 3792.7 | 804.0 / 794.7 / 832.5 | 71.1 |
+| parity5 | 100 | 2139.1 / 2280.5 / 2328.1 | 3551.9 / 3713.9 / 3795.9 | 805.2 / 799.0 / 842.6 | 2.7 |
+| parity8 | 1 | 4482.8 / 4670.1 / 4278.0 | 7733.1 / 8020.0 / 7323.3 | 1401.5 / 1410.2 / 1464.5 | 172.1 |
+| parity8 | 100 | 4481.9 / 4668.8 / 4278.8 | 7731.7 / 8018.0 / 7323.6 | 1413.8 / 1417.3 / 1475.3 | 8.5 |
+
+The charges move more with the step than the times: parity8 at typ, charge per evaluation
+phase of the three vectors 145.7 / 151.4 / 146.1 fC at 1 ps, 143.1 / 148.4 / 143.3 fC at
+100 ps (-1.8 to -2.0 %), 151.4 / 157.1 / 152.0 fC at 50 ps (+3.8 to +4.1 %); per pre-discharge
+phase 175.8 / 167.3 / 187.9 fC at 1 ps, 176.5 / 166.9 / 184.1 fC at 100 ps. The error does not
+shrink steadily with the step (the cause was not established); it is inside `resim_rel` and
+close to the same for every vector (NED and NSD are ratios of the vectors' figures). A charge
+integrator in the circuit (a current-controlled source driving a capacitor) came within 0.3 %
+(evaluation) and 1 % (pre-discharge) of the 1 ps figures at 100 ps; it is not used here (the
+figures are `.meas INTEG`).
+
+**O/Obar balance.** The extracted total capacitance of each output pair's two nets (klayout-pex,
+per net) is judged against `[array_sim] balance_rel` = 0.01, the leaves' limit (`[limits]
+balance_rel`): |C(O) - C(Obar)| / the larger. A miss does not fail the run: it is listed with
+both figures in the result (`sim.balance.misses`) and in the command's summary line.
+
+### Figures
+
+Run: `make array EXPR='a ^ b ^ c ^ d ^ e' ORDER=a,b,c,d,e NAME=parity5 OUT=build/p5 SIM=1`, then
+`make array EXPR='x0 ^ x1 ^ x2 ^ x3 ^ x4 ^ x5 ^ x6 ^ x7' ORDER=x0,x1,x2,x3,x4,x5,x6,x7
+NAME=parity8 OUT=build/p8 SIM=1`, at commit 8a84469, 2026-12-17, 4 ngspice runs at once on an
+8-core machine shared with other work; tables written by `tools/array_sim_report.py` from the
+two results. "vector v after u": the cycle of vector v (its inputs in the order given, the
+first input the most significant bit) that follows vector u. Both arrays agree with Icarus on
+every vector in both phases at typ and slow at the derived phases.
+
+| array | corner | pass | phases pre / ev (ns) | agree | evaluation delay worst (vector) / least (vector), ps | time to swing worst / least, ps | pre-discharge worst / least, ps |
+|---|---|---|---|---|---|---|---|
+| parity5 | slow | measure | 4 / 12 | 32 of 32 | 2352 (vector 15 after 14) / 2094 (vector 4 after 5) | 3857 / 3482 | 889 / 788 |
+| parity5 | slow | check | 1.5 / 5 | 32 of 32 | 2352 (vector 15 after 14) / 2094 (vector 4 after 5) | 3856 / 3483 | 885 / 785 |
+| parity5 | typ | check | 1.5 / 5 | 32 of 32 | 1372 (vector 15 after 14) / 1222 (vector 4 after 5) | 2377 / 2147 | 546 / 492 |
+| parity8 | slow | measure | 4 / 12 | 256 of 256 | 4674 (vector 254 after 233) / 4191 (vector 7 after 228) | 8023 / 7173 | 1511 / 1363 |
+| parity8 | slow | check | 2.5 / 10 | 256 of 256 | 4673 (vector 254 after 233) / 4191 (vector 7 after 228) | 8022 / 7172 | 1502 / 1357 |
+| parity8 | typ | check | 2.5 / 10 | 256 of 256 | 2685 (vector 254 after 233) / 2409 (vector 7 after 228) | 4933 / 4408 | 925 / 831 |
+
+| array | corner | phase | E min (vector) fJ | E max (vector) fJ | mean fJ | NED | NSD |
+|---|---|---|---|---|---|---|---|
+| parity5 | slow | cycle | 196.9 (vector 4 after 5) | 213.4 (vector 16 after 7) | 204.5 | 7.7 % | 2.26 % |
+| parity5 | slow | eval | 90.4 (vector 28 after 10) | 99.5 (vector 29 after 21) | 93.7 | 9.2 % | 2.01 % |
+| parity5 | slow | pre | 103.0 (vector 27 after 25) | 119.3 (vector 2 after 31) | 110.8 | 13.7 % | 4.03 % |
+| parity5 | typ | cycle | 244.3 (vector 29 after 21) | 267.4 (vector 2 after 31) | 256.6 | 8.6 % | 2.46 % |
+| parity5 | typ | eval | 111.6 (vector 31 after 3) | 119.8 (vector 17 after 26) | 116.6 | 6.8 % | 1.94 % |
+| parity5 | typ | pre | 129.9 (vector 29 after 21) | 151.2 (vector 2 after 31) | 139.9 | 14.1 % | 4.05 % |
+| parity8 | slow | cycle | 282.5 (vector 107 after 105) | 319.2 (vector 12 after 250) | 301.3 | 11.5 % | 2.05 % |
+| parity8 | slow | eval | 131.8 (vector 97 after 201) | 142.6 (vector 254 after 233) | 136.6 | 7.6 % | 1.61 % |
+| parity8 | slow | pre | 148.8 (vector 215 after 199) | 179.4 (vector 12 after 250) | 164.7 | 17.1 % | 3.35 % |
+| parity8 | typ | cycle | 356.1 (vector 107 after 105) | 398.8 (vector 12 after 250) | 379.2 | 10.7 % | 1.99 % |
+| parity8 | typ | eval | 166.2 (vector 97 after 201) | 180.4 (vector 254 after 233) | 172.1 | 7.9 % | 1.52 % |
+| parity8 | typ | pre | 187.0 (vector 215 after 199) | 224.4 (vector 28 after 227) | 207.1 | 16.7 % | 3.33 % |
+
+| array | pair | C(O) / C(Obar) fF | mismatch | limit | listed |
+|---|---|---|---|---|---|
+| parity5 | parity5/parity5_bar | 2.774 / 2.881 | 3.69 % | 1 % | yes |
+| parity8 | parity8/parity8_bar | 4.273 / 4.166 | 2.51 % | 1 % | yes |
+
+| array | draw + DRC + LVS s | extraction s | Icarus s | measuring pass s | checking pass s | whole run s |
+|---|---|---|---|---|---|---|
+| parity5 | 25 | 71 | 0.0 | 8 | 10 | 115 |
+| parity8 | 28 | 117 | 0.1 | 81 | 112 | 338 |
+
+Wall time of the two commands: 117 s (parity5) and 340 s (parity8), 7.6 min in all. In the
+tests (tests/test_via_array.py, the same runs as fixtures, one after the other): 102 s and
+334 s, plus 38 s for the step test; the whole file 9.2 min.
+
+Where the time goes: the extraction (one klayout-pex thread) is 62 % of parity5's run and 35 %
+of parity8's; the two passes of parity8 take 193 s. The time to swing grows with the chain: the
 evaluation runs down a ladder of pass gates (a PLB's Inp_0 from the PLB below) whose every node
-carries its O pin, its out track, the Metal4 link and the below link of the PLB above, 2.8 fF
-on parity5's output net and 4.2 fF on parity8's (klayout-pex, per net total), plus the 5 fF load.
-
-Output pair capacitance (klayout-pex, per-net totals, reported, not gated here): parity5 /
-parity5_bar 2.774 / 2.881 fF (3.8 %), parity8 / parity8_bar 4.273 / 4.166 fF (2.5 %).
-tests/test_via_array.py keeps the parity8 re-simulation as a listed miss (xfail, strict: it
-reports when it starts to pass).
+carries its O pin, its out track, the Metal4 link and the below link of the PLB above, 2.8 fF on
+parity5's output net and 4.2 fF on parity8's (klayout-pex, per net total), plus the 5 fF load.
+The pre-discharge phase draws more charge than the evaluation phase and spreads more (NED 14-17 %
+against 7-9 %); at its start EV falls and the inputs take the new vector, and which of these
+sets the spread was not separated.
