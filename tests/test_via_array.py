@@ -118,6 +118,10 @@ def _check_resimulation(cid: str, case: dict):
             for kind in ("eval_delay_ps", "swing_ps", "pre_discharge_ps"):
                 f = c["figures"][kind]
                 assert f["n"] == 1 << n and 0 < f["least"] <= f["worst"]
+            vdd = spec.corners()[next(k for k, v in sm[tag]["corners"].items() if v is c)]["vdd"]
+            sw = spec.load()["swing"]
+            assert c["figures"]["high_v"]["least"] >= sw["high_min"] * vdd
+            assert c["figures"]["low_v"]["worst"] <= sw["low_max"] * vdd
     for cn, c in sm["check"]["corners"].items():
         e = c["energy_fj"]
         assert {k: e[k]["n"] for k in e} == {"pre": 1 << n, "eval": 1 << n, "cycle": 1 << n}
@@ -328,9 +332,12 @@ def test_worst_and_least_keep_their_labels_in_both_orders():
         array_sim.worst_least([], [])
 
 
-def _row(v, u, ed, sw, pd, q=(80.0, 100.0)):
+def _row(v, u, ed, sw, pd, q=(80.0, 100.0), hi=1.1, lo=0.01):
+    """Vector v after u; f rises in evaluation (at hi), f_bar and both pre-discharge rails at lo."""
+    low = {"icarus": {"f": "0", "f_bar": "0"}, "volts": {"f": lo, "f_bar": lo}}
     return {"vector": v, "previous": u, "eval_delay_ps": {"f": ed}, "swing_ps": {"f": sw},
-            "pre_discharge_ps": {"f": pd}, "charge_fc": {"pre": q[0], "eval": q[1], "cycle": q[0] + q[1]}}
+            "pre_discharge_ps": {"f": pd}, "charge_fc": {"pre": q[0], "eval": q[1], "cycle": q[0] + q[1]},
+            "PRE": low, "EVAL": {"icarus": {"f": "1", "f_bar": "0"}, "volts": {"f": hi, "f_bar": lo}}}
 
 
 def test_figures_and_derived_phases_in_both_orders():
@@ -338,9 +345,13 @@ def test_figures_and_derived_phases_in_both_orders():
     both orders give the same figures and phases."""
     from omtile.arrays import array_sim
     a = spec.load()["array_sim"]
-    rows = [_row(0, 1, 1000.0, 3000.0, 500.0), _row(1, 0, 1500.0, 2000.0, 900.0)]
+    rows = [_row(0, 1, 1000.0, 3000.0, 500.0, hi=1.1, lo=0.02), _row(1, 0, 1500.0, 2000.0, 900.0, hi=1.15, lo=0.01)]
     for rr in (rows, rows[::-1]):
         f = array_sim.figures(rr, H1)
+        assert (f["high_v"]["least"], f["high_v"]["least_at"]) == (1.1, "vector 0 after 1 EVAL f")
+        assert (f["high_v"]["worst"], f["high_v"]["worst_at"]) == (1.15, "vector 1 after 0 EVAL f")
+        assert (f["low_v"]["worst"], f["low_v"]["worst_at"]) == (0.02, "vector 0 after 1 PRE f")
+        assert (f["low_v"]["least"], f["low_v"]["least_at"]) == (0.01, "vector 1 after 0 PRE f")
         assert (f["eval_delay_ps"]["worst"], f["eval_delay_ps"]["worst_at"]) == (1500.0, "vector 1 after 0")
         assert (f["eval_delay_ps"]["least"], f["eval_delay_ps"]["least_at"]) == (1000.0, "vector 0 after 1")
         assert (f["swing_ps"]["worst"], f["swing_ps"]["least"]) == (3000.0, 2000.0)

@@ -15,8 +15,9 @@ from pathlib import Path
 def main(paths: list[str]) -> int:
     rs = [json.loads(Path(p).read_text()) for p in paths]
     print("| array | corner | pass | phases pre / ev (ns) | agree | evaluation delay worst (vector) / least (vector), ps "
-          "| time to swing worst / least, ps | pre-discharge worst / least, ps |")
-    print("|---|---|---|---|---|---|---|---|")
+          "| time to swing worst / least, ps | pre-discharge worst / least, ps | lowest high rail, V "
+          "| highest low rail, V |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
     for r in rs:
         sm = r["sim"]
         for tag in ("measure", "check"):
@@ -35,7 +36,7 @@ def main(paths: list[str]) -> int:
                     return f"{x['worst']:.0f} / {x['least']:.0f}"
                 print(f"| {r['name']} | {cn} | {tag} | {p['phases_ns']['pre']:g} / {p['phases_ns']['ev']:g} "
                       f"| {c['agree']} of {len(c['rows'])} | {wl('eval_delay_ps')} | {wl('swing_ps', False)} "
-                      f"| {wl('pre_discharge_ps', False)} |")
+                      f"| {wl('pre_discharge_ps', False)} | {f['high_v']['least']:.3f} | {f['low_v']['worst']:.3f} |")
     print()
     print("| array | corner | phase | E min (vector) fJ | E max (vector) fJ | mean fJ | NED | NSD |")
     print("|---|---|---|---|---|---|---|---|")

@@ -285,7 +285,8 @@ def _label(r: dict, o: str, h: dict) -> str:
 
 
 def figures(rows: list[dict], h: dict) -> dict:
-    """Per kind of time, the worst (greatest) and least over the vectors that have it (ps)."""
+    """Per kind of time, the worst (greatest) and least over the vectors that have it (ps); the
+    greatest and least sampled voltage of the rails Icarus gives high (high_v) and low (low_v)."""
     res = {}
     for kind in KINDS:
         vals, labs = [], []
@@ -295,6 +296,17 @@ def figures(rows: list[dict], h: dict) -> dict:
                     vals.append(x)
                     labs.append(_label(r, o, h))
         res[kind + "_ps"] = worst_least(vals, labs) if vals else None
+    # the sampled rails (V): those Icarus gives high at the end of evaluation (the least is the
+    # worst) and those it gives low at the end of either phase (the greatest is the worst)
+    for key, want, phases in (("high_v", "1", ("EVAL",)), ("low_v", "0", ("PRE", "EVAL"))):
+        vals, labs = [], []
+        for r in rows:
+            for ph in phases:
+                for o, x in r[ph]["volts"].items():
+                    if r[ph]["icarus"][o] == want:
+                        vals.append(x)
+                        labs.append(f"vector {r['vector']} after {r['previous']} {ph} {o}")
+        res[key] = worst_least(vals, labs) if vals else None
     return res
 
 
