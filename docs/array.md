@@ -120,7 +120,7 @@ not find, or finds only after the phase has ended, is a failure of that vector, 
 3. Checking pass, at typ and slow, at the derived phases, on every vector: the agreement with
    Icarus (the acceptance line), the per-corner figures and the energy come from this pass.
 One pass at fixed long phases would not check the array at the phases it is said to need; the
-measuring pass costs 42-45 % of the simulation time (below).
+measuring pass costs 37-38 % of the simulation time (below).
 
 **Time step.** `[array_sim] step_ps` = 100 ps (the maximum time step; the cells' benches use
 bench `step_ps` = 1 ps). tests/test_via_array.py (`test_array_step_agrees_with_1ps`) runs one
@@ -156,35 +156,37 @@ both figures in the result (`sim.balance.misses`) and in the command's summary l
 
 Run: `make array EXPR='a ^ b ^ c ^ d ^ e' ORDER=a,b,c,d,e NAME=parity5 OUT=build/p5 SIM=1`, then
 `make array EXPR='x0 ^ x1 ^ x2 ^ x3 ^ x4 ^ x5 ^ x6 ^ x7' ORDER=x0,x1,x2,x3,x4,x5,x6,x7
-NAME=parity8 OUT=build/p8 SIM=1`, at commit 8a84469, 2026-12-17, 4 ngspice runs at once on an
+NAME=parity8 OUT=build/p8 SIM=1`, at commit b6cea40, 2026-12-17, 4 ngspice runs at once on an
 8-core machine shared with other work; tables written by `tools/array_sim_report.py` from the
 two results. "vector v after u": the cycle of vector v (its inputs in the order given, the
 first input the most significant bit) that follows vector u. Both arrays agree with Icarus on
-every vector in both phases at typ and slow at the derived phases.
+every vector in both phases at typ and slow at the derived phases. The sampled rails: the
+lowest rail Icarus gives high at the end of evaluation, the highest rail it gives low at the end
+of either phase.
 
-| array | corner | pass | phases pre / ev (ns) | agree | evaluation delay worst (vector) / least (vector), ps | time to swing worst / least, ps | pre-discharge worst / least, ps |
-|---|---|---|---|---|---|---|---|
-| parity5 | slow | measure | 4 / 12 | 32 of 32 | 2352 (vector 15 after 14) / 2094 (vector 4 after 5) | 3857 / 3482 | 889 / 788 |
-| parity5 | slow | check | 1.5 / 5 | 32 of 32 | 2352 (vector 15 after 14) / 2094 (vector 4 after 5) | 3856 / 3483 | 885 / 785 |
-| parity5 | typ | check | 1.5 / 5 | 32 of 32 | 1372 (vector 15 after 14) / 1222 (vector 4 after 5) | 2377 / 2147 | 546 / 492 |
-| parity8 | slow | measure | 4 / 12 | 256 of 256 | 4674 (vector 254 after 233) / 4191 (vector 7 after 228) | 8023 / 7173 | 1511 / 1363 |
-| parity8 | slow | check | 2.5 / 10 | 256 of 256 | 4673 (vector 254 after 233) / 4191 (vector 7 after 228) | 8022 / 7172 | 1502 / 1357 |
-| parity8 | typ | check | 2.5 / 10 | 256 of 256 | 2685 (vector 254 after 233) / 2409 (vector 7 after 228) | 4933 / 4408 | 925 / 831 |
+| array | corner | pass | phases pre / ev (ns) | agree | evaluation delay worst (vector) / least (vector), ps | time to swing worst / least, ps | pre-discharge worst / least, ps | lowest high rail, V | highest low rail, V |
+|---|---|---|---|---|---|---|---|---|---|
+| parity5 | slow | measure | 4 / 12 | 32 of 32 | 2224 (vector 14 after 23) / 2083 (vector 7 after 4) | 3696 / 3464 | 872 / 762 | 1.080 | 0.000 |
+| parity5 | slow | check | 1.5 / 5 | 32 of 32 | 2224 (vector 14 after 23) / 2083 (vector 7 after 4) | 3696 / 3464 | 868 / 758 | 1.049 | 0.006 |
+| parity5 | typ | check | 1.5 / 5 | 32 of 32 | 1296 (vector 14 after 23) / 1214 (vector 7 after 4) | 2279 / 2134 | 540 / 466 | 1.199 | 0.001 |
+| parity8 | slow | measure | 4 / 12 | 256 of 256 | 4853 (vector 253 after 131) / 4205 (vector 4 after 86) | 8216 / 7195 | 1555 / 1383 | 1.061 | 0.004 |
+| parity8 | slow | check | 2.5 / 10.5 | 256 of 256 | 4853 (vector 253 after 131) / 4204 (vector 4 after 86) | 8215 / 7194 | 1548 / 1379 | 1.040 | 0.011 |
+| parity8 | typ | check | 2.5 / 10.5 | 256 of 256 | 2790 (vector 253 after 131) / 2418 (vector 4 after 86) | 5049 / 4422 | 953 / 841 | 1.198 | 0.001 |
 
 | array | corner | phase | E min (vector) fJ | E max (vector) fJ | mean fJ | NED | NSD |
 |---|---|---|---|---|---|---|---|
-| parity5 | slow | cycle | 196.9 (vector 4 after 5) | 213.4 (vector 16 after 7) | 204.5 | 7.7 % | 2.26 % |
-| parity5 | slow | eval | 90.4 (vector 28 after 10) | 99.5 (vector 29 after 21) | 93.7 | 9.2 % | 2.01 % |
-| parity5 | slow | pre | 103.0 (vector 27 after 25) | 119.3 (vector 2 after 31) | 110.8 | 13.7 % | 4.03 % |
-| parity5 | typ | cycle | 244.3 (vector 29 after 21) | 267.4 (vector 2 after 31) | 256.6 | 8.6 % | 2.46 % |
-| parity5 | typ | eval | 111.6 (vector 31 after 3) | 119.8 (vector 17 after 26) | 116.6 | 6.8 % | 1.94 % |
-| parity5 | typ | pre | 129.9 (vector 29 after 21) | 151.2 (vector 2 after 31) | 139.9 | 14.1 % | 4.05 % |
-| parity8 | slow | cycle | 282.5 (vector 107 after 105) | 319.2 (vector 12 after 250) | 301.3 | 11.5 % | 2.05 % |
-| parity8 | slow | eval | 131.8 (vector 97 after 201) | 142.6 (vector 254 after 233) | 136.6 | 7.6 % | 1.61 % |
-| parity8 | slow | pre | 148.8 (vector 215 after 199) | 179.4 (vector 12 after 250) | 164.7 | 17.1 % | 3.35 % |
-| parity8 | typ | cycle | 356.1 (vector 107 after 105) | 398.8 (vector 12 after 250) | 379.2 | 10.7 % | 1.99 % |
-| parity8 | typ | eval | 166.2 (vector 97 after 201) | 180.4 (vector 254 after 233) | 172.1 | 7.9 % | 1.52 % |
-| parity8 | typ | pre | 187.0 (vector 215 after 199) | 224.4 (vector 28 after 227) | 207.1 | 16.7 % | 3.33 % |
+| parity5 | slow | cycle | 190.9 (vector 27 after 25) | 210.1 (vector 0 after 22) | 200.5 | 9.1 % | 2.59 % |
+| parity5 | slow | eval | 88.5 (vector 25 after 24) | 95.3 (vector 29 after 21) | 91.7 | 7.2 % | 1.89 % |
+| parity5 | slow | pre | 99.8 (vector 27 after 25) | 117.5 (vector 1 after 28) | 108.8 | 15.0 % | 4.44 % |
+| parity5 | typ | cycle | 234.8 (vector 29 after 21) | 263.9 (vector 2 after 31) | 251.8 | 11.0 % | 2.89 % |
+| parity5 | typ | eval | 109.1 (vector 29 after 21) | 118.9 (vector 14 after 23) | 114.3 | 8.2 % | 1.92 % |
+| parity5 | typ | pre | 125.7 (vector 29 after 21) | 148.8 (vector 1 after 28) | 137.5 | 15.5 % | 4.46 % |
+| parity8 | slow | cycle | 294.9 (vector 138 after 2) | 319.8 (vector 135 after 56) | 308.0 | 7.8 % | 1.81 % |
+| parity8 | slow | eval | 134.2 (vector 124 after 7) | 149.5 (vector 253 after 131) | 140.8 | 10.2 % | 2.58 % |
+| parity8 | slow | pre | 153.3 (vector 215 after 199) | 181.6 (vector 28 after 227) | 167.2 | 15.6 % | 2.89 % |
+| parity8 | typ | cycle | 370.4 (vector 138 after 2) | 403.5 (vector 135 after 56) | 387.7 | 8.2 % | 1.86 % |
+| parity8 | typ | eval | 168.7 (vector 124 after 7) | 188.7 (vector 253 after 131) | 177.3 | 10.6 % | 2.74 % |
+| parity8 | typ | pre | 193.3 (vector 215 after 199) | 230.1 (vector 28 after 227) | 210.4 | 16.0 % | 2.82 % |
 
 | array | pair | C(O) / C(Obar) fF | mismatch | limit | listed |
 |---|---|---|---|---|---|
@@ -193,18 +195,31 @@ every vector in both phases at typ and slow at the derived phases.
 
 | array | draw + DRC + LVS s | extraction s | Icarus s | measuring pass s | checking pass s | whole run s |
 |---|---|---|---|---|---|---|
-| parity5 | 25 | 71 | 0.0 | 8 | 10 | 115 |
-| parity8 | 28 | 117 | 0.1 | 81 | 112 | 338 |
+| parity5 | 26 | 62 | 0.0 | 5 | 8 | 100 |
+| parity8 | 22 | 110 | 0.1 | 78 | 128 | 338 |
 
-Wall time of the two commands: 117 s (parity5) and 340 s (parity8), 7.6 min in all. In the
-tests (tests/test_via_array.py, the same runs as fixtures, one after the other): 102 s and
-334 s, plus 38 s for the step test; the whole file 9.2 min.
+Wall time of the two commands: 102 s (parity5) and 339 s (parity8), 7.4 min in all. In the
+tests (tests/test_via_array.py, the same runs as fixtures, one after the other): 113 s and
+337 s, plus 32 s for the step test; the whole file 9.2 min on at most 4 cores.
 
-Where the time goes: the extraction (one klayout-pex thread) is 62 % of parity5's run and 35 %
-of parity8's; the two passes of parity8 take 193 s. The time to swing grows with the chain: the
+**The extraction is not repeatable, and the figures move with it.** klayout-pex 0.6.12 (2.5D,
+mode CC, one thread) on the same parity5 geometry (the GDS of one run, or two drawings that
+KLayout's LayoutDiff finds equal) wrote 480, 481, 487, 487, 497, 497, 498 and 498 coupling
+capacitors in eight runs (total C 83.82 to 83.96 fF where summed), with the same total on the
+output nets each time (the balance figures do not move); a fixed PYTHONHASHSEED does not make
+it repeat. The same commands at commit 8a84469 (an earlier extraction) gave, at slow in the
+checking pass: parity5 worst evaluation delay 2352 ps (vector 15 after 14), worst time to swing
+3856 ps, phases 1.5 / 5 ns; parity8 4673 ps (vector 254 after 233), 8022 ps, phases 2.5 / 10 ns
+(here 4853 ps, 8215 ps, 2.5 / 10.5 ns); NED per cycle at typ 8.6 % (parity5) and 10.7 %
+(parity8) against 11.0 % and 8.2 % here. So a figure of these tables holds to a few percent
+(5.6 % on parity5's worst evaluation delay), and a derived phase can move by one grid step
+between runs; the checking pass runs at the phases derived from the same extraction.
+
+Where the time goes: the extraction (one klayout-pex thread) is 62 % of parity5's run and 33 %
+of parity8's; the two passes of parity8 take 205 s. The time to swing grows with the chain: the
 evaluation runs down a ladder of pass gates (a PLB's Inp_0 from the PLB below) whose every node
 carries its O pin, its out track, the Metal4 link and the below link of the PLB above, 2.8 fF on
 parity5's output net and 4.2 fF on parity8's (klayout-pex, per net total), plus the 5 fF load.
-The pre-discharge phase draws more charge than the evaluation phase and spreads more (NED 14-17 %
-against 7-9 %); at its start EV falls and the inputs take the new vector, and which of these
+The pre-discharge phase draws more charge than the evaluation phase and spreads more (NED 15-16 %
+against 7-11 %); at its start EV falls and the inputs take the new vector, and which of these
 sets the spread was not separated.
