@@ -199,8 +199,9 @@ of either phase.
 | parity8 | 22 | 110 | 0.1 | 78 | 128 | 338 |
 
 Wall time of the two commands: 102 s (parity5) and 339 s (parity8), 7.4 min in all. In the
-tests (tests/test_via_array.py, the same runs as fixtures, one after the other): 113 s and
-337 s, plus 32 s for the step test; the whole file 9.2 min on at most 4 cores.
+tests (tests/test_via_array.py, the same runs as fixtures, one after the other; two runs of
+the file, at 88942c9 and 3750249): 113-118 s and 282-337 s, plus 29-32 s for the step test; the
+whole file (58 tests, with the drawing and fault tests) 8.3-9.2 min on at most 4 cores.
 
 **The extraction is not repeatable, and the figures move with it.** klayout-pex 0.6.12 (2.5D,
 mode CC, one thread) on the same parity5 geometry (the GDS of one run, or two drawings that
