@@ -831,12 +831,13 @@ def main(argv=None) -> int:
     if a.no_signoff:
         print(f"{r['name']}: {size}; {lo['gds']}; reference {r['reference']} (no sign-off run)")
         return 0
+    if "sim" in r:
+        from . import array_sim
     print(f"{r['name']}: {size}; DRC {r['drc']['verdict']} ({r['drc']['violations']} violations), "
           f"LVS {r['lvs']['verdict']}"
           + (f"; LEF {r['macro']['lef']}, pin access {(r['macro']['pin_access'] or {}).get('verdict', 'not run')}"
              if "macro" in r else "")
-          + (f"; re-simulation {r['sim']['verdict']} ({len(r['sim']['vectors'])} vectors, "
-             f"{', '.join(r['sim']['corners'])})" if "sim" in r else "")
+          + (f"; re-simulation {r['sim']['verdict']} ({array_sim.summary(r['sim'])})" if "sim" in r else "")
           + (f"; Liberty {r['liberty']['verdict']} ({', '.join(r['liberty']['files'].values())})"
              if "liberty" in r else "")
           + f"; {r['seconds']} s; {a.out}/{r['name']}_array.json")
