@@ -49,3 +49,31 @@ def result(build: Path, step: str, cell: str = CELL) -> dict:
 def work(build: Path, cell: str = CELL) -> Path:
     """The work files of one cell's steps (build/cells/<cell>/)."""
     return flow.work_dir(build, cell)
+
+
+@pytest.fixture(scope="session")
+def arrays_build() -> tuple[Path, subprocess.CompletedProcess]:
+    """build/test-arrays: `python -m omtile.arrays.report` (what `make arrays` runs) once per
+    session: every function of spec [reference] as a via-programmed array macro, drawn, signed
+    off (DRC, LVS, LEF and pin access), re-simulated on every vector (--sim) and characterised
+    (--liberty); the array tests read it. Its output (with each array's wall time) is kept in
+    build/test-arrays/arrays.out for .ci/run to print."""
+    b = ROOT / "build" / "test-arrays"
+    if b.exists():
+        shutil.rmtree(b)
+    b.mkdir(parents=True)
+    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"), PDK=KIT)
+    p = subprocess.run([sys.executable, "-m", "omtile.arrays.report", "--build", str(b)], cwd=ROOT, env=env,
+                       capture_output=True, text=True, timeout=2 * spec.load()["timeouts"]["flow_s"])
+    (b / "arrays.out").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    return b, p
+
+
+def array_case(arrays_build, cid: str) -> dict:
+    """One array of the session's arrays build: its process (the report's, shared by every
+    array), its result, its folder."""
+    b, p = arrays_build
+    out = b / "arrays" / cid
+    f = out / f"{cid}_array.json"
+    r = json.loads(f.read_text()) if f.is_file() else {}
+    return {"proc": p, "res": r, "out": out, "wall_s": r.get("seconds")}

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, array_case
 from omtile import spec
 from omtile.arrays import macro_lef
 from omtile.arrays import via_array as va
@@ -26,10 +26,11 @@ CASE = {c["id"]: c for c in tomllib.loads((ROOT / "tests/cases/mapping/cases.tom
 
 
 @pytest.fixture(scope="module")
-def p5(tmp_path_factory) -> dict:
-    """parity5 drawn and signed off (DRC, LVS, LEF, pin access) once, in this process."""
-    out = tmp_path_factory.mktemp("macro") / "out"
-    r = va.run(CASE["expr"], CASE["order"], "parity5", out)
+def p5(arrays_build) -> dict:
+    """parity5 drawn and signed off (DRC, LVS, LEF, pin access) once a session (conftest
+    arrays_build: python -m omtile.arrays.report)."""
+    c = array_case(arrays_build, "parity5")
+    out, r = c["out"], c["res"]
     return {"res": r, "out": out, "gds": out / "parity5_array.gds", "lef": out / "parity5_array.lef",
             "ports": r["ports"]}
 

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import KIT, ROOT
+from conftest import KIT, ROOT, array_case
 from omtile import spec
 from omtile.arrays import macro_lib as ml
 from omtile.signoff.kit import SignoffError
@@ -30,25 +30,22 @@ TOP = "parity5_array"
 # ---- the parity5 macro, characterised once ---------------------------------------------------
 
 @pytest.fixture(scope="module")
-def p5(tmp_path_factory) -> dict:
-    out = tmp_path_factory.mktemp("p5lib") / "out"
-    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"), PDK=KIT)
-    p = subprocess.run([sys.executable, "-m", "omtile.arrays.via_array", "--expr", CASE["expr"], "--order",
-                        CASE["order"], "--name", CASE["name"], "--out", str(out), "--liberty"],
-                       cwd=ROOT, env=env, capture_output=True, text=True, timeout=spec.load()["timeouts"]["flow_s"])
-    f = out / f"{TOP}.json"
-    r = json.loads(f.read_text()) if f.is_file() else {}
+def p5(arrays_build) -> dict:
+    """parity5 characterised once a session (conftest arrays_build: python -m omtile.arrays.report,
+    --sim and --liberty, so at the phases the re-simulation derives)."""
+    c = array_case(arrays_build, CASE["name"])
+    out, r = c["out"], c["res"]
     lb = out / "liberty" / f"{TOP}_liberty.json"
     full = json.loads(lb.read_text()) if lb.is_file() else {}
-    chars = {c: json.loads((out / "liberty" / f"{TOP}_{spec.corners()[c]['liberty']}.json").read_text())
-             for c in spec.load()["macro_liberty"]["corners"]
-             if (out / "liberty" / f"{TOP}_{spec.corners()[c]['liberty']}.json").is_file()}
-    return {"proc": p, "res": r, "lib": full, "chars": chars, "out": out}
+    chars = {k: json.loads((out / "liberty" / f"{TOP}_{spec.corners()[k]['liberty']}.json").read_text())
+             for k in spec.load()["macro_liberty"]["corners"]
+             if (out / "liberty" / f"{TOP}_{spec.corners()[k]['liberty']}.json").is_file()}
+    return {"proc": c["proc"], "res": r, "lib": full, "chars": chars, "out": out}
 
 
 def test_parity5_liberty_passes(p5):
     p, r = p5["proc"], p5["res"]
-    assert p.returncode == 0, p.stdout + p.stderr
+    assert r, p.stdout[-3000:] + p.stderr[-3000:]
     assert r["verdict"] == "pass" and r["liberty"]["verdict"] == "pass", r.get("causes")
     corners = spec.load()["macro_liberty"]["corners"]
     assert sorted(p5["lib"]["corners"]) == sorted(corners) == sorted(p5["chars"])

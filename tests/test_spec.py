@@ -115,6 +115,10 @@ def test_limits():
     assert (L["liberty_regen_rel"], L["liberty_regen_abs_ps"]) == (0.01, 0.5)
     assert (L["resim_rel"], L["resim_abs_ps"]) == (0.05, 2.0)
     assert L["balance_rel"] == 0.01
+    # the arrays' O/Obar limit is the leaves' (requirements: one tolerance fixed in the spec);
+    # the evaluation delay goal against the reference build is issue 8's "at most 3x at typ"
+    assert S["array_sim"]["balance_rel"] == L["balance_rel"]
+    assert S["array_sim"]["delay_ratio_goal"] == 3.0
 
 
 def test_no_sdc_yet():

@@ -12,13 +12,12 @@ import os
 import shutil
 import subprocess
 import sys
-import time
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from conftest import KIT, ROOT
+from conftest import KIT, ROOT, array_case
 from omtile import spec
 from omtile.arrays import via_array as va
 from omtile.mapping import Arch
@@ -49,23 +48,16 @@ def case_args(cid: str, out: Path) -> list[str]:
 # ---- sign-off of the generated arrays -------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def p5(tmp_path_factory) -> dict:
-    """parity5 drawn, signed off and re-simulated (--sim) once for the tests below."""
-    return _sim_case("parity5", tmp_path_factory.mktemp("p5") / "out")
+def p5(arrays_build) -> dict:
+    """parity5 drawn, signed off, re-simulated and characterised once a session (conftest
+    arrays_build: python -m omtile.arrays.report)."""
+    return array_case(arrays_build, "parity5")
 
 
 @pytest.fixture(scope="module")
-def p8(tmp_path_factory) -> dict:
-    """parity8 drawn, signed off and re-simulated (--sim) once for the tests below."""
-    return _sim_case("parity8", tmp_path_factory.mktemp("p8") / "out")
-
-
-def _sim_case(cid: str, out: Path) -> dict:
-    t0 = time.monotonic()
-    p = run(ROOT, case_args(cid, out) + ["--sim"], out)
-    f = out / f"{cid}_array.json"
-    r = json.loads(f.read_text()) if f.is_file() else {}
-    return {"proc": p, "res": r, "out": out, "wall_s": round(time.monotonic() - t0, 1)}
+def p8(arrays_build) -> dict:
+    """parity8, the same."""
+    return array_case(arrays_build, "parity8")
 
 
 def _check_signoff(cid: str, p: subprocess.CompletedProcess, r: dict):
@@ -105,7 +97,7 @@ def _check_resimulation(cid: str, case: dict):
     """Every vector at every corner, in both passes; the checking pass at the phases derived
     from the measuring pass; each vector agrees with Icarus in both phases."""
     p, r = case["proc"], case["res"]
-    assert p.returncode == 0, p.stdout + p.stderr
+    assert r and not [c for c in r["causes"] if c.startswith(("DRC", "LVS", "re-simulation"))], p.stdout[-3000:] + p.stderr[-3000:]
     sm = r["sim"]
     a = spec.load()["array_sim"]
     n = len(CASES[cid]["order"].split(","))

@@ -25,12 +25,25 @@ def functions() -> list[dict]:
 
 
 def summary(res: dict) -> dict:
-    """The array result without its per-vector rows."""
-    out = {k: v for k, v in res.items() if k != "sim"}
+    """The array result without its per-vector rows, with the figures of its Liberty."""
+    import copy
+    import json
+    out = {k: copy.deepcopy(v) for k, v in res.items() if k != "sim"}
     if "sim" in res:
-        out["sim"] = {k: v for k, v in res["sim"].items() if k not in ("corners", "rows")}
-        out["sim"]["agree"] = {c: [sum(1 for x in rows if x["agree"]), len(rows)]
-                               for c, rows in res["sim"].get("corners", {}).items()}
+        sm = copy.deepcopy(res["sim"])
+        for ps in ("measure", "check"):
+            for c in sm.get(ps, {}).get("corners", {}).values():
+                n = len(c.pop("rows", []))
+                c["vectors_run"] = n
+        out["sim"] = sm
+    lb = res.get("liberty", {})
+    if lb.get("result") and Path(lb["result"]).is_file():
+        full = json.loads(Path(lb["result"]).read_text())
+        out["liberty"]["corners"] = {
+            c: {"resim": {k: x["resim"][k] for k in ("arc", "rows", "verdict")},
+                "sta": x["sta"].get("verdict"), "read_back": x["read_back"],
+                "setup_hold_ps": x["setup_hold_ps"], "pin_cap_ff": x["pin_cap_ff"]}
+            for c, x in full.get("corners", {}).items()}
     return out
 
 
@@ -46,7 +59,7 @@ def run(fids: list[str], build: Path) -> dict:
         t0 = time.monotonic()
         out = (Path(build) / "arrays" / f["id"]).resolve()
         try:
-            r = summary(via_array.run(f["expr"], f["order"], f["id"], out, simulate=True))
+            r = summary(via_array.run(f["expr"], f["order"], f["id"], out, simulate=True, liberty=True))
         except (via_array.ArrayError, SignoffError, MappingError, OSError) as ex:
             r = {"verdict": "error", "error": " ".join(str(ex).split())[:400]}
         r["wall_s"] = round(time.monotonic() - t0, 1)
@@ -78,7 +91,11 @@ def main(argv: list[str] | None = None) -> int:
         lo = r["layout"]
         print(f"{f}: {r['verdict']}; {lo['rows']} x {lo['cols']} PLBs, {lo['width_um']:g} x {lo['height_um']:g} um; "
               f"DRC {r['drc']['verdict']}, LVS {r['lvs']['verdict']}"
-              + (f"; re-simulation {r['sim']['verdict']}" if "sim" in r else "") + f"; {r['wall_s']} s"
+              + (f"; re-simulation {r['sim']['verdict']}" if "sim" in r else "")
+              + (f"; Liberty {r['liberty']['verdict']}" if "liberty" in r else "")
+              + f"; {r['wall_s']} s (DRC {r['drc'].get('seconds')}, LVS {r['lvs'].get('seconds')}, LEF and pin access "
+              f"{r.get('macro', {}).get('seconds')}, re-simulation {(r.get('sim') or {}).get('seconds')}, Liberty "
+              f"{r.get('liberty', {}).get('seconds')})"
               + (f"; {'; '.join(r['causes'])[:600]}" if r.get("causes") else ""))
     print(f"{runinfo.result_path(STEP, a.build)}: {data['verdict']}")
     return {"pass": 0, "fail": 1}.get(data["verdict"], 2)
@@ -88,6 +105,10 @@ def main(argv: list[str] | None = None) -> int:
 
 def _run_text(st: dict) -> str:
     return f"`{st.get('command', '?')}`, {st.get('date', '?')}, commit {st.get('commit', '?')}"
+
+
+def _f(x, fmt="{:.0f}", none="-"):
+    return fmt.format(x) if isinstance(x, (int, float)) else none
 
 
 def section(build: Path) -> list[str]:
@@ -101,25 +122,105 @@ def section(build: Path) -> list[str]:
         ref = runinfo.read_result("reference", build)["functions"]
     except FileNotFoundError:
         ref = {}
+    s = spec.load()
+    goal = s["array_sim"]["delay_ratio_goal"]
+    arrays = d.get("arrays", {})
     L += ["Each function of spec [reference] mapped, drawn from its via map out of the signed-off leaves and signed "
-          "off by `make arrays` (arrays.via_array for each; design note docs/array.md). Area: the macro's "
-          "bounding box (pin column, edge cells, drivers, PLBs). Beside it the same function built by Yosys and "
-          "OpenROAD on sg13g2_stdcell (make reference): its routed cell area and its worst path at typ.", "",
-          "| array | PLBs | drivers | size um | area um2 | reference cells um2 | area / reference | DRC | LVS | run |",
-          "|---|---|---|---|---|---|---|---|---|---|"]
-    for f, r in d.get("arrays", {}).items():
+          "off by `make arrays` (arrays.via_array for each, with --sim and --liberty; design note docs/array.md): "
+          "kit DRC and LVS against the netlist written from the mapping, the LEF block and its pin access, "
+          "klayout-pex and ngspice on every input vector against Icarus, the Liberty per corner. Area: the "
+          "macro's SIZE (pin column, edge cells, drivers, PLBs). Beside it the same function built by Yosys and "
+          "OpenROAD on sg13g2_stdcell (make reference, the section above): its routed cell area and its worst "
+          "path at typ.", "",
+          "| array | PLBs | drivers | size um | area um2 | reference cells um2 | area / reference | DRC | LVS | LEF, pin access | run |",
+          "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for f, r in arrays.items():
         rs = _run_text(r.get("run", {}))
         if r.get("verdict") == "error":
-            L.append(f"| {f} | cannot run: {r.get('error', '?')} |" + " |" * 8 + f" {rs} |")
+            L.append(f"| {f} | cannot run: {r.get('error', '?')} |" + " |" * 9 + f" {rs} |")
             continue
         lo = r["layout"]
         area = lo["width_um"] * lo["height_um"]
         drivers = sum(len(rp["pairs"]) for rp in lo["row_plans"])
-        rf = ref.get(f, {}).get("routed", {})
-        ra = rf.get("area_um2")
+        ra = ref.get(f, {}).get("routed", {}).get("area_um2")
+        mc = r.get("macro", {})
+        pa = (mc.get("pin_access") or {}).get("pins", [])
         L.append(f"| {f} | {lo['rows'] * lo['cols']} | {drivers} | {lo['width_um']:.2f} x {lo['height_um']:.2f} | "
-                 f"{area:.1f} | {f'{ra:.2f}' if ra else 'not run'} | {f'{area / ra:.1f}' if ra else '-'} | "
-                 f"{r['drc']['verdict']} ({r['drc']['violations']}) | {r['lvs']['verdict']} | {rs} |")
+                 f"{area:.1f} | {_f(ra, '{:.2f}', 'not run')} | {_f(area / ra if ra else None, '{:.1f}')} | "
+                 f"{r['drc']['verdict']} ({r['drc']['violations']}) | {r['lvs']['verdict']} | "
+                 f"{mc.get('verdict', 'not run')} ({sum(1 for x in pa if x.get('verdict') == 'pass')} of {len(pa)} runs) | {rs} |")
+    L += ["", "Re-simulation (the checking pass: every vector at the phases derived from the measuring pass at "
+          f"{s['array_sim']['derive_corner']}, worst figure x (1 + {s['array_sim']['margin']:g}), rounded up to "
+          f"{s['array_sim']['phase_grid_ns']:g} ns). Evaluation delay: EV at 0.5 VDD to the rising rail at 0.5 VDD, "
+          f"bench load {s['bench']['load_ff']:g} fF; worst (greatest) over the vectors with the vector, least; "
+          "time to swing: to 0.9 VDD; pre-discharge: EV falling to the rail below 0.1 VDD. Ratio: the worst "
+          f"evaluation delay at typ over the reference's worst path at typ (goal: at most {goal:g}).", "",
+          "| array | phases pre / eval ns | corner | agree | evaluation delay worst (vector) / least ps | to swing ps | "
+          "pre-discharge ps | delay / reference | E per cycle fJ mean | NED / NSD per cycle | NED pre / eval |",
+          "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for f, r in arrays.items():
+        sm = r.get("sim")
+        if not sm:
+            continue
+        ph = sm.get("phases", {})
+        phs = f"{ph['pre_ns']:g} / {ph['ev_ns']:g}" if ph.get("derived") else "not derived"
+        rd = ref.get(f, {}).get("delay", {}).get("typ", {}).get("delay_ps")
+        for cn, c in sm.get("check", {}).get("corners", {}).items():
+            fg, en = c.get("figures", {}), c.get("energy_fj", {})
+            ed, sw, pd = fg.get("eval_delay_ps") or {}, fg.get("swing_ps") or {}, fg.get("pre_discharge_ps") or {}
+            ratio = ed.get("worst") / rd if (cn == "typ" and rd and ed.get("worst")) else None
+            cyc, pre, ev = en.get("cycle", {}), en.get("pre", {}), en.get("eval", {})
+            L.append(f"| {f} | {phs} | {cn} | {c.get('agree')} of {c.get('vectors_run')} | {_f(ed.get('worst'))} "
+                     f"({ed.get('worst_at', '?')}) / {_f(ed.get('least'))} | {_f(sw.get('worst'))} | {_f(pd.get('worst'))} | "
+                     f"{_f(ratio, '{:.1f}')} | {_f(cyc.get('mean'), '{:.1f}')} | "
+                     f"{_f(100 * cyc['ned'] if 'ned' in cyc else None, '{:.1f}')} % / {_f(100 * cyc['nsd'] if 'nsd' in cyc else None, '{:.2f}')} % | "
+                     f"{_f(100 * pre['ned'] if 'ned' in pre else None, '{:.1f}')} % / {_f(100 * ev['ned'] if 'ned' in ev else None, '{:.1f}')} % |")
+    L += ["", f"O/Obar extracted capacitance of each output pair (klayout-pex, per-net totals), against spec "
+          f"[array_sim] balance_rel = {s['array_sim']['balance_rel']:g} (a miss is listed, not failed):", ""]
+    for f, r in arrays.items():
+        b = (r.get("sim") or {}).get("balance")
+        if b:
+            mis = b.get("misses", [])
+            L.append(f"- {f}: " + ("; ".join(m["text"] for m in mis) if mis else f"within {b.get('limit')}")
+                     + f" ({_f(b.get('limit'), '{:g}')} limit)")
+    L += ["", "Liberty (one file per corner, characterised on the extraction at the derived phases; arcs EV rising / "
+          "falling to each output rail, setup to EV rising and hold to EV falling of each input, pin capacitance; "
+          "what the timing model leaves out: docs/array.md, the macro's Liberty). The separate bench re-simulates "
+          "one arc; OpenSTA reads and times the macro.", "",
+          "| array | corner | re-simulated arc: .lib / bench ps | setup ps (least .. greatest) | hold ps (least .. greatest) | "
+          "input C fF | EV C fF | OpenSTA |", "|---|---|---|---|---|---|---|---|"]
+    for f, r in arrays.items():
+        lb = r.get("liberty", {})
+        if not lb:
+            continue
+        if not lb.get("corners"):
+            L.append(f"| {f} | - | {lb.get('verdict', 'not run')}: {'; '.join(lb.get('problems', []))[:200]} | | | | | |")
+            continue
+        for cn, c in lb["corners"].items():
+            row = c["resim"]["rows"].get("cell_rise", {})
+            sh = c["setup_hold_ps"]
+            su = [v for x in sh.values() for k, e in x.items() if k.startswith("setup") for v in e.values()]
+            ho = [v for x in sh.values() for k, e in x.items() if k.startswith("hold") for v in e.values()]
+            caps = c["pin_cap_ff"]
+            ev = {k: v for k, v in caps.items() if k == s["array_layout"]["phase_pin"]}
+            ins = [v for k, v in caps.items() if k not in ev]
+            L.append(f"| {f} | {cn} | {c['resim']['arc']} cell_rise {_f(row.get('lib_ps'), '{:.1f}')} / "
+                     f"{_f(row.get('sim_ps'), '{:.1f}')} ({c['resim']['verdict']}) | "
+                     f"{_f(min(su) if su else None)} .. {_f(max(su) if su else None)} | "
+                     f"{_f(min(ho) if ho else None)} .. {_f(max(ho) if ho else None)} | "
+                     f"{_f(min(ins) if ins else None, '{:.2f}')} .. {_f(max(ins) if ins else None, '{:.2f}')} | "
+                     f"{_f(next(iter(ev.values()), None), '{:.1f}')} | {c['sta']} |")
+    L += ["", "Wall time of each step (s; a benchmark, not a gate):", "",
+          "| array | DRC | LVS | LEF and pin access | extraction | measuring pass | checking pass | Liberty | whole |",
+          "|---|---|---|---|---|---|---|---|---|"]
+    for f, r in arrays.items():
+        if r.get("verdict") == "error":
+            continue
+        st = (r.get("sim") or {}).get("seconds", {})
+        L.append(f"| {f} | {_f(r['drc'].get('seconds'), '{:.0f}')} | {_f(r['lvs'].get('seconds'), '{:.0f}')} | "
+                 f"{_f(r.get('macro', {}).get('seconds'), '{:.0f}')} | {_f(st.get('extraction'), '{:.0f}')} | "
+                 f"{_f(st.get('measure'), '{:.0f}')} | {_f(st.get('check'), '{:.0f}')} | "
+                 f"{_f(r.get('liberty', {}).get('seconds'), '{:.0f}')} | {_f(r.get('wall_s'), '{:.0f}')} |")
     L.append("")
     return L
 
