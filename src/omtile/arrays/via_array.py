@@ -789,9 +789,16 @@ def run(expr: str, order: str | None, name: str, out: Path, vias: Path | None = 
             net = Path(res["sim"]["extraction"]["netlist"])
         else:
             net = Path(pex.extract(out / f"{top}.gds", top, out / "sim" / "pex", ref)["netlist"])
-        # the phases: measured ones where the re-simulation gives them ({pre_ns, eval_ns}), else the spec's
+        # the phases: where the re-simulation derived them (at the bench load), the longer of each
+        # derived phase and spec [macro_liberty]'s (set so that the table's largest load completes),
+        # else the spec's
+        sp, ph = res.get("sim", {}).get("phases", {}), None
+        if sp.get("derived"):
+            mp = macro_lib.phases()
+            ph = {"pre_ns": max(float(sp["pre_ns"]), mp["pre_ns"]), "eval_ns": max(float(sp["ev_ns"]), mp["eval_ns"])}
         lb = macro_lib.run(net, top, hm, funcs, top_ports(hm, plan(hm["rows"], hm["cols"], pm, arch), arch),
-                           res["layout"], out / "liberty", ph=res.get("sim", {}).get("phases"))
+                           res["layout"], out / "liberty", ph=ph)
+        res["liberty_phases_ns"] = ph or macro_lib.phases()
         res["liberty"] = {k: lb[k] for k in ("verdict", "problems", "seconds", "seconds_characterise")}
         res["liberty"]["files"] = {c: r["liberty"] for c, r in lb["corners"].items()}
         res["liberty"]["result"] = str(out / "liberty" / f"{top}_liberty.json")
