@@ -88,21 +88,7 @@ def _own_region(g: _Gds, name: str):
 def top_pins(g: _Gds) -> dict[str, dict[str, object]]:
     """{label: {metal: Region}} of the top cell's own <Metal>.pin shapes carrying its own
     <Metal>.text labels. A pin shape with no label or with two labels raises."""
-    kdb = views._kdb()
-    out: dict[str, dict[str, object]] = {}
-    for m in METALS:
-        labels = _own_texts(g, m + ".text")
-        for poly in _own_region(g, m + ".pin").each():
-            names = sorted({s for s, p in labels if poly.inside(p)})
-            if not names:
-                raise ViewError(f"GDS {g.name}: {m}.pin shape at {poly.bbox()} carries no label")
-            if len(names) > 1:
-                raise ViewError(f"GDS {g.name}: {m}.pin shape at {poly.bbox()} carries labels {names}")
-            out.setdefault(names[0], {}).setdefault(m, kdb.Region()).insert(poly)
-    for layers in out.values():
-        for r in layers.values():
-            r.merge()
-    return out
+    return views.labelled_pins(g.name, lambda n: _own_region(g, n), lambda n: _own_texts(g, n))
 
 
 def extent(g: _Gds):

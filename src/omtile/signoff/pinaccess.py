@@ -70,6 +70,19 @@ def macro_size(lef: Path, cell: str) -> tuple[float, float]:
     return float(sz.group(1)), float(sz.group(2))
 
 
+def _route_tail(lo: str, hi: str) -> str:
+    """The end of every pin-access script: pins on the die edge, routing layers, pin access,
+    global and detailed routing, then the marker that it finished."""
+    return f"""place_pins -hor_layers Metal3 -ver_layers Metal2
+set_routing_layers -signal {lo}-{hi}
+pin_access
+global_route
+detailed_route -output_drc drc.rpt
+puts "{DONE}"
+exit
+"""
+
+
 def script(cell: str, pin: str, cell_lef: Path, site: str) -> tuple[str, str]:
     """(Verilog top, Tcl script) of one pin's run; pin ALL ties every signal pin to a port."""
     s = spec.load()
@@ -93,14 +106,7 @@ link_design top
 initialize_floorplan -site {site} -die_area {{{die}}} -core_area {{{core}}}
 make_tracks
 place_inst -name u1 -origin {{{W * mx:.3f} {H * my:.3f}}} -orient R0 -status FIRM
-place_pins -hor_layers Metal3 -ver_layers Metal2
-set_routing_layers -signal {lo}-{hi}
-pin_access
-global_route
-detailed_route -output_drc drc.rpt
-puts "{DONE}"
-exit
-"""
+""" + _route_tail(lo, hi)
     return verilog, tcl
 
 
@@ -192,14 +198,7 @@ link_design top
 initialize_floorplan -site {site_of(site_lef)} -die_area {{{die}}} -core_area {{{core}}}
 make_tracks
 place_inst -name u1 -origin {{{mg:.3f} {mg:.3f}}} -orient R0 -status FIRM
-place_pins -hor_layers Metal3 -ver_layers Metal2
-set_routing_layers -signal {lo}-{hi}
-pin_access
-global_route
-detailed_route -output_drc drc.rpt
-puts "{DONE}"
-exit
-"""
+""" + _route_tail(lo, hi)
     return verilog, tcl
 
 

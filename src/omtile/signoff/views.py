@@ -179,22 +179,28 @@ class _Gds:
         A pin shape carries a label when the label's point lies inside or on the shape. A pin
         shape with no label, or with two different labels, is an error.
         """
-        kdb = _kdb()
-        out: dict[str, dict[str, object]] = {}
-        for m in METALS:
-            shapes = list(self.region(m + ".pin").each())
-            labels = self.texts(m + ".text")
-            for poly in shapes:
-                names = sorted({s for s, p in labels if poly.inside(p)})
-                if not names:
-                    raise ViewError(f"GDS {self.name}: {m}.pin shape at {poly.bbox()} carries no label")
-                if len(names) > 1:
-                    raise ViewError(f"GDS {self.name}: {m}.pin shape at {poly.bbox()} carries labels {names}")
-                out.setdefault(names[0], {}).setdefault(m, kdb.Region()).insert(poly)
-        for layers in out.values():
-            for r in layers.values():
-                r.merge()
-        return out
+        return labelled_pins(self.name, self.region, self.texts)
+
+
+def labelled_pins(name: str, region_of, texts_of) -> dict[str, dict[str, object]]:
+    """{port: {metal: Region}}: each <Metal>.pin shape (region_of(layer)) under the
+    <Metal>.text label whose point lies inside or on it (texts_of(layer): [(string, Point)]).
+    A pin shape with no label, or with two different labels, raises ViewError."""
+    kdb = _kdb()
+    out: dict[str, dict[str, object]] = {}
+    for m in METALS:
+        labels = texts_of(m + ".text")
+        for poly in region_of(m + ".pin").each():
+            names = sorted({s for s, p in labels if poly.inside(p)})
+            if not names:
+                raise ViewError(f"GDS {name}: {m}.pin shape at {poly.bbox()} carries no label")
+            if len(names) > 1:
+                raise ViewError(f"GDS {name}: {m}.pin shape at {poly.bbox()} carries labels {names}")
+            out.setdefault(names[0], {}).setdefault(m, kdb.Region()).insert(poly)
+    for layers in out.values():
+        for r in layers.values():
+            r.merge()
+    return out
 
 
 def _rects(region, what: str) -> list[tuple[int, int, int, int]]:
