@@ -210,6 +210,14 @@ def section(build: Path) -> list[str]:
                      f"{_f(min(ho) if ho else None)} .. {_f(max(ho) if ho else None)} | "
                      f"{_f(min(ins) if ins else None, '{:.2f}')} .. {_f(max(ins) if ins else None, '{:.2f}')} | "
                      f"{_f(next(iter(ev.values()), None), '{:.1f}')} | {c['sta']} |")
+    L += ["", "What the timing model leaves out: EV is the only clock and every output arc starts at one of its "
+          "edges; the inputs have no arc to the outputs (a change during evaluation is forbidden by the hold, "
+          "not timed); the delays are the largest over the vectors characterised (spec [macro_liberty] "
+          "vectors_per_rail a rail, named in each file), other vectors are not covered; setup and hold are "
+          "scalars at one EV slew, one load and one vector pair per input edge; the phases are fixed (the "
+          "longer of the derived ones and the spec's); the output transitions (an RC ladder of pass gates) "
+          "are past the cells' max_transition, so a cell the macro drives is read past its tables; no "
+          "internal power, leakage, noise or crosstalk; nominal BEOL extraction only.", ""]
     L += ["", "Wall time of each step (s; a benchmark, not a gate):", "",
           "| array | DRC | LVS | LEF and pin access | extraction | measuring pass | checking pass | Liberty | whole |",
           "|---|---|---|---|---|---|---|---|---|"]

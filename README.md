@@ -128,9 +128,18 @@ on the routed Verilog) or when Icarus finds the written, synthesised or routed n
 the expression on any of the 2^n vectors. Both builds take about a minute together on 8 cores.
 `--measure-only` reads the figures again from the runs already there. Tests: tests/test_reference.py.
 
-## Via-programmed array (R4, first part)
+## Via-programmed array macros (R4)
 
+    make arrays                    # every function of spec [reference] (parity5, parity8) as a macro, with its views
+    make arrays FUNC=parity5       # one
     make array EXPR='a ^ b ^ c ^ d ^ e' ORDER=a,b,c,d,e NAME=parity5 [OUT=dir] [VIAS=file] [SIM=1] [LIB=1]
+
+`make arrays` (`python -m omtile.arrays.report [--func ID] [--build DIR]`, also run by `make`)
+runs the array command with SIM and LIB on each function of spec [reference] into
+build/arrays/<id>/ and writes build/results/arrays.json, which the datasheet's section of the
+array macros reads beside the reference builds (area, delay ratio, re-simulation, energy, balance,
+Liberty figures, each step's wall time). The test session runs it once
+(build/test-arrays, tests/conftest.py) and .ci/run prints each array's step times.
 
 `python -m omtile.arrays.via_array` maps the function, draws the array from the via map out of
 the leaf cells (PLB tiles at pitch, the edge cell at both row ends, one input driver per global

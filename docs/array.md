@@ -167,54 +167,59 @@ both figures in the result (`sim.balance.misses`) and in the command's summary l
 
 ### Figures
 
-Run: `make array EXPR='a ^ b ^ c ^ d ^ e' ORDER=a,b,c,d,e NAME=parity5 OUT=build/p5 SIM=1`, then
-`make array EXPR='x0 ^ x1 ^ x2 ^ x3 ^ x4 ^ x5 ^ x6 ^ x7' ORDER=x0,x1,x2,x3,x4,x5,x6,x7
-NAME=parity8 OUT=build/p8 SIM=1`, at commit b6cea40, 2026-12-17, 4 ngspice runs at once on an
-8-core machine shared with other work; tables written by `tools/array_sim_report.py` from the
-two results. "vector v after u": the cycle of vector v (its inputs in the order given, the
-first input the most significant bit) that follows vector u. Both arrays agree with Icarus on
-every vector in both phases at typ and slow at the derived phases. The sampled rails: the
-lowest rail Icarus gives high at the end of evaluation, the highest rail it gives low at the end
-of either phase.
+Run: the test session's arrays run, `python -m omtile.arrays.report --build build/test-arrays`
+(what `make arrays` runs: `via_array --sim --liberty` on each function of spec [reference]), at
+commit 434f0de (the drawing with the pin column), 2026-12-17 21:27 (parity5) and 21:39 UTC
+(parity8), alone on the 8-core machine apart from the pytest process that started it (array_sim
+jobs = 8); tables written by `tools/array_sim_report.py` from the two results. "vector v after
+u": the cycle of vector v (its inputs in the order given, the first input the most significant
+bit) that follows vector u. Both arrays agree with Icarus on every vector in both phases at typ
+and slow at the derived phases. The sampled rails: the lowest rail Icarus gives high at the end
+of evaluation, the highest rail it gives low at the end of either phase. The whole-run column of
+the last table includes the LEF, pin access and the Liberty (parity5 162 s, parity8 401 s).
 
 | array | corner | pass | phases pre / ev (ns) | agree | evaluation delay worst (vector) / least (vector), ps | time to swing worst / least, ps | pre-discharge worst / least, ps | lowest high rail, V | highest low rail, V |
 |---|---|---|---|---|---|---|---|---|---|
-| parity5 | slow | measure | 4 / 12 | 32 of 32 | 2224 (vector 14 after 23) / 2083 (vector 7 after 4) | 3696 / 3464 | 872 / 762 | 1.080 | 0.000 |
-| parity5 | slow | check | 1.5 / 5 | 32 of 32 | 2224 (vector 14 after 23) / 2083 (vector 7 after 4) | 3696 / 3464 | 868 / 758 | 1.049 | 0.006 |
-| parity5 | typ | check | 1.5 / 5 | 32 of 32 | 1296 (vector 14 after 23) / 1214 (vector 7 after 4) | 2279 / 2134 | 540 / 466 | 1.199 | 0.001 |
-| parity8 | slow | measure | 4 / 12 | 256 of 256 | 4853 (vector 253 after 131) / 4205 (vector 4 after 86) | 8216 / 7195 | 1555 / 1383 | 1.061 | 0.004 |
-| parity8 | slow | check | 2.5 / 10.5 | 256 of 256 | 4853 (vector 253 after 131) / 4204 (vector 4 after 86) | 8215 / 7194 | 1548 / 1379 | 1.040 | 0.011 |
-| parity8 | typ | check | 2.5 / 10.5 | 256 of 256 | 2790 (vector 253 after 131) / 2418 (vector 4 after 86) | 5049 / 4422 | 953 / 841 | 1.198 | 0.001 |
+| parity5 | slow | measure | 4 / 12 | 32 of 32 | 2200 (vector 14 after 23) / 2064 (vector 7 after 4) | 3669 / 3437 | 867 / 756 | 1.080 | 0.000 |
+| parity5 | slow | check | 1.5 / 5 | 32 of 32 | 2200 (vector 14 after 23) / 2064 (vector 7 after 4) | 3669 / 3437 | 862 / 753 | 1.050 | 0.006 |
+| parity5 | typ | check | 1.5 / 5 | 32 of 32 | 1278 (vector 14 after 23) / 1202 (vector 7 after 4) | 2258 / 2119 | 543 / 455 | 1.199 | 0.001 |
+| parity8 | slow | measure | 4 / 12 | 256 of 256 | 4646 (vector 254 after 233) / 4165 (vector 7 after 228) | 7990 / 7141 | 1492 / 1357 | 1.063 | 0.004 |
+| parity8 | slow | check | 2.5 / 10 | 256 of 256 | 4646 (vector 254 after 233) / 4165 (vector 7 after 228) | 7990 / 7141 | 1483 / 1349 | 1.035 | 0.009 |
+| parity8 | typ | check | 2.5 / 10 | 256 of 256 | 2678 (vector 254 after 233) / 2391 (vector 7 after 228) | 4923 / 4389 | 915 / 827 | 1.197 | 0.001 |
 
 | array | corner | phase | E min (vector) fJ | E max (vector) fJ | mean fJ | NED | NSD |
 |---|---|---|---|---|---|---|---|
-| parity5 | slow | cycle | 190.9 (vector 27 after 25) | 210.1 (vector 0 after 22) | 200.5 | 9.1 % | 2.59 % |
-| parity5 | slow | eval | 88.5 (vector 25 after 24) | 95.3 (vector 29 after 21) | 91.7 | 7.2 % | 1.89 % |
-| parity5 | slow | pre | 99.8 (vector 27 after 25) | 117.5 (vector 1 after 28) | 108.8 | 15.0 % | 4.44 % |
-| parity5 | typ | cycle | 234.8 (vector 29 after 21) | 263.9 (vector 2 after 31) | 251.8 | 11.0 % | 2.89 % |
-| parity5 | typ | eval | 109.1 (vector 29 after 21) | 118.9 (vector 14 after 23) | 114.3 | 8.2 % | 1.92 % |
-| parity5 | typ | pre | 125.7 (vector 29 after 21) | 148.8 (vector 1 after 28) | 137.5 | 15.5 % | 4.46 % |
-| parity8 | slow | cycle | 294.9 (vector 138 after 2) | 319.8 (vector 135 after 56) | 308.0 | 7.8 % | 1.81 % |
-| parity8 | slow | eval | 134.2 (vector 124 after 7) | 149.5 (vector 253 after 131) | 140.8 | 10.2 % | 2.58 % |
-| parity8 | slow | pre | 153.3 (vector 215 after 199) | 181.6 (vector 28 after 227) | 167.2 | 15.6 % | 2.89 % |
-| parity8 | typ | cycle | 370.4 (vector 138 after 2) | 403.5 (vector 135 after 56) | 387.7 | 8.2 % | 1.86 % |
-| parity8 | typ | eval | 168.7 (vector 124 after 7) | 188.7 (vector 253 after 131) | 177.3 | 10.6 % | 2.74 % |
-| parity8 | typ | pre | 193.3 (vector 215 after 199) | 230.1 (vector 28 after 227) | 210.4 | 16.0 % | 2.82 % |
+| parity5 | slow | cycle | 188.0 (vector 25 after 24) | 208.3 (vector 2 after 31) | 197.1 | 9.7 % | 2.74 % |
+| parity5 | slow | eval | 83.6 (vector 25 after 24) | 90.2 (vector 29 after 21) | 86.2 | 7.3 % | 1.83 % |
+| parity5 | slow | pre | 103.0 (vector 27 after 25) | 121.2 (vector 2 after 31) | 110.9 | 15.0 % | 4.37 % |
+| parity5 | typ | cycle | 238.6 (vector 15 after 14) | 262.8 (vector 2 after 31) | 249.1 | 9.2 % | 3.02 % |
+| parity5 | typ | eval | 104.9 (vector 7 after 4) | 113.7 (vector 17 after 26) | 109.0 | 7.7 % | 1.82 % |
+| parity5 | typ | pre | 130.2 (vector 5 after 1) | 153.4 (vector 2 after 31) | 140.1 | 15.1 % | 4.53 % |
+| parity8 | slow | cycle | 277.8 (vector 21 after 20) | 310.6 (vector 28 after 227) | 294.6 | 10.6 % | 1.90 % |
+| parity8 | slow | eval | 122.9 (vector 31 after 34) | 132.1 (vector 254 after 233) | 126.5 | 7.0 % | 1.18 % |
+| parity8 | slow | pre | 153.7 (vector 21 after 20) | 184.6 (vector 28 after 227) | 168.1 | 16.7 % | 3.15 % |
+| parity8 | typ | cycle | 355.9 (vector 215 after 199) | 398.4 (vector 56 after 231) | 373.6 | 10.7 % | 2.04 % |
+| parity8 | typ | eval | 151.9 (vector 7 after 228) | 168.8 (vector 253 after 131) | 161.2 | 10.0 % | 1.82 % |
+| parity8 | typ | pre | 195.0 (vector 215 after 199) | 233.8 (vector 28 after 227) | 212.4 | 16.6 % | 3.23 % |
 
 | array | pair | C(O) / C(Obar) fF | mismatch | limit | listed |
 |---|---|---|---|---|---|
-| parity5 | parity5/parity5_bar | 2.774 / 2.881 | 3.69 % | 1 % | yes |
-| parity8 | parity8/parity8_bar | 4.273 / 4.166 | 2.51 % | 1 % | yes |
+| parity5 | parity5/parity5_bar | 2.769 / 2.879 | 3.81 % | 1 % | yes |
+| parity8 | parity8/parity8_bar | 4.265 / 4.162 | 2.40 % | 1 % | yes |
 
 | array | draw + DRC + LVS s | extraction s | Icarus s | measuring pass s | checking pass s | whole run s |
 |---|---|---|---|---|---|---|
-| parity5 | 26 | 62 | 0.0 | 5 | 8 | 100 |
-| parity8 | 22 | 110 | 0.1 | 78 | 128 | 338 |
+| parity5 | 210 | 82 | 0.1 | 8 | 6 | 305 |
+| parity8 | 457 | 150 | 0.2 | 85 | 71 | 763 |
 
-Wall time of the two commands: 102 s (parity5) and 339 s (parity8), 7.4 min in all. In the
-tests (tests/test_via_array.py, the same runs as fixtures, one after the other; two runs of
-the file, at 88942c9 and 3750249): 113-118 s and 282-337 s, plus 29-32 s for the step test; the
-whole file (58 tests, with the drawing and fault tests) 8.3-9.2 min on at most 4 cores.
+Against the reference builds (make reference, typ worst path 357.4 ps for parity5 and 386 ps
+for parity8): the worst evaluation delay at typ is 3.6 x (parity5) and 6.9 x (parity8) the
+reference's, against issue 8's goal of at most 3 x (spec [array_sim] delay_ratio_goal): rows
+R5-delay-ratio-parity5 and R5-delay-ratio-parity8 of the list of unmet figures.
+
+Earlier runs of the same commands, before the pin column (commit b6cea40, `make array ... SIM=1`
+at 4 ngspice runs at once on a machine shared with other work): parity5 100 s, parity8 338 s;
+at slow the worst evaluation delay 2224 / 4853 ps and phases 1.5 / 5 and 2.5 / 10.5 ns.
 
 **The extraction is not repeatable, and the figures move with it.** klayout-pex 0.6.12 (2.5D,
 mode CC, one thread) on the same parity5 geometry (the GDS of one run, or two drawings that
@@ -224,13 +229,13 @@ output nets each time (the balance figures do not move); a fixed PYTHONHASHSEED 
 it repeat. The same commands at commit 8a84469 (an earlier extraction) gave, at slow in the
 checking pass: parity5 worst evaluation delay 2352 ps (vector 15 after 14), worst time to swing
 3856 ps, phases 1.5 / 5 ns; parity8 4673 ps (vector 254 after 233), 8022 ps, phases 2.5 / 10 ns
-(here 4853 ps, 8215 ps, 2.5 / 10.5 ns); NED per cycle at typ 8.6 % (parity5) and 10.7 %
-(parity8) against 11.0 % and 8.2 % here. So a figure of these tables holds to a few percent
+(at b6cea40: 4853 ps, 8215 ps, 2.5 / 10.5 ns); NED per cycle at typ 8.6 % (parity5) and 10.7 %
+(parity8) against 11.0 % and 8.2 % at b6cea40. So a figure of these tables holds to a few percent
 (5.6 % on parity5's worst evaluation delay), and a derived phase can move by one grid step
 between runs; the checking pass runs at the phases derived from the same extraction.
 
-Where the time goes: the extraction (one klayout-pex thread) is 62 % of parity5's run and 33 %
-of parity8's; the two passes of parity8 take 205 s. The time to swing grows with the chain: the
+Where the time goes (the run above): the extraction (one klayout-pex thread) takes 82 s of
+parity5's re-simulation and 150 s of parity8's; the two passes of parity8 take 156 s. The time to swing grows with the chain: the
 evaluation runs down a ladder of pass gates (a PLB's Inp_0 from the PLB below) whose every node
 carries its O pin, its out track, the Metal4 link and the below link of the PLB above, 2.8 fF on
 parity5's output net and 4.2 fF on parity8's (klayout-pex, per net total), plus the 5 fF load.
@@ -297,8 +302,10 @@ inside its shape fails the router alone (DRT-0073), every other pin passing
 `--liberty` (LIB=1) characterises the drawn array on its klayout-pex extraction (the one
 `--sim` makes, or its own) in ngspice and writes `OUT/liberty/<name>_array_<corner>.lib` for each
 corner of spec `[macro_liberty]` (typ, slow), with a JSON of the data beside it. The benches reach
-the array only through `via_array.top_ports` and tie every port of a role to one node (one EV,
-one node per input), so they hold whether the drawing has one port per driver or one per role.
+the array only through `via_array.top_ports` (one EV, one port per input). The phases of the
+benches and of the STA clock: with `--sim`, the longer of each phase the re-simulation derives (at
+the bench load, 5 fF) and spec `[macro_liberty]` pre_ns / eval_ns (4 / 6 ns, set so that the
+table's largest load completes on parity5); without it, the spec's.
 
 Cell `<name>_array`: area = the layout's width x height; pins EV (`clock : true`), one per
 input (named as the input), one per output rail.
@@ -318,32 +325,22 @@ resim_abs_ps); OpenSTA reads each .lib with no warning and, with the macro in a 
 top (clock EV, period pre + eval = 10 ns, high for 6 ns; inputs 2 ns after EV falls; 4 fF on
 each output), reports a setup and a hold check on every input and the EV -> output paths.
 
-parity5, extracted (tests/test_macro_liberty.py: both corners in one pool of 3 ngspice runs, 267 s
-of characterisation on a machine shared with other jobs, 796 s of ngspice runs: arc benches 258 s,
-setup 298 s, hold 235 s, pin capacitance 6 s; the separate bench and OpenSTA 24 s; the whole
-`via_array --liberty` run with DRC, LVS and the extraction 397 s):
+Figures of the run named under Figures above (commit 434f0de, the test session's arrays run;
+phases pre-discharge / evaluation 4 / 6 ns for parity5 and 4 / 10 ns for parity8; Liberty step
+162 s and 401 s with 6 ngspice runs side by side):
 
-| figure | typ | slow |
-|---|---|---|
-| EV rising -> parity5 cell_rise (100 ps, 4 fF) | 1314 ps (separate bench 1314.1) | 2247 ps (2247.2) |
-| EV rising -> parity5 rise_transition (100 ps, 4 fF) | 1251 ps | 2043 ps |
-| EV falling -> parity5 cell_fall / fall_transition (100 ps, 4 fF) | 440 / 117 ps | 706 / 197 ps |
-| setup (least negative over inputs and edges; most negative) | -219 ps (e fall); -336 ps (a fall) | -414 ps (e rise); -570 ps (a fall) |
-| hold (least negative; most negative) | -141 ps (a rise); -375 ps (e rise) | -211 ps (a rise); -586 ps (e rise) |
-| pin capacitance: each input / EV | 3.14-3.18 / 21.9 fF | 3.01-3.04 / 21.2 fF |
-| OpenSTA slack, period 10 ns (least: setup e / hold a) | 2.22 / 2.14 ns | 2.41 / 2.21 ns |
-| the rail that stays low: its highest level in evaluation / in pre-discharge (any table point) | 0.053 / 0.353 VDD | 0.051 / 0.342 VDD |
-| wall time, one corner alone (characterisation; with the separate bench and OpenSTA), 7 bisection steps then | 100 s; 122 s | 107 s; 127 s |
+| figure | parity5 typ | parity5 slow | parity8 typ | parity8 slow |
+|---|---|---|---|---|
+| EV rising -> output cell_rise at (100 ps, 4 fF): .lib / separate bench | 1221.7 / 1221.4 ps | 2086.9 / 2086.8 ps | 2620.0 / 2619.8 ps | 4554.1 / 4554.1 ps |
+| rise_transition there: .lib / separate bench | 1173.9 / 1173.9 ps | 1918.1 / 1918.1 ps | 2846.9 / 2847.0 ps | 4648.5 / 4648.5 ps |
+| setup to EV rising, over inputs and edges (most .. least negative) | -336 .. -258 ps | -570 .. -414 ps | -594 .. -375 ps | -977 .. -594 ps |
+| hold to EV falling (most .. least negative) | -352 .. -141 ps | -563 .. -211 ps | -586 .. -117 ps | -1016 .. -195 ps |
+| pin capacitance: inputs / EV | 7.9-10.0 / 38.0 fF | 7.8-9.8 / 37.0 fF | 9.6-11.8 / 56.0 fF | 9.5-11.7 / 54.6 fF |
+| OpenSTA (reads the .lib with no warning; times the macro) | pass | pass | pass | pass |
 
-parity8 with the spec's phases cannot be characterised: at slow its rail does not pass 80 % VDD
-inside the 6 ns evaluation at 4 fF (the run stops, naming the vector and the point; `make array
-... LIB=1`, 277 s). Run once outside the tests with the evaluation phase given as 10 ns
-(`macro_lib.run(..., ph={"eval_ns": 10})`, 640 s of characterisation, 1950 CPU s): both corners
-pass (resim within 0.3 ps on cell_rise, 30 ps on rise_transition; OpenSTA silent, least slack
-2.1 ns at a 14 ns period); EV rising -> parity8 at (100 ps, 4 fF) 2652 / 4609 ps (typ / slow),
-rise_transition 2854 / 4659 ps, up to 3082 / 5311 ps at (300 ps, 10 fF); EV falling 689 / 1126 ps;
-setup -375 / -594 ps at least (x6, x7), hold -117 / -195 ps at most (x0); EV 30.5 / 29.6 fF;
-the low rail's pre-discharge bump 0.44 / 0.43 VDD.
+The pin capacitances include the pin column: each input's full-height Metal2 line and its Metal3
+line to the driver, EV's line and a Metal3 line in every row (before the pin column, one driver's
+pins alone: about 3.1 fF an input and 21.9 fF for EV on parity5 at typ).
 
 The setups are negative: an input may settle after EV rises, while the evaluation wave climbs
 the chain. During pre-discharge the chain joins the two rails of a pair through the PLBs of the
@@ -354,6 +351,6 @@ What the timing model leaves out: EV is the only clock and every output arc star
 edges; the inputs have no arc to the outputs (a change in evaluation is forbidden by the hold,
 not timed); no data-dependent delay beyond the largest over the vectors run (other vectors are
 not covered); setup and hold at one slew, one load and one vector pair per input edge; output
-transitions of 1-2.6 ns (an RC ladder of pass gates), beyond the cells' max_transition (500 ps):
+transitions of 1.2-1.9 ns (parity5) and 2.8-4.6 ns (parity8) at (100 ps, 4 fF) (an RC ladder of pass gates), beyond the cells' max_transition (500 ps):
 a cell driven by the macro is read past its tables; no internal power, leakage, noise or
 crosstalk; nominal BEOL extraction.
