@@ -4,7 +4,7 @@ from __future__ import annotations
 import pytest
 
 from conftest import CELL, ROOT, result, work
-from omtile import flow, unmet
+from omtile import flow, spec, unmet
 
 
 def test_every_step_ran(signoff_build):
@@ -36,12 +36,15 @@ def test_plb_equals_no_kit_cell(signoff_build):
 def test_unmet_list_parses_and_names_the_open_rows():
     ids = {r["id"] for r in unmet.rows()}
     for must in ("R2-dff", "R2-switch", "R2-mixed-tile", "R2-dff-report",
-                 "R4-parity5-via", "R4-parity5-bits", "R4-parity8-via", "R4-parity8-bits",
-                 "R4-lef-blocks", "R5-balance-arrays", "R5-ned-nsd", "R5-area", "next-release"):
+                 "R4-parity5-bits", "R4-parity8-bits", "R4-lef-blocks", "R5-balance-parity5-via",
+                 "R5-balance-parity8-via", "R5-delay-ratio-parity5", "R5-delay-ratio-parity8", "R5-ned-nsd",
+                 "next-release"):
         assert must in ids, must
-    # built and caught (tests/test_mapping.py, tests/test_mapping_faults.py): off the list
+    # built and caught (tests/test_mapping.py, tests/test_mapping_faults.py; the via arrays:
+    # tests/test_via_array.py, test_macro_lef.py, test_macro_liberty.py, make arrays): off the list
     for gone in ("R3-mapping", "fault-bitstream-flip", "fault-via-deleted", "fault-bdd-merge",
-                 "R2-driver", "R2-edge", "R5-plb-charge"):
+                 "R2-driver", "R2-edge", "R5-plb-charge", "R4-parity5-via", "R4-parity8-via",
+                 "R5-balance-arrays", "R5-area", "array-resim-vectors", "mapping-standin-drivers"):
         assert gone not in ids, gone
 
 
@@ -214,3 +217,46 @@ def test_xcheck_step_fails_when_one_corner_fails(signoff_build, tmp_path, monkey
     assert r["verdict"] == "fail"
     other = "slow" if bad == "typ" else "typ"
     assert r[bad]["crosscheck"]["verdict"] == "fail" and r[other]["crosscheck"]["verdict"] == "pass"
+
+
+# ---- the array macros' findings (unmet.array_findings: CI's OMTILE_ARRAYS_BUILD) --------------
+
+def _arrays(tmp_path, arrays: dict, ref: dict | None = None):
+    import json
+    (tmp_path / "a" / "results").mkdir(parents=True)
+    (tmp_path / "a" / "results" / "arrays.json").write_text(json.dumps({"verdict": "pass", "arrays": arrays}))
+    if ref is None:
+        return tmp_path / "a", None
+    (tmp_path / "r" / "results").mkdir(parents=True)
+    (tmp_path / "r" / "results" / "reference.json").write_text(json.dumps({"verdict": "pass", "functions": ref}))
+    return tmp_path / "a", tmp_path / "r"
+
+
+def _array(ed_ps: float, misses: list[str]) -> dict:
+    return {"verdict": "pass", "sim": {"balance": {"misses": [{"text": t} for t in misses]},
+                                       "check": {"corners": {"typ": {"figures": {"eval_delay_ps": {
+                                           "worst": ed_ps, "worst_at": "vector 1 after 0"}}}}}}}
+
+
+def test_array_findings_name_each_miss_and_only_the_misses(tmp_path):
+    goal = spec.load()["array_sim"]["delay_ratio_goal"]
+    rd = 100.0
+    a, r = _arrays(tmp_path, {"f1": _array(goal * rd * 1.001, ["f1 unbalanced"]),
+                              "f2": _array(goal * rd * 0.999, [])},
+                   {"f1": {"delay": {"typ": {"delay_ps": rd}}}, "f2": {"delay": {"typ": {"delay_ps": rd}}}})
+    got = unmet.array_findings(a, r)
+    assert [f["id"] for f in got] == ["R5-balance-f1-via", "R5-delay-ratio-f1"]
+    assert "f1 unbalanced" in got[0]["text"] and "> 3 x" in got[1]["text"]
+
+
+def test_array_findings_list_a_failed_array_and_fail_without_their_result(tmp_path):
+    a, _ = _arrays(tmp_path, {"f1": {"verdict": "error", "error": "cannot draw"}})
+    assert [f["id"] for f in unmet.array_findings(a)] == ["step-arrays-f1"]
+    with pytest.raises(unmet.UnmetError, match="arrays run"):
+        unmet.array_findings(tmp_path / "none")
+    (a / "results" / "arrays.json").write_text("{garbled")
+    with pytest.raises(unmet.UnmetError, match="unreadable"):
+        unmet.array_findings(a)
+    a2, _ = _arrays(tmp_path / "x", {})
+    with pytest.raises(unmet.UnmetError, match="no array"):
+        unmet.array_findings(a2)

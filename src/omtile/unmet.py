@@ -16,6 +16,7 @@ import tomllib
 from pathlib import Path
 
 from . import runinfo
+from . import spec
 from .spec import ROOT
 
 FILE = ROOT / "docs" / "unmet.toml"
@@ -124,9 +125,43 @@ def findings(build: Path | None = None, cell_list: list[str] | None = None) -> l
     return out
 
 
-def print_list(build: Path | None = None, out=sys.stdout, cell_list: list[str] | None = None) -> int:
+def array_findings(arrays_build: Path, reference_build: Path | None = None) -> list[dict]:
+    """Unmet figures of the array macros' run (<arrays_build>/results/arrays.json, make arrays):
+    each output pair's O/Obar miss (R5-balance-<id>-via), each worst evaluation delay at typ over
+    the reference build's (<reference_build>/results/reference.json) past spec [array_sim]
+    delay_ratio_goal (R5-delay-ratio-<id>), each array that fails or cannot run
+    (step-arrays-<id>). A missing or garbled result raises UnmetError."""
+    d = _read_result(Path(arrays_build) / "results" / "arrays.json", "the arrays run (make arrays)")
+    ref = {}
+    if reference_build is not None:
+        ref = _read_result(Path(reference_build) / "results" / "reference.json",
+                           "the reference builds (make reference)").get("functions", {})
+    goal = float(spec.load()["array_sim"]["delay_ratio_goal"])
+    out = []
+    if not d.get("arrays"):
+        raise UnmetError(f"the arrays run holds no array: {arrays_build}")
+    for f, r in d["arrays"].items():
+        if r.get("verdict") in ("fail", "error"):
+            out.append({"id": f"step-arrays-{f}", "text": f"{f}: make arrays: {r.get('verdict')}: "
+                                                           + "; ".join(r.get("causes", [r.get("error", "")]))[:300]})
+        sm = r.get("sim") or {}
+        for m in sm.get("balance", {}).get("misses", []):
+            out.append({"id": f"R5-balance-{f}-via", "text": f"{f}: {m['text']}"})
+        ed = sm.get("check", {}).get("corners", {}).get("typ", {}).get("figures", {}).get("eval_delay_ps")
+        rd = ref.get(f, {}).get("delay", {}).get("typ", {}).get("delay_ps")
+        if ed and rd and ed["worst"] / rd > goal:
+            out.append({"id": f"R5-delay-ratio-{f}",
+                        "text": f"{f}: worst evaluation delay at typ {ed['worst']:.0f} ps ({ed['worst_at']}) = "
+                                f"{ed['worst'] / rd:.1f} x the reference's {rd:.1f} ps > {goal:g} x"})
+    return out
+
+
+def print_list(build: Path | None = None, out=sys.stdout, cell_list: list[str] | None = None,
+               arrays_build: Path | None = None, reference_build: Path | None = None) -> int:
     rs = rows()
     fs = findings(build, cell_list)   # before printing anything: a partial run prints no list
+    if arrays_build is not None:
+        fs += array_findings(arrays_build, reference_build)
     known = {r["id"] for r in rs}
     print("=" * 78, file=out)
     print(f"LIST OF UNMET FIGURES ({len(rs)} rows, docs/unmet.toml)", file=out)
@@ -146,8 +181,12 @@ def print_list(build: Path | None = None, out=sys.stdout, cell_list: list[str] |
 
 
 def main() -> int:
+    """OMTILE_ARRAYS_BUILD (and OMTILE_REFERENCE_BUILD): read the array macros' findings from
+    that build too (CI: the test session's build/test-arrays, build/test-reference)."""
+    import os
+    ab, rb = os.environ.get("OMTILE_ARRAYS_BUILD"), os.environ.get("OMTILE_REFERENCE_BUILD")
     try:
-        print_list()
+        print_list(arrays_build=Path(ab) if ab else None, reference_build=Path(rb) if rb else None)
     except UnmetError as ex:
         print(f"unmet: cannot print the list: {ex}", file=sys.stderr)
         return 1

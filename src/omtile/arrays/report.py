@@ -154,8 +154,9 @@ def section(build: Path) -> list[str]:
           f"{s['array_sim']['phase_grid_ns']:g} ns). Evaluation delay: EV at 0.5 VDD to the rising rail at 0.5 VDD, "
           f"bench load {s['bench']['load_ff']:g} fF; worst (greatest) over the vectors with the vector, least; "
           "time to swing: to 0.9 VDD; pre-discharge: EV falling to the rail below 0.1 VDD. Ratio: the worst "
-          f"evaluation delay at typ over the reference's worst path at typ (goal: at most {goal:g}).", "",
-          "| array | phases pre / eval ns | corner | agree | evaluation delay worst (vector) / least ps | to swing ps | "
+          f"evaluation delay at typ over the reference's worst path at typ (goal: at most {goal:g}). The run of the "
+          "first table.", "",
+          "| array | shortest safe phases pre / eval ns | corner | agree | evaluation delay worst (vector) / least ps | to swing ps | "
           "pre-discharge ps | delay / reference | E per cycle fJ mean | NED / NSD per cycle | NED pre / eval |",
           "|---|---|---|---|---|---|---|---|---|---|---|"]
     for f, r in arrays.items():
@@ -183,10 +184,10 @@ def section(build: Path) -> list[str]:
             mis = b.get("misses", [])
             L.append(f"- {f}: " + ("; ".join(m["text"] for m in mis) if mis else f"within {b.get('limit')}")
                      + f" ({_f(b.get('limit'), '{:g}')} limit)")
-    L += ["", "Liberty (one file per corner, characterised on the extraction at the derived phases; arcs EV rising / "
-          "falling to each output rail, setup to EV rising and hold to EV falling of each input, pin capacitance; "
-          "what the timing model leaves out: docs/array.md, the macro's Liberty). The separate bench re-simulates "
-          "one arc; OpenSTA reads and times the macro.", "",
+    L += ["", "Liberty (one file per corner, characterised on the extraction at the longer of each derived phase and "
+          "spec [macro_liberty]'s; arcs EV rising / falling to each output rail, setup to EV rising and hold to EV "
+          "falling of each input, pin capacitance; the run of the first table). The separate bench re-simulates "
+          "one arc; OpenSTA reads the file without a warning and times the macro.", "",
           "| array | corner | re-simulated arc: .lib / bench ps | setup ps (least .. greatest) | hold ps (least .. greatest) | "
           "input C fF | EV C fF | OpenSTA |", "|---|---|---|---|---|---|---|---|"]
     for f, r in arrays.items():
@@ -218,7 +219,7 @@ def section(build: Path) -> list[str]:
           "longer of the derived ones and the spec's); the output transitions (an RC ladder of pass gates) "
           "are past the cells' max_transition, so a cell the macro drives is read past its tables; no "
           "internal power, leakage, noise or crosstalk; nominal BEOL extraction only.", ""]
-    L += ["", "Wall time of each step (s; a benchmark, not a gate):", "",
+    L += ["Wall time of each step (s; a benchmark, not a gate):", "",
           "| array | DRC | LVS | LEF and pin access | extraction | measuring pass | checking pass | Liberty | whole |",
           "|---|---|---|---|---|---|---|---|---|"]
     for f, r in arrays.items():

@@ -724,7 +724,7 @@ DC tests of the cell's table, outputs at the operating point (run `python -m omt
 
 PLB: omtile_plb; Inp_0 = A/Abar (passed at S=0, Sbar=1: the 0-child), Inp_1 = B/Bbar (the 1-child), select S/Sbar, output O/Obar. Row 0 is the top row, column 0 the left column; signals move up and left: a PLB's output feeds the PLB above (its Inp_0, or its Inp_1 from below) and the PLB on the left (its Inp_1). Each row carries 8 global input (select) pairs, one constant select pair (logic 0: straight it passes Inp_0, crossed Inp_1) and one constant data pair (logic 1; crossed 0); each column one output pair, read at the top edge. Array limits: 8 inputs, 8 outputs, 100 x 100 PLBs.
 
-Edge drivers (single-rail in, dual-rail out), one a global pair: a select driver holds both rails at 1 in pre-discharge, a data driver both at 0; in evaluation each drives (x, not x). The dual-rail input driver cell is not built (unmet row R2-driver): the netlists use the behavioural stand-ins of src/omtile/mapping/standin_drivers.v.
+Input drivers (single-rail in, dual-rail out), one a global pair, the driver cells of spec [drivers]: omtile_drvs (select driver) on the input pairs, omtile_drvs (select driver) on the constant select pair, omtile_drvd (data driver) on the constant data pair. In pre-discharge (EV = 0) a select driver holds both rails at 1, a data driver both at 0; in evaluation (EV = 1) each drives Y = X, Ybar = not X.
 
 Configuration points of one PLB, in scan-chain order: each is one via site in the via variant and one bit (flip-flop) in the bit-stream variant, and joins both rails of a pair, straight or crossed. **19 bits per PLB** (the document's routing, section 2.4, needs 26).
 
@@ -749,7 +749,7 @@ Why these points: with complement edges the 1-edge is never complemented (CUDD's
 
 The via map `<name>.vias` and the bit-stream `<name>.bits` are text, one item a line, with the same header: `omtile-vias 1` or `omtile-bits 1`; `name <name>`; `rows <R>` and `cols <C>` (the mapped region, from row 0 and column 0); `points <P>` (points per PLB); `inputs <x0> <x1> ...` (global input pair k carries the k-th input); one `output <name> <column>` per output. The via map then lists one via site a line, `via <row> <col> <point>`. The bit-stream lists the scan chain, one line a PLB in chain order (row 0 left to right, then row 1, ...), each line the PLB's P bits in the order of the table above (1: connected). The first bit of the file belongs to the flip-flop at the chain's input end, so the last bit is shifted in first. Global input pairs beyond the mapped inputs are driven as inputs tied to 0.
 
-`<name>.v`: module `<name>` with ports `<inputs> PRE <outputs> <outputs>_bar` (PRE = 1 pre-discharge, 0 evaluation); one instance of the PLB a placed PLB (`plb_<row>_<col>`), the stand-in drivers, wires from each source rail to each PLB pin (a crossed point swaps the rails). Simulate it with cells/omtile_plb/omtile_plb.v and src/omtile/mapping/standin_drivers.v.
+`<name>.v`: module `<name>` with ports `<inputs> EV <output> <output>_bar ...` (EV = 0 pre-discharge, 1 evaluation), in the order of the drawn array's ports without its supplies (the drawn array has no pin for an input that no PLB uses; the module has a port for every input of the order); one instance of the PLB a placed PLB (`plb_<row>_<col>`), one driver cell a global pair in use (`drv_in<k>`, `drv_cs`, `drv_cd`: omtile_drvs or omtile_drvd, ports X EV Y Ybar by name, supplies left out as in their models), wires from each source rail to each PLB pin (a crossed point swaps the rails). Simulate it with the cells' own models: cells/omtile_plb/omtile_plb.v, cells/omtile_drvd/omtile_drvd.v, cells/omtile_drvs/omtile_drvs.v. The array function check runs them in Icarus without -gspecify (functional: the models' specify delays are not applied), each phase bench phase_ns long.
 
 `<name>.json`: `inputs` (the order), `outputs`, `nodes_plain` (internal ROBDD nodes without complement edges), `nodes` (with isomorphic and complementary nodes merged), `dd` (dd's counts), `msbt_vertices`, `msbt_max_nodes` (the most nodes in one vertex), `columns` and `rows` of the placement, `plbs` (buffers included), `buffers`, `config_points` (`per_plb`, `total` over the region, `vias` = bits set), `checks`, `run`.
 
@@ -864,7 +864,48 @@ Tools: iverilog Icarus Verilog version 13.0 (stable) (v13_0); openroad 26Q2; sta
 | parity5 | 4 / 58.06 | 4 / 58.06 | 4 sg13g2_xnor2_1 | 3890.1 | 10000.0 | 357.4 | 553.4 | typ e -> f; slow e -> f | 12 of 12 pass (route DRC violations 0) | `python -m omtile.reference --build build`, 2026-12-17 16:26 UTC, commit cde3b09; ORFS run 2026-12-17 16:27 UTC, commit cde3b09, 61.9 s |
 | parity8 | 7 / 101.61 | 7 / 101.61 | 6 sg13g2_xnor2_1, 1 sg13g2_xor2_1 | 3890.1 | 10000.0 | 385.9 | 594.4 | typ x7 -> f; slow x5 -> f | 12 of 12 pass (route DRC violations 0) | `python -m omtile.reference --build build`, 2026-12-17 16:26 UTC, commit cde3b09; ORFS run 2026-12-17 16:27 UTC, commit cde3b09, 62.7 s |
 
-The arrays' own area beside these figures comes with the array layout (not drawn yet: a row of the list of unmet figures).
+The array macros of the same functions, beside these figures: the next section.
+
+## Via-programmed array macros (R4, R5)
+
+Each function of spec [reference] mapped, drawn from its via map out of the signed-off leaves and signed off by `make arrays` (arrays.via_array for each, with --sim and --liberty; design note docs/array.md): kit DRC and LVS against the netlist written from the mapping, the LEF block and its pin access, klayout-pex and ngspice on every input vector against Icarus, the Liberty per corner. Area: the macro's SIZE (pin column, edge cells, drivers, PLBs). Beside it the same function built by Yosys and OpenROAD on sg13g2_stdcell (make reference, the section above): its routed cell area and its worst path at typ.
+
+| array | PLBs | drivers | size um | area um2 | reference cells um2 | area / reference | DRC | LVS | LEF, pin access | run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| parity5 | 5 | 6 | 28.80 x 16.80 | 483.8 | 58.06 | 8.3 | pass (0) | pass | pass (9 of 9 runs) | `python -m omtile.arrays.report --build /work/main/build/test-arrays`, 2026-12-17 21:27 UTC, commit 434f0de |
+| parity8 | 8 | 9 | 30.24 x 26.88 | 812.9 | 101.61 | 8.0 | pass (0) | pass | pass (12 of 12 runs) | `python -m omtile.arrays.report --build /work/main/build/test-arrays`, 2026-12-17 21:39 UTC, commit 434f0de |
+
+Re-simulation (the checking pass: every vector at the phases derived from the measuring pass at slow, worst figure x (1 + 0.2), rounded up to 0.5 ns). Evaluation delay: EV at 0.5 VDD to the rising rail at 0.5 VDD, bench load 5 fF; worst (greatest) over the vectors with the vector, least; time to swing: to 0.9 VDD; pre-discharge: EV falling to the rail below 0.1 VDD. Ratio: the worst evaluation delay at typ over the reference's worst path at typ (goal: at most 3). The run of the first table.
+
+| array | shortest safe phases pre / eval ns | corner | agree | evaluation delay worst (vector) / least ps | to swing ps | pre-discharge ps | delay / reference | E per cycle fJ mean | NED / NSD per cycle | NED pre / eval |
+|---|---|---|---|---|---|---|---|---|---|---|
+| parity5 | 1.5 / 5 | slow | 32 of 32 | 2200 (vector 14 after 23) / 2064 | 3669 | 862 | - | 197.1 | 9.7 % / 2.74 % | 15.0 % / 7.3 % |
+| parity5 | 1.5 / 5 | typ | 32 of 32 | 1278 (vector 14 after 23) / 1202 | 2258 | 543 | 3.6 | 249.1 | 9.2 % / 3.02 % | 15.1 % / 7.7 % |
+| parity8 | 2.5 / 10 | slow | 256 of 256 | 4646 (vector 254 after 233) / 4165 | 7990 | 1483 | - | 294.6 | 10.6 % / 1.90 % | 16.7 % / 7.0 % |
+| parity8 | 2.5 / 10 | typ | 256 of 256 | 2678 (vector 254 after 233) / 2391 | 4923 | 915 | 6.9 | 373.6 | 10.7 % / 2.04 % | 16.6 % / 10.0 % |
+
+O/Obar extracted capacitance of each output pair (klayout-pex, per-net totals), against spec [array_sim] balance_rel = 0.01 (a miss is listed, not failed):
+
+- parity5: unbalanced pair parity5/parity5_bar: C(parity5) = 2.7690 fF, C(parity5_bar) = 2.8785 fF, mismatch 3.81 % > 1 % (0.01 limit)
+- parity8: unbalanced pair parity8/parity8_bar: C(parity8) = 4.2645 fF, C(parity8_bar) = 4.1624 fF, mismatch 2.40 % > 1 % (0.01 limit)
+
+Liberty (one file per corner, characterised on the extraction at the longer of each derived phase and spec [macro_liberty]'s; arcs EV rising / falling to each output rail, setup to EV rising and hold to EV falling of each input, pin capacitance; the run of the first table). The separate bench re-simulates one arc; OpenSTA reads the file without a warning and times the macro.
+
+| array | corner | re-simulated arc: .lib / bench ps | setup ps (least .. greatest) | hold ps (least .. greatest) | input C fF | EV C fF | OpenSTA |
+|---|---|---|---|---|---|---|---|
+| parity5 | slow | EV -> parity5 cell_rise 2086.9 / 2086.8 (pass) | -570 .. -414 | -562 .. -211 | 7.77 .. 9.82 | 37.0 | pass |
+| parity5 | typ | EV -> parity5 cell_rise 1221.7 / 1221.4 (pass) | -336 .. -258 | -352 .. -141 | 7.91 .. 9.96 | 38.0 | pass |
+| parity8 | slow | EV -> parity8 cell_rise 4554.1 / 4554.1 (pass) | -977 .. -594 | -1016 .. -195 | 9.47 .. 11.67 | 54.6 | pass |
+| parity8 | typ | EV -> parity8 cell_rise 2620.0 / 2619.8 (pass) | -594 .. -375 | -586 .. -117 | 9.61 .. 11.81 | 56.0 | pass |
+
+What the timing model leaves out: EV is the only clock and every output arc starts at one of its edges; the inputs have no arc to the outputs (a change during evaluation is forbidden by the hold, not timed); the delays are the largest over the vectors characterised (spec [macro_liberty] vectors_per_rail a rail, named in each file), other vectors are not covered; setup and hold are scalars at one EV slew, one load and one vector pair per input edge; the phases are fixed (the longer of the derived ones and the spec's); the output transitions (an RC ladder of pass gates) are past the cells' max_transition, so a cell the macro drives is read past its tables; no internal power, leakage, noise or crosstalk; nominal BEOL extraction only.
+
+Wall time of each step (s; a benchmark, not a gate):
+
+| array | DRC | LVS | LEF and pin access | extraction | measuring pass | checking pass | Liberty | whole |
+|---|---|---|---|---|---|---|---|---|
+| parity5 | 20 | 6 | 20 | 82 | 8 | 6 | 162 | 305 |
+| parity8 | 20 | 6 | 30 | 150 | 85 | 71 | 400 | 763 |
 
 ## Not yet met
 
