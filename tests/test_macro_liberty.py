@@ -20,6 +20,7 @@ import pytest
 
 from conftest import KIT, ROOT, array_case
 from omtile import spec
+from omtile.arrays import array_sim
 from omtile.arrays import macro_lib as ml
 from omtile.signoff.kit import SignoffError
 
@@ -369,15 +370,15 @@ def test_instance_needs_every_port_and_the_netlist(tmp_path):
     ports = {"inputs": {"a": ["a"]}, "phase": ["EV"], "constants": {}, "outputs": ["f", "f_bar"],
              "supplies": {"VDD": ["VDD"], "VSS": ["VSS"]}}
     nodes = ml._nodes(["a"], ["f", "f_bar"])
-    assert ml.instance_line(net, "m_array", ports, nodes) == "X1 ev x_a o_f o_f_bar vdd 0 nc_0 m_array"
+    assert array_sim.instance_line(net, "m_array", ports, nodes) == "X1 ev x_a o_f o_f_bar vdd 0 nc_0 m_array"
     bad = copy.deepcopy(ports)
     bad["inputs"]["a"] = ["in_a_r0"]
     with pytest.raises(SignoffError, match="lacks the ports"):
-        ml.instance_line(net, "m_array", bad, nodes)
+        array_sim.instance_line(net, "m_array", bad, nodes)
     with pytest.raises(SignoffError, match="no port"):
-        ml.instance_line(net, "m_array", ports, ml._nodes(["a", "b"], ["f", "f_bar"]))
+        array_sim.instance_line(net, "m_array", ports, ml._nodes(["a", "b"], ["f", "f_bar"]))
     with pytest.raises(SignoffError, match="not found"):
-        ml.instance_line(net, "other_array", ports, nodes)
+        array_sim.instance_line(net, "other_array", ports, nodes)
     with pytest.raises(SignoffError, match="missing"):
         ml.characterise(tmp_path / "none.spice", "m_array", {"inputs": ["a"], "outputs": {"f": 0}}, [], ports, 1.0,
                         tmp_path / "w")

@@ -14,8 +14,7 @@ OUT = ROOT / "docs" / "datasheet.md"
 
 
 def _run(d: dict) -> str:
-    r = d.get("run", {})
-    return f"`{r.get('command', '?')}`, {r.get('date', '?')}, commit {r.get('commit', '?')} ({r.get('where', '?')})"
+    return runinfo.text(d.get("run", {}), where=True)
 
 
 def _cell_res(build: Path, cell: str, step: str) -> dict | None:

@@ -697,7 +697,7 @@ def section(build: Path) -> list[str]:
           "|---|---|---|---|---|---|" + "---|" * len(p["sta_corners"]) + "---|---|---|"]
     for f, r in d.get("functions", {}).items():
         run = r.get("run", {})
-        rs = f"`{run.get('command', '?')}`, {run.get('date', '?')}, commit {run.get('commit', '?')}"
+        rs = runinfo.text(run)
         if r.get("verdict") == "error":
             L.append(f"| {f} | error: {r.get('error', '?')} |" + " |" * (6 + len(p["sta_corners"])) + f" {rs} |")
             continue

@@ -50,6 +50,13 @@ def stamp(command: str | None = None) -> dict:
     }
 
 
+def text(st: dict, where: bool = False) -> str:
+    """A run stamp as the datasheet names it: `command`, date, commit [(where)]; paths inside the
+    checkout are written relative to it."""
+    cmd = str(st.get("command", "?")).replace(str(ROOT) + "/", "")
+    return f"`{cmd}`, {st.get('date', '?')}, commit {st.get('commit', '?')}" + (f" ({st.get('where', '?')})" if where else "")
+
+
 def result_path(step: str, build: Path | None = None, cell: str | None = None) -> Path:
     """build/results/<cell>/<step>.json (a step of one cell of the table), or
     build/results/<step>.json for a result of no cell (a tool run on its own)."""

@@ -118,6 +118,43 @@ def phase_times(t_pre: float, t_ev: float, step_ps: float | None = None) -> dict
             "sample": b["sample_steps_before_end"] * step * 1e-12, "step_ps": step}
 
 
+def instance_line(netlist: Path, top: str, ports: dict, nodes: dict) -> str:
+    """The array instance: every port of a role (via_array.top_ports) on one bench node.
+    nodes: {"phase": node, "inputs": {input: node}, "outputs": {rail: node}, "vdd", "vss"}.
+    Ports that the extraction lists beyond the labelled ones get nodes of their own."""
+    sub = subckt_ports(netlist, top)
+    conn: dict[str, str] = {}
+    if not ports.get("phase"):
+        raise SignoffError(f"{top}: no phase (EV) port")
+    for p in ports["phase"]:
+        conn[p] = nodes["phase"]
+    for x, ps in ports["inputs"].items():
+        if x not in nodes["inputs"]:
+            raise SignoffError(f"{top}: input {x} has no bench node")
+        for p in ps:
+            conn[p] = nodes["inputs"][x]
+    missing_in = sorted(set(nodes["inputs"]) - set(ports["inputs"]))
+    if missing_in:
+        raise SignoffError(f"{top}: inputs {missing_in} have no port")
+    for p, v in ports.get("constants", {}).items():
+        conn[p] = nodes["vdd"] if int(v) else nodes["vss"]
+    for o in ports["outputs"]:
+        conn[o] = nodes["outputs"][o]
+    for p in ports["supplies"]["VDD"]:
+        conn[p] = nodes["vdd"]
+    for p in ports["supplies"]["VSS"]:
+        conn[p] = nodes["vss"]
+    absent = [p for p in conn if p not in sub]
+    if absent:
+        raise SignoffError(f"extracted {top} lacks the ports {absent}")
+    k = 0
+    for p in sub:
+        if p not in conn:
+            conn[p] = f"nc_{k}"
+            k += 1
+    return "X1 " + " ".join(conn[p] for p in sub) + f" {top}"
+
+
 def deck(netlist: Path, top: str, corner: dict, h: dict, ports: dict, cycle_vecs: list[int],
          rises: list[dict[str, str]], t_pre: float, t_ev: float,
          step_ps: float | None = None) -> tuple[list[str], list[str]]:
@@ -132,41 +169,21 @@ def deck(netlist: Path, top: str, corner: dict, h: dict, ports: dict, cycle_vecs
     T, tr = pt["cycle"], pt["ramp"]
     ins = h["inputs"]
     n = len(ins)
-    sub_ports = subckt_ports(netlist, top)
-    conn: dict[str, str] = {}
     L = sim.header(corner, [netlist], f"array bench {top} {corner['lib']}")
     L += [f"VVDD vdd 0 {vdd}"]
     evl = [(0.0, 0.0)]
     for k in range(len(cycle_vecs)):
         evl += [(k * T, 0.0), (k * T + t_pre, vdd)]
     L.append(f"VEV ev 0 {sim.pwl(evl, tr)}")
-    for p in ports["phase"]:
-        conn[p] = "ev"
+    used = [x for x in ins if x in ports["inputs"]]
     for i, x in enumerate(ins):
         if x not in ports["inputs"]:
             continue
         lv = [(k * T, vdd * ((v >> (n - 1 - i)) & 1)) for k, v in enumerate(cycle_vecs)]
         L.append(f"VX_{x} x_{x} 0 {sim.pwl(lv, tr)}")
-        for p in ports["inputs"][x]:
-            conn[p] = f"x_{x}"
-    for p, const in ports["constants"].items():
-        conn[p] = "vdd" if const else "0"
     outs = list(ports["outputs"])
-    for o in outs:
-        conn[o] = f"out_{o}"
-    for p in ports["supplies"]["VDD"]:
-        conn[p] = "vdd"
-    for p in ports["supplies"]["VSS"]:
-        conn[p] = "0"
-    missing = [p for p in conn if p not in sub_ports]
-    if missing:
-        raise SignoffError(f"extracted {top} lacks the ports {missing}")
-    k_int = 0
-    for p in sub_ports:                      # nets kpex lists as ports beyond the labelled ones
-        if p not in conn:
-            conn[p] = f"int_{k_int}"
-            k_int += 1
-    L.append(f"X1 " + " ".join(conn[p] for p in sub_ports) + f" {top}")
+    L.append(instance_line(netlist, top, ports, {"phase": "ev", "inputs": {x: f"x_{x}" for x in used},
+                                                 "outputs": {o: f"out_{o}" for o in outs}, "vdd": "vdd", "vss": "0"}))
     L += [f"CL_{o} out_{o} 0 {b['load_ff']}f" for o in outs]
     step = pt["step_ps"]
     L.append(".save v(ev) " + " ".join(f"v(out_{o})" for o in outs) + " i(vvdd)")

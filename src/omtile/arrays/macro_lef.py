@@ -31,7 +31,7 @@ from pathlib import Path
 
 from .. import spec, tech
 from ..signoff import views
-from ..signoff.views import METALS, ViewError, _Gds, _rects
+from ..signoff.views import METALS, ViewError, _Gds
 
 INPUT, OUTPUT, INOUT = "INPUT", "OUTPUT", "INOUT"
 
@@ -155,42 +155,15 @@ def lef_text(gds: Path, ports: dict) -> str:
     for name, (_role, d, use) in rl.items():
         L += [f"  PIN {name}", f"    DIRECTION {d} ;", f"    USE {use} ;"]
         if name in sig:
-            a = ant.get(name, {"gate": 0.0, "diff": 0.0})
-            if a["gate"] > 0:
-                L.append(f"    ANTENNAGATEAREA {a['gate']:.6f} ;")
-            if a["diff"] > 0:
-                L.append(f"    ANTENNADIFFAREA {a['diff']:.6f} ;")
-        L.append("    PORT")
-        for m in METALS:
-            r = pins[name].get(m)
-            if r is None or r.is_empty():
-                continue
-            pin_union[m] += r
-            L.append(f"      LAYER {m} ;")
-            for x0, y0, x1, y1 in _rects(r, f"{cell} pin {name} on {m}"):
-                L.append(f"        RECT {f(x0)} {f(y0)} {f(x1)} {f(y1)} ;")
-        L += ["    END", f"  END {name}"]
-    obs = []
-    for m in METALS:
-        r = g.region(m) - pin_union[m]
-        if r.is_empty():
-            continue
-        obs.append(f"    LAYER {m} ;")
-        for x0, y0, x1, y1 in _rects(r, f"{cell} obstruction on {m}"):
-            obs.append(f"      RECT {f(x0)} {f(y0)} {f(x1)} {f(y1)} ;")
-    if obs:
-        L += ["  OBS", *obs, "  END"]
-    L += [f"END {cell}", "", "END LIBRARY"]
+            L += views.antenna_lines(ant.get(name))
+        L += views.port_lines(cell, name, pins[name], pin_union, f)
+    L += views.obs_end_lines(g, cell, pin_union, f)
     return "\n".join(L) + "\n"
 
 
 def write(gds: Path, ports: dict, out: Path) -> Path:
     """Write the LEF block view of the array GDS to out."""
-    text = lef_text(gds, ports)
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return out
+    return views.write_text(lef_text(gds, ports), out)
 
 
 def check(lef: Path, gds: Path, ports: dict) -> list[str]:

@@ -215,43 +215,6 @@ def parse_meas_tolerant(text: str, names: list[str]) -> dict[str, float | None]:
     return got
 
 
-def instance_line(netlist: Path, top: str, ports: dict, nodes: dict) -> str:
-    """The array instance: every port of a role (via_array.top_ports) on one bench node.
-    nodes: {"phase": node, "inputs": {input: node}, "outputs": {rail: node}, "vdd", "vss"}.
-    Ports that the extraction lists beyond the labelled ones get nodes of their own."""
-    sub = array_sim.subckt_ports(netlist, top)
-    conn: dict[str, str] = {}
-    if not ports.get("phase"):
-        raise SignoffError(f"{top}: no phase (EV) port")
-    for p in ports["phase"]:
-        conn[p] = nodes["phase"]
-    for x, ps in ports["inputs"].items():
-        if x not in nodes["inputs"]:
-            raise SignoffError(f"{top}: input {x} has no bench node")
-        for p in ps:
-            conn[p] = nodes["inputs"][x]
-    missing_in = sorted(set(nodes["inputs"]) - set(ports["inputs"]))
-    if missing_in:
-        raise SignoffError(f"{top}: inputs {missing_in} have no port")
-    for p, v in ports.get("constants", {}).items():
-        conn[p] = nodes["vdd"] if int(v) else nodes["vss"]
-    for o in ports["outputs"]:
-        conn[o] = nodes["outputs"][o]
-    for p in ports["supplies"]["VDD"]:
-        conn[p] = nodes["vdd"]
-    for p in ports["supplies"]["VSS"]:
-        conn[p] = nodes["vss"]
-    absent = [p for p in conn if p not in sub]
-    if absent:
-        raise SignoffError(f"extracted {top} lacks the ports {absent}")
-    k = 0
-    for p in sub:
-        if p not in conn:
-            conn[p] = f"nc_{k}"
-            k += 1
-    return "X1 " + " ".join(conn[p] for p in sub) + f" {top}"
-
-
 def _nodes(inputs: list[str], outs: list[str]) -> dict:
     return {"phase": "ev", "inputs": {x: f"x_{x}" for x in inputs}, "outputs": {o: f"o_{o}" for o in outs},
             "vdd": "vdd", "vss": "0"}
@@ -299,7 +262,7 @@ def arc_deck(netlist: Path, top: str, corner: dict, h: dict, ports: dict, funcs,
             lv.append((tl["x"][k - 1], vdd * _bit(vecs[k], i, n)))
         L.append(f"VX_{x} x_{x} 0 {sim.pwl(lv, tr_x)}")
     nodes = _nodes(order, rs)
-    L.append(instance_line(netlist, top, ports, nodes))
+    L.append(array_sim.instance_line(netlist, top, ports, nodes))
     L += [f"CL_{o} o_{o} 0 {load_ff}f" for o in rs]
     stop = tl["end"][-1]
     st = float(p["step_ps"])
@@ -477,7 +440,7 @@ def constraint_deck(kind: str, netlist: Path, top: str, corner: dict, h: dict, p
         vals, ref = values(funcs, order, old), old
     else:
         raise SignoffError(f"constraint bench kind {kind!r}")
-    L.append(instance_line(netlist, top, ports, _nodes(order, rs)))
+    L.append(array_sim.instance_line(netlist, top, ports, _nodes(order, rs)))
     L += [f"CL_{o} o_{o} 0 {c['load_ff']}f" for o in rs]
     L.append(f".tran {st}p {stop + int(b['sample_steps_before_end']) * st * 1e-12:.6e} 0 {st}p")
     names = []
@@ -510,6 +473,18 @@ def _constraint_run(kind, netlist, top, cname, h, ports, funcs, inp, edge, offse
     return parse_meas_tolerant(out, names), info
 
 
+def _rails_hold(mm: dict, rails: list, v_min: float, w_max: float, what: str, off: float) -> bool:
+    """One constraint run passes when, for every output pair, the rail that must rise is at
+    v_min or above (v_j) and the other at w_max or below (w_j); a missing value raises."""
+    ok = True
+    for j, _ in enumerate(rails):
+        v, w = mm[f"v_{j}"], mm[f"w_{j}"]
+        if v is None or w is None:
+            raise SignoffError(f"{what}: measurement failed at offset {off:g} ps")
+        ok &= v >= v_min and w <= w_max
+    return ok
+
+
 def setup_search(netlist, top, cname, h, ports, funcs, inp, edge, ph, run_dir) -> dict:
     p = params()
     corner = spec.corners()[cname]
@@ -534,13 +509,7 @@ def setup_search(netlist, top, cname, h, ports, funcs, inp, edge, ph, run_dir) -
         k[0] += 1
         mm, inf = _constraint_run("setup", netlist, top, cname, h, ports, funcs, inp, edge, off, deadline, ph,
                                   run_dir, f"setup_{inp}_{edge}_{k[0]}")
-        ok = True
-        for j, _ in enumerate(inf["rails"]):
-            v, w = mm[f"v_{j}"], mm[f"w_{j}"]
-            if v is None or w is None:
-                raise SignoffError(f"{what}: measurement failed at offset {off:g} ps")
-            ok &= v >= b["delay_th"] * vdd and w <= sw["low_max"] * vdd
-        return ok
+        return _rails_hold(mm, inf["rails"], b["delay_th"] * vdd, sw["low_max"] * vdd, what, off)
 
     lo, hi = setup_bracket(ph)
     val, trace = bisect(passes, lo, hi, int(p["bisect_steps"]), what)
@@ -565,13 +534,7 @@ def hold_search(netlist, top, cname, h, ports, funcs, inp, edge, ph, run_dir) ->
         mm, inf = _constraint_run("hold", netlist, top, cname, h, ports, funcs, inp, edge, off, None, ph,
                                   run_dir, f"hold_{inp}_{edge}_{k[0]}")
         old, new = inf["old"], inf["new"]
-        ok = True
-        for j, _ in enumerate(inf["rails"]):
-            v, w = mm[f"v_{j}"], mm[f"w_{j}"]
-            if v is None or w is None:
-                raise SignoffError(f"{what}: measurement failed at offset {off:g} ps")
-            ok &= v >= sw["high_min"] * vdd and w <= sw["low_max"] * vdd
-        return ok
+        return _rails_hold(mm, inf["rails"], sw["high_min"] * vdd, sw["low_max"] * vdd, what, off)
 
     lo, hi = hold_bracket(ph)
     val, trace = bisect(passes, lo, hi, int(p["bisect_steps"]), what)
@@ -601,7 +564,7 @@ def pincap_deck(netlist: Path, top: str, corner: dict, h: dict, ports: dict) -> 
     for x in order:
         L.append(f"VX_{x} x_{x} 0 {sim.pwl([(0.0, 0.0), (starts[x], vdd)], tr)}")
     L.append(f"VEV ev 0 {sim.pwl([(0.0, 0.0), (starts['EV'], vdd)], tr)}")
-    L.append(instance_line(netlist, top, ports, _nodes(order, rs)))
+    L.append(array_sim.instance_line(netlist, top, ports, _nodes(order, rs)))
     stop = t0 + len(pins) * w
     st = float(p["step_ps"])
     L.append(f".tran {st}p {stop:.6e} 0 {st}p")
@@ -1006,27 +969,12 @@ def resim_bench(netlist: Path, top: str, cname: str, ports: dict, inputs: list[s
     for i, x in enumerate(inputs):
         node[x] = f"in{i}"
         deck.append(f"Vin{i} in{i} 0 {vdd * ((vector >> (n - 1 - i)) & 1)}")
-    conn = {}
-    for p in ports["phase"]:
-        conn[p] = "evn"
-    for x, ps in ports["inputs"].items():
-        for p in ps:
-            conn[p] = node[x]
-    for p, v in ports.get("constants", {}).items():
-        conn[p] = "sup" if int(v) else "0"
     rs = []
     for o in outputs:
         rs += [o, o + "_bar"]
-    for o in rs:
-        conn[o] = f"out{rs.index(o)}"
-    for p in ports["supplies"]["VDD"]:
-        conn[p] = "sup"
-    for p in ports["supplies"]["VSS"]:
-        conn[p] = "0"
-    sub = array_sim.subckt_ports(Path(netlist), top)
-    if [p for p in conn if p not in sub]:
-        raise SignoffError(f"resim: extracted {top} lacks {[p for p in conn if p not in sub]}")
-    deck.append("Xarr " + " ".join(conn.get(p, f"float{k}") for k, p in enumerate(sub)) + f" {top}")
+    deck.append(array_sim.instance_line(Path(netlist), top, ports,
+                                        {"phase": "evn", "inputs": {x: node[x] for x in ports["inputs"]}, "outputs": {o: f"out{k}" for k, o in enumerate(rs)},
+                                         "vdd": "sup", "vss": "0"}))
     deck += [f"Cload{k} out{k} 0 {load_ff}f" for k in range(len(rs))]
     r_node = f"out{rs.index(rail)}"
     cols = xcheck._dump_run(deck, Path(run_dir), "resim", ["v(evn)", f"v({r_node})"], b["step_ps"], stop)

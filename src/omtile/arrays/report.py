@@ -103,10 +103,6 @@ def main(argv: list[str] | None = None) -> int:
 
 # ------------------------------------------------------------------------------------ datasheet
 
-def _run_text(st: dict) -> str:
-    return f"`{st.get('command', '?')}`, {st.get('date', '?')}, commit {st.get('commit', '?')}"
-
-
 def _f(x, fmt="{:.0f}", none="-"):
     return fmt.format(x) if isinstance(x, (int, float)) else none
 
@@ -135,7 +131,7 @@ def section(build: Path) -> list[str]:
           "| array | PLBs | drivers | size um | area um2 | reference cells um2 | area / reference | DRC | LVS | LEF, pin access | run |",
           "|---|---|---|---|---|---|---|---|---|---|---|"]
     for f, r in arrays.items():
-        rs = _run_text(r.get("run", {}))
+        rs = runinfo.text(r.get("run", {}))
         if r.get("verdict") == "error":
             L.append(f"| {f} | cannot run: {r.get('error', '?')} |" + " |" * 9 + f" {rs} |")
             continue

@@ -776,7 +776,7 @@ def run(expr: str, order: str | None, name: str, out: Path, vias: Path | None = 
         if not ok:
             raise ArrayError("the re-simulation needs an array that passes DRC, LVS and its LEF and pin-access checks: " + "; ".join(causes)[:300])
         sm = array_sim.run(out / f"{top}.gds", ref, top, hm, funcs, order_l, out / "map" / f"{name}.v", out / "sim",
-                           top_ports(hm, plan(hm["rows"], hm["cols"], pm, arch), arch))
+                           res["ports"])
         res["sim"] = sm
         causes += [f"re-simulation: {p}" for p in sm["problems"]]
         ok = sm["verdict"] == "pass"
@@ -796,7 +796,7 @@ def run(expr: str, order: str | None, name: str, out: Path, vias: Path | None = 
         if sp.get("derived"):
             mp = macro_lib.phases()
             ph = {"pre_ns": max(float(sp["pre_ns"]), mp["pre_ns"]), "eval_ns": max(float(sp["ev_ns"]), mp["eval_ns"])}
-        lb = macro_lib.run(net, top, hm, funcs, top_ports(hm, plan(hm["rows"], hm["cols"], pm, arch), arch),
+        lb = macro_lib.run(net, top, hm, funcs, res["ports"],
                            res["layout"], out / "liberty", ph=ph)
         res["liberty_phases_ns"] = ph or macro_lib.phases()
         res["liberty"] = {k: lb[k] for k in ("verdict", "problems", "seconds", "seconds_characterise")}

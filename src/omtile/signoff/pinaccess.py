@@ -83,6 +83,24 @@ exit
 """
 
 
+def _script(title: str, cell: str, tied: list[str], lefs: list, site: str, die: str, core: str, origin: str,
+            lo: str, hi: str) -> tuple[str, str]:
+    """(Verilog top, Tcl script): one instance u1 of cell with each pin of tied on a top-level
+    port of its own, placed FIRM at origin in the die, then _route_tail."""
+    ports = [f"p{k}" for k in range(len(tied))]
+    conn = ", ".join(f".{q}({n})" for q, n in zip(tied, ports))
+    verilog = (f"module top ({', '.join(ports)});\n  inout {', '.join(ports)};\n"
+               f"  {cell} u1 ({conn});\nendmodule\n")
+    tcl = (f"# pin access of {title}\nset_thread_count 1\n" + "".join(f"read_lef {x}\n" for x in lefs)
+           + f"""read_verilog top.v
+link_design top
+initialize_floorplan -site {site} -die_area {{{die}}} -core_area {{{core}}}
+make_tracks
+place_inst -name u1 -origin {{{origin}}} -orient R0 -status FIRM
+""" + _route_tail(lo, hi))
+    return verilog, tcl
+
+
 def script(cell: str, pin: str, cell_lef: Path, site: str) -> tuple[str, str]:
     """(Verilog top, Tcl script) of one pin's run; pin ALL ties every signal pin to a port."""
     s = spec.load()
@@ -91,23 +109,10 @@ def script(cell: str, pin: str, cell_lef: Path, site: str) -> tuple[str, str]:
     W, H = macro_size(cell_lef, cell)
     die = f"0 0 {W * (2 * mx + 1):.3f} {H * (2 * my + 1):.3f}"
     core = f"{W * mx:.3f} {H * my:.3f} {W * (mx + 1):.3f} {H * (my + 1):.3f}"
-    pins = signal_pins(cell) if pin == ALL else [pin]
-    ports = [f"p{k}" for k in range(len(pins))]
-    conn = ", ".join(f".{q}({n})" for q, n in zip(pins, ports))
-    verilog = (f"module top ({', '.join(ports)});\n  inout {', '.join(ports)};\n"
-               f"  {cell} u1 ({conn});\nendmodule\n")
     lo, hi = so["pin_access_layers"]
-    tcl = f"""# pin access of {cell}/{pin}: written by omtile.signoff.pinaccess
-set_thread_count 1
-read_lef {tech_lef()}
-read_lef {cell_lef.resolve()}
-read_verilog top.v
-link_design top
-initialize_floorplan -site {site} -die_area {{{die}}} -core_area {{{core}}}
-make_tracks
-place_inst -name u1 -origin {{{W * mx:.3f} {H * my:.3f}}} -orient R0 -status FIRM
-""" + _route_tail(lo, hi)
-    return verilog, tcl
+    return _script(f"{cell}/{pin}: written by omtile.signoff.pinaccess", cell,
+                   signal_pins(cell) if pin == ALL else [pin], [tech_lef(), cell_lef.resolve()], site, die, core,
+                   f"{W * mx:.3f} {H * my:.3f}", lo, hi)
 
 
 def judge(pin: str, text: str) -> dict:
@@ -182,24 +187,10 @@ def block_script(macro: str, pin: str, lef: Path, pins: list[str]) -> tuple[str,
     site_lef = kit_site_lef()
     die = f"0 0 {W + 2 * mg:.3f} {H + 2 * mg:.3f}"
     core = f"{mg:.3f} {mg:.3f} {W + mg:.3f} {H + mg:.3f}"
-    tied = list(pins) if pin == ALL else [pin]
-    ports = [f"p{k}" for k in range(len(tied))]
-    conn = ", ".join(f".{q}({n})" for q, n in zip(tied, ports))
-    verilog = (f"module top ({', '.join(ports)});\n  inout {', '.join(ports)};\n"
-               f"  {macro} u1 ({conn});\nendmodule\n")
     lo, hi = mv["pin_access_layers"]
-    tcl = f"""# pin access of the block {macro}/{pin}: written by omtile.signoff.pinaccess (block run)
-set_thread_count 1
-read_lef {tech_lef()}
-read_lef {site_lef}
-read_lef {Path(lef).resolve()}
-read_verilog top.v
-link_design top
-initialize_floorplan -site {site_of(site_lef)} -die_area {{{die}}} -core_area {{{core}}}
-make_tracks
-place_inst -name u1 -origin {{{mg:.3f} {mg:.3f}}} -orient R0 -status FIRM
-""" + _route_tail(lo, hi)
-    return verilog, tcl
+    return _script(f"the block {macro}/{pin}: written by omtile.signoff.pinaccess (block run)", macro,
+                   list(pins) if pin == ALL else [pin], [tech_lef(), site_lef, Path(lef).resolve()],
+                   site_of(site_lef), die, core, f"{mg:.3f} {mg:.3f}", lo, hi)
 
 
 def check_block_pin(macro: str, pin: str, lef: Path, pins: list[str], run_dir: Path) -> dict:

@@ -314,24 +314,38 @@ def lef_text(gds: Path, cdl: Path) -> str:
         L.append(f"    DIRECTION {CDL_DIRECTION[d]} ;")
         L.append(f"    USE {use} ;")
         if use == "SIGNAL":
-            a = ant.get(name, {"gate": 0.0, "diff": 0.0})
-            if a["gate"] > 0:
-                L.append(f"    ANTENNAGATEAREA {a['gate']:.6f} ;")
-            if a["diff"] > 0:
-                L.append(f"    ANTENNADIFFAREA {a['diff']:.6f} ;")
+            L += antenna_lines(ant.get(name))
         if use != "SIGNAL":
             L.append("    SHAPE ABUTMENT ;")
-        L.append("    PORT")
-        for m in METALS:
-            r = pins[name].get(m)
-            if r is None or r.is_empty():
-                continue
-            pin_union[m] += r
-            L.append(f"      LAYER {m} ;")
-            for x0, y0, x1, y1 in _rects(r, f"{cell} pin {name} on {m}"):
-                L.append(f"        RECT {f(x0)} {f(y0)} {f(x1)} {f(y1)} ;")
-        L.append("    END")
-        L.append(f"  END {name}")
+        L += port_lines(cell, name, pins[name], pin_union, f)
+    L += obs_end_lines(g, cell, pin_union, f)
+    return "\n".join(L) + "\n"
+
+
+def antenna_lines(a: dict | None) -> list[str]:
+    """A PIN's ANTENNAGATEAREA / ANTENNADIFFAREA lines (those above 0) from {"gate", "diff"} (um2)."""
+    a = a or {"gate": 0.0, "diff": 0.0}
+    return ([f"    ANTENNAGATEAREA {a['gate']:.6f} ;"] if a["gate"] > 0 else []) + \
+           ([f"    ANTENNADIFFAREA {a['diff']:.6f} ;"] if a["diff"] > 0 else [])
+
+
+def port_lines(cell: str, name: str, regions: dict, pin_union: dict, f) -> list[str]:
+    """A PIN's PORT block and its END: its shapes per metal (regions {metal: Region}), each
+    added to pin_union; f formats database units."""
+    L = ["    PORT"]
+    for m in METALS:
+        r = regions.get(m)
+        if r is None or r.is_empty():
+            continue
+        pin_union[m] += r
+        L.append(f"      LAYER {m} ;")
+        for x0, y0, x1, y1 in _rects(r, f"{cell} pin {name} on {m}"):
+            L.append(f"        RECT {f(x0)} {f(y0)} {f(x1)} {f(y1)} ;")
+    return L + ["    END", f"  END {name}"]
+
+
+def obs_end_lines(g, cell: str, pin_union: dict, f) -> list[str]:
+    """The MACRO's OBS (the drawn metal of g minus the pins, per metal) and the file's end."""
     obs = []
     for m in METALS:
         r = g.region(m) - pin_union[m]
@@ -340,23 +354,19 @@ def lef_text(gds: Path, cdl: Path) -> str:
         obs.append(f"    LAYER {m} ;")
         for x0, y0, x1, y1 in _rects(r, f"{cell} obstruction on {m}"):
             obs.append(f"      RECT {f(x0)} {f(y0)} {f(x1)} {f(y1)} ;")
-    if obs:
-        L.append("  OBS")
-        L.extend(obs)
-        L.append("  END")
-    L.append(f"END {cell}")
-    L.append("")
-    L.append("END LIBRARY")
-    return "\n".join(L) + "\n"
+    return (["  OBS", *obs, "  END"] if obs else []) + [f"END {cell}", "", "END LIBRARY"]
 
 
-def write_lef(gds: Path, cdl: Path, out: Path) -> Path:
-    """Write the LEF 5.8 view (SITE omtile_site + MACRO) of the GDS's top cell to out."""
-    text = lef_text(gds, cdl)
+def write_text(text: str, out: Path) -> Path:
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return out
+
+
+def write_lef(gds: Path, cdl: Path, out: Path) -> Path:
+    """Write the LEF 5.8 view (SITE omtile_site + MACRO) of the GDS's top cell to out."""
+    return write_text(lef_text(gds, cdl), out)
 
 
 # ---------------------------------------------------------------------------------- antenna

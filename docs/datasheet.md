@@ -872,8 +872,8 @@ Each function of spec [reference] mapped, drawn from its via map out of the sign
 
 | array | PLBs | drivers | size um | area um2 | reference cells um2 | area / reference | DRC | LVS | LEF, pin access | run |
 |---|---|---|---|---|---|---|---|---|---|---|
-| parity5 | 5 | 6 | 28.80 x 16.80 | 483.8 | 58.06 | 8.3 | pass (0) | pass | pass (9 of 9 runs) | `python -m omtile.arrays.report --build /work/main/build/test-arrays`, 2026-12-17 21:27 UTC, commit 434f0de |
-| parity8 | 8 | 9 | 30.24 x 26.88 | 812.9 | 101.61 | 8.0 | pass (0) | pass | pass (12 of 12 runs) | `python -m omtile.arrays.report --build /work/main/build/test-arrays`, 2026-12-17 21:39 UTC, commit 434f0de |
+| parity5 | 5 | 6 | 28.80 x 16.80 | 483.8 | 58.06 | 8.3 | pass (0) | pass | pass (9 of 9 runs) | `python -m omtile.arrays.report --build build/test-arrays`, 2026-12-17 21:27 UTC, commit 434f0de |
+| parity8 | 8 | 9 | 30.24 x 26.88 | 812.9 | 101.61 | 8.0 | pass (0) | pass | pass (12 of 12 runs) | `python -m omtile.arrays.report --build build/test-arrays`, 2026-12-17 21:39 UTC, commit 434f0de |
 
 Re-simulation (the checking pass: every vector at the phases derived from the measuring pass at slow, worst figure x (1 + 0.2), rounded up to 0.5 ns). Evaluation delay: EV at 0.5 VDD to the rising rail at 0.5 VDD, bench load 5 fF; worst (greatest) over the vectors with the vector, least; time to swing: to 0.9 VDD; pre-discharge: EV falling to the rail below 0.1 VDD. Ratio: the worst evaluation delay at typ over the reference's worst path at typ (goal: at most 3). The run of the first table.
 
